@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile  Set-up, main job and tests
+# ----------------------------------------------------------------------------
+
+# InSpice 1.7 needs Python 3.12 or later, so the environment is built from the
+# system interpreter and not from the python3 first on PATH.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV          := .venv
+PYTHON        := $(VENV)/bin/python
+JUDRO         := $(PYTHON) -m judro
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: setup run rings test unit extract-check signoff clean
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/ready: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+setup: $(VENV)/ready
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+run: setup
+	$(JUDRO) rings --corner tt_025C_1v80
+
+rings: setup
+	$(JUDRO) rings --report reports/rings.md
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+unit: setup
+	$(PYTHON) -m pytest -q
+
+extract-check: setup
+	$(JUDRO) extract --check
+
+signoff: setup
+	signoff run signoff/judro.toml
+
+test: unit extract-check
+	$(JUDRO) rings
+	signoff run signoff/judro.toml
+
+clean:
+	rm -rf build

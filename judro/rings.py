@@ -1,0 +1,403 @@
+# ----------------------------------------------------------------------------
+# rings.py  Ring oscillator bench, direct chain and ring figures
+# ----------------------------------------------------------------------------
+
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+from judro import cache as cache_module
+from judro import extract, waveform
+from judro.session import Session, SimulationError, library_version
+
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
+OUTPUT_PIN = "Y"
+TEMPLATE = "decks/ring.spice"
+
+# Edges are timed at half the supply, the kit library's 50% thresholds.
+THRESHOLD = 0.5
+
+# The chain input and the enable rise after this delay, and the chain's stop
+# time and step start at judro.toml's chain_width_s and chain_step_s.
+START_S = 50e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    vdd: float
+    temp: float
+
+    def label(self):
+        return f"{self.vdd:.3f} V, {self.temp:g} C"
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------------
+# Ring figures
+# ----------------------------------------------------------------------------
+
+def ring_figures(period, delays, idda, iddq, vdd, like_stages):
+    """Figures of one ring run by equations (1) and (2) of the paper.
+
+    delays[0] is the enable gate, delays[1:] the like stages in ring order.
+    """
+    stages = like_stages + 1
+    if len(delays) != stages:
+        raise waveform.MeasureError(f"{len(delays)} stage delays for {stages} stages")
+    if period <= 0 or vdd <= 0:
+        raise waveform.MeasureError("period and supply must be positive")
+    d_ring = period / (2 * stages)
+    corrected = period / 2 - delays[0] - delays[1] - delays[2] - delays[-1]
+    d_stage = corrected / (like_stages - 3)
+    frequency = 1 / period
+    cs = (idda - iddq) / (stages * vdd * frequency)
+    if d_stage <= 0:
+        raise waveform.MeasureError(f"corrected stage delay {d_stage:.4g} s is not positive")
+    if cs <= 0:
+        raise waveform.MeasureError(f"switched capacitance {cs:.4g} F is not positive "
+                                    f"(IDDA {idda:.4g} A, IDDQ {iddq:.4g} A)")
+    return {
+        "period": period,
+        "d_ring": d_ring,
+        "d_stage": d_stage,
+        "ratio": d_ring / d_stage,
+        "idda": idda,
+        "iddq": iddq,
+        "cs": cs,
+        "rsw": d_stage / cs,
+        "closure": sum(delays) / (period / 2),
+    }
+
+
+def stage_error(d_stage, d_direct, limit_pct, limit_ps):
+    """Distance of the ring's stage delay from the direct run, as a share of
+    the bound (5% or 2 ps, whichever is larger); 1 is the limit."""
+    if d_direct <= 0:
+        raise waveform.MeasureError("direct stage delay is not positive")
+    bound = max(limit_pct / 100 * d_direct, limit_ps * 1e-12)
+    return abs(d_stage - d_direct) / bound
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def stage_pins(cell, text):
+    """Switching input, tied-high and tied-low inputs of one like stage."""
+    ports = extract.subckt_ports(text, cell.name)
+    inputs = [port for port in ports if port not in GROUND_PINS + SUPPLY_PINS + (OUTPUT_PIN,)]
+    switching = extract.top_input(text, cell.name) if cell.switching == "top" else cell.switching
+    low = list(cell.low)
+    if cell.high == "others":
+        high = [port for port in inputs if port != switching and port not in low]
+    else:
+        high = list(cell.high)
+    named = [switching] + high + low
+    if sorted(named) != sorted(inputs):
+        raise BenchError(f"{cell.name}: inputs {inputs} but the configuration names {named}")
+    return switching, high, low
+
+
+def instance(label, cell_name, ports, nodes):
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"x{label}: no node for {missing}")
+    return f"x{label} " + " ".join(nodes[port] for port in ports) + f" {cell_name}"
+
+
+def like_stage(label, cell_name, ports, pins, node_in, node_out, supply):
+    switching, high, low = pins
+    nodes = {switching: node_in, OUTPUT_PIN: node_out}
+    nodes.update({pin: supply for pin in high + list(SUPPLY_PINS)})
+    nodes.update({pin: "0" for pin in low + list(GROUND_PINS)})
+    return instance(label, cell_name, ports, nodes)
+
+
+def ring_nodes(stages):
+    return [f"r{k}" for k in range(stages)]
+
+
+def chain_nodes(ring_config):
+    return [f"c{k}" for k in range(ring_config.chain_stages + 1)]
+
+
+def build_deck(config, cell, texts, models, vdd, root):
+    ring = config.ring
+    enable = config.cell(ring.enable_cell)
+    cell_ports = extract.subckt_ports(texts[cell.name], cell.name)
+    enable_ports = extract.subckt_ports(texts[enable.name], enable.name)
+    pins = stage_pins(cell, texts[cell.name])
+
+    nodes = ring_nodes(ring.stages)
+    enable_nodes = {ring.enable_feedback: nodes[-1], ring.enable_input: "en", OUTPUT_PIN: nodes[0]}
+    enable_nodes.update({pin: "vddr" for pin in SUPPLY_PINS})
+    enable_nodes.update({pin: "0" for pin in GROUND_PINS})
+    ring_lines = [instance("e", enable.name, enable_ports, enable_nodes)]
+    for k in range(1, ring.stages):
+        ring_lines.append(like_stage(f"r{k}", cell.name, cell_ports, pins, nodes[k - 1], nodes[k], "vddr"))
+
+    chain = chain_nodes(ring)
+    chain_lines = [like_stage("c0", cell.name, cell_ports, pins, "cin", chain[0], "vddc")]
+    for k in range(1, len(chain)):
+        chain_lines.append(like_stage(f"c{k}", cell.name, cell_ports, pins, chain[k - 1], chain[k], "vddc"))
+
+    template = string.Template((Path(root) / TEMPLATE).read_text())
+    return template.substitute(
+        cell=cell.name,
+        models=models,
+        netlists="\n".join(f'.include "{path}"' for path in texts.paths),
+        vdd=number(vdd),
+        slew=number(ring.slew_s),
+        like_stages=ring.like_stages,
+        chain_stages=ring.chain_stages,
+        ring="\n".join(ring_lines),
+        chain="\n".join(chain_lines),
+    )
+
+
+class Netlists(dict):
+    """Cell name to netlist text, with the files to include in order."""
+
+    def __init__(self, paths):
+        super().__init__()
+        self.paths = [Path(path).resolve() for path in paths]
+        for path in self.paths:
+            self._read(path, ())
+
+    def _read(self, path, stack):
+        if path in stack:
+            raise BenchError(f"{path} includes itself")
+        if not path.is_file():
+            raise BenchError(f"netlist {path} not found")
+        text = path.read_text()
+        for line in extract.join_continuations(text):
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                self[words[1]] = text
+            elif len(words) > 1 and words[0].lower() in (".include", ".inc"):
+                self._read((path.parent / words[1].strip("\"'")).resolve(), stack + (path,))
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def option_command(config, temp):
+    return f"option {config.option_line()} temp={number(temp)}"
+
+
+def supply_commands(vdd):
+    return [f"alter vddr dc = {number(vdd)}", f"alter vddc dc = {number(vdd)}"]
+
+
+def held_low(source, vdd, slew):
+    return f"alter @{source}[pulse] = [ 0 {number(vdd)} 1 {number(slew)} {number(slew)} 1 2 ]"
+
+
+def chain_commands(config, point, width, step):
+    slew = config.ring.slew_s
+    stop = START_S + 2 * (width + slew)
+    return supply_commands(point.vdd) + [
+        held_low("ven", point.vdd, slew),
+        f"alter @vin[pulse] = [ 0 {number(point.vdd)} {number(START_S)} {number(slew)} "
+        f"{number(slew)} {number(width)} 1 ]",
+        option_command(config, point.temp),
+        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+    ]
+
+
+def ring_commands(config, point, stop, step):
+    slew = config.ring.slew_s
+    return supply_commands(point.vdd) + [
+        held_low("vin", point.vdd, slew),
+        f"alter @ven[pulse] = [ 0 {number(point.vdd)} {number(START_S)} {number(slew)} "
+        f"{number(slew)} 1 2 ]",
+        option_command(config, point.temp),
+        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+    ]
+
+
+def quiescent_commands(config, point):
+    slew = config.ring.slew_s
+    return supply_commands(point.vdd) + [
+        held_low("vin", point.vdd, slew),
+        held_low("ven", point.vdd, slew),
+        option_command(config, point.temp),
+        "op",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Measurements on simulated vectors
+# ----------------------------------------------------------------------------
+
+def measure_chain(vectors, vdd, ring_config):
+    measured = ring_config.measured_stage
+    result = waveform.stage_delay(vectors["time"], vectors[f"v(c{measured - 1})"],
+                                  vectors[f"v(c{measured})"], THRESHOLD * vdd,
+                                  0.0, float(vectors["time"][-1]), name=f"chain stage {measured}")
+    if result["edges"] != 1:
+        raise waveform.MeasureError(f"chain stage {measured}: {result['edges']} edge pairs, one expected")
+    return result
+
+
+def measure_ring(vectors, vdd, start, ring_config):
+    stages = ring_config.stages
+    nodes = ring_nodes(stages)
+    time = vectors["time"]
+    level = THRESHOLD * vdd
+    reference = nodes[stages // 2]
+    period, first, last = waveform.period(time, vectors[f"v({reference})"], level, start,
+                                          ring_config.measured_periods, name=reference)
+    delays = []
+    for k in range(stages):
+        source = nodes[k - 1] if k else nodes[-1]
+        found = waveform.stage_delay(time, vectors[f"v({source})"], vectors[f"v({nodes[k]})"],
+                                     level, first, last, name=f"ring stage {k}")
+        delays.append(found["delay"])
+    supply = -vectors["vddr#branch"]
+    idda = waveform.mean_value(time, supply, first, last, name="ring supply current")
+    return period, delays, idda
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+class RingBench:
+    """The ring and chain deck of one cell and model section, in one session."""
+
+    def __init__(self, config, cell, netlist_paths, models, folder, cache, vdd=1.8,
+                 session_factory=Session, version=None):
+        self.config = config
+        self.cell = config.cell(cell)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cache = cache
+        self.texts = Netlists(netlist_paths)
+        for name in (self.cell.name, config.ring.enable_cell):
+            if name not in self.texts:
+                raise BenchError(f"no netlist holds {name}")
+        self.deck = self.folder / "ring.spice"
+        self.deck.write_text(build_deck(config, self.cell, self.texts, models, vdd, config.root))
+        self.session = None
+        self.session_factory = session_factory
+        nodes = ring_nodes(config.ring.stages) + chain_nodes(config.ring)
+        self.save = "save " + " ".join(f"v({node})" for node in nodes) + " vddr#branch"
+        code = [Path(__file__).with_name(name).read_text() for name in ("rings.py", "waveform.py")]
+        self.base = {
+            "deck": cache_module.resolved_digest(self.deck),
+            "save": self.save,
+            "code": cache_module.key(code),
+            "ngspice": version or library_version(),
+        }
+
+    def _session(self):
+        if self.session is None:
+            self.session = self.session_factory(self.folder)
+            self.session.load(self.deck)
+            self.session.command(self.save)
+        return self.session
+
+    def _run(self, commands, point):
+        lines, temp = self._session().analysis(commands)
+        if abs(temp - point.temp) > 1e-9:
+            raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
+        return temp
+
+    def _cached(self, commands, compute):
+        digest = cache_module.key(dict(self.base, commands=commands))
+        found = self.cache.get(digest) if self.cache else None
+        if found is not None:
+            found["cached"] = True
+            return found
+        value = compute()
+        if self.cache:
+            self.cache.put(digest, value)
+        value["cached"] = False
+        return value
+
+    # ------------------------------------------------------------------------
+    # Direct chain
+    # ------------------------------------------------------------------------
+
+    def chain(self, point):
+        ring = self.config.ring
+        first = chain_commands(self.config, point, ring.chain_width_s, ring.chain_step_s)
+
+        def compute():
+            width, step = ring.chain_width_s, ring.chain_step_s
+            for attempt in range(ring.chain_doublings + 1):
+                commands = chain_commands(self.config, point, width, step)
+                self._run(commands, point)
+                vectors = self.session.vectors(["time", f"v(c{ring.measured_stage - 1})",
+                                                f"v(c{ring.measured_stage})"])
+                try:
+                    found = measure_chain(vectors, point.vdd, ring)
+                    return {"d_direct": found["delay"], "d_direct_rise": found["rise"],
+                            "d_direct_fall": found["fall"], "chain_runs": attempt + 1,
+                            "chain_commands": commands}
+                except waveform.ShortRun as error:
+                    reason = str(error)
+                width, step = 2 * width, 2 * step
+            raise BenchError(f"{self.cell.name} chain at {point.label()}: {reason} after "
+                             f"{ring.chain_doublings} doublings (log: {self.session.log_path})")
+
+        return self._cached(first, compute)
+
+    # ------------------------------------------------------------------------
+    # Ring
+    # ------------------------------------------------------------------------
+
+    def measure(self, point):
+        ring = self.config.ring
+        direct = self.chain(point)
+        estimate = 2 * ring.stages * direct["d_direct"] * ring.period_margin
+        periods = ring.startup_periods + ring.measured_periods
+        step = direct["d_direct"] / ring.step_per_delay
+        # One period more than asked, because the first measured edge can come
+        # up to a period after the start-up time.
+        stop = START_S + (periods + 1) * estimate
+        start = START_S + ring.startup_periods * estimate
+        first = ring_commands(self.config, point, stop, step) + ["|"] + quiescent_commands(self.config, point)
+
+        def compute():
+            nonlocal stop
+            nodes = ring_nodes(ring.stages)
+            for attempt in range(ring.stop_doublings + 1):
+                commands = ring_commands(self.config, point, stop, step)
+                temp = self._run(commands, point)
+                vectors = self.session.vectors(["time", "vddr#branch"] + [f"v({node})" for node in nodes])
+                try:
+                    period, delays, idda = measure_ring(vectors, point.vdd, start, ring)
+                    break
+                except waveform.ShortRun as error:
+                    reason = str(error)
+                stop = START_S + (stop - START_S) * 2
+            else:
+                raise BenchError(f"{self.cell.name} ring at {point.label()}: {reason} after "
+                                 f"{ring.stop_doublings} doublings (log: {self.session.log_path})")
+            self._run(quiescent_commands(self.config, point), point)
+            iddq = -float(self.session.vectors(["vddr#branch"])["vddr#branch"][0])
+            figures = ring_figures(period, delays, idda, iddq, point.vdd, ring.like_stages)
+            figures.update({"stage_delays": delays, "ring_runs": attempt + 1, "ring_stop": stop,
+                            "ring_step": step, "temp_in_force": temp})
+            return figures
+
+        figures = self._cached(first, compute)
+        result = {"cell": self.cell.name, "vdd": point.vdd, "temp": point.temp}
+        result.update({key: direct[key] for key in ("d_direct", "d_direct_rise", "d_direct_fall", "chain_runs")})
+        result.update({key: value for key, value in figures.items() if key != "cached"})
+        result["cached"] = figures["cached"] and direct["cached"]
+        result["error_ratio"] = stage_error(result["d_stage"], result["d_direct"],
+                                            ring.error_pct, ring.error_ps)
+        result["error_pct"] = 100 * (result["d_stage"] - result["d_direct"]) / result["d_direct"]
+        return result

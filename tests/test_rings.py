@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# test_rings.py  Ring figures, deck building and run limits
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from judro import config as config_module
+from judro import rings
+from judro.cache import Cache
+from judro.waveform import MeasureError
+
+import synthetic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_module.load(ROOT)
+
+
+# ----------------------------------------------------------------------------
+# Figures against hand calculations
+# ----------------------------------------------------------------------------
+
+def test_figures_of_measured_inv_4_point_by_hand():
+    # Period and stage delays of the inv_4 ring at tt, 1.80 V, 25 C, as
+    # measured by judro rings; the expected values are worked out below.
+    period = 1565.2409e-12
+    delays = [80.41, 56.92, 38.69] + [34.25] * 17 + [24.40]
+    delays = [value * 1e-12 for value in delays]
+    idda, iddq, vdd = 363.14e-6, 0.0649e-9, 1.8
+    figures = rings.ring_figures(period, delays, idda, iddq, vdd, 20)
+
+    # d_ring = 1565.2409 / 42 = 37.2676 ps
+    assert figures["d_ring"] == pytest.approx(37.2676e-12, abs=1e-16)
+    # d_stage = (782.6205 - 80.41 - 56.92 - 38.69 - 24.40) / 17 = 34.2471 ps
+    assert figures["d_stage"] == pytest.approx(34.2471e-12, abs=1e-16)
+    # Cs = (363.14 uA - 0.0000649 uA) * 1565.2409 ps / (21 * 1.8 V) = 15.0371 fF
+    assert figures["cs"] == pytest.approx(15.0371e-15, rel=1e-5)
+    # Rsw = 34.2471 ps / 15.0371 fF = 2.2775 kohm
+    assert figures["rsw"] == pytest.approx(2277.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("rise_like, fall_like", [(36e-12, 24e-12), (24e-12, 36e-12)])
+def test_ring_measurement_on_synthetic_ring(config, rise_like, fall_like):
+    ring = config.ring
+    stages = ring.stages
+    rise = [70e-12, 50e-12, 40e-12] + [rise_like] * (stages - 4) + [20e-12]
+    fall = [60e-12, 45e-12, 33e-12] + [fall_like] * (stages - 4) + [16e-12]
+    period = sum(rise) + sum(fall)
+    vectors = synthetic.ring(rise, fall, 1.8, 50e-12, 50e-12 + 7.5 * period, 300e-6, 1e-9, period)
+
+    measured, delays, idda = rings.measure_ring(vectors, 1.8, 50e-12 + 2 * period, ring)
+    figures = rings.ring_figures(measured, delays, idda, 1e-9, 1.8, ring.like_stages)
+
+    assert measured == pytest.approx(period, rel=1e-9)
+    expected = [(r + f) / 2 for r, f in zip(rise, fall)]
+    assert delays == pytest.approx(expected, abs=1e-16)
+    assert figures["d_ring"] == pytest.approx(period / (2 * stages), rel=1e-9)
+    assert figures["d_stage"] == pytest.approx((rise_like + fall_like) / 2, rel=1e-9)
+    assert idda == pytest.approx(300e-6, rel=1e-6)
+    assert figures["cs"] == pytest.approx((300e-6 - 1e-9) * period / (stages * 1.8), rel=1e-6)
+    assert figures["closure"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_figures_reject_wrong_stage_count_and_signs():
+    delays = [30e-12] * 21
+    with pytest.raises(MeasureError):
+        rings.ring_figures(1e-9, delays[:-1], 1e-4, 1e-9, 1.8, 20)
+    with pytest.raises(MeasureError):
+        rings.ring_figures(1e-9, delays, 1e-9, 1e-4, 1.8, 20)
+    with pytest.raises(MeasureError):
+        rings.ring_figures(-1e-9, delays, 1e-4, 1e-9, 1.8, 20)
+
+
+# ----------------------------------------------------------------------------
+# Error bound
+# ----------------------------------------------------------------------------
+
+def test_error_bound_uses_the_larger_of_percent_and_picoseconds():
+    # 100 ps: 5% is 5 ps, larger than 2 ps.
+    assert rings.stage_error(104.9e-12, 100e-12, 5, 2) == pytest.approx(0.98)
+    assert rings.stage_error(95.1e-12, 100e-12, 5, 2) == pytest.approx(0.98)
+    # 20 ps: 5% is 1 ps, so 2 ps holds.
+    assert rings.stage_error(21.9e-12, 20e-12, 5, 2) == pytest.approx(0.95)
+    assert rings.stage_error(18.1e-12, 20e-12, 5, 2) == pytest.approx(0.95)
+
+
+def test_error_just_past_the_bound():
+    assert rings.stage_error(105.1e-12, 100e-12, 5, 2) > 1
+    assert rings.stage_error(17.9e-12, 20e-12, 5, 2) > 1
+
+
+def test_error_needs_a_positive_direct_delay():
+    with pytest.raises(MeasureError):
+        rings.stage_error(1e-12, 0.0, 5, 2)
+
+
+# ----------------------------------------------------------------------------
+# Stage pins and deck
+# ----------------------------------------------------------------------------
+
+def test_nand4_top_input_drives_the_stage(config):
+    text = (ROOT / "netlists/extracted/sky130_fd_sc_hd__nand4_1.spice").read_text()
+    switching, high, low = rings.stage_pins(config.cell("nand4_1"), text)
+    assert switching == "A"
+    assert sorted(high) == ["B", "C", "D"]
+    assert low == []
+
+
+def test_configuration_that_misses_an_input_fails(config):
+    text = (ROOT / "netlists/extracted/sky130_fd_sc_hd__o21ai_2.spice").read_text()
+    cell = config_module.CellConfig("sky130_fd_sc_hd__o21ai_2", "A1", ("B1",), (), "test", True)
+    with pytest.raises(rings.BenchError):
+        rings.stage_pins(cell, text)
+
+
+def test_ring_deck_structure(config, tmp_path):
+    paths = [ROOT / f"netlists/extracted/{name}.spice"
+             for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
+    texts = rings.Netlists(paths)
+    deck = rings.build_deck(config, config.cell("inv_4"), texts, ".include models.spice", 1.8, ROOT)
+    instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    enable = [words for words in instances if words[-1].endswith("nand2_1")]
+    like = [words for words in instances if words[0].startswith("xr")]
+    chain = [words for words in instances if words[0].startswith("xc")]
+    assert len(enable) == 1 and len(like) == 20 and len(chain) == 6
+    # nand2_1 ports: A B VGND VNB VPB VPWR Y
+    assert enable[0][1:8] == ["r20", "en", "0", "0", "vddr", "vddr", "r0"]
+    # inv_4 ports: A VGND VNB VPB VPWR Y
+    assert like[0][1:7] == ["r0", "0", "0", "vddr", "vddr", "r1"]
+    assert chain[0][1:7] == ["cin", "0", "0", "vddc", "vddc", "c0"]
+    assert deck.splitlines()[0].startswith("* Judro ring bench")
+
+
+# ----------------------------------------------------------------------------
+# Run limits by count
+# ----------------------------------------------------------------------------
+
+class FakeSession:
+    """Answers tran runs with synthetic waveforms of a ring with a set period."""
+
+    def __init__(self, ring_config, period, chain_edges=True):
+        self.ring = ring_config
+        self.period = period
+        self.chain_edges = chain_edges
+        self.last = None
+        self.trans = 0
+        self.log_path = "fake.log"
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        return []
+
+    def analysis(self, commands):
+        self.last = commands
+        if commands[-1].startswith("tran"):
+            self.trans += 1
+        temp = float(re.search(r"temp=(\S+)", " ".join(commands)).group(1))
+        return [], temp
+
+    def vectors(self, names):
+        stages = self.ring.stages
+        if self.last[-1] == "op":
+            return {"vddr#branch": np.array([-1e-9])}
+        stop = float(self.last[-1].split()[2])
+        if "v(c2)" in names:
+            return synthetic.chain(40e-12, 28e-12, 1.8, self.ring.chain_stages, 50e-12, 500e-12,
+                                   stop if self.chain_edges else 40e-12)
+        stage = self.period / (2 * stages)
+        return synthetic.ring([1.2 * stage] * stages, [0.8 * stage] * stages, 1.8, 50e-12, stop,
+                              100e-6, 1e-9, self.period)
+
+
+def bench(config, tmp_path, session):
+    paths = [ROOT / f"netlists/extracted/{name}.spice"
+             for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
+    models = CASES / "models_stub.spice"
+    return rings.RingBench(config, "inv_4", paths, f'.include "{models}"', tmp_path,
+                           Cache(tmp_path / "cache"), session_factory=lambda folder: session,
+                           version="test")
+
+
+# The chain gives 34 ps, so the period estimate is 2 * 21 * 34 ps * 1.15 =
+# 1.642 ns. The start-up ends at 3.33 ns and the stop times of the three
+# tries are 11.55, 23.05 and 46.05 ns. Five rising edges after the start-up
+# need at most 3.33 ns plus five periods.
+
+def test_ring_needing_two_doublings_passes(config, tmp_path):
+    # 3.33 + 5 * 8 = 43.3 ns: past the second stop time, inside the third
+    session = FakeSession(config.ring, period=8e-9)
+    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    assert result["ring_runs"] == 3
+    assert result["period"] == pytest.approx(8e-9, rel=1e-9)
+
+
+def test_ring_short_after_two_doublings_fails(config, tmp_path):
+    # 3.33 + 4 * 11 = 47.3 ns: four periods alone pass the third stop time
+    session = FakeSession(config.ring, period=11e-9)
+    with pytest.raises(rings.BenchError, match="after 2 doublings"):
+        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    assert session.trans == 1 + 3
+
+
+def test_chain_without_edges_fails_after_its_doublings(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9, chain_edges=False)
+    with pytest.raises(rings.BenchError, match="chain"):
+        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    assert session.trans == config.ring.chain_doublings + 1
+
+
+def test_wrong_temperature_in_force_fails(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9)
+    session.analysis = lambda commands: (setattr(session, "last", commands), ([], 27.0))[1]
+    with pytest.raises(Exception, match="27"):
+        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
