@@ -11,6 +11,7 @@ from pathlib import Path
 from judro import config as config_module
 from judro import extract, kit, report
 from judro.cache import Cache
+from judro import rings
 from judro.rings import Point, RingBench
 
 
@@ -52,17 +53,32 @@ def command_extract(arguments):
 # rings
 # ----------------------------------------------------------------------------
 
+def _point_corner(text):
+    try:
+        section, vdd, temp = text.split(":")
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise config_module.ConfigError(f"--point takes SECTION:VDD:TEMP, not {text}") from None
+    label = f"{section}_{temp:g}C_{vdd:g}V".replace("-", "n")
+    return config_module.Corner(label, section, vdd, temp)
+
+
 def command_rings(arguments):
     from judro.runner import run_tasks
 
     config = config_module.load(arguments.root)
     cells = _cells(config, arguments.cell)
-    corners = _corners(config, arguments.corner)
+    corners = _corners(config, arguments.corner) if not arguments.point or arguments.corner else []
+    corners += [_point_corner(text) for text in arguments.point or []]
+    netlists = {}
+    for path in arguments.netlist or []:
+        for name in rings.Netlists([path]):
+            netlists[name] = str(Path(path).resolve())
     tasks = []
     for cell in cells:
         for section in dict.fromkeys(corner.section for corner in corners):
             points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section]
-            tasks.append((str(config.root), cell.name, section, points))
+            tasks.append((str(config.root), cell.name, section, points, netlists))
 
     began = time.monotonic()
     task_results = run_tasks(tasks, arguments.jobs)
@@ -146,6 +162,10 @@ def parser():
     rings_parser = commands.add_parser("rings", help="ring benches at the corners of judro.toml")
     rings_parser.add_argument("--cell", action="append", help="cell (default: every ring cell)")
     rings_parser.add_argument("--corner", action="append", help="corner (default: all)")
+    rings_parser.add_argument("--point", action="append", metavar="SECTION:VDD:TEMP",
+                              help="a point outside the corners, such as ss:1.8:25")
+    rings_parser.add_argument("--netlist", action="append", metavar="FILE",
+                              help="use this netlist in place of the committed one of its cell")
     rings_parser.add_argument("--jobs", type=int, help="worker processes (default: cores)")
     rings_parser.add_argument("--report", help="write the Markdown report here")
     rings_parser.set_defaults(run=command_rings)

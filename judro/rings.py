@@ -23,6 +23,11 @@ THRESHOLD = 0.5
 START_S = 50e-12
 
 
+# In a steady ring the stage delays add up to half the period exactly; a
+# larger gap means an output edge was timed from the wrong input edge.
+CLOSURE = 0.005
+
+
 class BenchError(Exception):
     pass
 
@@ -54,6 +59,10 @@ def ring_figures(period, delays, idda, iddq, vdd, like_stages):
         raise waveform.MeasureError(f"{len(delays)} stage delays for {stages} stages")
     if period <= 0 or vdd <= 0:
         raise waveform.MeasureError("period and supply must be positive")
+    closure = sum(delays) / (period / 2)
+    if abs(closure - 1) > CLOSURE:
+        raise waveform.MeasureError(f"stage delays add up to {closure:.4f} of half the period, "
+                                    "so an edge was paired with the wrong input edge")
     d_ring = period / (2 * stages)
     corrected = period / 2 - delays[0] - delays[1] - delays[2] - delays[-1]
     d_stage = corrected / (like_stages - 3)
@@ -73,7 +82,7 @@ def ring_figures(period, delays, idda, iddq, vdd, like_stages):
         "iddq": iddq,
         "cs": cs,
         "rsw": d_stage / cs,
-        "closure": sum(delays) / (period / 2),
+        "closure": closure,
     }
 
 

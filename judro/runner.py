@@ -20,14 +20,17 @@ def models_line(config, section):
     return f'.lib "{path}" {section}'
 
 
-def ring_task(root, cell, section, points):
-    """Measure one cell's ring at the points of one model section."""
+def ring_task(root, cell, section, points, netlists=None):
+    """Measure one cell's ring at the points of one model section.
+
+    netlists maps a cell name to a netlist used in place of the committed one.
+    """
     config = config_module.load(root)
     cell = config.cell(cell)
+    netlists = netlists or {}
     folder = config.root / "build" / "runs" / f"ring-{cell.short}-{section}"
-    paths = [netlist_path(config, cell.name)]
-    if cell.name != config.ring.enable_cell:
-        paths.append(netlist_path(config, config.ring.enable_cell))
+    names = [cell.name] if cell.name == config.ring.enable_cell else [cell.name, config.ring.enable_cell]
+    paths = [netlists.get(name) or netlist_path(config, name) for name in names]
     results = []
     bench = None
     for vdd, temp in points:

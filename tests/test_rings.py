@@ -71,12 +71,24 @@ def test_ring_measurement_on_synthetic_ring(config, rise_like, fall_like):
 
 def test_figures_reject_wrong_stage_count_and_signs():
     delays = [30e-12] * 21
+    period = 2 * sum(delays)
     with pytest.raises(MeasureError):
-        rings.ring_figures(1e-9, delays[:-1], 1e-4, 1e-9, 1.8, 20)
+        rings.ring_figures(period, delays[:-1], 1e-4, 1e-9, 1.8, 20)
     with pytest.raises(MeasureError):
-        rings.ring_figures(1e-9, delays, 1e-9, 1e-4, 1.8, 20)
+        rings.ring_figures(period, delays, 1e-9, 1e-4, 1.8, 20)
     with pytest.raises(MeasureError):
-        rings.ring_figures(-1e-9, delays, 1e-4, 1e-9, 1.8, 20)
+        rings.ring_figures(-period, delays, 1e-4, 1e-9, 1.8, 20)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
+def test_delays_must_add_up_to_half_the_period(scale, passes):
+    delays = [40e-12] * 21
+    period = 2 * sum(delays) * scale
+    if passes:
+        rings.ring_figures(period, delays, 1e-4, 1e-9, 1.8, 20)
+    else:
+        with pytest.raises(MeasureError, match="half the period"):
+            rings.ring_figures(period, delays, 1e-4, 1e-9, 1.8, 20)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,149 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any design work against the specification alone, and a second set
+of cases came from a reading of the plan and the specification. The table gives each failing
+case, its severity, the fix and what covers it. Figures quoted from the review came from the
+review's own runs. Figures marked "here" come from the run that made reports/rings.md unless the
+row names another command. A finding whose part is not built yet names its row in
+signoff/pending.
+
+1. Findings on the plan
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - inv_4 ring at tt, 1.80 V, 25 C. The enable gate's slow edge also slows like stages 1 and 2
+       (here 56.9 and 38.7 ps against 34.2 ps inside). Removing only the enable gate and the last
+       stage gives 35.68 ps against 33.97 ps from the direct chain, 5.0% slow (here).
+     - d_stage also removes the first two like stages, (T/2 - t_nand2 - t_1 - t_2 - t_last)/(2n - 3).
+       Here it reads 34.25 ps, +0.83%.
+     - ``judro rings`` at the three corners in CI; the signoff rows ``inv_4_stage_error`` and
+       ``nand2_1_stage_error``; test_ring_measurement_on_synthetic_ring. The other four cells wait
+       for their rings (``unbuilt:rings:*``).
+   * - R2
+     - high
+     - ss_as_tt moves inv_4 by 21% and the ratios of several cells by whole percent, so several
+       cells are flagged while a ``says`` naming inv_4 still matches.
+     - A move of inv_4 flags inv_4 alone and lists the other ratio moves beneath. Each fault's
+       ``says`` is its whole closing line.
+     - Not built yet (``unbuilt:drift:attribution``, ``unbuilt:fault:ss_as_tt``).
+   * - R3
+     - high
+     - cap_x1000 on xnor2_1 stretches its period about 145 times, so three doublings of a fixed
+       stop time fail and drift crashes or drops the cell.
+     - The stop time is a count of periods estimated from a direct run at the same point, with at
+       most two doublings, then a failure with its reason. Drift measures arcs and pins first.
+     - Built: test_ring_needing_two_doublings_passes, test_ring_short_after_two_doublings_fails,
+       test_chain_without_edges_fails_after_its_doublings. Drift is not built yet
+       (``unbuilt:drift:attribution``, ``unbuilt:fault:cap_x1000``).
+   * - R4
+     - medium
+     - The load nfet on the 20 like stages only, divided by N = 21, reads 0.31 fF short at 1.95 V.
+     - The load nfet hangs on all N outputs, the enable gate's included.
+     - Not built yet (``unbuilt:rings:differencing_pair``, ``unbuilt:rings:nfet_charge``).
+   * - R5
+     - medium
+     - nand4_1 leakage is 0.061 pW at gmin 1e-15 and 3.37 pW at 1e-12, and signoff simulates with
+       its [spice] options alone.
+     - The options live once in judro.toml, and signoff/judro.toml carries the same values.
+     - test_signoff_options_equal_the_project_options.
+   * - R6
+     - high
+     - Rings priced as 3 ns runs. At 1.00 V and -40 C the inv_4 period is about 50 ns, and the full
+       checkerboard playback alone would take 59 to 118 min on two cores.
+     - Rings are priced in periods with a step that follows the stage delay. CI runs a fixed
+       sample, and the full grid runs in ``judro sweep``.
+     - Pricing in periods is built (section 2 of doc/method.rst). The sweep is not built yet
+       (``unbuilt:sweep:grid``).
+   * - R7
+     - high
+     - signoff reloads the models for each bench and corner, 64 loads for 8 rings at 8 corners.
+     - Ring benches run at the shipped tt, ss and ff corners only.
+     - signoff/judro.toml has those three corners; the CI time of .ci/run.
+   * - R8
+     - medium
+     - Liberty needs 22,528 transients and 432 s of loads if each template loads the models, and
+       the drift reference point lay off the grid.
+     - One session per cell and model section holds every template, and the drift point is a grid
+       point.
+     - Not built yet (``unbuilt:liberty:*``, ``unbuilt:drift:baselines``).
+   * - R9
+     - medium
+     - With a 10 ps maximum step the inv_4 period spreads 2.3% over the option matrix, which sets a
+       6.9% drift limit.
+     - The maximum step is one fifth of the estimated stage delay, and the matrix uses one fifth
+       and one tenth.
+     - The step rule is built (judro.toml ``step_per_delay``). The study is not built yet
+       (``unbuilt:drift:repeatability``).
+   * - R10
+     - high
+     - An alpha-power fit is 16% off at (1.10 V, -40 C), so inv_4 would be dropped.
+     - Tensor-product cubic interpolation of log(d_stage), and at each point off the fit grid both
+       the ring and the fit are compared with direct runs.
+     - Not built yet (``unbuilt:sweep:fit_and_playback``).
+   * - R11
+     - high
+     - The model section reads 22 files, so a changed model file left the key unchanged, and
+       ``reset`` or a second ``source`` restored default options and 27 C without a word.
+     - The key hashes every file read, recursively, and every command of the run. The session
+       sends the whole option set and the temperature before every run and checks the temperature
+       in force.
+     - test_changed_included_model_file_misses, test_changed_option_misses,
+       test_temperature_survives_reset, test_wrong_temperature_in_force_fails.
+   * - R12
+     - medium
+     - Slopes of -0.002, 0 and +0.003 ps/C at 1.85, 1.90 and 1.95 V have no neighbouring pair of
+       opposite sign, so the finder reports no inversion where inv_4 flips.
+     - A slope smaller than its standard error counts as zero, and a run of zeros between opposite
+       signs is one inversion at its middle.
+     - Not built yet (``unbuilt:sweep:inversion_finder``).
+
+2. Cases from the second reading
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - A fault in nand2_1 is blamed on inv_4, because every ring holds nand2_1. Here the inv_4 ring
+       with every capacitor of nand2_1 scaled by 1000 fails at tt, 1.80 V, 25 C (its stage delays
+       add up to twice half the period), so inv_4 would be flagged. Run:
+       ``judro rings --cell inv_4 --point tt:1.8:25 --netlist COPY`` on the scaled copy.
+     - Drift builds every enable gate from the nand2_1 netlist frozen with the baseline and uses
+       the fresh netlist only for nand2_1's own stages and cell deck. The case becomes a fault.
+     - Not built yet (``unbuilt:drift:frozen_enable_gate``, ``unbuilt:fault:nand2_cap_x1000``).
+   * - S2
+     - high
+     - ss_as_tt moves inv_4's figures far past their limit (here d_stage 41.64 ps at ss against
+       34.25 ps at tt, +21.6%, at 1.80 V, 25 C), so the skip rule drops the inv_4 ring that every
+       ratio needs. Run: ``judro rings --cell inv_4 --point ss:1.8:25 --point tt:1.8:25``.
+     - The inv_4 ring always runs, and only the other cells' rings may be skipped. The ss_as_tt
+       test also requires the other cells' ratios in the report.
+     - Not built yet (``unbuilt:drift:inv_4_ring_always``).
+   * - S3
+     - medium
+     - Delay d0 + a(T - Tm)^2 at the eight swept temperatures has a least-squares slope of -33.97a
+       (standard error 19.62a) at Tm = 60 C and +10.03a (same error) at Tm = 38 C, worked out with
+       numpy's least squares on those eight points. A run of zeros at the end of the supply range
+       then reads as no inversion.
+     - A run of zero slopes at either end of the range is reported as an inversion possible from
+       that supply, unresolved, never as no inversion. Both ends get a test.
+     - Not built yet (``unbuilt:sweep:inversion_at_range_end``).
