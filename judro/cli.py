@@ -95,10 +95,15 @@ def command_rings(arguments):
     print(report.rings_table(config, corners, by_corner))
     failed = [result for result in results if "failed" in result]
     missed = [result for result in results if "failed" not in result and result["error_ratio"] > 1]
-    runs = sum(result.get("ring_runs", 0) for result in results if not result.get("cached"))
-    print(f"\n{len(results)} points, {len(failed)} failed, "
-          f"{sum(1 for r in results if r.get('cached'))} from the cache, "
-          f"{loads} model loads, {runs} ring runs, {elapsed:.1f} s")
+    counts = {
+        "points": len(results),
+        "failed": len(failed),
+        "cached": sum(1 for result in results if result.get("cached")),
+        "loads": loads,
+        "runs": sum(result.get("ring_runs", 0) for result in results if not result.get("cached")),
+    }
+    print(f"\n{counts['points']} points, {counts['failed']} failed, {counts['cached']} from the "
+          f"cache, {counts['loads']} model loads, {counts['runs']} ring runs, {elapsed:.1f} s")
     for result in failed:
         print(f"FAILED {result['cell']} {result['section']} {result['vdd']} V {result['temp']} C: "
               f"{result['failed']}")
@@ -107,7 +112,7 @@ def command_rings(arguments):
               f"d_stage {result['error_pct']:+.2f}% from the direct chain")
 
     if arguments.report:
-        text = report.rings_report(config, corners, by_corner, arguments.command_line, elapsed)
+        text = report.rings_report(config, corners, by_corner, arguments.command_line, elapsed, counts)
         Path(arguments.report).write_text(text)
         print(f"wrote {arguments.report}")
     return 1 if failed or missed else 0
