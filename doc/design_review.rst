@@ -2,9 +2,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the specification alone, and a second set
-of cases came from a reading of the plan and the specification. The table gives each failing
-case, its severity, the fix and what covers it. Figures quoted from the review came from the
+The tables keep the faults that the design review found in the plan (R1 to R12) and the cases of
+a second reading of the plan and the specification (S1 to S3). Each row gives the failing case,
+its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made reports/rings.md unless the
 row names another command. A finding whose part is not built yet names its row in
 signoff/pending.
