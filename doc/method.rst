@@ -130,3 +130,28 @@ The key holds the deck with every ``.include`` and ``.lib`` replaced by the dige
 reads, followed recursively through the model section, the ``save`` list, the commands of the run,
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
+
+6. Checks of the figures
+========================
+
+signoff runs Judro's own ring code, so each kind of reported figure is also checked outside it.
+The table lists the checks, all run by ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - check
+     - bound
+   * - d_direct rise and fall, T, t_nand2 and a middle stage, IDDA, IDDQ, Cs
+     - the same deck run again in batch ngspice, timed and averaged by its ``meas`` commands
+       (test_crosscheck.py, inv_4 at tt, 1.80 V, 25 C)
+     - 0.2% for delays, 0.1% for T, 0.5% for IDDA and Cs, 2% for IDDQ
+   * - d_ring, d_stage, Cs, Rsw
+     - hand calculation from the measured period, stage delays and currents of the same point
+       (test_figures_of_measured_inv_4_point_by_hand)
+     - 0.01%
+   * - every figure of a ring run
+     - synthetic waveforms with known rising and falling stage delays in both orders
+       (test_ring_measurement_on_synthetic_ring)
+     - exact to 0.1 fs

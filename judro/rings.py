@@ -301,7 +301,7 @@ class RingBench:
         self.session_factory = session_factory
         nodes = ring_nodes(config.ring.stages) + chain_nodes(config.ring)
         self.save = "save " + " ".join(f"v({node})" for node in nodes) + " vddr#branch"
-        code = [Path(__file__).with_name(name).read_text() for name in ("rings.py", "waveform.py")]
+        code = [Path(__file__).with_name(name).read_text() for name in ("rings.py", "session.py", "waveform.py")]
         self.base = {
             "deck": cache_module.resolved_digest(self.deck),
             "save": self.save,

@@ -107,9 +107,11 @@ class Session:
 
     def load(self, deck):
         deck = Path(deck).resolve()
+        title = deck.read_text().splitlines()[0].strip().lower()
         self.command(f"source {deck}")
-        if not self.ng.plot_names and not self.command("listing"):
-            raise SimulationError(f"ngspice loaded no circuit from {deck}", self.log_path)
+        current = [line for line in self.command("setcirc") if line.startswith("Current")]
+        if not current or current[0].split("\t")[-1].strip().lower() != title:
+            raise SimulationError(f"ngspice did not load the circuit of {deck}", self.log_path)
         self.loaded = deck
 
     def analysis(self, commands):

@@ -75,3 +75,10 @@ def test_odd_stage_count_fails(tmp_path):
     root = copy_config(tmp_path, lambda text: text.replace("like_stages       = 20", "like_stages       = 19"))
     with pytest.raises(config_module.ConfigError, match="even"):
         config_module.load(root)
+
+
+@pytest.mark.parametrize("text", ["tt:1.8", "tt:fast:25", ""])
+def test_garbled_point_fails(text):
+    from judro import cli
+    with pytest.raises(config_module.ConfigError):
+        cli._point_corner(text)

@@ -50,3 +50,9 @@ def test_unknown_vector_fails(session):
 def test_bad_command_fails(session):
     with pytest.raises(SimulationError):
         session.analysis(["option reltol=1e-4 temp=25", "tran 1p"])
+
+
+def test_deck_with_unknown_cell_fails(tmp_path):
+    found = Session(tmp_path)
+    with pytest.raises(SimulationError):
+        found.load(CASES / "unknown_cell.spice")
