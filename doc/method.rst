@@ -155,3 +155,18 @@ The table lists the checks, all run by ``make test``.
      - synthetic waveforms with known rising and falling stage delays in both orders
        (test_ring_measurement_on_synthetic_ring)
      - exact to 0.1 fs
+
+7. Rules for parts not built yet
+================================
+
+The rules below come from the cases of doc/design_review.rst, section 2, and bind the parts that
+are still listed in signoff/pending.
+
+* Drift builds the enable gate of every ring from the nand2_1 netlist stored with the baseline.
+  The fresh nand2_1 netlist serves only nand2_1's own ring stages and its cell deck, so a fault in
+  nand2_1 flags nand2_1 alone.
+* Drift always runs the inv_4 ring, even when inv_4's arc or pin figures already move past their
+  limits, because every other cell is compared as its ratio to inv_4. Only the rings of the other
+  cells may be skipped.
+* The inversion finder reports a run of zero slopes at either end of the supply range as an
+  inversion possible from that supply, unresolved, and never as no inversion.

@@ -171,7 +171,7 @@ def parser():
                               help="a point outside the corners, such as ss:1.8:25")
     rings_parser.add_argument("--netlist", action="append", metavar="FILE",
                               help="use this netlist in place of the committed one of its cell")
-    rings_parser.add_argument("--jobs", type=int, help="worker processes (default: cores)")
+    rings_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
     rings_parser.add_argument("--report", help="write the Markdown report here")
     rings_parser.set_defaults(run=command_rings)
 

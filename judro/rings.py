@@ -18,10 +18,8 @@ TEMPLATE = "decks/ring.spice"
 # Edges are timed at half the supply, the kit library's 50% thresholds.
 THRESHOLD = 0.5
 
-# The chain input and the enable rise after this delay, and the chain's stop
-# time and step start at judro.toml's chain_width_s and chain_step_s.
+# First edge of the chain input and of the enable
 START_S = 50e-12
-
 
 # In a steady ring the stage delays add up to half the period exactly; a
 # larger gap means an output edge was timed from the wrong input edge.
