@@ -3,7 +3,8 @@ Design review
 =============
 
 The tables keep the faults that the design review found in the plan (R1 to R12) and the cases of
-a second reading of the plan and the specification (S1 to S3). Each row gives the failing case,
+a second reading of the plan and the specification (S1 to S3), with one case found by a probe run
+while the first benches were built (S4). Each row gives the failing case,
 its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made reports/rings.md unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -147,3 +148,15 @@ signoff/pending.
      - A run of zero slopes at either end of the range is reported as an inversion possible from
        that supply, unresolved, never as no inversion. Both ends get a test.
      - Not built yet (``unbuilt:sweep:inversion_at_range_end``).
+   * - S4
+     - medium
+     - Magic's extraction adds junction areas and wiring capacitance that the kit's schematic
+       netlist lacks. At tt, 1.80 V, 25 C the direct stage delay of inv_4 is 33.97 ps extracted
+       against 26.52 ps on the schematic (+28%), nand2_1's 56.72 against 41.06 ps (+38%), and
+       inv_4's Cs 15.04 against 11.67 fF. Tables at light loads will sit far from the kit's, so the
+       kit median of 10% is at risk. Run: ``judro rings --cell inv_4 --cell nand2_1 --point
+       tt:1.8:25 --netlist`` with the kit's schematic netlist.
+     - The tables follow the extracted netlists and are never pulled toward the kit. The median is
+       taken over the whole grid, and a cell or corner that misses is left out of the library and
+       listed with its error.
+     - Not built yet (``unbuilt:liberty:kit_error_histograms`` and the corner rows).
