@@ -19,6 +19,7 @@ LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
 
+
 def _unquote(word):
     return shlex.split(word)[0] if word[:1] in "\"'" else word
 

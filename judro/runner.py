@@ -50,7 +50,7 @@ def ring_task(root, cell, section, points, netlists=None):
 
 
 def run_tasks(tasks, jobs=None):
-    """tasks: (root, cell, section, points); results in task order."""
+    """tasks: (root, cell, section, points, netlists); results in task order."""
     jobs = min(jobs or len(os.sched_getaffinity(0)), len(tasks)) or 1
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:

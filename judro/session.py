@@ -73,7 +73,6 @@ class Session:
         self.log_path = self.folder / "ngspice.log"
         self.log_path.write_text("")
         self.ng = _shared_class().new_instance()
-        self.version = str(self.ng.ngspice_version)
         self.loaded = None
         for line in INIT:
             self.command(line)
@@ -93,6 +92,7 @@ class Session:
     def command(self, text):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
         start = len(self.ng.lines)
+        # InSpice raises NameError when ngspice refuses a command outright.
         try:
             self.ng.exec_command(text)
             failed = None
