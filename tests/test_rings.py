@@ -158,10 +158,11 @@ def test_ring_deck_structure(config, tmp_path):
 class FakeSession:
     """Answers tran runs with synthetic waveforms of a ring with a set period."""
 
-    def __init__(self, ring_config, period, chain_edges=True):
+    def __init__(self, ring_config, period, chain_edges=True, chain_delay=None):
         self.ring = ring_config
         self.period = period
         self.chain_edges = chain_edges
+        self.chain_delay = chain_delay
         self.last = None
         self.trans = 0
         self.log_path = "fake.log"
@@ -184,6 +185,10 @@ class FakeSession:
         if self.last[-1] == "op":
             return {"vddr#branch": np.array([-1e-9])}
         stop = float(self.last[-1].split()[2])
+        if "v(c2)" in names and self.chain_delay:
+            width = float(next(text for text in self.last if "@vin" in text).split()[-3])
+            return synthetic.chain(self.chain_delay, 0.7 * self.chain_delay, 1.8,
+                                   self.ring.chain_stages, 50e-12, width, stop)
         if "v(c2)" in names:
             return synthetic.chain(40e-12, 28e-12, 1.8, self.ring.chain_stages, 50e-12, 500e-12,
                                    stop if self.chain_edges else 40e-12)
@@ -220,6 +225,23 @@ def test_ring_short_after_two_doublings_fails(config, tmp_path):
     with pytest.raises(rings.BenchError, match="after 2 doublings"):
         bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
     assert session.trans == 1 + 3
+
+
+# The chain's third stage sees both input edges once the pulse width W exceeds
+# 2 (rise + fall) - 40 ps, here 3.4 D - 40 ps, and W doubles from 1 ns up to
+# 64 ns on the sixth and last doubling.
+
+def test_chain_passing_on_its_last_doubling(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9, chain_delay=15e-9)
+    found = bench(config, tmp_path, session).chain(rings.Point(1.8, 25))
+    assert found["chain_runs"] == config.ring.chain_doublings + 1
+    assert found["d_direct"] == pytest.approx(0.85 * 15e-9, rel=1e-9)
+
+
+def test_chain_short_after_its_last_doubling(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9, chain_delay=20e-9)
+    with pytest.raises(rings.BenchError, match="after 6 doublings"):
+        bench(config, tmp_path, session).chain(rings.Point(1.8, 25))
 
 
 def test_chain_without_edges_fails_after_its_doublings(config, tmp_path):
