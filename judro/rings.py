@@ -205,8 +205,17 @@ def supply_commands(vdd):
     return [f"alter vddr dc = {number(vdd)}", f"alter vddc dc = {number(vdd)}"]
 
 
+def pulse(source, vdd, delay, slew, width, period):
+    return (f"alter @{source}[pulse] = [ 0 {number(vdd)} {number(delay)} {number(slew)} "
+            f"{number(slew)} {number(width)} {number(period)} ]")
+
+
 def held_low(source, vdd, slew):
-    return f"alter @{source}[pulse] = [ 0 {number(vdd)} 1 {number(slew)} {number(slew)} 1 2 ]"
+    return pulse(source, vdd, 1, slew, 1, 2)
+
+
+def transient(step, stop):
+    return f"tran {number(step)} {number(stop)} 0 {number(step)}"
 
 
 def chain_commands(config, point, width, step):
@@ -214,10 +223,9 @@ def chain_commands(config, point, width, step):
     stop = START_S + 2 * (width + slew)
     return supply_commands(point.vdd) + [
         held_low("ven", point.vdd, slew),
-        f"alter @vin[pulse] = [ 0 {number(point.vdd)} {number(START_S)} {number(slew)} "
-        f"{number(slew)} {number(width)} 1 ]",
+        pulse("vin", point.vdd, START_S, slew, width, 1),
         option_command(config, point.temp),
-        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+        transient(step, stop),
     ]
 
 
@@ -225,10 +233,9 @@ def ring_commands(config, point, stop, step):
     slew = config.ring.slew_s
     return supply_commands(point.vdd) + [
         held_low("vin", point.vdd, slew),
-        f"alter @ven[pulse] = [ 0 {number(point.vdd)} {number(START_S)} {number(slew)} "
-        f"{number(slew)} 1 2 ]",
+        pulse("ven", point.vdd, START_S, slew, 1, 2),
         option_command(config, point.temp),
-        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+        transient(step, stop),
     ]
 
 
