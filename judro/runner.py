@@ -30,7 +30,7 @@ def ring_task(root, cell, section, points, netlists=None):
     netlists = netlists or {}
     folder = config.root / "build" / "runs" / f"ring-{cell.short}-{section}"
     names = [cell.name] if cell.name == config.ring.enable_cell else [cell.name, config.ring.enable_cell]
-    paths = [netlists.get(name) or netlist_path(config, name) for name in names]
+    paths = list(dict.fromkeys(netlists.get(name) or netlist_path(config, name) for name in names))
     results = []
     bench = None
     for vdd, temp in points:
