@@ -9,9 +9,8 @@ import time
 from pathlib import Path
 
 from judro import config as config_module
-from judro import extract, kit, report
+from judro import extract, kit, report, rings
 from judro.cache import Cache
-from judro import rings
 from judro.rings import Point, RingBench
 
 
@@ -68,8 +67,10 @@ def command_rings(arguments):
 
     config = config_module.load(arguments.root)
     cells = _cells(config, arguments.cell)
-    corners = _corners(config, arguments.corner) if not arguments.point or arguments.corner else []
-    corners += [_point_corner(text) for text in arguments.point or []]
+    # Points given alone replace the corners of judro.toml.
+    points = [_point_corner(text) for text in arguments.point or []]
+    corners = _corners(config, arguments.corner) if arguments.corner or not points else []
+    corners += points
     netlists = {}
     for path in arguments.netlist or []:
         for name in rings.Netlists([path]):
@@ -92,7 +93,7 @@ def command_rings(arguments):
             if (corner.section, corner.vdd, corner.temp) == (result["section"], result["vdd"], result["temp"]):
                 by_corner.setdefault(corner.name, []).append(result)
 
-    print(report.rings_table(config, corners, by_corner))
+    print(report.rings_table(corners, by_corner))
     failed = [result for result in results if "failed" in result]
     missed = [result for result in results if "failed" not in result and result["error_ratio"] > 1]
     counts = {
@@ -140,9 +141,7 @@ def command_bench(arguments):
         if not path.is_file():
             raise SystemExit(f"judro bench: {path} not found")
 
-    paths = [netlist]
-    if cell.name != config.ring.enable_cell:
-        paths.append(extract.netlist_path(config, config.ring.enable_cell))
+    paths = rings.netlist_paths(config, cell.name, {cell.name: netlist})
     bench = RingBench(config, cell.name, paths, f'.include "{header.resolve()}"', folder,
                       Cache(config.root / "build" / "cache"), vdd=point.vdd)
     result = bench.measure(point)

@@ -44,7 +44,7 @@ def _table(corners, by_corner, titles, row):
     return "\n".join(lines)
 
 
-def rings_table(config, corners, by_corner):
+def rings_table(corners, by_corner):
     return _table(corners, by_corner, [title for title, *_ in COLUMNS], _row)
 
 
@@ -86,7 +86,7 @@ def rings_report(config, corners, by_corner, command, elapsed, counts):
         "error of d_stage against it. The bound is "
         f"{ring.error_pct:g}% or {ring.error_ps:g} ps, whichever is larger.",
         "",
-        rings_table(config, corners, by_corner),
+        rings_table(corners, by_corner),
         "",
         "## 2. Edge stages",
         "",

@@ -128,6 +128,14 @@ def like_stage(label, cell_name, ports, pins, node_in, node_out, supply):
     return instance(label, cell_name, ports, nodes)
 
 
+def netlist_paths(config, cell, replacements):
+    """Netlists of a ring's cells in order, each once: the committed netlist
+    unless replacements (cell name to path) names another."""
+    names = dict.fromkeys((cell, config.ring.enable_cell))
+    return list(dict.fromkeys(replacements.get(name) or extract.netlist_path(config, name)
+                              for name in names))
+
+
 def ring_nodes(stages):
     return [f"r{k}" for k in range(stages)]
 
@@ -289,14 +297,14 @@ def measure_ring(vectors, vdd, start, ring_config):
 class RingBench:
     """The ring and chain deck of one cell and model section, in one session."""
 
-    def __init__(self, config, cell, netlist_paths, models, folder, cache, vdd=1.8,
+    def __init__(self, config, cell, paths, models, folder, cache, vdd=1.8,
                  session_factory=Session, version=None):
         self.config = config
         self.cell = config.cell(cell)
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = cache
-        self.texts = Netlists(netlist_paths)
+        self.texts = Netlists(paths)
         for name in (self.cell.name, config.ring.enable_cell):
             if name not in self.texts:
                 raise BenchError(f"no netlist holds {name}")

@@ -10,8 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from judro import config as config_module
 from judro import kit
 from judro.cache import Cache
-from judro.extract import netlist_path
-from judro.rings import Point, RingBench
+from judro.rings import Point, RingBench, netlist_paths
 
 
 def models_line(config, section):
@@ -27,10 +26,8 @@ def ring_task(root, cell, section, points, netlists=None):
     """
     config = config_module.load(root)
     cell = config.cell(cell)
-    netlists = netlists or {}
     folder = config.root / "build" / "runs" / f"ring-{cell.short}-{section}"
-    names = [cell.name] if cell.name == config.ring.enable_cell else [cell.name, config.ring.enable_cell]
-    paths = list(dict.fromkeys(netlists.get(name) or netlist_path(config, name) for name in names))
+    paths = netlist_paths(config, cell.name, netlists or {})
     results = []
     bench = None
     for vdd, temp in points:
