@@ -1,4 +1,4 @@
-* Judro ring bench and direct chain: ${cell}
+* Judro ring bench and direct chain: ${cell}${variant}
 * ----------------------------------------------------------------------------
 * ring.spice  Ring oscillator and direct chain on separate supplies
 * ----------------------------------------------------------------------------
@@ -30,5 +30,10 @@ ${ring}
 * Direct chain: shaping stage and ${chain_stages} like stages
 * ----------------------------------------------------------------------------
 ${chain}
+
+* ----------------------------------------------------------------------------
+* Gate loads of the differencing pair
+* ----------------------------------------------------------------------------
+${loads}
 
 .end

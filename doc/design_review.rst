@@ -4,9 +4,9 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12) and the cases of
 a second reading of the plan and the specification (S1 to S3), with one case found by a probe run
-while the first benches were built (S4). Each row gives the failing case,
+while the first benches were built (S4) and the findings made while building (B1). Each row gives the failing case,
 its severity, the fix and what covers it. Figures quoted from the review came from the
-review's own runs. Figures marked "here" come from the run that made reports/rings.md unless the
+review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
 signoff/pending.
 
@@ -29,9 +29,9 @@ signoff/pending.
        stage gives 35.68 ps against 33.97 ps from the direct chain, 5.0% slow (here).
      - d_stage also removes the first two like stages, (T/2 - t_nand2 - t_1 - t_2 - t_last)/(2n - 3).
        Here it reads 34.25 ps, +0.83%.
-     - ``judro rings`` at the three corners in CI; the signoff rows ``inv_4_stage_error`` and
-       ``nand2_1_stage_error``; test_ring_measurement_on_synthetic_ring. The other four cells wait
-       for their rings (``unbuilt:rings:*``).
+     - ``judro rings`` at the three corners in CI; the signoff rows ``CELL_stage_error`` of the six
+       rings and ``pair_loaded_stage_error``; test_ring_measurement_on_synthetic_ring. Here every
+       ring agrees with its direct chain within 1.12% at the three corners.
    * - R2
      - high
      - ss_as_tt moves inv_4 by 21% and the ratios of several cells by whole percent, so several
@@ -51,8 +51,11 @@ signoff/pending.
    * - R4
      - medium
      - The load nfet on the 20 like stages only, divided by N = 21, reads 0.31 fF short at 1.95 V.
-     - The load nfet hangs on all N outputs, the enable gate's included.
-     - Not built yet (``unbuilt:rings:differencing_pair``, ``unbuilt:rings:nfet_charge``).
+     - The load nfet hangs on all N outputs, the enable gate's included. Here Cg from the pair is
+       6.298, 5.943 and 6.411 fF against 6.331, 5.908 and 6.471 fF from the charge run at tt,
+       ss and ff, so the largest difference is 0.060 fF.
+     - The signoff row ``pair_cg_error`` (at most 0.3 fF) at the three corners;
+       test_loaded_deck_puts_one_gate_on_every_stage_output.
    * - R5
      - medium
      - nand4_1 leakage is 0.061 pW at gmin 1e-15 and 3.37 pW at 1e-12, and signoff simulates with
@@ -65,7 +68,7 @@ signoff/pending.
        checkerboard playback alone would take 59 to 118 min on two cores.
      - Rings are priced in periods with a step that follows the stage delay. CI runs a fixed
        sample, and the full grid runs in ``judro sweep``.
-     - Pricing in periods is built (section 2 of doc/method.rst). The sweep is not built yet
+     - Pricing in periods is built (section 2 of the method datasheet). The sweep is not built yet
        (``unbuilt:sweep:grid``).
    * - R7
      - high
@@ -160,3 +163,25 @@ signoff/pending.
        taken over the whole grid, and a cell or corner that misses is left out of the library and
        listed with its error.
      - Not built yet (``unbuilt:liberty:kit_error_histograms`` and the corner rows).
+
+3. Findings while building
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - B1
+     - medium
+     - A second deck loaded into the same libngspice loads the models ever more slowly. The same
+       inv_4 ring deck loaded three times in one process took 8, 22 and 39 s. The pair bench loads
+       three decks, and the unit tests loaded three, so the tests took 120 s where 45 s suffice.
+     - Every deck runs in a worker process of its own. The pair bench runs its reference ring,
+       loaded ring and charge run as three processes, and the tests run each deck on the kit's
+       models through one isolated process.
+     - The CI time of .ci/run; ``runner.run_tasks`` and ``runner.isolated``.

@@ -17,37 +17,40 @@ tied to the level that makes the stage inverting. The table gives the configurat
      - switching input
      - tied high
      - tied low
-     - ring built
+     - role
    * - inv_4
      - A
      -
      -
-     - yes (canonical reference)
+     - canonical reference, differencing pair
    * - nand2_1
      - B
      - A
      -
-     - yes
+     - enable gate, cell under test
    * - nand4_1
      - top of the nfet stack, read from the netlist (A)
      - B C D
      -
-     - no
+     - cell under test
    * - o21ai_2
      - A1
      - B1
      - A2
-     - no
+     - cell under test
    * - mux2i_1
      - A0
      -
      - S A1
-     - no
+     - cell under test
    * - xnor2_1
      - A
      -
      - B
-     - no
+     - cell under test
+
+The top of nand4_1's nfet stack is the input whose nfet has its drain or source on Y. It is found
+in the extracted netlist, and a netlist with no such nfet, or with more than one, fails.
 
 The direct chain sits in the same deck on its own supply. A ramp drives one shaping stage and then
 five like stages, and the third of the five is measured, so it sees the input slew and load of a
@@ -76,6 +79,10 @@ Every run is limited by counts. The table gives the limits.
      - 50 ps + 2 (W + 20 ps), W = 1 ns
      - 2 ps
      - W and the step doubled, at most 6 times
+   * - chain, 5 fF added
+     - as the chain
+     - as the chain
+     - as the chain
    * - ring
      - 50 ps + 7 T_est, T_est = 2 N d_direct x 1.15
      - d_direct / 5
@@ -84,6 +91,14 @@ Every run is limited by counts. The table gives the limits.
      - operating point, enable low
      -
      -
+   * - gate charge (pair only)
+     - 50 ps + 1 ns ramp + 0.5 ns settling
+     - 2 ps
+     - fails
+
+Each deck runs in its own worker process. A second deck loaded into the same libngspice loads
+the models ever more slowly (8 s, then 22 s, then 39 s for the same ring deck), so no process
+loads two.
 
 The ring's stop time holds two start-up periods, four measured periods and one period of slack,
 because the first measured edge can come up to a period after the start-up ends. A run that still
@@ -115,14 +130,41 @@ current at the operating point with the enable input low, which holds one of the
 static states. The wells and the tied inputs are on the ring supply, and the chain draws from its
 own.
 
-4. Limits
+The direct chain runs a second time with 5 fF added at the output of its measured stage, which is
+the loaded-minus-unloaded experiment of Figure 18(a) of the paper. The growth of that stage's
+delay over the added capacitance is a second estimate of Rsw. It is smaller than d_stage/Cs,
+because part of the stage delay is set by the input slew whatever the load, and both are reported
+with their ratio.
+
+4. Differencing pair
+====================
+
+The pair follows Figures 4(a) and 4(b) of the paper. The reference ring is the inv_4 ring. The
+loaded ring is the same ring with the gate of one sky130_fd_pr__nfet_01v8 (W = 1 um, L = 1 um) on
+every one of its N = 21 stage outputs, the enable gate's included, and with source, drain and body
+on ground. Its direct chain carries the same loads on every output. The gate capacitance of the
+load device over the full swing is
+
+.. code-block:: text
+
+   Cg = Cs(loaded) - Cs(reference)
+
+The direct reference ramps the gate of the same device alone from 0 to Vdd in 1 ns, with source,
+drain and body on ground, and integrates the gate current over the ramp and 0.5 ns of settling.
+Cg(direct) is that charge over Vdd. The run fails when the gate does not reach Vdd, when the run
+ends early, or when the current left at its end exceeds 0.1% of the mean ramp current. Ramps of
+0.5 ns to 2 ns with steps of 1 ps to 4 ps agree within 0.002 fF at the three corners.
+
+5. Limits
 =========
 
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
 every corner where both are run. signoff holds this as ``stage_error``, the distance divided by
-the bound, with a maximum of 1. Cs and Rsw must be positive.
+the bound, with a maximum of 1, for the six rings and the loaded ring. Cs and Rsw must be
+positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
+specification, at the three corners (``pair_cg_error``).
 
-5. Cache
+6. Cache
 ========
 
 Every chain result and every ring result is stored in build/cache/ under the SHA-256 of a key.
@@ -131,7 +173,7 @@ reads, followed recursively through the model section, the ``save`` list, the co
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
 
-6. Checks of the figures
+7. Checks of the figures
 ========================
 
 signoff runs Judro's own ring code, so each kind of reported figure is also checked outside it.
@@ -155,11 +197,28 @@ The table lists the checks, all run by ``make test``.
      - synthetic waveforms with known rising and falling stage delays in both orders
        (test_ring_measurement_on_synthetic_ring)
      - exact to 0.1 fs
+   * - Cs of inv_4
+     - hand sum of the extracted wiring and the BSIM4 capacitances at the operating point, at tt,
+       1.80 V, 25 C (test_hand_sum_of_inv_4_ring, and section 5 of the ring report)
+     - 0.75 to 1.05 of the ring's Cs
+   * - Rsw from the added load
+     - the bench on synthetic chains whose measured stage slows by 2 kohm times the added load
+       (test_bench_reports_added_load_rsw), and the arithmetic against a hand calculation with unequal
+       loads in both orders
+     - 1e-6
+   * - Cg(direct)
+     - a linear capacitor in the same deck read back at 1.2 V and 1.8 V
+       (test_capacitor_read_back), and the nfet at tt over three ramps and steps
+       (test_nfet_gate_capacitance_at_tt)
+     - 1%, and 0.02 fF between ramps
+   * - Cg from the pair
+     - Cg(direct) at the three corners (signoff ``pair_cg_error``)
+     - 0.3 fF
 
-7. Rules for parts not built yet
+8. Rules for parts not built yet
 ================================
 
-The rules below come from the cases of doc/design_review.rst, section 2, and bind the parts that
+The rules below come from the cases of the design review, section 2, and bind the parts that
 are still listed in signoff/pending.
 
 * Drift builds the enable gate of every ring from the nand2_1 netlist stored with the baseline.

@@ -58,8 +58,56 @@ def _point_corner(text):
         vdd, temp = float(vdd), float(temp)
     except ValueError:
         raise config_module.ConfigError(f"--point takes SECTION:VDD:TEMP, not {text}") from None
-    label = f"{section}_{temp:g}C_{vdd:g}V".replace("-", "n")
-    return config_module.Corner(label, section, vdd, temp)
+    return config_module.Corner(config_module.corner_name(section, vdd, temp), section, vdd, temp)
+
+
+def _replacements(config, paths):
+    """Cell name to replacement netlist; a file that replaces no cell of
+    judro.toml is an error, because the committed netlist would run instead."""
+    known = {cell.name for cell in config.cells}
+    netlists = {}
+    for path in paths:
+        try:
+            found = [name for name in rings.Netlists([path]) if name in known]
+        except rings.BenchError as error:
+            raise config_module.ConfigError(f"--netlist: {error}") from None
+        if not found:
+            raise config_module.ConfigError(f"--netlist {path}: holds no subcircuit of a cell in judro.toml")
+        for name in found:
+            netlists[name] = str(Path(path).resolve())
+    return netlists
+
+
+def _key(result):
+    return (result["section"], result["vdd"], result["temp"])
+
+
+def _pair_rows(config, corners, results):
+    """Cg of the differencing pair per corner from the reference ring, the
+    loaded ring and the charge run."""
+    rows = {}
+    for corner in corners:
+        key = (corner.section, corner.vdd, corner.temp)
+        found = {}
+        for result in results:
+            if _key(result) != key:
+                continue
+            if result.get("charge"):
+                found["charge"] = result
+            elif result["cell"] == config.pair.cell:
+                found["loaded" if result.get("loaded") else "reference"] = result
+        if len(found) < 3:
+            continue
+        failed = [f"{name}: {result['failed']}" for name, result in found.items() if "failed" in result]
+        if failed:
+            rows[corner.name] = {"failed": "; ".join(failed)}
+            continue
+        try:
+            rows[corner.name] = rings.pair_figures(found["reference"]["cs"], found["loaded"]["cs"],
+                                                   found["charge"]["cg_direct"], config.pair.bound_ff * 1e-15)
+        except rings.waveform.MeasureError as error:
+            rows[corner.name] = {"failed": str(error)}
+    return rows
 
 
 def command_rings(arguments):
@@ -71,15 +119,17 @@ def command_rings(arguments):
     points = [_point_corner(text) for text in arguments.point or []]
     corners = _corners(config, arguments.corner) if arguments.corner or not points else []
     corners += points
-    netlists = {}
-    for path in arguments.netlist or []:
-        for name in rings.Netlists([path]):
-            netlists[name] = str(Path(path).resolve())
+    netlists = _replacements(config, arguments.netlist or [])
+    root = str(config.root)
+    pair = config.pair.cell in {cell.name for cell in cells} and not arguments.no_pair
     tasks = []
-    for cell in cells:
-        for section in dict.fromkeys(corner.section for corner in corners):
-            points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section]
-            tasks.append((str(config.root), cell.name, section, points, netlists))
+    for section in dict.fromkeys(corner.section for corner in corners):
+        section_points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section]
+        for cell in cells:
+            tasks.append(("ring", (root, cell.name, section, section_points, netlists)))
+        if pair:
+            tasks.append(("ring", (root, config.pair.cell, section, section_points, netlists, True)))
+            tasks.append(("charge", (root, section, section_points)))
 
     began = time.monotonic()
     task_results = run_tasks(tasks, arguments.jobs)
@@ -87,36 +137,60 @@ def command_rings(arguments):
     results = [result for found in task_results for result in found]
     loads = sum(any(not result.get("cached", False) for result in found) for found in task_results)
 
+    ring_results = [result for result in results if not result.get("charge")]
     by_corner = {}
-    for result in results:
+    for result in ring_results:
         for corner in corners:
-            if (corner.section, corner.vdd, corner.temp) == (result["section"], result["vdd"], result["temp"]):
+            if (corner.section, corner.vdd, corner.temp) == _key(result):
                 by_corner.setdefault(corner.name, []).append(result)
+    pair_rows = _pair_rows(config, corners, results) if pair else {}
 
     print(report.rings_table(corners, by_corner))
+    if pair:
+        print()
+        print(report.pair_table(corners, pair_rows, config.pair))
     failed = [result for result in results if "failed" in result]
-    missed = [result for result in results if "failed" not in result and result["error_ratio"] > 1]
+    missed = [result for result in ring_results if "failed" not in result and result["error_ratio"] > 1]
+    pair_failed = {name: row for name, row in pair_rows.items() if "failed" in row or row["error_share"] > 1}
     counts = {
-        "points": len(results),
+        "points": len(ring_results),
         "failed": len(failed),
-        "cached": sum(1 for result in results if result.get("cached")),
+        "cached": sum(1 for result in ring_results if result.get("cached")),
         "loads": loads,
         "runs": sum(result.get("ring_runs", 0) for result in results if not result.get("cached")),
     }
-    print(f"\n{counts['points']} points, {counts['failed']} failed, {counts['cached']} from the "
+    print(f"\n{counts['points']} ring points, {counts['failed']} failed, {counts['cached']} from the "
           f"cache, {counts['loads']} model loads, {counts['runs']} ring runs, {elapsed:.1f} s")
     for result in failed:
         print(f"FAILED {result['cell']} {result['section']} {result['vdd']} V {result['temp']} C: "
               f"{result['failed']}")
     for result in missed:
-        print(f"MISSED {result['cell']} {result['section']} {result['vdd']} V {result['temp']} C: "
+        print(f"MISSED {report.cell_label(result)} {result['section']} {result['vdd']} V {result['temp']} C: "
               f"d_stage {result['error_pct']:+.2f}% from the direct chain")
+    for name, row in pair_failed.items():
+        reason = row.get("failed") or f"Cg {row['cg_error'] * 1e15:+.3f} fF from the charge run"
+        print(f"MISSED differencing pair {name}: {reason}")
 
     if arguments.report:
-        text = report.rings_report(config, corners, by_corner, arguments.command_line, elapsed, counts)
+        hand = _hand_check(config, arguments) if pair and not arguments.netlist else None
+        text = report.rings_report(config, corners, by_corner, pair_rows, hand,
+                                   arguments.command_line, elapsed, counts)
         Path(arguments.report).write_text(text)
         print(f"wrote {arguments.report}")
-    return 1 if failed or missed else 0
+    return 1 if failed or missed or pair_failed else 0
+
+
+def _hand_check(config, arguments):
+    """Hand sum of inv_4's switched capacitance at tt, 1.80 V, 25 C."""
+    from judro import handcheck
+    from judro.runner import models_line
+
+    cell = config.pair.cell
+    bench = RingBench(config, cell, rings.netlist_paths(config, cell, {}), models_line(config, "tt"),
+                      config.root / "build" / "runs" / "handcheck-tt", Cache(config.root / "build" / "cache"))
+    found = handcheck.hand_check(bench, Point(1.8, 25.0))
+    found["section"] = "tt"
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +206,7 @@ def _environment(name):
 
 def command_bench(arguments):
     config = config_module.load(arguments.root)
-    cell = config.cell(arguments.cell)
+    cell = config.cell(config.pair.cell if arguments.pair else arguments.cell)
     header = Path(_environment("SIGNOFF_HEADER"))
     netlist = Path(_environment("SIGNOFF_NETLIST"))
     folder = Path(_environment("SIGNOFF_DIR"))
@@ -142,10 +216,34 @@ def command_bench(arguments):
             raise SystemExit(f"judro bench: {path} not found")
 
     paths = rings.netlist_paths(config, cell.name, {cell.name: netlist})
-    bench = RingBench(config, cell.name, paths, f'.include "{header.resolve()}"', folder,
-                      Cache(config.root / "build" / "cache"), vdd=point.vdd)
-    result = bench.measure(point)
-    print(report.bench_lines(result))
+    models = f'.include "{header.resolve()}"'
+    cache = Cache(config.root / "build" / "cache")
+    if not arguments.pair:
+        result = RingBench(config, cell.name, paths, models, folder, cache, vdd=point.vdd).measure(point)
+        print(report.bench_lines(result))
+        return 0
+
+    from judro.runner import run_tasks
+
+    # The three decks run in their own processes, in parallel.
+    root = str(config.root)
+    points = [(point.vdd, point.temp)]
+    common = {"models": models, "cache": str(config.root / "build" / "cache")}
+    found = run_tasks([
+        ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}),
+         dict(common, folder=str(folder / "reference"))),
+        ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}, True),
+         dict(common, folder=str(folder / "loaded"))),
+        ("charge", (root, "signoff", points), dict(common, folder=str(folder / "charge"))),
+    ], jobs=3)
+    reference, loaded, direct = (results[0] for results in found)
+    failed = [f"{result['cell']}: {result['failed']}" for result in (reference, loaded, direct)
+              if "failed" in result]
+    if failed:
+        raise SystemExit("judro bench --pair: " + "; ".join(failed))
+    figures = rings.pair_figures(reference["cs"], loaded["cs"], direct["cg_direct"],
+                                 config.pair.bound_ff * 1e-15)
+    print(report.pair_bench_lines(reference, loaded, figures))
     return 0
 
 
@@ -171,11 +269,15 @@ def parser():
     rings_parser.add_argument("--netlist", action="append", metavar="FILE",
                               help="use this netlist in place of the committed one of its cell")
     rings_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    rings_parser.add_argument("--no-pair", action="store_true",
+                              help="leave out the differencing pair and its charge run")
     rings_parser.add_argument("--report", help="write the Markdown report here")
     rings_parser.set_defaults(run=command_rings)
 
     bench_parser = commands.add_parser("bench", help="one ring bench under signoff")
-    bench_parser.add_argument("--cell", required=True)
+    choice = bench_parser.add_mutually_exclusive_group(required=True)
+    choice.add_argument("--cell", help="the cell's ring")
+    choice.add_argument("--pair", action="store_true", help="the differencing pair and its charge run")
     bench_parser.set_defaults(run=command_bench)
     return top
 

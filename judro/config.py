@@ -33,6 +33,16 @@ class Corner:
     temp: float
 
 
+def corner_name(section, vdd, temp):
+    """A point named as the kit names its corners, such as tt_n40C_1v60."""
+    # Positive temperatures take three digits and negative ones two after
+    # the n, as in tt_025C_1v80 and ss_n40C_1v60.
+    width = 2 if temp < 0 else 3
+    degrees = f"{abs(temp):0{width}.0f}" if float(temp).is_integer() else f"{abs(temp):g}".replace(".", "p")
+    volts = f"{vdd:.2f}" if round(vdd, 2) == vdd else f"{vdd:g}"
+    return f"{section}_{'n' if temp < 0 else ''}{degrees}C_{volts.replace('.', 'v')}"
+
+
 @dataclass(frozen=True)
 class RingConfig:
     like_stages: int
@@ -52,10 +62,27 @@ class RingConfig:
     slew_s: float
     error_pct: float
     error_ps: float
+    added_load_f: float
 
     @property
     def stages(self):
         return self.like_stages + 1
+
+
+@dataclass(frozen=True)
+class PairConfig:
+    cell: str
+    model: str
+    w_um: float
+    l_um: float
+    ramp_s: float
+    settle_s: float
+    step_s: float
+    bound_ff: float
+
+    def load_line(self, label, node):
+        # Drain, gate, source and body; only the gate moves.
+        return f"xl{label} 0 {node} 0 0 {self.model} w={self.w_um:g} l={self.l_um:g}"
 
 
 @dataclass(frozen=True)
@@ -66,6 +93,7 @@ class Config:
     models: str
     spice: dict
     ring: RingConfig
+    pair: PairConfig
     cells: tuple
     corners: tuple
     raw: dict = field(repr=False, compare=False)
@@ -126,6 +154,16 @@ def load(root="."):
         raise ConfigError("[ring]: like_stages must be even, so the ring inverts")
     if not 1 < ring.measured_stage < ring.chain_stages:
         raise ConfigError("[ring]: measured_stage must lie inside the chain")
+    if ring.added_load_f <= 0:
+        raise ConfigError("[ring]: added_load_f must be positive")
+
+    try:
+        pair = PairConfig(**_require(raw, "pair", "judro.toml"))
+    except TypeError as error:
+        raise ConfigError(f"[pair]: {error}") from error
+    for key in ("w_um", "l_um", "ramp_s", "settle_s", "step_s", "bound_ff"):
+        if not getattr(pair, key) > 0:
+            raise ConfigError(f"[pair]: {key} must be positive")
 
     cells = []
     for entry in _require(raw, "cell", "judro.toml"):
@@ -155,6 +193,7 @@ def load(root="."):
         models=_require(kit, "models", "[kit]"),
         spice={key: spice[key] for key in SPICE_KEYS},
         ring=ring,
+        pair=pair,
         cells=tuple(cells),
         corners=tuple(corners),
         raw=raw,

@@ -84,6 +84,37 @@ def ring_figures(period, delays, idda, iddq, vdd, like_stages):
     }
 
 
+def added_load_rsw(first, second):
+    """Switching resistance from two direct runs that differ only in the
+    capacitance added at the measured stage's output (Figure 18(a) of the
+    paper). Each argument is (added capacitance, stage delay)."""
+    for capacitance, delay in (first, second):
+        if not (capacitance >= 0 and delay > 0):
+            raise waveform.MeasureError(f"added load {capacitance!r} F with delay {delay!r} s "
+                                        "is not a valid run")
+    (low_c, low_d), (high_c, high_d) = sorted((first, second))
+    if high_c - low_c <= 0:
+        raise waveform.MeasureError("the two runs carry the same added load")
+    if high_d <= low_d:
+        raise waveform.MeasureError(f"stage delay did not grow with the added load "
+                                    f"({low_d:.4g} s at {low_c:.4g} F, {high_d:.4g} s at {high_c:.4g} F)")
+    return (high_d - low_d) / (high_c - low_c)
+
+
+def pair_figures(reference_cs, loaded_cs, cg_direct, bound_f):
+    """Gate capacitance of the load nfet from the differencing pair, against
+    the direct charge run; error_share is the distance over the bound."""
+    if not (reference_cs > 0 and loaded_cs > 0 and cg_direct > 0 and bound_f > 0):
+        raise waveform.MeasureError("pair figures need positive capacitances and bound")
+    cg_ring = loaded_cs - reference_cs
+    if cg_ring <= 0:
+        raise waveform.MeasureError(f"loaded ring switches {loaded_cs:.4g} F, not more than the "
+                                    f"reference ring's {reference_cs:.4g} F")
+    error = cg_ring - cg_direct
+    return {"cg_ring": cg_ring, "cg_direct": cg_direct, "cg_error": error,
+            "error_share": abs(error) / bound_f}
+
+
 def stage_error(d_stage, d_direct, limit_pct, limit_ps):
     """Distance of the ring's stage delay from the direct run, as a share of
     the bound (5% or 2 ps, whichever is larger); 1 is the limit."""
@@ -144,7 +175,13 @@ def chain_nodes(ring_config):
     return [f"c{k}" for k in range(ring_config.chain_stages + 1)]
 
 
-def build_deck(config, cell, texts, models, vdd, root):
+def load_lines(pair, nodes):
+    if pair is None:
+        return "* none"
+    return "\n".join(pair.load_line(node, node) for node in nodes)
+
+
+def build_deck(config, cell, texts, models, vdd, root, loaded=False):
     ring = config.ring
     enable = config.cell(ring.enable_cell)
     cell_ports = extract.subckt_ports(texts[cell.name], cell.name)
@@ -163,10 +200,12 @@ def build_deck(config, cell, texts, models, vdd, root):
     chain_lines = [like_stage("c0", cell.name, cell_ports, pins, "cin", chain[0], "vddc")]
     for k in range(1, len(chain)):
         chain_lines.append(like_stage(f"c{k}", cell.name, cell_ports, pins, chain[k - 1], chain[k], "vddc"))
+    chain_lines.append(f"cadd {chain[ring.measured_stage]} 0 0")
 
     template = string.Template((Path(root) / TEMPLATE).read_text())
     return template.substitute(
         cell=cell.name,
+        variant=" with gate loads" if loaded else "",
         models=models,
         netlists="\n".join(f'.include "{path}"' for path in texts.paths),
         vdd=number(vdd),
@@ -175,6 +214,7 @@ def build_deck(config, cell, texts, models, vdd, root):
         chain_stages=ring.chain_stages,
         ring="\n".join(ring_lines),
         chain="\n".join(chain_lines),
+        loads=load_lines(config.pair if loaded else None, nodes + chain),
     )
 
 
@@ -226,10 +266,11 @@ def transient(step, stop):
     return f"tran {number(step)} {number(stop)} 0 {number(step)}"
 
 
-def chain_commands(config, point, width, step):
+def chain_commands(config, point, width, step, added=0.0):
     slew = config.ring.slew_s
     stop = START_S + 2 * (width + slew)
     return supply_commands(point.vdd) + [
+        f"alter cadd = {number(added)}",
         held_low("ven", point.vdd, slew),
         pulse("vin", point.vdd, START_S, slew, width, 1),
         option_command(config, point.temp),
@@ -298,9 +339,12 @@ class RingBench:
     """The ring and chain deck of one cell and model section, in one session."""
 
     def __init__(self, config, cell, paths, models, folder, cache, vdd=1.8,
-                 session_factory=Session, version=None):
+                 session_factory=Session, version=None, loaded=False):
         self.config = config
         self.cell = config.cell(cell)
+        self.loaded = loaded
+        if loaded and self.cell.name != config.pair.cell:
+            raise BenchError(f"gate loads belong on the {config.pair.cell} ring, not {self.cell.name}")
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = cache
@@ -309,7 +353,7 @@ class RingBench:
             if name not in self.texts:
                 raise BenchError(f"no netlist holds {name}")
         self.deck = self.folder / "ring.spice"
-        self.deck.write_text(build_deck(config, self.cell, self.texts, models, vdd, config.root))
+        self.deck.write_text(build_deck(config, self.cell, self.texts, models, vdd, config.root, loaded))
         self.session = None
         self.session_factory = session_factory
         nodes = ring_nodes(config.ring.stages) + chain_nodes(config.ring)
@@ -351,14 +395,14 @@ class RingBench:
     # Direct chain
     # ------------------------------------------------------------------------
 
-    def chain(self, point):
+    def chain(self, point, added=0.0):
         ring = self.config.ring
-        first = chain_commands(self.config, point, ring.chain_width_s, ring.chain_step_s)
+        first = chain_commands(self.config, point, ring.chain_width_s, ring.chain_step_s, added)
 
         def compute():
             width, step = ring.chain_width_s, ring.chain_step_s
             for attempt in range(ring.chain_doublings + 1):
-                commands = chain_commands(self.config, point, width, step)
+                commands = chain_commands(self.config, point, width, step, added)
                 self._run(commands, point)
                 vectors = self.session.vectors(["time", f"v(c{ring.measured_stage - 1})",
                                                 f"v(c{ring.measured_stage})"])
@@ -415,10 +459,15 @@ class RingBench:
             return figures
 
         figures = self._cached(first, compute)
-        result = {"cell": self.cell.name, "vdd": point.vdd, "temp": point.temp}
+        added = self.chain(point, ring.added_load_f)
+        result = {"cell": self.cell.name, "loaded": self.loaded, "vdd": point.vdd, "temp": point.temp}
         result.update({key: direct[key] for key in ("d_direct", "d_direct_rise", "d_direct_fall", "chain_runs")})
         result.update({key: value for key, value in figures.items() if key != "cached"})
-        result["cached"] = figures["cached"] and direct["cached"]
+        result["cached"] = figures["cached"] and direct["cached"] and added["cached"]
+        result["added_load"] = ring.added_load_f
+        result["d_added"] = added["d_direct"]
+        result["rsw_added"] = added_load_rsw((0.0, direct["d_direct"]), (ring.added_load_f, added["d_direct"]))
+        result["rsw_ratio"] = result["rsw"] / result["rsw_added"]
         result["error_ratio"] = stage_error(result["d_stage"], result["d_direct"],
                                             ring.error_pct, ring.error_ps)
         result["error_pct"] = 100 * (result["d_stage"] - result["d_direct"]) / result["d_direct"]

@@ -5,6 +5,7 @@
 import multiprocessing
 import os
 import traceback
+from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
 
 from judro import config as config_module
@@ -19,37 +20,83 @@ def models_line(config, section):
     return f'.lib "{path}" {section}'
 
 
-def ring_task(root, cell, section, points, netlists=None):
-    """Measure one cell's ring at the points of one model section.
-
-    netlists maps a cell name to a netlist used in place of the committed one.
-    """
-    config = config_module.load(root)
-    cell = config.cell(cell)
-    folder = config.root / "build" / "runs" / f"ring-{cell.short}-{section}"
-    paths = netlist_paths(config, cell.name, netlists or {})
+def _measure_points(make_bench, points, section, identity):
     results = []
     bench = None
     for vdd, temp in points:
-        point = Point(vdd, temp)
         try:
             if bench is None:
-                bench = RingBench(config, cell.name, paths, models_line(config, section), folder,
-                                  Cache(config.root / "build" / "cache"), vdd=vdd)
-            result = bench.measure(point)
+                bench = make_bench(vdd)
+            result = bench.measure(Point(vdd, temp))
         except Exception as error:
-            result = {"cell": cell.name, "vdd": vdd, "temp": temp,
-                      "failed": f"{type(error).__name__}: {error}",
+            result = {"vdd": vdd, "temp": temp, "failed": f"{type(error).__name__}: {error}",
                       "trace": traceback.format_exc(limit=3)}
-        result["section"] = section
+        result.update(identity, section=section)
         results.append(result)
     return results
 
 
+def _setting(config, section, models, folder, cache, name):
+    models = models or models_line(config, section)
+    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{section}"
+    cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
+    return models, folder, cache
+
+
+def ring_task(root, cell, section, points, netlists=None, loaded=False, models=None,
+              folder=None, cache=None):
+    """Measure one cell's ring at the points of one model section.
+
+    netlists maps a cell name to a netlist used in place of the committed one,
+    and models, folder and cache replace the section's model line, the run
+    folder and the cache folder.
+    """
+    config = config_module.load(root)
+    cell = config.cell(cell)
+    name = f"ring-{cell.short}" + ("-loaded" if loaded else "")
+    models, folder, cache = _setting(config, section, models, folder, cache, name)
+    paths = netlist_paths(config, cell.name, netlists or {})
+
+    def make_bench(vdd):
+        return RingBench(config, cell.name, paths, models, folder, cache, vdd=vdd, loaded=loaded)
+
+    return _measure_points(make_bench, points, section, {"cell": cell.name, "loaded": loaded})
+
+
+def charge_task(root, section, points, models=None, folder=None, cache=None):
+    """Direct gate charge of the pair's load nfet at the points of one section."""
+    from judro.charge import ChargeBench
+
+    config = config_module.load(root)
+    models, folder, cache = _setting(config, section, models, folder, cache, "charge")
+
+    def make_bench(vdd):
+        return ChargeBench(config, models, folder, cache, vdd=vdd)
+
+    return _measure_points(make_bench, points, section, {"cell": config.pair.model, "charge": True})
+
+
+TASKS = {"ring": ring_task, "charge": charge_task}
+
+
 def run_tasks(tasks, jobs=None):
-    """tasks: (root, cell, section, points, netlists); results in task order."""
+    """tasks: (kind, arguments) or (kind, arguments, keywords) with kind a key
+    of TASKS; results in task order.
+
+    Every task runs in a fresh process, because a second deck loaded into one
+    libngspice loads the models ever more slowly (8 s, then 22 s, then 39 s
+    for the same ring deck).
+    """
     jobs = min(jobs or len(os.sched_getaffinity(0)), len(tasks)) or 1
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [pool.submit(ring_task, *task) for task in tasks]
+        futures = [pool.submit(TASKS[task[0]], *task[1], **(task[2] if len(task) > 2 else {}))
+                   for task in tasks]
         return [future.result() for future in futures]
+
+
+def isolated(function, *arguments, **keywords):
+    """Run one module-level function in a fresh process and return its result."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        return pool.submit(function, *arguments, **keywords).result()

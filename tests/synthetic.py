@@ -45,17 +45,19 @@ def ring(rise, fall, vdd, start, stop, idda_mean, iddq, period):
     return vectors
 
 
-def chain(rise, fall, vdd, stages, start, width, stop):
-    """Chain nodes c0..c<stages>; c0 is the shaping stage output."""
+def chain(rise, fall, vdd, stages, start, width, stop, measured=None, extra=0.0):
+    """Chain nodes c0..c<stages>; c0 is the shaping stage output, and stage
+    measured is slower by extra on both edges."""
     time = np.arange(0.0, stop, STEP)
     vectors = {"time": time}
     input_edges = [(start, "rise"), (start + width, "fall")]
     previous = input_edges
     for k in range(stages + 1):
         crossings = []
+        slower = extra if k == measured else 0.0
         for moment, level in previous:
             out = "fall" if level == "rise" else "rise"
-            crossings.append((moment + (rise if out == "rise" else fall), out))
+            crossings.append((moment + (rise if out == "rise" else fall) + slower, out))
         high = crossings[0][1] == "fall"
         vectors[f"v(c{k})"] = trace(time, crossings, vdd, high)
         previous = crossings

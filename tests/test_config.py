@@ -2,14 +2,13 @@
 # test_config.py  Configuration, kit names and option sets
 # ----------------------------------------------------------------------------
 
-import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from judro import config as config_module
-from judro import kit, runner
+from judro import cli, kit, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -79,6 +78,38 @@ def test_odd_stage_count_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["tt:1.8", "tt:fast:25", ""])
 def test_garbled_point_fails(text):
-    from judro import cli
     with pytest.raises(config_module.ConfigError):
         cli._point_corner(text)
+
+
+@pytest.mark.parametrize("section, vdd, temp, name", [
+    ("tt", 1.80, 25, "tt_025C_1v80"),
+    ("ss", 1.60, -40, "ss_n40C_1v60"),
+    ("ff", 1.95, -40, "ff_n40C_1v95"),
+    ("tt", 1.80, 150, "tt_150C_1v80"),
+    ("tt", 1.875, 100, "tt_100C_1v875"),
+    ("tt", 1.30, -7.5, "tt_n7p5C_1v30"),
+])
+def test_points_are_named_as_corners(section, vdd, temp, name):
+    assert config_module.corner_name(section, vdd, temp) == name
+    assert cli._point_corner(f"{section}:{vdd}:{temp}").name == name
+
+
+def test_netlist_that_replaces_nothing_fails(tmp_path):
+    config = config_module.load(ROOT)
+    garbage = tmp_path / "garbage.spice"
+    garbage.write_text("this is not a netlist\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt nokit_cell A Y\n.ends\n")
+    for path in (garbage, other, tmp_path / "missing.spice"):
+        with pytest.raises(config_module.ConfigError, match="--netlist"):
+            cli._replacements(config, [path])
+    found = cli._replacements(config, [ROOT / "netlists/extracted/sky130_fd_sc_hd__inv_4.spice"])
+    assert list(found) == ["sky130_fd_sc_hd__inv_4"]
+
+
+def test_garbage_netlist_fails_the_command(tmp_path, capsys):
+    garbage = tmp_path / "garbage.spice"
+    garbage.write_text("x\n")
+    assert cli.main(["--root", str(ROOT), "rings", "--cell", "inv_4", "--netlist", str(garbage)]) == 2
+    assert "replaces" not in capsys.readouterr().out

@@ -12,15 +12,12 @@ import pytest
 
 from judro import config as config_module
 from judro import rings, session
-from judro.cache import Cache
-from judro.runner import models_line
 
 ROOT = Path(__file__).resolve().parents[1]
 POINT = rings.Point(1.8, 25)
 
 
-def batch_measures(bench, result, folder):
-    config = bench.config
+def batch_measures(config, deck, result, folder):
     level = rings.THRESHOLD * POINT.vdd
     start = rings.START_S + config.ring.startup_periods * (
         2 * config.ring.stages * result["d_direct"] * config.ring.period_margin)
@@ -44,7 +41,7 @@ def batch_measures(bench, result, folder):
         f"meas tran middle_fall trig v(r9) val={level} rise=1 td=$&t_first "
         f"targ v(r10) val={level} fall=1 td=$&t_first",
     ] + quiescent + ["print i(vddr)"]
-    text = bench.deck.read_text().replace("\n.end\n", "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    text = Path(deck).read_text().replace("\n.end\n", "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck = folder / "batch.spice"
     deck.write_text(text)
     (folder / ".spiceinit").write_text("\n".join(session.INIT) + "\n")
@@ -66,16 +63,13 @@ def batch_measures(bench, result, folder):
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
+def measured(inv_4_tt, tmp_path_factory):
     config = config_module.load(ROOT)
-    folder = tmp_path_factory.mktemp("crosscheck")
-    paths = [ROOT / f"netlists/extracted/{name}.spice"
-             for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
-    bench = rings.RingBench(config, "inv_4", paths, models_line(config, "tt"), folder / "session",
-                            Cache(folder / "cache"), vdd=POINT.vdd)
-    result = bench.measure(POINT)
+    result = inv_4_tt["result"]
     assert not result["cached"]
-    return result, batch_measures(bench, result, folder)
+    assert (result["vdd"], result["temp"]) == (POINT.vdd, POINT.temp)
+    folder = tmp_path_factory.mktemp("crosscheck")
+    return result, batch_measures(config, inv_4_tt["deck"], result, folder)
 
 
 def test_direct_chain_edges(measured):

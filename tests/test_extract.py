@@ -25,6 +25,21 @@ def test_top_input_of_extracted_nand2():
     assert extract.top_input(netlist("sky130_fd_sc_hd__nand2_1"), "sky130_fd_sc_hd__nand2_1") == "A"
 
 
+def test_top_input_is_read_not_assumed():
+    # Swap the gates of the top and bottom nfets: D then drives the top.
+    text = netlist("sky130_fd_sc_hd__nand4_1")
+    swapped = (text.replace("X2 Y A a_277_47#", "X2 Y D a_277_47#")
+                   .replace("X5 a_109_47# D VGND", "X5 a_109_47# A VGND"))
+    assert swapped != text
+    assert extract.top_input(swapped, "sky130_fd_sc_hd__nand4_1") == "D"
+
+
+def test_top_input_without_an_nfet_on_the_output_fails():
+    text = netlist("sky130_fd_sc_hd__nand4_1").replace("X2 Y A a_277_47#", "X2 a_300# A a_277_47#")
+    with pytest.raises(extract.ExtractError, match="one nfet"):
+        extract.top_input(text, "sky130_fd_sc_hd__nand4_1")
+
+
 def test_top_input_of_garbled_netlist_fails():
     text = netlist("sky130_fd_sc_hd__nand4_1")
     # A second nfet on Y makes the top of the stack ambiguous.

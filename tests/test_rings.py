@@ -92,6 +92,74 @@ def test_delays_must_add_up_to_half_the_period(scale, passes):
 
 
 # ----------------------------------------------------------------------------
+# Added-load Rsw and the differencing pair
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_added_load_rsw_by_hand_in_both_orders(order):
+    # 34.00 ps bare and 45.40 ps with 5 fF added: 11.40 ps / 5 fF = 2.28 kohm
+    runs = [(0.0, 34.00e-12), (5e-15, 45.40e-12)][::order]
+    assert rings.added_load_rsw(*runs) == pytest.approx(2280.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_added_load_rsw_with_two_unequal_loads(order):
+    # 2 fF and 7 fF: (52.0 - 40.0) ps / 5 fF = 2.4 kohm
+    runs = [(2e-15, 40.0e-12), (7e-15, 52.0e-12)][::order]
+    assert rings.added_load_rsw(*runs) == pytest.approx(2400.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("runs", [
+    [(5e-15, 34e-12), (5e-15, 40e-12)],          # same load twice
+    [(0.0, 34e-12), (5e-15, 34e-12)],            # no growth
+    [(0.0, 34e-12), (5e-15, 30e-12)],            # delay fell with the load
+    [(0.0, 0.0), (5e-15, 40e-12)],               # no delay
+    [(-1e-15, 34e-12), (5e-15, 40e-12)],         # negative load
+    [(0.0, float("nan")), (5e-15, 40e-12)],      # garbled delay
+])
+def test_added_load_rsw_rejects_bad_runs(runs):
+    with pytest.raises(MeasureError):
+        rings.added_load_rsw(*runs)
+
+
+def test_pair_figures_by_hand():
+    # 21.37 fF loaded less 15.04 fF reference = 6.33 fF, 6.31 fF direct
+    found = rings.pair_figures(15.04e-15, 21.37e-15, 6.31e-15, 0.3e-15)
+    assert found["cg_ring"] == pytest.approx(6.33e-15, rel=1e-9)
+    assert found["cg_error"] == pytest.approx(0.02e-15, rel=1e-6)
+    assert found["error_share"] == pytest.approx(0.02 / 0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("direct, inside", [(6.04e-15, True), (6.02e-15, False),
+                                            (6.62e-15, True), (6.64e-15, False)])
+def test_pair_bound_just_inside_and_past(direct, inside):
+    # Cg ring is 6.33 fF and the bound 0.3 fF, in both directions
+    found = rings.pair_figures(15.04e-15, 21.37e-15, direct, 0.3e-15)
+    assert (found["error_share"] <= 1) == inside
+
+
+@pytest.mark.parametrize("reference, loaded, direct", [
+    (15e-15, 15e-15, 6e-15),        # the load added nothing
+    (21e-15, 15e-15, 6e-15),        # the rings swapped
+    (0.0, 21e-15, 6e-15),
+    (15e-15, 21e-15, 0.0),
+    (15e-15, float("nan"), 6e-15),
+])
+def test_pair_figures_reject_bad_inputs(reference, loaded, direct):
+    with pytest.raises(MeasureError):
+        rings.pair_figures(reference, loaded, direct, 0.3e-15)
+
+
+def test_bench_reports_added_load_rsw(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9)
+    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    assert result["rsw_added"] == pytest.approx(FakeSession.RESISTANCE, rel=1e-6)
+    assert result["d_added"] - result["d_direct"] == pytest.approx(
+        FakeSession.RESISTANCE * config.ring.added_load_f, rel=1e-6)
+    assert result["rsw_ratio"] == pytest.approx(result["rsw"] / FakeSession.RESISTANCE, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
 # Error bound
 # ----------------------------------------------------------------------------
 
@@ -151,12 +219,43 @@ def test_ring_deck_structure(config, tmp_path):
     assert deck.splitlines()[0].startswith("* Judro ring bench")
 
 
+def test_loaded_deck_puts_one_gate_on_every_stage_output(config):
+    paths = [ROOT / f"netlists/extracted/{name}.spice"
+             for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
+    texts = rings.Netlists(paths)
+    plain = rings.build_deck(config, config.cell("inv_4"), texts, "", 1.8, ROOT)
+    loaded = rings.build_deck(config, config.cell("inv_4"), texts, "", 1.8, ROOT, loaded=True)
+    loads = [line.split() for line in loaded.splitlines() if line.startswith("xl")]
+    gates = sorted(words[2] for words in loads)
+    expected = [f"r{k}" for k in range(config.ring.stages)]
+    expected += [f"c{k}" for k in range(config.ring.chain_stages + 1)]
+    assert gates == sorted(expected)
+    assert all(words[1] == words[3] == words[4] == "0" for words in loads)
+    assert all(words[5:] == ["sky130_fd_pr__nfet_01v8", "w=1", "l=1"] for words in loads)
+    assert not [line for line in plain.splitlines() if line.startswith("xl")]
+    added = [line for line in plain.splitlines() if line.startswith("cadd")]
+    assert added == [f"cadd c{config.ring.measured_stage} 0 0"]
+
+
+def test_gate_loads_on_another_cell_fail(config, tmp_path):
+    paths = [ROOT / f"netlists/extracted/{name}.spice"
+             for name in ("sky130_fd_sc_hd__nand2_1",)]
+    with pytest.raises(rings.BenchError, match="gate loads"):
+        rings.RingBench(config, "nand2_1", paths, "", tmp_path, None, version="test", loaded=True)
+
+
 # ----------------------------------------------------------------------------
 # Run limits by count
 # ----------------------------------------------------------------------------
 
 class FakeSession:
-    """Answers tran runs with synthetic waveforms of a ring with a set period."""
+    """Answers tran runs with synthetic waveforms of a ring with a set period.
+
+    A capacitance added at the chain's measured stage slows both of its
+    edges by RESISTANCE times that capacitance.
+    """
+
+    RESISTANCE = 2e3
 
     def __init__(self, ring_config, period, chain_edges=True, chain_delay=None):
         self.ring = ring_config
@@ -185,13 +284,17 @@ class FakeSession:
         if self.last[-1] == "op":
             return {"vddr#branch": np.array([-1e-9])}
         stop = float(self.last[-1].split()[2])
+        added = [float(text.split()[-1]) for text in self.last if text.startswith("alter cadd")]
+        extra = self.RESISTANCE * added[0] if added else 0.0
         if "v(c2)" in names and self.chain_delay:
             width = float(next(text for text in self.last if "@vin" in text).split()[-3])
             return synthetic.chain(self.chain_delay, 0.7 * self.chain_delay, 1.8,
-                                   self.ring.chain_stages, 50e-12, width, stop)
+                                   self.ring.chain_stages, 50e-12, width, stop,
+                                   measured=self.ring.measured_stage, extra=extra)
         if "v(c2)" in names:
             return synthetic.chain(40e-12, 28e-12, 1.8, self.ring.chain_stages, 50e-12, 500e-12,
-                                   stop if self.chain_edges else 40e-12)
+                                   stop if self.chain_edges else 40e-12,
+                                   measured=self.ring.measured_stage, extra=extra)
         stage = self.period / (2 * stages)
         return synthetic.ring([1.2 * stage] * stages, [0.8 * stage] * stages, 1.8, 50e-12, stop,
                               100e-6, 1e-9, self.period)

@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# realmodels.py  Runs on the kit models, each in its own process
+# ----------------------------------------------------------------------------
+# A second deck loaded into one libngspice loads the models ever more slowly,
+# so every test that needs the kit models runs here through runner.isolated.
+
+from dataclasses import replace
+from pathlib import Path
+
+from judro import charge, handcheck, rings
+from judro import config as config_module
+from judro.cache import Cache
+from judro.runner import models_line
+from judro.session import SimulationError
+
+INV_4 = "sky130_fd_sc_hd__inv_4"
+UNKNOWN_DEVICE = "m.xr10.x99.msky130_fd_pr__nfet_01v8"
+
+
+def inv_4_ring(root, folder, vdd, temp):
+    """The inv_4 ring at one tt point, its hand sum and a read of a device
+    that does not exist."""
+    config = config_module.load(root)
+    folder = Path(folder)
+    point = rings.Point(vdd, temp)
+    bench = rings.RingBench(config, INV_4, rings.netlist_paths(config, INV_4, {}),
+                            models_line(config, "tt"), folder / "session", Cache(folder / "cache"),
+                            vdd=vdd)
+    result = bench.measure(point)
+    hand = handcheck.hand_check(bench, point, result)
+    try:
+        handcheck.read_device(bench._session(), UNKNOWN_DEVICE)
+        unknown = None
+    except SimulationError as error:
+        unknown = str(error)
+    return {"result": result, "hand": hand, "deck": str(bench.deck), "unknown_device": unknown}
+
+
+def nfet_charges(root, folder, vdd, temp, settings):
+    """Cg of the pair's load nfet at tt for each (ramp, step) in settings."""
+    config = config_module.load(root)
+    bench = charge.ChargeBench(config, models_line(config, "tt"), folder, None, vdd=vdd)
+    found = []
+    for ramp, step in settings:
+        bench.config = replace(config, pair=replace(config.pair, ramp_s=ramp, step_s=step))
+        found.append(bench.measure(rings.Point(vdd, temp))["cg_direct"])
+    return found

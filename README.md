@@ -3,19 +3,21 @@
 Judro is a regression bench for the voltage and temperature scaling of sky130_fd_sc_hd cells. It
 measures each cell the way an at-speed test structure does, with a ring oscillator built from the
 cell, and follows "Product-representative at speed test structures for CMOS characterization"
-(Ketchen and Bhushan), equations (1) and (2). Every figure comes from Judro's own ngspice runs on
-netlists that Judro extracts with Magic from the kit's layouts.
+(Ketchen and Bhushan), equations (1) and (2) and Figures 4(a), 4(b) and 18(a). Every figure comes
+from Judro's own ngspice runs on netlists that Judro extracts with Magic from the kit's layouts.
 
 ## 1. Design
 
 Each ring holds one sky130_fd_sc_hd__nand2_1 as the enable gate and 20 inverting stages of the
-cell under test (N = 21). The ring and a direct chain of five like stages sit in one deck on
-separate supplies, and one libngspice session serves that deck for every point of one model
-section. A point runs three analyses.
+cell under test (N = 21). Rings are built of inv_4 (the reference), nand2_1, nand4_1, o21ai_2,
+mux2i_1 and xnor2_1. The ring and a direct chain of five like stages sit in one deck on separate
+supplies, and one libngspice session serves that deck for every point of one model section. A
+point runs four analyses.
 
 | analysis | purpose | limit |
 |---|---|---|
 | chain transient | direct stage delay of the third chain stage, period estimate | stop time doubled at most 6 times |
+| chain transient, 5 fF added | the same stage's delay with a known load added at its output | as above |
 | ring transient | period T over 4 periods after 2 of start-up, every stage delay, IDDA | 7 estimated periods, doubled at most twice |
 | operating point, enable low | IDDQ | |
 
@@ -27,9 +29,17 @@ stages and the last one, because the enable gate's slow edge also slows the stag
     Cs      = (IDDA - IDDQ) / (N Vdd f),   f = 1/T
     Rsw     = d_stage / Cs
 
-The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger. The
-method, the decks and the limits are described in doc/method.rst, and doc/design_review.rst lists
-the faults found in the plan and what covers each.
+The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger. A
+second Rsw comes from the added load, as the growth of the stage delay over the added capacitance.
+
+The differencing pair is a second inv_4 ring whose 21 stage outputs each also drive the gate of
+one sky130_fd_pr__nfet_01v8 (W = 1 um, L = 1 um) with source, drain and body on ground. The gate
+capacitance Cg is Cs of the loaded ring less Cs of the reference ring, and it must agree within
+0.3 fF with a direct charge run that ramps the same device's gate from 0 to Vdd.
+
+The method datasheet (doc/) describes the method, the decks and the limits, and the design review
+beside it lists the faults found in the plan and what covers each. The ring report (reports/)
+holds the figures of every ring and of the pair at the three corners.
 
 ## 2. Set-up and use
 
@@ -38,8 +48,8 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: ring benches of every ring cell at tt, 1.80 V, 25 C, printed as a table |
-| `make test` | unit tests, a fresh extraction compared with the committed netlists, the ring benches at the three corners, and `signoff run signoff/judro.toml` |
+| `make run` | the main job: ring benches of every cell and the differencing pair at tt, 1.80 V, 25 C, printed as tables |
+| `make test` | unit tests, a fresh extraction compared with the committed netlists, the ring benches and the pair at the three corners, and `signoff run signoff/judro.toml` |
 
 Other targets are `make rings` (writes reports/rings.md at every corner) and `make signoff`.
 Results are cached in build/cache/ under the SHA-256 of the resolved deck text and the commands
