@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from judro import cache as cache_module
 from judro import waveform
+from judro.bench import DeckBench
 from judro.rings import number, option_command, pulse, transient
-from judro.session import Session, SimulationError, library_version
+from judro.session import Session
 
 TEMPLATE = "decks/nfet_charge.spice"
 SOURCE   = "vgate"
@@ -82,58 +82,23 @@ def charge_commands(config, point):
 # Bench
 # ----------------------------------------------------------------------------
 
-class ChargeBench:
+class ChargeBench(DeckBench):
     """One device's gate ramp deck for one model section, in one session."""
 
     def __init__(self, config, models, folder, cache, vdd=1.8, device_line=None,
                  session_factory=Session, version=None):
-        self.config = config
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.cache = cache
         self.device_line = device_line or config.pair.load_line("q", "gate")
-        self.deck = self.folder / "nfet_charge.spice"
-        self.deck.write_text(build_deck(config, models, self.device_line, vdd, config.root))
-        self.session = None
-        self.session_factory = session_factory
-        code = [Path(__file__).with_name(name).read_text() for name in ("charge.py", "session.py", "waveform.py")]
-        self.base = {
-            "deck": cache_module.resolved_digest(self.deck),
-            "save": SAVE,
-            "code": cache_module.key(code),
-            "ngspice": version or library_version(),
-        }
-
-    def _session(self):
-        if self.session is None:
-            self.session = self.session_factory(self.folder)
-            self.session.load(self.deck)
-            self.session.command(SAVE)
-        return self.session
-
-    def _run(self, commands, point):
-        lines, temp = self._session().analysis(commands)
-        if abs(temp - point.temp) > 1e-9:
-            raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
-        return temp
+        deck = build_deck(config, models, self.device_line, vdd, config.root)
+        super().__init__(config, folder, cache, "nfet_charge.spice", deck, SAVE, "charge.py",
+                         session_factory, version)
 
     def measure(self, point):
         pair = self.config.pair
         commands = charge_commands(self.config, point)
-        digest = cache_module.key(dict(self.base, commands=commands))
-        found = self.cache.get(digest) if self.cache else None
-        if found is None:
-            found = self._compute(commands, point)
-            if self.cache:
-                self.cache.put(digest, found)
-            cached = False
-        else:
-            cached = True
-
+        found = self._cached(commands, lambda: self._compute(commands, point))
         result = {"device": self.device_line, "vdd": point.vdd, "temp": point.temp,
                   "ramp_s": pair.ramp_s, "settle_s": pair.settle_s, "step_s": pair.step_s}
         result.update(found)
-        result["cached"] = cached
         return result
 
     def _compute(self, commands, point):

@@ -6,9 +6,9 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
-from judro import cache as cache_module
 from judro import extract, waveform
-from judro.session import Session, SimulationError, library_version
+from judro.bench import DeckBench
+from judro.session import Session
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -335,61 +335,24 @@ def measure_ring(vectors, vdd, start, ring_config):
 # Bench
 # ----------------------------------------------------------------------------
 
-class RingBench:
+class RingBench(DeckBench):
     """The ring and chain deck of one cell and model section, in one session."""
 
     def __init__(self, config, cell, paths, models, folder, cache, vdd=1.8,
                  session_factory=Session, version=None, loaded=False):
-        self.config = config
         self.cell = config.cell(cell)
         self.loaded = loaded
         if loaded and self.cell.name != config.pair.cell:
             raise BenchError(f"gate loads belong on the {config.pair.cell} ring, not {self.cell.name}")
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.cache = cache
         self.texts = Netlists(paths)
         for name in (self.cell.name, config.ring.enable_cell):
             if name not in self.texts:
                 raise BenchError(f"no netlist holds {name}")
-        self.deck = self.folder / "ring.spice"
-        self.deck.write_text(build_deck(config, self.cell, self.texts, models, vdd, config.root, loaded))
-        self.session = None
-        self.session_factory = session_factory
+        deck = build_deck(config, self.cell, self.texts, models, vdd, config.root, loaded)
         nodes = ring_nodes(config.ring.stages) + chain_nodes(config.ring)
-        self.save = "save " + " ".join(f"v({node})" for node in nodes) + " vddr#branch"
-        code = [Path(__file__).with_name(name).read_text() for name in ("rings.py", "session.py", "waveform.py")]
-        self.base = {
-            "deck": cache_module.resolved_digest(self.deck),
-            "save": self.save,
-            "code": cache_module.key(code),
-            "ngspice": version or library_version(),
-        }
-
-    def _session(self):
-        if self.session is None:
-            self.session = self.session_factory(self.folder)
-            self.session.load(self.deck)
-            self.session.command(self.save)
-        return self.session
-
-    def _run(self, commands, point):
-        lines, temp = self._session().analysis(commands)
-        if abs(temp - point.temp) > 1e-9:
-            raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
-        return temp
-
-    def _cached(self, commands, compute):
-        digest = cache_module.key(dict(self.base, commands=commands))
-        found = self.cache.get(digest) if self.cache else None
-        if found is not None:
-            found["cached"] = True
-            return found
-        value = compute()
-        if self.cache:
-            self.cache.put(digest, value)
-        value["cached"] = False
-        return value
+        save = "save " + " ".join(f"v({node})" for node in nodes) + " vddr#branch"
+        super().__init__(config, folder, cache, "ring.spice", deck, save, "rings.py",
+                         session_factory, version)
 
     # ------------------------------------------------------------------------
     # Direct chain

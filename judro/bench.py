@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# bench.py  Deck, session and result cache of one bench
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from judro import cache as cache_module
+from judro.session import Session, SimulationError, library_version
+
+# Sources whose text goes into every cache key besides the bench's own
+SHARED_CODE = ("bench.py", "session.py", "waveform.py")
+
+
+class DeckBench:
+    """One deck of one model section in one session, with cached runs."""
+
+    def __init__(self, config, folder, cache, deck_name, deck_text, save, code,
+                 session_factory=Session, version=None):
+        self.config = config
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cache = cache
+        self.deck = self.folder / deck_name
+        self.deck.write_text(deck_text)
+        self.save = save
+        self.session = None
+        self.session_factory = session_factory
+        here = Path(__file__).parent
+        sources = [(here / name).read_text() for name in (code,) + SHARED_CODE]
+        self.base = {
+            "deck": cache_module.resolved_digest(self.deck),
+            "save": save,
+            "code": cache_module.key(sources),
+            "ngspice": version or library_version(),
+        }
+
+    def _session(self):
+        if self.session is None:
+            self.session = self.session_factory(self.folder)
+            self.session.load(self.deck)
+            self.session.command(self.save)
+        return self.session
+
+    def _run(self, commands, point):
+        lines, temp = self._session().analysis(commands)
+        if abs(temp - point.temp) > 1e-9:
+            raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
+        return temp
+
+    def _cached(self, commands, compute):
+        digest = cache_module.key(dict(self.base, commands=commands))
+        found = self.cache.get(digest) if self.cache else None
+        if found is not None:
+            found["cached"] = True
+            return found
+        value = compute()
+        if self.cache:
+            self.cache.put(digest, value)
+        value["cached"] = False
+        return value
