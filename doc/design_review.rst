@@ -178,9 +178,10 @@ signoff/pending.
      - covered by
    * - B1
      - medium
-     - A second deck loaded into the same libngspice loads the models ever more slowly. The same
-       inv_4 ring deck loaded three times in one process took 8, 22 and 39 s. The pair bench loads
-       three decks, and the unit tests loaded three, so the tests took 120 s where 45 s suffice.
+     - A second deck loaded into the same libngspice loads the models ever more slowly. A probe
+       script that loaded the inv_4 ring deck three times in one process took 8, 22 and 39 s per
+       load. The pair bench loads three decks, and the unit tests loaded three, so pytest took
+       120 s on this 8-core machine, against 46 s with one deck per process.
      - Every deck runs in a worker process of its own. The pair bench runs its reference ring,
        loaded ring and charge run as three processes, and the tests run each deck on the kit's
        models through one isolated process.

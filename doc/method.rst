@@ -152,8 +152,9 @@ load device over the full swing is
 The direct reference ramps the gate of the same device alone from 0 to Vdd in 1 ns, with source,
 drain and body on ground, and integrates the gate current over the ramp and 0.5 ns of settling.
 Cg(direct) is that charge over Vdd. The run fails when the gate does not reach Vdd, when the run
-ends early, or when the current left at its end exceeds 0.1% of the mean ramp current. Ramps of
-0.5 ns to 2 ns with steps of 1 ps to 4 ps agree within 0.002 fF at the three corners.
+ends early, or when the current left at its end exceeds 0.1% of the mean ramp current. At tt,
+1.80 V, 25 C, ramps of 0.5 ns, 1 ns and 2 ns with steps of 4 ps, 2 ps and 1 ps agree within
+0.002 fF in test_nfet_gate_capacitance_at_tt, which holds them to 0.02 fF.
 
 5. Limits
 =========

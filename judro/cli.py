@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from judro import config as config_module
-from judro import extract, kit, report, rings
+from judro import extract, kit, report, rings, waveform
 from judro.cache import Cache
 from judro.rings import Point, RingBench
 
@@ -96,7 +96,9 @@ def _pair_rows(config, corners, results):
                 found["charge"] = result
             elif result["cell"] == config.pair.cell:
                 found["loaded" if result.get("loaded") else "reference"] = result
-        if len(found) < 3:
+        missing = sorted({"reference", "loaded", "charge"} - set(found))
+        if missing:
+            rows[corner.name] = {"failed": f"no {' or '.join(missing)} run at this corner"}
             continue
         failed = [f"{name}: {result['failed']}" for name, result in found.items() if "failed" in result]
         if failed:
@@ -105,7 +107,7 @@ def _pair_rows(config, corners, results):
         try:
             rows[corner.name] = rings.pair_figures(found["reference"]["cs"], found["loaded"]["cs"],
                                                    found["charge"]["cg_direct"], config.pair.bound_ff * 1e-15)
-        except rings.waveform.MeasureError as error:
+        except waveform.MeasureError as error:
             rows[corner.name] = {"failed": str(error)}
     return rows
 

@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_cli.py  Pair rows of judro rings
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from judro import cli
+from judro import config as config_module
+
+ROOT = Path(__file__).resolve().parents[1]
+INV_4 = "sky130_fd_sc_hd__inv_4"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_module.load(ROOT)
+
+
+def runs(section="tt", vdd=1.8, temp=25.0):
+    key = {"section": section, "vdd": vdd, "temp": temp}
+    return [
+        dict(key, cell=INV_4, loaded=False, cs=15.04e-15),
+        dict(key, cell=INV_4, loaded=True, cs=21.37e-15),
+        dict(key, cell="sky130_fd_pr__nfet_01v8", charge=True, cg_direct=6.31e-15),
+        dict(key, cell="sky130_fd_sc_hd__nand2_1", loaded=False, cs=5.5e-15),
+    ]
+
+
+def test_pair_row_from_three_runs(config):
+    corner = config.corner("tt_025C_1v80")
+    rows = cli._pair_rows(config, [corner], runs())
+    # 21.37 - 15.04 = 6.33 fF against 6.31 fF
+    assert rows[corner.name]["cg_ring"] == pytest.approx(6.33e-15, rel=1e-9)
+    assert rows[corner.name]["cg_error"] == pytest.approx(0.02e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("dropped", [0, 1, 2])
+def test_missing_run_fails_the_row(config, dropped):
+    corner = config.corner("tt_025C_1v80")
+    found = runs()
+    del found[dropped]
+    rows = cli._pair_rows(config, [corner], found)
+    assert "failed" in rows[corner.name]
+
+
+def test_failed_run_fails_the_row(config):
+    corner = config.corner("tt_025C_1v80")
+    found = runs()
+    found[2] = dict(found[2], failed="MeasureError: gate has not settled")
+    del found[2]["cg_direct"]
+    rows = cli._pair_rows(config, [corner], found)
+    assert "settled" in rows[corner.name]["failed"]
+
+
+def test_runs_of_another_corner_do_not_count(config):
+    corner = config.corner("ss_n40C_1v60")
+    rows = cli._pair_rows(config, [corner], runs())
+    assert "failed" in rows[corner.name]
