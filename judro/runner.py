@@ -5,8 +5,8 @@
 import multiprocessing
 import os
 import traceback
-from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 from judro import config as config_module
 from judro import kit
