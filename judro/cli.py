@@ -150,7 +150,7 @@ def command_rings(arguments):
     print(report.rings_table(corners, by_corner))
     if pair:
         print()
-        print(report.pair_table(corners, pair_rows, config.pair))
+        print(report.pair_table(corners, pair_rows))
     failed = [result for result in results if "failed" in result]
     missed = [result for result in ring_results if "failed" not in result and result["error_ratio"] > 1]
     pair_failed = {name: row for name, row in pair_rows.items() if "failed" in row or row["error_share"] > 1}
@@ -217,11 +217,11 @@ def command_bench(arguments):
         if not path.is_file():
             raise SystemExit(f"judro bench: {path} not found")
 
-    paths = rings.netlist_paths(config, cell.name, {cell.name: netlist})
     models = f'.include "{header.resolve()}"'
-    cache = Cache(config.root / "build" / "cache")
+    cache = config.root / "build" / "cache"
     if not arguments.pair:
-        result = RingBench(config, cell.name, paths, models, folder, cache, vdd=point.vdd).measure(point)
+        paths = rings.netlist_paths(config, cell.name, {cell.name: netlist})
+        result = RingBench(config, cell.name, paths, models, folder, Cache(cache), vdd=point.vdd).measure(point)
         print(report.bench_lines(result))
         return 0
 
@@ -230,14 +230,14 @@ def command_bench(arguments):
     # The three decks run in their own processes, in parallel.
     root = str(config.root)
     points = [(point.vdd, point.temp)]
-    common = {"models": models, "cache": str(config.root / "build" / "cache")}
+    common = {"models": models, "cache": str(cache)}
     found = run_tasks([
         ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}),
          dict(common, folder=str(folder / "reference"))),
         ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}, True),
          dict(common, folder=str(folder / "loaded"))),
         ("charge", (root, "signoff", points), dict(common, folder=str(folder / "charge"))),
-    ], jobs=3)
+    ])
     reference, loaded, direct = (results[0] for results in found)
     failed = [f"{result['cell']}: {result['failed']}" for result in (reference, loaded, direct)
               if "failed" in result]

@@ -77,7 +77,7 @@ def rsw_table(corners, by_corner):
     return _table(corners, by_corner, [title for title, *_ in RSW_COLUMNS], row)
 
 
-def pair_table(corners, pair_rows, pair):
+def pair_table(corners, pair_rows):
     header = ["corner", "Cg ring (fF)", "Cg charge (fF)", "difference (fF)", "share of bound"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
@@ -176,7 +176,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
             f"ramps the same device's gate from 0 to Vdd in {pair.ramp_s * 1e9:g} ns and divides "
             f"the gate charge by Vdd. The bound is {pair.bound_ff:g} fF.",
             "",
-            pair_table(corners, pair_rows, pair),
+            pair_table(corners, pair_rows),
             "",
         ]
     if hand:
