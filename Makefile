@@ -11,7 +11,7 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -35,6 +35,13 @@ run: setup
 rings: setup
 	$(JUDRO) rings --report reports/rings.md
 
+sweep: setup
+	$(JUDRO) sweep --report reports/tracking.md
+
+# The whole sweep from an empty cache, then again from its cache
+benchmark: setup
+	$(JUDRO) benchmark --report reports/tracking.md
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -49,7 +56,6 @@ signoff: setup
 	signoff run signoff/judro.toml
 
 test: unit extract-check
-	$(JUDRO) rings
 	signoff run signoff/judro.toml
 
 clean:

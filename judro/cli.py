@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from judro import config as config_module
-from judro import extract, kit, report, rings, waveform
+from judro import extract, kit, report, rings
 from judro.cache import Cache
 from judro.rings import Point, RingBench
 
@@ -96,19 +96,7 @@ def _pair_rows(config, corners, results):
                 found["charge"] = result
             elif result["cell"] == config.pair.cell:
                 found["loaded" if result.get("loaded") else "reference"] = result
-        missing = sorted({"reference", "loaded", "charge"} - set(found))
-        if missing:
-            rows[corner.name] = {"failed": f"no {' or '.join(missing)} run at this corner"}
-            continue
-        failed = [f"{name}: {result['failed']}" for name, result in found.items() if "failed" in result]
-        if failed:
-            rows[corner.name] = {"failed": "; ".join(failed)}
-            continue
-        try:
-            rows[corner.name] = rings.pair_figures(found["reference"]["cs"], found["loaded"]["cs"],
-                                                   found["charge"]["cg_direct"], config.pair.bound_ff * 1e-15)
-        except waveform.MeasureError as error:
-            rows[corner.name] = {"failed": str(error)}
+        rows[corner.name] = rings.pair_row(found, config.pair.bound_ff * 1e-15)
     return rows
 
 
@@ -250,6 +238,96 @@ def command_bench(arguments):
 
 
 # ----------------------------------------------------------------------------
+# sweep, benchmark and playback
+# ----------------------------------------------------------------------------
+
+def _sweep_cells(config, names):
+    # The reference ring always runs, because every ratio needs it.
+    cells = _cells(config, names)
+    reference = config.cell(config.pair.cell)
+    return cells if reference in cells else [reference] + cells
+
+
+def _write_tracking(config, grid, found, analysis, counts, arguments):
+    text = report.tracking_report(config, grid, found, analysis, counts, arguments.command_line)
+    Path(arguments.report).write_text(text)
+    print(f"wrote {arguments.report}")
+    for path in report.heat_maps(config, grid, found, analysis, config.root / "build" / "reports"):
+        print(f"wrote {path.relative_to(config.root)}")
+
+
+def command_sweep(arguments):
+    from judro import sweep
+
+    config = config_module.load(arguments.root)
+    grid = config.sweep.grid("sample" if arguments.sample else "full")
+    cells = _sweep_cells(config, arguments.cell)
+    found, counts = sweep.run(config, grid, cells, arguments.jobs, arguments.cache)
+    analysis = sweep.analyse(config, grid, found)
+    print(report.tracking_summary(config, grid, analysis, counts))
+    missed = sweep.misses(analysis)
+    for name, reason in missed:
+        print(f"MISSED {name}: {reason}")
+    if arguments.report:
+        _write_tracking(config, grid, found, analysis, counts, arguments)
+    return 1 if counts["failed"] or missed else 0
+
+
+def command_benchmark(arguments):
+    import shutil
+
+    from judro import sweep
+
+    config = config_module.load(arguments.root)
+    grid = config.sweep.grid("sample" if arguments.sample else "full")
+    cells = _sweep_cells(config, None)
+    folder = config.root / "build" / "benchmark"
+    shutil.rmtree(folder, ignore_errors=True)
+    cache, runs = str(folder / "cache"), str(folder / "runs")
+
+    found, cold = sweep.run(config, grid, cells, arguments.jobs, cache, runs)
+    _, warm = sweep.run(config, grid, cells, arguments.jobs, cache, runs)
+    rings_count = len(sweep.ring_list(config, cells))
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    transients = cold["ring_runs"] + cold["chain_runs"]
+    print(f"benchmark: {grid.name} grid, {rings_count} rings and the charge run at {len(grid.points())} "
+          f"points, {jobs} jobs")
+    print(f"whole sweep          {cold['elapsed']:8.1f} s  ({cold['elapsed'] / 60:.1f} min)")
+    print(f"ring runs            {cold['ring_runs']:8d}    ({cold['ring_runs'] / cold['elapsed'] * 60:.1f} per minute)")
+    print(f"chain runs           {cold['chain_runs']:8d}    ({transients} transients in all)")
+    print(f"model loads          {cold['loads']:8d}")
+    print(f"failed points        {cold['failed']:8d}")
+    print(f"cached rerun         {warm['elapsed']:8.1f} s  ({warm['cached']} of {warm['points']} points from the cache)")
+    if arguments.report:
+        analysis = sweep.analyse(config, grid, found)
+        _write_tracking(config, grid, found, analysis, cold, arguments)
+    if warm["cached"] != warm["points"] - warm["failed"]:
+        print("benchmark: the rerun missed the cache")
+        return 1
+    return 1 if cold["failed"] else 0
+
+
+def command_playback(arguments):
+    from judro import sweep
+
+    config = config_module.load(arguments.root)
+    grid = config.sweep.grid("sample")
+    cells = _sweep_cells(config, None)
+    found, counts = sweep.run(config, grid, cells, arguments.jobs)
+    analysis = sweep.analyse(config, grid, found)
+    failed = [(name, played["failed"]) for name, played in analysis["playback"].items() if "failed" in played]
+    pair_failed = [row["failed"] for row in (analysis["pair"] or {}).values() if "failed" in row]
+    if counts["failed"] or failed or pair_failed or not analysis["pair"]:
+        for name, reason in failed:
+            print(f"judro playback: {name}: {reason}", file=sys.stderr)
+        for reason in pair_failed or ([] if analysis["pair"] else ["no pair runs"]):
+            print(f"judro playback: pair: {reason}", file=sys.stderr)
+        return 1
+    print(report.playback_lines(analysis))
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -275,6 +353,24 @@ def parser():
                               help="leave out the differencing pair and its charge run")
     rings_parser.add_argument("--report", help="write the Markdown report here")
     rings_parser.set_defaults(run=command_rings)
+
+    sweep_parser = commands.add_parser("sweep", help="supply and temperature sweep of every ring")
+    sweep_parser.add_argument("--sample", action="store_true", help="the CI sample instead of the full grid")
+    sweep_parser.add_argument("--cell", action="append", help="cell (default: every ring cell)")
+    sweep_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    sweep_parser.add_argument("--cache", help="cache folder (default: build/cache)")
+    sweep_parser.add_argument("--report", help="write the tracking report here")
+    sweep_parser.set_defaults(run=command_sweep)
+
+    benchmark_parser = commands.add_parser("benchmark", help="time the whole sweep from an empty cache")
+    benchmark_parser.add_argument("--sample", action="store_true", help="the CI sample instead of the full grid")
+    benchmark_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    benchmark_parser.add_argument("--report", help="write the tracking report of the timed run here")
+    benchmark_parser.set_defaults(run=command_benchmark)
+
+    playback_parser = commands.add_parser("playback", help="held-out playback of the CI sample under signoff")
+    playback_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    playback_parser.set_defaults(run=command_playback)
 
     bench_parser = commands.add_parser("bench", help="one ring bench under signoff")
     choice = bench_parser.add_mutually_exclusive_group(required=True)

@@ -86,17 +86,65 @@ class PairConfig:
 
 
 @dataclass(frozen=True)
+class Grid:
+    """Points of one sweep: the fit grid, the held-out points and the
+    temperatures outside the models' range."""
+    name: str
+    supplies: tuple
+    temperatures: tuple
+    fit_supplies: tuple
+    fit_temperatures: tuple
+    held_out: tuple
+    extrapolated: tuple
+
+    def points(self):
+        """(vdd, temp, role) for every point, role being fit, held_out or
+        extrapolated."""
+        found = []
+        for vdd in self.supplies:
+            for temp in self.temperatures:
+                fit = vdd in self.fit_supplies and temp in self.fit_temperatures
+                found.append((vdd, temp, "fit" if fit else "held_out"))
+        found += [(vdd, temp, "held_out") for vdd, temp in self.held_out]
+        found += [(vdd, temp, "extrapolated") for vdd in self.supplies for temp in self.extrapolated]
+        return found
+
+
+@dataclass(frozen=True)
+class SweepConfig:
+    section: str
+    full: Grid
+    sample: Grid
+
+    def grid(self, name):
+        return {"full": self.full, "sample": self.sample}[name]
+
+
+@dataclass(frozen=True)
 class Config:
     root: Path
     pdk: str
     library: str
     models: str
+    temperature_range: tuple
     spice: dict
     ring: RingConfig
     pair: PairConfig
+    sweep: SweepConfig
     cells: tuple
     corners: tuple
     raw: dict = field(repr=False, compare=False)
+
+    def extrapolated(self, temp):
+        low, high = self.temperature_range
+        return not low <= temp <= high
+
+    def flag(self, temp):
+        """Words that mark a temperature outside the models' range."""
+        if not self.extrapolated(temp):
+            return ""
+        low, high = self.temperature_range
+        return f"extrapolated, outside the models' {low:g} C to {high:g} C"
 
     def cell(self, name):
         for cell in self.cells:
@@ -125,6 +173,57 @@ def _require(table, key, where):
     if key not in table:
         raise ConfigError(f"{where}: missing key '{key}'")
     return table[key]
+
+
+def _axis(values, where):
+    try:
+        axis = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise ConfigError(f"{where}: not a list of numbers") from None
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ConfigError(f"{where}: values must rise strictly")
+    return axis
+
+
+def _every_second(axis):
+    """Every second point from the first, with the last point added."""
+    chosen = axis[::2]
+    return chosen if chosen[-1] == axis[-1] else chosen + (axis[-1],)
+
+
+# The cubic fit needs four points on each axis.
+FIT_POINTS = 4
+
+
+def _grid(name, table, temperature_range, fit_every_second):
+    where = f"[sweep.{name}]"
+    supplies = _axis(_require(table, "supplies", where), f"{where} supplies")
+    temperatures = _axis(_require(table, "temperatures", where), f"{where} temperatures")
+    extrapolated = _axis(table.get("extrapolated", []), f"{where} extrapolated")
+    low, high = temperature_range
+    for temp in temperatures:
+        if not low <= temp <= high:
+            raise ConfigError(f"{where}: {temp:g} C lies outside the models' range; list it under extrapolated")
+    for temp in extrapolated:
+        if low <= temp <= high:
+            raise ConfigError(f"{where}: {temp:g} C lies inside the models' range, so it is not extrapolated")
+    if fit_every_second:
+        fit_supplies, fit_temperatures = _every_second(supplies), _every_second(temperatures)
+    else:
+        fit_supplies, fit_temperatures = supplies, temperatures
+    if len(fit_supplies) < FIT_POINTS or len(fit_temperatures) < FIT_POINTS:
+        raise ConfigError(f"{where}: the cubic fit needs {FIT_POINTS} fit points on each axis")
+    held_out = []
+    for entry in table.get("held_out", []):
+        if len(entry) != 2:
+            raise ConfigError(f"{where}: held_out takes [vdd, temp] pairs, not {entry}")
+        vdd, temp = float(entry[0]), float(entry[1])
+        inside = supplies[0] < vdd < supplies[-1] and temperatures[0] < temp < temperatures[-1]
+        if not inside or vdd in supplies or temp in temperatures:
+            raise ConfigError(f"{where}: held-out point ({vdd:g} V, {temp:g} C) must lie inside the "
+                              "grid and off it in both axes")
+        held_out.append((vdd, temp))
+    return Grid(name, supplies, temperatures, fit_supplies, fit_temperatures, tuple(held_out), extrapolated)
 
 
 def load(root="."):
@@ -165,6 +264,16 @@ def load(root="."):
         if not getattr(pair, key) > 0:
             raise ConfigError(f"[pair]: {key} must be positive")
 
+    temperature_range = _axis(_require(kit, "temperature_range", "[kit]"), "[kit] temperature_range")
+    if len(temperature_range) != 2:
+        raise ConfigError("[kit] temperature_range takes the lowest and highest temperature")
+    sweep_table = _require(raw, "sweep", "judro.toml")
+    sweep = SweepConfig(
+        section=_require(sweep_table, "section", "[sweep]"),
+        full=_grid("full", _require(sweep_table, "full", "[sweep]"), temperature_range, True),
+        sample=_grid("sample", _require(sweep_table, "sample", "[sweep]"), temperature_range, False),
+    )
+
     cells = []
     for entry in _require(raw, "cell", "judro.toml"):
         high = entry.get("high", [])
@@ -191,9 +300,11 @@ def load(root="."):
         pdk=_require(kit, "pdk", "[kit]"),
         library=_require(kit, "library", "[kit]"),
         models=_require(kit, "models", "[kit]"),
+        temperature_range=temperature_range,
         spice={key: spice[key] for key in SPICE_KEYS},
         ring=ring,
         pair=pair,
+        sweep=sweep,
         cells=tuple(cells),
         corners=tuple(corners),
         raw=raw,

@@ -115,6 +115,22 @@ def pair_figures(reference_cs, loaded_cs, cg_direct, bound_f):
             "error_share": abs(error) / bound_f}
 
 
+def pair_row(found, bound_f):
+    """Pair figures from the reference ring, loaded ring and charge run of one
+    point (keys reference, loaded and charge), or the reason there are none."""
+    missing = sorted({"reference", "loaded", "charge"} - set(found))
+    if missing:
+        return {"failed": f"no {' or '.join(missing)} run at this point"}
+    failed = [f"{name}: {result['failed']}" for name, result in found.items() if "failed" in result]
+    if failed:
+        return {"failed": "; ".join(failed)}
+    try:
+        return pair_figures(found["reference"]["cs"], found["loaded"]["cs"],
+                            found["charge"]["cg_direct"], bound_f)
+    except waveform.MeasureError as error:
+        return {"failed": str(error)}
+
+
 def stage_error(d_stage, d_direct, limit_pct, limit_ps):
     """Distance of the ring's stage delay from the direct run, as a share of
     the bound (5% or 2 ps, whichever is larger); 1 is the limit."""
@@ -336,12 +352,16 @@ def measure_ring(vectors, vdd, start, ring_config):
 # ----------------------------------------------------------------------------
 
 class RingBench(DeckBench):
-    """The ring and chain deck of one cell and model section, in one session."""
+    """The ring and chain deck of one cell and model section, in one session.
+
+    added=False leaves out the chain run with the added load and its Rsw.
+    """
 
     def __init__(self, config, cell, paths, models, folder, cache, vdd=1.8,
-                 session_factory=Session, version=None, loaded=False):
+                 session_factory=Session, version=None, loaded=False, added=True):
         self.cell = config.cell(cell)
         self.loaded = loaded
+        self.added = added
         if loaded and self.cell.name != config.pair.cell:
             raise BenchError(f"gate loads belong on the {config.pair.cell} ring, not {self.cell.name}")
         self.texts = Netlists(paths)
@@ -422,15 +442,17 @@ class RingBench(DeckBench):
             return figures
 
         figures = self._cached(first, compute)
-        added = self.chain(point, ring.added_load_f)
         result = {"cell": self.cell.name, "loaded": self.loaded, "vdd": point.vdd, "temp": point.temp}
         result.update({key: direct[key] for key in ("d_direct", "d_direct_rise", "d_direct_fall", "chain_runs")})
         result.update({key: value for key, value in figures.items() if key != "cached"})
-        result["cached"] = figures["cached"] and direct["cached"] and added["cached"]
-        result["added_load"] = ring.added_load_f
-        result["d_added"] = added["d_direct"]
-        result["rsw_added"] = added_load_rsw((0.0, direct["d_direct"]), (ring.added_load_f, added["d_direct"]))
-        result["rsw_ratio"] = result["rsw"] / result["rsw_added"]
+        result["cached"] = figures["cached"] and direct["cached"]
+        if self.added:
+            added = self.chain(point, ring.added_load_f)
+            result["cached"] = result["cached"] and added["cached"]
+            result["added_load"] = ring.added_load_f
+            result["d_added"] = added["d_direct"]
+            result["rsw_added"] = added_load_rsw((0.0, direct["d_direct"]), (ring.added_load_f, added["d_direct"]))
+            result["rsw_ratio"] = result["rsw"] / result["rsw_added"]
         result["error_ratio"] = stage_error(result["d_stage"], result["d_direct"],
                                             ring.error_pct, ring.error_ps)
         result["error_pct"] = 100 * (result["d_stage"] - result["d_direct"]) / result["d_direct"]

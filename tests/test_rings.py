@@ -2,21 +2,18 @@
 # test_rings.py  Ring figures, deck building and run limits
 # ----------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from judro import config as config_module
 from judro import rings
-from judro.cache import Cache
 from judro.waveform import MeasureError
 
 import synthetic
+from synthetic import FakeSession, bench
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -247,67 +244,6 @@ def test_gate_loads_on_another_cell_fail(config, tmp_path):
 # ----------------------------------------------------------------------------
 # Run limits by count
 # ----------------------------------------------------------------------------
-
-class FakeSession:
-    """Answers tran runs with synthetic waveforms of a ring with a set period.
-
-    A capacitance added at the chain's measured stage slows both of its
-    edges by RESISTANCE times that capacitance.
-    """
-
-    RESISTANCE = 2e3
-
-    def __init__(self, ring_config, period, chain_edges=True, chain_delay=None):
-        self.ring = ring_config
-        self.period = period
-        self.chain_edges = chain_edges
-        self.chain_delay = chain_delay
-        self.last = None
-        self.trans = 0
-        self.log_path = "fake.log"
-
-    def load(self, deck):
-        pass
-
-    def command(self, text):
-        return []
-
-    def analysis(self, commands):
-        self.last = commands
-        if commands[-1].startswith("tran"):
-            self.trans += 1
-        temp = float(re.search(r"temp=(\S+)", " ".join(commands)).group(1))
-        return [], temp
-
-    def vectors(self, names):
-        stages = self.ring.stages
-        if self.last[-1] == "op":
-            return {"vddr#branch": np.array([-1e-9])}
-        stop = float(self.last[-1].split()[2])
-        added = [float(text.split()[-1]) for text in self.last if text.startswith("alter cadd")]
-        extra = self.RESISTANCE * added[0] if added else 0.0
-        if "v(c2)" in names and self.chain_delay:
-            width = float(next(text for text in self.last if "@vin" in text).split()[-3])
-            return synthetic.chain(self.chain_delay, 0.7 * self.chain_delay, 1.8,
-                                   self.ring.chain_stages, 50e-12, width, stop,
-                                   measured=self.ring.measured_stage, extra=extra)
-        if "v(c2)" in names:
-            return synthetic.chain(40e-12, 28e-12, 1.8, self.ring.chain_stages, 50e-12, 500e-12,
-                                   stop if self.chain_edges else 40e-12,
-                                   measured=self.ring.measured_stage, extra=extra)
-        stage = self.period / (2 * stages)
-        return synthetic.ring([1.2 * stage] * stages, [0.8 * stage] * stages, 1.8, 50e-12, stop,
-                              100e-6, 1e-9, self.period)
-
-
-def bench(config, tmp_path, session):
-    paths = [ROOT / f"netlists/extracted/{name}.spice"
-             for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
-    models = CASES / "models_stub.spice"
-    return rings.RingBench(config, "inv_4", paths, f'.include "{models}"', tmp_path,
-                           Cache(tmp_path / "cache"), session_factory=lambda folder: session,
-                           version="test")
-
 
 # The chain gives 34 ps, so the period estimate is 2 * 21 * 34 ps * 1.15 =
 # 1.642 ns. The start-up ends at 3.33 ns and the stop times of the three

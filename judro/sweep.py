@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# sweep.py  Supply and temperature sweep, playback and tracking
+# ----------------------------------------------------------------------------
+
+import sys
+import time
+from pathlib import Path
+
+from judro import fit as fit_module
+from judro import inversion, rings
+
+
+def ring_name(cell_name, loaded=False):
+    return cell_name.split("__", 1)[-1] + ("_loaded" if loaded else "")
+
+
+def ring_list(config, cells):
+    """(cell, loaded) of every ring of the sweep, slowest first, so the
+    longest session starts at once."""
+    found = [(cell.name, False) for cell in reversed(cells)]
+    if config.pair.cell in {cell.name for cell in cells}:
+        found.append((config.pair.cell, True))
+    return found
+
+
+def has_pair(config, cells):
+    return config.pair.cell in {cell.name for cell in cells}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def tasks(config, grid, cells, cache=None, runs=None):
+    """One task, so one session, per ring and model section."""
+    root = str(config.root)
+    section = config.sweep.section
+    points = [(vdd, temp) for vdd, temp, _ in grid.points()]
+    runs = Path(runs) if runs else config.root / "build" / "runs"
+    found = []
+    for cell, loaded in ring_list(config, cells):
+        keywords = {"added": False, "cache": cache,
+                    "folder": str(runs / f"sweep-{ring_name(cell, loaded)}-{section}")}
+        found.append(("ring", (root, cell, section, points, None, loaded), keywords))
+    if has_pair(config, cells):
+        found.append(("charge", (root, section, points),
+                      {"cache": cache, "folder": str(runs / f"sweep-charge-{section}")}))
+    return found
+
+
+class Progress:
+    """Prints one line for every point as it finishes."""
+
+    def __init__(self, config, total, stream=None):
+        self.config = config
+        self.total = total
+        self.stream = stream or sys.stderr
+        self.done = self.failed = self.cached = 0
+
+    def __call__(self, item):
+        self.done += 1
+        self.failed += bool(item.get("failed"))
+        self.cached += bool(item.get("cached"))
+        if item.get("charge"):
+            name = "charge"
+        else:
+            name = ring_name(item["cell"], item.get("loaded"))
+        status = "failed: " + item["failed"].splitlines()[0] if item.get("failed") else (
+            "cached" if item.get("cached") else "run")
+        flag = self.config.flag(item["temp"])
+        line = (f"sweep [{self.done:4d}/{self.total}] {name} {item['section']} {item['vdd']:.3f} V "
+                f"{item['temp']:g} C{' (' + flag + ')' if flag else ''} {status}; "
+                f"done {self.done}, failed {self.failed}, cached {self.cached}")
+        print(line, file=self.stream, flush=True)
+
+
+def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None):
+    """Run the sweep; returns its results by ring and point, and counts."""
+    from judro.runner import run_tasks
+
+    task_list = tasks(config, grid, cells, cache, runs)
+    progress = Progress(config, len(task_list) * len(grid.points()), stream)
+    began = time.monotonic()
+    task_results = run_tasks(task_list, jobs, on_point=progress)
+    elapsed = time.monotonic() - began
+    found = collect(grid, task_results)
+    fresh = [result for results in task_results for result in results if not result.get("cached")]
+    counts = {
+        "points": progress.total,
+        "failed": sum("failed" in result for results in task_results for result in results),
+        "cached": sum(bool(result.get("cached")) for results in task_results for result in results),
+        "loads": sum(any(not result.get("cached") for result in results) for results in task_results),
+        "ring_runs": sum(result.get("ring_runs", 0) for result in fresh),
+        "chain_runs": sum(result.get("chain_runs", 0) for result in fresh),
+        "charge_runs": sum(1 for result in fresh if result.get("charge") and "failed" not in result),
+        "elapsed": elapsed,
+    }
+    return found, counts
+
+
+def collect(grid, task_results):
+    """Results by ring name and (vdd, temp), and the charge runs by point."""
+    roles = {(vdd, temp): role for vdd, temp, role in grid.points()}
+    found = {"rings": {}, "charge": {}}
+    for results in task_results:
+        for result in results:
+            key = (result["vdd"], result["temp"])
+            result["role"] = roles.get(key, "outside the grid")
+            if result.get("charge"):
+                found["charge"][key] = result
+            else:
+                found["rings"].setdefault(ring_name(result["cell"], result.get("loaded")), {})[key] = result
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Held-out playback
+# ----------------------------------------------------------------------------
+
+def _reason(result, vdd, temp):
+    if result is None:
+        return f"no run at {vdd:g} V, {temp:g} C"
+    if "failed" in result:
+        return f"{vdd:g} V, {temp:g} C: " + result["failed"].splitlines()[0]
+    return None
+
+
+def playback(config, grid, results):
+    """Fit one ring's log(d_stage) on the fit points, and hold the ring's own
+    d_stage and the fit's prediction to the direct chain at every held-out
+    point. Shares are the error over the bound, so 1 is the limit."""
+    ring = config.ring
+    failed = []
+    table = []
+    for vdd in grid.fit_supplies:
+        row = []
+        for temp in grid.fit_temperatures:
+            result = results.get((vdd, temp))
+            reason = _reason(result, vdd, temp)
+            if reason:
+                failed.append(reason)
+            else:
+                row.append(result["d_stage"])
+        table.append(row)
+    if failed:
+        return {"failed": "fit point failed, so no fit: " + "; ".join(failed), "points": []}
+    fit = fit_module.LogDelayFit(grid.fit_supplies, grid.fit_temperatures, table)
+
+    points = []
+    for vdd, temp, role in grid.points():
+        if role != "held_out":
+            continue
+        result = results.get((vdd, temp))
+        reason = _reason(result, vdd, temp)
+        if reason:
+            points.append({"vdd": vdd, "temp": temp, "failed": reason})
+            continue
+        direct = result["d_direct"]
+        predicted = fit.delay(vdd, temp)
+        points.append({
+            "vdd": vdd, "temp": temp, "d_stage": result["d_stage"], "d_direct": direct, "d_fit": predicted,
+            "ring_share": rings.stage_error(result["d_stage"], direct, ring.error_pct, ring.error_ps),
+            "fit_share": rings.stage_error(predicted, direct, ring.error_pct, ring.error_ps),
+            "ring_pct": 100 * (result["d_stage"] - direct) / direct,
+            "fit_pct": 100 * (predicted - direct) / direct,
+        })
+    found = {"fit": fit, "points": points}
+    bad = [point["failed"] for point in points if "failed" in point]
+    measured = [point for point in points if "failed" not in point]
+    if bad:
+        found["failed"] = "held-out point failed: " + "; ".join(bad)
+    elif not measured:
+        found["failed"] = "no held-out point in the grid"
+    else:
+        found["worst_ring"] = worst(measured, "ring_share")
+        found["worst_fit"] = worst(measured, "fit_share")
+    return found
+
+
+def worst(points, key):
+    """The point with the largest value of key; the first one on a tie."""
+    if not points:
+        raise ValueError("no points to choose from")
+    best = points[0]
+    for point in points[1:]:
+        if point[key] > best[key]:
+            best = point
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Tracking, inversion and the pair over the grid
+# ----------------------------------------------------------------------------
+
+def ratios(config, grid, found):
+    """d_stage of every ring over the reference ring's at each point; a
+    failed run on either side gives None."""
+    reference = found["rings"].get(ring_name(config.pair.cell), {})
+    table = {}
+    for name, results in found["rings"].items():
+        row = {}
+        for vdd, temp, _ in grid.points():
+            own, base = results.get((vdd, temp)), reference.get((vdd, temp))
+            usable = own and base and "failed" not in own and "failed" not in base
+            row[(vdd, temp)] = own["d_stage"] / base["d_stage"] if usable else None
+        table[name] = row
+    return table
+
+
+def inversion_of(grid, results):
+    """Temperature slopes at every supply of the grid and the inversion
+    supplies that they give, from the ring's measured d_stage."""
+    slopes, errors = [], []
+    for vdd in grid.supplies:
+        delays = []
+        for temp in grid.temperatures:
+            result = results.get((vdd, temp))
+            reason = _reason(result, vdd, temp)
+            if reason:
+                return {"failed": reason}
+            delays.append(result["d_stage"])
+        slope, error = inversion.temperature_slope(grid.temperatures, delays)
+        slopes.append(slope)
+        errors.append(error)
+    found = inversion.find(grid.supplies, slopes, errors)
+    found.update(slopes=slopes, errors=errors,
+                 text=inversion.describe(found, grid.supplies[0], grid.supplies[-1]))
+    return found
+
+
+def pair_over(config, grid, found):
+    reference = found["rings"].get(ring_name(config.pair.cell), {})
+    loaded = found["rings"].get(ring_name(config.pair.cell, True), {})
+    rows = {}
+    for vdd, temp, _ in grid.points():
+        key = (vdd, temp)
+        runs = {name: table[key] for name, table in
+                (("reference", reference), ("loaded", loaded), ("charge", found["charge"])) if key in table}
+        rows[key] = rings.pair_row(runs, config.pair.bound_ff * 1e-15)
+    return rows
+
+
+def analyse(config, grid, found):
+    order = [ring_name(cell.name) for cell in config.cells] + [ring_name(config.pair.cell, True)]
+    names = [name for name in order if name in found["rings"]]
+    analysis = {"rings": names, "playback": {}, "inversion": {}, "zero_slope": {},
+                "ratios": ratios(config, grid, found), "pair": None}
+    for name in names:
+        results = found["rings"][name]
+        analysis["playback"][name] = played = playback(config, grid, results)
+        analysis["inversion"][name] = inversion_of(grid, results)
+        if "fit" in played:
+            analysis["zero_slope"][name] = {temp: played["fit"].zero_slope_supplies(temp)
+                                            for temp in grid.temperatures}
+    if found["charge"]:
+        analysis["pair"] = pair_over(config, grid, found)
+    return analysis
+
+
+def misses(analysis):
+    """(ring, reason) for every ring whose playback failed or missed."""
+    found = []
+    for name in analysis["rings"]:
+        played = analysis["playback"][name]
+        if "failed" in played:
+            found.append((name, played["failed"]))
+            continue
+        for figure, label in (("ring", "ring d_stage"), ("fit", "fit")):
+            point = played[f"worst_{figure}"]
+            if point[f"{figure}_share"] > 1:
+                found.append((name, f"{label} {point[figure + '_pct']:+.2f}% from the direct chain "
+                                    f"at {point['vdd']:g} V, {point['temp']:g} C"))
+    return found
