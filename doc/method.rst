@@ -156,16 +156,89 @@ ends early, or when the current left at its end exceeds 0.1% of the mean ramp cu
 1.80 V, 25 C, ramps of 0.5 ns, 1 ns and 2 ns with steps of 4 ps, 2 ps and 1 ps agree within
 0.002 fF in test_nfet_gate_capacitance_at_tt, which holds them to 0.02 fF.
 
-5. Limits
+5. Supply and temperature sweep
+===============================
+
+5.1 Grid
+--------
+
+``judro sweep`` runs the seven rings (the six cells and the loaded inv_4 ring) and the pair's
+charge run over a grid of the tt section. Each ring is one task, so one session loads its deck once
+and steps through every point with ``alter`` and ``option temp``. Tasks run one to a worker
+process, slowest cell first, and every point is cached as it finishes, so an interrupted sweep
+resumes from the cache with nothing lost. The sweep leaves out the chain run with the added load,
+which serves only the corner report. The grids are set in judro.toml and given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - grid
+     - supplies
+     - temperatures
+     - fit points
+     - held-out points
+   * - full (``judro sweep``)
+     - 1.00 V to 1.95 V in steps of 0.05 V
+     - -40, -15, 10, 25, 50, 75, 100 and 125 C, and 150 C as an extrapolation
+     - every second point of each axis from the first, with the last added (11 by 5)
+     - the other 105 points inside -40 C to 125 C
+   * - sample (CI)
+     - 1.20, 1.40, 1.60, 1.80 and 1.95 V
+     - -40, 25, 75 and 125 C
+     - all 20
+     - (1.30 V, -7.5 C), (1.70 V, 50 C), (1.875 V, 100 C) and (1.50 V, 112.5 C)
+
+Every temperature outside -40 C to 125 C, the models' range, is flagged as an extrapolation on
+every progress line, report row and table column that carries it, and in ``judro rings`` tables
+and messages. Such points take no part in the fit, the slopes or the playback.
+
+5.2 Fit and held-out playback
+-----------------------------
+
+The fit is a tensor-product cubic spline through log(d_stage) at the fit points (scipy's
+``RectBivariateSpline`` with kx = ky = 3 and no smoothing), one per ring. It is evaluated only
+inside the box of the fit points. At each held-out point two figures are compared with the direct
+chain run at that point, the ring's own d_stage and the fit's prediction, each as a share of the
+bound of 5% or 2 ps, whichever is larger. A fit point that failed leaves the ring without a fit,
+and a held-out point that failed leaves it without a worst error, each with its reason.
+
+5.3 Temperature inversion
+-------------------------
+
+At each supply the slope of the measured d_stage against temperature is the least-squares slope
+over the grid's temperatures inside the models' range, with its standard error. A slope smaller
+than its standard error counts as zero. The inversion supply lies where the slope changes sign.
+
+* Neighbouring supplies of opposite sign give the supply where the linear interpolation of the
+  slope crosses zero.
+* A run of zeros between opposite signs gives one inversion at the middle of the run, and a run
+  between like signs gives none.
+* A run of zeros at either end of the range is reported as an inversion possible from that
+  supply, unresolved, and never as no inversion.
+* A ring with no change of sign and no zeros at an end is reported as "no inversion between
+  1.00 V and 1.95 V".
+
+The delay can turn within the temperature range, so the report also gives, at each swept
+temperature, the supplies at which the fit's dd/dT is zero. They are found on a 1 mV scan of the
+fit's supply range and refined by bisection.
+
+6. Limits
 =========
 
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
 every corner where both are run. signoff holds this as ``stage_error``, the distance divided by
 the bound, with a maximum of 1, for the six rings and the loaded ring. Cs and Rsw must be
 positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
-specification, at the three corners (``pair_cg_error``).
+specification, at the three corners (``pair_cg_error``) and at the 24 points of the sample
+(``playback_pair_cg_error``).
 
-6. Cache
+At the held-out points of the sample, the worst error of the ring's d_stage and of the fit's
+prediction against the direct chain must each lie within 5% or 2 ps, whichever is larger. signoff
+holds them as ``playback_CELL_ring`` and ``playback_CELL_fit`` for the six rings and the loaded
+ring, with a maximum of 1. These are accuracy gates. A ring that misses fails CI, and it is left
+out of the fit tables of the tracking report and named there with its measured error.
+
+7. Cache
 ========
 
 Every chain result and every ring result is stored in build/cache/ under the SHA-256 of a key.
@@ -174,11 +247,12 @@ reads, followed recursively through the model section, the ``save`` list, the co
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
 
-7. Checks of the figures
+8. Checks of the figures
 ========================
 
 signoff runs Judro's own ring code, so each kind of reported figure is also checked outside it.
-The table lists the checks, all run by ``make test``.
+The table lists the checks, all run by ``make test``. Figures of the sweep that signoff does not
+hold are checked the same way.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +287,31 @@ The table lists the checks, all run by ``make test``.
        (test_nfet_gate_capacitance_at_tt)
      - 1%, and 0.02 fF between ramps
    * - Cg from the pair
-     - Cg(direct) at the three corners (signoff ``pair_cg_error``)
+     - Cg(direct) at the three corners (signoff ``pair_cg_error``) and at the 24 points of the
+       sample (``playback_pair_cg_error``)
      - 0.3 fF
+   * - fit prediction
+     - the direct chain at the held-out points (signoff ``playback_CELL_fit``), and a table made
+       from a cubic in each axis with a cross term, read back off the grid in both axes and in the
+       last interval (test_fit_off_the_grid_in_both_axes)
+     - 5% or 2 ps, and 1e-9 of the cubic
+   * - delay over the reference
+     - synthetic sweep with a known ratio of 1.7 (test_ratios_and_pair_over_the_grid)
+     - 1e-6
+   * - temperature slope and its standard error
+     - hand calculation on four points (test_slope_and_error_by_hand), and the parabola of review
+       case S3 (test_parabola_of_the_review_case)
+     - 1e-12, and 0.001 of the review's figures
+   * - inversion supply
+     - hand interpolation of unequal slopes in both orders, 1.075 V
+       (test_unequal_slopes_in_both_orders), and the cases of section 5.3
+     - 1e-9 V
+   * - supply of zero dd/dT
+     - the root of a known cubic's derivative at three temperatures
+       (test_zero_slope_supply_at_each_temperature)
+     - 1 uV
 
-8. Rules for parts not built yet
+9. Rules for parts not built yet
 ================================
 
 The rules below come from the cases of the design review, section 2, and bind the parts that
@@ -228,5 +323,3 @@ are still listed in signoff/pending.
 * Drift always runs the inv_4 ring, even when inv_4's arc or pin figures already move past their
   limits, because every other cell is compared as its ratio to inv_4. Only the rings of the other
   cells may be skipped.
-* The inversion finder reports a run of zero slopes at either end of the supply range as an
-  inversion possible from that supply, unresolved, and never as no inversion.

@@ -135,10 +135,10 @@ def command_rings(arguments):
                 by_corner.setdefault(corner.name, []).append(result)
     pair_rows = _pair_rows(config, corners, results) if pair else {}
 
-    print(report.rings_table(corners, by_corner))
+    print(report.rings_table(corners, by_corner, config.flag))
     if pair:
         print()
-        print(report.pair_table(corners, pair_rows))
+        print(report.pair_table(corners, pair_rows, config.flag))
     failed = [result for result in results if "failed" in result]
     missed = [result for result in ring_results if "failed" not in result and result["error_ratio"] > 1]
     pair_failed = {name: row for name, row in pair_rows.items() if "failed" in row or row["error_share"] > 1}
@@ -151,11 +151,14 @@ def command_rings(arguments):
     }
     print(f"\n{counts['points']} ring points, {counts['failed']} failed, {counts['cached']} from the "
           f"cache, {counts['loads']} model loads, {counts['runs']} ring runs, {elapsed:.1f} s")
+    def where(result):
+        flag = config.flag(result["temp"])
+        return (f"{result['section']} {result['vdd']} V {result['temp']} C" + (f" ({flag})" if flag else ""))
+
     for result in failed:
-        print(f"FAILED {result['cell']} {result['section']} {result['vdd']} V {result['temp']} C: "
-              f"{result['failed']}")
+        print(f"FAILED {result['cell']} {where(result)}: {result['failed']}")
     for result in missed:
-        print(f"MISSED {report.cell_label(result)} {result['section']} {result['vdd']} V {result['temp']} C: "
+        print(f"MISSED {report.cell_label(result)} {where(result)}: "
               f"d_stage {result['error_pct']:+.2f}% from the direct chain")
     for name, row in pair_failed.items():
         reason = row.get("failed") or f"Cg {row['cg_error'] * 1e15:+.3f} fF from the charge run"
@@ -312,18 +315,32 @@ def command_playback(arguments):
 
     config = config_module.load(arguments.root)
     grid = config.sweep.grid("sample")
-    cells = _sweep_cells(config, None)
-    found, counts = sweep.run(config, grid, cells, arguments.jobs)
+    cell = config.cell(arguments.cell)
+    header = Path(_environment("SIGNOFF_HEADER"))
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    folder = Path(_environment("SIGNOFF_DIR"))
+    process = _environment("SIGNOFF_PROCESS")
+    if process != config.sweep.section:
+        raise SystemExit(f"judro playback: the sweep runs on the {config.sweep.section} section, "
+                         f"and signoff gave {process}")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"judro playback: {path} not found")
+
+    # The header's temperature and supply are replaced at every point.
+    models = f'.include "{header.resolve()}"'
+    found, counts = sweep.run(config, grid, [cell], arguments.jobs, str(config.root / "build" / "cache"),
+                              folder, models=models, netlists={cell.name: str(netlist.resolve())})
     analysis = sweep.analyse(config, grid, found)
     failed = [(name, played["failed"]) for name, played in analysis["playback"].items() if "failed" in played]
-    pair_failed = [row["failed"] for row in (analysis["pair"] or {}).values() if "failed" in row]
-    if counts["failed"] or failed or pair_failed or not analysis["pair"]:
+    pair = analysis["pair"]
+    if pair:
+        failed += [("pair", row["failed"]) for row in pair.values() if "failed" in row]
+    if counts["failed"] or failed:
         for name, reason in failed:
             print(f"judro playback: {name}: {reason}", file=sys.stderr)
-        for reason in pair_failed or ([] if analysis["pair"] else ["no pair runs"]):
-            print(f"judro playback: pair: {reason}", file=sys.stderr)
         return 1
-    print(report.playback_lines(analysis))
+    print(report.playback_lines(analysis, sweep.ring_name(cell.name)))
     return 0
 
 
@@ -369,6 +386,7 @@ def parser():
     benchmark_parser.set_defaults(run=command_benchmark)
 
     playback_parser = commands.add_parser("playback", help="held-out playback of the CI sample under signoff")
+    playback_parser.add_argument("--cell", required=True, help="the cell whose netlist signoff gives")
     playback_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
     playback_parser.set_defaults(run=command_playback)
 

@@ -40,17 +40,24 @@ EDGE_COLUMNS = (
 )
 
 
-def _table(corners, by_corner, titles, row):
+def corner_label(corner, flag=None):
+    """The corner's name, marked when its temperature lies outside the
+    models' range."""
+    words = flag(corner.temp) if flag else ""
+    return f"{corner.name} ({words})" if words else corner.name
+
+
+def _table(corners, by_corner, titles, row, flag=None):
     header = ["corner", "cell"] + list(titles)
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
         for result in by_corner.get(corner.name, []):
-            lines.append("| " + " | ".join([corner.name, cell_label(result)] + row(result)) + " |")
+            lines.append("| " + " | ".join([corner_label(corner, flag), cell_label(result)] + row(result)) + " |")
     return "\n".join(lines)
 
 
-def rings_table(corners, by_corner):
-    return _table(corners, by_corner, [title for title, *_ in COLUMNS], _row)
+def rings_table(corners, by_corner, flag=None):
+    return _table(corners, by_corner, [title for title, *_ in COLUMNS], _row, flag)
 
 
 def edges_table(corners, by_corner):
@@ -78,7 +85,7 @@ def rsw_table(corners, by_corner):
     return _table(corners, by_corner, [title for title, *_ in RSW_COLUMNS], row)
 
 
-def pair_table(corners, pair_rows):
+def pair_table(corners, pair_rows, flag=None):
     header = ["corner", "Cg ring (fF)", "Cg charge (fF)", "difference (fF)", "share of bound"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
@@ -90,7 +97,7 @@ def pair_table(corners, pair_rows):
         else:
             cells = [f"{row['cg_ring'] * 1e15:.3f}", f"{row['cg_direct'] * 1e15:.3f}",
                      f"{row['cg_error'] * 1e15:+.3f}", f"{row['error_share']:.2f}"]
-        lines.append("| " + " | ".join([corner.name] + cells) + " |")
+        lines.append("| " + " | ".join([corner_label(corner, flag)] + cells) + " |")
     return "\n".join(lines)
 
 
@@ -146,7 +153,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
         f"{pair.cell.split('__')[-1]} ring of the differencing pair, and its direct chain carries "
         "the same gate loads.",
         "",
-        rings_table(corners, by_corner),
+        rings_table(corners, by_corner, config.flag),
         "",
         "## 2. Edge stages",
         "",
@@ -177,7 +184,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
             f"ramps the same device's gate from 0 to Vdd in {pair.ramp_s * 1e9:g} ns and divides "
             f"the gate charge by Vdd. The bound is {pair.bound_ff:g} fF.",
             "",
-            pair_table(corners, pair_rows),
+            pair_table(corners, pair_rows, config.flag),
             "",
         ]
     if hand:
@@ -478,16 +485,18 @@ def heat_maps(config, grid, found, analysis, folder):
     return written
 
 
-def playback_lines(analysis):
+def playback_lines(analysis, own):
     """Worst held-out errors of every ring and the pair's worst Cg error, as
-    signoff reads them."""
+    signoff reads them; the figures of ring own carry no prefix."""
     lines = []
-    for name in analysis["playback"]:
+    for name in analysis["rings"]:
         played = analysis["playback"][name]
-        lines.append(f"{name}_ring_error = {played['worst_ring']['ring_share']:.6g}")
-        lines.append(f"{name}_ring_error_pct = {played['worst_ring']['ring_pct']:.6g}")
-        lines.append(f"{name}_fit_error = {played['worst_fit']['fit_share']:.6g}")
-        lines.append(f"{name}_fit_error_pct = {played['worst_fit']['fit_pct']:.6g}")
-    rows = analysis["pair"].values()
-    lines.append(f"pair_cg_error_ff = {max(abs(row['cg_error']) for row in rows) * 1e15:.6g}")
+        prefix = "" if name == own else name.replace(own + "_", "", 1) + "_"
+        lines.append(f"{prefix}ring_error = {played['worst_ring']['ring_share']:.6g}")
+        lines.append(f"{prefix}ring_error_pct = {played['worst_ring']['ring_pct']:.6g}")
+        lines.append(f"{prefix}fit_error = {played['worst_fit']['fit_share']:.6g}")
+        lines.append(f"{prefix}fit_error_pct = {played['worst_fit']['fit_pct']:.6g}")
+    if analysis["pair"]:
+        largest = max(abs(row["cg_error"]) for row in analysis["pair"].values())
+        lines.append(f"pair_cg_error_ff = {largest * 1e15:.6g}")
     return "\n".join(lines)

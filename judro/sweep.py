@@ -31,20 +31,21 @@ def has_pair(config, cells):
 # Runs
 # ----------------------------------------------------------------------------
 
-def tasks(config, grid, cells, cache=None, runs=None):
-    """One task, so one session, per ring and model section."""
+def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None):
+    """One task, so one session, per ring and model section. models and
+    netlists replace the section's model line and committed netlists."""
     root = str(config.root)
     section = config.sweep.section
     points = [(vdd, temp) for vdd, temp, _ in grid.points()]
     runs = Path(runs) if runs else config.root / "build" / "runs"
     found = []
     for cell, loaded in ring_list(config, cells):
-        keywords = {"added": False, "cache": cache,
+        keywords = {"added": False, "cache": cache, "models": models,
                     "folder": str(runs / f"sweep-{ring_name(cell, loaded)}-{section}")}
-        found.append(("ring", (root, cell, section, points, None, loaded), keywords))
+        found.append(("ring", (root, cell, section, points, netlists, loaded), keywords))
     if has_pair(config, cells):
         found.append(("charge", (root, section, points),
-                      {"cache": cache, "folder": str(runs / f"sweep-charge-{section}")}))
+                      {"cache": cache, "models": models, "folder": str(runs / f"sweep-charge-{section}")}))
     return found
 
 
@@ -74,11 +75,11 @@ class Progress:
         print(line, file=self.stream, flush=True)
 
 
-def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None):
+def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, models=None, netlists=None):
     """Run the sweep; returns its results by ring and point, and counts."""
     from judro.runner import run_tasks
 
-    task_list = tasks(config, grid, cells, cache, runs)
+    task_list = tasks(config, grid, cells, cache, runs, models, netlists)
     progress = Progress(config, len(task_list) * len(grid.points()), stream)
     began = time.monotonic()
     task_results = run_tasks(task_list, jobs, on_point=progress)

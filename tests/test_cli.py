@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from judro import cli
+from judro import cli, report
 from judro import config as config_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,3 +58,13 @@ def test_runs_of_another_corner_do_not_count(config):
     corner = config.corner("ss_n40C_1v60")
     rows = cli._pair_rows(config, [corner], runs())
     assert "failed" in rows[corner.name]
+
+
+@pytest.mark.parametrize("text, flagged", [("tt:1.8:150", True), ("tt:1.8:125", False), ("tt:1.8:-40.5", True)])
+def test_rings_table_flags_a_point_outside_the_models(config, text, flagged):
+    corner = cli._point_corner(text)
+    result = dict(runs(vdd=corner.vdd, temp=corner.temp)[0], failed="BenchError: stopped")
+    table = report.rings_table([corner], {corner.name: [result]}, config.flag)
+    row = table.splitlines()[-1]
+    assert row.startswith(f"| {corner.name}")
+    assert ("(extrapolated, outside the models' -40 C to 125 C)" in row) is flagged

@@ -236,9 +236,11 @@ def test_report_marks_failures_and_extrapolated_columns(config):
 def test_playback_lines_for_signoff(config):
     grid = config.sweep.sample
     found = synthetic_sweep(config, grid)
-    lines = report.playback_lines(sweep.analyse(config, grid, found)).splitlines()
+    lines = report.playback_lines(sweep.analyse(config, grid, found), "inv_4").splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names[:4] == ["inv_4_ring_error", "inv_4_ring_error_pct", "inv_4_fit_error", "inv_4_fit_error_pct"]
+    assert names[:4] == ["ring_error", "ring_error_pct", "fit_error", "fit_error_pct"]
+    assert names[4:8] == ["nand2_1_ring_error", "nand2_1_ring_error_pct", "nand2_1_fit_error", "nand2_1_fit_error_pct"]
+    assert names[8] == "loaded_ring_error"
     assert lines[-1] == "pair_cg_error_ff = 0.1"
 
 
