@@ -2,6 +2,7 @@
 # config.py  Reader for judro.toml
 # ----------------------------------------------------------------------------
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -175,11 +176,15 @@ def _require(table, key, where):
     return table[key]
 
 
-def _axis(values, where):
+def _axis(values, where, empty=False):
     try:
         axis = tuple(float(value) for value in values)
     except (TypeError, ValueError):
         raise ConfigError(f"{where}: not a list of numbers") from None
+    if not axis and not empty:
+        raise ConfigError(f"{where}: no values")
+    if not all(math.isfinite(value) for value in axis):
+        raise ConfigError(f"{where}: values must be finite")
     if any(b <= a for a, b in zip(axis, axis[1:])):
         raise ConfigError(f"{where}: values must rise strictly")
     return axis
@@ -191,6 +196,12 @@ def _every_second(axis):
     return chosen if chosen[-1] == axis[-1] else chosen + (axis[-1],)
 
 
+def _near(value, axis):
+    """True when value lies on an axis point, to a millionth of the span."""
+    tolerance = 1e-6 * (axis[-1] - axis[0])
+    return any(abs(value - point) <= tolerance for point in axis)
+
+
 # The cubic fit needs four points on each axis.
 FIT_POINTS = 4
 
@@ -199,7 +210,7 @@ def _grid(name, table, temperature_range, fit_every_second):
     where = f"[sweep.{name}]"
     supplies = _axis(_require(table, "supplies", where), f"{where} supplies")
     temperatures = _axis(_require(table, "temperatures", where), f"{where} temperatures")
-    extrapolated = _axis(table.get("extrapolated", []), f"{where} extrapolated")
+    extrapolated = _axis(table.get("extrapolated", []), f"{where} extrapolated", empty=True)
     low, high = temperature_range
     for temp in temperatures:
         if not low <= temp <= high:
@@ -215,13 +226,15 @@ def _grid(name, table, temperature_range, fit_every_second):
         raise ConfigError(f"{where}: the cubic fit needs {FIT_POINTS} fit points on each axis")
     held_out = []
     for entry in table.get("held_out", []):
-        if len(entry) != 2:
+        if not isinstance(entry, list) or len(entry) != 2:
             raise ConfigError(f"{where}: held_out takes [vdd, temp] pairs, not {entry}")
-        vdd, temp = float(entry[0]), float(entry[1])
+        vdd, temp = _axis(entry[:1], f"{where} held_out")[0], _axis(entry[1:], f"{where} held_out")[0]
         inside = supplies[0] < vdd < supplies[-1] and temperatures[0] < temp < temperatures[-1]
-        if not inside or vdd in supplies or temp in temperatures:
+        if not inside or _near(vdd, supplies) or _near(temp, temperatures):
             raise ConfigError(f"{where}: held-out point ({vdd:g} V, {temp:g} C) must lie inside the "
                               "grid and off it in both axes")
+        if (vdd, temp) in held_out:
+            raise ConfigError(f"{where}: held-out point ({vdd:g} V, {temp:g} C) is listed twice")
         held_out.append((vdd, temp))
     return Grid(name, supplies, temperatures, fit_supplies, fit_temperatures, tuple(held_out), extrapolated)
 

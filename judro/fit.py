@@ -12,6 +12,10 @@ EDGE = 1e-9
 # Supply step of the search for zero dd/dT
 SEARCH_STEP = 1e-3
 
+# dlog(d)/dT below this counts as zero (a delay change of 1e-5 % per kelvin),
+# so the spline's rounding noise makes no roots.
+ZERO_LOG_SLOPE = 1e-7
+
 
 class FitError(Exception):
     pass
@@ -59,7 +63,12 @@ class LogDelayFit:
         return self.delay(vdd, temp) * float(self.spline.ev(vdd, temp, dy=1))
 
     def zero_slope_supplies(self, temp):
-        """Supplies inside the fit grid at which dd/dT is zero at temp."""
+        """Supplies inside the fit grid at which dd/dT changes sign at temp.
+
+        A run of zero slopes between opposite signs counts once, and one at
+        an end of the grid gives that end. A touch of zero without a change of
+        sign, and two roots closer than the scan step, are not found.
+        """
         self._check(self.supplies[0], temp)
         low, high = self.supplies[[0, -1]]
         count = int(np.ceil((high - low) / SEARCH_STEP))
@@ -69,13 +78,18 @@ class LogDelayFit:
         def log_slope(vdd):
             return float(self.spline.ev(vdd, temp, dy=1))
 
-        values = [log_slope(vdd) for vdd in grid]
+        signs = [0 if abs(value) <= ZERO_LOG_SLOPE else (1 if value > 0 else -1)
+                 for value in (log_slope(vdd) for vdd in grid)]
+        signed = [k for k, sign in enumerate(signs) if sign]
+        if not signed:
+            raise FitError(f"dd/dT is zero within {ZERO_LOG_SLOPE:g} per kelvin over the whole "
+                           f"supply range at {temp:g} C")
         found = []
-        for k in range(count):
-            if values[k] == 0:
-                found.append(float(grid[k]))
-            elif values[k] * values[k + 1] < 0:
-                found.append(brentq(log_slope, grid[k], grid[k + 1], xtol=1e-9))
-        if values[-1] == 0:
-            found.append(float(grid[-1]))
+        if signed[0] > 0:
+            found.append(float(grid[0] + grid[signed[0] - 1]) / 2)
+        for first, second in zip(signed, signed[1:]):
+            if signs[first] == -signs[second]:
+                found.append(brentq(log_slope, grid[first], grid[second], xtol=1e-9))
+        if signed[-1] < count:
+            found.append(float(grid[signed[-1] + 1] + grid[-1]) / 2)
         return found

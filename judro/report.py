@@ -271,6 +271,11 @@ def _point(point):
     return f"{point['vdd']:g} V, {point['temp']:g} C"
 
 
+def _text(reason):
+    """A reason fit for one table cell."""
+    return reason.splitlines()[0].replace("|", "/") if reason else ""
+
+
 def playback_table(analysis):
     header = ["ring", "held-out points", "worst ring error", "at", "share of bound",
               "worst fit error", "at", "share of bound"]
@@ -278,8 +283,7 @@ def playback_table(analysis):
     for name in analysis["rings"]:
         played = analysis["playback"][name]
         if "failed" in played:
-            lines.append(f"| {name} | {len(played['points'])} | failed: {played['failed']} |"
-                         + " |" * (len(header) - 3))
+            lines.append(f"| {name} | - | failed: {_text(played['failed'])} |" + " |" * (len(header) - 3))
             continue
         ring, fit = played["worst_ring"], played["worst_fit"]
         lines.append(f"| {name} | {len(played['points'])} | {ring['ring_pct']:+.2f}% | {_point(ring)} | "
@@ -293,7 +297,7 @@ def inversion_table(analysis):
     for name in analysis["rings"]:
         found = analysis["inversion"][name]
         if "failed" in found:
-            lines.append(f"| {name} | failed: {found['failed']} | |")
+            lines.append(f"| {name} | failed: {_text(found['failed'])} | |")
             continue
         signs = "".join({1: "+", -1: "-", 0: "0"}[sign] for sign in found["signs"])
         lines.append(f"| {name} | {found['text']} | `{signs}` |")
@@ -307,7 +311,10 @@ def zero_slope_table(grid, analysis):
         cells = []
         for name in names:
             supplies = analysis["zero_slope"][name][temp]
-            cells.append(", ".join(f"{vdd:.3f} V" for vdd in supplies) if supplies else "none")
+            if isinstance(supplies, str):
+                cells.append(_text(supplies))
+            else:
+                cells.append(", ".join(f"{vdd:.3f} V" for vdd in supplies) if supplies else "none")
         lines.append(f"| {temp:g} C | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -322,7 +329,9 @@ def failed_lines(config, found):
                              f"{result['failed'].splitlines()[0]}")
     for (vdd, temp), result in sorted(found["charge"].items()):
         if "failed" in result:
-            lines.append(f"- charge run at {vdd:g} V, {temp:g} C: {result['failed'].splitlines()[0]}")
+            flag = config.flag(temp)
+            lines.append(f"- charge run at {vdd:g} V, {temp:g} C{' (' + flag + ')' if flag else ''}: "
+                         f"{result['failed'].splitlines()[0]}")
     return lines
 
 
@@ -342,8 +351,8 @@ def tracking_report(config, grid, found, analysis, counts, command):
         f"of the {section} model section, and {len(analysis['rings'])} rings and the pair's charge run "
         f"were measured at each. The run took {counts['elapsed']:.0f} s with {counts['loads']} model "
         f"loads, {counts['ring_runs']} ring transients and {counts['chain_runs']} chain transients. "
-        f"{counts['cached']} of {counts['points']} points came from the cache, and {counts['failed']} "
-        "failed.",
+        f"Of the {counts['points']} runs of a ring or the charge run at one point, {counts['cached']} "
+        f"came from the cache and {counts['failed']} failed.",
         "",
         f"Temperatures outside {low:g} C to {high:g} C lie outside the models' range. Every column "
         "at such a temperature is marked extrapolated, and no fit, slope or held-out figure uses it.",
@@ -394,14 +403,14 @@ def tracking_report(config, grid, found, analysis, counts, command):
     ]
     missed = misses(analysis)
     if missed:
-        lines += ["The rings below miss the bound or have no fit, so their fit tables are left out:", ""]
-        lines += [f"- {name}: {reason}" for name, reason in missed] + [""]
+        lines += ["The rings below miss the bound, or have no fit or no worst error because a run "
+                  "failed, so section 3 gives no zero-slope supplies of their fits:", ""]
+        lines += [f"- {name}: {_text(reason)}" for name, reason in missed] + [""]
     else:
         lines += ["Every ring holds the bound at every held-out point.", ""]
     if analysis["pair"]:
         pair = config.pair
         rows = analysis["pair"]
-        good = [row for row in rows.values() if "failed" not in row]
         lines += [
             "## 5. Differencing pair",
             "",
@@ -411,11 +420,14 @@ def tracking_report(config, grid, found, analysis, counts, command):
             _grid_table(config, grid, lambda vdd, temp: _pair_error(rows.get((vdd, temp))), "{:+.3f}"),
             "",
         ]
-        if good:
-            largest = max(good, key=lambda row: abs(row["cg_error"]))
-            lines += [f"The largest difference is {largest['cg_error'] * 1e15:+.3f} fF, with Cg from "
-                      f"the charge run between {min(row['cg_direct'] for row in good) * 1e15:.3f} and "
-                      f"{max(row['cg_direct'] for row in good) * 1e15:.3f} fF over the grid.", ""]
+        inside = {key: row for key, row in rows.items() if "failed" not in row and not config.extrapolated(key[1])}
+        if inside:
+            key = max(inside, key=lambda point: abs(inside[point]["cg_error"]))
+            values = [row["cg_direct"] for row in inside.values()]
+            lines += [f"Inside the models' temperature range the largest difference is "
+                      f"{inside[key]['cg_error'] * 1e15:+.3f} fF at {key[0]:g} V, {key[1]:g} C, and Cg from "
+                      f"the charge run lies between {min(values) * 1e15:.3f} and {max(values) * 1e15:.3f} fF.",
+                      ""]
     failures = failed_lines(config, found)
     lines += ["## 6. Failed runs", ""]
     lines += failures if failures else ["No run failed."]
@@ -491,12 +503,17 @@ def playback_lines(analysis, own):
     lines = []
     for name in analysis["rings"]:
         played = analysis["playback"][name]
+        if "failed" in played:
+            raise ValueError(f"{name}: {played['failed']}")
         prefix = "" if name == own else name.replace(own + "_", "", 1) + "_"
         lines.append(f"{prefix}ring_error = {played['worst_ring']['ring_share']:.6g}")
         lines.append(f"{prefix}ring_error_pct = {played['worst_ring']['ring_pct']:.6g}")
         lines.append(f"{prefix}fit_error = {played['worst_fit']['fit_share']:.6g}")
         lines.append(f"{prefix}fit_error_pct = {played['worst_fit']['fit_pct']:.6g}")
     if analysis["pair"]:
+        failed = [row["failed"] for row in analysis["pair"].values() if "failed" in row]
+        if failed:
+            raise ValueError(f"pair: {failed[0]}")
         largest = max(abs(row["cg_error"]) for row in analysis["pair"].values())
         lines.append(f"pair_cg_error_ff = {largest * 1e15:.6g}")
     return "\n".join(lines)

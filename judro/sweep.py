@@ -2,6 +2,7 @@
 # sweep.py  Supply and temperature sweep, playback and tracking
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 import time
 from pathlib import Path
@@ -123,6 +124,9 @@ def _reason(result, vdd, temp):
         return f"no run at {vdd:g} V, {temp:g} C"
     if "failed" in result:
         return f"{vdd:g} V, {temp:g} C: " + result["failed"].splitlines()[0]
+    for key in ("d_stage", "d_direct"):
+        if not (isinstance(result.get(key), float) and math.isfinite(result[key]) and result[key] > 0):
+            return f"{vdd:g} V, {temp:g} C: {key} is {result.get(key)!r}"
     return None
 
 
@@ -182,6 +186,8 @@ def worst(points, key):
     """The point with the largest value of key; the first one on a tie."""
     if not points:
         raise ValueError("no points to choose from")
+    if any(not math.isfinite(point[key]) for point in points):
+        raise ValueError(f"{key} is not finite at every point")
     best = points[0]
     for point in points[1:]:
         if point[key] > best[key]:
@@ -248,11 +254,26 @@ def analyse(config, grid, found):
                 "ratios": ratios(config, grid, found), "pair": None}
     for name in names:
         results = found["rings"][name]
-        analysis["playback"][name] = played = playback(config, grid, results)
-        analysis["inversion"][name] = inversion_of(grid, results)
-        if "fit" in played:
-            analysis["zero_slope"][name] = {temp: played["fit"].zero_slope_supplies(temp)
-                                            for temp in grid.temperatures}
+        try:
+            analysis["playback"][name] = playback(config, grid, results)
+        except (fit_module.FitError, ValueError) as error:
+            analysis["playback"][name] = {"failed": str(error), "points": []}
+        try:
+            analysis["inversion"][name] = inversion_of(grid, results)
+        except inversion.InversionError as error:
+            analysis["inversion"][name] = {"failed": str(error)}
+    missed = {name for name, _ in misses(analysis)}
+    for name in names:
+        played = analysis["playback"][name]
+        if name in missed:
+            continue
+        rows = {}
+        for temp in grid.temperatures:
+            try:
+                rows[temp] = played["fit"].zero_slope_supplies(temp)
+            except fit_module.FitError as error:
+                rows[temp] = str(error)
+        analysis["zero_slope"][name] = rows
     if found["charge"]:
         analysis["pair"] = pair_over(config, grid, found)
     return analysis

@@ -129,3 +129,25 @@ def test_short_row_fails():
     values[1] = values[1][:3]
     with pytest.raises((FitError, ValueError)):
         LogDelayFit(SUPPLIES, TEMPS, values)
+
+
+# ----------------------------------------------------------------------------
+# Zero slope at the ends of the range and on flat data
+# ----------------------------------------------------------------------------
+
+def crossing_table(root):
+    # dlog(d)/dT = 1e-3 (V - root) is zero at root for every temperature.
+    return [[math.exp(-23 + 0.5 * vdd * vdd + 1e-3 * (vdd - root) * temp) for temp in TEMPS]
+            for vdd in SUPPLIES]
+
+
+@pytest.mark.parametrize("root, temp", [(1.20, 25.0), (1.20, 125.0), (1.95, 75.0), (1.95, 125.0),
+                                        (1.6005, -40.0)])
+def test_zero_slope_at_the_range_ends_and_between_scan_points(root, temp):
+    fit = LogDelayFit(SUPPLIES, TEMPS, crossing_table(root))
+    assert fit.zero_slope_supplies(temp) == pytest.approx([root], abs=1e-6)
+
+
+def test_flat_fit_fails_instead_of_giving_roots():
+    with pytest.raises(FitError, match="zero within"):
+        LogDelayFit(SUPPLIES, TEMPS, [[3e-11] * len(TEMPS) for _ in SUPPLIES]).zero_slope_supplies(25.0)

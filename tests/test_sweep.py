@@ -59,6 +59,11 @@ def edit(tmp_path, old, new):
     ("extrapolated = [150]", "extrapolated = [125]", "inside the models"),
     ("temperatures = [-40, 25, 75, 125]", "temperatures = [-40, 25, 125]", "4 fit points"),
     ("supplies     = [1.20, 1.40", "supplies     = [1.40, 1.20", "rise strictly"),
+    ("temperatures = [-40, -15, 10, 25, 50, 75, 100, 125]", "temperatures = []", "no values"),
+    ("held_out     = [[1.30, -7.5]", "held_out     = [[1.4000000001, -7.5]", "off it in both axes"),
+    ("held_out     = [[1.30, -7.5]", "held_out     = [[1.30, -7.5], [1.30, -7.5]", "listed twice"),
+    ("supplies     = [1.20, 1.40, 1.60, 1.80, 1.95]", "supplies     = [1.20, 1.40, 1.60, 1.80, inf]", "finite"),
+    ("supplies     = [1.20, 1.40", "supplies     = [1.20, nan, 1.40", "finite"),
 ])
 def test_bad_grids_fail(tmp_path, old, new, message):
     with pytest.raises(config_module.ConfigError, match=message):
@@ -157,6 +162,22 @@ def test_held_out_error_just_past_the_bound(config):
     assert sweep.misses({"rings": ["inv_4"], "playback": {"inv_4": inside}}) == []
 
 
+@pytest.mark.parametrize("key, value", [("d_direct", float("nan")), ("d_stage", float("inf")),
+                                        ("d_direct", 0.0), ("d_stage", None)])
+def test_garbled_held_out_figure_fails_the_playback(config, key, value):
+    grid = config.sweep.sample
+    table = results(grid, {(1.7, 50.0): -0.2})
+    table[(1.3, -7.5)][key] = value
+    played = sweep.playback(config, grid, table)
+    assert played["failed"].startswith(f"held-out point failed: 1.3 V, -7.5 C: {key} is")
+    assert "worst_ring" not in played
+
+
+def test_worst_refuses_a_value_that_is_not_finite():
+    with pytest.raises(ValueError, match="not finite"):
+        sweep.worst([{"share": float("nan")}, {"share": 2.0}], "share")
+
+
 def test_failed_fit_point_gives_no_fit(config):
     grid = config.sweep.sample
     played = sweep.playback(config, grid, results(grid, failed=[(1.6, 25.0)]))
@@ -188,7 +209,6 @@ def synthetic_sweep(config, grid, failed=()):
                        "inv_4_loaded": results(grid, loaded=True)},
              "charge": {}}
     for vdd, temp, _ in grid.points():
-        found["rings"]["nand2_1"].get((vdd, temp), {}).get("d_stage")
         found["charge"][(vdd, temp)] = {"charge": True, "vdd": vdd, "temp": temp, "cg_direct": 6.1e-15}
     for key, value in found["rings"]["nand2_1"].items():
         if "d_stage" in value:
@@ -292,3 +312,38 @@ def test_point_that_fails_is_reported_with_its_reason(config, tmp_path):
     assert found[0]["failed"].startswith("BenchError: sky130_fd_sc_hd__inv_4 chain at 1.800 V, 25 C")
     assert "d_stage" not in found[0]
     assert Point(1.8, 25.0).label() in found[0]["failed"]
+
+
+COUNTS = {"points": 96, "failed": 0, "cached": 0, "loads": 4, "ring_runs": 72, "chain_runs": 80, "elapsed": 9.0}
+
+
+def test_missed_ring_has_no_zero_slope_column(config):
+    grid = config.sweep.sample
+    found = synthetic_sweep(config, grid)
+    found["rings"]["nand2_1"][(1.7, 50.0)]["d_direct"] *= 0.9
+    analysis = sweep.analyse(config, grid, found)
+    assert [name for name, _ in sweep.misses(analysis)] == ["nand2_1", "nand2_1"]
+    assert "nand2_1" not in analysis["zero_slope"] and "inv_4" in analysis["zero_slope"]
+    text = report.tracking_report(config, grid, found, analysis, COUNTS, "judro sweep --sample")
+    zero_table = text.split("dd/dT is zero.")[1].split("## 4.")[0]
+    assert "nand2_1" not in zero_table
+    assert "- nand2_1: ring d_stage +11.11% from the direct chain at 1.7 V, 50 C" in text
+
+
+def test_pair_summary_leaves_out_extrapolated_points(config):
+    grid = replace(config.sweep.sample, extrapolated=(150.0,))
+    found = synthetic_sweep(config, grid)
+    found["charge"][(1.2, 150.0)]["cg_direct"] = 7.0e-15
+    found["charge"][(1.4, 150.0)] = {"charge": True, "vdd": 1.4, "temp": 150.0, "failed": "BenchError: x"}
+    analysis = sweep.analyse(config, grid, found)
+    text = report.tracking_report(config, grid, found, analysis, COUNTS, "judro sweep --sample")
+    assert "largest difference is -0.100 fF at" in text
+    assert "between 6.100 and 6.100 fF" in text
+    assert "- charge run at 1.4 V, 150 C (extrapolated, outside the models' -40 C to 125 C): BenchError: x" in text
+
+
+def test_playback_lines_refuse_a_failed_ring(config):
+    grid = config.sweep.sample
+    found = synthetic_sweep(config, grid, failed=[(1.6, 25.0)])
+    with pytest.raises(ValueError, match="nand2_1: fit point failed"):
+        report.playback_lines(sweep.analyse(config, grid, found), "inv_4")
