@@ -2,10 +2,10 @@
 Design review
 =============
 
-The tables keep the faults that the design review found in the plan (R1 to R12) and the cases of
-a second reading of the plan and the specification (S1 to S3), with one case found by a probe run
-while the first benches were built (S4) and the findings made while building (B1). Each row gives the failing case,
-its severity, the fix and what covers it. Figures quoted from the review came from the
+The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
+second reading of the plan and the specification (S1 to S3), one case found by a probe run while
+the first benches were built (S4) and the findings made while building (B1 to B3). Each row
+gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
 signoff/pending.
@@ -68,8 +68,9 @@ signoff/pending.
        checkerboard playback alone would take 59 to 118 min on two cores.
      - Rings are priced in periods with a step that follows the stage delay. CI runs a fixed
        sample, and the full grid runs in ``judro sweep``.
-     - Pricing in periods is built (section 2 of the method datasheet). The sweep is not built yet
-       (``unbuilt:sweep:grid``).
+     - Pricing in periods is built (section 2 of the method datasheet), and CI runs the sample of
+       section 5 of the method datasheet as seven playback benches. The price of a run was too low,
+       which is finding B2.
    * - R7
      - high
      - signoff reloads the models for each bench and corner, 64 loads for 8 rings at 8 corners.
@@ -95,7 +96,9 @@ signoff/pending.
      - An alpha-power fit is 16% off at (1.10 V, -40 C), so inv_4 would be dropped.
      - Tensor-product cubic interpolation of log(d_stage), and at each point off the fit grid both
        the ring and the fit are compared with direct runs.
-     - Not built yet (``unbuilt:sweep:fit_and_playback``).
+     - The signoff rows ``playback_CELL_ring`` and ``playback_CELL_fit`` at the four held-out points
+       of the CI sample; test_fit_off_the_grid_in_both_axes. In ``judro sweep --sample`` at
+       fa724b7 the worst fit error of the seven rings was +2.16% (nand2_1 at 1.30 V, -7.5 C).
    * - R11
      - high
      - The model section reads 22 files, so a changed model file left the key unchanged, and
@@ -111,7 +114,8 @@ signoff/pending.
        opposite sign, so the finder reports no inversion where inv_4 flips.
      - A slope smaller than its standard error counts as zero, and a run of zeros between opposite
        signs is one inversion at its middle.
-     - Not built yet (``unbuilt:sweep:inversion_finder``).
+     - test_zero_on_a_grid_point_between_opposite_signs, test_zero_on_a_grid_point_between_like_signs,
+       test_run_of_zeros_between_opposite_signs_is_one_inversion, test_slope_just_inside_and_past_its_error.
 
 2. Cases from the second reading
 ================================
@@ -150,7 +154,8 @@ signoff/pending.
        then reads as no inversion.
      - A run of zero slopes at either end of the range is reported as an inversion possible from
        that supply, unresolved, never as no inversion. Both ends get a test.
-     - Not built yet (``unbuilt:sweep:inversion_at_range_end``).
+     - test_zeros_at_the_high_end_are_unresolved, test_zeros_at_the_low_end_are_unresolved,
+       test_review_case_slopes_read_as_unresolved, test_parabola_of_the_review_case.
    * - S4
      - medium
      - Magic's extraction adds junction areas and wiring capacitance that the kit's schematic
@@ -186,3 +191,24 @@ signoff/pending.
        loaded ring and charge run as three processes, and the tests run each deck on the kit's
        models through one isolated process.
      - The CI time of .ci/run; ``runner.run_tasks`` and ``runner.isolated``.
+   * - B2
+     - medium
+     - The plan priced the CI sample (7 rings at 24 points) at 6 min on two cores, from about 2 s a
+       ring run. Ring runs cost more. At tt, 1.80 V, 25 C an xnor2_1 ring run took 15.5 s and its
+       chain 7.7 s, and inv_4's 4.9 s and 1.9 s, because each run also evaluates the idle half of
+       the deck. ``judro sweep --sample`` at fa724b7 took 567 s on this 8-core machine with 38.8
+       min of processor time, so about 20 min on two cores.
+     - The sweep leaves out the chain with the added load, which only the corner report uses.
+       Each cell's playback is a bench of its own, so signoff runs the seven sessions side by side.
+       The CI time is measured on two cores.
+     - .ci/run on a fresh clone of 2a391bd held to two cores with taskset: 21 min 47 s in all,
+       pytest 49 s, signoff's spec group 1218 s, while a sweep ran on the other six cores.
+   * - B3
+     - low
+     - signoff runs a bench with ``no_corners`` once for every corner, side by side. A probe bench
+       that slept 3 s started at both corners of a two-corner configuration within 2 ms, so the
+       playback would have run three times in parallel and tripled the CI's processor time.
+     - Every playback row names the corner tt_025C_1v80 with its reason, so each playback bench
+       runs once, on the tt section that the sweep uses. ``judro playback`` fails when signoff
+       gives another process.
+     - signoff/judro.toml; the note "commands that simulate no corner" in signoff's spec group.
