@@ -25,6 +25,18 @@ START_S = 50e-12
 # larger gap means an output edge was timed from the wrong input edge.
 CLOSURE = 0.005
 
+# A ring held still sits at alternating rails, so a node further than this
+# share of the supply from its rail marks an operating point that is no
+# solution.
+RAIL_MARGIN = 0.05
+
+# ngspice's gmin steps: 1 is its dynamic stepping, and more select SPICE3's
+# stepping followed by source stepping. At inv_4, 1.65 V, 100 C the dynamic
+# stepping reported success on a state whose last stage pulled 466 uA into a
+# node held at ground, so a wrong state is tried once more with the second.
+GMIN_STEPS = 1
+GMIN_STEPS_RETRY = 10
+
 
 class BenchError(Exception):
     pass
@@ -261,8 +273,9 @@ class Netlists(dict):
 # Commands
 # ----------------------------------------------------------------------------
 
-def option_command(config, temp):
-    return f"option {config.option_line()} temp={number(temp)}"
+def option_command(config, temp, gmin_steps=GMIN_STEPS):
+    # gminsteps is sent every time, because a retry's value would stay.
+    return f"option {config.option_line()} gminsteps={gmin_steps} temp={number(temp)}"
 
 
 def supply_commands(vdd):
@@ -304,12 +317,12 @@ def ring_commands(config, point, stop, step):
     ]
 
 
-def quiescent_commands(config, point):
+def quiescent_commands(config, point, gmin_steps=GMIN_STEPS):
     slew = config.ring.slew_s
     return supply_commands(point.vdd) + [
         held_low("vin", point.vdd, slew),
         held_low("ven", point.vdd, slew),
-        option_command(config, point.temp),
+        option_command(config, point.temp, gmin_steps),
         "op",
     ]
 
@@ -326,6 +339,18 @@ def measure_chain(vectors, vdd, ring_config):
     if result["edges"] != 1:
         raise waveform.MeasureError(f"chain stage {measured}: {result['edges']} edge pairs, one expected")
     return result
+
+
+def static_state_error(levels, vdd):
+    """None when the ring nodes, in ring order, sit at alternating rails with
+    the enable gate's output high; else the reason."""
+    if not levels or not vdd > 0:
+        return "no ring node voltages"
+    for k, level in enumerate(levels):
+        rail = vdd if k % 2 == 0 else 0.0
+        if not abs(level - rail) <= RAIL_MARGIN * vdd:
+            return f"r{k} at {level:.4g} V, not at its rail of {rail:g} V"
+    return None
 
 
 def measure_ring(vectors, vdd, start, ring_config):
@@ -406,6 +431,20 @@ class RingBench(DeckBench):
     # Ring
     # ------------------------------------------------------------------------
 
+    def _quiescent(self, point):
+        """IDDQ from the operating point with the enable low, and the gmin
+        steps that reached the static state."""
+        nodes = ring_nodes(self.config.ring.stages)
+        for steps in (GMIN_STEPS, GMIN_STEPS_RETRY):
+            self._run(quiescent_commands(self.config, point, steps), point)
+            vectors = self.session.vectors(["vddr#branch"] + [f"v({node})" for node in nodes])
+            reason = static_state_error([float(vectors[f"v({node})"][0]) for node in nodes], point.vdd)
+            if reason is None:
+                return -float(vectors["vddr#branch"][0]), steps
+        raise BenchError(f"{self.cell.name} operating point at {point.label()} with the enable low: "
+                         f"{reason}, with gminsteps {GMIN_STEPS} and {GMIN_STEPS_RETRY} "
+                         f"(log: {self.session.log_path})")
+
     def measure(self, point):
         ring = self.config.ring
         direct = self.chain(point)
@@ -434,11 +473,10 @@ class RingBench(DeckBench):
             else:
                 raise BenchError(f"{self.cell.name} ring at {point.label()}: {reason} after "
                                  f"{ring.stop_doublings} doublings (log: {self.session.log_path})")
-            self._run(quiescent_commands(self.config, point), point)
-            iddq = -float(self.session.vectors(["vddr#branch"])["vddr#branch"][0])
+            iddq, gmin_steps = self._quiescent(point)
             figures = ring_figures(period, delays, idda, iddq, point.vdd, ring.like_stages)
             figures.update({"stage_delays": delays, "ring_runs": attempt + 1, "ring_stop": stop,
-                            "ring_step": step, "temp_in_force": temp})
+                            "ring_step": step, "temp_in_force": temp, "iddq_gmin_steps": gmin_steps})
             return figures
 
         figures = self._cached(first, compute)

@@ -81,18 +81,24 @@ class FakeSession:
     """Answers tran runs with synthetic waveforms of a ring with a set period.
 
     A capacitance added at the chain's measured stage slows both of its
-    edges by RESISTANCE times that capacitance.
+    edges by RESISTANCE times that capacitance. The operating point holds
+    the ring at alternating rails, except with the gmin steps listed in
+    wrong_state, where the last node sits at ground and the supply carries
+    466 uA.
     """
 
     RESISTANCE = 2e3
+    IDDQ = 1e-9
 
-    def __init__(self, ring_config, period, chain_edges=True, chain_delay=None):
+    def __init__(self, ring_config, period, chain_edges=True, chain_delay=None, wrong_state=()):
         self.ring = ring_config
         self.period = period
         self.chain_edges = chain_edges
         self.chain_delay = chain_delay
+        self.wrong_state = wrong_state
         self.last = None
         self.trans = 0
+        self.ops = []
         self.log_path = "fake.log"
 
     def load(self, deck):
@@ -111,7 +117,16 @@ class FakeSession:
     def vectors(self, names):
         stages = self.ring.stages
         if self.last[-1] == "op":
-            return {"vddr#branch": np.array([-1e-9])}
+            steps = int(re.search(r"gminsteps=(\d+)", " ".join(self.last)).group(1))
+            self.ops.append(steps)
+            vdd = float(re.search(r"alter vddr dc = (\S+)", " ".join(self.last)).group(1))
+            levels = [vdd if k % 2 == 0 else 0.0 for k in range(stages)]
+            current = self.IDDQ
+            if steps in self.wrong_state:
+                levels[-1], current = 0.0, 466e-6
+            found = {f"v(r{k})": np.array([level]) for k, level in enumerate(levels)}
+            found["vddr#branch"] = np.array([-current])
+            return found
         stop = float(self.last[-1].split()[2])
         added = [float(text.split()[-1]) for text in self.last if text.startswith("alter cadd")]
         extra = self.RESISTANCE * added[0] if added else 0.0

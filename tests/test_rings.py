@@ -295,3 +295,53 @@ def test_wrong_temperature_in_force_fails(config, tmp_path):
     session.analysis = lambda commands: (setattr(session, "last", commands), ([], 27.0))[1]
     with pytest.raises(Exception, match="27"):
         bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+
+
+# ----------------------------------------------------------------------------
+# Operating point with the enable low
+# ----------------------------------------------------------------------------
+
+def rails(count=21, vdd=1.8):
+    return [vdd if k % 2 == 0 else 0.0 for k in range(count)]
+
+
+def test_static_state_at_alternating_rails_passes():
+    assert rings.static_state_error(rails(), 1.8) is None
+
+
+@pytest.mark.parametrize("node, level, passes", [
+    (20, 1.8 - 0.0899, True), (20, 1.8 - 0.0901, False), (7, 0.0899, True), (7, 0.0901, False),
+    (0, 0.0, False), (20, float("nan"), False),
+])
+def test_static_state_just_inside_and_past_the_margin(node, level, passes):
+    levels = rails()
+    levels[node] = level
+    assert (rings.static_state_error(levels, 1.8) is None) is passes
+
+
+@pytest.mark.parametrize("levels, vdd", [([], 1.8), (rails(), 0.0), (rails(), float("nan"))])
+def test_static_state_without_values_fails(levels, vdd):
+    assert rings.static_state_error(levels, vdd) is not None
+
+
+def test_wrong_operating_point_is_tried_again_with_spice3_stepping(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9, wrong_state=(rings.GMIN_STEPS,))
+    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    assert session.ops == [rings.GMIN_STEPS, rings.GMIN_STEPS_RETRY]
+    assert result["iddq"] == pytest.approx(FakeSession.IDDQ)
+    assert result["iddq_gmin_steps"] == rings.GMIN_STEPS_RETRY
+
+
+def test_operating_point_wrong_after_the_retry_fails(config, tmp_path):
+    session = FakeSession(config.ring, period=2e-9, wrong_state=(rings.GMIN_STEPS, rings.GMIN_STEPS_RETRY))
+    with pytest.raises(rings.BenchError, match="r20 at 0 V, not at its rail of 1.8 V, with gminsteps 1 and 10"):
+        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+
+
+def test_every_option_command_sends_the_gmin_steps(config):
+    point = rings.Point(1.8, 25)
+    commands = (rings.chain_commands(config, point, 1e-9, 2e-12) + rings.ring_commands(config, point, 1e-8, 1e-11)
+                + rings.quiescent_commands(config, point))
+    options = [text for text in commands if text.startswith("option")]
+    assert len(options) == 3 and all(" gminsteps=1 " in text for text in options)
+    assert " gminsteps=10 " in rings.quiescent_commands(config, point, rings.GMIN_STEPS_RETRY)[-2]
