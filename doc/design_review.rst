@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), one case found by a probe run while
-the first benches were built (S4) and the findings made while building (B1 to B3). Each row
+the first benches were built (S4) and the findings made while building (B1 to B4). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -212,3 +212,19 @@ signoff/pending.
        runs once, on the tt section that the sweep uses. ``judro playback`` fails when signoff
        gives another process.
      - signoff/judro.toml; the note "commands that simulate no corner" in signoff's spec group.
+   * - B4
+     - high
+     - In ``judro benchmark --jobs 6`` at fa724b7 the inv_4 ring at 1.65 V, 100 C failed with Cs
+       of -9.1 fF, because IDDQ read 466 uA against an IDDA of 292 uA. ngspice's dynamic gmin
+       stepping had reported success on a state with the last stage's output at 0 V while its
+       input was also at 0 V, so its pfets drove 466 uA into a node held at ground. The same
+       operating point with ``gminsteps`` 10 (SPICE3 gmin stepping, then source stepping) gives
+       0.56 nA with every node at its rail. The failure reached the report as a failed point, so
+       inv_4 had no held-out worst error.
+     - The operating point is accepted only with every ring node within 5% of the supply from its
+       rail. A wrong state is solved once more with ``gminsteps`` 10 and then fails with its
+       reason. Every option command sends ``gminsteps``, so the retry leaves no state behind.
+     - test_wrong_operating_point_is_tried_again_with_spice3_stepping,
+       test_operating_point_wrong_after_the_retry_fails,
+       test_static_state_just_inside_and_past_the_margin and
+       test_every_option_command_sends_the_gmin_steps; the full sweep of the tracking report.

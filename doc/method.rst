@@ -90,7 +90,7 @@ Every run is limited by counts. The table gives the limits.
    * - IDDQ
      - operating point, enable low
      -
-     -
+     - a second operating point with SPICE3 gmin stepping, then fails
    * - gate charge (pair only)
      - 50 ps + 1 ns ramp + 0.5 ns settling
      - 2 ps
@@ -128,7 +128,11 @@ T/2 by more than 0.5% fails, because one of its edges was timed from the wrong i
 IDDA is the mean ring supply current over the four measured periods. IDDQ is the ring supply
 current at the operating point with the enable input low, which holds one of the ring's two
 static states. The wells and the tied inputs are on the ring supply, and the chain draws from its
-own.
+own. Every ring node of that operating point must lie within 5% of the supply from its rail, the
+enable gate's output high and the like stages alternating. ngspice's dynamic gmin stepping can
+report success on a state that is no solution, so a wrong state is solved once more with SPICE3
+gmin stepping and source stepping (``gminsteps`` 10), and a second wrong state fails the run.
+Every option command sends ``gminsteps``, so a retry leaves nothing behind for the next run.
 
 The direct chain runs a second time with 5 fF added at the output of its measured stage, which is
 the loaded-minus-unloaded experiment of Figure 18(a) of the paper. The growth of that stage's
