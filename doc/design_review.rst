@@ -69,7 +69,7 @@ signoff/pending.
      - Rings are priced in periods with a step that follows the stage delay. CI runs a fixed
        sample, and the full grid runs in ``judro sweep``.
      - Pricing in periods is built (section 2 of the method datasheet), and CI runs the sample of
-       section 5 of the method datasheet as seven playback benches. The price of a run was too low,
+       section 5 of the method datasheet as six playback benches. The price of a run was too low,
        which is finding B2.
    * - R7
      - high
@@ -97,8 +97,9 @@ signoff/pending.
      - Tensor-product cubic interpolation of log(d_stage), and at each point off the fit grid both
        the ring and the fit are compared with direct runs.
      - The signoff rows ``playback_CELL_ring`` and ``playback_CELL_fit`` at the four held-out points
-       of the CI sample; test_fit_off_the_grid_in_both_axes. In ``judro sweep --sample`` at
-       fa724b7 the worst fit error of the seven rings was +2.16% (nand2_1 at 1.30 V, -7.5 C).
+       of the CI sample; test_fit_off_the_grid_in_both_axes. Over the 105 held-out points of the
+       full sweep in the tracking report, the worst fit error of inv_4 is +1.62% at (1.05 V,
+       -15 C), and of the seven rings +1.99% (nand2_1 at 1.05 V, -15 C).
    * - R11
      - high
      - The model section reads 22 files, so a changed model file left the key unchanged, and
@@ -201,8 +202,11 @@ signoff/pending.
      - The sweep leaves out the chain with the added load, which only the corner report uses.
        Each cell's playback is a bench of its own, so signoff runs the seven sessions side by side.
        The CI time is measured on two cores.
-     - .ci/run on a fresh clone of 2a391bd held to two cores with taskset: 21 min 47 s in all,
-       pytest 49 s, signoff's spec group 1218 s, while a sweep ran on the other six cores.
+     - .ci/run on a fresh clone of 76c2e77 held to two cores with taskset: 26 min 29 s in all,
+       pytest 48 s, signoff's spec group 1502 s, while a sweep ran on the other six cores. The full
+       sweep of the tracking report, ``judro benchmark --jobs 6`` at 6c32819, took 64.0 min on
+       this machine for 1260 ring runs and 1645 chain runs, where the plan gave 12 min on eight
+       cores.
    * - B3
      - low
      - signoff runs a bench with ``no_corners`` once for every corner, side by side. A probe bench
@@ -227,4 +231,6 @@ signoff/pending.
      - test_wrong_operating_point_is_tried_again_with_spice3_stepping,
        test_operating_point_wrong_after_the_retry_fails,
        test_static_state_just_inside_and_past_the_margin and
-       test_every_option_command_sends_the_gmin_steps; the full sweep of the tracking report.
+       test_every_option_command_sends_the_gmin_steps. In the full sweep of the tracking report
+       (``judro benchmark --jobs 6`` at 6c32819) one ring point of 1260 took the second try, inv_4 at
+       1.65 V, 100 C, with IDDQ 0.56 nA, and no point failed.

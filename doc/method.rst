@@ -224,7 +224,9 @@ than its standard error counts as zero. The inversion supply lies where the slop
 
 The delay can turn within the temperature range, so the report also gives, at each swept
 temperature, the supplies at which the fit's dd/dT is zero. They are found on a 1 mV scan of the
-fit's supply range and refined by bisection.
+fit's supply range and refined by bisection. A slope of log(d_stage) below 1e-7 per kelvin counts
+as zero, and a scan that finds no other value fails. A touch of zero without a change of sign, and
+two zeros closer than 1 mV, are not found.
 
 6. Limits
 =========
