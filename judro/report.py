@@ -357,6 +357,11 @@ def tracking_report(config, grid, found, analysis, counts, command):
         f"Temperatures outside {low:g} C to {high:g} C lie outside the models' range. Every column "
         "at such a temperature is marked extrapolated, and no fit, slope or held-out figure uses it.",
         "",
+    ]
+    if counts["points"] and counts["cached"] == counts["points"]:
+        lines += ["Every result came from the cache of an earlier run with the same keys, so the run "
+                  "time above is that of reading the cache.", ""]
+    lines += [
         "## 1. Reference ring",
         "",
         f"The table gives d_stage of the {reference} ring in ps.",

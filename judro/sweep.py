@@ -130,16 +130,13 @@ def _reason(result, vdd, temp):
     return None
 
 
-def playback(config, grid, results):
-    """Fit one ring's log(d_stage) on the fit points, and hold the ring's own
-    d_stage and the fit's prediction to the direct chain at every held-out
-    point. Shares are the error over the bound, so 1 is the limit."""
-    ring = config.ring
-    failed = []
-    table = []
-    for vdd in grid.fit_supplies:
+def delay_table(results, supplies, temperatures):
+    """d_stage by supply and temperature, and the reasons of the points that
+    have none."""
+    table, failed = [], []
+    for vdd in supplies:
         row = []
-        for temp in grid.fit_temperatures:
+        for temp in temperatures:
             result = results.get((vdd, temp))
             reason = _reason(result, vdd, temp)
             if reason:
@@ -147,6 +144,15 @@ def playback(config, grid, results):
             else:
                 row.append(result["d_stage"])
         table.append(row)
+    return table, failed
+
+
+def playback(config, grid, results):
+    """Fit one ring's log(d_stage) on the fit points, and hold the ring's own
+    d_stage and the fit's prediction to the direct chain at every held-out
+    point. Shares are the error over the bound, so 1 is the limit."""
+    ring = config.ring
+    table, failed = delay_table(results, grid.fit_supplies, grid.fit_temperatures)
     if failed:
         return {"failed": "fit point failed, so no fit: " + "; ".join(failed), "points": []}
     fit = fit_module.LogDelayFit(grid.fit_supplies, grid.fit_temperatures, table)
@@ -217,15 +223,11 @@ def ratios(config, grid, found):
 def inversion_of(grid, results):
     """Temperature slopes at every supply of the grid and the inversion
     supplies that they give, from the ring's measured d_stage."""
+    table, failed = delay_table(results, grid.supplies, grid.temperatures)
+    if failed:
+        return {"failed": "; ".join(failed)}
     slopes, errors = [], []
-    for vdd in grid.supplies:
-        delays = []
-        for temp in grid.temperatures:
-            result = results.get((vdd, temp))
-            reason = _reason(result, vdd, temp)
-            if reason:
-                return {"failed": reason}
-            delays.append(result["d_stage"])
+    for delays in table:
         slope, error = inversion.temperature_slope(grid.temperatures, delays)
         slopes.append(slope)
         errors.append(error)

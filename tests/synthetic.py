@@ -77,7 +77,25 @@ def chain(rise, fall, vdd, stages, start, width, stop, measured=None, extra=0.0)
 # Ring bench on a fake session
 # ----------------------------------------------------------------------------
 
-class FakeSession:
+class SessionStub:
+    """A session that runs nothing; analysis() keeps the commands and gives
+    back the temperature they asked for."""
+
+    log_path = "fake.log"
+    last = None
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        return []
+
+    def analysis(self, commands):
+        self.last = commands
+        return [], float(re.search(r"temp=(\S+)", " ".join(commands)).group(1))
+
+
+class FakeSession(SessionStub):
     """Answers tran runs with synthetic waveforms of a ring with a set period.
 
     A capacitance added at the chain's measured stage slows both of its
@@ -96,23 +114,13 @@ class FakeSession:
         self.chain_edges = chain_edges
         self.chain_delay = chain_delay
         self.wrong_state = wrong_state
-        self.last = None
         self.trans = 0
         self.ops = []
-        self.log_path = "fake.log"
-
-    def load(self, deck):
-        pass
-
-    def command(self, text):
-        return []
 
     def analysis(self, commands):
-        self.last = commands
         if commands[-1].startswith("tran"):
             self.trans += 1
-        temp = float(re.search(r"temp=(\S+)", " ".join(commands)).group(1))
-        return [], temp
+        return super().analysis(commands)
 
     def vectors(self, names):
         stages = self.ring.stages

@@ -15,6 +15,7 @@ from judro.session import SimulationError
 from judro.waveform import MeasureError
 
 import realmodels
+from synthetic import SessionStub
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -162,7 +163,7 @@ def test_other_capacitor_misses_the_cache(config, tmp_path):
 # Bench limits on a simulated capacitor
 # ----------------------------------------------------------------------------
 
-class FakeSession:
+class FakeSession(SessionStub):
     """Answers each run with the current of an ideal capacitor on the gate."""
 
     def __init__(self, capacitance=6e-15, temp_offset=0.0, swing=1.0, end=1.0, sign=1.0):
@@ -171,18 +172,10 @@ class FakeSession:
         self.swing = swing
         self.end = end
         self.sign = sign
-        self.log_path = "fake.log"
-
-    def load(self, deck):
-        pass
-
-    def command(self, text):
-        return []
 
     def analysis(self, commands):
-        self.last = commands
-        temp = float(re.search(r"temp=(\S+)", " ".join(commands)).group(1))
-        return [], temp + self.temp_offset
+        lines, temp = super().analysis(commands)
+        return lines, temp + self.temp_offset
 
     def vectors(self, names):
         words = re.search(r"= \[(.*)\]", self.last[0]).group(1).split()

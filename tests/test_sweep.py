@@ -347,3 +347,12 @@ def test_playback_lines_refuse_a_failed_ring(config):
     found = synthetic_sweep(config, grid, failed=[(1.6, 25.0)])
     with pytest.raises(ValueError, match="nand2_1: fit point failed"):
         report.playback_lines(sweep.analyse(config, grid, found), "inv_4")
+
+
+@pytest.mark.parametrize("cached, said", [(96, True), (95, False)])
+def test_report_says_when_every_result_came_from_the_cache(config, cached, said):
+    grid = config.sweep.sample
+    found = synthetic_sweep(config, grid)
+    text = report.tracking_report(config, grid, found, sweep.analyse(config, grid, found),
+                                  dict(COUNTS, cached=cached), "judro sweep --sample")
+    assert ("Every result came from the cache" in text) is said
