@@ -193,20 +193,26 @@ def _hand_check(config, arguments):
 def _environment(name):
     value = os.environ.get(name)
     if not value:
-        raise SystemExit(f"judro bench: {name} is not set; this command runs under signoff")
+        raise SystemExit(f"judro: {name} is not set; this command runs under signoff")
     return value
+
+
+def _signoff_files(command):
+    """The header, netlist and run folder that signoff gives a bench."""
+    header = Path(_environment("SIGNOFF_HEADER"))
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    folder = Path(_environment("SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"judro {command}: {path} not found")
+    return header, netlist, folder
 
 
 def command_bench(arguments):
     config = config_module.load(arguments.root)
     cell = config.cell(config.pair.cell if arguments.pair else arguments.cell)
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
+    header, netlist, folder = _signoff_files("bench")
     point = Point(float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP")))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SystemExit(f"judro bench: {path} not found")
 
     models = f'.include "{header.resolve()}"'
     cache = config.root / "build" / "cache"
@@ -316,16 +322,11 @@ def command_playback(arguments):
     config = config_module.load(arguments.root)
     grid = config.sweep.grid("sample")
     cell = config.cell(arguments.cell)
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
+    header, netlist, folder = _signoff_files("playback")
     process = _environment("SIGNOFF_PROCESS")
     if process != config.sweep.section:
         raise SystemExit(f"judro playback: the sweep runs on the {config.sweep.section} section, "
                          f"and signoff gave {process}")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SystemExit(f"judro playback: {path} not found")
 
     # The header's temperature and supply are replaced at every point.
     models = f'.include "{header.resolve()}"'

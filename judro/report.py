@@ -210,6 +210,11 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
     return "\n".join(lines)
 
 
+def figure_lines(figures):
+    """name = value lines, as signoff reads a bench's figures."""
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures)
+
+
 def bench_lines(result):
     figures = (
         ("d_ring_ps", result["d_ring"] * 1e12),
@@ -225,7 +230,7 @@ def bench_lines(result):
         ("rsw_ratio", result["rsw_ratio"]),
         ("temp_c", result["temp_in_force"]),
     )
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures)
+    return figure_lines(figures)
 
 
 def pair_bench_lines(reference, loaded, figures):
@@ -241,7 +246,7 @@ def pair_bench_lines(reference, loaded, figures):
         ("loaded_d_stage_ps", loaded["d_stage"] * 1e12),
         ("temp_c", loaded["temp_in_force"]),
     )
-    return "\n".join(f"{name} = {value:.6g}" for name, value in values)
+    return figure_lines(values)
 
 
 # ----------------------------------------------------------------------------

@@ -19,7 +19,7 @@ def ring_list(config, cells):
     """(cell, loaded) of every ring of the sweep, slowest first, so the
     longest session starts at once."""
     found = [(cell.name, False) for cell in reversed(cells)]
-    if config.pair.cell in {cell.name for cell in cells}:
+    if has_pair(config, cells):
         found.append((config.pair.cell, True))
     return found
 
