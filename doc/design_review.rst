@@ -3,8 +3,8 @@ Design review
 =============
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
-second reading of the plan and the specification (S1 to S3), one case found by a probe run while
-the first benches were built (S4) and the findings made while building (B1 to B4). Each row
+second reading of the plan and the specification (S1 to S3), cases found by probe runs while
+the benches and libraries were built (S4, S5) and the findings made while building (B1 to B6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -168,7 +168,28 @@ signoff/pending.
      - The tables follow the extracted netlists and are never pulled toward the kit. The median is
        taken over the whole grid, and a cell or corner that misses is left out of the library and
        listed with its error.
-     - Not built yet (``unbuilt:liberty:kit_error_histograms`` and the corner rows).
+     - reports/kit_error.md (medians and histograms of every cell and corner), and the
+       ``judro:liberty:CELL/CORNER/present`` rows in signoff/pending for the cells left out.
+   * - S5
+     - medium
+     - nand2_1's rising edge at tt, 1.80 V, 25 C is about 19% slower than the kit's table, its
+       falling edge 4% to 7%, and inv_4 agrees within 4%. A straight-line fit of delay against load
+       at the smallest slew separates drive from load. nand2_1's self-load is the kit's within
+       0.1 fF (3.75 against 3.83 fF on A), but its pull-up resistance is 7362 against 6157 ohm
+       (1.196). Every change to the extraction or the deck moved only the self-load and left that
+       ratio at 1.196 to 1.204: the kit's schematic netlist, diffusion areas removed or set by
+       rule, all extracted capacitors removed, and the slew read as a 10-90% or 0-100% span. The
+       kit's tables give one pfet_01v8_hvt finger (w=1, l=0.15) 5791 ohm in inv_1, 6364 in
+       nand2_1, 7588 in inv_4 and 8192 in inv_8, where ngspice gives 7567 ohm in every cell. Adding
+       sa and sb from the layout's diffusion strips closes a third of the gap and slows the
+       falling edges by 5%. Run: batch ngspice decks over the kit's 7 by 7 grid with the committed
+       netlists and each variant (not committed).
+     - None in Judro. The difference lies in the kit's tables, which follow a finger resistance
+       that changes with the number of fingers on a strip, a layout effect that the committed
+       netlists (no sa, sb or wiring resistance) and the models do not show. The tables are not
+       pulled toward the kit. A cell whose median misses is left out of that corner's library.
+     - reports/kit_error.md, and the ``judro:liberty:CELL/CORNER/present`` rows of
+       signoff/pending.
 
 3. Findings while building
 ==========================

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -23,7 +25,7 @@ def _cells(config, names):
 def _corners(config, names):
     if names:
         return [config.corner(name) for name in names]
-    return list(config.corners)
+    return list(config.ring_corners())
 
 
 # ----------------------------------------------------------------------------
@@ -346,6 +348,108 @@ def command_playback(arguments):
 
 
 # ----------------------------------------------------------------------------
+# liberty
+# ----------------------------------------------------------------------------
+
+def command_liberty(arguments):
+    from judro import liberty
+    from judro.runner import run_tasks
+
+    config = config_module.load(arguments.root)
+    setting = config.liberty
+    corners = [config.corner(name) for name in (arguments.corner or setting.corners)]
+    for corner in corners:
+        if corner.name not in setting.corners:
+            raise config_module.ConfigError(f"corner {corner.name} is not in [liberty] corners")
+    cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [
+        cell.name for cell in config.cells]
+    header_path = liberty.kit_library(config)
+    header = liberty.read_header(header_path)
+    functions = {cell: liberty.kit_function(header_path, cell) for cell in cells}
+    cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
+
+    started = time.monotonic()
+    tasks = [("liberty", (str(config.root), cell, corner.name, functions[cell]), {"cache": cache})
+             for corner in corners for cell in cells]
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
+    elapsed = time.monotonic() - started
+
+    out = Path(arguments.out) if arguments.out else config.root / "build" / "liberty"
+    out.mkdir(parents=True, exist_ok=True)
+    failed = [result for result in found if "failed" in result]
+    for result in failed:
+        print(f"FAILED {result['cell']} at {result['corner']}: {result['failed']}", file=sys.stderr)
+    generator = "judro liberty (judro/liberty.py, decks/arc.spice)"
+    for corner in corners:
+        mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
+        name = setting.library_name(config.library, corner.name)
+        path = out / f"{name}.lib"
+        written = []
+        for result in mine:
+            reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
+            if reason:
+                print(f"LEFT OUT {result['cell']} at {corner.name}: {reason}")
+            else:
+                written.append(result)
+        path.unlink(missing_ok=True)
+        if corner.name in setting.left_out:
+            print(f"{corner.name}: no library written")
+        else:
+            path.write_text(liberty.library_text(written, corner, name, header, setting, generator))
+        print(report.liberty_table(corner, mine, path))
+
+        # Every characterised cell, left-out ones too, for the kit-error
+        # histograms; no check reads these as the written library.
+        (out / "full").mkdir(exist_ok=True)
+        (out / "full" / f"{name}.lib").write_text(
+            liberty.library_text(mine, corner, name, header, setting, generator + ", every cell"))
+    transients = sum(result.get("transients", 0) for result in found)
+    loads = sum(result.get("model_loads", 0) for result in found)
+    print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
+    return 1 if failed else 0
+
+
+# ----------------------------------------------------------------------------
+# histograms
+# ----------------------------------------------------------------------------
+
+def _commit(root):
+    found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    if found.returncode or dirty.returncode:
+        raise SystemExit(f"judro: git cannot name the commit of {root}")
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def command_histograms(arguments):
+    from judro import histograms
+
+    config = config_module.load(arguments.root)
+    folder = Path(arguments.folder) if arguments.folder else config.root / "build" / "signoff" / "kit_error"
+    try:
+        rows = histograms.read_reference(folder / "models")
+        items = histograms.read_arcs(folder / "report.json")
+        version = json.loads((folder / "report.json").read_text()).get("version", "of unknown version")
+    except histograms.HistogramError as error:
+        print(f"judro histograms: {error}", file=sys.stderr)
+        return 1
+    run_line = (f"`signoff run {arguments.config} --only reference,arcs` (signoff {version}) on the libraries "
+                f"that `judro liberty` wrote at commit {_commit(config.root)}")
+    text = histograms.report_text(rows, items, run_line)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+        print(f"wrote {arguments.report}")
+    else:
+        print(text)
+    if arguments.plot:
+        for path in histograms.plot(rows, config.root / "build" / "reports"):
+            print(f"wrote {path}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -390,6 +494,22 @@ def parser():
     playback_parser.add_argument("--cell", required=True, help="the cell whose netlist signoff gives")
     playback_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
     playback_parser.set_defaults(run=command_playback)
+
+    liberty_parser = commands.add_parser("liberty", help="Liberty of the cells at the [liberty] corners")
+    liberty_parser.add_argument("--corner", action="append", help="corner (default: every [liberty] corner)")
+    liberty_parser.add_argument("--cell", action="append", help="cell (default: every cell)")
+    liberty_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    liberty_parser.add_argument("--cache", help="cache folder (default: build/cache)")
+    liberty_parser.add_argument("--out", help="folder of the written libraries (default: build/liberty)")
+    liberty_parser.set_defaults(run=command_liberty)
+
+    histograms_parser = commands.add_parser("histograms", help="kit-error report from a signoff run")
+    histograms_parser.add_argument("--run", dest="folder", help="signoff's output folder (default: build/signoff/kit_error)")
+    histograms_parser.add_argument("--config", default="signoff/kit_error.toml",
+                                   help="the configuration that the run used, for the report's run line")
+    histograms_parser.add_argument("--report", help="write the Markdown report here")
+    histograms_parser.add_argument("--plot", action="store_true", help="also draw PNGs under build/reports/")
+    histograms_parser.set_defaults(run=command_histograms)
 
     bench_parser = commands.add_parser("bench", help="one ring bench under signoff")
     choice = bench_parser.add_mutually_exclusive_group(required=True)

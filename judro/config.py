@@ -32,6 +32,7 @@ class Corner:
     section: str
     vdd: float
     temp: float
+    ring: bool = True
 
 
 def corner_name(section, vdd, temp):
@@ -122,6 +123,39 @@ class SweepConfig:
 
 
 @dataclass(frozen=True)
+class LibertyConfig:
+    header: str
+    corners: tuple
+    slew_min_s: float
+    slew_max_s: float
+    load_min_f: float
+    points: int
+    pin_slew_s: float
+    step_per_ramp: float
+    step_min_s: float
+    step_max_s: float
+    settle_min_s: float
+    settle_doublings: int
+    settled_pct: float
+    maxcap_start_f: tuple
+    maxcap_tolerance: float
+    maxcap_iterations: int
+    refine_share: float
+    refine_floor_s: float
+    refine_passes: int
+    max_points: int
+    left_out: dict
+
+    def library_name(self, library, corner):
+        return f"judro_{library}__{corner}"
+
+    def left_out_reason(self, cell, corner):
+        """Why a cell, or its whole corner, is left out of the written
+        library; None when it is written."""
+        return self.left_out.get(corner) or self.left_out.get(f"{cell}/{corner}")
+
+
+@dataclass(frozen=True)
 class Config:
     root: Path
     pdk: str
@@ -132,6 +166,7 @@ class Config:
     ring: RingConfig
     pair: PairConfig
     sweep: SweepConfig
+    liberty: LibertyConfig
     cells: tuple
     corners: tuple
     raw: dict = field(repr=False, compare=False)
@@ -152,6 +187,9 @@ class Config:
             if name in (cell.name, cell.short):
                 return cell
         raise ConfigError(f"cell {name} is not in judro.toml")
+
+    def ring_corners(self):
+        return tuple(corner for corner in self.corners if corner.ring)
 
     def corner(self, name):
         for corner in self.corners:
@@ -239,6 +277,51 @@ def _grid(name, table, temperature_range, fit_every_second):
     return Grid(name, supplies, temperatures, fit_supplies, fit_temperatures, tuple(held_out), extrapolated)
 
 
+LIBERTY_POSITIVE = ("slew_min_s", "slew_max_s", "load_min_f", "pin_slew_s", "step_per_ramp", "step_min_s",
+                    "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s")
+
+
+def _liberty(table, corners):
+    where = "[liberty]"
+    table = dict(table)
+    left_out = table.pop("left_out", {})
+    try:
+        setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=tuple(table.get("corners", ())),
+                                maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
+    except TypeError as error:
+        raise ConfigError(f"{where}: {error}") from error
+    for key in LIBERTY_POSITIVE:
+        value = getattr(setting, key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ConfigError(f"{where}: {key} must be a positive number")
+    if not setting.slew_min_s < setting.pin_slew_s <= setting.slew_max_s:
+        raise ConfigError(f"{where}: pin_slew_s must lie on the slew axis")
+    if setting.step_min_s > setting.step_max_s:
+        raise ConfigError(f"{where}: step_min_s is larger than step_max_s")
+    if not (isinstance(setting.points, int) and setting.points >= 2):
+        raise ConfigError(f"{where}: points must be an integer of at least 2")
+    if not (isinstance(setting.max_points, int) and setting.max_points >= setting.points):
+        raise ConfigError(f"{where}: max_points must be an integer no smaller than points")
+    if not (isinstance(setting.refine_passes, int) and setting.refine_passes >= 0):
+        raise ConfigError(f"{where}: refine_passes must be an integer of 0 or more")
+    for key in ("settle_doublings", "maxcap_iterations"):
+        if not (isinstance(getattr(setting, key), int) and getattr(setting, key) >= 1):
+            raise ConfigError(f"{where}: {key} must be a positive integer")
+    low_high = _axis(setting.maxcap_start_f, f"{where} maxcap_start_f")
+    if len(low_high) != 2 or low_high[0] <= 0:
+        raise ConfigError(f"{where}: maxcap_start_f takes two rising positive loads")
+    names = [corner.name for corner in corners]
+    for name in setting.corners:
+        if name not in names:
+            raise ConfigError(f"{where}: corner {name} is not a [[corner]]")
+    for key, reason in setting.left_out.items():
+        cell, _, corner = key.rpartition("/")
+        if corner not in setting.corners or "/" in cell or not str(reason).strip():
+            raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"CORNER\" = \"reason\", "
+                              f"not {key!r}")
+    return setting
+
+
 def load(root="."):
     root = Path(root).resolve()
     path = root / "judro.toml"
@@ -306,7 +389,9 @@ def load(root="."):
             section=_require(entry, "section", "[[corner]]"),
             vdd=float(_require(entry, "vdd", "[[corner]]")),
             temp=float(_require(entry, "temp", "[[corner]]")),
+            ring=bool(entry.get("ring", True)),
         ))
+    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners)
 
     return Config(
         root=root,
@@ -318,6 +403,7 @@ def load(root="."):
         ring=ring,
         pair=pair,
         sweep=sweep,
+        liberty=liberty,
         cells=tuple(cells),
         corners=tuple(corners),
         raw=raw,

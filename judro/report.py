@@ -527,3 +527,17 @@ def playback_lines(analysis, own):
         largest = max(abs(row["cg_error"]) for row in analysis["pair"].values())
         lines.append(f"pair_cg_error_ff = {largest * 1e15:.6g}")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def liberty_table(corner, results, path):
+    lines = [f"{corner.name} ({corner.section}, {corner.vdd:.2f} V, {corner.temp:g} C): {path}",
+             f"  {'cell':28} {'groups':>6} {'transients':>10} {'max_cap fF':>10} {'seconds':>8}"]
+    for result in results:
+        groups = len({(run['pin'], run['sense']) for run in result["runs"]})
+        lines.append(f"  {result['cell']:28} {groups:6d} {result['transients']:10d} "
+                     f"{1e15 * result['max_capacitance']:10.2f} {result['seconds']:8.1f}")
+    return "\n".join(lines)

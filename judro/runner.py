@@ -82,7 +82,12 @@ def charge_task(root, section, points, models=None, folder=None, cache=None, pro
                            progress)
 
 
-TASKS = {"ring": ring_task, "charge": charge_task}
+def arcs_task(*arguments, **keywords):
+    from judro.liberty import liberty_task
+    return liberty_task(*arguments, **keywords)
+
+
+TASKS = {"ring": ring_task, "charge": charge_task, "liberty": arcs_task}
 
 
 def run_tasks(tasks, jobs=None, on_point=None):

@@ -1,0 +1,490 @@
+# ----------------------------------------------------------------------------
+# histograms.py  Kit-error summaries and histograms of the written tables
+# ----------------------------------------------------------------------------
+
+import csv
+import json
+import math
+from pathlib import Path
+from statistics import median
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+KIND_OF = {"cell_rise": "delay", "cell_fall": "delay",
+           "rise_transition": "slew", "fall_transition": "slew"}
+KINDS   = ("delay", "slew")
+WIDTH   = 2.5
+LINEAR  = 50
+TICKS   = (-100000, -10000, -1000, -50, -25, 0, 25, 50, 1000, 10000, 100000)
+
+
+class HistogramError(Exception):
+    """A sign-off file is missing, incomplete or garbled."""
+
+
+def error_pct(own, reference):
+    return (own / reference - 1.0) * 100.0
+
+
+def short_name(cell):
+    return cell.split("__", 1)[-1]
+
+
+def _ordered(entries, key):
+    return list(dict.fromkeys(entry[key] for entry in entries))
+
+
+def _number(where, name, text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise HistogramError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise HistogramError(f"{where}: {name} is {text!r}")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def _entry(where, corner, record):
+    if None in record or any(record[name] is None for name in COLUMNS):
+        raise HistogramError(f"{where}: expected {len(COLUMNS)} fields")
+    if not record["cell"]:
+        raise HistogramError(f"{where}: no cell name")
+    if record["table"] not in KIND_OF:
+        raise HistogramError(f"{where}: unknown table {record['table']!r}")
+
+    index = record["index"].split()
+    if len(index) != 2 or not all(part.isdigit() for part in index):
+        raise HistogramError(f"{where}: index {record['index']!r} is not two integers")
+
+    own = _number(where, "own_ps", record["own_ps"])
+    kit = _number(where, "kit_ps", record["kit_ps"])
+    if kit == 0:
+        raise HistogramError(f"{where}: kit_ps is zero")
+
+    return {"corner": corner, "cell": record["cell"], "arc": record["arc"],
+            "table": record["table"], "kind": KIND_OF[record["table"]],
+            "index": (int(index[0]), int(index[1])),
+            "own_ps": own, "kit_ps": kit, "error_pct": error_pct(own, kit)}
+
+
+def _read_corner(path):
+    corner = path.name[len("reference."):-len(".csv")]
+    rows = []
+    seen = set()
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in COLUMNS if name not in (reader.fieldnames or ())]
+        if missing:
+            raise HistogramError(f"{path}: no column {', '.join(missing)}")
+        for record in reader:
+            where = f"{path}:{reader.line_num}"
+            row = _entry(where, corner, record)
+            key = (row["cell"], row["arc"], row["table"], row["index"])
+            if key in seen:
+                raise HistogramError(f"{where}: second entry for {' '.join(map(str, key))}")
+            seen.add(key)
+            rows.append(row)
+    if not rows:
+        raise HistogramError(f"{path}: no entries")
+    return rows
+
+
+def read_reference(folder):
+    """Entries of every reference.CORNER.csv in folder, as dicts with the
+    corner, cell, arc, table, kind (delay or slew), index (i, j), own_ps,
+    kit_ps and error_pct.
+
+    A zero kit value raises. Negative kit values are kept: the kit's delay
+    tables go below zero at some indices, and signoff's kit median counts
+    those entries too.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise HistogramError(f"{folder}: no such folder")
+    paths = sorted(folder.glob("reference.*.csv"))
+    if not paths:
+        raise HistogramError(f"{folder}: no reference.*.csv")
+    rows = []
+    for path in paths:
+        rows.extend(_read_corner(path))
+    return rows
+
+
+def _value(where, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HistogramError(f"{where}: {name} {value!r} is not a number")
+    return float(value)
+
+
+def read_arcs(report_path):
+    """Delay and slew items of the arcs check in signoff's report.json.
+
+    Each item is a dict with its name, cell, corner, kind, arc, edge,
+    between, status, table_ps, ngspice_ps (every value) and error_pct.
+    ngspice_ps spans the side states that the arc allows, so error_pct is
+    taken against the nearer end of that span, and is zero inside it.
+    """
+    path = Path(report_path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise HistogramError(f"{path}: no such file") from None
+    except (OSError, ValueError) as error:
+        raise HistogramError(f"{path}: {error}") from None
+
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise HistogramError(f"{path}: no arcs check with items") from None
+    if not isinstance(items, list):
+        raise HistogramError(f"{path}: the arcs items are not a list")
+
+    found = []
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str):
+            raise HistogramError(f"{path}: arcs item without a name")
+        fields = name.split("/")
+        if len(fields) < 3:
+            raise HistogramError(f"{path}: item name {name!r} has no kind")
+        if fields[2] not in KINDS:
+            continue
+        if len(fields) not in (5, 6) or (len(fields) == 6 and fields[5] != "between"):
+            raise HistogramError(f"{path}: item name {name!r} is not CELL/CORNER/KIND/ARC/EDGE")
+
+        where = f"{path}: {name}"
+        status = item.get("status")
+        if not isinstance(status, str):
+            raise HistogramError(f"{where}: no status")
+        table_ps = _value(where, "table_ps", item.get("table_ps"))
+        ngspice = item.get("ngspice_ps")
+        if not isinstance(ngspice, list) or not ngspice:
+            raise HistogramError(f"{where}: ngspice_ps {ngspice!r} is not a list of numbers")
+        ngspice = [_value(where, "ngspice_ps", value) for value in ngspice]
+        nearer = min(max(table_ps, min(ngspice)), max(ngspice))
+        if nearer == 0:
+            raise HistogramError(f"{where}: ngspice_ps {ngspice} is zero next to the table")
+
+        found.append({"name": name, "cell": fields[0], "corner": fields[1], "kind": fields[2],
+                      "arc": fields[3], "edge": fields[4], "between": len(fields) == 6,
+                      "status": status, "table_ps": table_ps, "ngspice_ps": ngspice,
+                      "error_pct": error_pct(table_ps, nearer)})
+    if not found:
+        raise HistogramError(f"{path}: the arcs check holds no delay or slew items")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Summaries
+# ----------------------------------------------------------------------------
+
+def worst(entries):
+    """Entry of largest absolute error, the first of equals; its error keeps its sign."""
+    if not entries:
+        raise HistogramError("no entries to pick the worst from")
+    return max(entries, key=lambda entry: abs(entry["error_pct"]))
+
+
+def median_error(entries):
+    """Median of the absolute error in percent."""
+    if not entries:
+        raise HistogramError("no entries to take the median of")
+    return median(abs(entry["error_pct"]) for entry in entries)
+
+
+def corner_medians(rows):
+    """Per corner: entries, entries with a negative kit value, and the
+    median of |own/kit - 1| over all of them (signoff's kit median)."""
+    summary = {}
+    for corner in _ordered(rows, "corner"):
+        entries = [row for row in rows if row["corner"] == corner]
+        summary[corner] = {"count": len(entries),
+                           "negative": sum(row["kit_ps"] < 0 for row in entries),
+                           "median": median_error(entries)}
+    return summary
+
+
+def cell_summary(rows):
+    """Per (cell, corner) and kind: count, median absolute error and worst entry."""
+    grouped = {}
+    for row in rows:
+        kinds = grouped.setdefault((row["cell"], row["corner"]), {kind: [] for kind in KINDS})
+        kinds[row["kind"]].append(row)
+
+    summary = {}
+    for (cell, corner), kinds in grouped.items():
+        for kind, entries in kinds.items():
+            if not entries:
+                raise HistogramError(f"{cell} at {corner}: no {kind} entries")
+        summary[cell, corner] = {kind: {"count": len(entries), "median": median_error(entries),
+                                        "worst": worst(entries)}
+                                 for kind, entries in kinds.items()}
+    return summary
+
+
+def arc_summary(items):
+    """Per (cell, corner): delay and slew item counts, items not passing and
+    the item of largest absolute error against ngspice."""
+    grouped = {}
+    for item in items:
+        grouped.setdefault((item["cell"], item["corner"]), []).append(item)
+    return {key: {"delay": sum(item["kind"] == "delay" for item in group),
+                  "slew": sum(item["kind"] == "slew" for item in group),
+                  "failing": sum(item["status"] != "pass" for item in group),
+                  "worst": worst(group)}
+            for key, group in grouped.items()}
+
+
+# ----------------------------------------------------------------------------
+# Histograms
+# ----------------------------------------------------------------------------
+
+def bin_index(value, width=WIDTH):
+    """Bin k holds width*k <= value < width*(k + 1).
+
+    Edges lie at multiples of width, and a value exactly on an edge is
+    counted in the bin above it.
+    """
+    index = math.floor(value / width)
+
+    # The quotient can round across an edge, while the edges themselves are
+    # exact multiples, so the bin is settled against them.
+    if value < index * width:
+        index -= 1
+    elif value >= (index + 1) * width:
+        index += 1
+    return index
+
+
+def histogram(values, span=None, width=WIDTH):
+    """Counts of values in bins of width percent, as (edges, counts).
+
+    Edges lie at multiples of width, and a value exactly on an edge is
+    counted in the bin above it, so bin i covers [edges[i], edges[i+1]).
+    The bins run from the lowest value's bin to the highest value's, or
+    over span (first and last bin index) when given, so no value is
+    dropped. A value outside span raises.
+    """
+    indices = [bin_index(value, width) for value in values]
+    if not indices:
+        raise HistogramError("no values to count")
+    first, last = span if span else (min(indices), max(indices))
+    if min(indices) < first or max(indices) > last:
+        raise HistogramError(f"values fall outside bins {first} to {last}")
+
+    counts = [0] * (last - first + 1)
+    for index in indices:
+        counts[index - first] += 1
+    edges = [width * index for index in range(first, last + 2)]
+    return edges, counts
+
+
+def corner_histograms(rows):
+    """Per corner: the shared edges and every cell's counts over them."""
+    found = {}
+    for corner in _ordered(rows, "corner"):
+        entries = [row for row in rows if row["corner"] == corner]
+        indices = [bin_index(row["error_pct"]) for row in entries]
+        span = (min(indices), max(indices))
+        counts = {}
+        for cell in _ordered(entries, "cell"):
+            edges, counts[cell] = histogram([row["error_pct"] for row in entries if row["cell"] == cell], span)
+        found[corner] = (edges, counts)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def _table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def _where(entry):
+    return f"{entry['arc']} {entry['table']} ({entry['index'][0]}, {entry['index'][1]})"
+
+
+def _kind_table(summary, cells, corners, kind):
+    lines = []
+    for cell in cells:
+        for corner in corners:
+            if (cell, corner) not in summary:
+                continue
+            found = summary[cell, corner][kind]
+            entry = found["worst"]
+            lines.append([short_name(cell), corner, str(found["count"]), f"{found['median']:.2f}",
+                          f"{entry['error_pct']:+.2f}", _where(entry),
+                          f"{entry['own_ps']:.6g}", f"{entry['kit_ps']:.6g}"])
+    return _table(["cell", "corner", "entries", "median abs (%)", "worst (%)", "worst at",
+                   "own (ps)", "kit (ps)"], lines)
+
+
+def _histogram_table(edges, counts):
+    cells = list(counts)
+    lines = []
+    for place in range(len(edges) - 1):
+        row = [counts[cell][place] for cell in cells]
+        if any(row):
+            label = f"[{edges[place]:.1f}, {edges[place + 1]:.1f})"
+            lines.append([label] + [str(count) for count in row] + [str(sum(row))])
+    return _table(["error (%)"] + [short_name(cell) for cell in cells] + ["all"], lines)
+
+
+def _span(values):
+    low, high = min(values), max(values)
+    return f"{values[0]:.6g}" if low == high else f"{values[0]:.6g} ({low:.6g} to {high:.6g})"
+
+
+def _arc_table(summary, cells, corners):
+    lines = []
+    for cell in cells:
+        for corner in corners:
+            if (cell, corner) not in summary:
+                continue
+            found = summary[cell, corner]
+            item = found["worst"]
+            label = "/".join(item["name"].split("/")[2:])
+            lines.append([short_name(cell), corner, str(found["delay"]), str(found["slew"]),
+                          str(found["failing"]), f"{item['error_pct']:+.2f}", label,
+                          f"{item['table_ps']:.6g}", _span(item["ngspice_ps"])])
+    return _table(["cell", "corner", "delay items", "slew items", "not passing", "worst (%)",
+                   "worst item", "table (ps)", "ngspice (ps)"], lines)
+
+
+def report_text(reference_rows, arc_items, run_line):
+    """Markdown datasheet of the kit error, for reports/kit_error.md."""
+    cells = _ordered(reference_rows, "cell")
+    corners = _ordered(reference_rows, "corner")
+    medians = corner_medians(reference_rows)
+    summary = cell_summary(reference_rows)
+    negative = sum(found["negative"] for found in medians.values())
+
+    arc_cells = _ordered(arc_items, "cell")
+    arc_corners = _ordered(arc_items, "corner")
+    spread = sum(min(item["ngspice_ps"]) != max(item["ngspice_ps"]) for item in arc_items)
+
+    text = [
+        "<!-- Generated by judro histograms (judro/histograms.py); do not edit. -->",
+        "# Kit error of the written libraries",
+        "",
+        f"Made by {run_line}. The error of an entry is own/kit - 1 in percent, where own is the "
+        "written library's value at one index of a timing table and kit is the value of the kit's "
+        "shipped table at the same index. Delay covers the cell_rise and cell_fall tables, and slew "
+        "covers rise_transition and fall_transition. Cells are named without the sky130_fd_sc_hd__ "
+        f"prefix. The reference files hold {len(reference_rows)} entries of {len(cells)} cells at "
+        f"{len(corners)} corners.",
+        "",
+    ]
+    if negative:
+        text += [f"The kit's value is negative at {negative} entries. They are counted like every "
+                 "other entry, as in signoff's kit median.", ""]
+
+    text += [
+        "## 1. Median error per corner",
+        "",
+        "The table gives the entries of every corner, those with a negative kit value, and the "
+        "median of the absolute error over all of them, which is signoff's kit median for the "
+        "corner.",
+        "",
+        _table(["corner", "entries", "kit < 0", "median abs (%)"],
+               [[corner, str(found["count"]), str(found["negative"]), f"{found['median']:.2f}"]
+                for corner, found in medians.items()]),
+        "",
+        "## 2. Delay and slew per cell",
+        "",
+        "### 2.1 Delay",
+        "",
+        "The table gives the median absolute error of the cell_rise and cell_fall entries of every "
+        "cell and corner, and the entry of largest absolute error with its sign, its place as arc, "
+        "table and index (i, j), and both values.",
+        "",
+        _kind_table(summary, cells, corners, "delay"),
+        "",
+        "### 2.2 Slew",
+        "",
+        "The table gives the same figures for the rise_transition and fall_transition entries.",
+        "",
+        _kind_table(summary, cells, corners, "slew"),
+        "",
+        "## 3. Histograms",
+        "",
+        f"Bins are {WIDTH}% of signed error wide with edges at multiples of {WIDTH}%, and an error "
+        "exactly on an edge is counted in the bin above it, so the bin [a, b) holds a but not b. "
+        "Bins that hold no entry at a corner are left out. Every column adds up to the cell's "
+        "entries at the corner.",
+        "",
+    ]
+    for number, (corner, (edges, counts)) in enumerate(corner_histograms(reference_rows).items(), 1):
+        text += [f"### 3.{number} {corner}", "",
+                 f"The table counts the entries of every cell at {corner} per bin.", "",
+                 _histogram_table(edges, counts), ""]
+
+    text += [
+        "## 4. Arcs against ngspice",
+        "",
+        "The table counts the delay and slew items of signoff's arcs check for every cell and "
+        "corner, including the items between grid points (names ending in /between). Where an "
+        "item's ngspice values differ, they span the side states that its arc allows, and their "
+        "range follows in parentheses. The error of an item is table_ps over the nearer end of "
+        "that range, less 1, in percent, and zero inside it. The item of largest absolute error "
+        "is given with its values.",
+        "",
+    ]
+    if spread:
+        text += [f"The ngspice values differ at {spread} of the {len(arc_items)} items.", ""]
+    text += [_arc_table(arc_summary(arc_items), arc_cells, arc_corners), ""]
+    return "\n".join(text)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot(reference_rows, folder):
+    """One PNG per corner with a histogram of every cell; returns the files."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, (edges, counts) in corner_histograms(reference_rows).items():
+        columns = min(3, len(counts))
+        lines = math.ceil(len(counts) / columns)
+        figure, axes = pyplot.subplots(lines, columns, figsize=(4.5 * columns, 3.2 * lines),
+                                       squeeze=False, sharex=True, layout="constrained")
+        ticks = []
+        if edges[0] < -LINEAR or edges[-1] > LINEAR:
+            ticks = [tick for tick in TICKS if edges[0] <= tick <= edges[-1]]
+        places = list(axes.flat)
+        for number, (place, (cell, cell_counts)) in enumerate(zip(places, counts.items())):
+            place.stairs(cell_counts, edges, fill=True)
+            place.set_xlim(edges[0], edges[-1])
+
+            # Entries with a kit value near zero reach thousands of percent.
+            # A symmetric log axis, linear within 50% and as wide there as
+            # four decades, keeps the 2.5% bins around zero readable.
+            if ticks:
+                place.set_xscale("symlog", linthresh=LINEAR, linscale=4)
+                place.set_xticks(ticks, [str(tick) for tick in ticks])
+            place.set_title(short_name(cell))
+            place.set_ylabel("entries")
+            if number + columns >= len(counts):
+                place.set_xlabel("own/kit - 1 (%)")
+                place.xaxis.set_tick_params(labelbottom=True)
+        for place in places[len(counts):]:
+            place.set_visible(False)
+
+        figure.suptitle(f"Error against the kit's tables, {corner}")
+        path = folder / f"kit_error_{corner}.png"
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        written.append(path)
+    return written
