@@ -11,7 +11,7 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings sweep benchmark test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark liberty libcheck histograms test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -29,8 +29,18 @@ setup: $(VENV)/ready
 # Main job
 # ----------------------------------------------------------------------------
 
-run: setup
-	$(JUDRO) rings --corner tt_025C_1v80
+run: liberty
+
+liberty: setup
+	$(JUDRO) liberty
+
+libcheck: liberty
+	$(JUDRO) libcheck
+
+# Every characterised cell against the kit's tables, left-out ones too
+histograms: liberty
+	-signoff run signoff/kit_error.toml --only reference,arcs
+	$(JUDRO) histograms --plot --report reports/kit_error.md
 
 rings: setup
 	$(JUDRO) rings --report reports/rings.md
@@ -55,7 +65,7 @@ extract-check: setup
 signoff: setup
 	signoff run signoff/judro.toml
 
-test: unit extract-check
+test: unit extract-check liberty
 	signoff run signoff/judro.toml
 
 clean:

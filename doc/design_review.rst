@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4, S5) and the findings made while building (B1 to B6). Each row
+the benches and libraries were built (S4, S5) and the findings made while building (B1 to B7). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -61,7 +61,8 @@ signoff/pending.
      - nand4_1 leakage is 0.061 pW at gmin 1e-15 and 3.37 pW at 1e-12, and signoff simulates with
        its [spice] options alone.
      - The options live once in judro.toml, and signoff/judro.toml carries the same values.
-     - test_signoff_options_equal_the_project_options.
+     - test_signoff_options_equal_the_project_options, and signoff's ``arcs`` check of every
+       written leakage state. The leakage run tightens abstol on top of these options (B5).
    * - R6
      - high
      - Rings priced as 3 ns runs. At 1.00 V and -40 C the inv_4 period is about 50 ns, and the full
@@ -255,3 +256,38 @@ signoff/pending.
        test_every_option_command_sends_the_gmin_steps. In the full sweep of the tracking report
        (``judro benchmark --jobs 6`` at 6c32819) one ring point of 1260 took the second try, inv_4 at
        1.65 V, 100 C, with IDDQ 0.56 nA, and no point failed.
+   * - B5
+     - medium
+     - Leakage operating points with the common options (abstol=1e-12) stop wherever Newton lands
+       within the tolerance, and leakage currents lie far below it. nand4_1 at ss_n40C_1v60 with A
+       and C high reads 0.0069 pW with them, and 2.86 pW at abstol=1e-16, vntol=1e-9,
+       reltol=1e-6 (2.87 pW at abstol=1e-18). xnor2_1 at ff_n40C_1v95 with both inputs low reads
+       0.026 against 5.42 pW. Run: batch ngspice operating points of the committed netlists at each
+       tolerance.
+     - The leakage run alone solves its operating point at abstol=1e-16, vntol=1e-9 and
+       reltol=1e-6, and puts the common options back after it. signoff's own leakage deck keeps
+       abstol=1e-9 and vntol=1e-5, so its reading of nand4_1's state at ss stands in
+       signoff/pending with a 'tool:' reason.
+     - test_libcheck.py (a second batch operating point of one state within 2%), and the pending
+       row ``judro:arcs:sky130_fd_sc_hd__nand4_1/ss_n40C_1v60/leakage/A&!B&C&!D``.
+   * - B6
+     - medium
+     - On the 8 by 8 grid, signoff's between-point check failed o21ai_2's B1 cell_fall at
+       ff_n40C_1v95: the table gave 63.5 ps at 1117 ps slew and 9.874 fF, and ngspice 68.36 ps
+       (-7.1%, 3.42 ps allowed). The falling delay bends down at slow input slews (83.1, 68.5 and
+       47.2 ps at 733, 1117 and 1500 ps with A1 high), and the last slew interval is the widest.
+       Run: ``signoff run signoff/judro.toml --only liberty,reference,arcs,logic`` on the first
+       libraries.
+     - Each slew and load interval gains its midpoint where a cubic through its neighbours leaves
+       the chord by more than 2.5% or 1 ps, in one pass, up to 12 points on an axis.
+     - test_bend_marks_its_interval and the cases beside it, and signoff's ``arcs`` check, which
+       passes every delay and slew item of the written libraries.
+   * - B7
+     - low
+     - Yosys's abc aborted on the first refined libraries (an assertion in Scl_LibertyScanTable),
+       because their tables had 12 index points and the one template 8, and it maps onto no library
+       of two cell classes, which the ss library is.
+     - One delay and one energy template per grid size. The ss library stays as written, and its
+       mapping is a listed miss.
+     - test_sta.py on every committed library, with ss_n40C_1v60 listed as a miss
+       (``miss:test_sta:ss_n40C_1v60``), and test_written_library_reads_back.

@@ -1,5 +1,5 @@
 =====================
-Judro ring bench
+Judro method
 =====================
 
 1. Ring and chain
@@ -228,7 +228,122 @@ fit's supply range and refined by bisection. A slope of log(d_stage) below 1e-7 
 as zero, and a scan that finds no other value fails. A touch of zero without a change of sign, and
 two zeros closer than 1 mV, are not found.
 
-6. Limits
+6. Liberty
+==========
+
+6.1 Arc deck and runs
+---------------------
+
+The arc deck (decks/arc.spice) holds one cell from the committed extracted netlist, an ideal
+source on every input, the supply on VPWR and VPB, ground on VGND and VNB, and a load capacitor on
+Y. One libngspice session per cell and corner serves every run of that cell. A run sets the side
+inputs to their levels, ramps the switching input up and then down in one transient, and measures
+both edges. The ramp is straight, and its 20% to 80% span equals the slew index times
+slew_derate_from_library, so with the header's thresholds the 0% to 100% ramp lasts the slew over
+0.6. Delays run from the input's 50% crossing to the output's, and a transition is the time
+between the output's 20% and 80% crossings over the derate. The output must cross each level
+exactly once in each half and end within 1% of its rail, or the run is repeated with twice the
+settle time, at most five times.
+
+The time step is 1/20 of the output transition measured at the next smaller load, held between
+2 ps and 10 ps, and 1/20 of the ramp at the smallest load. A probe on nand2_1 at tt against a
+0.1 ps step (batch runs, not committed) found delay errors up to 0.16 ps with a 2 ps step at 10 ps
+input slew, and up to 0.03 ps with a 10 ps step on edges of 770 ps. A cell's functions and its arcs come from the function
+string of the kit's library. Every input vector that sensitises an input to Y is a side state of
+that input, and an input whose states give both senses (mux2i_1's S, xnor2_1's A and B) gets one
+timing group per sense with the states as its ``when``.
+
+6.2 Grid
+--------
+
+The slew axis runs log-spaced from 10 ps to 1.5 ns in 8 points. The load axis runs log-spaced in 8
+points from 0.5 fF to the cell's own max_capacitance, the load at which the slowest output
+transition over every arc, state and edge reaches the header's default_max_transition (1.5 ns) at
+1.5 ns input slew. It is found by regula falsi to 0.2% of that transition. After the first grid
+each slew and load interval is tested at its midpoint, where a cubic through the four nearest
+points must meet the chord within 2.5% of the value or 1 ps, half the between-point bound. Every
+interval that misses gains its midpoint, worst first, up to 12 points on an axis, in one pass. At
+every grid point and output edge the table takes the side state of the largest delay, with that
+state's transition and energy.
+
+6.3 Pins, leakage and energy
+----------------------------
+
+Pin capacitance is the charge that the switching input's source delivers over an edge divided by
+the supply, at the slew nearest 100 ps and the smallest load, the largest over side states. The
+rise and fall values are written, and ``capacitance`` is their mean. Leakage is the supply power at
+the operating point of every input vector, written per state with its ``when`` and as the cell's
+mean. Its operating point is solved with abstol=1e-16, vntol=1e-9 and reltol=1e-6, because a
+state leaking 1e-14 A lies far below the abstol of 1e-12 A of every other run. With the common
+options, nand4_1 at ss_n40C_1v60 with A and C high reads 0.0069 pW, where 2.86 pW is the solution
+(2.87 pW at abstol=1e-18). The internal energy of an edge is the supply charge over its half less
+the resting current, times the supply, less the load's CV^2 where the output rises. Area comes from
+the FIXED_BBOX of the kit's layout.
+
+6.4 Cells and corners left out
+------------------------------
+
+A cell whose median absolute error against the kit's tables passes 10% at a corner is left out of
+that corner's library, and a corner at which every cell misses gets no library. Each is listed in
+judro.toml ``[liberty.left_out]`` and in signoff/pending with its measured median. The medians
+come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which judges libraries of
+every cell (build/liberty/full/), and reports/kit_error.md holds them. The table gives the
+medians of the libraries that ``judro liberty`` wrote at b8f4951.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80
+     - tt_100C_1v80
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - inv_4
+     - 2.96%
+     - 2.79%
+     - 11.67% (left out)
+     - 10.55% (left out)
+   * - nand2_1
+     - 8.56%
+     - 8.29%
+     - 8.13%
+     - 21.15% (left out)
+   * - nand4_1
+     - 12.34% (left out)
+     - 11.18% (left out)
+     - 9.31%
+     - 27.44% (left out)
+   * - o21ai_2
+     - 2.46%
+     - 2.03%
+     - 11.79% (left out)
+     - 14.23% (left out)
+   * - mux2i_1
+     - 4.89%
+     - 4.75%
+     - 12.27% (left out)
+     - 16.68% (left out)
+   * - xnor2_1
+     - 1.91%
+     - 1.77%
+     - 10.77% (left out)
+     - 12.90% (left out)
+
+At ss_n40C_1v60 the tables sit 5% to 23% faster than the kit's and at ff_n40C_1v95 10% to 35%
+slower, while signoff's own runs agree with them within 5% or 2 ps. Case S5 of the design review
+traces nand2_1's rising edge at tt to a finger resistance in the kit's tables that changes with
+the cell. The cause at ss and ff was not probed.
+
+6.5 Yosys and OpenSTA
+---------------------
+
+sta/map.tcl maps designs/parity8.v and designs/adder4.v onto one library with ``abc -liberty``
+and the script ``+strash;dc2;dch,-f;map;topo``, because abc's default script crashes on a library
+without a buffer. sta/report.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock,
+40 ps input transition and 5 fF output load, and prints the longest path. A warning or error line
+from either tool fails.
+
+7. Limits
 =========
 
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
@@ -244,7 +359,13 @@ holds them as ``playback_CELL_ring`` and ``playback_CELL_fit`` for the six rings
 ring, with a maximum of 1. These are accuracy gates. A ring that misses fails CI, and it is left
 out of the fit tables of the tracking report and named there with its measured error.
 
-7. Cache
+Each written library's median error against the kit's tables must be at most 10% (signoff
+``reference``), and its delay and slew tables must agree with signoff's ngspice runs within 5% or
+2 ps at a grid point and between points (``arcs``). These are accuracy gates as well. The
+project's own bounds are 2% for the output transition at max_capacitance, 2% for one leakage
+state and 5% for the internal energy of one arc, each against a second run.
+
+8. Cache
 ========
 
 Every chain result and every ring result is stored in build/cache/ under the SHA-256 of a key.
@@ -253,7 +374,7 @@ reads, followed recursively through the model section, the ``save`` list, the co
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
 
-8. Checks of the figures
+9. Checks of the figures
 ========================
 
 signoff runs Judro's own ring code, so each kind of reported figure is also checked outside it.
@@ -316,9 +437,32 @@ hold are checked the same way.
      - the root of a known cubic's derivative at three temperatures
        (test_zero_slope_supply_at_each_temperature)
      - 1 uV
+   * - cell_rise, cell_fall and transitions
+     - signoff's ``arcs`` check at a grid point and between points of every table, at every written
+       corner
+     - 5% or 2 ps
+   * - max_capacitance
+     - the output transition at that load and 1.5 ns input slew in a separate batch ngspice run,
+       largest over the cell's arcs and states (test_libcheck.py, ``judro libcheck``)
+     - 2% of default_max_transition
+   * - leakage
+     - the largest written state of one cell in a separate batch operating point
+       (test_libcheck.py, ``judro libcheck``)
+     - 2%
+   * - internal energy
+     - one arc at the middle of the grid, the supply current integrated by ``meas`` in a separate
+       batch run less leakage and the load's CV^2 (test_libcheck.py, ``judro libcheck``)
+     - 5%
+   * - pin capacitance
+     - signoff's charge over swing (``arcs``)
+     - a factor of 1.35
+   * - ramp span, edge figures and side-state choice
+     - a ramp's 20% to 80% span by hand, synthetic edges of known delay, transition and charge,
+       and unequal delays in both orders (test_arcs.py, test_liberty.py)
+     - 1e-9
 
-9. Rules for parts not built yet
-================================
+10. Rules for parts not built yet
+=================================
 
 The rules below come from the cases of the design review, section 2, and bind the parts that
 are still listed in signoff/pending.

@@ -317,7 +317,7 @@ def max_capacitance(transition_at, target, low, high, tolerance, iterations):
         calls += 1
         value = transition_at(load)
         if not np.isfinite(value) or value <= 0:
-            raise waveform.MeasureError(f"transition {value!r} s at {load:.4g} F")
+            raise waveform.MeasureError(f"transition {value!r} s at {load:.4g} F is not a positive number")
         return value
 
     t_low, t_high = at(low), at(high)

@@ -384,19 +384,20 @@ def command_liberty(arguments):
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
         name = setting.library_name(config.library, corner.name)
         path = out / f"{name}.lib"
-        written = []
-        for result in mine:
-            reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
-            if reason:
-                print(f"LEFT OUT {result['cell']} at {corner.name}: {reason}")
-            else:
-                written.append(result)
         path.unlink(missing_ok=True)
         if corner.name in setting.left_out:
-            print(f"{corner.name}: no library written")
+            print(f"LEFT OUT {corner.name}: {setting.left_out[corner.name]}")
+            print(report.liberty_table(corner, mine, "no library written"))
         else:
+            written = []
+            for result in mine:
+                reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
+                if reason:
+                    print(f"LEFT OUT {result['cell']} at {corner.name}: {reason}")
+                else:
+                    written.append(result)
             path.write_text(liberty.library_text(written, corner, name, header, setting, generator))
-        print(report.liberty_table(corner, mine, path))
+            print(report.liberty_table(corner, mine, path))
 
         # Every characterised cell, left-out ones too, for the kit-error
         # histograms; no check reads these as the written library.
@@ -407,6 +408,34 @@ def command_liberty(arguments):
     loads = sum(result.get("model_loads", 0) for result in found)
     print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
     return 1 if failed else 0
+
+
+# ----------------------------------------------------------------------------
+# libcheck
+# ----------------------------------------------------------------------------
+
+def command_libcheck(arguments):
+    from judro import libcheck
+
+    config = config_module.load(arguments.root)
+    setting = config.liberty
+    names = arguments.corner or [name for name in setting.corners if name not in setting.left_out]
+    folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
+    missed = 0
+    for name in names:
+        path = folder / f"{setting.library_name(config.library, name)}.lib"
+        try:
+            results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
+        except libcheck.LibcheckError as error:
+            print(f"FAILED {name}: {error}", file=sys.stderr)
+            missed += 1
+            continue
+        for result in results:
+            verdict = "pass" if result["passed"] else "MISS"
+            print(f"{name} {result['name']:16} {result['cell']:26} {result['error_pct']:+8.3f}% "
+                  f"(bound {result['bound_pct']:g}%) {verdict}  {result['point']}")
+            missed += not result["passed"]
+    return 1 if missed else 0
 
 
 # ----------------------------------------------------------------------------
@@ -502,6 +531,12 @@ def parser():
     liberty_parser.add_argument("--cache", help="cache folder (default: build/cache)")
     liberty_parser.add_argument("--out", help="folder of the written libraries (default: build/liberty)")
     liberty_parser.set_defaults(run=command_liberty)
+
+    libcheck_parser = commands.add_parser("libcheck", help="second runs of max_capacitance, leakage and energy")
+    libcheck_parser.add_argument("--corner", action="append", help="corner (default: every written library)")
+    libcheck_parser.add_argument("--libraries", dest="library_folder",
+                                 help="folder of the written libraries (default: build/liberty)")
+    libcheck_parser.set_defaults(run=command_libcheck)
 
     histograms_parser = commands.add_parser("histograms", help="kit-error report from a signoff run")
     histograms_parser.add_argument("--run", dest="folder", help="signoff's output folder (default: build/signoff/kit_error)")

@@ -325,14 +325,28 @@ def _kind_table(summary, cells, corners, kind):
                    "own (ps)", "kit (ps)"], lines)
 
 
+# Entries past these errors are counted in one row on each side
+TAIL_PCT = 50.0
+
+
 def _histogram_table(edges, counts):
     cells = list(counts)
+    below = [0] * len(cells)
+    above = [0] * len(cells)
     lines = []
     for place in range(len(edges) - 1):
         row = [counts[cell][place] for cell in cells]
-        if any(row):
+        if edges[place + 1] <= -TAIL_PCT:
+            below = [a + b for a, b in zip(below, row)]
+        elif edges[place] >= TAIL_PCT:
+            above = [a + b for a, b in zip(above, row)]
+        elif any(row):
             label = f"[{edges[place]:.1f}, {edges[place + 1]:.1f})"
             lines.append([label] + [str(count) for count in row] + [str(sum(row))])
+    if any(below):
+        lines.insert(0, [f"below {-TAIL_PCT:.1f}"] + [str(count) for count in below] + [str(sum(below))])
+    if any(above):
+        lines.append([f"{TAIL_PCT:.1f} and above"] + [str(count) for count in above] + [str(sum(above))])
     return _table(["error (%)"] + [short_name(cell) for cell in cells] + ["all"], lines)
 
 
@@ -416,8 +430,9 @@ def report_text(reference_rows, arc_items, run_line):
         "",
         f"Bins are {WIDTH}% of signed error wide with edges at multiples of {WIDTH}%, and an error "
         "exactly on an edge is counted in the bin above it, so the bin [a, b) holds a but not b. "
-        "Bins that hold no entry at a corner are left out. Every column adds up to the cell's "
-        "entries at the corner.",
+        "Bins that hold no entry at a corner are left out, and the entries below -50% and from "
+        "+50% up are counted in one row each. Every column adds up to the cell's entries at the "
+        "corner.",
         "",
     ]
     for number, (corner, (edges, counts)) in enumerate(corner_histograms(reference_rows).items(), 1):

@@ -113,3 +113,40 @@ def test_garbage_netlist_fails_the_command(tmp_path, capsys):
     garbage.write_text("x\n")
     assert cli.main(["--root", str(ROOT), "rings", "--cell", "inv_4", "--netlist", str(garbage)]) == 2
     assert "replaces" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Liberty settings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new", [
+    ('"nand4_1/tt_025C_1v80" = ', '"nand4_1/tt_085C_1v80" = '),
+    ('"ff_n40C_1v95"         = "every cell', '"ff_n40C_1v95"         = " "\n"x" = "every cell'),
+    ("pin_slew_s        = 0.1e-9", "pin_slew_s        = 2e-9"),
+    ("step_min_s        = 2e-12", "step_min_s        = 20e-12"),
+    ("max_points        = 12", "max_points        = 7"),
+    ("maxcap_start_f    = [5e-15, 50e-15]", "maxcap_start_f    = [50e-15, 5e-15]"),
+    ('corners           = ["tt_025C_1v80",', 'corners           = ["nokit_025C_1v80",'),
+])
+def test_garbled_liberty_settings_fail(tmp_path, old, new):
+    def change(text):
+        assert old in text
+        return text.replace(old, new)
+    with pytest.raises(config_module.ConfigError, match="liberty"):
+        config_module.load(copy_config(tmp_path, change))
+
+
+def test_left_out_reasons_of_cells_and_corners():
+    setting = config_module.load(ROOT).liberty
+    assert setting.left_out_reason("nand4_1", "tt_025C_1v80").startswith("kit median")
+    assert setting.left_out_reason("nand2_1", "tt_025C_1v80") is None
+    assert setting.left_out_reason("nand2_1", "ff_n40C_1v95").startswith("every cell")
+
+
+def test_left_out_cells_stand_in_the_pending_list():
+    setting = config_module.load(ROOT).liberty
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
+    for key in setting.left_out:
+        cell, _, corner = key.rpartition("/")
+        row = f"judro:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+        assert row in rows, key

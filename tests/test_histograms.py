@@ -252,3 +252,23 @@ def test_plot_writes_one_png_per_corner(run, tmp_path):
     assert sorted(path.name for path in written) == sorted(f"kit_error_{corner}.png" for corner in CORNERS)
     for path in written:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_tails_fold_into_one_row_each_and_keep_every_count():
+    values = [-60.0, -50.0, -49.0, 0.0, 49.9, 50.0, 55.0]
+    edges, counts = histograms.histogram(values)
+    text = histograms._histogram_table(edges, {"sky130_fd_sc_hd__inv_4": counts})
+    rows = {line.split("|")[1].strip(): int(line.split("|")[2]) for line in text.splitlines()[2:]}
+    assert rows == {"below -50.0": 1, "[-50.0, -47.5)": 2, "[0.0, 2.5)": 1, "[47.5, 50.0)": 1,
+                    "50.0 and above": 2}
+    assert sum(rows.values()) == len(values)
+
+
+@pytest.mark.parametrize("table, expected", [(50.0, 0.0), (40.0, 40.0 / 45.0 - 1), (66.0, 66.0 / 60.0 - 1)])
+def test_arc_error_is_taken_against_the_nearer_side_state(tmp_path, table, expected):
+    report = {"checks": {"arcs": {"items": [
+        {"name": "sky130_fd_sc_hd__o21ai_2/tt_025C_1v80/delay/B1-Y/fall", "status": "pass",
+         "table_ps": table, "ngspice_ps": [60.0, 45.0]}]}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    assert histograms.read_arcs(path)[0]["error_pct"] == pytest.approx(100 * expected, abs=1e-9)

@@ -18,6 +18,18 @@ KINDS     = ("inv_4", "nand2_1", "nand4_1", "o21ai_2", "mux2i_1", "xnor2_1")
 
 CELL = re.compile(r"""\bcell\s*\(\s*"?(\w+)"?\s*\)""")
 
+# Listed misses, each with its row in signoff/pending; they must keep failing
+MISSES = {
+    "judro_sky130_fd_sc_hd__ss_n40C_1v60": "miss:test_sta:ss_n40C_1v60 in signoff/pending: the library holds "
+                                           "nand2_1 and nand4_1 only, and abc maps onto no library of "
+                                           "two cell classes",
+}
+
+
+def listed(libraries):
+    return [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=MISSES[path.stem]))
+            if path.stem in MISSES else path for path in libraries] or [None]
+
 
 def require(liberty):
     if liberty is None:
@@ -51,7 +63,7 @@ def test_written_libraries_exist():
     assert LIBRARIES, f"no written library found: {LIBERTY}/*.lib matches nothing"
 
 
-@pytest.mark.parametrize("liberty", LIBRARIES or [None], ids=lambda path: getattr(path, "stem", "none"))
+@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
 def test_only_library_cells(liberty, mapped):
     require(liberty)
     cells = library_cells(liberty)
@@ -61,7 +73,7 @@ def test_only_library_cells(liberty, mapped):
         assert used <= cells, f"{top}: cells not in {liberty.name}: {sorted(used - cells)}"
 
 
-@pytest.mark.parametrize("liberty", LIBRARIES or [None], ids=lambda path: getattr(path, "stem", "none"))
+@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
 def test_four_kinds_used(liberty, mapped):
     require(liberty)
     used = set()
@@ -70,7 +82,7 @@ def test_four_kinds_used(liberty, mapped):
     assert len(used) >= 4, f"{liberty.name}: only {sorted(used)} used over both designs"
 
 
-@pytest.mark.parametrize("liberty", LIBRARIES or [None], ids=lambda path: getattr(path, "stem", "none"))
+@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
 def test_path_reported(liberty, mapped, tmp_path):
     require(liberty)
     for top, result in mapped(liberty).items():
@@ -122,7 +134,7 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
         sta.map_design(DESIGNS["parity8"], "parity8", CASES / "sta_inverter.lib", tmp_path)
 
 
-def test_library_without_stand_in_fails(tmp_path):
-    # The fixture library has neither a two-input NAND nor a nand4_1 to stand in for one
-    with pytest.raises(sta.StaError, match="nand4_1"):
+def test_library_of_one_inverter_fails_mapping(tmp_path):
+    # abc maps onto no library without a gate of two inputs
+    with pytest.raises(sta.StaError, match="yosys"):
         sta.map_design(DESIGNS["adder4"], "adder4", CASES / "sta_inverter.lib", tmp_path)

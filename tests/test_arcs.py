@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# test_arcs.py  Functions, arcs, edge figures and grid refinement
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from judro import arcs, waveform
+from judro.arcs import NEGATIVE, POSITIVE, LogicError
+
+THRESHOLDS = arcs.Thresholds(input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                             slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2,
+                             slew_upper_fall=0.8, derate=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Function strings
+# ----------------------------------------------------------------------------
+
+def truth(text, pins):
+    tree = arcs.parse_function(text)
+    return [arcs.evaluate(tree, dict(zip(pins, levels)))
+            for levels in [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]]
+
+
+def test_kit_functions_read_as_their_logic():
+    pins = ("A", "B", "C")
+    assert truth("(!A) | (!B)", pins) == [1 - (a & b) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    assert truth("(!A&!B) | (A&B)", pins) == [1 - (a ^ b) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    assert truth("A B + C'", pins) == [(a & b) | (1 - c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+def test_precedence_is_not_then_xor_then_and_then_or():
+    pins = ("A", "B", "C")
+    assert truth("A | B & C", pins) == [a | (b & c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    assert truth("A & B ^ C", pins) == [a & (b ^ c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    assert truth("!A ^ B", pins) == [(1 - a) ^ b for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A | B", "A | B)", "A $ B", "!", "A | | B"])
+def test_garbled_functions_fail(text):
+    with pytest.raises(LogicError):
+        arcs.parse_function(text)
+
+
+def test_function_on_a_pin_without_level_fails():
+    with pytest.raises(LogicError, match="no level"):
+        arcs.evaluate(arcs.parse_function("A & Z"), {"A": 1})
+
+
+# ----------------------------------------------------------------------------
+# Arcs and side states
+# ----------------------------------------------------------------------------
+
+def test_nand2_has_one_negative_arc_per_input():
+    found = arcs.cell_arcs(arcs.parse_function("(!A) | (!B)"), ["A", "B"])
+    assert [(arc.pin, arc.sense, arc.states, arc.when()) for arc in found] == [
+        ("A", NEGATIVE, ((("B", 1),),), None), ("B", NEGATIVE, ((("A", 1),),), None)]
+
+
+def test_o21ai_b1_has_three_side_states():
+    found = arcs.cell_arcs(arcs.parse_function("(!A1&!A2) | (!B1)"), ["A1", "A2", "B1"])
+    b1 = [arc for arc in found if arc.pin == "B1"]
+    assert len(b1) == 1 and b1[0].sense == NEGATIVE and not b1[0].conditional
+    assert b1[0].states == ((("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)), (("A1", 1), ("A2", 1)))
+
+
+def test_non_unate_inputs_get_a_group_per_sense_with_when():
+    xnor = arcs.cell_arcs(arcs.parse_function("(!A&!B) | (A&B)"), ["A", "B"])
+    assert [(arc.pin, arc.sense, arc.when()) for arc in xnor] == [
+        ("A", NEGATIVE, "!B"), ("A", POSITIVE, "B"), ("B", NEGATIVE, "!A"), ("B", POSITIVE, "A")]
+    mux = arcs.cell_arcs(arcs.parse_function("(!A0&!S) | (!A1&S)"), ["A0", "A1", "S"])
+    select = {arc.sense: arc.when() for arc in mux if arc.pin == "S"}
+    assert select == {NEGATIVE: "!A0&A1", POSITIVE: "A0&!A1"}
+
+
+def test_output_edge_follows_the_sense():
+    negative = arcs.Arc("A", NEGATIVE, ((),), False)
+    positive = arcs.Arc("A", POSITIVE, ((),), False)
+    assert (negative.output_edge("rise"), negative.output_edge("fall")) == ("fall", "rise")
+    assert (positive.output_edge("rise"), positive.output_edge("fall")) == ("rise", "fall")
+
+
+def test_input_that_never_reaches_the_output_fails():
+    with pytest.raises(LogicError, match="never reaches"):
+        arcs.cell_arcs(arcs.parse_function("!A"), ["A", "B"])
+    with pytest.raises(LogicError, match="not inputs"):
+        arcs.cell_arcs(arcs.parse_function("!(A & C)"), ["A", "B"])
+
+
+# ----------------------------------------------------------------------------
+# Ramp
+# ----------------------------------------------------------------------------
+
+def test_ramp_span_by_hand():
+    # 20% to 80% is 0.6 of the swing, so a 100 ps slew ramps 0 to 100% in 166.67 ps
+    assert THRESHOLDS.ramp(100e-12, "rise") == pytest.approx(100e-12 / 0.6, rel=1e-12)
+    other = arcs.Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.3, 0.7, 0.5)
+    assert other.ramp(100e-12, "rise") == pytest.approx(100e-12 * 0.5 / 0.8, rel=1e-12)
+    assert other.ramp(100e-12, "fall") == pytest.approx(100e-12 * 0.5 / 0.4, rel=1e-12)
+
+
+def test_ramp_crosses_its_thresholds_one_slew_apart():
+    slew, vdd = 80e-12, 1.8
+    ramp = THRESHOLDS.ramp(slew, "rise")
+    time = np.linspace(0, 1e-9, 20001)
+    value = np.clip((time - 100e-12) / ramp, 0, 1) * vdd
+    low = waveform.crossings(time, value, 0.2 * vdd, "rise")[0]
+    high = waveform.crossings(time, value, 0.8 * vdd, "rise")[0]
+    assert high - low == pytest.approx(slew, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Edge figures on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def synthetic_edge(delay, transition, input_edge="rise", output_edge="fall", vdd=1.8, settle=2e-9,
+                   charge=3e-15, energy=0.0, load=0.0):
+    """An input ramp of 50 ps and an output ramp whose 20% to 80% span is
+    transition, 50% to 50% apart by delay; the supply and input currents are
+    rectangles carrying known charges."""
+    time = np.linspace(0, 100e-12 + settle, 40001)
+    ramp_in = 50e-12
+    start_in = 50e-12
+    rising = np.clip((time - start_in) / ramp_in, 0, 1)
+    vin = vdd * (rising if input_edge == "rise" else 1 - rising)
+    full = transition / 0.6
+    start_out = start_in + ramp_in / 2 + delay - full / 2
+    share = np.clip((time - start_out) / full, 0, 1)
+    vout = vdd * (share if output_edge == "rise" else 1 - share)
+    pulse = (time >= start_in) & (time < start_in + 100e-12)
+    sign = 1 if input_edge == "rise" else -1
+    pin = np.where(pulse, sign * charge / 100e-12, 0.0)
+    supplied = energy / vdd + (load * vdd if output_edge == "rise" else 0.0)
+    supply = np.where(pulse, supplied / 100e-12, 0.0) + 1e-12
+    return time, vin, vout, supply, pin
+
+
+@pytest.mark.parametrize("input_edge, output_edge", [("rise", "fall"), ("fall", "rise"), ("rise", "rise"),
+                                                     ("fall", "fall")])
+def test_edge_figures_of_known_edges(input_edge, output_edge):
+    time, vin, vout, supply, pin = synthetic_edge(70e-12, 120e-12, input_edge, output_edge,
+                                                  energy=5e-15, load=4e-15)
+    found = arcs.edge_figures(time, vin, vout, supply, pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                              input_edge, output_edge, 4e-15, 0.01)
+    assert found["delay"] == pytest.approx(70e-12, abs=1e-15)
+    assert found["transition"] == pytest.approx(120e-12, abs=1e-15)
+    assert found["energy"] == pytest.approx(5e-15, rel=1e-3)
+    assert found["capacitance"] == pytest.approx(3e-15 / 1.8, rel=1e-3)
+
+
+def test_unsettled_output_asks_for_a_longer_run():
+    time, vin, vout, supply, pin = synthetic_edge(70e-12, 120e-12, settle=0.1e-9)
+    with pytest.raises(waveform.ShortRun):
+        arcs.edge_figures(time, vin, vout, supply, pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                          "rise", "fall", 0.0, 0.01)
+
+
+def test_glitch_and_wrong_sense_fail():
+    time, vin, vout, supply, pin = synthetic_edge(70e-12, 120e-12)
+    glitch = vout.copy()
+    glitch[(time > 400e-12) & (time < 450e-12)] = 1.8
+    with pytest.raises(waveform.MeasureError, match="times"):
+        arcs.edge_figures(time, vin, glitch, supply, pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                          "rise", "fall", 0.0, 0.01)
+    with pytest.raises(waveform.MeasureError):
+        arcs.edge_figures(time, vin, vout, supply, pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                          "rise", "rise", 0.0, 0.01)
+
+
+def test_input_charge_of_the_wrong_sign_fails():
+    time, vin, vout, supply, pin = synthetic_edge(70e-12, 120e-12)
+    with pytest.raises(waveform.MeasureError, match="wrong sign"):
+        arcs.edge_figures(time, vin, vout, supply, -pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                          "rise", "fall", 0.0, 0.01)
+
+
+def test_missing_or_garbled_vectors_fail():
+    time, vin, vout, supply, pin = synthetic_edge(70e-12, 120e-12)
+    bad = vout.copy()
+    bad[100] = math.nan
+    for arguments in ((time, None, vout), (time, vin, bad), (time[:-1], vin, vout)):
+        with pytest.raises(waveform.MeasureError):
+            arcs.edge_figures(*arguments, supply, pin, (0.0, float(time[-1])), 1.8, THRESHOLDS,
+                              "rise", "fall", 0.0, 0.01)
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance search
+# ----------------------------------------------------------------------------
+
+def test_max_capacitance_of_a_linear_transition():
+    # 20 ps plus 10 ps per fF reaches 1.5 ns at 148 fF
+    load, value, calls = arcs.max_capacitance(lambda c: 20e-12 + 10e-12 * c / 1e-15, 1.5e-9, 5e-15, 50e-15,
+                                              0.002, 12)
+    assert load == pytest.approx(148e-15, rel=0.003)
+    assert abs(value - 1.5e-9) <= 0.002 * 1.5e-9
+    assert calls <= 6
+
+
+def test_max_capacitance_of_a_bent_transition():
+    def transition(c):
+        return 30e-12 + 4e-12 * (c / 1e-15) ** 1.3
+    load, value, _ = arcs.max_capacitance(transition, 1.5e-9, 5e-15, 50e-15, 0.002, 12)
+    assert abs(value - 1.5e-9) <= 0.002 * 1.5e-9
+    assert load == pytest.approx(((1.5e-9 - 30e-12) / 4e-12) ** (1 / 1.3) * 1e-15, rel=0.003)
+
+
+def test_max_capacitance_limits_fail():
+    with pytest.raises(waveform.MeasureError, match="already reaches"):
+        arcs.max_capacitance(lambda c: 1.6e-9, 1.5e-9, 5e-15, 50e-15, 0.002, 12)
+    with pytest.raises(waveform.MeasureError, match="stays below"):
+        arcs.max_capacitance(lambda c: 1e-12, 1.5e-9, 5e-15, 50e-15, 0.002, 3)
+    with pytest.raises(waveform.MeasureError, match="not"):
+        arcs.max_capacitance(lambda c: math.nan, 1.5e-9, 5e-15, 50e-15, 0.002, 12)
+    with pytest.raises(ValueError):
+        arcs.max_capacitance(lambda c: c, 1.5e-9, 50e-15, 5e-15, 0.002, 12)
+
+
+# ----------------------------------------------------------------------------
+# Grid refinement
+# ----------------------------------------------------------------------------
+
+def test_straight_and_gently_bent_rows_need_no_point():
+    axis = [1, 2, 4, 8, 16]
+    assert arcs.coarse_intervals(axis, [3 * x + 5 for x in axis], 0.025, 1e-12) == {}
+    assert arcs.coarse_intervals(axis, [100 + 0.001 * x * x for x in axis], 0.025, 1e-12) == {}
+
+
+def test_bend_marks_its_interval():
+    axis = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    values = [10.0, 10.0, 10.0, 10.0, 30.0, 90.0]
+    found = arcs.coarse_intervals(axis, values, 0.025, 1e-12)
+    assert 4 in found and found[4] > 1
+    assert 0 not in found
+
+
+def test_floor_keeps_small_values_off_the_list():
+    axis = [1.0, 2.0, 3.0, 4.0]
+    values = [1e-12, 1.2e-12, 2e-12, 4e-12]
+    assert arcs.coarse_intervals(axis, values, 0.025, 1e-12) == {}
+    assert arcs.coarse_intervals(axis, values, 0.025, 1e-15) != {}
+
+
+@pytest.mark.parametrize("axis, values", [([1, 2, 3], [1, 2, 3]), ([1, 3, 2, 4], [1, 2, 3, 4]),
+                                          ([1, 2, 3, 4], [1, 2, math.nan, 4]), ([1, 2, 3, 4], [1, 2, 3])])
+def test_refinement_input_garbled(axis, values):
+    with pytest.raises(ValueError):
+        arcs.coarse_intervals(axis, values, 0.025, 1e-12)
+
+
+def test_max_capacitance_tolerance_just_met_and_missed():
+    # A step in the transition leaves no load within the tolerance
+    def step(c):
+        return 1.4e-9 if c < 100e-15 else 1.6e-9
+    with pytest.raises(waveform.MeasureError, match="no load within"):
+        arcs.max_capacitance(step, 1.5e-9, 5e-15, 200e-15, 0.002, 12)
+    load, value, _ = arcs.max_capacitance(lambda c: 1.5e-9 * 1.0019 * c / 100e-15, 1.5e-9, 5e-15, 200e-15,
+                                          0.002, 12)
+    assert abs(value / 1.5e-9 - 1) <= 0.002

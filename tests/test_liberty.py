@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py  Header, tables, side states and the written library
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from judro import arcs, config, kit, liberty
+from judro.config import Corner
+from judro.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def setting():
+    return config.load(ROOT)
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+# Every corner of the table differs, and the values come from a bilinear
+# function, which bilinear interpolation must return exactly.
+
+INDEX_1 = (0.01, 0.05, 0.2, 1.5)
+INDEX_2 = (0.0005, 0.002, 0.01, 0.06)
+
+
+def plane(x, y):
+    return 0.02 + 0.7 * x + 9.0 * y + 40.0 * x * y
+
+
+VALUES = tuple(tuple(plane(x, y) for y in INDEX_2) for x in INDEX_1)
+
+
+@pytest.mark.parametrize("x, y", [(0.03, 0.001), (0.11, 0.0005), (0.05, 0.03), (0.9, 0.04), (1.2, 0.055),
+                                  (1.5, 0.06), (0.01, 0.0005)])
+def test_interpolation_off_the_grid_in_both_axes_and_the_last_interval(x, y):
+    assert liberty.interpolate(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(plane(x, y), rel=1e-12)
+
+
+def test_interpolation_between_unequal_corners_by_hand():
+    # Midway in both axes of the last cell: the mean of its four corners
+    found = liberty.interpolate(INDEX_1, INDEX_2, VALUES, (0.2 + 1.5) / 2, (0.01 + 0.06) / 2)
+    corners = [VALUES[2][2], VALUES[2][3], VALUES[3][2], VALUES[3][3]]
+    assert len(set(corners)) == 4
+    assert found == pytest.approx(sum(corners) / 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(0.009, 0.001), (1.51, 0.001), (0.1, 0.0004), (0.1, 0.07)])
+def test_interpolation_outside_the_table_fails(x, y):
+    with pytest.raises(LibertyError, match="outside"):
+        liberty.interpolate(INDEX_1, INDEX_2, VALUES, x, y)
+
+
+def test_interpolation_of_a_garbled_table_fails():
+    with pytest.raises(LibertyError):
+        liberty.interpolate(INDEX_1, INDEX_2, VALUES[:-1], 0.1, 0.001)
+    with pytest.raises(LibertyError):
+        liberty.interpolate((0.01, 0.2, 0.05, 1.5), INDEX_2, VALUES, 0.1, 0.001)
+
+
+# ----------------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------------
+
+def test_worst_state_with_unequal_delays_in_both_orders():
+    assert liberty.worst_state([30e-12, 40e-12]) == 1
+    assert liberty.worst_state([40e-12, 30e-12]) == 0
+    assert liberty.worst_state([30e-12, 30e-12]) == 0
+
+
+@pytest.mark.parametrize("delays", [[], [1e-12, math.nan], [None, 1e-12], ["1e-12"]])
+def test_worst_state_of_garbled_delays_fails(delays):
+    with pytest.raises(LibertyError):
+        liberty.worst_state(delays)
+
+
+def edge(delay, transition, energy):
+    return {"delay": delay, "transition": transition, "energy": energy, "capacitance": 2e-15}
+
+
+def two_state_cell():
+    """o21ai-like B1 with two of its states: the first is slower at the
+    small slew and the second at the large one."""
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    first = [[{"rise": edge(30e-12, 50e-12, 1e-15), "fall": edge(60e-12, 80e-12, 2e-15)}] * 2,
+             [{"rise": edge(40e-12, 55e-12, 3e-15), "fall": edge(70e-12, 85e-12, 4e-15)}] * 2]
+    second = [[{"rise": edge(20e-12, 45e-12, 5e-15), "fall": edge(50e-12, 75e-12, 6e-15)}] * 2,
+              [{"rise": edge(45e-12, 65e-12, 7e-15), "fall": edge(90e-12, 95e-12, 8e-15)}] * 2]
+    return {"cell": "sky130_fd_sc_hd__o21ai_2", "function": "(!A1&!A2) | (!B1)", "inputs": ["A1", "A2", "B1"],
+            "slews": slews, "loads": loads,
+            "runs": [{"pin": "A1", "sense": arcs.NEGATIVE, "state": [["A2", 0], ["B1", 1]], "grid": first},
+                     {"pin": "A2", "sense": arcs.NEGATIVE, "state": [["A1", 0], ["B1", 1]], "grid": first},
+                     {"pin": "B1", "sense": arcs.NEGATIVE, "state": [["A1", 0], ["A2", 1]], "grid": first},
+                     {"pin": "B1", "sense": arcs.NEGATIVE, "state": [["A1", 1], ["A2", 0]], "grid": second},
+                     {"pin": "B1", "sense": arcs.NEGATIVE, "state": [["A1", 1], ["A2", 1]], "grid": first}]}
+
+
+def test_tables_take_the_slowest_state_with_its_transition_and_energy():
+    groups = {group["arc"].pin: group["tables"] for group in liberty.groups_of(two_state_cell())}
+    fall = groups["B1"]["fall"]     # output fall comes from the rising input
+    assert fall["delay"][0] == [30e-12, 30e-12] and fall["transition"][0] == [50e-12, 50e-12]
+    assert fall["delay"][1] == [45e-12, 45e-12] and fall["transition"][1] == [65e-12, 65e-12]
+    assert fall["energy"][1] == [7e-15, 7e-15] and fall["state"][1] == [1, 1]
+    rise = groups["B1"]["rise"]
+    assert rise["delay"] == [[60e-12, 60e-12], [90e-12, 90e-12]]
+    assert rise["energy"] == [[2e-15, 2e-15], [8e-15, 8e-15]]
+
+
+def test_missing_side_state_run_fails():
+    found = two_state_cell()
+    found["runs"] = found["runs"][:-1]
+    with pytest.raises(LibertyError, match="2 runs for 3 side states"):
+        liberty.groups_of(found)
+
+
+def test_pin_capacitance_is_the_largest_over_states():
+    found = two_state_cell()
+    found["runs"][3]["grid"] = [[{"rise": dict(edge(1, 1, 1), capacitance=5e-15),
+                                  "fall": dict(edge(1, 1, 1), capacitance=1e-15)}] * 2] * 2
+    caps = liberty.pin_capacitances(found, 1e-10)
+    assert caps["B1"] == {"rise": 5e-15, "fall": 2e-15}
+    assert caps["A1"] == {"rise": 2e-15, "fall": 2e-15}
+
+
+# ----------------------------------------------------------------------------
+# Header
+# ----------------------------------------------------------------------------
+
+def test_header_of_the_kit_library(setting):
+    header = liberty.read_header(liberty.kit_library(setting))
+    assert header.time_unit == pytest.approx(1e-9) and header.capacitance_unit == pytest.approx(1e-12)
+    assert header.leakage_unit == pytest.approx(1e-9) and header.energy_unit == pytest.approx(1e-12)
+    assert header.max_transition == pytest.approx(1.5e-9)
+    assert header.text["driver_model"] == "ramp"
+    thresholds = header.thresholds()
+    assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.derate) == (0.2, 0.8, 1.0)
+    assert {"VPWR", "VGND", "VPB", "VNB"} <= set(header.voltage_names)
+
+
+HEADER = '''library (test) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1, pf);
+    driver_model : "ramp";
+    default_max_transition : 1.5;
+    slew_derate_from_library : 1;
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    voltage_map (VPWR, 1.8);
+    cell (x) { area : 1; }
+}
+'''
+
+
+def test_header_written_here_reads(tmp_path):
+    path = tmp_path / "header.lib"
+    path.write_text(HEADER)
+    assert liberty.read_header(path).values["default_max_transition"] == 1.5
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    time_unit : \"1ns\";\n", ""),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : one;"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0;"),
+    ('time_unit : "1ns";', 'time_unit : "1nV";'),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, gallons);"),
+    ("default_max_transition : 1.5;", "default_max_transition : 1.5"),
+    ("library (test) {", "library (test) {{"),
+])
+def test_garbled_header_fails(tmp_path, old, new):
+    assert old in HEADER
+    path = tmp_path / "header.lib"
+    path.write_text(HEADER.replace(old, new))
+    with pytest.raises(LibertyError):
+        liberty.read_header(path)
+
+
+def test_missing_header_library_fails(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        liberty.read_header(tmp_path / "nokit.lib")
+
+
+def test_wrong_kit_name_fails(setting):
+    with pytest.raises(kit.KitError, match="nokit"):
+        liberty.kit_library(dataclasses.replace(setting, pdk="nokit"))
+
+
+def test_function_of_a_missing_cell_fails(setting):
+    path = liberty.kit_library(setting)
+    assert liberty.kit_function(path, "sky130_fd_sc_hd__nand2_1") == "(!A) | (!B)"
+    with pytest.raises(LibertyError, match="no cell"):
+        liberty.kit_function(path, "sky130_fd_sc_hd__nokit_1")
+
+
+# ----------------------------------------------------------------------------
+# Area and written text
+# ----------------------------------------------------------------------------
+
+def test_area_from_the_layout_bounding_box(setting, tmp_path):
+    # nand2_1 is 1.38 um by 2.72 um
+    assert liberty.layout_area(kit.layout(setting.pdk, setting.library, "sky130_fd_sc_hd__nand2_1")) == \
+        pytest.approx(3.7536, rel=1e-9)
+    bare = tmp_path / "bare.mag"
+    bare.write_text("magic\ntech sky130A\nmagscale 1 2\n")
+    with pytest.raises(LibertyError, match="FIXED_BBOX"):
+        liberty.layout_area(bare)
+
+
+def test_written_library_reads_back(setting, tmp_path):
+    header = liberty.read_header(liberty.kit_library(setting))
+    found = two_state_cell()
+    found.update(area=8.7584, max_capacitance=1e-14, vdd=1.8, temp=25.0,
+                 leakage=[{"state": [["A1", level >> 2 & 1], ["A2", level >> 1 & 1], ["B1", level & 1]],
+                           "power": (level + 1) * 1e-12} for level in range(8)])
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+    text = liberty.library_text([found], corner, "judro_test", header, setting.liberty, "test_liberty.py")
+    top = liberty.parse(text).one("library")
+    cell = top.one("cell", "sky130_fd_sc_hd__o21ai_2")
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(4.5e-3)
+    output = cell.one("pin", "Y")
+    timing = [group for group in output.find("timing") if group.attributes["related_pin"] == "B1"][0]
+    table = liberty.Table.from_group(timing.one("cell_fall"))
+    assert table.index_1 == (0.01, 0.1) and table.values[1] == (0.045, 0.045)
+    assert {group.arguments[0] for group in top.find("lu_table_template")} == {"delay_2x2"}
+    assert "when" not in timing.attributes
+
+
+def test_garbled_liberty_text_fails():
+    with pytest.raises(LibertyError):
+        liberty.parse('library (x) { cell (y) { area : 1; }')
+    with pytest.raises(LibertyError):
+        liberty.parse('library (x) { area : ; }')

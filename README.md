@@ -44,10 +44,22 @@ tensor-product cubic on every second grid point, and holds the ring and the fit 
 chain at the points the fit did not use. It also gives each cell's temperature-inversion supply,
 where the slope of delay against temperature changes sign.
 
+`judro liberty` writes NLDM Liberty of the six cells at tt_025C_1v80, tt_100C_1v80,
+ss_n40C_1v60 and ff_n40C_1v95 from single-stage runs of each cell, one session per cell and
+corner. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
+arc's tables take the slowest side state at every point, a non-unate input gets one timing group
+per sense with its `when`, and each cell's load axis ends at its own max_capacitance, the load at
+which the output transition reaches 1.5 ns at the slowest input slew. The header's units,
+thresholds and driver model are read from the kit's tt_025C_1v80 library, and nothing else. A
+cell whose median error against the kit's tables passes 10% is left out of that corner's library
+and listed in signoff/pending with its median. Yosys maps an 8-bit parity tree and a 4-bit ripple
+adder (designs/) onto each library, and OpenSTA times them.
+
 The method datasheet (doc/) describes the method, the decks and the limits, and the design review
 beside it lists the faults found in the plan and what covers each. The ring report (reports/)
-holds the figures of every ring and of the pair at the three corners, and the tracking report
-beside it holds the full sweep.
+holds the figures of every ring and of the pair at the three corners, the tracking report beside
+it holds the full sweep, and the kit-error report gives the medians and histograms of every cell
+and corner against the kit's tables. liberty/ holds the written libraries as generated samples.
 
 ## 2. Set-up and use
 
@@ -56,10 +68,13 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: ring benches of every cell and the differencing pair at tt, 1.80 V, 25 C, printed as tables |
-| `make test` | unit tests, a fresh extraction compared with the committed netlists, and `signoff run signoff/judro.toml`, which runs the ring benches and the pair at the three corners and the held-out playback of the sweep's CI sample |
+| `make run` | the main job: `judro liberty`, the libraries of the four corners in build/liberty/ |
+| `make test` | unit tests (with Yosys and OpenSTA on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty`, and `signoff run signoff/judro.toml`, which judges the libraries, runs the ring benches and the pair at the three ring corners and the held-out playback of the sweep's CI sample |
 
-Other targets are `make rings` (writes reports/rings.md at every corner), `make sweep` (the full
+Other targets are `make histograms` (reports/kit_error.md from `signoff run
+signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
+histograms in build/reports/), `make libcheck` (the second runs at every written corner),
+`make rings` (writes reports/rings.md at every corner), `make sweep` (the full
 sweep, writing reports/tracking.md and PNG heat maps in build/reports/), `make benchmark` (the
 full sweep timed from an empty cache and again from its cache) and `make signoff`.
 Results are cached in build/cache/ under the SHA-256 of the resolved deck text and the commands
@@ -73,12 +88,15 @@ The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A.
 |---|---|
 | Magic 8.3 | C-only extraction of the kit layouts |
 | ngspice 45 with libngspice | every simulation, through InSpice 1.7 in shared mode |
-| signoff | sign-off of the benches |
+| signoff | sign-off of the libraries and benches |
+| Yosys 0.69 | mapping of designs/ onto each written library (sta/map.tcl) |
+| OpenSTA 3.1 | path reports on the mapped designs (sta/report.tcl) |
 | Python 3.12 or later | the judro package, with numpy, scipy, matplotlib and pytest |
 
 `signoff` is a tool that the project needs, and it is the project's sign-off. It reads
-signoff/judro.toml, runs Judro's ring code as its benches at each corner, runs the held-out
-playback once on the tt section, and holds the figures to their limits. Only SIGNOFF PASS is signed off.
+signoff/judro.toml, reads the written libraries and compares them with fresh ngspice runs and
+with the kit's tables, runs Judro's ring code as its benches at each ring corner, runs the
+held-out playback once on the tt section, and holds the figures to their limits. Only SIGNOFF PASS is signed off.
 Every part of the specification that is not built yet, and every figure not met yet, is listed in
 signoff/pending with its reason, and CI prints that list.
 
@@ -90,7 +108,10 @@ The tree follows the data flow from layout to figures.
 |---|---|
 | judro/ | the Python package |
 | judro.toml | cells, ring configurations, sweep grids, corners and simulator options |
-| decks/ | SPICE deck templates |
+| decks/ | SPICE deck templates (ring and chain, cell arcs, nfet gate charge) |
+| designs/ | Verilog of the designs that Yosys maps onto each library |
+| sta/ | Yosys and OpenSTA Tcl scripts |
+| liberty/ | written libraries, generated samples that signoff holds equal to the rebuilt ones |
 | extract/ | Magic extraction script |
 | netlists/extracted/ | extracted netlists, generated by `judro extract` |
 | reports/ | short reports, each naming the run that made it |
