@@ -83,7 +83,11 @@ signoff/pending.
        the drift reference point lay off the grid.
      - One session per cell and model section holds every template, and the drift point is a grid
        point.
-     - Not built yet (``unbuilt:liberty:*``, ``unbuilt:drift:baselines``).
+     - One session per cell and corner is built: ``judro liberty`` at 44a5a06 from an empty cache,
+       one corner at a time with 6 jobs, ran 11,212 transients with 24 model loads in 353 s
+       (1154 s of processor time, 77.9, 65.9, 92.6 and 116.6 s for tt_025C_1v80, tt_100C_1v80,
+       ss_n40C_1v60 and ff_n40C_1v95). The drift point is not built yet
+       (``unbuilt:drift:baselines``).
    * - R9
      - medium
      - With a 10 ps maximum step the inv_4 period spreads 2.3% over the option matrix, which sets a

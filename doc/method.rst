@@ -457,7 +457,7 @@ hold are checked the same way.
      - signoff's charge over swing (``arcs``)
      - a factor of 1.35
    * - ramp span, edge figures and side-state choice
-     - a ramp's 20% to 80% span by hand, synthetic edges of known delay, transition and charge,
+     - a ramp's 20% to 80% span against its closed form, synthetic edges of known delay, transition and charge,
        and unequal delays in both orders (test_arcs.py, test_liberty.py)
      - 1e-9
 

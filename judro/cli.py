@@ -482,6 +482,9 @@ def command_histograms(arguments):
 # Main
 # ----------------------------------------------------------------------------
 
+JOBS = "worker processes (default: the cores this process may use)"
+
+
 def parser():
     top = argparse.ArgumentParser(prog="judro")
     top.add_argument("--root", default=".", help="project root holding judro.toml")
@@ -499,7 +502,7 @@ def parser():
                               help="a point outside the corners, such as ss:1.8:25")
     rings_parser.add_argument("--netlist", action="append", metavar="FILE",
                               help="use this netlist in place of the committed one of its cell")
-    rings_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    rings_parser.add_argument("--jobs", type=int, help=JOBS)
     rings_parser.add_argument("--no-pair", action="store_true",
                               help="leave out the differencing pair and its charge run")
     rings_parser.add_argument("--report", help="write the Markdown report here")
@@ -508,26 +511,26 @@ def parser():
     sweep_parser = commands.add_parser("sweep", help="supply and temperature sweep of every ring")
     sweep_parser.add_argument("--sample", action="store_true", help="the CI sample instead of the full grid")
     sweep_parser.add_argument("--cell", action="append", help="cell (default: every ring cell)")
-    sweep_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    sweep_parser.add_argument("--jobs", type=int, help=JOBS)
     sweep_parser.add_argument("--cache", help="cache folder (default: build/cache)")
     sweep_parser.add_argument("--report", help="write the tracking report here")
     sweep_parser.set_defaults(run=command_sweep)
 
     benchmark_parser = commands.add_parser("benchmark", help="time the whole sweep from an empty cache")
     benchmark_parser.add_argument("--sample", action="store_true", help="the CI sample instead of the full grid")
-    benchmark_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    benchmark_parser.add_argument("--jobs", type=int, help=JOBS)
     benchmark_parser.add_argument("--report", help="write the tracking report of the timed run here")
     benchmark_parser.set_defaults(run=command_benchmark)
 
     playback_parser = commands.add_parser("playback", help="held-out playback of the CI sample under signoff")
     playback_parser.add_argument("--cell", required=True, help="the cell whose netlist signoff gives")
-    playback_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    playback_parser.add_argument("--jobs", type=int, help=JOBS)
     playback_parser.set_defaults(run=command_playback)
 
     liberty_parser = commands.add_parser("liberty", help="Liberty of the cells at the [liberty] corners")
     liberty_parser.add_argument("--corner", action="append", help="corner (default: every [liberty] corner)")
     liberty_parser.add_argument("--cell", action="append", help="cell (default: every cell)")
-    liberty_parser.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+    liberty_parser.add_argument("--jobs", type=int, help=JOBS)
     liberty_parser.add_argument("--cache", help="cache folder (default: build/cache)")
     liberty_parser.add_argument("--out", help="folder of the written libraries (default: build/liberty)")
     liberty_parser.set_defaults(run=command_liberty)

@@ -567,8 +567,9 @@ def check_energy(config, corner, library, cell_name, pin, output_edge, models, f
     start, end = ramp.windows()[input_edge(arc, output_edge)]
     measures = []
     for k, _ in enumerate(arc.states):
-        measures += edge_measures(k, arc.pin, ramp, thresholds, corner.vdd, arc, output_edge) + [f"meas tran charge_{k} INTEG i(vsupply_{k}) FROM={number(start)} TO={number(end)}",
-                             f"meas tran rest_{k} FIND i(vsupply_{k}) AT={number(end)}"]
+        measures += edge_measures(k, arc.pin, ramp, thresholds, corner.vdd, arc, output_edge)
+        measures += [f"meas tran charge_{k} INTEG i(vsupply_{k}) FROM={number(start)} TO={number(end)}",
+                     f"meas tran rest_{k} FIND i(vsupply_{k}) AT={number(end)}"]
     instances = [(dict(state), ramp, target.load) for state in arc.states]
     netlist = netlist_path(config.root, cell.name)
     text = deck_text(f"internal energy of {cell.name} {pin} {output_edge}", models, netlist, cell.name,

@@ -380,7 +380,12 @@ def characterise(bench, corner, header, setting, progress=None):
                 for arc, state in states]
         coarse = coarse_points({"inputs": bench.inputs, "function": bench.function, "slews": slews,
                                 "loads": loads, "runs": runs}, setting)
-        if not (coarse["slews"] or coarse["loads"]) or passes == setting.refine_passes:
+        if not (coarse["slews"] or coarse["loads"]):
+            break
+        if passes == setting.refine_passes:
+            if progress:
+                progress(f"{bench.cell} {corner.name}: after the last pass, slews {_ps(coarse['slews'])} ps "
+                         f"and loads {_ff(coarse['loads'])} fF would still be added")
             break
         passes += 1
         slews = sorted(slews + coarse["slews"])

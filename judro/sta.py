@@ -12,7 +12,6 @@ from typing import NamedTuple
 ROOT    = Path(__file__).resolve().parents[1]
 MAP     = ROOT / "sta" / "map.tcl"
 REPORT  = ROOT / "sta" / "report.tcl"
-TIMEOUT = 300
 
 PROBLEM  = re.compile(r"warning|error", re.IGNORECASE)
 CELL     = re.compile(r"""^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)""", re.MULTILINE)
@@ -50,11 +49,9 @@ def run_tool(command, folder, log, variables):
     environment = dict(os.environ, TMPDIR="/tmp", **variables)
     try:
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+                                text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError as error:
         raise StaError(f"{command[0]} not found on PATH", log) from error
-    except subprocess.TimeoutExpired as error:
-        raise StaError(f"{command[0]} ran longer than {TIMEOUT} s", log) from error
     output = result.stdout + result.stderr
 
     # Yosys keeps its own log through -l

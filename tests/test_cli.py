@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_cli.py  Pair rows of judro rings
+# test_cli.py  Pair rows and command failures
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -68,3 +68,23 @@ def test_rings_table_flags_a_point_outside_the_models(config, text, flagged):
     row = table.splitlines()[-1]
     assert row.startswith(f"| {corner.name}")
     assert ("(extrapolated, outside the models' -40 C to 125 C)" in row) is flagged
+
+
+# ----------------------------------------------------------------------------
+# liberty, libcheck and histograms
+# ----------------------------------------------------------------------------
+
+def test_liberty_at_a_corner_outside_the_list_fails(capsys):
+    assert cli.main(["--root", str(ROOT), "liberty", "--corner", "nokit_025C_1v80"]) == 2
+    assert "nokit_025C_1v80" in capsys.readouterr().err
+
+
+def test_libcheck_of_a_missing_library_fails(tmp_path, capsys):
+    assert cli.main(["--root", str(ROOT), "libcheck", "--corner", "tt_025C_1v80",
+                     "--libraries", str(tmp_path)]) == 1
+    assert "FAILED tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_histograms_of_a_missing_run_fail(tmp_path, capsys):
+    assert cli.main(["--root", str(ROOT), "histograms", "--run", str(tmp_path)]) == 1
+    assert "judro histograms" in capsys.readouterr().err
