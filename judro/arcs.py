@@ -182,6 +182,10 @@ class Arc:
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
 
+    def input_edge(self, output_edge):
+        # The sense maps an edge the same way in both directions
+        return self.output_edge(output_edge)
+
 
 def cell_arcs(tree, inputs):
     """Timing groups of every input to the output, in the order of inputs.

@@ -138,12 +138,10 @@ def verdict(name, cell, point, measured, written, bound_pct, unit):
 
 def largest(values, what):
     """Index of the largest value; the first of equal ones."""
-    if not values:
-        raise LibcheckError(f"{what}: nothing to choose from")
-    for value in values:
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise LibcheckError(f"{what}: {value!r} is not a number")
-    return max(range(len(values)), key=lambda k: (values[k], -k))
+    try:
+        return liberty.worst_state(values)
+    except liberty.LibertyError as error:
+        raise LibcheckError(f"{what}: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -228,12 +226,6 @@ def written(value, what):
     return value
 
 
-def input_edge(arc, output_edge):
-    if arc.sense == arcs_module.POSITIVE:
-        return output_edge
-    return "fall" if output_edge == "rise" else "rise"
-
-
 def describe(state):
     return arcs_module.state_condition(state) or "no side input"
 
@@ -309,7 +301,7 @@ def deck_text(title, models, netlist, cell, vdd, instances, control):
 def edge_measures(k, pin, ramp, thresholds, vdd, arc, output_edge):
     """Delay, transition and settled level of instance k's output on the edge
     of its input that gives output_edge."""
-    edge = input_edge(arc, output_edge)
+    edge = arc.input_edge(output_edge)
     start, end = ramp.windows()[edge]
     level_in = thresholds.input_rise if edge == "rise" else thresholds.input_fall
     level_out = thresholds.output_rise if output_edge == "rise" else thresholds.output_fall
@@ -564,7 +556,7 @@ def check_energy(config, corner, library, cell_name, pin, output_edge, models, f
                 max(config.liberty.settle_min_s, 2 * reach))
     step = arcs_module.step_for(hint, config.liberty)
 
-    start, end = ramp.windows()[input_edge(arc, output_edge)]
+    start, end = ramp.windows()[arc.input_edge(output_edge)]
     measures = []
     for k, _ in enumerate(arc.states):
         measures += edge_measures(k, arc.pin, ramp, thresholds, corner.vdd, arc, output_edge)
@@ -622,11 +614,9 @@ def run_checks(root, corner, library_path, folder):
     cell = first_cell(library)
     results.append(check_max_capacitance(config, corner, library, cell, models, folder))
 
-    cell = first_cell(library)
     when = largest_leakage(read_cell(library, cell), library.header)
     results.append(check_leakage(config, corner, library, cell, when, models, folder))
 
-    cell = first_cell(library)
     timings = read_cell(library, cell).output.find("timing")
     if not timings:
         raise LibcheckError(f"{cell}: no timing groups")

@@ -500,8 +500,7 @@ def groups_of(found):
                                f"{len(arc.states)} side states")
         tables = {}
         for output_edge in ("rise", "fall"):
-            input_edge = output_edge if arc.sense == arcs_module.POSITIVE else (
-                "fall" if output_edge == "rise" else "rise")
+            input_edge = arc.input_edge(output_edge)
             delay, transition, energy, chosen = [], [], [], []
             for i in range(len(found["slews"])):
                 rows = [[], [], [], []]
@@ -521,7 +520,7 @@ def groups_of(found):
 
 
 def worst_state(delays):
-    """Index of the largest delay; the first of equal ones."""
+    """Index of the largest value; the first of equal ones."""
     if not delays:
         raise LibertyError("no side state to choose from")
     for value in delays:

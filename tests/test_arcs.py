@@ -260,3 +260,10 @@ def test_max_capacitance_tolerance_just_met_and_missed():
     load, value, _ = arcs.max_capacitance(lambda c: 1.5e-9 * 1.0019 * c / 100e-15, 1.5e-9, 5e-15, 200e-15,
                                           0.002, 12)
     assert abs(value / 1.5e-9 - 1) <= 0.002
+
+
+def test_input_edge_of_each_sense():
+    negative = arcs.Arc("A", NEGATIVE, ((),), False)
+    positive = arcs.Arc("A", POSITIVE, ((),), False)
+    assert (negative.input_edge("rise"), negative.input_edge("fall")) == ("fall", "rise")
+    assert (positive.input_edge("rise"), positive.input_edge("fall")) == ("rise", "fall")
