@@ -11,7 +11,7 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings sweep benchmark liberty libcheck histograms test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark liberty libcheck histograms paths libreport test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -41,6 +41,15 @@ libcheck: liberty
 histograms: liberty
 	-signoff run signoff/kit_error.toml --only reference,arcs
 	$(JUDRO) histograms --plot --report reports/kit_error.md
+
+# Timed paths of designs/ against ngspice at the [paths] corners
+paths: liberty
+	$(JUDRO) paths
+
+# reports/liberty.md from a whole signoff run and the ring benches
+libreport: liberty
+	signoff run signoff/judro.toml
+	$(JUDRO) libreport --report reports/liberty.md
 
 rings: setup
 	$(JUDRO) rings --report reports/rings.md

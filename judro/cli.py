@@ -377,33 +377,39 @@ def command_liberty(arguments):
     out = Path(arguments.out) if arguments.out else config.root / "build" / "liberty"
     out.mkdir(parents=True, exist_ok=True)
     failed = [result for result in found if "failed" in result]
-    for result in failed:
-        print(f"FAILED {result['cell']} at {result['corner']}: {result['failed']}", file=sys.stderr)
     generator = "judro liberty (judro/liberty.py, decks/arc.spice)"
+
+    def where(name):
+        flag = config.flag(config.corner(name).temp)
+        return name + (f" ({flag})" if flag else "")
+
+    for result in failed:
+        print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
     for corner in corners:
+        flag = config.flag(corner.temp)
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
         name = setting.library_name(config.library, corner.name)
         path = out / f"{name}.lib"
         path.unlink(missing_ok=True)
         if corner.name in setting.left_out:
-            print(f"LEFT OUT {corner.name}: {setting.left_out[corner.name]}")
-            print(report.liberty_table(corner, mine, "no library written"))
+            print(f"LEFT OUT {where(corner.name)}: {setting.left_out[corner.name]}")
+            print(report.liberty_table(corner, mine, "no library written", flag))
         else:
             written = []
             for result in mine:
                 reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
                 if reason:
-                    print(f"LEFT OUT {result['cell']} at {corner.name}: {reason}")
+                    print(f"LEFT OUT {result['cell']} at {where(corner.name)}: {reason}")
                 else:
                     written.append(result)
-            path.write_text(liberty.library_text(written, corner, name, header, setting, generator))
-            print(report.liberty_table(corner, mine, path))
+            path.write_text(liberty.library_text(written, corner, name, header, setting, generator, flag))
+            print(report.liberty_table(corner, mine, path, flag))
 
         # Every characterised cell, left-out ones too, for the kit-error
         # histograms; no check reads these as the written library.
         (out / "full").mkdir(exist_ok=True)
         (out / "full" / f"{name}.lib").write_text(
-            liberty.library_text(mine, corner, name, header, setting, generator + ", every cell"))
+            liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag))
     transients = sum(result.get("transients", 0) for result in found)
     loads = sum(result.get("model_loads", 0) for result in found)
     print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
@@ -423,16 +429,18 @@ def command_libcheck(arguments):
     folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
     missed = 0
     for name in names:
+        flag = config.flag(config.corner(name).temp)
+        label = name + (f" ({flag})" if flag else "")
         path = folder / f"{setting.library_name(config.library, name)}.lib"
         try:
             results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
         except libcheck.LibcheckError as error:
-            print(f"FAILED {name}: {error}", file=sys.stderr)
+            print(f"FAILED {label}: {error}", file=sys.stderr)
             missed += 1
             continue
         for result in results:
             verdict = "pass" if result["passed"] else "MISS"
-            print(f"{name} {result['name']:16} {result['cell']:26} {result['error_pct']:+8.3f}% "
+            print(f"{label} {result['name']:16} {result['cell']:26} {result['error_pct']:+8.3f}% "
                   f"(bound {result['bound_pct']:g}%) {verdict}  {result['point']}")
             missed += not result["passed"]
     return 1 if missed else 0
@@ -476,6 +484,175 @@ def command_histograms(arguments):
         for path in histograms.plot(rows, config.root / "build" / "reports"):
             print(f"wrote {path}")
     return 0
+
+
+# ----------------------------------------------------------------------------
+# paths
+# ----------------------------------------------------------------------------
+
+def command_paths(arguments):
+    import hashlib
+
+    from judro import paths
+    from judro.runner import run_tasks
+
+    config = config_module.load(arguments.root)
+    setting = config.paths
+    designs = arguments.design or list(setting.designs)
+    for design in designs:
+        if design not in setting.designs:
+            raise config_module.ConfigError(f"design {design} is not in [paths] designs")
+    corners = [config.corner(name) for name in (arguments.corner or setting.corners)]
+    for corner in corners:
+        if corner.name not in setting.corners:
+            raise config_module.ConfigError(f"corner {corner.name} is not in [paths] corners")
+    libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
+    default = os.environ.get("SIGNOFF_DIR") or config.root / "build" / "paths"
+    folder = Path(arguments.folder or default).resolve()
+    cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
+
+    # Under signoff its own model header and its netlist of the bench's cell
+    # serve every run, with the temperature and supply set at each corner.
+    models, netlists = None, {}
+    if os.environ.get("SIGNOFF_NETLIST"):
+        header, netlist, _ = _signoff_files("paths")
+        process = _environment("SIGNOFF_PROCESS")
+        others = sorted({corner.section for corner in corners} - {process})
+        if others:
+            raise SystemExit(f"judro paths: signoff gave the {process} models, and corners need {', '.join(others)}")
+        models = f'.include "{header.resolve()}"'
+        netlists = _replacements(config, [netlist])
+    started = time.monotonic()
+
+    def where(corner):
+        flag = config.flag(corner.temp)
+        return corner.name + (f" ({flag})" if flag else "")
+
+    # Mapping, OpenSTA and sensitisation
+    prepared, failed = [], []
+    for design in designs:
+        for corner in corners:
+            library = libraries / f"{config.liberty.library_name(config.library, corner.name)}.lib"
+            try:
+                if not library.is_file():
+                    raise paths.PathError(f"library {library} not found")
+                found = paths.prepare(config, design, corner, library, folder / design / corner.name)
+            except Exception as error:
+                failed.append((design, corner, f"{type(error).__name__}: {error}"))
+                continue
+            found.update(design=design, section=corner.section)
+            prepared.append(found)
+
+    # ngspice, one session for each distinct netlist and model section
+    groups = {}
+    for item in prepared:
+        text = Path(item["netlist"]).read_text()
+        key = (item["design"], hashlib.sha256(text.encode()).hexdigest(), item["section"], repr(item["thresholds"]))
+        groups.setdefault(key, []).append(item)
+    tasks = []
+    for k, (key, items) in enumerate(groups.items()):
+        runs = [(item["corner"], item["path"], item["vector"]) for item in items]
+        run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
+        tasks.append(("path", (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
+                      {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True)) if tasks else []
+    measured = {}
+    for (key, items), results in zip(groups.items(), found):
+        for item, result in zip(items, results):
+            measured[(item["design"], item["corner"])] = result
+    elapsed = time.monotonic() - started
+
+    # Rows and figures
+    rows = []
+    for item in prepared:
+        corner = config.corner(item["corner"])
+        result = measured[(item["design"], item["corner"])]
+        if "failed" in result:
+            failed.append((item["design"], corner, result["failed"]))
+            continue
+        path, own, spice = item["path"], item["own"], result["arrival"]
+        rows.append({"design": item["design"], "corner": corner.name, "flag": config.flag(corner.temp),
+                     "start": f"{path.start} {path.start_edge}", "end": f"{path.end} {path.end_edge}",
+                     "cells": len(path.steps), "sta_ps": own.arrival * 1e3, "spice_ps": spice * 1e12,
+                     "error_pct": 100 * (own.arrival * 1e-9 - spice) / spice,
+                     "graph_ps": path.arrival * 1e3, "graph_error_pct": 100 * (path.arrival * 1e-9 - spice) / spice,
+                     "sdf_instance": f"{item['sdf']['instance']}/{item['sdf']['pin']} ({item['sdf']['cell']})",
+                     "sdf_error_pct": 100 * item["sdf"]["worst"], "sdf_arcs": item["sdf_arcs"],
+                     "vector": "".join(str(item["vector"][bit]) for bit in sorted(item["vector"])),
+                     "step_ps": [1e12 * value for value in result["times"]],
+                     "step_sta_ps": [1e3 * (sum(step.delay for step in own.steps[:k + 1]))
+                                     for k in range(len(own.steps))]})
+    (folder / "paths.json").write_text(json.dumps({"rows": rows, "failed": [
+        {"design": design, "corner": corner.name, "reason": reason} for design, corner, reason in failed],
+        "seconds": elapsed}, indent=1) + "\n")
+
+    print(report.paths_table(rows))
+    for design, corner, reason in failed:
+        print(f"FAILED {design} at {where(corner)}: {reason}", file=sys.stderr)
+    missed = [row for row in rows if abs(row["error_pct"]) > setting.bound_pct
+              or row["sdf_error_pct"] > setting.sdf_bound_pct]
+    for row in missed:
+        print(f"MISSED {row['design']} at {row['corner']}: path {row['error_pct']:+.2f}% "
+              f"(bound {setting.bound_pct:g}%), SDF lookup {row['sdf_error_pct']:.3f}% "
+              f"(bound {setting.sdf_bound_pct:g}%)")
+    if rows and not failed:
+        print(report.figure_lines([
+            ("path_error_pct", max(abs(row["error_pct"]) for row in rows)),
+            ("sdf_error_pct", max(row["sdf_error_pct"] for row in rows)),
+            ("graph_error_pct", max(abs(row["graph_error_pct"]) for row in rows)),
+            ("corners_timed", len(rows)),
+        ]))
+        for row in rows:
+            print(report.figure_lines([(f"error_pct_{row['corner']}", row["error_pct"]),
+                                       (f"sta_ps_{row['corner']}", row["sta_ps"]),
+                                       (f"spice_ps_{row['corner']}", row["spice_ps"])]))
+    print(f"{len(rows)} paths timed, {len(failed)} failed, {len(tasks)} sessions, {elapsed:.0f} s")
+    return 1 if failed or missed or not rows else 0
+
+
+# ----------------------------------------------------------------------------
+# libreport
+# ----------------------------------------------------------------------------
+
+def command_libreport(arguments):
+    from judro import libreport
+    from judro.runner import run_tasks
+
+    config = config_module.load(arguments.root)
+    folder = Path(arguments.signoff) if arguments.signoff else config.root / "build" / "signoff" / "judro"
+    libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
+    files = arguments.paths or sorted(str(path) for path in folder.glob("spec/paths_*/*/paths.json"))
+    try:
+        version = json.loads((folder / "report.json").read_text()).get("version", "of unknown version")
+        worst = libreport.worst_arcs(folder / "report.json")
+        medians = libreport.kit_medians(folder / "report.json")
+        paths = libreport.path_rows(files)
+    except (libreport.ReportError, OSError, ValueError) as error:
+        print(f"judro libreport: {error}", file=sys.stderr)
+        return 1
+
+    # Rings at the ring corners, through the cache that judro rings fills
+    corners = list(config.ring_corners())
+    root = str(config.root)
+    tasks = [("ring", (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
+                                                  if corner.section == section]))
+             for section in dict.fromkeys(corner.section for corner in corners)
+             for cell in config.cells if cell.ring]
+    results = [result for found in run_tasks(tasks, arguments.jobs) for result in found]
+    ties = libreport.ring_ties(config, results, libraries)
+
+    commit = _commit(config.root)
+    run_lines = [f"`signoff run signoff/judro.toml` (signoff {version}) on the libraries that `judro liberty` "
+                 f"wrote at commit {commit}, with the timed paths of its paths_* benches",
+                 f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
+                 f"{len(results)} ring points"]
+    text = libreport.report_text(config, libraries, worst, medians, paths, ties, run_lines)
+    Path(arguments.report).write_text(text)
+    print(f"wrote {arguments.report}")
+    failed = [row for row in ties if "failed" in row]
+    for row in failed:
+        print(f"FAILED ring tie {row['cell']} at {row['corner']}: {row['failed']}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 # ----------------------------------------------------------------------------
@@ -548,6 +725,24 @@ def parser():
     histograms_parser.add_argument("--report", help="write the Markdown report here")
     histograms_parser.add_argument("--plot", action="store_true", help="also draw PNGs under build/reports/")
     histograms_parser.set_defaults(run=command_histograms)
+
+    paths_parser = commands.add_parser("paths", help="timed paths of the mapped designs against ngspice")
+    paths_parser.add_argument("--design", action="append", help="design (default: every [paths] design)")
+    paths_parser.add_argument("--corner", action="append", help="corner (default: every [paths] corner)")
+    paths_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
+    paths_parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR, else build/paths)")
+    paths_parser.add_argument("--cache", help="cache folder (default: build/cache)")
+    paths_parser.add_argument("--jobs", type=int, help=JOBS)
+    paths_parser.set_defaults(run=command_paths)
+
+    libreport_parser = commands.add_parser("libreport", help="Liberty report from a signoff run")
+    libreport_parser.add_argument("--signoff", help="signoff's output folder (default: build/signoff/judro)")
+    libreport_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
+    libreport_parser.add_argument("--paths", action="append", metavar="FILE",
+                                  help="paths.json of a judro paths run (default: those of signoff's benches)")
+    libreport_parser.add_argument("--jobs", type=int, help=JOBS)
+    libreport_parser.add_argument("--report", default="reports/liberty.md", help="write the report here")
+    libreport_parser.set_defaults(run=command_libreport)
 
     bench_parser = commands.add_parser("bench", help="one ring bench under signoff")
     choice = bench_parser.add_mutually_exclusive_group(required=True)

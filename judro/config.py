@@ -156,6 +156,19 @@ class LibertyConfig:
 
 
 @dataclass(frozen=True)
+class PathsConfig:
+    designs: tuple
+    corners: tuple
+    input_transition_s: float
+    output_load_f: float
+    step_s: float
+    settle_per_arrival: float
+    settle_doublings: int
+    bound_pct: float
+    sdf_bound_pct: float
+
+
+@dataclass(frozen=True)
 class Config:
     root: Path
     pdk: str
@@ -169,6 +182,7 @@ class Config:
     liberty: LibertyConfig
     cells: tuple
     corners: tuple
+    paths: PathsConfig
     raw: dict = field(repr=False, compare=False)
 
     def extrapolated(self, temp):
@@ -322,6 +336,35 @@ def _liberty(table, corners):
     return setting
 
 
+PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_arrival", "bound_pct",
+                  "sdf_bound_pct")
+
+
+def _paths(table, liberty):
+    where = "[paths]"
+    try:
+        setting = PathsConfig(**dict(table, designs=tuple(table.get("designs", ())),
+                                     corners=tuple(table.get("corners", ()))))
+    except TypeError as error:
+        raise ConfigError(f"{where}: {error}") from error
+    for key in PATHS_POSITIVE:
+        value = getattr(setting, key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ConfigError(f"{where}: {key} must be a positive number")
+    if not (isinstance(setting.settle_doublings, int) and setting.settle_doublings >= 0):
+        raise ConfigError(f"{where}: settle_doublings must be an integer of 0 or more")
+    if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
+        raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
+    for name in setting.corners:
+        if name not in liberty.corners:
+            raise ConfigError(f"{where}: corner {name} is not a [liberty] corner")
+        if name in liberty.left_out:
+            raise ConfigError(f"{where}: corner {name} has no library ({liberty.left_out[name]})")
+    if not setting.corners:
+        raise ConfigError(f"{where}: corners is empty")
+    return setting
+
+
 def load(root="."):
     root = Path(root).resolve()
     path = root / "judro.toml"
@@ -392,6 +435,7 @@ def load(root="."):
             ring=bool(entry.get("ring", True)),
         ))
     liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners)
+    paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
 
     return Config(
         root=root,
@@ -406,5 +450,6 @@ def load(root="."):
         liberty=liberty,
         cells=tuple(cells),
         corners=tuple(corners),
+        paths=paths,
         raw=raw,
     )

@@ -533,11 +533,28 @@ def playback_lines(analysis, own):
 # Liberty
 # ----------------------------------------------------------------------------
 
-def liberty_table(corner, results, path):
-    lines = [f"{corner.name} ({corner.section}, {corner.vdd:.2f} V, {corner.temp:g} C): {path}",
+def liberty_table(corner, results, path, flag=""):
+    where = f"{corner.section}, {corner.vdd:.2f} V, {corner.temp:g} C" + (f", {flag}" if flag else "")
+    lines = [f"{corner.name} ({where}): {path}",
              f"  {'cell':28} {'groups':>6} {'transients':>10} {'max_cap fF':>10} {'seconds':>8}"]
     for result in results:
         groups = len({(run['pin'], run['sense']) for run in result["runs"]})
         lines.append(f"  {result['cell']:28} {groups:6d} {result['transients']:10d} "
                      f"{1e15 * result['max_capacitance']:10.2f} {result['seconds']:8.1f}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Timed paths
+# ----------------------------------------------------------------------------
+
+def paths_table(rows):
+    lines = ["| design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | "
+             "worst-slew ps | error | SDF lookup |",
+             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for row in rows:
+        corner = row["corner"] + (f" ({row['flag']})" if row["flag"] else "")
+        lines.append(f"| {row['design']} | {corner} | {row['start']} | {row['end']} | {row['cells']} | "
+                     f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
+                     f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['sdf_error_pct']:.3f}% |")
     return "\n".join(lines)

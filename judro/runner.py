@@ -87,7 +87,12 @@ def arcs_task(*arguments, **keywords):
     return liberty_task(*arguments, **keywords)
 
 
-TASKS = {"ring": ring_task, "charge": charge_task, "liberty": arcs_task}
+def path_task(*arguments, **keywords):
+    from judro.paths import path_task as task
+    return task(*arguments, **keywords)
+
+
+TASKS = {"ring": ring_task, "charge": charge_task, "liberty": arcs_task, "path": path_task}
 
 
 def run_tasks(tasks, jobs=None, on_point=None):

@@ -11,12 +11,14 @@ from typing import NamedTuple
 
 ROOT    = Path(__file__).resolve().parents[1]
 MAP     = ROOT / "sta" / "map.tcl"
-REPORT  = ROOT / "sta" / "report.tcl"
+PATHS   = ROOT / "sta" / "paths.tcl"
+SDF     = ROOT / "sta" / "sdf.tcl"
 
 PROBLEM  = re.compile(r"warning|error", re.IGNORECASE)
 CELL     = re.compile(r"""^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)""", re.MULTILINE)
 INSTANCE = re.compile(r"^\s*([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(\s*$", re.MULTILINE)
 ARRIVAL  = re.compile(r"^\s*(-?\d+(?:\.\d*)?)\s+data arrival time\s*$", re.MULTILINE)
+ANNOTATED = re.compile(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE)
 
 
 class StaError(Exception):
@@ -100,18 +102,57 @@ def map_design(design_path, top, liberty_path, folder):
 # Path report
 # ----------------------------------------------------------------------------
 
-def report_paths(netlist_path, top, liberty_path, folder):
-    """Worst max-delay path of a mapped netlist, with its arrival in ns."""
+def report_paths(netlist_path, top, liberty_path, folder, input_transition, output_load, sdf=None,
+                 script=None, name="sta"):
+    """Worst max-delay path of a mapped netlist, with its arrival in ns;
+    input_transition is in s and output_load in F. sdf, when given, is the
+    SDF file that OpenSTA writes for the design, and script a path script
+    that reports one named path in place of the worst."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    log = folder / f"{top}_sta.log"
+    log = folder / f"{top}_{name}.log"
     log.unlink(missing_ok=True)
 
     variables = {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
-                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve())}
-    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(REPORT)], folder, log, variables)
+                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()),
+                 "JUDRO_INPUT_TRANSITION": f"{input_transition * 1e9:.6g}",
+                 "JUDRO_OUTPUT_LOAD": f"{output_load * 1e15:.6g}"}
+    if sdf is not None:
+        Path(sdf).unlink(missing_ok=True)
+        variables["JUDRO_SDF"] = str(Path(sdf).resolve())
+    if script is not None:
+        variables["JUDRO_PATH"] = str(Path(script).resolve())
+    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(PATHS)], folder, log, variables)
 
     found = ARRIVAL.search(text)
     if found is None:
         raise StaError(f"OpenSTA printed no path for {top}", log)
+    if sdf is not None and not Path(sdf).is_file():
+        raise StaError(f"OpenSTA wrote no SDF for {top}", log)
     return Report(text, float(found.group(1)))
+
+
+# ----------------------------------------------------------------------------
+# SDF read-back
+# ----------------------------------------------------------------------------
+
+def read_back_sdf(netlist_path, top, liberty_path, sdf, folder):
+    """Read an SDF file onto its netlist in a fresh OpenSTA; the count of
+    cell arcs, every one of which must carry a delay from the file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / f"{top}_sdf.log"
+    log.unlink(missing_ok=True)
+    if not Path(sdf).is_file():
+        raise StaError(f"SDF file {sdf} not found")
+    variables = {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
+                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()), "JUDRO_SDF": str(Path(sdf).resolve())}
+    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SDF)], folder, log, variables)
+
+    found = ANNOTATED.search(text)
+    if found is None:
+        raise StaError(f"OpenSTA printed no annotation count for {sdf}", log)
+    total, annotated, missing = (int(value) for value in found.groups())
+    if total == 0 or missing or annotated != total:
+        raise StaError(f"{sdf}: {annotated} of {total} cell arcs annotated", log)
+    return total

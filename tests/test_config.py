@@ -120,7 +120,7 @@ def test_garbage_netlist_fails_the_command(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new", [
-    ('"nand4_1/tt_025C_1v80" = ', '"nand4_1/tt_085C_1v80" = '),
+    ('"nand4_1/tt_025C_1v80" = ', '"nand4_1/tt_025C_1v70" = '),
     ('"ff_n40C_1v95"         = "every cell', '"ff_n40C_1v95"         = " "\n"x" = "every cell'),
     ("pin_slew_s        = 0.1e-9", "pin_slew_s        = 2e-9"),
     ("step_min_s        = 2e-12", "step_min_s        = 20e-12"),

@@ -241,6 +241,24 @@ def test_written_library_reads_back(setting, tmp_path):
     assert "when" not in timing.attributes
 
 
+@pytest.mark.parametrize("temp, flagged", [(-40.0, False), (-40.01, True), (125.0, False), (125.01, True)])
+def test_library_outside_the_models_range_says_so(setting, temp, flagged):
+    header = liberty.read_header(liberty.kit_library(setting))
+    found = two_state_cell()
+    found.update(area=8.7584, max_capacitance=1e-14, vdd=1.8, temp=temp,
+                 leakage=[{"state": [["A1", level >> 2 & 1], ["A2", level >> 1 & 1], ["B1", level & 1]],
+                           "power": 1e-12} for level in range(8)])
+    corner = Corner("tt_test", "tt", 1.8, temp)
+    text = liberty.library_text([found], corner, "judro_test", header, setting.liberty, "test_liberty.py",
+                                setting.flag(temp))
+    comment = liberty.parse(text).one("library").attributes.get("comment")
+    if flagged:
+        assert comment == f"{temp:g} C is extrapolated, outside the models' -40 C to 125 C"
+        assert "extrapolated" in text.splitlines()[1]
+    else:
+        assert comment is None and "extrapolated" not in text
+
+
 def test_garbled_liberty_text_fails():
     with pytest.raises(LibertyError):
         liberty.parse('library (x) { cell (y) { area : 1; }')

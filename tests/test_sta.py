@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from judro import config as config_module
 from judro import sta
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -17,6 +18,10 @@ DESIGNS   = {"parity8": ROOT / "designs" / "parity8.v", "adder4": ROOT / "design
 KINDS     = ("inv_4", "nand2_1", "nand4_1", "o21ai_2", "mux2i_1", "xnor2_1")
 
 CELL = re.compile(r"""\bcell\s*\(\s*"?(\w+)"?\s*\)""")
+
+# Port constraints of the timed paths, from judro.toml [paths]
+PATHS = config_module.load(ROOT).paths
+PORTS = (PATHS.input_transition_s, PATHS.output_load_f)
 
 # Listed misses, each with its row in signoff/pending; they must keep failing
 MISSES = {
@@ -86,7 +91,7 @@ def test_four_kinds_used(liberty, mapped):
 def test_path_reported(liberty, mapped, tmp_path):
     require(liberty)
     for top, result in mapped(liberty).items():
-        report = sta.report_paths(result.netlist, top, liberty, tmp_path)
+        report = sta.report_paths(result.netlist, top, liberty, tmp_path, *PORTS)
         problems = [line for line in report.text.splitlines()
                     if "warning" in line.lower() or "error" in line.lower()]
         assert not problems, f"{top}: {problems}"
@@ -94,18 +99,29 @@ def test_path_reported(liberty, mapped, tmp_path):
         assert 0 < report.arrival < 10, f"{top}: arrival {report.arrival} ns"
 
 
+@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
+def test_sdf_written_and_read_back(liberty, mapped, tmp_path):
+    require(liberty)
+    for top, result in mapped(liberty).items():
+        sdf = tmp_path / f"{top}.sdf"
+        sta.report_paths(result.netlist, top, liberty, tmp_path, *PORTS, sdf=sdf)
+        assert "(IOPATH" in sdf.read_text()
+        assert sta.read_back_sdf(result.netlist, top, liberty, sdf, tmp_path) == \
+            sum(1 for line in sdf.read_text().splitlines() if "(IOPATH" in line)
+
+
 # ----------------------------------------------------------------------------
 # Fixture library and failures
 # ----------------------------------------------------------------------------
 
 def test_fixture_chain_reported(tmp_path):
-    report = sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path)
+    report = sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path, *PORTS)
     assert report.arrival == pytest.approx(0.0621, abs=1e-4)
 
 
 def test_garbled_library_fails_report(tmp_path):
     with pytest.raises(sta.StaError, match="syntax error") as caught:
-        sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_garbled.lib", tmp_path)
+        sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_garbled.lib", tmp_path, *PORTS)
     assert caught.value.log == tmp_path / "sta_chain_sta.log"
     assert caught.value.log.is_file()
 
@@ -118,18 +134,18 @@ def test_garbled_library_fails_mapping(tmp_path):
 
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(sta.StaError, match="not found"):
-        sta.report_paths(CASES / "sta_unknown_cell.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path)
+        sta.report_paths(CASES / "sta_unknown_cell.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path, *PORTS)
 
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(sta.StaError):
-        sta.report_paths(CASES / "sta_chain.v", "sta_chain", tmp_path / "nokit.lib", tmp_path)
+        sta.report_paths(CASES / "sta_chain.v", "sta_chain", tmp_path / "nokit.lib", tmp_path, *PORTS)
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sta.StaError, match="not found on PATH"):
-        sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path)
+        sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path, *PORTS)
     with pytest.raises(sta.StaError, match="not found on PATH"):
         sta.map_design(DESIGNS["parity8"], "parity8", CASES / "sta_inverter.lib", tmp_path)
 

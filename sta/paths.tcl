@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# report.tcl  OpenSTA worst path of one mapped netlist
+# paths.tcl  OpenSTA longest path and SDF of one mapped netlist
 # ----------------------------------------------------------------------------
-# Run as sta -no_init -no_splash -exit report.tcl with JUDRO_LIBERTY,
-# JUDRO_NETLIST and JUDRO_TOP set.
+# Run as sta -no_init -no_splash -exit paths.tcl with JUDRO_LIBERTY,
+# JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION (ns) and JUDRO_OUTPUT_LOAD
+# (fF) set; JUDRO_SDF, when set, names the SDF file to write, and JUDRO_PATH a
+# path script of judro/paths.py.
 
 set liberty $::env(JUDRO_LIBERTY)
 set netlist $::env(JUDRO_NETLIST)
@@ -10,8 +12,8 @@ set top     $::env(JUDRO_TOP)
 
 # Constraints in ns and fF
 set period           10.0
-set input_transition 0.040
-set output_load      5.0
+set input_transition $::env(JUDRO_INPUT_TRANSITION)
+set output_load      $::env(JUDRO_OUTPUT_LOAD)
 
 # ----------------------------------------------------------------------------
 # Library and design
@@ -35,7 +37,17 @@ set_input_transition $input_transition [all_inputs]
 set_load             $output_load [all_outputs]
 
 # ----------------------------------------------------------------------------
-# Report
+# Report and SDF
 # ----------------------------------------------------------------------------
 
-report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+# A path script, when given, sets the side inputs, disables the side arcs and
+# reports the one path that it names.
+if {[info exists ::env(JUDRO_PATH)]} {
+    source $::env(JUDRO_PATH)
+} else {
+    report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+}
+
+if {[info exists ::env(JUDRO_SDF)]} {
+    write_sdf -digits 6 -no_timestamp -no_version $::env(JUDRO_SDF)
+}

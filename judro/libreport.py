@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# libreport.py  Liberty report of every corner
+# ----------------------------------------------------------------------------
+
+import json
+import re
+from pathlib import Path
+
+from judro import extract, histograms, rings
+from judro import sdf as sdf_module
+
+# The slew of a ring stage is found where the library's own output
+# transition feeds back as the next stage's input slew.
+FIXED_POINT_STEPS = 50
+FIXED_POINT_SHARE = 1e-6
+
+
+class ReportError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Ring stage from the tables
+# ----------------------------------------------------------------------------
+
+def ring_stage(tables, cell, pin, sense, start_slew):
+    """Delay of one ring stage from the library: the stage drives the same
+    pin of a like stage, and its input slew is the transition that the
+    stage itself makes. Returns the mean of the rise and fall delays with
+    the slews and loads used."""
+    load = {edge: tables.capacitance(cell, pin, edge) for edge in ("rise", "fall")}
+    timing = tables.timing(cell, pin, sense)
+
+    def look(kind, slew, capacitance):
+        return tables.lookup(timing, kind, slew, capacitance)
+
+    # A falling input makes the rising output of an inverting stage
+    slew = {"rise": start_slew, "fall": start_slew}
+    for _ in range(FIXED_POINT_STEPS):
+        rise = look("rise_transition", slew["fall"], load["rise"])
+        fall = look("fall_transition", rise, load["fall"])
+        moved = max(abs(rise - slew["rise"]) / rise, abs(fall - slew["fall"]) / fall)
+        slew = {"rise": rise, "fall": fall}
+        if moved <= FIXED_POINT_SHARE:
+            break
+    else:
+        raise ReportError(f"{cell} {pin}: the ring slew did not settle in {FIXED_POINT_STEPS} steps")
+    delay_rise = look("cell_rise", slew["fall"], load["rise"])
+    delay_fall = look("cell_fall", slew["rise"], load["fall"])
+    return {"delay": (delay_rise + delay_fall) / 2, "rise": delay_rise, "fall": delay_fall,
+            "slew": slew, "load": load}
+
+
+def ring_ties(config, results, libraries):
+    """Each ring's d_stage beside the library's ring stage, at the ring
+    corners; a cell left out of a corner's library is read from the full
+    library and marked so."""
+    rows = []
+    for result in results:
+        corner = next(corner for corner in config.ring_corners()
+                      if (corner.section, corner.vdd, corner.temp) == (result["section"], result["vdd"], result["temp"]))
+        cell = config.cell(result["cell"])
+        name = config.liberty.library_name(config.library, corner.name)
+        written = libraries / f"{name}.lib"
+        source = "written"
+        if not (written.is_file() and re.search(rf'cell\s*\(\s*"{cell.name}"', written.read_text())):
+            written, source = libraries / "full" / f"{name}.lib", "full, left out"
+        row = {"corner": corner.name, "cell": cell.name, "library": source}
+        if "failed" in result:
+            row["failed"] = result["failed"]
+            rows.append(row)
+            continue
+        text = extract.netlist_path(config, cell.name).read_text()
+        switching, high, low = rings.stage_pins(cell, text)
+        try:
+            tables = sdf_module.Tables(written)
+            sense = _ring_sense(tables, cell.name, switching, high, low)
+            stage = ring_stage(tables, cell.name, switching, sense, config.liberty.pin_slew_s)
+        except (sdf_module.SdfError, ReportError, OSError) as error:
+            row["failed"] = str(error)
+            rows.append(row)
+            continue
+        row.update(pin=switching, d_stage=result["d_stage"], library_delay=stage["delay"], stage=stage,
+                   difference=(stage["delay"] - result["d_stage"]) / result["d_stage"])
+        rows.append(row)
+    return rows
+
+
+def _ring_sense(tables, cell, pin, high, low):
+    """The sense of a non-unate input under the ring's side levels; None for
+    a unate one."""
+    groups = tables.groups(cell, pin)
+    if len(groups) == 1:
+        return None
+    levels = {name: 1 for name in high} | {name: 0 for name in low}
+    for group in groups:
+        when = group.attributes.get("when")
+        if when and _holds(when, levels):
+            return group.attributes.get("timing_sense")
+    raise ReportError(f"{cell} {pin}: no timing group's when holds for the ring's side levels")
+
+
+def _holds(when, levels):
+    from judro import arcs as arcs_module
+    return bool(arcs_module.evaluate(arcs_module.parse_function(when), levels))
+
+
+# ----------------------------------------------------------------------------
+# Signoff and bench results
+# ----------------------------------------------------------------------------
+
+def worst_arcs(report_path):
+    """The worst delay and slew item of each corner, at grid points and
+    between them, from signoff's arcs check."""
+    try:
+        items = histograms.read_arcs(report_path)
+    except histograms.HistogramError as error:
+        raise ReportError(str(error)) from None
+    worst = {}
+    for item in items:
+        key = (item["corner"], "between" if item["between"] else "grid")
+        if key not in worst or abs(item["error_pct"]) > abs(worst[key]["error_pct"]):
+            worst[key] = item
+    return worst
+
+
+def kit_medians(report_path):
+    """Median kit error of each corner from signoff's reference check, in
+    percent; a corner that the kit does not ship has none."""
+    report = json.loads(Path(report_path).read_text())
+    try:
+        figures = report["checks"]["reference"]["figures"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{report_path}: no reference check") from None
+    found = {}
+    for name, value in figures.items():
+        match = re.match(r"kit_median_error_(.+)_pct$", name)
+        if match:
+            found[match.group(1)] = float(value)
+    return found
+
+
+def path_rows(files):
+    rows = []
+    for path in files:
+        try:
+            found = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ReportError(f"{path}: {error}") from None
+        if found.get("failed"):
+            raise ReportError(f"{path}: {len(found['failed'])} paths failed")
+        rows += found["rows"]
+    if not rows:
+        raise ReportError("no timed path was found")
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+def _written(path):
+    text = path.read_text() if path.is_file() else ""
+    cells = re.findall(r'^\s*cell\s*\(\s*"([^"]+)"', text, re.MULTILINE)
+    groups = len(re.findall(r"^\s*timing\s*\(\s*\)", text, re.MULTILINE))
+    return cells, groups
+
+
+def _short(name):
+    return name.split("__", 1)[-1]
+
+
+def report_text(config, libraries, worst, medians, paths, ties, run_lines):
+    setting = config.liberty
+    lines = ["<!-- Generated by judro libreport (judro/libreport.py); do not edit. -->", "",
+             "# Liberty report", "",
+             "This report was written from the runs below.", ""]
+    lines += [f"- {line}" for line in run_lines] + [""]
+
+    lines += ["## 1. Libraries", "",
+              "Each corner's library holds the cells listed. The worst arc error is signoff's over every "
+              "delay and slew item against ngspice, at grid points and between them, and the kit median is "
+              "signoff's reference figure where the kit ships the corner.", "",
+              "| corner | cells written | timing groups | left out | worst at a grid point | "
+              "worst between points | kit median |",
+              "|---|---|---:|---|---:|---:|---:|"]
+    for name in setting.corners:
+        corner = config.corner(name)
+        flag = config.flag(corner.temp)
+        label = name + (f" ({flag})" if flag else "")
+        cells, groups = _written(libraries / f"{setting.library_name(config.library, name)}.lib")
+        left = setting.left_out.get(name) or ", ".join(
+            f"{cell.short} ({setting.left_out[f'{cell.short}/{name}']})" for cell in config.cells
+            if f"{cell.short}/{name}" in setting.left_out) or "none"
+
+        def cell_of(kind):
+            item = worst.get((name, kind))
+            return f"{item['error_pct']:+.2f}% ({_short(item['cell'])})" if item else "none"
+
+        median = f"{medians[name]:.2f}%" if name in medians else "not shipped"
+        lines.append(f"| {label} | {', '.join(_short(cell) for cell in cells) or 'none'} | {groups} | {left} | "
+                     f"{cell_of('grid')} | {cell_of('between')} | {median} |")
+
+    lines += ["", "## 2. Timed paths", "",
+              "Each design was mapped onto each corner's library, and OpenSTA's longest path was run again in "
+              f"ngspice on the extracted cells, with a {config.paths.input_transition_s * 1e12:g} ps input "
+              f"transition and {config.paths.output_load_f * 1e15:g} fF on every output. The OpenSTA column "
+              "times the path with the other inputs at the sensitising vector and the side arcs of its cells "
+              "disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's "
+              "graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error "
+              f"is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within "
+              f"{config.paths.bound_pct:g}% for the first figure. The SDF lookup compares one IOPATH of the "
+              "written SDF with the tables at that instance's slew and load.", "",
+              "| design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error "
+              "| SDF lookup |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for row in paths:
+        label = row["corner"] + (f" ({row['flag']})" if row["flag"] else "")
+        lines.append(f"| {row['design']} | {label} | {row['start']} | {row['end']} | {row['cells']} | "
+                     f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
+                     f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['sdf_error_pct']:.3f}% |")
+
+    lines += ["", "## 3. Rings against the tables", "",
+              "Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives "
+              "the switching pin of a like stage, and its input slew is the transition that the library gives "
+              "for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. "
+              "A cell left out of the corner's library is read from the full library of that corner.", "",
+              "| corner | cell | library | ring d_stage ps | library ps | difference | slew rise/fall ps | "
+              "load fF |",
+              "|---|---|---|---:|---:|---:|---:|---:|"]
+    for row in ties:
+        if "failed" in row:
+            lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | failed: {row['failed']} "
+                         "| | | | |")
+            continue
+        stage = row["stage"]
+        lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | {row['d_stage'] * 1e12:.2f} | "
+                     f"{row['library_delay'] * 1e12:.2f} | {100 * row['difference']:+.2f}% | "
+                     f"{stage['slew']['rise'] * 1e12:.1f}/{stage['slew']['fall'] * 1e12:.1f} | "
+                     f"{stage['load']['rise'] * 1e15:.2f} |")
+    lines.append("")
+    return "\n".join(lines)
+

@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# sdf.py  SDF delays against a lookup of the Liberty tables
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from judro import liberty as liberty_module
+from judro.rings import OUTPUT_PIN
+
+TIMESCALE = re.compile(r"\(\s*TIMESCALE\s+(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*\)")
+CELL = re.compile(r"\(\s*CELL\s*\(\s*CELLTYPE\s+\"([^\"]+)\"\s*\)\s*\(\s*INSTANCE\s*([^)\s]*)\s*\)(.*?)(?=\(\s*CELL\s*\(|\Z)",
+                  re.DOTALL)
+IOPATH = re.compile(r"\(\s*IOPATH\s+(\S+)\s+(\S+)\s*((?:\(\s*[-0-9.:]*\s*\)\s*)+)\)")
+TRIPLE = re.compile(r"\(\s*([-0-9.:]*)\s*\)")
+SCALE = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+
+
+class SdfError(Exception):
+    pass
+
+
+def read_iopaths(path):
+    """IOPATH delays of an SDF file in seconds, as {(instance, from, to):
+    [(rise, fall), ...]} with one pair per IOPATH line; each delay is the
+    triple's largest value."""
+    path = Path(path)
+    if not path.is_file():
+        raise SdfError(f"SDF file {path} not found")
+    text = path.read_text()
+    scale = TIMESCALE.search(text)
+    if not scale:
+        raise SdfError(f"{path.name}: no TIMESCALE")
+    unit = float(scale.group(1)) * SCALE[scale.group(2)]
+    found = {}
+    for cell, instance, body in CELL.findall(text):
+        for source, target, triples in IOPATH.findall(body):
+            values = []
+            for triple in TRIPLE.findall(triples):
+                numbers = [float(value) for value in triple.split(":") if value.strip()]
+                if not numbers:
+                    raise SdfError(f"{path.name}: {instance} {source} {target} has an empty delay")
+                values.append(max(numbers) * unit)
+            if len(values) != 2:
+                raise SdfError(f"{path.name}: {instance} {source} {target} has {len(values)} delays, "
+                               "not a rise and a fall")
+            found.setdefault((instance, source, target), []).append(tuple(values))
+    if not found:
+        raise SdfError(f"{path.name}: no IOPATH entry")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Library lookup
+# ----------------------------------------------------------------------------
+
+class Tables:
+    """Pin capacitances and timing tables of the cells of one library."""
+
+    def __init__(self, path):
+        text = Path(path).read_text()
+        try:
+            self.library = liberty_module.parse(text).one("library")
+        except liberty_module.LibertyError as error:
+            raise SdfError(f"{path}: {error}") from None
+        self.time_unit = liberty_module.unit_scale(self.library.attributes["time_unit"], "s")
+        units = [arguments for name, arguments in self.library.complex if name == "capacitive_load_unit"]
+        if len(units) != 1:
+            raise SdfError(f"{path}: no capacitive_load_unit")
+        self.capacitance_unit = float(units[0][0]) * {"ff": 1e-15, "pf": 1e-12}[units[0][1].lower()]
+        self.templates = {group.arguments[0]: group for group in self.library.find("lu_table_template")}
+
+    def cell(self, name):
+        try:
+            return self.library.one("cell", name)
+        except liberty_module.LibertyError as error:
+            raise SdfError(str(error)) from None
+
+    def capacitance(self, cell, pin, edge):
+        group = self.cell(cell).one("pin", pin)
+        key = f"{edge}_capacitance"
+        value = group.attributes.get(key, group.attributes.get("capacitance"))
+        if value is None:
+            raise SdfError(f"{cell}/{pin} has no capacitance")
+        return float(value) * self.capacitance_unit
+
+    def groups(self, cell, pin):
+        return [group for group in self.cell(cell).one("pin", OUTPUT_PIN).find("timing")
+                if group.attributes.get("related_pin") == pin]
+
+    def timing(self, cell, pin, sense=None):
+        """The timing group of an input, of one sense where given; a
+        non-unate input has two, and is refused without a sense."""
+        found = [group for group in self.groups(cell, pin)
+                 if sense is None or group.attributes.get("timing_sense") == sense]
+        if len(found) != 1:
+            raise SdfError(f"{cell} {pin} -> {OUTPUT_PIN} has {len(found)} timing groups"
+                           + (f" of sense {sense}" if sense else "") + ", not one")
+        return found[0]
+
+    def lookup(self, timing, kind, slew, load):
+        """One table of a timing group at slew (s) and load (F), in s."""
+        group = timing.one(kind)
+        template = self.templates.get(group.arguments[0])
+        if template is None or template.attributes.get("variable_1") != "input_net_transition":
+            raise SdfError(f"{kind}: template {group.arguments[0]} does not index input_net_transition first")
+        try:
+            table = liberty_module.Table.from_group(self._indexed(group, template))
+            value = table.at(slew / self.time_unit, load / self.capacitance_unit)
+        except liberty_module.LibertyError as error:
+            raise SdfError(f"{kind}: {error}") from None
+        return value * self.time_unit
+
+    @staticmethod
+    def _indexed(group, template):
+        """The table with the template's indices where it gives none."""
+        given = {name for name, _ in group.complex}
+        extra = [(name, arguments) for name, arguments in template.complex
+                 if name in ("index_1", "index_2") and name not in given]
+        if not extra:
+            return group
+        return liberty_module.Group(group.kind, group.arguments, group.attributes, group.complex + extra, group.groups)
+
+    def delay(self, cell, pin, edge, slew, load):
+        """cell_rise or cell_fall of one arc at slew (s) and load (F), in s."""
+        try:
+            return self.lookup(self.timing(cell, pin), f"cell_{edge}", slew, load)
+        except SdfError as error:
+            raise SdfError(f"{cell} {pin} {error}") from None
+
+
+def net_load(netlist, tables, net, edge, port_load):
+    """Capacitance on a net for one output edge: the pins it drives, and the
+    port load where it is an output."""
+    total = 0.0
+    for instance in netlist.instances:
+        for pin, other in instance.pins.items():
+            if other == net and pin != OUTPUT_PIN:
+                total += tables.capacitance(instance.kind, pin, edge)
+    if net in {netlist.net(bit) for bit in netlist.outputs}:
+        total += port_load
+    return total
+
+
+def first_lookup(netlist, tables):
+    """The first instance, in netlist order, with an input driven by a
+    design input through a one-group arc: (instance, pin)."""
+    inputs = {netlist.net(bit) for bit in netlist.inputs}
+    for instance in netlist.instances:
+        for pin, net in instance.pins.items():
+            if pin == OUTPUT_PIN or net not in inputs:
+                continue
+            try:
+                tables.timing(instance.kind, pin)
+            except SdfError:
+                continue
+            return instance, pin
+    raise SdfError("no instance has an input port on a one-group arc")
+
+
+def check_iopath(netlist, tables, iopaths, input_transition, port_load, choice=None):
+    """One IOPATH's rise and fall against a lookup of the tables at the input
+    transition and the net's load; the worst share of error."""
+    instance, pin = choice or first_lookup(netlist, tables)
+    entries = iopaths.get((instance.name, pin, OUTPUT_PIN))
+    if not entries or len(entries) != 1:
+        raise SdfError(f"SDF holds {len(entries or [])} IOPATH lines for {instance.name} {pin}, not one")
+    net = instance.pins[OUTPUT_PIN]
+    rows = []
+    for k, edge in enumerate(("rise", "fall")):
+        load = net_load(netlist, tables, net, edge, port_load)
+        expected = tables.delay(instance.kind, pin, edge, input_transition, load)
+        written = entries[0][k]
+        if not expected > 0:
+            raise SdfError(f"{instance.name} {pin} {edge}: table gives {expected:.4g} s")
+        rows.append({"edge": edge, "load": load, "table": expected, "sdf": written,
+                     "error": (written - expected) / expected})
+    return {"instance": instance.name, "cell": instance.kind, "pin": pin, "rows": rows,
+            "worst": max(abs(row["error"]) for row in rows)}
+

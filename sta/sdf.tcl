@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# sdf.tcl  OpenSTA read-back of one written SDF file
+# ----------------------------------------------------------------------------
+# Run as sta -no_init -no_splash -exit sdf.tcl with JUDRO_LIBERTY,
+# JUDRO_NETLIST, JUDRO_TOP and JUDRO_SDF set.
+
+read_liberty $::env(JUDRO_LIBERTY)
+read_verilog $::env(JUDRO_NETLIST)
+link_design  $::env(JUDRO_TOP)
+read_sdf     $::env(JUDRO_SDF)
+
+# Every cell arc must carry the file's delays
+set_cmd_units -time ns -capacitance fF
+report_annotated_delay -cell -report_unannotated

@@ -1,0 +1,428 @@
+# ----------------------------------------------------------------------------
+# test_paths.py  Mapped netlists, path reports, vectors and path arrivals
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from judro import paths, sta
+from judro.paths import PathError
+from judro.waveform import MeasureError, ShortRun
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+ALIAS   = CASES / "paths_alias.v"
+BLOCKED = CASES / "paths_blocked.v"
+VECTOR  = CASES / "paths_sensitised.v"
+REPORT  = CASES / "paths_adder4_report.txt"
+LIBRARY = ROOT / "liberty" / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+INV   = "sky130_fd_sc_hd__inv_4"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+
+FUNCTIONS = {INV: "!A", NAND2: "!(A&B)", XNOR2: "!(A^B)"}
+
+
+def step(instance, cell, pin, input_edge, output_edge):
+    return paths.Step(instance, cell, pin, input_edge, "Y", output_edge, 0.1, 0.04, 2.0)
+
+
+def garbled(tmp_path, *changes):
+    """The alias netlist with each (old, new) pair of texts replaced once."""
+    text = ALIAS.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "garbled_mapped.v"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Mapped netlist
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def alias():
+    return paths.read_netlist(ALIAS)
+
+
+def test_ports_in_declared_bit_order(alias):
+    assert alias.top == "paths_alias"
+    assert alias.inputs == ["a[1]", "a[0]", "b[0]", "b[1]", "en"]
+    assert alias.outputs == ["s[2]", "s[1]", "s[0]", "flag"]
+
+
+def test_outputs_resolve_through_assigns(alias):
+    assert [alias.net(bit) for bit in alias.outputs] == ["1'b0", r"\stage[1].s", r"\stage[0].s", "_1_"]
+
+
+def test_cell_pins_resolve_through_assigns(alias):
+    pins = {instance.name: instance.pins for instance in alias.instances}
+    assert [instance.kind for instance in alias.instances] == [NAND2, NAND2, INV, NAND2]
+    assert pins["_2_"] == {"A": "a[0]", "B": "b[0]", "Y": "_0_"}
+    assert pins["_3_"] == {"A": "a[1]", "B": "1'b1", "Y": r"\stage[1].s"}
+    assert pins["_4_"] == {"A": "_0_", "Y": r"\stage[0].s"}
+    assert pins["_5_"] == {"A": "en", "B": "1'b0", "Y": "_1_"}
+
+
+def test_node_names_by_port_position(alias):
+    nodes = paths.node_names(alias)
+    assert nodes["1'b0"] == "0" and nodes["1'b1"] == "vpwr"
+    assert [nodes[alias.net(bit)] for bit in alias.inputs] == ["in0", "in1", "in2", "in3", "in4"]
+    assert [nodes[alias.net(bit)] for bit in alias.outputs] == ["0", "out1", "out2", "out3"]
+    assert nodes["_0_"] == "n10"
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(PathError, match="not found"):
+        paths.read_netlist(tmp_path / "missing_mapped.v")
+
+
+def test_undeclared_net_fails(tmp_path):
+    with pytest.raises(PathError, match="_1_ is not declared"):
+        paths.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "")))
+
+
+def test_unknown_declaration_fails(tmp_path):
+    # A reg reads as the type of a cell instance, which then lacks its pins
+    with pytest.raises(PathError, match=r"expected \(, found ;"):
+        paths.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "  reg _1_;\n")))
+
+
+def test_bit_outside_its_range_fails(tmp_path):
+    with pytest.raises(PathError, match=r"a\[2\] lies outside its declaration"):
+        paths.read_netlist(garbled(tmp_path, (".A(a[1])", ".A(a[2])")))
+
+
+def test_assign_width_mismatch_fails(tmp_path):
+    with pytest.raises(PathError, match="assign of 3 bits to 2"):
+        paths.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "{ 1'b1, 1'h0, en }")))
+
+
+def test_net_assigned_twice_fails(tmp_path):
+    with pytest.raises(PathError, match="flag is assigned twice"):
+        paths.read_netlist(garbled(tmp_path, ("  assign flag = middle;\n",
+                                              "  assign flag = middle;\n  assign flag = en;\n")))
+
+
+def test_text_after_endmodule_fails(tmp_path):
+    with pytest.raises(PathError, match="text after endmodule"):
+        paths.read_netlist(garbled(tmp_path, ("endmodule\n", "endmodule\nwire stray;\n")))
+
+
+def test_wide_constant_fails(tmp_path):
+    with pytest.raises(PathError, match="2'h0 is not one bit"):
+        paths.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "2'h0")))
+
+
+def test_assign_loop_fails(tmp_path):
+    path = garbled(tmp_path, ("  assign middle = _1_;\n", "  assign middle = flag;\n"),
+                   (".B(tie[0])", ".B(middle)"))
+    with pytest.raises(PathError, match="loop"):
+        paths.read_netlist(path)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA path report
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def report():
+    return REPORT.read_text()
+
+
+def test_report_ends_and_arrival(report):
+    path = paths.read_path(report)
+    assert (path.start, path.start_edge) == ("b[0]", "rise")
+    assert (path.end, path.end_edge) == ("s[3]", "fall")
+    assert path.arrival == pytest.approx(5.3433)
+
+
+def test_report_steps(report):
+    path = paths.read_path(report)
+    assert [item.instance for item in path.steps] == ["_43_", "_44_", "_45_", "_47_", "_52_", "_53_", "_56_",
+                                                      "_57_", "_64_", "_77_", "_78_"]
+    assert [item.input_pin for item in path.steps] == ["A", "B", "A", "A2", "A", "B1", "A", "B1", "A", "B", "A"]
+    assert {item.output_pin for item in path.steps} == {"Y"}
+    assert [item.output_edge for item in path.steps] == ["fall", "rise"] * 5 + ["fall"]
+    assert [item.input_edge for item in path.steps[1:]] == [item.output_edge for item in path.steps[:-1]]
+    assert path.steps[0] == paths.Step("_43_", INV, "A", "rise", "Y", "fall", 0.0388, 0.0400, 2.0404)
+    assert path.steps[3] == paths.Step("_47_", "sky130_fd_sc_hd__o21ai_2", "A2", "fall", "Y", "rise",
+                                       0.8732, 0.1059, 5.9902)
+    assert sum(item.delay for item in path.steps) == pytest.approx(path.arrival, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "   \n\n"])
+def test_empty_report_fails(text):
+    with pytest.raises(PathError, match="empty"):
+        paths.read_path(text)
+
+
+def test_report_without_path_table_fails():
+    with pytest.raises(PathError, match="no path table"):
+        paths.read_path("Startpoint: b[0] (input port clocked by vclk)\nNo paths found.\n")
+
+
+def test_line_not_understood_fails(report):
+    # A pin line that lost its cell type
+    line = "             0.1059    0.0000    1.0359 v _47_/A2 (sky130_fd_sc_hd__o21ai_2)\n"
+    assert line in report
+    with pytest.raises(PathError, match=r"not understood: '0.1059 .* _47_/A2'"):
+        paths.read_path(report.replace(line, line.replace(" (sky130_fd_sc_hd__o21ai_2)", "")))
+
+
+def test_report_without_arrival_fails(report):
+    cut = report[:report.index("5.3433   data arrival time")]
+    with pytest.raises(PathError, match="no data arrival time"):
+        paths.read_path(cut)
+
+
+def test_unpaired_pins_fail(report):
+    lines = [line for line in report.splitlines(keepends=True) if "_45_/A " not in line]
+    with pytest.raises(PathError, match="do not pair up"):
+        paths.read_path("".join(lines))
+
+
+def test_pins_of_two_cells_fail(report):
+    lines = [line for line in report.splitlines(keepends=True) if "_45_/A " not in line and "_47_/A2 " not in line]
+    with pytest.raises(PathError, match="_45_/Y and _47_/Y are not one cell's"):
+        paths.read_path("".join(lines))
+
+
+# ----------------------------------------------------------------------------
+# Sensitisation
+# ----------------------------------------------------------------------------
+# paths_sensitised.v: y = xnor(nand(a, b), c) and z = nand(c, d). A rise on a
+# reaches y only with b high, and y then falls with c high and rises with c
+# low. Counting b, c, d up from 000, the first vector for the falling y is
+# 110 and for the rising y is 100. d is free in both.
+
+@pytest.fixture(scope="module")
+def sensitised():
+    return paths.Logic(paths.read_netlist(VECTOR), FUNCTIONS)
+
+
+A_TO_Y_FALL = paths.TimedPath("a", "rise", "y", "fall",
+                              (step("_0_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "fall")), 0.2)
+A_TO_Y_RISE = paths.TimedPath("a", "rise", "y", "rise",
+                              (step("_0_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "rise")), 0.2)
+C_TO_Y_RISE = paths.TimedPath("c", "rise", "y", "rise", (step("_1_", XNOR2, "B", "rise", "rise"),), 0.1)
+
+
+def test_side_input_moving_with_the_start_blocks():
+    logic = paths.Logic(paths.read_netlist(BLOCKED), FUNCTIONS)
+    path = paths.TimedPath("a", "rise", "y", "fall", (step("_1_", NAND2, "A", "rise", "fall"),), 0.1)
+    for level in (0, 1):
+        assert paths.blocked(logic, path, {"b": level}) == "side input _1_/B moves with the start"
+    with pytest.raises(PathError, match="no vector of the other 1 inputs sensitises a -> y; "
+                                        "most often: side input _1_/B moves with the start"):
+        paths.sensitise(logic, path)
+
+
+def test_vector_of_a_falling_end(sensitised):
+    assert paths.sensitise(sensitised, A_TO_Y_FALL) == {"b": 1, "c": 1, "d": 0}
+
+
+def test_vector_of_a_rising_end(sensitised):
+    assert paths.sensitise(sensitised, A_TO_Y_RISE) == {"b": 1, "c": 0, "d": 0}
+
+
+def test_all_low_vector_when_it_serves(sensitised):
+    assert paths.sensitise(sensitised, C_TO_Y_RISE) == {"a": 0, "b": 0, "d": 0}
+
+
+def test_reasons_of_blocked_vectors(sensitised):
+    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 0, "c": 1, "d": 0}) == "_0_/Y goes 1 -> 1, not 1 -> 0"
+    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 0, "d": 0}) == "_1_/Y goes 0 -> 1, not 1 -> 0"
+    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 1}) is None
+
+
+def test_cell_without_function_fails():
+    with pytest.raises(PathError, match=f"_1_: cell {XNOR2} has no function"):
+        paths.Logic(paths.read_netlist(VECTOR), {INV: "!A", NAND2: "!(A&B)"})
+
+
+def test_start_that_is_no_input_fails(sensitised):
+    path = paths.TimedPath("y", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
+    with pytest.raises(PathError, match="starts at y, which is not an input bit"):
+        paths.sensitise(sensitised, path)
+
+
+# ----------------------------------------------------------------------------
+# Path script and path comparison
+# ----------------------------------------------------------------------------
+
+def test_script_holds_inputs_and_disables_side_arcs():
+    netlist = paths.read_netlist(VECTOR)
+    lines = paths.path_script(netlist, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 0}).splitlines()
+    assert [line for line in lines if line.startswith("set_case_analysis")] == [
+        "set_case_analysis 1 [get_ports {b}]",
+        "set_case_analysis 1 [get_ports {c}]",
+        "set_case_analysis 0 [get_ports {d}]"]
+    assert [line for line in lines if line.startswith("set_disable_timing")] == [
+        "set_disable_timing -from B -to Y [get_cells {_0_}]",
+        "set_disable_timing -from B -to Y [get_cells {_1_}]"]
+    assert "-rise_from [get_ports {a}]" in lines[5]
+    assert "-fall_through [get_pins {_0_/Y}]" in lines[6]
+    assert "-fall_through [get_pins {_1_/Y}]" in lines[7]
+    assert "-fall_to [get_ports {y}]" in lines[8]
+    assert not any("_2_" in line for line in lines)
+
+
+def test_script_of_the_adder_path(report):
+    path = paths.read_path(report)
+    pins = {INV: ("A", "Y"), NAND2: ("A", "B", "Y"), "sky130_fd_sc_hd__o21ai_2": ("A1", "A2", "B1", "Y")}
+    others = ["a[3]", "a[2]", "a[1]", "a[0]", "b[3]", "b[2]", "b[1]", "ci"]
+    cells = [paths.Instance(item.cell, item.instance, {pin: f"{item.instance}{pin}" for pin in pins[item.cell]})
+             for item in path.steps]
+    netlist = paths.Netlist("adder4", others + ["b[0]"], ["s[3]"], cells)
+    text = paths.path_script(netlist, path, {bit: 0 for bit in others})
+
+    # Three inverters, five nand2 and three o21ai on the path
+    settings = text.split("report_checks")[0]
+    assert settings.count("set_case_analysis") == 8 and "{b[0]}" not in settings
+    assert settings.count("set_disable_timing") == 3 * 0 + 5 * 1 + 3 * 2
+    for item in path.steps:
+        through = "-rise_through" if item.output_edge == "rise" else "-fall_through"
+        assert f"{through} [get_pins {{{item.instance}/Y}}]" in text
+    assert text.count("_through") == 11
+
+
+def test_script_retimes_the_same_path(tmp_path, sensitised):
+    if not LIBRARY.is_file():
+        pytest.fail(f"no written library found: {LIBRARY}")
+    vector = paths.sensitise(sensitised, A_TO_Y_FALL)
+    script = tmp_path / "paths_sensitised_path.tcl"
+    script.write_text(paths.path_script(sensitised.netlist, A_TO_Y_FALL, vector))
+    retimed = sta.report_paths(VECTOR, "paths_sensitised", LIBRARY, tmp_path, 40e-12, 5e-15, script=script,
+                               name="path")
+    assert paths.same_path(A_TO_Y_FALL, paths.read_path(retimed.text)) is None
+
+
+def test_same_path_of_equal_reports(report):
+    assert paths.same_path(paths.read_path(report), paths.read_path(report)) is None
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_same_path_of_another_instance(order):
+    other = paths.TimedPath("a", "rise", "y", "fall",
+                            (step("_9_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "fall")), 0.2)
+    pair = (A_TO_Y_FALL, other) if order == "first" else (other, A_TO_Y_FALL)
+    reason = paths.same_path(*pair)
+    assert reason is not None and "_0_/A" in reason and "_9_/A" in reason
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_same_path_of_another_start_edge(order):
+    other = paths.TimedPath("a", "fall", "y", "fall",
+                            (step("_0_", NAND2, "A", "fall", "rise"), step("_1_", XNOR2, "A", "rise", "fall")), 0.2)
+    pair = (A_TO_Y_FALL, other) if order == "first" else (other, A_TO_Y_FALL)
+    reason = paths.same_path(*pair)
+    assert reason is not None and "is not the path's ends" in reason
+    assert f"a {pair[1].start_edge} -> y fall" in reason
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_same_path_of_another_end_edge(order):
+    pair = (A_TO_Y_FALL, A_TO_Y_RISE) if order == "first" else (A_TO_Y_RISE, A_TO_Y_FALL)
+    reason = paths.same_path(*pair)
+    assert reason is not None and f"a rise -> y {pair[1].end_edge} is not the path's ends" in reason
+
+
+# The xnor's output edge differs while every input pin and edge agree
+XNOR_RISE = paths.TimedPath("a", "rise", "y", "fall",
+                            (step("_1_", XNOR2, "A", "rise", "rise"), step("_2_", XNOR2, "A", "rise", "fall")), 0.2)
+XNOR_FALL = paths.TimedPath("a", "rise", "y", "fall",
+                            (step("_1_", XNOR2, "A", "rise", "fall"), step("_2_", XNOR2, "A", "fall", "fall")), 0.2)
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_same_path_of_another_output_edge_differs(order):
+    pair = (XNOR_RISE, XNOR_FALL) if order == "first" else (XNOR_FALL, XNOR_RISE)
+    assert paths.same_path(*pair) is not None
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_same_path_names_another_output_edge(order):
+    pair = (XNOR_RISE, XNOR_FALL) if order == "first" else (XNOR_FALL, XNOR_RISE)
+    reason = paths.same_path(*pair)
+    assert "_1_/Y" in reason and "rise" in reason and "fall" in reason
+
+
+# ----------------------------------------------------------------------------
+# Arrival on the waveforms
+# ----------------------------------------------------------------------------
+# Piecewise-linear ramps on a 1 ps grid, with their corners off the grid, so
+# every 50% crossing lies inside one straight segment.
+
+VDD   = 1.8
+TIME  = np.linspace(0.0, 1e-9, 1001)
+NAMES = ["a (in0)", "_0_/Y (n1)", "_1_/Y (out0)"]
+
+
+def ramp(start, end, rise):
+    low, high = (0.0, VDD) if rise else (VDD, 0.0)
+    return np.interp(TIME, [start, end], [low, high])
+
+
+def test_arrival_of_known_crossings():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    arrival, times = paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES)
+    assert arrival == pytest.approx(310.2e-12 - 120.3e-12, abs=1e-18)
+    assert times == pytest.approx([230.6e-12 - 120.3e-12, 310.2e-12 - 120.3e-12], abs=1e-18)
+
+
+def test_arrival_of_a_falling_start():
+    start = ramp(50.5e-12, 90.5e-12, False)
+    end = ramp(150.5e-12, 170.5e-12, True)
+    arrival, times = paths.path_arrival(TIME, start, [end], VDD, "fall", ["rise"], NAMES[::2])
+    assert arrival == pytest.approx(90e-12, abs=1e-18)
+    assert times == pytest.approx([90e-12], abs=1e-18)
+
+
+def test_net_that_never_toggles_is_a_short_run():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    with pytest.raises(ShortRun, match=r"_1_/Y \(out0\) does not toggle"):
+        paths.path_arrival(TIME, start, [middle, np.zeros_like(TIME)], VDD, "rise", ["fall", "rise"], NAMES)
+    assert issubclass(ShortRun, MeasureError)
+
+
+def test_glitch_fails():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    glitch = np.interp(TIME, [200.6e-12, 220.6e-12, 240.6e-12, 260.6e-12, 280.6e-12], [VDD, 0.0, VDD, VDD, 0.0])
+    end = ramp(300.2e-12, 320.2e-12, True)
+    with pytest.raises(MeasureError, match=r"_0_/Y \(n1\) crosses 50% 2 times on its fall and 1 times back") as caught:
+        paths.path_arrival(TIME, start, [glitch, end], VDD, "rise", ["fall", "rise"], NAMES)
+    assert not isinstance(caught.value, ShortRun)
+
+
+def test_wrong_edge_fails():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, True)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    with pytest.raises(MeasureError, match="0 times on its fall and 1 times back") as caught:
+        paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES)
+    assert not isinstance(caught.value, ShortRun)
+
+
+def test_net_before_its_driver_fails():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(300.2e-12, 320.2e-12, False)
+    end = ramp(200.6e-12, 260.6e-12, True)
+    with pytest.raises(MeasureError, match="switches before the net that drives it") as caught:
+        paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES)
+    assert not isinstance(caught.value, ShortRun)
+
+
+def test_net_before_the_start_fails():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(50.5e-12, 90.5e-12, False)
+    with pytest.raises(MeasureError, match="switches before the net that drives it"):
+        paths.path_arrival(TIME, start, [middle], VDD, "rise", ["fall"], NAMES[:2])
