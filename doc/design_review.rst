@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4, S5) and the findings made while building (B1 to B7). Each row
+the benches and libraries were built (S4, S5) and the findings made while building (B1 to B10). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -295,3 +295,44 @@ signoff/pending.
        mapping is a listed miss.
      - test_sta.py on every committed library, with ss_n40C_1v60 listed as a miss
        (``miss:test_sta:ss_n40C_1v60``), and test_written_library_reads_back.
+   * - B8
+     - high
+     - OpenSTA's graph-based analysis gives every pin the slowest slew of all arcs into it. On the
+       adder at tt_n40C_1v20 the carry path enters an o21ai_2 on B1 (own output transition
+       0.29 ns), but the pin takes the 0.80 ns of the A1 and A2 arcs through two series pfets.
+       The next nand2_1 reads 484 ps against 244 ps at its own slew and 271 ps in ngspice, and
+       the path's arrival reads 5343 ps against 4669 ps in ngspice (+14.4%), while the tables
+       agree with ngspice at the path's own slews. Run: ``judro paths`` at 0f2dfc6, and a batch
+       deck of the o21ai_2 and nand2_1 pair (not committed).
+     - The path found by the graph-based report is timed again in OpenSTA with the other inputs
+       at the sensitising vector (``set_case_analysis``), the side arcs of its cells disabled and
+       every pin named with its edge, and the 10% bound holds that arrival (4668 ps, -0.02%).
+       Case analysis alone left the merged slew in place. The graph-based arrival and its error
+       are reported beside it and gate nothing.
+     - The signoff rows ``paths_parity8_error`` and ``paths_adder4_error``; test_paths.py
+       (path_script, same_path); reports/liberty.md section 2.
+   * - B9
+     - medium
+     - Leakage operating points at tt_n40C_1v20 do not settle. signoff's arcs check failed three
+       leakage items there: nand4_1 with A, B and C high (the library's 6.473 pW against
+       signoff's 0.0078 pW), nand4_1 with A and B high (0.0436 against 0.0057 pW) and mux2i_1 with
+       every input high (0.0550 against 0.0221 pW). In batch ngspice at abstol=1e-16 every
+       stepping method fails and the transient operating point gives 6.47 pW for the first state,
+       a 10 ms transient reads 0.050 pW and is still falling, and the second state reads anywhere
+       from 0.044 to 4.26 pW by method. Run: batch decks of libcheck's leakage deck (not
+       committed).
+     - None yet. The three items stand in signoff/pending as unmet figures with the spread of
+       methods, and no value was put in place of a run.
+     - The three ``judro:arcs:CELL/tt_n40C_1v20/leakage/STATE`` rows of signoff/pending.
+   * - B10
+     - low
+     - SDF carries one delay for each IOPATH and edge, so it drops the slew that OpenSTA derives
+       from the tables, and xnor2_1 gets one IOPATH line for each sense. Read back onto the
+       adder's netlist in the same OpenSTA, the written SDF moved the longest path from b[0]
+       (0.7786 ns) to b[1] (0.8216 ns) at tt_025C_1v80. Run: an OpenSTA script that writes the SDF
+       and reads it back with the committed library (not committed).
+     - The SDF is read back in a fresh OpenSTA (sta/sdf.tcl) and must annotate every cell arc with
+       no warning. Its delays are held to the tables at one IOPATH of a one-group arc, where the
+       input slew is the port's.
+     - test_sdf_written_and_read_back on every committed library, test_sdf.py and the signoff rows
+       ``paths_DESIGN_sdf``.

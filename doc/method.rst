@@ -334,14 +334,165 @@ slower, while signoff's own runs agree with them within 5% or 2 ps. Case S5 of t
 traces nand2_1's rising edge at tt to a finger resistance in the kit's tables that changes with
 the cell. The cause at ss and ff was not probed.
 
-6.5 Yosys and OpenSTA
----------------------
+6.5 Corners
+-----------
+
+Libraries are written at the eight corners of the table. The first four are corners that the kit
+ships, so their tables can be held to the kit's. The other four are points that the kit does not
+ship, where every cell is written because no kit median exists to leave one out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - section
+     - supply
+     - temperature
+     - kit ships it
+   * - tt_025C_1v80
+     - tt
+     - 1.80 V
+     - 25 C
+     - yes
+   * - tt_100C_1v80
+     - tt
+     - 1.80 V
+     - 100 C
+     - yes
+   * - ss_n40C_1v60
+     - ss
+     - 1.60 V
+     - -40 C
+     - yes
+   * - ff_n40C_1v95
+     - ff
+     - 1.95 V
+     - -40 C
+     - yes
+   * - tt_085C_1v80
+     - tt
+     - 1.80 V
+     - 85 C
+     - no
+   * - tt_025C_1v50
+     - tt
+     - 1.50 V
+     - 25 C
+     - no
+   * - tt_n40C_1v20
+     - tt
+     - 1.20 V
+     - -40 C
+     - no
+   * - tt_150C_1v80
+     - tt
+     - 1.80 V
+     - 150 C
+     - no
+
+150 C lies outside the models' range of -40 C to 125 C. Its library carries a ``comment`` that says
+so, and every line of ``judro liberty``, ``judro libcheck`` and ``judro paths`` and every report row
+that names the corner is marked "extrapolated, outside the models' -40 C to 125 C".
+
+6.6 Yosys, OpenSTA and SDF
+--------------------------
 
 sta/map.tcl maps designs/parity8.v and designs/adder4.v onto one library with ``abc -liberty``
 and the script ``+strash;dc2;dch,-f;map;topo``, because abc's default script crashes on a library
-without a buffer. sta/report.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock,
-40 ps input transition and 5 fF output load, and prints the longest path. A warning or error line
-from either tool fails.
+without a buffer. abc maps by the library's delays, so the mapped netlist can differ between
+corners. sta/paths.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock and the
+port constraints of judro.toml ``[paths]`` (40 ps input transition, 5 fF on every output), prints
+the longest path and writes SDF with ``write_sdf -digits 6``. sta/sdf.tcl reads that SDF back onto
+the netlist in a fresh OpenSTA, and every cell arc must be annotated. A warning or error line from
+any of the tools fails.
+
+One IOPATH of each SDF file is held to a lookup of the library's tables. The instance is the first
+in netlist order whose input is a design input on an arc of one timing group, so its input slew is
+the port's transition. Its load is the rise or fall capacitance of the pins on its output net, by
+the output edge, plus the port load where the net is an output. The table is interpolated
+bilinearly, and each of the rise and fall delays must agree within 1%.
+
+6.7 Timed paths
+---------------
+
+``judro paths`` plays back OpenSTA's longest path of each design at the six corners of
+``[paths]`` in ngspice. ss_n40C_1v60 is not among them, because abc maps onto no library of two
+cell kinds, and ff_n40C_1v95 has no library. Both stand in signoff/pending.
+
+The steps for one design and corner are:
+
+1. OpenSTA reports the longest path (graph-based, with every pin's worst slew).
+2. Every vector of the other inputs is tried, counted up from all low, in a logic simulation of
+   the mapped netlist with the cells' Liberty functions. The first vector under which the start's
+   edge moves every path net the way the report gives, while every side input of every path cell
+   stays still, is taken. A path that no vector sensitises fails.
+3. OpenSTA times the same path again with the other inputs set by ``set_case_analysis``, the side
+   arcs of the path's cells disabled, and every path pin named with its edge. The retimed path
+   must run through the same pins with the same edges.
+4. The mapped netlist is built as a deck (decks/path.spice) with every cell as its extracted
+   subcircuit, the start driven by the straight ramp that the port's transition implies, the
+   other inputs at their levels and 5 fF on every output. Every path net must cross 50% of the
+   supply once, the way the report gives, and never back. The arrival is the time from the
+   start's 50% crossing to the end's.
+
+The run stops three OpenSTA arrivals after the ramp, and doubles at most three times while the
+end has not switched. The time step is 2 ps. Corners of one model section with the same mapped
+netlist share one libngspice session.
+
+Step 3 is needed because OpenSTA's graph-based analysis gives every pin the slowest slew of all
+arcs into it, whatever arc the path takes. At tt_n40C_1v20 an o21ai_2 on the adder's carry path
+switches through B1, whose own output transition is 0.29 ns, but its pin takes the 0.80 ns of the
+A1 and A2 arcs through two series pfets. The next nand2_1 then reads 484 ps against 244 ps at its
+own slew and 271 ps in ngspice, and the whole path reads 5343 ps against 4669 ps (+14.4%). The
+path-based arrival of step 3 reads 4668 ps. Both arrivals are reported, and the bound of 10% holds
+the path-based one (section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - path
+     - ngspice
+     - OpenSTA
+     - error
+     - graph-based
+     - error
+   * - parity8
+     - tt_025C_1v80
+     - d[4] fall to p rise, 5 cells
+     - 445.6 ps
+     - 444.0 ps
+     - -0.36%
+     - 448.3 ps
+     - +0.60%
+   * - parity8
+     - tt_025C_1v50
+     - d[1] fall to p rise, 5 cells
+     - 605.3 ps
+     - 568.5 ps
+     - -6.09%
+     - 568.9 ps
+     - -6.02%
+   * - adder4
+     - tt_025C_1v80
+     - b[0] rise to s[3] rise, 9 cells
+     - 756.6 ps
+     - 766.8 ps
+     - +1.34%
+     - 778.6 ps
+     - +2.90%
+   * - adder4
+     - tt_n40C_1v20
+     - b[0] rise to s[3] fall, 11 cells
+     - 4669.2 ps
+     - 4668.2 ps
+     - -0.02%
+     - 5343.3 ps
+     - +14.44%
+
+The table gives four of the twelve paths, from ``judro paths`` at 0f2dfc6. reports/liberty.md
+holds all of them with the runs that made them.
 
 7. Limits
 =========
@@ -364,6 +515,12 @@ Each written library's median error against the kit's tables must be at most 10%
 2 ps at a grid point and between points (``arcs``). These are accuracy gates as well. The
 project's own bounds are 2% for the output transition at max_capacitance, 2% for one leakage
 state and 5% for the internal energy of one arc, each against a second run.
+
+The arrival of each timed path in OpenSTA, timed under its sensitising vector, must agree with
+ngspice within 10%, the specification's bound over whole timed paths, at every corner of
+``[paths]``. signoff holds the worst over the corners as ``paths_DESIGN_error``, with
+``paths_DESIGN_corners`` at least the six corners, and this is an accuracy gate. One IOPATH of
+each SDF file must agree with the lookup of section 6.6 within 1% (``paths_DESIGN_sdf``).
 
 8. Cache
 ========
@@ -456,6 +613,20 @@ hold are checked the same way.
    * - pin capacitance
      - signoff's charge over swing (``arcs``)
      - a factor of 1.35
+   * - timed-path arrival
+     - the same path in ngspice on the extracted cells under its sensitising vector
+       (signoff ``paths_DESIGN_error``), and synthetic waveforms of known crossings
+       (test_paths.py)
+     - 10%, and exact
+   * - SDF IOPATH
+     - a bilinear lookup of the tables at the instance's slew and load, off the grid in both axes
+       and in the last interval (test_sdf.py), and one IOPATH of every design and corner
+       (``paths_DESIGN_sdf``)
+     - 1%
+   * - library delay of a ring stage (reports/liberty.md)
+     - a hand solution of the slew fixed point and the lookup on a table made for it
+       (test_libreport.py)
+     - 1e-9
    * - ramp span, edge figures and side-state choice
      - a ramp's 20% to 80% span against its closed form, synthetic edges of known delay, transition and charge,
        and unequal delays in both orders (test_arcs.py, test_liberty.py)

@@ -509,6 +509,7 @@ def command_paths(arguments):
     libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
     default = os.environ.get("SIGNOFF_DIR") or config.root / "build" / "paths"
     folder = Path(arguments.folder or default).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
     # Under signoff its own model header and its netlist of the bench's cell

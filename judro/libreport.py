@@ -147,6 +147,8 @@ def path_rows(files):
             found = json.loads(Path(path).read_text())
         except (OSError, ValueError) as error:
             raise ReportError(f"{path}: {error}") from None
+        if not isinstance(found, dict) or not isinstance(found.get("rows"), list):
+            raise ReportError(f"{path}: no list of rows")
         if found.get("failed"):
             raise ReportError(f"{path}: {len(found['failed'])} paths failed")
         rows += found["rows"]

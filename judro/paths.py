@@ -21,6 +21,10 @@ TEMPLATE = "decks/path.spice"
 # Flat time before the start input's edge
 START_S = 50e-12
 
+# Sensitisation tries every vector of the other inputs, so it is held to
+# designs of few inputs.
+MAX_INPUTS = 16
+
 
 class PathError(Exception):
     pass
@@ -406,6 +410,8 @@ def sensitise(logic, path):
     if path.start not in netlist.inputs:
         raise PathError(f"the path starts at {path.start}, which is not an input bit")
     others = [bit for bit in netlist.inputs if bit != path.start]
+    if len(others) >= MAX_INPUTS:
+        raise PathError(f"{len(others)} other inputs, more than the {MAX_INPUTS - 1} whose vectors are tried")
     reasons = {}
     for levels in itertools.product((0, 1), repeat=len(others)):
         vector = dict(zip(others, levels))

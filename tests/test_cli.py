@@ -88,3 +88,31 @@ def test_libcheck_of_a_missing_library_fails(tmp_path, capsys):
 def test_histograms_of_a_missing_run_fail(tmp_path, capsys):
     assert cli.main(["--root", str(ROOT), "histograms", "--run", str(tmp_path)]) == 1
     assert "judro histograms" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, flagged", [("tt_150C_1v80", True), ("tt_085C_1v80", False)])
+def test_liberty_log_flags_a_corner_outside_the_models(config, name, flagged):
+    corner = config.corner(name)
+    heading = report.liberty_table(corner, [], "x.lib", config.flag(corner.temp)).splitlines()[0]
+    assert ("extrapolated, outside the models' -40 C to 125 C" in heading) is flagged
+
+
+def test_paths_without_a_library_fail(tmp_path, capsys):
+    arguments = ["--root", str(ROOT), "paths", "--design", "parity8", "--corner", "tt_150C_1v80",
+                 "--libraries", str(tmp_path), "--folder", str(tmp_path / "work")]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert "FAILED parity8 at tt_150C_1v80 (extrapolated" in error and "not found" in error
+
+
+def test_paths_of_an_unknown_design_or_corner_fail(tmp_path, capsys):
+    assert cli.main(["--root", str(ROOT), "paths", "--design", "nokit8", "--folder", str(tmp_path)]) == 2
+    assert cli.main(["--root", str(ROOT), "paths", "--corner", "ss_n40C_1v60", "--folder", str(tmp_path)]) == 2
+    assert "not in [paths] corners" in capsys.readouterr().err
+
+
+def test_libreport_of_a_missing_run_fails(tmp_path, capsys):
+    assert cli.main(["--root", str(ROOT), "libreport", "--signoff", str(tmp_path),
+                     "--report", str(tmp_path / "liberty.md")]) == 1
+    assert "judro libreport" in capsys.readouterr().err
+    assert not (tmp_path / "liberty.md").exists()

@@ -150,3 +150,58 @@ def test_left_out_cells_stand_in_the_pending_list():
         cell, _, corner = key.rpartition("/")
         row = f"judro:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
         assert row in rows, key
+
+
+# ----------------------------------------------------------------------------
+# Timed path settings
+# ----------------------------------------------------------------------------
+
+def in_paths(old, new):
+    """A change made inside [paths] only, since [liberty] holds keys of the
+    same names."""
+    def change(text):
+        head, tail = text.split("\n[paths]\n")
+        assert tail.count(old) == 1
+        return f"{head}\n[paths]\n{tail.replace(old, new)}"
+    return change
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("bound_pct          = 10", "bound_pct          = -10", r"\[paths\]: bound_pct must be a positive number"),
+    ('designs            = ["parity8", "adder4"]', "designs            = []",
+     r"\[paths\]: designs takes the names of designs/NAME\.v"),
+    ('corners            = ["tt_025C_1v80",', 'corners            = ["tt_025C_1v70",',
+     r"\[paths\]: corner tt_025C_1v70 is not a \[liberty\] corner"),
+    ('corners            = ["tt_025C_1v80",', 'corners            = ["ff_n40C_1v95",',
+     r"\[paths\]: corner ff_n40C_1v95 has no library \(every cell"),
+    ("settle_doublings   = 3", "settle_doublings   = -1",
+     r"\[paths\]: settle_doublings must be an integer of 0 or more"),
+])
+def test_garbled_paths_settings_fail(tmp_path, old, new, message):
+    with pytest.raises(config_module.ConfigError, match=message):
+        config_module.load(copy_config(tmp_path, in_paths(old, new)))
+
+
+def test_missing_paths_section_fails(tmp_path):
+    root = copy_config(tmp_path, lambda text: text[:text.index("\n[paths]\n")] + "\n")
+    with pytest.raises(config_module.ConfigError, match="judro.toml: missing key 'paths'"):
+        config_module.load(root)
+
+
+def paths_specs(suffix):
+    signoff = tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())
+    found = [spec for spec in signoff["spec"]
+             if spec["name"].startswith("paths_") and spec["name"].endswith(f"_{suffix}")]
+    designs = config_module.load(ROOT).paths.designs
+    assert {spec["name"] for spec in found} == {f"paths_{design}_{suffix}" for design in designs}
+    return found
+
+
+def test_paths_bounds_equal_the_signoff_specs():
+    setting = config_module.load(ROOT).paths
+    for spec in paths_specs("error"):
+        assert spec["max"] == setting.bound_pct, spec["name"]
+    for spec in paths_specs("sdf"):
+        assert spec["max"] == setting.sdf_bound_pct, spec["name"]
+    for spec in paths_specs("corners"):
+        assert spec["min"] == len(setting.corners), spec["name"]

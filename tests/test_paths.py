@@ -426,3 +426,11 @@ def test_net_before_the_start_fails():
     middle = ramp(50.5e-12, 90.5e-12, False)
     with pytest.raises(MeasureError, match="switches before the net that drives it"):
         paths.path_arrival(TIME, start, [middle], VDD, "rise", ["fall"], NAMES[:2])
+
+
+def test_sensitisation_of_too_many_inputs_fails():
+    bits = [f"d[{k}]" for k in range(paths.MAX_INPUTS + 1)]
+    netlist = paths.Netlist("wide", bits, ["y"], [paths.Instance("inv", "_0_", {"A": bits[0], "Y": "y"})])
+    path = paths.TimedPath(bits[0], "rise", "y", "fall", (), 0.1)
+    with pytest.raises(PathError, match="other inputs, more than"):
+        paths.sensitise(paths.Logic(netlist, {"inv": "!A"}), path)

@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------------
+# test_libreport.py  Ring stages, signoff readers and path rows
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from judro import config as config_module
+from judro import libreport, sdf
+from judro.libreport import ReportError
+from judro.sdf import SdfError
+
+ROOT    = Path(__file__).resolve().parents[1]
+INV     = "sky130_fd_sc_hd__inv_4"
+XNOR    = "sky130_fd_sc_hd__xnor2_1"
+TT      = "tt_025C_1v80"
+SS      = "ss_n40C_1v60"
+FF      = "ff_n40C_1v95"
+
+# Table axes in ns and pF
+SLEWS   = (0.01, 0.1, 0.5, 2.0)
+LOADS   = (0.001, 0.01, 0.1)
+
+# Tables of the ring inverter in ns, with the slew s in ns and the load c in
+# pF. A bilinear lookup gives these planes exactly between the grid points.
+LINEAR = {
+    "cell_rise":       lambda s, c: 0.03 + 0.4 * s + 8 * c,
+    "cell_fall":       lambda s, c: 0.02 + 0.3 * s + 6 * c,
+    "rise_transition": lambda s, c: 0.02 + 0.5 * s + 10 * c,
+    "fall_transition": lambda s, c: 0.01 + 0.25 * s + 5 * c,
+}
+DOUBLED = {kind: (lambda s, c, function=function: 2 * function(s, c)) for kind, function in LINEAR.items()}
+
+# Hand solution of the ring inverter, whose pin A loads its driver with 4 fF
+# on a rising edge and 2 fF on a falling one. At those loads
+#   rise_transition = 0.02 + 0.5 s + 10 * 0.004 = 0.06 + 0.5 s
+#   fall_transition = 0.01 + 0.25 s + 5 * 0.002 = 0.02 + 0.25 s
+# and a rising output follows a falling input, so the settled slews solve
+#   r = 0.06 + 0.5 f,  f = 0.02 + 0.25 r   ->   r = 0.07 / 0.875 = 0.08,  f = 0.04
+#   cell_rise at (0.04 ns, 4 fF) = 0.03 + 0.016 + 0.032 = 0.078
+#   cell_fall at (0.08 ns, 2 fF) = 0.02 + 0.024 + 0.012 = 0.056
+#   mean = (0.078 + 0.056) / 2 = 0.067
+STAGE = {
+    "slew":  {"rise": 0.08e-9, "fall": 0.04e-9},
+    "load":  {"rise": 4e-15, "fall": 2e-15},
+    "rise":  0.078e-9,
+    "fall":  0.056e-9,
+    "delay": 0.067e-9,
+}
+
+# A transition of twice the slew runs out of the table, one that adds 10 ps
+# to the slew drifts for every step, and one that swings about an unstable
+# fixed point at 0.2 ns settles into a cycle between 0.1 and 0.3 ns.
+RUNAWAY = {"rise_transition": lambda s, c: 0.01 + 2 * s, "fall_transition": lambda s, c: 0.01 + 2 * s}
+DRIFT   = {"rise_transition": lambda s, c: s + 0.01, "fall_transition": lambda s, c: s + 0.01}
+SWING   = {"rise_transition": lambda s, c: min(max(0.6 - 2 * s, 0.1), 0.3),
+           "fall_transition": lambda s, c: s}
+SWING_SLEWS = (0.01, 0.15, 0.25, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# Library text
+# ----------------------------------------------------------------------------
+
+HEADER = """library (libreport_ring) {
+    delay_model              : table_lookup;
+    time_unit                : "1ns";
+    voltage_unit             : "1V";
+    current_unit             : "1mA";
+    leakage_power_unit       : "1nW";
+    pulling_resistance_unit  : "1kohm";
+    capacitive_load_unit (1, pf);
+    nom_voltage              : 1.8;
+    nom_temperature          : 25.0;
+
+    lu_table_template (ring_template) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.1, 0.5, 2.0");
+        index_2 ("0.001, 0.01, 0.1");
+    }
+"""
+
+
+def _row(values):
+    return ", ".join(f"{value:.9g}" for value in values)
+
+
+def timing(pin, tables=None, sense="negative_unate", when=None, slews=SLEWS):
+    lines = ["            timing () {",
+             f'                related_pin  : "{pin}";',
+             f"                timing_sense : {sense};"]
+    if when:
+        lines.append(f'                when         : "{when}";')
+    for kind, function in (tables or {}).items():
+        rows = ", ".join(f'"{_row(function(slew, load) for load in LOADS)}"' for slew in slews)
+        lines += [f"                {kind} (ring_template) {{",
+                  f'                    index_1 ("{_row(slews)}");',
+                  f'                    index_2 ("{_row(LOADS)}");',
+                  f"                    values ({rows});",
+                  "                }"]
+    return "\n".join(lines + ["            }"])
+
+
+def cell(name, inputs, timings):
+    lines = [f'    cell ("{name}") {{']
+    for pin in inputs:
+        lines += [f"        pin ({pin}) {{",
+                  "            direction        : input;",
+                  "            capacitance      : 0.003;",
+                  "            rise_capacitance : 0.004;",
+                  "            fall_capacitance : 0.002;",
+                  "        }"]
+    lines += ["        pin (Y) {", "            direction : output;", *timings, "        }", "    }"]
+    return "\n".join(lines)
+
+
+def write_library(path, cells):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + "\n" + "\n\n".join(cells) + "\n}\n")
+    return path
+
+
+def xnor(name):
+    return cell(name, ("A", "B"), [timing("A", DOUBLED, "positive_unate", "B"),
+                                   timing("A", LINEAR, "negative_unate", "!B"),
+                                   timing("B", None, "non_unate")])
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    """The ring library with every cell of these tests."""
+    path = tmp_path_factory.mktemp("ring") / "libreport_ring.lib"
+    write_library(path, [
+        cell("ring_inv", ("A",), [timing("A", LINEAR)]),
+        xnor("ring_xnor"),
+        cell("ring_gap", ("A", "B", "C"), [timing("A", None, "positive_unate", "B&C"),
+                                           timing("A", None, "negative_unate", "!B&C")]),
+        cell("ring_blind", ("A", "B"), [timing("A", None, "positive_unate"),
+                                        timing("A", None, "negative_unate")]),
+        cell("ring_runaway", ("A",), [timing("A", RUNAWAY)]),
+        cell("ring_drift", ("A",), [timing("A", DRIFT)]),
+        cell("ring_swing", ("A",), [timing("A", SWING, slews=SWING_SLEWS)]),
+    ])
+    return sdf.Tables(path)
+
+
+def check_stage(found):
+    for edge in ("rise", "fall"):
+        assert found["slew"][edge] == pytest.approx(STAGE["slew"][edge], rel=1e-6), edge
+        assert found["load"][edge] == pytest.approx(STAGE["load"][edge], rel=1e-12), edge
+        assert found[edge] == pytest.approx(STAGE[edge], rel=1e-6), edge
+    assert found["delay"] == pytest.approx(STAGE["delay"], rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Ring stage
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start_slew", [20e-12, 0.1e-9, 1.5e-9])
+def test_ring_stage_by_hand(tables, start_slew):
+    check_stage(libreport.ring_stage(tables, "ring_inv", "A", None, start_slew))
+
+
+def test_ring_stage_of_one_sense(tables):
+    check_stage(libreport.ring_stage(tables, "ring_xnor", "A", "negative_unate", 0.1e-9))
+    other = libreport.ring_stage(tables, "ring_xnor", "A", "positive_unate", 0.1e-9)
+    assert other["delay"] > 2 * STAGE["delay"]
+
+
+def test_ring_stage_of_two_groups_needs_a_sense(tables):
+    with pytest.raises(SdfError, match="ring_xnor A -> Y has 2 timing groups, not one"):
+        libreport.ring_stage(tables, "ring_xnor", "A", None, 0.1e-9)
+
+
+def test_runaway_slew_leaves_the_table(tables):
+    # 0.1 -> 0.21 -> 0.43 -> 0.87 -> 1.75 -> 3.51 ns, and 3.51 ns lies past
+    # the last slew of 2 ns.
+    with pytest.raises(SdfError, match=r"fall_transition: \(3\.51, 0\.002\) lies outside the table"):
+        libreport.ring_stage(tables, "ring_runaway", "A", None, 0.1e-9)
+
+
+@pytest.mark.parametrize("name", ["ring_drift", "ring_swing"])
+def test_unsettled_slew_stops_at_the_step_limit(tables, name):
+    steps = libreport.FIXED_POINT_STEPS
+    with pytest.raises(ReportError, match=f"{name} A: the ring slew did not settle in {steps} steps"):
+        libreport.ring_stage(tables, name, "A", None, 0.1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Sense under the side levels
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("high, low, sense", [([], ["B"], "negative_unate"), (["B"], [], "positive_unate")])
+def test_ring_sense_follows_the_side_level(tables, high, low, sense):
+    assert libreport._ring_sense(tables, "ring_xnor", "A", high, low) == sense
+
+
+@pytest.mark.parametrize("name, high, low", [("ring_gap", ["B"], ["C"]), ("ring_gap", [], ["B", "C"]),
+                                             ("ring_blind", [], ["B"])])
+def test_ring_sense_without_a_holding_when_fails(tables, name, high, low):
+    with pytest.raises(ReportError, match=f"{name} A: no timing group's when holds"):
+        libreport._ring_sense(tables, name, "A", high, low)
+
+
+def test_ring_sense_of_a_unate_pin_is_none(tables):
+    assert libreport._ring_sense(tables, "ring_inv", "A", [], []) is None
+    assert libreport._ring_sense(tables, "ring_xnor", "B", [], ["A"]) is None
+
+
+# ----------------------------------------------------------------------------
+# Ring ties
+# ----------------------------------------------------------------------------
+
+def ring_result(corner, cell_name, **extra):
+    found = config_module.load(ROOT).corner(corner)
+    return {"section": found.section, "vdd": found.vdd, "temp": found.temp, "cell": cell_name, **extra}
+
+
+def test_ring_ties_read_the_written_or_the_full_library(tmp_path):
+    config = config_module.load(ROOT)
+    name = {corner: config.liberty.library_name(config.library, corner) for corner in (TT, SS, FF)}
+    write_library(tmp_path / f"{name[TT]}.lib", [cell(INV, ("A",), [timing("A", LINEAR)]), xnor(XNOR)])
+    write_library(tmp_path / f"{name[SS]}.lib", [xnor(XNOR)])
+    write_library(tmp_path / "full" / f"{name[SS]}.lib", [cell(INV, ("A",), [timing("A", LINEAR)])])
+    results = [ring_result(TT, INV, d_stage=70e-12),
+               ring_result(TT, XNOR, d_stage=60e-12),
+               ring_result(SS, INV, d_stage=50e-12),
+               ring_result(FF, INV, failed="MeasureError: no edge"),
+               ring_result(FF, XNOR, d_stage=40e-12)]
+
+    rows = libreport.ring_ties(config, results, tmp_path)
+    assert [(row["corner"], row["cell"], row["library"]) for row in rows] == [
+        (TT, INV, "written"), (TT, XNOR, "written"), (SS, INV, "full, left out"),
+        (FF, INV, "full, left out"), (FF, XNOR, "full, left out")]
+    for row, d_stage in zip(rows[:3], (70e-12, 60e-12, 50e-12)):
+        assert row["pin"] == "A"
+        assert row["d_stage"] == d_stage
+        assert row["library_delay"] == pytest.approx(STAGE["delay"], rel=1e-6)
+        assert row["difference"] == pytest.approx((STAGE["delay"] - d_stage) / d_stage, rel=1e-5)
+        check_stage(row["stage"])
+    assert rows[3]["failed"] == "MeasureError: no edge"
+    assert "No such file" in rows[4]["failed"] and f"{name[FF]}.lib" in rows[4]["failed"]
+
+
+# ----------------------------------------------------------------------------
+# Worst arcs
+# ----------------------------------------------------------------------------
+
+def arc(corner, kind, edge, table_ps, ngspice_ps, between=False, cell_name=INV):
+    name = f"{cell_name}/{corner}/{kind}/A-Y/{edge}" + ("/between" if between else "")
+    return {"name": name, "status": "pass", "table_ps": table_ps, "ngspice_ps": ngspice_ps}
+
+
+def write_report(folder, checks):
+    path = folder / "report.json"
+    path.write_text(json.dumps({"version": "1.6c", "name": "judro", "checks": checks}, indent=1))
+    return path
+
+
+# Arc items at two corners. At tt the worst error is -5% at a grid point and
+# -9% between points, and the xnor2_1 table lies inside its ngspice span.
+ARCS = [
+    arc(TT, "delay", "rise", 102.0, [100.0]),
+    arc(TT, "slew", "fall", 95.0, [100.0]),
+    arc(TT, "delay", "fall", 104.0, [100.0]),
+    arc(TT, "delay", "rise", 108.0, [100.0], between=True),
+    arc(TT, "slew", "rise", 91.0, [100.0], between=True),
+    arc(TT, "delay", "fall", 150.0, [140.0, 160.0], between=True, cell_name=XNOR),
+    arc(SS, "delay", "rise", 97.0, [100.0]),
+    {"name": f"{INV}/{TT}/leakage/mean", "status": "pass", "text": "5.8 pW"},
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arcs_keep_the_largest_error_apart(tmp_path, order):
+    path = write_report(tmp_path, {"arcs": {"status": "pass", "items": ARCS[::order]}})
+    worst = libreport.worst_arcs(path)
+    assert set(worst) == {(TT, "grid"), (TT, "between"), (SS, "grid")}
+    found = {key: (item["name"], item["error_pct"]) for key, item in worst.items()}
+    assert found[TT, "grid"] == (f"{INV}/{TT}/slew/A-Y/fall", pytest.approx(-5.0))
+    assert found[TT, "between"] == (f"{INV}/{TT}/slew/A-Y/rise/between", pytest.approx(-9.0))
+    assert found[SS, "grid"] == (f"{INV}/{SS}/delay/A-Y/rise", pytest.approx(-3.0))
+
+
+def test_worst_arcs_of_equal_errors_keep_the_first(tmp_path):
+    items = [arc(TT, "delay", "rise", 112.5, [100.0]), arc(TT, "delay", "fall", 87.5, [100.0])]
+    path = write_report(tmp_path, {"arcs": {"items": items}})
+    assert libreport.worst_arcs(path)[TT, "grid"]["name"].endswith("/delay/A-Y/rise")
+
+
+def test_worst_arcs_of_a_missing_report_fail(tmp_path):
+    with pytest.raises(ReportError, match="report.json: no such file"):
+        libreport.worst_arcs(tmp_path / "report.json")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"checks": {"arcs": {"items": [', r"report\.json: Expecting value"),
+    (json.dumps({"checks": {"reference": {"figures": {}}}}), r"report\.json: no arcs check with items"),
+    (json.dumps({"checks": {"arcs": {"items": ARCS[-1:]}}}), r"report\.json: the arcs check holds no delay"),
+    (json.dumps({"checks": {"arcs": {"items": [dict(ARCS[0], table_ps="102")]}}}), r"table_ps '102' is not a number"),
+])
+def test_worst_arcs_of_a_garbled_report_fail(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        libreport.worst_arcs(path)
+
+
+# ----------------------------------------------------------------------------
+# Kit medians
+# ----------------------------------------------------------------------------
+
+def test_kit_medians_of_each_shipped_corner(tmp_path):
+    figures = {f"kit_median_error_{TT}_pct": 4.21,
+               f"kit_median_error_{SS}_pct": "7.5",
+               f"kit_entries_{TT}": 1728,
+               f"kit_median_error_{TT}_count": 3,
+               f"kit_median_error_{FF}_pct_max": 27.44,
+               "worst_kit_error_pct": 40.0}
+    path = write_report(tmp_path, {"reference": {"status": "pass", "figures": figures}})
+    assert libreport.kit_medians(path) == {TT: 4.21, SS: 7.5}
+
+
+def test_kit_medians_of_no_figure_is_empty(tmp_path):
+    path = write_report(tmp_path, {"reference": {"status": "pass", "figures": {}}})
+    assert libreport.kit_medians(path) == {}
+
+
+@pytest.mark.parametrize("checks", [{"arcs": {"items": ARCS}}, {"reference": {"status": "pass"}}, [], None])
+def test_kit_medians_without_a_reference_check_fail(tmp_path, checks):
+    path = write_report(tmp_path, checks)
+    with pytest.raises(ReportError, match=r"report\.json: no reference check"):
+        libreport.kit_medians(path)
+
+
+# ----------------------------------------------------------------------------
+# Path rows
+# ----------------------------------------------------------------------------
+
+def path_row(design, corner, error_pct):
+    return {"design": design, "corner": corner, "flag": "", "start": "a[0] rise", "end": "y fall", "cells": 4,
+            "spice_ps": 200.0, "sta_ps": 200.0 * (1 + error_pct / 100), "error_pct": error_pct}
+
+
+def write_paths(path, rows, failed=()):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"rows": rows, "failed": list(failed), "seconds": 12.0}, indent=1) + "\n")
+    return path
+
+
+def test_path_rows_of_two_files_in_order(tmp_path):
+    parity = [path_row("parity8", TT, 2.5), path_row("parity8", "tt_100C_1v80", -1.0)]
+    adder = [path_row("adder4", TT, 4.0)]
+    files = [write_paths(tmp_path / "paths_parity8" / "paths.json", parity),
+             write_paths(tmp_path / "paths_adder4" / "paths.json", adder)]
+    assert libreport.path_rows(files) == parity + adder
+    assert libreport.path_rows([str(path) for path in files[::-1]]) == adder + parity
+
+
+def test_path_rows_with_a_failed_path_fail(tmp_path):
+    failed = [{"design": "adder4", "corner": "tt_150C_1v80", "reason": "MeasureError: y did not switch"}]
+    files = [write_paths(tmp_path / "parity8.json", [path_row("parity8", TT, 2.5)]),
+             write_paths(tmp_path / "adder4.json", [path_row("adder4", TT, 4.0)], failed)]
+    with pytest.raises(ReportError, match=r"adder4\.json: 1 paths failed"):
+        libreport.path_rows(files)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, r"missing\.json: \[Errno 2\] No such file"),
+    ('{"rows": [', r"missing\.json: Expecting value"),
+])
+def test_path_rows_of_an_unreadable_file_fail(tmp_path, text, message):
+    good = write_paths(tmp_path / "parity8.json", [path_row("parity8", TT, 2.5)])
+    path = tmp_path / "missing.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        libreport.path_rows([good, path])
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_path_rows_of_no_row_fail(tmp_path, count):
+    files = [write_paths(tmp_path / f"paths_{k}.json", []) for k in range(count)]
+    with pytest.raises(ReportError, match="no timed path was found"):
+        libreport.path_rows(files)
+
+
+def test_path_rows_of_a_file_without_rows_fail(tmp_path):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps({"failed": [], "seconds": 1.0}))
+    with pytest.raises(ReportError, match=r"paths\.json"):
+        libreport.path_rows([path])

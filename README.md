@@ -44,22 +44,28 @@ tensor-product cubic on every second grid point, and holds the ring and the fit 
 chain at the points the fit did not use. It also gives each cell's temperature-inversion supply,
 where the slope of delay against temperature changes sign.
 
-`judro liberty` writes NLDM Liberty of the six cells at tt_025C_1v80, tt_100C_1v80,
-ss_n40C_1v60 and ff_n40C_1v95 from single-stage runs of each cell, one session per cell and
-corner. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
+`judro liberty` writes NLDM Liberty of the six cells at the four shipped corners tt_025C_1v80,
+tt_100C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and at four points that the kit does not ship,
+tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and tt_150C_1v80, from single-stage runs of each cell, one
+session per cell and corner. 150 C lies outside the models' range, so its library carries a
+comment that says so, and every line that names it is marked as an extrapolation. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
 arc's tables take the slowest side state at every point, a non-unate input gets one timing group
 per sense with its `when`, and each cell's load axis ends at its own max_capacitance, the load at
 which the output transition reaches 1.5 ns at the slowest input slew. The header's units,
 thresholds and driver model are read from the kit's tt_025C_1v80 library, and nothing else. A
 cell whose median error against the kit's tables passes 10% is left out of that corner's library
 and listed in signoff/pending with its median. Yosys maps an 8-bit parity tree and a 4-bit ripple
-adder (designs/) onto each library, and OpenSTA times them.
+adder (designs/) onto each library, and OpenSTA times them and writes SDF, which a fresh OpenSTA
+reads back. `judro paths` plays OpenSTA's longest path of each design back in ngspice on the
+extracted cells at six corners, with the other inputs at a vector that sensitises the path, and
+OpenSTA's arrival for that path must agree with ngspice within 10%.
 
 The method datasheet (doc/) describes the method, the decks and the limits, and the design review
 beside it lists the faults found in the plan and what covers each. The ring report (reports/)
 holds the figures of every ring and of the pair at the three corners, the tracking report beside
-it holds the full sweep, and the kit-error report gives the medians and histograms of every cell
-and corner against the kit's tables. liberty/ holds the written libraries as generated samples.
+it holds the full sweep, the kit-error report gives the medians and histograms of every cell
+and corner against the kit's tables, and the Liberty report gives every corner's cells, arc
+errors and timed paths, with each ring beside the library's delay of the same stage. liberty/ holds the written libraries as generated samples.
 
 ## 2. Set-up and use
 
@@ -68,13 +74,14 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: `judro liberty`, the libraries of the four corners in build/liberty/ |
-| `make test` | unit tests (with Yosys and OpenSTA on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty`, and `signoff run signoff/judro.toml`, which judges the libraries, runs the ring benches and the pair at the three ring corners and the held-out playback of the sweep's CI sample |
+| `make run` | the main job: `judro liberty`, the libraries of the eight corners in build/liberty/ |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty`, and `signoff run signoff/judro.toml`, which judges the libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample and the timed paths of both designs |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
 histograms in build/reports/), `make libcheck` (the second runs at every written corner),
-`make rings` (writes reports/rings.md at every corner), `make sweep` (the full
+`make rings` (writes reports/rings.md at every corner), `make paths` (the timed paths in
+build/paths/), `make libreport` (reports/liberty.md from a whole signoff run and the ring benches), `make sweep` (the full
 sweep, writing reports/tracking.md and PNG heat maps in build/reports/), `make benchmark` (the
 full sweep timed from an empty cache and again from its cache) and `make signoff`.
 Results are cached in build/cache/ under the SHA-256 of the resolved deck text and the commands
@@ -90,13 +97,14 @@ The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A.
 | ngspice 45 with libngspice | every simulation, through InSpice 1.7 in shared mode |
 | signoff | sign-off of the libraries and benches |
 | Yosys 0.69 | mapping of designs/ onto each written library (sta/map.tcl) |
-| OpenSTA 3.1 | path reports on the mapped designs (sta/report.tcl) |
+| OpenSTA 3.1 | path reports and SDF of the mapped designs (sta/paths.tcl, sta/sdf.tcl) |
 | Python 3.12 or later | the judro package, with numpy, scipy, matplotlib and pytest |
 
 `signoff` is a tool that the project needs, and it is the project's sign-off. It reads
 signoff/judro.toml, reads the written libraries and compares them with fresh ngspice runs and
 with the kit's tables, runs Judro's ring code as its benches at each ring corner, runs the
-held-out playback once on the tt section, and holds the figures to their limits. Only SIGNOFF PASS is signed off.
+held-out playback once on the tt section, runs the timed paths of both designs, and holds the
+figures to their limits. Only SIGNOFF PASS is signed off.
 Every part of the specification that is not built yet, and every figure not met yet, is listed in
 signoff/pending with its reason, and CI prints that list.
 
