@@ -6,7 +6,7 @@ import json
 import re
 from pathlib import Path
 
-from judro import extract, histograms, rings
+from judro import extract, histograms, report, rings
 from judro import sdf as sdf_module
 
 # The slew of a ring stage is found where the library's own output
@@ -213,14 +213,7 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines):
               f"is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within "
               f"{config.paths.bound_pct:g}% for the first figure. The SDF lookup compares one IOPATH of the "
               "written SDF with the tables at that instance's slew and load.", "",
-              "| design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error "
-              "| SDF lookup |",
-              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
-    for row in paths:
-        label = row["corner"] + (f" ({row['flag']})" if row["flag"] else "")
-        lines.append(f"| {row['design']} | {label} | {row['start']} | {row['end']} | {row['cells']} | "
-                     f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
-                     f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['sdf_error_pct']:.3f}% |")
+              report.paths_table(paths)]
 
     lines += ["", "## 3. Rings against the tables", "",
               "Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives "

@@ -106,7 +106,7 @@ def test_paths_without_a_library_fail(tmp_path, capsys):
 
 
 def test_paths_of_an_unknown_design_or_corner_fail(tmp_path, capsys):
-    assert cli.main(["--root", str(ROOT), "paths", "--design", "nokit8", "--folder", str(tmp_path)]) == 2
+    assert cli.main(["--root", str(ROOT), "paths", "--design", "nokit", "--folder", str(tmp_path)]) == 2
     assert cli.main(["--root", str(ROOT), "paths", "--corner", "ss_n40C_1v60", "--folder", str(tmp_path)]) == 2
     assert "not in [paths] corners" in capsys.readouterr().err
 
