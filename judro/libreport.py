@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -132,11 +133,17 @@ def kit_medians(report_path):
         figures = report["checks"]["reference"]["figures"]
     except (KeyError, TypeError):
         raise ReportError(f"{report_path}: no reference check") from None
+    if not isinstance(figures, dict):
+        raise ReportError(f"{report_path}: the reference figures are not a table")
     found = {}
-    for name, value in figures.items():
-        match = re.match(r"kit_median_error_(.+)_pct$", name)
-        if match:
-            found[match.group(1)] = float(value)
+    for name, figure in figures.items():
+        match = re.match(r"kit_median_error_(.+)_(?:extracted|plain)_pct$", name)
+        if not match:
+            continue
+        value = figure.get("value") if isinstance(figure, dict) else None
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ReportError(f"{report_path}: {name} has no numeric value")
+        found[match.group(1)] = float(value)
     return found
 
 

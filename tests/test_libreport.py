@@ -313,15 +313,27 @@ def test_worst_arcs_of_a_garbled_report_fail(tmp_path, text, message):
 # Kit medians
 # ----------------------------------------------------------------------------
 
+def figure(value):
+    return {"value": value, "recorded": False, "scale": None}
+
+
 def test_kit_medians_of_each_shipped_corner(tmp_path):
-    figures = {f"kit_median_error_{TT}_pct": 4.21,
-               f"kit_median_error_{SS}_pct": "7.5",
-               f"kit_entries_{TT}": 1728,
-               f"kit_median_error_{TT}_count": 3,
-               f"kit_median_error_{FF}_pct_max": 27.44,
-               "worst_kit_error_pct": 40.0}
+    figures = {f"kit_median_error_{TT}_extracted_pct": figure(4.21),
+               f"kit_median_error_{SS}_plain_pct": figure(7.5),
+               f"kit_entries_{TT}": figure(1728),
+               f"kit_median_error_{TT}_count": figure(3),
+               f"kit_median_error_{FF}_extracted_pct_max": figure(27.44),
+               "worst_kit_error_pct": figure(40.0)}
     path = write_report(tmp_path, {"reference": {"status": "pass", "figures": figures}})
     assert libreport.kit_medians(path) == {TT: 4.21, SS: 7.5}
+
+
+@pytest.mark.parametrize("value", [None, "7.5", float("nan"), {"value": 1.0}])
+def test_kit_median_without_a_number_fails(tmp_path, value):
+    figures = {f"kit_median_error_{TT}_extracted_pct": {"value": value}}
+    path = write_report(tmp_path, {"reference": {"status": "pass", "figures": figures}})
+    with pytest.raises(ReportError, match="has no numeric value"):
+        libreport.kit_medians(path)
 
 
 def test_kit_medians_of_no_figure_is_empty(tmp_path):
