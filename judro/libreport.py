@@ -9,6 +9,7 @@ from pathlib import Path
 
 from judro import extract, histograms, report, rings
 from judro import sdf as sdf_module
+from judro.rings import OUTPUT_PIN
 
 # The slew of a ring stage is found where the library's own output
 # transition feeds back as the next stage's input slew.
@@ -77,14 +78,33 @@ def ring_ties(config, results, libraries):
             tables = sdf_module.Tables(written)
             sense = _ring_sense(tables, cell.name, switching, high, low)
             stage = ring_stage(tables, cell.name, switching, sense, config.liberty.pin_slew_s)
+            states = side_states(tables, cell.name, switching, sense)
         except (sdf_module.SdfError, ReportError, OSError) as error:
             row["failed"] = str(error)
             rows.append(row)
             continue
-        row.update(pin=switching, d_stage=result["d_stage"], library_delay=stage["delay"], stage=stage,
+        row.update(pin=switching, d_stage=result["d_stage"], library_delay=stage["delay"], stage=stage, states=states,
                    difference=(stage["delay"] - result["d_stage"]) / result["d_stage"])
         rows.append(row)
     return rows
+
+
+def side_states(tables, cell, pin, sense):
+    """Count of the side states that a timing group's table is the slowest
+    of, from the cell's function."""
+    from judro import arcs as arcs_module
+
+    output = tables.cell(cell).one("pin", OUTPUT_PIN)
+    function = output.attributes.get("function")
+    inputs = [group.arguments[0] for group in tables.cell(cell).find("pin")
+              if group.attributes.get("direction") == "input"]
+    if not function:
+        raise ReportError(f"{cell}: no function on {OUTPUT_PIN}")
+    found = [arc for arc in arcs_module.cell_arcs(arcs_module.parse_function(function), inputs)
+             if arc.pin == pin and (sense is None or arc.sense == sense)]
+    if len(found) != 1:
+        raise ReportError(f"{cell} {pin}: {len(found)} arcs, not one")
+    return len(found[0].states)
 
 
 def _ring_sense(tables, cell, pin, high, low):
@@ -226,17 +246,21 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines):
               "Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives "
               "the switching pin of a like stage, and its input slew is the transition that the library gives "
               "for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. "
-              "A cell left out of the corner's library is read from the full library of that corner.", "",
-              "| corner | cell | library | ring d_stage ps | library ps | difference | slew rise/fall ps | "
-              "load fF |",
-              "|---|---|---|---:|---:|---:|---:|---:|"]
+              "A cell left out of the corner's library is read from the full library of that corner. Where "
+              "the switching input's arc has more than one side state, the table holds the slowest of them at "
+              "every point and the ring holds the one of its configuration, so the library delay can lie above "
+              "the ring's.", "",
+              "| corner | cell | library | side states | ring d_stage ps | library ps | difference | "
+              "slew rise/fall ps | load fF |",
+              "|---|---|---|---:|---:|---:|---:|---:|---:|"]
     for row in ties:
         if "failed" in row:
-            lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | failed: {row['failed']} "
+            lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | | failed: {row['failed']} "
                          "| | | | |")
             continue
         stage = row["stage"]
-        lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | {row['d_stage'] * 1e12:.2f} | "
+        lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | {row['states']} | "
+                     f"{row['d_stage'] * 1e12:.2f} | "
                      f"{row['library_delay'] * 1e12:.2f} | {100 * row['difference']:+.2f}% | "
                      f"{stage['slew']['rise'] * 1e12:.1f}/{stage['slew']['fall'] * 1e12:.1f} | "
                      f"{stage['load']['rise'] * 1e15:.2f} |")

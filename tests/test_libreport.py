@@ -104,7 +104,8 @@ def timing(pin, tables=None, sense="negative_unate", when=None, slews=SLEWS):
     return "\n".join(lines + ["            }"])
 
 
-def cell(name, inputs, timings):
+def cell(name, inputs, timings, function=None):
+    function = function or "!(" + "&".join(inputs) + ")"
     lines = [f'    cell ("{name}") {{']
     for pin in inputs:
         lines += [f"        pin ({pin}) {{",
@@ -113,7 +114,8 @@ def cell(name, inputs, timings):
                   "            rise_capacitance : 0.004;",
                   "            fall_capacitance : 0.002;",
                   "        }"]
-    lines += ["        pin (Y) {", "            direction : output;", *timings, "        }", "    }"]
+    lines += ["        pin (Y) {", "            direction : output;", f'            function : "{function}";',
+              *timings, "        }", "    }"]
     return "\n".join(lines)
 
 
@@ -126,7 +128,7 @@ def write_library(path, cells):
 def xnor(name):
     return cell(name, ("A", "B"), [timing("A", DOUBLED, "positive_unate", "B"),
                                    timing("A", LINEAR, "negative_unate", "!B"),
-                                   timing("B", None, "non_unate")])
+                                   timing("B", None, "non_unate")], "!(A^B)")
 
 
 @pytest.fixture(scope="module")
@@ -210,6 +212,16 @@ def test_ring_sense_of_a_unate_pin_is_none(tables):
     assert libreport._ring_sense(tables, "ring_xnor", "B", [], ["A"]) is None
 
 
+def test_side_states_of_an_arc(tables, tmp_path):
+    assert libreport.side_states(tables, "ring_inv", "A", None) == 1
+    assert libreport.side_states(tables, "ring_xnor", "A", "negative_unate") == 1
+    path = write_library(tmp_path / "mux.lib", [cell("ring_mux", ("A0", "A1", "S"), [timing("A0", LINEAR)],
+                                                      "(!A0&!S) | (!A1&S)")])
+    assert libreport.side_states(sdf.Tables(path), "ring_mux", "A0", None) == 2
+    with pytest.raises(ReportError, match="ring_xnor A: 2 arcs, not one"):
+        libreport.side_states(tables, "ring_xnor", "A", None)
+
+
 # ----------------------------------------------------------------------------
 # Ring ties
 # ----------------------------------------------------------------------------
@@ -236,7 +248,7 @@ def test_ring_ties_read_the_written_or_the_full_library(tmp_path):
         (TT, INV, "written"), (TT, XNOR, "written"), (SS, INV, "full, left out"),
         (FF, INV, "full, left out"), (FF, XNOR, "full, left out")]
     for row, d_stage in zip(rows[:3], (70e-12, 60e-12, 50e-12)):
-        assert row["pin"] == "A"
+        assert row["pin"] == "A" and row["states"] == 1
         assert row["d_stage"] == d_stage
         assert row["library_delay"] == pytest.approx(STAGE["delay"], rel=1e-6)
         assert row["difference"] == pytest.approx((STAGE["delay"] - d_stage) / d_stage, rel=1e-5)
