@@ -491,8 +491,9 @@ the path-based one (section 7).
      - 5343.3 ps
      - +14.44%
 
-The table gives four of the twelve paths, from ``judro paths`` at 0f2dfc6. reports/liberty.md
-holds all of them with the runs that made them.
+The table gives four of the twelve paths, from the paths benches of ``signoff run
+signoff/judro.toml`` in CI at 0f2dfc6. reports/liberty.md holds all of them with the runs that made
+them.
 
 7. Limits
 =========

@@ -380,8 +380,7 @@ def command_liberty(arguments):
     generator = "judro liberty (judro/liberty.py, decks/arc.spice)"
 
     def where(name):
-        flag = config.flag(config.corner(name).temp)
-        return name + (f" ({flag})" if flag else "")
+        return report.corner_label(config.corner(name), config.flag)
 
     for result in failed:
         print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
@@ -429,8 +428,7 @@ def command_libcheck(arguments):
     folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
     missed = 0
     for name in names:
-        flag = config.flag(config.corner(name).temp)
-        label = name + (f" ({flag})" if flag else "")
+        label = report.corner_label(config.corner(name), config.flag)
         path = folder / f"{setting.library_name(config.library, name)}.lib"
         try:
             results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
@@ -525,10 +523,6 @@ def command_paths(arguments):
         netlists = _replacements(config, [netlist])
     started = time.monotonic()
 
-    def where(corner):
-        flag = config.flag(corner.temp)
-        return corner.name + (f" ({flag})" if flag else "")
-
     # Mapping, OpenSTA and sensitisation
     prepared, failed = [], []
     for design in designs:
@@ -589,7 +583,7 @@ def command_paths(arguments):
 
     print(report.paths_table(rows))
     for design, corner, reason in failed:
-        print(f"FAILED {design} at {where(corner)}: {reason}", file=sys.stderr)
+        print(f"FAILED {design} at {report.corner_label(corner, config.flag)}: {reason}", file=sys.stderr)
     missed = [row for row in rows if abs(row["error_pct"]) > setting.bound_pct
               or row["sdf_error_pct"] > setting.sdf_bound_pct]
     for row in missed:

@@ -214,9 +214,7 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines):
               "worst between points | kit median |",
               "|---|---|---:|---|---:|---:|---:|"]
     for name in setting.corners:
-        corner = config.corner(name)
-        flag = config.flag(corner.temp)
-        label = name + (f" ({flag})" if flag else "")
+        label = report.corner_label(config.corner(name), config.flag)
         cells, groups = _written(libraries / f"{setting.library_name(config.library, name)}.lib")
         left = setting.left_out.get(name) or ", ".join(
             f"{cell.short} ({setting.left_out[f'{cell.short}/{name}']})" for cell in config.cells

@@ -8,8 +8,6 @@ import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from judro import arcs as arcs_module
 from judro import waveform
 from judro.bench import DeckBench

@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/judro.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit c6d1885, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit c6d1885, 18 ring points
+- `signoff run signoff/judro.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 0bf6df9, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 0bf6df9, 18 ring points
 
 ## 1. Libraries
 
@@ -43,25 +43,25 @@ Each design was mapped onto each corner's library, and OpenSTA's longest path wa
 
 ## 3. Rings against the tables
 
-Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives the switching pin of a like stage, and its input slew is the transition that the library gives for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. A cell left out of the corner's library is read from the full library of that corner.
+Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives the switching pin of a like stage, and its input slew is the transition that the library gives for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. A cell left out of the corner's library is read from the full library of that corner. Where the switching input's arc has more than one side state, the table holds the slowest of them at every point and the ring holds the one of its configuration, so the library delay can lie above the ring's.
 
-| corner | cell | library | ring d_stage ps | library ps | difference | slew rise/fall ps | load fF |
-|---|---|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | inv_4 | written | 34.25 | 34.10 | -0.43% | 36.1/17.3 | 9.60 |
-| tt_025C_1v80 | nand2_1 | written | 57.30 | 55.76 | -2.69% | 52.1/32.2 | 2.44 |
-| tt_025C_1v80 | nand4_1 | full, left out | 86.48 | 81.31 | -5.98% | 58.2/78.6 | 2.57 |
-| tt_025C_1v80 | o21ai_2 | written | 105.72 | 107.85 | +2.02% | 113.6/41.7 | 5.18 |
-| tt_025C_1v80 | mux2i_1 | written | 86.62 | 99.74 | +15.15% | 116.6/48.7 | 2.44 |
-| tt_025C_1v80 | xnor2_1 | written | 139.02 | 139.37 | +0.25% | 159.8/61.8 | 4.51 |
-| ss_n40C_1v60 | inv_4 | full, left out | 58.46 | 58.04 | -0.72% | 62.0/22.0 | 8.90 |
-| ss_n40C_1v60 | nand2_1 | written | 96.07 | 93.46 | -2.71% | 88.6/38.9 | 2.24 |
-| ss_n40C_1v60 | nand4_1 | written | 145.50 | 131.72 | -9.47% | 100.7/95.5 | 2.38 |
-| ss_n40C_1v60 | o21ai_2 | full, left out | 189.70 | 194.10 | +2.32% | 198.3/48.1 | 4.77 |
-| ss_n40C_1v60 | mux2i_1 | full, left out | 150.57 | 184.48 | +22.52% | 205.9/60.4 | 2.26 |
-| ss_n40C_1v60 | xnor2_1 | full, left out | 251.49 | 254.11 | +1.04% | 283.3/74.5 | 4.15 |
-| ff_n40C_1v95 | inv_4 | full, left out | 26.30 | 26.85 | +2.06% | 32.2/14.3 | 9.77 |
-| ff_n40C_1v95 | nand2_1 | full, left out | 42.59 | 42.42 | -0.41% | 46.4/22.7 | 2.48 |
-| ff_n40C_1v95 | nand4_1 | full, left out | 59.06 | 56.72 | -3.96% | 50.5/49.9 | 2.60 |
-| ff_n40C_1v95 | o21ai_2 | full, left out | 77.97 | 80.18 | +2.84% | 94.3/31.3 | 5.28 |
-| ff_n40C_1v95 | mux2i_1 | full, left out | 60.62 | 73.25 | +20.84% | 96.2/36.9 | 2.49 |
-| ff_n40C_1v95 | xnor2_1 | full, left out | 102.39 | 103.60 | +1.18% | 132.5/46.0 | 4.58 |
+| corner | cell | library | side states | ring d_stage ps | library ps | difference | slew rise/fall ps | load fF |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | inv_4 | written | 1 | 34.25 | 34.10 | -0.43% | 36.1/17.3 | 9.60 |
+| tt_025C_1v80 | nand2_1 | written | 1 | 57.30 | 55.76 | -2.69% | 52.1/32.2 | 2.44 |
+| tt_025C_1v80 | nand4_1 | full, left out | 1 | 86.48 | 81.31 | -5.98% | 58.2/78.6 | 2.57 |
+| tt_025C_1v80 | o21ai_2 | written | 1 | 105.72 | 107.85 | +2.02% | 113.6/41.7 | 5.18 |
+| tt_025C_1v80 | mux2i_1 | written | 2 | 86.62 | 99.74 | +15.15% | 116.6/48.7 | 2.44 |
+| tt_025C_1v80 | xnor2_1 | written | 1 | 139.02 | 139.37 | +0.25% | 159.8/61.8 | 4.51 |
+| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.46 | 58.04 | -0.72% | 62.0/22.0 | 8.90 |
+| ss_n40C_1v60 | nand2_1 | written | 1 | 96.07 | 93.46 | -2.71% | 88.6/38.9 | 2.24 |
+| ss_n40C_1v60 | nand4_1 | written | 1 | 145.50 | 131.72 | -9.47% | 100.7/95.5 | 2.38 |
+| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 189.70 | 194.10 | +2.32% | 198.3/48.1 | 4.77 |
+| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 150.57 | 184.48 | +22.52% | 205.9/60.4 | 2.26 |
+| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 251.49 | 254.11 | +1.04% | 283.3/74.5 | 4.15 |
+| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.30 | 26.85 | +2.06% | 32.2/14.3 | 9.77 |
+| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.59 | 42.42 | -0.41% | 46.4/22.7 | 2.48 |
+| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 59.06 | 56.72 | -3.96% | 50.5/49.9 | 2.60 |
+| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.97 | 80.18 | +2.84% | 94.3/31.3 | 5.28 |
+| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.62 | 73.25 | +20.84% | 96.2/36.9 | 2.49 |
+| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.39 | 103.60 | +1.18% | 132.5/46.0 | 4.58 |
