@@ -303,8 +303,8 @@ signoff/pending.
        The next nand2_1 reads 484 ps against 244 ps at its own slew and 271 ps in ngspice, and
        the path's arrival reads 5343 ps against 4669 ps in ngspice (+14.4%), while the tables
        agree with ngspice at the path's own slews. Run: the paths_adder4 bench of ``signoff run
-       signoff/judro.toml`` in CI at 0f2dfc6, and a batch deck of the o21ai_2 and nand2_1 pair
-       (not committed).
+       signoff/judro.toml`` in CI at 0f2dfc6, a batch deck of the o21ai_2 and nand2_1 pair and
+       OpenSTA scripts with case analysis alone and with the side arcs disabled (not committed).
      - The path found by the graph-based report is timed again in OpenSTA with the other inputs
        at the sensitising vector (``set_case_analysis``), the side arcs of its cells disabled and
        every pin named with its edge, and the 10% bound holds that arrival (4668 ps, -0.02%).
