@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/judro.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 0bf6df9, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 0bf6df9, 18 ring points
+- `signoff run signoff/judro.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit ebc1159, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit ebc1159, 18 ring points
 
 ## 1. Libraries
 
