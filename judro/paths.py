@@ -554,6 +554,10 @@ class PathBench(DeckBench):
 
     def __init__(self, config, netlist, netlists, models, folder, cache, thresholds, vdd=1.8,
                  session_factory=Session, version=None):
+        # Every path net is timed at half the supply
+        levels = (thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall)
+        if any(abs(level - 0.5) > 1e-9 for level in levels):
+            raise PathError(f"delay thresholds {levels} are not the 50% at which path nets are timed")
         self.netlist = netlist
         self.setting = config.paths
         self.thresholds = thresholds

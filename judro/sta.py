@@ -102,6 +102,11 @@ def map_design(design_path, top, liberty_path, folder):
 # Path report
 # ----------------------------------------------------------------------------
 
+def _design(netlist_path, top, liberty_path):
+    return {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
+            "JUDRO_LIBERTY": str(Path(liberty_path).resolve())}
+
+
 def report_paths(netlist_path, top, liberty_path, folder, input_transition, output_load, sdf=None,
                  script=None, name="sta"):
     """Worst max-delay path of a mapped netlist, with its arrival in ns;
@@ -113,10 +118,9 @@ def report_paths(netlist_path, top, liberty_path, folder, input_transition, outp
     log = folder / f"{top}_{name}.log"
     log.unlink(missing_ok=True)
 
-    variables = {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
-                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()),
-                 "JUDRO_INPUT_TRANSITION": f"{input_transition * 1e9:.6g}",
-                 "JUDRO_OUTPUT_LOAD": f"{output_load * 1e15:.6g}"}
+    variables = dict(_design(netlist_path, top, liberty_path),
+                     JUDRO_INPUT_TRANSITION=f"{input_transition * 1e9:.6g}",
+                     JUDRO_OUTPUT_LOAD=f"{output_load * 1e15:.6g}")
     if sdf is not None:
         Path(sdf).unlink(missing_ok=True)
         variables["JUDRO_SDF"] = str(Path(sdf).resolve())
@@ -145,8 +149,7 @@ def read_back_sdf(netlist_path, top, liberty_path, sdf, folder):
     log.unlink(missing_ok=True)
     if not Path(sdf).is_file():
         raise StaError(f"SDF file {sdf} not found")
-    variables = {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
-                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()), "JUDRO_SDF": str(Path(sdf).resolve())}
+    variables = dict(_design(netlist_path, top, liberty_path), JUDRO_SDF=str(Path(sdf).resolve()))
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SDF)], folder, log, variables)
 
     found = ANNOTATED.search(text)

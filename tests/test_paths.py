@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from judro import config as config_module
 from judro import paths, sta
+from judro.arcs import Thresholds
 from judro.paths import PathError
 from judro.waveform import MeasureError, ShortRun
 
@@ -434,3 +436,10 @@ def test_sensitisation_of_too_many_inputs_fails():
     path = paths.TimedPath(bits[0], "rise", "y", "fall", (), 0.1)
     with pytest.raises(PathError, match="other inputs, more than"):
         paths.sensitise(paths.Logic(netlist, {"inv": "!A"}), path)
+
+
+def test_path_bench_refuses_thresholds_other_than_half_the_supply(tmp_path):
+    thresholds = Thresholds(0.5, 0.5, 0.4, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    config = config_module.load(ROOT)
+    with pytest.raises(PathError, match="not the 50% at which path nets are timed"):
+        paths.PathBench(config, None, [], "", tmp_path, None, thresholds)
