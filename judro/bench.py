@@ -2,9 +2,11 @@
 # bench.py  Deck, session and result cache of one bench
 # ----------------------------------------------------------------------------
 
+import traceback
 from pathlib import Path
 
 from judro import cache as cache_module
+from judro import kit
 from judro.session import Session, SimulationError, library_version
 
 # Sources whose text goes into every cache key besides the bench's own
@@ -58,3 +60,39 @@ class DeckBench:
             self.cache.put(digest, value)
         value["cached"] = False
         return value
+
+
+# ----------------------------------------------------------------------------
+# Points of one task
+# ----------------------------------------------------------------------------
+
+def task_setting(config, section, models, folder, cache, name):
+    """Model line, run folder and cache of one task, with the defaults of
+    build/ where none is given."""
+    models = models or kit.models_line(config, section)
+    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{section}"
+    cache = cache_module.Cache(Path(cache) if cache else config.root / "build" / "cache")
+    return models, folder, cache
+
+
+def measure_points(make_bench, points, section, identity, progress=None):
+    """Measure (vdd, temp) points on one bench; a failed point keeps its
+    reason and the next point still runs."""
+    from judro.rings import Point
+
+    results = []
+    bench = None
+    for vdd, temp in points:
+        try:
+            if bench is None:
+                bench = make_bench()
+            result = bench.measure(Point(vdd, temp))
+        except Exception as error:
+            result = {"vdd": vdd, "temp": temp, "failed": f"{type(error).__name__}: {error}",
+                      "trace": traceback.format_exc(limit=3)}
+        result.update(identity, section=section)
+        results.append(result)
+        if progress is not None:
+            progress.put({key: result.get(key) for key in ("cell", "loaded", "charge", "section",
+                                                           "vdd", "temp", "cached", "failed")})
+    return results

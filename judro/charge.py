@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from judro import waveform
-from judro.bench import DeckBench
+from judro.bench import DeckBench, measure_points, task_setting
 from judro.rings import number, option_command, pulse, transient
 from judro.session import Session
 
@@ -124,3 +124,21 @@ class ChargeBench(DeckBench):
         check_settled(current, charge, self.config.pair.ramp_s, name=where)
         return {"charge": charge, "cg_direct": charge / point.vdd, "temp_in_force": temp,
                 "rest_current": float(current[-1])}
+
+
+# ----------------------------------------------------------------------------
+# Task
+# ----------------------------------------------------------------------------
+
+def charge_task(root, section, points, models=None, folder=None, cache=None, progress=None):
+    """Direct gate charge of the pair's load nfet at the points of one section."""
+    from judro import config as config_module
+
+    config = config_module.load(root)
+    models, folder, cache = task_setting(config, section, models, folder, cache, "charge")
+
+    def make_bench():
+        return ChargeBench(config, models, folder, cache)
+
+    return measure_points(make_bench, points, section, {"cell": config.pair.model, "charge": True},
+                          progress)

@@ -13,6 +13,7 @@ from pathlib import Path
 from judro import config as config_module
 from judro import extract, kit, report, rings
 from judro.cache import Cache
+from judro.charge import charge_task
 from judro.rings import Point, RingBench
 
 
@@ -118,10 +119,10 @@ def command_rings(arguments):
     for section in dict.fromkeys(corner.section for corner in corners):
         section_points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section]
         for cell in cells:
-            tasks.append(("ring", (root, cell.name, section, section_points, netlists)))
+            tasks.append((rings.ring_task, (root, cell.name, section, section_points, netlists)))
         if pair:
-            tasks.append(("ring", (root, config.pair.cell, section, section_points, netlists, True)))
-            tasks.append(("charge", (root, section, section_points)))
+            tasks.append((rings.ring_task, (root, config.pair.cell, section, section_points, netlists, True)))
+            tasks.append((charge_task, (root, section, section_points)))
 
     began = time.monotonic()
     task_results = run_tasks(tasks, arguments.jobs)
@@ -178,10 +179,8 @@ def command_rings(arguments):
 def _hand_check(config, arguments):
     """Hand sum of inv_4's switched capacitance at tt, 1.80 V, 25 C."""
     from judro import handcheck
-    from judro.runner import models_line
-
     cell = config.pair.cell
-    bench = RingBench(config, cell, rings.netlist_paths(config, cell, {}), models_line(config, "tt"),
+    bench = RingBench(config, cell, rings.netlist_paths(config, cell, {}), kit.models_line(config, "tt"),
                       config.root / "build" / "runs" / "handcheck-tt", Cache(config.root / "build" / "cache"))
     found = handcheck.hand_check(bench, Point(1.8, 25.0))
     found["section"] = "tt"
@@ -231,11 +230,11 @@ def command_bench(arguments):
     points = [(point.vdd, point.temp)]
     common = {"models": models, "cache": str(cache)}
     found = run_tasks([
-        ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}),
+        (rings.ring_task, (root, cell.name, "signoff", points, {cell.name: str(netlist)}),
          dict(common, folder=str(folder / "reference"))),
-        ("ring", (root, cell.name, "signoff", points, {cell.name: str(netlist)}, True),
+        (rings.ring_task, (root, cell.name, "signoff", points, {cell.name: str(netlist)}, True),
          dict(common, folder=str(folder / "loaded"))),
-        ("charge", (root, "signoff", points), dict(common, folder=str(folder / "charge"))),
+        (charge_task, (root, "signoff", points), dict(common, folder=str(folder / "charge"))),
     ])
     reference, loaded, direct = (results[0] for results in found)
     failed = [f"{result['cell']}: {result['failed']}" for result in (reference, loaded, direct)
@@ -369,7 +368,7 @@ def command_liberty(arguments):
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
     started = time.monotonic()
-    tasks = [("liberty", (str(config.root), cell, corner.name, functions[cell]), {"cache": cache})
+    tasks = [(liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), {"cache": cache})
              for corner in corners for cell in cells]
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
     elapsed = time.monotonic() - started
@@ -548,7 +547,7 @@ def command_paths(arguments):
     for k, (key, items) in enumerate(groups.items()):
         runs = [(item["corner"], item["path"], item["vector"]) for item in items]
         run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
-        tasks.append(("path", (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
+        tasks.append((paths.path_task, (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
                       {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True)) if tasks else []
     measured = {}
@@ -629,7 +628,7 @@ def command_libreport(arguments):
     # Rings at the ring corners, through the cache that judro rings fills
     corners = list(config.ring_corners())
     root = str(config.root)
-    tasks = [("ring", (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
+    tasks = [(rings.ring_task, (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
                                                   if corner.section == section]))
              for section in dict.fromkeys(corner.section for corner in corners)
              for cell in config.cells if cell.ring]

@@ -69,3 +69,10 @@ def check_section(path, section):
     text = Path(path).read_text()
     if not re.search(rf"^\.lib\s+{section}\s*$", text, re.MULTILINE | re.IGNORECASE):
         raise KitError(f"section {section} not found in {path}")
+
+
+def models_line(config, section):
+    """The .lib line of one model section of the kit's combined models."""
+    path = model_file(config.pdk, config.models)
+    check_section(path, section)
+    return f'.lib "{path}" {section}'

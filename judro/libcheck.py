@@ -14,7 +14,6 @@ from judro import arcs as arcs_module
 from judro import config as config_module
 from judro import kit, liberty
 from judro.rings import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
-from judro.runner import models_line
 from judro.session import INIT
 
 NGSPICE = "ngspice"
@@ -596,7 +595,7 @@ def run_checks(root, corner, library_path, folder):
     try:
         config = config_module.load(root)
         corner = config.corner(corner)
-        models = models_line(config, corner.section)
+        models = kit.models_line(config, corner.section)
     except (config_module.ConfigError, kit.KitError) as error:
         raise LibcheckError(str(error)) from None
     library = read_library(library_path)

@@ -449,12 +449,11 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
                  netlist=None, progress=None):
     """Characterise one cell at one corner in this process's own session."""
     from judro.cache import Cache
-    from judro.runner import models_line
 
     config = config_module.load(root)
     corner = config.corner(corner)
     header = read_header(header_path or kit_library(config))
-    models = models or models_line(config, corner.section)
+    models = models or kit.models_line(config, corner.section)
     short = config.cell(cell).short
     folder = Path(folder) if folder else config.root / "build" / "runs" / f"arcs-{short}-{corner.name}"
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from judro import arcs as arcs_module
-from judro import waveform
+from judro import kit, waveform
 from judro.bench import DeckBench
 from judro.rings import GROUND_PINS, OUTPUT_PIN, SUPPLY_PINS, BenchError, Netlists, Point, number, option_command
 from judro.session import Session
@@ -637,7 +637,6 @@ def path_task(root, netlist_path, section, thresholds, runs, models=None, folder
     and netlists maps a cell to a netlist used in place of the committed one."""
     from judro import config as config_module
     from judro.cache import Cache
-    from judro.runner import models_line
 
     config = config_module.load(root)
     netlist = read_netlist(netlist_path)
@@ -652,7 +651,7 @@ def path_task(root, netlist_path, section, thresholds, runs, models=None, folder
         corner = config.corner(corner_name)
         try:
             if bench is None:
-                bench = PathBench(config, netlist, files, models or models_line(config, section), folder, cache,
+                bench = PathBench(config, netlist, files, models or kit.models_line(config, section), folder, cache,
                                   thresholds, vdd=corner.vdd)
             found = bench.measure(Point(corner.vdd, corner.temp), path, vector)
         except Exception as error:

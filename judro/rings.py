@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from judro import extract, waveform
-from judro.bench import DeckBench
+from judro.bench import DeckBench, measure_points, task_setting
 from judro.session import Session
 
 GROUND_PINS = ("VGND", "VNB")
@@ -495,3 +495,30 @@ class RingBench(DeckBench):
                                             ring.error_pct, ring.error_ps)
         result["error_pct"] = 100 * (result["d_stage"] - result["d_direct"]) / result["d_direct"]
         return result
+
+
+# ----------------------------------------------------------------------------
+# Task
+# ----------------------------------------------------------------------------
+
+def ring_task(root, cell, section, points, netlists=None, loaded=False, models=None,
+              folder=None, cache=None, added=True, progress=None):
+    """Measure one cell's ring at the points of one model section.
+
+    netlists maps a cell name to a netlist used in place of the committed one,
+    and models, folder and cache replace the section's model line, the run
+    folder and the cache folder. added=False leaves out the added-load chain,
+    and progress is a queue that gets a line for every point.
+    """
+    from judro import config as config_module
+
+    config = config_module.load(root)
+    cell = config.cell(cell)
+    name = f"ring-{cell.short}" + ("-loaded" if loaded else "")
+    models, folder, cache = task_setting(config, section, models, folder, cache, name)
+    paths = netlist_paths(config, cell.name, netlists or {})
+
+    def make_bench():
+        return RingBench(config, cell.name, paths, models, folder, cache, loaded=loaded, added=added)
+
+    return measure_points(make_bench, points, section, {"cell": cell.name, "loaded": loaded}, progress)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 from judro import fit as fit_module
 from judro import inversion, rings
+from judro.charge import charge_task
+from judro.rings import ring_task
 
 
 def ring_name(cell_name, loaded=False):
@@ -43,9 +45,9 @@ def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None
     for cell, loaded in ring_list(config, cells):
         keywords = {"added": False, "cache": cache, "models": models,
                     "folder": str(runs / f"sweep-{ring_name(cell, loaded)}-{section}")}
-        found.append(("ring", (root, cell, section, points, netlists, loaded), keywords))
+        found.append((ring_task, (root, cell, section, points, netlists, loaded), keywords))
     if has_pair(config, cells):
-        found.append(("charge", (root, section, points),
+        found.append((charge_task, (root, section, points),
                       {"cache": cache, "models": models, "folder": str(runs / f"sweep-charge-{section}")}))
     return found
 

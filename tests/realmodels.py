@@ -10,7 +10,7 @@ from pathlib import Path
 from judro import charge, handcheck, rings
 from judro import config as config_module
 from judro.cache import Cache
-from judro.runner import models_line
+from judro.kit import models_line
 from judro.session import SimulationError
 
 INV_4 = "sky130_fd_sc_hd__inv_4"

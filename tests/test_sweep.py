@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from judro import config as config_module
-from judro import report, runner, sweep
+from judro import bench, report, sweep
 from judro.rings import Point
 
 import synthetic
@@ -289,7 +289,7 @@ def test_interrupted_sweep_resumes_from_the_cache(config, tmp_path):
             bench = synthetic.bench(config, tmp_path, session)
             bench.added = False
             return bench
-        return runner._measure_points(make_bench, points, "tt", {"cell": INV_4})
+        return bench.measure_points(make_bench, points, "tt", {"cell": INV_4})
 
     # Each point runs the chain and then the ring, so the fifth transient is
     # the third point's chain.
@@ -308,7 +308,7 @@ def test_point_that_fails_is_reported_with_its_reason(config, tmp_path):
     def make_bench():
         return synthetic.bench(config, tmp_path, session)
 
-    found = runner._measure_points(make_bench, [(1.8, 25.0)], "tt", {"cell": INV_4})
+    found = bench.measure_points(make_bench, [(1.8, 25.0)], "tt", {"cell": INV_4})
     assert found[0]["failed"].startswith("BenchError: sky130_fd_sc_hd__inv_4 chain at 1.800 V, 25 C")
     assert "d_stage" not in found[0]
     assert Point(1.8, 25.0).label() in found[0]["failed"]
