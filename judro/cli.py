@@ -388,8 +388,15 @@ def command_liberty(arguments):
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
         name = setting.library_name(config.library, corner.name)
         path = out / f"{name}.lib"
-        path.unlink(missing_ok=True)
+
+        # A corner with a failed cell keeps the libraries of the last good run.
+        lost = [result["cell"] for result in failed if result["corner"] == corner.name]
+        if lost:
+            print(f"NOT WRITTEN {where(corner.name)}: {len(lost)} of {len(lost) + len(mine)} cells failed, "
+                  f"so {path} and {out / 'full' / path.name} are left as they were", file=sys.stderr)
+            continue
         if corner.name in setting.left_out:
+            path.unlink(missing_ok=True)
             print(f"LEFT OUT {where(corner.name)}: {setting.left_out[corner.name]}")
             print(report.liberty_table(corner, mine, "no library written", flag))
         else:

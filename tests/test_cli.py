@@ -116,3 +116,81 @@ def test_libreport_of_a_missing_run_fails(tmp_path, capsys):
                      "--report", str(tmp_path / "liberty.md")]) == 1
     assert "judro libreport" in capsys.readouterr().err
     assert not (tmp_path / "liberty.md").exists()
+
+
+# ----------------------------------------------------------------------------
+# A failed liberty run keeps the last good libraries
+# ----------------------------------------------------------------------------
+
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+CORNER = "tt_025C_1v80"
+LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def previous_libraries(out):
+    (out / "full").mkdir(parents=True)
+    for path in (out / LIBRARY, out / "full" / LIBRARY):
+        path.write_text(f"/* last good run of {path.parent.name} */\n")
+    return {path: path.read_bytes() for path in (out / LIBRARY, out / "full" / LIBRARY)}
+
+
+def project_copy(tmp_path, truncated=None, change=None):
+    root = tmp_path / "project"
+    (root / "netlists" / "extracted").mkdir(parents=True)
+    (root / "decks").symlink_to(ROOT / "decks")
+    text = (ROOT / "judro.toml").read_text()
+    (root / "judro.toml").write_text(change(text) if change else text)
+    for path in (ROOT / "netlists" / "extracted").glob("*.spice"):
+        lines = path.read_text().splitlines(keepends=True)
+        if path.stem == truncated:
+            lines = lines[:len(lines) // 2]
+        (root / "netlists" / "extracted" / path.name).write_text("".join(lines))
+    return root
+
+
+def test_liberty_with_a_truncated_netlist_keeps_the_last_library(tmp_path, capsys):
+    root = project_copy(tmp_path, truncated=XNOR2)
+    out = tmp_path / "liberty"
+    before = previous_libraries(out)
+    arguments = ["--root", str(root), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(out),
+                 "--cache", str(tmp_path / "cache"), "--jobs", "1"]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert f"FAILED {XNOR2} at {CORNER}" in error and f"NOT WRITTEN {CORNER}: 1 of 1 cells failed" in error
+    assert {path: path.read_bytes() for path in before} == before
+
+
+def test_liberty_with_a_garbled_option_writes_nothing(tmp_path, capsys):
+    root = project_copy(tmp_path, change=lambda text: text.replace("reltol = 1e-4", 'reltol = "abc"'))
+    out = tmp_path / "liberty"
+    before = previous_libraries(out)
+    assert cli.main(["--root", str(root), "liberty", "--corner", CORNER, "--out", str(out)]) == 2
+    assert "[spice]: reltol must be a positive number" in capsys.readouterr().err
+    assert {path: path.read_bytes() for path in before} == before
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, monkeypatch, capsys, failing):
+    from judro import runner
+
+    cells = [INV_4, XNOR2]
+
+    def fake_tasks(tasks, jobs=None, on_point=None):
+        found = []
+        for k, task in enumerate(tasks):
+            cell, corner = task[1][1], task[1][2]
+            if k == failing:
+                found.append({"cell": cell, "corner": corner, "failed": "SimulationError: deck not loaded"})
+            else:
+                found.append({"cell": cell, "corner": corner, "transients": 0, "model_loads": 0})
+        return found
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    out = tmp_path / "liberty"
+    before = previous_libraries(out)
+    arguments = ["--root", str(ROOT), "liberty", "--corner", CORNER, "--out", str(out)]
+    arguments += [item for cell in cells for item in ("--cell", cell)]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert f"FAILED {cells[failing]} at {CORNER}" in error and "1 of 2 cells failed" in error
+    assert {path: path.read_bytes() for path in before} == before
