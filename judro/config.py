@@ -220,6 +220,25 @@ class Config:
 # ----------------------------------------------------------------------------
 
 SPICE_KEYS = ("reltol", "abstol", "vntol", "gmin", "method")
+METHODS    = ("gear", "trap")
+
+
+def spice_options(table, where="[spice]"):
+    """Simulator options checked by key; ngspice would only refuse a bad one
+    when the first deck is sent."""
+    for key in SPICE_KEYS:
+        _require(table, key, where)
+    unknown = set(table) - set(SPICE_KEYS)
+    if unknown:
+        raise ConfigError(f"{where}: unknown keys {sorted(unknown)}")
+    for key in SPICE_KEYS[:-1]:
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ConfigError(f"{where}: {key} must be a positive number, not {value!r}")
+    if table["method"] not in METHODS:
+        raise ConfigError(f"{where}: method must be one of {', '.join(METHODS)}, not {table['method']!r}")
+    return {key: table[key] for key in SPICE_KEYS}
 
 
 def _require(table, key, where):
@@ -376,12 +395,7 @@ def load(root="."):
         raise ConfigError(f"{path}: {error}") from error
 
     kit = _require(raw, "kit", "judro.toml")
-    spice = _require(raw, "spice", "judro.toml")
-    for key in SPICE_KEYS:
-        _require(spice, key, "[spice]")
-    unknown = set(spice) - set(SPICE_KEYS)
-    if unknown:
-        raise ConfigError(f"[spice]: unknown keys {sorted(unknown)}")
+    spice = spice_options(_require(raw, "spice", "judro.toml"))
 
     ring_table = _require(raw, "ring", "judro.toml")
     try:
@@ -443,7 +457,7 @@ def load(root="."):
         library=_require(kit, "library", "[kit]"),
         models=_require(kit, "models", "[kit]"),
         temperature_range=temperature_range,
-        spice={key: spice[key] for key in SPICE_KEYS},
+        spice=spice,
         ring=ring,
         pair=pair,
         sweep=sweep,

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from judro import config as config_module
-from judro import cli, kit, runner
+from judro import cli, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -44,13 +44,13 @@ def test_wrong_kit_name_fails_clearly(tmp_path):
     root = copy_config(tmp_path, lambda text: text.replace('pdk     = "sky130A"', 'pdk     = "nokit"'))
     config = config_module.load(root)
     with pytest.raises(kit.KitError, match="process kit nokit not found"):
-        runner.models_line(config, "tt")
+        kit.models_line(config, "tt")
 
 
 def test_unknown_model_section_fails(tmp_path):
     config = config_module.load(ROOT)
     with pytest.raises(kit.KitError):
-        runner.models_line(config, "xx")
+        kit.models_line(config, "xx")
 
 
 def test_missing_configuration_fails(tmp_path):
@@ -68,6 +68,42 @@ def test_missing_option_fails(tmp_path):
     root = copy_config(tmp_path, lambda text: text.replace("reltol = 1e-4\n", ""))
     with pytest.raises(config_module.ConfigError, match="reltol"):
         config_module.load(root)
+
+
+@pytest.mark.parametrize("line, key", [
+    ('reltol = "abc"', "reltol"),
+    ("reltol = 0", "reltol"),
+    ("reltol = -1e-4", "reltol"),
+    ("reltol = true", "reltol"),
+    ('abstol = "1e-12"', "abstol"),
+    ("vntol  = nan", "vntol"),
+    ("gmin   = inf", "gmin"),
+])
+def test_garbled_option_names_its_key(tmp_path, line, key):
+    old = {"reltol": "reltol = 1e-4", "abstol": "abstol = 1e-12", "vntol": "vntol  = 1e-6",
+           "gmin": "gmin   = 1e-15"}[key]
+    root = copy_config(tmp_path, lambda text: text.replace(old, line))
+    with pytest.raises(config_module.ConfigError, match=rf"\[spice\]: {key} must be a positive number"):
+        config_module.load(root)
+
+
+def test_unknown_method_fails(tmp_path):
+    root = copy_config(tmp_path, lambda text: text.replace('method = "gear"', 'method = "euler"'))
+    with pytest.raises(config_module.ConfigError, match="method must be one of gear, trap"):
+        config_module.load(root)
+
+
+def test_option_just_inside_passes(tmp_path):
+    root = copy_config(tmp_path, lambda text: text.replace("reltol = 1e-4", "reltol = 1e-300")
+                       .replace('method = "gear"', 'method = "trap"'))
+    config = config_module.load(root)
+    assert config.spice["reltol"] == 1e-300 and config.spice["method"] == "trap"
+
+
+def test_garbled_option_fails_the_liberty_command(tmp_path, capsys):
+    root = copy_config(tmp_path, lambda text: text.replace("reltol = 1e-4", 'reltol = "abc"'))
+    assert cli.main(["--root", str(root), "liberty", "--corner", "tt_025C_1v80"]) == 2
+    assert "reltol must be a positive number, not 'abc'" in capsys.readouterr().err
 
 
 def test_odd_stage_count_fails(tmp_path):
