@@ -5,6 +5,7 @@
 import csv
 import json
 import math
+import re
 from pathlib import Path
 from statistics import median
 
@@ -15,6 +16,9 @@ KINDS   = ("delay", "slew")
 WIDTH   = 2.5
 LINEAR  = 50
 TICKS   = (-100000, -10000, -1000, -50, -25, 0, 25, 50, 1000, 10000, 100000)
+
+# A cell whose kit median passes this is left out of that corner's library
+LEFT_OUT_PCT = 10.0
 
 
 class HistogramError(Exception):
@@ -297,6 +301,68 @@ def corner_histograms(rows):
 
 
 # ----------------------------------------------------------------------------
+# Left-out cells against the report
+# ----------------------------------------------------------------------------
+
+CELL_MEDIANS = "The next table gives the same median over each cell's delay and slew entries"
+QUOTED = re.compile(r"kit median ([0-9.]+)%")
+
+
+def read_cell_medians(text, where="reports/kit_error.md"):
+    """Each cell's kit median by (short name, corner) from the report's table."""
+    start = text.find(CELL_MEDIANS)
+    if start < 0:
+        raise HistogramError(f"{where}: no table of each cell's median")
+    lines = [line.strip() for line in text[start:].splitlines()[1:]]
+    while lines and not lines[0]:
+        lines.pop(0)
+    rows = []
+    for line in lines:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    if len(rows) < 3 or rows[0][0] != "cell" or not set(rows[1]) <= {"---", ""}:
+        raise HistogramError(f"{where}: the table of each cell's median is garbled")
+    corners = rows[0][1:]
+    medians = {}
+    for row in rows[2:]:
+        if len(row) != len(rows[0]):
+            raise HistogramError(f"{where}: row {row} has {len(row)} fields, not {len(rows[0])}")
+        for corner, text_value in zip(corners, row[1:]):
+            if text_value != "-":
+                medians[(row[0], corner)] = _number(where, f"{row[0]} at {corner}", text_value)
+    return medians
+
+
+def left_out_problems(config, medians, bound=LEFT_OUT_PCT):
+    """Where judro.toml's [liberty.left_out] disagrees with the measured
+    medians: a left-out cell at or below the bound, a written one above
+    it, or a reason that quotes another median. Corners that the report
+    does not cover are not judged."""
+    setting = config.liberty
+    problems = []
+    for corner in setting.corners:
+        for cell in config.cells:
+            key = (cell.short, corner)
+            if key not in medians:
+                continue
+            value = medians[key]
+            whole = setting.left_out.get(corner)
+            own = setting.left_out.get(f"{cell.short}/{corner}")
+            if (whole or own) and value <= bound:
+                problems.append(f"{cell.short} at {corner} is left out, but its kit median is {value:.2f}%, "
+                                f"not above {bound:g}%")
+            if not (whole or own) and value > bound:
+                problems.append(f"{cell.short} at {corner} is written, but its kit median is {value:.2f}%, "
+                                f"above {bound:g}%")
+            quoted = QUOTED.search(own or "")
+            if quoted and abs(float(quoted.group(1)) - value) > 0.005:
+                problems.append(f"{cell.short} at {corner}: the reason quotes {quoted.group(1)}%, "
+                                f"the report gives {value:.2f}%")
+    return problems
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -423,7 +489,7 @@ def report_text(reference_rows, arc_items, run_line):
                 for corner, found in medians.items()]),
         "",
         "The next table gives the same median over each cell's delay and slew entries at each "
-        "corner. A cell above 10% is left out of that corner's written library.",
+        f"corner. A cell above {LEFT_OUT_PCT:g}% is left out of that corner's written library.",
         "",
         _cell_medians(reference_rows, cells, corners),
         "",

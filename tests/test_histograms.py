@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from judro import config as config_module
 from judro import histograms
 from judro.histograms import HistogramError
 
+ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases"
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95")
 REPORT  = CASES / "kit_error_report.json"
@@ -272,3 +274,90 @@ def test_arc_error_is_taken_against_the_nearer_side_state(tmp_path, table, expec
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
     assert histograms.read_arcs(path)[0]["error_pct"] == pytest.approx(100 * expected, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# [liberty.left_out] against the report
+# ----------------------------------------------------------------------------
+
+
+MEDIANS = """\
+The next table gives the same median over each cell's delay and slew entries at each corner.
+
+| cell | tt_025C_1v80 | ss_n40C_1v60 |
+|---|---|---|
+| inv_4 | 2.96 | {inv_4_ss} |
+| nand4_1 | {nand4_1_tt} | 9.31 |
+
+## 2. Delay and slew per cell
+"""
+
+
+def config_with(tmp_path, left_out):
+    text = (ROOT / "judro.toml").read_text()
+    start = text.index("[liberty.left_out]")
+    end = text.index("# ---", start)
+    lines = "\n".join(f'"{key}" = "{reason}"' for key, reason in left_out.items())
+    (tmp_path / "judro.toml").write_text(text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:])
+    return config_module.load(tmp_path)
+
+
+def medians(inv_4_ss="11.67", nand4_1_tt="12.34"):
+    return histograms.read_cell_medians(MEDIANS.format(inv_4_ss=inv_4_ss, nand4_1_tt=nand4_1_tt))
+
+
+LEFT_OUT = {"nand4_1/tt_025C_1v80": "kit median 12.34% over 1728 entries",
+            "inv_4/ss_n40C_1v60": "kit median 11.67% over 528 entries"}
+
+
+def test_cell_medians_read_from_the_table():
+    found = medians()
+    assert found[("nand4_1", "tt_025C_1v80")] == 12.34 and found[("inv_4", "ss_n40C_1v60")] == 11.67
+    assert len(found) == 4
+
+
+def test_left_out_agrees_with_the_report(tmp_path):
+    assert histograms.left_out_problems(config_with(tmp_path, LEFT_OUT), medians()) == []
+
+
+@pytest.mark.parametrize("value, flagged", [("10.00", True), ("10.01", False)])
+def test_left_out_cell_at_the_bound_is_a_problem(tmp_path, value, flagged):
+    left_out = dict(LEFT_OUT, **{"inv_4/ss_n40C_1v60": f"kit median {value}% over 528 entries"})
+    problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(inv_4_ss=value))
+    assert any("inv_4 at ss_n40C_1v60 is left out" in problem for problem in problems) is flagged
+
+
+@pytest.mark.parametrize("value, flagged", [("10.01", True), ("10.00", False)])
+def test_written_cell_above_the_bound_is_a_problem(tmp_path, value, flagged):
+    left_out = {"inv_4/ss_n40C_1v60": LEFT_OUT["inv_4/ss_n40C_1v60"]}
+    problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(nand4_1_tt=value))
+    assert any("nand4_1 at tt_025C_1v80 is written" in problem for problem in problems) is flagged
+
+
+def test_stale_quoted_median_is_a_problem(tmp_path):
+    problems = histograms.left_out_problems(config_with(tmp_path, LEFT_OUT), medians(nand4_1_tt="12.40"))
+    assert problems == ["nand4_1 at tt_025C_1v80: the reason quotes 12.34%, the report gives 12.40%"]
+
+
+def test_whole_corner_with_one_cell_inside_the_bound_is_a_problem(tmp_path):
+    left_out = {"nand4_1/tt_025C_1v80": LEFT_OUT["nand4_1/tt_025C_1v80"], "ss_n40C_1v60": "every cell passes"}
+    problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians())
+    assert problems == ["nand4_1 at ss_n40C_1v60 is left out, but its kit median is 9.31%, not above 10%"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("no table here", "no table of each cell's median"),
+    (MEDIANS.replace("|---|---|---|", "| x |"), "garbled"),
+    (MEDIANS.replace("| 9.31 |", "| 9.31 | 4 |"), "has 4 fields"),
+    (MEDIANS.replace("9.31", "nine"), "is not a number"),
+])
+def test_garbled_median_table_fails(text, message):
+    with pytest.raises(HistogramError, match=message):
+        histograms.read_cell_medians(text.format(inv_4_ss="11.67", nand4_1_tt="12.34"))
+
+
+def test_committed_left_out_agrees_with_the_committed_report():
+    config = config_module.load(ROOT)
+    found = histograms.read_cell_medians((ROOT / "reports" / "kit_error.md").read_text())
+    assert {corner for _, corner in found} == {"tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"}
+    assert histograms.left_out_problems(config, found) == []
