@@ -49,6 +49,7 @@ def corner_name(section, vdd, temp):
 class RingConfig:
     like_stages: int
     enable_cell: str
+    enable_netlist: str
     enable_feedback: str
     enable_input: str
     chain_stages: int

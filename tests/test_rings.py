@@ -198,13 +198,17 @@ def test_configuration_that_misses_an_input_fails(config):
         rings.stage_pins(cell, text)
 
 
+def frozen(config):
+    return rings.enable_subcircuit(rings.enable_path(config), config.ring.enable_cell)
+
+
 def test_ring_deck_structure(config, tmp_path):
     paths = [ROOT / f"netlists/extracted/{name}.spice"
              for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
     texts = rings.Netlists(paths)
-    deck = rings.build_deck(config, config.cell("inv_4"), texts, ".include models.spice", 1.8, ROOT)
+    deck = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), ".include models.spice", 1.8, ROOT)
     instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
-    enable = [words for words in instances if words[-1].endswith("nand2_1")]
+    enable = [words for words in instances if words[-1] == "sky130_fd_sc_hd__nand2_1_frozen"]
     like = [words for words in instances if words[0].startswith("xr")]
     chain = [words for words in instances if words[0].startswith("xc")]
     assert len(enable) == 1 and len(like) == 20 and len(chain) == 6
@@ -220,8 +224,8 @@ def test_loaded_deck_puts_one_gate_on_every_stage_output(config):
     paths = [ROOT / f"netlists/extracted/{name}.spice"
              for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
     texts = rings.Netlists(paths)
-    plain = rings.build_deck(config, config.cell("inv_4"), texts, "", 1.8, ROOT)
-    loaded = rings.build_deck(config, config.cell("inv_4"), texts, "", 1.8, ROOT, loaded=True)
+    plain = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), "", 1.8, ROOT)
+    loaded = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), "", 1.8, ROOT, loaded=True)
     loads = [line.split() for line in loaded.splitlines() if line.startswith("xl")]
     gates = sorted(words[2] for words in loads)
     expected = [f"r{k}" for k in range(config.ring.stages)]
@@ -345,3 +349,88 @@ def test_every_option_command_sends_the_gmin_steps(config):
     options = [text for text in commands if text.startswith("option")]
     assert len(options) == 3 and all(" gminsteps=1 " in text for text in options)
     assert " gminsteps=10 " in rings.quiescent_commands(config, point, rings.GMIN_STEPS_RETRY)[-2]
+
+
+# ----------------------------------------------------------------------------
+# Frozen enable gate
+# ----------------------------------------------------------------------------
+
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+CAPACITOR = "C0 A B 0.05096f"
+
+
+def scaled_capacitors(text):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and words[-1].endswith("f"):
+            words[-1] = f"{float(words[-1][:-1]) * 1000:g}f"
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def deck_parts(bench):
+    text = bench.deck.read_text()
+    enable = [line.split()[-1] for line in text.splitlines() if line.startswith("xe ")]
+    like = {line.split()[-1] for line in text.splitlines() if line.startswith("xr")}
+    includes = [line.split()[1].strip('"') for line in text.splitlines() if line.startswith(".include")]
+    return text, enable, like, includes
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "nand2_1"])
+def test_enable_gate_comes_from_the_frozen_copy_with_a_replacement(config, tmp_path, cell):
+    replacement = tmp_path / "nand2_1_slow.spice"
+    replacement.write_text(scaled_capacitors((ROOT / f"netlists/extracted/{NAND2}.spice").read_text()))
+    paths = rings.netlist_paths(config, config.cell(cell).name, {NAND2: str(replacement)})
+    bench = rings.RingBench(config, cell, paths, "", tmp_path / "run", None, version="test")
+    text, enable, like, includes = deck_parts(bench)
+    assert enable == [NAND2 + "_frozen"]
+    assert f".subckt {NAND2}_frozen A B VGND VNB VPB VPWR Y" in text
+    assert CAPACITOR in text
+    if cell == "nand2_1":
+        assert like == {NAND2} and includes == [str(replacement.resolve())]
+        assert "C0 A B 50.96f" in replacement.read_text()
+    else:
+        assert str(replacement.resolve()) not in includes
+
+
+def project_with_changed_nand2_1(tmp_path):
+    root = tmp_path / "project"
+    (root / "netlists" / "extracted").mkdir(parents=True)
+    (root / "baselines").mkdir()
+    (root / "judro.toml").write_text((ROOT / "judro.toml").read_text())
+    (root / "decks").symlink_to(ROOT / "decks")
+    for path in (ROOT / "netlists" / "extracted").glob("*.spice"):
+        text = path.read_text()
+        (root / "netlists" / "extracted" / path.name).write_text(
+            scaled_capacitors(text) if path.stem == NAND2 else text)
+    frozen_file = ROOT / config_module.load(ROOT).ring.enable_netlist
+    (root / "baselines" / frozen_file.name).write_text(frozen_file.read_text())
+    return root
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "nand2_1"])
+def test_enable_gate_stays_frozen_when_the_committed_nand2_1_changes(tmp_path, cell):
+    root = project_with_changed_nand2_1(tmp_path)
+    config = config_module.load(root)
+    paths = rings.netlist_paths(config, config.cell(cell).name, {})
+    bench = rings.RingBench(config, cell, paths, "", tmp_path / "run", None, version="test")
+    text, enable, like, includes = deck_parts(bench)
+    assert enable == [NAND2 + "_frozen"] and CAPACITOR in text
+    if cell == "nand2_1":
+        assert includes == [str(root / "netlists" / "extracted" / f"{NAND2}.spice")]
+        assert "C0 A B 50.96f" in Path(includes[0]).read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "no frozen enable gate"),
+    (lambda text: text.partition("\n")[2], "does not start with the line"),
+    (lambda text: text.replace(NAND2, "sky130_fd_sc_hd__nand3_1"), "holds no subcircuit"),
+])
+def test_missing_or_garbled_frozen_enable_gate_fails(config, tmp_path, change, message):
+    path = tmp_path / "frozen.spice"
+    if change:
+        path.write_text(change(rings.enable_path(config).read_text()))
+    paths = rings.netlist_paths(config, config.cell("inv_4").name, {})
+    with pytest.raises(rings.BenchError, match=message):
+        rings.RingBench(config, "inv_4", paths, "", tmp_path / "run", None, version="test", enable=path)
