@@ -479,35 +479,51 @@ class ArcBench(DeckBench):
         step = step_for(hint or min(rise, fall), self.setting)
         stop = START_S + rise + settle + fall + settle
         commands += [option_command(self.config, point.temp), f"tran {number(step)} {number(stop)} 0 {number(step)}"]
-        return commands, (START_S, START_S + rise + settle, stop)
+        return commands, (START_S, START_S + rise + settle, stop), step
 
     def edges(self, point, pin, state, slew, load, settle, hint=None):
         """Both edges of one input at one slew and load; settle is the first
         guess of the time the output needs after the ramp, doubled while the
         output has not settled. hint, a transition no slower than the output's,
-        lets the time step follow the output where the ramp is fast."""
-        first, _ = self._commands(point, pin, state, slew, load, settle, hint)
+        lets the time step follow the output where the ramp is fast.
+
+        A run whose output turns out faster than its step allows is run once
+        more with the step taken from that output, because a step set by a
+        slow ramp would otherwise time a fast output coarsely (inv_4 at tt,
+        85.6 ps and 0.5 fF: fall transition 17.65 ps at a 7.1 ps step, 16.53 ps
+        at half of it).
+        """
+        first, _, _ = self._commands(point, pin, state, slew, load, settle, hint)
 
         def compute():
-            nonlocal settle
-            for attempt in range(self.setting.settle_doublings + 1):
-                commands, (rise_start, fall_start, stop) = self._commands(point, pin, state, slew, load, settle,
-                                                                          hint)
+            nonlocal settle, hint
+            refined = False
+            attempt = runs = 0
+            while True:
+                commands, (rise_start, fall_start, stop), step = self._commands(point, pin, state, slew, load,
+                                                                                settle, hint)
                 self._run(commands, point)
                 self.transients += 1
+                runs += 1
                 vectors = self.session.vectors(["time", f"v({pin.lower()})", f"v({OUTPUT_PIN.lower()})",
                                                 "vpwr#branch", f"{source_name(pin)}#branch"])
                 found = {}
                 try:
                     for edge, window in (("rise", (rise_start, fall_start)), ("fall", (fall_start, stop))):
                         found[edge] = self._edge(vectors, point, pin, state, slew, load, edge, window)
-                    found.update(settle=settle, transients=attempt + 1)
-                    return found
                 except waveform.ShortRun as error:
-                    reason = str(error)
-                settle *= 2
-            raise waveform.MeasureError(f"{reason} after {self.setting.settle_doublings} doublings "
-                                        f"(log: {self.session.log_path})")
+                    if attempt == self.setting.settle_doublings:
+                        raise waveform.MeasureError(f"{error} after {self.setting.settle_doublings} doublings "
+                                                    f"(log: {self.session.log_path})") from None
+                    settle *= 2
+                    attempt += 1
+                    continue
+                output = min(found[edge]["transition"] for edge in ("rise", "fall"))
+                if not refined and step_for(output, self.setting) < step:
+                    hint, refined = output, True
+                    continue
+                found.update(settle=settle, transients=runs, step=step)
+                return found
 
         return self._cached(first, compute)
 
