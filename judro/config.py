@@ -170,6 +170,19 @@ class PathsConfig:
 
 
 @dataclass(frozen=True)
+class DriftConfig:
+    reference_slew: int
+    reference_load: int
+    baselines: str
+    matrix_reltol: tuple
+    matrix_method: tuple
+    matrix_steps: tuple
+    step_study: tuple
+    spread_factor: float
+    ratio_target_pct: float
+
+
+@dataclass(frozen=True)
 class Config:
     root: Path
     pdk: str
@@ -184,6 +197,7 @@ class Config:
     cells: tuple
     corners: tuple
     paths: PathsConfig
+    drift: DriftConfig
     raw: dict = field(repr=False, compare=False)
 
     def extrapolated(self, temp):
@@ -385,6 +399,42 @@ def _paths(table, liberty):
     return setting
 
 
+def _drift(table, spice, ring, liberty):
+    where = "[drift]"
+    table = dict(table)
+    for key in ("matrix_reltol", "matrix_method", "matrix_steps", "step_study"):
+        table[key] = tuple(_require(table, key, where))
+    try:
+        setting = DriftConfig(**table)
+    except TypeError as error:
+        raise ConfigError(f"{where}: {error}") from error
+    if not (isinstance(setting.reference_slew, int) and 1 <= setting.reference_slew <= liberty.points):
+        raise ConfigError(f"{where}: reference_slew must be a slew of the Liberty grid, 1 to {liberty.points}")
+    if setting.reference_load != 1:
+        raise ConfigError(f"{where}: reference_load must be 1, because only the first load is on every cell's grid")
+    for value in setting.matrix_reltol:
+        spice_options(dict(spice, reltol=value), f"{where} matrix_reltol")
+    for value in setting.matrix_method:
+        spice_options(dict(spice, method=value), f"{where} matrix_method")
+    for key in ("matrix_steps", "step_study"):
+        values = getattr(setting, key)
+        if not values or not all(isinstance(value, int) and value > 0 for value in values):
+            raise ConfigError(f"{where}: {key} takes positive whole numbers of steps per stage delay")
+    for key in ("matrix_reltol", "matrix_method", "matrix_steps", "step_study"):
+        if len(set(getattr(setting, key))) != len(getattr(setting, key)):
+            raise ConfigError(f"{where}: {key} lists a value twice")
+    if (spice["reltol"] not in setting.matrix_reltol or spice["method"] not in setting.matrix_method
+            or ring.step_per_delay not in setting.matrix_steps):
+        raise ConfigError(f"{where}: the matrix must hold the bench's own reltol, method and step")
+    for key in ("spread_factor", "ratio_target_pct"):
+        value = getattr(setting, key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{where}: {key} must be a positive number")
+    if not setting.baselines or not isinstance(setting.baselines, str):
+        raise ConfigError(f"{where}: baselines names the folder of the baselines")
+    return setting
+
+
 def load(root="."):
     root = Path(root).resolve()
     path = root / "judro.toml"
@@ -451,6 +501,7 @@ def load(root="."):
         ))
     liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners)
     paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
+    drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty)
 
     return Config(
         root=root,
@@ -466,5 +517,6 @@ def load(root="."):
         cells=tuple(cells),
         corners=tuple(corners),
         paths=paths,
+        drift=drift,
         raw=raw,
     )

@@ -445,23 +445,32 @@ def coarse_points(found, setting):
     return chosen
 
 
-def liberty_task(root, cell, corner, function, header_path=None, models=None, folder=None, cache=None,
-                 netlist=None, progress=None):
-    """Characterise one cell at one corner in this process's own session."""
+def arc_bench(config, cell, corner, function, header, models=None, folder=None, cache=None, netlist=None,
+              name="arcs"):
+    """The cell deck of one cell and corner, as judro liberty builds it, so
+    that every other user of the deck shares its cache."""
     from judro.cache import Cache
 
-    config = config_module.load(root)
-    corner = config.corner(corner)
-    header = read_header(header_path or kit_library(config))
     models = models or kit.models_line(config, corner.section)
     short = config.cell(cell).short
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"arcs-{short}-{corner.name}"
+    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{short}-{corner.name}"
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
     netlist = Path(netlist) if netlist else config.root / "netlists" / "extracted" / f"{cell}.spice"
     tree = arcs_module.parse_function(function)
     bench = arcs_module.ArcBench(config, cell, netlist, models, folder, cache, header.thresholds(), tree,
                                  vdd=corner.vdd)
     bench.function = function
+    bench.netlist = netlist
+    return bench
+
+
+def liberty_task(root, cell, corner, function, header_path=None, models=None, folder=None, cache=None,
+                 netlist=None, progress=None):
+    """Characterise one cell at one corner in this process's own session."""
+    config = config_module.load(root)
+    corner = config.corner(corner)
+    header = read_header(header_path or kit_library(config))
+    bench = arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
 
     def report(line):
         if progress is not None:

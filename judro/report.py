@@ -558,3 +558,30 @@ def paths_table(rows):
                      f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
                      f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['sdf_error_pct']:.3f}% |")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Signatures
+# ----------------------------------------------------------------------------
+
+def signature_table(corner, items, limits, flag=None):
+    """Each cell's largest move of every figure kind from its baseline, in
+    percent, under the kind's limit."""
+    from judro.signature import KINDS
+
+    cells = list(dict.fromkeys(item["cell"] for item in items))
+    header = ["cell"] + [f"{name} ({limits[name]:.3g}%)" for name in KINDS]
+    lines = [f"Signature at {corner_label(corner, flag)} against its baseline, largest move in percent "
+             "(limit in the heading)",
+             "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cell in cells:
+        row = [cell.split("__", 1)[-1]]
+        for name in KINDS:
+            mine = [item for item in items if item["cell"] == cell and item["kind"] == name]
+            if not mine:
+                row.append("-")
+                continue
+            worst = max(mine, key=lambda item: (abs(item["move_pct"]), item["figure"]))
+            row.append(f"{worst['move_pct']:+.3f}" + ("" if worst["passed"] else " MISS"))
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines)

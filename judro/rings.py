@@ -4,6 +4,7 @@
 
 import re
 import string
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -507,9 +508,12 @@ class RingBench(DeckBench):
         def compute():
             nonlocal stop
             nodes = ring_nodes(ring.stages)
+            seconds = 0.0
             for attempt in range(ring.stop_doublings + 1):
                 commands = ring_commands(self.config, point, stop, step)
+                began = time.monotonic()
                 temp = self._run(commands, point)
+                seconds += time.monotonic() - began
                 vectors = self.session.vectors(["time", "vddr#branch"] + [f"v({node})" for node in nodes])
                 try:
                     period, delays, idda = measure_ring(vectors, point.vdd, start, ring)
@@ -523,7 +527,8 @@ class RingBench(DeckBench):
             iddq, gmin_steps = self._quiescent(point)
             figures = ring_figures(period, delays, idda, iddq, point.vdd, ring.like_stages)
             figures.update({"stage_delays": delays, "ring_runs": attempt + 1, "ring_stop": stop,
-                            "ring_step": step, "temp_in_force": temp, "iddq_gmin_steps": gmin_steps})
+                            "ring_step": step, "temp_in_force": temp, "iddq_gmin_steps": gmin_steps,
+                            "ring_points": len(vectors["time"]), "ring_seconds": seconds})
             return figures
 
         figures = self._cached(first, compute)
