@@ -26,6 +26,11 @@ START_S = 20e-12
 # tolerances are set for that run alone and put back after it.
 LEAKAGE_TOLERANCES = "abstol=1e-16 vntol=1e-9 reltol=1e-6"
 
+# An op that also fails source stepping ends in ngspice's transient op, which
+# sees the output load, so the load is set here instead of being left at the
+# last transient's value.
+LEAKAGE_LOAD_F = 1e-15
+
 
 class LogicError(Exception):
     pass
@@ -550,7 +555,7 @@ class ArcBench(DeckBench):
     def leakage(self, point, state, expected):
         """Supply current of one input vector at the operating point; expected
         is the output level that the function gives."""
-        commands = [f"alter vpwr dc = {number(point.vdd)}"]
+        commands = [f"alter vpwr dc = {number(point.vdd)}", f"alter cload = {number(LEAKAGE_LOAD_F)}"]
         for name, level in state:
             commands += level_commands(name, level, point.vdd)
         commands += [option_command(self.config, point.temp), f"option {LEAKAGE_TOLERANCES}", "op",

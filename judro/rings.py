@@ -321,8 +321,19 @@ class Netlists(dict):
 # ----------------------------------------------------------------------------
 
 def option_command(config, temp, gmin_steps=GMIN_STEPS):
-    # gminsteps is sent every time, because a retry's value would stay.
-    return f"option {config.option_line()} gminsteps={gmin_steps} temp={number(temp)}"
+    """The option set sent before every analysis.
+
+    gminsteps is sent every time, because a retry's value would stay.
+    noopiter makes every operating point, the transient's own included,
+    start with gmin stepping from a zero solution. ngspice's source stepping
+    leaves gmin on every matrix diagonal, and only gmin stepping takes it
+    off, so an op that converged at once solved with whatever an earlier
+    op had left: nand4_1's leakage at ss, -40 C read 77.7 fW instead of
+    10.5 fW after another state had stepped its sources, and the o21ai_2
+    chain at ss, -40 C and reltol 1e-5 found its op or failed by what the
+    session had run before.
+    """
+    return f"option {config.option_line()} gminsteps={gmin_steps} noopiter temp={number(temp)}"
 
 
 def supply_commands(vdd):
