@@ -11,7 +11,7 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings sweep benchmark liberty libcheck histograms paths libreport test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark liberty libcheck histograms paths libreport signature baseline repeatability test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -54,6 +54,19 @@ libreport: liberty
 rings: setup
 	$(JUDRO) rings --report reports/rings.md
 
+# Signatures at the ring corners against the committed baselines; the arc
+# figures come from judro liberty's cache
+signature: liberty
+	$(JUDRO) signature
+
+# New baselines and frozen enable gate, committed with the reason
+baseline: setup
+	$(JUDRO) baseline
+
+# The option-matrix study behind baselines/limits.toml (outside CI)
+repeatability: setup
+	$(JUDRO) repeatability
+
 sweep: setup
 	$(JUDRO) sweep --report reports/tracking.md
 
@@ -74,7 +87,7 @@ extract-check: setup
 signoff: setup
 	signoff run signoff/judro.toml
 
-test: unit extract-check liberty
+test: unit extract-check liberty signature
 	signoff run signoff/judro.toml
 
 clean:

@@ -573,6 +573,10 @@ class ArcBench(DeckBench):
             if not np.isfinite(current) or current < 0:
                 raise waveform.MeasureError(f"{self.cell} at {state_condition(state)}: supply current "
                                             f"{current!r} A is not a leakage")
-            return {"current": current, "power": current * point.vdd}
+            # An op that fails every stepping method ends in ngspice's transient
+            # op, whose last point is not a DC solution; the figure is marked.
+            fallback = any("Transient op started" in line for line in self.lines)
+            return {"current": current, "power": current * point.vdd,
+                    "solver": "transient op" if fallback else "dc"}
 
         return self._cached(commands, compute)

@@ -45,6 +45,7 @@ class DeckBench:
 
     def _run(self, commands, point):
         lines, temp = self._session().analysis(commands)
+        self.lines = lines
         if abs(temp - point.temp) > 1e-9:
             raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
         return temp

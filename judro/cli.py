@@ -817,9 +817,10 @@ def command_repeatability(arguments):
         print(f"{name:12} limit {item['limit_pct']:8.3f}%  worst spread {100 * worst['spread']:.3f}% "
               f"({worst['cell']} {worst['corner']} {worst['figure']})")
     print(f"wrote {limits_path} and {report_path}; {counts['seconds']:.0f} s")
-    ratio = found["ratio"]["limit_pct"]
-    if ratio > config.drift.ratio_target_pct:
-        print(f"MISSED ratio limit {ratio:.3f}% over the target of {config.drift.ratio_target_pct:g}%")
+    miss = repeatability.target_miss(found, config.drift.ratio_target_pct)
+    if miss is not None:
+        print(f"MISSED ratio limit {found['ratio']['limit_pct']:.3f}%, {miss:.3f} points over the target of "
+              f"{config.drift.ratio_target_pct:g}%")
         return 1
     return 0
 

@@ -398,7 +398,12 @@ def characterise(bench, corner, header, setting, progress=None):
     for state in arcs_module.input_states(bench.inputs):
         expected = arcs_module.evaluate(bench.tree, dict(state))
         found = bench.leakage(point, state, expected)
-        leakage.append({"state": [list(item) for item in state], "power": found["power"]})
+        leakage.append({"state": [list(item) for item in state], "power": found["power"],
+                        "solver": found["solver"]})
+        if found["solver"] != "dc" and progress:
+            progress(f"NOTE {bench.cell} {corner.name}: leakage at {arcs_module.state_condition(state)} "
+                     f"({found['power'] * 1e12:.4g} pW) is the last point of ngspice's transient op, "
+                     "not a DC solution")
 
     return {"cell": bench.cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "inputs": bench.inputs, "slews": slews, "loads": loads, "max_capacitance": max_cap,

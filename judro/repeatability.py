@@ -88,6 +88,12 @@ def limits(spreads, factor):
     return found
 
 
+def target_miss(found_limits, target_pct):
+    """How far the ratio limit passes the target, or None within it."""
+    limit = found_limits["ratio"]["limit_pct"]
+    return limit - target_pct if limit > target_pct else None
+
+
 def column_moves(rows_by_setting, column, base, found_limits):
     """The worst move of each kind from the base setting's figures to one
     other column of the matrix, against the limits."""

@@ -117,6 +117,9 @@ class Setting:
     def label(self):
         return f"reltol {self.reltol:g}, {self.method}, 1/{self.steps}"
 
+    def plain(self):
+        return [self.reltol, self.method, self.steps]
+
 
 def own_setting(config):
     return Setting(config.spice["reltol"], config.spice["method"], config.ring.step_per_delay)
@@ -201,7 +204,7 @@ def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=N
             result = bench.measure(Point(corner.vdd, corner.temp))
         except Exception as error:
             result = {"failed": f"{type(error).__name__}: {error}"}
-        result["setting"] = [setting.reltol, setting.method, setting.steps]
+        result["setting"] = setting.plain()
         found["runs"].append(result)
         if progress is not None:
             status = "failed: " + result["failed"] if "failed" in result else (
@@ -241,7 +244,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
                       "cached": all(run["cached"] for run in runs.values())}
         except Exception as error:
             result = {"failed": f"{type(error).__name__}: {error}"}
-        result["setting"] = [setting.reltol, setting.method, setting.steps]
+        result["setting"] = setting.plain()
         found["runs"].append(result)
         if progress is not None:
             status = "failed: " + result["failed"] if "failed" in result else (
@@ -255,8 +258,8 @@ def tasks(config, corner, cells, settings, functions, ring_settings=None, netlis
     """A ring task and an arc task per cell; ring_settings, when given,
     replaces settings for the rings."""
     root = str(config.root)
-    plain = [[setting.reltol, setting.method, setting.steps] for setting in settings]
-    ring_plain = [[setting.reltol, setting.method, setting.steps] for setting in ring_settings or settings]
+    plain = [setting.plain() for setting in settings]
+    ring_plain = [setting.plain() for setting in ring_settings or settings]
     runs = Path(runs) if runs else None
     found = []
     for cell in cells:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -267,3 +268,83 @@ def test_input_edge_of_each_sense():
     positive = arcs.Arc("A", POSITIVE, ((),), False)
     assert (negative.input_edge("rise"), negative.input_edge("fall")) == ("fall", "rise")
     assert (positive.input_edge("rise"), positive.input_edge("fall")) == ("rise", "fall")
+
+
+# ----------------------------------------------------------------------------
+# Step of an arc run
+# ----------------------------------------------------------------------------
+
+class ArcSessionStub:
+    """Answers an arc run of an inverter with an output of fixed transition,
+    whatever the step, and keeps the step of every tran."""
+
+    log_path = "fake.log"
+
+    def __init__(self, transition, vdd=1.8):
+        # the output ramp starts after the input's 50% crossing
+        self.transition, self.delay, self.vdd = transition, 30e-12 + transition, vdd
+        self.steps = []
+        self.last = None
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        return []
+
+    def analysis(self, commands):
+        self.last = " ".join(commands)
+        tran = commands[-1].split()
+        self.steps.append(float(tran[1]))
+        return [], float(re.search(r"temp=(\S+)", self.last).group(1))
+
+    def vectors(self, names):
+        pulse = re.search(r"alter @va\[pulse\] = \[ 0 \S+ (\S+) (\S+) (\S+) (\S+) 1 \]", self.last)
+        start, rise, fall, settle = (float(value) for value in pulse.groups())
+        stop = float(self.last.split()[-3])
+        time = np.linspace(0, stop, 200001)
+        fall_start = start + rise + settle
+        vin = self.vdd * (np.clip((time - start) / rise, 0, 1) - np.clip((time - fall_start) / fall, 0, 1))
+        full = self.transition / 0.6
+        down = start + rise / 2 + self.delay - full / 2
+        up = fall_start + fall / 2 + self.delay - full / 2
+        vout = self.vdd * (1 - np.clip((time - down) / full, 0, 1) + np.clip((time - up) / full, 0, 1))
+        rising = (time >= start) & (time < start + rise)
+        falling = (time >= fall_start) & (time < fall_start + fall)
+        pin = np.where(rising, -1e-6, 0.0) + np.where(falling, 1e-6, 0.0)
+        supply = np.where(falling, -20e-6, 0.0) - 1e-12
+        found = {"time": time, "v(a)": vin, "v(y)": vout, "vpwr#branch": supply, "va#branch": pin}
+        return {name: found[name] for name in names}
+
+
+def arc_bench(transition):
+    from pathlib import Path
+
+    from judro import config as config_module
+
+    root = Path(__file__).resolve().parents[1]
+    config = config_module.load(root)
+    session = ArcSessionStub(transition)
+    netlist = root / "netlists" / "extracted" / "sky130_fd_sc_hd__inv_4.spice"
+    bench = arcs.ArcBench(config, "sky130_fd_sc_hd__inv_4", netlist, "", "/tmp/judro-arc-step", None, THRESHOLDS,
+                          arcs.parse_function("!A"), session_factory=lambda folder: session, version="test")
+    return bench, session
+
+
+# At an 85.6 ps slew the ramp lasts 142.7 ps, so the ramp sets a 7.13 ps step,
+# which an output transition of 20 times that just allows.
+RAMP_STEP = 85.6e-12 / 0.6 / 20
+
+
+@pytest.mark.parametrize("transition, runs", [(15e-12, 2), (20 * RAMP_STEP * 0.999, 2),
+                                              (20 * RAMP_STEP * 1.001, 1), (300e-12, 1)])
+def test_run_faster_than_its_step_is_run_again_with_the_output_step(transition, runs):
+    from judro.rings import Point
+
+    bench, session = arc_bench(transition)
+    found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
+    assert len(session.steps) == runs and found["transients"] == runs
+    assert session.steps[0] == pytest.approx(RAMP_STEP, rel=1e-5)
+    if runs == 2:
+        assert session.steps[1] == pytest.approx(max(transition / 20, 2e-12), rel=1e-5)
+    assert found["fall"]["transition"] == pytest.approx(transition, rel=1e-3)

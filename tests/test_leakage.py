@@ -35,7 +35,7 @@ def reduced_root(folder):
 
 def leakage_entries(cache):
     """Cache files of leakage ops, in the order they were written."""
-    found = [path for path in cache.rglob("*.json") if set(json.loads(path.read_text())) == {"current", "power"}]
+    found = [path for path in cache.rglob("*.json") if {"current", "power"} <= set(json.loads(path.read_text()))]
     return sorted(found, key=lambda path: path.stat().st_mtime_ns)
 
 

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# test_repeatability.py  Spread, limits and the limits file
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from judro import repeatability, signature
+from judro import config as config_module
+from judro.repeatability import StudyError
+from judro.signature import KINDS, Setting, SignatureError
+
+ROOT  = Path(__file__).resolve().parents[1]
+INV_4 = "sky130_fd_sc_hd__inv_4"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+LOOSE = Setting(1e-3, "gear", 5)
+OWN   = Setting(1e-4, "gear", 5)
+TIGHT = Setting(1e-5, "trap", 10)
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_module.load(ROOT)
+
+
+# ----------------------------------------------------------------------------
+# Spread
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [
+    {LOOSE: 1.00, OWN: 1.02, TIGHT: 1.05},
+    {LOOSE: 1.05, OWN: 1.02, TIGHT: 1.00},
+])
+def test_spread_by_hand_with_extremes_in_both_orders(values):
+    found = repeatability.spread(values)
+    assert found["spread"] == pytest.approx(0.05 / 1.02, rel=1e-12)
+    assert values[found["high"]] == 1.05 and values[found["low"]] == 1.00
+    assert found["median"] == 1.02
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, math.nan, math.inf, "1.0", None, True])
+def test_garbled_figure_fails_the_spread(bad):
+    with pytest.raises(StudyError, match="not a positive number"):
+        repeatability.spread({LOOSE: 1.0, OWN: bad})
+
+
+def test_one_setting_is_no_spread():
+    with pytest.raises(StudyError, match="two or more"):
+        repeatability.spread({OWN: 1.0})
+
+
+# ----------------------------------------------------------------------------
+# Figures over the matrix
+# ----------------------------------------------------------------------------
+
+SETTINGS = [LOOSE, OWN, TIGHT]
+
+
+def study_rows(inv_4_ratio_spread=0.0, nand2_ratio=(2.0, 2.01, 2.02), corner="tt_025C_1v80"):
+    """Rows by (corner, setting) for two cells; every figure kind is held."""
+    found = {}
+    for k, setting in enumerate(SETTINGS):
+        rows = []
+        for cell, ratio in ((INV_4, 1.0 + inv_4_ratio_spread * k), (NAND2, nand2_ratio[k])):
+            figures = {name: 1.0 + 0.001 * k for name in ("d_ring", "d_stage", "cs", "rsw")}
+            figures.update(ratio=ratio, cell_rise_A=40e-12 * (1 + 0.002 * k), rise_transition_A=30e-12 * (1 + 0.003 * k),
+                           rise_capacitance_A=2e-15 * (1 - 0.001 * k))
+            rows.append({"cell": cell, "figures": figures, "failed": []})
+        found[(corner, setting)] = rows
+    return found
+
+
+def test_figure_spreads_cover_every_figure_of_every_cell():
+    spreads = repeatability.figure_spreads(study_rows(), SETTINGS)
+    assert len(spreads) == 2 * 8
+    ratio = next(item for item in spreads if item["cell"] == NAND2 and item["figure"] == "ratio")
+    assert ratio["spread"] == pytest.approx(0.02 / 2.01, rel=1e-12)
+    assert ratio["high"] == TIGHT and ratio["low"] == LOOSE and ratio["kind"] == "ratio"
+
+
+@pytest.mark.parametrize("order", [(2.0, 2.01, 2.02), (2.02, 2.01, 2.0)])
+def test_worst_spread_is_picked_over_cells_in_both_orders(order):
+    # inv_4's ratio spreads 3% here, nand2_1's 1%; swapping which cell comes
+    # first in the rows must not change the pick
+    rows = study_rows(inv_4_ratio_spread=0.015, nand2_ratio=order)
+    for key in rows:
+        rows[key] = list(reversed(rows[key])) if order[0] > order[-1] else rows[key]
+    found = repeatability.limits(repeatability.figure_spreads(rows, SETTINGS), 3)
+    assert found["ratio"]["worst"]["cell"] == INV_4
+    assert found["ratio"]["limit_pct"] == pytest.approx(300 * 0.03 / 1.015, rel=1e-12)
+
+
+@pytest.mark.parametrize("spread, missed", [(0.00999, False), (0.01001, True)])
+def test_ratio_limit_just_under_and_just_over_the_target(spread, missed):
+    # median 2.0, so the spread is exactly (2 spread) / 2.0; three times it
+    # against a 3% target
+    rows = study_rows(nand2_ratio=(2.0 - spread, 2.0, 2.0 + spread))
+    found = repeatability.limits(repeatability.figure_spreads(rows, SETTINGS), 3)
+    assert found["ratio"]["worst"]["spread"] == pytest.approx(spread, rel=1e-12)
+    assert found["ratio"]["limit_pct"] == pytest.approx(300 * spread, rel=1e-12)
+    miss = repeatability.target_miss(found, 3.0)
+    assert (miss is not None) is missed
+    if missed:
+        assert miss == pytest.approx(300 * spread - 3.0, rel=1e-9)
+
+
+def test_missing_setting_fails_the_study():
+    rows = study_rows()
+    del rows[("tt_025C_1v80", OWN)]
+    with pytest.raises(StudyError, match="no run under reltol 0.0001, gear, 1/5"):
+        repeatability.figure_spreads(rows, SETTINGS)
+
+
+def test_failed_run_fails_the_study():
+    rows = study_rows()
+    rows[("tt_025C_1v80", TIGHT)][1]["failed"] = ["ring: BenchError: stopped"]
+    with pytest.raises(StudyError, match="ring: BenchError: stopped"):
+        repeatability.figure_spreads(rows, SETTINGS)
+
+
+def test_figure_missing_under_one_setting_fails_the_study():
+    rows = study_rows()
+    del rows[("tt_025C_1v80", LOOSE)][0]["figures"]["cs"]
+    with pytest.raises(StudyError, match="cs is missing under reltol 0.001, gear, 1/5"):
+        repeatability.figure_spreads(rows, SETTINGS)
+
+
+def test_garbled_figure_fails_the_study_never_a_zero_spread():
+    rows = study_rows()
+    rows[("tt_025C_1v80", TIGHT)][0]["figures"]["cell_rise_A"] = math.nan
+    with pytest.raises(StudyError, match="cell_rise_A"):
+        repeatability.figure_spreads(rows, SETTINGS)
+
+
+def test_kind_without_figures_fails_the_limits():
+    rows = study_rows()
+    for key in rows:
+        for row in rows[key]:
+            del row["figures"]["rise_capacitance_A"]
+    with pytest.raises(StudyError, match="no figure of kind capacitance"):
+        repeatability.limits(repeatability.figure_spreads(rows, SETTINGS), 3)
+
+
+@pytest.mark.parametrize("first, second", [(1.004, 0.997), (0.997, 1.004)])
+def test_loosened_column_move_is_the_worst_in_both_orders(first, second):
+    rows = study_rows()
+    loose = copy.deepcopy(rows[("tt_025C_1v80", OWN)])
+    loose[0]["figures"]["cell_rise_A"] *= first
+    loose[1]["figures"]["cell_rise_A"] *= second
+    rows[("tt_025C_1v80", LOOSE)] = loose
+    found = repeatability.limits(repeatability.figure_spreads(rows, SETTINGS), 3)
+    moves = repeatability.column_moves(rows, LOOSE, OWN, found)
+    assert moves["delay"]["move_pct"] == pytest.approx(0.4, rel=1e-9)
+    assert moves["delay"]["cell"] == (INV_4 if first > 1 else NAND2)
+    assert moves["delay"]["passed"] is (0.4 <= found["delay"]["limit_pct"])
+
+
+# ----------------------------------------------------------------------------
+# Limits file
+# ----------------------------------------------------------------------------
+
+def limits_file(config, path, change=None):
+    found = repeatability.limits(repeatability.figure_spreads(study_rows(), SETTINGS), 3)
+    run = {"command": "judro repeatability", "commit": "0000000", "report": "reports/repeatability.md",
+           "corners": ["tt_025C_1v80"], "factor": 3}
+    text = repeatability.limits_text(found, signature.matrix(config), signature.bench_settings(config), run)
+    path.write_text(change(text) if change else text)
+    return found
+
+
+def test_limits_file_round_trip(config, tmp_path):
+    found = limits_file(config, tmp_path / "limits.toml")
+    read = repeatability.read_limits(tmp_path / "limits.toml", config)
+    assert list(read) == list(KINDS)
+    for name in KINDS:
+        assert read[name] == pytest.approx(found[name]["limit_pct"], rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.partition("\n")[2], "first line"),
+    (lambda text: text.replace("[limits]", "[limits"), "limits.toml"),
+    (lambda text: text.replace('commit   = "0000000"\n', ""), "does not name its command and commit"),
+    (lambda text: text.replace("ratio       =", "ratio_x     ="), "ratio is None"),
+    (lambda text: text.replace("cs          = ", "cs          = -"), "cs is -"),
+    (lambda text: text.replace("[spread]", "speed = 1.0\n\n[spread]"), "unknown kinds"),
+    (lambda text: text.replace("ring_measured_periods = 4", "ring_measured_periods = 8"),
+     "ring_measured_periods 8 -> 4"),
+    (lambda text: text.replace("arc_step_per_ramp", "arc_steps_per_ramp"), "arc_step_per_ramp unset -> 20"),
+])
+def test_garbled_or_foreign_limits_file_fails(config, tmp_path, change, message):
+    limits_file(config, tmp_path / "limits.toml", change)
+    with pytest.raises(SignatureError, match=message):
+        repeatability.read_limits(tmp_path / "limits.toml", config)
+
+
+def test_missing_limits_file_fails(config, tmp_path):
+    with pytest.raises(SignatureError, match="not found; judro repeatability writes it"):
+        repeatability.read_limits(tmp_path / "limits.toml", config)
+
+
+def test_limits_of_another_deck_template_fail(config, tmp_path):
+    limits_file(config, tmp_path / "limits.toml")
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "decks", root / "decks")
+    shutil.copy(ROOT / "judro.toml", root / "judro.toml")
+    with (root / "decks" / "ring.spice").open("a") as deck:
+        deck.write("* one more line\n")
+    other = config_module.load(root)
+    with pytest.raises(SignatureError, match="ring_deck_sha256"):
+        repeatability.read_limits(tmp_path / "limits.toml", other)
+
+
+# ----------------------------------------------------------------------------
+# Step study
+# ----------------------------------------------------------------------------
+
+def test_step_study_adds_only_the_steps_outside_the_matrix(config):
+    assert repeatability.step_settings(config) == [Setting(1e-4, "gear", 20)]
+
+
+def test_missing_step_run_fails(config):
+    corner = config.corner("tt_025C_1v80")
+    steps = {("tt_025C_1v80", INV_4, count): {"error_pct": 0.8, "ring_points": 1700, "ring_seconds": 4.5,
+                                               "d_stage": 26.7e-12, "d_direct": 26.47e-12} for count in (5, 10)}
+    with pytest.raises(StudyError, match="step 1/20: no run"):
+        repeatability.step_rows(config, steps, [corner], [INV_4])
+    steps[("tt_025C_1v80", INV_4, 20)] = {"failed": "BenchError: stopped"}
+    with pytest.raises(StudyError, match="step 1/20: BenchError: stopped"):
+        repeatability.step_rows(config, steps, [corner], [INV_4])
