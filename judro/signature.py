@@ -122,7 +122,7 @@ class Setting:
 
 
 def own_setting(config):
-    return Setting(config.spice["reltol"], config.spice["method"], config.ring.step_per_delay)
+    return Setting(config.spice["reltol"], config.spice["method"], config.drift.step_per_delay)
 
 
 def matrix(config):
@@ -133,10 +133,12 @@ def matrix(config):
 
 def configured(config, setting):
     """config with one setting's options and steps. The arc deck's step scales
-    with the ring's, so one tenth of the stage delay halves both."""
+    with the ring's from the signature's own, so twice the steps per stage
+    delay halves both, and the own setting leaves the arc deck as judro
+    liberty runs it."""
     spice = dict(config.spice, reltol=setting.reltol, method=setting.method)
     ring = replace(config.ring, step_per_delay=setting.steps)
-    scale = setting.steps / config.ring.step_per_delay
+    scale = setting.steps / config.drift.step_per_delay
     arcs = config.liberty
     if scale != 1:
         arcs = replace(arcs, step_per_ramp=arcs.step_per_ramp * scale, step_min_s=arcs.step_min_s / scale,
@@ -158,11 +160,12 @@ def bench_settings(config):
     slew, load = reference_point(config)
     found = {f"ring_{key}": getattr(ring, key) for key in (
         "like_stages", "enable_cell", "enable_feedback", "enable_input", "chain_stages", "measured_stage",
-        "startup_periods", "measured_periods", "period_margin", "step_per_delay", "stop_doublings",
+        "startup_periods", "measured_periods", "period_margin", "stop_doublings",
         "chain_width_s", "chain_step_s", "chain_doublings", "slew_s")}
     found.update({f"arc_{key}": getattr(arcs, key) for key in (
         "step_per_ramp", "step_min_s", "step_max_s", "settle_min_s", "settle_doublings", "settled_pct")})
-    found.update(reference_slew_s=float(f"{slew:.6g}"), reference_load_f=load)
+    found.update(drift_step_per_delay=config.drift.step_per_delay, reference_slew_s=float(f"{slew:.6g}"),
+                 reference_load_f=load)
     found.update(template_digests(config))
     return found
 

@@ -95,7 +95,8 @@ def test_unknown_method_fails(tmp_path):
 
 def test_option_just_inside_passes(tmp_path):
     root = copy_config(tmp_path, lambda text: text.replace("reltol = 1e-4", "reltol = 1e-300")
-                       .replace('method = "gear"', 'method = "trap"'))
+                       .replace('method = "gear"', 'method = "trap"')
+                       .replace("matrix_reltol    = [1e-3, 1e-4, 1e-5]", "matrix_reltol    = [1e-3, 1e-300]"))
     config = config_module.load(root)
     assert config.spice["reltol"] == 1e-300 and config.spice["method"] == "trap"
 
@@ -104,6 +105,24 @@ def test_garbled_option_fails_the_liberty_command(tmp_path, capsys):
     root = copy_config(tmp_path, lambda text: text.replace("reltol = 1e-4", 'reltol = "abc"'))
     assert cli.main(["--root", str(root), "liberty", "--corner", "tt_025C_1v80"]) == 2
     assert "reltol must be a positive number, not 'abc'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("reference_load   = 1", "reference_load   = 2", "only the first load is on every cell's grid"),
+    ("reference_slew   = 4", "reference_slew   = 9", "reference_slew must be a slew of the Liberty grid"),
+    ("reference_slew   = 4", "reference_slew   = 0", "reference_slew must be a slew of the Liberty grid"),
+    ("step_per_delay   = 10", "step_per_delay   = 5", "the matrix must hold the signature's own"),
+    ("matrix_reltol    = [1e-3, 1e-4, 1e-5]", "matrix_reltol    = [1e-3, 1e-5]", "the matrix must hold"),
+    ('matrix_method    = ["trap", "gear"]', 'matrix_method    = ["euler", "gear"]', "method must be one of"),
+    ("matrix_steps     = [10, 20]", "matrix_steps     = [10, 10]", "lists a value twice"),
+    ("step_study       = [5, 10, 20]", "step_study       = [5, 0]", "positive whole numbers"),
+    ("spread_factor    = 3", "spread_factor    = 0", "spread_factor must be a positive number"),
+    ('baselines        = "baselines"\n', "", "missing"),
+])
+def test_garbled_drift_setting_fails(tmp_path, old, new, message):
+    root = copy_config(tmp_path, lambda text: text.replace(old, new))
+    with pytest.raises(config_module.ConfigError, match=message):
+        config_module.load(root)
 
 
 def test_odd_stage_count_fails(tmp_path):

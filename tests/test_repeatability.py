@@ -17,9 +17,9 @@ from judro.signature import KINDS, Setting, SignatureError
 ROOT  = Path(__file__).resolve().parents[1]
 INV_4 = "sky130_fd_sc_hd__inv_4"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
-LOOSE = Setting(1e-3, "gear", 5)
-OWN   = Setting(1e-4, "gear", 5)
-TIGHT = Setting(1e-5, "trap", 10)
+LOOSE = Setting(1e-3, "gear", 10)
+OWN   = Setting(1e-4, "gear", 10)
+TIGHT = Setting(1e-5, "trap", 20)
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +111,7 @@ def test_ratio_limit_just_under_and_just_over_the_target(spread, missed):
 def test_missing_setting_fails_the_study():
     rows = study_rows()
     del rows[("tt_025C_1v80", OWN)]
-    with pytest.raises(StudyError, match="no run under reltol 0.0001, gear, 1/5"):
+    with pytest.raises(StudyError, match="no run under reltol 0.0001, gear, 1/10"):
         repeatability.figure_spreads(rows, SETTINGS)
 
 
@@ -125,7 +125,7 @@ def test_failed_run_fails_the_study():
 def test_figure_missing_under_one_setting_fails_the_study():
     rows = study_rows()
     del rows[("tt_025C_1v80", LOOSE)][0]["figures"]["cs"]
-    with pytest.raises(StudyError, match="cs is missing under reltol 0.001, gear, 1/5"):
+    with pytest.raises(StudyError, match="cs is missing under reltol 0.001, gear, 1/10"):
         repeatability.figure_spreads(rows, SETTINGS)
 
 
@@ -219,7 +219,7 @@ def test_limits_of_another_deck_template_fail(config, tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_step_study_adds_only_the_steps_outside_the_matrix(config):
-    assert repeatability.step_settings(config) == [Setting(1e-4, "gear", 20)]
+    assert repeatability.step_settings(config) == [Setting(1e-4, "gear", 5)]
 
 
 def test_missing_step_run_fails(config):

@@ -108,14 +108,14 @@ def test_missing_side_state_run_fails():
 def test_matrix_holds_twelve_settings_with_the_own_one(config):
     found = signature.matrix(config)
     assert len(found) == len(set(found)) == 12
-    assert signature.own_setting(config) == Setting(1e-4, "gear", 5) and Setting(1e-4, "gear", 5) in found
+    assert signature.own_setting(config) == Setting(1e-4, "gear", 10) and Setting(1e-4, "gear", 10) in found
 
 
 def test_finer_step_scales_the_ring_and_the_arc_deck(config):
-    found = signature.configured(config, Setting(1e-3, "trap", 10))
+    found = signature.configured(config, Setting(1e-3, "trap", 20))
     assert found.spice["reltol"] == 1e-3 and found.spice["method"] == "trap"
     assert found.spice["abstol"] == config.spice["abstol"]
-    assert found.ring.step_per_delay == 10
+    assert found.ring.step_per_delay == 20
     assert found.liberty.step_per_ramp == 2 * config.liberty.step_per_ramp
     assert found.liberty.step_min_s == config.liberty.step_min_s / 2
     assert found.liberty.step_max_s == config.liberty.step_max_s / 2
@@ -184,11 +184,11 @@ def test_failed_reference_ring_fails_every_ratio(config):
 
 def test_run_of_another_setting_is_missing(config):
     setting = signature.own_setting(config)
-    other = Setting(1e-3, "gear", 5)
+    other = Setting(1e-3, "gear", 10)
     corner = config.corner("tt_025C_1v80")
     results = [ring_result(INV_4, 26.47e-12, other), arc_result(INV_4, setting)]
     rows = signature.rows(config, corner, [INV_4], results, setting)
-    assert rows[0]["failed"] == ["ring: no run under reltol 0.0001, gear, 1/5"]
+    assert rows[0]["failed"] == ["ring: no run under reltol 0.0001, gear, 1/10"]
 
 
 # ----------------------------------------------------------------------------
