@@ -67,3 +67,10 @@ def test_leakage_does_not_depend_on_the_runs_before_it(tmp_path):
     moved = [(entry["state"], before["power"], entry["power"])
              for before, entry in zip(cold["leakage"], again["leakage"]) if entry["power"] != before["power"]]
     assert not moved, moved
+
+    # The two libraries of the cell
+    config = config_module.load(root)
+    header = liberty.read_header(liberty.kit_library(config))
+    texts = [liberty.library_text([found], config.corner(CORNER), "leakage", header, config.liberty, "test_leakage")
+             for found in (cold, again)]
+    assert texts[0] == texts[1]

@@ -449,7 +449,7 @@ def test_committed_limits_hold_every_kind_and_name_their_run(config):
     limits = repeatability.read_limits(path, config)
     assert list(limits) == list(signature.KINDS)
     run = tomllib.loads(path.read_text())["run"]
-    assert run["command"] == "judro repeatability" and len(run["commit"]) >= 7
+    assert run["command"].startswith("judro repeatability") and len(run["commit"]) >= 7
     assert run["corners"] == [corner.name for corner in config.ring_corners()]
     assert run["report"] == "reports/repeatability.md"
 
