@@ -4,7 +4,8 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4, S5) and the findings made while building (B1 to B10). Each row
+the benches and libraries were built (S4, S5), the findings made while building (B1 to B13) and
+the faults found in the design of baselines and drift (D1, D3, D4). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -141,9 +142,11 @@ signoff/pending.
        with every capacitor of nand2_1 scaled by 1000 fails at tt, 1.80 V, 25 C (its stage delays
        add up to twice half the period), so inv_4 would be flagged. Run:
        ``judro rings --cell inv_4 --point tt:1.8:25 --netlist COPY`` on the scaled copy.
-     - Drift builds every enable gate from the nand2_1 netlist frozen with the baseline and uses
-       the fresh netlist only for nand2_1's own stages and cell deck. The case becomes a fault.
-     - Not built yet (``unbuilt:drift:frozen_enable_gate``, ``unbuilt:fault:nand2_cap_x1000``).
+     - Every ring builds its enable gate from the nand2_1 netlist frozen with the baseline and uses
+       the committed netlist only for nand2_1's own stages and cell deck (D1). The case becomes a
+       fault.
+     - The frozen enable gate is built (D1). The fault is not built yet
+       (``unbuilt:fault:nand2_cap_x1000``).
    * - S2
      - high
      - ss_as_tt moves inv_4's figures far past their limit (here d_stage 41.64 ps at ss against
@@ -337,3 +340,101 @@ signoff/pending.
        input slew is the port's.
      - test_sdf_written_and_read_back on every committed library, test_sdf.py and the signoff rows
        ``paths_DESIGN_sdf``.
+   * - B11
+     - medium
+     - The first load of every table row had no transition to set its step, so the step was 1/20
+       of the input ramp. At the 85.6 ps slew that is 7.1 ps, where inv_4's output falls in about
+       16 ps at tt_025C_1v80. The fall transition read 17.65 ps against 16.53 ps at half the step,
+       so the transitions of the narrowed repeatability study spread 7.4% and set a 22% limit.
+       Run: ``judro repeatability --corner tt_025C_1v80 --cell nand2_1`` at 3cafe55 with the
+       signature code not yet committed (files in build/, not committed).
+     - A run whose output transition asks for a finer step than it ran with is run once more with
+       the step taken from that transition (section 6.1 of the method datasheet). inv_4's fall
+       transition then reads 16.33 ps at both steps within 0.6%.
+     - test_run_faster_than_its_step_is_run_again_with_the_output_step (a transition just inside
+       and just past the step's limit), and the transition limit of reports/repeatability.md.
+   * - B12
+     - high
+     - ngspice's source stepping leaves gmin on every matrix diagonal, and only gmin stepping
+       takes it off, so an operating point that converged at once solved with what an earlier op
+       had left. nand4_1's leakage at ss_n40C_1v60 in state A&B&!C&D read 77.7 fW in a full build
+       and 10.45 fW in a fresh session, which moved its cell_leakage_power by 1.4% with part of the
+       cache removed. The o21ai_2 chain at ss_n40C_1v60 and reltol 1e-5 found its operating point
+       or failed by what the session had run before. Runs: batch sessions of the leakage op in
+       each order and a full build of nand4_1 (not committed), and ``judro repeatability`` at
+       428ea6f, which failed on the o21ai_2 chain.
+     - Every option set carries ``noopiter``, so every operating point starts with gmin stepping
+       from a zero solution, and a leakage op sets the output load itself. A leakage op that fails
+       every stepping method still ends in ngspice's transient op, which is not a DC solution.
+       Those figures are marked and ``judro liberty`` notes them, and the affected states stand in
+       signoff/pending.
+     - test_leakage_does_not_depend_on_the_runs_before_it (nand4_1 at ss_n40C_1v60 cold and again
+       with every second leakage entry removed, 16 figures equal), and the completed
+       repeatability study.
+   * - B13
+     - medium
+     - The first whole repeatability study ran the signature's rings at one fifth of the estimated
+       stage delay, with a matrix of one fifth and one tenth. The ratio limit came to 3.16%, over
+       the 3% target: xnor2_1's ratio at ss_n40C_1v60 spread 1.05%, from 4.2927 (reltol 1e-5,
+       gear) to 4.3380 (reltol 1e-3, trap), both at one fifth. At one tenth its settings lay
+       within 0.50%, and at reltol 1e-5 both steps agreed within 0.1%, so the spread was the step
+       at the looser reltols. Run: ``judro repeatability --jobs 8`` at f885e6e (report and limits
+       not committed).
+     - The signature's rings run at one tenth of the stage delay ([drift] step_per_delay) and the
+       matrix at one tenth and one twentieth. The ring benches keep one fifth. The limit was not
+       widened.
+     - reports/repeatability.md and baselines/limits.toml of the study at the new step.
+
+4. Findings on baselines and drift
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - A change to the committed nand2_1 netlist moved every ring, because every ring's enable
+       gate came from it, so a nand2_1 fault would be blamed on inv_4.
+     - Every ring builds its enable gate from baselines/sky130_fd_sc_hd__nand2_1.spice, the copy
+       that ``judro baseline`` writes, renamed in the deck so that it sits beside the committed
+       nand2_1 of nand2_1's own ring. The nand2_1 ring at tt, 1.80 V, 25 C gave the same period,
+       d_stage and Cs to the last digit as with the committed gate.
+     - test_enable_gate_comes_from_the_frozen_copy_with_a_replacement and
+       test_enable_gate_stays_frozen_when_the_committed_nand2_1_changes, each for the inv_4 and
+       the nand2_1 ring; test_missing_or_garbled_frozen_enable_gate_fails;
+       test_committed_baseline_holds_every_figure_of_every_cell (every row's enable digest is the
+       frozen copy's). The nand2_cap_x1000 fault follows with drift
+       (``unbuilt:fault:nand2_cap_x1000``).
+   * - D3
+     - medium
+     - A reference point of the fourth slew and the third load is a different load in every cell
+       and moves with max_capacitance, so a signature would move for a reason that is not the
+       cell.
+     - Every arc figure is read at one absolute point of every cell's grid, the fourth slew of the
+       Liberty axis before refinement (85.6 ps) and the first load (0.5 fF), set once in
+       judro.toml [drift] and written into every row. The run is the first of its table row, so
+       ``judro liberty``'s cache serves it.
+     - test_reference_point_is_on_the_grid_of_every_cell,
+       test_every_baseline_row_carries_the_same_reference_point,
+       test_committed_baseline_holds_every_figure_of_every_cell and
+       test_reference_point_delay_against_the_written_library (a fresh run against the committed
+       tt_025C_1v80 table at that slew and load, both edges).
+   * - D4
+     - medium
+     - A signature that records only the section, the model digest, the options and the cell's
+       netlist digest can't name a change of supply or temperature, and limits that do not record
+       their bench can be read by another one.
+     - Every row records the corner's section, supply and temperature, the digest of the resolved
+       model text, the options, the digests of the cell's netlist and of the frozen enable gate,
+       the digests of both deck templates and the ngspice version. ``judro signature`` prints
+       every field that differs from the baseline. baselines/limits.toml records the deck
+       templates' digests and the bench settings, and a limits file measured on another bench
+       stops the command.
+     - test_each_provenance_field_is_named (one case per field), test_garbled_or_foreign_limits_file_fails
+       (a changed bench setting, a missing one) and test_limits_of_another_deck_template_fail.

@@ -246,7 +246,11 @@ exactly once in each half and end within 1% of its rail, or the run is repeated 
 settle time, at most five times.
 
 The time step is 1/20 of the output transition measured at the next smaller load, held between
-2 ps and 10 ps, and 1/20 of the ramp at the smallest load. A probe on nand2_1 at tt against a
+2 ps and 10 ps, and 1/20 of the ramp at the smallest load. A run whose output transition asks for
+a finer step than the one it ran with is run once more with the step taken from that transition.
+The ramp alone set 7.1 ps at the 85.6 ps slew and 0.5 fF, where inv_4's output falls in 16.3 ps
+at tt, and the fall transition read 17.65 ps there against 16.53 ps at half the step (design
+review B11). A probe on nand2_1 at tt against a
 0.1 ps step (batch runs, not committed) found delay errors up to 0.16 ps with a 2 ps step at 10 ps
 input slew, and up to 0.03 ps with a 10 ps step on edges of 770 ps. A cell's functions and its arcs come from the function
 string of the kit's library. Every input vector that sensitises an input to Y is a side state of
@@ -445,7 +449,7 @@ switches through B1, whose own output transition is 0.29 ns, but its pin takes t
 A1 and A2 arcs through two series pfets. The next nand2_1 then reads 484 ps against 244 ps at its
 own slew and 271 ps in ngspice, and the whole path reads 5343 ps against 4669 ps (+14.4%). The
 path-based arrival of step 3 reads 4668 ps. Both arrivals are reported, and the bound of 10% holds
-the path-based one (section 7).
+the path-based one (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +499,140 @@ The table gives four of the twelve paths, from the paths benches of ``signoff ru
 signoff/judro.toml`` in CI at 0f2dfc6. reports/liberty.md holds all of them with the runs that made
 them.
 
-7. Limits
+7. Signatures and baselines
+===========================
+
+7.1 Signature
+-------------
+
+A signature is one row per cell and corner, measured by ``judro signature`` at the three ring
+corners. The table lists its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+     - kind
+   * - d_ring, d_stage, Cs, Rsw
+     - the cell's ring at the corner (section 3), without the added-load chain
+     - one kind each
+   * - ratio
+     - d_stage over the inv_4 ring's d_stage at the same corner and setting
+     - ratio
+   * - cell_rise and cell_fall of every timing group
+     - the arc deck at the reference point, the slowest side state as in the Liberty tables
+     - delay
+   * - rise_transition and fall_transition of every timing group
+     - the same runs
+     - transition
+   * - rise_capacitance and fall_capacitance of every input
+     - the same runs, largest over the runs that switch the input
+     - capacitance
+
+The reference point is the fourth slew of the Liberty axis before refinement (85.6 ps) and the
+first load (0.5 fF), set once in judro.toml ``[drift]`` and written into every row. Every cell's
+grid holds it whatever its max_capacitance, and the run is the first of its table row, so the
+cache of ``judro liberty`` serves it. A non-unate input names each group by its sense
+(cell_rise_S_pos, cell_rise_S_neg). The rings of a signature run at one tenth of the estimated
+stage delay, half the step of the ring benches (section 7.3).
+
+Each row also records what the run depended on: the corner's section, supply and temperature,
+the SHA-256 of the resolved model text of the section, the option line, the digests of the
+cell's netlist and of the frozen enable gate, the digests of decks/ring.spice and decks/arc.spice,
+and the ngspice version with the digest of libngspice.
+
+Every ring's enable gate comes from baselines/sky130_fd_sc_hd__nand2_1.spice, a copy of the
+committed nand2_1 netlist that ``judro baseline`` writes. The deck renames its subcircuit, so
+nand2_1's own ring holds the committed nand2_1 as its like stages and the frozen copy as its
+enable gate. A change to the committed nand2_1 therefore moves the nand2_1 ring alone.
+
+7.2 Baselines
+-------------
+
+``judro baseline`` writes the frozen enable gate and baselines/CORNER.csv at tt_025C_1v80,
+ss_n40C_1v60 and ff_n40C_1v95, each naming its generator and commit in its first line. The runs
+use the new enable gate from build/ until every one has passed, and a failed run writes nothing.
+Times are in ps, capacitances in fF and Rsw in kohm. A change of the code that moves a baseline
+comes with new baselines in the same commit and the reason in its message.
+
+7.3 Repeatability and the drift limits
+--------------------------------------
+
+``judro repeatability`` (``make repeatability``, outside CI) measures every figure of every cell
+at the three ring corners under twelve settings: reltol 1e-3, 1e-4 and 1e-5, method trap and
+gear, and a maximum ring step of 1/10 and 1/20 of the estimated stage delay. The arc deck's step
+scales with the ring's. The spread of a figure is (max - min) / median over the settings, and the
+limit of each figure kind is three times its worst spread over every cell, corner and figure. The
+target for the ratio is 3%, the tracking resolution of the paper. A failed, missing or garbled
+figure fails the study, and nothing is written. baselines/limits.toml holds the limits with the
+run that made them, the digests of both deck templates and the bench settings, and a limits file
+measured on another bench stops ``judro signature``.
+
+The first study ran the signature's rings at 1/5 of the stage delay with a matrix of 1/5 and
+1/10, and its ratio limit came to 3.16%, over the target (design review B13). The step was halved
+for the signature alone. The table gives the limits of the study that baselines/limits.toml
+holds (``judro repeatability --jobs 8`` at 2334570, 628 s on eight cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - worst spread
+     - where
+     - limit
+   * - d_ring
+     - 0.648%
+     - o21ai_2 at ss_n40C_1v60
+     - 1.94%
+   * - d_stage
+     - 0.655%
+     - o21ai_2 at ss_n40C_1v60
+     - 1.96%
+   * - ratio
+     - 0.508%
+     - o21ai_2 at ss_n40C_1v60
+     - 1.52%
+   * - Cs
+     - 1.71%
+     - o21ai_2 at ss_n40C_1v60
+     - 5.14%
+   * - Rsw
+     - 2.12%
+     - o21ai_2 at ss_n40C_1v60
+     - 6.36%
+   * - delay
+     - 1.24%
+     - mux2i_1 cell_fall_S_neg at ff_n40C_1v95
+     - 3.71%
+   * - transition
+     - 1.41%
+     - mux2i_1 fall_transition_S_neg at ff_n40C_1v95
+     - 4.23%
+   * - capacitance
+     - 0.278%
+     - mux2i_1 rise_capacitance_S at ff_n40C_1v95
+     - 0.834%
+
+The loosened-reltol run (reltol 1e-3 in place of 1e-4) is one column of the matrix, so it lies
+within the limits by construction. reports/repeatability.md gives that column's worst move of each
+kind against its limit, the spread of every kind by cell and corner, and the settings of each
+extreme.
+
+The ring's step alone moves d_stage. In the same study inv_4's d_stage at tt_025C_1v80 read
++0.83% against the direct chain at 1/5 of the stage delay, +0.17% at 1/10 and -0.01% at 1/20, and
+a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.47 times the seconds), at 1/20
+3.76 times.
+
+7.4 Comparison in CI
+--------------------
+
+``make test`` runs ``judro signature`` at the three ring corners after ``judro liberty``, so the
+arc figures come from its cache and only the rings run. Every figure must lie within its limit of
+the committed baseline, and a failed, missing or extra figure fails. Each field of the row that
+differs from the baseline is printed. The fresh rows are written to build/signature/.
+
+8. Limits
 =========
 
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
@@ -523,7 +660,7 @@ ngspice within 10%, the specification's bound over whole timed paths, at every c
 ``paths_DESIGN_corners`` at least the six corners, and this is an accuracy gate. One IOPATH of
 each SDF file must agree with the lookup of section 6.6 within 1% (``paths_DESIGN_sdf``).
 
-8. Cache
+9. Cache
 ========
 
 Every chain result and every ring result is stored in build/cache/ under the SHA-256 of a key.
@@ -532,8 +669,8 @@ reads, followed recursively through the model section, the ``save`` list, the co
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
 
-9. Checks of the figures
-========================
+10. Checks of the figures
+=========================
 
 signoff runs Judro's own ring code, so each kind of reported figure is also checked outside it.
 The table lists the checks, all run by ``make test``. Figures of the sweep that signoff does not
@@ -628,20 +765,27 @@ hold are checked the same way.
      - a hand solution of the slew fixed point and the lookup on a table made for it
        (test_libreport.py)
      - 1e-9
+   * - signature arc figure at the reference point
+     - a fresh run of the arc deck against the committed tt_025C_1v80 table of inv_4 at 85.6 ps and
+       0.5 fF, both edges, where the rise is twice the fall
+       (test_reference_point_delay_against_the_written_library)
+     - 0.001%
+   * - signature ratio, spread and limit
+     - hand calculations on synthetic rows and matrices, extremes in both orders
+       (test_ratio_by_hand, test_spread_by_hand_with_extremes_in_both_orders,
+       test_ratio_limit_just_under_and_just_over_the_target)
+     - 1e-12
    * - ramp span, edge figures and side-state choice
      - a ramp's 20% to 80% span against its closed form, synthetic edges of known delay, transition and charge,
        and unequal delays in both orders (test_arcs.py, test_liberty.py)
      - 1e-9
 
-10. Rules for parts not built yet
+11. Rules for parts not built yet
 =================================
 
 The rules below come from the cases of the design review, section 2, and bind the parts that
 are still listed in signoff/pending.
 
-* Drift builds the enable gate of every ring from the nand2_1 netlist stored with the baseline.
-  The fresh nand2_1 netlist serves only nand2_1's own ring stages and its cell deck, so a fault in
-  nand2_1 flags nand2_1 alone.
 * Drift always runs the inv_4 ring, even when inv_4's arc or pin figures already move past their
   limits, because every other cell is compared as its ratio to inv_4. Only the rings of the other
   cells may be skipped.
