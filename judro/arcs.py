@@ -23,8 +23,14 @@ START_S = 20e-12
 
 # Leakage currents of 1e-14 A lie far below abstol=1e-12, so the operating
 # point of a leakage run would stop wherever Newton lands within it; these
-# tolerances are set for that run alone and put back after it.
-LEAKAGE_TOLERANCES = "abstol=1e-16 vntol=1e-9 reltol=1e-6"
+# options are set for that run alone and put back after it. At ngspice's
+# 100 Newton iterations a stack with every device off often gives up and
+# falls back to the transient op, whose last point is not a DC solution
+# (nand4_1 at tt_n40C_1v20, A&B&C&!D: 6.472 pW that way, 7.79 fW converged),
+# so the leakage op may take up to 10000; the restore line puts ngspice's
+# defaults back for every other run.
+LEAKAGE_OPTIONS = "abstol=1e-16 vntol=1e-9 reltol=1e-6 itl1=10000 itl2=10000"
+DEFAULT_ITERATIONS = "itl1=100 itl2=50"
 
 # An op that also fails source stepping ends in ngspice's transient op, which
 # sees the output load, so the load is set here instead of being left at the
@@ -558,8 +564,8 @@ class ArcBench(DeckBench):
         commands = [f"alter vpwr dc = {number(point.vdd)}", f"alter cload = {number(LEAKAGE_LOAD_F)}"]
         for name, level in state:
             commands += level_commands(name, level, point.vdd)
-        commands += [option_command(self.config, point.temp), f"option {LEAKAGE_TOLERANCES}", "op",
-                     f"option {self.config.option_line()}"]
+        commands += [option_command(self.config, point.temp), f"option {LEAKAGE_OPTIONS}", "op",
+                     f"option {self.config.option_line()} {DEFAULT_ITERATIONS}"]
 
         def compute():
             self._run(commands, point)

@@ -463,7 +463,7 @@ def check_leakage(config, corner, library, cell_name, when, models, folder):
     """Supply power at the operating point of one input vector."""
     cell = read_cell(library, cell_name)
     state, power = leakage_target(cell, library.header, when)
-    control = [option_command(config, corner.temp), f"option {arcs_module.LEAKAGE_TOLERANCES}", "op",
+    control = [option_command(config, corner.temp), f"option {arcs_module.LEAKAGE_OPTIONS}", "op",
                "print i(vsupply_0) v(y_0)"]
     netlist = netlist_path(config.root, cell.name)
     text = deck_text(f"leakage of {cell.name} at {when}", models, netlist, cell.name, corner.vdd,
