@@ -325,9 +325,13 @@ signoff/pending.
        a 10 ms transient reads 0.050 pW and is still falling, and the second state reads anywhere
        from 0.044 to 4.26 pW by method. Run: batch decks of libcheck's leakage deck (not
        committed).
-     - None yet. The three items stand in signoff/pending as unmet figures with the spread of
-       methods, and no value was put in place of a run.
-     - The three ``judro:arcs:CELL/tt_n40C_1v20/leakage/STATE`` rows of signoff/pending.
+     - The leakage op starts from a zero solution and may take 10000 Newton iterations (B12). Both
+       nand4_1 states then converge (5.73 and 7.79 fW) and pass signoff's check. mux2i_1 with
+       every input high still ends in ngspice's transient op (0.05527 pW), where a session op
+       switched to the KLU solver converged to 0.02208 pW against signoff's 0.02214 pW (probe
+       not committed). No value was put in place of a run.
+     - The row ``judro:arcs:sky130_fd_sc_hd__mux2i_1/tt_n40C_1v20/leakage/A0&A1&S`` of
+       signoff/pending, and signoff's arcs check on the other states.
    * - B10
      - low
      - SDF carries one delay for each IOPATH and edge, so it drops the slew that OpenSTA derives
@@ -364,10 +368,13 @@ signoff/pending.
        each order and a full build of nand4_1 (not committed), and ``judro repeatability`` at
        428ea6f, which failed on the o21ai_2 chain.
      - Every option set carries ``noopiter``, so every operating point starts with gmin stepping
-       from a zero solution, and a leakage op sets the output load itself. A leakage op that fails
-       every stepping method still ends in ngspice's transient op, which is not a DC solution.
-       Those figures are marked and ``judro liberty`` notes them, and the affected states stand in
-       signoff/pending.
+       from a zero solution, and a leakage op sets the output load itself. At ngspice's 100 Newton
+       iterations a leakage op often gave up and fell back to the transient op, whose last point
+       is not a DC solution (nand4_1 at ss_n40C_1v60 in A&!B&C&!D: 2.86 pW, where signoff read
+       0.00669 pW and a pending row had blamed signoff). The leakage op may now take 10000
+       iterations at the same tolerances, and that state reads 6.92 fW. A figure that still comes
+       from the transient op is marked and ``judro liberty`` notes it: mux2i_1 at tt_n40C_1v20
+       (B9) and four states at ff_n40C_1v95, whose library is not written.
      - test_leakage_does_not_depend_on_the_runs_before_it (nand4_1 at ss_n40C_1v60 cold and again
        with every second leakage entry removed, 16 figures equal), and the completed
        repeatability study.
