@@ -185,6 +185,12 @@ def _cache(config, cache):
     return cache_module.Cache(Path(cache) if cache else config.root / "build" / "cache")
 
 
+def _note(progress, what, setting, result, ran):
+    if progress is not None:
+        status = f"failed: {result['failed']}" if "failed" in result else ("cached" if result.get("cached") else ran)
+        progress.put({"line": f"{what} {setting.label()}: {status}"})
+
+
 def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=None, cache=None,
               enable=None, progress=None):
     """One cell's ring at one corner under each setting."""
@@ -209,10 +215,7 @@ def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=N
             result = {"failed": f"{type(error).__name__}: {error}"}
         result["setting"] = setting.plain()
         found["runs"].append(result)
-        if progress is not None:
-            status = "failed: " + result["failed"] if "failed" in result else (
-                "cached" if result.get("cached") else "run")
-            progress.put({"line": f"ring {cell.short} {corner.name} {setting.label()}: {status}"})
+        _note(progress, f"ring {cell.short} {corner.name}", setting, result, "run")
     return found
 
 
@@ -232,9 +235,8 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
         try:
             if bench is None:
                 header = liberty.read_header(header_path or liberty.kit_library(config))
-                bench = liberty.arc_bench(config, cell, corner, function, header, models,
-                                          folder or config.root / "build" / "runs" / f"signature-arcs-{short}-{corner.name}",
-                                          cache, netlist)
+                folder = folder or config.root / "build" / "runs" / f"signature-arcs-{short}-{corner.name}"
+                bench = liberty.arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
                 found.update(ngspice=bench.base["ngspice"], netlist=str(bench.netlist))
             own = configured(config, setting)
             bench.config, bench.setting = own, own.liberty
@@ -249,10 +251,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
             result = {"failed": f"{type(error).__name__}: {error}"}
         result["setting"] = setting.plain()
         found["runs"].append(result)
-        if progress is not None:
-            status = "failed: " + result["failed"] if "failed" in result else (
-                "cached" if result.get("cached") else f"{result['transients']} transients")
-            progress.put({"line": f"arcs {short} {corner.name} {setting.label()}: {status}"})
+        _note(progress, f"arcs {short} {corner.name}", setting, result, f"{result.get('transients')} transients")
     return found
 
 
@@ -526,17 +525,21 @@ def _options(line):
 # One corner's signature
 # ----------------------------------------------------------------------------
 
-def measure(config, corner, cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):
-    """Signature rows of one corner under the bench's own setting, with the
-    run's counts."""
+def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):
+    """Signature rows of each corner under the signature's own setting, in
+    one pool of workers, with the run's counts."""
     from judro.runner import run_tasks
 
     setting = own_setting(config)
     started = time.monotonic()
-    task_list = tasks(config, corner, cells, [setting], functions, cache=cache, runs=runs,
-                      enable=str(enable) if enable else None)
+    task_list = []
+    for corner in corners:
+        task_list += tasks(config, corner, cells, [setting], functions, cache=cache, runs=runs,
+                           enable=str(enable) if enable else None)
     results = run_tasks(task_list, jobs, on_point=on_line)
-    found = rows(config, corner, cells, results, setting)
+    found = {corner.name: rows(config, corner, cells, [result for result in results
+                                                       if result["corner"] == corner.name], setting)
+             for corner in corners}
     counts = {"seconds": time.monotonic() - started,
               "ring_runs": sum(run.get("ring_runs", 0) for result in results for run in result["runs"]
                                if not run.get("cached", True)),

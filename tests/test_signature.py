@@ -369,7 +369,7 @@ def project_copy(tmp_path, limits=True):
         (root / name).symlink_to(ROOT / name)
     (root / "baselines").mkdir()
     shutil.copy(ROOT / "baselines" / f"{NAND2}.spice", root / "baselines")
-    if limits and (ROOT / "baselines" / "limits.toml").is_file():
+    if limits:
         shutil.copy(ROOT / "baselines" / "limits.toml", root / "baselines")
     return root
 
@@ -380,7 +380,6 @@ def test_signature_without_limits_fails_before_any_run(tmp_path, capsys):
     assert "limits.toml not found; judro repeatability writes it" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(not (ROOT / "baselines" / "limits.toml").is_file(), reason="no committed limits yet")
 @pytest.mark.parametrize("change, message", [
     (None, "tt_025C_1v80.csv not found"),
     (lambda text: text.replace("0.5,", "0.25,", 1), "not at the reference point"),
