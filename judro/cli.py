@@ -679,14 +679,11 @@ def _measure_signatures(config, arguments, corners, enable=None):
 
     cells = _signature_cells(config, getattr(arguments, "cell", None))
     functions = _functions(config, cells)
-    found = {}
-    for corner in corners:
-        rows, counts = signature.measure(config, corner, cells, functions, arguments.jobs, enable=enable,
-                                         on_line=lambda item: print(item["line"], flush=True))
-        label = report.corner_label(corner, config.flag)
-        print(f"signature {label}: {len(rows)} cells, {counts['ring_runs']} ring runs, "
-              f"{counts['transients']} arc transients, {counts['seconds']:.0f} s")
-        found[corner.name] = rows
+    found, counts = signature.measure(config, corners, cells, functions, arguments.jobs, enable=enable,
+                                      on_line=lambda item: print(item["line"], flush=True))
+    labels = ", ".join(report.corner_label(corner, config.flag) for corner in corners)
+    print(f"signature at {labels}: {len(cells)} cells, {counts['ring_runs']} ring runs, "
+          f"{counts['transients']} arc transients, {counts['seconds']:.0f} s")
     return found
 
 
