@@ -292,7 +292,8 @@ that corner's library, and a corner at which every cell misses gets no library. 
 judro.toml ``[liberty.left_out]`` and in signoff/pending with its measured median. The medians
 come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which judges libraries of
 every cell (build/liberty/full/), and reports/kit_error.md holds them. The table gives the
-medians of the libraries that ``judro liberty`` wrote at b8f4951.
+medians of the libraries that ``judro liberty`` wrote at 2a6bf40 (the run of
+reports/kit_error.md).
 
 .. list-table::
    :header-rows: 1
@@ -303,38 +304,39 @@ medians of the libraries that ``judro liberty`` wrote at b8f4951.
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - inv_4
-     - 2.96%
-     - 2.79%
+     - 2.93%
+     - 2.71%
      - 11.67% (left out)
      - 10.55% (left out)
    * - nand2_1
-     - 8.56%
-     - 8.29%
+     - 8.55%
+     - 8.23%
      - 8.13%
      - 21.15% (left out)
    * - nand4_1
-     - 12.34% (left out)
-     - 11.18% (left out)
-     - 9.31%
-     - 27.44% (left out)
+     - 12.29% (left out)
+     - 11.13% (left out)
+     - 9.27%
+     - 27.25% (left out)
    * - o21ai_2
      - 2.46%
-     - 2.03%
-     - 11.79% (left out)
-     - 14.23% (left out)
+     - 1.99%
+     - 11.78% (left out)
+     - 14.19% (left out)
    * - mux2i_1
-     - 4.89%
-     - 4.75%
-     - 12.27% (left out)
-     - 16.68% (left out)
+     - 4.87%
+     - 4.73%
+     - 12.28% (left out)
+     - 16.62% (left out)
    * - xnor2_1
-     - 1.91%
-     - 1.77%
-     - 10.77% (left out)
-     - 12.90% (left out)
+     - 1.90%
+     - 1.76%
+     - 10.79% (left out)
+     - 12.67% (left out)
 
-At ss_n40C_1v60 the tables sit 5% to 23% faster than the kit's and at ff_n40C_1v95 10% to 35%
-slower, while signoff's own runs agree with them within 5% or 2 ps. Case S5 of the design review
+In the kit-error run on the libraries of b8f4951 the tables sat 5% to 23% faster than the kit's at
+ss_n40C_1v60 and 10% to 35% slower at ff_n40C_1v95, while signoff's own runs agreed with them
+within 5% or 2 ps. Case S5 of the design review
 traces nand2_1's rising edge at tt to a finger resistance in the kit's tables that changes with
 the cell. The cause at ss and ff was not probed.
 
