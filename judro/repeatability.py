@@ -343,7 +343,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
     text += ["## 4. Loosened reltol", "",
              f"The column {loosened.label()} is one setting of the matrix, so its figures lie within the "
              f"limits by construction. The table gives its worst move of each kind from {base.label()}, the "
-             "bench's own setting, against the limit."]
+             "signature's own setting, against the limit."]
     lines = [[name, f"{moves[name]['move_pct']:+.3f}", _short(moves[name]["cell"]), moves[name]["corner"],
               moves[name]["figure"], f"{moves[name]['limit_pct']:.3f}",
               f"{abs(moves[name]['move_pct']) / moves[name]['limit_pct']:.2f}"] for name in KINDS]
