@@ -366,7 +366,7 @@ def left_out_problems(config, medians, bound=LEFT_OUT_PCT):
 # Report
 # ----------------------------------------------------------------------------
 
-def _table(header, lines):
+def markdown_table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(text)
@@ -387,7 +387,7 @@ def _kind_table(summary, cells, corners, kind):
             lines.append([short_name(cell), corner, str(found["count"]), f"{found['median']:.2f}",
                           f"{entry['error_pct']:+.2f}", _where(entry),
                           f"{entry['own_ps']:.6g}", f"{entry['kit_ps']:.6g}"])
-    return _table(["cell", "corner", "entries", "median abs (%)", "worst (%)", "worst at",
+    return markdown_table(["cell", "corner", "entries", "median abs (%)", "worst (%)", "worst at",
                    "own (ps)", "kit (ps)"], lines)
 
 
@@ -413,7 +413,7 @@ def _histogram_table(edges, counts):
         lines.insert(0, [f"below {-TAIL_PCT:.1f}"] + [str(count) for count in below] + [str(sum(below))])
     if any(above):
         lines.append([f"{TAIL_PCT:.1f} and above"] + [str(count) for count in above] + [str(sum(above))])
-    return _table(["error (%)"] + [short_name(cell) for cell in cells] + ["all"], lines)
+    return markdown_table(["error (%)"] + [short_name(cell) for cell in cells] + ["all"], lines)
 
 
 def _span(values):
@@ -433,7 +433,7 @@ def _arc_table(summary, cells, corners):
             lines.append([short_name(cell), corner, str(found["delay"]), str(found["slew"]),
                           str(found["failing"]), f"{item['error_pct']:+.2f}", label,
                           f"{item['table_ps']:.6g}", _span(item["ngspice_ps"])])
-    return _table(["cell", "corner", "delay items", "slew items", "not passing", "worst (%)",
+    return markdown_table(["cell", "corner", "delay items", "slew items", "not passing", "worst (%)",
                    "worst item", "table (ps)", "ngspice (ps)"], lines)
 
 
@@ -445,7 +445,7 @@ def _cell_medians(rows, cells, corners):
             entries = [row for row in rows if row["cell"] == cell and row["corner"] == corner]
             line.append(f"{median_error(entries):.2f}" if entries else "-")
         lines.append(line)
-    return _table(["cell"] + corners, lines)
+    return markdown_table(["cell"] + corners, lines)
 
 
 def report_text(reference_rows, arc_items, run_line):
@@ -484,7 +484,7 @@ def report_text(reference_rows, arc_items, run_line):
         "median of the absolute error over all of them, which is signoff's kit median for the "
         "corner.",
         "",
-        _table(["corner", "entries", "kit < 0", "median abs (%)"],
+        markdown_table(["corner", "entries", "kit < 0", "median abs (%)"],
                [[corner, str(found["count"]), str(found["negative"]), f"{found['median']:.2f}"]
                 for corner, found in medians.items()]),
         "",

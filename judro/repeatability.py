@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from judro import signature as signature_module
+from judro.histograms import markdown_table
 from judro.signature import KINDS, Setting, SignatureError, kind
 
 
@@ -266,12 +267,6 @@ def step_rows(config, steps, corners, cells):
 # Report
 # ----------------------------------------------------------------------------
 
-def _table(header, lines):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(text)
-
-
 def _short(cell):
     return cell.split("__", 1)[-1]
 
@@ -305,7 +300,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
         worst = found_limits[name]["worst"]
         lines.append([name, f"{100 * worst['spread']:.3f}", _short(worst["cell"]), worst["corner"], worst["figure"],
                       worst["high"].label(), worst["low"].label(), f"{found_limits[name]['limit_pct']:.3f}"])
-    text += ["", _table(["kind", "worst spread (%)", "cell", "corner", "figure", "largest at", "smallest at",
+    text += ["", markdown_table(["kind", "worst spread (%)", "cell", "corner", "figure", "largest at", "smallest at",
                          "limit (%)"], lines), ""]
     if ratio <= target:
         text.append(f"The ratio limit of {ratio:.2f}% lies within the target of {target:g}%, the tracking "
@@ -326,7 +321,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
                         if item["cell"] == cell and item["corner"] == corner and item["kind"] == name]
                 line.append(f"{100 * max(mine):.3f}" if mine else "-")
             lines.append(line)
-    text += ["", _table(["cell", "corner"] + list(KINDS), lines), ""]
+    text += ["", markdown_table(["cell", "corner"] + list(KINDS), lines), ""]
 
     text += ["## 3. Extremes by kind and corner", "",
              "The table gives, for each figure kind and corner, the figure of widest spread and the "
@@ -338,7 +333,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
             worst = max(mine, key=lambda item: (item["spread"], item["cell"], item["figure"]))
             lines.append([name, corner, _short(worst["cell"]), worst["figure"], f"{100 * worst['spread']:.3f}",
                           worst["high"].label(), worst["low"].label()])
-    text += ["", _table(["kind", "corner", "cell", "figure", "spread (%)", "largest at", "smallest at"], lines), ""]
+    text += ["", markdown_table(["kind", "corner", "cell", "figure", "spread (%)", "largest at", "smallest at"], lines), ""]
 
     text += ["## 4. Loosened reltol", "",
              f"The column {loosened.label()} is one setting of the matrix, so its figures lie within the "
@@ -347,7 +342,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
     lines = [[name, f"{moves[name]['move_pct']:+.3f}", _short(moves[name]["cell"]), moves[name]["corner"],
               moves[name]["figure"], f"{moves[name]['limit_pct']:.3f}",
               f"{abs(moves[name]['move_pct']) / moves[name]['limit_pct']:.2f}"] for name in KINDS]
-    text += ["", _table(["kind", "worst move (%)", "cell", "corner", "figure", "limit (%)", "share of limit"],
+    text += ["", markdown_table(["kind", "worst move (%)", "cell", "corner", "figure", "limit (%)", "share of limit"],
                         lines), ""]
 
     study = config.drift.step_study
@@ -357,7 +352,7 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
              f"at reltol {base.reltol:g} and {base.method}."]
     lines = [[_short(row["cell"]), row["corner"]] + [f"{row['steps'][count]['error_pct']:+.3f}" for count in study]
              for row in step_table]
-    text += ["", _table(["cell", "corner"] + [f"1/{count} (%)" for count in study], lines), ""]
+    text += ["", markdown_table(["cell", "corner"] + [f"1/{count} (%)" for count in study], lines), ""]
     text.append("The next table gives the cost of each step as the mean time points and seconds of one ring "
                 "transient over every cell and corner, and their share of the cost at "
                 f"1/{study[0]}.")
@@ -369,6 +364,6 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
         first = first or (points, seconds)
         lines.append([f"1/{count}", f"{points:.0f}", f"{seconds:.2f}", f"{points / first[0]:.2f}",
                       f"{seconds / first[1]:.2f}"])
-    text += ["", _table(["step", "time points", "seconds", "points share", "seconds share"], lines), ""]
+    text += ["", markdown_table(["step", "time points", "seconds", "points share", "seconds share"], lines), ""]
     return "\n".join(text)
 
