@@ -84,12 +84,14 @@ signoff/pending.
        the drift reference point lay off the grid.
      - One session per cell and model section holds every template, and the drift point is a grid
        point.
-     - One session of a cell serves several corners of one model section, as few sessions as
-       leave three a worker (test_session_groups_keep_one_section_and_leave_three_tasks_a_worker).
-       ``judro liberty`` from an empty cache with 6 jobs wrote the eight corners' libraries
-       byte for byte as with one session per corner, with 18 model loads in place of 48 (run at
-       6247c41 with the change uncommitted, 23,387 transients). The drift point is the reference
-       point of D3.
+     - One session per cell and corner is built: ``judro liberty`` at 44a5a06 from an empty cache,
+       one corner at a time with 6 jobs, ran 11,212 transients with 24 model loads in 353 s
+       (1154 s of processor time, 77.9, 65.9, 92.6 and 116.6 s for tt_025C_1v80, tt_100C_1v80,
+       ss_n40C_1v60 and ff_n40C_1v95). One session serving every corner of a model section wrote the
+       same libraries byte for byte with 18 model loads in place of 48, but ``judro liberty`` took
+       2302 s on two cores against 1714 s with one session per corner (fresh clones of 9a496f2 and
+       cfcb5e4, the second with other jobs on the other cores), so it was taken back. The drift
+       point is the reference point of D3.
    * - R9
      - medium
      - With a 10 ps maximum step the inv_4 period spreads 2.3% over the option matrix, which sets a

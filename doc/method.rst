@@ -236,9 +236,7 @@ two zeros closer than 1 mV, are not found.
 
 The arc deck (decks/arc.spice) holds one cell from the committed extracted netlist, an ideal
 source on every input, the supply on VPWR and VPB, ground on VGND and VNB, and a load capacitor on
-Y. One libngspice session of a cell serves its runs at several corners of one model section (the
-deck's supply is altered before every run), and the corners of a section are split into as few
-sessions as leave three sessions a worker. A run sets the side
+Y. One libngspice session per cell and corner serves every run of that cell. A run sets the side
 inputs to their levels, ramps the switching input up and then down in one transient, and measures
 both edges. The ramp is straight, and its 20% to 80% span equals the slew index times
 slew_derate_from_library, so with the header's thresholds the 0% to 100% ramp lasts the slew over

@@ -368,15 +368,9 @@ def command_liberty(arguments):
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
     started = time.monotonic()
-    # A session of one cell serves several corners of one model section.
-    jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    groups = liberty.session_groups(corners, cells, jobs)
-    tasks = [(liberty.liberty_task, (str(config.root), cell, [corner.name for corner in group], functions[cell]),
-              {"cache": cache})
-             for group in groups for cell in cells]
-    found = [result for results in run_tasks(tasks, arguments.jobs,
-                                             on_point=lambda line: print(line["line"], flush=True))
-             for result in results]
+    tasks = [(liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), {"cache": cache})
+             for corner in corners for cell in cells]
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
     elapsed = time.monotonic() - started
 
     out = Path(arguments.out) if arguments.out else config.root / "build" / "liberty"
@@ -423,8 +417,7 @@ def command_liberty(arguments):
             liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag))
     transients = sum(result.get("transients", 0) for result in found)
     loads = sum(result.get("model_loads", 0) for result in found)
-    print(f"{len(found)} cell runs in {len(tasks)} sessions, {transients} transients, {loads} model loads, "
-          f"{elapsed:.0f} s")
+    print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
     return 1 if failed else 0
 
 

@@ -450,81 +450,46 @@ def coarse_points(found, setting):
     return chosen
 
 
-# Supply written into the cell deck; every run alters the supply and every
-# input source first, so one deck serves every corner of its model section.
-DECK_VDD = 1.8
-
-
-def arc_bench(config, cell, section, function, header, models=None, folder=None, cache=None, netlist=None,
+def arc_bench(config, cell, corner, function, header, models=None, folder=None, cache=None, netlist=None,
               name="arcs"):
-    """The cell deck of one cell and model section, as judro liberty builds
-    it, so that every other user of the deck shares its cache."""
+    """The cell deck of one cell and corner, as judro liberty builds it, so
+    that every other user of the deck shares its cache."""
     from judro.cache import Cache
 
-    models = models or kit.models_line(config, section)
+    models = models or kit.models_line(config, corner.section)
     short = config.cell(cell).short
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{short}-{section}"
+    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{short}-{corner.name}"
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
     netlist = Path(netlist) if netlist else config.root / "netlists" / "extracted" / f"{cell}.spice"
     tree = arcs_module.parse_function(function)
     bench = arcs_module.ArcBench(config, cell, netlist, models, folder, cache, header.thresholds(), tree,
-                                 vdd=DECK_VDD)
+                                 vdd=corner.vdd)
     bench.function = function
     bench.netlist = netlist
     return bench
 
 
-def session_groups(corners, cells, jobs):
-    """Corners split into the groups that one session of one cell serves.
-
-    A session serves corners of one model section, so a group never mixes
-    sections. Groups are as large as leaves three tasks a worker, and a
-    section's corners are split into groups of near-equal size, because the
-    model load of 8 s per session is worth saving only while no worker sits
-    idle at the end.
-    """
-    if not corners or not cells or jobs < 1:
-        raise LibertyError("session groups need corners, cells and one or more jobs")
-    by_section = {}
-    for corner in corners:
-        by_section.setdefault(corner.section, []).append(corner)
-    for size in range(max(len(group) for group in by_section.values()), 0, -1):
-        groups = []
-        for members in by_section.values():
-            count = -(-len(members) // size)
-            groups += [members[k::count] for k in range(count)]
-        if len(groups) * len(cells) >= 3 * jobs or size == 1:
-            return groups
-
-
-def liberty_task(root, cell, corners, function, header_path=None, models=None, folder=None, cache=None,
+def liberty_task(root, cell, corner, function, header_path=None, models=None, folder=None, cache=None,
                  netlist=None, progress=None):
-    """Characterise one cell at corners of one model section in this
-    process's own session; one result per corner, in order."""
+    """Characterise one cell at one corner in this process's own session."""
     config = config_module.load(root)
-    corners = [config.corner(name) for name in corners]
-    sections = {corner.section for corner in corners}
-    if len(sections) != 1:
-        raise LibertyError(f"one session serves one model section, not {sorted(sections)}")
+    corner = config.corner(corner)
     header = read_header(header_path or kit_library(config))
-    bench = arc_bench(config, cell, corners[0].section, function, header, models, folder, cache, netlist)
+    bench = arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
 
     def report(line):
         if progress is not None:
             progress.put({"line": line})
 
-    results = []
-    for corner in corners:
-        transients, loaded = bench.transients, bench.session is not None
-        try:
-            found = characterise(bench, corner, header, config.liberty, report)
-            found.update(function=function, area=layout_area(kit.layout(config.pdk, config.library, cell)))
-        except Exception as error:
-            found = {"cell": cell, "corner": corner.name, "failed": f"{type(error).__name__}: {error}"}
-        found.update(transients=bench.transients - transients,
-                     model_loads=int(bench.session is not None and not loaded))
-        results.append(found)
-    return results
+    try:
+        found = characterise(bench, corner, header, config.liberty, report)
+    except Exception as error:
+        return {"cell": cell, "corner": corner.name, "failed": f"{type(error).__name__}: {error}",
+                "transients": bench.transients, "model_loads": int(bench.session is not None)}
+    found["model_loads"] = int(bench.session is not None)
+    found["function"] = function
+    found["area"] = layout_area(kit.layout(config.pdk, config.library, cell))
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -236,8 +236,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
             if bench is None:
                 header = liberty.read_header(header_path or liberty.kit_library(config))
                 folder = folder or config.root / "build" / "runs" / f"signature-arcs-{short}-{corner.name}"
-                bench = liberty.arc_bench(config, cell, corner.section, function, header, models, folder, cache,
-                                          netlist)
+                bench = liberty.arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
                 found.update(ngspice=bench.base["ngspice"], netlist=str(bench.netlist))
             own = configured(config, setting)
             bench.config, bench.setting = own, own.liberty

@@ -178,13 +178,11 @@ def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, mo
     def fake_tasks(tasks, jobs=None, on_point=None):
         found = []
         for k, task in enumerate(tasks):
-            cell, corners = task[1][1], task[1][2]
+            cell, corner = task[1][1], task[1][2]
             if k == failing:
-                found.append([{"cell": cell, "corner": corner, "failed": "SimulationError: deck not loaded"}
-                              for corner in corners])
+                found.append({"cell": cell, "corner": corner, "failed": "SimulationError: deck not loaded"})
             else:
-                found.append([{"cell": cell, "corner": corner, "transients": 0, "model_loads": 0}
-                              for corner in corners])
+                found.append({"cell": cell, "corner": corner, "transients": 0, "model_loads": 0})
         return found
 
     monkeypatch.setattr(runner, "run_tasks", fake_tasks)

@@ -45,8 +45,8 @@ def test_leakage_does_not_depend_on_the_runs_before_it(tmp_path):
     cache = tmp_path / "cache"
 
     # Cold build
-    cold = runner.isolated(liberty.liberty_task, str(root), CELL, [CORNER], function,
-                           folder=str(tmp_path / "cold"), cache=str(cache))[0]
+    cold = runner.isolated(liberty.liberty_task, str(root), CELL, CORNER, function,
+                           folder=str(tmp_path / "cold"), cache=str(cache))
     assert "failed" not in cold, cold.get("failed")
     entries = leakage_entries(cache)
     assert [json.loads(path.read_text())["power"] for path in entries] == [
@@ -56,8 +56,8 @@ def test_leakage_does_not_depend_on_the_runs_before_it(tmp_path):
     # Every second state again, after other runs than in the cold build
     for path in entries[1::2]:
         path.unlink()
-    again = runner.isolated(liberty.liberty_task, str(root), CELL, [CORNER], function,
-                            folder=str(tmp_path / "again"), cache=str(cache))[0]
+    again = runner.isolated(liberty.liberty_task, str(root), CELL, CORNER, function,
+                            folder=str(tmp_path / "again"), cache=str(cache))
     assert "failed" not in again, again.get("failed")
     assert again["transients"] == 0
     assert len(leakage_entries(cache)) == 16

@@ -264,34 +264,3 @@ def test_garbled_liberty_text_fails():
         liberty.parse('library (x) { cell (y) { area : 1; }')
     with pytest.raises(LibertyError):
         liberty.parse('library (x) { area : ; }')
-
-
-def test_one_session_serves_one_model_section():
-    with pytest.raises(LibertyError, match=r"one session serves one model section, not \['ss', 'tt'\]"):
-        liberty.liberty_task(str(ROOT), "sky130_fd_sc_hd__inv_4", ["tt_025C_1v80", "ss_n40C_1v60"], "!A")
-
-
-def corners_of(setting, names):
-    return [setting.corner(name) for name in names]
-
-
-EIGHT = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ff_n40C_1v95", "tt_085C_1v80", "tt_025C_1v50",
-         "tt_n40C_1v20", "tt_150C_1v80"]
-
-
-@pytest.mark.parametrize("jobs, sizes", [(1, [6, 1, 1]), (2, [6, 1, 1]), (6, [6, 1, 1]), (7, [3, 3, 1, 1]),
-                                         (8, [3, 3, 1, 1]), (10, [2, 2, 2, 1, 1]), (16, [1] * 8)])
-def test_session_groups_keep_one_section_and_leave_three_tasks_a_worker(setting, jobs, sizes):
-    corners = corners_of(setting, EIGHT)
-    groups = liberty.session_groups(corners, [f"cell{k}" for k in range(6)], jobs)
-    assert sorted((len(group) for group in groups), reverse=True) == sizes
-    assert sorted(corner.name for group in groups for corner in group) == sorted(EIGHT)
-    assert all(len({corner.section for corner in group}) == 1 for group in groups)
-    assert len(groups) * 6 >= min(3 * jobs, 6 * 8)
-
-
-def test_session_groups_without_corners_or_jobs_fail(setting):
-    with pytest.raises(LibertyError):
-        liberty.session_groups([], ["cell"], 2)
-    with pytest.raises(LibertyError):
-        liberty.session_groups(corners_of(setting, EIGHT), ["cell"], 0)

@@ -47,7 +47,7 @@ where the slope of delay against temperature changes sign.
 `judro liberty` writes NLDM Liberty of the six cells at the four shipped corners tt_025C_1v80,
 tt_100C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and at four points that the kit does not ship,
 tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and tt_150C_1v80, from single-stage runs of each cell, one
-session per cell serving several corners of one model section. 150 C lies outside the models' range, so its library carries a
+session per cell and corner. 150 C lies outside the models' range, so its library carries a
 comment that says so, and every line that names it is marked as an extrapolation. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
 arc's tables take the slowest side state at every point, a non-unate input gets one timing group
 per sense with its `when`, and each cell's load axis ends at its own max_capacitance, the load at
