@@ -11,7 +11,8 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings sweep benchmark liberty libcheck histograms paths libreport signature baseline repeatability test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark liberty liberty-all signoff-all libcheck histograms paths libreport signature \
+        baseline repeatability test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -29,33 +30,40 @@ setup: $(VENV)/ready
 # Main job
 # ----------------------------------------------------------------------------
 
-run: liberty
+run: liberty-all
 
+# The CI sample of corners ([liberty] sample in judro.toml)
 liberty: setup
+	$(JUDRO) liberty --sample
+
+# Every corner of [liberty], and its sign-off
+liberty-all: setup
 	$(JUDRO) liberty
 
-libcheck: liberty
+signoff-all: liberty-all
+	signoff run signoff/liberty_all.toml
+
+libcheck: liberty-all
 	$(JUDRO) libcheck
 
 # Every characterised cell against the kit's tables, left-out ones too
-histograms: liberty
+histograms: liberty-all
 	-signoff run signoff/kit_error.toml --only reference,arcs
 	$(JUDRO) histograms --plot --report reports/kit_error.md
 
 # Timed paths of designs/ against ngspice at the [paths] corners
-paths: liberty
+paths: liberty-all
 	$(JUDRO) paths
 
-# reports/liberty.md from a whole signoff run and the ring benches
-libreport: liberty
-	signoff run signoff/judro.toml
-	$(JUDRO) libreport --report reports/liberty.md
+# reports/liberty.md from the sign-off of every corner and the ring benches
+libreport: signoff-all
+	$(JUDRO) libreport --signoff build/signoff/liberty_all --report reports/liberty.md
 
 rings: setup
 	$(JUDRO) rings --report reports/rings.md
 
 # Signatures at the ring corners against the committed baselines; the arc
-# figures come from judro liberty's cache
+# figures of the sample's corners come from judro liberty's cache
 signature: liberty
 	$(JUDRO) signature
 

@@ -180,7 +180,7 @@ signoff/pending.
        taken over the whole grid, and a cell or corner that misses is left out of the library and
        listed with its error.
      - reports/kit_error.md (medians and histograms of every cell and corner), and the
-       ``judro:liberty:CELL/CORNER/present`` rows in signoff/pending for the cells left out.
+       ``*:liberty:CELL/CORNER/present`` rows in signoff/pending for the cells left out.
    * - S5
      - medium
      - nand2_1's rising edge at tt, 1.80 V, 25 C is about 19% slower than the kit's table, its
@@ -199,7 +199,7 @@ signoff/pending.
        that changes with the number of fingers on a strip, a layout effect that the committed
        netlists (no sa, sb or wiring resistance) and the models do not show. The tables are not
        pulled toward the kit. A cell whose median misses is left out of that corner's library.
-     - reports/kit_error.md, and the ``judro:liberty:CELL/CORNER/present`` rows of
+     - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows of
        signoff/pending.
 
 3. Findings while building
@@ -333,8 +333,8 @@ signoff/pending.
        every input high still ends in ngspice's transient op (0.05527 pW), where a session op
        switched to the KLU solver converged to 0.02208 pW against signoff's 0.02214 pW (probe
        not committed). No value was put in place of a run.
-     - The row ``judro:arcs:sky130_fd_sc_hd__mux2i_1/tt_n40C_1v20/leakage/A0&A1&S`` of
-       signoff/pending, and signoff's arcs check on the other states.
+     - The row ``liberty_all:arcs:sky130_fd_sc_hd__mux2i_1/tt_n40C_1v20/leakage/A0&A1&S`` of
+       signoff/pending, and the arcs check of signoff/liberty_all.toml on the other states.
    * - B10
      - low
      - SDF carries one delay for each IOPATH and edge, so it drops the slew that OpenSTA derives

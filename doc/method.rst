@@ -347,6 +347,13 @@ Libraries are written at the eight corners of the table. The first four are corn
 ships, so their tables can be held to the kit's. The other four are points that the kit does not
 ship, where every cell is written because no kit median exists to leave one out.
 
+CI writes the libraries of a fixed sample of corners (``judro liberty --sample``, the ``[liberty]``
+``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds the
+three shipped corners whose libraries are compared with the kit's tables and tt_150C_1v80, the
+cheapest of the unshipped points to characterise and the one outside the models' range.
+``make signoff-all`` writes every corner and judges it with signoff/liberty_all.toml, which runs
+CI's library checks on every library and the timed paths at every corner of ``[paths]``.
+
 .. list-table::
    :header-rows: 1
 
@@ -355,46 +362,55 @@ ship, where every cell is written because no kit median exists to leave one out.
      - supply
      - temperature
      - kit ships it
+     - in the CI sample
    * - tt_025C_1v80
      - tt
      - 1.80 V
      - 25 C
+     - yes
      - yes
    * - tt_100C_1v80
      - tt
      - 1.80 V
      - 100 C
      - yes
+     - yes
    * - ss_n40C_1v60
      - ss
      - 1.60 V
      - -40 C
+     - yes
      - yes
    * - ff_n40C_1v95
      - ff
      - 1.95 V
      - -40 C
      - yes
+     - no, no library is written
    * - tt_085C_1v80
      - tt
      - 1.80 V
      - 85 C
+     - no
      - no
    * - tt_025C_1v50
      - tt
      - 1.50 V
      - 25 C
      - no
+     - no
    * - tt_n40C_1v20
      - tt
      - 1.20 V
      - -40 C
+     - no
      - no
    * - tt_150C_1v80
      - tt
      - 1.80 V
      - 150 C
      - no
+     - yes
 
 150 C lies outside the models' range of -40 C to 125 C. Its library carries a ``comment`` that says
 so, and every line of ``judro liberty``, ``judro libcheck`` and ``judro paths`` and every report row
@@ -629,8 +645,9 @@ a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.47 times the
 7.4 Comparison in CI
 --------------------
 
-``make test`` runs ``judro signature`` at the three ring corners after ``judro liberty``, so the
-arc figures come from its cache and only the rings run. Every figure must lie within its limit of
+``make test`` runs ``judro signature`` at the three ring corners after ``judro liberty --sample``,
+so the arc figures at tt_025C_1v80 and ss_n40C_1v60 come from its cache. ff_n40C_1v95 is not in
+the CI sample, so the signature runs its own arc points there. Every figure must lie within its limit of
 the committed baseline, and a failed, missing or extra figure fails. Each field of the row that
 differs from the baseline is printed. The fresh rows are written to build/signature/.
 
@@ -659,7 +676,8 @@ state and 5% for the internal energy of one arc, each against a second run.
 The arrival of each timed path in OpenSTA, timed under its sensitising vector, must agree with
 ngspice within 10%, the specification's bound over whole timed paths, at every corner of
 ``[paths]``. signoff holds the worst over the corners as ``paths_DESIGN_error``, with
-``paths_DESIGN_corners`` at least the six corners, and this is an accuracy gate. One IOPATH of
+``paths_DESIGN_corners`` at least the three corners of the CI sample in CI and the six corners in
+signoff/liberty_all.toml, and this is an accuracy gate. One IOPATH of
 each SDF file must agree with the lookup of section 6.6 within 1% (``paths_DESIGN_sdf``).
 
 9. Cache

@@ -356,7 +356,10 @@ def command_liberty(arguments):
 
     config = config_module.load(arguments.root)
     setting = config.liberty
-    corners = [config.corner(name) for name in (arguments.corner or setting.corners)]
+    if arguments.sample and arguments.corner:
+        raise config_module.ConfigError("judro liberty takes --sample or --corner, not both")
+    names = setting.sample if arguments.sample else arguments.corner or setting.corners
+    corners = [config.corner(name) for name in names]
     for corner in corners:
         if corner.name not in setting.corners:
             raise config_module.ConfigError(f"corner {corner.name} is not in [liberty] corners")
@@ -494,6 +497,14 @@ def command_histograms(arguments):
 # paths
 # ----------------------------------------------------------------------------
 
+def sample_paths_corners(config):
+    """The corners of [paths] whose libraries CI writes."""
+    found = [name for name in config.paths.corners if name in config.liberty.sample]
+    if not found:
+        raise config_module.ConfigError("no corner of [paths] is in the [liberty] sample")
+    return found
+
+
 def command_paths(arguments):
     import hashlib
 
@@ -506,7 +517,10 @@ def command_paths(arguments):
     for design in designs:
         if design not in setting.designs:
             raise config_module.ConfigError(f"design {design} is not in [paths] designs")
-    corners = [config.corner(name) for name in (arguments.corner or setting.corners)]
+    if arguments.sample and arguments.corner:
+        raise config_module.ConfigError("judro paths takes --sample or --corner, not both")
+    names = sample_paths_corners(config) if arguments.sample else arguments.corner or setting.corners
+    corners = [config.corner(name) for name in names]
     for corner in corners:
         if corner.name not in setting.corners:
             raise config_module.ConfigError(f"corner {corner.name} is not in [paths] corners")
@@ -643,7 +657,7 @@ def command_libreport(arguments):
     ties = libreport.ring_ties(config, results, libraries)
 
     commit = _commit(config.root)
-    run_lines = [f"`signoff run signoff/judro.toml` (signoff {version}) on the libraries that `judro liberty` "
+    run_lines = [f"`signoff run signoff/{folder.name}.toml` (signoff {version}) on the libraries that `judro liberty` "
                  f"wrote at commit {commit}, with the timed paths of its paths_* benches",
                  f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
                  f"{len(results)} ring points"]
@@ -873,6 +887,7 @@ def parser():
 
     liberty_parser = commands.add_parser("liberty", help="Liberty of the cells at the [liberty] corners")
     liberty_parser.add_argument("--corner", action="append", help="corner (default: every [liberty] corner)")
+    liberty_parser.add_argument("--sample", action="store_true", help="the corners of the [liberty] sample (CI)")
     liberty_parser.add_argument("--cell", action="append", help="cell (default: every cell)")
     liberty_parser.add_argument("--jobs", type=int, help=JOBS)
     liberty_parser.add_argument("--cache", help="cache folder (default: build/cache)")
@@ -896,6 +911,8 @@ def parser():
     paths_parser = commands.add_parser("paths", help="timed paths of the mapped designs against ngspice")
     paths_parser.add_argument("--design", action="append", help="design (default: every [paths] design)")
     paths_parser.add_argument("--corner", action="append", help="corner (default: every [paths] corner)")
+    paths_parser.add_argument("--sample", action="store_true",
+                              help="the [paths] corners of the [liberty] sample (CI)")
     paths_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
     paths_parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR, else build/paths)")
     paths_parser.add_argument("--cache", help="cache folder (default: build/cache)")
@@ -903,7 +920,8 @@ def parser():
     paths_parser.set_defaults(run=command_paths)
 
     libreport_parser = commands.add_parser("libreport", help="Liberty report from a signoff run")
-    libreport_parser.add_argument("--signoff", help="signoff's output folder (default: build/signoff/judro)")
+    libreport_parser.add_argument("--signoff", help="signoff's output folder, named as its configuration "
+                                  "(default: build/signoff/judro)")
     libreport_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
     libreport_parser.add_argument("--paths", action="append", metavar="FILE",
                                   help="paths.json of a judro paths run (default: those of signoff's benches)")

@@ -127,6 +127,7 @@ class SweepConfig:
 class LibertyConfig:
     header: str
     corners: tuple
+    sample: tuple
     slew_min_s: float
     slew_max_s: float
     load_min_f: float
@@ -334,8 +335,12 @@ def _liberty(table, corners):
     where = "[liberty]"
     table = dict(table)
     left_out = table.pop("left_out", {})
+    sample = table.get("sample", [])
+    if not (isinstance(sample, list) and all(isinstance(name, str) for name in sample)):
+        raise ConfigError(f"{where}: sample takes a list of corner names")
     try:
         setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=tuple(table.get("corners", ())),
+                                sample=tuple(table.get("sample", ())),
                                 maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
     except TypeError as error:
         raise ConfigError(f"{where}: {error}") from error
@@ -368,6 +373,17 @@ def _liberty(table, corners):
         if corner not in setting.corners or "/" in cell or not str(reason).strip():
             raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"CORNER\" = \"reason\", "
                               f"not {key!r}")
+
+    # CI sample
+    if not setting.sample:
+        raise ConfigError(f"{where}: sample names no corner")
+    if len(set(setting.sample)) != len(setting.sample):
+        raise ConfigError(f"{where}: sample names a corner twice")
+    for name in setting.sample:
+        if name not in setting.corners:
+            raise ConfigError(f"{where}: sample corner {name} is not in corners")
+        if name in setting.left_out:
+            raise ConfigError(f"{where}: sample corner {name} has no library ({setting.left_out[name]})")
     return setting
 
 

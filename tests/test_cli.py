@@ -194,3 +194,44 @@ def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, mo
     error = capsys.readouterr().err
     assert f"FAILED {cells[failing]} at {CORNER}" in error and "1 of 2 cells failed" in error
     assert {path: path.read_bytes() for path in before} == before
+
+
+# ----------------------------------------------------------------------------
+# CI sample
+# ----------------------------------------------------------------------------
+
+def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypatch, capsys, config):
+    from judro import runner
+
+    asked = []
+
+    def fake_tasks(tasks, jobs=None, on_point=None):
+        asked.extend((task[1][1], task[1][2]) for task in tasks)
+        return [{"cell": cell, "corner": corner, "failed": "SimulationError: not run"} for cell, corner in asked]
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    arguments = ["--root", str(ROOT), "liberty", "--sample", "--out", str(tmp_path / "liberty")]
+    assert cli.main(arguments) == 1
+    assert list(dict.fromkeys(corner for _, corner in asked)) == list(config.liberty.sample)
+    assert len(asked) == len(config.liberty.sample) * len(config.cells)
+    assert not (tmp_path / "liberty").exists() or not list((tmp_path / "liberty").glob("*.lib"))
+
+
+@pytest.mark.parametrize("command", ["liberty", "paths"])
+def test_sample_and_corner_together_fail(command, capsys):
+    assert cli.main(["--root", str(ROOT), command, "--sample", "--corner", "tt_025C_1v80"]) == 2
+    assert "takes --sample or --corner, not both" in capsys.readouterr().err
+
+
+def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
+    assert cli.sample_paths_corners(config) == ["tt_025C_1v80", "tt_100C_1v80", "tt_150C_1v80"]
+
+
+def test_paths_sample_with_no_common_corner_fails(tmp_path):
+    def change(text):
+        old = 'sample            = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "tt_150C_1v80"]'
+        assert old in text
+        return text.replace(old, 'sample            = ["ss_n40C_1v60"]')
+    config = config_module.load(project_copy(tmp_path, change=change))
+    with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
+        cli.sample_paths_corners(config)

@@ -24,12 +24,31 @@ def test_signoff_options_equal_the_project_options():
     assert options(signoff["spice"]["options"]) == options(project.option_line())
 
 
-def test_signoff_corners_equal_the_project_corners():
+def signoff_corners(name):
+    found = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    return found, {(c["name"], c["process"], c["vdd"], c["temp"]) for c in found["corner"]}
+
+
+def library_corners(found):
+    return {c["name"] for c in found["corner"] if c.get("lib")}
+
+
+def test_signoff_corners_of_every_library_equal_the_project_corners():
     project = config_module.load(ROOT)
-    signoff = tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())
-    ours = {(c.name, c.section, c.vdd, c.temp) for c in project.corners}
-    theirs = {(c["name"], c["process"], c["vdd"], c["temp"]) for c in signoff["corner"]}
-    assert ours == theirs
+    found, theirs = signoff_corners("liberty_all")
+    assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners} == theirs
+    setting = project.liberty
+    assert library_corners(found) == {name for name in setting.corners if name not in setting.left_out}
+
+
+def test_signoff_corners_of_ci_are_the_sample_and_the_ring_corners():
+    project = config_module.load(ROOT)
+    found, theirs = signoff_corners("judro")
+    wanted = set(project.liberty.sample) | {c.name for c in project.ring_corners()}
+    assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners if c.name in wanted} == theirs
+    assert library_corners(found) == set(project.liberty.sample)
+    built = {Path(row["built"]).name for row in found["rebuilt"]}
+    assert built == {f"{project.liberty.library_name(project.library, name)}.lib" for name in project.liberty.sample}
 
 
 def copy_config(tmp_path, change=None):
@@ -191,6 +210,32 @@ def test_garbled_liberty_settings_fail(tmp_path, old, new):
         config_module.load(copy_config(tmp_path, change))
 
 
+SAMPLE = 'sample            = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "tt_150C_1v80"]'
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", r"\[liberty\]: .*sample"),
+    ("sample            = []", r"\[liberty\]: sample names no corner"),
+    ('sample            = ["tt_025C_1v80", "tt_025C_1v80"]', r"\[liberty\]: sample names a corner twice"),
+    ('sample            = ["tt_025C_1v80", "nokit_025C_1v80"]',
+     r"\[liberty\]: sample corner nokit_025C_1v80 is not in corners"),
+    ('sample            = ["ff_n40C_1v95"]', r"\[liberty\]: sample corner ff_n40C_1v95 has no library \(every cell"),
+    ('sample            = "tt_025C_1v80"', r"\[liberty\]: sample takes a list of corner names"),
+])
+def test_garbled_liberty_sample_fails(tmp_path, new, message):
+    def change(text):
+        assert SAMPLE in text
+        return text.replace(SAMPLE, new)
+    with pytest.raises(config_module.ConfigError, match=message):
+        config_module.load(copy_config(tmp_path, change))
+
+
+def test_liberty_sample_keeps_the_order_of_judro_toml():
+    setting = config_module.load(ROOT).liberty
+    assert setting.sample == ("tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "tt_150C_1v80")
+    assert set(setting.sample) < set(setting.corners)
+
+
 def test_left_out_reasons_of_cells_and_corners():
     setting = config_module.load(ROOT).liberty
     assert setting.left_out_reason("nand4_1", "tt_025C_1v80").startswith("kit median")
@@ -203,7 +248,7 @@ def test_left_out_cells_stand_in_the_pending_list():
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
     for key in setting.left_out:
         cell, _, corner = key.rpartition("/")
-        row = f"judro:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+        row = f"*:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
         assert row in rows, key
 
 
@@ -243,8 +288,8 @@ def test_missing_paths_section_fails(tmp_path):
         config_module.load(root)
 
 
-def paths_specs(suffix):
-    signoff = tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())
+def paths_specs(suffix, name="judro"):
+    signoff = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     found = [spec for spec in signoff["spec"]
              if spec["name"].startswith("paths_") and spec["name"].endswith(f"_{suffix}")]
     designs = config_module.load(ROOT).paths.designs
@@ -252,11 +297,14 @@ def paths_specs(suffix):
     return found
 
 
-def test_paths_bounds_equal_the_signoff_specs():
-    setting = config_module.load(ROOT).paths
-    for spec in paths_specs("error"):
+@pytest.mark.parametrize("name", ["judro", "liberty_all"])
+def test_paths_bounds_equal_the_signoff_specs(name):
+    config = config_module.load(ROOT)
+    setting = config.paths
+    for spec in paths_specs("error", name):
         assert spec["max"] == setting.bound_pct, spec["name"]
-    for spec in paths_specs("sdf"):
+    for spec in paths_specs("sdf", name):
         assert spec["max"] == setting.sdf_bound_pct, spec["name"]
-    for spec in paths_specs("corners"):
-        assert spec["min"] == len(setting.corners), spec["name"]
+    corners = cli.sample_paths_corners(config) if name == "judro" else setting.corners
+    for spec in paths_specs("corners", name):
+        assert spec["min"] == len(corners), spec["name"]

@@ -298,7 +298,15 @@ def config_with(tmp_path, left_out):
     start = text.index("[liberty.left_out]")
     end = text.index("# ---", start)
     lines = "\n".join(f'"{key}" = "{reason}"' for key, reason in left_out.items())
-    (tmp_path / "judro.toml").write_text(text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:])
+    text = text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:]
+
+    # A corner left out whole can't stay in the CI sample.
+    sample = '"ss_n40C_1v60", '
+    if "ss_n40C_1v60" in left_out:
+        assert text.count(sample) == 2
+        head, _, tail = text.partition("\nsample ")
+        text = head + "\nsample " + tail.replace(sample, "", 1)
+    (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
 
 
