@@ -12,7 +12,7 @@ JUDRO         := $(PYTHON) -m judro
 export OMP_NUM_THREADS := 1
 
 .PHONY: setup run rings sweep benchmark liberty liberty-all signoff-all libcheck histograms paths libreport signature \
-        baseline repeatability test unit extract-check signoff clean
+        drift drift-loosened baseline repeatability test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -67,6 +67,14 @@ rings: setup
 signature: liberty
 	$(JUDRO) signature
 
+# Drift at the ring corners with no change, which must flag no cell
+drift: liberty
+	$(JUDRO) drift
+
+# reltol loosened from 1e-4 to 1e-3, which must flag no cell
+drift-loosened: liberty
+	$(JUDRO) drift --corner tt_025C_1v80 --option reltol=1e-3 --out build/drift/loosened
+
 # New baselines and frozen enable gate, committed with the reason
 baseline: setup
 	$(JUDRO) baseline
@@ -95,7 +103,7 @@ extract-check: setup
 signoff: setup
 	signoff run signoff/judro.toml
 
-test: unit extract-check liberty signature
+test: unit extract-check liberty drift drift-loosened
 	signoff run signoff/judro.toml
 
 clean:

@@ -5,7 +5,7 @@ Design review
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
 the benches and libraries were built (S4, S5), the findings made while building (B1 to B13) and
-the faults found in the design of baselines and drift (D1, D3, D4). Each row
+the faults found in the design of baselines and drift (D1 to D5). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -39,7 +39,9 @@ signoff/pending.
        cells are flagged while a ``says`` naming inv_4 still matches.
      - A move of inv_4 flags inv_4 alone and lists the other ratio moves beneath. Each fault's
        ``says`` is its whole closing line.
-     - Not built yet (``unbuilt:drift:attribution``, ``unbuilt:fault:ss_as_tt``).
+     - Built: the ss_as_tt fault (inv_4 flagged alone, "section tt -> ss" named, the other
+       ratios listed, nand4_1 +3.30%), test_reference_and_other_moving_flag_the_reference_alone
+       and test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows.
    * - R3
      - high
      - cap_x1000 on xnor2_1 stretches its period about 145 times, so three doublings of a fixed
@@ -47,8 +49,9 @@ signoff/pending.
      - The stop time is a count of periods estimated from a direct run at the same point, with at
        most two doublings, then a failure with its reason. Drift measures arcs and pins first.
      - Built: test_ring_needing_two_doublings_passes, test_ring_short_after_two_doublings_fails,
-       test_chain_without_edges_fails_after_its_doublings. Drift is not built yet
-       (``unbuilt:drift:attribution``, ``unbuilt:fault:cap_x1000``).
+       test_chain_without_edges_fails_after_its_doublings, the cap_x1000 fault (xnor2_1's arcs do
+       not settle and flag it alone), test_cell_slowed_145_times_keeps_its_ring_unrun and
+       test_failed_figure_flags_its_cell.
    * - R4
      - medium
      - The load nfet on the 20 like stages only, divided by N = 21, reads 0.31 fF short at 1.95 V.
@@ -419,8 +422,18 @@ signoff/pending.
        test_enable_gate_stays_frozen_when_the_committed_nand2_1_changes, each for the inv_4 and
        the nand2_1 ring; test_missing_or_garbled_frozen_enable_gate_fails;
        test_committed_baseline_holds_every_figure_of_every_cell (every row's enable digest is the
-       frozen copy's). The nand2_cap_x1000 fault follows with drift
-       (``unbuilt:fault:nand2_cap_x1000``).
+       frozen copy's). The nand2_cap_x1000 fault flags nand2_1 alone.
+   * - D2
+     - high
+     - ss_as_tt with arcs measured first: every cell's arcs move +20% to +28%, all six are
+       flagged at the arc step and their rings skipped, so no ratio is left to list and the
+       closing line reads "flagged 6 cells".
+     - inv_4 runs in full first. When it moves, every ring runs, inv_4 alone is flagged and the
+       other cells' moves over it are listed. A flagged cell's ring is skipped only where its arc
+       delay grew past ring_budget (4) times the baseline's, and its row says so.
+     - The ss_as_tt fault, test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows
+       (inv_4 +21.5%, arcs +20% to +28.4%), test_cell_slowed_145_times_keeps_its_ring_unrun (for
+       nand4_1 and xnor2_1) and test_reference_runs_in_full_before_anything_else.
    * - D3
      - medium
      - A reference point of the fourth slew and the third load is a different load in every cell
@@ -442,9 +455,12 @@ signoff/pending.
        their bench can be read by another one.
      - Every row records the corner's section, supply and temperature, the digest of the resolved
        model text, the options, the digests of the cell's netlist and of the frozen enable gate,
-       the digests of both deck templates and the ngspice version. ``judro signature`` prints
-       every field that differs from the baseline. baselines/limits.toml records the deck
+       the digests of both deck templates and the ngspice version. ``judro signature`` and
+       ``judro drift`` print every field that differs from the baseline, and drift calls a move
+       of inv_4 with no differing field unexplained. baselines/limits.toml records the deck
        templates' digests and the bench settings, and a limits file measured on another bench
        stops the command.
-     - test_each_provenance_field_is_named (one case per field), test_garbled_or_foreign_limits_file_fails
+     - test_each_provenance_field_is_named and test_each_recorded_field_is_named_as_the_cause
+       (one case per field each), test_move_with_no_differing_field_is_unexplained,
+       test_garbled_or_foreign_limits_file_fails
        (a changed bench setting, a missing one) and test_limits_of_another_deck_template_fail.

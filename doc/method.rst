@@ -585,7 +585,7 @@ limit of each figure kind is three times its worst spread over every cell, corne
 target for the ratio is 3%, the tracking resolution of the paper. A failed, missing or garbled
 figure fails the study, and nothing is written. baselines/limits.toml holds the limits with the
 run that made them, the digests of both deck templates and the bench settings, and a limits file
-measured on another bench stops ``judro signature``.
+measured on another bench stops ``judro signature`` and ``judro drift``.
 
 The first study ran the signature's rings at 1/5 of the stage delay with a matrix of 1/5 and
 1/10, and its ratio limit came to 3.16%, over the target (design review B13). The step was halved
@@ -642,14 +642,74 @@ The ring's step alone moves d_stage. In the same study inv_4's d_stage at tt_025
 a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.47 times the seconds), at 1/20
 3.76 times.
 
-7.4 Comparison in CI
---------------------
+7.4 Drift and its cause
+-----------------------
 
-``make test`` runs ``judro signature`` at the three ring corners after ``judro liberty --sample``,
-so the arc figures at tt_025C_1v80 and ss_n40C_1v60 come from its cache. ff_n40C_1v95 is not in
-the CI sample, so the signature runs its own arc points there. Every figure must lie within its limit of
-the committed baseline, and a failed, missing or extra figure fails. Each field of the row that
-differs from the baseline is printed. The fresh rows are written to build/signature/.
+``judro drift --corner NAME`` measures fresh signatures at one corner and compares them with
+baselines/NAME.csv under baselines/limits.toml. A change is given as ``--section S``, ``--models
+FILE`` (a combined model file read by section), ``--option KEY=VALUE`` for a key of ``[spice]``,
+or ``--netlist FILE`` for a cell's netlist, and a change made in judro.toml or in a committed
+netlist is read from there. inv_4 is compared in absolute figures. Every other cell is compared
+as its figures over inv_4's: ratio as measured, d_ring, Cs and Rsw over inv_4's ring, and each
+arc and pin figure over inv_4's figure of the same name on pin A. d_stage of the other cells is
+left out, because its ratio to inv_4 is ratio.
+
+inv_4 runs in full first, its ring, arcs and pins. When one of its figures moves past its limit,
+or fails, every other cell runs too, inv_4 alone is flagged and the report names each recorded
+field of its row that differs from the baseline. The other cells' moves over the moved inv_4
+follow as information, because a corner change moves them by whole percent. A move with no
+differing field is reported as unexplained. When inv_4 holds, the other cells' arcs and pins
+run next. A cell whose arc delay grew past ``ring_budget`` times the baseline's (4, the ring's
+run budget) is flagged and its ring is not run, and its row says "not run, cell already
+flagged". The other rings then run, and each cell with a figure past its limit is flagged, with
+the figure, its move and the limit. A figure that failed or is missing, a figure that is not a
+number and a cell that is missing each flag their cell with the reason. A missing or garbled
+baseline or limits file, and limits measured with other deck templates or bench settings, stop
+the command with exit status 2 before any run.
+
+The report holds one line per flagged cell, each with the fields that its own row changed, a
+note when the frozen enable gate differs from the committed nand2_1 netlist, the table of every
+cell's largest move of each kind against the limits and the closing line ``flagged N cells:
+NAMES``, with the names in the order of judro.toml. The command exits with 1 when it flags a
+cell. The fresh rows are written to build/drift/, and ``--report`` writes the Markdown report.
+reports/drift.md holds the run of the ss_as_tt fault on a copy of the project.
+
+7.5 Planted faults and the loosened case
+----------------------------------------
+
+Each fault of the table is a patch in tests/faults/ whose first lines say that it is a
+deliberate test bug. signoff applies it to a copy of the project and its build and runs ``judro
+drift --corner tt_025C_1v80`` there, whose closing line must equal the fault's ``says``. A
+fault that flags a second cell is therefore no catch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - says
+   * - mux2i_length
+     - L of X5 in the extracted mux2i_1 netlist (the nfet that A0 drives) from 0.15 to 0.3 um
+     - flagged 1 cells: sky130_fd_sc_hd__mux2i_1
+   * - ss_as_tt
+     - the corner tt_025C_1v80 of judro.toml on the ss section
+     - flagged 1 cells: sky130_fd_sc_hd__inv_4
+   * - cap_x1000
+     - every capacitor of the extracted xnor2_1 netlist times 1000
+     - flagged 1 cells: sky130_fd_sc_hd__xnor2_1
+   * - nand2_cap_x1000
+     - every capacitor of the extracted nand2_1 netlist times 1000
+     - flagged 1 cells: sky130_fd_sc_hd__nand2_1
+
+After cap_x1000 and nand2_cap_x1000 the cell's arc runs do not settle within their window, so
+those figures fail and flag the cell, and its ring runs as well. A cell whose arc delay is
+measured past the ring budget keeps its ring unrun (test_cell_slowed_145_times_keeps_its_ring_unrun).
+
+``make test`` runs ``judro drift`` at the three ring corners with no change, which must flag no
+cell, and ``judro drift --corner tt_025C_1v80 --option reltol=1e-3``, the loosened case, which
+must flag no cell either. The arc figures at tt_025C_1v80 and ss_n40C_1v60 come from the cache of
+``judro liberty --sample``. ff_n40C_1v95 is not in the CI sample, so drift runs its own arc
+points there.
 
 8. Limits
 =========

@@ -182,6 +182,7 @@ class DriftConfig:
     step_study: tuple
     spread_factor: float
     ratio_target_pct: float
+    ring_budget: float
 
 
 @dataclass(frozen=True)
@@ -449,6 +450,9 @@ def _drift(table, spice, ring, liberty):
         value = getattr(setting, key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise ConfigError(f"{where}: {key} must be a positive number")
+    value = setting.ring_budget
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 1):
+        raise ConfigError(f"{where}: ring_budget must be a number larger than 1")
     if not setting.baselines or not isinstance(setting.baselines, str):
         raise ConfigError(f"{where}: baselines names the folder of the baselines")
     return setting

@@ -333,7 +333,8 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
             worst = max(mine, key=lambda item: (item["spread"], item["cell"], item["figure"]))
             lines.append([name, corner, _short(worst["cell"]), worst["figure"], f"{100 * worst['spread']:.3f}",
                           worst["high"].label(), worst["low"].label()])
-    text += ["", markdown_table(["kind", "corner", "cell", "figure", "spread (%)", "largest at", "smallest at"], lines), ""]
+    header = ["kind", "corner", "cell", "figure", "spread (%)", "largest at", "smallest at"]
+    text += ["", markdown_table(header, lines), ""]
 
     text += ["## 4. Loosened reltol", "",
              f"The column {loosened.label()} is one setting of the matrix, so its figures lie within the "

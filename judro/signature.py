@@ -109,16 +109,19 @@ def arc_figures(arcs, inputs, runs):
 
 @dataclass(frozen=True)
 class Setting:
-    """reltol, integration method and steps per estimated stage delay."""
+    """reltol, integration method, steps per estimated stage delay and any
+    other [spice] options as (key, value) pairs."""
     reltol: float
     method: str
     steps: int
+    others: tuple = ()
 
     def label(self):
-        return f"reltol {self.reltol:g}, {self.method}, 1/{self.steps}"
+        extra = "".join(f", {key} {value:g}" for key, value in self.others)
+        return f"reltol {self.reltol:g}, {self.method}, 1/{self.steps}{extra}"
 
     def plain(self):
-        return [self.reltol, self.method, self.steps]
+        return [self.reltol, self.method, self.steps] + ([self.others] if self.others else [])
 
 
 def own_setting(config):
@@ -136,7 +139,7 @@ def configured(config, setting):
     with the ring's from the signature's own, so twice the steps per stage
     delay halves both, and the own setting leaves the arc deck as judro
     liberty runs it."""
-    spice = dict(config.spice, reltol=setting.reltol, method=setting.method)
+    spice = dict(config.spice, reltol=setting.reltol, method=setting.method, **dict(setting.others))
     ring = replace(config.ring, step_per_delay=setting.steps)
     scale = setting.steps / config.drift.step_per_delay
     arcs = config.liberty
@@ -289,7 +292,7 @@ PROVENANCE = ("options", "models_sha256", "netlist_sha256", "enable_sha256", "ri
 def models_digest(config, section, models_file=None):
     """SHA-256 of the resolved model text of one section."""
     if models_file:
-        return cache_module.resolved_digest(models_file)
+        return cache_module.resolved_digest(models_file, section)
     return cache_module.resolved_digest(kit.model_file(config.pdk, config.models), section)
 
 
@@ -522,7 +525,7 @@ def _options(line):
 
 
 # ----------------------------------------------------------------------------
-# One corner's signature
+# Signatures of several corners
 # ----------------------------------------------------------------------------
 
 def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):

@@ -136,10 +136,20 @@ def test_garbled_option_fails_the_liberty_command(tmp_path, capsys):
     ("matrix_steps     = [10, 20]", "matrix_steps     = [10, 10]", "lists a value twice"),
     ("step_study       = [5, 10, 20]", "step_study       = [5, 0]", "positive whole numbers"),
     ("spread_factor    = 3", "spread_factor    = 0", "spread_factor must be a positive number"),
+    ("ring_budget      = 4", "ring_budget      = 1", "ring_budget must be a number larger than 1"),
+    ("ring_budget      = 4", "ring_budget      = 1.001", None),
+    ("ring_budget      = 4", 'ring_budget      = "4"', "ring_budget must be a number larger than 1"),
+    ("ring_budget      = 4\n", "", "ring_budget"),
     ('baselines        = "baselines"\n', "", "missing"),
 ])
 def test_garbled_drift_setting_fails(tmp_path, old, new, message):
-    root = copy_config(tmp_path, lambda text: text.replace(old, new))
+    def change(text):
+        assert old in text
+        return text.replace(old, new)
+    root = copy_config(tmp_path, change)
+    if message is None:
+        assert config_module.load(root).drift.ring_budget == 1.001
+        return
     with pytest.raises(config_module.ConfigError, match=message):
         config_module.load(root)
 

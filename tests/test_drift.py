@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------------
+# test_drift.py  Attribution of drift to cells and causes
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from judro import cli, drift, repeatability, signature
+from judro import config as config_module
+from judro.signature import kind
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+INV_4 = "sky130_fd_sc_hd__inv_4"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+NAND4 = "sky130_fd_sc_hd__nand4_1"
+MUX2I = "sky130_fd_sc_hd__mux2i_1"
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_module.load(ROOT)
+
+
+@pytest.fixture(scope="module")
+def base(config):
+    return signature.read_baseline(config, config.corner("tt_025C_1v80"))
+
+
+@pytest.fixture(scope="module")
+def limits(config):
+    return repeatability.read_limits(ROOT / "baselines" / "limits.toml", config)
+
+
+@pytest.fixture(scope="module")
+def cells(config):
+    return [cell.name for cell in config.cells]
+
+
+def moved(rows, factors):
+    """Copies of rows with figures scaled: factors maps a cell to a factor, to
+    a {figure: factor} dict, or to {kind: factor} under the key 'kinds'."""
+    found = copy.deepcopy(rows)
+    for row in found:
+        factor = factors.get(row["cell"], 1.0)
+        for name in row["figures"]:
+            if isinstance(factor, dict):
+                scale = factor.get(name, factor.get("kinds", {}).get(kind(name), 1.0))
+            else:
+                scale = factor
+            row["figures"][name] *= scale
+    return found
+
+
+def decide(cells, base, fresh, limits, skipped=()):
+    return drift.decide(cells, INV_4, base, fresh, limits, skipped)
+
+
+# ----------------------------------------------------------------------------
+# Reference and other cells
+# ----------------------------------------------------------------------------
+
+def test_no_move_flags_nothing(cells, base, limits):
+    verdict = decide(cells, base, copy.deepcopy(base), limits)
+    assert verdict.flagged == {} and verdict.closing_line() == "flagged 0 cells: none"
+    assert not verdict.reference_moved
+
+
+@pytest.mark.parametrize("reference, other", [(1.10, 1.30), (1.30, 1.10)])
+def test_reference_and_other_moving_flag_the_reference_alone(cells, base, limits, reference, other):
+    verdict = decide(cells, base, moved(base, {INV_4: reference, NAND4: other}), limits)
+    assert list(verdict.flagged) == [INV_4] and verdict.reference_moved
+    assert verdict.closing_line() == f"flagged 1 cells: {INV_4}"
+    ratio = next(item for item in verdict.information if item["cell"] == NAND4 and item["figure"] == "cell_rise_A")
+    assert ratio["move_pct"] == pytest.approx(100 * (other / reference - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(MUX2I, NAND2), (NAND2, MUX2I)])
+def test_two_cells_moving_are_named_in_the_order_of_judro_toml(cells, base, limits, first, second):
+    verdict = decide(cells, base, moved(base, {first: 1.10, second: 1.20}), limits)
+    assert set(verdict.flagged) == {first, second}
+    assert verdict.closing_line() == f"flagged 2 cells: {NAND2}, {MUX2I}"
+
+
+@pytest.mark.parametrize("other, larger", [(1.05, 1.15), (1.15, 1.05)])
+def test_unequal_moves_of_two_cells_each_keep_their_own_move(cells, base, limits, other, larger):
+    verdict = decide(cells, base, moved(base, {NAND2: other, XNOR2: larger}), limits)
+    moves = {item["cell"]: item["move_pct"] for item in verdict.items if item["figure"] == "d_ring"
+             and item["cell"] in (NAND2, XNOR2)}
+    assert moves[NAND2] == pytest.approx(100 * (other - 1)) and moves[XNOR2] == pytest.approx(100 * (larger - 1))
+
+
+def figure_of_kind(row, wanted):
+    return next(name for name in row["figures"] if kind(name) == wanted)
+
+
+@pytest.mark.parametrize("wanted", ["d_ring", "ratio", "cs", "rsw", "delay", "transition", "capacitance"])
+@pytest.mark.parametrize("side, flagged", [(-1e-3, False), (1e-3, True)])
+def test_other_cell_just_inside_and_just_past_each_limit(cells, base, limits, wanted, side, flagged):
+    row = next(row for row in base if row["cell"] == NAND4)
+    name = figure_of_kind(row, wanted)
+    factor = 1 + (limits[wanted] + side) / 100
+    verdict = decide(cells, base, moved(base, {NAND4: {name: factor}}), limits)
+    assert (NAND4 in verdict.flagged) is flagged
+    assert INV_4 not in verdict.flagged and set(verdict.flagged) <= {NAND4}
+
+
+@pytest.mark.parametrize("wanted", ["d_ring", "d_stage", "cs", "rsw", "delay", "transition", "capacitance"])
+@pytest.mark.parametrize("side, flagged", [(-1e-3, False), (1e-3, True)])
+def test_reference_just_inside_and_just_past_each_limit(cells, base, limits, wanted, side, flagged):
+    row = next(row for row in base if row["cell"] == INV_4)
+    name = figure_of_kind(row, wanted)
+    factor = 1 - (limits[wanted] + side) / 100
+    fresh = moved(base, {INV_4: {name: factor}})
+    verdict = decide(cells, base, fresh, limits)
+    assert verdict.reference_moved is flagged and (INV_4 in verdict.flagged) is flagged
+    if flagged:
+        assert list(verdict.flagged) == [INV_4]
+
+
+def test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows(cells, base, limits):
+    """inv_4 +21.5% and every other cell's arcs +20% to +28% (design review
+    D2)."""
+    factors = {INV_4: 1.215, NAND2: 1.20, NAND4: 1.284, "sky130_fd_sc_hd__o21ai_2": 1.22, MUX2I: 1.25, XNOR2: 1.23}
+    verdict = decide(cells, base, moved(base, factors), limits)
+    assert verdict.closing_line() == f"flagged 1 cells: {INV_4}"
+    assert sorted({item["cell"] for item in verdict.information}) == sorted(set(cells) - {INV_4})
+    lines = drift.report_lines(verdict, limits, "tt_025C_1v80", "Run: synthetic.")
+    table = lines[lines.index("Moves of the other cells over the moved reference, information only:") + 2:]
+    assert len([line for line in table if line.startswith("| ") and not line.startswith("| cell")]) == 5
+
+
+def test_reference_failure_flags_the_reference_alone(cells, base, limits):
+    fresh = copy.deepcopy(base)
+    row = next(row for row in fresh if row["cell"] == INV_4)
+    row["figures"] = {name: value for name, value in row["figures"].items() if kind(name) not in ("d_ring", "d_stage",
+                                                                                                  "ratio", "cs", "rsw")}
+    row["failed"] = ["ring: BenchError: no edge"]
+    verdict = decide(cells, base, fresh, limits)
+    assert list(verdict.flagged) == [INV_4] and "ring: BenchError: no edge" in verdict.flagged[INV_4]
+
+
+# ----------------------------------------------------------------------------
+# Failed, missing and garbled figures
+# ----------------------------------------------------------------------------
+
+def test_failed_figure_flags_its_cell(cells, base, limits):
+    fresh = copy.deepcopy(base)
+    row = next(row for row in fresh if row["cell"] == NAND4)
+    row["figures"].pop("d_ring")
+    row["failed"] = ["ring: BenchError: period not found"]
+    verdict = decide(cells, base, fresh, limits)
+    assert list(verdict.flagged) == [NAND4] and verdict.flagged[NAND4] == ["ring: BenchError: period not found"]
+
+
+def test_missing_figure_flags_its_cell(cells, base, limits):
+    fresh = copy.deepcopy(base)
+    next(row for row in fresh if row["cell"] == NAND4)["figures"].pop("cell_rise_B")
+    verdict = decide(cells, base, fresh, limits)
+    assert list(verdict.flagged) == [NAND4] and "cell_rise_B is missing from the run" in verdict.flagged[NAND4]
+
+
+def test_missing_cell_is_flagged(cells, base, limits):
+    fresh = [row for row in copy.deepcopy(base) if row["cell"] != XNOR2]
+    verdict = decide(cells, base, fresh, limits)
+    assert verdict.flagged == {XNOR2: ["not measured"]}
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "12.5"])
+def test_garbled_figure_flags_its_cell(cells, base, limits, value):
+    fresh = copy.deepcopy(base)
+    next(row for row in fresh if row["cell"] == MUX2I)["figures"]["cs"] = value
+    verdict = decide(cells, base, fresh, limits)
+    assert list(verdict.flagged) == [MUX2I] and any(reason.startswith("cs is ") for reason in verdict.flagged[MUX2I])
+
+
+def test_cell_missing_from_the_baseline_is_flagged(cells, base, limits):
+    verdict = decide(cells, [row for row in base if row["cell"] != NAND2], copy.deepcopy(base), limits)
+    assert verdict.flagged == {NAND2: ["not in the baseline"]}
+
+
+# ----------------------------------------------------------------------------
+# Causes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, value, named", [
+    ("section", "ss", "section tt -> ss"),
+    ("vdd", 1.75, "vdd 1.8 -> 1.75"),
+    ("temp", 30.0, "temp 25 -> 30"),
+    ("options", "reltol=0.001 abstol=1e-12 vntol=1e-06 gmin=1e-15 method=gear", "option reltol 0.0001 -> 0.001"),
+    ("models_sha256", "a" * 64, "models "),
+    ("netlist_sha256", "b" * 64, "netlist "),
+    ("enable_sha256", "c" * 64, "enable "),
+    ("ring_deck_sha256", "d" * 64, "ring_deck "),
+    ("arc_deck_sha256", "e" * 64, "arc_deck "),
+    ("ngspice", "ngspice-46 0123456789ab", "ngspice "),
+])
+def test_each_recorded_field_is_named_as_the_cause(cells, base, limits, field, value, named):
+    fresh = moved(base, {INV_4: 1.05})
+    next(row for row in fresh if row["cell"] == INV_4)[field] = value
+    verdict = decide(cells, base, fresh, limits)
+    assert verdict.reference_moved and any(text.startswith(named) for text in verdict.changed)
+    lines = drift.report_lines(verdict, limits, "tt", "Run.")
+    flagged_line = next(line for line in lines if line.startswith("FLAGGED"))
+    assert "moved with" in flagged_line and named.strip() in flagged_line
+
+
+def test_move_with_no_differing_field_is_unexplained(cells, base, limits):
+    verdict = decide(cells, base, moved(base, {INV_4: 1.05}), limits)
+    lines = drift.report_lines(verdict, limits, "tt", "Run.")
+    assert f"FLAGGED {INV_4} (unexplained: no recorded field differs): " in "\n".join(lines)
+
+
+def test_other_cell_names_its_own_netlist_change(cells, base, limits):
+    fresh = moved(base, {MUX2I: 1.2})
+    next(row for row in fresh if row["cell"] == MUX2I)["netlist_sha256"] = "f" * 64
+    lines = drift.report_lines(decide(cells, base, fresh, limits), limits, "tt", "Run.")
+    line = next(line for line in lines if line.startswith("FLAGGED"))
+    assert line.startswith(f"FLAGGED {MUX2I} (moved with netlist ") and "-> ffffffffffff" in line
+
+
+# ----------------------------------------------------------------------------
+# Order of runs and the ring budget
+# ----------------------------------------------------------------------------
+
+class FakeRuns:
+    """Task results from the baseline rows scaled by cell, recording what
+    each step asked for."""
+
+    def __init__(self, config, base, factors, arc_factors=None):
+        self.config, self.base = config, {row["cell"]: row for row in base}
+        self.factors, self.arc_factors = factors, arc_factors or factors
+        self.steps = []
+
+    def __call__(self, tasks, jobs=None, on_point=None):
+        self.steps.append([(task[0].__name__, task[1][1]) for task in tasks])
+        found = []
+        for function, arguments, keywords in tasks:
+            cell, corner, setting = arguments[1], arguments[2], arguments[-1][0]
+            row = self.base[cell]
+            if function is signature.ring_task:
+                scale = self.factors.get(cell, 1.0)
+                run = {name: row["figures"][name] * scale for name in ("d_ring", "d_stage", "cs", "rsw")}
+                run.update(setting=setting, ring_runs=1, cached=False)
+                path = str(ROOT / "netlists" / "extracted" / f"{cell}.spice")
+                found.append({"cell": cell, "corner": corner, "netlists": [path], "runs": [run], "ngspice": ""})
+            else:
+                scale = self.arc_factors.get(cell, 1.0)
+                figures = {name: value * scale for name, value in row["figures"].items()
+                           if kind(name) not in signature.RING_FIGURES}
+                found.append({"cell": cell, "corner": corner, "ngspice": "",
+                              "runs": [{"figures": figures, "setting": setting, "transients": 1, "cached": False}]})
+        return found
+
+
+def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None):
+    from judro import runner
+
+    fake = FakeRuns(config, base, factors, arc_factors)
+    monkeypatch.setattr(runner, "run_tasks", fake)
+    functions = {cell.name: "" for cell in config.cells}
+    rows, verdict, _ = drift.run(config, config.corner("tt_025C_1v80"), drift.Change(), functions, limits, base)
+    return fake, rows, verdict
+
+
+def test_reference_runs_in_full_before_anything_else(config, base, limits, monkeypatch):
+    fake, _, verdict = fake_run(config, base, limits, monkeypatch, {})
+    assert sorted(fake.steps[0]) == [("arc_task", INV_4), ("ring_task", INV_4)]
+    assert all(name == "arc_task" for name, _ in fake.steps[1]) and len(fake.steps[1]) == 5
+    assert all(name == "ring_task" for name, _ in fake.steps[2]) and len(fake.steps[2]) == 5
+    assert verdict.closing_line() == "flagged 0 cells: none"
+
+
+@pytest.mark.parametrize("slowed", [NAND4, XNOR2])
+def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, monkeypatch, slowed):
+    fake, rows, verdict = fake_run(config, base, limits, monkeypatch, {slowed: 145.0})
+    assert (("ring_task", slowed) not in fake.steps[2]) and len(fake.steps[2]) == 4
+    assert verdict.closing_line() == f"flagged 1 cells: {slowed}"
+    row = next(row for row in rows if row["cell"] == slowed)
+    assert row["ring"] == drift.NOT_RUN and row["failed"] == []
+    table = "\n".join(drift.moves_table(verdict.items, verdict.cells, limits, verdict.skipped))
+    assert drift.NOT_RUN in table
+
+
+def test_cell_slowed_within_the_budget_still_runs_its_ring(config, base, limits, monkeypatch):
+    fake, _, verdict = fake_run(config, base, limits, monkeypatch, {XNOR2: 3.9})
+    assert ("ring_task", XNOR2) in fake.steps[2]
+    assert verdict.closing_line() == f"flagged 1 cells: {XNOR2}" and "ratio" in " ".join(verdict.flagged[XNOR2])
+
+
+def test_moved_reference_runs_every_ring(config, base, limits, monkeypatch):
+    fake, _, verdict = fake_run(config, base, limits, monkeypatch, {INV_4: 1.215, XNOR2: 145.0})
+    assert len(fake.steps) == 2 and len(fake.steps[1]) == 10
+    assert verdict.closing_line() == f"flagged 1 cells: {INV_4}"
+
+
+# ----------------------------------------------------------------------------
+# Options, files and exit status
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [
+    ("reltol", "--option takes KEY=VALUE"),
+    ("tol=1e-3", "--option tol: not a key of \\[spice\\]"),
+    ("reltol=abc", "--option reltol: 'abc' is not a number"),
+    ("reltol=-1e-3", "reltol must be a positive number"),
+    ("method=euler", "method"),
+])
+def test_garbled_option_fails(config, text, message):
+    with pytest.raises(config_module.ConfigError, match=message):
+        drift.parse_option(config, text)
+
+
+def test_loosened_reltol_changes_the_setting_alone(config):
+    change = drift.Change(options=(drift.parse_option(config, "reltol=1e-3"),))
+    setting = drift.setting_of(config, change)
+    assert (setting.reltol, setting.method, setting.steps, setting.others) == (1e-3, "gear", 10, ())
+    line = signature.configured(config, setting).option_line()
+    assert line == "reltol=0.001 abstol=1e-12 vntol=1e-06 gmin=1e-15 method=gear"
+
+
+def copy_project(tmp_path, drop=None, garble=None):
+    root = tmp_path / "project"
+    root.mkdir()
+    for name in ("judro.toml", "decks", "netlists", "extract"):
+        (root / name).symlink_to(ROOT / name)
+    (root / "baselines").mkdir()
+    for path in (ROOT / "baselines").iterdir():
+        if path.name != drop:
+            text = path.read_text()
+            (root / "baselines" / path.name).write_text(garble(text) if garble and path.name == "tt_025C_1v80.csv"
+                                                         else text)
+    return root
+
+
+@pytest.mark.parametrize("drop, garble, message", [
+    ("tt_025C_1v80.csv", None, "tt_025C_1v80.csv not found"),
+    ("limits.toml", None, "limits.toml not found"),
+    (None, lambda text: text.replace(",0.5,", ",0.5,x", 1), "is not a number"),
+    (None, lambda text: text.replace("# Generated by judro baseline", "# Written", 1), "does not say"),
+])
+def test_missing_or_garbled_baseline_or_limits_stop_with_an_error(tmp_path, capsys, drop, garble, message):
+    root = copy_project(tmp_path, drop, garble)
+    assert cli.main(["--root", str(root), "drift", "--corner", "tt_025C_1v80"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("judro drift: ") and message in error
+
+
+@pytest.mark.parametrize("factors, status", [({}, 0), ({NAND2: 1.1}, 1)])
+def test_exit_status_and_closing_line(config, base, limits, monkeypatch, capsys, tmp_path, factors, status):
+    from judro import runner
+
+    monkeypatch.setattr(runner, "run_tasks", FakeRuns(config, base, factors))
+    arguments = ["--root", str(ROOT), "drift", "--corner", "tt_025C_1v80", "--out", str(tmp_path)]
+    assert cli.main(arguments) == status
+    lines = capsys.readouterr().out.splitlines()
+    closing = [line for line in lines if line.startswith("flagged ")]
+    assert closing == ["flagged 0 cells: none" if not factors else f"flagged 1 cells: {NAND2}"]
+    assert (tmp_path / "tt_025C_1v80.csv").is_file()

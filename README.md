@@ -73,8 +73,13 @@ supply, temperature, model digest, options, netlist and deck template digests, n
 Every ring's enable gate is a frozen copy of nand2_1 in baselines/, so a change to nand2_1 moves
 its own ring alone. `judro baseline` writes the baselines at the three ring corners, and
 `judro repeatability` runs every figure under twelve simulator settings and sets each figure
-kind's drift limit to three times its worst spread (reports/repeatability.md). `judro signature`
-measures the three corners again and holds every figure to its limit of the baseline.
+kind's drift limit to three times its worst spread (reports/repeatability.md). `judro drift`
+measures a corner again, after a change to the models, the options, the corner or a netlist, and
+says which cell moved and why. inv_4 is compared in absolute figures and runs first, and every
+other cell is compared over inv_4. A move of inv_4 flags inv_4 alone and names each recorded
+field that differs from the baseline, with the other cells' moves beneath it as information. The
+closing line is "flagged N cells: NAMES" (reports/drift.md). Four planted faults in
+tests/faults/ must each flag their own cell alone.
 
 The method datasheet (doc/) describes the method, the decks and the limits, and the design review
 beside it lists the faults found in the plan and what covers each. The ring report (reports/)
@@ -91,7 +96,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the eight corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro signature` at the three ring corners against the committed baselines, and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample and the timed paths of both designs at the sample's corners |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample, the timed paths of both designs at the sample's corners and the four planted faults |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
@@ -99,8 +104,8 @@ histograms in build/reports/), `make libcheck` (the second runs at every written
 `make rings` (writes reports/rings.md at every corner), `make paths` (the timed paths in
 build/paths/ at every corner of [paths]), `make signoff-all` (every corner's library, judged by
 `signoff run signoff/liberty_all.toml`), `make libreport` (reports/liberty.md from that run and
-the ring benches), `make sweep` (the full
-sweep, writing reports/tracking.md and PNG heat maps in build/reports/), `make benchmark` (the
+the ring benches), `make signature` (the signatures of the three ring corners held figure by
+figure to their limits), `make sweep` (the full sweep, writing reports/tracking.md and PNG heat maps in build/reports/), `make benchmark` (the
 full sweep timed from an empty cache and again from its cache), `make baseline` (new baselines
 and frozen enable gate, committed with the reason), `make repeatability` (the option-matrix study,
 writing baselines/limits.toml and reports/repeatability.md) and `make signoff`.
