@@ -360,3 +360,27 @@ def test_exit_status_and_closing_line(config, base, limits, monkeypatch, capsys,
     closing = [line for line in lines if line.startswith("flagged ")]
     assert closing == ["flagged 0 cells: none" if not factors else f"flagged 1 cells: {NAND2}"]
     assert (tmp_path / "tt_025C_1v80.csv").is_file()
+
+
+# ----------------------------------------------------------------------------
+# A real run against a hand calculation
+# ----------------------------------------------------------------------------
+
+def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, cells):
+    """tests/cases/drift_mux2i_length_tt_025C_1v80.csv holds the fresh rows of
+    judro drift at tt_025C_1v80 on a copy with tests/faults/mux2i_length.patch
+    applied. The hand calculation takes the figures as the two files print
+    them: mux2i_1's cell_fall_A0 over inv_4's cell_fall_A, 66.3025 / 21.7824
+    fresh against 54.6089 / 21.7824 in the baseline, and mux2i_1's ratio,
+    3.22762 against 2.53378."""
+    corner = config.corner("tt_025C_1v80")
+    fresh = signature.read_csv(CASES / "drift_mux2i_length_tt_025C_1v80.csv", corner, config, "judro drift")
+    verdict = decide(cells, base, fresh, limits)
+    assert verdict.closing_line() == f"flagged 1 cells: {MUX2I}"
+
+    items = {item["figure"]: item for item in verdict.items if item["cell"] == MUX2I}
+    by_hand = 100 * ((66.3025 / 21.7824) / (54.6089 / 21.7824) - 1)
+    assert by_hand == pytest.approx(21.413, abs=1e-3)
+    assert items["cell_fall_A0"]["move_pct"] == pytest.approx(by_hand, abs=1e-3)
+    assert items["ratio"]["move_pct"] == pytest.approx(100 * (3.22762 / 2.53378 - 1), abs=1e-3)
+    assert not items["cell_fall_A0"]["passed"] and items["cell_fall_A0"]["limit_pct"] == limits["delay"]
