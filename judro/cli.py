@@ -468,12 +468,17 @@ def _commit(root):
 
 
 def _commit_or_copy(root):
-    """The commit, or a plain statement for a copy outside git, such as the
-    copy that signoff plants a fault in."""
+    """The commit with the files changed since, or a plain statement for a
+    copy outside git, such as the copy that signoff plants a fault in."""
     try:
-        return "commit " + _commit(root)
+        commit = _commit(root)
     except SystemExit:
         return "a copy outside git"
+    changed = subprocess.run(["git", "-C", str(root), "diff", "--name-only", "HEAD"], capture_output=True, text=True)
+    files = changed.stdout.split()
+    if not files:
+        return "commit " + commit
+    return "commit " + commit.split()[0] + " with uncommitted changes to " + ", ".join(files)
 
 
 def command_histograms(arguments):

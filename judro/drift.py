@@ -316,9 +316,9 @@ def _worst(items, cell, name):
     return max(mine, key=lambda item: (abs(item["move_pct"]), item["figure"]))
 
 
-def moves_table(items, cells, limits, skipped=()):
+def moves_table(items, cells, limits, skipped=(), marked=True):
     """Each cell's largest move of every figure kind, in percent, under the
-    kind's limit."""
+    kind's limit; marked adds MISS past the limit."""
     header = ["cell"] + [f"{name} ({limits[name]:.3g}%)" for name in KINDS]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for cell in cells:
@@ -328,7 +328,7 @@ def moves_table(items, cells, limits, skipped=()):
             if worst is None:
                 row.append(NOT_RUN if cell in skipped and name in RING_FIGURES else "-")
                 continue
-            row.append(f"{worst['move_pct']:+.3f}" + ("" if worst["passed"] else " MISS"))
+            row.append(f"{worst['move_pct']:+.3f}" + ("" if worst["passed"] or not marked else " MISS"))
         lines.append("| " + " | ".join(row) + " |")
     return lines
 
@@ -356,14 +356,14 @@ def report_lines(verdict, limits, corner_label, run_line, notes=()):
         lines.append(f"FLAGGED {cell}{cause}: " + "; ".join(verdict.flagged[cell]))
     if verdict.flagged:
         lines.append("")
-    absolute = "absolute" if not verdict.reference_moved else "absolute, flagged"
-    lines.append(f"Largest move of each figure kind in percent, limit in the heading; "
-                 f"{verdict.reference.split('__', 1)[-1]} in {absolute} figures, every other cell over it.")
+    lines.append(f"The table gives the largest move of each figure kind in percent, with the limit in the "
+                 f"heading. {name} is compared in absolute figures and every other cell over {name}.")
     lines.append("")
     lines += moves_table(verdict.items, verdict.cells if not verdict.reference_moved else [verdict.reference],
                          limits, verdict.skipped)
     if verdict.reference_moved:
-        lines += ["", "Moves of the other cells over the moved reference, information only:", ""]
-        lines += moves_table(verdict.information, verdict.cells[1:], limits, verdict.skipped)
+        lines += ["", f"The other cells moved as follows over the moved {name}. These moves are information "
+                      "and flag no cell.", ""]
+        lines += moves_table(verdict.information, verdict.cells[1:], limits, verdict.skipped, marked=False)
     lines += ["", verdict.closing_line()]
     return lines

@@ -130,7 +130,9 @@ def test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows(cells, 
     assert verdict.closing_line() == f"flagged 1 cells: {INV_4}"
     assert sorted({item["cell"] for item in verdict.information}) == sorted(set(cells) - {INV_4})
     lines = drift.report_lines(verdict, limits, "tt_025C_1v80", "Run: synthetic.")
-    table = lines[lines.index("Moves of the other cells over the moved reference, information only:") + 2:]
+    heading = "The other cells moved as follows over the moved inv_4. These moves are information and flag no cell."
+    table = lines[lines.index(heading) + 2:]
+    assert not any("MISS" in line for line in table)
     assert len([line for line in table if line.startswith("| ") and not line.startswith("| cell")]) == 5
 
 
