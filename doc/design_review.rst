@@ -101,8 +101,8 @@ signoff/pending.
        6.9% drift limit.
      - The maximum step is one fifth of the estimated stage delay, and the matrix uses one fifth
        and one tenth.
-     - The step rule is built (judro.toml ``step_per_delay``). The study is not built yet
-       (``unbuilt:drift:repeatability``).
+     - The step rule is built (judro.toml ``step_per_delay``), and the study of section 7.3 of
+       the method sets the limits (B13).
    * - R10
      - high
      - An alpha-power fit is 16% off at (1.10 V, -40 C), so inv_4 would be dropped.
@@ -151,8 +151,7 @@ signoff/pending.
      - Every ring builds its enable gate from the nand2_1 netlist frozen with the baseline and uses
        the committed netlist only for nand2_1's own stages and cell deck (D1). The case becomes a
        fault.
-     - The frozen enable gate is built (D1). The fault is not built yet
-       (``unbuilt:fault:nand2_cap_x1000``).
+     - The frozen enable gate is built (D1), and the nand2_cap_x1000 fault flags nand2_1 alone.
    * - S2
      - high
      - ss_as_tt moves inv_4's figures far past their limit (here d_stage 41.64 ps at ss against
@@ -160,7 +159,9 @@ signoff/pending.
        ratio needs. Run: ``judro rings --cell inv_4 --point ss:1.8:25 --point tt:1.8:25``.
      - The inv_4 ring always runs, and only the other cells' rings may be skipped. The ss_as_tt
        test also requires the other cells' ratios in the report.
-     - Not built yet (``unbuilt:drift:inv_4_ring_always``).
+     - Built: inv_4 runs in full before anything else
+       (test_reference_runs_in_full_before_anything_else), every ring runs when inv_4 moves
+       (test_moved_reference_runs_every_ring), and the ss_as_tt fault lists the five other cells.
    * - S3
      - medium
      - Delay d0 + a(T - Tm)^2 at the eight swept temperatures has a least-squares slope of -33.97a
