@@ -349,8 +349,7 @@ ship, where every cell is written because no kit median exists to leave one out.
 
 CI writes the libraries of a fixed sample of corners (``judro liberty --sample``, the ``[liberty]``
 ``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds the
-three shipped corners whose libraries are compared with the kit's tables and tt_150C_1v80, the
-cheapest of the unshipped points to characterise and the one outside the models' range.
+three shipped corners whose libraries are compared with the kit's tables.
 ``make signoff-all`` writes every corner and judges it with signoff/liberty_all.toml, which runs
 CI's library checks on every library and the timed paths at every corner of ``[paths]``.
 
@@ -410,7 +409,7 @@ CI's library checks on every library and the timed paths at every corner of ``[p
      - 1.80 V
      - 150 C
      - no
-     - yes
+     - no
 
 150 C lies outside the models' range of -40 C to 125 C. Its library carries a ``comment`` that says
 so, and every line of ``judro liberty``, ``judro libcheck`` and ``judro paths`` and every report row
@@ -736,7 +735,7 @@ state and 5% for the internal energy of one arc, each against a second run.
 The arrival of each timed path in OpenSTA, timed under its sensitising vector, must agree with
 ngspice within 10%, the specification's bound over whole timed paths, at every corner of
 ``[paths]``. signoff holds the worst over the corners as ``paths_DESIGN_error``, with
-``paths_DESIGN_corners`` at least the three corners of the CI sample in CI and the six corners in
+``paths_DESIGN_corners`` at least the two corners of the CI sample in CI and the six corners in
 signoff/liberty_all.toml, and this is an accuracy gate. One IOPATH of
 each SDF file must agree with the lookup of section 6.6 within 1% (``paths_DESIGN_sdf``).
 

@@ -301,11 +301,10 @@ def config_with(tmp_path, left_out):
     text = text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:]
 
     # A corner left out whole can't stay in the CI sample.
-    sample = '"ss_n40C_1v60", '
     if "ss_n40C_1v60" in left_out:
-        assert text.count(sample) == 2
         head, _, tail = text.partition("\nsample ")
-        text = head + "\nsample " + tail.replace(sample, "", 1)
+        assert tail.startswith('           = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60"]')
+        text = head + "\nsample " + tail.replace(', "ss_n40C_1v60"', "", 1)
     (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
 

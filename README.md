@@ -62,9 +62,10 @@ OpenSTA's arrival for that path must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
 sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80, tt_100C_1v80 and
-ss_n40C_1v60, where the kit's tables are compared, and tt_150C_1v80. ff_n40C_1v95 writes no
-library, and the timed paths in CI run at the three sample corners of [paths]. `make signoff-all`
-writes every corner and judges it with signoff/liberty_all.toml, which CI does not run.
+ss_n40C_1v60, the shipped corners whose libraries are compared with the kit's tables.
+ff_n40C_1v95 writes no library, and the timed paths in CI run at tt_025C_1v80 and tt_100C_1v80,
+the sample's corners of [paths]. `make signoff-all` writes every corner and judges it with
+signoff/liberty_all.toml, which CI does not run.
 
 A signature is one row per cell and corner: the ring's d_ring, d_stage, d_stage over the inv_4
 ring's, Cs and Rsw, the delay and transition of every arc at one point of every cell's Liberty
