@@ -722,9 +722,13 @@ specification, at the three corners (``pair_cg_error``) and at the 24 points of 
 
 At the held-out points of the sample, the worst error of the ring's d_stage and of the fit's
 prediction against the direct chain must each lie within 5% or 2 ps, whichever is larger. signoff
-holds them as ``playback_CELL_ring`` and ``playback_CELL_fit`` for the six rings and the loaded
-ring, with a maximum of 1. These are accuracy gates. A ring that misses fails CI, and it is left
-out of the fit tables of the tracking report and named there with its measured error.
+holds them as ``playback_CELL_ring`` and ``playback_CELL_fit``, with a maximum of 1, for the CI
+sample of rings: inv_4, the loaded inv_4 ring, nand4_1 and o21ai_2. Each ring's playback costs
+one core for 3 to 12 minutes on two cores, so CI plays back that sample to end within 60
+minutes. ``judro sweep`` holds every ring, nand2_1, mux2i_1 and xnor2_1 too, to the same bound at
+the held-out points of the full grid, outside CI. These are accuracy gates. A ring that misses
+fails CI or the sweep, and it is left out of the fit tables of the tracking report and named
+there with its measured error.
 
 Each written library's median error against the kit's tables must be at most 10% (signoff
 ``reference``), and its delay and slew tables must agree with signoff's ngspice runs within 5% or

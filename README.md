@@ -97,7 +97,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the eight corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample, the timed paths of both designs at the sample's corners and the four planted faults |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4, nand4_1 and o21ai_2, the timed paths of both designs at the sample's corners and the four planted faults |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
