@@ -429,8 +429,8 @@ signoff/pending.
      - ss_as_tt with arcs measured first: every cell's arcs move +20% to +28%, all six are
        flagged at the arc step and their rings skipped, so no ratio is left to list and the
        closing line reads "flagged 6 cells".
-     - inv_4 runs in full first. When it moves, every ring runs, inv_4 alone is flagged and the
-       other cells' moves over it are listed. A flagged cell's ring is skipped only where its arc
+     - inv_4 runs in full, with the other cells' arcs, before anything is decided. When it moves,
+       every ring runs, inv_4 alone is flagged and the other cells' moves over it are listed. A flagged cell's ring is skipped only where its arc
        delay grew past ring_budget (4) times the baseline's, and its row says so.
      - The ss_as_tt fault, test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows
        (inv_4 +21.5%, arcs +20% to +28.4%), test_cell_slowed_145_times_keeps_its_ring_unrun (for

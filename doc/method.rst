@@ -653,15 +653,15 @@ as its figures over inv_4's: ratio as measured, d_ring, Cs and Rsw over inv_4's 
 arc and pin figure over inv_4's figure of the same name on pin A. d_stage of the other cells is
 left out, because its ratio to inv_4 is ratio.
 
-inv_4 runs in full first, its ring, arcs and pins. When one of its figures moves past its limit,
-or fails, every other cell runs too, inv_4 alone is flagged and the report names each recorded
-field of its row that differs from the baseline. The other cells' moves over the moved inv_4
-follow as information, because a corner change moves them by whole percent. A move with no
-differing field is reported as unexplained. When inv_4 holds, the other cells' arcs and pins
-run next. A cell whose arc delay grew past ``ring_budget`` times the baseline's (4, the ring's
-run budget) is flagged and its ring is not run, and its row says "not run, cell already
-flagged". The other rings then run, and each cell with a figure past its limit is flagged, with
-the figure, its move and the limit. A figure that failed or is missing, a figure that is not a
+inv_4 runs in full, its ring, arcs and pins, together with the other cells' arcs and pins,
+before anything is decided. When one of inv_4's figures moves past its limit, or fails, every
+other ring runs too, inv_4 alone is flagged and the report names each recorded field of its row
+that differs from the baseline. The other cells' moves over the moved inv_4 follow as
+information, because a corner change moves them by whole percent. A move with no differing
+field is reported as unexplained. When inv_4 holds, a cell whose arc delay grew past
+``ring_budget`` times the baseline's (4, the ring's run budget) is flagged and its ring is not
+run, and its row says "not run, cell already flagged". The other rings then run, and each cell
+with a figure past its limit is flagged, with the figure, its move and the limit. A figure that failed or is missing, a figure that is not a
 number and a cell that is missing each flag their cell with the reason. A missing or garbled
 baseline or limits file, and limits measured with other deck templates or bench settings, stop
 the command with exit status 2 before any run.

@@ -242,9 +242,9 @@ def _tasks(config, corner, cells, setting, functions, change, models, cache, par
 
 def run(config, corner, change, functions, limits, base_rows, jobs=None, cache=None, on_line=None):
     """Fresh rows of every cell at one corner, measured in the order that
-    attribution needs, and their verdict. The reference cell runs in full
-    first. When it holds, the others' arcs run next, and a cell whose arc
-    delay grew past the ring budget keeps its ring unrun."""
+    attribution needs, and their verdict. The reference cell runs in full,
+    with the others' arcs, before anything is decided. When it holds, a cell
+    whose arc delay grew past the ring budget keeps its ring unrun."""
     from judro.runner import run_tasks
 
     started = time.monotonic()
@@ -258,24 +258,23 @@ def run(config, corner, change, functions, limits, base_rows, jobs=None, cache=N
     def rows_now(names):
         return signature_module.rows(config, seen, names, results, setting, models_file=change.models)
 
-    def step(names, parts):
-        task_list = _tasks(config, corner, names, setting, functions, change, models, cache, parts)
+    def step(*groups):
+        task_list = [task for names, parts in groups
+                     for task in _tasks(config, corner, names, setting, functions, change, models, cache, parts)]
         if task_list:
             results.extend(run_tasks(task_list, jobs, on_point=on_line))
 
-    # Reference in full, then the others
-    step([reference], ("ring", "arcs"))
+    # The reference in full and the others' arcs, which both outcomes need,
+    # then the rings that the reference's verdict leaves to run
+    step(([reference], ("ring", "arcs")), (others, ("arcs",)))
     _, reference_reasons = judge_reference(base_rows, rows_now([reference]), reference, limits)
     skipped = []
-    if reference_reasons:
-        step(others, ("ring", "arcs"))
-    else:
-        step(others, ("arcs",))
+    if not reference_reasons:
         for row in rows_now(others):
             base = _row_of(base_rows, row["cell"])
             if base is not None and growth(base, row) > config.drift.ring_budget:
                 skipped.append(row["cell"])
-        step([cell for cell in others if cell not in skipped], ("ring",))
+    step(([cell for cell in others if cell not in skipped], ("ring",)))
 
     fresh_rows = rows_now(cells)
     for row in fresh_rows:

@@ -259,6 +259,10 @@ class FakeRuns:
         return found
 
 
+def config_cells(config):
+    return [cell.name for cell in config.cells]
+
+
 def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None):
     from judro import runner
 
@@ -271,16 +275,16 @@ def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None):
 
 def test_reference_runs_in_full_before_anything_else(config, base, limits, monkeypatch):
     fake, _, verdict = fake_run(config, base, limits, monkeypatch, {})
-    assert sorted(fake.steps[0]) == [("arc_task", INV_4), ("ring_task", INV_4)]
-    assert all(name == "arc_task" for name, _ in fake.steps[1]) and len(fake.steps[1]) == 5
-    assert all(name == "ring_task" for name, _ in fake.steps[2]) and len(fake.steps[2]) == 5
-    assert verdict.closing_line() == "flagged 0 cells: none"
+    assert fake.steps[0][:2] == [("ring_task", INV_4), ("arc_task", INV_4)]
+    assert all(name == "arc_task" for name, _ in fake.steps[0][2:]) and len(fake.steps[0]) == 7
+    assert all(name == "ring_task" for name, _ in fake.steps[1]) and len(fake.steps[1]) == 5
+    assert len(fake.steps) == 2 and verdict.closing_line() == "flagged 0 cells: none"
 
 
 @pytest.mark.parametrize("slowed", [NAND4, XNOR2])
 def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, monkeypatch, slowed):
     fake, rows, verdict = fake_run(config, base, limits, monkeypatch, {slowed: 145.0})
-    assert (("ring_task", slowed) not in fake.steps[2]) and len(fake.steps[2]) == 4
+    assert (("ring_task", slowed) not in fake.steps[1]) and len(fake.steps[1]) == 4
     assert verdict.closing_line() == f"flagged 1 cells: {slowed}"
     row = next(row for row in rows if row["cell"] == slowed)
     assert row["ring"] == drift.NOT_RUN and row["failed"] == []
@@ -290,13 +294,14 @@ def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, monkey
 
 def test_cell_slowed_within_the_budget_still_runs_its_ring(config, base, limits, monkeypatch):
     fake, _, verdict = fake_run(config, base, limits, monkeypatch, {XNOR2: 3.9})
-    assert ("ring_task", XNOR2) in fake.steps[2]
+    assert ("ring_task", XNOR2) in fake.steps[1]
     assert verdict.closing_line() == f"flagged 1 cells: {XNOR2}" and "ratio" in " ".join(verdict.flagged[XNOR2])
 
 
 def test_moved_reference_runs_every_ring(config, base, limits, monkeypatch):
     fake, _, verdict = fake_run(config, base, limits, monkeypatch, {INV_4: 1.215, XNOR2: 145.0})
-    assert len(fake.steps) == 2 and len(fake.steps[1]) == 10
+    assert len(fake.steps) == 2 and sorted(fake.steps[1]) == sorted(("ring_task", cell) for cell in
+                                                                    config_cells(config)[1:])
     assert verdict.closing_line() == f"flagged 1 cells: {INV_4}"
 
 
