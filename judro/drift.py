@@ -7,7 +7,6 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from judro import cache as cache_module
 from judro import config as config_module
 from judro import extract, kit, rings
 from judro import signature as signature_module
@@ -207,7 +206,11 @@ def decide(cells, reference, base_rows, fresh_rows, limits, skipped=()):
     for cell in cells:
         base_row, fresh_row = _row_of(base_rows, cell), _row_of(fresh_rows, cell)
         if cell != reference and base_row is not None and fresh_row is not None:
-            verdict.cell_changes[cell] = [text for text in signature_module.changed_fields(base_row, fresh_row)
+            # A field that the run did not record, such as the enable gate of
+            # a ring not run, is no change.
+            recorded = dict(fresh_row, **{name: base_row[name] for name in signature_module.PROVENANCE
+                                          if not fresh_row.get(name)})
+            verdict.cell_changes[cell] = [text for text in signature_module.changed_fields(base_row, recorded)
                                           if text not in verdict.changed]
     if reference_reasons:
         verdict.reference_moved = True

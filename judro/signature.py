@@ -348,6 +348,8 @@ def rows(config, corner, cells, results, setting, models_file=None):
         else:
             row["figures"].update(arcs["figures"])
             row["ngspice"] = row["ngspice"] or found["arcs"].get("ngspice", "")
+        if not row["netlist_sha256"] and found.get("arcs", {}).get("netlist"):
+            row["netlist_sha256"] = cache_module.resolved_digest(found["arcs"]["netlist"])
         out.append(row)
     return out
 

@@ -233,9 +233,10 @@ class FakeRuns:
     """Task results from the baseline rows scaled by cell, recording what
     each step asked for."""
 
-    def __init__(self, config, base, factors, arc_factors=None):
+    def __init__(self, config, base, factors, arc_factors=None, netlists=None):
         self.config, self.base = config, {row["cell"]: row for row in base}
         self.factors, self.arc_factors = factors, arc_factors or factors
+        self.netlists = netlists or {}
         self.steps = []
 
     def __call__(self, tasks, jobs=None, on_point=None):
@@ -254,7 +255,8 @@ class FakeRuns:
                 scale = self.arc_factors.get(cell, 1.0)
                 figures = {name: value * scale for name, value in row["figures"].items()
                            if kind(name) not in signature.RING_FIGURES}
-                found.append({"cell": cell, "corner": corner, "ngspice": "",
+                netlist = self.netlists.get(cell, str(ROOT / "netlists" / "extracted" / f"{cell}.spice"))
+                found.append({"cell": cell, "corner": corner, "ngspice": "", "netlist": netlist,
                               "runs": [{"figures": figures, "setting": setting, "transients": 1, "cached": False}]})
         return found
 
@@ -263,10 +265,10 @@ def config_cells(config):
     return [cell.name for cell in config.cells]
 
 
-def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None):
+def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netlists=None):
     from judro import runner
 
-    fake = FakeRuns(config, base, factors, arc_factors)
+    fake = FakeRuns(config, base, factors, arc_factors, netlists)
     monkeypatch.setattr(runner, "run_tasks", fake)
     functions = {cell.name: "" for cell in config.cells}
     rows, verdict, _ = drift.run(config, config.corner("tt_025C_1v80"), drift.Change(), functions, limits, base)
@@ -290,6 +292,16 @@ def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, monkey
     assert row["ring"] == drift.NOT_RUN and row["failed"] == []
     table = "\n".join(drift.moves_table(verdict.items, verdict.cells, limits, verdict.skipped))
     assert drift.NOT_RUN in table
+
+
+def test_skipped_cell_names_its_netlist_and_no_field_it_did_not_record(config, base, limits, monkeypatch, tmp_path):
+    changed = tmp_path / f"{XNOR2}.spice"
+    changed.write_text((ROOT / "netlists" / "extracted" / f"{XNOR2}.spice").read_text() + "* scaled\n")
+    _, rows, verdict = fake_run(config, base, limits, monkeypatch, {XNOR2: 145.0}, netlists={XNOR2: str(changed)})
+    assert verdict.skipped == [XNOR2]
+    assert [text.split()[0] for text in verdict.cell_changes[XNOR2]] == ["netlist"]
+    line = next(line for line in drift.report_lines(verdict, limits, "tt", "Run.") if line.startswith("FLAGGED"))
+    assert line.startswith(f"FLAGGED {XNOR2} (moved with netlist ")
 
 
 def test_cell_slowed_within_the_budget_still_runs_its_ring(config, base, limits, monkeypatch):
