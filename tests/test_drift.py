@@ -403,3 +403,20 @@ def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, cells
     assert items["cell_fall_A0"]["move_pct"] == pytest.approx(by_hand, abs=1e-3)
     assert items["ratio"]["move_pct"] == pytest.approx(100 * (3.22762 / 2.53378 - 1), abs=1e-3)
     assert not items["cell_fall_A0"]["passed"] and items["cell_fall_A0"]["limit_pct"] == limits["delay"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--section", "xx"], "xx"),
+    (["--models", "nokit/models.lib"], "--models nokit/models.lib: not found"),
+    (["--option", "reltol"], "--option takes KEY=VALUE"),
+    (["--netlist", "nokit.spice"], "--netlist"),
+])
+def test_garbled_change_stops_before_any_run(monkeypatch, capsys, arguments, message):
+    from judro import runner
+
+    def refuse(*_, **__):
+        raise AssertionError("a run was started")
+
+    monkeypatch.setattr(runner, "run_tasks", refuse)
+    assert cli.main(["--root", str(ROOT), "drift", "--corner", "tt_025C_1v80"] + arguments) == 2
+    assert message in capsys.readouterr().err
