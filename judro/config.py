@@ -341,7 +341,7 @@ def _liberty(table, corners):
         raise ConfigError(f"{where}: sample takes a list of corner names")
     try:
         setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=tuple(table.get("corners", ())),
-                                sample=tuple(table.get("sample", ())),
+                                sample=tuple(sample),
                                 maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
     except TypeError as error:
         raise ConfigError(f"{where}: {error}") from error
