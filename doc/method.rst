@@ -700,9 +700,32 @@ fault that flags a second cell is therefore no catch.
      - every capacitor of the extracted nand2_1 netlist times 1000
      - flagged 1 cells: sky130_fd_sc_hd__nand2_1
 
-After cap_x1000 and nand2_cap_x1000 the cell's arc runs do not settle within their window, so
-those figures fail and flag the cell, and its ring runs as well. A cell whose arc delay is
-measured past the ring budget keeps its ring unrun (test_cell_slowed_145_times_keeps_its_ring_unrun).
+The table gives what each fault moved in signoff's fault run at 80d58a2, against the limit of
+the figure's kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - flagged
+     - largest moves
+   * - mux2i_length
+     - mux2i_1
+     - ratio +27.38% (limit 1.52%), cell_fall_A0 +21.41% (3.71%), Cs +12.14% (5.14%)
+   * - ss_as_tt
+     - inv_4, with section tt -> ss and the model digest named
+     - d_stage +21.57% (1.96%), cell_fall_A +25.93% (3.71%); beneath it nand4_1's ratio +3.30%
+   * - cap_x1000
+     - xnor2_1
+     - no figure: its arc runs do not settle within their window after 5 doublings, and its
+       ring's direct chain finds no falling edge after 6 doublings
+   * - nand2_cap_x1000
+     - nand2_1
+     - ratio +17669% (1.52%), Cs +17008% (5.14%); its arc runs do not settle
+
+After cap_x1000 and nand2_cap_x1000 no arc delay is measured, so the ring budget does not apply
+and the ring runs. A cell whose arc delay is measured past the budget keeps its ring unrun
+(test_cell_slowed_145_times_keeps_its_ring_unrun).
 
 ``make test`` runs ``judro drift`` at the three ring corners with no change, which must flag no
 cell, and ``judro drift --corner tt_025C_1v80 --option reltol=1e-3``, the loosened case, which
