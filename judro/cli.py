@@ -786,18 +786,19 @@ def command_drift(arguments):
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
     out = Path(arguments.out) if arguments.out else config.root / "build" / "drift"
     out.mkdir(parents=True, exist_ok=True)
+    try:
+        found, seconds = drift.run(config, corners, change, functions, limits, baselines, arguments.jobs, cache,
+                                   on_line=lambda item: print(item["line"], flush=True))
+    except signature.SignatureError as error:
+        print(f"judro drift: {error}", file=sys.stderr)
+        return 2
     text, flagged = [], 0
     for corner in corners:
-        try:
-            rows, verdict, counts = drift.run(config, corner, change, functions, limits, baselines[corner.name],
-                                              arguments.jobs, cache,
-                                              on_line=lambda item: print(item["line"], flush=True))
-        except signature.SignatureError as error:
-            print(f"judro drift: {error}", file=sys.stderr)
-            return 2
+        rows, verdict, counts = found[corner.name]
         run_line = (f"Run: `{asked}` at {commit}, against baselines/{corner.name}.csv under "
                     f"baselines/limits.toml; {counts['ring_runs']} ring runs and {counts['transients']} arc "
-                    f"transients outside the cache, {counts['seconds']:.0f} s.")
+                    f"transients outside the cache here, {seconds:.0f} s for the {len(corners)} "
+                    f"corner{'s' if len(corners) > 1 else ''} of the run.")
         lines = drift.report_lines(verdict, limits, report.corner_label(corner, config.flag), run_line,
                                    [note] if note else [])
         print("\n".join(lines), flush=True)

@@ -243,53 +243,62 @@ def _tasks(config, corner, cells, setting, functions, change, models, cache, par
     return found
 
 
-def run(config, corner, change, functions, limits, base_rows, jobs=None, cache=None, on_line=None):
-    """Fresh rows of every cell at one corner, measured in the order that
-    attribution needs, and their verdict. The reference cell runs in full,
-    with the others' arcs, before anything is decided. When it holds, a cell
-    whose arc delay grew past the ring budget keeps its ring unrun."""
+def run(config, corners, change, functions, limits, baselines, jobs=None, cache=None, on_line=None):
+    """Fresh rows and the verdict of every corner, measured in the order that
+    attribution needs, every corner in one pool at each step. The reference
+    cell runs in full, with the others' arcs, before anything is decided.
+    When it holds, a cell whose arc delay grew past the ring budget keeps its
+    ring unrun. Returns {corner: (rows, verdict, counts)} and the seconds."""
     from judro.runner import run_tasks
 
     started = time.monotonic()
     reference = config.cell(config.pair.cell).name
     cells = [reference] + [cell.name for cell in config.cells if cell.name != reference]
     others = cells[1:]
-    seen, models = changed_corner(config, corner, change)
     setting = setting_of(config, change)
+    seen = {corner.name: changed_corner(config, corner, change) for corner in corners}
     results = []
 
-    def rows_now(names):
-        return signature_module.rows(config, seen, names, results, setting, models_file=change.models)
+    def rows_now(corner, names):
+        mine = [found for found in results if found["corner"] == corner.name]
+        return signature_module.rows(config, seen[corner.name][0], names, mine, setting,
+                                     models_file=change.models)
 
-    def step(*groups):
-        task_list = [task for names, parts in groups
-                     for task in _tasks(config, corner, names, setting, functions, change, models, cache, parts)]
+    def step(plan):
+        task_list = [task for corner, names, parts in plan
+                     for task in _tasks(config, corner, names, setting, functions, change, seen[corner.name][1],
+                                        cache, parts)]
         if task_list:
             results.extend(run_tasks(task_list, jobs, on_point=on_line))
 
     # The reference in full and the others' arcs, which both outcomes need,
     # then the rings that the reference's verdict leaves to run
-    step(([reference], ("ring", "arcs")), (others, ("arcs",)))
-    _, reference_reasons = judge_reference(base_rows, rows_now([reference]), reference, limits)
-    skipped = []
-    if not reference_reasons:
-        for row in rows_now(others):
-            base = _row_of(base_rows, row["cell"])
-            if base is not None and growth(base, row) > config.drift.ring_budget:
-                skipped.append(row["cell"])
-    step(([cell for cell in others if cell not in skipped], ("ring",)))
+    step([(corner, [reference], ("ring", "arcs")) for corner in corners]
+         + [(corner, others, ("arcs",)) for corner in corners])
+    skipped = {}
+    for corner in corners:
+        base_rows = baselines[corner.name]
+        _, reference_reasons = judge_reference(base_rows, rows_now(corner, [reference]), reference, limits)
+        skipped[corner.name] = [] if reference_reasons else [
+            row["cell"] for row in rows_now(corner, others)
+            if _row_of(base_rows, row["cell"]) is not None
+            and growth(_row_of(base_rows, row["cell"]), row) > config.drift.ring_budget]
+    step([(corner, [cell for cell in others if cell not in skipped[corner.name]], ("ring",))
+          for corner in corners])
 
-    fresh_rows = rows_now(cells)
-    for row in fresh_rows:
-        if row["cell"] in skipped:
-            row["failed"] = [reason for reason in row["failed"] if not reason.startswith("ring:")]
-            row["ring"] = NOT_RUN
-    verdict = decide(cells, reference, base_rows, fresh_rows, limits, skipped)
-    counts = {"seconds": time.monotonic() - started,
-              "ring_runs": sum(run.get("ring_runs", 0) for found in results for run in found["runs"]
-                               if not run.get("cached", True)),
-              "transients": sum(run.get("transients", 0) for found in results for run in found["runs"])}
-    return fresh_rows, verdict, counts
+    found = {}
+    for corner in corners:
+        fresh_rows = rows_now(corner, cells)
+        for row in fresh_rows:
+            if row["cell"] in skipped[corner.name]:
+                row["failed"] = [reason for reason in row["failed"] if not reason.startswith("ring:")]
+                row["ring"] = NOT_RUN
+        verdict = decide(cells, reference, baselines[corner.name], fresh_rows, limits, skipped[corner.name])
+        runs = [run for result in results if result["corner"] == corner.name for run in result["runs"]]
+        counts = {"ring_runs": sum(run.get("ring_runs", 0) for run in runs if not run.get("cached", True)),
+                  "transients": sum(run.get("transients", 0) for run in runs)}
+        found[corner.name] = (fresh_rows, verdict, counts)
+    return found, time.monotonic() - started
 
 
 def enable_note(config):

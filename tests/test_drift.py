@@ -271,7 +271,9 @@ def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netli
     fake = FakeRuns(config, base, factors, arc_factors, netlists)
     monkeypatch.setattr(runner, "run_tasks", fake)
     functions = {cell.name: "" for cell in config.cells}
-    rows, verdict, _ = drift.run(config, config.corner("tt_025C_1v80"), drift.Change(), functions, limits, base)
+    corner = config.corner("tt_025C_1v80")
+    found, _ = drift.run(config, [corner], drift.Change(), functions, limits, {corner.name: base})
+    rows, verdict, _ = found[corner.name]
     return fake, rows, verdict
 
 
@@ -302,6 +304,34 @@ def test_skipped_cell_names_its_netlist_and_no_field_it_did_not_record(config, b
     assert [text.split()[0] for text in verdict.cell_changes[XNOR2]] == ["netlist"]
     line = next(line for line in drift.report_lines(verdict, limits, "tt", "Run.") if line.startswith("FLAGGED"))
     assert line.startswith(f"FLAGGED {XNOR2} (moved with netlist ")
+
+
+def test_corners_share_each_step(config, base, limits, monkeypatch):
+    """Two corners, the second with xnor2_1 slowed 145 times: two pools, and
+    each corner keeps its own verdict and skipped ring."""
+    from judro import runner
+
+    corners = [config.corner("tt_025C_1v80"), config.corner("ss_n40C_1v60")]
+    fake = FakeRuns(config, base, {})
+
+    slowed = FakeRuns(config, base, {XNOR2: 145.0})
+
+    def by_corner(tasks, jobs=None, on_point=None):
+        found = fake(tasks, jobs, on_point)
+        for k, task in enumerate(tasks):
+            if task[1][2] == "ss_n40C_1v60" and task[1][1] == XNOR2:
+                found[k] = slowed([task])[0]
+        return found
+
+    monkeypatch.setattr(runner, "run_tasks", by_corner)
+    functions = {cell.name: "" for cell in config.cells}
+    base_ss = [dict(row, corner="ss_n40C_1v60") for row in base]
+    found, _ = drift.run(config, corners, drift.Change(), functions, limits,
+                         {"tt_025C_1v80": base, "ss_n40C_1v60": base_ss})
+    assert len(fake.steps) == 2 and len(fake.steps[0]) == 14 and len(fake.steps[1]) == 9
+    assert found["tt_025C_1v80"][1].closing_line() == "flagged 0 cells: none"
+    assert found["ss_n40C_1v60"][1].closing_line() == f"flagged 1 cells: {XNOR2}"
+    assert found["ss_n40C_1v60"][1].skipped == [XNOR2] and found["tt_025C_1v80"][1].skipped == []
 
 
 def test_cell_slowed_within_the_budget_still_runs_its_ring(config, base, limits, monkeypatch):
