@@ -329,10 +329,14 @@ def command_playback(arguments):
         raise SystemExit(f"judro playback: the sweep runs on the {config.sweep.section} section, "
                          f"and signoff gave {process}")
 
-    # The header's temperature and supply are replaced at every point.
+    # The header's temperature and supply are replaced at every point. A
+    # ring alone on more cores than rings is split into sessions that share
+    # its points, because it would otherwise hold one core for the whole run.
     models = f'.include "{header.resolve()}"'
-    found, counts = sweep.run(config, grid, [cell], arguments.jobs, str(config.root / "build" / "cache"),
-                              folder, models=models, netlists={cell.name: str(netlist.resolve())})
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    parts = max(1, jobs // len(sweep.tasks(config, grid, [cell])))
+    found, counts = sweep.run(config, grid, [cell], jobs, str(config.root / "build" / "cache"),
+                              folder, models=models, netlists={cell.name: str(netlist.resolve())}, parts=parts)
     analysis = sweep.analyse(config, grid, found)
     failed = [(name, played["failed"]) for name, played in analysis["playback"].items() if "failed" in played]
     pair = analysis["pair"]

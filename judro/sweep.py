@@ -34,18 +34,21 @@ def has_pair(config, cells):
 # Runs
 # ----------------------------------------------------------------------------
 
-def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None):
-    """One task, so one session, per ring and model section. models and
-    netlists replace the section's model line and committed netlists."""
+def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None, parts=1):
+    """One task, so one session, per ring and model section, or parts tasks
+    per ring, each with a share of the points. models and netlists replace
+    the section's model line and committed netlists."""
     root = str(config.root)
     section = config.sweep.section
     points = [(vdd, temp) for vdd, temp, _ in grid.points()]
     runs = Path(runs) if runs else config.root / "build" / "runs"
+    parts = max(1, min(parts, len(points)))
     found = []
     for cell, loaded in ring_list(config, cells):
-        keywords = {"added": False, "cache": cache, "models": models,
-                    "folder": str(runs / f"sweep-{ring_name(cell, loaded)}-{section}")}
-        found.append((ring_task, (root, cell, section, points, netlists, loaded), keywords))
+        for part in range(parts):
+            name = f"sweep-{ring_name(cell, loaded)}-{section}" + (f"-{part + 1}" if parts > 1 else "")
+            keywords = {"added": False, "cache": cache, "models": models, "folder": str(runs / name)}
+            found.append((ring_task, (root, cell, section, points[part::parts], netlists, loaded), keywords))
     if has_pair(config, cells):
         found.append((charge_task, (root, section, points),
                       {"cache": cache, "models": models, "folder": str(runs / f"sweep-charge-{section}")}))
@@ -78,12 +81,13 @@ class Progress:
         print(line, file=self.stream, flush=True)
 
 
-def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, models=None, netlists=None):
+def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, models=None, netlists=None, parts=1):
     """Run the sweep; returns its results by ring and point, and counts."""
     from judro.runner import run_tasks
 
-    task_list = tasks(config, grid, cells, cache, runs, models, netlists)
-    progress = Progress(config, len(task_list) * len(grid.points()), stream)
+    task_list = tasks(config, grid, cells, cache, runs, models, netlists, parts)
+    total = sum(len(arguments[3] if function is ring_task else arguments[2]) for function, arguments, _ in task_list)
+    progress = Progress(config, total, stream)
     began = time.monotonic()
     task_results = run_tasks(task_list, jobs, on_point=progress)
     elapsed = time.monotonic() - began

@@ -356,3 +356,15 @@ def test_report_says_when_every_result_came_from_the_cache(config, cached, said)
     text = report.tracking_report(config, grid, found, sweep.analyse(config, grid, found),
                                   dict(COUNTS, cached=cached), "judro sweep --sample")
     assert ("Every result came from the cache" in text) is said
+
+
+@pytest.mark.parametrize("parts", [1, 2, 3, 100])
+def test_split_ring_tasks_share_the_points_of_the_sample(config, parts):
+    grid = config.sweep.grid("sample")
+    cell = config.cell("sky130_fd_sc_hd__o21ai_2")
+    found = sweep.tasks(config, grid, [cell], parts=parts)
+    points = [(vdd, temp) for vdd, temp, _ in grid.points()]
+    shares = [task[1][3] for task in found]
+    assert len(found) == min(parts, len(points))
+    assert sorted(point for share in shares for point in share) == sorted(points)
+    assert all(share for share in shares) and len({task[2]["folder"] for task in found}) == len(found)
