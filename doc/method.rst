@@ -170,8 +170,11 @@ ends early, or when the current left at its end exceeds 0.1% of the mean ramp cu
 charge run over a grid of the tt section. Each ring is one task, so one session loads its deck once
 and steps through every point with ``alter`` and ``option temp``. Tasks run one to a worker
 process, slowest cell first, and every point is cached as it finishes, so an interrupted sweep
-resumes from the cache with nothing lost. The sweep leaves out the chain run with the added load,
-which serves only the corner report. The grids are set in judro.toml and given below.
+resumes from the cache with nothing lost. ``judro playback`` runs one cell's rings under signoff,
+and a ring alone on more cores than rings is split into sessions that share its points, each
+point in one session, so the ring does not hold one core while the others idle. The sweep leaves
+out the chain run with the added load, which serves only the corner report. The grids are set in
+judro.toml and given below.
 
 .. list-table::
    :header-rows: 1
