@@ -224,12 +224,12 @@ def test_sample_and_corner_together_fail(command, capsys):
 
 
 def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
-    assert cli.sample_paths_corners(config) == ["tt_025C_1v80", "tt_100C_1v80"]
+    assert cli.sample_paths_corners(config) == ["tt_025C_1v80"]
 
 
 def test_paths_sample_with_no_common_corner_fails(tmp_path):
     def change(text):
-        old = 'sample            = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60"]'
+        old = 'sample            = ["tt_025C_1v80", "ss_n40C_1v60"]'
         assert old in text
         return text.replace(old, 'sample            = ["ss_n40C_1v60"]')
     config = config_module.load(project_copy(tmp_path, change=change))

@@ -220,7 +220,7 @@ def test_garbled_liberty_settings_fail(tmp_path, old, new):
         config_module.load(copy_config(tmp_path, change))
 
 
-SAMPLE = 'sample            = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60"]'
+SAMPLE = 'sample            = ["tt_025C_1v80", "ss_n40C_1v60"]'
 
 
 @pytest.mark.parametrize("new, message", [
@@ -242,7 +242,7 @@ def test_garbled_liberty_sample_fails(tmp_path, new, message):
 
 def test_liberty_sample_keeps_the_order_of_judro_toml():
     setting = config_module.load(ROOT).liberty
-    assert setting.sample == ("tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60")
+    assert setting.sample == ("tt_025C_1v80", "ss_n40C_1v60")
     assert set(setting.sample) < set(setting.corners)
 
 

@@ -303,7 +303,7 @@ def config_with(tmp_path, left_out):
     # A corner left out whole can't stay in the CI sample.
     if "ss_n40C_1v60" in left_out:
         head, _, tail = text.partition("\nsample ")
-        assert tail.startswith('           = ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60"]')
+        assert tail.startswith('           = ["tt_025C_1v80", "ss_n40C_1v60"]')
         text = head + "\nsample " + tail.replace(', "ss_n40C_1v60"', "", 1)
     (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
