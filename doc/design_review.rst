@@ -184,7 +184,7 @@ signoff/pending.
        taken over the whole grid, and a cell or corner that misses is left out of the library and
        listed with its error.
      - reports/kit_error.md (medians and histograms of every cell and corner), and the
-       ``*:liberty:CELL/CORNER/present`` rows in signoff/pending for the cells left out.
+       ``*:liberty:CELL/CORNER/present`` rows (``liberty_all:`` for a corner outside the CI sample) in signoff/pending for the cells left out.
    * - S5
      - medium
      - nand2_1's rising edge at tt, 1.80 V, 25 C is about 19% slower than the kit's table, its
@@ -203,7 +203,7 @@ signoff/pending.
        that changes with the number of fingers on a strip, a layout effect that the committed
        netlists (no sa, sb or wiring resistance) and the models do not show. The tables are not
        pulled toward the kit. A cell whose median misses is left out of that corner's library.
-     - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows of
+     - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows (``liberty_all:`` for a corner outside the CI sample) of
        signoff/pending.
 
 3. Findings while building
@@ -465,3 +465,19 @@ signoff/pending.
        (one case per field each), test_move_with_no_differing_field_is_unexplained,
        test_garbled_or_foreign_limits_file_fails
        (a changed bench setting, a missing one) and test_limits_of_another_deck_template_fail.
+   * - D5
+     - high
+     - The budget priced eight Liberty corners at 7 minutes and the CI ring sample at 6 minutes on
+       two cores. Measured on two cores, fresh clones: ``judro liberty`` at eight corners took
+       1714 s (cfcb5e4), each ring's playback held one core for 178 to 727 s (8fe7cb0), and
+       .ci/run took 4424 s at cfcb5e4 and 3470 s at 8fe7cb0 (four Liberty corners, no drift).
+       With drift, the loosened case and the four faults it took 4084 s at ab47ee9 (three Liberty
+       corners, three playbacks), where one core idled while the last playback ran alone.
+     - CI writes a fixed sample of Liberty corners (tt_025C_1v80 and ss_n40C_1v60, judro.toml
+       ``[liberty] sample``) and plays back a sample of rings (inv_4 with the loaded ring, and
+       nand4_1). signoff/liberty_all.toml and the full sweep judge the rest outside CI. The
+       playbacks start first, and a ring alone on more cores than rings is split into sessions.
+       Drift pools its corners at each step and takes its arcs from ``judro liberty``'s cache
+       where the corner is in the sample. Every issue that adds to CI reports .ci/run measured on
+       two cores.
+     - .ci/run on two cores at a4f26e3: CI9_RESULT.

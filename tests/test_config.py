@@ -258,7 +258,10 @@ def test_left_out_cells_stand_in_the_pending_list():
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
     for key in setting.left_out:
         cell, _, corner = key.rpartition("/")
-        row = f"*:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+        # signoff refuses a row under which nothing fails, so a corner outside
+        # the CI sample is keyed to the full sign-off alone.
+        name = "*" if corner in setting.sample else "liberty_all"
+        row = f"{name}:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
         assert row in rows, key
 
 
