@@ -184,7 +184,8 @@ signoff/pending.
        taken over the whole grid, and a cell or corner that misses is left out of the library and
        listed with its error.
      - reports/kit_error.md (medians and histograms of every cell and corner), and the
-       ``*:liberty:CELL/CORNER/present`` rows (``liberty_all:`` for a corner outside the CI sample) in signoff/pending for the cells left out.
+       ``*:liberty:CELL/CORNER/present`` rows in signoff/pending for the cells left out
+       (``liberty_all:`` for a corner outside the CI sample).
    * - S5
      - medium
      - nand2_1's rising edge at tt, 1.80 V, 25 C is about 19% slower than the kit's table, its
@@ -203,8 +204,8 @@ signoff/pending.
        that changes with the number of fingers on a strip, a layout effect that the committed
        netlists (no sa, sb or wiring resistance) and the models do not show. The tables are not
        pulled toward the kit. A cell whose median misses is left out of that corner's library.
-     - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows (``liberty_all:`` for a corner outside the CI sample) of
-       signoff/pending.
+     - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows of signoff/pending
+       (``liberty_all:`` for a corner outside the CI sample).
 
 3. Findings while building
 ==========================

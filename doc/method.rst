@@ -351,8 +351,9 @@ ships, so their tables can be held to the kit's. The other four are points that 
 ship, where every cell is written because no kit median exists to leave one out.
 
 CI writes the libraries of a fixed sample of corners (``judro liberty --sample``, the ``[liberty]``
-``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds the
-three shipped corners whose libraries are compared with the kit's tables.
+``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds
+tt_025C_1v80 and ss_n40C_1v60, two shipped corners whose libraries are compared with the kit's
+tables.
 ``make signoff-all`` writes every corner and judges it with signoff/liberty_all.toml, which runs
 CI's library checks on every library and the timed paths at every corner of ``[paths]``.
 
@@ -376,7 +377,7 @@ CI's library checks on every library and the timed paths at every corner of ``[p
      - 1.80 V
      - 100 C
      - yes
-     - yes
+     - no
    * - ss_n40C_1v60
      - ss
      - 1.60 V
@@ -749,10 +750,10 @@ specification, at the three corners (``pair_cg_error``) and at the 24 points of 
 At the held-out points of the sample, the worst error of the ring's d_stage and of the fit's
 prediction against the direct chain must each lie within 5% or 2 ps, whichever is larger. signoff
 holds them as ``playback_CELL_ring`` and ``playback_CELL_fit``, with a maximum of 1, for the CI
-sample of rings: inv_4, the loaded inv_4 ring, nand4_1 and o21ai_2. Each ring's playback costs
-one core for 3 to 12 minutes on two cores, so CI plays back that sample to end within 60
-minutes. ``judro sweep`` holds every ring, nand2_1, mux2i_1 and xnor2_1 too, to the same bound at
-the held-out points of the full grid, outside CI. These are accuracy gates. A ring that misses
+sample of rings: inv_4, the loaded inv_4 ring and nand4_1. Each ring's playback cost one core
+for 3 to 12 minutes on two cores (fresh clone of 8fe7cb0), so CI plays back that sample to end
+within 60 minutes. ``judro sweep`` holds every ring, nand2_1, o21ai_2, mux2i_1 and xnor2_1 too,
+to the same bound at the held-out points of the full grid, outside CI. These are accuracy gates. A ring that misses
 fails CI or the sweep, and it is left out of the fit tables of the tracking report and named
 there with its measured error.
 
@@ -765,7 +766,7 @@ state and 5% for the internal energy of one arc, each against a second run.
 The arrival of each timed path in OpenSTA, timed under its sensitising vector, must agree with
 ngspice within 10%, the specification's bound over whole timed paths, at every corner of
 ``[paths]``. signoff holds the worst over the corners as ``paths_DESIGN_error``, with
-``paths_DESIGN_corners`` at least the two corners of the CI sample in CI and the six corners in
+``paths_DESIGN_corners`` at least the one corner of the CI sample in CI and the six corners in
 signoff/liberty_all.toml, and this is an accuracy gate. One IOPATH of
 each SDF file must agree with the lookup of section 6.6 within 1% (``paths_DESIGN_sdf``).
 

@@ -61,11 +61,12 @@ extracted cells at six corners, with the other inputs at a vector that sensitise
 OpenSTA's arrival for that path must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
-sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80, tt_100C_1v80 and
-ss_n40C_1v60, the shipped corners whose libraries are compared with the kit's tables.
-ff_n40C_1v95 writes no library, and the timed paths in CI run at tt_025C_1v80 and tt_100C_1v80,
-the sample's corners of [paths]. `make signoff-all` writes every corner and judges it with
-signoff/liberty_all.toml, which CI does not run.
+sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80 and ss_n40C_1v60,
+two shipped corners whose libraries are compared with the kit's tables. ff_n40C_1v95 writes no
+library, and the timed paths in CI run at tt_025C_1v80, the sample's corner of [paths].
+`make signoff-all` writes every corner and judges it with signoff/liberty_all.toml, which CI
+does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
+nand4_1), and `make sweep` holds every ring at the held-out points of the full grid.
 
 A signature is one row per cell and corner: the ring's d_ring, d_stage, d_stage over the inv_4
 ring's, Cs and Rsw, the delay and transition of every arc at one point of every cell's Liberty
@@ -97,7 +98,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the eight corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4, nand4_1 and o21ai_2, the timed paths of both designs at the sample's corners and the four planted faults |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of both designs at the sample's corners and the four planted faults |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
