@@ -481,4 +481,6 @@ signoff/pending.
        Drift pools its corners at each step and takes its arcs from ``judro liberty``'s cache
        where the corner is in the sample. Every issue that adds to CI reports .ci/run measured on
        two cores.
-     - .ci/run on two cores at a4f26e3: CI9_RESULT.
+     - .ci/run on two cores (taskset -c 0,1) at a4f26e3: 2451 s (40.9 min), with another CI on
+       the other six cores for its last 23 minutes. Its signoff failed only on a pending row
+       that no longer matched (mended in 43c288d, whose CI passed in 1242 s on six cores).
