@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from judro import kit
+
 
 class ConfigError(Exception):
     pass
@@ -33,6 +35,7 @@ class Corner:
     vdd: float
     temp: float
     ring: bool = True
+    shipped: bool = False
 
 
 def corner_name(section, vdd, temp):
@@ -127,6 +130,7 @@ class SweepConfig:
 class LibertyConfig:
     header: str
     corners: tuple
+    unshipped: tuple
     sample: tuple
     slew_min_s: float
     slew_max_s: float
@@ -339,9 +343,24 @@ def _liberty(table, corners):
     sample = table.get("sample", [])
     if not (isinstance(sample, list) and all(isinstance(name, str) for name in sample)):
         raise ConfigError(f"{where}: sample takes a list of corner names")
+    if "corners" in table:
+        raise ConfigError(f"{where}: corners is not typed; every shipped corner is written, and unshipped "
+                          "names the other points")
+    unshipped = table.get("unshipped", [])
+    if not (isinstance(unshipped, list) and all(isinstance(name, str) for name in unshipped)):
+        raise ConfigError(f"{where}: unshipped takes a list of corner names")
+    for name in unshipped:
+        corner = next((corner for corner in corners if corner.name == name), None)
+        if corner is None:
+            raise ConfigError(f"{where}: unshipped corner {name} is not a [[corner]]")
+        if corner.shipped:
+            raise ConfigError(f"{where}: unshipped corner {name} is shipped by the kit")
+    if len(set(unshipped)) != len(unshipped):
+        raise ConfigError(f"{where}: unshipped names a corner twice")
+    shipped = tuple(corner.name for corner in corners if corner.shipped)
     try:
-        setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=tuple(table.get("corners", ())),
-                                sample=tuple(sample),
+        setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=shipped + tuple(unshipped),
+                                unshipped=tuple(unshipped), sample=tuple(sample),
                                 maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
     except TypeError as error:
         raise ConfigError(f"{where}: {error}") from error
@@ -458,6 +477,51 @@ def _drift(table, spice, ring, liberty):
     return setting
 
 
+CORNER_KEYS = ("name", "section", "vdd", "temp", "ring")
+
+
+def _corners(entries, shipped):
+    """Every corner that the kit ships a library for, in the kit's order,
+    then the other [[corner]] entries in theirs. A shipped corner takes its
+    section, supply and temperature from the kit; only the other points type
+    them, and a shipped corner not listed runs no ring bench."""
+    from_kit = {corner.name: corner for corner in shipped}
+    corners = []
+    for entry in entries:
+        name = _require(entry, "name", "[[corner]]")
+        where = f"[[corner]] {name}"
+        unknown = set(entry) - set(CORNER_KEYS)
+        if unknown:
+            raise ConfigError(f"{where}: unknown keys {sorted(unknown)}")
+        if not isinstance(entry.get("ring", True), bool):
+            raise ConfigError(f"{where}: ring must be true or false")
+        if any(corner.name == name for corner in corners):
+            raise ConfigError(f"{where}: listed twice")
+        if name in from_kit:
+            typed = [key for key in ("section", "vdd", "temp") if key in entry]
+            if typed:
+                raise ConfigError(f"{where}: the kit ships this corner, so {', '.join(typed)} come from its "
+                                  "library and are not typed")
+            found = from_kit[name]
+            corners.append(Corner(name, found.section, found.vdd, found.temp, entry.get("ring", True), True))
+            continue
+        section = _require(entry, "section", where)
+        if section not in kit.SECTIONS:
+            raise ConfigError(f"{where}: unknown model section {section!r}")
+        try:
+            vdd, temp = float(_require(entry, "vdd", where)), float(_require(entry, "temp", where))
+        except (TypeError, ValueError):
+            raise ConfigError(f"{where}: vdd and temp must be numbers") from None
+        if name != corner_name(section, vdd, temp):
+            raise ConfigError(f"{where}: {section}, {vdd:g} V and {temp:g} C are named "
+                              f"{corner_name(section, vdd, temp)}")
+        corners.append(Corner(name, section, vdd, temp, entry.get("ring", True)))
+    listed = {corner.name: corner for corner in corners}
+    kit_order = [listed.get(found.name) or Corner(found.name, found.section, found.vdd, found.temp, False, True)
+                 for found in shipped]
+    return kit_order + [corner for corner in corners if not corner.shipped]
+
+
 def load(root="."):
     root = Path(root).resolve()
     path = root / "judro.toml"
@@ -468,7 +532,7 @@ def load(root="."):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from error
 
-    kit = _require(raw, "kit", "judro.toml")
+    kit_table = _require(raw, "kit", "judro.toml")
     spice = spice_options(_require(raw, "spice", "judro.toml"))
 
     ring_table = _require(raw, "ring", "judro.toml")
@@ -491,7 +555,7 @@ def load(root="."):
         if not getattr(pair, key) > 0:
             raise ConfigError(f"[pair]: {key} must be positive")
 
-    temperature_range = _axis(_require(kit, "temperature_range", "[kit]"), "[kit] temperature_range")
+    temperature_range = _axis(_require(kit_table, "temperature_range", "[kit]"), "[kit] temperature_range")
     if len(temperature_range) != 2:
         raise ConfigError("[kit] temperature_range takes the lowest and highest temperature")
     sweep_table = _require(raw, "sweep", "judro.toml")
@@ -513,24 +577,17 @@ def load(root="."):
             ring=bool(entry.get("ring", False)),
         ))
 
-    corners = []
-    for entry in _require(raw, "corner", "judro.toml"):
-        corners.append(Corner(
-            name=_require(entry, "name", "[[corner]]"),
-            section=_require(entry, "section", "[[corner]]"),
-            vdd=float(_require(entry, "vdd", "[[corner]]")),
-            temp=float(_require(entry, "temp", "[[corner]]")),
-            ring=bool(entry.get("ring", True)),
-        ))
+    corners = _corners(_require(raw, "corner", "judro.toml"),
+                       kit.shipped_corners(_require(kit_table, "pdk", "[kit]"), _require(kit_table, "library", "[kit]")))
     liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners)
     paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
     drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty)
 
     return Config(
         root=root,
-        pdk=_require(kit, "pdk", "[kit]"),
-        library=_require(kit, "library", "[kit]"),
-        models=_require(kit, "models", "[kit]"),
+        pdk=_require(kit_table, "pdk", "[kit]"),
+        library=_require(kit_table, "library", "[kit]"),
+        models=_require(kit_table, "models", "[kit]"),
         temperature_range=temperature_range,
         spice=spice,
         ring=ring,

@@ -26,6 +26,9 @@ def test_signoff_options_equal_the_project_options():
 
 def signoff_corners(name):
     found = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    if "include" in found:
+        included = tomllib.loads((ROOT / found["include"]).read_text())
+        found = dict(found, corner=found.get("corner", []) + included["corner"])
     return found, {(c["name"], c["process"], c["vdd"], c["temp"]) for c in found["corner"]}
 
 
@@ -61,9 +64,8 @@ def copy_config(tmp_path, change=None):
 
 def test_wrong_kit_name_fails_clearly(tmp_path):
     root = copy_config(tmp_path, lambda text: text.replace('pdk     = "sky130A"', 'pdk     = "nokit"'))
-    config = config_module.load(root)
     with pytest.raises(kit.KitError, match="process kit nokit not found"):
-        kit.models_line(config, "tt")
+        config_module.load(root)
 
 
 def test_unknown_model_section_fails(tmp_path):
@@ -210,7 +212,11 @@ def test_garbage_netlist_fails_the_command(tmp_path, capsys):
     ("step_min_s        = 2e-12", "step_min_s        = 20e-12"),
     ("max_points        = 12", "max_points        = 7"),
     ("maxcap_start_f    = [5e-15, 50e-15]", "maxcap_start_f    = [50e-15, 5e-15]"),
-    ('corners           = ["tt_025C_1v80",', 'corners           = ["nokit_025C_1v80",'),
+    ('unshipped         = ["tt_085C_1v80",', 'unshipped         = ["nokit_085C_1v80",'),
+    ('unshipped         = ["tt_085C_1v80",', 'unshipped         = ["tt_100C_1v80",'),
+    ('unshipped         = ["tt_085C_1v80",', 'unshipped         = ["tt_150C_1v80",'),
+    ('unshipped         = ["tt_085C_1v80",', 'unshipped         = "tt_085C_1v80"\nx = ["tt_085C_1v80",'),
+    ('unshipped         = ["tt_085C_1v80",', 'corners           = ["tt_025C_1v80"]\nunshipped         = ["tt_085C_1v80",'),
 ])
 def test_garbled_liberty_settings_fail(tmp_path, old, new):
     def change(text):
