@@ -11,8 +11,8 @@ JUDRO         := $(PYTHON) -m judro
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run rings sweep benchmark liberty liberty-all signoff-all libcheck histograms paths libreport signature \
-        drift drift-loosened baseline repeatability test unit extract-check signoff clean
+.PHONY: setup run rings sweep benchmark liberty liberty-all schematic signoff-all libcheck histograms paths libreport \
+        signature drift drift-loosened baseline repeatability corners test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -40,15 +40,22 @@ liberty: setup
 liberty-all: setup
 	$(JUDRO) liberty
 
+# The kit's schematic netlists at every shipped corner, for the kit comparison
+schematic: setup
+	$(JUDRO) liberty --netlists schematic
+
 signoff-all: liberty-all
 	signoff run signoff/liberty_all.toml
 
 libcheck: liberty-all
 	$(JUDRO) libcheck
 
-# Every characterised cell against the kit's tables, left-out ones too
-histograms: liberty-all
+# Every characterised cell against the kit's tables, left-out ones too, and
+# the schematic netlists beside them; a missed median ends signoff in FAIL,
+# which the report shows
+histograms: liberty-all schematic
 	-signoff run signoff/kit_error.toml --only reference,arcs
+	-signoff run signoff/kit_error_schematic.toml --only reference
 	$(JUDRO) histograms --plot --report reports/kit_error.md
 
 # Timed paths of designs/ against ngspice at the [paths] corners
@@ -100,10 +107,14 @@ unit: setup
 extract-check: setup
 	$(JUDRO) extract --check
 
+# The generated sign-off corner files against the kit and judro.toml
+corners: setup
+	$(JUDRO) corners
+
 signoff: setup
 	signoff run signoff/judro.toml
 
-test: unit extract-check liberty drift drift-loosened
+test: unit extract-check corners liberty drift drift-loosened
 	signoff run signoff/judro.toml
 
 clean:

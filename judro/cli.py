@@ -360,13 +360,20 @@ def command_liberty(arguments):
 
     config = config_module.load(arguments.root)
     setting = config.liberty
+    schematic = arguments.netlists == "schematic"
     if arguments.sample and arguments.corner:
         raise config_module.ConfigError("judro liberty takes --sample or --corner, not both")
-    names = setting.sample if arguments.sample else arguments.corner or setting.corners
+    if arguments.sample and schematic:
+        raise config_module.ConfigError("judro liberty --netlists schematic runs the shipped corners, not the sample")
+    default = [name for name in setting.corners if config.corner(name).shipped] if schematic else setting.corners
+    names = setting.sample if arguments.sample else arguments.corner or default
     corners = [config.corner(name) for name in names]
     for corner in corners:
         if corner.name not in setting.corners:
-            raise config_module.ConfigError(f"corner {corner.name} is not in [liberty] corners")
+            raise config_module.ConfigError(f"corner {corner.name} is not a [liberty] corner")
+        if schematic and not corner.shipped:
+            raise config_module.ConfigError(f"the kit ships no library at {corner.name} to hold the schematic "
+                                            "netlists against")
     cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [
         cell.name for cell in config.cells]
     header_path = liberty.kit_library(config)
@@ -374,13 +381,29 @@ def command_liberty(arguments):
     functions = {cell: liberty.kit_function(header_path, cell) for cell in cells}
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
+    # The kit's schematic netlists run through the same deck, each cut into
+    # a file of its own
+    keywords = {cell: {"cache": cache} for cell in cells}
+    if schematic:
+        for cell in cells:
+            netlist = extract.schematic_netlist(config, cell, config.root / "build" / "schematic")
+            keywords[cell]["netlist"] = str(netlist)
+
     started = time.monotonic()
-    tasks = [(liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), {"cache": cache})
-             for corner in corners for cell in cells]
+    tasks = []
+    for corner in corners:
+        for cell in cells:
+            extra = {}
+            if schematic:
+                folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
+                extra["folder"] = str(folder)
+            tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]),
+                          dict(keywords[cell], **extra)))
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
     elapsed = time.monotonic() - started
 
-    out = Path(arguments.out) if arguments.out else config.root / "build" / "liberty"
+    default_out = config.root / "build" / "liberty" / ("schematic" if schematic else "")
+    out = Path(arguments.out) if arguments.out else default_out
     out.mkdir(parents=True, exist_ok=True)
     failed = [result for result in found if "failed" in result]
     generator = "judro liberty (judro/liberty.py, decks/arc.spice)"
@@ -390,6 +413,9 @@ def command_liberty(arguments):
 
     for result in failed:
         print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
+    if schematic:
+        _write_schematic_libraries(config, corners, found, out, header, generator)
+        return _liberty_summary(tasks, found, elapsed)
     for corner in corners:
         flag = config.flag(corner.temp)
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
@@ -422,10 +448,52 @@ def command_liberty(arguments):
         (out / "full").mkdir(exist_ok=True)
         (out / "full" / f"{name}.lib").write_text(
             liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag))
+    return _liberty_summary(tasks, found, elapsed)
+
+
+def _write_schematic_libraries(config, corners, found, out, header, generator):
+    """Libraries of the kit's schematic netlists, every cell, for the kit
+    comparison alone; nothing reads them as written libraries."""
+    from judro import liberty
+
+    for corner in corners:
+        mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
+        name = config.liberty.library_name(config.library, corner.name)
+        path = out / f"{name}.lib"
+        lost = [result["cell"] for result in found if result["corner"] == corner.name and "failed" in result]
+        if lost:
+            path.unlink(missing_ok=True)
+            print(f"NOT WRITTEN {corner.name}: {', '.join(lost)} failed on the schematic netlists", file=sys.stderr)
+            continue
+        path.write_text(liberty.library_text(mine, corner, name, header, config.liberty,
+                                             generator + " on the kit's schematic netlists, every cell"))
+        print(report.liberty_table(corner, mine, path, config.flag(corner.temp)))
+
+
+def _liberty_summary(tasks, found, elapsed):
     transients = sum(result.get("transients", 0) for result in found)
     loads = sum(result.get("model_loads", 0) for result in found)
     print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
-    return 1 if failed else 0
+    return 1 if any("failed" in result for result in found) else 0
+
+
+# ----------------------------------------------------------------------------
+# corners
+# ----------------------------------------------------------------------------
+
+def command_corners(arguments):
+    from judro import corners
+
+    config = config_module.load(arguments.root)
+    if arguments.write:
+        for path in corners.write(config):
+            print(f"wrote {path}")
+        return 0
+    print(corners.table(config))
+    stale = corners.stale_files(config)
+    for path in stale:
+        print(f"STALE {path}: run judro corners --write", file=sys.stderr)
+    return 1 if stale else 0
 
 
 # ----------------------------------------------------------------------------
@@ -490,16 +558,52 @@ def command_histograms(arguments):
 
     config = config_module.load(arguments.root)
     folder = Path(arguments.folder) if arguments.folder else config.root / "build" / "signoff" / "kit_error"
+    schematic = None
+    if not arguments.no_schematic:
+        schematic = (Path(arguments.schematic) if arguments.schematic
+                     else config.root / "build" / "signoff" / "kit_error_schematic")
+    extracted_run = f"`signoff run {arguments.config} --only reference,arcs`"
+    schematic_run = f"`signoff run {arguments.schematic_config} --only reference`"
+
     try:
-        rows = histograms.read_reference(folder / "models")
         items = histograms.read_arcs(folder / "report.json")
-        version = json.loads((folder / "report.json").read_text()).get("version", "of unknown version")
+        version = histograms.signoff_version(folder / "report.json") or "of unknown version"
+        finding = histograms.read_finding(arguments.report) if arguments.report else None
+
+        # Extracted run alone
+        if schematic is None:
+            rows = histograms.read_reference(folder / "models")
+            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote "
+                        f"at commit {_commit(config.root)}")
+            text = histograms.report_text(rows, items, run_line, finding=finding)
+
+        # Both runs, each from its own folder
+        else:
+            if not schematic.is_dir():
+                raise histograms.HistogramError(f"schematic run: {schematic}: no such folder (make it with "
+                                                f"{schematic_run}, or pass --no-schematic)")
+            runs = histograms.read_runs(folder / "models", schematic / "models")
+            rows = runs["extracted"]
+            names = dict.fromkeys(row["corner"] for run in runs.values() for row in run)
+            settings = histograms.corner_settings(config, names)
+
+            # Only the version is read from the schematic run's report.json,
+            # which a run with --only reference may not write.
+            if (schematic / "report.json").exists():
+                schematic_version = histograms.signoff_version(schematic / "report.json") or "of unknown version"
+            else:
+                schematic_version = "of unknown version, no report.json"
+            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote from "
+                        f"the extracted netlists, and {schematic_run} (signoff {schematic_version}) on those it "
+                        f"wrote from the kit's schematic netlists, at commit {_commit(config.root)}")
+            text = histograms.report_text(rows, items, run_line, runs["schematic"], settings, finding)
     except histograms.HistogramError as error:
         print(f"judro histograms: {error}", file=sys.stderr)
         return 1
-    run_line = (f"`signoff run {arguments.config} --only reference,arcs` (signoff {version}) on the libraries "
-                f"that `judro liberty` wrote at commit {_commit(config.root)}")
-    text = histograms.report_text(rows, items, run_line)
+
+    if finding is None:
+        print(f"judro histograms: no section {histograms.FINDING!r} to keep, so the report says that the "
+              "finding is not written yet", file=sys.stderr)
     if arguments.report:
         Path(arguments.report).write_text(text)
         print(f"wrote {arguments.report}")
@@ -648,7 +752,7 @@ def command_paths(arguments):
 # ----------------------------------------------------------------------------
 
 def command_libreport(arguments):
-    from judro import libreport
+    from judro import histograms, libreport
     from judro.runner import run_tasks
 
     config = config_module.load(arguments.root)
@@ -660,7 +764,8 @@ def command_libreport(arguments):
         worst = libreport.worst_arcs(folder / "report.json")
         medians = libreport.kit_medians(folder / "report.json")
         paths = libreport.path_rows(files)
-    except (libreport.ReportError, OSError, ValueError) as error:
+        cell_medians = histograms.read_cell_medians((config.root / "reports" / "kit_error.md").read_text())
+    except (libreport.ReportError, histograms.HistogramError, OSError, ValueError) as error:
         print(f"judro libreport: {error}", file=sys.stderr)
         return 1
 
@@ -679,7 +784,12 @@ def command_libreport(arguments):
                  f"wrote at commit {commit}, with the timed paths of its paths_* benches",
                  f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
                  f"{len(results)} ring points"]
-    text = libreport.report_text(config, libraries, worst, medians, paths, ties, run_lines)
+    run_lines.append("reports/kit_error.md for the medians of the compass")
+    try:
+        text = libreport.report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_medians)
+    except libreport.ReportError as error:
+        print(f"judro libreport: {error}", file=sys.stderr)
+        return 1
     Path(arguments.report).write_text(text)
     print(f"wrote {arguments.report}")
     failed = [row for row in ties if "failed" in row]
@@ -967,8 +1077,18 @@ def parser():
     liberty_parser.add_argument("--cell", action="append", help="cell (default: every cell)")
     liberty_parser.add_argument("--jobs", type=int, help=JOBS)
     liberty_parser.add_argument("--cache", help="cache folder (default: build/cache)")
-    liberty_parser.add_argument("--out", help="folder of the written libraries (default: build/liberty)")
+    liberty_parser.add_argument("--out", help="folder of the written libraries (default: build/liberty, "
+                                "and build/liberty/schematic for the schematic netlists)")
+    liberty_parser.add_argument("--netlists", choices=("extracted", "schematic"), default="extracted",
+                                help="the committed extracted netlists, or the kit's schematic netlists at the "
+                                "shipped corners, for the kit comparison alone")
     liberty_parser.set_defaults(run=command_liberty)
+
+    corners_parser = commands.add_parser("corners", help="the corners and the sign-off files generated from them")
+    corners_parser.add_argument("--write", action="store_true",
+                                help="write signoff/kit_error.toml, kit_error_schematic.toml and "
+                                "liberty_all_corners.toml")
+    corners_parser.set_defaults(run=command_corners)
 
     libcheck_parser = commands.add_parser("libcheck", help="second runs of max_capacitance, leakage and energy")
     libcheck_parser.add_argument("--corner", action="append", help="corner (default: every written library)")
@@ -980,7 +1100,15 @@ def parser():
     histograms_parser.add_argument("--run", dest="folder", help="signoff's output folder (default: build/signoff/kit_error)")
     histograms_parser.add_argument("--config", default="signoff/kit_error.toml",
                                    help="the configuration that the run used, for the report's run line")
-    histograms_parser.add_argument("--report", help="write the Markdown report here")
+    schematic_choice = histograms_parser.add_mutually_exclusive_group()
+    schematic_choice.add_argument("--schematic", metavar="FOLDER",
+                                  help="signoff's output folder of the schematic netlists "
+                                       "(default: build/signoff/kit_error_schematic)")
+    schematic_choice.add_argument("--no-schematic", action="store_true",
+                                  help="leave out the section on the schematic netlists")
+    histograms_parser.add_argument("--schematic-config", default="signoff/kit_error_schematic.toml",
+                                   help="the configuration of the schematic run, for the report's run line")
+    histograms_parser.add_argument("--report", help="write the Markdown report here, keeping its last section")
     histograms_parser.add_argument("--plot", action="store_true", help="also draw PNGs under build/reports/")
     histograms_parser.set_defaults(run=command_histograms)
 

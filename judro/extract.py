@@ -193,6 +193,17 @@ def extract(config, cells, out_dir, work, check=False):
     return differences
 
 
+def schematic_netlist(config, cell, folder):
+    """The kit's schematic subcircuit of one cell, alone in its own file, so
+    that a deck can include it as it includes an extracted netlist."""
+    text = kit.schematic(config.pdk, config.library).read_text()
+    lines = [" ".join([".subckt", cell] + subckt_ports(text, cell))] + subckt_body(text, cell) + [".ends"]
+    path = Path(folder) / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def netlist_path(config, cell):
     path = config.root / "netlists" / "extracted" / f"{cell}.spice"
     if not path.is_file():

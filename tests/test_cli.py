@@ -235,3 +235,91 @@ def test_paths_sample_with_no_common_corner_fails(tmp_path):
     config = config_module.load(project_copy(tmp_path, change=change))
     with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
         cli.sample_paths_corners(config)
+
+
+# ----------------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------------
+
+def test_schematic_runs_the_shipped_corners_on_the_kit_netlists(tmp_path, monkeypatch, config):
+    from judro import runner
+
+    asked = []
+
+    def fake_tasks(tasks, jobs=None, on_point=None):
+        asked.extend(tasks)
+        return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: not run"} for task in tasks]
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    arguments = ["--root", str(ROOT), "liberty", "--netlists", "schematic", "--out", str(tmp_path)]
+    assert cli.main(arguments) == 1
+    shipped = [name for name in config.liberty.corners if config.corner(name).shipped]
+    assert len(shipped) == 16
+    assert list(dict.fromkeys(task[1][2] for task in asked)) == shipped
+    for task in asked:
+        cell, corner, keywords = task[1][1], task[1][2], task[2]
+        netlist = Path(keywords["netlist"])
+        assert netlist == ROOT / "build" / "schematic" / f"{cell}.spice"
+        assert netlist.read_text().startswith(f".subckt {cell} ")
+        assert Path(keywords["folder"]).name == f"schematic-{config.cell(cell).short}-{corner}"
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_extracted_runs_take_the_committed_netlists(tmp_path, monkeypatch):
+    from judro import runner
+
+    asked = []
+
+    def fake_tasks(tasks, jobs=None, on_point=None):
+        asked.extend(tasks)
+        return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: not run"} for task in tasks]
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    assert cli.main(["--root", str(ROOT), "liberty", "--corner", CORNER, "--out", str(tmp_path)]) == 1
+    assert asked and all("netlist" not in task[2] and "folder" not in task[2] for task in asked)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--sample"], "runs the shipped corners, not the sample"),
+    (["--corner", "tt_085C_1v80"], "the kit ships no library at tt_085C_1v80"),
+    (["--corner", "nokit_025C_1v80"], "nokit_025C_1v80"),
+])
+def test_schematic_outside_the_shipped_corners_fails(arguments, message, capsys):
+    assert cli.main(["--root", str(ROOT), "liberty", "--netlists", "schematic"] + arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_schematic_netlist_is_the_kit_subcircuit(config, tmp_path):
+    from judro import extract, kit
+
+    path = extract.schematic_netlist(config, "sky130_fd_sc_hd__nand2_1", tmp_path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y"
+    assert lines[-1] == ".ends" and len(lines) == 6
+    assert all(line in kit.schematic(config.pdk, config.library).read_text() for line in lines)
+
+
+def test_schematic_netlist_of_a_missing_cell_fails(config, tmp_path):
+    from judro import extract
+
+    with pytest.raises(extract.ExtractError, match="nokit_inv_1"):
+        extract.schematic_netlist(config, "nokit_inv_1", tmp_path)
+
+
+def test_corners_reports_stale_signoff_files(tmp_path, capsys):
+    import shutil
+
+    shutil.copy(ROOT / "judro.toml", tmp_path / "judro.toml")
+    (tmp_path / "signoff").mkdir()
+    assert cli.main(["--root", str(tmp_path), "corners"]) == 1
+    assert "STALE signoff/kit_error.toml" in capsys.readouterr().err
+    assert cli.main(["--root", str(tmp_path), "corners", "--write"]) == 0
+    assert cli.main(["--root", str(tmp_path), "corners"]) == 0
+    (tmp_path / "signoff" / "liberty_all_corners.toml").write_text("# stale\n")
+    assert cli.main(["--root", str(tmp_path), "corners"]) == 1
+
+
+def test_committed_signoff_corner_files_are_fresh(config):
+    from judro import corners
+
+    assert corners.stale_files(config) == []
