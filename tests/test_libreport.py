@@ -417,3 +417,52 @@ def test_path_rows_of_a_file_without_rows_fail(tmp_path):
     path.write_text(json.dumps({"failed": [], "seconds": 1.0}))
     with pytest.raises(ReportError, match=r"paths\.json"):
         libreport.path_rows([path])
+
+
+# ----------------------------------------------------------------------------
+# Compass
+# ----------------------------------------------------------------------------
+
+def every_median(config, value=5.0):
+    return {(cell.short, name): value for name in config.liberty.corners if config.corner(name).shipped
+            for cell in config.cells}
+
+
+def compass_rows(text):
+    rows = [[field.strip() for field in line.strip("|").split("|")] for line in text.splitlines()[2:]]
+    return {row[0]: row[1:] for row in rows}
+
+
+def test_compass_names_every_corner_and_cell():
+    config = config_module.load(ROOT)
+    medians = every_median(config)
+    medians[("nand4_1", "tt_025C_1v80")] = 12.29
+    rows = compass_rows(libreport.compass_table(config, medians))
+    assert len(rows) == len(config.liberty.corners)
+    shorts = [cell.short for cell in config.cells]
+    for name in config.liberty.corners:
+        label = next(key for key in rows if key.startswith(name))
+        for short, entry in zip(shorts, rows[label]):
+            left = name in config.liberty.left_out or f"{short}/{name}" in config.liberty.left_out
+            assert entry.startswith("left out" if left else "written"), (name, short, entry)
+            if config.corner(name).shipped:
+                assert entry.endswith("%")
+    assert rows["tt_025C_1v80"][shorts.index("nand4_1")] == "left out, 12.29%"
+    assert rows["tt_025C_1v80"][shorts.index("inv_4")] == "written, 5.00%"
+    assert rows["tt_085C_1v80"] == ["written"] * len(shorts)
+
+
+def test_compass_of_a_corner_left_out_whole():
+    config = config_module.load(ROOT)
+    whole = [name for name in config.liberty.corners if name in config.liberty.left_out]
+    assert whole
+    rows = compass_rows(libreport.compass_table(config, every_median(config, 10.55)))
+    assert rows[whole[0]] == ["left out, 10.55%"] * len(config.cells)
+
+
+def test_compass_without_a_median_fails():
+    config = config_module.load(ROOT)
+    medians = every_median(config)
+    del medians[("xnor2_1", "ss_n40C_1v28")]
+    with pytest.raises(libreport.ReportError, match="no median of xnor2_1 at ss_n40C_1v28"):
+        libreport.compass_table(config, medians)
