@@ -12,7 +12,11 @@ from statistics import median
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KIND_OF = {"cell_rise": "delay", "cell_fall": "delay",
            "rise_transition": "slew", "fall_transition": "slew"}
+EDGE_OF = {"cell_rise": "rise", "rise_transition": "rise",
+           "cell_fall": "fall", "fall_transition": "fall"}
 KINDS   = ("delay", "slew")
+EDGES   = ("rise", "fall")
+RUNS    = ("extracted", "schematic")
 WIDTH   = 2.5
 LINEAR  = 50
 TICKS   = (-100000, -10000, -1000, -50, -25, 0, 25, 50, 1000, 10000, 100000)
@@ -69,7 +73,7 @@ def _entry(where, corner, record):
         raise HistogramError(f"{where}: kit_ps is zero")
 
     return {"corner": corner, "cell": record["cell"], "arc": record["arc"],
-            "table": record["table"], "kind": KIND_OF[record["table"]],
+            "table": record["table"], "kind": KIND_OF[record["table"]], "edge": EDGE_OF[record["table"]],
             "index": (int(index[0]), int(index[1])),
             "own_ps": own, "kit_ps": kit, "error_pct": error_pct(own, kit)}
 
@@ -115,6 +119,32 @@ def read_reference(folder):
     for path in paths:
         rows.extend(_read_corner(path))
     return rows
+
+
+def read_runs(extracted, schematic):
+    """Entries of the extracted and the schematic run by run name, each read
+    from its own folder of reference.CORNER.csv files."""
+    runs = {}
+    for run, folder in zip(RUNS, (extracted, schematic)):
+        try:
+            runs[run] = read_reference(folder)
+        except HistogramError as error:
+            raise HistogramError(f"{run} run: {error}") from None
+    return runs
+
+
+def signoff_version(report_path):
+    """signoff's version as given in a run's report.json, or None where the
+    file holds none. A missing or garbled file raises."""
+    path = Path(report_path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise HistogramError(f"{path}: no such file") from None
+    except (OSError, ValueError) as error:
+        raise HistogramError(f"{path}: {error}") from None
+    version = report.get("version") if isinstance(report, dict) else None
+    return str(version) if version is not None else None
 
 
 def _value(where, name, value):
@@ -240,6 +270,72 @@ def arc_summary(items):
                   "failing": sum(item["status"] != "pass" for item in group),
                   "worst": worst(group)}
             for key, group in grouped.items()}
+
+
+def signed_median(entries):
+    """Median of the signed error in percent."""
+    if not entries:
+        raise HistogramError("no entries to take the median of")
+    return median(entry["error_pct"] for entry in entries)
+
+
+def _edge_figures(where, rows):
+    edges = {edge: [row for row in rows if row["edge"] == edge] for edge in EDGES}
+    for edge, entries in edges.items():
+        if not entries:
+            raise HistogramError(f"{where}: no {edge} entries")
+    return {edge: {"count": len(entries), "median": signed_median(entries)} for edge, entries in edges.items()}
+
+
+def edge_medians(rows):
+    """Per (cell, corner) and output edge: count and median signed error.
+
+    Rise takes the cell_rise and rise_transition entries, set by the
+    pull-up, and fall takes cell_fall and fall_transition, set by the
+    pull-down.
+    """
+    grouped = {}
+    for row in rows:
+        grouped.setdefault((row["cell"], row["corner"]), []).append(row)
+    return {(cell, corner): _edge_figures(f"{cell} at {corner}", entries)
+            for (cell, corner), entries in grouped.items()}
+
+
+def corner_edge_medians(rows):
+    """Per corner and output edge: count and median signed error over the
+    entries of every cell together."""
+    return {corner: _edge_figures(corner, [row for row in rows if row["corner"] == corner])
+            for corner in _ordered(rows, "corner")}
+
+
+def netlist_split(runs):
+    """Edge medians of both runs side by side.
+
+    Returns the cell summary by (cell, corner) and the pooled summary by
+    corner, each holding the figures of every run by run name. A run that
+    holds no entries of a cell or corner gives None there, never the other
+    run's figures.
+    """
+    cells, corners = {}, {}
+    for run in RUNS:
+        for key, figures in edge_medians(runs[run]).items():
+            cells.setdefault(key, dict.fromkeys(RUNS))[run] = figures
+        for corner, figures in corner_edge_medians(runs[run]).items():
+            corners.setdefault(corner, dict.fromkeys(RUNS))[run] = figures
+    return cells, corners
+
+
+def corner_settings(config, names):
+    """Section, supply and temperature of every named corner from judro.toml."""
+    from judro.config import ConfigError
+
+    found = {}
+    for name in names:
+        try:
+            found[name] = config.corner(name)
+        except ConfigError as error:
+            raise HistogramError(str(error)) from None
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -448,8 +544,157 @@ def _cell_medians(rows, cells, corners):
     return markdown_table(["cell"] + corners, lines)
 
 
-def report_text(reference_rows, arc_items, run_line):
-    """Markdown datasheet of the kit error, for reports/kit_error.md."""
+# ----------------------------------------------------------------------------
+# Extracted and schematic netlists
+# ----------------------------------------------------------------------------
+
+def _signed(figures, edge):
+    return f"{figures[edge]['median']:+.2f}" if figures else "-"
+
+
+def _count(figures, edge):
+    return str(figures[edge]["count"]) if figures else "-"
+
+
+def _split_corner_table(corners, settings):
+    lines = []
+    for corner, runs in corners.items():
+        setting = settings[corner]
+        lines.append([corner, setting.section, f"{setting.vdd:.2f}", f"{setting.temp:g}"]
+                     + [_signed(runs[run], edge) for edge in EDGES for run in RUNS])
+    return markdown_table(["corner", "section", "supply (V)", "temperature (C)"]
+                          + [f"{edge} {run} (%)" for edge in EDGES for run in RUNS], lines)
+
+
+def _split_cell_table(cells_summary, cells, corners):
+    lines = []
+    for cell in cells:
+        for corner in corners:
+            runs = cells_summary.get((cell, corner))
+            if runs is None:
+                continue
+            for edge in EDGES:
+                line = [short_name(cell), corner, edge]
+                for run in RUNS:
+                    line += [_count(runs[run], edge), _signed(runs[run], edge)]
+                lines.append(line)
+    return markdown_table(["cell", "corner", "edge", "extracted entries", "extracted median (%)",
+                           "schematic entries", "schematic median (%)"], lines)
+
+
+def _absent(cells_summary, corners_summary, run):
+    whole = [corner for corner, runs in corners_summary.items() if runs[run] is None]
+    cells = [f"{short_name(cell)} at {corner}" for (cell, corner), runs in cells_summary.items()
+             if runs[run] is None and corner not in whole]
+    return whole, cells
+
+
+def _absent_text(cells_summary, corners_summary):
+    text = []
+    for run in RUNS:
+        whole, cells = _absent(cells_summary, corners_summary, run)
+        parts = []
+        if whole:
+            parts.append("corner" + ("s " if len(whole) > 1 else " ") + ", ".join(whole))
+        if cells:
+            parts.append(", ".join(cells))
+        if parts:
+            text.append(f"The {run} run holds no entries of " + " and of ".join(parts) + ", which the "
+                        f"other run holds, so its columns show - there.")
+    if not text:
+        return ["Both runs hold the same cells at the same corners."]
+    text.append("A pooled median covers the cells that its own run holds at the corner, so where the "
+                "runs hold different cells it is taken over different sets.")
+    return [" ".join(text)]
+
+
+def split_text(number, runs, settings):
+    """Section comparing the extracted and the schematic run by output edge."""
+    cells_summary, corners_summary = netlist_split(runs)
+    missing = [corner for corner in corners_summary if corner not in settings]
+    if missing:
+        raise HistogramError(f"no section, supply and temperature for {', '.join(missing)}")
+    cells = list(dict.fromkeys(cell for cell, _ in cells_summary))
+    corners = list(corners_summary)
+    schematic = runs["schematic"]
+    return [
+        f"## {number}. Extracted and schematic netlists by output edge",
+        "",
+        "The arcs were run a second time on the kit's schematic netlists, which hold no layout "
+        "parasitics, and the libraries of that run were compared with the kit's tables in the same "
+        "way. The error keeps its sign here, so a positive median means that the library is slower "
+        "than the kit. A rising output edge is set by the pull-up (pfet) and a falling one by the "
+        "pull-down (nfet). Rise covers the cell_rise and rise_transition entries, and fall covers "
+        "cell_fall and fall_transition. Each run's figures are taken from its own reference files, "
+        f"and those of the schematic run hold {len(schematic)} entries of "
+        f"{len(_ordered(schematic, 'cell'))} cells at {len(_ordered(schematic, 'corner'))} corners.",
+        "",
+    ] + _absent_text(cells_summary, corners_summary) + [
+        "",
+        f"### {number}.1 Corners",
+        "",
+        "The table gives the model section, supply and temperature of every corner from judro.toml, "
+        "and the median signed error over the entries of every cell together, for each output edge "
+        "and netlist.",
+        "",
+        _split_corner_table(corners_summary, settings),
+        "",
+        f"### {number}.2 Cells",
+        "",
+        "The table gives the entries and the median signed error of every cell, corner and output "
+        "edge for the extracted and the schematic netlists. A - marks a cell and corner that a run "
+        "does not hold.",
+        "",
+        _split_cell_table(cells_summary, cells, corners),
+        "",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Kept finding
+# ----------------------------------------------------------------------------
+
+FINDING       = "Where the distance lies"
+FINDING_TITLE = re.compile(r"^## (?:[0-9]+\. )?Where the distance lies[ \t]*$", re.M)
+NEXT_SECTION  = re.compile(r"^## ", re.M)
+NOT_WRITTEN   = "The finding is not written yet."
+
+
+def kept_finding(text, where="reports/kit_error.md"):
+    """Body of the section Where the distance lies, or None where the text
+    holds no such section or an empty one."""
+    found = list(FINDING_TITLE.finditer(text))
+    if not found:
+        return None
+    if len(found) > 1:
+        raise HistogramError(f"{where}: the section {FINDING} appears {len(found)} times")
+    body = text[found[0].end():]
+    following = NEXT_SECTION.search(body)
+    if following:
+        body = body[:following.start()]
+    body = body.strip("\n").rstrip()
+    return body if body.strip() else None
+
+
+def read_finding(path):
+    """Kept finding of an earlier report file, or None where there is none."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        text = path.read_text()
+    except (OSError, ValueError) as error:
+        raise HistogramError(f"{path}: {error}") from None
+    return kept_finding(text, path)
+
+
+def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settings=None, finding=None):
+    """Markdown datasheet of the kit error, for reports/kit_error.md.
+
+    Without schematic_rows the section on the schematic netlists is left
+    out. settings gives every corner's section, supply and temperature, and
+    finding the kept text of the last section.
+    """
     cells = _ordered(reference_rows, "cell")
     corners = _ordered(reference_rows, "corner")
     medians = corner_medians(reference_rows)
@@ -461,7 +706,8 @@ def report_text(reference_rows, arc_items, run_line):
     spread = sum(min(item["ngspice_ps"]) != max(item["ngspice_ps"]) for item in arc_items)
 
     text = [
-        "<!-- Generated by judro histograms (judro/histograms.py); do not edit. -->",
+        "<!-- Generated by judro histograms (judro/histograms.py) except the last section, which is "
+        "kept from the previous report file and is the only part to edit. -->",
         "# Kit error of the characterised cells",
         "",
         f"Made by {run_line}. These libraries hold every characterised cell, also those left out "
@@ -476,6 +722,9 @@ def report_text(reference_rows, arc_items, run_line):
     if negative:
         text += [f"The kit's value is negative at {negative} entries. They are counted like every "
                  "other entry, as in signoff's kit median.", ""]
+    if schematic_rows is None:
+        text += ["The run on the kit's schematic netlists was not read (--no-schematic), so the "
+                 "section that compares it with the extracted netlists is left out.", ""]
 
     text += [
         "## 1. Median error per corner",
@@ -537,6 +786,14 @@ def report_text(reference_rows, arc_items, run_line):
     if spread:
         text += [f"The ngspice values differ at {spread} of the {len(arc_items)} items.", ""]
     text += [_arc_table(arc_summary(arc_items), arc_cells, arc_corners), ""]
+
+    number = 5
+    if schematic_rows is not None:
+        runs = {"extracted": reference_rows, "schematic": schematic_rows}
+        text += split_text(number, runs, settings or {})
+        number += 1
+
+    text += [f"## {number}. {FINDING}", "", finding if finding else NOT_WRITTEN, ""]
     return "\n".join(text)
 
 

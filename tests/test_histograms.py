@@ -2,6 +2,7 @@
 # test_histograms.py  Kit-error readers, summaries, bins and report
 # ----------------------------------------------------------------------------
 
+import csv
 import json
 import math
 import shutil
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from judro import cli
 from judro import config as config_module
 from judro import histograms
 from judro.histograms import HistogramError
@@ -19,6 +21,8 @@ CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95")
 REPORT  = CASES / "kit_error_report.json"
 HEADER  = "cell,arc,timing_type,table,index,own_ps,kit_ps"
 INV     = "sky130_fd_sc_hd__inv_4"
+NAND    = "sky130_fd_sc_hd__nand2_1"
+FINDING = CASES / "kit_error_finding.md"
 
 
 @pytest.fixture
@@ -368,3 +372,319 @@ def test_committed_left_out_agrees_with_the_committed_report():
     found = histograms.read_cell_medians((ROOT / "reports" / "kit_error.md").read_text())
     assert {corner for _, corner in found} == {"tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"}
     assert histograms.left_out_problems(config, found) == []
+
+
+# ----------------------------------------------------------------------------
+# Extracted and schematic netlists by output edge
+# ----------------------------------------------------------------------------
+
+def edge_lines(cell, rise, fall):
+    """Two entries of each edge, own over kit giving rise and fall percent."""
+    return [f"{cell},A-Y,combinational,cell_rise,0 0,{100 + rise:g},100",
+            f"{cell},A-Y,combinational,rise_transition,0 0,{50 + rise / 2:g},50",
+            f"{cell},A-Y,combinational,cell_fall,0 0,{100 + fall:g},100",
+            f"{cell},A-Y,combinational,fall_transition,0 0,{50 + fall / 2:g},50"]
+
+
+def rows_of(folder, corner, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    write(folder, corner, lines)
+    return histograms.read_reference(folder)
+
+
+def scaled_run(folder, factors):
+    """Run folder of the excerpts with own_ps times factors[edge]."""
+    models = folder / "models"
+    models.mkdir(parents=True)
+    for corner in CORNERS:
+        with (CASES / f"kit_error_reference.{corner}.csv").open(newline="") as handle:
+            records = list(csv.DictReader(handle))
+        for record in records:
+            record["own_ps"] = f"{float(record['own_ps']) * factors[histograms.EDGE_OF[record['table']]]:.9g}"
+        with (models / f"reference.{corner}.csv").open("w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=HEADER.split(","), lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(records)
+    return folder
+
+
+def settings():
+    return histograms.corner_settings(config_module.load(ROOT), CORNERS + ("tt_100C_1v80",))
+
+
+def table_rows(text, title):
+    """Rows of the first table after title, as lists of stripped fields."""
+    lines = text[text.index(title):].splitlines()
+    start = next(place for place, line in enumerate(lines) if line.startswith("|"))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([field.strip() for field in line.strip("|").split("|")])
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_split_follows_the_output_edge_in_both_orders(tmp_path, order):
+    lines = edge_lines(INV, 10, 0) + edge_lines(NAND, 0, 10)
+    found = histograms.edge_medians(rows_of(tmp_path, "tt_025C_1v80", lines[::order]))
+    assert found[INV, "tt_025C_1v80"]["rise"]["median"] == pytest.approx(10.0)
+    assert found[INV, "tt_025C_1v80"]["fall"]["median"] == pytest.approx(0.0, abs=1e-12)
+    assert found[NAND, "tt_025C_1v80"]["rise"]["median"] == pytest.approx(0.0, abs=1e-12)
+    assert found[NAND, "tt_025C_1v80"]["fall"]["median"] == pytest.approx(10.0)
+    assert {figures[edge]["count"] for figures in found.values() for edge in histograms.EDGES} == {2}
+
+
+def test_signed_edge_median_by_hand(tmp_path):
+    rows = rows_of(tmp_path, "ss_n40C_1v60", [
+        f"{INV},A-Y,combinational,cell_rise,0 0,90,100",
+        f"{INV},A-Y,combinational,rise_transition,0 0,115,100",
+        f"{INV},A-Y,combinational,cell_rise,1 0,51,50",
+        f"{INV},A-Y,combinational,cell_fall,0 0,80,100",
+        f"{INV},A-Y,combinational,fall_transition,0 0,38,40",
+    ])
+    found = histograms.edge_medians(rows)[INV, "ss_n40C_1v60"]
+    assert (found["rise"]["count"], found["rise"]["median"]) == (3, pytest.approx(2.0))
+    assert (found["fall"]["count"], found["fall"]["median"]) == (2, pytest.approx(-12.5))
+    pooled = histograms.corner_edge_medians(rows)["ss_n40C_1v60"]
+    assert pooled["rise"]["median"] == pytest.approx(2.0) and pooled["fall"]["median"] == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("errors, expected", [((1.0, 3.0, 8.0, -20.0), 2.0), ((1.0, 3.0, 8.0, -20.0, 30.0), 3.0)])
+def test_signed_median_at_and_past_an_even_count(errors, expected):
+    entries = [entry(error) for error in errors]
+    assert histograms.signed_median(entries) == expected
+    assert histograms.signed_median(entries[::-1]) == expected
+
+
+def test_cell_without_an_edge_fails(tmp_path):
+    rows = rows_of(tmp_path, "tt_025C_1v80", edge_lines(INV, 10, 0)[:2])
+    with pytest.raises(HistogramError, match="no fall entries"):
+        histograms.edge_medians(rows)
+
+
+def split_rows(tmp_path):
+    first = rows_of(tmp_path / "first", "tt_025C_1v80", edge_lines(INV, 10, -4) + edge_lines(NAND, 6, 2))
+    second = rows_of(tmp_path / "second", "tt_025C_1v80", edge_lines(INV, -5, 8) + edge_lines(NAND, -2, -6))
+    return first, second
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_run_lands_in_its_own_column(tmp_path, swap):
+    first, second = split_rows(tmp_path)
+    extracted, schematic = (second, first) if swap else (first, second)
+    cells, corners = histograms.netlist_split({"extracted": extracted, "schematic": schematic})
+    inv = cells[INV, "tt_025C_1v80"]
+    assert inv["extracted"]["rise"]["median"] == pytest.approx(-5.0 if swap else 10.0)
+    assert inv["schematic"]["rise"]["median"] == pytest.approx(10.0 if swap else -5.0)
+
+    text = "\n".join(histograms.split_text(5, {"extracted": extracted, "schematic": schematic}, settings()))
+    pooled = ["tt_025C_1v80", "tt", "1.80", "25", "+8.00", "-3.50", "-1.00", "+1.00"]
+    if swap:
+        pooled[4:] = [pooled[5], pooled[4], pooled[7], pooled[6]]
+    assert table_rows(text, "### 5.1 Corners") == [pooled]
+    rows = table_rows(text, "### 5.2 Cells")
+    expected = [["inv_4", "tt_025C_1v80", "rise", "2", "+10.00", "2", "-5.00"],
+                ["inv_4", "tt_025C_1v80", "fall", "2", "-4.00", "2", "+8.00"],
+                ["nand2_1", "tt_025C_1v80", "rise", "2", "+6.00", "2", "-2.00"],
+                ["nand2_1", "tt_025C_1v80", "fall", "2", "+2.00", "2", "-6.00"]]
+    if swap:
+        expected = [line[:3] + line[5:] + line[3:5] for line in expected]
+    assert rows == expected
+
+
+@pytest.mark.parametrize("missing", histograms.RUNS)
+def test_cell_missing_from_one_run_shows_a_dash(tmp_path, missing):
+    full = rows_of(tmp_path / "full", "tt_025C_1v80", edge_lines(INV, 10, -4) + edge_lines(NAND, 6, 2))
+    part = rows_of(tmp_path / "part", "tt_025C_1v80", edge_lines(INV, -5, 8))
+    runs = {"extracted": full, "schematic": part} if missing == "schematic" else {"extracted": part, "schematic": full}
+    cells, _ = histograms.netlist_split(runs)
+    assert cells[NAND, "tt_025C_1v80"][missing] is None
+
+    text = "\n".join(histograms.split_text(5, runs, settings()))
+    assert f"The {missing} run holds no entries of nand2_1 at tt_025C_1v80" in text
+    rows = table_rows(text, "### 5.2 Cells")
+    nand = [line for line in rows if line[0] == "nand2_1"]
+    assert [line[2] for line in nand] == ["rise", "fall"]
+    present = [["2", "+6.00"], ["2", "+2.00"]]
+    for line, values in zip(nand, present):
+        if missing == "schematic":
+            assert line[3:] == values + ["-", "-"]
+        else:
+            assert line[3:] == ["-", "-"] + values
+
+
+def test_corner_missing_from_the_schematic_run_shows_a_dash(tmp_path):
+    write(tmp_path, "ss_n40C_1v60", edge_lines(INV, -12, 3))
+    extracted = rows_of(tmp_path, "tt_025C_1v80", edge_lines(INV, 10, -4))
+    schematic = rows_of(tmp_path / "schematic", "tt_025C_1v80", edge_lines(INV, 1, 1))
+    text = "\n".join(histograms.split_text(5, {"extracted": extracted, "schematic": schematic}, settings()))
+    assert "The schematic run holds no entries of corner ss_n40C_1v60" in text
+    assert ["ss_n40C_1v60", "ss", "1.60", "-40", "-12.00", "-", "+3.00", "-"] in table_rows(text, "### 5.1 Corners")
+
+
+def test_corner_outside_judro_toml_fails(tmp_path):
+    rows = rows_of(tmp_path, "nokit_025C_1v80", edge_lines(INV, 10, -4))
+    with pytest.raises(HistogramError, match="nokit_025C_1v80"):
+        histograms.corner_settings(config_module.load(ROOT), ["nokit_025C_1v80"])
+    with pytest.raises(HistogramError, match="no section, supply and temperature"):
+        histograms.split_text(5, {"extracted": rows, "schematic": rows}, settings())
+
+
+def test_read_runs_keeps_each_folder(tmp_path):
+    scaled_run(tmp_path / "schematic", {"rise": 1.0, "fall": 1.0})
+    write(tmp_path / "schematic" / "models", "tt_100C_1v80", edge_lines(NAND, 1, 1))
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(CASES / "kit_error_reference.tt_025C_1v80.csv", extracted / "reference.tt_025C_1v80.csv")
+    runs = histograms.read_runs(extracted, tmp_path / "schematic" / "models")
+    assert {row["corner"] for row in runs["extracted"]} == {"tt_025C_1v80"}
+    assert {row["corner"] for row in runs["schematic"]} == set(CORNERS) | {"tt_100C_1v80"}
+    with pytest.raises(HistogramError, match="^schematic run: .*no such folder"):
+        histograms.read_runs(extracted, tmp_path / "absent")
+    with pytest.raises(HistogramError, match="^extracted run: .*no such folder"):
+        histograms.read_runs(tmp_path / "absent", extracted)
+
+
+# ----------------------------------------------------------------------------
+# Command line and kept finding
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def command(tmp_path, monkeypatch, capsys):
+    """judro histograms on an extracted run of the excerpts and a schematic
+    run scaled from them, outside git."""
+    monkeypatch.setattr(cli, "_commit", lambda root: "abc1234")
+    extracted = tmp_path / "kit_error"
+    (extracted / "models").mkdir(parents=True)
+    for corner in CORNERS:
+        shutil.copy(CASES / f"kit_error_reference.{corner}.csv", extracted / "models" / f"reference.{corner}.csv")
+    shutil.copy(REPORT, extracted / "report.json")
+    schematic = scaled_run(tmp_path / "kit_error_schematic", {"rise": 1.1, "fall": 0.9})
+    report = tmp_path / "kit_error.md"
+
+    def call(*options):
+        arguments = ["--root", str(ROOT), "histograms", "--run", str(extracted), "--report", str(report)]
+        if "--no-schematic" not in options:
+            arguments += ["--schematic", str(schematic)]
+        code = cli.main(arguments + list(options))
+        captured = capsys.readouterr()
+        return code, captured.err, report.read_text() if report.exists() else None
+
+    call.extracted, call.schematic, call.report = extracted, schematic, report
+    return call
+
+
+def test_command_writes_both_runs(command):
+    code, error, text = command()
+    assert code == 0, error
+    assert text.splitlines()[0].startswith("<!-- Generated by judro histograms")
+    assert "last section, which is kept from the previous report" in text.splitlines()[0]
+    assert ("`signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c)" in text
+            and "`signoff run signoff/kit_error_schematic.toml --only reference` (signoff of unknown version, "
+                "no report.json)" in text and "at commit abc1234" in text)
+    titles = [line for line in text.splitlines() if line.startswith("## ")]
+    assert titles[-2:] == ["## 5. Extracted and schematic netlists by output edge", "## 6. Where the distance lies"]
+    assert text.rstrip().endswith("## 6. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
+    assert "not written yet" in error
+    assert histograms.read_cell_medians(text)
+
+    rows = histograms.read_reference(command.extracted / "models")
+    pooled = histograms.corner_edge_medians(rows)
+    for line in table_rows(text, "### 5.1 Corners"):
+        figures = pooled[line[0]]
+        assert float(line[4]) == pytest.approx(figures["rise"]["median"], abs=0.005)
+        assert float(line[6]) == pytest.approx(figures["fall"]["median"], abs=0.005)
+
+
+def test_schematic_version_comes_from_its_own_report(command):
+    (command.schematic / "report.json").write_text(json.dumps({"version": "1.6d"}))
+    code, error, text = command()
+    assert code == 0, error
+    assert "(signoff 1.6c) on the libraries" in text and "--only reference` (signoff 1.6d)" in text
+    (command.schematic / "report.json").write_text("{")
+    code, error, _ = command()
+    assert code == 1 and "report.json" in error
+
+
+def test_missing_schematic_folder_fails_the_command(command):
+    shutil.rmtree(command.schematic)
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert "schematic run" in error and "no such folder" in error and "--no-schematic" in error
+
+
+def test_missing_schematic_reference_fails_the_command(command):
+    for path in (command.schematic / "models").glob("reference.*.csv"):
+        path.unlink()
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert "schematic run" in error and "no reference" in error
+
+
+@pytest.mark.parametrize("line, message", [
+    (f"{INV},A-Y,combinational,cell_fall,0 0,11.0x,12.0", "not a number"),
+    (f"{INV},A-Y,combinational,cell_fall,0 0,11.0", "fields"),
+    (f"{INV},A-Y,combinational,cell_fall,0 0,11.0,12.0", "no rise entries"),
+])
+def test_garbled_schematic_reference_fails_the_command(command, line, message):
+    write(command.schematic / "models", "tt_100C_1v80", [line])
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert message in error
+
+
+def test_no_schematic_leaves_the_section_out_and_says_so(command):
+    shutil.rmtree(command.schematic)
+    code, error, text = command("--no-schematic")
+    assert code == 0, error
+    assert "Extracted and schematic netlists" not in text
+    assert "was not read (--no-schematic)" in text
+    assert [line for line in text.splitlines() if line.startswith("## ")][-1] == "## 5. Where the distance lies"
+
+
+def test_schematic_and_no_schematic_exclude_each_other(command):
+    with pytest.raises(SystemExit):
+        command("--no-schematic", "--schematic", str(command.schematic))
+
+
+def finding_of(path):
+    text = path.read_text()
+    return text[text.index("This text stands for"):].rstrip()
+
+
+@pytest.mark.parametrize("options", [(), ("--no-schematic",)])
+def test_finding_survives_a_regeneration(command, options):
+    shutil.copy(FINDING, command.report)
+    for _ in range(2):
+        code, error, text = command(*options)
+        assert code == 0, error
+        assert text.rstrip().endswith(finding_of(FINDING))
+        assert text.count("Where the distance lies") == 1
+        assert histograms.NOT_WRITTEN not in text
+        assert "The generated sections of an earlier report" not in text
+
+
+def test_report_without_the_section_gets_the_placeholder(command):
+    command.report.write_text((ROOT / "reports" / "kit_error.md").read_text().replace(
+        "Where the distance lies", "Elsewhere"))
+    code, error, text = command()
+    assert code == 0
+    assert text.rstrip().endswith("## 6. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
+    assert "not written yet" in error
+
+
+def test_report_holding_the_section_twice_fails(command):
+    command.report.write_text(FINDING.read_text() * 2)
+    code, error, _ = command()
+    assert code == 1 and "appears 2 times" in error
+
+
+@pytest.mark.parametrize("text, kept", [
+    ("## 6. Where the distance lies\n\nFound.\n", "Found."),
+    ("## 5. Where the distance lies\n\nFound.\n\n## 7. After\n\nNot kept.\n", "Found."),
+    ("## 6. Where the distance lies\n\n\n", None),
+    ("## 6. Where the distance\n\nFound.\n", None),
+])
+def test_kept_finding(text, kept):
+    assert histograms.kept_finding(text) == kept
