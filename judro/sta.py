@@ -2,6 +2,7 @@
 # sta.py  Yosys mapping and OpenSTA path reports
 # ----------------------------------------------------------------------------
 
+import itertools
 import os
 import re
 import subprocess
@@ -9,16 +10,30 @@ from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
 
+from judro import arcs as arcs_module
+from judro import liberty as liberty_module
+
 ROOT    = Path(__file__).resolve().parents[1]
 MAP     = ROOT / "sta" / "map.tcl"
+EQUIV   = ROOT / "sta" / "equiv.tcl"
 PATHS   = ROOT / "sta" / "paths.tcl"
 SDF     = ROOT / "sta" / "sdf.tcl"
+
+# abc's read_lib refuses a library of fewer function classes, and its mapper
+# fails without a cell of two inputs that is an AND, NAND, OR or NOR. Without
+# an inverter cell it maps, but drops the inversions, so such a library
+# takes the gate path too.
+ABC_CLASSES  = 3
+ABC_PAIRS    = {0b1000, 0b0111, 0b1110, 0b0001}
+ABC_INVERTER = 0b01
 
 PROBLEM  = re.compile(r"warning|error", re.IGNORECASE)
 CELL     = re.compile(r"""^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)""", re.MULTILINE)
 INSTANCE = re.compile(r"^\s*([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(\s*$", re.MULTILINE)
 ARRIVAL  = re.compile(r"^\s*(-?\d+(?:\.\d*)?)\s+data arrival time\s*$", re.MULTILINE)
 ANNOTATED = re.compile(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE)
+PROVEN   = re.compile(r"^\s*Of those cells (\d+) are proven and (\d+) are unproven\.\s*$", re.MULTILINE)
+IDENTIFIER = re.compile(r"[A-Za-z_][\w$]*")
 
 
 class StaError(Exception):
@@ -30,6 +45,7 @@ class StaError(Exception):
 class Mapped(NamedTuple):
     netlist: Path
     cells: Counter
+    method: str = "liberty"     # or "gates" for abc -g and a techmap
 
 
 class Report(NamedTuple):
@@ -68,22 +84,239 @@ def run_tool(command, folder, log, variables):
 
 
 # ----------------------------------------------------------------------------
+# Cell functions
+# ----------------------------------------------------------------------------
+
+class Cell(NamedTuple):
+    """One combinational cell; bit r of table is the output for the row in
+    which input i is at level (r >> i) & 1."""
+    name: str
+    inputs: tuple
+    output: str
+    table: int
+    area: float
+
+
+def truth_table(function, inputs):
+    return sum(function(*((row >> bit) & 1 for bit in range(len(inputs)))) << row
+               for row in range(1 << len(inputs)))
+
+
+def read_cells(liberty_path):
+    """Cells of a Liberty file with one output and its function; any other
+    cell is left out, as abc leaves it out."""
+    path = Path(liberty_path)
+    if not path.is_file():
+        raise StaError(f"Liberty file {path} not found")
+    try:
+        top = liberty_module.parse(path.read_text(errors="replace"))
+        libraries = top.find("library")
+        if len(libraries) != 1:
+            raise liberty_module.LibertyError(f"{len(libraries)} library groups")
+        cells = []
+        for group in libraries[0].find("cell"):
+            pins = group.find("pin")
+            inputs = tuple(pin.arguments[0] for pin in pins if pin.attributes.get("direction") == "input")
+            outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+            if len(outputs) != 1 or "function" not in outputs[0].attributes:
+                continue
+            tree = arcs_module.parse_function(outputs[0].attributes["function"])
+            table = truth_table(lambda *levels: arcs_module.evaluate(tree, dict(zip(inputs, levels))), inputs)
+            cells.append(Cell(group.arguments[0], inputs, outputs[0].arguments[0], table,
+                              float(group.attributes.get("area", 0.0))))
+    except (liberty_module.LibertyError, arcs_module.LogicError, ValueError) as error:
+        raise StaError(f"cannot read {path}: {error}") from None
+    if not cells:
+        raise StaError(f"{path} holds no cell with a function")
+    return cells
+
+
+# ----------------------------------------------------------------------------
+# Yosys gate types
+# ----------------------------------------------------------------------------
+# The fine-grained cells that abc -g maps onto, with their Yosys pin order.
+
+GATES = {
+    "NOT":    (("A",),                lambda a: 1 - a),
+    "AND":    (("A", "B"),            lambda a, b: a & b),
+    "NAND":   (("A", "B"),            lambda a, b: 1 - (a & b)),
+    "OR":     (("A", "B"),            lambda a, b: a | b),
+    "NOR":    (("A", "B"),            lambda a, b: 1 - (a | b)),
+    "XOR":    (("A", "B"),            lambda a, b: a ^ b),
+    "XNOR":   (("A", "B"),            lambda a, b: 1 - (a ^ b)),
+    "ANDNOT": (("A", "B"),            lambda a, b: a & (1 - b)),
+    "ORNOT":  (("A", "B"),            lambda a, b: a | (1 - b)),
+    "MUX":    (("A", "B", "S"),       lambda a, b, s: b if s else a),
+    "NMUX":   (("A", "B", "S"),       lambda a, b, s: 1 - (b if s else a)),
+    "AOI3":   (("A", "B", "C"),       lambda a, b, c: 1 - ((a & b) | c)),
+    "OAI3":   (("A", "B", "C"),       lambda a, b, c: 1 - ((a | b) & c)),
+    "AOI4":   (("A", "B", "C", "D"),  lambda a, b, c, d: 1 - ((a & b) | (c & d))),
+    "OAI4":   (("A", "B", "C", "D"),  lambda a, b, c, d: 1 - ((a | b) & (c | d))),
+}
+
+
+class Serving(NamedTuple):
+    """A cell wired as a gate type; ties[i] is the gate pin on cell input i."""
+    cell: Cell
+    ties: tuple
+
+
+def serves(cell, gate):
+    pins, function = GATES[gate]
+    rows = range(1 << len(pins))
+    wanted = [function(*((row >> bit) & 1 for bit in range(len(pins)))) for row in rows]
+    for ties in itertools.product(range(len(pins)), repeat=len(cell.inputs)):
+        if len(set(ties)) != len(pins):
+            continue
+        found = [(cell.table >> sum(((row >> tie) & 1) << bit for bit, tie in enumerate(ties))) & 1
+                 for row in rows]
+        if found == wanted:
+            return Serving(cell, tuple(pins[tie] for tie in ties))
+    return None
+
+
+def servings(cells):
+    """The cell for every gate type that one cell can make with its inputs
+    tied together; the fewest ties win, then the least area."""
+    chosen = {}
+    for gate in GATES:
+        found = [serving for serving in (serves(cell, gate) for cell in cells) if serving]
+        if found:
+            chosen[gate] = min(found, key=lambda serving: (len(serving.cell.inputs), serving.cell.area,
+                                                           serving.cell.name))
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# Completeness
+# ----------------------------------------------------------------------------
+# Post's criterion: gates without constants build every function exactly
+# when, for each of the five classes below, some gate lies outside it.
+
+def _rows(cell):
+    return [(cell.table >> row) & 1 for row in range(1 << len(cell.inputs))]
+
+
+def _keeps_zero(cell):
+    return _rows(cell)[0] == 0
+
+
+def _keeps_one(cell):
+    return _rows(cell)[-1] == 1
+
+
+def _monotone(cell):
+    rows = _rows(cell)
+    return all(rows[row] <= rows[row | (1 << bit)] for row in range(len(rows)) for bit in range(len(cell.inputs)))
+
+
+def _self_dual(cell):
+    rows = _rows(cell)
+    return all(rows[row] != rows[len(rows) - 1 - row] for row in range(len(rows)))
+
+
+def _affine(cell):
+    rows = _rows(cell)
+    return all(rows[row] == rows[0] ^ sum(rows[1 << bit] ^ rows[0] for bit in range(len(cell.inputs))
+                                          if (row >> bit) & 1) % 2
+               for row in range(len(rows)))
+
+
+CLASSES = {
+    "keep 0 at 0":       _keeps_zero,
+    "keep 1 at 1":       _keeps_one,
+    "are monotone":      _monotone,
+    "are self-dual":     _self_dual,
+    "are affine (XOR)":  _affine,
+}
+
+
+def incomplete(cells):
+    """The Post classes that hold every cell; empty for a complete set."""
+    return [name for name, member in CLASSES.items() if all(member(cell) for cell in cells)]
+
+
+# ----------------------------------------------------------------------------
+# Mapping plan
+# ----------------------------------------------------------------------------
+
+class Plan(NamedTuple):
+    method: str
+    gates: dict
+
+
+def plan(liberty_path, top):
+    """Plain abc for a library that abc maps onto; otherwise abc -g onto the
+    gate types that the cells serve, then a techmap onto the cells."""
+    cells = read_cells(liberty_path)
+    names = ", ".join(cell.name for cell in cells)
+    missing = incomplete(cells)
+    if missing:
+        raise StaError(f"{liberty_path} refused for {top}: cells {names} cannot build every design, "
+                       f"because all of them {' and '.join(missing)}")
+
+    classes = {(len(cell.inputs), cell.table) for cell in cells}
+    pairs = {cell.table for cell in cells if len(cell.inputs) == 2}
+    singles = {cell.table for cell in cells if len(cell.inputs) == 1}
+    if len(classes) >= ABC_CLASSES and pairs & ABC_PAIRS and ABC_INVERTER in singles:
+        return Plan("liberty", {})
+
+    gates = servings(cells)
+    if "NOT" not in gates:
+        raise StaError(f"{liberty_path} refused for {top}: no cell of {names} serves as an inverter, "
+                       f"which abc -g needs")
+    if len(gates) < 2:
+        raise StaError(f"{liberty_path} refused for {top}: cells {names} serve no gate type of two or "
+                       f"more inputs")
+    return Plan("gates", gates)
+
+
+def _name(text):
+    return text if IDENTIFIER.fullmatch(text) else f"\\{text} "
+
+
+def write_techmap(gates, path):
+    """Techmap file from Yosys gate types onto the cells that serve them."""
+    lines = [f"// {Path(path).name}: generated by judro/sta.py from the cells' functions", ""]
+    for gate, serving in gates.items():
+        pins = GATES[gate][0]
+        cell = serving.cell
+        connections = [f".{_name(pin)}({tie})" for pin, tie in zip(cell.inputs, serving.ties)]
+        connections.append(f".{_name(cell.output)}(Y)")
+        lines += [f"module \\$_{gate}_ ({', '.join(pins)}, Y);",
+                  f"    input {', '.join(pins)};",
+                  "    output Y;",
+                  f"    {_name(cell.name)} _TECHMAP_REPLACE_ ({', '.join(connections)});",
+                  "endmodule", ""]
+    Path(path).write_text("\n".join(lines))
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Mapping
 # ----------------------------------------------------------------------------
 
 def map_design(design_path, top, liberty_path, folder):
-    """Map one design onto one Liberty with Yosys and abc."""
+    """Map one design onto one Liberty with Yosys and abc, and prove the
+    netlist equal to the design."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}_mapped.v"
     log = folder / f"{top}_yosys.log"
-    for stale in (netlist, log):
+    techmap = folder / f"{top}_techmap.v"
+    for stale in (netlist, log, techmap):
         stale.unlink(missing_ok=True)
+    if not Path(design_path).is_file():
+        raise StaError(f"design {design_path} not found")
+    chosen = plan(liberty_path, top)
 
     # Yosys writes its full log itself. Its console, quiet with -q, then
     # carries only warnings and errors.
     variables = {"JUDRO_DESIGN": str(Path(design_path).resolve()), "JUDRO_TOP": top,
                  "JUDRO_LIBERTY": str(Path(liberty_path).resolve()), "JUDRO_NETLIST": str(netlist)}
+    if chosen.method == "gates":
+        variables["JUDRO_GATES"] = ",".join(gate for gate in chosen.gates if gate != "NOT")
+        variables["JUDRO_TECHMAP"] = str(write_techmap(chosen.gates, techmap))
     run_tool(["yosys", "-q", "-l", str(log), "-c", str(MAP)], folder, log, variables)
 
     if not netlist.is_file():
@@ -95,7 +328,43 @@ def map_design(design_path, top, liberty_path, folder):
     if unknown:
         raise StaError(f"mapped netlist {netlist} uses cells not in the library: "
                        f"{', '.join(sorted(unknown))}", log)
-    return Mapped(netlist, cells)
+    check_equivalence(design_path, top, netlist, liberty_path, folder)
+    return Mapped(netlist, cells, chosen.method)
+
+
+def check_equivalence(design_path, top, netlist_path, liberty_path, folder):
+    """Prove a mapped netlist equal to its design, with the cells read with
+    their Liberty functions; the count of proven output bits."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / f"{top}_equiv.log"
+    log.unlink(missing_ok=True)
+    for path in (design_path, netlist_path, liberty_path):
+        if not Path(path).is_file():
+            raise StaError(f"{path} not found")
+
+    variables = {"JUDRO_DESIGN": str(Path(design_path).resolve()), "JUDRO_TOP": top,
+                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()),
+                 "JUDRO_NETLIST": str(Path(netlist_path).resolve())}
+    try:
+        run_tool(["yosys", "-q", "-l", str(log), "-c", str(EQUIV)], folder, log, variables)
+    except StaError as error:
+        reason = str(error).removesuffix(f" (log: {error.log})")
+        raise StaError(f"{netlist_path} not proven equal to {top}: {reason}", error.log) from None
+
+    return verdict(log.read_text(), netlist_path, log)
+
+
+def verdict(text, netlist_path, log=None):
+    """Proven bits in the log of equiv_status; no line, no proven bit or any
+    unproven one fails."""
+    found = PROVEN.findall(text)
+    if len(found) != 1:
+        raise StaError(f"yosys printed {len(found)} equivalence verdicts for {netlist_path}", log)
+    proven, unproven = (int(value) for value in found[0])
+    if proven == 0 or unproven:
+        raise StaError(f"{netlist_path}: {proven} bits proven and {unproven} unproven", log)
+    return proven
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Run as yosys -c map.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY and
 # JUDRO_NETLIST set, and with TMPDIR=/tmp because abc hangs on a long TMPDIR
-# when TERM is unset.
+# when TERM is unset. JUDRO_GATES and JUDRO_TECHMAP, when set, select the
+# gate path of judro/sta.py.
 
 yosys -import
 
@@ -28,14 +29,25 @@ read_verilog $design
 # ----------------------------------------------------------------------------
 
 synth -top $top -flatten
-abc -liberty $liberty -script $script
+
+# abc refuses a library of fewer than three function classes and drops the
+# inversions on one without an inverter, so such a library is mapped onto
+# Yosys gate types and then through a techmap written from its functions.
+if {[info exists ::env(JUDRO_GATES)]} {
+    abc -g $::env(JUDRO_GATES)
+    techmap -map [file normalize $::env(JUDRO_TECHMAP)]
+} else {
+    abc -liberty $liberty -script $script
+}
 opt_clean
 
 # ----------------------------------------------------------------------------
 # Checks and netlist
 # ----------------------------------------------------------------------------
 
+# Selections stay unbraced, since Tcl would hand a braced one to Yosys as a
+# single pattern that matches nothing.
 check -assert
-select -assert-none {t:$* t:$scopeinfo %d}
+select -assert-none t:\$* t:\$scopeinfo %d
 stat -liberty $liberty
 write_verilog -noattr $netlist

@@ -24,11 +24,15 @@ PATHS = config_module.load(ROOT).paths
 PORTS = (PATHS.input_transition_s, PATHS.output_load_f)
 
 # Listed misses, each with its row in signoff/pending; they must keep failing
-MISSES = {
-    "judro_sky130_fd_sc_hd__ss_n40C_1v60": "miss:test_sta:ss_n40C_1v60 in signoff/pending: the library holds "
-                                           "nand2_1 and nand4_1 only, and abc maps onto no library of "
-                                           "two cell classes",
-}
+MISSES = {}
+
+# Output bits that the equivalence check must prove
+OUTPUT_BITS = {"parity8": 1, "adder4": 5}
+
+# Cut from the written libraries by tests/cases/sta_cases.py
+SMALL = {"one kind": CASES / "sta_nand2.lib", "two kinds": CASES / "sta_mux2i_xnor2.lib"}
+UNBUILDABLE = {"inv_4": CASES / "sta_inv4.lib", "xnor2_1": CASES / "sta_xnor2.lib",
+               "inv_4 and xnor2_1": CASES / "sta_inv4_xnor2.lib"}
 
 
 def listed(libraries):
@@ -80,11 +84,29 @@ def test_only_library_cells(liberty, mapped):
 
 @pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
 def test_four_kinds_used(liberty, mapped):
+    # A library of four or more kinds must have at least four of them used
+    # over both designs. In a smaller one every design must use a kind that
+    # can make NAND with its inputs tied, because both designs need NAND and
+    # every kind but inv_4 and xnor2_1 can make it.
     require(liberty)
+    held = {kind for kind in KINDS for cell in library_cells(liberty) if cell.endswith(f"__{kind}")}
     used = set()
     for result in mapped(liberty).values():
         used |= {kind for kind in KINDS for cell in result.cells if cell.endswith(f"__{kind}")}
-    assert len(used) >= 4, f"{liberty.name}: only {sorted(used)} used over both designs"
+    if len(held) >= 4:
+        assert len(used) >= 4, f"{liberty.name}: only {sorted(used)} used over both designs"
+        return
+    makers = {cell.name for cell in sta.read_cells(liberty) if sta.serves(cell, "NAND")}
+    for top, result in mapped(liberty).items():
+        assert set(result.cells) & makers, f"{top}: no cell of {sorted(makers)} in {result.netlist}"
+
+
+@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
+def test_mapping_proven_equal(liberty, mapped):
+    require(liberty)
+    for top, result in mapped(liberty).items():
+        log = result.netlist.parent / f"{top}_equiv.log"
+        assert sta.verdict(log.read_text(), result.netlist) == OUTPUT_BITS[top]
 
 
 @pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
@@ -127,7 +149,7 @@ def test_garbled_library_fails_report(tmp_path):
 
 
 def test_garbled_library_fails_mapping(tmp_path):
-    with pytest.raises(sta.StaError, match="yosys"):
+    with pytest.raises(sta.StaError, match="cannot read"):
         sta.map_design(DESIGNS["parity8"], "parity8", CASES / "sta_garbled.lib", tmp_path)
     assert not (tmp_path / "parity8_mapped.v").exists()
 
@@ -147,10 +169,137 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     with pytest.raises(sta.StaError, match="not found on PATH"):
         sta.report_paths(CASES / "sta_chain.v", "sta_chain", CASES / "sta_inverter.lib", tmp_path, *PORTS)
     with pytest.raises(sta.StaError, match="not found on PATH"):
-        sta.map_design(DESIGNS["parity8"], "parity8", CASES / "sta_inverter.lib", tmp_path)
+        sta.map_design(DESIGNS["parity8"], "parity8", CASES / "sta_nand2.lib", tmp_path)
 
 
-def test_library_of_one_inverter_fails_mapping(tmp_path):
-    # abc maps onto no library without a gate of two inputs
-    with pytest.raises(sta.StaError, match="yosys"):
+# ----------------------------------------------------------------------------
+# Choice of mapping
+# ----------------------------------------------------------------------------
+
+def test_committed_libraries_choose_by_contents():
+    assert sta.plan(LIBERTY / "judro_sky130_fd_sc_hd__ss_n40C_1v60.lib", "adder4").method == "gates"
+    assert sta.plan(LIBERTY / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib", "adder4").method == "liberty"
+
+
+def test_three_classes_take_plain_abc(tmp_path):
+    # Just past abc's limit of two function classes
+    result = sta.map_design(DESIGNS["adder4"], "adder4", CASES / "sta_inv4_nand2_nand4.lib", tmp_path)
+    assert result.method == "liberty"
+
+
+def test_three_classes_without_inverter_take_gates(tmp_path):
+    # abc's own mapper drops the inversions when the library has no inverter
+    for top, path in DESIGNS.items():
+        result = sta.map_design(path, top, CASES / "sta_nand2_nand4_xnor2.lib", tmp_path)
+        assert result.method == "gates"
+
+
+def test_cheapest_cell_serves_either_order():
+    small = sta.Cell("small", ("A", "B"), "Y", 0b0111, 1.0)
+    large = sta.Cell("large", ("A", "B"), "Y", 0b0111, 2.0)
+    wide  = sta.Cell("wide", ("A", "B", "C", "D"), "Y", 0x7FFF, 0.5)
+    for cells in ([small, large, wide], [wide, large, small]):
+        chosen = sta.servings(cells)
+        assert chosen["NAND"].cell.name == "small"
+        assert chosen["NOT"] == sta.Serving(small, ("A", "A"))
+
+
+def test_function_read_from_liberty():
+    cells = {cell.name: cell for cell in sta.read_cells(CASES / "sta_mux2i_xnor2.lib")}
+    mux = cells["sky130_fd_sc_hd__mux2i_1"]
+    assert mux.inputs == ("A0", "A1", "S")
+    assert sta.serves(mux, "NMUX") == sta.Serving(mux, ("A", "B", "S"))
+    assert sta.serves(mux, "NAND") is not None
+    assert sta.serves(cells["sky130_fd_sc_hd__xnor2_1"], "NOT") is None
+
+
+# ----------------------------------------------------------------------------
+# Small libraries
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("liberty", SMALL.values(), ids=SMALL.keys())
+def test_small_library_mapped_proven_timed(liberty, tmp_path):
+    cells = library_cells(liberty)
+    for top, path in DESIGNS.items():
+        result = sta.map_design(path, top, liberty, tmp_path)
+        assert result.method == "gates"
+        assert set(result.cells) <= cells
+        assert sta.check_equivalence(path, top, result.netlist, liberty, tmp_path) == OUTPUT_BITS[top]
+
+        sdf = tmp_path / f"{top}.sdf"
+        report = sta.report_paths(result.netlist, top, liberty, tmp_path, *PORTS, sdf=sdf)
+        assert 0 < report.arrival < 10, f"{top}: arrival {report.arrival} ns"
+        assert sta.read_back_sdf(result.netlist, top, liberty, sdf, tmp_path) == \
+            sum(1 for line in sdf.read_text().splitlines() if "(IOPATH" in line)
+
+
+@pytest.mark.parametrize("liberty", UNBUILDABLE.values(), ids=UNBUILDABLE.keys())
+def test_unbuildable_library_refused(liberty, tmp_path):
+    # parity8 is affine, so inv_4 with xnor2_1 could build it, but the
+    # refusal is made for every design alike.
+    for top, path in DESIGNS.items():
+        with pytest.raises(sta.StaError, match=f"refused for {top}: .* cannot build"):
+            sta.map_design(path, top, liberty, tmp_path)
+        assert not (tmp_path / f"{top}_mapped.v").exists()
+
+
+def test_library_of_one_inverter_refused(tmp_path):
+    with pytest.raises(sta.StaError, match="cannot build"):
         sta.map_design(DESIGNS["adder4"], "adder4", CASES / "sta_inverter.lib", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Equivalence check
+# ----------------------------------------------------------------------------
+
+def test_hand_netlist_proven(tmp_path):
+    netlist = CASES / "sta_adder4_nand2.v"
+    assert sta.check_equivalence(DESIGNS["adder4"], "adder4", netlist, CASES / "sta_nand2.lib", tmp_path) == 5
+
+
+def test_planted_gate_caught(tmp_path):
+    netlist = CASES / "sta_adder4_planted.v"
+    with pytest.raises(sta.StaError, match="not proven equal"):
+        sta.check_equivalence(DESIGNS["adder4"], "adder4", netlist, CASES / "sta_nand2.lib", tmp_path)
+
+
+def test_wrong_function_caught(tmp_path):
+    netlist = CASES / "sta_adder4_nand2.v"
+    with pytest.raises(sta.StaError, match="not proven equal"):
+        sta.check_equivalence(DESIGNS["adder4"], "adder4", netlist, CASES / "sta_nand2_as_and2.lib", tmp_path)
+
+
+def test_missing_output_caught(tmp_path):
+    netlist = tmp_path / "adder4_without_co.v"
+    text = (CASES / "sta_adder4_nand2.v").read_text()
+    netlist.write_text(text.replace("s, co);", "s);").replace("output       co;", "wire co;"))
+    with pytest.raises(sta.StaError, match="co_gold"):
+        sta.check_equivalence(DESIGNS["adder4"], "adder4", netlist, CASES / "sta_nand2.lib", tmp_path)
+
+
+def test_verdict_read():
+    proven = "  Of those cells 5 are proven and 0 are unproven.\n"
+    assert sta.verdict(proven, "netlist.v") == 5
+    for text in ("", "  Of those cells 4 are proven and 1 are unproven.\n",
+                 "  Of those cells 0 are proven and 0 are unproven.\n", proven + proven):
+        with pytest.raises(sta.StaError):
+            sta.verdict(text, "netlist.v")
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_library_fails_mapping(tmp_path):
+    with pytest.raises(sta.StaError, match="not found"):
+        sta.map_design(DESIGNS["adder4"], "adder4", tmp_path / "nokit.lib", tmp_path)
+
+
+def test_missing_design_fails_mapping(tmp_path):
+    with pytest.raises(sta.StaError, match="not found"):
+        sta.map_design(tmp_path / "nokit.v", "adder4", CASES / "sta_nand2.lib", tmp_path)
+
+
+def test_missing_netlist_fails_check(tmp_path):
+    with pytest.raises(sta.StaError, match="not found"):
+        sta.check_equivalence(DESIGNS["adder4"], "adder4", tmp_path / "nokit.v", CASES / "sta_nand2.lib", tmp_path)
