@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import math
 import re
 import string
 from dataclasses import dataclass
@@ -14,7 +15,7 @@ from judro import waveform
 from judro.bench import DeckBench
 from judro.charge import gate_charge
 from judro.rings import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
-from judro.session import Session
+from judro.session import Session, SimulationError
 
 TEMPLATE = "decks/arc.spice"
 
@@ -29,6 +30,8 @@ START_S = 20e-12
 # (nand4_1 at tt_n40C_1v20, A&B&C&!D: 6.472 pW that way, 7.79 fW converged),
 # so the leakage op may take up to 10000; the restore line puts ngspice's
 # defaults back for every other run.
+TIMESTEP_TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
 LEAKAGE_OPTIONS = "abstol=1e-16 vntol=1e-9 reltol=1e-6 itl1=10000 itl2=10000"
 DEFAULT_ITERATIONS = "itl1=100 itl2=50"
 
@@ -415,6 +418,19 @@ def step_for(edge, setting):
 # Grid refinement
 # ----------------------------------------------------------------------------
 
+def ends_at_stop(message, stop):
+    """True when ngspice gave up with "Timestep too small" at the stop time
+    itself, within a millionth of it."""
+    found = TIMESTEP_TOO_SMALL.search(message)
+    if not found:
+        return False
+    try:
+        time = float(found.group(1))
+    except ValueError:
+        return False
+    return abs(time - stop) <= 1e-6 * stop
+
+
 def _cubic_mid(x, y, mid):
     """Lagrange cubic through four points, at mid."""
     total = 0.0
@@ -478,7 +494,7 @@ class ArcBench(DeckBench):
     # Transition runs
     # ------------------------------------------------------------------------
 
-    def _commands(self, point, pin, state, slew, load, settle, hint):
+    def _commands(self, point, pin, state, slew, load, settle, hint, whole_steps=False):
         rise, fall = self.thresholds.ramp(slew, "rise"), self.thresholds.ramp(slew, "fall")
         commands = [f"alter vpwr dc = {number(point.vdd)}", f"alter cload = {number(load)}"]
         for name, level in state:
@@ -489,7 +505,11 @@ class ArcBench(DeckBench):
                      f"{number(fall)} {number(settle)} 1 ]"]
         step = step_for(hint or min(rise, fall), self.setting)
         stop = START_S + rise + settle + fall + settle
-        commands += [option_command(self.config, point.temp), f"tran {number(step)} {number(stop)} 0 {number(step)}"]
+        stop_text = number(stop)
+        if whole_steps:
+            stop = math.ceil(stop / float(number(step)) - 1e-6) * float(number(step))
+            stop_text = f"{stop:.12g}"
+        commands += [option_command(self.config, point.temp), f"tran {number(step)} {stop_text} 0 {number(step)}"]
         return commands, (START_S, START_S + rise + settle, stop), step
 
     def edges(self, point, pin, state, slew, load, settle, hint=None):
@@ -508,14 +528,25 @@ class ArcBench(DeckBench):
 
         def compute():
             nonlocal settle, hint
-            refined = False
+            refined = whole_steps = False
             attempt = runs = 0
             while True:
                 commands, (rise_start, fall_start, stop), step = self._commands(point, pin, state, slew, load,
-                                                                                settle, hint)
-                self._run(commands, point)
+                                                                                settle, hint, whole_steps)
                 self.transients += 1
                 runs += 1
+
+                # A stop time a hair past a step leaves a last step far shorter
+                # than the others, and ngspice can end there with "Timestep too
+                # small" (mux2i_1 at ss_n40C_1v76); such a run goes once more
+                # with its stop on a whole number of steps.
+                try:
+                    self._run(commands, point)
+                except SimulationError as error:
+                    if whole_steps or not ends_at_stop(str(error), stop):
+                        raise
+                    whole_steps = True
+                    continue
                 vectors = self.session.vectors(["time", f"v({pin.lower()})", f"v({OUTPUT_PIN.lower()})",
                                                 "vpwr#branch", f"{source_name(pin)}#branch"])
                 found = {}

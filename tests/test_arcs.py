@@ -348,3 +348,72 @@ def test_run_faster_than_its_step_is_run_again_with_the_output_step(transition, 
     if runs == 2:
         assert session.steps[1] == pytest.approx(max(transition / 20, 2e-12), rel=1e-5)
     assert found["fall"]["transition"] == pytest.approx(transition, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Short last step
+# ----------------------------------------------------------------------------
+
+class ShortLastStepStub(ArcSessionStub):
+    """Fails the first transients with "Timestep too small" at the time that
+    failures gives for each, the stop time itself where it gives None."""
+
+    def __init__(self, transition, failures):
+        super().__init__(transition)
+        self.failures = list(failures)
+        self.stops = []
+
+    def analysis(self, commands):
+        from judro.session import SimulationError
+
+        tran = commands[-1].split()
+        self.stops.append(tran[2])
+        if self.failures:
+            time = self.failures.pop(0)
+            self.last = " ".join(commands)
+            raise SimulationError(f"ngspice: '{commands[-1]}' failed: doAnalyses: TRAN:  Timestep too small; "
+                                  f"time = {time or tran[2]}, timestep = 2.5e-24: trouble with node \"va#branch\"")
+        return super().analysis(commands)
+
+
+def short_step_bench(failures):
+    bench, _ = arc_bench(300e-12)
+    session = ShortLastStepStub(300e-12, failures)
+    bench.session_factory = lambda folder: session
+    bench.session = None
+    return bench, session
+
+
+def test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps():
+    from judro.rings import Point
+
+    bench, session = short_step_bench([None])
+    found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
+    first, second = (float(stop) for stop in session.stops)
+    step = session.steps[0]
+    assert len(session.stops) == 2 and found["transients"] == 2
+    assert second >= first and second - first < step
+    assert second / step == pytest.approx(round(second / step), abs=1e-6)
+    assert first / step != pytest.approx(round(first / step), abs=1e-6)
+
+
+@pytest.mark.parametrize("failures", [["1e-09"], [None, None]])
+def test_run_ended_before_its_stop_or_twice_fails(failures):
+    from judro.rings import Point
+    from judro.session import SimulationError
+
+    bench, session = short_step_bench(failures)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
+    assert len(session.stops) == len(failures)
+
+
+@pytest.mark.parametrize("message, stop, expected", [
+    ("Timestep too small; time = 6.65601e-09, timestep = 2.5e-24", 6.65601e-09, True),
+    ("Timestep too small; time = 6.65601e-09, timestep = 2.5e-24", 6.65602e-09 * (1 + 1e-6), False),
+    ("Timestep too small; time = 6.6e-09, timestep = 2.5e-24", 6.65601e-09, False),
+    ("Timestep too small; time = 6.65.6e-09, timestep = 2.5e-24", 6.65601e-09, False),
+    ("trouble with node vs#branch", 6.65601e-09, False),
+])
+def test_failure_at_the_stop_time_is_recognised(message, stop, expected):
+    assert arcs.ends_at_stop(message, stop) is expected
