@@ -456,17 +456,22 @@ def _write_schematic_libraries(config, corners, found, out, header, generator):
     comparison alone; nothing reads them as written libraries."""
     from judro import liberty
 
+    # A failed cell is left out of its corner's library, which the
+    # comparison then shows as missing, never filled from another run.
     for corner in corners:
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
         name = config.liberty.library_name(config.library, corner.name)
         path = out / f"{name}.lib"
         lost = [result["cell"] for result in found if result["corner"] == corner.name and "failed" in result]
-        if lost:
+        if not mine:
             path.unlink(missing_ok=True)
-            print(f"NOT WRITTEN {corner.name}: {', '.join(lost)} failed on the schematic netlists", file=sys.stderr)
+            print(f"NOT WRITTEN {corner.name}: every cell failed on the schematic netlists", file=sys.stderr)
             continue
+        words = "every cell" if not lost else "every cell but " + ", ".join(lost) + ", which failed"
         path.write_text(liberty.library_text(mine, corner, name, header, config.liberty,
-                                             generator + " on the kit's schematic netlists, every cell"))
+                                             f"{generator} on the kit's schematic netlists, {words}"))
+        for cell in lost:
+            print(f"LEFT OUT {cell} at {corner.name}: its run failed on the schematic netlists", file=sys.stderr)
         print(report.liberty_table(corner, mine, path, config.flag(corner.temp)))
 
 
@@ -565,14 +570,20 @@ def command_histograms(arguments):
     extracted_run = f"`signoff run {arguments.config} --only reference,arcs`"
     schematic_run = f"`signoff run {arguments.schematic_config} --only reference`"
 
+    # Corners in judro.toml's order, the kit's own, not the files' names
+    order = {name: place for place, name in enumerate(corner.name for corner in config.corners)}
+
+    def ordered(entries):
+        return sorted(entries, key=lambda entry: order.get(entry["corner"], len(order)))
+
     try:
-        items = histograms.read_arcs(folder / "report.json")
+        items = ordered(histograms.read_arcs(folder / "report.json"))
         version = histograms.signoff_version(folder / "report.json") or "of unknown version"
         finding = histograms.read_finding(arguments.report) if arguments.report else None
 
         # Extracted run alone
         if schematic is None:
-            rows = histograms.read_reference(folder / "models")
+            rows = ordered(histograms.read_reference(folder / "models"))
             run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote "
                         f"at commit {_commit(config.root)}")
             text = histograms.report_text(rows, items, run_line, finding=finding)
@@ -582,7 +593,8 @@ def command_histograms(arguments):
             if not schematic.is_dir():
                 raise histograms.HistogramError(f"schematic run: {schematic}: no such folder (make it with "
                                                 f"{schematic_run}, or pass --no-schematic)")
-            runs = histograms.read_runs(folder / "models", schematic / "models")
+            runs = {run: ordered(found) for run, found in
+                    histograms.read_runs(folder / "models", schematic / "models").items()}
             rows = runs["extracted"]
             names = dict.fromkeys(row["corner"] for run in runs.values() for row in run)
             settings = histograms.corner_settings(config, names)

@@ -153,6 +153,10 @@ def _value(where, name, value):
     return float(value)
 
 
+# Items off the grid: between grid points, and at a sharp bend of a table
+OFF_GRID = re.compile(r"between|bend\d+")
+
+
 def read_arcs(report_path):
     """Delay and slew items of the arcs check in signoff's report.json.
 
@@ -186,7 +190,7 @@ def read_arcs(report_path):
             raise HistogramError(f"{path}: item name {name!r} has no kind")
         if fields[2] not in KINDS:
             continue
-        if len(fields) not in (5, 6) or (len(fields) == 6 and fields[5] != "between"):
+        if len(fields) not in (5, 6) or (len(fields) == 6 and not OFF_GRID.fullmatch(fields[5])):
             raise HistogramError(f"{path}: item name {name!r} is not CELL/CORNER/KIND/ARC/EDGE")
 
         where = f"{path}: {name}"
@@ -776,7 +780,8 @@ def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settin
         "## 4. Arcs against ngspice",
         "",
         "The table counts the delay and slew items of signoff's arcs check for every cell and "
-        "corner, including the items between grid points (names ending in /between). Where an "
+        "corner, including the items between grid points and at sharp bends of a table (names "
+        "ending in /between or /bendN). Where an "
         "item's ngspice values differ, they span the side states that its arc allows, and their "
         "range follows in parentheses. The error of an item is table_ps over the nearer end of "
         "that range, less 1, in percent, and zero inside it. The item of largest absolute error "

@@ -132,7 +132,7 @@ def _holds(when, levels):
 
 def worst_arcs(report_path):
     """The worst delay and slew item of each corner, at grid points and
-    between them, from signoff's arcs check."""
+    off them (between points and at bends), from signoff's arcs check."""
     try:
         items = histograms.read_arcs(report_path)
     except histograms.HistogramError as error:
@@ -237,10 +237,11 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_
 
     lines += ["## 2. Libraries", "",
               "Each corner's library holds the cells listed. The worst arc error is signoff's over every "
-              "delay and slew item against ngspice, at grid points and between them, and the kit median is "
+              "delay and slew item against ngspice, at grid points and off them (between points and at sharp "
+              "bends), and the kit median is "
               "signoff's reference figure where the kit ships the corner.", "",
               "| corner | cells written | timing groups | left out | worst at a grid point | "
-              "worst between points | kit median |",
+              "worst off the grid | kit median |",
               "|---|---|---:|---|---:|---:|---:|"]
     for name in setting.corners:
         label = report.corner_label(config.corner(name), config.flag)

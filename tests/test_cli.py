@@ -323,3 +323,31 @@ def test_committed_signoff_corner_files_are_fresh(config):
     from judro import corners
 
     assert corners.stale_files(config) == []
+
+
+def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsys):
+    from judro import liberty, runner
+
+    written = {}
+
+    def fake_tasks(tasks, jobs=None, on_point=None):
+        return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: Timestep too small"}
+                if task[1][1] == XNOR2 else {"cell": task[1][1], "corner": task[1][2], "transients": 1}
+                for task in tasks]
+
+    def fake_text(cells, corner, name, header, setting, generator, flag=""):
+        written[corner.name] = ([found["cell"] for found in cells], generator)
+        return "library () {}\n"
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    monkeypatch.setattr(liberty, "library_text", fake_text)
+    monkeypatch.setattr(report, "liberty_table", lambda *arguments: "")
+    arguments = ["--root", str(ROOT), "liberty", "--netlists", "schematic", "--corner", "ss_n40C_1v76",
+                 "--cell", INV_4, "--cell", XNOR2, "--out", str(tmp_path)]
+    assert cli.main(arguments) == 1
+    cells, generator = written["ss_n40C_1v76"]
+    assert cells == [INV_4]
+    assert generator.endswith(f"every cell but {XNOR2}, which failed")
+    assert (tmp_path / "judro_sky130_fd_sc_hd__ss_n40C_1v76.lib").is_file()
+    error = capsys.readouterr().err
+    assert f"LEFT OUT {XNOR2} at ss_n40C_1v76" in error and f"FAILED {XNOR2}" in error

@@ -370,7 +370,8 @@ def test_garbled_median_table_fails(text, message):
 def test_committed_left_out_agrees_with_the_committed_report():
     config = config_module.load(ROOT)
     found = histograms.read_cell_medians((ROOT / "reports" / "kit_error.md").read_text())
-    assert {corner for _, corner in found} == {"tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"}
+    assert {corner for _, corner in found} == {name for name in config.liberty.corners if config.corner(name).shipped}
+    assert len(found) == 16 * len(config.cells)
     assert histograms.left_out_problems(config, found) == []
 
 
@@ -688,3 +689,19 @@ def test_report_holding_the_section_twice_fails(command):
 ])
 def test_kept_finding(text, kept):
     assert histograms.kept_finding(text) == kept
+
+
+@pytest.mark.parametrize("suffix, accepted", [("between", True), ("bend1", True), ("bend12", True),
+                                              ("bend", False), ("bendx", False), ("corner", False)])
+def test_arcs_item_off_the_grid(tmp_path, suffix, accepted):
+    report = json.loads(REPORT.read_text())
+    delay = next(item for item in report["checks"]["arcs"]["items"] if item["name"].endswith("/delay/A-Y/fall"))
+    delay["name"] += f"/{suffix}"
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    if accepted:
+        found = next(item for item in histograms.read_arcs(path) if item["name"] == delay["name"])
+        assert found["between"] and found["edge"] == "fall"
+    else:
+        with pytest.raises(HistogramError, match="is not CELL/CORNER/KIND/ARC/EDGE"):
+            histograms.read_arcs(path)
