@@ -24,7 +24,10 @@ PATHS = config_module.load(ROOT).paths
 PORTS = (PATHS.input_transition_s, PATHS.output_load_f)
 
 # Listed misses, each with its row in signoff/pending; they must keep failing
-MISSES = {}
+INVERTER_ONLY = ("ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76")
+MISSES = {f"judro_sky130_fd_sc_hd__{corner}": f"miss:test_sta:{corner} in signoff/pending: the library holds "
+                                             "inv_4 alone, which builds neither design, so the mapping is refused"
+          for corner in INVERTER_ONLY}
 
 # Output bits that the equivalence check must prove
 OUTPUT_BITS = {"parity8": 1, "adder4": 5}
@@ -130,6 +133,15 @@ def test_sdf_written_and_read_back(liberty, mapped, tmp_path):
         assert "(IOPATH" in sdf.read_text()
         assert sta.read_back_sdf(result.netlist, top, liberty, sdf, tmp_path) == \
             sum(1 for line in sdf.read_text().splitlines() if "(IOPATH" in line)
+
+
+@pytest.mark.parametrize("corner", INVERTER_ONLY)
+def test_inverter_only_library_refused(corner, tmp_path):
+    liberty = LIBERTY / f"judro_sky130_fd_sc_hd__{corner}.lib"
+    assert library_cells(liberty) == {"sky130_fd_sc_hd__inv_4"}
+    for top, path in DESIGNS.items():
+        with pytest.raises(sta.StaError, match=f"refused for {top}: cells sky130_fd_sc_hd__inv_4 cannot build"):
+            sta.map_design(path, top, liberty, tmp_path / top)
 
 
 # ----------------------------------------------------------------------------
