@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4, S5), the findings made while building (B1 to B13) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B14) and
 the faults found in the design of baselines and drift (D1 to D5). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -206,6 +206,25 @@ signoff/pending.
        pulled toward the kit. A cell whose median misses is left out of that corner's library.
      - reports/kit_error.md, and the ``*:liberty:CELL/CORNER/present`` rows of signoff/pending
        (``liberty_all:`` for a corner outside the CI sample).
+   * - S6
+     - medium
+     - At the kit's sixteen shipped corners the tables pass the kit median at tt and at
+       ss_n40C_1v76 alone. At ss they are fast, mostly on the falling edge (pooled median
+       -10.6% to -22.5%, against -1.2% to -7.0% rising), and at ff slow, mostly on the rising edge
+       (+14.9% to +20.3%, falling +10.6% to +17.1%). The same arcs on the kit's schematic netlists
+       move every corner by 7 to 17 points toward faster and miss the ss tables by more (falling
+       -18.6% to -33.1%) and the ff rising edge by +5.9% to +11.0%, while at tt the extracted
+       netlists lie within 3.7% and the schematic ones 4% to 8% fast. Run: ``judro liberty`` and
+       ``judro liberty --netlists schematic`` at 8f4d2fd, ``signoff run signoff/kit_error.toml
+       --only reference,arcs`` and ``signoff run signoff/kit_error_schematic.toml --only
+       reference`` (reports/kit_error.md, sections 5 and 6).
+     - None in Judro. The distance follows the model section and the device type (nfet at ss,
+       pfet at ff), with the supply and the temperature, and not the extraction or the deck, so it
+       lies between libs.tech/combined's ss and ff sections and the models of the kit's tables.
+       The tables are not pulled toward the kit. Each cell whose median passes 10% is left out of
+       its corner's library, five corners write no library, and six hold inv_4 alone.
+     - reports/kit_error.md, the left-out rows of signoff/pending with their medians, and
+       test_histograms.py's per-edge cases.
 
 3. Findings while building
 ==========================
@@ -302,10 +321,13 @@ signoff/pending.
      - Yosys's abc aborted on the first refined libraries (an assertion in Scl_LibertyScanTable),
        because their tables had 12 index points and the one template 8, and it maps onto no library
        of two cell classes, which the ss library is.
-     - One delay and one energy template per grid size. The ss library stays as written, and its
-       mapping is a listed miss.
-     - test_sta.py on every committed library, with ss_n40C_1v60 listed as a miss
-       (``miss:test_sta:ss_n40C_1v60``), and test_written_library_reads_back.
+     - One delay and one energy template per grid size. A library that abc cannot take (fewer
+       than three classes, or no inverter) is mapped with ``abc -g`` onto the gate types that its
+       cells make, then by a techmap onto its cells, and every mapping is proven equal to its
+       design (method 6.6).
+     - test_sta.py on every committed library, ss_n40C_1v60 included, the small-library cases
+       of one and two cell kinds, the refused libraries and the planted mismatch, and
+       test_written_library_reads_back.
    * - B8
      - high
      - OpenSTA's graph-based analysis gives every pin the slowest slew of all arcs into it. On the
@@ -399,6 +421,20 @@ signoff/pending.
        matrix at one tenth and one twentieth. The ring benches keep one fifth. The limit was not
        widened.
      - reports/repeatability.md and baselines/limits.toml of the study at the new step.
+   * - B14
+     - medium
+     - The first arc runs at the twelve new shipped corners lost mux2i_1 (extracted) and xnor2_1
+       (schematic) at ss_n40C_1v76. ngspice ended one transient of each with "Timestep too small"
+       at its own stop time (mux2i_1: ``tran 2e-12 6.65601e-09``, S falling), because a stop time
+       a hair past a whole number of 2 ps steps leaves a last step of about 1e-17 s. The same
+       deck ran to 6.656 ns and 6.658 ns. The corner's library was not written. Run: ``judro
+       liberty`` at every corner on a copy of 701c81d (not committed), and ngspice in batch on the
+       failing deck.
+     - A run that ngspice ends at its stop time with "Timestep too small" is run once more with
+       the stop time rounded up to a whole number of steps. Every other failure still fails the
+       cell, and so does a second one.
+     - test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps,
+       test_run_ended_before_its_stop_or_twice_fails, test_failure_at_the_stop_time_is_recognised.
 
 4. Findings on baselines and drift
 ==================================

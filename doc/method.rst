@@ -251,6 +251,8 @@ settle time, at most five times.
 The time step is 1/20 of the output transition measured at the next smaller load, held between
 2 ps and 10 ps, and 1/20 of the ramp at the smallest load. A run whose output transition asks for
 a finer step than the one it ran with is run once more with the step taken from that transition.
+A run that ngspice ends at its own stop time with "Timestep too small" is run once more with the
+stop time on a whole number of steps (design review B14).
 The ramp alone set 7.1 ps at the 85.6 ps slew and 0.5 fF, where inv_4's output falls in 16.3 ps
 at tt, and the fall transition read 17.65 ps there against 16.53 ps at half the step (design
 review B11). A probe on nand2_1 at tt against a
@@ -294,126 +296,148 @@ A cell whose median absolute error against the kit's tables passes 10% at a corn
 that corner's library, and a corner at which every cell misses gets no library. Each is listed in
 judro.toml ``[liberty.left_out]`` and in signoff/pending with its measured median. The medians
 come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which judges libraries of
-every cell (build/liberty/full/), and reports/kit_error.md holds them. The table gives the
-medians of the libraries that ``judro liberty`` wrote at 2a6bf40 (the run of
-reports/kit_error.md).
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - tt_025C_1v80
-     - tt_100C_1v80
-     - ss_n40C_1v60
-     - ff_n40C_1v95
-   * - inv_4
-     - 2.93%
-     - 2.71%
-     - 11.67% (left out)
-     - 10.55% (left out)
-   * - nand2_1
-     - 8.55%
-     - 8.23%
-     - 8.13%
-     - 21.15% (left out)
-   * - nand4_1
-     - 12.29% (left out)
-     - 11.13% (left out)
-     - 9.27%
-     - 27.25% (left out)
-   * - o21ai_2
-     - 2.46%
-     - 1.99%
-     - 11.78% (left out)
-     - 14.19% (left out)
-   * - mux2i_1
-     - 4.87%
-     - 4.73%
-     - 12.28% (left out)
-     - 16.62% (left out)
-   * - xnor2_1
-     - 1.90%
-     - 1.76%
-     - 10.79% (left out)
-     - 12.67% (left out)
-
-In the kit-error run on the libraries of b8f4951 the tables sat 5% to 23% faster than the kit's at
-ss_n40C_1v60 and 10% to 35% slower at ff_n40C_1v95, while signoff's own runs agreed with them
-within 5% or 2 ps. Case S5 of the design review
-traces nand2_1's rising edge at tt to a finger resistance in the kit's tables that changes with
-the cell. The cause at ss and ff was not probed.
-
-6.5 Corners
------------
-
-Libraries are written at the eight corners of the table. The first four are corners that the kit
-ships, so their tables can be held to the kit's. The other four are points that the kit does not
-ship, where every cell is written because no kit median exists to leave one out.
-
-CI writes the libraries of a fixed sample of corners (``judro liberty --sample``, the ``[liberty]``
-``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds
-tt_025C_1v80 and ss_n40C_1v60, two shipped corners whose libraries are compared with the kit's
-tables.
-``make signoff-all`` writes every corner and judges it with signoff/liberty_all.toml, which runs
-CI's library checks on every library and the timed paths at every corner of ``[paths]``.
+every cell (build/liberty/full/) at every shipped corner, and reports/kit_error.md holds them with
+each cell's median, and the compass of reports/liberty.md gives every corner by cell. The table
+gives signoff's median over every cell of a corner and the cells written, from the libraries that
+``judro liberty`` wrote at 8f4d2fd (the run of reports/kit_error.md). Of the 96 cell and corner
+pairs at shipped corners 23 are written, and every cell is written at the four unshipped points.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - section
-     - supply
-     - temperature
-     - kit ships it
-     - in the CI sample
+     - kit median
+     - written
+     - left out
    * - tt_025C_1v80
-     - tt
-     - 1.80 V
-     - 25 C
-     - yes
-     - yes
+     - 4.11%
+     - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
+     - nand4_1
    * - tt_100C_1v80
-     - tt
-     - 1.80 V
-     - 100 C
-     - yes
-     - no
+     - 3.46%
+     - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
+     - nand4_1
+   * - ss_n40C_1v28
+     - 14.66%
+     - inv_4, o21ai_2
+     - nand2_1, nand4_1, mux2i_1, xnor2_1
+   * - ss_n40C_1v35
+     - 12.38%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
+   * - ss_n40C_1v40
+     - 12.31%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
+   * - ss_n40C_1v44
+     - 12.58%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ss_n40C_1v60
-     - ss
-     - 1.60 V
-     - -40 C
-     - yes
-     - yes
+     - 10.94%
+     - nand2_1, nand4_1
+     - inv_4, o21ai_2, mux2i_1, xnor2_1
+   * - ss_n40C_1v76
+     - 8.40%
+     - nand2_1, nand4_1, xnor2_1
+     - inv_4, o21ai_2, mux2i_1
+   * - ss_100C_1v40
+     - 12.26%
+     - none
+     - every cell
+   * - ss_100C_1v60
+     - 11.78%
+     - none
+     - every cell
+   * - ff_n40C_1v56
+     - 15.43%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
+   * - ff_n40C_1v65
+     - 15.62%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
+   * - ff_n40C_1v76
+     - 15.98%
+     - inv_4
+     - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ff_n40C_1v95
-     - ff
-     - 1.95 V
-     - -40 C
+     - 16.72%
+     - none
+     - every cell
+   * - ff_100C_1v65
+     - 19.22%
+     - none
+     - every cell
+   * - ff_100C_1v95
+     - 17.67%
+     - none
+     - every cell
+
+The tables sit 10% to 22% faster than the kit's on the falling edge at ss and 15% to 20% slower on
+the rising edge at ff, while signoff's own runs agree with them within 5% or 2 ps. The same arcs
+on the kit's schematic netlists end further from the kit at ss, so the distance lies between the
+model sections and the kit's tables, not in the extraction (design review S6, reports/kit_error.md
+section 6). Case S5 traces nand2_1's rising edge at tt to a finger resistance that changes with
+the cell.
+
+6.5 Corners
+-----------
+
+Libraries are written at every corner for which the kit ships a sky130_fd_sc_hd library, so that
+their tables can be held to the kit's, and at four points that the kit does not ship. The shipped
+corners are read from the kit's file list (sky130_fd_sc_hd__CORNER.lib, without the second
+``_ccsnoise`` views), and each corner's supply and temperature from its library's
+``operating_conditions``, ``nom_voltage`` and ``nom_temperature``, which must agree with the name
+to 1e-6 of a volt or a degree. The model section is the name's first field. A garbled name, a header
+without those attributes and a library named for another kit stop every command. ``judro
+corners`` prints the table below from the same reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - temperature
+     - supplies
+     - kit ships it
+   * - tt
+     - 25 C, 100 C
+     - 1.80 V
      - yes
-     - no, no library is written
-   * - tt_085C_1v80
-     - tt
-     - 1.80 V
-     - 85 C
-     - no
-     - no
-   * - tt_025C_1v50
-     - tt
-     - 1.50 V
-     - 25 C
-     - no
-     - no
-   * - tt_n40C_1v20
-     - tt
-     - 1.20 V
+   * - ss
      - -40 C
+     - 1.28, 1.35, 1.40, 1.44, 1.60, 1.76 V
+     - yes
+   * - ss
+     - 100 C
+     - 1.40, 1.60 V
+     - yes
+   * - ff
+     - -40 C
+     - 1.56, 1.65, 1.76, 1.95 V
+     - yes
+   * - ff
+     - 100 C
+     - 1.65, 1.95 V
+     - yes
+   * - tt
+     - 85 C, 25 C, -40 C, 150 C
+     - 1.80, 1.50, 1.20, 1.80 V (tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20, tt_150C_1v80)
      - no
-     - no
-   * - tt_150C_1v80
-     - tt
-     - 1.80 V
-     - 150 C
-     - no
-     - no
+
+Only the four unshipped points are typed in judro.toml (``[liberty] unshipped``), where every cell
+is written because no kit median exists to leave one out. The ring benches run at tt_025C_1v80,
+ss_n40C_1v60 and ff_n40C_1v95. The sign-off files that name every corner
+(signoff/kit_error.toml, signoff/kit_error_schematic.toml and signoff/liberty_all_corners.toml,
+which signoff/liberty_all.toml includes) are generated by ``judro corners --write``, and ``make
+test`` fails when a committed one differs from a fresh one.
+
+CI writes the libraries of a fixed sample of corners (``judro liberty --sample``, the ``[liberty]``
+``sample`` of judro.toml), so that it ends within 60 minutes on two cores. The sample holds
+tt_025C_1v80 and ss_n40C_1v60, two shipped corners whose libraries are compared with the kit's
+tables, at the two ends of the corners that write a library. ``make liberty-all`` writes every
+corner, and ``make signoff-all`` judges every written library with signoff/liberty_all.toml, which
+runs CI's library checks on every library and the timed paths at every corner of ``[paths]``.
 
 150 C lies outside the models' range of -40 C to 125 C. Its library carries a ``comment`` that says
 so, and every line of ``judro liberty``, ``judro libcheck`` and ``judro paths`` and every report row
@@ -425,7 +449,23 @@ that names the corner is marked "extrapolated, outside the models' -40 C to 125 
 sta/map.tcl maps designs/parity8.v and designs/adder4.v onto one library with ``abc -liberty``
 and the script ``+strash;dc2;dch,-f;map;topo``, because abc's default script crashes on a library
 without a buffer. abc maps by the library's delays, so the mapped netlist can differ between
-corners. sta/paths.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock and the
+corners.
+
+abc refuses a library of fewer than three function classes ("Library with only 2 cell classes
+cannot be used") and drops the inversions of a library without an inverter, and every corner that
+leaves cells out can hold such a library. These libraries are mapped with ``abc -g`` onto the
+Yosys gate types that their cells can make, then by a techmap, written from the cells' functions,
+onto those cells. The gate types come from each cell's Liberty function with inputs tied
+together, so a nand2_1 with both inputs on one net serves as the inverter, and of two cells that
+make one gate type the one with fewer tied inputs, then the smaller area, is taken. A library whose
+cells cannot build every function (one of Post's five classes is missing, as with inv_4 or
+xnor2_1 alone) is refused before Yosys runs. Every mapped netlist, on either path, is proven equal
+to its design by sta/equiv.tcl (``equiv_make``, ``equiv_simple``, ``equiv_induct`` and
+``equiv_status -assert``) with the cells read with their Liberty functions, and an unproven output
+bit fails the mapping. On ss_n40C_1v60 (nand2_1 and nand4_1) both designs map onto nand2_1 alone,
+47 and 48 cells, and are proven equal (test_sta.py on the committed library).
+
+sta/paths.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock and the
 port constraints of judro.toml ``[paths]`` (40 ps input transition, 5 fF on every output), prints
 the longest path and writes SDF with ``write_sdf -digits 6``. sta/sdf.tcl reads that SDF back onto
 the netlist in a fresh OpenSTA, and every cell arc must be annotated. A warning or error line from
@@ -441,8 +481,11 @@ bilinearly, and each of the rise and fall delays must agree within 1%.
 ---------------
 
 ``judro paths`` plays back OpenSTA's longest path of each design at the six corners of
-``[paths]`` in ngspice. ss_n40C_1v60 is not among them, because abc maps onto no library of two
-cell kinds, and ff_n40C_1v95 has no library. Both stand in signoff/pending.
+``[paths]`` in ngspice. ss_n40C_1v60 is not among them. Its designs map and OpenSTA times them,
+but the mapping onto nand2_1 alone makes every inverter a nand2_1 with both inputs on one net and
+every exclusive-or four nand2_1 that fan out and meet again, and the vector search of step 2
+refuses such paths ("side input moves with the start"). ff_n40C_1v95 has no library. Both stand
+in signoff/pending.
 
 The steps for one design and corner are:
 

@@ -44,19 +44,25 @@ tensor-product cubic on every second grid point, and holds the ring and the fit 
 chain at the points the fit did not use. It also gives each cell's temperature-inversion supply,
 where the slope of delay against temperature changes sign.
 
-`judro liberty` writes NLDM Liberty of the six cells at the four shipped corners tt_025C_1v80,
-tt_100C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and at four points that the kit does not ship,
-tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and tt_150C_1v80, from single-stage runs of each cell, one
-session per cell and corner. 150 C lies outside the models' range, so its library carries a
+`judro liberty` writes NLDM Liberty of the six cells at the sixteen corners for which the kit ships
+a sky130_fd_sc_hd library (tt at 25 C and 100 C, ss and ff at -40 C and 100 C over their supplies)
+and at four points that the kit does not ship, tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and
+tt_150C_1v80, from single-stage runs of each cell, one session per cell and corner. The shipped
+corners are read from the kit's file list, and each one's supply and temperature from its
+library's operating conditions; only the four other points are typed in judro.toml. 150 C lies outside the models' range, so its library carries a
 comment that says so, and every line that names it is marked as an extrapolation. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
 arc's tables take the slowest side state at every point, a non-unate input gets one timing group
 per sense with its `when`, and each cell's load axis ends at its own max_capacitance, the load at
 which the output transition reaches 1.5 ns at the slowest input slew. The header's units,
 thresholds and driver model are read from the kit's tt_025C_1v80 library, and nothing else. A
 cell whose median error against the kit's tables passes 10% is left out of that corner's library
-and listed in signoff/pending with its median. Yosys maps an 8-bit parity tree and a 4-bit ripple
-adder (designs/) onto each library, and OpenSTA times them and writes SDF, which a fresh OpenSTA
-reads back. `judro paths` plays OpenSTA's longest path of each design back in ngspice on the
+and listed in signoff/pending with its median. `judro liberty --netlists schematic` runs the same
+arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
+whether the distance from the kit's tables follows the extraction. Yosys maps an 8-bit parity
+tree and a 4-bit ripple adder (designs/) onto each library, with `abc -g` and a techmap onto the
+cells where a library holds too few cell kinds for abc's library mapper, and every mapped netlist
+is proven equal to its design. OpenSTA times them and writes SDF, which a fresh OpenSTA reads
+back. `judro paths` plays OpenSTA's longest path of each design back in ngspice on the
 extracted cells at six corners, with the other inputs at a vector that sensitises the path, and
 OpenSTA's arrival for that path must agree with ngspice within 10%.
 
@@ -97,12 +103,15 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: `judro liberty`, the libraries of the eight corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of both designs at the sample's corners and the four planted faults |
+| `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of both designs at the sample's corners and the four planted faults |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
-signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell, with PNG
-histograms in build/reports/), `make libcheck` (the second runs at every written corner),
+signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
+signoff/kit_error_schematic.toml --only reference` on those of the kit's schematic netlists, with
+PNG histograms in build/reports/), `make schematic` (the schematic netlists' libraries), `make
+corners` (every corner, and a check that the generated sign-off corner files are fresh; `judro
+corners --write` writes them), `make libcheck` (the second runs at every written corner),
 `make rings` (writes reports/rings.md at every corner), `make paths` (the timed paths in
 build/paths/ at every corner of [paths]), `make signoff-all` (every corner's library, judged by
 `signoff run signoff/liberty_all.toml`), `make libreport` (reports/liberty.md from that run and
