@@ -4,64 +4,104 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/judro.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit ebc1159, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit ebc1159, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 8f4d2fd with uncommitted changes, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 8f4d2fd with uncommitted changes, 18 ring points
+- reports/kit_error.md for the medians of the compass
 
-## 1. Libraries
+## 1. Compass
+
+The table gives every corner by cell. An entry is written when the cell stands in that corner's library and left out when its median error against the kit's tables passes 10%. The median is that of reports/kit_error.md, and a corner that the kit does not ship has none. A corner with every cell left out writes no library.
+
+| corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | written, 2.93% | written, 8.55% | left out, 12.29% | written, 2.46% | written, 4.87% | written, 1.90% |
+| tt_100C_1v80 | written, 2.71% | written, 8.23% | left out, 11.13% | written, 1.99% | written, 4.73% | written, 1.76% |
+| ss_n40C_1v28 | written, 4.86% | left out, 26.34% | left out, 16.37% | written, 8.33% | left out, 16.59% | left out, 13.80% |
+| ss_n40C_1v35 | written, 4.71% | left out, 19.15% | left out, 12.38% | left out, 10.51% | left out, 12.09% | left out, 12.61% |
+| ss_n40C_1v40 | written, 6.76% | left out, 15.40% | left out, 11.66% | left out, 11.30% | left out, 12.39% | left out, 12.67% |
+| ss_n40C_1v44 | written, 8.56% | left out, 13.60% | left out, 11.36% | left out, 11.58% | left out, 12.74% | left out, 15.57% |
+| ss_n40C_1v60 | left out, 11.67% | written, 8.13% | written, 9.27% | left out, 11.78% | left out, 12.28% | left out, 10.79% |
+| ss_n40C_1v76 | left out, 11.16% | written, 6.09% | written, 6.59% | left out, 10.76% | left out, 10.19% | written, 7.81% |
+| ss_100C_1v40 | left out, 10.77% | left out, 13.07% | left out, 12.07% | left out, 12.57% | left out, 12.38% | left out, 12.47% |
+| ss_100C_1v60 | left out, 12.09% | left out, 10.47% | left out, 11.30% | left out, 12.26% | left out, 11.75% | left out, 10.57% |
+| ff_n40C_1v56 | written, 9.19% | left out, 22.35% | left out, 26.96% | left out, 12.97% | left out, 16.72% | left out, 12.81% |
+| ff_n40C_1v65 | written, 9.60% | left out, 20.97% | left out, 26.11% | left out, 12.79% | left out, 16.81% | left out, 12.46% |
+| ff_n40C_1v76 | written, 9.35% | left out, 20.92% | left out, 26.66% | left out, 12.94% | left out, 16.50% | left out, 12.58% |
+| ff_n40C_1v95 | left out, 10.55% | left out, 21.15% | left out, 27.25% | left out, 14.19% | left out, 16.62% | left out, 12.67% |
+| ff_100C_1v65 | left out, 13.07% | left out, 25.09% | left out, 33.90% | left out, 16.59% | left out, 18.20% | left out, 16.33% |
+| ff_100C_1v95 | left out, 11.70% | left out, 23.07% | left out, 32.25% | left out, 15.97% | left out, 16.78% | left out, 14.80% |
+| tt_085C_1v80 | written | written | written | written | written | written |
+| tt_025C_1v50 | written | written | written | written | written | written |
+| tt_n40C_1v20 | written | written | written | written | written | written |
+| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | written | written | written | written | written | written |
+
+## 2. Libraries
 
 Each corner's library holds the cells listed. The worst arc error is signoff's over every delay and slew item against ngspice, at grid points and between them, and the kit median is signoff's reference figure where the kit ships the corner.
 
 | corner | cells written | timing groups | left out | worst at a grid point | worst between points | kit median |
 |---|---|---:|---|---:|---:|---:|
-| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.34% over 1728 entries) | +6.76% (mux2i_1) | +3.02% (o21ai_2) | 3.29% |
-| tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.18% over 1296 entries) | -3.61% (xnor2_1) | +3.55% (xnor2_1) | 3.07% |
-| ss_n40C_1v60 | nand2_1, nand4_1 | 6 | inv_4 (kit median 11.67% over 528 entries), o21ai_2 (kit median 11.79% over 1440 entries), mux2i_1 (kit median 12.27% over 1408 entries), xnor2_1 (kit median 10.77% over 1280 entries) | +2.44% (nand2_1) | +1.25% (nand4_1) | 9.13% |
-| ff_n40C_1v95 | none | 0 | every cell's kit median passes 10%, from 10.55% (inv_4) to 27.44% (nand4_1) | none | none | not shipped |
-| tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +6.09% (mux2i_1) | -4.12% (mux2i_1) | not shipped |
+| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.29% over 1728 entries) | +1.81% (mux2i_1) | -2.79% (inv_4) | 3.34% |
+| tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.13% over 1296 entries) | -3.61% (xnor2_1) | -3.10% (mux2i_1) | 2.93% |
+| ss_n40C_1v28 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 26.34% over 640 entries), nand4_1 (kit median 16.37% over 1280 entries), mux2i_1 (kit median 16.59% over 1408 entries), xnor2_1 (kit median 13.80% over 1152 entries) | -4.52% (o21ai_2) | -2.59% (o21ai_2) | 8.08% |
+| ss_n40C_1v35 | inv_4 | 1 | nand2_1 (kit median 19.15% over 704 entries), nand4_1 (kit median 12.38% over 1152 entries), o21ai_2 (kit median 10.51% over 1152 entries), mux2i_1 (kit median 12.09% over 1408 entries), xnor2_1 (kit median 12.61% over 1152 entries) | -0.26% (inv_4) | -0.59% (inv_4) | 4.71% |
+| ss_n40C_1v40 | inv_4 | 1 | nand2_1 (kit median 15.40% over 792 entries), nand4_1 (kit median 11.66% over 1408 entries), o21ai_2 (kit median 11.30% over 1152 entries), mux2i_1 (kit median 12.39% over 1408 entries), xnor2_1 (kit median 12.67% over 1152 entries) | -0.57% (inv_4) | -1.99% (inv_4) | 6.76% |
+| ss_n40C_1v44 | inv_4 | 1 | nand2_1 (kit median 13.60% over 792 entries), nand4_1 (kit median 11.36% over 1280 entries), o21ai_2 (kit median 11.58% over 1152 entries), mux2i_1 (kit median 12.74% over 1408 entries), xnor2_1 (kit median 15.57% over 1152 entries) | -0.54% (inv_4) | -1.49% (inv_4) | 8.56% |
+| ss_n40C_1v60 | nand2_1, nand4_1 | 6 | inv_4 (kit median 11.67% over 528 entries), o21ai_2 (kit median 11.78% over 1440 entries), mux2i_1 (kit median 12.28% over 1408 entries), xnor2_1 (kit median 10.79% over 1280 entries) | -0.47% (nand2_1) | +1.25% (nand4_1) | 9.12% |
+| ss_n40C_1v76 | nand2_1, nand4_1, xnor2_1 | 10 | inv_4 (kit median 11.16% over 484 entries), o21ai_2 (kit median 10.76% over 1440 entries), mux2i_1 (kit median 10.19% over 1232 entries) | -1.28% (xnor2_1) | -1.60% (xnor2_1) | 6.96% |
+| ss_100C_1v40 | none | 0 | every cell's kit median passes 10%, from 10.77% (inv_4) to 13.07% (nand2_1) | none | none | not shipped |
+| ss_100C_1v60 | none | 0 | every cell's kit median passes 10%, from 10.47% (nand2_1) to 12.26% (o21ai_2) | none | none | not shipped |
+| ff_n40C_1v56 | inv_4 | 1 | nand2_1 (kit median 22.35% over 864 entries), nand4_1 (kit median 26.96% over 1728 entries), o21ai_2 (kit median 12.97% over 1440 entries), mux2i_1 (kit median 16.72% over 1584 entries), xnor2_1 (kit median 12.81% over 1408 entries) | -0.74% (inv_4) | -1.65% (inv_4) | 9.19% |
+| ff_n40C_1v65 | inv_4 | 1 | nand2_1 (kit median 20.97% over 1152 entries), nand4_1 (kit median 26.11% over 1728 entries), o21ai_2 (kit median 12.79% over 1728 entries), mux2i_1 (kit median 16.81% over 1584 entries), xnor2_1 (kit median 12.46% over 1280 entries) | -0.41% (inv_4) | +0.76% (inv_4) | 9.60% |
+| ff_n40C_1v76 | inv_4 | 1 | nand2_1 (kit median 20.92% over 1152 entries), nand4_1 (kit median 26.66% over 1936 entries), o21ai_2 (kit median 12.94% over 1728 entries), mux2i_1 (kit median 16.50% over 1728 entries), xnor2_1 (kit median 12.58% over 1584 entries) | -0.31% (inv_4) | +1.30% (inv_4) | 9.35% |
+| ff_n40C_1v95 | none | 0 | every cell's kit median passes 10%, from 10.55% (inv_4) to 27.25% (nand4_1) | none | none | not shipped |
+| ff_100C_1v65 | none | 0 | every cell's kit median passes 10%, from 13.07% (inv_4) to 33.90% (nand4_1) | none | none | not shipped |
+| ff_100C_1v95 | none | 0 | every cell's kit median passes 10%, from 11.70% (inv_4) to 32.25% (nand4_1) | none | none | not shipped |
+| tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +3.27% (mux2i_1) | -4.12% (mux2i_1) | not shipped |
 | tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.91% (xnor2_1) | -4.70% (mux2i_1) | not shipped |
-| tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +6.40% (inv_4) | -3.23% (xnor2_1) | not shipped |
-| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.41% (o21ai_2) | -2.58% (mux2i_1) | not shipped |
+| tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.62% (o21ai_2) | -3.23% (xnor2_1) | not shipped |
+| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.37% (o21ai_2) | -2.58% (mux2i_1) | not shipped |
 
-## 2. Timed paths
+## 3. Timed paths
 
 Each design was mapped onto each corner's library, and OpenSTA's longest path was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The OpenSTA column times the path with the other inputs at the sensitising vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
 
 | design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | SDF lookup |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| adder4 | tt_025C_1v80 | b[0] rise | s[3] rise | 9 | 756.6 | 766.8 | +1.34% | 778.6 | +2.90% | 0.001% |
-| adder4 | tt_100C_1v80 | b[0] rise | s[3] rise | 9 | 737.0 | 743.1 | +0.83% | 754.0 | +2.31% | 0.002% |
-| adder4 | tt_085C_1v80 | b[0] rise | s[3] rise | 9 | 739.9 | 746.6 | +0.90% | 757.8 | +2.41% | 0.001% |
-| adder4 | tt_025C_1v50 | b[1] rise | s[3] rise | 7 | 1218.4 | 1208.4 | -0.82% | 1216.4 | -0.17% | 0.001% |
-| adder4 | tt_n40C_1v20 | b[0] rise | s[3] fall | 11 | 4669.2 | 4668.2 | -0.02% | 5343.3 | +14.44% | 0.000% |
-| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | b[0] rise | s[3] rise | 9 | 731.3 | 733.3 | +0.27% | 743.4 | +1.65% | 0.001% |
-| parity8 | tt_025C_1v80 | d[4] fall | p rise | 5 | 445.6 | 444.0 | -0.36% | 448.3 | +0.60% | 0.001% |
-| parity8 | tt_100C_1v80 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 0.001% |
-| parity8 | tt_085C_1v80 | d[6] fall | p rise | 5 | 406.7 | 397.6 | -2.24% | 397.7 | -2.21% | 0.000% |
-| parity8 | tt_025C_1v50 | d[1] fall | p rise | 5 | 605.3 | 568.5 | -6.09% | 568.9 | -6.02% | 0.000% |
-| parity8 | tt_n40C_1v20 | d[1] fall | p rise | 5 | 1770.2 | 1671.2 | -5.59% | 1675.8 | -5.33% | 0.000% |
-| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.5 | -2.47% | 0.001% |
+| adder4 | tt_025C_1v80 | b[0] rise | s[3] rise | 9 | 756.6 | 768.5 | +1.57% | 780.4 | +3.14% | 0.001% |
+| adder4 | tt_100C_1v80 | b[0] rise | s[3] rise | 9 | 737.0 | 743.2 | +0.85% | 754.2 | +2.34% | 0.002% |
+| adder4 | tt_085C_1v80 | b[0] rise | s[3] rise | 9 | 739.9 | 746.8 | +0.93% | 758.0 | +2.44% | 0.000% |
+| adder4 | tt_025C_1v50 | a[0] fall | s[3] rise | 7 | 1230.6 | 1219.6 | -0.90% | 1228.4 | -0.18% | 0.001% |
+| adder4 | tt_n40C_1v20 | b[0] rise | s[3] fall | 11 | 4669.2 | 4677.9 | +0.19% | 5354.1 | +14.67% | 0.001% |
+| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | b[0] rise | s[3] rise | 9 | 731.3 | 733.4 | +0.28% | 743.4 | +1.65% | 0.001% |
+| parity8 | tt_025C_1v80 | d[4] fall | p rise | 5 | 445.6 | 444.1 | -0.34% | 448.4 | +0.63% | 0.002% |
+| parity8 | tt_100C_1v80 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 0.000% |
+| parity8 | tt_085C_1v80 | d[0] fall | p rise | 5 | 409.6 | 394.6 | -3.67% | 396.3 | -3.26% | 0.001% |
+| parity8 | tt_025C_1v50 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 0.001% |
+| parity8 | tt_n40C_1v20 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 0.000% |
+| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 0.000% |
 
-## 3. Rings against the tables
+## 4. Rings against the tables
 
 Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives the switching pin of a like stage, and its input slew is the transition that the library gives for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. A cell left out of the corner's library is read from the full library of that corner. Where the switching input's arc has more than one side state, the table holds the slowest of them at every point and the ring holds the one of its configuration, so the library delay can lie above the ring's.
 
 | corner | cell | library | side states | ring d_stage ps | library ps | difference | slew rise/fall ps | load fF |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | tt_025C_1v80 | inv_4 | written | 1 | 34.25 | 34.10 | -0.43% | 36.1/17.3 | 9.60 |
-| tt_025C_1v80 | nand2_1 | written | 1 | 57.30 | 55.76 | -2.69% | 52.1/32.2 | 2.44 |
-| tt_025C_1v80 | nand4_1 | full, left out | 1 | 86.48 | 81.31 | -5.98% | 58.2/78.6 | 2.57 |
-| tt_025C_1v80 | o21ai_2 | written | 1 | 105.72 | 107.85 | +2.02% | 113.6/41.7 | 5.18 |
-| tt_025C_1v80 | mux2i_1 | written | 2 | 86.62 | 99.74 | +15.15% | 116.6/48.7 | 2.44 |
-| tt_025C_1v80 | xnor2_1 | written | 1 | 139.02 | 139.37 | +0.25% | 159.8/61.8 | 4.51 |
-| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.46 | 58.04 | -0.72% | 62.0/22.0 | 8.90 |
-| ss_n40C_1v60 | nand2_1 | written | 1 | 96.07 | 93.46 | -2.71% | 88.6/38.9 | 2.24 |
-| ss_n40C_1v60 | nand4_1 | written | 1 | 145.50 | 131.72 | -9.47% | 100.7/95.5 | 2.38 |
-| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 189.70 | 194.10 | +2.32% | 198.3/48.1 | 4.77 |
-| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 150.57 | 184.48 | +22.52% | 205.9/60.4 | 2.26 |
-| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 251.49 | 254.11 | +1.04% | 283.3/74.5 | 4.15 |
-| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.30 | 26.85 | +2.06% | 32.2/14.3 | 9.77 |
-| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.59 | 42.42 | -0.41% | 46.4/22.7 | 2.48 |
-| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 59.06 | 56.72 | -3.96% | 50.5/49.9 | 2.60 |
-| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.97 | 80.18 | +2.84% | 94.3/31.3 | 5.28 |
-| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.62 | 73.25 | +20.84% | 96.2/36.9 | 2.49 |
-| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.39 | 103.60 | +1.18% | 132.5/46.0 | 4.58 |
+| tt_025C_1v80 | nand2_1 | written | 1 | 57.30 | 55.76 | -2.70% | 52.1/32.2 | 2.44 |
+| tt_025C_1v80 | nand4_1 | full, left out | 1 | 86.48 | 81.32 | -5.97% | 58.2/78.6 | 2.57 |
+| tt_025C_1v80 | o21ai_2 | written | 1 | 105.71 | 107.89 | +2.06% | 113.7/41.7 | 5.19 |
+| tt_025C_1v80 | mux2i_1 | written | 2 | 86.62 | 100.31 | +15.80% | 116.7/48.8 | 2.44 |
+| tt_025C_1v80 | xnor2_1 | written | 1 | 139.03 | 139.39 | +0.26% | 159.8/61.8 | 4.51 |
+| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.46 | 58.01 | -0.78% | 61.9/22.0 | 8.88 |
+| ss_n40C_1v60 | nand2_1 | written | 1 | 96.07 | 93.48 | -2.69% | 88.6/38.9 | 2.25 |
+| ss_n40C_1v60 | nand4_1 | written | 1 | 145.50 | 131.74 | -9.46% | 100.7/95.5 | 2.38 |
+| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 189.70 | 194.12 | +2.33% | 198.3/48.1 | 4.77 |
+| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 150.57 | 184.47 | +22.51% | 205.9/60.4 | 2.26 |
+| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 251.49 | 254.13 | +1.05% | 283.3/74.5 | 4.15 |
+| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.30 | 26.83 | +2.01% | 32.2/14.3 | 9.76 |
+| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.59 | 42.41 | -0.43% | 46.3/22.7 | 2.48 |
+| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 59.06 | 56.73 | -3.95% | 50.5/49.9 | 2.61 |
+| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.96 | 80.18 | +2.84% | 94.2/31.3 | 5.27 |
+| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.62 | 73.21 | +20.77% | 96.1/36.9 | 2.48 |
+| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.39 | 103.58 | +1.16% | 132.5/46.0 | 4.58 |
