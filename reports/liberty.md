@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 8f4d2fd with uncommitted changes, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 8f4d2fd with uncommitted changes, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 94d0f12 with uncommitted changes, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 94d0f12 with uncommitted changes, 18 ring points
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -37,9 +37,9 @@ The table gives every corner by cell. An entry is written when the cell stands i
 
 ## 2. Libraries
 
-Each corner's library holds the cells listed. The worst arc error is signoff's over every delay and slew item against ngspice, at grid points and between them, and the kit median is signoff's reference figure where the kit ships the corner.
+Each corner's library holds the cells listed. The worst arc error is signoff's over every delay and slew item against ngspice, at grid points and off them (between points and at sharp bends), and the kit median is signoff's reference figure where the kit ships the corner.
 
-| corner | cells written | timing groups | left out | worst at a grid point | worst between points | kit median |
+| corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
 | tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.29% over 1728 entries) | +1.81% (mux2i_1) | -2.79% (inv_4) | 3.34% |
 | tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.13% over 1296 entries) | -3.61% (xnor2_1) | -3.10% (mux2i_1) | 2.93% |
