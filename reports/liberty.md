@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 94d0f12 with uncommitted changes, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 94d0f12 with uncommitted changes, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit cb22d77, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit cb22d77, 18 ring points
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
