@@ -133,16 +133,19 @@ def read_runs(extracted, schematic):
     return runs
 
 
-def signoff_version(report_path):
-    """signoff's version as given in a run's report.json, or None where the
-    file holds none. A missing or garbled file raises."""
-    path = Path(report_path)
+def _report(path):
     try:
-        report = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise HistogramError(f"{path}: no such file") from None
     except (OSError, ValueError) as error:
         raise HistogramError(f"{path}: {error}") from None
+
+
+def signoff_version(report_path):
+    """signoff's version as given in a run's report.json, or None where the
+    file holds none. A missing or garbled file raises."""
+    report = _report(Path(report_path))
     version = report.get("version") if isinstance(report, dict) else None
     return str(version) if version is not None else None
 
@@ -166,13 +169,7 @@ def read_arcs(report_path):
     taken against the nearer end of that span, and is zero inside it.
     """
     path = Path(report_path)
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise HistogramError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise HistogramError(f"{path}: {error}") from None
-
+    report = _report(path)
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
