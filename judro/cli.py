@@ -383,22 +383,18 @@ def command_liberty(arguments):
 
     # The kit's schematic netlists run through the same deck, each cut into
     # a file of its own
-    keywords = {cell: {"cache": cache} for cell in cells}
-    if schematic:
-        for cell in cells:
-            netlist = extract.schematic_netlist(config, cell, config.root / "build" / "schematic")
-            keywords[cell]["netlist"] = str(netlist)
+    netlists = {cell: str(extract.schematic_netlist(config, cell, config.root / "build" / "schematic"))
+                for cell in cells} if schematic else {}
 
     started = time.monotonic()
     tasks = []
     for corner in corners:
         for cell in cells:
-            extra = {}
+            keywords = {"cache": cache}
             if schematic:
                 folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
-                extra["folder"] = str(folder)
-            tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]),
-                          dict(keywords[cell], **extra)))
+                keywords.update(netlist=netlists[cell], folder=str(folder))
+            tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), keywords))
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
     elapsed = time.monotonic() - started
 
@@ -452,8 +448,8 @@ def command_liberty(arguments):
 
 
 def _write_schematic_libraries(config, corners, found, out, header, generator):
-    """Libraries of the kit's schematic netlists, every cell, for the kit
-    comparison alone; nothing reads them as written libraries."""
+    """Libraries of the kit's schematic netlists, every cell that ran, for
+    the kit comparison alone; nothing reads them as written libraries."""
     from judro import liberty
 
     # A failed cell is left out of its corner's library, which the
