@@ -932,6 +932,15 @@ hold are checked the same way.
      - a ramp's 20% to 80% span against its closed form, synthetic edges of known delay, transition and charge,
        and unequal delays in both orders (test_arcs.py, test_liberty.py)
      - 1e-9
+   * - signed median by output edge, extracted and schematic (reports/kit_error.md)
+     - a hand calculation on synthetic rows (test_signed_edge_median_by_hand), a rising-only and a
+       falling-only error in both orders (test_edge_split_follows_the_output_edge_in_both_orders),
+       and two different runs that must each land in their own column
+     - exact
+   * - a shipped corner's supply and temperature
+     - the name against the library's operating conditions and nominal values, a supply 1 mV off
+       in either place (test_kit.py)
+     - 1e-6 V and 1e-6 C
 
 11. Rules for parts not built yet
 =================================
