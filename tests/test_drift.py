@@ -450,3 +450,25 @@ def test_garbled_change_stops_before_any_run(monkeypatch, capsys, arguments, mes
     monkeypatch.setattr(runner, "run_tasks", refuse)
     assert cli.main(["--root", str(ROOT), "drift", "--corner", "tt_025C_1v80"] + arguments) == 2
     assert message in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------------
+
+def signoff_faults():
+    import tomllib
+
+    return tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())["fault"]
+
+
+@pytest.mark.parametrize("fault", signoff_faults(), ids=lambda fault: fault["name"])
+def test_fault_patch_applies_to_the_tree(fault):
+    import subprocess
+
+    path = ROOT / fault["patch"]
+    assert path.read_text().startswith("This is a deliberate test bug")
+    found = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(ROOT), "-i", str(path)],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert found.returncode == 0, found.stdout + found.stderr
+    assert "FAILED" not in found.stdout and "fuzz" not in found.stdout.lower()
