@@ -738,7 +738,8 @@ fault that flags a second cell is therefore no catch.
      - L of X5 in the extracted mux2i_1 netlist (the nfet that A0 drives) from 0.15 to 0.3 um
      - flagged 1 cells: sky130_fd_sc_hd__mux2i_1
    * - ss_as_tt
-     - the corner tt_025C_1v80 of judro.toml on the ss section
+     - every tt corner that the kit ships read as the ss section in judro/kit.py, so
+       tt_025C_1v80 runs on the ss models (the section is no longer typed in judro.toml)
      - flagged 1 cells: sky130_fd_sc_hd__inv_4
    * - cap_x1000
      - every capacitor of the extracted xnor2_1 netlist times 1000
