@@ -463,7 +463,9 @@ xnor2_1 alone) is refused before Yosys runs. Every mapped netlist, on either pat
 to its design by sta/equiv.tcl (``equiv_make``, ``equiv_simple``, ``equiv_induct`` and
 ``equiv_status -assert``) with the cells read with their Liberty functions, and an unproven output
 bit fails the mapping. On ss_n40C_1v60 (nand2_1 and nand4_1) both designs map onto nand2_1 alone,
-47 and 48 cells, and are proven equal (test_sta.py on the committed library).
+47 and 48 cells, and are proven equal (test_sta.py on the committed library). The six libraries
+that hold inv_4 alone (ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ff_n40C_1v56, ff_n40C_1v65 and
+ff_n40C_1v76) build neither design and are refused, and they stand in signoff/pending.
 
 sta/paths.tcl reads the mapped netlist into OpenSTA with a virtual 10 ns clock and the
 port constraints of judro.toml ``[paths]`` (40 ps input transition, 5 fF on every output), prints

@@ -68,8 +68,9 @@ OpenSTA's arrival for that path must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
 sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80 and ss_n40C_1v60,
-two shipped corners whose libraries are compared with the kit's tables. ff_n40C_1v95 writes no
-library, and the timed paths in CI run at tt_025C_1v80, the sample's corner of [paths].
+two shipped corners whose libraries are compared with the kit's tables. Five shipped corners
+write no library because every cell misses the kit median there, and the timed paths in CI run at
+tt_025C_1v80, the sample's corner of [paths].
 `make signoff-all` writes every corner and judges it with signoff/liberty_all.toml, which CI
 does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
 nand4_1), and `make sweep` holds every ring at the held-out points of the full grid.
