@@ -1205,7 +1205,7 @@ The table gives the entries and the median signed error of every cell, corner an
 
 ## 6. Where the distance lies
 
-This section is written from the tables of section 5 (both runs named at the top) and is kept when the report is made again.
+This section is written from the tables of section 5 as made from the runs at cb22d77 (`judro liberty` and `judro liberty --netlists schematic`, then both signoff comparisons), and it is kept, with these figures, when the report is made again from other runs.
 
 The distance at ss and ff does not follow the extraction. Without layout parasitics every corner moves the same way, by 8 to 10 points at tt and ff and by 7 to 17 points at ss, and the schematic netlists end further from the kit's ss tables than the extracted ones do. At tt the extracted netlists lie within +1.4% to +3.7% of the kit on both edges and the schematic ones 4% to 8% fast, so the kit's tt tables hold about the parasitics that Magic extracts.
 
