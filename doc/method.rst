@@ -473,6 +473,23 @@ the longest path and writes SDF with ``write_sdf -digits 6``. sta/sdf.tcl reads 
 the netlist in a fresh OpenSTA, and every cell arc must be annotated. A warning or error line from
 any of the tools fails.
 
+Yosys prints its own warnings on the console, but abc's output reaches only the log that Yosys
+writes with ``-l``, so every warning line of that log is read as well (``log_warnings`` in
+judro/sta.py). Two abc lines are accepted, and ``judro paths`` prints each one that a mapping
+logged. Any other warning fails the mapping, the equivalence proof or the vector search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - accepted warning
+     - reason
+   * - ``ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").``
+     - Every design here is combinational, which is what the line reports.
+   * - ``ABC: Warnings: genlib library reader cannot detect the buffer gate.``
+     - No written library holds a buffer cell, which is what the line reports. Every mapping is
+       proven equal to its design all the same. The line is accepted only when the library
+       holds no cell of one input whose output follows it.
+
 One IOPATH of each SDF file is held to a lookup of the library's tables. The instance is the first
 in netlist order whose input is a design input on an arc of one timing group, so its input slew is
 the port's transition. Its load is the rise or fall capacitance of the pins on its output net, by

@@ -688,7 +688,11 @@ def command_paths(arguments):
             found.update(design=design, section=corner.section)
             prepared.append(found)
 
-    # ngspice, one session for each distinct netlist and model section
+    # Vector search and ngspice, one session for each distinct netlist and
+    # model section
+    for item in prepared:
+        for line in item["warnings"]:
+            print(f"{item['design']} at {item['corner']}: yosys warning, accepted (doc/method.rst 6.6): {line}")
     groups = {}
     for item in prepared:
         text = Path(item["netlist"]).read_text()
@@ -696,7 +700,7 @@ def command_paths(arguments):
         groups.setdefault(key, []).append(item)
     tasks = []
     for k, (key, items) in enumerate(groups.items()):
-        runs = [(item["corner"], item["path"], item["vector"]) for item in items]
+        runs = [{name: item[name] for name in ("corner", "library", "folder", "mapped", "paths")} for item in items]
         run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
         tasks.append((paths.path_task, (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
                       {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))
@@ -715,15 +719,18 @@ def command_paths(arguments):
         if "failed" in result:
             failed.append((item["design"], corner, result["failed"]))
             continue
-        path, own, spice = item["path"], item["own"], result["arrival"]
+        path, own, spice = result["path"], result["own"], result["arrival"]
         rows.append({"design": item["design"], "corner": corner.name, "flag": config.flag(corner.temp),
                      "start": f"{path.start} {path.start_edge}", "end": f"{path.end} {path.end_edge}",
-                     "cells": len(path.steps), "sta_ps": own.arrival * 1e3, "spice_ps": spice * 1e12,
+                     "cells": len(path.steps), "rank": result["rank"], "listed": len(item["paths"]),
+                     "longest_ps": result["longest_ps"], "solver_calls": result["solver_calls"],
+                     "refusals": result["refusals"], "still": result["still"], "switching": result["switching"],
+                     "sta_ps": own.arrival * 1e3, "spice_ps": spice * 1e12,
                      "error_pct": 100 * (own.arrival * 1e-9 - spice) / spice,
                      "graph_ps": path.arrival * 1e3, "graph_error_pct": 100 * (path.arrival * 1e-9 - spice) / spice,
                      "sdf_instance": f"{item['sdf']['instance']}/{item['sdf']['pin']} ({item['sdf']['cell']})",
                      "sdf_error_pct": 100 * item["sdf"]["worst"], "sdf_arcs": item["sdf_arcs"],
-                     "vector": "".join(str(item["vector"][bit]) for bit in sorted(item["vector"])),
+                     "vector": "".join(str(result["vector"][bit]) for bit in sorted(result["vector"])),
                      "step_ps": [1e12 * value for value in result["times"]],
                      "step_sta_ps": [1e3 * (sum(step.delay for step in own.steps[:k + 1]))
                                      for k in range(len(own.steps))]})
@@ -748,9 +755,12 @@ def command_paths(arguments):
             ("corners_timed", len(rows)),
         ]))
         for row in rows:
-            print(report.figure_lines([(f"error_pct_{row['corner']}", row["error_pct"]),
-                                       (f"sta_ps_{row['corner']}", row["sta_ps"]),
-                                       (f"spice_ps_{row['corner']}", row["spice_ps"])]))
+            name = f"{row['design']}_{row['corner']}"
+            print(report.figure_lines([(f"error_pct_{name}", row["error_pct"]),
+                                       (f"sta_ps_{name}", row["sta_ps"]),
+                                       (f"spice_ps_{name}", row["spice_ps"]),
+                                       (f"rank_{name}", row["rank"]),
+                                       (f"solver_calls_{name}", row["solver_calls"])]))
     print(f"{len(rows)} paths timed, {len(failed)} failed, {len(tasks)} sessions, {elapsed:.0f} s")
     return 1 if failed or missed or not rows else 0
 

@@ -172,6 +172,9 @@ class PathsConfig:
     settle_doublings: int
     bound_pct: float
     sdf_bound_pct: float
+    path_count: int
+    solver_calls: int
+    vectors_per_path: int
 
 
 @dataclass(frozen=True)
@@ -424,6 +427,10 @@ def _paths(table, liberty):
             raise ConfigError(f"{where}: {key} must be a positive number")
     if not (isinstance(setting.settle_doublings, int) and setting.settle_doublings >= 0):
         raise ConfigError(f"{where}: settle_doublings must be an integer of 0 or more")
+    for key in ("path_count", "solver_calls", "vectors_per_path"):
+        value = getattr(setting, key)
+        if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
+            raise ConfigError(f"{where}: {key} must be an integer of 1 or more")
     if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
         raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
     for name in setting.corners:

@@ -2,7 +2,6 @@
 # paths.py  Timed paths of mapped designs against transistor-level runs
 # ----------------------------------------------------------------------------
 
-import itertools
 import re
 import string
 from dataclasses import dataclass, field
@@ -18,11 +17,6 @@ TEMPLATE = "decks/path.spice"
 
 # Flat time before the start input's edge
 START_S = 50e-12
-
-# Sensitisation tries every vector of the other inputs, so it is held to
-# designs of few inputs.
-MAX_INPUTS = 16
-
 
 class PathError(Exception):
     pass
@@ -358,6 +352,23 @@ def read_path(text):
     return TimedPath(rows[0]["pin"], rows[0]["edge"], rows[-1]["pin"], rows[-1]["edge"], tuple(steps), arrival)
 
 
+def read_paths(text):
+    """Every path of a report_checks report of many paths, in the report's
+    order, each read as read_path reads one."""
+    if not text or not text.strip():
+        raise PathError("the path report is empty")
+    starts = [match.start() for match in re.finditer(r"^Startpoint: ", text, re.MULTILINE)]
+    if not starts:
+        raise PathError("the path report names no startpoint")
+    found = []
+    for k, (start, end) in enumerate(zip(starts, starts[1:] + [len(text)])):
+        try:
+            found.append(read_path(text[start:end]))
+        except PathError as error:
+            raise PathError(f"path {k + 1} of the report: {error}") from None
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Sensitisation
 # ----------------------------------------------------------------------------
@@ -378,48 +389,41 @@ def path_nets(netlist, path):
     return nets
 
 
-def blocked(logic, path, vector):
-    """None when the vector, with the start toggled as the path says, moves
-    every path net the way the report gives and holds every side input still;
-    else the reason."""
+def blocked(logic, path, vector, still=False):
+    """None when the vector, with the start toggled as the path says, ends
+    every path net at the edge that the report gives and every side input of
+    a path cell at a level under which the cell's output follows its path
+    input; with still, every side input also holds one level. Else the
+    reason. A side input on its cell's path input net is refused, since it
+    cannot settle before that input switches."""
     netlist = logic.netlist
     before = logic.levels(dict(vector, **{path.start: int(path.start_edge == "fall")}))
     after = logic.levels(dict(vector, **{path.start: int(path.start_edge == "rise")}))
     by_name = {instance.name: instance for instance in netlist.instances}
     nets = path_nets(netlist, path)
-    for step, net in zip(path.steps, nets[1:]):
+    for step, into, net in zip(path.steps, nets, nets[1:]):
         instance = by_name[step.instance]
-        for pin, side in instance.pins.items():
-            if pin in (step.input_pin, OUTPUT_PIN):
-                continue
-            if before[side] != after[side]:
+        sides = {pin: side for pin, side in sorted(instance.pins.items()) if pin not in (step.input_pin, OUTPUT_PIN)}
+        for pin, side in sides.items():
+            if side == into:
+                return f"side input {step.instance}/{pin} shares the net of {step.input_pin}"
+            if still and before[side] != after[side]:
                 return f"side input {step.instance}/{pin} moves with the start"
         want = (0, 1) if step.output_edge == "rise" else (1, 0)
         if (before[net], after[net]) != want:
             return (f"{step.instance}/{step.output_pin} goes {before[net]} -> {after[net]}, "
                     f"not {want[0]} -> {want[1]}")
+        tree = logic.trees[instance.kind]
+        levels = {pin: after[side] for pin, side in sides.items()}
+        try:
+            follows = (arcs_module.evaluate(tree, dict(levels, **{step.input_pin: 0})) !=
+                       arcs_module.evaluate(tree, dict(levels, **{step.input_pin: 1})))
+        except arcs_module.LogicError as error:
+            raise PathError(f"{step.instance}: {error}") from None
+        if not follows:
+            return (f"side inputs of {step.instance} end at levels under which {step.output_pin} "
+                    f"does not follow {step.input_pin}")
     return None
-
-
-def sensitise(logic, path):
-    """The first vector of the other inputs, counted up from all low, that
-    sensitises the path; PathError when none does."""
-    netlist = logic.netlist
-    if path.start not in netlist.inputs:
-        raise PathError(f"the path starts at {path.start}, which is not an input bit")
-    others = [bit for bit in netlist.inputs if bit != path.start]
-    if len(others) >= MAX_INPUTS:
-        raise PathError(f"{len(others)} other inputs, more than the {MAX_INPUTS - 1} whose vectors are tried")
-    reasons = {}
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        vector = dict(zip(others, levels))
-        reason = blocked(logic, path, vector)
-        if reason is None:
-            return vector
-        reasons[reason] = reasons.get(reason, 0) + 1
-    common = max(reasons, key=lambda text: (reasons[text], text))
-    raise PathError(f"no vector of the other {len(others)} inputs sensitises {path.start} -> {path.end}; "
-                    f"most often: {common}")
 
 
 # ----------------------------------------------------------------------------
@@ -527,25 +531,49 @@ def build_deck(root, netlist, ports, netlists, models, vdd, load):
 # Measurement
 # ----------------------------------------------------------------------------
 
-def path_arrival(time, start_wave, net_waves, vdd, start_edge, edges, names):
-    """Arrival at the last net from the start's 50% crossing; every net must
-    cross 50% once, the way edges gives, and never back."""
+class Refused(waveform.MeasureError):
+    """The run shows that the vector does not sensitise the path as one
+    event: a path net glitches or a side input settles too late."""
+
+
+def path_arrival(time, start_wave, net_waves, vdd, start_edge, edges, names, sides=()):
+    """Arrival at the last net from the start's 50% crossing. Every path net
+    must cross 50% once, the way edges gives, and never back; sides holds
+    (k, wave, name) of each side input of the k-th path cell, and a side
+    input that crosses must do so, every time, before that cell's path input
+    (net k, the start for k = 0). Times are from the start's crossing."""
     level = 0.5 * vdd
 
+    def both(wave, name):
+        rises = waveform.crossings(time, wave, level, "rise", name)
+        falls = waveform.crossings(time, wave, level, "fall", name)
+        return rises, falls
+
     def once(wave, edge, name):
-        found = waveform.crossings(time, wave, level, edge, name)
-        back = waveform.crossings(time, wave, level, "fall" if edge == "rise" else "rise", name)
+        rises, falls = both(wave, name)
+        found, back = (rises, falls) if edge == "rise" else (falls, rises)
         if len(found) == 0 and len(back) == 0:
             raise waveform.ShortRun(f"{name} does not toggle")
+        if len(found) == 0:
+            raise waveform.MeasureError(f"{name} crosses 50% {len(back)} times the other way and never on "
+                                        f"its {edge}")
         if len(found) != 1 or len(back) != 0:
-            raise waveform.MeasureError(f"{name} crosses 50% {len(found)} times on its {edge} "
-                                        f"and {len(back)} times back")
+            raise Refused(f"{name} crosses 50% {len(found)} times on its {edge} and {len(back)} times back")
         return float(found[0])
 
     began = once(start_wave, start_edge, names[0])
     times = [once(wave, edge, name) for wave, edge, name in zip(net_waves, edges, names[1:])]
     if any(later < earlier for earlier, later in zip([began] + times, times)):
-        raise waveform.MeasureError("a path net switches before the net that drives it")
+        raise Refused("a path net switches before the net that drives it")
+    inputs = [began] + times
+    for k, wave, name in sides:
+        if not 0 <= k < len(net_waves):
+            raise waveform.MeasureError(f"side input {name} names path cell {k}, of {len(net_waves)}")
+        rises, falls = both(wave, name)
+        crossed = sorted(list(rises) + list(falls))
+        if crossed and crossed[-1] >= inputs[k]:
+            raise Refused(f"side input {name} crosses 50% at {(crossed[-1] - began) * 1e12:.1f} ps, not before "
+                          f"its cell's path input at {(inputs[k] - began) * 1e12:.1f} ps")
     return times[-1] - began, [moment - began for moment in times]
 
 
@@ -595,10 +623,23 @@ class PathBench(DeckBench):
         commands += [option_command(self.config, point.temp), f"tran {number(step)} {number(stop)} 0 {number(step)}"]
         return commands
 
+    def sides(self, path):
+        """(k, net, name) of every side input of the k-th path cell that is
+        not tied to a supply."""
+        by_name = {instance.name: instance for instance in self.netlist.instances}
+        found = []
+        for k, step in enumerate(path.steps):
+            for pin, net in sorted(by_name[step.instance].pins.items()):
+                if pin not in (step.input_pin, OUTPUT_PIN) and net not in CONSTANTS.values():
+                    found.append((k, net, f"{step.instance}/{pin} ({self.nodes[net]})"))
+        return found
+
     def measure(self, point, path, vector):
         """Arrival of the path's end after the start's edge, with every path
-        net's own arrival."""
+        net's own arrival; Refused when the run shows that the vector does
+        not sensitise the path as one event."""
         nets = path_nets(self.netlist, path)
+        sides = self.sides(path)
         settle = self.setting.settle_per_arrival * path.arrival * 1e-9
         first = self._commands(point, path, vector, settle)
 
@@ -606,35 +647,91 @@ class PathBench(DeckBench):
             nonlocal settle
             names = [self.nodes[net] for net in nets]
             edges = [step.output_edge for step in path.steps]
+            saved = sorted({f"v({name})" for name in names} | {f"v({self.nodes[net]})" for _, net, _ in sides})
             for attempt in range(self.setting.settle_doublings + 1):
                 self._run(self._commands(point, path, vector, settle), point)
-                vectors = self.session.vectors(["time"] + [f"v({name})" for name in names])
+                vectors = self.session.vectors(["time"] + saved)
                 try:
                     arrival, times = path_arrival(vectors["time"], vectors[f"v({names[0]})"],
                                                   [vectors[f"v({name})"] for name in names[1:]],
                                                   point.vdd, path.start_edge, edges,
                                                   [f"{path.start} ({names[0]})"] +
                                                   [f"{step.instance}/{step.output_pin} ({name})"
-                                                   for step, name in zip(path.steps, names[1:])])
+                                                   for step, name in zip(path.steps, names[1:])],
+                                                  [(k, vectors[f"v({self.nodes[net]})"], name)
+                                                   for k, net, name in sides])
                     return {"arrival": arrival, "times": times, "runs": attempt + 1, "settle": settle}
+                except Refused as error:
+                    return {"refused": str(error), "runs": attempt + 1, "settle": settle}
                 except waveform.ShortRun as error:
                     reason = str(error)
                 settle *= 2
             raise waveform.MeasureError(f"{reason} after {self.setting.settle_doublings} doublings "
                                         f"(log: {self.session.log_path})")
 
-        return self._cached(first, compute)
+        found = self._cached(first, compute)
+        if "refused" in found:
+            raise Refused(found["refused"])
+        return found
 
 
 # ----------------------------------------------------------------------------
 # One design at the corners of [paths]
 # ----------------------------------------------------------------------------
 
+def functions_of(library, netlist):
+    """Liberty function of every cell kind of the netlist."""
+    from judro import liberty as liberty_module
+
+    return {kind: liberty_module.kit_function(library, kind)
+            for kind in sorted({instance.kind for instance in netlist.instances})}
+
+
+def time_design(bench, netlist, point, item, setting, progress=None):
+    """The longest sensitised path of one design at one corner: each
+    candidate of the search is retimed in OpenSTA under its vector and run in
+    ngspice, until one is not refused."""
+    from judro import sta
+    from judro import vectors
+
+    folder = Path(item["folder"])
+    logic = Logic(netlist, functions_of(item["library"], netlist))
+    search = vectors.Search(logic, item["paths"], setting.path_count, setting.solver_calls,
+                            setting.vectors_per_path, folder / "sat")
+    tried = 0
+    for candidate in search:
+        tried += 1
+        path, vector = candidate.path, candidate.vector
+        script = folder / f"{netlist.top}_path{tried}.tcl"
+        script.write_text(path_script(netlist, path, vector))
+        retimed = sta.report_paths(item["mapped"], netlist.top, item["library"], folder, setting.input_transition_s,
+                                   setting.output_load_f, script=script, name=f"path{tried}")
+        own = read_path(retimed.text)
+        differs = same_path(path, own)
+        if differs:
+            search.refuse(f"retimed under its vector, OpenSTA times another path: {differs}")
+            continue
+        try:
+            found = bench.measure(point, path, vector)
+        except Refused as error:
+            search.refuse(str(error))
+            if progress is not None:
+                progress.put({"line": f"{netlist.top} {item['corner']}: path {candidate.rank} refused: {error}"})
+            continue
+        return dict(found, rank=candidate.rank, path=path, own=own, vector=vector, still=candidate.still,
+                    switching=list(candidate.switching), solver_calls=search.tally.calls,
+                    refusals=[{"rank": rank, "reason": reason} for rank, _, reason in search.tally.refusals],
+                    longest_ps=item["paths"][0].arrival * 1e3)
+    raise PathError(f"{search.reason}" + (f"; last refusal: {search.tally.refusals[-1][2]}"
+                                          if search.tally.refusals else ""))
+
+
 def path_task(root, netlist_path, section, thresholds, runs, models=None, folder=None, cache=None,
               netlists=None, progress=None):
-    """Play back the paths of one mapped netlist at the corners of one model
-    section, in this process's own session. runs holds (corner, path, vector),
-    and netlists maps a cell to a netlist used in place of the committed one."""
+    """Time the longest sensitised path of one mapped netlist at the corners
+    of one model section, in this process's own session. runs holds one item
+    of prepare() for each corner, and netlists maps a cell to a netlist used
+    in place of the committed one."""
     from judro import config as config_module
     from judro.cache import Cache
 
@@ -647,61 +744,50 @@ def path_task(root, netlist_path, section, thresholds, runs, models=None, folder
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
     results = []
     bench = None
-    for corner_name, path, vector in runs:
-        corner = config.corner(corner_name)
+    for item in runs:
+        corner = config.corner(item["corner"])
         try:
             if bench is None:
                 bench = PathBench(config, netlist, files, models or kit.models_line(config, section), folder, cache,
                                   thresholds, vdd=corner.vdd)
-            found = bench.measure(Point(corner.vdd, corner.temp), path, vector)
+            found = time_design(bench, netlist, Point(corner.vdd, corner.temp), item, config.paths, progress)
         except Exception as error:
             found = {"failed": f"{type(error).__name__}: {error}"}
-        found["corner"] = corner_name
+        found["corner"] = item["corner"]
         results.append(found)
         if progress is not None:
-            progress.put({"line": f"{netlist.top} {corner_name}: "
-                                  + (found.get("failed") or f"SPICE arrival {found['arrival'] * 1e12:.1f} ps")})
+            progress.put({"line": f"{netlist.top} {item['corner']}: " + (
+                found.get("failed") or f"path {found['rank']}, SPICE arrival {found['arrival'] * 1e12:.1f} ps, "
+                                       f"{found['solver_calls']} solver calls")})
     return results
 
 
 def prepare(config, design, corner, library, folder):
-    """Map one design onto one corner's library, report its longest path and
-    SDF, read the SDF back, hold one IOPATH to the tables and find the vector
-    that sensitises the path."""
+    """Map one design onto one corner's library, list OpenSTA's longest
+    paths and write its SDF, read the SDF back and hold one IOPATH to the
+    tables."""
     from judro import liberty as liberty_module
     from judro import sdf as sdf_module
     from judro import sta
 
     setting = config.paths
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     mapped = sta.map_design(config.root / "designs" / f"{design}.v", design, library, folder)
     sdf_path = folder / f"{design}.sdf"
     report = sta.report_paths(mapped.netlist, design, library, folder, setting.input_transition_s,
-                              setting.output_load_f, sdf=sdf_path)
-    (folder / f"{design}_path.txt").write_text(report.text)
+                              setting.output_load_f, sdf=sdf_path, count=setting.path_count)
     arcs_annotated = sta.read_back_sdf(mapped.netlist, design, library, sdf_path, folder)
 
     netlist = read_netlist(mapped.netlist)
     tables = sdf_module.Tables(library)
     lookup = sdf_module.check_iopath(netlist, tables, sdf_module.read_iopaths(sdf_path),
                                      setting.input_transition_s, setting.output_load_f)
-    path = read_path(report.text)
-    functions = {kind: liberty_module.kit_function(library, kind)
-                 for kind in {instance.kind for instance in netlist.instances}}
-    vector = sensitise(Logic(netlist, functions), path)
-
-    # The same path under the vector, with its own slews
-    script = folder / f"{design}_path.tcl"
-    script.write_text(path_script(netlist, path, vector))
-    retimed = sta.report_paths(mapped.netlist, design, library, folder, setting.input_transition_s,
-                               setting.output_load_f, script=script, name="path")
-    (folder / f"{design}_path_own.txt").write_text(retimed.text)
-    own = read_path(retimed.text)
-    differs = same_path(path, own)
-    if differs:
-        raise PathError(f"the path retimed under its vector differs: {differs}")
+    listed = read_paths(report.text)
+    if abs(listed[0].arrival - report.arrival) > 1e-9:
+        raise PathError(f"the first path listed arrives at {listed[0].arrival} ns, not the worst {report.arrival} ns")
 
     header = liberty_module.read_header(library)
-    return {"corner": corner.name, "netlist": str(mapped.netlist), "cells": dict(mapped.cells), "path": path,
-            "own": own, "vector": vector, "sdf": lookup, "sdf_arcs": arcs_annotated,
+    return {"corner": corner.name, "netlist": str(mapped.netlist), "mapped": str(mapped.netlist),
+            "library": str(Path(library).resolve()), "folder": str(folder), "cells": dict(mapped.cells),
+            "warnings": list(mapped.warnings), "paths": listed, "sdf": lookup, "sdf_arcs": arcs_annotated,
             "thresholds": header.thresholds()}

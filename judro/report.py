@@ -549,14 +549,18 @@ def liberty_table(corner, results, path, flag=""):
 # ----------------------------------------------------------------------------
 
 def paths_table(rows):
-    lines = ["| design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | "
-             "worst-slew ps | error | SDF lookup |",
-             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    """One row for each design and corner: the rank of the path timed in
+    OpenSTA's list, its arrivals against ngspice's and the longest listed
+    path's graph-based arrival."""
+    lines = ["| design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | "
+             "worst-slew ps | error | longest ps | solver calls | SDF lookup |",
+             "|---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for row in rows:
         corner = row["corner"] + (f" ({row['flag']})" if row["flag"] else "")
-        lines.append(f"| {row['design']} | {corner} | {row['start']} | {row['end']} | {row['cells']} | "
+        lines.append(f"| {row['design']} | {corner} | {row['rank']} | {row['start']} | {row['end']} | {row['cells']} | "
                      f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
-                     f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['sdf_error_pct']:.3f}% |")
+                     f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['longest_ps']:.1f} | "
+                     f"{row['solver_calls']} | {row['sdf_error_pct']:.3f}% |")
     return "\n".join(lines)
 
 

@@ -46,6 +46,7 @@ class Mapped(NamedTuple):
     netlist: Path
     cells: Counter
     method: str = "liberty"     # or "gates" for abc -g and a techmap
+    warnings: tuple = ()        # accepted warning lines of Yosys's log, each once
 
 
 class Report(NamedTuple):
@@ -81,6 +82,47 @@ def run_tool(command, folder, log, variables):
     if result.returncode != 0:
         raise StaError(f"{command[0]} exited {result.returncode}", log)
     return result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Yosys's log
+# ----------------------------------------------------------------------------
+# With -q Yosys's console carries its own warnings, but abc's output reaches
+# only the log. Every warning line of the log is read. Two are accepted, and
+# doc/method.rst gives their reasons: abc's note that the network it maps
+# has no latch, and, on a library without a buffer cell, its genlib reader's
+# note that it found no buffer. Any other fails the run.
+
+LOG_WARNING = re.compile(r"warning", re.IGNORECASE)
+COMBINATIONAL = re.compile(r"^ABC: Warning: The network is combinational \(run \"fraig\" or \"fraig_sweep\"\)\.$")
+NO_BUFFER = re.compile(r"^ABC: Warnings: genlib library reader cannot detect the buffer gate\.$")
+
+
+def has_buffer(liberty_path):
+    """Whether a Liberty file holds a cell of one input whose output follows it."""
+    return any(len(cell.inputs) == 1 and cell.table == 0b10 for cell in read_cells(liberty_path))
+
+
+def log_warnings(log, buffer=True):
+    """The accepted warning lines of a Yosys log, each once in order; any
+    other warning line, or a missing log, fails. buffer says whether the
+    library mapped onto holds a buffer."""
+    log = Path(log)
+    if not log.is_file():
+        raise StaError(f"yosys log {log} not found")
+    accepted, refused = [], []
+    for line in log.read_text(errors="replace").splitlines():
+        line = line.strip()
+        if not LOG_WARNING.search(line):
+            continue
+        if COMBINATIONAL.match(line) or (not buffer and NO_BUFFER.match(line)):
+            if line not in accepted:
+                accepted.append(line)
+        else:
+            refused.append(line)
+    if refused:
+        raise StaError(f"yosys logged {len(refused)} warnings that are not accepted, the first: {refused[0]}", log)
+    return tuple(accepted)
 
 
 # ----------------------------------------------------------------------------
@@ -328,8 +370,9 @@ def map_design(design_path, top, liberty_path, folder):
     if unknown:
         raise StaError(f"mapped netlist {netlist} uses cells not in the library: "
                        f"{', '.join(sorted(unknown))}", log)
+    warnings = log_warnings(log, buffer=has_buffer(liberty_path))
     check_equivalence(design_path, top, netlist, liberty_path, folder)
-    return Mapped(netlist, cells, chosen.method)
+    return Mapped(netlist, cells, chosen.method, warnings)
 
 
 def check_equivalence(design_path, top, netlist_path, liberty_path, folder):
@@ -351,7 +394,7 @@ def check_equivalence(design_path, top, netlist_path, liberty_path, folder):
     except StaError as error:
         reason = str(error).removesuffix(f" (log: {error.log})")
         raise StaError(f"{netlist_path} not proven equal to {top}: {reason}", error.log) from None
-
+    log_warnings(log)
     return verdict(log.read_text(), netlist_path, log)
 
 
@@ -377,11 +420,14 @@ def _design(netlist_path, top, liberty_path):
 
 
 def report_paths(netlist_path, top, liberty_path, folder, input_transition, output_load, sdf=None,
-                 script=None, name="sta"):
-    """Worst max-delay path of a mapped netlist, with its arrival in ns;
-    input_transition is in s and output_load in F. sdf, when given, is the
-    SDF file that OpenSTA writes for the design, and script a path script
-    that reports one named path in place of the worst."""
+                 script=None, name="sta", count=1):
+    """Worst max-delay paths of a mapped netlist, count of them in order of
+    slack, with the worst arrival in ns; input_transition is in s and
+    output_load in F. sdf, when given, is the SDF file that OpenSTA writes
+    for the design, and script a path script that reports one named path in
+    place of the worst."""
+    if not (isinstance(count, int) and count >= 1):
+        raise StaError(f"path count {count} is not a whole number of 1 or more")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{top}_{name}.log"
@@ -389,7 +435,7 @@ def report_paths(netlist_path, top, liberty_path, folder, input_transition, outp
 
     variables = dict(_design(netlist_path, top, liberty_path),
                      JUDRO_INPUT_TRANSITION=f"{input_transition * 1e9:.6g}",
-                     JUDRO_OUTPUT_LOAD=f"{output_load * 1e15:.6g}")
+                     JUDRO_OUTPUT_LOAD=f"{output_load * 1e15:.6g}", JUDRO_PATH_COUNT=str(count))
     if sdf is not None:
         Path(sdf).unlink(missing_ok=True)
         variables["JUDRO_SDF"] = str(Path(sdf).resolve())

@@ -2,9 +2,9 @@
 # paths.tcl  OpenSTA longest path and SDF of one mapped netlist
 # ----------------------------------------------------------------------------
 # Run as sta -no_init -no_splash -exit paths.tcl with JUDRO_LIBERTY,
-# JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION (ns) and JUDRO_OUTPUT_LOAD
-# (fF) set; JUDRO_SDF, when set, names the SDF file to write, and JUDRO_PATH a
-# path script of judro/paths.py.
+# JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION (ns), JUDRO_OUTPUT_LOAD
+# (fF) and JUDRO_PATH_COUNT set; JUDRO_SDF, when set, names the SDF file to
+# write, and JUDRO_PATH a path script of judro/paths.py.
 
 set liberty $::env(JUDRO_LIBERTY)
 set netlist $::env(JUDRO_NETLIST)
@@ -45,7 +45,10 @@ set_load             $output_load [all_outputs]
 if {[info exists ::env(JUDRO_PATH)]} {
     source $::env(JUDRO_PATH)
 } else {
-    report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+    # The count worst paths, in order of slack
+    set count $::env(JUDRO_PATH_COUNT)
+    report_checks -path_delay max -group_path_count $count -endpoint_path_count $count -sort_by_slack \
+        -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 }
 
 if {[info exists ::env(JUDRO_SDF)]} {

@@ -287,7 +287,7 @@ def in_paths(old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ("bound_pct          = 10", "bound_pct          = -10", r"\[paths\]: bound_pct must be a positive number"),
-    ('designs            = ["parity8", "adder4"]', "designs            = []",
+    ('designs            = ["parity8", "adder4", "adder8", "mult4"]', "designs            = []",
      r"\[paths\]: designs takes the names of designs/NAME\.v"),
     ('corners            = ["tt_025C_1v80",', 'corners            = ["tt_025C_1v70",',
      r"\[paths\]: corner tt_025C_1v70 is not a \[liberty\] corner"),
@@ -295,6 +295,12 @@ def in_paths(old, new):
      r"\[paths\]: corner ff_n40C_1v95 has no library \(every cell"),
     ("settle_doublings   = 3", "settle_doublings   = -1",
      r"\[paths\]: settle_doublings must be an integer of 0 or more"),
+    ("path_count         = 2000", "path_count         = 0", r"\[paths\]: path_count must be an integer of 1 or more"),
+    ("solver_calls       = 3000", "solver_calls       = 2.5",
+     r"\[paths\]: solver_calls must be an integer of 1 or more"),
+    ("vectors_per_path   = 3", "vectors_per_path   = true",
+     r"\[paths\]: vectors_per_path must be an integer of 1 or more"),
+    ("vectors_per_path   = 3\n", "", r"\[paths\]: .*vectors_per_path"),
 ])
 def test_garbled_paths_settings_fail(tmp_path, old, new, message):
     with pytest.raises(config_module.ConfigError, match=message):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from judro import config as config_module
-from judro import paths, sta
+from judro import paths, sta, vectors
 from judro.arcs import Thresholds
 from judro.paths import PathError
 from judro.waveform import MeasureError, ShortRun
@@ -200,8 +200,7 @@ def test_pins_of_two_cells_fail(report):
 # ----------------------------------------------------------------------------
 # paths_sensitised.v: y = xnor(nand(a, b), c) and z = nand(c, d). A rise on a
 # reaches y only with b high, and y then falls with c high and rises with c
-# low. Counting b, c, d up from 000, the first vector for the falling y is
-# 110 and for the rising y is 100. d is free in both.
+# low. d is free in both.
 
 @pytest.fixture(scope="module")
 def sensitised():
@@ -215,26 +214,38 @@ A_TO_Y_RISE = paths.TimedPath("a", "rise", "y", "rise",
 C_TO_Y_RISE = paths.TimedPath("c", "rise", "y", "rise", (step("_1_", XNOR2, "B", "rise", "rise"),), 0.1)
 
 
-def test_side_input_moving_with_the_start_blocks():
+def solved(logic, path, folder, still=False):
+    return vectors.solve(logic, [vectors.Question(path, still=still)], folder)[0]
+
+
+def test_side_input_moving_with_the_start_blocks(tmp_path):
     logic = paths.Logic(paths.read_netlist(BLOCKED), FUNCTIONS)
     path = paths.TimedPath("a", "rise", "y", "fall", (step("_1_", NAND2, "A", "rise", "fall"),), 0.1)
     for level in (0, 1):
-        assert paths.blocked(logic, path, {"b": level}) == "side input _1_/B moves with the start"
-    with pytest.raises(PathError, match="no vector of the other 1 inputs sensitises a -> y; "
-                                        "most often: side input _1_/B moves with the start"):
-        paths.sensitise(logic, path)
+        assert paths.blocked(logic, path, {"b": level}, still=True) == "side input _1_/B moves with the start"
+
+        # y = nand(a, !a) holds high whatever b is
+        assert paths.blocked(logic, path, {"b": level}) == "_1_/Y goes 1 -> 1, not 1 -> 0"
+    assert solved(logic, path, tmp_path, still=True) is None
+    assert solved(logic, path, tmp_path) is None
 
 
-def test_vector_of_a_falling_end(sensitised):
-    assert paths.sensitise(sensitised, A_TO_Y_FALL) == {"b": 1, "c": 1, "d": 0}
+def test_vector_of_a_falling_end(sensitised, tmp_path):
+    vector = solved(sensitised, A_TO_Y_FALL, tmp_path, still=True)
+    assert {bit: vector[bit] for bit in ("b", "c")} == {"b": 1, "c": 1}
+    assert paths.blocked(sensitised, A_TO_Y_FALL, vector, still=True) is None
 
 
-def test_vector_of_a_rising_end(sensitised):
-    assert paths.sensitise(sensitised, A_TO_Y_RISE) == {"b": 1, "c": 0, "d": 0}
+def test_vector_of_a_rising_end(sensitised, tmp_path):
+    vector = solved(sensitised, A_TO_Y_RISE, tmp_path, still=True)
+    assert {bit: vector[bit] for bit in ("b", "c")} == {"b": 1, "c": 0}
+    assert paths.blocked(sensitised, A_TO_Y_RISE, vector, still=True) is None
 
 
-def test_all_low_vector_when_it_serves(sensitised):
-    assert paths.sensitise(sensitised, C_TO_Y_RISE) == {"a": 0, "b": 0, "d": 0}
+def test_vector_of_a_one_cell_path(sensitised, tmp_path):
+    vector = solved(sensitised, C_TO_Y_RISE, tmp_path, still=True)
+    assert set(vector) == {"a", "b", "d"}
+    assert paths.blocked(sensitised, C_TO_Y_RISE, vector, still=True) is None
 
 
 def test_reasons_of_blocked_vectors(sensitised):
@@ -243,15 +254,39 @@ def test_reasons_of_blocked_vectors(sensitised):
     assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 1}) is None
 
 
+def test_side_input_that_ends_controlling_blocks():
+    # z = nand(c, d) with c rising and d low: z holds high
+    logic = paths.Logic(paths.read_netlist(VECTOR), FUNCTIONS)
+    path = paths.TimedPath("c", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
+    assert paths.blocked(logic, path, {"a": 0, "b": 0, "d": 0}) == "_2_/Y goes 1 -> 1, not 1 -> 0"
+    assert paths.blocked(logic, path, {"a": 0, "b": 0, "d": 1}) is None
+
+
 def test_cell_without_function_fails():
     with pytest.raises(PathError, match=f"_1_: cell {XNOR2} has no function"):
         paths.Logic(paths.read_netlist(VECTOR), {INV: "!A", NAND2: "!(A&B)"})
 
 
-def test_start_that_is_no_input_fails(sensitised):
+def test_start_that_is_no_input_fails(sensitised, tmp_path):
     path = paths.TimedPath("y", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
     with pytest.raises(PathError, match="starts at y, which is not an input bit"):
-        paths.sensitise(sensitised, path)
+        solved(sensitised, path, tmp_path)
+
+
+def test_seventeen_inputs_are_searched(tmp_path):
+    bits = [f"d[{k}]" for k in range(17)]
+    cells = [paths.Instance(NAND2, "_0_", {"A": bits[0], "B": bits[1], "Y": "n0"})]
+    cells += [paths.Instance(NAND2, f"_{k}_", {"A": f"n{k - 1}", "B": bits[k + 1], "Y": f"n{k}"}) for k in range(1, 16)]
+    netlist = paths.Netlist("wide", bits, ["n15"], cells)
+    steps, edge = [], "rise"
+    for k in range(16):
+        after = "fall" if edge == "rise" else "rise"
+        steps.append(step(f"_{k}_", NAND2, "A", edge, after))
+        edge = after
+    path = paths.TimedPath(bits[0], "rise", "n15", edge, tuple(steps), 1.6)
+    logic = paths.Logic(netlist, FUNCTIONS)
+    vector = solved(logic, path, tmp_path, still=True)
+    assert vector == {bit: 1 for bit in bits[1:]}
 
 
 # ----------------------------------------------------------------------------
@@ -297,7 +332,7 @@ def test_script_of_the_adder_path(report):
 def test_script_retimes_the_same_path(tmp_path, sensitised):
     if not LIBRARY.is_file():
         pytest.fail(f"no written library found: {LIBRARY}")
-    vector = paths.sensitise(sensitised, A_TO_Y_FALL)
+    vector = solved(sensitised, A_TO_Y_FALL, tmp_path, still=True)
     script = tmp_path / "paths_sensitised_path.tcl"
     script.write_text(paths.path_script(sensitised.netlist, A_TO_Y_FALL, vector))
     retimed = sta.report_paths(VECTOR, "paths_sensitised", LIBRARY, tmp_path, 40e-12, 5e-15, script=script,
@@ -409,9 +444,9 @@ def test_wrong_edge_fails():
     start = ramp(100.3e-12, 140.3e-12, True)
     middle = ramp(200.6e-12, 260.6e-12, True)
     end = ramp(300.2e-12, 320.2e-12, True)
-    with pytest.raises(MeasureError, match="0 times on its fall and 1 times back") as caught:
+    with pytest.raises(MeasureError, match="1 times the other way and never on its fall") as caught:
         paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES)
-    assert not isinstance(caught.value, ShortRun)
+    assert not isinstance(caught.value, (ShortRun, paths.Refused))
 
 
 def test_net_before_its_driver_fails():
@@ -430,12 +465,73 @@ def test_net_before_the_start_fails():
         paths.path_arrival(TIME, start, [middle], VDD, "rise", ["fall"], NAMES[:2])
 
 
-def test_sensitisation_of_too_many_inputs_fails():
-    bits = [f"d[{k}]" for k in range(paths.MAX_INPUTS + 1)]
-    netlist = paths.Netlist("wide", bits, ["y"], [paths.Instance("inv", "_0_", {"A": bits[0], "Y": "y"})])
-    path = paths.TimedPath(bits[0], "rise", "y", "fall", (), 0.1)
-    with pytest.raises(PathError, match="other inputs, more than"):
-        paths.sensitise(paths.Logic(netlist, {"inv": "!A"}), path)
+def test_glitch_is_a_refusal():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    glitch = np.interp(TIME, [200.6e-12, 220.6e-12, 240.6e-12, 260.6e-12, 280.6e-12], [VDD, 0.0, VDD, VDD, 0.0])
+    end = ramp(300.2e-12, 320.2e-12, True)
+    with pytest.raises(paths.Refused, match="2 times on its fall"):
+        paths.path_arrival(TIME, start, [glitch, end], VDD, "rise", ["fall", "rise"], NAMES)
+
+
+# A side input of the second cell (_1_) that switches before or after the
+# first cell's output, its path input, at 230.6 ps
+
+SIDE = "_1_/B (n2)"
+
+
+def test_side_input_settling_before_its_path_input_passes():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    side = ramp(150.4e-12, 170.4e-12, True)
+    arrival, _ = paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES,
+                                    [(1, side, SIDE)])
+    assert arrival == pytest.approx(310.2e-12 - 120.3e-12, abs=1e-18)
+
+
+def test_side_input_crossing_after_its_path_input_is_refused():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    side = ramp(230.7e-12, 250.7e-12, True)
+    with pytest.raises(paths.Refused, match=r"side input _1_/B \(n2\) crosses 50% at 120.4 ps, not before its "
+                                            r"cell's path input at 110.3 ps"):
+        paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES, [(1, side, SIDE)])
+
+
+def test_side_input_crossing_with_its_path_input_is_refused():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    with pytest.raises(paths.Refused, match="not before its cell's path input"):
+        paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES,
+                           [(1, ramp(200.6e-12, 260.6e-12, True), SIDE)])
+
+
+def test_side_input_that_glitches_back_after_its_path_input_is_refused():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    side = np.interp(TIME, [150.4e-12, 170.4e-12, 240.5e-12, 250.5e-12, 260.5e-12, 270.5e-12],
+                     [0.0, VDD, VDD, 0.0, 0.0, VDD])
+    with pytest.raises(paths.Refused, match="not before its cell's path input"):
+        paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES, [(1, side, SIDE)])
+
+
+def test_still_side_input_passes():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    middle = ramp(200.6e-12, 260.6e-12, False)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    arrival, _ = paths.path_arrival(TIME, start, [middle, end], VDD, "rise", ["fall", "rise"], NAMES,
+                                    [(0, np.full_like(TIME, VDD), "_0_/B (in1)"), (1, np.zeros_like(TIME), SIDE)])
+    assert arrival == pytest.approx(310.2e-12 - 120.3e-12, abs=1e-18)
+
+
+def test_side_input_of_no_path_cell_fails():
+    start = ramp(100.3e-12, 140.3e-12, True)
+    end = ramp(300.2e-12, 320.2e-12, True)
+    with pytest.raises(MeasureError, match="names path cell 1, of 1"):
+        paths.path_arrival(TIME, start, [end], VDD, "rise", ["rise"], NAMES[::2], [(1, np.zeros_like(TIME), SIDE)])
 
 
 def test_path_bench_refuses_thresholds_other_than_half_the_supply(tmp_path):

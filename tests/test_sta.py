@@ -315,3 +315,57 @@ def test_missing_design_fails_mapping(tmp_path):
 def test_missing_netlist_fails_check(tmp_path):
     with pytest.raises(sta.StaError, match="not found"):
         sta.check_equivalence(DESIGNS["adder4"], "adder4", tmp_path / "nokit.v", CASES / "sta_nand2.lib", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Yosys's log
+# ----------------------------------------------------------------------------
+
+COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+NO_BUFFER     = "ABC: Warnings: genlib library reader cannot detect the buffer gate."
+
+
+def yosys_log(tmp_path, *lines):
+    log = tmp_path / "design_yosys.log"
+    log.write_text("\n".join(["3. Executing ABC pass.", *lines, "End of script."]) + "\n")
+    return log
+
+
+def test_accepted_warnings_listed_once(tmp_path):
+    log = yosys_log(tmp_path, NO_BUFFER, COMBINATIONAL, NO_BUFFER, COMBINATIONAL)
+    assert sta.log_warnings(log, buffer=False) == (NO_BUFFER, COMBINATIONAL)
+
+
+def test_buffer_warning_fails_with_a_buffer(tmp_path):
+    with pytest.raises(sta.StaError, match="1 warnings that are not accepted, the first: ABC: Warnings: genlib"):
+        sta.log_warnings(yosys_log(tmp_path, COMBINATIONAL, NO_BUFFER), buffer=True)
+
+
+@pytest.mark.parametrize("line", ["Warning: Replacing memory \\mem with list of registers.",
+                                  "ABC: Warning: The network is combinational.",
+                                  "warning: wire \\x is assigned in a block"])
+def test_unlisted_warning_fails(tmp_path, line):
+    with pytest.raises(sta.StaError, match="not accepted, the first: " + re.escape(line)):
+        sta.log_warnings(yosys_log(tmp_path, COMBINATIONAL, line), buffer=False)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(sta.StaError, match="yosys log .* not found"):
+        sta.log_warnings(tmp_path / "none.log")
+
+
+def test_buffer_found_by_function():
+    assert sta.has_buffer(CASES / "sta_buffer.lib")
+    assert not sta.has_buffer(CASES / "sta_inverter.lib")
+
+
+def test_mapping_lists_the_accepted_warnings(tmp_path):
+    library = LIBERTY / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    result = sta.map_design(DESIGNS["adder4"], "adder4", library, tmp_path)
+    assert result.warnings == (COMBINATIONAL, NO_BUFFER)
+
+
+def test_mapping_with_an_unlisted_warning_fails(tmp_path):
+    library = LIBERTY / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    with pytest.raises(sta.StaError, match="(?i)warning"):
+        sta.map_design(CASES / "sta_undriven.v", "sta_undriven", library, tmp_path)

@@ -59,12 +59,13 @@ cell whose median error against the kit's tables passes 10% is left out of that 
 and listed in signoff/pending with its median. `judro liberty --netlists schematic` runs the same
 arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
 whether the distance from the kit's tables follows the extraction. Yosys maps an 8-bit parity
-tree and a 4-bit ripple adder (designs/) onto each library, with `abc -g` and a techmap onto the
-cells where a library holds too few cell kinds for abc's library mapper, and every mapped netlist
-is proven equal to its design. OpenSTA times them and writes SDF, which a fresh OpenSTA reads
-back. `judro paths` plays OpenSTA's longest path of each design back in ngspice on the
-extracted cells at six corners, with the other inputs at a vector that sensitises the path, and
-OpenSTA's arrival for that path must agree with ngspice within 10%.
+tree, a 4-bit and an 8-bit ripple adder and a 4 by 4 multiplier (designs/) onto each library,
+with `abc -g` and a techmap onto the cells where a library holds too few cell kinds for abc's
+library mapper, and every mapped netlist is proven equal to its design. OpenSTA times them and
+writes SDF, which a fresh OpenSTA reads back. `judro paths` takes OpenSTA's longest paths of each
+design in order, finds with Yosys's SAT solver (`sat`) a vector of the other inputs that
+sensitises one, and plays the first such path back in ngspice on the extracted cells at six
+corners. OpenSTA's arrival for that path under that vector must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
 sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80 and ss_n40C_1v60,
@@ -105,7 +106,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of both designs at the sample's corners and the four planted faults |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
@@ -133,7 +134,7 @@ The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A.
 | Magic 8.3 | C-only extraction of the kit layouts |
 | ngspice 45 with libngspice | every simulation, through InSpice 1.7 in shared mode |
 | signoff | sign-off of the libraries and benches |
-| Yosys 0.69 | mapping of designs/ onto each written library (sta/map.tcl) |
+| Yosys 0.69 | mapping of designs/ onto each written library (sta/map.tcl), and its `sat` solver for the vectors of timed paths |
 | OpenSTA 3.1 | path reports and SDF of the mapped designs (sta/paths.tcl, sta/sdf.tcl) |
 | Python 3.12 or later | the judro package, with numpy, scipy, matplotlib and pytest |
 
@@ -141,7 +142,7 @@ The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A.
 signoff/judro.toml in CI and signoff/liberty_all.toml for every corner, reads the written
 libraries and compares them with fresh ngspice runs and
 with the kit's tables, runs Judro's ring code as its benches at each ring corner, runs the
-held-out playback once on the tt section, runs the timed paths of both designs, and holds the
+held-out playback once on the tt section, runs the timed paths of three designs, and holds the
 figures to their limits. Only SIGNOFF PASS is signed off.
 Every part of the specification that is not built yet, and every figure not met yet, is listed in
 signoff/pending with its reason, and CI prints that list.
