@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B14) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B15) and
 the faults found in the design of baselines and drift (D1 to D5). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -435,6 +435,26 @@ signoff/pending.
        cell, and so does a second one.
      - test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps,
        test_run_ended_before_its_stop_or_twice_fails, test_failure_at_the_stop_time_is_recognised.
+   * - B15
+     - high
+     - The fix of B8 needs a vector that sensitises the path, and the first search held every
+       side input still and tried every vector of the other inputs. On a 4 by 4 multiplier mapped
+       onto the tt_025C_1v80 library it refused the design, because every a[i] feeds four
+       partial products that meet again. No vector of the other 7 inputs sensitised the longest
+       path (a[1] to p[6], 16 cells), most often because the first nand2_1's output held still.
+       An 8-bit adder (17 inputs) was refused by the search's limit of 15 other inputs. Run:
+       ``judro paths --corner tt_025C_1v80`` on designs/mult4.v and designs/adder8.v in a copy
+       of 084b65b (not committed).
+     - A side input may switch, provided it ends at a level under which its cell follows the
+       path input and, in the ngspice run, crosses 50% before that input does. Yosys's ``sat``
+       finds the vector on a miter of the netlist (no input limit), and OpenSTA's list of the
+       2000 longest paths is searched in order for the first true one (method 6.7). mult4 times
+       its 617th path at tt_025C_1v80, 1.51 ns against the longest path's 1.69 ns, with one
+       side input switching, and adder8 its first.
+     - test_vectors.py (the reconvergent case that only the new rule sensitises, false paths
+       passed over to rank 3, the limits of the search), test_paths.py (a glitching path net and
+       a late side input on synthetic waveforms) and the signoff rows ``paths_mult4_error`` and
+       ``paths_adder8_error``.
 
 4. Findings on baselines and drift
 ==================================

@@ -499,32 +499,52 @@ bilinearly, and each of the rise and fall delays must agree within 1%.
 6.7 Timed paths
 ---------------
 
-``judro paths`` plays back OpenSTA's longest path of each design at the six corners of
-``[paths]`` in ngspice. ss_n40C_1v60 is not among them. Its designs map and OpenSTA times them,
-but the mapping onto nand2_1 alone makes every inverter a nand2_1 with both inputs on one net and
-every exclusive-or four nand2_1 that fan out and meet again, and the vector search of step 2
-refuses such paths ("side input moves with the start"). ff_n40C_1v95 has no library. Both stand
-in signoff/pending.
+``judro paths`` times the longest sensitised path of each design in ngspice at the six corners
+of ``[paths]``. The designs are an 8-bit parity tree (parity8), 4-bit and 8-bit ripple adders
+(adder4, adder8, the latter with 17 inputs) and a 4 by 4 multiplier (mult4, ``assign p = a *
+b``). In the multiplier every bit of a and b feeds four partial products that meet again further
+on, so most of its longest paths are false.
 
 The steps for one design and corner are:
 
-1. OpenSTA reports the longest path (graph-based, with every pin's worst slew).
-2. Every vector of the other inputs is tried, counted up from all low, in a logic simulation of
-   the mapped netlist with the cells' Liberty functions. The first vector under which the start's
-   edge moves every path net the way the report gives, while every side input of every path cell
-   stays still, is taken. A path that no vector sensitises fails.
-3. OpenSTA times the same path again with the other inputs set by ``set_case_analysis``, the side
+1. OpenSTA lists the 2000 longest paths ([paths] ``path_count``) in order of slack, graph-based,
+   with every pin's worst slew. A pin sequence is listed once for each set of edges along it
+   (mult4's first 2000 paths at tt_025C_1v80 hold 330 pin sequences).
+2. In that order, Yosys's SAT solver (``sat``) looks for a vector of the other inputs that
+   sensitises the path (judro/vectors.py). It reads a miter of two copies of the mapped netlist
+   with the cells' Liberty functions, one with the start low and one with it high, that share
+   the other inputs. A vector sensitises the path when every path net ends at the edge that the
+   report gives and every side input of every path cell ends at a level under which the cell's
+   output follows its path input. A side input may switch on the way, as it does where it fans
+   out from the start. A side input on the net of its cell's path input is refused, because it
+   cannot settle before that input switches. For a path that has a vector, one with every side
+   input still is asked for as well and taken when it exists. The logic simulation of
+   judro/paths.py checks every vector that the solver gives.
+3. OpenSTA times the path again with the other inputs set by ``set_case_analysis``, the side
    arcs of the path's cells disabled, and every path pin named with its edge. The retimed path
-   must run through the same pins with the same edges.
+   must run through the same pins with the same edges, or the vector is refused.
 4. The mapped netlist is built as a deck (decks/path.spice) with every cell as its extracted
    subcircuit, the start driven by the straight ramp that the port's transition implies, the
    other inputs at their levels and 5 fF on every output. Every path net must cross 50% of the
-   supply once, the way the report gives, and never back. The arrival is the time from the
-   start's 50% crossing to the end's.
+   supply once, the way the report gives, and never back. Every side input of a path cell that
+   crosses 50% must do so, each time, before that cell's path input crosses. A run that breaks
+   either rule refuses the vector. The arrival is the time from the start's 50% crossing to the
+   end's.
+5. After a refusal the solver is asked for another vector of the same path that differs from the
+   refused ones. After three refusals of one path ([paths] ``vectors_per_path``) the search goes
+   on with the next path.
 
-The run stops three OpenSTA arrivals after the ramp, and doubles at most three times while the
-end has not switched. The time step is 2 ps. Corners of one model section with the same mapped
-netlist share one libngspice session.
+The solver is asked about one path, then two, four and so on up to 128 paths in one Yosys run,
+one ``sat`` call each, so a design whose longest path is true costs two calls. The search stops
+after 3000 calls ([paths] ``solver_calls``). A design with no sensitised path within the 2000
+fails with that reason, and the run then fails.
+
+ss_n40C_1v60 is not among the corners, because signoff's paths benches run on its tt models. Its
+designs map onto nand2_1 alone, so every inverter is a nand2_1 with both inputs on one net, which
+step 2 refuses. A search of the vectors alone there, with no ngspice run, found the first
+sensitised path of parity8 at rank 129, of adder4 at 585 and of adder8 at 469, and none within
+2000 for mult4 (judro/paths.py ``time_design`` at bbac9bd, not committed). ff_n40C_1v95 has no
+library. Both corners stand in signoff/pending.
 
 Step 3 is needed because OpenSTA's graph-based analysis gives every pin the slowest slew of all
 arcs into it, whatever arc the path takes. At tt_n40C_1v20 an o21ai_2 on the adder's carry path

@@ -9,10 +9,9 @@
 # does where it fans out from the start; the ngspice run then judges that it
 # settles before the path input switches (judro/paths.py).
 #
-# The solver reads a miter of two copies of the mapped netlist, one with the
-# start low and one with it high, that share the other inputs. Each path
-# asked about is one output of the miter, high when the vector sensitises
-# it, and each question is one call of Yosys's sat. A question with still
+# Each question is one RTLIL module, a miter of two copies of the mapped
+# netlist (the start low in one and high in the other) that share the other
+# inputs, and one call of Yosys's sat on its output ok. A question with still
 # side inputs asks in addition that every side input of every path cell
 # holds one level in both copies.
 
@@ -20,7 +19,6 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from judro import arcs as arcs_module
 from judro.paths import CONSTANTS, PathError, blocked, path_nets
 from judro.rings import OUTPUT_PIN
 
@@ -28,7 +26,8 @@ VERDICT = re.compile(r"^SAT solving finished - (model found:|no model found\.)\s
 LEVEL   = re.compile(r"^\s*\\(i\d+)\s+(\d+)\s+[0-9a-fA-F]+\s+([01])\s*$")
 
 # The first batch asks about one path, each further batch twice as many, up
-# to this many, so a design whose longest path is true costs one call.
+# to this many, so a design whose longest path is true costs two calls, the
+# second for a vector with still side inputs.
 BATCH_LIMIT = 128
 
 
@@ -317,7 +316,6 @@ class Search:
             raise PathError("OpenSTA listed no path")
         self.logic = logic
         self.paths = list(paths)[:path_count]
-        self.path_count = path_count
         self.solver_calls = solver_calls
         self.vectors_per_path = vectors_per_path
         self.folder = Path(folder)
@@ -354,13 +352,11 @@ class Search:
                     return
                 known.update(zip(wanted, answers))
                 batch = min(2 * batch, BATCH_LIMIT)
-            vector = known.get(rank)
             if rank not in known:
                 self.reason = self._stopped(rank)
                 return
-            path = self.paths[rank]
-            if vector is not None:
-                yield from self._vectors(rank, path, vector)
+            if known[rank] is not None:
+                yield from self._vectors(rank, self.paths[rank], known[rank])
                 if self.reason:
                     return
             rank += 1
