@@ -543,7 +543,7 @@ ss_n40C_1v60 is not among the corners, because signoff's paths benches run on it
 designs map onto nand2_1 alone, so every inverter is a nand2_1 with both inputs on one net, which
 step 2 refuses. A search of the vectors alone there, with no ngspice run, found the first
 sensitised path of parity8 at rank 129, of adder4 at 585 and of adder8 at 469, and none within
-2000 for mult4 (judro/paths.py ``time_design`` at bbac9bd, not committed). ff_n40C_1v95 has no
+2000 for mult4 (judro/paths.py ``time_design`` at 24d99c9, not committed). ff_n40C_1v95 has no
 library. Both corners stand in signoff/pending.
 
 Step 3 is needed because OpenSTA's graph-based analysis gives every pin the slowest slew of all

@@ -259,10 +259,12 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_
                      f"{cell_of('grid')} | {cell_of('between')} | {median} |")
 
     lines += ["", "## 3. Timed paths", "",
-              "Each design was mapped onto each corner's library, and OpenSTA's longest path was run again in "
-              f"ngspice on the extracted cells, with a {config.paths.input_transition_s * 1e12:g} ps input "
-              f"transition and {config.paths.output_load_f * 1e15:g} fF on every output. The OpenSTA column "
-              "times the path with the other inputs at the sensitising vector and the side arcs of its cells "
+              "Each design was mapped onto each corner's library, and the longest path of OpenSTA's list that "
+              "a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a "
+              f"{config.paths.input_transition_s * 1e12:g} ps input transition and "
+              f"{config.paths.output_load_f * 1e15:g} fF on every output. The rank is that path's place in "
+              "OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. "
+              "The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells "
               "disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's "
               "graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error "
               f"is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within "
