@@ -559,6 +559,7 @@ the path-based one (section 8).
 
    * - design
      - corner
+     - rank
      - path
      - ngspice
      - OpenSTA
@@ -567,39 +568,73 @@ the path-based one (section 8).
      - error
    * - parity8
      - tt_025C_1v80
+     - 1
      - d[4] fall to p rise, 5 cells
      - 445.6 ps
-     - 444.0 ps
-     - -0.36%
-     - 448.3 ps
-     - +0.60%
+     - 444.1 ps
+     - -0.34%
+     - 448.4 ps
+     - +0.63%
    * - parity8
      - tt_025C_1v50
+     - 1
      - d[1] fall to p rise, 5 cells
      - 605.3 ps
-     - 568.5 ps
-     - -6.09%
-     - 568.9 ps
-     - -6.02%
-   * - adder4
-     - tt_025C_1v80
-     - b[0] rise to s[3] rise, 9 cells
-     - 756.6 ps
-     - 766.8 ps
-     - +1.34%
-     - 778.6 ps
-     - +2.90%
+     - 568.6 ps
+     - -6.07%
+     - 569.0 ps
+     - -6.00%
    * - adder4
      - tt_n40C_1v20
+     - 1
      - b[0] rise to s[3] fall, 11 cells
-     - 4669.2 ps
-     - 4668.2 ps
-     - -0.02%
-     - 5343.3 ps
-     - +14.44%
+     - 4655.4 ps
+     - 4677.9 ps
+     - +0.48%
+     - 5354.1 ps
+     - +15.01%
+   * - adder8
+     - tt_025C_1v80
+     - 1
+     - b[0] rise to s[7] rise, 17 cells
+     - 1369.0 ps
+     - 1374.6 ps
+     - +0.41%
+     - 1396.3 ps
+     - +1.99%
+   * - adder8
+     - tt_n40C_1v20
+     - 1
+     - b[0] rise to s[7] fall, 19 cells
+     - 7121.3 ps
+     - 6896.8 ps
+     - -3.15%
+     - 8740.9 ps
+     - +22.74%
+   * - mult4
+     - tt_025C_1v80
+     - 617
+     - b[3] rise to p[6] rise, 11 cells
+     - 1498.5 ps
+     - 1501.7 ps
+     - +0.21%
+     - 1507.5 ps
+     - +0.60%
+   * - mult4
+     - tt_n40C_1v20
+     - 439
+     - a[1] rise to p[6] fall, 15 cells
+     - 6902.7 ps
+     - 6794.3 ps
+     - -1.57%
+     - 7614.9 ps
+     - +10.32%
 
-The table gives four of the twelve paths, from the paths benches of ``signoff run
-signoff/judro.toml`` in CI at 0f2dfc6. reports/liberty.md holds all of them with the runs that made
+The table gives seven of the 24 paths, from the paths benches of ``signoff run
+signoff/liberty_all.toml`` at 3299341. The rank is the path's place in OpenSTA's list. At
+tt_025C_1v80 mult4's longest listed path arrives at 1688.8 ps graph-based, so the longest
+sensitised one is 10.7% shorter. Every mult4 path timed has one or two side inputs that switch.
+No vector was refused in ngspice. reports/liberty.md holds all 24 paths with the runs that made
 them.
 
 7. Signatures and baselines

@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit cb22d77, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit cb22d77, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 3299341, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 3299341, 18 ring points
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -64,22 +64,34 @@ Each corner's library holds the cells listed. The worst arc error is signoff's o
 
 ## 3. Timed paths
 
-Each design was mapped onto each corner's library, and OpenSTA's longest path was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The OpenSTA column times the path with the other inputs at the sensitising vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
+Each design was mapped onto each corner's library, and the longest path of OpenSTA's list that a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The rank is that path's place in OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
 
-| design | corner | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | SDF lookup |
-|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| adder4 | tt_025C_1v80 | b[0] rise | s[3] rise | 9 | 756.6 | 768.5 | +1.57% | 780.4 | +3.14% | 0.001% |
-| adder4 | tt_100C_1v80 | b[0] rise | s[3] rise | 9 | 737.0 | 743.2 | +0.85% | 754.2 | +2.34% | 0.002% |
-| adder4 | tt_085C_1v80 | b[0] rise | s[3] rise | 9 | 739.9 | 746.8 | +0.93% | 758.0 | +2.44% | 0.000% |
-| adder4 | tt_025C_1v50 | a[0] fall | s[3] rise | 7 | 1230.6 | 1219.6 | -0.90% | 1228.4 | -0.18% | 0.001% |
-| adder4 | tt_n40C_1v20 | b[0] rise | s[3] fall | 11 | 4669.2 | 4677.9 | +0.19% | 5354.1 | +14.67% | 0.001% |
-| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | b[0] rise | s[3] rise | 9 | 731.3 | 733.4 | +0.28% | 743.4 | +1.65% | 0.001% |
-| parity8 | tt_025C_1v80 | d[4] fall | p rise | 5 | 445.6 | 444.1 | -0.34% | 448.4 | +0.63% | 0.002% |
-| parity8 | tt_100C_1v80 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 0.000% |
-| parity8 | tt_085C_1v80 | d[0] fall | p rise | 5 | 409.6 | 394.6 | -3.67% | 396.3 | -3.26% | 0.001% |
-| parity8 | tt_025C_1v50 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 0.001% |
-| parity8 | tt_n40C_1v20 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 0.000% |
-| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 0.000% |
+| design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
+|---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| adder4 | tt_025C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 756.7 | 768.5 | +1.55% | 780.4 | +3.13% | 780.4 | 2 | 0.001% |
+| adder4 | tt_100C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 737.1 | 743.2 | +0.83% | 754.2 | +2.32% | 754.2 | 2 | 0.002% |
+| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 740.0 | 746.8 | +0.91% | 758.0 | +2.43% | 758.0 | 2 | 0.000% |
+| adder4 | tt_025C_1v50 | 1 | a[0] fall | s[3] rise | 7 | 1230.6 | 1219.6 | -0.90% | 1228.4 | -0.18% | 1228.4 | 2 | 0.001% |
+| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 4655.4 | 4677.9 | +0.48% | 5354.1 | +15.01% | 5354.1 | 2 | 0.001% |
+| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 731.4 | 733.4 | +0.28% | 743.4 | +1.65% | 743.4 | 2 | 0.001% |
+| adder8 | tt_025C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1369.0 | 1374.6 | +0.41% | 1396.3 | +1.99% | 1396.3 | 2 | 0.001% |
+| adder8 | tt_100C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1345.5 | 1339.6 | -0.44% | 1358.9 | +1.00% | 1358.9 | 2 | 0.002% |
+| adder8 | tt_085C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1348.7 | 1344.3 | -0.32% | 1363.8 | +1.12% | 1363.8 | 2 | 0.000% |
+| adder8 | tt_025C_1v50 | 1 | b[1] rise | s[7] rise | 15 | 2149.8 | 2122.6 | -1.26% | 2147.0 | -0.13% | 2147.0 | 2 | 0.001% |
+| adder8 | tt_n40C_1v20 | 1 | b[0] rise | s[7] fall | 19 | 7121.3 | 6896.8 | -3.15% | 8740.9 | +22.74% | 8740.9 | 2 | 0.001% |
+| adder8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[7] rise | 17 | 1338.8 | 1329.9 | -0.67% | 1348.0 | +0.68% | 1348.0 | 2 | 0.001% |
+| mult4 | tt_025C_1v80 | 617 | b[3] rise | p[6] rise | 11 | 1498.5 | 1501.7 | +0.21% | 1507.5 | +0.60% | 1688.8 | 640 | 0.000% |
+| mult4 | tt_100C_1v80 | 670 | b[3] rise | p[6] rise | 11 | 1487.5 | 1494.6 | +0.48% | 1499.9 | +0.84% | 1688.7 | 768 | 0.000% |
+| mult4 | tt_085C_1v80 | 199 | a[0] rise | p[6] rise | 14 | 1366.1 | 1412.4 | +3.39% | 1439.2 | +5.35% | 1562.4 | 256 | 0.000% |
+| mult4 | tt_025C_1v50 | 218 | a[0] rise | p[6] rise | 15 | 2117.0 | 2156.2 | +1.85% | 2193.0 | +3.59% | 2428.2 | 256 | 0.000% |
+| mult4 | tt_n40C_1v20 | 439 | a[1] rise | p[6] fall | 15 | 6902.7 | 6794.3 | -1.57% | 7614.9 | +10.32% | 8900.7 | 512 | 0.000% |
+| mult4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 192 | a[0] rise | p[6] rise | 14 | 1398.2 | 1440.7 | +3.04% | 1467.8 | +4.98% | 1604.7 | 256 | 0.000% |
+| parity8 | tt_025C_1v80 | 1 | d[4] fall | p rise | 5 | 445.6 | 444.1 | -0.34% | 448.4 | +0.63% | 448.4 | 2 | 0.002% |
+| parity8 | tt_100C_1v80 | 1 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 431.5 | 2 | 0.000% |
+| parity8 | tt_085C_1v80 | 1 | d[0] fall | p rise | 5 | 409.6 | 394.6 | -3.67% | 396.3 | -3.26% | 396.3 | 2 | 0.001% |
+| parity8 | tt_025C_1v50 | 1 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 569.0 | 2 | 0.001% |
+| parity8 | tt_n40C_1v20 | 1 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 1675.6 | 2 | 0.000% |
+| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 405.6 | 2 | 0.000% |
 
 ## 4. Rings against the tables
 
