@@ -99,8 +99,8 @@ signoff/pending.
      - medium
      - With a 10 ps maximum step the inv_4 period spreads 2.3% over the option matrix, which sets a
        6.9% drift limit.
-     - The maximum step is one fifth of the estimated stage delay, and the matrix uses one fifth
-       and one tenth.
+     - The maximum step is a fixed share of the estimated stage delay ([ring] step_per_delay),
+       one tenth since B13, and the matrix uses one tenth and one twentieth.
      - The step rule is built (judro.toml ``step_per_delay``), and the study of section 7.3 of
        the method sets the limits (B13).
    * - R10
@@ -417,9 +417,10 @@ signoff/pending.
        within 0.50%, and at reltol 1e-5 both steps agreed within 0.1%, so the spread was the step
        at the looser reltols. Run: ``judro repeatability --jobs 8`` at f885e6e (report and limits
        not committed).
-     - The signature's rings run at one tenth of the stage delay ([drift] step_per_delay) and the
-       matrix at one tenth and one twentieth. The ring benches keep one fifth. The limit was not
-       widened.
+     - The signature's rings run at one tenth of the stage delay and the matrix at one tenth and
+       one twentieth. The limit was not widened. The ring benches and the playback first kept one
+       fifth, so CI ran every ring twice at each ring corner. They now run at the same tenth
+       ([ring] step_per_delay), and drift and signoff's ring rows share one run of each ring.
      - reports/repeatability.md and baselines/limits.toml of the study at the new step.
    * - B14
      - medium

@@ -85,7 +85,7 @@ Every run is limited by counts. The table gives the limits.
      - as the chain
    * - ring
      - 50 ps + 7 T_est, T_est = 2 N d_direct x 1.15
-     - d_direct / 5
+     - d_direct / 10
      - stop time doubled, at most twice
    * - IDDQ
      - operating point, enable low
@@ -672,8 +672,8 @@ The reference point is the fourth slew of the Liberty axis before refinement (85
 first load (0.5 fF), set once in judro.toml ``[drift]`` and written into every row. Every cell's
 grid holds it whatever its max_capacitance, and the run is the first of its table row, so the
 cache of ``judro liberty`` serves it. A non-unate input names each group by its sense
-(cell_rise_S_pos, cell_rise_S_neg). The rings of a signature run at one tenth of the estimated
-stage delay, half the step of the ring benches (section 7.3).
+(cell_rise_S_pos, cell_rise_S_neg). The rings of a signature are the ring benches' own runs, at
+one tenth of the estimated stage delay (section 7.3), so a ring run once serves both.
 
 Each row also records what the run depended on: the corner's section, supply and temperature,
 the SHA-256 of the resolved model text of the section, the option line, the digests of the

@@ -5,7 +5,6 @@
 import itertools
 import math
 import re
-import string
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import numpy as np
 from judro import waveform
 from judro.bench import DeckBench
 from judro.charge import gate_charge
+from judro.files import fill_template
 from judro.rings import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
 from judro.session import Session, SimulationError
 
@@ -398,9 +398,8 @@ def build_deck(root, cell, netlist, ports, models, vdd):
     sources = "\n".join(f"{source_name(pin):6} {pin.lower():5} 0  dc 0 pulse(0 {number(vdd)} 1 1n 1n 1 2)"
                         for pin in inputs)
     instance = "xcell " + " ".join(nodes[port] for port in ports) + f" {cell}"
-    template = string.Template((Path(root) / TEMPLATE).read_text())
-    return template.substitute(cell=cell, models=models, netlist=f'.include "{netlist}"', vdd=number(vdd),
-                               inputs=sources, instance=instance, output=OUTPUT_PIN.lower(), load="1f")
+    return fill_template(Path(root) / TEMPLATE, cell=cell, models=models, netlist=f'.include "{netlist}"',
+                         vdd=number(vdd), inputs=sources, instance=instance, output=OUTPUT_PIN.lower(), load="1f")
 
 
 def level_commands(pin, level, vdd):
@@ -468,6 +467,11 @@ def coarse_intervals(axis_values, values, share, floor):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+
+# Fields of a whole cache entry of each run
+EDGE_FIELDS    = (("rise", "fall", "settle", "transients", "step"),)
+LEAKAGE_FIELDS = (("current", "power", "solver"),)
+
 
 class ArcBench(DeckBench):
     """Every arc, pin capacitance and leakage run of one cell and model
@@ -567,7 +571,7 @@ class ArcBench(DeckBench):
                 found.update(settle=settle, transients=runs, step=step)
                 return found
 
-        return self._cached(first, compute)
+        return self._cached(first, compute, EDGE_FIELDS)
 
     def _edge(self, vectors, point, pin, state, slew, load, edge, window):
         arc = self._arc_of(pin, state)
@@ -616,4 +620,4 @@ class ArcBench(DeckBench):
             return {"current": current, "power": current * point.vdd,
                     "solver": "transient op" if fallback else "dc"}
 
-        return self._cached(commands, compute)
+        return self._cached(commands, compute, LEAKAGE_FIELDS)

@@ -50,9 +50,11 @@ class DeckBench:
             raise SimulationError(f"ngspice ran at {temp} C, {point.temp} C asked", self.session.log_path)
         return temp
 
-    def _cached(self, commands, compute):
+    def _cached(self, commands, compute, fields):
+        """The cached value of the run, else compute()'s, cached; fields
+        holds the field sets of which a whole entry holds one."""
         digest = cache_module.key(dict(self.base, commands=commands))
-        found = self.cache.get(digest) if self.cache else None
+        found = self.cache.get(digest, fields) if self.cache else None
         if found is not None:
             found["cached"] = True
             return found

@@ -76,6 +76,28 @@ def key(parts):
 # Store
 # ----------------------------------------------------------------------------
 
+# An entry that can't be read whole, with the fields that its kind needs, is
+# damaged. It is run again, and its name goes into DAMAGE_LOG in the cache
+# folder, which every worker appends to, so that the command can name it.
+DAMAGE_LOG = "damaged.log"
+
+
+def damage(value, fields):
+    """None when value is an object holding every key of one of the field
+    sets in fields; else the reason."""
+    if not isinstance(value, dict):
+        return f"holds a {type(value).__name__}, not an object"
+    if not fields:
+        return None if value else "is empty"
+    missing = []
+    for keys in fields:
+        lacking = [key for key in keys if key not in value]
+        if not lacking:
+            return None
+        missing.append(lacking)
+    return "lacks " + " or ".join(", ".join(lacking) for lacking in missing)
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -83,14 +105,34 @@ class Cache:
     def path(self, digest):
         return self.folder / digest[:2] / f"{digest}.json"
 
-    def get(self, digest):
+    def get(self, digest, fields=None):
+        """The entry, or None when there is none or it is damaged; fields
+        holds the field sets of which the entry's kind needs one."""
         path = self.path(digest)
         if not path.is_file():
             return None
         try:
-            return json.loads(path.read_text())
-        except json.JSONDecodeError:
-            return None
+            value = json.loads(path.read_bytes().decode("utf-8"))
+            reason = damage(value, fields)
+        except UnicodeDecodeError:
+            reason = "is not UTF-8 text"
+        except json.JSONDecodeError as error:
+            reason = f"is not whole JSON ({error.msg} at line {error.lineno})"
+        except OSError as error:
+            reason = f"can't be read ({error.strerror})"
+        if reason is None:
+            return value
+        self.note_damage(path, reason)
+        return None
+
+    def note_damage(self, path, reason):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        line = f"{path.relative_to(self.folder)}\t{reason}\n".encode()
+        descriptor = os.open(self.folder / DAMAGE_LOG, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+        try:
+            os.write(descriptor, line)
+        finally:
+            os.close(descriptor)
 
     def put(self, digest, value):
         path = self.path(digest)
@@ -98,3 +140,24 @@ class Cache:
         temporary = path.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps(value, indent=1, sort_keys=True))
         os.replace(temporary, path)
+
+
+def damage_mark(folder):
+    """Where the damage log of a cache folder ends now."""
+    log = Path(folder) / DAMAGE_LOG
+    return log.stat().st_size if log.is_file() else 0
+
+
+def damaged_since(folder, mark):
+    """(entry, reason) of every damaged entry noted after mark."""
+    log = Path(folder) / DAMAGE_LOG
+    if not log.is_file():
+        return []
+    with open(log, "rb") as handle:
+        handle.seek(mark)
+        text = handle.read().decode("utf-8", errors="replace")
+    found = []
+    for line in text.splitlines():
+        entry, _, reason = line.partition("\t")
+        found.append((entry, reason))
+    return found

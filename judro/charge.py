@@ -2,13 +2,13 @@
 # charge.py  Gate charge bench for the differencing pair
 # ----------------------------------------------------------------------------
 
-import string
 from pathlib import Path
 
 import numpy as np
 
 from judro import waveform
 from judro.bench import DeckBench, measure_points, task_setting
+from judro.files import fill_template
 from judro.rings import number, option_command, pulse, transient
 from judro.session import Session
 
@@ -61,8 +61,7 @@ def check_settled(current, charge, ramp, name="gate current"):
 # ----------------------------------------------------------------------------
 
 def build_deck(config, models, device_line, vdd, root):
-    template = string.Template((Path(root) / TEMPLATE).read_text())
-    return template.substitute(models=models, device=device_line, vdd=number(vdd))
+    return fill_template(Path(root) / TEMPLATE, models=models, device=device_line, vdd=number(vdd))
 
 
 def stop_time(config):
@@ -82,6 +81,10 @@ def charge_commands(config, point):
 # Bench
 # ----------------------------------------------------------------------------
 
+# Fields of a whole cache entry
+CHARGE_FIELDS = (("charge", "cg_direct", "temp_in_force", "rest_current"),)
+
+
 class ChargeBench(DeckBench):
     """One device's gate ramp deck for one model section, in one session."""
 
@@ -95,7 +98,7 @@ class ChargeBench(DeckBench):
     def measure(self, point):
         pair = self.config.pair
         commands = charge_commands(self.config, point)
-        found = self._cached(commands, lambda: self._compute(commands, point))
+        found = self._cached(commands, lambda: self._compute(commands, point), CHARGE_FIELDS)
         result = {"device": self.device_line, "vdd": point.vdd, "temp": point.temp,
                   "ramp_s": pair.ramp_s, "settle_s": pair.settle_s, "step_s": pair.step_s}
         result.update(found)

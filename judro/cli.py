@@ -14,6 +14,7 @@ from judro import config as config_module
 from judro import extract, kit, report, rings
 from judro.cache import Cache
 from judro.charge import charge_task
+from judro.files import write_whole
 from judro.rings import Point, RingBench
 
 
@@ -171,7 +172,7 @@ def command_rings(arguments):
         hand = _hand_check(config, arguments) if pair and not arguments.netlist else None
         text = report.rings_report(config, corners, by_corner, pair_rows, hand,
                                    arguments.command_line, elapsed, counts)
-        Path(arguments.report).write_text(text)
+        write_whole(Path(arguments.report), text)
         print(f"wrote {arguments.report}")
     return 1 if failed or missed or pair_failed else 0
 
@@ -260,7 +261,7 @@ def _sweep_cells(config, names):
 
 def _write_tracking(config, grid, found, analysis, counts, arguments):
     text = report.tracking_report(config, grid, found, analysis, counts, arguments.command_line)
-    Path(arguments.report).write_text(text)
+    write_whole(Path(arguments.report), text)
     print(f"wrote {arguments.report}")
     for path in report.heat_maps(config, grid, found, analysis, config.root / "build" / "reports"):
         print(f"wrote {path.relative_to(config.root)}")
@@ -395,7 +396,8 @@ def command_liberty(arguments):
                 folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
                 keywords.update(netlist=netlists[cell], folder=str(folder))
             tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), keywords))
-    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True))
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True),
+                      label="judro liberty")
     elapsed = time.monotonic() - started
 
     default_out = config.root / "build" / "liberty" / ("schematic" if schematic else "")
@@ -409,9 +411,14 @@ def command_liberty(arguments):
 
     for result in failed:
         print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
+    order = [cell.name for cell in config.cells]
+    some = set(cells) != set(order)
+    refused = []
     if schematic:
-        _write_schematic_libraries(config, corners, found, out, header, generator)
-        return _liberty_summary(tasks, found, elapsed)
+        refused = _write_schematic_libraries(config, corners, found, out, header, generator,
+                                             (cells, order) if some else None)
+        status = _liberty_summary(tasks, found, elapsed)
+        return 1 if refused else status
     for corner in corners:
         flag = config.flag(corner.temp)
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
@@ -424,10 +431,13 @@ def command_liberty(arguments):
             print(f"NOT WRITTEN {where(corner.name)}: {len(lost)} of {len(lost) + len(mine)} cells failed, "
                   f"so {path} and {out / 'full' / path.name} are left as they were", file=sys.stderr)
             continue
+        # Every characterised cell, left-out ones too, goes into full/ for
+        # the kit-error histograms; no check reads these as the written
+        # library.
+        full = out / "full" / f"{name}.lib"
+        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag)}
         if corner.name in setting.left_out:
-            path.unlink(missing_ok=True)
             print(f"LEFT OUT {where(corner.name)}: {setting.left_out[corner.name]}")
-            print(report.liberty_table(corner, mine, "no library written", flag))
         else:
             written = []
             for result in mine:
@@ -436,22 +446,44 @@ def command_liberty(arguments):
                     print(f"LEFT OUT {result['cell']} at {where(corner.name)}: {reason}")
                 else:
                     written.append(result)
-            path.write_text(liberty.library_text(written, corner, name, header, setting, generator, flag))
-            print(report.liberty_table(corner, mine, path, flag))
+            texts[path] = liberty.library_text(written, corner, name, header, setting, generator, flag)
 
-        # Every characterised cell, left-out ones too, for the kit-error
-        # histograms; no check reads these as the written library.
-        (out / "full").mkdir(exist_ok=True)
-        (out / "full" / f"{name}.lib").write_text(
-            liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag))
-    return _liberty_summary(tasks, found, elapsed)
+        # A run of some cells merges them into the corner's libraries
+        if some:
+            try:
+                texts = {target: _merged(target, text, cells, order) for target, text in texts.items()}
+            except liberty.LibertyError as error:
+                print(f"NOT WRITTEN {where(corner.name)}: {error}", file=sys.stderr)
+                refused.append(corner.name)
+                continue
+        if corner.name in setting.left_out:
+            path.unlink(missing_ok=True)
+        full.parent.mkdir(exist_ok=True)
+        for target, text in texts.items():
+            write_whole(target, text)
+        print(report.liberty_table(corner, mine, path if path in texts else "no library written", flag))
+    status = _liberty_summary(tasks, found, elapsed)
+    return 1 if refused else status
 
 
-def _write_schematic_libraries(config, corners, found, out, header, generator):
-    """Libraries of the kit's schematic netlists, every cell that ran, for
-    the kit comparison alone; nothing reads them as written libraries."""
+def _merged(target, text, cells, order):
+    """The library at target with the run's cells merged into it."""
     from judro import liberty
 
+    if not target.is_file():
+        raise liberty.LibertyError(f"{target} does not exist, so a run of {', '.join(cells)} has nothing to "
+                                   "merge into; run every cell of the corner")
+    return liberty.merge_library(target.read_text(), text, set(cells), order)
+
+
+def _write_schematic_libraries(config, corners, found, out, header, generator, merge=None):
+    """Libraries of the kit's schematic netlists, every cell that ran, for
+    the kit comparison alone; nothing reads them as written libraries. merge
+    holds the cells run and the order of all when a run of some cells goes
+    into the libraries; the corners refused are returned."""
+    from judro import liberty
+
+    refused = []
     # A failed cell is left out of its corner's library, which the
     # comparison then shows as missing, never filled from another run.
     for corner in corners:
@@ -459,16 +491,25 @@ def _write_schematic_libraries(config, corners, found, out, header, generator):
         name = config.liberty.library_name(config.library, corner.name)
         path = out / f"{name}.lib"
         lost = [result["cell"] for result in found if result["corner"] == corner.name and "failed" in result]
-        if not mine:
+        if not mine and not merge:
             path.unlink(missing_ok=True)
             print(f"NOT WRITTEN {corner.name}: every cell failed on the schematic netlists", file=sys.stderr)
             continue
         words = "every cell" if not lost else "every cell but " + ", ".join(lost) + ", which failed"
-        path.write_text(liberty.library_text(mine, corner, name, header, config.liberty,
-                                             f"{generator} on the kit's schematic netlists, {words}"))
+        text = liberty.library_text(mine, corner, name, header, config.liberty,
+                                    f"{generator} on the kit's schematic netlists, {words}")
+        if merge:
+            try:
+                text = _merged(path, text, *merge)
+            except liberty.LibertyError as error:
+                print(f"NOT WRITTEN {corner.name}: {error}", file=sys.stderr)
+                refused.append(corner.name)
+                continue
+        write_whole(path, text)
         for cell in lost:
             print(f"LEFT OUT {cell} at {corner.name}: its run failed on the schematic netlists", file=sys.stderr)
         print(report.liberty_table(corner, mine, path, config.flag(corner.temp)))
+    return refused
 
 
 def _liberty_summary(tasks, found, elapsed):
@@ -613,7 +654,7 @@ def command_histograms(arguments):
         print(f"judro histograms: no section {histograms.FINDING!r} to keep, so the report says that the "
               "finding is not written yet", file=sys.stderr)
     if arguments.report:
-        Path(arguments.report).write_text(text)
+        write_whole(Path(arguments.report), text)
         print(f"wrote {arguments.report}")
     else:
         print(text)
@@ -704,7 +745,8 @@ def command_paths(arguments):
         run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
         tasks.append((paths.path_task, (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
                       {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))
-    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True)) if tasks else []
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True),
+                      label="judro paths") if tasks else []
     measured = {}
     for (key, items), results in zip(groups.items(), found):
         for item, result in zip(items, results):
@@ -734,7 +776,7 @@ def command_paths(arguments):
                      "step_ps": [1e12 * value for value in result["times"]],
                      "step_sta_ps": [1e3 * (sum(step.delay for step in own.steps[:k + 1]))
                                      for k in range(len(own.steps))]})
-    (folder / "paths.json").write_text(json.dumps({"rows": rows, "failed": [
+    write_whole(folder / "paths.json", json.dumps({"rows": rows, "failed": [
         {"design": design, "corner": corner.name, "reason": reason} for design, corner, reason in failed],
         "seconds": elapsed}, indent=1) + "\n")
 
@@ -808,7 +850,7 @@ def command_libreport(arguments):
     except libreport.ReportError as error:
         print(f"judro libreport: {error}", file=sys.stderr)
         return 1
-    Path(arguments.report).write_text(text)
+    write_whole(Path(arguments.report), text)
     print(f"wrote {arguments.report}")
     failed = [row for row in ties if "failed" in row]
     for row in failed:
@@ -867,7 +909,7 @@ def command_signature(arguments):
     for corner in corners:
         rows = found[corner.name]
         path = out / f"{corner.name}.csv"
-        path.write_text(signature.csv_text(rows, f"Generated by judro signature (judro/signature.py) at commit "
+        write_whole(path, signature.csv_text(rows, f"Generated by judro signature (judro/signature.py) at commit "
                                                  f"{commit}; do not edit."))
         measured = {row["cell"] for row in rows}
         base = [row for row in baselines[corner.name] if not arguments.cell or row["cell"] in measured]
@@ -936,12 +978,12 @@ def command_drift(arguments):
         print("\n".join(lines), flush=True)
         text += lines + [""]
         path = out / f"{corner.name}.csv"
-        path.write_text(signature.csv_text(rows, f"Generated by judro drift (judro/drift.py) at {commit}: "
+        write_whole(path, signature.csv_text(rows, f"Generated by judro drift (judro/drift.py) at {commit}: "
                                                  f"`{asked}`; do not edit."))
         print(f"wrote {path}")
         flagged += len(verdict.flagged)
     if arguments.report:
-        Path(arguments.report).write_text(
+        write_whole(Path(arguments.report),
             f"<!-- Generated by judro drift (judro/drift.py) at {commit}; do not edit. -->\n\n"
             + "\n".join(text))
         print(f"wrote {arguments.report}")
@@ -960,7 +1002,7 @@ def command_baseline(arguments):
     frozen = rings.enable_path(config)
     fresh = config.root / "build" / "baseline" / frozen.name
     fresh.parent.mkdir(parents=True, exist_ok=True)
-    fresh.write_text(rings.frozen_text(extract.netlist_path(config, config.ring.enable_cell).read_text(), commit))
+    write_whole(fresh, rings.frozen_text(extract.netlist_path(config, config.ring.enable_cell).read_text(), commit))
 
     found = _measure_signatures(config, arguments, corners, enable=fresh)
     failed = [(corner, row["cell"], reason) for corner, rows in found.items() for row in rows
@@ -971,11 +1013,11 @@ def command_baseline(arguments):
         print("judro baseline: nothing written, because runs failed", file=sys.stderr)
         return 1
     frozen.parent.mkdir(parents=True, exist_ok=True)
-    frozen.write_text(fresh.read_text())
+    write_whole(frozen, fresh.read_text())
     print(f"wrote {frozen.relative_to(config.root)}")
     for corner in corners:
         path = config.root / config.drift.baselines / f"{corner.name}.csv"
-        path.write_text(signature.csv_text(found[corner.name], f"Generated by judro baseline (judro/signature.py) "
+        write_whole(path, signature.csv_text(found[corner.name], f"Generated by judro baseline (judro/signature.py) "
                                                                  f"at commit {commit}; do not edit."))
         print(f"wrote {path.relative_to(config.root)}")
     return 0
@@ -990,8 +1032,14 @@ def command_repeatability(arguments):
     functions = _functions(config, cells)
     commit = _commit(config.root)
 
-    # A narrowed study is a trial, so its files stay in build/.
+    # A narrowed study is a trial, so its files stay in build/. The whole
+    # study sets the drift limits, so it runs on a committed tree that a
+    # later run can repeat.
     whole = not (arguments.corner or arguments.cell)
+    if whole and not arguments.limits and commit.endswith("with uncommitted changes"):
+        print(f"judro repeatability: the tree at {commit}; the whole study writes "
+              f"{config.drift.baselines}/limits.toml and runs on a committed tree only", file=sys.stderr)
+        return 2
     folder = config.root / "build" / "repeatability"
     limits_path = Path(arguments.limits) if arguments.limits else (
         config.root / config.drift.baselines / "limits.toml" if whole else folder / "limits.toml")
@@ -1009,9 +1057,10 @@ def command_repeatability(arguments):
     base = signature.own_setting(config)
     loosened = signature.Setting(max(config.drift.matrix_reltol), base.method, base.steps)
     try:
-        spreads = repeatability.figure_spreads(rows_by_setting, matrix)
+        compared = repeatability.compared_rows(rows_by_setting, config.cell(config.pair.cell).name)
+        spreads = repeatability.figure_spreads(compared, matrix)
         found = repeatability.limits(spreads, config.drift.spread_factor)
-        moves = repeatability.column_moves(rows_by_setting, loosened, base, found)
+        moves = repeatability.column_moves(compared, loosened, base, found)
         step_table = repeatability.step_rows(config, steps, corners, cells)
     except (repeatability.StudyError, signature.SignatureError) as error:
         print(f"judro repeatability: {error}", file=sys.stderr)
@@ -1024,8 +1073,8 @@ def command_repeatability(arguments):
     line = f"`{arguments.command_line}` at commit {commit} ({version}, {len(os.sched_getaffinity(0))} cores)"
     for path in (limits_path, report_path):
         path.parent.mkdir(parents=True, exist_ok=True)
-    limits_path.write_text(repeatability.limits_text(found, matrix, signature.bench_settings(config), run))
-    report_path.write_text(repeatability.report_text(config, spreads, found, moves, step_table, line, counts,
+    write_whole(limits_path, repeatability.limits_text(found, matrix, signature.bench_settings(config), run))
+    write_whole(report_path, repeatability.report_text(config, spreads, found, moves, step_table, line, counts,
                                                      loosened, base))
     for name, item in found.items():
         worst = item["worst"]
@@ -1193,11 +1242,26 @@ def parser():
 
 
 def main(argv=None):
+    from judro import cache as cache_module
+    from judro.runner import Interrupted, catch_signals
+
     argv = sys.argv[1:] if argv is None else argv
     arguments = parser().parse_args(argv)
     arguments.command_line = "judro " + " ".join(argv)
+    cache = Path(getattr(arguments, "cache", None) or Path(arguments.root).resolve() / "build" / "cache")
+    mark = cache_module.damage_mark(cache)
+    catch_signals()
     try:
         return arguments.run(arguments)
     except (config_module.ConfigError, kit.KitError, extract.ExtractError) as error:
         print(f"judro: {error}", file=sys.stderr)
         return 2
+    except Interrupted as error:
+        print(f"judro: stopped by {error}; " + (error.unfinished or "the step under way was left unfinished")
+              + "; every file written is whole", file=sys.stderr)
+        return error.status
+    finally:
+        damaged = cache_module.damaged_since(cache, mark)
+        if damaged:
+            print(f"judro: {len(damaged)} damaged cache entries were run again: "
+                  + ", ".join(f"{entry} ({reason})" for entry, reason in damaged), flush=True)

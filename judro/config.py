@@ -182,7 +182,6 @@ class DriftConfig:
     reference_slew: int
     reference_load: int
     baselines: str
-    step_per_delay: int
     matrix_reltol: tuple
     matrix_method: tuple
     matrix_steps: tuple
@@ -467,11 +466,10 @@ def _drift(table, spice, ring, liberty):
     for key in ("matrix_reltol", "matrix_method", "matrix_steps", "step_study"):
         if len(set(getattr(setting, key))) != len(getattr(setting, key)):
             raise ConfigError(f"{where}: {key} lists a value twice")
-    if not (isinstance(setting.step_per_delay, int) and setting.step_per_delay > 0):
-        raise ConfigError(f"{where}: step_per_delay takes a positive whole number of steps per stage delay")
     if (spice["reltol"] not in setting.matrix_reltol or spice["method"] not in setting.matrix_method
-            or setting.step_per_delay not in setting.matrix_steps):
-        raise ConfigError(f"{where}: the matrix must hold the signature's own reltol, method and step")
+            or ring.step_per_delay not in setting.matrix_steps):
+        raise ConfigError(f"{where}: the matrix must hold the signature's own reltol, method and the ring "
+                          "bench's step")
     for key in ("spread_factor", "ratio_target_pct"):
         value = getattr(setting, key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:

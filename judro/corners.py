@@ -4,6 +4,8 @@
 
 from pathlib import Path
 
+from judro.files import write_whole
+
 # Generated files under signoff/, each with the libraries that it names
 KIT_ERROR           = "signoff/kit_error.toml"
 KIT_ERROR_SCHEMATIC = "signoff/kit_error_schematic.toml"
@@ -116,7 +118,7 @@ def write(config):
     written = []
     for path, text in generated_files(config).items():
         target = Path(config.root) / path
-        target.write_text(text)
+        write_whole(target, text)
         written.append(target)
     return written
 

@@ -269,7 +269,7 @@ def run(config, corners, change, functions, limits, baselines, jobs=None, cache=
                      for task in _tasks(config, corner, names, setting, functions, change, seen[corner.name][1],
                                         cache, parts)]
         if task_list:
-            results.extend(run_tasks(task_list, jobs, on_point=on_line))
+            results.extend(run_tasks(task_list, jobs, on_point=on_line, label="judro drift"))
 
     # The reference in full and the others' arcs, which both outcomes need,
     # then the rings that the reference's verdict leaves to run

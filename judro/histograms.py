@@ -9,6 +9,8 @@ import re
 from pathlib import Path
 from statistics import median
 
+from judro.files import save_figure
+
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KIND_OF = {"cell_rise": "delay", "cell_fall": "delay",
            "rise_transition": "slew", "fall_transition": "slew"}
@@ -841,7 +843,7 @@ def plot(reference_rows, folder):
 
         figure.suptitle(f"Error against the kit's tables, {corner}")
         path = folder / f"kit_error_{corner}.png"
-        figure.savefig(path, dpi=100)
+        save_figure(figure, path, dpi=100)
         pyplot.close(figure)
         written.append(path)
     return written

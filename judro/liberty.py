@@ -384,15 +384,15 @@ def characterise(bench, corner, header, setting, progress=None):
             break
         if passes == setting.refine_passes:
             if progress:
-                progress(f"{bench.cell} {corner.name}: after the last pass, slews {_ps(coarse['slews'])} ps "
-                         f"and loads {_ff(coarse['loads'])} fF would still be added")
+                progress(f"{bench.cell} {corner.name}: after the last pass, {_ps(coarse['slews'])} "
+                         f"and {_ff(coarse['loads'])} would still be added")
             break
         passes += 1
         slews = sorted(slews + coarse["slews"])
         loads = sorted(loads + coarse["loads"])
         if progress:
-            progress(f"{bench.cell} {corner.name}: pass {passes} adds slews {_ps(coarse['slews'])} ps "
-                     f"and loads {_ff(coarse['loads'])} fF")
+            progress(f"{bench.cell} {corner.name}: pass {passes} adds {_ps(coarse['slews'])} "
+                     f"and {_ff(coarse['loads'])}")
 
     leakage = []
     for state in arcs_module.input_states(bench.inputs):
@@ -413,11 +413,11 @@ def characterise(bench, corner, header, setting, progress=None):
 
 
 def _ps(values):
-    return ", ".join(f"{1e12 * value:.4g}" for value in values) or "none"
+    return f"slews {', '.join(f'{1e12 * value:.4g}' for value in values)} ps" if values else "no slews"
 
 
 def _ff(values):
-    return ", ".join(f"{1e15 * value:.4g}" for value in values) or "none"
+    return f"loads {', '.join(f'{1e15 * value:.4g}' for value in values)} fF" if values else "no loads"
 
 
 def coarse_points(found, setting):
@@ -638,6 +638,82 @@ def library_text(cells, corner, name, header, setting, generator, flag=""):
         lines.append(cell_text(found, header, setting))
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Merging a run of some cells
+# ----------------------------------------------------------------------------
+# A run of some cells of a corner leaves the others' groups in the written
+# library as they were. The library text is split on the groups that
+# library_text writes at four spaces: operating conditions, templates and
+# cells.
+
+GROUP = re.compile(r'^    (operating_conditions|lu_table_template|power_lut_template|cell) \(("?)([^")]+)\2\) \{$')
+
+
+def library_parts(text, where="library"):
+    """(preamble lines, [(kind, name, group text)], closing lines) of a
+    library that library_text wrote."""
+    lines = text.splitlines(keepends=True)
+    preamble, groups, index = [], [], 0
+    while index < len(lines) and lines[index] != "}\n":
+        found = GROUP.match(lines[index].rstrip("\n"))
+        if found and found.group(1) != "operating_conditions":
+            break
+        if found:
+            end = lines.index("    }\n", index)
+            preamble += lines[index:end + 1]
+            index = end + 1
+            continue
+        preamble.append(lines[index])
+        index += 1
+    while index < len(lines):
+        found = GROUP.match(lines[index].rstrip("\n"))
+        if not found:
+            break
+        try:
+            end = lines.index("    }\n", index)
+        except ValueError:
+            raise LibertyError(f"{where}: group {found.group(3)} is not closed") from None
+        groups.append((found.group(1), found.group(3), "".join(lines[index:end + 1])))
+        index = end + 1
+    closing = lines[index:]
+    if "".join(closing) != "}\n":
+        raise LibertyError(f"{where}: line {index + 1} is neither a group nor the library's end")
+    return preamble, groups, closing
+
+
+def merge_library(old_text, new_text, ran, order):
+    """The written library of a corner after a run of the cells in ran:
+    their groups from new_text (or none where new_text leaves a cell out),
+    every other cell's group from old_text byte for byte, cells in order,
+    and the templates of both. Fails when the two headers differ."""
+    old_preamble, old_groups, _ = library_parts(old_text, "the written library")
+    new_preamble, new_groups, closing = library_parts(new_text, "the new library")
+    if old_preamble[1:] != new_preamble[1:]:
+        differing = next(k for k, (one, other) in enumerate(zip(old_preamble[1:] + [""], new_preamble[1:] + [""]))
+                         if one != other)
+        raise LibertyError(f"the written library's header differs from this run's at line {differing + 2}, "
+                           "so it is not merged; run every cell of the corner")
+    templates = {}
+    for kind, name, text in old_groups + new_groups:
+        if kind != "cell":
+            templates.setdefault((kind, name), text)
+    old_cells = {name: text for kind, name, text in old_groups if kind == "cell"}
+    new_cells = {name: text for kind, name, text in new_groups if kind == "cell"}
+    unknown = sorted(set(new_cells) - set(ran))
+    if unknown:
+        raise LibertyError(f"the new library holds cells that did not run: {', '.join(unknown)}")
+    cells = []
+    for name in order:
+        if name in ran:
+            cells += [new_cells[name]] if name in new_cells else []
+        elif name in old_cells:
+            cells.append(old_cells[name])
+    stray = sorted(set(old_cells) - set(order))
+    if stray:
+        raise LibertyError(f"the written library holds cells that judro.toml does not name: {', '.join(stray)}")
+    return "".join(new_preamble[:1] + new_preamble[1:] + list(templates.values()) + cells + closing)
 
 
 def cell_text(found, header, setting):

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import re
-import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from judro import arcs as arcs_module
 from judro import kit, waveform
 from judro.bench import DeckBench
+from judro.files import fill_template
 from judro.rings import GROUND_PINS, OUTPUT_PIN, SUPPLY_PINS, BenchError, Netlists, Point, number, option_command
 from judro.session import Session
 
@@ -520,11 +520,10 @@ def build_deck(root, netlist, ports, netlists, models, vdd, load):
         if unknown:
             raise PathError(f"{instance.name}: {instance.kind} has no port {sorted(unknown)}")
         lines.append(f"x{instance.name.strip(chr(92)).replace('.', '_')} {' '.join(connected)} {instance.kind}")
-    template = string.Template((Path(root) / TEMPLATE).read_text())
-    return template.substitute(top=netlist.top, models=models,
-                               netlists="\n".join(f'.include "{path}"' for path in netlists),
-                               vdd=number(vdd), inputs="\n".join(sources), cells="\n".join(lines),
-                               loads="\n".join(loads))
+    return fill_template(Path(root) / TEMPLATE, top=netlist.top, models=models,
+                         netlists="\n".join(f'.include "{path}"' for path in netlists),
+                         vdd=number(vdd), inputs="\n".join(sources), cells="\n".join(lines),
+                         loads="\n".join(loads))
 
 
 # ----------------------------------------------------------------------------
@@ -575,6 +574,10 @@ def path_arrival(time, start_wave, net_waves, vdd, start_edge, edges, names, sid
             raise Refused(f"side input {name} crosses 50% at {(crossed[-1] - began) * 1e12:.1f} ps, not before "
                           f"its cell's path input at {(inputs[k] - began) * 1e12:.1f} ps")
     return times[-1] - began, [moment - began for moment in times]
+
+
+# Fields of a whole cache entry: a timed path or a refusal
+PATH_FIELDS = (("arrival", "times", "runs", "settle"), ("refused", "runs", "settle"))
 
 
 class PathBench(DeckBench):
@@ -669,7 +672,7 @@ class PathBench(DeckBench):
             raise waveform.MeasureError(f"{reason} after {self.setting.settle_doublings} doublings "
                                         f"(log: {self.session.log_path})")
 
-        found = self._cached(first, compute)
+        found = self._cached(first, compute, PATH_FIELDS)
         if "refused" in found:
             raise Refused(found["refused"])
         return found

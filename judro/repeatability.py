@@ -39,6 +39,22 @@ def spread(values):
             "median": middle}
 
 
+def compared_rows(rows_by_setting, reference):
+    """The rows as drift compares them: the reference cell's figures as
+    measured, and every other cell's over the reference cell's of the same
+    corner and setting (ratio as measured, no d_stage)."""
+    from judro import drift
+
+    found = {}
+    for (corner, setting), rows in rows_by_setting.items():
+        base = next((row for row in rows if row["cell"] == reference), None)
+        if base is None:
+            raise StudyError(f"{corner} under {setting.label()}: no row of the reference cell {reference}")
+        found[(corner, setting)] = [row if row["cell"] == reference else drift.normalised(row, base)
+                                    for row in rows]
+    return found
+
+
 def figure_spreads(rows_by_setting, settings):
     """The spread of every figure of every cell and corner.
 
@@ -182,7 +198,9 @@ def read_limits(path, config):
     table = found.get("limits", {})
     out = {}
     for name in KINDS:
-        value = table.get(name)
+        if name not in table:
+            raise SignatureError(f"{path}: [limits] has no key {name}")
+        value = table[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
                 or value <= 0:
             raise SignatureError(f"{path}: [limits] {name} is {value!r}, not a positive number")
@@ -219,7 +237,7 @@ def run(config, corners, cells, functions, jobs=None, cache=None, runs=None, on_
         task_list += signature_module.tasks(config, corner, cells, settings, functions, ring_settings=ring_settings,
                                             cache=cache, runs=folder)
     started = time.monotonic()
-    results = run_tasks(task_list, jobs, on_point=on_line)
+    results = run_tasks(task_list, jobs, on_point=on_line, label="judro repeatability")
     elapsed = time.monotonic() - started
 
     rows_by_setting = {}
@@ -287,7 +305,10 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
             f"{', '.join(f'{value:g}' for value in config.drift.matrix_reltol)}, method "
             f"{' and '.join(config.drift.matrix_method)}, and a maximum ring step of "
             f"{' and '.join(f'1/{value}' for value in config.drift.matrix_steps)} of the estimated stage delay "
-            "(the arc deck's step scales with it). The spread of a figure is (max - min) / median over the "
+            "(the arc deck's step scales with it). The figures are those that judro drift compares: the "
+            f"reference cell {_short(config.cell(config.pair.cell).name)}'s as measured, and every other "
+            "cell's over the reference cell's of the same corner and setting (ratio as measured, d_stage "
+            "not compared). The spread of a figure is (max - min) / median over the "
             f"settings, and the drift limit of each figure kind is {factor:g} times the worst spread of that "
             f"kind over every cell, corner and figure. The study took {counts['seconds']:.0f} s for "
             f"{counts['tasks']} sessions, {counts['ring_runs']} ring runs and {counts['transients']} arc "

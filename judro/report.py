@@ -5,6 +5,8 @@
 import subprocess
 from pathlib import Path
 
+from judro.files import save_figure
+
 COLUMNS = (
     ("d_ring (ps)", "d_ring", 1e12, "{:.2f}"),
     ("d_stage (ps)", "d_stage", 1e12, "{:.2f}"),
@@ -501,7 +503,7 @@ def heat_maps(config, grid, found, analysis, folder):
         axes.set_title(title)
         figure.colorbar(image, ax=axes)
         path = folder / f"tracking_{name}.png"
-        figure.savefig(path, dpi=100, bbox_inches="tight")
+        save_figure(figure, path, dpi=100, bbox_inches="tight")
         pyplot.close(figure)
         written.append(path)
     return written

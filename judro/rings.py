@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import re
-import string
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from judro import extract, waveform
 from judro.bench import DeckBench, measure_points, task_setting
+from judro.files import fill_template
 from judro.session import Session
 
 GROUND_PINS = ("VGND", "VNB")
@@ -277,8 +277,7 @@ def build_deck(config, cell, texts, enable_text, models, vdd, root, loaded=False
         chain_lines.append(like_stage(f"c{k}", cell.name, cell_ports, pins, chain[k - 1], chain[k], "vddc"))
     chain_lines.append(f"cadd {chain[ring.measured_stage]} 0 0")
 
-    template = string.Template((Path(root) / TEMPLATE).read_text())
-    return template.substitute(
+    return fill_template(Path(root) / TEMPLATE, 
         cell=cell.name,
         variant=" with gate loads" if loaded else "",
         models=models,
@@ -434,6 +433,13 @@ def measure_ring(vectors, vdd, start, ring_config):
 # Bench
 # ----------------------------------------------------------------------------
 
+# Fields of a whole cache entry of each run
+CHAIN_FIELDS = (("d_direct", "d_direct_rise", "d_direct_fall", "chain_runs", "chain_commands"),)
+RING_FIELDS  = (("period", "d_ring", "d_stage", "ratio", "idda", "iddq", "cs", "rsw", "closure", "stage_delays",
+                 "ring_runs", "ring_stop", "ring_step", "temp_in_force", "iddq_gmin_steps", "ring_points",
+                 "ring_seconds"),)
+
+
 class RingBench(DeckBench):
     """The ring and chain deck of one cell and model section, in one session.
 
@@ -484,7 +490,7 @@ class RingBench(DeckBench):
             raise BenchError(f"{self.cell.name} chain at {point.label()}: {reason} after "
                              f"{ring.chain_doublings} doublings (log: {self.session.log_path})")
 
-        return self._cached(first, compute)
+        return self._cached(first, compute, CHAIN_FIELDS)
 
     # ------------------------------------------------------------------------
     # Ring
@@ -542,7 +548,7 @@ class RingBench(DeckBench):
                             "ring_points": len(vectors["time"]), "ring_seconds": seconds})
             return figures
 
-        figures = self._cached(first, compute)
+        figures = self._cached(first, compute, RING_FIELDS)
         result = {"cell": self.cell.name, "loaded": self.loaded, "vdd": point.vdd, "temp": point.temp}
         result.update({key: direct[key] for key in ("d_direct", "d_direct_rise", "d_direct_fall", "chain_runs")})
         result.update({key: value for key, value in figures.items() if key != "cached"})

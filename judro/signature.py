@@ -125,7 +125,7 @@ class Setting:
 
 
 def own_setting(config):
-    return Setting(config.spice["reltol"], config.spice["method"], config.drift.step_per_delay)
+    return Setting(config.spice["reltol"], config.spice["method"], config.ring.step_per_delay)
 
 
 def matrix(config):
@@ -141,7 +141,7 @@ def configured(config, setting):
     liberty runs it."""
     spice = dict(config.spice, reltol=setting.reltol, method=setting.method, **dict(setting.others))
     ring = replace(config.ring, step_per_delay=setting.steps)
-    scale = setting.steps / config.drift.step_per_delay
+    scale = setting.steps / config.ring.step_per_delay
     arcs = config.liberty
     if scale != 1:
         arcs = replace(arcs, step_per_ramp=arcs.step_per_ramp * scale, step_min_s=arcs.step_min_s / scale,
@@ -163,12 +163,11 @@ def bench_settings(config):
     slew, load = reference_point(config)
     found = {f"ring_{key}": getattr(ring, key) for key in (
         "like_stages", "enable_cell", "enable_feedback", "enable_input", "chain_stages", "measured_stage",
-        "startup_periods", "measured_periods", "period_margin", "stop_doublings",
+        "startup_periods", "measured_periods", "period_margin", "step_per_delay", "stop_doublings",
         "chain_width_s", "chain_step_s", "chain_doublings", "slew_s")}
     found.update({f"arc_{key}": getattr(arcs, key) for key in (
         "step_per_ramp", "step_min_s", "step_max_s", "settle_min_s", "settle_doublings", "settled_pct")})
-    found.update(drift_step_per_delay=config.drift.step_per_delay, reference_slew_s=float(f"{slew:.6g}"),
-                 reference_load_f=load)
+    found.update(reference_slew_s=float(f"{slew:.6g}"), reference_load_f=load)
     found.update(template_digests(config))
     return found
 
@@ -448,7 +447,19 @@ def read_csv(path, corner, config, generator="judro baseline"):
 
 
 def read_baseline(config, corner):
-    return read_csv(config.root / config.drift.baselines / f"{corner.name}.csv", corner, config)
+    """The baseline rows of one corner; a baseline without a row for every
+    cell of judro.toml, or with a row of another cell, fails."""
+    path = config.root / config.drift.baselines / f"{corner.name}.csv"
+    rows = read_csv(path, corner, config)
+    held = {row["cell"] for row in rows}
+    named = [cell.name for cell in config.cells]
+    missing = [name for name in named if name not in held]
+    if missing:
+        raise SignatureError(f"{path}: no row of {', '.join(missing)}, which judro.toml names")
+    stray = sorted(held - set(named))
+    if stray:
+        raise SignatureError(f"{path}: rows of {', '.join(stray)}, which judro.toml does not name")
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -541,7 +552,7 @@ def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None,
     for corner in corners:
         task_list += tasks(config, corner, cells, [setting], functions, cache=cache, runs=runs,
                            enable=str(enable) if enable else None)
-    results = run_tasks(task_list, jobs, on_point=on_line)
+    results = run_tasks(task_list, jobs, on_point=on_line, label="judro signature")
     found = {corner.name: rows(config, corner, cells, [result for result in results
                                                        if result["corner"] == corner.name], setting)
              for corner in corners}

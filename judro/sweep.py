@@ -63,6 +63,7 @@ class Progress:
         self.total = total
         self.stream = stream or sys.stderr
         self.done = self.failed = self.cached = 0
+        self.started = time.monotonic()
 
     def __call__(self, item):
         self.done += 1
@@ -77,7 +78,8 @@ class Progress:
         flag = self.config.flag(item["temp"])
         line = (f"sweep [{self.done:4d}/{self.total}] {name} {item['section']} {item['vdd']:.3f} V "
                 f"{item['temp']:g} C{' (' + flag + ')' if flag else ''} {status}; "
-                f"done {self.done}, failed {self.failed}, cached {self.cached}")
+                f"done {self.done}, failed {self.failed}, cached {self.cached}, "
+                f"{time.monotonic() - self.started:.0f} s")
         print(line, file=self.stream, flush=True)
 
 

@@ -175,7 +175,7 @@ def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, mo
 
     cells = [INV_4, XNOR2]
 
-    def fake_tasks(tasks, jobs=None, on_point=None):
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
         found = []
         for k, task in enumerate(tasks):
             cell, corner = task[1][1], task[1][2]
@@ -205,7 +205,7 @@ def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypa
 
     asked = []
 
-    def fake_tasks(tasks, jobs=None, on_point=None):
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
         asked.extend((task[1][1], task[1][2]) for task in tasks)
         return [{"cell": cell, "corner": corner, "failed": "SimulationError: not run"} for cell, corner in asked]
 
@@ -246,7 +246,7 @@ def test_schematic_runs_the_shipped_corners_on_the_kit_netlists(tmp_path, monkey
 
     asked = []
 
-    def fake_tasks(tasks, jobs=None, on_point=None):
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
         asked.extend(tasks)
         return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: not run"} for task in tasks]
 
@@ -270,7 +270,7 @@ def test_extracted_runs_take_the_committed_netlists(tmp_path, monkeypatch):
 
     asked = []
 
-    def fake_tasks(tasks, jobs=None, on_point=None):
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
         asked.extend(tasks)
         return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: not run"} for task in tasks]
 
@@ -330,7 +330,7 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
 
     written = {}
 
-    def fake_tasks(tasks, jobs=None, on_point=None):
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
         return [{"cell": task[1][1], "corner": task[1][2], "failed": "SimulationError: Timestep too small"}
                 if task[1][1] == XNOR2 else {"cell": task[1][1], "corner": task[1][2], "transients": 1}
                 for task in tasks]
@@ -343,11 +343,49 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(liberty, "library_text", fake_text)
     monkeypatch.setattr(report, "liberty_table", lambda *arguments: "")
     arguments = ["--root", str(ROOT), "liberty", "--netlists", "schematic", "--corner", "ss_n40C_1v76",
-                 "--cell", INV_4, "--cell", XNOR2, "--out", str(tmp_path)]
+                 "--out", str(tmp_path)]
     assert cli.main(arguments) == 1
     cells, generator = written["ss_n40C_1v76"]
-    assert cells == [INV_4]
+    assert cells == [cell.name for cell in config_module.load(ROOT).cells if cell.name != XNOR2]
     assert generator.endswith(f"every cell but {XNOR2}, which failed")
     assert (tmp_path / "judro_sky130_fd_sc_hd__ss_n40C_1v76.lib").is_file()
     error = capsys.readouterr().err
     assert f"LEFT OUT {XNOR2} at ss_n40C_1v76" in error and f"FAILED {XNOR2}" in error
+
+
+# ----------------------------------------------------------------------------
+# Damaged cache entries and one-cell runs
+# ----------------------------------------------------------------------------
+
+def test_damaged_entries_close_the_run(tmp_path, monkeypatch, capsys):
+    from judro.cache import Cache
+
+    def command(arguments):
+        store = Cache(arguments.cache)
+        for digest in ("ab" * 32, "cd" * 32):
+            store.path(digest).parent.mkdir(parents=True, exist_ok=True)
+            store.path(digest).write_text("{}")
+            assert store.get(digest, (("arrival",),)) is None
+        print("2 paths timed")
+        return 0
+
+    monkeypatch.setattr(cli, "command_paths", command)
+    assert cli.main(["--root", str(ROOT), "paths", "--cache", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2] == "2 paths timed"
+    assert lines[-1].startswith("judro: 2 damaged cache entries were run again: ab/abab")
+    assert lines[-1].count("(lacks arrival)") == 2
+
+
+def test_run_without_damage_names_none(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "command_paths", lambda arguments: 0)
+    assert cli.main(["--root", str(ROOT), "paths", "--cache", str(tmp_path)]) == 0
+    assert "damaged" not in capsys.readouterr().out
+
+
+def test_one_cell_run_without_a_library_is_refused(tmp_path):
+    from judro.liberty import LibertyError
+
+    with pytest.raises(LibertyError, match="does not exist, so a run of sky130_fd_sc_hd__nand2_1 has nothing to "
+                                          "merge into; run every cell of the corner"):
+        cli._merged(tmp_path / "none.lib", "", ["sky130_fd_sc_hd__nand2_1"], ["sky130_fd_sc_hd__nand2_1"])

@@ -132,7 +132,7 @@ def test_garbled_option_fails_the_liberty_command(tmp_path, capsys):
     ("reference_load   = 1", "reference_load   = 2", "only the first load is on every cell's grid"),
     ("reference_slew   = 4", "reference_slew   = 9", "reference_slew must be a slew of the Liberty grid"),
     ("reference_slew   = 4", "reference_slew   = 0", "reference_slew must be a slew of the Liberty grid"),
-    ("step_per_delay   = 10", "step_per_delay   = 5", "the matrix must hold the signature's own"),
+    ("step_per_delay    = 10", "step_per_delay    = 5", "the matrix must hold the signature's own"),
     ("matrix_reltol    = [1e-3, 1e-4, 1e-5]", "matrix_reltol    = [1e-3, 1e-5]", "the matrix must hold"),
     ('matrix_method    = ["trap", "gear"]', 'matrix_method    = ["euler", "gear"]', "method must be one of"),
     ("matrix_steps     = [10, 20]", "matrix_steps     = [10, 10]", "lists a value twice"),
@@ -333,3 +333,13 @@ def test_paths_bounds_equal_the_signoff_specs(name):
     corners = cli.sample_paths_corners(config) if name == "judro" else setting.corners
     for spec in paths_specs("corners", name):
         assert spec["min"] == len(corners), spec["name"]
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_025C_1v50"], ids=["shipped", "unshipped"])
+def test_corner_named_twice_fails(tmp_path, name):
+    def twice(text):
+        start = text.index(f'[[corner]]\nname    = "{name}"')
+        end = text.index("\n\n", start)
+        return text[:end] + "\n\n" + text[start:end] + text[end:]
+    with pytest.raises(config_module.ConfigError, match=f"\\[\\[corner\\]\\] {name}: listed twice"):
+        config_module.load(copy_config(tmp_path, twice))

@@ -4,6 +4,7 @@
 
 import copy
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -184,7 +185,7 @@ def test_limits_file_round_trip(config, tmp_path):
     (lambda text: text.partition("\n")[2], "first line"),
     (lambda text: text.replace("[limits]", "[limits"), "limits.toml"),
     (lambda text: text.replace('commit   = "0000000"\n', ""), "does not name its command and commit"),
-    (lambda text: text.replace("ratio       =", "ratio_x     ="), "ratio is None"),
+    (lambda text: text.replace("ratio       =", "ratio_x     ="), "has no key ratio"),
     (lambda text: text.replace("cs          = ", "cs          = -"), "cs is -"),
     (lambda text: text.replace("[spread]", "speed = 1.0\n\n[spread]"), "unknown kinds"),
     (lambda text: text.replace("ring_measured_periods = 4", "ring_measured_periods = 8"),
@@ -250,3 +251,101 @@ def test_report_names_its_run_every_limit_and_the_target(config):
         assert f"| {name} | " in text
     assert "The ratio limit of 3.30% misses the target of 3% by 0.30 points." in text
     assert "| 1/10 | 3400 | 10.00 | 2.00 | 2.00 |" in text
+
+
+# ----------------------------------------------------------------------------
+# Figures over the reference cell
+# ----------------------------------------------------------------------------
+
+def pair_rows(moved, reference_move, other_move, corner="tt_025C_1v80"):
+    """Rows of inv_4 and nand2_1 under every setting; under moved, every
+    figure of inv_4 is scaled by reference_move and nand2_1's by other_move."""
+    found = {}
+    for setting in SETTINGS:
+        scales = {INV_4: 1.0, NAND2: 1.0}
+        if setting == moved:
+            scales = {INV_4: reference_move, NAND2: other_move}
+        rows = []
+        for cell, size in ((INV_4, 1.0), (NAND2, 1.7)):
+            scale = size * scales[cell]
+            figures = {"d_ring": 37.07e-12 * scale, "d_stage": 34.02e-12 * scale,
+                       "ratio": scale / scales[INV_4], "cs": 15.02e-15 * scale, "rsw": 2.26e3 * scale,
+                       "cell_rise_A": 46.85e-12 * scale, "rise_transition_A": 24.06e-12 * scale,
+                       "rise_capacitance_A": 9.6e-15 * scale}
+            rows.append({"cell": cell, "corner": corner, "figures": figures, "failed": []})
+        found[(corner, setting)] = rows
+    return found
+
+
+# Figures of the other cell that are taken over the reference cell's
+QUOTIENTS = {"d_ring", "cs", "rsw", "cell_rise_A", "rise_transition_A", "rise_capacitance_A"}
+
+
+def spreads_by_figure(rows):
+    return {(item["cell"], item["figure"]): item for item in repeatability.figure_spreads(rows, SETTINGS)}
+
+
+@pytest.mark.parametrize("moved", [LOOSE, TIGHT])
+def test_cell_moving_with_the_reference_spreads_less_over_it(moved):
+    rows = pair_rows(moved, 1.01, 1.01)
+    measured = spreads_by_figure(rows)
+    compared = spreads_by_figure(repeatability.compared_rows(rows, INV_4))
+    assert {name for cell, name in compared if cell == NAND2} == QUOTIENTS | {"ratio"}
+    for name in QUOTIENTS:
+        item = compared[(NAND2, name)]
+        for other in (INV_4, NAND2):
+            assert measured[(other, name)]["spread"] == pytest.approx(0.01, rel=1e-9)
+            assert measured[(other, name)]["high"] == moved
+        assert item["spread"] == pytest.approx(0.0, abs=1e-12)
+        assert item["spread"] < min(measured[(INV_4, name)]["spread"], measured[(NAND2, name)]["spread"])
+
+
+@pytest.mark.parametrize("moved", [LOOSE, TIGHT])
+@pytest.mark.parametrize("reference_move, other_move", [(1.01, 0.99), (0.99, 1.01)])
+def test_cell_moving_against_the_reference_spreads_more_over_it(moved, reference_move, other_move):
+    rows = pair_rows(moved, reference_move, other_move)
+    measured = spreads_by_figure(rows)
+    compared = spreads_by_figure(repeatability.compared_rows(rows, INV_4))
+    quotient = other_move / reference_move
+    assert {name for cell, name in compared if cell == NAND2} == QUOTIENTS | {"ratio"}
+    for name in QUOTIENTS:
+        item = compared[(NAND2, name)]
+        assert item["spread"] == pytest.approx(abs(1 - quotient), rel=1e-9)
+        assert item["spread"] > max(measured[(INV_4, name)]["spread"], measured[(NAND2, name)]["spread"])
+        assert (item["low"] if quotient < 1 else item["high"]) == moved
+
+
+def test_reference_cell_stays_as_measured_and_the_other_loses_d_stage():
+    rows = pair_rows(OWN, 1.01, 0.99)
+    compared = repeatability.compared_rows(rows, INV_4)
+    assert compared.keys() == rows.keys()
+    for key, found in compared.items():
+        reference, other = found
+        assert reference == rows[key][0]
+        assert set(other["figures"]) == QUOTIENTS | {"ratio"} and other["failed"] == []
+        assert other["figures"]["ratio"] == rows[key][1]["figures"]["ratio"]
+        assert other["figures"]["cs"] == pytest.approx(rows[key][1]["figures"]["cs"]
+                                                       / rows[key][0]["figures"]["cs"], rel=1e-12)
+
+    measured = spreads_by_figure(rows)
+    for (cell, name), item in spreads_by_figure(compared).items():
+        if cell == INV_4:
+            assert item == measured[(cell, name)]
+
+
+def test_rows_without_the_reference_cell_fail_the_study():
+    rows = pair_rows(OWN, 1.01, 1.01)
+    rows[("tt_025C_1v80", TIGHT)] = rows[("tt_025C_1v80", TIGHT)][1:]
+    with pytest.raises(StudyError, match=f"tt_025C_1v80 under reltol 1e-05, trap, 1/20: no row of the "
+                                         f"reference cell {INV_4}"):
+        repeatability.compared_rows(rows, INV_4)
+
+
+@pytest.mark.parametrize("name", KINDS)
+def test_limits_file_without_a_kind_names_the_missing_key(config, tmp_path, name):
+    limits_file(config, tmp_path / "limits.toml",
+                lambda text: re.sub(rf"^{name} +=.*\n", "", text, count=1, flags=re.MULTILINE))
+    text = (tmp_path / "limits.toml").read_text()
+    assert re.search(rf"^{name} +=", text.partition("[limits]")[2].partition("[spread]")[0], re.MULTILINE) is None
+    with pytest.raises(SignatureError, match=re.escape(f"[limits] has no key {name}") + "$"):
+        repeatability.read_limits(tmp_path / "limits.toml", config)

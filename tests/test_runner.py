@@ -2,9 +2,12 @@
 # test_runner.py  Worker pool without knowledge of the tasks
 # ----------------------------------------------------------------------------
 
+import signal
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 from judro import runner
 
@@ -30,3 +33,69 @@ def test_tasks_run_as_given_and_come_back_in_order():
                                on_point=lambda item: lines.append(item["line"]))
     assert results == [9, 16, 25]
     assert sorted(lines) == ["square 3", "square 4", "square 5"]
+
+
+# ----------------------------------------------------------------------------
+# Signals
+# ----------------------------------------------------------------------------
+# Two workers each start a sleep and one task waits in the queue. The parent
+# gets the signal once both workers have reported, and must end every
+# worker and sleep before it exits. Lines are read by count, never by time.
+
+SLEEPERS = ROOT / "tests" / "cases" / "runner_sleepers.py"
+
+
+def alive(pid):
+    """Whether a process exists and is not a zombie."""
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, IndexError):
+        return False
+    return state != "Z"
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_signal_ends_every_worker_and_its_children(number):
+    parent = subprocess.Popen([sys.executable, str(SLEEPERS), "2"], stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True, cwd=ROOT)
+    pids = []
+    for line in parent.stdout:
+        if line.strip() == "running":
+            break
+        _, _, worker, child = line.split()
+        pids += [int(worker), int(child)]
+    assert len(pids) == 4
+    assert all(alive(pid) for pid in pids)
+
+    parent.send_signal(number)
+    status = parent.wait()
+    assert status == 128 + number
+    assert f"stopped by {signal.Signals(number).name}" in parent.stderr.read()
+    assert not [pid for pid in pids if alive(pid)]
+
+
+def test_signal_reports_the_unfinished_tasks():
+    parent = subprocess.Popen([sys.executable, str(SLEEPERS), "2"], stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True, cwd=ROOT)
+    for line in parent.stdout:
+        if line.strip() == "running":
+            break
+    parent.send_signal(signal.SIGTERM)
+    assert parent.wait() == 143
+    assert "stopped by SIGTERM; 3 of 3 tasks unfinished, their results not kept" in parent.stderr.read()
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+def test_progress_line_counts_tasks_done(capsys):
+    runner.run_tasks([(square, (2,)), (square, (3,))], jobs=1, label="judro test")
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("judro test:")]
+    assert [line.split(",")[0] for line in lines][-1] == "judro test: 2 of 2 tasks done"
+    assert all(line.endswith(" s") for line in lines)
+
+
+def test_no_progress_line_without_a_label(capsys):
+    assert runner.run_tasks([(square, (2,))], jobs=1) == [4]
+    assert "tasks done" not in capsys.readouterr().out

@@ -473,3 +473,84 @@ def test_committed_baseline_holds_every_figure_of_every_cell(config, name):
         assert row["enable_sha256"] == frozen
         assert (row["section"], row["vdd"], row["temp"]) == (corner.section, corner.vdd, corner.temp)
         assert row["options"] == config.option_line()
+
+
+# ----------------------------------------------------------------------------
+# Baseline cells against judro.toml
+# ----------------------------------------------------------------------------
+
+NAND4   = "sky130_fd_sc_hd__nand4_1"
+NAND2_2 = "sky130_fd_sc_hd__nand2_2"
+
+
+def fresh_limits(root):
+    """A limits file of the copy's own bench settings, so that the baseline
+    is the first thing a command can refuse."""
+    from judro import repeatability
+
+    config = config_module.load(root)
+    found = {name: {"limit_pct": 1.0, "worst": {"spread": 1 / 300}} for name in signature.KINDS}
+    run = {"command": "judro repeatability", "commit": "0000000", "report": "reports/repeatability.md",
+           "corners": ["tt_025C_1v80"], "factor": 3}
+    text = repeatability.limits_text(found, signature.matrix(config), signature.bench_settings(config), run)
+    (root / "baselines" / "limits.toml").write_text(text)
+    repeatability.read_limits(root / "baselines" / "limits.toml", config)
+
+
+def without_row(cell):
+    return lambda text: "".join(line for line in text.splitlines(keepends=True)
+                                if not line.startswith(f"{cell},"))
+
+
+def with_stray_row(text):
+    row = next(line for line in text.splitlines(keepends=True) if line.startswith(f"{NAND2},"))
+    return text + row.replace(f"{NAND2},", f"{NAND2_2},", 1)
+
+
+def baseline_copy(tmp_path, change):
+    root = project_copy(tmp_path, limits=False)
+    fresh_limits(root)
+    text = (ROOT / "baselines" / "tt_025C_1v80.csv").read_text()
+    (root / "baselines" / "tt_025C_1v80.csv").write_text(change(text))
+    return root
+
+
+def test_whole_baseline_copy_reads(tmp_path):
+    root = baseline_copy(tmp_path, lambda text: text)
+    config = config_module.load(root)
+    rows = signature.read_baseline(config, config.corner("tt_025C_1v80"))
+    assert [row["cell"] for row in rows] == [cell.name for cell in config.cells]
+
+
+@pytest.mark.parametrize("cell", [INV_4, NAND4, XNOR2])
+def test_baseline_without_a_row_of_a_named_cell_fails_naming_it(tmp_path, cell):
+    root = baseline_copy(tmp_path, without_row(cell))
+    config = config_module.load(root)
+    with pytest.raises(SignatureError, match=f"no row of {cell}, which judro.toml names"):
+        signature.read_baseline(config, config.corner("tt_025C_1v80"))
+
+
+def test_baseline_with_a_row_of_an_unnamed_cell_fails_naming_it(tmp_path):
+    root = baseline_copy(tmp_path, with_stray_row)
+    config = config_module.load(root)
+    with pytest.raises(SignatureError, match=f"rows of {NAND2_2}, which judro.toml does not name"):
+        signature.read_baseline(config, config.corner("tt_025C_1v80"))
+
+
+@pytest.mark.parametrize("command, runner_name", [("drift", "judro.drift.run"),
+                                                  ("signature", "judro.cli._measure_signatures")])
+@pytest.mark.parametrize("change, message", [
+    (without_row(NAND4), f"no row of {NAND4}, which judro.toml names"),
+    (with_stray_row, f"rows of {NAND2_2}, which judro.toml does not name"),
+], ids=["missing cell", "unnamed cell"])
+def test_command_on_a_baseline_of_other_cells_fails_before_any_run(tmp_path, capsys, monkeypatch, command,
+                                                                   runner_name, change, message):
+    def no_run(*arguments, **keywords):
+        pytest.fail(f"judro {command} started a run on a baseline it should refuse")
+
+    monkeypatch.setattr(runner_name, no_run)
+    root = baseline_copy(tmp_path, change)
+    assert cli.main(["--root", str(root), command, "--corner", "tt_025C_1v80"]) == 2
+    error = capsys.readouterr().err
+    assert f"judro {command}: " in error and message in error
+    assert not (root / "build").exists()

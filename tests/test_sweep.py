@@ -4,6 +4,7 @@
 
 import io
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -92,8 +93,9 @@ def test_progress_line_flags_an_extrapolated_point(config):
     progress({"cell": NAND2, "section": "tt", "vdd": 1.0, "temp": -40.0, "failed": "BenchError: short\nmore"})
     first, second, third = stream.getvalue().splitlines()
     assert "150 C (extrapolated, outside the models' -40 C to 125 C) run; done 1, failed 0, cached 0" in first
-    assert "extrapolated" not in second and second.endswith("done 2, failed 0, cached 1")
-    assert "failed: BenchError: short; done 3, failed 1, cached 1" in third
+    assert "extrapolated" not in second and "; done 2, failed 0, cached 1, " in second
+    assert "failed: BenchError: short; done 3, failed 1, cached 1, " in third
+    assert all(re.search(r", \d+ s$", line) for line in (first, second, third))
 
 
 # ----------------------------------------------------------------------------

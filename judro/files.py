@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# files.py  Whole-file writes of libraries, reports and baselines
+# ----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+
+def write_whole(path, text):
+    """Write text to a temporary file beside path and rename it into place,
+    so that an interrupt leaves the old file or the new one, never part."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return path
+
+
+def save_figure(figure, path, **options):
+    """Save a matplotlib figure as PNG the same way, whole or not at all."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        figure.savefig(temporary, format="png", **options)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return path
+
+
+class TemplateError(Exception):
+    pass
+
+
+def fill_template(path, **fields):
+    """The text of a deck template with its ${name} placeholders filled. A
+    placeholder without a field, a field without a placeholder and a stray
+    $ each fail with the template and the name."""
+    import string
+
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"deck template {path} not found")
+    template = string.Template(path.read_text())
+    if not template.is_valid():
+        bad = next(match for match in template.pattern.finditer(template.template) if match.group("invalid") is not None)
+        line = template.template.count("\n", 0, bad.start()) + 1
+        raise TemplateError(f"deck template {path} line {line}: a $ that starts no placeholder")
+    used = template.get_identifiers()
+    unknown = [name for name in used if name not in fields]
+    if unknown:
+        raise TemplateError(f"deck template {path} has placeholders that no field fills: "
+                            + ", ".join(f"${{{name}}}" for name in unknown))
+    unused = [name for name in fields if name not in used]
+    if unused:
+        raise TemplateError(f"deck template {path} lacks the placeholders "
+                            + ", ".join(f"${{{name}}}" for name in unused))
+    return template.substitute(fields)
