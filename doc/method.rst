@@ -262,6 +262,12 @@ string of the kit's library. Every input vector that sensitises an input to Y is
 that input, and an input whose states give both senses (mux2i_1's S, xnor2_1's A and B) gets one
 timing group per sense with the states as its ``when``.
 
+A run of some cells (``judro liberty --cell NAME``) merges them into the corner's written
+library and its copy in full/. Each cell's group comes from the run, or goes where the run leaves
+the cell out, and every other cell's group stays byte for byte. The templates of both are kept. A
+corner whose library does not exist yet, or whose header differs from the run's, is refused with
+the reason and left as it was.
+
 6.2 Grid
 --------
 
@@ -700,10 +706,14 @@ comes with new baselines in the same commit and the reason in its message.
 ``judro repeatability`` (``make repeatability``, outside CI) measures every figure of every cell
 at the three ring corners under twelve settings: reltol 1e-3, 1e-4 and 1e-5, method trap and
 gear, and a maximum ring step of 1/10 and 1/20 of the estimated stage delay. The arc deck's step
-scales with the ring's. The spread of a figure is (max - min) / median over the settings, and the
-limit of each figure kind is three times its worst spread over every cell, corner and figure. The
-target for the ratio is 3%, the tracking resolution of the paper. A failed, missing or garbled
-figure fails the study, and nothing is written. baselines/limits.toml holds the limits with the
+scales with the ring's. The figures are those that ``judro drift`` compares (section 7.4): inv_4's
+as measured, and every other cell's over inv_4's of the same corner and setting, ratio as
+measured and d_stage left out. A quotient spreads less than its two figures where the cell and
+inv_4 move together under a setting, and more where they move apart. The spread of a figure is
+(max - min) / median over the settings, and the limit of each figure kind is three times its
+worst spread over every cell, corner and figure. The target for the ratio is 3%, the tracking
+resolution of the paper. A failed, missing or garbled figure fails the study, and nothing is
+written. The whole study runs on a committed tree only, so that its run can be repeated. baselines/limits.toml holds the limits with the
 run that made them, the digests of both deck templates and the bench settings, and a limits file
 measured on another bench stops ``judro signature`` and ``judro drift``.
 
@@ -896,6 +906,13 @@ The key holds the deck with every ``.include`` and ``.lib`` replaced by the dige
 reads, followed recursively through the model section, the ``save`` list, the commands of the run,
 the source of the measurement code and the version and file digest of libngspice. A change to an
 included model file, an option or the measurement code therefore misses the cache.
+
+An entry is written to a temporary file and renamed, so a killed worker leaves none half written.
+An entry that is not UTF-8 JSON, is not an object or lacks a field that its run's kind needs (an
+arc edge, a leakage state, a chain, a ring, a gate charge or a timed path, each with its own set)
+is damaged. It is run again as if it were missing, and its name and reason go into
+build/cache/damaged.log. The command's last line gives the count of damaged entries of its run and
+names them. A damaged entry is never a result.
 
 10. Checks of the figures
 =========================

@@ -239,7 +239,7 @@ class FakeRuns:
         self.netlists = netlists or {}
         self.steps = []
 
-    def __call__(self, tasks, jobs=None, on_point=None):
+    def __call__(self, tasks, jobs=None, on_point=None, label=None):
         self.steps.append([(task[0].__name__, task[1][1]) for task in tasks])
         found = []
         for function, arguments, keywords in tasks:
@@ -316,7 +316,7 @@ def test_corners_share_each_step(config, base, limits, monkeypatch):
 
     slowed = FakeRuns(config, base, {XNOR2: 145.0})
 
-    def by_corner(tasks, jobs=None, on_point=None):
+    def by_corner(tasks, jobs=None, on_point=None, label=None):
         found = fake(tasks, jobs, on_point)
         for k, task in enumerate(tasks):
             if task[1][2] == "ss_n40C_1v60" and task[1][1] == XNOR2:

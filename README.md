@@ -121,9 +121,17 @@ the ring benches), `make signature` (the signatures of the three ring corners he
 figure to their limits), `make sweep` (the full sweep, writing reports/tracking.md and PNG heat maps in build/reports/), `make benchmark` (the
 full sweep timed from an empty cache and again from its cache), `make baseline` (new baselines
 and frozen enable gate, committed with the reason), `make repeatability` (the option-matrix study,
-writing baselines/limits.toml and reports/repeatability.md) and `make signoff`.
-Results are cached in build/cache/ under the SHA-256 of the resolved deck text and the commands
-sent, so a repeated run loads no models.
+writing baselines/limits.toml and reports/repeatability.md, on a committed tree only) and `make
+signoff`. Results are cached in build/cache/ under the SHA-256 of the resolved deck text and the
+commands sent, so a repeated run loads no models. An entry that can't be read whole is run again,
+and the command's last line names it.
+
+Long commands print a line as each task ends, with the count done of the total and the time so
+far. SIGTERM or SIGINT ends every worker with the tools that it started, and the command says how
+many tasks were left unfinished. Libraries, reports and baselines are written to a temporary file
+beside the target and renamed, so an interrupt leaves the old file or the new one.
+`judro liberty --cell NAME` merges its cells into the corner's written library and leaves the
+other cells' groups as they were, and it refuses a corner whose library does not exist yet.
 
 ## 3. Tools
 
