@@ -14,7 +14,7 @@ from judro import config as config_module
 from judro import extract, kit, report, rings
 from judro.cache import Cache
 from judro.charge import charge_task
-from judro.files import write_whole
+from judro.files import TemplateError, write_whole
 from judro.rings import Point, RingBench
 
 
@@ -1253,7 +1253,7 @@ def main(argv=None):
     catch_signals()
     try:
         return arguments.run(arguments)
-    except (config_module.ConfigError, kit.KitError, extract.ExtractError) as error:
+    except (config_module.ConfigError, kit.KitError, extract.ExtractError, TemplateError) as error:
         print(f"judro: {error}", file=sys.stderr)
         return 2
     except Interrupted as error:

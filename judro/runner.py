@@ -53,27 +53,30 @@ def _worker_start():
         signal.signal(number, signal.SIG_DFL)
 
 
+def _kill(process):
+    for kill in (os.killpg, os.kill):
+        try:
+            kill(process.pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
 def _end_workers(pool):
     """Kill every worker with its process group and reap it. A worker that
-    has not reached its own group yet is killed alone."""
-    # shutdown() drops the pool's table of workers, so it is held first; the
-    # pool's own thread keeps the same table up to date.
+    has not reached its own group yet is killed alone. The pool's thread
+    sees the pool broken and ends, and shutdown() then drops the table of
+    workers, so the table is held to reap any worker started meanwhile."""
     table = getattr(pool, "_processes", None) or {}
-    pool.shutdown(wait=False, cancel_futures=True)
-    ended = set()
-    while True:
-        processes = [process for process in list(table.values()) if process.pid not in ended]
-        if not processes:
-            return
-        for process in processes:
-            for kill in (os.killpg, os.kill):
-                try:
-                    kill(process.pid, signal.SIGKILL)
-                except (ProcessLookupError, PermissionError):
-                    pass
-            ended.add(process.pid)
-        for process in processes:
-            process.join()
+    ended = list(table.values())
+    for process in ended:
+        _kill(process)
+    pool.shutdown(wait=True, cancel_futures=True)
+    for process in list(table.values()):
+        if process not in ended:
+            _kill(process)
+            ended.append(process)
+    for process in ended:
+        process.join()
 
 
 def run_tasks(tasks, jobs=None, on_point=None, label=None):
@@ -115,6 +118,10 @@ def run_tasks(tasks, jobs=None, on_point=None, label=None):
         while pending:
             finished, pending = wait(pending, timeout=1.0, return_when=FIRST_COMPLETED)
             drain()
+
+            # A task that raised ends the run at once, and the others with it
+            for future in finished:
+                future.result()
             if label and finished:
                 print(f"{label}: {len(futures) - len(pending)} of {len(futures)} tasks done, "
                       f"{time.monotonic() - started:.0f} s", flush=True)

@@ -437,3 +437,18 @@ def test_one_cell_run_of_a_corner_without_a_library_writes_nothing(tmp_path, mon
     assert cli.main(arguments) == 1
     assert "does not exist, so a run of sky130_fd_sc_hd__xnor2_1 has nothing to merge into" in capsys.readouterr().err
     assert not list(out.rglob("*.lib"))
+
+
+def test_misspelt_deck_placeholder_fails_naming_template_and_name(tmp_path, capsys):
+    import shutil
+
+    root = project_copy(tmp_path)
+    (root / "decks").unlink()
+    shutil.copytree(ROOT / "decks", root / "decks")
+    deck = root / "decks" / "arc.spice"
+    deck.write_text(deck.read_text().replace("${vdd}", "${vdx}", 1))
+    arguments = ["--root", str(root), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(tmp_path / "out"),
+                 "--cache", str(tmp_path / "cache"), "--jobs", "1"]
+    assert cli.main(arguments) == 2
+    error = capsys.readouterr().err
+    assert error.strip() == f"judro: deck template {deck} has placeholders that no field fills: ${{vdx}}"

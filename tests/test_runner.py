@@ -99,3 +99,14 @@ def test_progress_line_counts_tasks_done(capsys):
 def test_no_progress_line_without_a_label(capsys):
     assert runner.run_tasks([(square, (2,))], jobs=1) == [4]
     assert "tasks done" not in capsys.readouterr().out
+
+
+def test_task_that_raises_ends_the_run_and_every_worker(tmp_path):
+    found = subprocess.run([sys.executable, str(SLEEPERS), "2", "fail", str(tmp_path)], capture_output=True,
+                           text=True, cwd=ROOT)
+    assert found.returncode == 1
+    assert found.stderr.rstrip().endswith("ValueError: a task that fails")
+    assert "Exception in thread" not in found.stderr
+    pids = [int(word) for line in found.stdout.splitlines() if line.startswith("worker") for word in line.split()[2:]]
+    assert len(pids) == 4
+    assert not [pid for pid in pids if alive(pid)]

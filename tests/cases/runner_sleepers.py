@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Each task starts a sleep of its own and prints both process numbers, and
 # the parent prints "running" once every worker has reported. The test then
-# sends a signal to this process.
+# sends a signal to this process. With "fail FOLDER", one more task raises
+# once every sleeper has begun.
 
 import subprocess
 import sys
@@ -14,17 +15,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from judro import runner  # noqa: E402
 
 
-def sleeper(index, progress=None):
+def sleeper(index, progress=None, folder=None):
     import os
 
     child = subprocess.Popen(["sleep", "100000"])
     progress.put({"line": f"worker {index} {os.getpid()} {child.pid}"})
+    if folder:
+        (Path(folder) / f"started_{index}").touch()
     child.wait()
+
+
+def failing(count, folder, progress=None):
+    import time
+
+    # Polled by count, so the failure comes once every sleeper has begun
+    for _ in range(10000):
+        if len(list(Path(folder).glob("started_*"))) == count:
+            break
+        time.sleep(0.01)
+    raise ValueError("a task that fails")
 
 
 def main():
     count = int(sys.argv[1])
     runner.catch_signals()
+    if sys.argv[2:3] == ["fail"]:
+        folder = sys.argv[3]
+        runner.run_tasks([(failing, (count, folder))] + [(sleeper, (index,), {"folder": folder})
+                                                          for index in range(count)],
+                         jobs=count + 1, on_point=lambda item: print(item["line"], flush=True))
+        return 0
     seen = []
 
     def show(item):
