@@ -718,9 +718,13 @@ run that made them, the digests of both deck templates and the bench settings, a
 measured on another bench stops ``judro signature`` and ``judro drift``.
 
 The first study ran the signature's rings at 1/5 of the stage delay with a matrix of 1/5 and
-1/10, and its ratio limit came to 3.16%, over the target (design review B13). The step was halved
-for the signature alone. The table gives the limits of the study that baselines/limits.toml
-holds (``judro repeatability --jobs 8`` at 2334570, 628 s on eight cores).
+1/10, and its ratio limit came to 3.16%, over the target (design review B13). The step was halved,
+and the ring benches run at the same step. The table gives the limits of the study that
+baselines/limits.toml holds (``judro repeatability --jobs 8`` at 6ed6fec, 604 s on eight cores),
+with those of the study before it (2334570 with changes not committed), whose spreads were of
+absolute figures. Every limit but the ratio's is now tighter. d_stage is compared for inv_4
+alone, and the other cells' quotients spread less than their absolute figures where they move with
+inv_4 under a setting.
 
 .. list-table::
    :header-rows: 1
@@ -729,37 +733,46 @@ holds (``judro repeatability --jobs 8`` at 2334570, 628 s on eight cores).
      - worst spread
      - where
      - limit
+     - limit before
    * - d_ring
-     - 0.648%
-     - o21ai_2 at ss_n40C_1v60
+     - 0.522%
+     - xnor2_1 at ss_n40C_1v60
+     - 1.57%
      - 1.94%
    * - d_stage
-     - 0.655%
-     - o21ai_2 at ss_n40C_1v60
+     - 0.231%
+     - inv_4 at ff_n40C_1v95
+     - 0.694%
      - 1.96%
    * - ratio
      - 0.508%
      - o21ai_2 at ss_n40C_1v60
      - 1.52%
+     - 1.52%
    * - Cs
-     - 1.71%
+     - 1.59%
      - o21ai_2 at ss_n40C_1v60
+     - 4.77%
      - 5.14%
    * - Rsw
-     - 2.12%
+     - 1.90%
      - o21ai_2 at ss_n40C_1v60
+     - 5.70%
      - 6.36%
    * - delay
-     - 1.24%
+     - 1.21%
      - mux2i_1 cell_fall_S_neg at ff_n40C_1v95
+     - 3.63%
      - 3.71%
    * - transition
-     - 1.41%
+     - 0.931%
      - mux2i_1 fall_transition_S_neg at ff_n40C_1v95
+     - 2.79%
      - 4.23%
    * - capacitance
-     - 0.278%
+     - 0.271%
      - mux2i_1 rise_capacitance_S at ff_n40C_1v95
+     - 0.814%
      - 0.834%
 
 The loosened-reltol run (reltol 1e-3 in place of 1e-4) is one column of the matrix, so it lies
@@ -769,8 +782,9 @@ extreme.
 
 The ring's step alone moves d_stage. In the same study inv_4's d_stage at tt_025C_1v80 read
 +0.83% against the direct chain at 1/5 of the stage delay, +0.17% at 1/10 and -0.01% at 1/20, and
-a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.47 times the seconds), at 1/20
-3.76 times.
+a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.32 times the seconds), at 1/20
+3.76 times. Over the six cells and three corners d_stage lies between -0.94% and +0.42% of the
+direct chain at 1/10, the step of every ring, against -0.83% to +1.13% at 1/5.
 
 7.4 Drift and its cause
 -----------------------
