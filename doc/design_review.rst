@@ -5,7 +5,7 @@ Design review
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
 the benches and libraries were built (S4 to S6), the findings made while building (B1 to B15) and
-the faults found in the design of baselines and drift (D1 to D5). Each row
+the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
 row names another command. A finding whose part is not built yet names its row in
@@ -26,10 +26,11 @@ signoff/pending.
    * - R1
      - high
      - inv_4 ring at tt, 1.80 V, 25 C. The enable gate's slow edge also slows like stages 1 and 2
-       (here 56.9 and 38.7 ps against 34.2 ps inside). Removing only the enable gate and the last
-       stage gives 35.68 ps against 33.97 ps from the direct chain, 5.0% slow (here).
+       (56.9 and 38.7 ps against 34.2 ps inside). Removing only the enable gate and the last stage
+       gives 35.68 ps against 33.97 ps from the direct chain, 5.0% slow. These come from the ring
+       report's run at b6ebc75, with a step of 1/5 of the stage delay.
      - d_stage also removes the first two like stages, (T/2 - t_nand2 - t_1 - t_2 - t_last)/(2n - 3).
-       Here it reads 34.25 ps, +0.83%.
+       Here it reads 34.02 ps, +0.17%.
      - ``judro rings`` at the three corners in CI; the signoff rows ``CELL_stage_error`` of the six
        rings and ``pair_loaded_stage_error``; test_ring_measurement_on_synthetic_ring. Here every
        ring agrees with its direct chain within 1.12% at the three corners.
@@ -541,3 +542,16 @@ signoff/pending.
      - .ci/run on two cores (taskset -c 0,1) at a4f26e3: 2451 s (40.9 min), with another CI on
        the other six cores for its last 23 minutes. Its signoff failed only on a pending row
        that no longer matched (mended in 43c288d, whose CI passed in 1242 s on six cores).
+   * - D6
+     - medium
+     - The drift limits came from the spread of absolute figures, while ``judro drift`` compares
+       every cell but inv_4 as its figures over inv_4's. A quotient spreads less than its figures
+       where the cell and inv_4 move together under a setting and more where they move apart, so
+       the limits held other figures than those compared. The limits file named a tree with
+       changes that were never committed (2334570), a run that cannot be repeated.
+     - The study measures the figures that drift compares (``compared_rows``, method 7.3), and the
+       whole study refuses a tree with changes not committed. At 6ed6fec every limit but the
+       ratio's came out tighter (d_stage 1.96% to 0.694%, transition 4.23% to 2.79%), and none
+       was widened.
+     - test_repeatability.py (a cell moving with and against inv_4, in both orders of the
+       settings), and the four planted faults and the loosened case of CI under the new limits.

@@ -637,11 +637,11 @@ the path-based one (section 8).
      - +10.32%
 
 The table gives seven of the 24 paths, from the paths benches of ``signoff run
-signoff/liberty_all.toml`` at 3299341. The rank is the path's place in OpenSTA's list. At
-tt_025C_1v80 mult4's longest listed path arrives at 1688.8 ps graph-based, so the longest
-sensitised one is 10.7% shorter. Every mult4 path timed has one or two side inputs that switch.
-No vector was refused in ngspice. reports/liberty.md holds all 24 paths with the runs that made
-them.
+signoff/liberty_all.toml`` at 3299341, which gave the same figures again at 6ed6fec. The rank is
+the path's place in OpenSTA's list. At tt_025C_1v80 mult4's longest listed path arrives at
+1688.8 ps graph-based, so the longest sensitised one is 10.7% shorter. Every mult4 path timed has
+one or two side inputs that switch. No vector was refused in ngspice. reports/liberty.md holds
+all 24 paths with the runs that made them.
 
 7. Signatures and baselines
 ===========================

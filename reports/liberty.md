@@ -4,8 +4,8 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 3299341, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 3299341, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 6ed6fec, with the timed paths of its paths_* benches
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 6ed6fec, 18 ring points
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -99,21 +99,21 @@ Each ring cell's d_stage is set beside the library's delay of the same stage. Th
 
 | corner | cell | library | side states | ring d_stage ps | library ps | difference | slew rise/fall ps | load fF |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | inv_4 | written | 1 | 34.25 | 34.10 | -0.43% | 36.1/17.3 | 9.60 |
-| tt_025C_1v80 | nand2_1 | written | 1 | 57.30 | 55.76 | -2.70% | 52.1/32.2 | 2.44 |
-| tt_025C_1v80 | nand4_1 | full, left out | 1 | 86.48 | 81.32 | -5.97% | 58.2/78.6 | 2.57 |
-| tt_025C_1v80 | o21ai_2 | written | 1 | 105.71 | 107.89 | +2.06% | 113.7/41.7 | 5.19 |
-| tt_025C_1v80 | mux2i_1 | written | 2 | 86.62 | 100.31 | +15.80% | 116.7/48.8 | 2.44 |
-| tt_025C_1v80 | xnor2_1 | written | 1 | 139.03 | 139.39 | +0.26% | 159.8/61.8 | 4.51 |
-| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.46 | 58.01 | -0.78% | 61.9/22.0 | 8.88 |
-| ss_n40C_1v60 | nand2_1 | written | 1 | 96.07 | 93.48 | -2.69% | 88.6/38.9 | 2.25 |
-| ss_n40C_1v60 | nand4_1 | written | 1 | 145.50 | 131.74 | -9.46% | 100.7/95.5 | 2.38 |
-| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 189.70 | 194.12 | +2.33% | 198.3/48.1 | 4.77 |
-| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 150.57 | 184.47 | +22.51% | 205.9/60.4 | 2.26 |
-| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 251.49 | 254.13 | +1.05% | 283.3/74.5 | 4.15 |
-| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.30 | 26.83 | +2.01% | 32.2/14.3 | 9.76 |
-| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.59 | 42.41 | -0.43% | 46.3/22.7 | 2.48 |
-| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 59.06 | 56.73 | -3.95% | 50.5/49.9 | 2.61 |
-| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.96 | 80.18 | +2.84% | 94.2/31.3 | 5.27 |
-| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.62 | 73.21 | +20.77% | 96.1/36.9 | 2.48 |
-| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.39 | 103.58 | +1.16% | 132.5/46.0 | 4.58 |
+| tt_025C_1v80 | inv_4 | written | 1 | 34.02 | 34.10 | +0.22% | 36.1/17.3 | 9.60 |
+| tt_025C_1v80 | nand2_1 | written | 1 | 56.88 | 55.76 | -1.97% | 52.1/32.2 | 2.44 |
+| tt_025C_1v80 | nand4_1 | full, left out | 1 | 85.94 | 81.32 | -5.38% | 58.2/78.6 | 2.57 |
+| tt_025C_1v80 | o21ai_2 | written | 1 | 105.40 | 107.89 | +2.36% | 113.7/41.7 | 5.19 |
+| tt_025C_1v80 | mux2i_1 | written | 2 | 86.21 | 100.31 | +16.36% | 116.7/48.8 | 2.44 |
+| tt_025C_1v80 | xnor2_1 | written | 1 | 138.80 | 139.39 | +0.42% | 159.8/61.8 | 4.51 |
+| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.13 | 58.01 | -0.21% | 61.9/22.0 | 8.88 |
+| ss_n40C_1v60 | nand2_1 | written | 1 | 95.39 | 93.48 | -2.00% | 88.6/38.9 | 2.25 |
+| ss_n40C_1v60 | nand4_1 | written | 1 | 144.63 | 131.74 | -8.92% | 100.7/95.5 | 2.38 |
+| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 188.98 | 194.12 | +2.72% | 198.3/48.1 | 4.77 |
+| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 149.84 | 184.47 | +23.11% | 205.9/60.4 | 2.26 |
+| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 250.84 | 254.13 | +1.31% | 283.3/74.5 | 4.15 |
+| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.14 | 26.83 | +2.67% | 32.2/14.3 | 9.76 |
+| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.34 | 42.41 | +0.16% | 46.3/22.7 | 2.48 |
+| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 58.65 | 56.73 | -3.29% | 50.5/49.9 | 2.61 |
+| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.90 | 80.18 | +2.93% | 94.2/31.3 | 5.27 |
+| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.32 | 73.21 | +21.37% | 96.1/36.9 | 2.48 |
+| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.40 | 103.58 | +1.15% | 132.5/46.0 | 4.58 |
