@@ -111,8 +111,9 @@ signoff/pending.
        the ring and the fit are compared with direct runs.
      - The signoff rows ``playback_CELL_ring`` and ``playback_CELL_fit`` at the four held-out points
        of the CI sample; test_fit_off_the_grid_in_both_axes. Over the 105 held-out points of the
-       full sweep in the tracking report, the worst fit error of inv_4 is +1.62% at (1.05 V,
-       -15 C), and of the seven rings +1.99% (nand2_1 at 1.05 V, -15 C).
+       full sweep in the tracking report (``judro sweep`` at 6ed6fec), the worst fit error of
+       inv_4 is +0.87% at (1.05 V, -15 C), and of the seven rings -1.61% (o21ai_2 at 1.05 V,
+       -40 C).
    * - R11
      - high
      - The model section reads 22 files, so a changed model file left the key unchanged, and
