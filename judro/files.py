@@ -6,29 +6,27 @@ import os
 from pathlib import Path
 
 
-def write_whole(path, text):
-    """Write text to a temporary file beside path and rename it into place,
+def _replace(path, write):
+    """Call write on a temporary file beside path and rename it into place,
     so that an interrupt leaves the old file or the new one, never part."""
     path = Path(path)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        temporary.write_text(text)
+        write(temporary)
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)
     return path
+
+
+def write_whole(path, text):
+    """Write a text file whole or not at all."""
+    return _replace(path, lambda temporary: temporary.write_text(text))
 
 
 def save_figure(figure, path, **options):
-    """Save a matplotlib figure as PNG the same way, whole or not at all."""
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        figure.savefig(temporary, format="png", **options)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
+    """Save a matplotlib figure as PNG whole or not at all."""
+    return _replace(path, lambda temporary: figure.savefig(temporary, format="png", **options))
 
 
 class TemplateError(Exception):

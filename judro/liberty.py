@@ -713,7 +713,7 @@ def merge_library(old_text, new_text, ran, order):
     stray = sorted(set(old_cells) - set(order))
     if stray:
         raise LibertyError(f"the written library holds cells that judro.toml does not name: {', '.join(stray)}")
-    return "".join(new_preamble[:1] + new_preamble[1:] + list(templates.values()) + cells + closing)
+    return "".join(new_preamble + list(templates.values()) + cells + closing)
 
 
 def cell_text(found, header, setting):

@@ -389,6 +389,18 @@ def path_nets(netlist, path):
     return nets
 
 
+def side_pins(instance, step):
+    """The side inputs of a path cell, pin to net, in pin order."""
+    return {pin: net for pin, net in sorted(instance.pins.items()) if pin not in (step.input_pin, step.output_pin)}
+
+
+def edge_levels(logic, path, vector):
+    """Levels of every net before and after the start's edge, the other
+    inputs at the vector."""
+    return (logic.levels(dict(vector, **{path.start: int(path.start_edge == "fall")})),
+            logic.levels(dict(vector, **{path.start: int(path.start_edge == "rise")})))
+
+
 def blocked(logic, path, vector, still=False):
     """None when the vector, with the start toggled as the path says, ends
     every path net at the edge that the report gives and every side input of
@@ -397,13 +409,12 @@ def blocked(logic, path, vector, still=False):
     reason. A side input on its cell's path input net is refused, since it
     cannot settle before that input switches."""
     netlist = logic.netlist
-    before = logic.levels(dict(vector, **{path.start: int(path.start_edge == "fall")}))
-    after = logic.levels(dict(vector, **{path.start: int(path.start_edge == "rise")}))
+    before, after = edge_levels(logic, path, vector)
     by_name = {instance.name: instance for instance in netlist.instances}
     nets = path_nets(netlist, path)
     for step, into, net in zip(path.steps, nets, nets[1:]):
         instance = by_name[step.instance]
-        sides = {pin: side for pin, side in sorted(instance.pins.items()) if pin not in (step.input_pin, OUTPUT_PIN)}
+        sides = side_pins(instance, step)
         for pin, side in sides.items():
             if side == into:
                 return f"side input {step.instance}/{pin} shares the net of {step.input_pin}"
@@ -444,9 +455,8 @@ def path_script(netlist, path, vector):
     by_name = {instance.name: instance for instance in netlist.instances}
     lines = [f"set_case_analysis {vector[bit]} [get_ports {{{bit}}}]" for bit in netlist.inputs if bit in vector]
     for step in path.steps:
-        for pin in sorted(by_name[step.instance].pins):
-            if pin not in (step.input_pin, step.output_pin):
-                lines.append(f"set_disable_timing -from {pin} -to {step.output_pin} [get_cells {{{step.instance}}}]")
+        for pin in side_pins(by_name[step.instance], step):
+            lines.append(f"set_disable_timing -from {pin} -to {step.output_pin} [get_cells {{{step.instance}}}]")
     report = [f"report_checks -path_delay max -{path.start_edge}_from [get_ports {{{path.start}}}]"]
     report += [f"    {_through(step.output_edge)} [get_pins {{{step.instance}/{step.output_pin}}}]"
                for step in path.steps]
@@ -632,8 +642,8 @@ class PathBench(DeckBench):
         by_name = {instance.name: instance for instance in self.netlist.instances}
         found = []
         for k, step in enumerate(path.steps):
-            for pin, net in sorted(by_name[step.instance].pins.items()):
-                if pin not in (step.input_pin, OUTPUT_PIN) and net not in CONSTANTS.values():
+            for pin, net in side_pins(by_name[step.instance], step).items():
+                if net not in CONSTANTS.values():
                     found.append((k, net, f"{step.instance}/{pin} ({self.nodes[net]})"))
         return found
 

@@ -19,7 +19,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from judro.paths import CONSTANTS, PathError, blocked, path_nets
+from judro.paths import CONSTANTS, PathError, blocked, edge_levels, path_nets, side_pins
 from judro.rings import OUTPUT_PIN
 
 VERDICT = re.compile(r"^SAT solving finished - (model found:|no model found\.)\s*$", re.MULTILINE)
@@ -192,8 +192,7 @@ class Miter:
         terms = []
         for step, into, net in zip(path.steps, nets, nets[1:]):
             instance = self.by_name[step.instance]
-            sides = {pin: side for pin, side in sorted(instance.pins.items())
-                     if pin not in (step.input_pin, OUTPUT_PIN)}
+            sides = side_pins(instance, step)
             if into in sides.values():
                 terms.append(ZERO)
                 break
@@ -276,16 +275,10 @@ def solve(logic, questions, folder, name="sat"):
 def switching_sides(logic, path, vector):
     """Side inputs of the path's cells, as instance/pin, that the start's
     edge moves under the vector."""
-    netlist = logic.netlist
-    before = logic.levels(dict(vector, **{path.start: int(path.start_edge == "fall")}))
-    after = logic.levels(dict(vector, **{path.start: int(path.start_edge == "rise")}))
-    by_name = {instance.name: instance for instance in netlist.instances}
-    moving = []
-    for step in path.steps:
-        for pin, side in sorted(by_name[step.instance].pins.items()):
-            if pin not in (step.input_pin, OUTPUT_PIN) and before[side] != after[side]:
-                moving.append(f"{step.instance}/{pin}")
-    return tuple(moving)
+    before, after = edge_levels(logic, path, vector)
+    by_name = {instance.name: instance for instance in logic.netlist.instances}
+    return tuple(f"{step.instance}/{pin}" for step in path.steps
+                 for pin, side in side_pins(by_name[step.instance], step).items() if before[side] != after[side])
 
 
 def checked(logic, question, vector):
