@@ -4,7 +4,7 @@
 # Run as yosys -c map.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY and
 # JUDRO_NETLIST set, and with TMPDIR=/tmp because abc hangs on a long TMPDIR
 # when TERM is unset. JUDRO_GATES and JUDRO_TECHMAP, when set, select the
-# gate path of judro/sta.py.
+# gate path of judro/timing/sta.py.
 
 yosys -import
 

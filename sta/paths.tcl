@@ -4,7 +4,7 @@
 # Run as sta -no_init -no_splash -exit paths.tcl with JUDRO_LIBERTY,
 # JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION (ns), JUDRO_OUTPUT_LOAD
 # (fF) and JUDRO_PATH_COUNT set; JUDRO_SDF, when set, names the SDF file to
-# write, and JUDRO_PATH a path script of judro/paths.py.
+# write, and JUDRO_PATH a path script of judro/timing/paths.py.
 
 set liberty $::env(JUDRO_LIBERTY)
 set netlist $::env(JUDRO_NETLIST)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import realmodels
-from judro import runner
+from judro.core import runner
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -7,11 +7,12 @@
 from dataclasses import replace
 from pathlib import Path
 
-from judro import charge, handcheck, rings
-from judro import config as config_module
-from judro.cache import Cache
-from judro.kit import models_line
-from judro.session import SimulationError
+from judro.core import config as config_module
+from judro.core.cache import Cache
+from judro.core.deck import Point
+from judro.core.kit import models_line
+from judro.core.session import SimulationError
+from judro.ring import charge, handcheck, rings
 
 INV_4 = "sky130_fd_sc_hd__inv_4"
 UNKNOWN_DEVICE = "m.xr10.x99.msky130_fd_pr__nfet_01v8"
@@ -22,7 +23,7 @@ def inv_4_ring(root, folder, vdd, temp):
     that does not exist."""
     config = config_module.load(root)
     folder = Path(folder)
-    point = rings.Point(vdd, temp)
+    point = Point(vdd, temp)
     bench = rings.RingBench(config, INV_4, rings.netlist_paths(config, INV_4, {}),
                             models_line(config, "tt"), folder / "session", Cache(folder / "cache"),
                             vdd=vdd)
@@ -43,5 +44,5 @@ def nfet_charges(root, folder, vdd, temp, settings):
     found = []
     for ramp, step in settings:
         bench.config = replace(config, pair=replace(config.pair, ramp_s=ramp, step_s=step))
-        found.append(bench.measure(rings.Point(vdd, temp))["cg_direct"])
+        found.append(bench.measure(Point(vdd, temp))["cg_direct"])
     return found

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from judro import rings
-from judro.cache import Cache
+from judro.core.cache import Cache
+from judro.ring import rings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -8,8 +8,9 @@ import re
 import numpy as np
 import pytest
 
-from judro import arcs, waveform
-from judro.arcs import NEGATIVE, POSITIVE, LogicError
+from judro.core import waveform
+from judro.liberty import arcs
+from judro.liberty.arcs import NEGATIVE, POSITIVE, LogicError
 
 THRESHOLDS = arcs.Thresholds(input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
                              slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2,
@@ -320,7 +321,7 @@ class ArcSessionStub:
 def arc_bench(transition):
     from pathlib import Path
 
-    from judro import config as config_module
+    from judro.core import config as config_module
 
     root = Path(__file__).resolve().parents[1]
     config = config_module.load(root)
@@ -339,7 +340,7 @@ RAMP_STEP = 85.6e-12 / 0.6 / 20
 @pytest.mark.parametrize("transition, runs", [(15e-12, 2), (20 * RAMP_STEP * 0.999, 2),
                                               (20 * RAMP_STEP * 1.001, 1), (300e-12, 1)])
 def test_run_faster_than_its_step_is_run_again_with_the_output_step(transition, runs):
-    from judro.rings import Point
+    from judro.core.deck import Point
 
     bench, session = arc_bench(transition)
     found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
@@ -364,7 +365,7 @@ class ShortLastStepStub(ArcSessionStub):
         self.stops = []
 
     def analysis(self, commands):
-        from judro.session import SimulationError
+        from judro.core.session import SimulationError
 
         tran = commands[-1].split()
         self.stops.append(tran[2])
@@ -385,7 +386,7 @@ def short_step_bench(failures):
 
 
 def test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps():
-    from judro.rings import Point
+    from judro.core.deck import Point
 
     bench, session = short_step_bench([None])
     found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
@@ -399,8 +400,8 @@ def test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps():
 
 @pytest.mark.parametrize("failures", [["1e-09"], [None, None]])
 def test_run_ended_before_its_stop_or_twice_fails(failures):
-    from judro.rings import Point
-    from judro.session import SimulationError
+    from judro.core.deck import Point
+    from judro.core.session import SimulationError
 
     bench, session = short_step_bench(failures)
     with pytest.raises(SimulationError, match="Timestep too small"):

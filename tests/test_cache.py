@@ -9,8 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from judro import arcs, cache, charge, paths, rings
-from judro import config as config_module
+from judro.core import cache
+from judro.core import config as config_module
+from judro.core.deck import Point
+from judro.liberty import arcs
+from judro.ring import charge, rings
+from judro.timing import paths
 
 import synthetic
 from synthetic import SessionStub
@@ -68,7 +72,7 @@ def test_self_inclusion_fails(tmp_path):
 
 def test_changed_option_misses():
     config = config_module.load(ROOT)
-    point = rings.Point(1.8, 25)
+    point = Point(1.8, 25)
     commands = rings.chain_commands(config, point, 1e-9, 2e-12)
     looser = config.__class__(**{**config.__dict__, "spice": dict(config.spice, reltol=1e-3)})
     changed = rings.chain_commands(looser, point, 1e-9, 2e-12)
@@ -171,7 +175,7 @@ class CapacitorSession(SessionStub):
 def test_damaged_entry_is_run_again_and_replaced(tmp_path):
     config = config_module.load(ROOT)
     folder = tmp_path / "cache"
-    point = rings.Point(1.8, 25)
+    point = Point(1.8, 25)
 
     def measure(session):
         bench = charge.ChargeBench(config, STUB, tmp_path / "run", cache.Cache(folder),
@@ -202,7 +206,7 @@ def test_damaged_entry_is_run_again_and_replaced(tmp_path):
 
 def test_fresh_ring_and_chain_entries_read_back_whole(tmp_path):
     config = config_module.load(ROOT)
-    point = rings.Point(1.8, 25)
+    point = Point(1.8, 25)
     first = synthetic.bench(config, tmp_path, synthetic.FakeSession(config.ring, period=2e-9)).measure(point)
     assert not first["cached"]
 

@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from judro import charge, rings, runner
-from judro import config as config_module
-from judro.cache import Cache
-from judro.session import SimulationError
-from judro.waveform import MeasureError
+from judro.core import config as config_module
+from judro.core import runner
+from judro.core.cache import Cache
+from judro.core.deck import Point, option_command
+from judro.core.session import SimulationError
+from judro.core.waveform import MeasureError
+from judro.ring import charge
 
 import realmodels
 from synthetic import SessionStub
@@ -119,11 +121,11 @@ def test_deck_holds_the_device_and_the_gate_source(config):
 
 
 def test_commands_send_the_options_before_the_run(config):
-    commands = charge.charge_commands(config, rings.Point(1.6, -40))
+    commands = charge.charge_commands(config, Point(1.6, -40))
     pair = config.pair
     assert commands[0] == (f"alter @vgate[pulse] = [ 0 1.6 {charge.FLAT_S:g} {pair.ramp_s:g} "
                            f"{pair.ramp_s:g} 1 2 ]")
-    assert commands[1] == rings.option_command(config, -40)
+    assert commands[1] == option_command(config, -40)
     assert commands[1].endswith("temp=-40")
     stop = charge.FLAT_S + pair.ramp_s + pair.settle_s
     assert commands[2] == f"tran {pair.step_s:g} {stop:.6g} 0 {pair.step_s:g}"
@@ -137,14 +139,14 @@ def test_commands_send_the_options_before_the_run(config):
 def test_capacitor_read_back(config, tmp_path, vdd):
     bench = charge.ChargeBench(config, STUB, tmp_path / "run", Cache(tmp_path / "cache"),
                                device_line="cq gate 0 6f")
-    found = bench.measure(rings.Point(vdd, 25))
+    found = bench.measure(Point(vdd, 25))
     assert found["cg_direct"] == pytest.approx(6e-15, rel=0.01)
     assert found["charge"] == pytest.approx(6e-15 * vdd, rel=0.01)
     assert found["temp_in_force"] == 25
     assert not found["cached"]
 
     again = charge.ChargeBench(config, STUB, tmp_path / "again", Cache(tmp_path / "cache"),
-                               device_line="cq gate 0 6f").measure(rings.Point(vdd, 25))
+                               device_line="cq gate 0 6f").measure(Point(vdd, 25))
     assert again["cached"]
     assert again["cg_direct"] == found["cg_direct"]
 
@@ -152,9 +154,9 @@ def test_capacitor_read_back(config, tmp_path, vdd):
 def test_other_capacitor_misses_the_cache(config, tmp_path):
     cache = Cache(tmp_path / "cache")
     first = charge.ChargeBench(config, STUB, tmp_path / "first", cache, device_line="cq gate 0 6f")
-    first.measure(rings.Point(1.8, 25))
+    first.measure(Point(1.8, 25))
     second = charge.ChargeBench(config, STUB, tmp_path / "second", cache, device_line="cq gate 0 7f")
-    found = second.measure(rings.Point(1.8, 25))
+    found = second.measure(Point(1.8, 25))
     assert not found["cached"]
     assert found["cg_direct"] == pytest.approx(7e-15, rel=0.01)
 
@@ -193,28 +195,28 @@ def fake_bench(config, tmp_path, session):
 
 
 def test_fake_capacitor_passes(config, tmp_path):
-    found = fake_bench(config, tmp_path, FakeSession()).measure(rings.Point(1.8, 25))
+    found = fake_bench(config, tmp_path, FakeSession()).measure(Point(1.8, 25))
     assert found["cg_direct"] == pytest.approx(6e-15, rel=1e-3)
 
 
 def test_wrong_temperature_in_force_fails(config, tmp_path):
     with pytest.raises(SimulationError, match="27"):
-        fake_bench(config, tmp_path, FakeSession(temp_offset=2)).measure(rings.Point(1.8, 25))
+        fake_bench(config, tmp_path, FakeSession(temp_offset=2)).measure(Point(1.8, 25))
 
 
 def test_gate_short_of_the_supply_fails(config, tmp_path):
     with pytest.raises(MeasureError, match="gate moved"):
-        fake_bench(config, tmp_path, FakeSession(swing=0.99)).measure(rings.Point(1.8, 25))
+        fake_bench(config, tmp_path, FakeSession(swing=0.99)).measure(Point(1.8, 25))
 
 
 def test_run_ending_early_fails(config, tmp_path):
     with pytest.raises(MeasureError, match="run ends"):
-        fake_bench(config, tmp_path, FakeSession(end=0.99)).measure(rings.Point(1.8, 25))
+        fake_bench(config, tmp_path, FakeSession(end=0.99)).measure(Point(1.8, 25))
 
 
 def test_reversed_current_fails(config, tmp_path):
     with pytest.raises(MeasureError, match="not positive"):
-        fake_bench(config, tmp_path, FakeSession(sign=-1)).measure(rings.Point(1.8, 25))
+        fake_bench(config, tmp_path, FakeSession(sign=-1)).measure(Point(1.8, 25))
 
 
 # ----------------------------------------------------------------------------

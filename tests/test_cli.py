@@ -6,8 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from judro import cli, report
-from judro import config as config_module
+from judro import cli
+from judro.core import config as config_module
+from judro.liberty import commands as liberty_commands
+from judro.liberty import libreport
+from judro.ring import commands as ring_commands
+from judro.ring import report
+from judro.timing import commands as timing_commands
 
 ROOT = Path(__file__).resolve().parents[1]
 INV_4 = "sky130_fd_sc_hd__inv_4"
@@ -30,7 +35,7 @@ def runs(section="tt", vdd=1.8, temp=25.0):
 
 def test_pair_row_from_three_runs(config):
     corner = config.corner("tt_025C_1v80")
-    rows = cli._pair_rows(config, [corner], runs())
+    rows = ring_commands._pair_rows(config, [corner], runs())
     # 21.37 - 15.04 = 6.33 fF against 6.31 fF
     assert rows[corner.name]["cg_ring"] == pytest.approx(6.33e-15, rel=1e-9)
     assert rows[corner.name]["cg_error"] == pytest.approx(0.02e-15, rel=1e-6)
@@ -41,7 +46,7 @@ def test_missing_run_fails_the_row(config, dropped):
     corner = config.corner("tt_025C_1v80")
     found = runs()
     del found[dropped]
-    rows = cli._pair_rows(config, [corner], found)
+    rows = ring_commands._pair_rows(config, [corner], found)
     assert "failed" in rows[corner.name]
 
 
@@ -50,19 +55,19 @@ def test_failed_run_fails_the_row(config):
     found = runs()
     found[2] = dict(found[2], failed="MeasureError: gate has not settled")
     del found[2]["cg_direct"]
-    rows = cli._pair_rows(config, [corner], found)
+    rows = ring_commands._pair_rows(config, [corner], found)
     assert "settled" in rows[corner.name]["failed"]
 
 
 def test_runs_of_another_corner_do_not_count(config):
     corner = config.corner("ss_n40C_1v60")
-    rows = cli._pair_rows(config, [corner], runs())
+    rows = ring_commands._pair_rows(config, [corner], runs())
     assert "failed" in rows[corner.name]
 
 
 @pytest.mark.parametrize("text, flagged", [("tt:1.8:150", True), ("tt:1.8:125", False), ("tt:1.8:-40.5", True)])
 def test_rings_table_flags_a_point_outside_the_models(config, text, flagged):
-    corner = cli._point_corner(text)
+    corner = ring_commands._point_corner(text)
     result = dict(runs(vdd=corner.vdd, temp=corner.temp)[0], failed="BenchError: stopped")
     table = report.rings_table([corner], {corner.name: [result]}, config.flag)
     row = table.splitlines()[-1]
@@ -93,7 +98,7 @@ def test_histograms_of_a_missing_run_fail(tmp_path, capsys):
 @pytest.mark.parametrize("name, flagged", [("tt_150C_1v80", True), ("tt_085C_1v80", False)])
 def test_liberty_log_flags_a_corner_outside_the_models(config, name, flagged):
     corner = config.corner(name)
-    heading = report.liberty_table(corner, [], "x.lib", config.flag(corner.temp)).splitlines()[0]
+    heading = libreport.liberty_table(corner, [], "x.lib", config.flag(corner.temp)).splitlines()[0]
     assert ("extrapolated, outside the models' -40 C to 125 C" in heading) is flagged
 
 
@@ -171,7 +176,7 @@ def test_liberty_with_a_garbled_option_writes_nothing(tmp_path, capsys):
 
 @pytest.mark.parametrize("failing", [0, 1])
 def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, monkeypatch, capsys, failing):
-    from judro import runner
+    from judro.core import runner
 
     cells = [INV_4, XNOR2]
 
@@ -201,7 +206,7 @@ def test_liberty_with_one_failed_cell_of_two_keeps_the_last_library(tmp_path, mo
 # ----------------------------------------------------------------------------
 
 def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypatch, capsys, config):
-    from judro import runner
+    from judro.core import runner
 
     asked = []
 
@@ -224,7 +229,7 @@ def test_sample_and_corner_together_fail(command, capsys):
 
 
 def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
-    assert cli.sample_paths_corners(config) == ["tt_025C_1v80"]
+    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80"]
 
 
 def test_paths_sample_with_no_common_corner_fails(tmp_path):
@@ -234,7 +239,7 @@ def test_paths_sample_with_no_common_corner_fails(tmp_path):
         return text.replace(old, 'sample            = ["ss_n40C_1v60"]')
     config = config_module.load(project_copy(tmp_path, change=change))
     with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
-        cli.sample_paths_corners(config)
+        timing_commands.sample_paths_corners(config)
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +247,7 @@ def test_paths_sample_with_no_common_corner_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_schematic_runs_the_shipped_corners_on_the_kit_netlists(tmp_path, monkeypatch, config):
-    from judro import runner
+    from judro.core import runner
 
     asked = []
 
@@ -266,7 +271,7 @@ def test_schematic_runs_the_shipped_corners_on_the_kit_netlists(tmp_path, monkey
 
 
 def test_extracted_runs_take_the_committed_netlists(tmp_path, monkeypatch):
-    from judro import runner
+    from judro.core import runner
 
     asked = []
 
@@ -290,7 +295,7 @@ def test_schematic_outside_the_shipped_corners_fails(arguments, message, capsys)
 
 
 def test_schematic_netlist_is_the_kit_subcircuit(config, tmp_path):
-    from judro import extract, kit
+    from judro.core import extract, kit
 
     path = extract.schematic_netlist(config, "sky130_fd_sc_hd__nand2_1", tmp_path)
     lines = path.read_text().splitlines()
@@ -300,7 +305,7 @@ def test_schematic_netlist_is_the_kit_subcircuit(config, tmp_path):
 
 
 def test_schematic_netlist_of_a_missing_cell_fails(config, tmp_path):
-    from judro import extract
+    from judro.core import extract
 
     with pytest.raises(extract.ExtractError, match="nokit_inv_1"):
         extract.schematic_netlist(config, "nokit_inv_1", tmp_path)
@@ -320,13 +325,14 @@ def test_corners_reports_stale_signoff_files(tmp_path, capsys):
 
 
 def test_committed_signoff_corner_files_are_fresh(config):
-    from judro import corners
+    from judro.liberty import corners
 
     assert corners.stale_files(config) == []
 
 
 def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsys):
-    from judro import liberty, runner
+    from judro.core import runner
+    from judro.liberty import writer as liberty
 
     written = {}
 
@@ -341,7 +347,7 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
 
     monkeypatch.setattr(runner, "run_tasks", fake_tasks)
     monkeypatch.setattr(liberty, "library_text", fake_text)
-    monkeypatch.setattr(report, "liberty_table", lambda *arguments: "")
+    monkeypatch.setattr(libreport, "liberty_table", lambda *arguments: "")
     arguments = ["--root", str(ROOT), "liberty", "--netlists", "schematic", "--corner", "ss_n40C_1v76",
                  "--out", str(tmp_path)]
     assert cli.main(arguments) == 1
@@ -358,7 +364,7 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
 # ----------------------------------------------------------------------------
 
 def test_damaged_entries_close_the_run(tmp_path, monkeypatch, capsys):
-    from judro.cache import Cache
+    from judro.core.cache import Cache
 
     def command(arguments):
         store = Cache(arguments.cache)
@@ -384,15 +390,16 @@ def test_run_without_damage_names_none(tmp_path, monkeypatch, capsys):
 
 
 def test_one_cell_run_without_a_library_is_refused(tmp_path):
-    from judro.liberty import LibertyError
+    from judro.liberty.writer import LibertyError
 
     with pytest.raises(LibertyError, match="does not exist, so a run of sky130_fd_sc_hd__nand2_1 has nothing to "
                                           "merge into; run every cell of the corner"):
-        cli._merged(tmp_path / "none.lib", "", ["sky130_fd_sc_hd__nand2_1"], ["sky130_fd_sc_hd__nand2_1"])
+        liberty_commands._merged(tmp_path / "none.lib", "", ["sky130_fd_sc_hd__nand2_1"], ["sky130_fd_sc_hd__nand2_1"])
 
 
 def test_one_cell_run_merges_into_the_written_library(tmp_path, monkeypatch, capsys):
-    from judro import liberty, runner
+    from judro.core import runner
+    from judro.liberty import writer as liberty
 
     committed = (ROOT / "liberty" / LIBRARY).read_text()
     preamble, groups, closing = liberty.library_parts(committed)
@@ -409,7 +416,7 @@ def test_one_cell_run_merges_into_the_written_library(tmp_path, monkeypatch, cap
 
     monkeypatch.setattr(runner, "run_tasks", fake_tasks)
     monkeypatch.setattr(liberty, "library_text", fake_text)
-    monkeypatch.setattr(report, "liberty_table", lambda *arguments: "")
+    monkeypatch.setattr(libreport, "liberty_table", lambda *arguments: "")
     out = tmp_path / "liberty"
     (out / "full").mkdir(parents=True)
     for path in (out / LIBRARY, out / "full" / LIBRARY):
@@ -425,14 +432,14 @@ def test_one_cell_run_merges_into_the_written_library(tmp_path, monkeypatch, cap
 
 
 def test_one_cell_run_of_a_corner_without_a_library_writes_nothing(tmp_path, monkeypatch, capsys):
-    from judro import runner
+    from judro.core import runner
 
     monkeypatch.setattr(runner, "run_tasks", lambda tasks, jobs=None, on_point=None, label=None: [
         {"cell": task[1][1], "corner": task[1][2], "transients": 1} for task in tasks])
-    monkeypatch.setattr(report, "liberty_table", lambda *arguments: "")
+    monkeypatch.setattr(libreport, "liberty_table", lambda *arguments: "")
     out = tmp_path / "liberty"
     arguments = ["--root", str(ROOT), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(out)]
-    from judro import liberty
+    from judro.liberty import writer as liberty
     monkeypatch.setattr(liberty, "library_text", lambda *arguments, **keywords: "library () {\n}\n")
     assert cli.main(arguments) == 1
     assert "does not exist, so a run of sky130_fd_sc_hd__xnor2_1 has nothing to merge into" in capsys.readouterr().err

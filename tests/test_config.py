@@ -7,8 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import cli, kit
+from judro import cli
+from judro.core import commands as core_commands
+from judro.core import config as config_module
+from judro.core import kit
+from judro.ring import commands as ring_commands
+from judro.timing import commands as timing_commands
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -165,7 +169,7 @@ def test_odd_stage_count_fails(tmp_path):
 @pytest.mark.parametrize("text", ["tt:1.8", "tt:fast:25", ""])
 def test_garbled_point_fails(text):
     with pytest.raises(config_module.ConfigError):
-        cli._point_corner(text)
+        ring_commands._point_corner(text)
 
 
 @pytest.mark.parametrize("section, vdd, temp, name", [
@@ -178,7 +182,7 @@ def test_garbled_point_fails(text):
 ])
 def test_points_are_named_as_corners(section, vdd, temp, name):
     assert config_module.corner_name(section, vdd, temp) == name
-    assert cli._point_corner(f"{section}:{vdd}:{temp}").name == name
+    assert ring_commands._point_corner(f"{section}:{vdd}:{temp}").name == name
 
 
 def test_netlist_that_replaces_nothing_fails(tmp_path):
@@ -189,8 +193,8 @@ def test_netlist_that_replaces_nothing_fails(tmp_path):
     other.write_text(".subckt nokit_cell A Y\n.ends\n")
     for path in (garbage, other, tmp_path / "missing.spice"):
         with pytest.raises(config_module.ConfigError, match="--netlist"):
-            cli._replacements(config, [path])
-    found = cli._replacements(config, [ROOT / "netlists/extracted/sky130_fd_sc_hd__inv_4.spice"])
+            core_commands.replacements(config, [path])
+    found = core_commands.replacements(config, [ROOT / "netlists/extracted/sky130_fd_sc_hd__inv_4.spice"])
     assert list(found) == ["sky130_fd_sc_hd__inv_4"]
 
 
@@ -330,7 +334,7 @@ def test_paths_bounds_equal_the_signoff_specs(name):
         assert spec["max"] == setting.bound_pct, spec["name"]
     for spec in paths_specs("sdf", name):
         assert spec["max"] == setting.sdf_bound_pct, spec["name"]
-    corners = cli.sample_paths_corners(config) if name == "judro" else setting.corners
+    corners = timing_commands.sample_paths_corners(config) if name == "judro" else setting.corners
     for spec in paths_specs("corners", name):
         assert spec["min"] == len(corners), spec["name"]
 

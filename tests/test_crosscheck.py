@@ -10,11 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import rings, session
+from judro.core import config as config_module
+from judro.core import session
+from judro.core.deck import Point
+from judro.ring import rings
 
 ROOT = Path(__file__).resolve().parents[1]
-POINT = rings.Point(1.8, 25)
+POINT = Point(1.8, 25)
 
 
 def batch_measures(config, deck, result, folder):

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import cli, drift, repeatability, signature
-from judro import config as config_module
-from judro.signature import kind
+from judro import cli
+from judro.core import config as config_module
+from judro.drift import drift, repeatability, signature
+from judro.drift.signature import kind
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -266,7 +267,7 @@ def config_cells(config):
 
 
 def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netlists=None):
-    from judro import runner
+    from judro.core import runner
 
     fake = FakeRuns(config, base, factors, arc_factors, netlists)
     monkeypatch.setattr(runner, "run_tasks", fake)
@@ -309,7 +310,7 @@ def test_skipped_cell_names_its_netlist_and_no_field_it_did_not_record(config, b
 def test_corners_share_each_step(config, base, limits, monkeypatch):
     """Two corners, the second with xnor2_1 slowed 145 times: two pools, and
     each corner keeps its own verdict and skipped ring."""
-    from judro import runner
+    from judro.core import runner
 
     corners = [config.corner("tt_025C_1v80"), config.corner("ss_n40C_1v60")]
     fake = FakeRuns(config, base, {})
@@ -400,7 +401,7 @@ def test_missing_or_garbled_baseline_or_limits_stop_with_an_error(tmp_path, caps
 
 @pytest.mark.parametrize("factors, status", [({}, 0), ({NAND2: 1.1}, 1)])
 def test_exit_status_and_closing_line(config, base, limits, monkeypatch, capsys, tmp_path, factors, status):
-    from judro import runner
+    from judro.core import runner
 
     monkeypatch.setattr(runner, "run_tasks", FakeRuns(config, base, factors))
     arguments = ["--root", str(ROOT), "drift", "--corner", "tt_025C_1v80", "--out", str(tmp_path)]
@@ -442,7 +443,7 @@ def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, cells
     (["--netlist", "nokit.spice"], "--netlist"),
 ])
 def test_garbled_change_stops_before_any_run(monkeypatch, capsys, arguments, message):
-    from judro import runner
+    from judro.core import runner
 
     def refuse(*_, **__):
         raise AssertionError("a run was started")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from judro import extract
+from judro.core import extract
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "netlists" / "extracted"

@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 from matplotlib.figure import Figure
 
-from judro import arcs, files
-from judro.files import TemplateError
+from judro.core import files
+from judro.core.files import TemplateError
+from judro.liberty import arcs
 
 ROOT      = Path(__file__).resolve().parents[1]
 INV_4     = "sky130_fd_sc_hd__inv_4"

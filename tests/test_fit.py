@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from judro.fit import FitError, LogDelayFit
+from judro.ring.fit import FitError, LogDelayFit
 
 # The CI sample's fit axes, unevenly spaced
 SUPPLIES = (1.20, 1.40, 1.60, 1.80, 1.95)

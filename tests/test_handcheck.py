@@ -6,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from judro import extract, handcheck, rings
+from judro.core import extract
+from judro.core.deck import Point
+from judro.ring import handcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 INV_4 = "sky130_fd_sc_hd__inv_4"
-POINT = rings.Point(1.8, 25)
+POINT = Point(1.8, 25)
 
 SMALL = """\
 .subckt cell A VGND VNB VPB VPWR Y

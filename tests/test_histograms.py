@@ -11,9 +11,10 @@ from pathlib import Path
 import pytest
 
 from judro import cli
-from judro import config as config_module
-from judro import histograms
-from judro.histograms import HistogramError
+from judro.core import config as config_module
+from judro.liberty import commands as liberty_commands
+from judro.liberty import histograms
+from judro.liberty.histograms import HistogramError
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases"
@@ -555,7 +556,7 @@ def test_read_runs_keeps_each_folder(tmp_path):
 def command(tmp_path, monkeypatch, capsys):
     """judro histograms on an extracted run of the excerpts and a schematic
     run scaled from them, outside git."""
-    monkeypatch.setattr(cli, "_commit", lambda root: "abc1234")
+    monkeypatch.setattr(liberty_commands, "git_commit", lambda root: "abc1234")
     extracted = tmp_path / "kit_error"
     (extracted / "models").mkdir(parents=True)
     for corner in CORNERS:

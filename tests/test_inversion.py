@@ -6,8 +6,8 @@ import math
 
 import pytest
 
-from judro import inversion
-from judro.inversion import InversionError
+from judro.ring import inversion
+from judro.ring.inversion import InversionError
 
 SWEPT = (-40, -15, 10, 25, 50, 75, 100, 125)
 SUPPLIES = (1.00, 1.10, 1.20, 1.30)

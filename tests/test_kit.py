@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import kit
+from judro.core import config as config_module
+from judro.core import kit
 
 ROOT    = Path(__file__).resolve().parents[1]
 LIBRARY = "sky130_fd_sc_hd"

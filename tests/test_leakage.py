@@ -6,8 +6,9 @@ import json
 import re
 from pathlib import Path
 
-from judro import config as config_module
-from judro import liberty, runner
+from judro.core import config as config_module
+from judro.core import runner
+from judro.liberty import writer as liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__nand4_1"

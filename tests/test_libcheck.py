@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from judro import libcheck
-from judro.libcheck import LibcheckError
+from judro.liberty import libcheck
+from judro.liberty.libcheck import LibcheckError
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from judro import arcs, config, kit, liberty
-from judro.config import Corner
-from judro.liberty import LibertyError
+from judro.core import config, kit
+from judro.core.config import Corner
+from judro.liberty import arcs
+from judro.liberty import writer as liberty
+from judro.liberty.writer import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 

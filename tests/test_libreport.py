@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import libreport, sdf
-from judro.libreport import ReportError
-from judro.sdf import SdfError
+from judro.core import config as config_module
+from judro.liberty import libreport
+from judro.liberty.libreport import ReportError
+from judro.liberty.tables import Tables, TablesError
 
 ROOT    = Path(__file__).resolve().parents[1]
 INV     = "sky130_fd_sc_hd__inv_4"
@@ -146,7 +146,7 @@ def tables(tmp_path_factory):
         cell("ring_drift", ("A",), [timing("A", DRIFT)]),
         cell("ring_swing", ("A",), [timing("A", SWING, slews=SWING_SLEWS)]),
     ])
-    return sdf.Tables(path)
+    return Tables(path)
 
 
 def check_stage(found):
@@ -173,14 +173,14 @@ def test_ring_stage_of_one_sense(tables):
 
 
 def test_ring_stage_of_two_groups_needs_a_sense(tables):
-    with pytest.raises(SdfError, match="ring_xnor A -> Y has 2 timing groups, not one"):
+    with pytest.raises(TablesError, match="ring_xnor A -> Y has 2 timing groups, not one"):
         libreport.ring_stage(tables, "ring_xnor", "A", None, 0.1e-9)
 
 
 def test_runaway_slew_leaves_the_table(tables):
     # 0.1 -> 0.21 -> 0.43 -> 0.87 -> 1.75 -> 3.51 ns, and 3.51 ns lies past
     # the last slew of 2 ns.
-    with pytest.raises(SdfError, match=r"fall_transition: \(3\.51, 0\.002\) lies outside the table"):
+    with pytest.raises(TablesError, match=r"fall_transition: \(3\.51, 0\.002\) lies outside the table"):
         libreport.ring_stage(tables, "ring_runaway", "A", None, 0.1e-9)
 
 
@@ -217,7 +217,7 @@ def test_side_states_of_an_arc(tables, tmp_path):
     assert libreport.side_states(tables, "ring_xnor", "A", "negative_unate") == 1
     path = write_library(tmp_path / "mux.lib", [cell("ring_mux", ("A0", "A1", "S"), [timing("A0", LINEAR)],
                                                       "(!A0&!S) | (!A1&S)")])
-    assert libreport.side_states(sdf.Tables(path), "ring_mux", "A0", None) == 2
+    assert libreport.side_states(Tables(path), "ring_mux", "A0", None) == 2
     with pytest.raises(ReportError, match="ring_xnor A: 2 arcs, not one"):
         libreport.side_states(tables, "ring_xnor", "A", None)
 

@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from judro import config as config_module
-from judro import paths, sta, vectors
-from judro.arcs import Thresholds
-from judro.paths import PathError
-from judro.waveform import MeasureError, ShortRun
+from judro.core import config as config_module
+from judro.core.waveform import MeasureError, ShortRun
+from judro.liberty.arcs import Thresholds
+from judro.timing import mapped, paths, sta, vectors
+from judro.timing.mapped import PathError
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -29,7 +29,7 @@ FUNCTIONS = {INV: "!A", NAND2: "!(A&B)", XNOR2: "!(A^B)"}
 
 
 def step(instance, cell, pin, input_edge, output_edge):
-    return paths.Step(instance, cell, pin, input_edge, "Y", output_edge, 0.1, 0.04, 2.0)
+    return mapped.Step(instance, cell, pin, input_edge, "Y", output_edge, 0.1, 0.04, 2.0)
 
 
 def garbled(tmp_path, *changes):
@@ -49,7 +49,7 @@ def garbled(tmp_path, *changes):
 
 @pytest.fixture(scope="module")
 def alias():
-    return paths.read_netlist(ALIAS)
+    return mapped.read_netlist(ALIAS)
 
 
 def test_ports_in_declared_bit_order(alias):
@@ -81,51 +81,51 @@ def test_node_names_by_port_position(alias):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(PathError, match="not found"):
-        paths.read_netlist(tmp_path / "missing_mapped.v")
+        mapped.read_netlist(tmp_path / "missing_mapped.v")
 
 
 def test_undeclared_net_fails(tmp_path):
     with pytest.raises(PathError, match="_1_ is not declared"):
-        paths.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "")))
+        mapped.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "")))
 
 
 def test_unknown_declaration_fails(tmp_path):
     # A reg reads as the type of a cell instance, which then lacks its pins
     with pytest.raises(PathError, match=r"expected \(, found ;"):
-        paths.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "  reg _1_;\n")))
+        mapped.read_netlist(garbled(tmp_path, ("  wire _1_;\n", "  reg _1_;\n")))
 
 
 def test_bit_outside_its_range_fails(tmp_path):
     with pytest.raises(PathError, match=r"a\[2\] lies outside its declaration"):
-        paths.read_netlist(garbled(tmp_path, (".A(a[1])", ".A(a[2])")))
+        mapped.read_netlist(garbled(tmp_path, (".A(a[1])", ".A(a[2])")))
 
 
 def test_assign_width_mismatch_fails(tmp_path):
     with pytest.raises(PathError, match="assign of 3 bits to 2"):
-        paths.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "{ 1'b1, 1'h0, en }")))
+        mapped.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "{ 1'b1, 1'h0, en }")))
 
 
 def test_net_assigned_twice_fails(tmp_path):
     with pytest.raises(PathError, match="flag is assigned twice"):
-        paths.read_netlist(garbled(tmp_path, ("  assign flag = middle;\n",
+        mapped.read_netlist(garbled(tmp_path, ("  assign flag = middle;\n",
                                               "  assign flag = middle;\n  assign flag = en;\n")))
 
 
 def test_text_after_endmodule_fails(tmp_path):
     with pytest.raises(PathError, match="text after endmodule"):
-        paths.read_netlist(garbled(tmp_path, ("endmodule\n", "endmodule\nwire stray;\n")))
+        mapped.read_netlist(garbled(tmp_path, ("endmodule\n", "endmodule\nwire stray;\n")))
 
 
 def test_wide_constant_fails(tmp_path):
     with pytest.raises(PathError, match="2'h0 is not one bit"):
-        paths.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "2'h0")))
+        mapped.read_netlist(garbled(tmp_path, ("{ 1'b1, 1'h0 }", "2'h0")))
 
 
 def test_assign_loop_fails(tmp_path):
     path = garbled(tmp_path, ("  assign middle = _1_;\n", "  assign middle = flag;\n"),
                    (".B(tie[0])", ".B(middle)"))
     with pytest.raises(PathError, match="loop"):
-        paths.read_netlist(path)
+        mapped.read_netlist(path)
 
 
 # ----------------------------------------------------------------------------
@@ -138,22 +138,22 @@ def report():
 
 
 def test_report_ends_and_arrival(report):
-    path = paths.read_path(report)
+    path = mapped.read_path(report)
     assert (path.start, path.start_edge) == ("b[0]", "rise")
     assert (path.end, path.end_edge) == ("s[3]", "fall")
     assert path.arrival == pytest.approx(5.3433)
 
 
 def test_report_steps(report):
-    path = paths.read_path(report)
+    path = mapped.read_path(report)
     assert [item.instance for item in path.steps] == ["_43_", "_44_", "_45_", "_47_", "_52_", "_53_", "_56_",
                                                       "_57_", "_64_", "_77_", "_78_"]
     assert [item.input_pin for item in path.steps] == ["A", "B", "A", "A2", "A", "B1", "A", "B1", "A", "B", "A"]
     assert {item.output_pin for item in path.steps} == {"Y"}
     assert [item.output_edge for item in path.steps] == ["fall", "rise"] * 5 + ["fall"]
     assert [item.input_edge for item in path.steps[1:]] == [item.output_edge for item in path.steps[:-1]]
-    assert path.steps[0] == paths.Step("_43_", INV, "A", "rise", "Y", "fall", 0.0388, 0.0400, 2.0404)
-    assert path.steps[3] == paths.Step("_47_", "sky130_fd_sc_hd__o21ai_2", "A2", "fall", "Y", "rise",
+    assert path.steps[0] == mapped.Step("_43_", INV, "A", "rise", "Y", "fall", 0.0388, 0.0400, 2.0404)
+    assert path.steps[3] == mapped.Step("_47_", "sky130_fd_sc_hd__o21ai_2", "A2", "fall", "Y", "rise",
                                        0.8732, 0.1059, 5.9902)
     assert sum(item.delay for item in path.steps) == pytest.approx(path.arrival, abs=1e-3)
 
@@ -161,12 +161,12 @@ def test_report_steps(report):
 @pytest.mark.parametrize("text", ["", "   \n\n"])
 def test_empty_report_fails(text):
     with pytest.raises(PathError, match="empty"):
-        paths.read_path(text)
+        mapped.read_path(text)
 
 
 def test_report_without_path_table_fails():
     with pytest.raises(PathError, match="no path table"):
-        paths.read_path("Startpoint: b[0] (input port clocked by vclk)\nNo paths found.\n")
+        mapped.read_path("Startpoint: b[0] (input port clocked by vclk)\nNo paths found.\n")
 
 
 def test_line_not_understood_fails(report):
@@ -174,25 +174,25 @@ def test_line_not_understood_fails(report):
     line = "             0.1059    0.0000    1.0359 v _47_/A2 (sky130_fd_sc_hd__o21ai_2)\n"
     assert line in report
     with pytest.raises(PathError, match=r"not understood: '0.1059 .* _47_/A2'"):
-        paths.read_path(report.replace(line, line.replace(" (sky130_fd_sc_hd__o21ai_2)", "")))
+        mapped.read_path(report.replace(line, line.replace(" (sky130_fd_sc_hd__o21ai_2)", "")))
 
 
 def test_report_without_arrival_fails(report):
     cut = report[:report.index("5.3433   data arrival time")]
     with pytest.raises(PathError, match="no data arrival time"):
-        paths.read_path(cut)
+        mapped.read_path(cut)
 
 
 def test_unpaired_pins_fail(report):
     lines = [line for line in report.splitlines(keepends=True) if "_45_/A " not in line]
     with pytest.raises(PathError, match="do not pair up"):
-        paths.read_path("".join(lines))
+        mapped.read_path("".join(lines))
 
 
 def test_pins_of_two_cells_fail(report):
     lines = [line for line in report.splitlines(keepends=True) if "_45_/A " not in line and "_47_/A2 " not in line]
     with pytest.raises(PathError, match="_45_/Y and _47_/Y are not one cell's"):
-        paths.read_path("".join(lines))
+        mapped.read_path("".join(lines))
 
 
 # ----------------------------------------------------------------------------
@@ -204,14 +204,14 @@ def test_pins_of_two_cells_fail(report):
 
 @pytest.fixture(scope="module")
 def sensitised():
-    return paths.Logic(paths.read_netlist(VECTOR), FUNCTIONS)
+    return mapped.Logic(mapped.read_netlist(VECTOR), FUNCTIONS)
 
 
-A_TO_Y_FALL = paths.TimedPath("a", "rise", "y", "fall",
+A_TO_Y_FALL = mapped.TimedPath("a", "rise", "y", "fall",
                               (step("_0_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "fall")), 0.2)
-A_TO_Y_RISE = paths.TimedPath("a", "rise", "y", "rise",
+A_TO_Y_RISE = mapped.TimedPath("a", "rise", "y", "rise",
                               (step("_0_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "rise")), 0.2)
-C_TO_Y_RISE = paths.TimedPath("c", "rise", "y", "rise", (step("_1_", XNOR2, "B", "rise", "rise"),), 0.1)
+C_TO_Y_RISE = mapped.TimedPath("c", "rise", "y", "rise", (step("_1_", XNOR2, "B", "rise", "rise"),), 0.1)
 
 
 def solved(logic, path, folder, still=False):
@@ -219,13 +219,13 @@ def solved(logic, path, folder, still=False):
 
 
 def test_side_input_moving_with_the_start_blocks(tmp_path):
-    logic = paths.Logic(paths.read_netlist(BLOCKED), FUNCTIONS)
-    path = paths.TimedPath("a", "rise", "y", "fall", (step("_1_", NAND2, "A", "rise", "fall"),), 0.1)
+    logic = mapped.Logic(mapped.read_netlist(BLOCKED), FUNCTIONS)
+    path = mapped.TimedPath("a", "rise", "y", "fall", (step("_1_", NAND2, "A", "rise", "fall"),), 0.1)
     for level in (0, 1):
-        assert paths.blocked(logic, path, {"b": level}, still=True) == "side input _1_/B moves with the start"
+        assert mapped.blocked(logic, path, {"b": level}, still=True) == "side input _1_/B moves with the start"
 
         # y = nand(a, !a) holds high whatever b is
-        assert paths.blocked(logic, path, {"b": level}) == "_1_/Y goes 1 -> 1, not 1 -> 0"
+        assert mapped.blocked(logic, path, {"b": level}) == "_1_/Y goes 1 -> 1, not 1 -> 0"
     assert solved(logic, path, tmp_path, still=True) is None
     assert solved(logic, path, tmp_path) is None
 
@@ -233,58 +233,58 @@ def test_side_input_moving_with_the_start_blocks(tmp_path):
 def test_vector_of_a_falling_end(sensitised, tmp_path):
     vector = solved(sensitised, A_TO_Y_FALL, tmp_path, still=True)
     assert {bit: vector[bit] for bit in ("b", "c")} == {"b": 1, "c": 1}
-    assert paths.blocked(sensitised, A_TO_Y_FALL, vector, still=True) is None
+    assert mapped.blocked(sensitised, A_TO_Y_FALL, vector, still=True) is None
 
 
 def test_vector_of_a_rising_end(sensitised, tmp_path):
     vector = solved(sensitised, A_TO_Y_RISE, tmp_path, still=True)
     assert {bit: vector[bit] for bit in ("b", "c")} == {"b": 1, "c": 0}
-    assert paths.blocked(sensitised, A_TO_Y_RISE, vector, still=True) is None
+    assert mapped.blocked(sensitised, A_TO_Y_RISE, vector, still=True) is None
 
 
 def test_vector_of_a_one_cell_path(sensitised, tmp_path):
     vector = solved(sensitised, C_TO_Y_RISE, tmp_path, still=True)
     assert set(vector) == {"a", "b", "d"}
-    assert paths.blocked(sensitised, C_TO_Y_RISE, vector, still=True) is None
+    assert mapped.blocked(sensitised, C_TO_Y_RISE, vector, still=True) is None
 
 
 def test_reasons_of_blocked_vectors(sensitised):
-    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 0, "c": 1, "d": 0}) == "_0_/Y goes 1 -> 1, not 1 -> 0"
-    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 0, "d": 0}) == "_1_/Y goes 0 -> 1, not 1 -> 0"
-    assert paths.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 1}) is None
+    assert mapped.blocked(sensitised, A_TO_Y_FALL, {"b": 0, "c": 1, "d": 0}) == "_0_/Y goes 1 -> 1, not 1 -> 0"
+    assert mapped.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 0, "d": 0}) == "_1_/Y goes 0 -> 1, not 1 -> 0"
+    assert mapped.blocked(sensitised, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 1}) is None
 
 
 def test_side_input_that_ends_controlling_blocks():
     # z = nand(c, d) with c rising and d low: z holds high
-    logic = paths.Logic(paths.read_netlist(VECTOR), FUNCTIONS)
-    path = paths.TimedPath("c", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
-    assert paths.blocked(logic, path, {"a": 0, "b": 0, "d": 0}) == "_2_/Y goes 1 -> 1, not 1 -> 0"
-    assert paths.blocked(logic, path, {"a": 0, "b": 0, "d": 1}) is None
+    logic = mapped.Logic(mapped.read_netlist(VECTOR), FUNCTIONS)
+    path = mapped.TimedPath("c", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
+    assert mapped.blocked(logic, path, {"a": 0, "b": 0, "d": 0}) == "_2_/Y goes 1 -> 1, not 1 -> 0"
+    assert mapped.blocked(logic, path, {"a": 0, "b": 0, "d": 1}) is None
 
 
 def test_cell_without_function_fails():
     with pytest.raises(PathError, match=f"_1_: cell {XNOR2} has no function"):
-        paths.Logic(paths.read_netlist(VECTOR), {INV: "!A", NAND2: "!(A&B)"})
+        mapped.Logic(mapped.read_netlist(VECTOR), {INV: "!A", NAND2: "!(A&B)"})
 
 
 def test_start_that_is_no_input_fails(sensitised, tmp_path):
-    path = paths.TimedPath("y", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
+    path = mapped.TimedPath("y", "rise", "z", "fall", (step("_2_", NAND2, "A", "rise", "fall"),), 0.1)
     with pytest.raises(PathError, match="starts at y, which is not an input bit"):
         solved(sensitised, path, tmp_path)
 
 
 def test_seventeen_inputs_are_searched(tmp_path):
     bits = [f"d[{k}]" for k in range(17)]
-    cells = [paths.Instance(NAND2, "_0_", {"A": bits[0], "B": bits[1], "Y": "n0"})]
-    cells += [paths.Instance(NAND2, f"_{k}_", {"A": f"n{k - 1}", "B": bits[k + 1], "Y": f"n{k}"}) for k in range(1, 16)]
-    netlist = paths.Netlist("wide", bits, ["n15"], cells)
+    cells = [mapped.Instance(NAND2, "_0_", {"A": bits[0], "B": bits[1], "Y": "n0"})]
+    cells += [mapped.Instance(NAND2, f"_{k}_", {"A": f"n{k - 1}", "B": bits[k + 1], "Y": f"n{k}"}) for k in range(1, 16)]
+    netlist = mapped.Netlist("wide", bits, ["n15"], cells)
     steps, edge = [], "rise"
     for k in range(16):
         after = "fall" if edge == "rise" else "rise"
         steps.append(step(f"_{k}_", NAND2, "A", edge, after))
         edge = after
-    path = paths.TimedPath(bits[0], "rise", "n15", edge, tuple(steps), 1.6)
-    logic = paths.Logic(netlist, FUNCTIONS)
+    path = mapped.TimedPath(bits[0], "rise", "n15", edge, tuple(steps), 1.6)
+    logic = mapped.Logic(netlist, FUNCTIONS)
     vector = solved(logic, path, tmp_path, still=True)
     assert vector == {bit: 1 for bit in bits[1:]}
 
@@ -294,7 +294,7 @@ def test_seventeen_inputs_are_searched(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_script_holds_inputs_and_disables_side_arcs():
-    netlist = paths.read_netlist(VECTOR)
+    netlist = mapped.read_netlist(VECTOR)
     lines = paths.path_script(netlist, A_TO_Y_FALL, {"b": 1, "c": 1, "d": 0}).splitlines()
     assert [line for line in lines if line.startswith("set_case_analysis")] == [
         "set_case_analysis 1 [get_ports {b}]",
@@ -311,12 +311,12 @@ def test_script_holds_inputs_and_disables_side_arcs():
 
 
 def test_script_of_the_adder_path(report):
-    path = paths.read_path(report)
+    path = mapped.read_path(report)
     pins = {INV: ("A", "Y"), NAND2: ("A", "B", "Y"), "sky130_fd_sc_hd__o21ai_2": ("A1", "A2", "B1", "Y")}
     others = ["a[3]", "a[2]", "a[1]", "a[0]", "b[3]", "b[2]", "b[1]", "ci"]
-    cells = [paths.Instance(item.cell, item.instance, {pin: f"{item.instance}{pin}" for pin in pins[item.cell]})
+    cells = [mapped.Instance(item.cell, item.instance, {pin: f"{item.instance}{pin}" for pin in pins[item.cell]})
              for item in path.steps]
-    netlist = paths.Netlist("adder4", others + ["b[0]"], ["s[3]"], cells)
+    netlist = mapped.Netlist("adder4", others + ["b[0]"], ["s[3]"], cells)
     text = paths.path_script(netlist, path, {bit: 0 for bit in others})
 
     # Three inverters, five nand2 and three o21ai on the path
@@ -337,16 +337,16 @@ def test_script_retimes_the_same_path(tmp_path, sensitised):
     script.write_text(paths.path_script(sensitised.netlist, A_TO_Y_FALL, vector))
     retimed = sta.report_paths(VECTOR, "paths_sensitised", LIBRARY, tmp_path, 40e-12, 5e-15, script=script,
                                name="path")
-    assert paths.same_path(A_TO_Y_FALL, paths.read_path(retimed.text)) is None
+    assert paths.same_path(A_TO_Y_FALL, mapped.read_path(retimed.text)) is None
 
 
 def test_same_path_of_equal_reports(report):
-    assert paths.same_path(paths.read_path(report), paths.read_path(report)) is None
+    assert paths.same_path(mapped.read_path(report), mapped.read_path(report)) is None
 
 
 @pytest.mark.parametrize("order", ["first", "second"])
 def test_same_path_of_another_instance(order):
-    other = paths.TimedPath("a", "rise", "y", "fall",
+    other = mapped.TimedPath("a", "rise", "y", "fall",
                             (step("_9_", NAND2, "A", "rise", "fall"), step("_1_", XNOR2, "A", "fall", "fall")), 0.2)
     pair = (A_TO_Y_FALL, other) if order == "first" else (other, A_TO_Y_FALL)
     reason = paths.same_path(*pair)
@@ -355,7 +355,7 @@ def test_same_path_of_another_instance(order):
 
 @pytest.mark.parametrize("order", ["first", "second"])
 def test_same_path_of_another_start_edge(order):
-    other = paths.TimedPath("a", "fall", "y", "fall",
+    other = mapped.TimedPath("a", "fall", "y", "fall",
                             (step("_0_", NAND2, "A", "fall", "rise"), step("_1_", XNOR2, "A", "rise", "fall")), 0.2)
     pair = (A_TO_Y_FALL, other) if order == "first" else (other, A_TO_Y_FALL)
     reason = paths.same_path(*pair)
@@ -371,9 +371,9 @@ def test_same_path_of_another_end_edge(order):
 
 
 # The xnor's output edge differs while every input pin and edge agree
-XNOR_RISE = paths.TimedPath("a", "rise", "y", "fall",
+XNOR_RISE = mapped.TimedPath("a", "rise", "y", "fall",
                             (step("_1_", XNOR2, "A", "rise", "rise"), step("_2_", XNOR2, "A", "rise", "fall")), 0.2)
-XNOR_FALL = paths.TimedPath("a", "rise", "y", "fall",
+XNOR_FALL = mapped.TimedPath("a", "rise", "y", "fall",
                             (step("_1_", XNOR2, "A", "rise", "fall"), step("_2_", XNOR2, "A", "fall", "fall")), 0.2)
 
 

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import repeatability, signature
-from judro import config as config_module
-from judro.repeatability import StudyError
-from judro.signature import KINDS, Setting, SignatureError
+from judro.core import config as config_module
+from judro.drift import repeatability, signature
+from judro.drift.repeatability import StudyError
+from judro.drift.signature import KINDS, Setting, SignatureError
 
 ROOT  = Path(__file__).resolve().parents[1]
 INV_4 = "sky130_fd_sc_hd__inv_4"

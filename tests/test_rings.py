@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import rings
-from judro.waveform import MeasureError
+from judro.core import config as config_module
+from judro.core.deck import BenchError, GMIN_STEPS, GMIN_STEPS_RETRY, Netlists, Point
+from judro.core.waveform import MeasureError
+from judro.ring import rings
 
 import synthetic
 from synthetic import FakeSession, bench
@@ -149,7 +150,7 @@ def test_pair_figures_reject_bad_inputs(reference, loaded, direct):
 
 def test_bench_reports_added_load_rsw(config, tmp_path):
     session = FakeSession(config.ring, period=2e-9)
-    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    result = bench(config, tmp_path, session).measure(Point(1.8, 25))
     assert result["rsw_added"] == pytest.approx(FakeSession.RESISTANCE, rel=1e-6)
     assert result["d_added"] - result["d_direct"] == pytest.approx(
         FakeSession.RESISTANCE * config.ring.added_load_f, rel=1e-6)
@@ -194,7 +195,7 @@ def test_nand4_top_input_drives_the_stage(config):
 def test_configuration_that_misses_an_input_fails(config):
     text = (ROOT / "netlists/extracted/sky130_fd_sc_hd__o21ai_2.spice").read_text()
     cell = config_module.CellConfig("sky130_fd_sc_hd__o21ai_2", "A1", ("B1",), (), "test", True)
-    with pytest.raises(rings.BenchError):
+    with pytest.raises(BenchError):
         rings.stage_pins(cell, text)
 
 
@@ -205,7 +206,7 @@ def frozen(config):
 def test_ring_deck_structure(config, tmp_path):
     paths = [ROOT / f"netlists/extracted/{name}.spice"
              for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
-    texts = rings.Netlists(paths)
+    texts = Netlists(paths)
     deck = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), ".include models.spice", 1.8, ROOT)
     instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
     enable = [words for words in instances if words[-1] == "sky130_fd_sc_hd__nand2_1_frozen"]
@@ -223,7 +224,7 @@ def test_ring_deck_structure(config, tmp_path):
 def test_loaded_deck_puts_one_gate_on_every_stage_output(config):
     paths = [ROOT / f"netlists/extracted/{name}.spice"
              for name in ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1")]
-    texts = rings.Netlists(paths)
+    texts = Netlists(paths)
     plain = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), "", 1.8, ROOT)
     loaded = rings.build_deck(config, config.cell("inv_4"), texts, frozen(config), "", 1.8, ROOT, loaded=True)
     loads = [line.split() for line in loaded.splitlines() if line.startswith("xl")]
@@ -241,7 +242,7 @@ def test_loaded_deck_puts_one_gate_on_every_stage_output(config):
 def test_gate_loads_on_another_cell_fail(config, tmp_path):
     paths = [ROOT / f"netlists/extracted/{name}.spice"
              for name in ("sky130_fd_sc_hd__nand2_1",)]
-    with pytest.raises(rings.BenchError, match="gate loads"):
+    with pytest.raises(BenchError, match="gate loads"):
         rings.RingBench(config, "nand2_1", paths, "", tmp_path, None, version="test", loaded=True)
 
 
@@ -257,7 +258,7 @@ def test_gate_loads_on_another_cell_fail(config, tmp_path):
 def test_ring_needing_two_doublings_passes(config, tmp_path):
     # 3.33 + 5 * 8 = 43.3 ns: past the second stop time, inside the third
     session = FakeSession(config.ring, period=8e-9)
-    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    result = bench(config, tmp_path, session).measure(Point(1.8, 25))
     assert result["ring_runs"] == 3
     assert result["period"] == pytest.approx(8e-9, rel=1e-9)
 
@@ -265,8 +266,8 @@ def test_ring_needing_two_doublings_passes(config, tmp_path):
 def test_ring_short_after_two_doublings_fails(config, tmp_path):
     # 3.33 + 4 * 11 = 47.3 ns: four periods alone pass the third stop time
     session = FakeSession(config.ring, period=11e-9)
-    with pytest.raises(rings.BenchError, match="after 2 doublings"):
-        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    with pytest.raises(BenchError, match="after 2 doublings"):
+        bench(config, tmp_path, session).measure(Point(1.8, 25))
     assert session.trans == 1 + 3
 
 
@@ -276,21 +277,21 @@ def test_ring_short_after_two_doublings_fails(config, tmp_path):
 
 def test_chain_passing_on_its_last_doubling(config, tmp_path):
     session = FakeSession(config.ring, period=2e-9, chain_delay=15e-9)
-    found = bench(config, tmp_path, session).chain(rings.Point(1.8, 25))
+    found = bench(config, tmp_path, session).chain(Point(1.8, 25))
     assert found["chain_runs"] == config.ring.chain_doublings + 1
     assert found["d_direct"] == pytest.approx(0.85 * 15e-9, rel=1e-9)
 
 
 def test_chain_short_after_its_last_doubling(config, tmp_path):
     session = FakeSession(config.ring, period=2e-9, chain_delay=20e-9)
-    with pytest.raises(rings.BenchError, match="after 6 doublings"):
-        bench(config, tmp_path, session).chain(rings.Point(1.8, 25))
+    with pytest.raises(BenchError, match="after 6 doublings"):
+        bench(config, tmp_path, session).chain(Point(1.8, 25))
 
 
 def test_chain_without_edges_fails_after_its_doublings(config, tmp_path):
     session = FakeSession(config.ring, period=2e-9, chain_edges=False)
-    with pytest.raises(rings.BenchError, match="chain"):
-        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    with pytest.raises(BenchError, match="chain"):
+        bench(config, tmp_path, session).measure(Point(1.8, 25))
     assert session.trans == config.ring.chain_doublings + 1
 
 
@@ -298,7 +299,7 @@ def test_wrong_temperature_in_force_fails(config, tmp_path):
     session = FakeSession(config.ring, period=2e-9)
     session.analysis = lambda commands: (setattr(session, "last", commands), ([], 27.0))[1]
     with pytest.raises(Exception, match="27"):
-        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+        bench(config, tmp_path, session).measure(Point(1.8, 25))
 
 
 # ----------------------------------------------------------------------------
@@ -329,26 +330,26 @@ def test_static_state_without_values_fails(levels, vdd):
 
 
 def test_wrong_operating_point_is_tried_again_with_spice3_stepping(config, tmp_path):
-    session = FakeSession(config.ring, period=2e-9, wrong_state=(rings.GMIN_STEPS,))
-    result = bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
-    assert session.ops == [rings.GMIN_STEPS, rings.GMIN_STEPS_RETRY]
+    session = FakeSession(config.ring, period=2e-9, wrong_state=(GMIN_STEPS,))
+    result = bench(config, tmp_path, session).measure(Point(1.8, 25))
+    assert session.ops == [GMIN_STEPS, GMIN_STEPS_RETRY]
     assert result["iddq"] == pytest.approx(FakeSession.IDDQ)
-    assert result["iddq_gmin_steps"] == rings.GMIN_STEPS_RETRY
+    assert result["iddq_gmin_steps"] == GMIN_STEPS_RETRY
 
 
 def test_operating_point_wrong_after_the_retry_fails(config, tmp_path):
-    session = FakeSession(config.ring, period=2e-9, wrong_state=(rings.GMIN_STEPS, rings.GMIN_STEPS_RETRY))
-    with pytest.raises(rings.BenchError, match="r20 at 0 V, not at its rail of 1.8 V, with gminsteps 1 and 10"):
-        bench(config, tmp_path, session).measure(rings.Point(1.8, 25))
+    session = FakeSession(config.ring, period=2e-9, wrong_state=(GMIN_STEPS, GMIN_STEPS_RETRY))
+    with pytest.raises(BenchError, match="r20 at 0 V, not at its rail of 1.8 V, with gminsteps 1 and 10"):
+        bench(config, tmp_path, session).measure(Point(1.8, 25))
 
 
 def test_every_option_command_sends_the_gmin_steps(config):
-    point = rings.Point(1.8, 25)
+    point = Point(1.8, 25)
     commands = (rings.chain_commands(config, point, 1e-9, 2e-12) + rings.ring_commands(config, point, 1e-8, 1e-11)
                 + rings.quiescent_commands(config, point))
     options = [text for text in commands if text.startswith("option")]
     assert len(options) == 3 and all(" gminsteps=1 " in text for text in options)
-    assert " gminsteps=10 " in rings.quiescent_commands(config, point, rings.GMIN_STEPS_RETRY)[-2]
+    assert " gminsteps=10 " in rings.quiescent_commands(config, point, GMIN_STEPS_RETRY)[-2]
 
 
 # ----------------------------------------------------------------------------
@@ -432,5 +433,5 @@ def test_missing_or_garbled_frozen_enable_gate_fails(config, tmp_path, change, m
     if change:
         path.write_text(change(rings.enable_path(config).read_text()))
     paths = rings.netlist_paths(config, config.cell("inv_4").name, {})
-    with pytest.raises(rings.BenchError, match=message):
+    with pytest.raises(BenchError, match=message):
         rings.RingBench(config, "inv_4", paths, "", tmp_path / "run", None, version="test", enable=path)

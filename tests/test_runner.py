@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from judro import runner
+from judro.core import runner
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,10 +21,10 @@ def square(value, progress=None):
 
 
 def test_runner_imports_no_task_module():
-    code = ("import sys, judro.runner; "
+    code = ("import sys, judro.core.runner; "
             "print(sorted(name for name in sys.modules if name.startswith('judro.')))")
     found = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
-    assert found.stdout.strip() == "['judro.runner']"
+    assert found.stdout.strip() == "['judro.core', 'judro.core.runner']"
 
 
 def test_tasks_run_as_given_and_come_back_in_order():

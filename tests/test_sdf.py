@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import liberty, paths, sdf, sta
-from judro.sdf import SdfError
+from judro.liberty import writer as liberty
+from judro.liberty.tables import Tables, TablesError
+from judro.timing import mapped, sdf, sta
+from judro.timing.sdf import SdfError
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -95,12 +97,12 @@ def written(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def tables():
-    return sdf.Tables(LIBRARY)
+    return Tables(LIBRARY)
 
 
 @pytest.fixture(scope="module")
 def netlist():
-    return paths.read_netlist(NETLIST)
+    return mapped.read_netlist(NETLIST)
 
 
 # ----------------------------------------------------------------------------
@@ -223,8 +225,8 @@ def test_iopath_with_one_delay_fails(written, tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_non_unate_input_of_two_groups_refused(tmp_path):
-    tables = sdf.Tables(with_xor(tmp_path))
-    with pytest.raises(SdfError, match="sdf_xor A -> Y has 2 timing groups, not one"):
+    tables = Tables(with_xor(tmp_path))
+    with pytest.raises(TablesError, match="sdf_xor A -> Y has 2 timing groups, not one"):
         tables.timing("sdf_xor", "A")
     assert tables.timing("sdf_xor", "B").attributes["timing_sense"] == "non_unate"
 
@@ -234,7 +236,7 @@ def test_first_lookup_passes_over_two_groups(tmp_path):
     path.write_text("module xor_chain(a, b, y);\n  input a;\n  input b;\n  output y;\n  wire y;\n  wire n;\n"
                     "  sdf_xor _0_ (\n    .A(a),\n    .B(b),\n    .Y(n)\n  );\n"
                     "  sdf_inv _1_ (\n    .A(n),\n    .Y(y)\n  );\nendmodule\n")
-    instance, pin = sdf.first_lookup(paths.read_netlist(path), sdf.Tables(with_xor(tmp_path)))
+    instance, pin = sdf.first_lookup(mapped.read_netlist(path), Tables(with_xor(tmp_path)))
     assert (instance.name, pin) == ("_0_", "B")
 
 
@@ -244,7 +246,7 @@ def test_net_load_adds_pins_and_port(tmp_path, tables):
                     "  sdf_inv _0_ (\n    .A(a),\n    .Y(middle)\n  );\n"
                     "  sdf_inv _1_ (\n    .A(middle),\n    .Y(y)\n  );\n"
                     "  sdf_inv _2_ (\n    .A(middle),\n    .Y(y)\n  );\nendmodule\n")
-    netlist = paths.read_netlist(path)
+    netlist = mapped.read_netlist(path)
     assert sdf.net_load(netlist, tables, "middle", "rise", 5e-15) == pytest.approx(4e-15, rel=1e-12)
     assert sdf.net_load(netlist, tables, "y", "fall", 5e-15) == pytest.approx(5e-15, rel=1e-12)
 
@@ -257,5 +259,5 @@ def test_lookup_with_indices_of_the_template(tmp_path):
     path = tmp_path / "template_indices.lib"
     path.write_text(text.replace(table_indices, ""))
     point = POINTS["off_grid"]
-    found = sdf.Tables(path).delay("sdf_inv", "A", "rise", point["slew"], point["load"])
+    found = Tables(path).delay("sdf_inv", "A", "rise", point["slew"], point["load"])
     assert found == pytest.approx(point["rise"], rel=1e-9)

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from judro.session import Session, SimulationError
-from judro import waveform
+from judro.core import waveform
+from judro.core.session import Session, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -9,9 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from judro import arcs, cli, liberty, signature
-from judro import config as config_module
-from judro.signature import Setting, SignatureError
+from judro import cli
+from judro.core import config as config_module
+from judro.drift import signature
+from judro.drift.signature import Setting, SignatureError
+from judro.liberty import arcs
+from judro.liberty import writer as liberty
 
 ROOT  = Path(__file__).resolve().parents[1]
 INV_4 = "sky130_fd_sc_hd__inv_4"
@@ -416,7 +419,7 @@ def test_reference_point_delay_against_the_written_library(config, tmp_path):
     """A fresh run of the arc deck at the reference point against the table
     that judro liberty wrote at the same slew and load, so a swapped edge or
     a point off the grid shows."""
-    from judro import runner
+    from judro.core import runner
 
     setting = signature.own_setting(config)
     function = liberty.kit_function(liberty.kit_library(config), INV_4)
@@ -442,7 +445,7 @@ def test_reference_point_delay_against_the_written_library(config, tmp_path):
 def test_committed_limits_hold_every_kind_and_name_their_run(config):
     import tomllib
 
-    from judro import repeatability
+    from judro.drift import repeatability
 
     path = ROOT / config.drift.baselines / "limits.toml"
     limits = repeatability.read_limits(path, config)
@@ -455,7 +458,8 @@ def test_committed_limits_hold_every_kind_and_name_their_run(config):
 
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"])
 def test_committed_baseline_holds_every_figure_of_every_cell(config, name):
-    from judro import cache, rings
+    from judro.core import cache
+    from judro.ring import rings
 
     corner = config.corner(name)
     rows = signature.read_baseline(config, corner)
@@ -486,7 +490,7 @@ NAND2_2 = "sky130_fd_sc_hd__nand2_2"
 def fresh_limits(root):
     """A limits file of the copy's own bench settings, so that the baseline
     is the first thing a command can refuse."""
-    from judro import repeatability
+    from judro.drift import repeatability
 
     config = config_module.load(root)
     found = {name: {"limit_pct": 1.0, "worst": {"spread": 1 / 300}} for name in signature.KINDS}
@@ -537,8 +541,8 @@ def test_baseline_with_a_row_of_an_unnamed_cell_fails_naming_it(tmp_path):
         signature.read_baseline(config, config.corner("tt_025C_1v80"))
 
 
-@pytest.mark.parametrize("command, runner_name", [("drift", "judro.drift.run"),
-                                                  ("signature", "judro.cli._measure_signatures")])
+@pytest.mark.parametrize("command, runner_name", [("drift", "judro.drift.drift.run"),
+                                                  ("signature", "judro.drift.commands._measure_signatures")])
 @pytest.mark.parametrize("change, message", [
     (without_row(NAND4), f"no row of {NAND4}, which judro.toml names"),
     (with_stray_row, f"rows of {NAND2_2}, which judro.toml does not name"),

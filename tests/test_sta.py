@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import sta
+from judro.core import config as config_module
+from judro.timing import sta
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"

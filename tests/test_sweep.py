@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from judro import config as config_module
-from judro import bench, report, sweep
-from judro.rings import Point
+from judro.core import bench
+from judro.core import config as config_module
+from judro.core.deck import Point
+from judro.ring import report, sweep
 
 import synthetic
 from synthetic import FakeSession

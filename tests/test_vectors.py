@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from judro import paths, vectors
-from judro.paths import PathError
-from judro.vectors import ONE, ZERO, Question
+from judro.timing import mapped, vectors
+from judro.timing.mapped import PathError
+from judro.timing.vectors import ONE, ZERO, Question
 
 ROOT         = Path(__file__).resolve().parents[1]
 CASES        = ROOT / "tests" / "cases"
@@ -24,7 +24,7 @@ FUNCTIONS = {INV: "!A", NAND2: "!(A&B)", XNOR2: "!(A^B)"}
 
 
 def step(instance, cell, pin, input_edge, output_edge):
-    return paths.Step(instance, cell, pin, input_edge, "Y", output_edge, 0.1, 0.04, 2.0)
+    return mapped.Step(instance, cell, pin, input_edge, "Y", output_edge, 0.1, 0.04, 2.0)
 
 
 def every_vector(logic, path):
@@ -49,16 +49,16 @@ def candidates(search, count):
 
 @pytest.fixture(scope="module")
 def reconvergent():
-    return paths.Logic(paths.read_netlist(RECONVERGENT), FUNCTIONS)
+    return mapped.Logic(mapped.read_netlist(RECONVERGENT), FUNCTIONS)
 
 
-A_TO_Z_FALL = paths.TimedPath("a", "rise", "z", "fall",
+A_TO_Z_FALL = mapped.TimedPath("a", "rise", "z", "fall",
                               (step("_2_", NAND2, "A", "rise", "fall"), step("_3_", XNOR2, "A", "fall", "fall")), 0.2)
 
 
 # The side input _2_/B is a ^ b and toggles with a under every vector.
 def test_still_rule_refuses_a_side_input_that_moves_with_the_start(reconvergent, tmp_path):
-    reasons = {paths.blocked(reconvergent, A_TO_Z_FALL, vector, still=True)
+    reasons = {mapped.blocked(reconvergent, A_TO_Z_FALL, vector, still=True)
                for vector in every_vector(reconvergent, A_TO_Z_FALL)}
     assert reasons == {"side input _2_/B moves with the start"}
     assert vectors.solve(reconvergent, [Question(A_TO_Z_FALL, still=True)], tmp_path) == [None]
@@ -68,7 +68,7 @@ def test_still_rule_refuses_a_side_input_that_moves_with_the_start(reconvergent,
 # follows a, and with c high _3_ passes the falling y to z as a fall.
 def test_free_rule_finds_the_one_vector_of_the_reconvergence(reconvergent, tmp_path):
     found = [vector for vector in every_vector(reconvergent, A_TO_Z_FALL)
-             if paths.blocked(reconvergent, A_TO_Z_FALL, vector) is None]
+             if mapped.blocked(reconvergent, A_TO_Z_FALL, vector) is None]
     assert found == [{"b": 0, "c": 1}]
     assert vectors.solve(reconvergent, [Question(A_TO_Z_FALL)], tmp_path) == [{"b": 0, "c": 1}]
 
@@ -79,10 +79,10 @@ def test_free_rule_finds_the_one_vector_of_the_reconvergence(reconvergent, tmp_p
 # b reaches z through _1_, _2_ and _3_. _2_ follows its B only with a high,
 # which also makes _1_ invert b, and z then follows y inverted with c low.
 
-B_RISE_TO_Z = paths.TimedPath("b", "rise", "z", "fall",
+B_RISE_TO_Z = mapped.TimedPath("b", "rise", "z", "fall",
                               (step("_1_", XNOR2, "B", "rise", "fall"), step("_2_", NAND2, "B", "fall", "rise"),
                                step("_3_", XNOR2, "A", "rise", "fall")), 0.3)
-B_FALL_TO_Z = paths.TimedPath("b", "fall", "z", "rise",
+B_FALL_TO_Z = mapped.TimedPath("b", "fall", "z", "rise",
                               (step("_1_", XNOR2, "B", "fall", "rise"), step("_2_", NAND2, "B", "rise", "fall"),
                                step("_3_", XNOR2, "A", "fall", "rise")), 0.3)
 
@@ -91,7 +91,7 @@ def test_solver_vectors_pass_the_logic_screen_on_both_edges(reconvergent, tmp_pa
     found = vectors.solve(reconvergent, [Question(B_RISE_TO_Z), Question(B_FALL_TO_Z)], tmp_path)
     assert found == [{"a": 1, "c": 0}, {"a": 1, "c": 0}]
     for path, vector in zip((B_RISE_TO_Z, B_FALL_TO_Z), found):
-        assert paths.blocked(reconvergent, path, vector) is None
+        assert mapped.blocked(reconvergent, path, vector) is None
 
 
 # ----------------------------------------------------------------------------
@@ -99,11 +99,11 @@ def test_solver_vectors_pass_the_logic_screen_on_both_edges(reconvergent, tmp_pa
 # ----------------------------------------------------------------------------
 
 def test_side_input_on_the_path_input_net_is_refused(tmp_path):
-    netlist = paths.Netlist("tied", ["a", "b"], ["y"], [paths.Instance(NAND2, "_0_", {"A": "a", "B": "a", "Y": "y"})])
-    logic = paths.Logic(netlist, FUNCTIONS)
-    path = paths.TimedPath("a", "rise", "y", "fall", (step("_0_", NAND2, "A", "rise", "fall"),), 0.1)
+    netlist = mapped.Netlist("tied", ["a", "b"], ["y"], [mapped.Instance(NAND2, "_0_", {"A": "a", "B": "a", "Y": "y"})])
+    logic = mapped.Logic(netlist, FUNCTIONS)
+    path = mapped.TimedPath("a", "rise", "y", "fall", (step("_0_", NAND2, "A", "rise", "fall"),), 0.1)
     for level in (0, 1):
-        assert "shares the net" in paths.blocked(logic, path, {"b": level})
+        assert "shares the net" in mapped.blocked(logic, path, {"b": level})
     assert vectors.solve(logic, [Question(path), Question(path, still=True)], tmp_path) == [None, None]
 
 
@@ -115,17 +115,17 @@ def test_side_input_on_the_path_input_net_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def false_paths():
-    return paths.Logic(paths.read_netlist(FALSE), FUNCTIONS)
+    return mapped.Logic(mapped.read_netlist(FALSE), FUNCTIONS)
 
 
-A_THROUGH_NAND = paths.TimedPath("a", "rise", "y", "fall",
+A_THROUGH_NAND = mapped.TimedPath("a", "rise", "y", "fall",
                                  (step("_1_", NAND2, "A", "rise", "fall"), step("_2_", XNOR2, "A", "fall", "fall")),
                                  0.3)
-A_THROUGH_INV  = paths.TimedPath("a", "fall", "y", "fall",
+A_THROUGH_INV  = mapped.TimedPath("a", "fall", "y", "fall",
                                  (step("_0_", INV, "A", "fall", "rise"), step("_1_", NAND2, "B", "rise", "fall"),
                                   step("_2_", XNOR2, "A", "fall", "fall")), 0.25)
-B_TO_Z_FALL    = paths.TimedPath("b", "rise", "z", "fall", (step("_3_", NAND2, "A", "rise", "fall"),), 0.1)
-B_TO_Y_RISE    = paths.TimedPath("b", "rise", "y", "rise", (step("_2_", XNOR2, "B", "rise", "rise"),), 0.08)
+B_TO_Z_FALL    = mapped.TimedPath("b", "rise", "z", "fall", (step("_3_", NAND2, "A", "rise", "fall"),), 0.1)
+B_TO_Y_RISE    = mapped.TimedPath("b", "rise", "y", "rise", (step("_2_", XNOR2, "B", "rise", "rise"),), 0.08)
 
 LISTED = [A_THROUGH_NAND, A_THROUGH_INV, B_TO_Z_FALL]
 
@@ -136,7 +136,7 @@ def test_search_passes_false_paths_to_rank_three(false_paths, tmp_path):
     assert (first.rank, first.path) == (3, B_TO_Z_FALL)
     assert first.still and first.switching == ()
     assert first.vector["c"] == 1
-    assert paths.blocked(false_paths, B_TO_Z_FALL, first.vector) is None
+    assert mapped.blocked(false_paths, B_TO_Z_FALL, first.vector) is None
 
 
 def test_search_without_true_path_names_the_path_count(false_paths, tmp_path):

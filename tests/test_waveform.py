@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from judro import waveform
-from judro.waveform import MeasureError, ShortRun
+from judro.core import waveform
+from judro.core.waveform import MeasureError, ShortRun
 
 import synthetic
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from judro import runner  # noqa: E402
+from judro.core import runner
 
 
 def sleeper(index, progress=None, folder=None):

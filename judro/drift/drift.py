@@ -7,10 +7,11 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from judro import config as config_module
-from judro import extract, kit, rings
-from judro import signature as signature_module
-from judro.signature import KINDS, PREFIXES, RING_FIGURES, Setting, SignatureError, kind
+from judro.core import config as config_module
+from judro.core import deck, extract, kit
+from judro.drift import signature as signature_module
+from judro.drift.signature import KINDS, PREFIXES, RING_FIGURES, Setting, SignatureError, kind
+from judro.ring import rings
 
 NOT_RUN = "not run, cell already flagged"
 
@@ -249,7 +250,7 @@ def run(config, corners, change, functions, limits, baselines, jobs=None, cache=
     cell runs in full, with the others' arcs, before anything is decided.
     When it holds, a cell whose arc delay grew past the ring budget keeps its
     ring unrun. Returns {corner: (rows, verdict, counts)} and the seconds."""
-    from judro.runner import run_tasks
+    from judro.core.runner import run_tasks
 
     started = time.monotonic()
     reference = config.cell(config.pair.cell).name
@@ -308,7 +309,7 @@ def enable_note(config):
     frozen = rings.enable_path(config)
     try:
         body = rings.frozen_body(frozen, cell)
-    except rings.BenchError as error:
+    except deck.BenchError as error:
         raise SignatureError(str(error)) from None
     if body != extract.netlist_path(config, cell).read_text():
         return (f"the frozen enable gate ({frozen.relative_to(config.root)}) differs from the committed "

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# liberty.py  Liberty reading, cell characterisation and writing
+# writer.py   Liberty reading, cell characterisation and writing
 # ----------------------------------------------------------------------------
 
 import math
@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from judro import arcs as arcs_module
-from judro import config as config_module
-from judro import kit
-from judro.rings import Point
+from judro.core import config as config_module
+from judro.core import kit
+from judro.core.deck import Point
+from judro.liberty import arcs as arcs_module
 
 
 class LibertyError(Exception):
@@ -454,7 +454,7 @@ def arc_bench(config, cell, corner, function, header, models=None, folder=None, 
               name="arcs"):
     """The cell deck of one cell and corner, as judro liberty builds it, so
     that every other user of the deck shares its cache."""
-    from judro.cache import Cache
+    from judro.core.cache import Cache
 
     models = models or kit.models_line(config, corner.section)
     short = config.cell(cell).short

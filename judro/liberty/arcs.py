@@ -10,12 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from judro import waveform
-from judro.bench import DeckBench
-from judro.charge import gate_charge
-from judro.files import fill_template
-from judro.rings import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
-from judro.session import Session, SimulationError
+from judro.core import waveform
+from judro.core.bench import DeckBench
+from judro.core.deck import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
+from judro.core.files import fill_template
+from judro.core.session import Session, SimulationError
+from judro.ring.charge import gate_charge
 
 TEMPLATE = "decks/arc.spice"
 
@@ -491,7 +491,7 @@ class ArcBench(DeckBench):
         nodes = " ".join(f"v({pin.lower()})" for pin in self.inputs)
         save = f"save {nodes} v({OUTPUT_PIN.lower()}) vpwr#branch {sources}"
         self.transients = 0
-        super().__init__(config, folder, cache, "arc.spice", deck, save, "arcs.py",
+        super().__init__(config, folder, cache, "arc.spice", deck, save, __file__,
                          session_factory, version)
 
     # ------------------------------------------------------------------------

@@ -4,10 +4,11 @@
 
 import re
 
-from judro import extract, rings
-from judro.session import SimulationError
+from judro.core import deck, extract
+from judro.core.session import SimulationError
+from judro.ring import rings
 
-RAILS = rings.GROUND_PINS + rings.SUPPLY_PINS
+RAILS = deck.GROUND_PINS + deck.SUPPLY_PINS
 
 # A capacitor between a stage's input and output draws 3 C Vdd per period.
 # The input node is pulled up while the output falls from Vdd to 0, which
@@ -120,7 +121,7 @@ def stage_capacitances(session, config, text, cell, point, input_pin="A", output
     alternating = round(levels[0]) != round(levels[1]) != round(levels[2])
     if not alternating or any(min(level, 1 - level) > RAIL_MARGIN for level in levels):
         shown = ", ".join(f"{node} {level:.3f}" for node, level in zip(nodes, levels))
-        raise rings.BenchError(f"ring nodes not at alternating rails ({shown} of the supply)")
+        raise deck.BenchError(f"ring nodes not at alternating rails ({shown} of the supply)")
 
     devices = extract.devices(text, cell)
     states = {}
@@ -168,18 +169,18 @@ def hand_check(bench, point, result=None):
     """
     # Gate loads on the ring nodes are not in the sum, so a loaded ring is refused.
     if getattr(bench, "loaded", False):
-        raise rings.BenchError("the hand sum covers the unloaded ring only")
+        raise deck.BenchError("the hand sum covers the unloaded ring only")
     if result is None:
         result = bench.measure(point)
     cell = bench.cell.name
     if (result["cell"], result["vdd"], result["temp"]) != (cell, point.vdd, point.temp):
-        raise rings.BenchError(f"ring result of {result['cell']} at {result['vdd']} V, "
+        raise deck.BenchError(f"ring result of {result['cell']} at {result['vdd']} V, "
                                f"{result['temp']} C does not match {cell} at {point.label()}")
     text = bench.texts[cell]
     switching, high, low = rings.stage_pins(bench.cell, text)
-    wiring = parasitics(text, cell, switching, rings.OUTPUT_PIN, RAILS + tuple(high) + tuple(low))
+    wiring = parasitics(text, cell, switching, deck.OUTPUT_PIN, RAILS + tuple(high) + tuple(low))
     devices = stage_capacitances(bench._session(), bench.config, text, cell, point,
-                                 switching, rings.OUTPUT_PIN)
+                                 switching, deck.OUTPUT_PIN)
     found = hand_cs(wiring, devices)
     found.update({
         "cell":     cell,

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from judro import kit
+from judro.core import kit
 
 
 class ConfigError(Exception):

@@ -7,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from judro import fit as fit_module
-from judro import inversion, rings
-from judro.charge import charge_task
-from judro.rings import ring_task
+from judro.ring import fit as fit_module
+from judro.ring import inversion, rings
+from judro.ring.charge import charge_task
+from judro.ring.rings import ring_task
 
 
 def ring_name(cell_name, loaded=False):
@@ -85,7 +85,7 @@ class Progress:
 
 def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, models=None, netlists=None, parts=1):
     """Run the sweep; returns its results by ring and point, and counts."""
-    from judro.runner import run_tasks
+    from judro.core.runner import run_tasks
 
     task_list = tasks(config, grid, cells, cache, runs, models, netlists, parts)
     total = sum(len(arguments[3] if function is ring_task else arguments[2]) for function, arguments, _ in task_list)

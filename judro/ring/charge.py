@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from judro import waveform
-from judro.bench import DeckBench, measure_points, task_setting
-from judro.files import fill_template
-from judro.rings import number, option_command, pulse, transient
-from judro.session import Session
+from judro.core import waveform
+from judro.core.bench import DeckBench, measure_points, task_setting
+from judro.core.deck import number, option_command, pulse, transient
+from judro.core.files import fill_template
+from judro.core.session import Session
 
 TEMPLATE = "decks/nfet_charge.spice"
 SOURCE   = "vgate"
@@ -92,7 +92,7 @@ class ChargeBench(DeckBench):
                  session_factory=Session, version=None):
         self.device_line = device_line or config.pair.load_line("q", "gate")
         deck = build_deck(config, models, self.device_line, vdd, config.root)
-        super().__init__(config, folder, cache, "nfet_charge.spice", deck, SAVE, "charge.py",
+        super().__init__(config, folder, cache, "nfet_charge.spice", deck, SAVE, __file__,
                          session_factory, version)
 
     def measure(self, point):
@@ -135,7 +135,7 @@ class ChargeBench(DeckBench):
 
 def charge_task(root, section, points, models=None, folder=None, cache=None, progress=None):
     """Direct gate charge of the pair's load nfet at the points of one section."""
-    from judro import config as config_module
+    from judro.core import config as config_module
 
     config = config_module.load(root)
     models, folder, cache = task_setting(config, section, models, folder, cache, "charge")

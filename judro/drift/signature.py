@@ -10,11 +10,13 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from judro import arcs as arcs_module
-from judro import cache as cache_module
-from judro import config as config_module
-from judro import kit, liberty, rings
-from judro.rings import Point
+from judro.core import cache as cache_module
+from judro.core import config as config_module
+from judro.core import kit
+from judro.core.deck import Point
+from judro.liberty import arcs as arcs_module
+from judro.liberty import writer as liberty
+from judro.ring import report, rings
 
 
 class SignatureError(Exception):
@@ -544,7 +546,7 @@ def _options(line):
 def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):
     """Signature rows of each corner under the signature's own setting, in
     one pool of workers, with the run's counts."""
-    from judro.runner import run_tasks
+    from judro.core.runner import run_tasks
 
     setting = own_setting(config)
     started = time.monotonic()
@@ -561,3 +563,28 @@ def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None,
                                if not run.get("cached", True)),
               "transients": sum(run.get("transients", 0) for result in results for run in result["runs"])}
     return found, counts
+
+
+# ----------------------------------------------------------------------------
+# Signatures
+# ----------------------------------------------------------------------------
+
+def signature_table(corner, items, limits, flag=None):
+    """Each cell's largest move of every figure kind from its baseline, in
+    percent, under the kind's limit."""
+    cells = list(dict.fromkeys(item["cell"] for item in items))
+    header = ["cell"] + [f"{name} ({limits[name]:.3g}%)" for name in KINDS]
+    lines = [f"Signature at {report.corner_label(corner, flag)} against its baseline, largest move in percent "
+             "(limit in the heading)",
+             "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cell in cells:
+        row = [cell.split("__", 1)[-1]]
+        for name in KINDS:
+            mine = [item for item in items if item["cell"] == cell and item["kind"] == name]
+            if not mine:
+                row.append("-")
+                continue
+            worst = max(mine, key=lambda item: (abs(item["move_pct"]), item["figure"]))
+            row.append(f"{worst['move_pct']:+.3f}" + ("" if worst["passed"] else " MISS"))
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines)

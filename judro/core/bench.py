@@ -5,12 +5,14 @@
 import traceback
 from pathlib import Path
 
-from judro import cache as cache_module
-from judro import kit
-from judro.session import Session, SimulationError, library_version
+from judro.core import cache as cache_module
+from judro.core import kit
+from judro.core.deck import Point
+from judro.core.session import Session, SimulationError, library_version
 
-# Sources whose text goes into every cache key besides the bench's own
-SHARED_CODE = ("bench.py", "session.py", "waveform.py")
+# Sources of judro/core whose text goes into every cache key besides the
+# bench module's own
+SHARED_CODE = ("bench.py", "deck.py", "session.py", "waveform.py")
 
 
 class DeckBench:
@@ -28,7 +30,7 @@ class DeckBench:
         self.session = None
         self.session_factory = session_factory
         here = Path(__file__).parent
-        sources = [(here / name).read_text() for name in (code,) + SHARED_CODE]
+        sources = [Path(code).read_text()] + [(here / name).read_text() for name in SHARED_CODE]
         self.base = {
             "deck": cache_module.resolved_digest(self.deck),
             "save": save,
@@ -81,8 +83,6 @@ def task_setting(config, section, models, folder, cache, name):
 def measure_points(make_bench, points, section, identity, progress=None):
     """Measure (vdd, temp) points on one bench; a failed point keeps its
     reason and the next point still runs."""
-    from judro.rings import Point
-
     results = []
     bench = None
     for vdd, temp in points:

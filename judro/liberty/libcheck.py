@@ -10,11 +10,12 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from judro import arcs as arcs_module
-from judro import config as config_module
-from judro import kit, liberty
-from judro.rings import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
-from judro.session import INIT
+from judro.core import config as config_module
+from judro.core import kit
+from judro.core.deck import GROUND_PINS, OUTPUT_PIN, RAIL_MARGIN, SUPPLY_PINS, number, option_command
+from judro.core.session import INIT
+from judro.liberty import arcs as arcs_module
+from judro.liberty import writer as liberty
 
 NGSPICE = "ngspice"
 

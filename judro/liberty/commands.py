@@ -1,0 +1,356 @@
+# ----------------------------------------------------------------------------
+# commands.py  judro liberty, corners, libcheck, histograms and libreport
+# ----------------------------------------------------------------------------
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from judro.core import config as config_module
+from judro.core import extract
+from judro.core.commands import git_commit
+from judro.core.files import write_whole
+from judro.ring import report, rings
+
+
+# ----------------------------------------------------------------------------
+# liberty
+# ----------------------------------------------------------------------------
+
+def command_liberty(arguments):
+    from judro.core.runner import run_tasks
+    from judro.liberty import libreport
+    from judro.liberty import writer as liberty
+
+    config = config_module.load(arguments.root)
+    setting = config.liberty
+    schematic = arguments.netlists == "schematic"
+    if arguments.sample and arguments.corner:
+        raise config_module.ConfigError("judro liberty takes --sample or --corner, not both")
+    if arguments.sample and schematic:
+        raise config_module.ConfigError("judro liberty --netlists schematic runs the shipped corners, not the sample")
+    default = [name for name in setting.corners if config.corner(name).shipped] if schematic else setting.corners
+    names = setting.sample if arguments.sample else arguments.corner or default
+    corners = [config.corner(name) for name in names]
+    for corner in corners:
+        if corner.name not in setting.corners:
+            raise config_module.ConfigError(f"corner {corner.name} is not a [liberty] corner")
+        if schematic and not corner.shipped:
+            raise config_module.ConfigError(f"the kit ships no library at {corner.name} to hold the schematic "
+                                            "netlists against")
+    cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [
+        cell.name for cell in config.cells]
+    header_path = liberty.kit_library(config)
+    header = liberty.read_header(header_path)
+    functions = {cell: liberty.kit_function(header_path, cell) for cell in cells}
+    cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
+
+    # The kit's schematic netlists run through the same deck, each cut into
+    # a file of its own
+    netlists = {cell: str(extract.schematic_netlist(config, cell, config.root / "build" / "schematic"))
+                for cell in cells} if schematic else {}
+
+    started = time.monotonic()
+    tasks = []
+    for corner in corners:
+        for cell in cells:
+            keywords = {"cache": cache}
+            if schematic:
+                folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
+                keywords.update(netlist=netlists[cell], folder=str(folder))
+            tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), keywords))
+    found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True),
+                      label="judro liberty")
+    elapsed = time.monotonic() - started
+
+    default_out = config.root / "build" / "liberty" / ("schematic" if schematic else "")
+    out = Path(arguments.out) if arguments.out else default_out
+    out.mkdir(parents=True, exist_ok=True)
+    failed = [result for result in found if "failed" in result]
+    generator = "judro liberty (judro/liberty/writer.py, decks/arc.spice)"
+
+    def where(name):
+        return report.corner_label(config.corner(name), config.flag)
+
+    for result in failed:
+        print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
+    order = [cell.name for cell in config.cells]
+    some = set(cells) != set(order)
+    refused = []
+    if schematic:
+        refused = _write_schematic_libraries(config, corners, found, out, header, generator,
+                                             (cells, order) if some else None)
+        status = _liberty_summary(tasks, found, elapsed)
+        return 1 if refused else status
+    for corner in corners:
+        flag = config.flag(corner.temp)
+        mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
+        name = setting.library_name(config.library, corner.name)
+        path = out / f"{name}.lib"
+
+        # A corner with a failed cell keeps the libraries of the last good run.
+        lost = [result["cell"] for result in failed if result["corner"] == corner.name]
+        if lost:
+            print(f"NOT WRITTEN {where(corner.name)}: {len(lost)} of {len(lost) + len(mine)} cells failed, "
+                  f"so {path} and {out / 'full' / path.name} are left as they were", file=sys.stderr)
+            continue
+        # Every characterised cell, left-out ones too, goes into full/ for
+        # the kit-error histograms; no check reads these as the written
+        # library.
+        full = out / "full" / f"{name}.lib"
+        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag)}
+        if corner.name in setting.left_out:
+            print(f"LEFT OUT {where(corner.name)}: {setting.left_out[corner.name]}")
+        else:
+            written = []
+            for result in mine:
+                reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
+                if reason:
+                    print(f"LEFT OUT {result['cell']} at {where(corner.name)}: {reason}")
+                else:
+                    written.append(result)
+            texts[path] = liberty.library_text(written, corner, name, header, setting, generator, flag)
+
+        # A run of some cells merges them into the corner's libraries
+        if some:
+            try:
+                texts = {target: _merged(target, text, cells, order) for target, text in texts.items()}
+            except liberty.LibertyError as error:
+                print(f"NOT WRITTEN {where(corner.name)}: {error}", file=sys.stderr)
+                refused.append(corner.name)
+                continue
+        if corner.name in setting.left_out:
+            path.unlink(missing_ok=True)
+        full.parent.mkdir(exist_ok=True)
+        for target, text in texts.items():
+            write_whole(target, text)
+        print(libreport.liberty_table(corner, mine, path if path in texts else "no library written", flag))
+    status = _liberty_summary(tasks, found, elapsed)
+    return 1 if refused else status
+
+
+def _merged(target, text, cells, order):
+    """The library at target with the run's cells merged into it."""
+    from judro.liberty import writer as liberty
+
+    if not target.is_file():
+        raise liberty.LibertyError(f"{target} does not exist, so a run of {', '.join(cells)} has nothing to "
+                                   "merge into; run every cell of the corner")
+    return liberty.merge_library(target.read_text(), text, set(cells), order)
+
+
+def _write_schematic_libraries(config, corners, found, out, header, generator, merge=None):
+    """Libraries of the kit's schematic netlists, every cell that ran, for
+    the kit comparison alone; nothing reads them as written libraries. merge
+    holds the cells run and the order of all when a run of some cells goes
+    into the libraries; the corners refused are returned."""
+    from judro.liberty import libreport
+    from judro.liberty import writer as liberty
+
+    refused = []
+    # A failed cell is left out of its corner's library, which the
+    # comparison then shows as missing, never filled from another run.
+    for corner in corners:
+        mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
+        name = config.liberty.library_name(config.library, corner.name)
+        path = out / f"{name}.lib"
+        lost = [result["cell"] for result in found if result["corner"] == corner.name and "failed" in result]
+        if not mine and not merge:
+            path.unlink(missing_ok=True)
+            print(f"NOT WRITTEN {corner.name}: every cell failed on the schematic netlists", file=sys.stderr)
+            continue
+        words = "every cell" if not lost else "every cell but " + ", ".join(lost) + ", which failed"
+        text = liberty.library_text(mine, corner, name, header, config.liberty,
+                                    f"{generator} on the kit's schematic netlists, {words}")
+        if merge:
+            try:
+                text = _merged(path, text, *merge)
+            except liberty.LibertyError as error:
+                print(f"NOT WRITTEN {corner.name}: {error}", file=sys.stderr)
+                refused.append(corner.name)
+                continue
+        write_whole(path, text)
+        for cell in lost:
+            print(f"LEFT OUT {cell} at {corner.name}: its run failed on the schematic netlists", file=sys.stderr)
+        print(libreport.liberty_table(corner, mine, path, config.flag(corner.temp)))
+    return refused
+
+
+def _liberty_summary(tasks, found, elapsed):
+    transients = sum(result.get("transients", 0) for result in found)
+    loads = sum(result.get("model_loads", 0) for result in found)
+    print(f"{len(tasks)} cell runs, {transients} transients, {loads} model loads, {elapsed:.0f} s")
+    return 1 if any("failed" in result for result in found) else 0
+
+
+# ----------------------------------------------------------------------------
+# corners
+# ----------------------------------------------------------------------------
+
+def command_corners(arguments):
+    from judro.liberty import corners
+
+    config = config_module.load(arguments.root)
+    if arguments.write:
+        for path in corners.write(config):
+            print(f"wrote {path}")
+        return 0
+    print(corners.table(config))
+    stale = corners.stale_files(config)
+    for path in stale:
+        print(f"STALE {path}: run judro corners --write", file=sys.stderr)
+    return 1 if stale else 0
+
+
+# ----------------------------------------------------------------------------
+# libcheck
+# ----------------------------------------------------------------------------
+
+def command_libcheck(arguments):
+    from judro.liberty import libcheck
+
+    config = config_module.load(arguments.root)
+    setting = config.liberty
+    names = arguments.corner or [name for name in setting.corners if name not in setting.left_out]
+    folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
+    missed = 0
+    for name in names:
+        label = report.corner_label(config.corner(name), config.flag)
+        path = folder / f"{setting.library_name(config.library, name)}.lib"
+        try:
+            results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
+        except libcheck.LibcheckError as error:
+            print(f"FAILED {label}: {error}", file=sys.stderr)
+            missed += 1
+            continue
+        for result in results:
+            verdict = "pass" if result["passed"] else "MISS"
+            print(f"{label} {result['name']:16} {result['cell']:26} {result['error_pct']:+8.3f}% "
+                  f"(bound {result['bound_pct']:g}%) {verdict}  {result['point']}")
+            missed += not result["passed"]
+    return 1 if missed else 0
+
+
+# ----------------------------------------------------------------------------
+# histograms
+# ----------------------------------------------------------------------------
+
+def command_histograms(arguments):
+    from judro.liberty import histograms
+
+    config = config_module.load(arguments.root)
+    folder = Path(arguments.folder) if arguments.folder else config.root / "build" / "signoff" / "kit_error"
+    schematic = None
+    if not arguments.no_schematic:
+        schematic = (Path(arguments.schematic) if arguments.schematic
+                     else config.root / "build" / "signoff" / "kit_error_schematic")
+    extracted_run = f"`signoff run {arguments.config} --only reference,arcs`"
+    schematic_run = f"`signoff run {arguments.schematic_config} --only reference`"
+
+    # Corners in judro.toml's order, the kit's own, not the files' names
+    order = {name: place for place, name in enumerate(corner.name for corner in config.corners)}
+
+    def ordered(entries):
+        return sorted(entries, key=lambda entry: order.get(entry["corner"], len(order)))
+
+    try:
+        items = ordered(histograms.read_arcs(folder / "report.json"))
+        version = histograms.signoff_version(folder / "report.json") or "of unknown version"
+        finding = histograms.read_finding(arguments.report) if arguments.report else None
+
+        # Extracted run alone
+        if schematic is None:
+            rows = ordered(histograms.read_reference(folder / "models"))
+            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote "
+                        f"at commit {git_commit(config.root)}")
+            text = histograms.report_text(rows, items, run_line, finding=finding)
+
+        # Both runs, each from its own folder
+        else:
+            if not schematic.is_dir():
+                raise histograms.HistogramError(f"schematic run: {schematic}: no such folder (make it with "
+                                                f"{schematic_run}, or pass --no-schematic)")
+            runs = {run: ordered(found) for run, found in
+                    histograms.read_runs(folder / "models", schematic / "models").items()}
+            rows = runs["extracted"]
+            names = dict.fromkeys(row["corner"] for run in runs.values() for row in run)
+            settings = histograms.corner_settings(config, names)
+
+            # Only the version is read from the schematic run's report.json,
+            # which a run with --only reference may not write.
+            if (schematic / "report.json").exists():
+                schematic_version = histograms.signoff_version(schematic / "report.json") or "of unknown version"
+            else:
+                schematic_version = "of unknown version, no report.json"
+            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote from "
+                        f"the extracted netlists, and {schematic_run} (signoff {schematic_version}) on those it "
+                        f"wrote from the kit's schematic netlists, at commit {git_commit(config.root)}")
+            text = histograms.report_text(rows, items, run_line, runs["schematic"], settings, finding)
+    except histograms.HistogramError as error:
+        print(f"judro histograms: {error}", file=sys.stderr)
+        return 1
+
+    if finding is None:
+        print(f"judro histograms: no section {histograms.FINDING!r} to keep, so the report says that the "
+              "finding is not written yet", file=sys.stderr)
+    if arguments.report:
+        write_whole(Path(arguments.report), text)
+        print(f"wrote {arguments.report}")
+    else:
+        print(text)
+    if arguments.plot:
+        for path in histograms.plot(rows, config.root / "build" / "reports"):
+            print(f"wrote {path}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# libreport
+# ----------------------------------------------------------------------------
+
+def command_libreport(arguments):
+    from judro.core.runner import run_tasks
+    from judro.liberty import histograms, libreport
+
+    config = config_module.load(arguments.root)
+    folder = Path(arguments.signoff) if arguments.signoff else config.root / "build" / "signoff" / "judro"
+    libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
+    files = arguments.paths or sorted(str(path) for path in folder.glob("spec/paths_*/*/paths.json"))
+    try:
+        version = json.loads((folder / "report.json").read_text()).get("version", "of unknown version")
+        worst = libreport.worst_arcs(folder / "report.json")
+        medians = libreport.kit_medians(folder / "report.json")
+        paths = libreport.path_rows(files)
+        cell_medians = histograms.read_cell_medians((config.root / "reports" / "kit_error.md").read_text())
+    except (libreport.ReportError, histograms.HistogramError, OSError, ValueError) as error:
+        print(f"judro libreport: {error}", file=sys.stderr)
+        return 1
+
+    # Rings at the ring corners, through the cache that judro rings fills
+    corners = list(config.ring_corners())
+    root = str(config.root)
+    tasks = [(rings.ring_task, (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
+                                                  if corner.section == section]))
+             for section in dict.fromkeys(corner.section for corner in corners)
+             for cell in config.cells if cell.ring]
+    results = [result for found in run_tasks(tasks, arguments.jobs) for result in found]
+    ties = libreport.ring_ties(config, results, libraries)
+
+    commit = git_commit(config.root)
+    run_lines = [f"`signoff run signoff/{folder.name}.toml` (signoff {version}) on the libraries that `judro liberty` "
+                 f"wrote at commit {commit}, with the timed paths of its paths_* benches",
+                 f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
+                 f"{len(results)} ring points"]
+    run_lines.append("reports/kit_error.md for the medians of the compass")
+    try:
+        text = libreport.report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_medians)
+    except libreport.ReportError as error:
+        print(f"judro libreport: {error}", file=sys.stderr)
+        return 1
+    write_whole(Path(arguments.report), text)
+    print(f"wrote {arguments.report}")
+    failed = [row for row in ties if "failed" in row]
+    for row in failed:
+        print(f"FAILED ring tie {row['cell']} at {row['corner']}: {row['failed']}", file=sys.stderr)
+    return 1 if failed else 0
