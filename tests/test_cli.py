@@ -295,20 +295,20 @@ def test_schematic_outside_the_shipped_corners_fails(arguments, message, capsys)
 
 
 def test_schematic_netlist_is_the_kit_subcircuit(config, tmp_path):
-    from judro.core import extract, kit
+    from judro.core import extract
 
     path = extract.schematic_netlist(config, "sky130_fd_sc_hd__nand2_1", tmp_path)
     lines = path.read_text().splitlines()
     assert lines[0] == ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y"
     assert lines[-1] == ".ends" and len(lines) == 6
-    assert all(line in kit.schematic(config.pdk, config.library).read_text() for line in lines)
+    assert all(line in config.libraries["sky130_fd_sc_hd"].schematic.read_text() for line in lines)
 
 
 def test_schematic_netlist_of_a_missing_cell_fails(config, tmp_path):
     from judro.core import extract
 
-    with pytest.raises(extract.ExtractError, match="nokit_inv_1"):
-        extract.schematic_netlist(config, "nokit_inv_1", tmp_path)
+    with pytest.raises(extract.ExtractError, match="sky130_fd_sc_hd__nokit_1"):
+        extract.schematic_netlist(config, "sky130_fd_sc_hd__nokit_1", tmp_path)
 
 
 def test_corners_reports_stale_signoff_files(tmp_path, capsys):

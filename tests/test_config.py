@@ -55,7 +55,7 @@ def test_signoff_corners_of_ci_are_the_sample_and_the_ring_corners():
     assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners if c.name in wanted} == theirs
     assert library_corners(found) == set(project.liberty.sample)
     built = {Path(row["built"]).name for row in found["rebuilt"]}
-    assert built == {f"{project.liberty.library_name(project.library, name)}.lib" for name in project.liberty.sample}
+    assert built == {f"{project.liberty.library_name('sky130_fd_sc_hd', name)}.lib" for name in project.liberty.sample}
 
 
 def copy_config(tmp_path, change=None):
@@ -210,8 +210,12 @@ def test_garbage_netlist_fails_the_command(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new", [
-    ('"nand4_1/tt_025C_1v80" = ', '"nand4_1/tt_025C_1v70" = '),
-    ('"ff_n40C_1v95"         = "every cell', '"ff_n40C_1v95"         = " "\n"x" = "every cell'),
+    ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"sky130_fd_sc_hd__nand4_1/tt_025C_1v70"'),
+    ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"nand4_1/tt_025C_1v80"'),
+    ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"nokit__nand4_1/tt_025C_1v80"'),
+    ('"ff_n40C_1v95"                           = "every cell',
+     '"ff_n40C_1v95"                           = " "\n"x" = "every cell'),
+    ('[liberty]\n', '[liberty]\nheader            = "sky130_fd_sc_hd__tt_025C_1v80.lib"\n'),
     ("pin_slew_s        = 0.1e-9", "pin_slew_s        = 2e-9"),
     ("step_min_s        = 2e-12", "step_min_s        = 20e-12"),
     ("max_points        = 12", "max_points        = 7"),
@@ -258,9 +262,10 @@ def test_liberty_sample_keeps_the_order_of_judro_toml():
 
 def test_left_out_reasons_of_cells_and_corners():
     setting = config_module.load(ROOT).liberty
-    assert setting.left_out_reason("nand4_1", "tt_025C_1v80").startswith("kit median")
-    assert setting.left_out_reason("nand2_1", "tt_025C_1v80") is None
-    assert setting.left_out_reason("nand2_1", "ff_n40C_1v95").startswith("every cell")
+    assert setting.left_out_reason("sky130_fd_sc_hd__nand4_1", "tt_025C_1v80").startswith("kit median")
+    assert setting.left_out_reason("nand4_1", "tt_025C_1v80") is None
+    assert setting.left_out_reason("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80") is None
+    assert setting.left_out_reason("sky130_fd_sc_hd__nand2_1", "ff_n40C_1v95").startswith("every cell")
 
 
 def test_left_out_cells_stand_in_the_pending_list():
@@ -271,7 +276,7 @@ def test_left_out_cells_stand_in_the_pending_list():
         # signoff refuses a row under which nothing fails, so a corner outside
         # the CI sample is keyed to the full sign-off alone.
         name = "*" if corner in setting.sample else "liberty_all"
-        row = f"{name}:liberty:sky130_fd_sc_hd__{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+        row = f"{name}:liberty:{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
         assert row in rows, key
 
 
@@ -305,6 +310,10 @@ def in_paths(old, new):
     ("vectors_per_path   = 3", "vectors_per_path   = true",
      r"\[paths\]: vectors_per_path must be an integer of 1 or more"),
     ("vectors_per_path   = 3\n", "", r"\[paths\]: .*vectors_per_path"),
+    ('library            = "sky130_fd_sc_hd"', 'library            = "sky130_fd_sc_hdll"',
+     r"\[paths\]: library must name a \[\[kit.library\]\] that holds a \[\[cell\]\], not 'sky130_fd_sc_hdll'"),
+    ('library            = "sky130_fd_sc_hd"', 'library            = "nokit"', r"\[paths\]: library must name"),
+    ('library            = "sky130_fd_sc_hd"\n', "", r"\[paths\]: .*library"),
 ])
 def test_garbled_paths_settings_fail(tmp_path, old, new, message):
     with pytest.raises(config_module.ConfigError, match=message):
@@ -347,3 +356,76 @@ def test_corner_named_twice_fails(tmp_path, name):
         return text[:end] + "\n\n" + text[start:end] + text[end:]
     with pytest.raises(config_module.ConfigError, match=f"\\[\\[corner\\]\\] {name}: listed twice"):
         config_module.load(copy_config(tmp_path, twice))
+
+
+# ----------------------------------------------------------------------------
+# Cell libraries
+# ----------------------------------------------------------------------------
+
+def test_each_cell_belongs_to_its_library():
+    project = config_module.load(ROOT)
+    assert list(project.libraries) == ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
+    hd, hdll = project.libraries.values()
+    assert project.library_of("sky130_fd_sc_hd__inv_4") is hd
+    assert project.library_of("sky130_fd_sc_hdll__inv_4") is hdll
+    assert project.library_of(project.cell("inv_4")) is hd
+    assert project.cell_libraries() == {hd: [cell.name for cell in project.cells]}
+    assert project.cell_libraries(["sky130_fd_sc_hdll__inv_4", "sky130_fd_sc_hd__nand2_1"]) == {
+        hd: ["sky130_fd_sc_hd__nand2_1"], hdll: ["sky130_fd_sc_hdll__inv_4"]}
+
+
+@pytest.mark.parametrize("name", ["nokit__inv_4", "sky130_fd_sc_hdl__inv_4", "inv_4"])
+def test_a_cell_of_no_listed_library_has_none(name):
+    with pytest.raises(config_module.ConfigError, match="is not a \\[\\[kit.library\\]\\]"):
+        config_module.load(ROOT).library_of(name)
+
+
+def test_a_library_without_a_cell_adds_no_corner():
+    project = config_module.load(ROOT)
+    shipped = [corner.name for corner in project.corners if corner.shipped]
+    assert shipped == [corner.name for corner in project.libraries["sky130_fd_sc_hd"].shipped]
+    assert [corner.name for corner in project.libraries["sky130_fd_sc_hdll"].shipped] == [
+        "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"]
+
+
+def test_a_short_name_of_two_libraries_is_refused(tmp_path):
+    twin = '\n[[cell]]\nname      = "sky130_fd_sc_hdll__inv_4"\nswitching = "A"\nhigh      = []\nlow       = []\n' \
+           'role      = "test"\nring      = false\n'
+
+    def change(text):
+        marker = "\n# ----------------------------------------------------------------------------\n# Corners\n"
+        assert text.count(marker) == 1
+        return text.replace(marker, twin + marker)
+    project = config_module.load(copy_config(tmp_path, change))
+    assert project.cell("sky130_fd_sc_hdll__inv_4").name == "sky130_fd_sc_hdll__inv_4"
+    assert project.cell("nand2_1").name == "sky130_fd_sc_hd__nand2_1"
+    with pytest.raises(config_module.ConfigError, match="inv_4 names sky130_fd_sc_hd__inv_4, sky130_fd_sc_hdll__inv_4"):
+        project.cell("inv_4")
+    assert [corner.name for corner in project.corners if corner.shipped] == [
+        corner.name for corner in project.libraries["sky130_fd_sc_hd"].shipped]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name      = "sky130_fd_sc_hd__o21ai_2"', 'name      = "o21ai_2"',
+     r"\[\[cell\]\] o21ai_2: a cell is named in full, as LIBRARY__CELL"),
+    ('enable_cell       = "sky130_fd_sc_hd__nand2_1"', 'enable_cell       = "nokit__nand2_1"',
+     r"\[ring\] enable_cell: library nokit is not a \[\[kit.library\]\]"),
+    ('cell     = "sky130_fd_sc_hd__inv_4"', 'cell     = "sky130_fd_sc_hd__inv_3"',
+     r"\[pair\] cell: sky130_fd_sc_hd__inv_3 is not a subcircuit of the cdl"),
+    ('pdk     = "sky130A"\n', 'pdk     = "sky130A"\nlibraries = []\n', r"\[kit\]: unknown keys \['libraries'\]"),
+    ('liberty   = "nldm"', 'liberty   = "lib"', r"\[\[kit.library\]\] sky130_fd_sc_hdll: liberty lib not found"),
+])
+def test_garbled_cell_names_and_libraries_fail(tmp_path, old, new, message):
+    def change(text):
+        assert text.count(old) == 1, old
+        return text.replace(old, new)
+    with pytest.raises(config_module.ConfigError, match=message):
+        config_module.load(copy_config(tmp_path, change))
+
+
+def test_a_library_named_as_a_string_fails(tmp_path):
+    def change(text):
+        text = text.replace("\n[[kit.library]]\n", "\n[[moved]]\n")
+        return text.replace('pdk     = "sky130A"\n', 'pdk     = "sky130A"\nlibrary = "sky130_fd_sc_hd"\n')
+    with pytest.raises(config_module.ConfigError, match=r"\[kit\]: library takes one or more \[\[kit.library\]\]"):
+        config_module.load(copy_config(tmp_path, change))

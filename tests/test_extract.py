@@ -75,3 +75,32 @@ def test_canonical_order_ignores_capacitor_order():
     others = [line for line in lines if not line.startswith("C") and line != ".ends"]
     body = "\n".join(others[1:] + swapped + [".ends"]) + "\n"
     assert extract.canonical(body, "sky130_fd_sc_hd__xnor2_1") == "\n".join(lines[1:]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Files of each library
+# ----------------------------------------------------------------------------
+
+def test_port_order_comes_from_the_schematic_or_else_the_cdl():
+    from judro.core import config as config_module
+
+    config = config_module.load(ROOT)
+    hd, hdll = config.libraries["sky130_fd_sc_hd"], config.libraries["sky130_fd_sc_hdll"]
+    assert hd.ports_netlist() == hd.schematic and hdll.ports_netlist() == hdll.cdl
+    assert extract.subckt_ports(hd.ports_netlist().read_text(), "sky130_fd_sc_hd__mux2i_1") == \
+        ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert extract.subckt_ports(hdll.ports_netlist().read_text(), "sky130_fd_sc_hdll__mux2i_1") == \
+        ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_a_library_without_layouts_or_schematic_refuses_them(tmp_path):
+    from judro.core import config as config_module
+    from judro.core import kit
+
+    config = config_module.load(ROOT)
+    with pytest.raises(kit.KitError, match="sky130_fd_sc_hdll has no mag folder"):
+        config.library_of("sky130_fd_sc_hdll__inv_4").layout("sky130_fd_sc_hdll__inv_4")
+    with pytest.raises(extract.ExtractError, match="sky130_fd_sc_hdll has no schematic netlist"):
+        extract.schematic_netlist(config, "sky130_fd_sc_hdll__inv_4", tmp_path)
+    with pytest.raises(kit.KitError, match="layout .*sky130_fd_sc_hd__nokit_1.mag not found"):
+        config.library_of("sky130_fd_sc_hd__nokit_1").layout("sky130_fd_sc_hd__nokit_1")

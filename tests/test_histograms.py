@@ -318,8 +318,8 @@ def medians(inv_4_ss="11.67", nand4_1_tt="12.34"):
     return histograms.read_cell_medians(MEDIANS.format(inv_4_ss=inv_4_ss, nand4_1_tt=nand4_1_tt))
 
 
-LEFT_OUT = {"nand4_1/tt_025C_1v80": "kit median 12.34% over 1728 entries",
-            "inv_4/ss_n40C_1v60": "kit median 11.67% over 528 entries"}
+LEFT_OUT = {"sky130_fd_sc_hd__nand4_1/tt_025C_1v80": "kit median 12.34% over 1728 entries",
+            "sky130_fd_sc_hd__inv_4/ss_n40C_1v60": "kit median 11.67% over 528 entries"}
 
 
 def test_cell_medians_read_from_the_table():
@@ -334,14 +334,14 @@ def test_left_out_agrees_with_the_report(tmp_path):
 
 @pytest.mark.parametrize("value, flagged", [("10.00", True), ("10.01", False)])
 def test_left_out_cell_at_the_bound_is_a_problem(tmp_path, value, flagged):
-    left_out = dict(LEFT_OUT, **{"inv_4/ss_n40C_1v60": f"kit median {value}% over 528 entries"})
+    left_out = dict(LEFT_OUT, **{"sky130_fd_sc_hd__inv_4/ss_n40C_1v60": f"kit median {value}% over 528 entries"})
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(inv_4_ss=value))
     assert any("inv_4 at ss_n40C_1v60 is left out" in problem for problem in problems) is flagged
 
 
 @pytest.mark.parametrize("value, flagged", [("10.01", True), ("10.00", False)])
 def test_written_cell_above_the_bound_is_a_problem(tmp_path, value, flagged):
-    left_out = {"inv_4/ss_n40C_1v60": LEFT_OUT["inv_4/ss_n40C_1v60"]}
+    left_out = {"sky130_fd_sc_hd__inv_4/ss_n40C_1v60": LEFT_OUT["sky130_fd_sc_hd__inv_4/ss_n40C_1v60"]}
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(nand4_1_tt=value))
     assert any("nand4_1 at tt_025C_1v80 is written" in problem for problem in problems) is flagged
 
@@ -352,7 +352,7 @@ def test_stale_quoted_median_is_a_problem(tmp_path):
 
 
 def test_whole_corner_with_one_cell_inside_the_bound_is_a_problem(tmp_path):
-    left_out = {"nand4_1/tt_025C_1v80": LEFT_OUT["nand4_1/tt_025C_1v80"], "ss_n40C_1v60": "every cell passes"}
+    left_out = {"sky130_fd_sc_hd__nand4_1/tt_025C_1v80": LEFT_OUT["sky130_fd_sc_hd__nand4_1/tt_025C_1v80"], "ss_n40C_1v60": "every cell passes"}
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians())
     assert problems == ["nand4_1 at ss_n40C_1v60 is left out, but its kit median is 9.31%, not above 10%"]
 

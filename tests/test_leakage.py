@@ -42,7 +42,7 @@ def leakage_entries(cache):
 
 def test_leakage_does_not_depend_on_the_runs_before_it(tmp_path):
     root = reduced_root(tmp_path)
-    function = liberty.kit_function(liberty.kit_library(config_module.load(root)), CELL)
+    function = liberty.kit_function(liberty.kit_library(config_module.load(root), CELL), CELL)
     cache = tmp_path / "cache"
 
     # Cold build
@@ -71,7 +71,7 @@ def test_leakage_does_not_depend_on_the_runs_before_it(tmp_path):
 
     # The two libraries of the cell
     config = config_module.load(root)
-    header = liberty.read_header(liberty.kit_library(config))
+    header = liberty.read_header(liberty.kit_library(config, CELL))
     texts = [liberty.library_text([found], config.corner(CORNER), "leakage", header, config.liberty, "test_leakage")
              for found in (cold, again)]
     assert texts[0] == texts[1]

@@ -2,7 +2,6 @@
 # test_liberty.py  Header, tables, side states and the written library
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import math
 from pathlib import Path
 
@@ -135,7 +134,7 @@ def test_pin_capacitance_is_the_largest_over_states():
 # ----------------------------------------------------------------------------
 
 def test_header_of_the_kit_library(setting):
-    header = liberty.read_header(liberty.kit_library(setting))
+    header = liberty.read_header(liberty.kit_library(setting, "sky130_fd_sc_hd__inv_4"))
     assert header.time_unit == pytest.approx(1e-9) and header.capacitance_unit == pytest.approx(1e-12)
     assert header.leakage_unit == pytest.approx(1e-9) and header.energy_unit == pytest.approx(1e-12)
     assert header.max_transition == pytest.approx(1.5e-9)
@@ -198,13 +197,13 @@ def test_missing_header_library_fails(tmp_path):
         liberty.read_header(tmp_path / "nokit.lib")
 
 
-def test_wrong_kit_name_fails(setting):
-    with pytest.raises(kit.KitError, match="nokit"):
-        liberty.kit_library(dataclasses.replace(setting, pdk="nokit"))
+def test_a_cell_of_an_unlisted_library_has_no_kit_library(setting):
+    with pytest.raises(config.ConfigError, match="library nokit is not a \\[\\[kit.library\\]\\]"):
+        liberty.kit_library(setting, "nokit__inv_4")
 
 
 def test_function_of_a_missing_cell_fails(setting):
-    path = liberty.kit_library(setting)
+    path = liberty.kit_library(setting, "sky130_fd_sc_hd__nand2_1")
     assert liberty.kit_function(path, "sky130_fd_sc_hd__nand2_1") == "(!A) | (!B)"
     with pytest.raises(LibertyError, match="no cell"):
         liberty.kit_function(path, "sky130_fd_sc_hd__nokit_1")
@@ -216,7 +215,7 @@ def test_function_of_a_missing_cell_fails(setting):
 
 def test_area_from_the_layout_bounding_box(setting, tmp_path):
     # nand2_1 is 1.38 um by 2.72 um
-    assert liberty.layout_area(kit.layout(setting.pdk, setting.library, "sky130_fd_sc_hd__nand2_1")) == \
+    assert liberty.layout_area(setting.library_of("sky130_fd_sc_hd__nand2_1").layout("sky130_fd_sc_hd__nand2_1")) == \
         pytest.approx(3.7536, rel=1e-9)
     bare = tmp_path / "bare.mag"
     bare.write_text("magic\ntech sky130A\nmagscale 1 2\n")
@@ -225,7 +224,7 @@ def test_area_from_the_layout_bounding_box(setting, tmp_path):
 
 
 def test_written_library_reads_back(setting, tmp_path):
-    header = liberty.read_header(liberty.kit_library(setting))
+    header = liberty.read_header(liberty.kit_library(setting, "sky130_fd_sc_hd__inv_4"))
     found = two_state_cell()
     found.update(area=8.7584, max_capacitance=1e-14, vdd=1.8, temp=25.0,
                  leakage=[{"state": [["A1", level >> 2 & 1], ["A2", level >> 1 & 1], ["B1", level & 1]],
@@ -245,7 +244,7 @@ def test_written_library_reads_back(setting, tmp_path):
 
 @pytest.mark.parametrize("temp, flagged", [(-40.0, False), (-40.01, True), (125.0, False), (125.01, True)])
 def test_library_outside_the_models_range_says_so(setting, temp, flagged):
-    header = liberty.read_header(liberty.kit_library(setting))
+    header = liberty.read_header(liberty.kit_library(setting, "sky130_fd_sc_hd__inv_4"))
     found = two_state_cell()
     found.update(area=8.7584, max_capacitance=1e-14, vdd=1.8, temp=temp,
                  leakage=[{"state": [["A1", level >> 2 & 1], ["A2", level >> 1 & 1], ["B1", level & 1]],

@@ -233,7 +233,7 @@ def ring_result(corner, cell_name, **extra):
 
 def test_ring_ties_read_the_written_or_the_full_library(tmp_path):
     config = config_module.load(ROOT)
-    name = {corner: config.liberty.library_name(config.library, corner) for corner in (TT, SS, FF)}
+    name = {corner: config.liberty.library_name("sky130_fd_sc_hd", corner) for corner in (TT, SS, FF)}
     write_library(tmp_path / f"{name[TT]}.lib", [cell(INV, ("A",), [timing("A", LINEAR)]), xnor(XNOR)])
     write_library(tmp_path / f"{name[SS]}.lib", [xnor(XNOR)])
     write_library(tmp_path / "full" / f"{name[SS]}.lib", [cell(INV, ("A",), [timing("A", LINEAR)])])
@@ -442,9 +442,9 @@ def test_compass_names_every_corner_and_cell():
     shorts = [cell.short for cell in config.cells]
     for name in config.liberty.corners:
         label = next(key for key in rows if key.startswith(name))
-        for short, entry in zip(shorts, rows[label]):
-            left = name in config.liberty.left_out or f"{short}/{name}" in config.liberty.left_out
-            assert entry.startswith("left out" if left else "written"), (name, short, entry)
+        for cell, entry in zip(config.cells, rows[label]):
+            left = name in config.liberty.left_out or f"{cell.name}/{name}" in config.liberty.left_out
+            assert entry.startswith("left out" if left else "written"), (name, cell.short, entry)
             if config.corner(name).shipped:
                 assert entry.endswith("%")
     assert rows["tt_025C_1v80"][shorts.index("nand4_1")] == "left out, 12.29%"

@@ -128,7 +128,6 @@ class SweepConfig:
 
 @dataclass(frozen=True)
 class LibertyConfig:
-    header: str
     corners: tuple
     unshipped: tuple
     sample: tuple
@@ -156,13 +155,14 @@ class LibertyConfig:
         return f"judro_{library}__{corner}"
 
     def left_out_reason(self, cell, corner):
-        """Why a cell, or its whole corner, is left out of the written
-        library; None when it is written."""
+        """Why a cell, named in full, or its whole corner is left out of the
+        written library; None when it is written."""
         return self.left_out.get(corner) or self.left_out.get(f"{cell}/{corner}")
 
 
 @dataclass(frozen=True)
 class PathsConfig:
+    library: str
     designs: tuple
     corners: tuple
     input_transition_s: float
@@ -195,7 +195,7 @@ class DriftConfig:
 class Config:
     root: Path
     pdk: str
-    library: str
+    libraries: dict
     models: str
     temperature_range: tuple
     spice: dict
@@ -221,10 +221,31 @@ class Config:
         return f"extrapolated, outside the models' {low:g} C to {high:g} C"
 
     def cell(self, name):
-        for cell in self.cells:
-            if name in (cell.name, cell.short):
-                return cell
+        """A cell by its full name, or by its short name where one library
+        alone holds it."""
+        found = [cell for cell in self.cells if name in (cell.name, cell.short)]
+        if len(found) == 1:
+            return found[0]
+        if found:
+            raise ConfigError(f"cell {name} names {', '.join(cell.name for cell in found)}; give the full name")
         raise ConfigError(f"cell {name} is not in judro.toml")
+
+    def library_of(self, cell):
+        """The library of a cell, from the library name before the __ of
+        its full name."""
+        name = getattr(cell, "name", cell)
+        found = [library for library in self.libraries.values() if library.owns(name)]
+        if len(found) != 1:
+            raise ConfigError(f"cell {name}: its library {name.split('__', 1)[0]} is not a [[kit.library]] "
+                              f"({', '.join(self.libraries)})")
+        return found[0]
+
+    def cell_libraries(self, cells=None):
+        """The libraries of cells (default: every [[cell]]) with their cells
+        in judro.toml's order, libraries in the order of [[kit.library]]."""
+        names = [getattr(cell, "name", cell) for cell in (self.cells if cells is None else cells)]
+        return {library: [name for name in names if library.owns(name)]
+                for library in self.libraries.values() if any(library.owns(name) for name in names)}
 
     def ring_corners(self):
         return tuple(corner for corner in self.corners if corner.ring)
@@ -338,13 +359,15 @@ LIBERTY_POSITIVE = ("slew_min_s", "slew_max_s", "load_min_f", "pin_slew_s", "ste
                     "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s")
 
 
-def _liberty(table, corners):
+def _liberty(table, corners, cells):
     where = "[liberty]"
     table = dict(table)
     left_out = table.pop("left_out", {})
     sample = table.get("sample", [])
     if not (isinstance(sample, list) and all(isinstance(name, str) for name in sample)):
         raise ConfigError(f"{where}: sample takes a list of corner names")
+    if "header" in table:
+        raise ConfigError(f"{where}: header is not typed here; each [[kit.library]] names its own")
     if "corners" in table:
         raise ConfigError(f"{where}: corners is not typed; every shipped corner is written, and unshipped "
                           "names the other points")
@@ -392,9 +415,10 @@ def _liberty(table, corners):
             raise ConfigError(f"{where}: corner {name} is not a [[corner]]")
     for key, reason in setting.left_out.items():
         cell, _, corner = key.rpartition("/")
-        if corner not in setting.corners or "/" in cell or not str(reason).strip():
-            raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"CORNER\" = \"reason\", "
-                              f"not {key!r}")
+        if corner not in setting.corners or "/" in cell or not str(reason).strip() or \
+                (cell and cell not in cells):
+            raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"CORNER\" = \"reason\", with the "
+                              f"cell named in full as in [[cell]], not {key!r}")
 
     # CI sample
     if not setting.sample:
@@ -413,7 +437,7 @@ PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_a
                   "sdf_bound_pct")
 
 
-def _paths(table, liberty):
+def _paths(table, liberty, cells):
     where = "[paths]"
     try:
         setting = PathsConfig(**dict(table, designs=tuple(table.get("designs", ())),
@@ -430,6 +454,9 @@ def _paths(table, liberty):
         value = getattr(setting, key)
         if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
             raise ConfigError(f"{where}: {key} must be an integer of 1 or more")
+    if not any(isinstance(setting.library, str) and cell.startswith(f"{setting.library}__") for cell in cells):
+        raise ConfigError(f"{where}: library must name a [[kit.library]] that holds a [[cell]], not "
+                          f"{setting.library!r}")
     if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
         raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
     for name in setting.corners:
@@ -485,6 +512,37 @@ def _drift(table, spice, ring, liberty):
 CORNER_KEYS = ("name", "section", "vdd", "temp", "ring")
 
 
+def _shipped(libraries):
+    """The corners that the libraries ship, each named once, in the order
+    of the first library that ships it; one name must mean one point."""
+    found = {}
+    for library in libraries:
+        for corner in library.shipped:
+            other = found.setdefault(corner.name, corner)
+            if (other.section, other.vdd, other.temp) != (corner.section, corner.vdd, corner.temp):
+                raise ConfigError(f"corner {corner.name} is {other.section}, {other.vdd:g} V, {other.temp:g} C in "
+                                  f"{other.path} and {corner.section}, {corner.vdd:g} V, {corner.temp:g} C in "
+                                  f"{corner.path}")
+    return list(found.values())
+
+
+def _cell_names(raw, libraries):
+    """Each [[cell]], [ring] enable_cell and [pair] cell named in full, of a
+    listed library and a subcircuit of its CDL."""
+    named = [(f"[[cell]] {entry.get('name')}", entry.get("name")) for entry in raw.get("cell", [])]
+    named += [("[ring] enable_cell", raw.get("ring", {}).get("enable_cell")),
+              ("[pair] cell", raw.get("pair", {}).get("cell"))]
+    for where, name in named:
+        if not isinstance(name, str) or "__" not in name:
+            raise ConfigError(f"{where}: a cell is named in full, as LIBRARY__CELL, not {name!r}")
+        prefix = name.split("__", 1)[0]
+        if prefix not in libraries:
+            raise ConfigError(f"{where}: library {prefix} is not a [[kit.library]] ({', '.join(libraries)})")
+        library = libraries[prefix]
+        if name not in library.subcircuits():
+            raise ConfigError(f"{where}: {name} is not a subcircuit of the cdl {library.cdl}")
+
+
 def _corners(entries, shipped):
     """Every corner that the kit ships a library for, in the kit's order,
     then the other [[corner]] entries in theirs. A shipped corner takes its
@@ -538,6 +596,15 @@ def load(root="."):
         raise ConfigError(f"{path}: {error}") from error
 
     kit_table = _require(raw, "kit", "judro.toml")
+    unknown = set(kit_table) - {"pdk", "models", "temperature_range", "library"}
+    if unknown:
+        raise ConfigError(f"[kit]: unknown keys {sorted(unknown)}")
+    kit.model_file(_require(kit_table, "pdk", "[kit]"), _require(kit_table, "models", "[kit]"))
+    try:
+        libraries = kit.read_libraries(_require(kit_table, "library", "[kit]"))
+    except kit.KitError as error:
+        raise ConfigError(str(error)) from None
+    _cell_names(raw, libraries)
     spice = spice_options(_require(raw, "spice", "judro.toml"))
 
     ring_table = _require(raw, "ring", "judro.toml")
@@ -582,16 +649,19 @@ def load(root="."):
             ring=bool(entry.get("ring", False)),
         ))
 
-    corners = _corners(_require(raw, "corner", "judro.toml"),
-                       kit.shipped_corners(_require(kit_table, "pdk", "[kit]"), _require(kit_table, "library", "[kit]")))
-    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners)
-    paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
+    # The corners that the libraries of the cells ship; a library without a
+    # cell is read and checked, and adds none.
+    holding = [library for library in libraries.values()
+               if any(library.owns(cell.name) for cell in cells)]
+    corners = _corners(_require(raw, "corner", "judro.toml"), _shipped(holding))
+    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, {cell.name for cell in cells})
+    paths = _paths(_require(raw, "paths", "judro.toml"), liberty, {cell.name for cell in cells})
     drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty)
 
     return Config(
         root=root,
         pdk=_require(kit_table, "pdk", "[kit]"),
-        library=_require(kit_table, "library", "[kit]"),
+        libraries=libraries,
         models=_require(kit_table, "models", "[kit]"),
         temperature_range=temperature_range,
         spice=spice,

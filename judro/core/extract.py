@@ -111,7 +111,7 @@ def run_magic(config, cells, work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     for cell in cells:
-        shutil.copy(kit.layout(config.pdk, config.library, cell), work)
+        shutil.copy(config.library_of(cell).layout(cell), work)
     script = config.root / "extract" / "extract.tcl"
     environment = dict(os.environ, JUDRO_CELLS=" ".join(cells))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc(config.pdk)), str(script)]
@@ -170,7 +170,7 @@ def extracted_text(config, cell, work):
         raise ExtractError(f"magic wrote no netlist for {cell}; see {Path(work) / 'magic.log'}")
     raw = path.read_text()
     lines = [line for line in raw.splitlines() if not line.startswith("* NGSPICE file created")]
-    order = subckt_ports(kit.schematic(config.pdk, config.library).read_text(), cell)
+    order = subckt_ports(config.library_of(cell).ports_netlist().read_text(errors="replace"), cell)
     body = reorder_ports("\n".join(lines).strip("\n") + "\n", cell, order)
     return GENERATED + "\n" + canonical(body, cell)
 
@@ -197,7 +197,10 @@ def extract(config, cells, out_dir, work, check=False):
 def schematic_netlist(config, cell, folder):
     """The kit's schematic subcircuit of one cell, alone in its own file, so
     that a deck can include it as it includes an extracted netlist."""
-    text = kit.schematic(config.pdk, config.library).read_text()
+    library = config.library_of(cell)
+    if library.schematic is None:
+        raise ExtractError(f"{library.name} has no schematic netlist in judro.toml, so {cell} has none")
+    text = library.schematic.read_text()
     lines = [" ".join([".subckt", cell] + subckt_ports(text, cell))] + subckt_body(text, cell) + [".ends"]
     path = Path(folder) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -2,8 +2,12 @@
 # kit.py  Process kit paths and model sections
 # ----------------------------------------------------------------------------
 
+import functools
+import gzip
 import os
 import re
+import zlib
+from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
@@ -29,31 +33,10 @@ def kit_dir(pdk):
     return path
 
 
-def library_dir(pdk, library):
-    path = kit_dir(pdk) / "libs.ref" / library
-    if not path.is_dir():
-        raise KitError(f"cell library {library} not found in {kit_dir(pdk)}")
-    return path
-
-
 def model_file(pdk, models):
     path = kit_dir(pdk) / models
     if not path.is_file():
         raise KitError(f"model file {path} not found")
-    return path
-
-
-def layout(pdk, library, cell):
-    path = library_dir(pdk, library) / "mag" / f"{cell}.mag"
-    if not path.is_file():
-        raise KitError(f"layout {path} not found")
-    return path
-
-
-def schematic(pdk, library):
-    path = library_dir(pdk, library) / "spice" / f"{library}.spice"
-    if not path.is_file():
-        raise KitError(f"schematic netlist {path} not found")
     return path
 
 
@@ -92,6 +75,7 @@ CORNER_NAME = re.compile(r"^(?P<section>[a-z]{2})_(?:n(?P<below>\d{2})|(?P<above
 VIEWS = ("_ccsnoise",)
 
 HEADER_LINES = 400
+LIBERTY_SUFFIXES = (".lib", ".lib.gz")
 HEADER_NUMBER = r"(-?[0-9.]+(?:[eE][-+]?\d+)?)"
 
 
@@ -113,9 +97,46 @@ def parse_corner_name(name):
     return found["section"], int(found["volts"]) + int(found["hundredths"]) / 100, float(temp)
 
 
+def _stem(path):
+    """A Liberty file's name without .lib or .lib.gz; None for another
+    file."""
+    for suffix in sorted(LIBERTY_SUFFIXES, key=len, reverse=True):
+        if path.name.endswith(suffix):
+            return path.name[:-len(suffix)]
+    return None
+
+
+def _open(path):
+    """A Liberty file as text, gzipped where its name ends in .gz."""
+    if Path(path).suffix == ".gz":
+        return gzip.open(path, "rt", errors="replace")
+    return open(path, errors="replace")
+
+
+@functools.lru_cache(maxsize=None)
+def _whole_gzip(path, size, modified):
+    """Read a gzipped file to its end once per process, so that a truncated
+    or damaged file fails when the kit is read, not in a later stage; size
+    and modified make a changed file read again."""
+    # gzip reads an empty file as no data, so the magic number is checked
+    with open(path, "rb") as handle:
+        if handle.read(2) != b"\x1f\x8b":
+            raise KitError(f"{path}: not a whole gzip file (no gzip magic number)")
+    try:
+        with gzip.open(path, "rb") as handle:
+            while handle.read(1 << 20):
+                pass
+    except (EOFError, OSError, zlib.error) as error:
+        raise KitError(f"{path}: not a whole gzip file ({error})") from None
+
+
 def _header(path):
+    path = Path(path)
+    if path.suffix == ".gz":
+        status = path.stat()
+        _whole_gzip(str(path), status.st_size, status.st_mtime_ns)
     lines = []
-    with open(path, errors="replace") as handle:
+    with _open(path) as handle:
         for number, line in enumerate(handle):
             if number == HEADER_LINES or re.match(r"\s*cell\s*\(", line):
                 break
@@ -135,9 +156,10 @@ def library_corner(path, library):
     and temperature from its operating conditions, which must agree."""
     path = Path(path)
     prefix = f"{library}__"
-    if not (path.name.startswith(prefix) and path.suffix == ".lib"):
+    stem = _stem(path)
+    if not (stem and stem.startswith(prefix)):
         raise KitError(f"{path.name} is not a library file of {library}")
-    name = path.stem[len(prefix):]
+    name = stem[len(prefix):]
     section, named_vdd, named_temp = parse_corner_name(name)
 
     text = _header(path)
@@ -159,15 +181,143 @@ def library_corner(path, library):
     return ShippedCorner(name, section, round(vdd, 6), round(temp, 6), path)
 
 
-def shipped_corners(pdk, library):
-    """Every corner for which the kit ships a library, ordered by section
-    (tt, ss, ff, sf, fs), temperature and supply."""
-    folder = library_dir(pdk, library) / "lib"
+def shipped_corners(folder, library):
+    """Every corner for which the kit ships a library in folder, ordered by
+    section (tt, ss, ff, sf, fs), temperature and supply."""
+    folder = Path(folder)
     found = []
-    for path in sorted(folder.glob(f"{library}__*.lib")):
-        if any(path.stem.endswith(view) for view in VIEWS):
+    for path in sorted(path for suffix in LIBERTY_SUFFIXES for path in folder.glob(f"{library}__*{suffix}")):
+        if any(_stem(path).endswith(view) for view in VIEWS):
             continue
         found.append(library_corner(path, library))
     if not found:
         raise KitError(f"no library of {library} in {folder}")
-    return sorted(found, key=lambda corner: (SECTIONS.index(corner.section), corner.temp, corner.vdd))
+    names = [corner.name for corner in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise KitError(f"{folder} ships {', '.join(twice)} both plain and gzipped")
+    return tuple(sorted(found, key=lambda corner: (SECTIONS.index(corner.section), corner.temp, corner.vdd)))
+
+
+# ----------------------------------------------------------------------------
+# Cell libraries
+# ----------------------------------------------------------------------------
+# A [[kit.library]] entry of judro.toml names a library's folder under
+# $PDK_ROOT and its files inside that folder. mag, a folder of CELL.mag
+# layouts, and schematic, the kit's SPICE netlist of the library, are given
+# where the kit ships them.
+
+LIBRARY_FILES    = ("gds", "cdl", "verilog")
+LIBRARY_FOLDERS  = ("liberty",)
+LIBRARY_OPTIONAL = {"mag": "folder", "schematic": "file"}
+LIBRARY_KEYS     = ("name", "folder") + LIBRARY_FILES + LIBRARY_FOLDERS + ("header",) + tuple(LIBRARY_OPTIONAL)
+# A cell's full name splits at its first __, so a library name holds none
+LIBRARY_NAME     = re.compile(r"[a-z][a-z0-9]*(?:_[a-z0-9]+)*")
+SUBCKT           = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    folder: Path
+    gds: Path
+    cdl: Path
+    verilog: Path
+    liberty: Path
+    header: ShippedCorner
+    shipped: tuple
+    mag: Path | None = None
+    schematic: Path | None = None
+
+    def owns(self, cell):
+        return cell.startswith(f"{self.name}__")
+
+    def subcircuits(self):
+        """Names of the CDL's subcircuits."""
+        return _subcircuits(str(self.cdl))
+
+    def layout(self, cell):
+        """The Magic layout of a cell, from the mag folder."""
+        if self.mag is None:
+            raise KitError(f"{self.name} has no mag folder in judro.toml, and judro reads layouts from mag "
+                           "folders only")
+        path = self.mag / f"{cell}.mag"
+        if not path.is_file():
+            raise KitError(f"layout {path} not found")
+        return path
+
+    def ports_netlist(self):
+        """The netlist whose subcircuit lines give the port order: the
+        schematic where given, else the CDL."""
+        return self.schematic or self.cdl
+
+    def corner(self, name):
+        for corner in self.shipped:
+            if corner.name == name:
+                return corner
+        raise KitError(f"{self.name} ships no library of corner {name}")
+
+
+@functools.lru_cache(maxsize=None)
+def _subcircuits(path):
+    return frozenset(SUBCKT.findall(Path(path).read_text(errors="replace")))
+
+
+def _library_path(where, base, key, value, kind):
+    if not isinstance(value, str) or not value.strip():
+        raise KitError(f"{where}: {key} must name a {kind}, not {value!r}")
+    relative = Path(value)
+    if relative.is_absolute() or ".." in relative.parts:
+        raise KitError(f"{where}: {key} {value} must lie inside {base}")
+    path = base / relative
+    found = path.is_dir() if kind == "folder" else path.is_file()
+    if not found:
+        raise KitError(f"{where}: {key} {value} not found in {base}")
+    return path
+
+
+def read_library(entry):
+    """One [[kit.library]] entry, each key checked against the kit."""
+    if not isinstance(entry, dict):
+        raise KitError(f"[[kit.library]]: an entry must be a table, not {entry!r}")
+    name = entry.get("name")
+    if not isinstance(name, str) or not LIBRARY_NAME.fullmatch(name):
+        raise KitError(f"[[kit.library]]: name must be a library name such as sky130_fd_sc_hd, not {name!r}")
+    where = f"[[kit.library]] {name}"
+    unknown = sorted(set(entry) - set(LIBRARY_KEYS))
+    if unknown:
+        raise KitError(f"{where}: unknown keys {unknown}")
+    missing = [key for key in LIBRARY_KEYS if key not in entry and key not in LIBRARY_OPTIONAL]
+    if missing:
+        raise KitError(f"{where}: missing key '{missing[0]}'")
+    folder = _library_path(where, pdk_root(), "folder", entry["folder"], "folder")
+    files = {key: _library_path(where, folder, key, entry[key], "file") for key in LIBRARY_FILES}
+    liberty = _library_path(where, folder, "liberty", entry["liberty"], "folder")
+    optional = {key: _library_path(where, folder, key, entry[key], kind)
+                for key, kind in LIBRARY_OPTIONAL.items() if key in entry}
+    try:
+        shipped = shipped_corners(liberty, name)
+    except KitError as error:
+        raise KitError(f"{where}: liberty {entry['liberty']}: {error}") from None
+    header = next((corner for corner in shipped if corner.name == entry["header"]), None)
+    if header is None:
+        raise KitError(f"{where}: header {entry['header']!r} is not a corner that {liberty} ships "
+                       f"({', '.join(corner.name for corner in shipped)})")
+    library = Library(name, folder, files["gds"], files["cdl"], files["verilog"], liberty, header, shipped,
+                      **optional)
+    if not library.subcircuits():
+        raise KitError(f"{where}: cdl {entry['cdl']} holds no subcircuit")
+    return library
+
+
+def read_libraries(entries):
+    """Every [[kit.library]] entry by name."""
+    if not isinstance(entries, list) or not entries:
+        raise KitError("[kit]: library takes one or more [[kit.library]] entries")
+    libraries = {}
+    for entry in entries:
+        library = read_library(entry)
+        if library.name in libraries:
+            raise KitError(f"[[kit.library]] {library.name}: listed twice")
+        libraries[library.name] = library
+    return libraries

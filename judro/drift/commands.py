@@ -27,8 +27,7 @@ def _signature_cells(config, names):
 def _functions(config, cells):
     from judro.liberty import writer as liberty
 
-    header_path = liberty.kit_library(config)
-    return {cell: liberty.kit_function(header_path, cell) for cell in cells}
+    return {cell: liberty.kit_function(liberty.kit_library(config, cell), cell) for cell in cells}
 
 
 def _measure_signatures(config, arguments, corners, enable=None):

@@ -238,7 +238,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
         setting = Setting(*setting)
         try:
             if bench is None:
-                header = liberty.read_header(header_path or liberty.kit_library(config))
+                header = liberty.read_header(header_path or liberty.kit_library(config, cell))
                 folder = folder or config.root / "build" / "runs" / f"signature-arcs-{short}-{corner.name}"
                 bench = liberty.arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
                 found.update(ngspice=bench.base["ngspice"], netlist=str(bench.netlist))

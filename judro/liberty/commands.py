@@ -41,9 +41,12 @@ def command_liberty(arguments):
                                             "netlists against")
     cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [
         cell.name for cell in config.cells]
-    header_path = liberty.kit_library(config)
-    header = liberty.read_header(header_path)
-    functions = {cell: liberty.kit_function(header_path, cell) for cell in cells}
+    # One library of each cell library at each corner, with the header of
+    # the kit's corner that the library names
+    libraries = config.cell_libraries(cells)
+    headers = {library.name: liberty.read_header(library.header.path) for library in libraries}
+    functions = {cell: liberty.kit_function(library.header.path, cell)
+                 for library, own in libraries.items() for cell in own}
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
     # The kit's schematic netlists run through the same deck, each cut into
@@ -75,18 +78,40 @@ def command_liberty(arguments):
 
     for result in failed:
         print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
-    order = [cell.name for cell in config.cells]
-    some = set(cells) != set(order)
     refused = []
-    if schematic:
-        refused = _write_schematic_libraries(config, corners, found, out, header, generator,
-                                             (cells, order) if some else None)
-        status = _liberty_summary(tasks, found, elapsed)
-        return 1 if refused else status
+    for library, own in libraries.items():
+        order = config.cell_libraries()[library]
+        merge = (own, order) if set(own) != set(order) else None
+        mine = [result for result in found if result["cell"] in own]
+        if schematic:
+            refused += _write_schematic_libraries(config, library, corners, mine, out, headers[library.name],
+                                                  generator, merge)
+        else:
+            refused += _write_libraries(config, library, corners, mine, out, headers[library.name], generator,
+                                        merge)
+    status = _liberty_summary(tasks, found, elapsed)
+    return 1 if refused else status
+
+
+def _write_libraries(config, library, corners, found, out, header, generator, merge=None):
+    """The written library and the library of every characterised cell of
+    one cell library at each corner; merge holds the cells run and the order
+    of all when a run of some cells goes into the libraries. The corners
+    refused are returned."""
+    from judro.liberty import libreport
+    from judro.liberty import writer as liberty
+
+    setting = config.liberty
+    failed = [result for result in found if "failed" in result]
+
+    def where(name):
+        return report.corner_label(config.corner(name), config.flag)
+
+    refused = []
     for corner in corners:
         flag = config.flag(corner.temp)
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
-        name = setting.library_name(config.library, corner.name)
+        name = setting.library_name(library.name, corner.name)
         path = out / f"{name}.lib"
 
         # A corner with a failed cell keeps the libraries of the last good run.
@@ -105,7 +130,7 @@ def command_liberty(arguments):
         else:
             written = []
             for result in mine:
-                reason = setting.left_out_reason(config.cell(result["cell"]).short, corner.name)
+                reason = setting.left_out_reason(result["cell"], corner.name)
                 if reason:
                     print(f"LEFT OUT {result['cell']} at {where(corner.name)}: {reason}")
                 else:
@@ -113,9 +138,9 @@ def command_liberty(arguments):
             texts[path] = liberty.library_text(written, corner, name, header, setting, generator, flag)
 
         # A run of some cells merges them into the corner's libraries
-        if some:
+        if merge:
             try:
-                texts = {target: _merged(target, text, cells, order) for target, text in texts.items()}
+                texts = {target: _merged(target, text, *merge) for target, text in texts.items()}
             except liberty.LibertyError as error:
                 print(f"NOT WRITTEN {where(corner.name)}: {error}", file=sys.stderr)
                 refused.append(corner.name)
@@ -126,8 +151,7 @@ def command_liberty(arguments):
         for target, text in texts.items():
             write_whole(target, text)
         print(libreport.liberty_table(corner, mine, path if path in texts else "no library written", flag))
-    status = _liberty_summary(tasks, found, elapsed)
-    return 1 if refused else status
+    return refused
 
 
 def _merged(target, text, cells, order):
@@ -140,9 +164,10 @@ def _merged(target, text, cells, order):
     return liberty.merge_library(target.read_text(), text, set(cells), order)
 
 
-def _write_schematic_libraries(config, corners, found, out, header, generator, merge=None):
-    """Libraries of the kit's schematic netlists, every cell that ran, for
-    the kit comparison alone; nothing reads them as written libraries. merge
+def _write_schematic_libraries(config, library, corners, found, out, header, generator, merge=None):
+    """Libraries of the kit's schematic netlists of one cell library, every
+    cell that ran, for the kit comparison alone; nothing reads them as
+    written libraries. merge
     holds the cells run and the order of all when a run of some cells goes
     into the libraries; the corners refused are returned."""
     from judro.liberty import libreport
@@ -153,7 +178,7 @@ def _write_schematic_libraries(config, corners, found, out, header, generator, m
     # comparison then shows as missing, never filled from another run.
     for corner in corners:
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
-        name = config.liberty.library_name(config.library, corner.name)
+        name = config.liberty.library_name(library.name, corner.name)
         path = out / f"{name}.lib"
         lost = [result["cell"] for result in found if result["corner"] == corner.name and "failed" in result]
         if not mine and not merge:
@@ -215,9 +240,9 @@ def command_libcheck(arguments):
     names = arguments.corner or [name for name in setting.corners if name not in setting.left_out]
     folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
     missed = 0
-    for name in names:
+    for name, library in [(name, library) for name in names for library in config.cell_libraries()]:
         label = report.corner_label(config.corner(name), config.flag)
-        path = folder / f"{setting.library_name(config.library, name)}.lib"
+        path = folder / f"{setting.library_name(library.name, name)}.lib"
         try:
             results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
         except libcheck.LibcheckError as error:

@@ -30,8 +30,10 @@ def corner_entry(corner, libraries):
     return "\n".join(lines)
 
 
-def _library(config, folder, corner):
-    return f"{folder}/{config.liberty.library_name(config.library, corner.name)}.lib"
+def _libraries(config, folder, corner):
+    """The written library of each cell library at a corner."""
+    return [f"{folder}/{config.liberty.library_name(library.name, corner.name)}.lib"
+            for library in config.cell_libraries()]
 
 
 def _shipped(config):
@@ -61,7 +63,7 @@ def _kit_error(config, title, about, folder, netlist, note):
     if note:
         lines += [f"# {line}" for line in note]
     for corner in _shipped(config):
-        lines += [corner_entry(corner, [_library(config, folder, corner)]), ""]
+        lines += [corner_entry(corner, _libraries(config, folder, corner)), ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -97,7 +99,7 @@ def liberty_all_text(config):
              ""]
     for name in setting.corners:
         corner = config.corner(name)
-        libraries = [] if name in setting.left_out else [_library(config, "build/liberty", corner)]
+        libraries = [] if name in setting.left_out else _libraries(config, "build/liberty", corner)
         lines += [corner_entry(corner, libraries), ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 

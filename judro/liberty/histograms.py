@@ -447,7 +447,7 @@ def left_out_problems(config, medians, bound=LEFT_OUT_PCT):
                 continue
             value = medians[key]
             whole = setting.left_out.get(corner)
-            own = setting.left_out.get(f"{cell.short}/{corner}")
+            own = setting.left_out.get(f"{cell.name}/{corner}")
             if (whole or own) and value <= bound:
                 problems.append(f"{cell.short} at {corner} is left out, but its kit median is {value:.2f}%, "
                                 f"not above {bound:g}%")

@@ -64,7 +64,7 @@ def ring_ties(config, results, libraries):
         corner = next(corner for corner in config.ring_corners()
                       if (corner.section, corner.vdd, corner.temp) == (result["section"], result["vdd"], result["temp"]))
         cell = config.cell(result["cell"])
-        name = config.liberty.library_name(config.library, corner.name)
+        name = config.liberty.library_name(config.library_of(cell).name, corner.name)
         written = libraries / f"{name}.lib"
         source = "written"
         if not (written.is_file() and re.search(rf'cell\s*\(\s*"{cell.name}"', written.read_text())):
@@ -207,12 +207,13 @@ def compass_table(config, cell_medians):
     corner) to the median of reports/kit_error.md."""
     setting = config.liberty
     shorts = [cell.short for cell in config.cells]
+    names = [cell.name for cell in config.cells]
     lines = ["| corner | " + " | ".join(shorts) + " |", "|---|" + "---|" * len(shorts)]
     for name in setting.corners:
         corner = config.corner(name)
         entries = []
-        for short in shorts:
-            left = setting.left_out.get(name) or setting.left_out.get(f"{short}/{name}")
+        for short, full in zip(shorts, names):
+            left = setting.left_out.get(name) or setting.left_out.get(f"{full}/{name}")
             if not corner.shipped:
                 entries.append("left out" if left else "written")
                 continue
@@ -247,10 +248,13 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_
               "|---|---|---:|---|---:|---:|---:|"]
     for name in setting.corners:
         label = report.corner_label(config.corner(name), config.flag)
-        cells, groups = _written(libraries / f"{setting.library_name(config.library, name)}.lib")
+        cells, groups = [], 0
+        for library in config.cell_libraries():
+            own, count = _written(libraries / f"{setting.library_name(library.name, name)}.lib")
+            cells, groups = cells + own, groups + count
         left = setting.left_out.get(name) or ", ".join(
-            f"{cell.short} ({setting.left_out[f'{cell.short}/{name}']})" for cell in config.cells
-            if f"{cell.short}/{name}" in setting.left_out) or "none"
+            f"{cell.short} ({setting.left_out[f'{cell.name}/{name}']})" for cell in config.cells
+            if f"{cell.name}/{name}" in setting.left_out) or "none"
 
         def cell_of(kind):
             item = worst.get((name, kind))

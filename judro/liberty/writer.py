@@ -285,8 +285,10 @@ def read_header(path):
     return header
 
 
-def kit_library(config, name=None):
-    return kit.library_dir(config.pdk, config.library) / "lib" / (name or config.liberty.header)
+def kit_library(config, cell):
+    """The kit's Liberty file whose header the written library of a cell
+    takes: its library's header corner."""
+    return config.library_of(cell).header.path
 
 
 def kit_function(path, cell, output="Y"):
@@ -474,7 +476,7 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
     """Characterise one cell at one corner in this process's own session."""
     config = config_module.load(root)
     corner = config.corner(corner)
-    header = read_header(header_path or kit_library(config))
+    header = read_header(header_path or kit_library(config, cell))
     bench = arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
 
     def report(line):
@@ -488,7 +490,7 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
                 "transients": bench.transients, "model_loads": int(bench.session is not None)}
     found["model_loads"] = int(bench.session is not None)
     found["function"] = function
-    found["area"] = layout_area(kit.layout(config.pdk, config.library, cell))
+    found["area"] = layout_area(config.library_of(cell).layout(cell))
     return found
 
 

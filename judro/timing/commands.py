@@ -69,7 +69,7 @@ def command_paths(arguments):
     prepared, failed = [], []
     for design in designs:
         for corner in corners:
-            library = libraries / f"{config.liberty.library_name(config.library, corner.name)}.lib"
+            library = libraries / f"{config.liberty.library_name(setting.library, corner.name)}.lib"
             try:
                 if not library.is_file():
                     raise mapped.PathError(f"library {library} not found")
