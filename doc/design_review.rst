@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B15) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B17) and
 the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -458,6 +458,28 @@ signoff/pending.
        passed over to rank 3, the limits of the search), test_paths.py (a glitching path net and
        a late side input on synthetic waveforms) and the signoff rows ``paths_mult4_error`` and
        ``paths_adder8_error``.
+   * - B16
+     - medium
+     - The arc, charge and path benches took their option line, pulse and transient commands from
+       rings.py, but a bench's cache key held the text of its own module and of bench.py,
+       session.py and waveform.py alone. A change to the option line would have left every arc,
+       charge and path entry valid, and only the ring entries would have been run again. Found
+       while the package was laid out by stage.
+     - The shared helpers moved to judro/core/deck.py, and every bench's key holds deck.py beside
+       its own module and core's bench.py, session.py and waveform.py.
+     - test_cache.py (each bench module's key against the sources it must hold, and a key
+       without deck.py that differs)
+   * - B17
+     - low
+     - Reading the hdll library's gzipped corners only as far as their headers would pass a file
+       cut after its header, which then fails in whichever later stage reads its tables. An
+       empty file is read by Python's gzip as no data at all, without an error. A library name
+       holding ``__`` was accepted, although a cell's full name is split at its first ``__``,
+       so no cell of that library could be listed.
+     - A gzipped corner is read to its end once a process, after its magic number is checked, and
+       a library name may not hold ``__``.
+     - test_kit.py (a gzip cut in half, one byte short, without its trailer, with a byte changed,
+       empty, and plain text named .lib.gz; library names)
 
 4. Findings on baselines and drift
 ==================================

@@ -481,7 +481,7 @@ any of the tools fails.
 
 Yosys prints its own warnings on the console, but abc's output reaches only the log that Yosys
 writes with ``-l``, so every warning line of that log is read as well (``log_warnings`` in
-judro/sta.py). Two abc lines are accepted, and ``judro paths`` prints each one that a mapping
+judro/timing/sta.py). Two abc lines are accepted, and ``judro paths`` prints each one that a mapping
 logged. Any other warning fails the mapping, the equivalence proof or the vector search.
 
 .. list-table::
@@ -517,7 +517,7 @@ The steps for one design and corner are:
    with every pin's worst slew. A pin sequence is listed once for each set of edges along it
    (mult4's first 2000 paths at tt_025C_1v80 hold 330 pin sequences).
 2. In that order, Yosys's SAT solver (``sat``) looks for a vector of the other inputs that
-   sensitises the path (judro/vectors.py). It reads a miter of two copies of the mapped netlist
+   sensitises the path (judro/timing/vectors.py). It reads a miter of two copies of the mapped netlist
    with the cells' Liberty functions, one with the start low and one with it high, that share
    the other inputs. A vector sensitises the path when every path net ends at the edge that the
    report gives and every side input of every path cell ends at a level under which the cell's
@@ -525,7 +525,7 @@ The steps for one design and corner are:
    out from the start. A side input on the net of its cell's path input is refused, because it
    cannot settle before that input switches. For a path that has a vector, one with every side
    input still is asked for as well and taken when it exists. The logic simulation of
-   judro/paths.py checks every vector that the solver gives.
+   judro/timing/mapped.py checks every vector that the solver gives.
 3. OpenSTA times the path again with the other inputs set by ``set_case_analysis``, the side
    arcs of the path's cells disabled, and every path pin named with its edge. The retimed path
    must run through the same pins with the same edges, or the vector is refused.
@@ -836,7 +836,7 @@ fault that flags a second cell is therefore no catch.
      - L of X5 in the extracted mux2i_1 netlist (the nfet that A0 drives) from 0.15 to 0.3 um
      - flagged 1 cells: sky130_fd_sc_hd__mux2i_1
    * - ss_as_tt
-     - every tt corner that the kit ships read as the ss section in judro/kit.py, so
+     - every tt corner that the kit ships read as the ss section in judro/core/kit.py, so
        tt_025C_1v80 runs on the ss models (the section is no longer typed in judro.toml)
      - flagged 1 cells: sky130_fd_sc_hd__inv_4
    * - cap_x1000
@@ -1057,3 +1057,162 @@ are still listed in signoff/pending.
 * Drift always runs the inv_4 ring, even when inv_4's arc or pin figures already move past their
   limits, because every other cell is compared as its ratio to inv_4. Only the rings of the other
   cells may be skipped.
+
+12. Cell libraries
+==================
+
+The cells are taken from the kit's cell libraries, each given by one ``[[kit.library]]`` entry
+of judro.toml. The folder of an entry lies under $PDK_ROOT, and every other path of the entry
+lies inside that folder. The table lists the keys of an entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+     - required
+   * - name
+     - the library's name, which starts the full name of each of its cells
+     - yes
+   * - folder
+     - the library's folder under $PDK_ROOT
+     - yes
+   * - gds
+     - the GDS layout of the library
+     - yes
+   * - cdl
+     - the CDL netlist, whose subcircuits are the library's cells
+     - yes
+   * - verilog
+     - the Verilog models of the cells
+     - yes
+   * - liberty
+     - the folder of the kit's NLDM corners, plain (.lib) or gzipped (.lib.gz)
+     - yes
+   * - header
+     - the corner whose header units, thresholds and driver model every written library of the
+       cell library takes
+     - yes
+   * - mag
+     - the folder of the CELL.mag layouts that Magic extracts
+     - no
+   * - schematic
+     - the kit's SPICE netlist of the cells, which gives the port order and the netlists of the
+       schematic comparison
+     - no
+
+judro.toml holds the two entries below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hdll
+   * - folder
+     - sky130A/libs.ref/sky130_fd_sc_hd
+     - sky130_fd_sc_hdll
+   * - gds
+     - gds/sky130_fd_sc_hd.gds
+     - gds/sky130_fd_sc_hdll.gds
+   * - cdl
+     - cdl/sky130_fd_sc_hd.cdl
+     - cdl/sky130_fd_sc_hdll.cdl
+   * - verilog
+     - verilog/sky130_fd_sc_hd.v
+     - verilog/sky130_fd_sc_hdll.v
+   * - liberty
+     - lib, 16 plain corners
+     - nldm, 3 gzipped corners (tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)
+   * - header
+     - tt_025C_1v80
+     - tt_025C_1v80
+   * - mag
+     - mag
+     - none
+   * - schematic
+     - spice/sky130_fd_sc_hd.spice
+     - none
+
+A cell is named in full as LIBRARY__CELL (sky130_fd_sc_hd__inv_4), and the part of the name
+before the first ``__`` names its library, so a library name must not hold ``__``. Every entry is
+read and checked when judro.toml is loaded, and a failed check fails the load. The checks are:
+
+* Every path of the entry must be found.
+* A gzipped corner is read to its end, so a truncated file fails even where its header can be
+  read.
+* The header corner must be one that the liberty folder ships.
+* Every cell named in full in ``[[cell]]``, ``[ring] enable_cell`` and ``[pair] cell`` must be a
+  subcircuit of its library's CDL.
+
+A library adds the corners that it ships to the corner list once a ``[[cell]]`` of it is listed.
+Only sky130_fd_sc_hd cells are listed, so sky130_fd_sc_hdll is read and checked but adds no
+corner. The written library of a cell library at a corner is judro_LIBRARY__CORNER.lib
+(judro_sky130_fd_sc_hd__tt_025C_1v80.lib). ``[paths] library`` names the cell library whose
+written libraries the designs are mapped onto (sky130_fd_sc_hd). ``[liberty.left_out]`` names
+each cell in full with its corner (``"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"``), and a key that
+names a corner alone leaves that corner out for every library.
+
+Magic reads a cell's layout from the mag folder of its library and never from the GDS. The port
+order of an extracted netlist comes from the schematic netlist where the entry gives one, and from
+the CDL otherwise. sky130_fd_sc_hdll ships no mag folder, and its extraction from the GDS is not
+built yet (signoff/pending ``unbuilt:next:hdll_twins``).
+
+tests/test_kit.py and tests/test_config.py hold these rules, among them a missing GDS, a CDL
+without a named cell, garbled entries, a made-up library named nokit, the gzipped tt_025C_1v80
+header of sky130_fd_sc_hdll and a truncated gzip file.
+
+13. Package layout
+==================
+
+The judro package is laid out by stage of the data flow, one subpackage a stage. The table lists
+the stages in the order in which they may import each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - modules
+     - commands
+   * - judro/core/
+     - kit paths, model sections and cell libraries (kit.py), judro.toml (config.py), Magic
+       extraction (extract.py), libngspice sessions (session.py), the result cache (cache.py),
+       worker processes (runner.py), waveform measurement (waveform.py), the deck helpers of
+       every bench, with pin names, points, number formats, the option line and the pulse and
+       transient commands (deck.py), the bench base class (bench.py) and whole-file writes
+       (files.py)
+     - helpers that every stage shares, and ``judro extract``
+   * - judro/ring/
+     - ring and chain benches (rings.py), the pair's charge run (charge.py), the hand sum
+       (handcheck.py), the sweep (sweep.py), the fit (fit.py), the inversion finder
+       (inversion.py) and the ring and tracking reports (report.py)
+     - ``judro rings``, ``bench``, ``sweep``, ``benchmark`` and ``playback``
+   * - judro/liberty/
+     - arc runs (arcs.py), the Liberty writer (writer.py), the lookup of a written library's
+       tables (tables.py), second runs (libcheck.py), kit-error histograms (histograms.py), the
+       Liberty report (libreport.py) and the generated sign-off corner files (corners.py)
+     - ``judro liberty``, ``corners``, ``libcheck``, ``histograms`` and ``libreport``
+   * - judro/timing/
+     - Yosys and OpenSTA (sta.py), SDF (sdf.py), the mapped netlist with its logic, OpenSTA's
+       path reports and the sensitisation rule (mapped.py), the SAT vector search (vectors.py)
+       and timed paths in ngspice (paths.py)
+     - ``judro paths``
+   * - judro/drift/
+     - signatures (signature.py), the repeatability study (repeatability.py) and drift
+       (drift.py)
+     - ``judro signature``, ``drift``, ``baseline`` and ``repeatability``
+
+Each stage keeps its commands in its own commands.py. judro/cli.py holds the parser, one verb a
+task, and calls them.
+
+Imports run one way, core before ring, ring before liberty, and liberty before timing and drift.
+A module imports only modules of its own stage or of a stage below it. timing and drift stand
+side by side, and neither imports the other. No modules import each other in a circle, counting
+imports inside functions. tests/test_layout.py reads every module of judro/ with Python's ``ast``
+and fails on an upward or sideways import or a circle. Its other tests plant such imports in a
+copy of the package and must see it fail.
+
+The cache key of a bench (section 9) holds the text of the bench's own module (rings.py,
+charge.py, arcs.py or paths.py) and of bench.py, deck.py, session.py and waveform.py of core.
+Every bench takes its option line from deck.py, so a change to the option line misses the cache
+of every bench.

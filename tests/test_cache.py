@@ -81,6 +81,20 @@ def test_changed_option_misses():
     assert "reltol=0.001" in " ".join(changed)
 
 
+@pytest.mark.parametrize("module", [rings, charge, arcs, paths])
+def test_every_bench_key_holds_its_module_and_the_shared_core_sources(tmp_path, module):
+    from judro.core import bench
+
+    config = config_module.load(ROOT)
+    core = Path(bench.__file__).parent
+    found = bench.DeckBench(config, tmp_path, None, "x.spice", "* x\n.end\n", "save", module.__file__,
+                            version="v").base["code"]
+    sources = [Path(module.__file__).read_text()]
+    sources += [(core / name).read_text() for name in ("bench.py", "deck.py", "session.py", "waveform.py")]
+    assert found == cache.key(sources)
+    assert cache.key(sources[:2] + sources[3:]) != found
+
+
 def test_store_round_trip_and_garbled_entry(tmp_path):
     store = cache.Cache(tmp_path)
     store.put("ab" * 32, {"d_stage": 1.5e-11})

@@ -282,7 +282,7 @@ def switching_sides(logic, path, vector):
 
 
 def checked(logic, question, vector):
-    """The solver's vector, held to the logic simulation of judro/timing/paths.py."""
+    """The solver's vector, held to the logic simulation of judro/timing/mapped.py."""
     reason = blocked(logic, question.path, vector, still=question.still)
     if reason is not None:
         raise PathError(f"the solver's vector {vector} fails the logic screen: {reason}")

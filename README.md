@@ -135,7 +135,8 @@ other cells' groups as they were, and it refuses a corner whose library does not
 
 ## 3. Tools
 
-The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A.
+The project needs the tools below on PATH, and $PDK_ROOT must hold sky130A and, beside it,
+sky130_fd_sc_hdll.
 
 | tool | use |
 |---|---|
@@ -161,8 +162,13 @@ The tree follows the data flow from layout to figures.
 
 | path | contents |
 |---|---|
-| judro/ | the Python package |
-| judro.toml | cells, ring configurations, sweep grids, corners and simulator options |
+| judro/core/ | kit paths, cell libraries, judro.toml, extraction, ngspice sessions, result cache, workers, waveform measurement, shared deck helpers and the bench base class |
+| judro/ring/ | ring and chain benches, the pair's charge run, hand sum, sweep, fit, inversion finder and the ring and tracking reports |
+| judro/liberty/ | arc runs, the Liberty writer and table lookup, second runs, kit-error histograms, the Liberty report and the generated sign-off corner files |
+| judro/timing/ | Yosys and OpenSTA, SDF, mapped netlists and their logic, the SAT vector search and timed paths in ngspice |
+| judro/drift/ | signatures, the repeatability study and drift |
+| judro/cli.py | the command-line parser, whose verbs run the commands.py of their stage |
+| judro.toml | cell libraries of the kit, cells, ring configurations, sweep grids, corners and simulator options |
 | decks/ | SPICE deck templates (ring and chain, cell arcs, nfet gate charge) |
 | designs/ | Verilog of the designs that Yosys maps onto each library |
 | sta/ | Yosys and OpenSTA Tcl scripts |
@@ -172,5 +178,16 @@ The tree follows the data flow from layout to figures.
 | baselines/ | signatures at the three ring corners and the frozen enable gate (`judro baseline`), and the drift limits (`judro repeatability`) |
 | reports/ | short reports, each naming the run that made it |
 | signoff/ | sign-off configuration and the pending list |
-| tests/ | unit tests, tests/cases/ (inputs written here) and tests/fixtures/ (files taken from elsewhere) |
+| tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files taken from elsewhere) and tests/faults/ (the planted fault patches) |
 | doc/ | method datasheet and design review |
+
+Each stage of judro/ imports only itself and the stages before it (core, ring, liberty, then
+timing and drift side by side), and tests/test_layout.py fails on any other import.
+
+The kit's cell libraries are listed in judro.toml as `[[kit.library]]` entries, each with its
+folder under $PDK_ROOT and its GDS, CDL, Verilog and Liberty corners, and for sky130_fd_sc_hd its
+Magic layouts and schematic netlist. A cell is named in full (sky130_fd_sc_hd__inv_4), and the
+part before the first `__` names its library. Every entry is checked when judro.toml is loaded.
+Only sky130_fd_sc_hd cells are listed, so sky130_fd_sc_hdll is read and checked but adds no
+corner, and its extraction from the GDS is not built yet. The method datasheet, section 12, gives
+the keys and rules.
