@@ -113,9 +113,11 @@ corners: setup
 
 signoff: setup
 	signoff run signoff/judro.toml
+	signoff run signoff/judro_hdll.toml
 
 test: unit extract-check corners liberty drift drift-loosened
 	signoff run signoff/judro.toml
+	signoff run signoff/judro_hdll.toml
 
 clean:
 	rm -rf build

@@ -218,7 +218,7 @@ def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypa
     arguments = ["--root", str(ROOT), "liberty", "--sample", "--out", str(tmp_path / "liberty")]
     assert cli.main(arguments) == 1
     assert list(dict.fromkeys(corner for _, corner in asked)) == list(config.liberty.sample)
-    assert len(asked) == len(config.liberty.sample) * len(config.cells)
+    assert len(asked) == len(config.liberty.sample) * len(config.stage_cells("liberty"))
     assert not (tmp_path / "liberty").exists() or not list((tmp_path / "liberty").glob("*.lib"))
 
 
@@ -352,7 +352,7 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
                  "--out", str(tmp_path)]
     assert cli.main(arguments) == 1
     cells, generator = written["ss_n40C_1v76"]
-    assert cells == [cell.name for cell in config_module.load(ROOT).cells if cell.name != XNOR2]
+    assert cells == [cell.name for cell in config_module.load(ROOT).stage_cells("liberty") if cell.name != XNOR2]
     assert generator.endswith(f"every cell but {XNOR2}, which failed")
     assert (tmp_path / "judro_sky130_fd_sc_hd__ss_n40C_1v76.lib").is_file()
     error = capsys.readouterr().err

@@ -2,6 +2,8 @@
 # test_config.py  Configuration, kit names and option sets
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import re
 import tomllib
 from pathlib import Path
 
@@ -274,10 +276,13 @@ def test_left_out_cells_stand_in_the_pending_list():
     for key in setting.left_out:
         cell, _, corner = key.rpartition("/")
         # signoff refuses a row under which nothing fails, so a corner outside
-        # the CI sample is keyed to the full sign-off alone.
-        name = "*" if corner in setting.sample else "liberty_all"
-        row = f"{name}:liberty:{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
-        assert row in rows, key
+        # the CI sample is keyed to the full sign-off alone, and no row of an
+        # hd cell is keyed to the hdll file.
+        names = ["judro", "liberty_all"] if corner in setting.sample else ["liberty_all"]
+        for name in names:
+            row = f"{name}:liberty:{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+            assert row in rows, key
+    assert not any(row.startswith("*:liberty:") for row in rows)
 
 
 # ----------------------------------------------------------------------------
@@ -311,7 +316,7 @@ def in_paths(old, new):
      r"\[paths\]: vectors_per_path must be an integer of 1 or more"),
     ("vectors_per_path   = 3\n", "", r"\[paths\]: .*vectors_per_path"),
     ('library            = "sky130_fd_sc_hd"', 'library            = "sky130_fd_sc_hdll"',
-     r"\[paths\]: library must name a \[\[kit.library\]\] that holds a \[\[cell\]\], not 'sky130_fd_sc_hdll'"),
+     r"\[paths\]: library must name one of the \[liberty\] libraries \(sky130_fd_sc_hd\), not 'sky130_fd_sc_hdll'"),
     ('library            = "sky130_fd_sc_hd"', 'library            = "nokit"', r"\[paths\]: library must name"),
     ('library            = "sky130_fd_sc_hd"\n', "", r"\[paths\]: .*library"),
 ])
@@ -369,7 +374,8 @@ def test_each_cell_belongs_to_its_library():
     assert project.library_of("sky130_fd_sc_hd__inv_4") is hd
     assert project.library_of("sky130_fd_sc_hdll__inv_4") is hdll
     assert project.library_of(project.cell("inv_4")) is hd
-    assert project.cell_libraries() == {hd: [cell.name for cell in project.cells]}
+    assert project.cell_libraries() == {hd: [cell.name for cell in project.cells[:6]],
+                                        hdll: [cell.name for cell in project.cells[6:]]}
     assert project.cell_libraries(["sky130_fd_sc_hdll__inv_4", "sky130_fd_sc_hd__nand2_1"]) == {
         hd: ["sky130_fd_sc_hd__nand2_1"], hdll: ["sky130_fd_sc_hdll__inv_4"]}
 
@@ -388,7 +394,18 @@ def test_a_library_without_a_cell_adds_no_corner():
         "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"]
 
 
-def test_a_short_name_of_two_libraries_is_refused(tmp_path):
+def test_a_short_name_names_the_cell_of_the_reference_library():
+    project = config_module.load(ROOT)
+    assert project.cell("inv_4").name == "sky130_fd_sc_hd__inv_4"
+    assert project.cell("sky130_fd_sc_hdll__inv_4").name == "sky130_fd_sc_hdll__inv_4"
+    elsewhere = dataclasses.replace(project, pair=dataclasses.replace(project.pair, cell="sky130_fd_sc_hdll__inv_4"))
+    assert elsewhere.cell("nand2_1").name == "sky130_fd_sc_hdll__nand2_1"
+    nowhere = dataclasses.replace(project, pair=dataclasses.replace(project.pair, cell="nokit__inv_4"))
+    with pytest.raises(config_module.ConfigError, match="inv_4 names sky130_fd_sc_hd__inv_4, sky130_fd_sc_hdll__inv_4"):
+        nowhere.cell("inv_4")
+
+
+def test_a_cell_listed_twice_fails(tmp_path):
     twin = '\n[[cell]]\nname      = "sky130_fd_sc_hdll__inv_4"\nswitching = "A"\nhigh      = []\nlow       = []\n' \
            'role      = "test"\nring      = false\n'
 
@@ -396,13 +413,8 @@ def test_a_short_name_of_two_libraries_is_refused(tmp_path):
         marker = "\n# ----------------------------------------------------------------------------\n# Corners\n"
         assert text.count(marker) == 1
         return text.replace(marker, twin + marker)
-    project = config_module.load(copy_config(tmp_path, change))
-    assert project.cell("sky130_fd_sc_hdll__inv_4").name == "sky130_fd_sc_hdll__inv_4"
-    assert project.cell("nand2_1").name == "sky130_fd_sc_hd__nand2_1"
-    with pytest.raises(config_module.ConfigError, match="inv_4 names sky130_fd_sc_hd__inv_4, sky130_fd_sc_hdll__inv_4"):
-        project.cell("inv_4")
-    assert [corner.name for corner in project.corners if corner.shipped] == [
-        corner.name for corner in project.libraries["sky130_fd_sc_hd"].shipped]
+    with pytest.raises(config_module.ConfigError, match=r"\[\[cell\]\] sky130_fd_sc_hdll__inv_4: listed twice"):
+        config_module.load(copy_config(tmp_path, change))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -429,3 +441,42 @@ def test_a_library_named_as_a_string_fails(tmp_path):
         return text.replace('pdk     = "sky130A"\n', 'pdk     = "sky130A"\nlibrary = "sky130_fd_sc_hd"\n')
     with pytest.raises(config_module.ConfigError, match=r"\[kit\]: library takes one or more \[\[kit.library\]\]"):
         config_module.load(copy_config(tmp_path, change))
+
+
+# ----------------------------------------------------------------------------
+# Stage libraries
+# ----------------------------------------------------------------------------
+
+def test_each_stage_takes_the_cells_of_its_libraries():
+    project = config_module.load(ROOT)
+    hd = [cell.name for cell in project.cells if cell.name.startswith("sky130_fd_sc_hd__")]
+    assert len(hd) == 6 and len(project.cells) == 12
+    for stage in ("liberty", "sweep", "drift"):
+        assert [cell.name for cell in project.stage_cells(stage)] == hd
+
+
+@pytest.mark.parametrize("section", ["[liberty]", "[sweep]", "[drift]"])
+@pytest.mark.parametrize("new, message", [
+    ('["nokit"]', r"library nokit is not a \[\[kit.library\]\] that holds a \[\[cell\]\]"),
+    ('["sky130_fd_sc_hd", "sky130_fd_sc_hd"]', "names a library twice"),
+    ('[]', r"libraries takes a list of \[\[kit.library\]\] names"),
+    ('"sky130_fd_sc_hd"', r"libraries takes a list of \[\[kit.library\]\] names"),
+    (None, "missing key 'libraries'"),
+])
+def test_garbled_stage_libraries_fail(tmp_path, section, new, message):
+    def change(text):
+        head, tail = text.split(f"\n{section}\n", 1)
+        old = re.search(r"^libraries\s*= .*\n", tail, re.MULTILINE)
+        end = tail.find("\n[")
+        assert old and (end < 0 or old.start() < end)
+        line = "" if new is None else old.group(0).split("=")[0] + f"= {new}\n"
+        return f"{head}\n{section}\n{tail[:old.start()]}{line}{tail[old.end():]}"
+    with pytest.raises(config_module.ConfigError, match=rf"\{section[:-1]}\]: .*{message}"):
+        config_module.load(copy_config(tmp_path, change))
+
+
+def test_a_twin_is_refused_by_the_stages_that_do_not_list_its_library(capsys):
+    for command in (["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"],
+                    ["sweep", "--sample", "--cell", "sky130_fd_sc_hdll__inv_4"]):
+        assert cli.main(["--root", str(ROOT)] + command) == 2
+        assert "is not a cell of the" in capsys.readouterr().err

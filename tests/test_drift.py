@@ -39,7 +39,7 @@ def limits(config):
 
 @pytest.fixture(scope="module")
 def cells(config):
-    return [cell.name for cell in config.cells]
+    return [cell.name for cell in config.stage_cells("drift")]
 
 
 def moved(rows, factors):
@@ -263,7 +263,7 @@ class FakeRuns:
 
 
 def config_cells(config):
-    return [cell.name for cell in config.cells]
+    return [cell.name for cell in config.stage_cells("drift")]
 
 
 def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netlists=None):
@@ -271,7 +271,7 @@ def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netli
 
     fake = FakeRuns(config, base, factors, arc_factors, netlists)
     monkeypatch.setattr(runner, "run_tasks", fake)
-    functions = {cell.name: "" for cell in config.cells}
+    functions = {cell.name: "" for cell in config.stage_cells("drift")}
     corner = config.corner("tt_025C_1v80")
     found, _ = drift.run(config, [corner], drift.Change(), functions, limits, {corner.name: base})
     rows, verdict, _ = found[corner.name]
@@ -325,7 +325,7 @@ def test_corners_share_each_step(config, base, limits, monkeypatch):
         return found
 
     monkeypatch.setattr(runner, "run_tasks", by_corner)
-    functions = {cell.name: "" for cell in config.cells}
+    functions = {cell.name: "" for cell in config.stage_cells("drift")}
     base_ss = [dict(row, corner="ss_n40C_1v60") for row in base]
     found, _ = drift.run(config, corners, drift.Change(), functions, limits,
                          {"tt_025C_1v80": base, "ss_n40C_1v60": base_ss})

@@ -372,7 +372,7 @@ def test_committed_left_out_agrees_with_the_committed_report():
     config = config_module.load(ROOT)
     found = histograms.read_cell_medians((ROOT / "reports" / "kit_error.md").read_text())
     assert {corner for _, corner in found} == {name for name in config.liberty.corners if config.corner(name).shipped}
-    assert len(found) == 16 * len(config.cells)
+    assert len(found) == 16 * len(config.stage_cells("liberty"))
     assert histograms.left_out_problems(config, found) == []
 
 

@@ -574,11 +574,11 @@ def copy_config(tmp_path, old=None, new=None):
 
 
 def named_cells():
-    """Every cell that judro.toml names: [[cell]], [ring] enable_cell and
+    """Every hd cell that judro.toml names: [[cell]], [ring] enable_cell and
     [pair] cell."""
     raw = tomllib.loads((ROOT / "judro.toml").read_text())
     names = [entry["name"] for entry in raw["cell"]] + [raw["ring"]["enable_cell"], raw["pair"]["cell"]]
-    return list(dict.fromkeys(names))
+    return [name for name in dict.fromkeys(names) if name.startswith(f"{LIBRARY}__")]
 
 
 @pytest.fixture

@@ -425,7 +425,7 @@ def test_path_rows_of_a_file_without_rows_fail(tmp_path):
 
 def every_median(config, value=5.0):
     return {(cell.short, name): value for name in config.liberty.corners if config.corner(name).shipped
-            for cell in config.cells}
+            for cell in config.stage_cells("liberty")}
 
 
 def compass_rows(text):
@@ -439,10 +439,10 @@ def test_compass_names_every_corner_and_cell():
     medians[("nand4_1", "tt_025C_1v80")] = 12.29
     rows = compass_rows(libreport.compass_table(config, medians))
     assert len(rows) == len(config.liberty.corners)
-    shorts = [cell.short for cell in config.cells]
+    shorts = [cell.short for cell in config.stage_cells("liberty")]
     for name in config.liberty.corners:
         label = next(key for key in rows if key.startswith(name))
-        for cell, entry in zip(config.cells, rows[label]):
+        for cell, entry in zip(config.stage_cells("liberty"), rows[label]):
             left = name in config.liberty.left_out or f"{cell.name}/{name}" in config.liberty.left_out
             assert entry.startswith("left out" if left else "written"), (name, cell.short, entry)
             if config.corner(name).shipped:
@@ -457,7 +457,7 @@ def test_compass_of_a_corner_left_out_whole():
     whole = [name for name in config.liberty.corners if name in config.liberty.left_out]
     assert whole
     rows = compass_rows(libreport.compass_table(config, every_median(config, 10.55)))
-    assert rows[whole[0]] == ["left out, 10.55%"] * len(config.cells)
+    assert rows[whole[0]] == ["left out, 10.55%"] * len(config.stage_cells("liberty"))
 
 
 def test_compass_without_a_median_fails():

@@ -119,6 +119,7 @@ class Grid:
 @dataclass(frozen=True)
 class SweepConfig:
     section: str
+    libraries: tuple
     full: Grid
     sample: Grid
 
@@ -128,6 +129,7 @@ class SweepConfig:
 
 @dataclass(frozen=True)
 class LibertyConfig:
+    libraries: tuple
     corners: tuple
     unshipped: tuple
     sample: tuple
@@ -179,6 +181,7 @@ class PathsConfig:
 
 @dataclass(frozen=True)
 class DriftConfig:
+    libraries: tuple
     reference_slew: int
     reference_load: int
     baselines: str
@@ -221,14 +224,35 @@ class Config:
         return f"extrapolated, outside the models' {low:g} C to {high:g} C"
 
     def cell(self, name):
-        """A cell by its full name, or by its short name where one library
-        alone holds it."""
+        """A cell by its full name, or by its short name: the cell of the
+        reference library ([pair] cell's) where that library holds one, else
+        the one cell of that short name."""
         found = [cell for cell in self.cells if name in (cell.name, cell.short)]
-        if len(found) == 1:
-            return found[0]
+        if len(found) > 1:
+            home = [cell for cell in found if cell.name.startswith(self.pair.cell.split("__", 1)[0] + "__")]
+            if len(home) != 1:
+                raise ConfigError(f"cell {name} names {', '.join(cell.name for cell in found)}; give the "
+                                  "full name")
+            found = home
         if found:
-            raise ConfigError(f"cell {name} names {', '.join(cell.name for cell in found)}; give the full name")
+            return found[0]
         raise ConfigError(f"cell {name} is not in judro.toml")
+
+    def stage_cells(self, stage):
+        """The cells of the libraries that a stage ([liberty], [sweep] or
+        [drift]) lists, in judro.toml's order."""
+        libraries = getattr(self, stage).libraries
+        return tuple(cell for cell in self.cells if self.library_of(cell).name in libraries)
+
+    def twin_of(self, cell):
+        """The cell of the reference library ([pair] cell's) with the same
+        short name as a cell of another library; None for a cell of the
+        reference library or one without a twin there."""
+        home = self.library_of(self.pair.cell)
+        cell = self.cell(getattr(cell, "name", cell))
+        if home.owns(cell.name):
+            return None
+        return next((other for other in self.cells if home.owns(other.name) and other.short == cell.short), None)
 
     def library_of(self, cell):
         """The library of a cell, from the library name before the __ of
@@ -359,9 +383,24 @@ LIBERTY_POSITIVE = ("slew_min_s", "slew_max_s", "load_min_f", "pin_slew_s", "ste
                     "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s")
 
 
+def _stage_libraries(table, where, cells):
+    """A stage's libraries: names of [[kit.library]] entries that hold a
+    [[cell]], each once."""
+    names = _require(table, "libraries", where)
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise ConfigError(f"{where}: libraries takes a list of [[kit.library]] names")
+    if len(set(names)) != len(names):
+        raise ConfigError(f"{where}: libraries names a library twice")
+    for name in names:
+        if not any(cell.startswith(f"{name}__") for cell in cells):
+            raise ConfigError(f"{where}: library {name} is not a [[kit.library]] that holds a [[cell]]")
+    return tuple(names)
+
+
 def _liberty(table, corners, cells):
     where = "[liberty]"
     table = dict(table)
+    libraries = _stage_libraries(table, where, cells)
     left_out = table.pop("left_out", {})
     sample = table.get("sample", [])
     if not (isinstance(sample, list) and all(isinstance(name, str) for name in sample)):
@@ -384,7 +423,8 @@ def _liberty(table, corners, cells):
         raise ConfigError(f"{where}: unshipped names a corner twice")
     shipped = tuple(corner.name for corner in corners if corner.shipped)
     try:
-        setting = LibertyConfig(left_out=dict(left_out), **dict(table, corners=shipped + tuple(unshipped),
+        setting = LibertyConfig(left_out=dict(left_out), **dict(table, libraries=libraries,
+                                corners=shipped + tuple(unshipped),
                                 unshipped=tuple(unshipped), sample=tuple(sample),
                                 maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
     except TypeError as error:
@@ -437,7 +477,7 @@ PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_a
                   "sdf_bound_pct")
 
 
-def _paths(table, liberty, cells):
+def _paths(table, liberty):
     where = "[paths]"
     try:
         setting = PathsConfig(**dict(table, designs=tuple(table.get("designs", ())),
@@ -454,9 +494,9 @@ def _paths(table, liberty, cells):
         value = getattr(setting, key)
         if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
             raise ConfigError(f"{where}: {key} must be an integer of 1 or more")
-    if not any(isinstance(setting.library, str) and cell.startswith(f"{setting.library}__") for cell in cells):
-        raise ConfigError(f"{where}: library must name a [[kit.library]] that holds a [[cell]], not "
-                          f"{setting.library!r}")
+    if setting.library not in liberty.libraries:
+        raise ConfigError(f"{where}: library must name one of the [liberty] libraries "
+                          f"({', '.join(liberty.libraries)}), not {setting.library!r}")
     if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
         raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
     for name in setting.corners:
@@ -469,9 +509,10 @@ def _paths(table, liberty, cells):
     return setting
 
 
-def _drift(table, spice, ring, liberty):
+def _drift(table, spice, ring, liberty, cells):
     where = "[drift]"
     table = dict(table)
+    table["libraries"] = _stage_libraries(table, where, cells)
     for key in ("matrix_reltol", "matrix_method", "matrix_steps", "step_study"):
         table[key] = tuple(_require(table, key, where))
     try:
@@ -541,6 +582,10 @@ def _cell_names(raw, libraries):
         library = libraries[prefix]
         if name not in library.subcircuits():
             raise ConfigError(f"{where}: {name} is not a subcircuit of the cdl {library.cdl}")
+    listed = [name for _, name in named[:-2]]
+    twice = sorted({name for name in listed if listed.count(name) > 1})
+    if twice:
+        raise ConfigError(f"[[cell]] {twice[0]}: listed twice")
 
 
 def _corners(entries, shipped):
@@ -605,6 +650,7 @@ def load(root="."):
     except kit.KitError as error:
         raise ConfigError(str(error)) from None
     _cell_names(raw, libraries)
+    cell_names = {entry.get("name") for entry in raw.get("cell", [])}
     spice = spice_options(_require(raw, "spice", "judro.toml"))
 
     ring_table = _require(raw, "ring", "judro.toml")
@@ -633,6 +679,7 @@ def load(root="."):
     sweep_table = _require(raw, "sweep", "judro.toml")
     sweep = SweepConfig(
         section=_require(sweep_table, "section", "[sweep]"),
+        libraries=_stage_libraries(sweep_table, "[sweep]", cell_names),
         full=_grid("full", _require(sweep_table, "full", "[sweep]"), temperature_range, True),
         sample=_grid("sample", _require(sweep_table, "sample", "[sweep]"), temperature_range, False),
     )
@@ -654,9 +701,9 @@ def load(root="."):
     holding = [library for library in libraries.values()
                if any(library.owns(cell.name) for cell in cells)]
     corners = _corners(_require(raw, "corner", "judro.toml"), _shipped(holding))
-    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, {cell.name for cell in cells})
-    paths = _paths(_require(raw, "paths", "judro.toml"), liberty, {cell.name for cell in cells})
-    drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty)
+    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, cell_names)
+    paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
+    drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty, cell_names)
 
     return Config(
         root=root,

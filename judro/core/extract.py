@@ -87,6 +87,32 @@ def devices(text, cell):
     return found
 
 
+UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+
+def netlist_summary(text, cell):
+    """Ports, device counts by (model, W, L) and the total parasitic
+    capacitance on each net, each capacitor counted on both its nets."""
+    found = {"ports": subckt_ports(text, cell), "devices": {}, "net_caps": {}}
+    for device in devices(text, cell):
+        key = (device["model"], float(device["params"]["w"]), float(device["params"]["l"]))
+        found["devices"][key] = found["devices"].get(key, 0) + 1
+    for line in subckt_body(text, cell):
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) != 4:
+            raise ExtractError(f"{cell}: capacitor line not understood: {line}")
+        value = words[3].lower()
+        try:
+            farads = float(value[:-1]) * UNITS[value[-1]] if value[-1] in UNITS else float(value)
+        except ValueError:
+            raise ExtractError(f"{cell}: capacitor line not understood: {line}") from None
+        for net in words[1:3]:
+            found["net_caps"][net] = found["net_caps"].get(net, 0.0) + farads
+    return found
+
+
 def top_input(text, cell, output="Y"):
     # The top of the nfet stack is the transistor whose drain (or source) is
     # the output itself, so its gate switches the last node before Y.
@@ -106,23 +132,35 @@ def top_input(text, cell, output="Y"):
 # ----------------------------------------------------------------------------
 
 def run_magic(config, cells, work):
+    """Extract cells with Magic, one run for each library in a folder of its
+    own under work: from copies of the mag layouts where the library has
+    them, else from a copy of its GDS."""
     work = Path(work)
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    for cell in cells:
-        shutil.copy(config.library_of(cell).layout(cell), work)
     script = config.root / "extract" / "extract.tcl"
-    environment = dict(os.environ, JUDRO_CELLS=" ".join(cells))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc(config.pdk)), str(script)]
-    try:
-        result = subprocess.run(command, cwd=work, env=environment, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise ExtractError("magic not found on PATH") from error
-    (work / "magic.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ExtractError(f"magic exited {result.returncode}; see {work / 'magic.log'}")
+    for library, own in config.cell_libraries(cells).items():
+        folder = work / library.name
+        folder.mkdir()
+        environment = dict(os.environ, JUDRO_CELLS=" ".join(own))
+        if library.mag is None:
+            shutil.copy(library.gds, folder / library.gds.name)
+            environment["JUDRO_GDS"] = library.gds.name
+        else:
+            for cell in own:
+                shutil.copy(library.layout(cell), folder)
+        ports = library.ports_netlist().read_text(errors="replace")
+        environment["JUDRO_PORTS"] = " ".join(f"{cell} {{{' '.join(subckt_ports(ports, cell))}}}" for cell in own)
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc(config.pdk)), str(script)]
+        try:
+            result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
+                                    text=True, stdin=subprocess.DEVNULL)
+        except FileNotFoundError as error:
+            raise ExtractError("magic not found on PATH") from error
+        (folder / "magic.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ExtractError(f"magic exited {result.returncode}; see {folder / 'magic.log'}")
     return work
 
 
@@ -165,9 +203,10 @@ def canonical(text, cell):
 
 
 def extracted_text(config, cell, work):
-    path = Path(work) / f"{cell}.spice"
+    folder = Path(work) / config.library_of(cell).name
+    path = folder / f"{cell}.spice"
     if not path.is_file():
-        raise ExtractError(f"magic wrote no netlist for {cell}; see {Path(work) / 'magic.log'}")
+        raise ExtractError(f"magic wrote no netlist for {cell}; see {folder / 'magic.log'}")
     raw = path.read_text()
     lines = [line for line in raw.splitlines() if not line.startswith("* NGSPICE file created")]
     order = subckt_ports(config.library_of(cell).ports_netlist().read_text(errors="replace"), cell)

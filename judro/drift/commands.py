@@ -19,7 +19,8 @@ from judro.ring import report, rings
 
 def _signature_cells(config, names):
     # The reference ring always runs, because every ratio needs it.
-    cells = [config.cell(name).name for name in names] if names else [cell.name for cell in config.cells]
+    cells = [config.cell(name).name for name in names] if names else [
+        cell.name for cell in config.stage_cells("drift")]
     reference = config.cell(config.pair.cell).name
     return cells if reference in cells else [reference] + cells
 
@@ -103,7 +104,7 @@ def command_drift(arguments):
     except signature.SignatureError as error:
         print(f"judro drift: {error}", file=sys.stderr)
         return 2
-    functions = _functions(config, [cell.name for cell in config.cells])
+    functions = _functions(config, [cell.name for cell in config.stage_cells("drift")])
     commit = git_commit_or_copy(config.root)
     asked = " ".join(["judro drift"] + [f"--corner {corner.name}" for corner in corners]
                      + ([f"--section {change.section}"] if change.section else [])

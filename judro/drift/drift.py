@@ -254,7 +254,7 @@ def run(config, corners, change, functions, limits, baselines, jobs=None, cache=
 
     started = time.monotonic()
     reference = config.cell(config.pair.cell).name
-    cells = [reference] + [cell.name for cell in config.cells if cell.name != reference]
+    cells = [reference] + [cell.name for cell in config.stage_cells("drift") if cell.name != reference]
     others = cells[1:]
     setting = setting_of(config, change)
     seen = {corner.name: changed_corner(config, corner, change) for corner in corners}

@@ -454,7 +454,7 @@ def read_baseline(config, corner):
     path = config.root / config.drift.baselines / f"{corner.name}.csv"
     rows = read_csv(path, corner, config)
     held = {row["cell"] for row in rows}
-    named = [cell.name for cell in config.cells]
+    named = [cell.name for cell in config.stage_cells("drift")]
     missing = [name for name in named if name not in held]
     if missing:
         raise SignatureError(f"{path}: no row of {', '.join(missing)}, which judro.toml names")

@@ -39,8 +39,12 @@ def command_liberty(arguments):
         if schematic and not corner.shipped:
             raise config_module.ConfigError(f"the kit ships no library at {corner.name} to hold the schematic "
                                             "netlists against")
-    cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [
-        cell.name for cell in config.cells]
+    written = config.stage_cells("liberty")
+    cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [cell.name for cell in written]
+    for cell in cells:
+        if config.cell(cell) not in written:
+            raise config_module.ConfigError(f"{cell} is not a cell of the [liberty] libraries "
+                                            f"({', '.join(setting.libraries)})")
     # One library of each cell library at each corner, with the header of
     # the kit's corner that the library names
     libraries = config.cell_libraries(cells)
@@ -80,7 +84,7 @@ def command_liberty(arguments):
         print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
     refused = []
     for library, own in libraries.items():
-        order = config.cell_libraries()[library]
+        order = config.cell_libraries(written)[library]
         merge = (own, order) if set(own) != set(order) else None
         mine = [result for result in found if result["cell"] in own]
         if schematic:
@@ -240,7 +244,8 @@ def command_libcheck(arguments):
     names = arguments.corner or [name for name in setting.corners if name not in setting.left_out]
     folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
     missed = 0
-    for name, library in [(name, library) for name in names for library in config.cell_libraries()]:
+    libraries = config.cell_libraries(config.stage_cells("liberty"))
+    for name, library in [(name, library) for name in names for library in libraries]:
         label = report.corner_label(config.corner(name), config.flag)
         path = folder / f"{setting.library_name(library.name, name)}.lib"
         try:
@@ -358,7 +363,7 @@ def command_libreport(arguments):
     tasks = [(rings.ring_task, (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
                                                   if corner.section == section]))
              for section in dict.fromkeys(corner.section for corner in corners)
-             for cell in config.cells if cell.ring]
+             for cell in config.stage_cells("liberty") if cell.ring]
     results = [result for found in run_tasks(tasks, arguments.jobs) for result in found]
     ties = libreport.ring_ties(config, results, libraries)
 

@@ -33,7 +33,7 @@ def corner_entry(corner, libraries):
 def _libraries(config, folder, corner):
     """The written library of each cell library at a corner."""
     return [f"{folder}/{config.liberty.library_name(library.name, corner.name)}.lib"
-            for library in config.cell_libraries()]
+            for library in config.cell_libraries(config.stage_cells("liberty"))]
 
 
 def _shipped(config):
@@ -41,7 +41,7 @@ def _shipped(config):
 
 
 def _cells(config):
-    names = ", ".join(f'"{cell.name}"' for cell in config.cells)
+    names = ", ".join(f'"{cell.name}"' for cell in config.stage_cells("liberty"))
     return f"cells   = [{names}]"
 
 

@@ -441,7 +441,7 @@ def left_out_problems(config, medians, bound=LEFT_OUT_PCT):
     setting = config.liberty
     problems = []
     for corner in setting.corners:
-        for cell in config.cells:
+        for cell in config.stage_cells("liberty"):
             key = (cell.short, corner)
             if key not in medians:
                 continue

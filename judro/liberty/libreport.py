@@ -206,8 +206,8 @@ def compass_table(config, cell_medians):
     median where the kit ships the corner. cell_medians maps (short name,
     corner) to the median of reports/kit_error.md."""
     setting = config.liberty
-    shorts = [cell.short for cell in config.cells]
-    names = [cell.name for cell in config.cells]
+    shorts = [cell.short for cell in config.stage_cells("liberty")]
+    names = [cell.name for cell in config.stage_cells("liberty")]
     lines = ["| corner | " + " | ".join(shorts) + " |", "|---|" + "---|" * len(shorts)]
     for name in setting.corners:
         corner = config.corner(name)
@@ -249,11 +249,11 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_
     for name in setting.corners:
         label = report.corner_label(config.corner(name), config.flag)
         cells, groups = [], 0
-        for library in config.cell_libraries():
+        for library in config.cell_libraries(config.stage_cells("liberty")):
             own, count = _written(libraries / f"{setting.library_name(library.name, name)}.lib")
             cells, groups = cells + own, groups + count
         left = setting.left_out.get(name) or ", ".join(
-            f"{cell.short} ({setting.left_out[f'{cell.name}/{name}']})" for cell in config.cells
+            f"{cell.short} ({setting.left_out[f'{cell.name}/{name}']})" for cell in config.stage_cells("liberty")
             if f"{cell.name}/{name}" in setting.left_out) or "none"
 
         def cell_of(kind):

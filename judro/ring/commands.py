@@ -88,7 +88,8 @@ def command_rings(arguments):
                 by_corner.setdefault(corner.name, []).append(result)
     pair_rows = _pair_rows(config, corners, results) if pair else {}
 
-    print(report.rings_table(corners, by_corner, config.flag))
+    home = config.library_of(config.pair.cell).name
+    print(report.rings_table(corners, by_corner, config.flag, home))
     if pair:
         print()
         print(report.pair_table(corners, pair_rows, config.flag))
@@ -111,7 +112,7 @@ def command_rings(arguments):
     for result in failed:
         print(f"FAILED {result['cell']} {where(result)}: {result['failed']}")
     for result in missed:
-        print(f"MISSED {report.cell_label(result)} {where(result)}: "
+        print(f"MISSED {report.cell_label(result, home)} {where(result)}: "
               f"d_stage {result['error_pct']:+.2f}% from the direct chain")
     for name, row in pair_failed.items():
         reason = row.get("failed") or f"Cg {row['cg_error'] * 1e15:+.3f} fF from the charge run"
@@ -185,7 +186,12 @@ def command_bench(arguments):
 
 def _sweep_cells(config, names):
     # The reference ring always runs, because every ratio needs it.
-    cells = cells_named(config, names)
+    swept = config.stage_cells("sweep")
+    cells = [config.cell(name) for name in names] if names else [cell for cell in swept if cell.ring]
+    for cell in cells:
+        if cell not in swept:
+            raise config_module.ConfigError(f"{cell.name} is not a cell of the [sweep] libraries "
+                                            f"({', '.join(config.sweep.libraries)})")
     reference = config.cell(config.pair.cell)
     return cells if reference in cells else [reference] + cells
 

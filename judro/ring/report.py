@@ -20,8 +20,12 @@ COLUMNS = (
 )
 
 
-def cell_label(result):
-    name = result["cell"].split("__", 1)[-1]
+def cell_label(result, home=None):
+    """The cell's short name, with its library's last word where the cell
+    is not of the reference library home, such as inv_4 (hdll)."""
+    library, _, name = result["cell"].partition("__")
+    if home and library != home:
+        name = f"{name} ({library.rsplit('_', 1)[-1]})"
     return name + " (loaded)" if result.get("loaded") else name
 
 
@@ -49,25 +53,26 @@ def corner_label(corner, flag=None):
     return f"{corner.name} ({words})" if words else corner.name
 
 
-def _table(corners, by_corner, titles, row, flag=None):
+def _table(corners, by_corner, titles, row, flag=None, home=None):
     header = ["corner", "cell"] + list(titles)
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
         for result in by_corner.get(corner.name, []):
-            lines.append("| " + " | ".join([corner_label(corner, flag), cell_label(result)] + row(result)) + " |")
+            lines.append("| " + " | ".join([corner_label(corner, flag), cell_label(result, home)] + row(result))
+                         + " |")
     return "\n".join(lines)
 
 
-def rings_table(corners, by_corner, flag=None):
-    return _table(corners, by_corner, [title for title, *_ in COLUMNS], _row, flag)
+def rings_table(corners, by_corner, flag=None, home=None):
+    return _table(corners, by_corner, [title for title, *_ in COLUMNS], _row, flag, home)
 
 
-def edges_table(corners, by_corner):
+def edges_table(corners, by_corner, home=None):
     def row(result):
         if "failed" in result:
             return ["failed"] + [""] * (len(EDGE_COLUMNS) - 1)
         return [f"{value(result) * 1e12:.2f}" for _, value in EDGE_COLUMNS]
-    return _table(corners, by_corner, [title for title, _ in EDGE_COLUMNS], row)
+    return _table(corners, by_corner, [title for title, _ in EDGE_COLUMNS], row, home=home)
 
 
 RSW_COLUMNS = (
@@ -79,12 +84,71 @@ RSW_COLUMNS = (
 )
 
 
-def rsw_table(corners, by_corner):
+def rsw_table(corners, by_corner, home=None):
     def row(result):
         if "failed" in result:
             return ["failed"] + [""] * (len(RSW_COLUMNS) - 1)
         return [form.format(result[key] * scale) for _, key, scale, form in RSW_COLUMNS]
-    return _table(corners, by_corner, [title for title, *_ in RSW_COLUMNS], row)
+    return _table(corners, by_corner, [title for title, *_ in RSW_COLUMNS], row, home=home)
+
+
+def twin_pairs(config, corners, by_corner):
+    """(corner, twin result, home result) for every twin whose ring and its
+    home cell's ring both ran at a corner."""
+    found = []
+    for corner in corners:
+        results = [result for result in by_corner.get(corner.name, []) if not result.get("loaded")]
+        for twin in results:
+            home = config.twin_of(twin["cell"])
+            other = next((result for result in results if home and result["cell"] == home.name), None)
+            if other is not None:
+                found.append((corner, twin, other))
+    return found
+
+
+def twins_table(config, corners, by_corner):
+    from judro.ring.rings import twin_ratios
+
+    header = ["corner", "cell", "d_stage (ps)", "hd d_stage (ps)", "d_stage ratio", "Cs ratio", "Rsw ratio"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    home = config.library_of(config.pair.cell).name
+    for corner, twin, other in twin_pairs(config, corners, by_corner):
+        label = [corner_label(corner, config.flag), cell_label(twin, home)]
+        if "failed" in twin or "failed" in other:
+            lines.append("| " + " | ".join(label + ["failed"] + [""] * 4) + " |")
+            continue
+        ratios = twin_ratios(twin, other)
+        lines.append("| " + " | ".join(label + [f"{twin['d_stage'] * 1e12:.3f}", f"{other['d_stage'] * 1e12:.3f}",
+                                               f"{ratios['d_stage']:.5f}", f"{ratios['cs']:.5f}",
+                                               f"{ratios['rsw']:.5f}"]) + " |")
+    return "\n".join(lines)
+
+
+def netlists_table(config):
+    """Each twin's devices and the total parasitic capacitance of each port
+    net against its home cell's, from the extracted netlists."""
+    from judro.core import extract
+
+    header = ["cell", "devices", "hd devices", "net capacitance (fF)", "hd net capacitance (fF)"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    home = config.library_of(config.pair.cell).name
+    for cell in config.cells:
+        other = config.twin_of(cell)
+        if other is None:
+            continue
+        mine = extract.netlist_summary(extract.netlist_path(config, cell.name).read_text(), cell.name)
+        theirs = extract.netlist_summary(extract.netlist_path(config, other.name).read_text(), other.name)
+        nets = [net for net in mine["ports"] if net in theirs["ports"]]
+        lines.append("| " + " | ".join([
+            cell_label({"cell": cell.name}, home), _devices(mine["devices"]), _devices(theirs["devices"]),
+            ", ".join(f"{net} {mine['net_caps'].get(net, 0) * 1e15:.3f}" for net in nets),
+            ", ".join(f"{net} {theirs['net_caps'].get(net, 0) * 1e15:.3f}" for net in nets)]) + " |")
+    return "\n".join(lines)
+
+
+def _devices(found):
+    return ", ".join(f"{count} {model.replace('sky130_fd_pr__', '')} W={w:g} L={l:g}"
+                     for (model, w, l), count in sorted(found.items()))
 
 
 def pair_table(corners, pair_rows, flag=None):
@@ -136,6 +200,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
     ring = config.ring
     pair = config.pair
     added = ring.added_load_f * 1e15
+    home = config.library_of(pair.cell).name
     lines = [
         "<!-- Generated by judro rings --report (judro/ring/report.py); do not edit. -->",
         "# Ring benches",
@@ -155,14 +220,14 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
         f"{pair.cell.split('__')[-1]} ring of the differencing pair, and its direct chain carries "
         "the same gate loads.",
         "",
-        rings_table(corners, by_corner, config.flag),
+        rings_table(corners, by_corner, config.flag, home),
         "",
         "## 2. Edge stages",
         "",
         "The table gives the four stage delays that d_stage removes, the period and the direct "
         "chain's rising and falling output delays.",
         "",
-        edges_table(corners, by_corner),
+        edges_table(corners, by_corner, home),
         "",
         "## 3. Switching resistance",
         "",
@@ -173,7 +238,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
         "while the added-load figure is the slope of the delay against load alone. Part of the "
         "delay is set by the input slew whatever the load, so the ring's figure is the larger.",
         "",
-        rsw_table(corners, by_corner),
+        rsw_table(corners, by_corner, home),
         "",
     ]
     if pair_rows:
@@ -207,6 +272,24 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
             "crowbar charge of every edge and the overshoot that an input edge couples onto its "
             "output before the stage switches, and neither is a capacitance, so the hand sum is "
             "expected to lie below the ring's figure.",
+            "",
+        ]
+    if twin_pairs(config, corners, by_corner):
+        lines += [
+            "## 6. Twins",
+            "",
+            f"Each twin of another library runs in the ring of its {home} cell, with the same switching "
+            f"input and tied levels and the same {ring.enable_cell} enable gate. The table gives the "
+            "twin's d_stage, Cs and Rsw over those of its cell, both rings at the same point.",
+            "",
+            twins_table(config, corners, by_corner),
+            "",
+            "## 7. Twin netlists",
+            "",
+            "The table gives each twin's extracted devices and the total parasitic capacitance on each "
+            "port net, the sum of every extracted capacitor that touches the net, beside its cell's.",
+            "",
+            netlists_table(config),
             "",
         ]
     return "\n".join(lines)

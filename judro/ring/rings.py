@@ -98,6 +98,22 @@ def pair_figures(reference_cs, loaded_cs, cg_direct, bound_f):
             "error_share": abs(error) / bound_f}
 
 
+TWIN_FIGURES = ("d_stage", "cs", "rsw")
+
+
+def twin_ratios(twin, home):
+    """A twin's d_stage, Cs and Rsw over those of its cell in the reference
+    library, both rings at one point."""
+    if (twin["section"], twin["vdd"], twin["temp"]) != (home["section"], home["vdd"], home["temp"]):
+        raise waveform.MeasureError(f"{twin['cell']} and {home['cell']} ran at different points")
+    ratios = {}
+    for key in TWIN_FIGURES:
+        if not (twin[key] > 0 and home[key] > 0):
+            raise waveform.MeasureError(f"{key} of {twin['cell']} or {home['cell']} is not positive")
+        ratios[key] = twin[key] / home[key]
+    return ratios
+
+
 def pair_row(found, bound_f):
     """Pair figures from the reference ring, loaded ring and charge run of one
     point (keys reference, loaded and charge), or the reason there are none."""

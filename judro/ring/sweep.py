@@ -258,7 +258,7 @@ def pair_over(config, grid, found):
 
 
 def analyse(config, grid, found):
-    order = [ring_name(cell.name) for cell in config.cells] + [ring_name(config.pair.cell, True)]
+    order = [ring_name(cell.name) for cell in config.stage_cells("sweep")] + [ring_name(config.pair.cell, True)]
     names = [name for name in order if name in found["rings"]]
     analysis = {"rings": names, "playback": {}, "inversion": {}, "zero_slope": {},
                 "ratios": ratios(config, grid, found), "pair": None}
