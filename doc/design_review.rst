@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B17) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B19) and
 the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -480,6 +480,27 @@ signoff/pending.
        a library name may not hold ``__``.
      - test_kit.py (a gzip cut in half, one byte short, without its trailer, with a byte changed,
        empty, and plain text named .lib.gz; library names)
+   * - B18
+     - high
+     - A first extraction of the hdll twins from the GDS wrote nand2_1 without port A, nand4_1
+       without B, o21ai_2 without A2 and xnor2_1 without Y. Each label lies on li1's label layer
+       just off its pin shape, 15 nm off and 25 nm for Y of xnor2_1, so Magic read it as a plain
+       label, and the port order could not be matched to the CDL's.
+     - extract/extract.tcl makes each port of the kit netlist that Magic did not find from its
+       label (``findlabel``, ``port make``). A port with no label stays missing and the reorder
+       fails.
+     - test_twins.py (nand2_1 from the GDS with and without the script's port, a port missing
+       from the layout) and ``judro extract --check`` in CI
+   * - B19
+     - high
+     - signoff gives a bench of a cell outside its file's ``[library]`` the kit's schematic
+       netlist, not the project's extracted one. A trial of the hdll inv_4 ring under
+       signoff/judro.toml read d_stage 28.79 ps at tt_025C_1v80 against 39.10 ps on the extracted
+       netlist, and said only "simulated from the SPICE netlist, with no layout extracted".
+     - The twins' benches run under signoff/judro_hdll.toml, whose ``[library]`` holds the twins
+       with the extracted netlists, and whose Liberty checks wait on the twins' Liberty (method
+       section 14).
+     - the note "run with the configured netlist" of every CI run of signoff/judro_hdll.toml
 
 4. Findings on baselines and drift
 ==================================

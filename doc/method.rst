@@ -884,8 +884,9 @@ points there.
 
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
 every corner where both are run. signoff holds this as ``stage_error``, the distance divided by
-the bound, with a maximum of 1, for the six rings and the loaded ring. Cs and Rsw must be
-positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
+the bound, with a maximum of 1, for the six rings and the loaded ring, and signoff/judro_hdll.toml
+for the six hdll twins at tt_025C_1v80. ``make rings`` holds every ring, the twins' included, at
+the three ring corners (reports/rings.md). Cs and Rsw must be positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
 specification, at the three corners (``pair_cg_error``) and at the 24 points of the sample
 (``playback_pair_cg_error``).
 
@@ -1146,17 +1147,22 @@ read and checked when judro.toml is loaded, and a failed check fails the load. T
   subcircuit of its library's CDL.
 
 A library adds the corners that it ships to the corner list once a ``[[cell]]`` of it is listed.
-Only sky130_fd_sc_hd cells are listed, so sky130_fd_sc_hdll is read and checked but adds no
-corner. The written library of a cell library at a corner is judro_LIBRARY__CORNER.lib
+The hdll twins of section 14 are listed as well, and sky130_fd_sc_hdll ships three corners that
+sky130_fd_sc_hd ships too, so the corner list is that of sky130_fd_sc_hd. The written library of a cell library at a corner is judro_LIBRARY__CORNER.lib
 (judro_sky130_fd_sc_hd__tt_025C_1v80.lib). ``[paths] library`` names the cell library whose
 written libraries the designs are mapped onto (sky130_fd_sc_hd). ``[liberty.left_out]`` names
 each cell in full with its corner (``"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"``), and a key that
 names a corner alone leaves that corner out for every library.
 
-Magic reads a cell's layout from the mag folder of its library and never from the GDS. The port
-order of an extracted netlist comes from the schematic netlist where the entry gives one, and from
-the CDL otherwise. sky130_fd_sc_hdll ships no mag folder, and its extraction from the GDS is not
-built yet (signoff/pending ``unbuilt:next:hdll_twins``).
+Magic reads a cell's layout from the mag folder of its library, and from a copy of the library's
+GDS where the entry names no mag folder (section 14). The port order of an extracted netlist comes
+from the schematic netlist where the entry gives one, and from the CDL otherwise.
+
+Each stage that characterises cells takes the libraries that its ``libraries`` key lists:
+``[liberty]``, ``[sweep]`` and ``[drift]`` list sky130_fd_sc_hd alone, so the twins run rings and
+nothing else yet (signoff/pending ``unbuilt:next:hdll_sweep``, ``unbuilt:next:hdll_liberty`` and
+``unbuilt:next:hdll_drift``). A short cell name on the command line names the cell of the
+reference library, the library of ``[pair] cell``, and a twin is named in full.
 
 tests/test_kit.py and tests/test_config.py hold these rules, among them a missing GDS, a CDL
 without a named cell, garbled entries, a made-up library named nokit, the gzipped tt_025C_1v80
@@ -1216,3 +1222,67 @@ The cache key of a bench (section 9) holds the text of the bench's own module (r
 charge.py, arcs.py or paths.py) and of bench.py, deck.py, session.py and waveform.py of core.
 Every bench takes its option line from deck.py, so a change to the option line misses the cache
 of every bench.
+
+
+14. hdll twins
+==============
+
+The six cells have twins of the same short names in sky130_fd_sc_hdll, which the kit ships as
+one GDS and a CDL, with no Magic layouts. Each twin is extracted from a copy of the GDS, read with
+``gds readonly true``, by the script and extraction style of section 1. A label that lies just off
+its pin shape in the GDS reads as a plain label, not a port (A of sky130_fd_sc_hdll__nand2_1 lies
+15 nm beside its li1 pin), so the script makes each port of the CDL that Magic did not find from
+its label. A port missing from the layout stays missing, and the reorder to the CDL's port order
+then fails. ``judro extract --check`` covers all twelve netlists.
+
+The twins differ from their hd cells in the pull-up: every pfet is sky130_fd_pr__pfet_01v8_hvt of
+L = 0.18 um against 0.15 um in hd, with the same widths, and the nfets are equal. reports/rings.md,
+section 7, lists each twin's devices and the total parasitic capacitance on each port net beside
+its hd cell's.
+
+Each twin runs a ring built exactly as its hd cell's, with the same switching input and tied levels
+in the configurations of judro.toml and the frozen hd nand2_1 as enable gate, and its direct chain.
+Its d_stage must agree with the chain within 5% or 2 ps, whichever is larger (section 8). The
+canonical inverter stays the hd inv_4. reports/rings.md, section 6, gives each twin's d_stage, Cs
+and Rsw over those of its hd cell at the same point, and tests/test_twins.py divides the two rings'
+d_stage of xnor2_1 at tt, 1.80 V, 25 C from the report and holds it to the report's ratio within
+0.01%.
+
+signoff/judro_hdll.toml judges the twins' ring benches, in a file of its own because signoff gives
+a bench the project's netlist only for a cell of its ``[library]``, and a library is judged at
+every corner of its file against the kit's tables of its own kit (sky130hdll). No hdll Liberty is
+written yet, so ``[models] no_liberty`` leaves the Liberty checks out and the ring rows alone judge
+the twins. CI runs them at tt_025C_1v80, and ``make rings`` runs all three ring corners.
+
+
+15. CI budget
+=============
+
+CI must end within 60 minutes on two cores, and a change lands only with a two-core run under 55
+minutes. The table gives the steps of the two-core run of e1922d4 on a fresh clone with an empty
+HOME (taskset -c 0,1), 1768 s in all, and the price of the hdll twins set before they were built.
+signoff runs its checks side by side, so their times overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores
+   * - install and unit tests (1249 tests)
+     - about 5 min (tests 170 s)
+   * - ``judro liberty --sample``, two corners, 5786 transients
+     - 273 s
+   * - drift at three corners
+     - 144 s
+   * - drift with reltol loosened, tt
+     - 34 s
+   * - signoff/judro.toml: logic 388 s, arcs 554 s, spec rows 783 s, faults 190 s, side by side
+     - about 16 min
+   * - hdll twins, priced: six Magic extractions in one run (about 3 s), four Magic runs in the
+       unit tests (about 12 s) and six ring benches at tt_025C_1v80 under signoff/judro_hdll.toml
+       (one 8 s model load and one ring run of about 5 s each)
+     - about 1.5 min
+
+The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 would double their ring time and stay outside
+CI, in ``make rings``.
+

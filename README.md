@@ -10,7 +10,8 @@ from Judro's own ngspice runs on netlists that Judro extracts with Magic from th
 
 Each ring holds one sky130_fd_sc_hd__nand2_1 as the enable gate and 20 inverting stages of the
 cell under test (N = 21). Rings are built of inv_4 (the reference), nand2_1, nand4_1, o21ai_2,
-mux2i_1 and xnor2_1. The ring and a direct chain of five like stages sit in one deck on separate
+mux2i_1 and xnor2_1 of sky130_fd_sc_hd, and of their twins of the same names in
+sky130_fd_sc_hdll. The ring and a direct chain of five like stages sit in one deck on separate
 supplies, and one libngspice session serves that deck for every point of one model section. A
 point runs four analyses.
 
@@ -106,7 +107,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80 |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
@@ -188,6 +189,8 @@ The kit's cell libraries are listed in judro.toml as `[[kit.library]]` entries, 
 folder under $PDK_ROOT and its GDS, CDL, Verilog and Liberty corners, and for sky130_fd_sc_hd its
 Magic layouts and schematic netlist. A cell is named in full (sky130_fd_sc_hd__inv_4), and the
 part before the first `__` names its library. Every entry is checked when judro.toml is loaded.
-Only sky130_fd_sc_hd cells are listed, so sky130_fd_sc_hdll is read and checked but adds no
-corner, and its extraction from the GDS is not built yet. The method datasheet, section 12, gives
-the keys and rules.
+The six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins of the same short names are
+listed. The twins are extracted from the hdll GDS and run rings beside their hd cells, with the
+hd nand2_1 as enable gate, and reports/rings.md gives their figures over the hd cells'.
+`[liberty]`, `[sweep]` and `[drift]` list sky130_fd_sc_hd alone for now. The method datasheet,
+sections 12 and 14, gives the keys and rules.
