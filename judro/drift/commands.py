@@ -19,8 +19,12 @@ from judro.ring import report, rings
 
 def _signature_cells(config, names):
     # The reference ring always runs, because every ratio needs it.
-    cells = [config.cell(name).name for name in names] if names else [
-        cell.name for cell in config.stage_cells("drift")]
+    signed = config.stage_cells("drift")
+    cells = [config.cell(name).name for name in names] if names else [cell.name for cell in signed]
+    for cell in cells:
+        if config.cell(cell) not in signed:
+            raise config_module.ConfigError(f"{cell} is not a cell of the [drift] libraries "
+                                            f"({', '.join(config.drift.libraries)})")
     reference = config.cell(config.pair.cell).name
     return cells if reference in cells else [reference] + cells
 

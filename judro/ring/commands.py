@@ -284,5 +284,5 @@ def command_playback(arguments):
         for name, reason in failed:
             print(f"judro playback: {name}: {reason}", file=sys.stderr)
         return 1
-    print(report.playback_lines(analysis, sweep.ring_name(cell.name)))
+    print(report.playback_lines(analysis, sweep.ring_name(config, cell.name)))
     return 0

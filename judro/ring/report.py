@@ -428,7 +428,7 @@ def failed_lines(config, found):
 def tracking_report(config, grid, found, analysis, counts, command):
     from judro.ring.sweep import misses, ring_name
 
-    reference = ring_name(config.pair.cell)
+    reference = ring_name(config, config.pair.cell)
     low, high = config.temperature_range
     ring = config.ring
     section = config.sweep.section
@@ -563,7 +563,7 @@ def heat_maps(config, grid, found, analysis, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     temps = list(grid.temperatures) + list(grid.extrapolated)
-    reference = ring_name(config.pair.cell)
+    reference = ring_name(config, config.pair.cell)
     written = []
     for name in analysis["rings"]:
         if name == reference:

@@ -13,8 +13,13 @@ from judro.ring.charge import charge_task
 from judro.ring.rings import ring_task
 
 
-def ring_name(cell_name, loaded=False):
-    return cell_name.split("__", 1)[-1] + ("_loaded" if loaded else "")
+def ring_name(config, cell_name, loaded=False):
+    """The cell's short name, with its library's last word for a cell outside
+    the reference library, such as inv_4_hdll."""
+    library, _, name = cell_name.partition("__")
+    if library != config.library_of(config.pair.cell).name:
+        name = f"{name}_{library.rsplit('_', 1)[-1]}"
+    return name + ("_loaded" if loaded else "")
 
 
 def ring_list(config, cells):
@@ -46,7 +51,7 @@ def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None
     found = []
     for cell, loaded in ring_list(config, cells):
         for part in range(parts):
-            name = f"sweep-{ring_name(cell, loaded)}-{section}" + (f"-{part + 1}" if parts > 1 else "")
+            name = f"sweep-{ring_name(config, cell, loaded)}-{section}" + (f"-{part + 1}" if parts > 1 else "")
             keywords = {"added": False, "cache": cache, "models": models, "folder": str(runs / name)}
             found.append((ring_task, (root, cell, section, points[part::parts], netlists, loaded), keywords))
     if has_pair(config, cells):
@@ -72,7 +77,7 @@ class Progress:
         if item.get("charge"):
             name = "charge"
         else:
-            name = ring_name(item["cell"], item.get("loaded"))
+            name = ring_name(self.config, item["cell"], item.get("loaded"))
         status = "failed: " + item["failed"].splitlines()[0] if item.get("failed") else (
             "cached" if item.get("cached") else "run")
         flag = self.config.flag(item["temp"])
@@ -93,7 +98,7 @@ def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, mode
     began = time.monotonic()
     task_results = run_tasks(task_list, jobs, on_point=progress)
     elapsed = time.monotonic() - began
-    found = collect(grid, task_results)
+    found = collect(config, grid, task_results)
     fresh = [result for results in task_results for result in results if not result.get("cached")]
     counts = {
         "points": progress.total,
@@ -108,7 +113,7 @@ def run(config, grid, cells, jobs=None, cache=None, runs=None, stream=None, mode
     return found, counts
 
 
-def collect(grid, task_results):
+def collect(config, grid, task_results):
     """Results by ring name and (vdd, temp), and the charge runs by point."""
     roles = {(vdd, temp): role for vdd, temp, role in grid.points()}
     found = {"rings": {}, "charge": {}}
@@ -119,7 +124,7 @@ def collect(grid, task_results):
             if result.get("charge"):
                 found["charge"][key] = result
             else:
-                found["rings"].setdefault(ring_name(result["cell"], result.get("loaded")), {})[key] = result
+                found["rings"].setdefault(ring_name(config, result["cell"], result.get("loaded")), {})[key] = result
     return found
 
 
@@ -216,7 +221,7 @@ def worst(points, key):
 def ratios(config, grid, found):
     """d_stage of every ring over the reference ring's at each point; a
     failed run on either side gives None."""
-    reference = found["rings"].get(ring_name(config.pair.cell), {})
+    reference = found["rings"].get(ring_name(config, config.pair.cell), {})
     table = {}
     for name, results in found["rings"].items():
         row = {}
@@ -246,8 +251,8 @@ def inversion_of(grid, results):
 
 
 def pair_over(config, grid, found):
-    reference = found["rings"].get(ring_name(config.pair.cell), {})
-    loaded = found["rings"].get(ring_name(config.pair.cell, True), {})
+    reference = found["rings"].get(ring_name(config, config.pair.cell), {})
+    loaded = found["rings"].get(ring_name(config, config.pair.cell, True), {})
     rows = {}
     for vdd, temp, _ in grid.points():
         key = (vdd, temp)
@@ -258,7 +263,8 @@ def pair_over(config, grid, found):
 
 
 def analyse(config, grid, found):
-    order = [ring_name(cell.name) for cell in config.stage_cells("sweep")] + [ring_name(config.pair.cell, True)]
+    order = [ring_name(config, cell.name) for cell in config.stage_cells("sweep")]
+    order.append(ring_name(config, config.pair.cell, True))
     names = [name for name in order if name in found["rings"]]
     analysis = {"rings": names, "playback": {}, "inversion": {}, "zero_slope": {},
                 "ratios": ratios(config, grid, found), "pair": None}
