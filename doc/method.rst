@@ -166,8 +166,8 @@ ends early, or when the current left at its end exceeds 0.1% of the mean ramp cu
 5.1 Grid
 --------
 
-``judro sweep`` runs the seven rings (the six cells and the loaded inv_4 ring) and the pair's
-charge run over a grid of the tt section. Each ring is one task, so one session loads its deck once
+``judro sweep`` runs the thirteen rings (the six hd cells, their six hdll twins and the loaded inv_4
+ring) and the pair's charge run over a grid of the tt section. Each ring is one task, so one session loads its deck once
 and steps through every point with ``alter`` and ``option temp``. Tasks run one to a worker
 process, slowest cell first, and every point is cached as it finishes, so an interrupted sweep
 resumes from the cache with nothing lost. ``judro playback`` runs one cell's rings under signoff,
@@ -885,7 +885,8 @@ points there.
 The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever is larger, at
 every corner where both are run. signoff holds this as ``stage_error``, the distance divided by
 the bound, with a maximum of 1, for the six rings and the loaded ring, and signoff/judro_hdll.toml
-for the six hdll twins at tt_025C_1v80. ``make rings`` holds every ring, the twins' included, at
+for the six hdll twins at tt_025C_1v80. signoff/judro_hdll.toml also plays back the inv_4 twin at
+the held-out points of the sample (``playback_hdll_inv_4_ring`` and ``playback_hdll_inv_4_fit``). ``make rings`` holds every ring, the twins' included, at
 the three ring corners (reports/rings.md). Cs and Rsw must be positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
 specification, at the three corners (``pair_cg_error``) and at the 24 points of the sample
 (``playback_pair_cg_error``).
@@ -1247,6 +1248,14 @@ canonical inverter stays the hd inv_4. reports/rings.md, section 6, gives each t
 and Rsw over those of its hd cell at the same point, and tests/test_twins.py divides the two rings'
 d_stage of xnor2_1 at tt, 1.80 V, 25 C from the report and holds it to the report's ratio within
 0.01%.
+
+``judro sweep`` runs every twin over the grid of section 5 with the hd rings, so each twin's d_stage
+stands over the hd inv_4 ring's in the tracking report like every other ring, and each twin is
+held to the direct chain at the held-out points. reports/tracking.md, section 6, gives each twin's
+d_stage over its hd cell's at the four corners of the grid inside the models' range and at its
+centre, says where the twins are slower and whether the difference grows toward low supply or high
+temperature, and sets each twin's temperature-inversion supply beside its hd cell's.
+``judro sweep`` also draws every twin's ratio to its hd cell over the grid in build/reports/.
 
 signoff/judro_hdll.toml judges the twins' ring benches, in a file of its own because signoff gives
 a bench the project's netlist only for a cell of its ``[library]``, and a library is judged at

@@ -248,12 +248,94 @@ def test_report_marks_failures_and_extrapolated_columns(config):
               "elapsed": 12.0}
     text = report.tracking_report(config, grid, found, analysis, counts, "judro sweep --sample")
     for heading in ("## 1. Reference ring", "## 2. Delay over the reference", "## 3. Temperature inversion",
-                    "## 4. Held-out playback", "## 5. Differencing pair", "## 6. Failed runs"):
+                    "## 4. Held-out playback", "## 5. Differencing pair", "## 7. Failed runs"):
         assert heading in text
     assert "150 C (extrapolated)" in text
     assert "- nand2_1 at 1.4 V, 25 C: BenchError: no edges" in text
     assert "- nand2_1 at 1.8 V, 150 C (extrapolated" not in text
     assert "| failed |" in text or "| failed " in text
+
+
+# ----------------------------------------------------------------------------
+# Twins over their hd cells
+# ----------------------------------------------------------------------------
+# The twin is slower at low supply and faster at high temperature, or the
+# reverse, so a ratio taken the wrong way up or with its axes swapped gives
+# other values at the corners and the opposite trend.
+
+TWIN = "sky130_fd_sc_hdll__nand2_1"
+
+
+def twin_factor(vdd, temp, sense):
+    return 1 + sense * (0.1 * (1.95 - vdd) - 0.001 * (temp - 25))
+
+
+def twin_sweep(config, grid, sense):
+    found = synthetic_sweep(config, grid)
+    found["rings"]["nand2_1_hdll"] = results(grid, cell=TWIN)
+    for (vdd, temp), value in found["rings"]["nand2_1_hdll"].items():
+        value["d_stage"] = found["rings"]["nand2_1"][(vdd, temp)]["d_stage"] * twin_factor(vdd, temp, sense)
+        value["d_direct"] = value["d_stage"]
+    return found
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_twin_over_its_cell_in_both_senses(config, sense):
+    grid = config.sweep.sample
+    analysis = sweep.analyse(config, grid, twin_sweep(config, grid, sense))
+    twin = analysis["twins"]["nand2_1_hdll"]
+    assert twin["home"] == "nand2_1" and list(analysis["twins"]) == ["nand2_1_hdll"]
+    assert twin["ratios"][(1.2, -40.0)] == pytest.approx(1 + sense * 0.14)
+    assert twin["ratios"][(1.95, 125.0)] == pytest.approx(1 - sense * 0.1)
+    assert analysis["ratios"]["nand2_1_hdll"][(1.2, -40.0)] == pytest.approx(1.7 * (1 + sense * 0.14))
+    trend = sweep.twin_trend(grid, [twin["ratios"]])
+    assert (trend["low_supply"] > trend["high_supply"]) is (sense > 0)
+    assert (trend["hot"] < trend["cold"]) is (sense > 0)
+    text = "\n".join(report.twins_section(config, grid, analysis))
+    assert ("grows toward low supply" in text) is (sense > 0)
+    assert ("shrinks toward high temperature" in text) is (sense > 0)
+    row = next(line for line in text.splitlines() if line.startswith("| nand2_1_hdll |"))
+    assert row.split(" | ")[2] == f"{1 + sense * 0.14:.3f}"
+
+
+def test_twin_points_are_the_corners_and_the_centre(config):
+    assert sweep.twin_points(config.sweep.sample) == [(1.2, -40.0), (1.2, 125.0), (1.95, -40.0), (1.95, 125.0),
+                                                      (1.6, 75.0)]
+
+
+def test_twin_trend_counts_the_slower_points_in_both_orders(config):
+    grid = config.sweep.sample
+    faster = {(vdd, temp): 0.9 for vdd in grid.supplies for temp in grid.temperatures}
+    slower = {(vdd, temp): 1.1 for vdd in grid.supplies for temp in grid.temperatures}
+    for rows in ([faster, slower], [slower, faster]):
+        trend = sweep.twin_trend(grid, rows)
+        assert (trend["slower"], trend["points"]) == (20, 40)
+        assert (trend["least"], trend["greatest"]) == (0.9, 1.1)
+
+
+def test_twin_trend_with_a_missing_ratio_fails(config):
+    grid = config.sweep.sample
+    rows = {(vdd, temp): 1.1 for vdd in grid.supplies for temp in grid.temperatures}
+    rows[(1.4, 25.0)] = None
+    with pytest.raises(ValueError, match="missing"):
+        sweep.twin_trend(grid, [rows])
+
+
+@pytest.mark.parametrize("flip, inside", [(1.94, True), (1.96, False)])
+def test_twin_inversion_just_inside_and_just_outside_the_range(config, flip, inside):
+    grid = config.sweep.sample
+    table = {}
+    for vdd, temp, role in grid.points():
+        delay = 60e-12 * (1 + 0.002 * (flip - vdd) * (temp - 25))
+        table[(vdd, temp)] = {"cell": TWIN, "vdd": vdd, "temp": temp, "role": role, "d_stage": delay,
+                              "d_direct": delay}
+    found = sweep.inversion_of(grid, table)
+    if inside:
+        assert found["inversions"] == [pytest.approx(flip)]
+        assert found["text"] == f"{flip:.3f} V"
+    else:
+        assert found["inversions"] == [] and found["unresolved"] == []
+        assert found["text"] == "no inversion between 1.20 V and 1.95 V"
 
 
 def test_playback_lines_for_signoff(config):

@@ -523,11 +523,76 @@ def tracking_report(config, grid, found, analysis, counts, command):
                       f"{inside[key]['cg_error'] * 1e15:+.3f} fF at {key[0]:g} V, {key[1]:g} C, and Cg from "
                       f"the charge run lies between {min(values) * 1e15:.3f} and {max(values) * 1e15:.3f} fF.",
                       ""]
+    if analysis.get("twins"):
+        lines += twins_section(config, grid, analysis)
     failures = failed_lines(config, found)
-    lines += ["## 6. Failed runs", ""]
+    lines += ["## 7. Failed runs", ""]
     lines += failures if failures else ["No run failed."]
     lines.append("")
     return "\n".join(lines)
+
+
+def twins_section(config, grid, analysis):
+    """Each twin over its cell at five points, what the ratios show, and the
+    inversion supplies side by side."""
+    from judro.ring.sweep import twin_points, twin_trend
+
+    twins = analysis["twins"]
+    points = twin_points(grid)
+    header = ["ring", "over"] + [f"{vdd:.2f} V, {temp:g} C" for vdd, temp in points]
+    table = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for name, twin in twins.items():
+        values = [twin["ratios"].get(point) for point in points]
+        table.append(f"| {name} | {twin['home']} | "
+                     + " | ".join("failed" if value is None else f"{value:.3f}" for value in values) + " |")
+    centre = points[-1]
+    lines = [
+        "## 6. Twins over their hd cells",
+        "",
+        "The table gives each twin's d_stage over that of its cell in the reference library at the four "
+        f"corners of the grid inside the models' range and at its centre ({centre[0]:.2f} V, "
+        f"{centre[1]:g} C). Section 2 gives every twin over the reference ring as well.",
+        "",
+        "\n".join(table),
+        "",
+    ]
+    try:
+        trend = twin_trend(grid, [twin["ratios"] for twin in twins.values()])
+    except ValueError as error:
+        lines += [f"The ratios are not summed up, because {error}.", ""]
+    else:
+        if trend["slower"] == trend["points"]:
+            where = "at every one of the"
+        elif trend["slower"] == 0:
+            where = "at none of the"
+        else:
+            where = f"at {trend['slower']} of the"
+        supply = "grows toward low supply" if trend["low_supply"] > trend["high_supply"] else \
+            "shrinks toward low supply"
+        heat = "grows toward high temperature" if trend["hot"] > trend["cold"] else \
+            "shrinks toward high temperature"
+        lines += [
+            f"The twins are slower than their cells {where} {trend['points']} points of the grid inside the "
+            f"models' range, with ratios from {trend['least']:.3f} to {trend['greatest']:.3f}. Averaged "
+            f"over the twins, the ratio is {trend['low_supply']:.3f} at {grid.supplies[0]:.2f} V and "
+            f"{trend['high_supply']:.3f} at {grid.supplies[-1]:.2f} V, so the twins' delay excess {supply}. "
+            f"It is {trend['cold']:.3f} at {grid.temperatures[0]:g} C and {trend['hot']:.3f} at "
+            f"{grid.temperatures[-1]:g} C, so it {heat}.",
+            "",
+        ]
+    inversion = ["| ring | inversion supply | its cell | cell's inversion supply |", "|---|---|---|---|"]
+    for name, twin in twins.items():
+        own, home = analysis["inversion"].get(name, {}), analysis["inversion"].get(twin["home"], {})
+        inversion.append(f"| {name} | {_inversion_text(own)} | {twin['home']} | {_inversion_text(home)} |")
+    lines += ["The next table sets each twin's temperature-inversion supply, found as in section 3, beside "
+              "its cell's.", "", "\n".join(inversion), ""]
+    return lines
+
+
+def _inversion_text(found):
+    if not found:
+        return "not run"
+    return "failed: " + _text(found["failed"]) if "failed" in found else found["text"]
 
 
 def _value(results, vdd, temp, key, scale):
@@ -552,44 +617,50 @@ def tracking_summary(config, grid, analysis, counts):
 
 
 def heat_maps(config, grid, found, analysis, folder):
-    """PNG maps of the reference ring's d_stage and of every other ring's
-    ratio to it; returns the files."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    """PNG maps of the reference ring's d_stage, of every other ring's ratio
+    to it and of every twin's ratio to its cell; returns the files."""
     from judro.ring.sweep import ring_name
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    temps = list(grid.temperatures) + list(grid.extrapolated)
     reference = ring_name(config, config.pair.cell)
-    written = []
+    section = config.sweep.section
+    maps = []
     for name in analysis["rings"]:
         if name == reference:
             results = found["rings"][name]
-            value = lambda vdd, temp: _value(results, vdd, temp, "d_stage", 1e12)
-            title = f"{name} d_stage (ps), {config.sweep.section}"
+            maps.append((lambda vdd, temp: _value(results, vdd, temp, "d_stage", 1e12),
+                         f"{name} d_stage (ps), {section}", f"tracking_{name}.png"))
         else:
             row = analysis["ratios"][name]
-            value = lambda vdd, temp, row=row: row.get((vdd, temp))
-            title = f"{name} d_stage over {reference}, {config.sweep.section}"
-        table = [[float("nan") if value(vdd, temp) is None else value(vdd, temp) for temp in temps]
-                 for vdd in grid.supplies]
-        figure, axes = pyplot.subplots(figsize=(7, 7))
-        image = axes.imshow(table, origin="lower", aspect="auto", cmap="viridis")
-        labels = [_temperature_heading(config, temp).replace(" (", "\n(") for temp in temps]
-        axes.set_xticks(range(len(temps)), labels, fontsize=7)
-        axes.set_yticks(range(len(grid.supplies)), [f"{vdd:.2f}" for vdd in grid.supplies], fontsize=7)
-        axes.set_xlabel("temperature")
-        axes.set_ylabel("supply (V)")
-        axes.set_title(title)
-        figure.colorbar(image, ax=axes)
-        path = folder / f"tracking_{name}.png"
-        save_figure(figure, path, dpi=100, bbox_inches="tight")
-        pyplot.close(figure)
-        written.append(path)
-    return written
+            maps.append((lambda vdd, temp, row=row: row.get((vdd, temp)),
+                         f"{name} d_stage over {reference}, {section}", f"tracking_{name}.png"))
+    for name, twin in analysis.get("twins", {}).items():
+        maps.append((lambda vdd, temp, row=twin["ratios"]: row.get((vdd, temp)),
+                     f"{name} d_stage over {twin['home']}, {section}", f"tracking_{name}_over_{twin['home']}.png"))
+    return [_heat_map(config, grid, value, title, folder / file_name) for value, title, file_name in maps]
+
+
+def _heat_map(config, grid, value, title, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    temps = list(grid.temperatures) + list(grid.extrapolated)
+    table = [[float("nan") if value(vdd, temp) is None else value(vdd, temp) for temp in temps]
+             for vdd in grid.supplies]
+    figure, axes = pyplot.subplots(figsize=(7, 7))
+    image = axes.imshow(table, origin="lower", aspect="auto", cmap="viridis")
+    labels = [_temperature_heading(config, temp).replace(" (", "\n(") for temp in temps]
+    axes.set_xticks(range(len(temps)), labels, fontsize=7)
+    axes.set_yticks(range(len(grid.supplies)), [f"{vdd:.2f}" for vdd in grid.supplies], fontsize=7)
+    axes.set_xlabel("temperature")
+    axes.set_ylabel("supply (V)")
+    axes.set_title(title)
+    figure.colorbar(image, ax=axes)
+    save_figure(figure, path, dpi=100, bbox_inches="tight")
+    pyplot.close(figure)
+    return path
 
 
 def playback_lines(analysis, own):

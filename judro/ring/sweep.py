@@ -233,6 +233,55 @@ def ratios(config, grid, found):
     return table
 
 
+def twin_ratios(config, grid, found):
+    """d_stage of every twin's ring over its reference-library cell's ring
+    at each point, by twin ring name; a failed run on either side gives
+    None."""
+    table = {}
+    for cell in config.stage_cells("sweep"):
+        home = config.twin_of(cell)
+        name = ring_name(config, cell.name)
+        if home is None or name not in found["rings"]:
+            continue
+        own, base = found["rings"][name], found["rings"].get(ring_name(config, home.name), {})
+        row = {}
+        for vdd, temp, _ in grid.points():
+            mine, theirs = own.get((vdd, temp)), base.get((vdd, temp))
+            usable = mine and theirs and "failed" not in mine and "failed" not in theirs
+            row[(vdd, temp)] = mine["d_stage"] / theirs["d_stage"] if usable else None
+        table[name] = {"home": ring_name(config, home.name), "ratios": row}
+    return table
+
+
+def twin_points(grid):
+    """The four corners of the grid inside the models' range and its
+    centre, the grid point at the middle index of each axis."""
+    supplies, temps = grid.supplies, grid.temperatures
+    return [(supplies[0], temps[0]), (supplies[0], temps[-1]), (supplies[-1], temps[0]),
+            (supplies[-1], temps[-1]), (supplies[len(supplies) // 2], temps[len(temps) // 2])]
+
+
+def twin_trend(grid, rows):
+    """How the twins' ratios to their cells lie over the grid inside the
+    models' range: the count of points where a twin is slower, the range of
+    the ratios, and the mean ratio at the lowest and highest supply and
+    temperature. rows holds one {(vdd, temp): ratio} for each twin."""
+    values = [row[(vdd, temp)] for row in rows for vdd in grid.supplies for temp in grid.temperatures]
+    if not values or any(value is None for value in values):
+        raise ValueError("a twin ratio is missing inside the models' range")
+
+    def mean(points):
+        return sum(row[point] for row in rows for point in points) / (len(rows) * len(points))
+    low, high = grid.supplies[0], grid.supplies[-1]
+    cold, hot = grid.temperatures[0], grid.temperatures[-1]
+    return {"slower": sum(value > 1 for value in values), "points": len(values),
+            "least": min(values), "greatest": max(values),
+            "low_supply": mean([(low, temp) for temp in grid.temperatures]),
+            "high_supply": mean([(high, temp) for temp in grid.temperatures]),
+            "cold": mean([(vdd, cold) for vdd in grid.supplies]),
+            "hot": mean([(vdd, hot) for vdd in grid.supplies])}
+
+
 def inversion_of(grid, results):
     """Temperature slopes at every supply of the grid and the inversion
     supplies that they give, from the ring's measured d_stage."""
@@ -267,7 +316,7 @@ def analyse(config, grid, found):
     order.append(ring_name(config, config.pair.cell, True))
     names = [name for name in order if name in found["rings"]]
     analysis = {"rings": names, "playback": {}, "inversion": {}, "zero_slope": {},
-                "ratios": ratios(config, grid, found), "pair": None}
+                "ratios": ratios(config, grid, found), "twins": twin_ratios(config, grid, found), "pair": None}
     for name in names:
         results = found["rings"][name]
         try:

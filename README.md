@@ -38,12 +38,14 @@ one sky130_fd_pr__nfet_01v8 (W = 1 um, L = 1 um) with source, drain and body on 
 capacitance Cg is Cs of the loaded ring less Cs of the reference ring, and it must agree within
 0.3 fF with a direct charge run that ramps the same device's gate from 0 to Vdd.
 
-`judro sweep` runs the seven rings and the pair's charge run over supply (1.00 V to 1.95 V) and
+`judro sweep` runs the thirteen rings (the six hd cells, their hdll twins and the loaded inv_4
+ring) and the pair's charge run over supply (1.00 V to 1.95 V) and
 temperature (-40 C to 125 C, with 150 C flagged as an extrapolation) on the tt section, one
 session per ring. It reports each cell's d_stage over the inv_4 ring's, fits log(d_stage) with a
 tensor-product cubic on every second grid point, and holds the ring and the fit to the direct
 chain at the points the fit did not use. It also gives each cell's temperature-inversion supply,
-where the slope of delay against temperature changes sign.
+where the slope of delay against temperature changes sign, and each hdll twin's d_stage over its
+hd cell's.
 
 `judro liberty` writes NLDM Liberty of the six cells at the sixteen corners for which the kit ships
 a sky130_fd_sc_hd library (tt at 25 C and 100 C, ss and ff at -40 C and 100 C over their supplies)
@@ -107,7 +109,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80 |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80 and plays back the inv_4 twin at the held-out points of the sweep's CI sample |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
