@@ -463,7 +463,7 @@ def test_missing_key_fails(kit_root, key):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"lef": f"lef/{LIBRARY}.lef"}, r"unknown keys \['lef'\]"),
+    ({"def": f"lef/{LIBRARY}.lef"}, r"unknown keys \['def'\]"),
     ({"Gds": f"gds/{LIBRARY}.gds"}, r"unknown keys \['Gds'\]"),
     ({"gds": 3}, "gds must name a file, not 3"),
     ({"folder": 3}, "folder must name a folder, not 3"),
@@ -656,7 +656,8 @@ def test_cell_of_an_unlisted_library_fails(tmp_path):
     (f'liberty   = "nldm"', 'liberty   = "../nldm"', "liberty ../nldm must lie inside"),
     (f'folder    = "{HDLL}"', 'folder    = "nokit"', r"\[\[kit.library\]\] sky130_fd_sc_hdll: folder nokit not found"),
     (f'name      = "{HDLL}"', 'name      = "nokit"', r"\[\[kit.library\]\] nokit: liberty nldm: no library of nokit"),
-    ('header    = "tt_025C_1v80"\n\n#', 'header    = "tt_100C_1v80"\n\n#', "header 'tt_100C_1v80' is not a corner"),
+    ('header    = "tt_025C_1v80"\nlef       = "lef/sky130_fd_sc_hdll_merged.lef"\n',
+     'header    = "tt_100C_1v80"\nlef       = "lef/sky130_fd_sc_hdll_merged.lef"\n', "header 'tt_100C_1v80' is not a corner"),
 ])
 def test_garbled_library_entries_fail_the_load(tmp_path, old, new, message):
     with pytest.raises(config_module.ConfigError, match=message):

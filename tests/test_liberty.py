@@ -2,6 +2,7 @@
 # test_liberty.py  Header, tables, side states and the written library
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -360,3 +361,53 @@ def test_garbled_library_is_refused(cut):
     old = WRITTEN.read_text()
     with pytest.raises(LibertyError):
         liberty.merge_library(old[:-len(cut)] + "    area : 1;\n", one_cell_run(old), {NAND2}, ORDER)
+
+
+# ----------------------------------------------------------------------------
+# Libraries without Magic layouts
+# ----------------------------------------------------------------------------
+
+HDLL_TT = "sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
+
+
+def test_header_and_function_of_a_gzipped_kit_library(setting):
+    path = setting.libraries["sky130_fd_sc_hdll"].liberty / HDLL_TT
+    header = liberty.read_header(path)
+    assert header.time_unit == pytest.approx(1e-9) and header.capacitance_unit == pytest.approx(1e-12)
+    assert liberty.kit_function(path, "sky130_fd_sc_hdll__xnor2_1") == "(!A&!B) | (A&B)"
+
+
+def test_truncated_gzipped_kit_library_fails(setting, tmp_path):
+    data = (setting.libraries["sky130_fd_sc_hdll"].liberty / HDLL_TT).read_bytes()
+    path = tmp_path / HDLL_TT
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(LibertyError, match="Compressed file ended"):
+        liberty.kit_function(path, "sky130_fd_sc_hdll__xnor2_1")
+
+
+def test_area_of_a_twin_from_the_lef_by_hand(setting):
+    hdll = setting.libraries["sky130_fd_sc_hdll"]
+    assert liberty.cell_area(hdll, "sky130_fd_sc_hdll__inv_4") == pytest.approx(2.76 * 2.72)
+    assert liberty.cell_area(hdll, "sky130_fd_sc_hdll__nand2_1") == pytest.approx(1.84 * 2.72)
+    hd = setting.libraries["sky130_fd_sc_hd"]
+    assert liberty.cell_area(hd, "sky130_fd_sc_hd__inv_4") == pytest.approx(
+        liberty.lef_area(hd.lef, "sky130_fd_sc_hd__inv_4"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO other\n  SIZE 1 BY 2 ;\nEND other\n", "no MACRO cell"),
+    ("MACRO cell\n  CLASS CORE ;\nEND cell\nMACRO next\n  SIZE 1 BY 2 ;\nEND next\n", "has no SIZE"),
+    ("MACRO cell\n  SIZE 0 BY 2.72 ;\nEND cell\n", "empty SIZE"),
+    ("MACRO cell\n  SIZE 1.84 2.72 ;\nEND cell\n", "has no SIZE"),
+])
+def test_missing_or_garbled_lef_size_fails(tmp_path, text, message):
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match=message):
+        liberty.lef_area(path, "cell")
+
+
+def test_library_without_layouts_or_lef_has_no_area(setting):
+    hdll = dataclasses.replace(setting.libraries["sky130_fd_sc_hdll"], lef=None)
+    with pytest.raises(LibertyError, match="neither a mag folder nor a LEF"):
+        liberty.cell_area(hdll, "sky130_fd_sc_hdll__inv_4")

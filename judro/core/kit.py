@@ -106,7 +106,7 @@ def _stem(path):
     return None
 
 
-def _open(path):
+def open_liberty(path):
     """A Liberty file as text, gzipped where its name ends in .gz."""
     if Path(path).suffix == ".gz":
         return gzip.open(path, "rt", errors="replace")
@@ -136,7 +136,7 @@ def _header(path):
         status = path.stat()
         _whole_gzip(str(path), status.st_size, status.st_mtime_ns)
     lines = []
-    with _open(path) as handle:
+    with open_liberty(path) as handle:
         for number, line in enumerate(handle):
             if number == HEADER_LINES or re.match(r"\s*cell\s*\(", line):
                 break
@@ -209,7 +209,7 @@ def shipped_corners(folder, library):
 
 LIBRARY_FILES    = ("gds", "cdl", "verilog")
 LIBRARY_FOLDERS  = ("liberty",)
-LIBRARY_OPTIONAL = {"mag": "folder", "schematic": "file"}
+LIBRARY_OPTIONAL = {"mag": "folder", "schematic": "file", "lef": "file"}
 LIBRARY_KEYS     = ("name", "folder") + LIBRARY_FILES + LIBRARY_FOLDERS + ("header",) + tuple(LIBRARY_OPTIONAL)
 # A cell's full name splits at its first __, so a library name holds none
 LIBRARY_NAME     = re.compile(r"[a-z][a-z0-9]*(?:_[a-z0-9]+)*")
@@ -228,6 +228,7 @@ class Library:
     shipped: tuple
     mag: Path | None = None
     schematic: Path | None = None
+    lef: Path | None = None
 
     def owns(self, cell):
         return cell.startswith(f"{self.name}__")

@@ -248,7 +248,7 @@ def read_header(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"header library {path} not found")
-    text = path.read_text(errors="replace")
+    text = _liberty_text(path)
     start = CELL_START.search(text)
     head = text[:start.start()] + "\n}\n" if start else text
     try:
@@ -291,10 +291,19 @@ def kit_library(config, cell):
     return config.library_of(cell).header.path
 
 
+def _liberty_text(path):
+    """A kit Liberty file's text, gzipped where its name ends in .gz."""
+    try:
+        with kit.open_liberty(path) as handle:
+            return handle.read()
+    except (EOFError, OSError) as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
 def kit_function(path, cell, output="Y"):
     """The function of a cell's output in a Liberty file; nothing else of the
     cell is read."""
-    text = Path(path).read_text(errors="replace")
+    text = _liberty_text(Path(path))
     start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE)
     if not start:
         raise LibertyError(f"{path}: no cell {cell}")
@@ -313,6 +322,36 @@ def kit_function(path, cell, output="Y"):
 
 # sky130A's Magic technology draws in 10 nm lambda, and magscale divides it.
 LAMBDA_UM = 0.01
+
+
+# A LEF MACRO's SIZE line, width BY height in um
+LEF_SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
+
+
+def lef_area(path, cell):
+    """The area of a cell from its MACRO's SIZE in a LEF file."""
+    text = Path(path).read_text(errors="replace")
+    start = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$", text, re.MULTILINE)
+    if not start:
+        raise LibertyError(f"{path}: no MACRO {cell}")
+    end = re.search(rf"^\s*END\s+{re.escape(cell)}\s*$", text[start.end():], re.MULTILINE)
+    size = LEF_SIZE.search(text[start.end():start.end() + end.start()] if end else "")
+    if not size:
+        raise LibertyError(f"{path}: MACRO {cell} has no SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
+    if width <= 0 or height <= 0:
+        raise LibertyError(f"{path}: MACRO {cell} has an empty SIZE")
+    return width * height
+
+
+def cell_area(library, cell):
+    """A cell's area from its Magic layout, or from the LEF where the
+    library has no mag folder."""
+    if library.mag is not None:
+        return layout_area(library.layout(cell))
+    if library.lef is not None:
+        return lef_area(library.lef, cell)
+    raise LibertyError(f"{library.name} has neither a mag folder nor a LEF, so {cell} has no area")
 
 
 def layout_area(path):
@@ -490,7 +529,7 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
                 "transients": bench.transients, "model_loads": int(bench.session is not None)}
     found["model_loads"] = int(bench.session is not None)
     found["function"] = function
-    found["area"] = layout_area(config.library_of(cell).layout(cell))
+    found["area"] = cell_area(config.library_of(cell), cell)
     return found
 
 
