@@ -293,7 +293,8 @@ state leaking 1e-14 A lies far below the abstol of 1e-12 A of every other run. W
 options, nand4_1 at ss_n40C_1v60 with A and C high reads 0.0069 pW, where 2.86 pW is the solution
 (2.87 pW at abstol=1e-18). The internal energy of an edge is the supply charge over its half less
 the resting current, times the supply, less the load's CV^2 where the output rises. Area comes from
-the FIXED_BBOX of the kit's layout.
+the FIXED_BBOX of the kit's layout, and for a library without Magic layouts from the SIZE of the
+cell's LEF macro. For the hd inv_4 both give 6.256 um2 (test_liberty.py).
 
 6.4 Cells and corners left out
 ------------------------------
@@ -1102,6 +1103,9 @@ lies inside that folder. The table lists the keys of an entry.
      - the kit's SPICE netlist of the cells, which gives the port order and the netlists of the
        schematic comparison
      - no
+   * - lef
+     - the LEF of the cells, whose SIZE gives a cell's area where the library has no mag folder
+     - no
 
 judro.toml holds the two entries below.
 
@@ -1135,6 +1139,9 @@ judro.toml holds the two entries below.
    * - schematic
      - spice/sky130_fd_sc_hd.spice
      - none
+   * - lef
+     - lef/sky130_fd_sc_hd.lef
+     - lef/sky130_fd_sc_hdll_merged.lef
 
 A cell is named in full as LIBRARY__CELL (sky130_fd_sc_hd__inv_4), and the part of the name
 before the first ``__`` names its library, so a library name must not hold ``__``. Every entry is
@@ -1143,7 +1150,8 @@ read and checked when judro.toml is loaded, and a failed check fails the load. T
 * Every path of the entry must be found.
 * A gzipped corner is read to its end, so a truncated file fails even where its header can be
   read.
-* The header corner must be one that the liberty folder ships.
+* The header corner must be one that the liberty folder ships. Its header and each cell's function
+  are read from the plain or gzipped file alike.
 * Every cell named in full in ``[[cell]]``, ``[ring] enable_cell`` and ``[pair] cell`` must be a
   subcircuit of its library's CDL.
 
