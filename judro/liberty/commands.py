@@ -76,12 +76,8 @@ def command_liberty(arguments):
     out.mkdir(parents=True, exist_ok=True)
     failed = [result for result in found if "failed" in result]
     generator = "judro liberty (judro/liberty/writer.py, decks/arc.spice)"
-
-    def where(name):
-        return report.corner_label(config.corner(name), config.flag)
-
     for result in failed:
-        print(f"FAILED {result['cell']} at {where(result['corner'])}: {result['failed']}", file=sys.stderr)
+        print(f"FAILED {result['cell']} at {_where(config, result['corner'])}: {result['failed']}", file=sys.stderr)
     refused = []
     for library, own in libraries.items():
         order = config.cell_libraries(written)[library]
@@ -97,6 +93,10 @@ def command_liberty(arguments):
     return 1 if refused else status
 
 
+def _where(config, name):
+    return report.corner_label(config.corner(name), config.flag)
+
+
 def _write_libraries(config, library, corners, found, out, header, generator, merge=None):
     """The written library and the library of every characterised cell of
     one cell library at each corner; merge holds the cells run and the order
@@ -109,7 +109,7 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
     failed = [result for result in found if "failed" in result]
 
     def where(name):
-        return report.corner_label(config.corner(name), config.flag)
+        return _where(config, name)
 
     refused = []
     for corner in corners:
