@@ -294,6 +294,9 @@ def test_twin_over_its_cell_in_both_senses(config, sense):
     text = "\n".join(report.twins_section(config, grid, analysis))
     assert ("grows toward low supply" in text) is (sense > 0)
     assert ("shrinks toward high temperature" in text) is (sense > 0)
+    slower = sum(twin_factor(vdd, temp, sense) > 1 for vdd in grid.supplies for temp in grid.temperatures)
+    assert slower == (11 if sense > 0 else 8) and trend["slower"] == slower
+    assert f"slower than their cells at {slower} of the 20 pairs of a twin and one of the 20 grid points" in text
     row = next(line for line in text.splitlines() if line.startswith("| nand2_1_hdll |"))
     assert row.split(" | ")[2] == f"{1 + sense * 0.14:.3f}"
 

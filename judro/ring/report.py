@@ -561,19 +561,21 @@ def twins_section(config, grid, analysis):
     except ValueError as error:
         lines += [f"The ratios are not summed up, because {error}.", ""]
     else:
+        count = len(grid.supplies) * len(grid.temperatures)
         if trend["slower"] == trend["points"]:
-            where = "at every one of the"
+            where = f"Every twin is slower than its cell at every one of the {count} grid points"
         elif trend["slower"] == 0:
-            where = "at none of the"
+            where = f"Every twin is faster than its cell at every one of the {count} grid points"
         else:
-            where = f"at {trend['slower']} of the"
+            where = (f"The twins are slower than their cells at {trend['slower']} of the {trend['points']} pairs "
+                     f"of a twin and one of the {count} grid points")
         supply = "grows toward low supply" if trend["low_supply"] > trend["high_supply"] else \
             "shrinks toward low supply"
         heat = "grows toward high temperature" if trend["hot"] > trend["cold"] else \
             "shrinks toward high temperature"
         lines += [
-            f"The twins are slower than their cells {where} {trend['points']} points of the grid inside the "
-            f"models' range, with ratios from {trend['least']:.3f} to {trend['greatest']:.3f}. Averaged "
+            f"{where} inside the models' range, with ratios from {trend['least']:.3f} to "
+            f"{trend['greatest']:.3f}. Averaged "
             f"over the twins, the ratio is {trend['low_supply']:.3f} at {grid.supplies[0]:.2f} V and "
             f"{trend['high_supply']:.3f} at {grid.supplies[-1]:.2f} V, so the twins' delay excess {supply}. "
             f"It is {trend['cold']:.3f} at {grid.temperatures[0]:g} C and {trend['hot']:.3f} at "
