@@ -1276,30 +1276,31 @@ the twins. CI runs them at tt_025C_1v80, and ``make rings`` runs all three ring 
 =============
 
 CI must end within 60 minutes on two cores, and a change lands only with a two-core run under 55
-minutes. The table gives the steps of the two-core run of e1922d4 on a fresh clone with an empty
-HOME (taskset -c 0,1), 1768 s in all, and the price of the hdll twins set before they were built.
-signoff runs its checks side by side, so their times overlap.
+minutes. The table gives the steps of the two-core run of 7ee8a4a on a fresh clone with an empty
+HOME (taskset -c 0,1), 1923 s in all, which held the hdll twins' extraction and ring benches, and
+the price of the inv_4 twin's playback added after it. signoff runs its checks side by side, so
+their times overlap. .ci/run prints the time of every step at its end.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - two cores
-   * - install and unit tests (1249 tests)
-     - about 5 min (tests 170 s)
+   * - install and unit tests (1286 tests)
+     - about 5 min (tests 157 s)
    * - ``judro liberty --sample``, two corners, 5786 transients
-     - 273 s
+     - 289 s
    * - drift at three corners
-     - 144 s
+     - 186 s
    * - drift with reltol loosened, tt
      - 34 s
-   * - signoff/judro.toml: logic 388 s, arcs 554 s, spec rows 783 s, faults 190 s, side by side
-     - about 16 min
-   * - hdll twins, priced: six Magic extractions in one run (about 3 s), four Magic runs in the
-       unit tests (about 12 s) and six ring benches at tt_025C_1v80 under signoff/judro_hdll.toml
-       (one 8 s model load and one ring run of about 5 s each)
-     - about 1.5 min
+   * - signoff/judro.toml: logic 467 s, arcs 616 s, spec rows 807 s, faults 223 s, side by side
+     - about 17 min
+   * - signoff/judro_hdll.toml: the six twins' ring benches at tt_025C_1v80
+     - 59 s
+   * - the inv_4 twin's playback at the sample's held-out points, priced by ``signoff run
+       signoff/judro_hdll.toml`` on cores 0 and 1 at 940adef with the ring benches (136 s in all)
+     - about 80 s
 
-The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 would double their ring time and stay outside
-CI, in ``make rings``.
-
+The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 and the playback of the other twins would add
+several minutes each and stay outside CI, in ``make rings`` and ``make sweep``.
