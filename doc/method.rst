@@ -1299,7 +1299,7 @@ their times overlap. .ci/run prints the time of every step at its end.
    * - signoff/judro_hdll.toml: the six twins' ring benches at tt_025C_1v80
      - 59 s
    * - the inv_4 twin's playback at the sample's held-out points, priced by ``signoff run
-       signoff/judro_hdll.toml`` on cores 0 and 1 at 940adef with the ring benches (136 s in all)
+       signoff/judro_hdll.toml`` on cores 0 and 1 at 0357914 with the ring benches (136 s in all)
      - about 80 s
 
 The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 and the playback of the other twins would add
