@@ -229,7 +229,8 @@ class Config:
         the one cell of that short name."""
         found = [cell for cell in self.cells if name in (cell.name, cell.short)]
         if len(found) > 1:
-            home = [cell for cell in found if cell.name.startswith(self.pair.cell.split("__", 1)[0] + "__")]
+            library = next((library for library in self.libraries.values() if library.owns(self.pair.cell)), None)
+            home = [cell for cell in found if library and library.owns(cell.name)]
             if len(home) != 1:
                 raise ConfigError(f"cell {name} names {', '.join(cell.name for cell in found)}; give the "
                                   "full name")

@@ -11,7 +11,7 @@ from judro.core.deck import GROUND_PINS, SUPPLY_PINS, BenchError, Netlists, Poin
 from judro.core.files import fill_template
 from judro.core.session import Session
 from judro.liberty import arcs as arcs_module
-from judro.timing.mapped import PathError, CONSTANTS, read_netlist, Logic, read_path, read_paths, path_nets, side_pins
+from judro.timing.mapped import CONSTANTS, Logic, PathError, path_nets, read_netlist, read_path, read_paths, side_pins
 
 TEMPLATE = "decks/path.spice"
 
