@@ -222,15 +222,18 @@ def ratios(config, grid, found):
     """d_stage of every ring over the reference ring's at each point; a
     failed run on either side gives None."""
     reference = found["rings"].get(ring_name(config, config.pair.cell), {})
-    table = {}
-    for name, results in found["rings"].items():
-        row = {}
-        for vdd, temp, _ in grid.points():
-            own, base = results.get((vdd, temp)), reference.get((vdd, temp))
-            usable = own and base and "failed" not in own and "failed" not in base
-            row[(vdd, temp)] = own["d_stage"] / base["d_stage"] if usable else None
-        table[name] = row
-    return table
+    return {name: quotients(grid, results, reference) for name, results in found["rings"].items()}
+
+
+def quotients(grid, results, base):
+    """d_stage of one ring over another's at each point of the grid; a
+    failed or missing run on either side gives None."""
+    row = {}
+    for vdd, temp, _ in grid.points():
+        own, other = results.get((vdd, temp)), base.get((vdd, temp))
+        usable = own and other and "failed" not in own and "failed" not in other
+        row[(vdd, temp)] = own["d_stage"] / other["d_stage"] if usable else None
+    return row
 
 
 def twin_ratios(config, grid, found):
@@ -243,13 +246,8 @@ def twin_ratios(config, grid, found):
         name = ring_name(config, cell.name)
         if home is None or name not in found["rings"]:
             continue
-        own, base = found["rings"][name], found["rings"].get(ring_name(config, home.name), {})
-        row = {}
-        for vdd, temp, _ in grid.points():
-            mine, theirs = own.get((vdd, temp)), base.get((vdd, temp))
-            usable = mine and theirs and "failed" not in mine and "failed" not in theirs
-            row[(vdd, temp)] = mine["d_stage"] / theirs["d_stage"] if usable else None
-        table[name] = {"home": ring_name(config, home.name), "ratios": row}
+        base = found["rings"].get(ring_name(config, home.name), {})
+        table[name] = {"home": ring_name(config, home.name), "ratios": quotients(grid, found["rings"][name], base)}
     return table
 
 
