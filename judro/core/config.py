@@ -4,7 +4,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from judro.core import kit
@@ -152,14 +152,35 @@ class LibertyConfig:
     refine_passes: int
     max_points: int
     left_out: dict
+    library_corners: dict = field(default_factory=dict)
+    samples: dict = field(default_factory=dict)
 
     def library_name(self, library, corner):
         return f"judro_{library}__{corner}"
 
+    def corners_of(self, library):
+        """The corners of one cell library: those the kit ships it at, then
+        the unshipped points."""
+        name = getattr(library, "name", library)
+        if name not in self.library_corners:
+            raise ConfigError(f"{name} is not a [liberty] library ({', '.join(self.libraries)})")
+        return self.library_corners[name]
+
+    def sample_of(self, library):
+        """The corners of one cell library in the CI sample."""
+        name = getattr(library, "name", library)
+        self.corners_of(name)
+        return self.samples.get(name, ())
+
+    def corner_left_out(self, library, corner):
+        """Why a whole corner of one cell library writes no library; None
+        when it writes one."""
+        return self.left_out.get(f"{getattr(library, 'name', library)}/{corner}")
+
     def left_out_reason(self, cell, corner):
-        """Why a cell, named in full, or its whole corner is left out of the
-        written library; None when it is written."""
-        return self.left_out.get(corner) or self.left_out.get(f"{cell}/{corner}")
+        """Why a cell, named in full, or its library's whole corner is left
+        out of the written library; None when it is written."""
+        return self.corner_left_out(cell.split("__", 1)[0], corner) or self.left_out.get(f"{cell}/{corner}")
 
 
 @dataclass(frozen=True)
@@ -398,14 +419,14 @@ def _stage_libraries(table, where, cells):
     return tuple(names)
 
 
-def _liberty(table, corners, cells):
+def _liberty(table, corners, cells, libraries):
     where = "[liberty]"
     table = dict(table)
-    libraries = _stage_libraries(table, where, cells)
+    names = _stage_libraries(table, where, cells)
     left_out = table.pop("left_out", {})
-    sample = table.get("sample", [])
-    if not (isinstance(sample, list) and all(isinstance(name, str) for name in sample)):
-        raise ConfigError(f"{where}: sample takes a list of corner names")
+    samples = table.pop("sample", {})
+    if not isinstance(samples, dict):
+        raise ConfigError(f"{where}: sample is a table of corner lists by library, as [liberty.sample]")
     if "header" in table:
         raise ConfigError(f"{where}: header is not typed here; each [[kit.library]] names its own")
     if "corners" in table:
@@ -422,11 +443,19 @@ def _liberty(table, corners, cells):
             raise ConfigError(f"{where}: unshipped corner {name} is shipped by the kit")
     if len(set(unshipped)) != len(unshipped):
         raise ConfigError(f"{where}: unshipped names a corner twice")
-    shipped = tuple(corner.name for corner in corners if corner.shipped)
+
+    # Each library is written at the corners the kit ships it at and at the
+    # unshipped points; a corner that only another library ships is not its.
+    library_corners = {}
+    for name in names:
+        own = {corner.name for corner in libraries[name].shipped}
+        library_corners[name] = tuple(corner.name for corner in corners if corner.shipped and corner.name in own) \
+            + tuple(unshipped)
+    every = tuple(corner.name for corner in corners
+                  if any(corner.name in found for found in library_corners.values()))
     try:
-        setting = LibertyConfig(left_out=dict(left_out), **dict(table, libraries=libraries,
-                                corners=shipped + tuple(unshipped),
-                                unshipped=tuple(unshipped), sample=tuple(sample),
+        setting = LibertyConfig(left_out=dict(left_out), **dict(table, libraries=names, corners=every,
+                                unshipped=tuple(unshipped), sample=(), library_corners=library_corners,
                                 maxcap_start_f=tuple(table.get("maxcap_start_f", ()))))
     except TypeError as error:
         raise ConfigError(f"{where}: {error}") from error
@@ -450,28 +479,35 @@ def _liberty(table, corners, cells):
     low_high = _axis(setting.maxcap_start_f, f"{where} maxcap_start_f")
     if len(low_high) != 2 or low_high[0] <= 0:
         raise ConfigError(f"{where}: maxcap_start_f takes two rising positive loads")
-    names = [corner.name for corner in corners]
-    for name in setting.corners:
-        if name not in names:
-            raise ConfigError(f"{where}: corner {name} is not a [[corner]]")
-    for key, reason in setting.left_out.items():
-        cell, _, corner = key.rpartition("/")
-        if corner not in setting.corners or "/" in cell or not str(reason).strip() or \
-                (cell and cell not in cells):
-            raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"CORNER\" = \"reason\", with the "
-                              f"cell named in full as in [[cell]], not {key!r}")
 
-    # CI sample
-    if not setting.sample:
-        raise ConfigError(f"{where}: sample names no corner")
-    if len(set(setting.sample)) != len(setting.sample):
-        raise ConfigError(f"{where}: sample names a corner twice")
-    for name in setting.sample:
-        if name not in setting.corners:
-            raise ConfigError(f"{where}: sample corner {name} is not in corners")
-        if name in setting.left_out:
-            raise ConfigError(f"{where}: sample corner {name} has no library ({setting.left_out[name]})")
-    return setting
+    # Left-out cells and corners, each of its own library's corners
+    for key, reason in setting.left_out.items():
+        owner, _, corner = key.rpartition("/")
+        library = owner.split("__", 1)[0]
+        if library not in names or (owner != library and owner not in cells) or "/" in owner \
+                or corner not in library_corners[library] or not isinstance(reason, str) or not reason.strip():
+            raise ConfigError(f"{where}: left_out takes \"CELL/CORNER\" or \"LIBRARY/CORNER\" = \"reason\", with "
+                              f"the cell named in full as in [[cell]] and a corner of its library, not {key!r}")
+
+    # CI sample, by library
+    unknown = sorted(set(samples) - set(names))
+    if unknown:
+        raise ConfigError(f"{where}: sample names {unknown[0]}, which is not a [liberty] library")
+    for name in names:
+        listed = samples.get(name)
+        if not (isinstance(listed, list) and listed and all(isinstance(corner, str) for corner in listed)):
+            raise ConfigError(f"{where}: sample takes a list of corner names for {name}")
+        if len(set(listed)) != len(listed):
+            raise ConfigError(f"{where}: sample names a corner of {name} twice")
+        for corner in listed:
+            if corner not in library_corners[name]:
+                raise ConfigError(f"{where}: sample corner {corner} is not a corner of {name}")
+            reason = setting.corner_left_out(name, corner)
+            if reason:
+                raise ConfigError(f"{where}: sample corner {corner} of {name} has no library ({reason})")
+        setting.samples[name] = tuple(listed)
+    sampled = {corner for listed in setting.samples.values() for corner in listed}
+    return replace(setting, sample=tuple(name for name in every if name in sampled))
 
 
 PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_arrival", "bound_pct",
@@ -501,10 +537,11 @@ def _paths(table, liberty):
     if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
         raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
     for name in setting.corners:
-        if name not in liberty.corners:
-            raise ConfigError(f"{where}: corner {name} is not a [liberty] corner")
-        if name in liberty.left_out:
-            raise ConfigError(f"{where}: corner {name} has no library ({liberty.left_out[name]})")
+        if name not in liberty.corners_of(setting.library):
+            raise ConfigError(f"{where}: corner {name} is not a [liberty] corner of {setting.library}")
+        reason = liberty.corner_left_out(setting.library, name)
+        if reason:
+            raise ConfigError(f"{where}: corner {name} has no library ({reason})")
     if not setting.corners:
         raise ConfigError(f"{where}: corners is empty")
     return setting
@@ -702,7 +739,7 @@ def load(root="."):
     holding = [library for library in libraries.values()
                if any(library.owns(cell.name) for cell in cells)]
     corners = _corners(_require(raw, "corner", "judro.toml"), _shipped(holding))
-    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, cell_names)
+    liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, cell_names, libraries)
     paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
     drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty, cell_names)
 

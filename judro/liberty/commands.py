@@ -30,24 +30,44 @@ def command_liberty(arguments):
         raise config_module.ConfigError("judro liberty takes --sample or --corner, not both")
     if arguments.sample and schematic:
         raise config_module.ConfigError("judro liberty --netlists schematic runs the shipped corners, not the sample")
-    default = [name for name in setting.corners if config.corner(name).shipped] if schematic else setting.corners
-    names = setting.sample if arguments.sample else arguments.corner or default
-    corners = [config.corner(name) for name in names]
-    for corner in corners:
-        if corner.name not in setting.corners:
-            raise config_module.ConfigError(f"corner {corner.name} is not a [liberty] corner")
-        if schematic and not corner.shipped:
-            raise config_module.ConfigError(f"the kit ships no library at {corner.name} to hold the schematic "
-                                            "netlists against")
     written = config.stage_cells("liberty")
     cells = [config.cell(name).name for name in arguments.cell] if arguments.cell else [cell.name for cell in written]
+
+    # Only a library that the kit ships a schematic netlist of runs on one
+    if schematic and not arguments.cell:
+        cells = [cell for cell in cells if config.library_of(cell).schematic is not None]
     for cell in cells:
         if config.cell(cell) not in written:
             raise config_module.ConfigError(f"{cell} is not a cell of the [liberty] libraries "
                                             f"({', '.join(setting.libraries)})")
-    # One library of each cell library at each corner, with the header of
-    # the kit's corner that the library names
+    for name in arguments.corner or []:
+        if name not in setting.corners:
+            raise config_module.ConfigError(f"corner {name} is not a [liberty] corner")
+        if schematic and not config.corner(name).shipped:
+            raise config_module.ConfigError(f"the kit ships no library at {name} to hold the schematic netlists "
+                                            "against")
+
+    # One library of each cell library at each of its own corners, with the
+    # header of the kit's corner that the library names
     libraries = config.cell_libraries(cells)
+    plan = {}
+    for library, own in libraries.items():
+        corners_of = setting.corners_of(library)
+        if arguments.sample:
+            names = setting.sample_of(library)
+        elif arguments.corner:
+            names = [name for name in arguments.corner if name in corners_of]
+            foreign = [name for name in arguments.corner if name not in corners_of]
+            if foreign and arguments.cell:
+                raise config_module.ConfigError(f"{', '.join(foreign)} is not a corner of {library.name} "
+                                                f"({', '.join(corners_of)}), so {', '.join(own)} can't run there")
+            for name in foreign:
+                print(f"{library.name} has no corner {name}, so its cells are not run there")
+        else:
+            names = corners_of
+        if schematic:
+            names = [name for name in names if config.corner(name).shipped]
+        plan[library] = [config.corner(name) for name in names]
     headers = {library.name: liberty.read_header(library.header.path) for library in libraries}
     functions = {cell: liberty.kit_function(library.header.path, cell)
                  for library, own in libraries.items() for cell in own}
@@ -60,8 +80,8 @@ def command_liberty(arguments):
 
     started = time.monotonic()
     tasks = []
-    for corner in corners:
-        for cell in cells:
+    for library, own in libraries.items():
+        for corner, cell in [(corner, cell) for corner in plan[library] for cell in own]:
             keywords = {"cache": cache}
             if schematic:
                 folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
@@ -84,11 +104,11 @@ def command_liberty(arguments):
         merge = (own, order) if set(own) != set(order) else None
         mine = [result for result in found if result["cell"] in own]
         if schematic:
-            refused += _write_schematic_libraries(config, library, corners, mine, out, headers[library.name],
-                                                  generator, merge)
+            refused += _write_schematic_libraries(config, library, plan[library], mine, out,
+                                                  headers[library.name], generator, merge)
         else:
-            refused += _write_libraries(config, library, corners, mine, out, headers[library.name], generator,
-                                        merge)
+            refused += _write_libraries(config, library, plan[library], mine, out, headers[library.name],
+                                        generator, merge)
     status = _liberty_summary(tasks, found, elapsed)
     return 1 if refused else status
 
@@ -129,8 +149,9 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
         # library.
         full = out / "full" / f"{name}.lib"
         texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag)}
-        if corner.name in setting.left_out:
-            print(f"LEFT OUT {where(corner.name)}: {setting.left_out[corner.name]}")
+        whole = setting.corner_left_out(library, corner.name)
+        if whole:
+            print(f"LEFT OUT {library.name} at {where(corner.name)}: {whole}")
         else:
             written = []
             for result in mine:
@@ -149,7 +170,7 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
                 print(f"NOT WRITTEN {where(corner.name)}: {error}", file=sys.stderr)
                 refused.append(corner.name)
                 continue
-        if corner.name in setting.left_out:
+        if whole:
             path.unlink(missing_ok=True)
         full.parent.mkdir(exist_ok=True)
         for target, text in texts.items():
@@ -241,11 +262,12 @@ def command_libcheck(arguments):
 
     config = config_module.load(arguments.root)
     setting = config.liberty
-    names = arguments.corner or [name for name in setting.corners if name not in setting.left_out]
     folder = Path(arguments.library_folder) if arguments.library_folder else config.root / "build" / "liberty"
     missed = 0
     libraries = config.cell_libraries(config.stage_cells("liberty"))
-    for name, library in [(name, library) for name in names for library in libraries]:
+    runs = [(name, library) for name in arguments.corner or setting.corners for library in libraries
+            if name in setting.corners_of(library) and not setting.corner_left_out(library, name)]
+    for name, library in runs:
         label = report.corner_label(config.corner(name), config.flag)
         path = folder / f"{setting.library_name(library.name, name)}.lib"
         try:
