@@ -46,6 +46,7 @@ schematic: setup
 
 signoff-all: liberty-all
 	signoff run signoff/liberty_all.toml
+	signoff run signoff/liberty_all_hdll.toml
 
 libcheck: liberty-all
 	$(JUDRO) libcheck
@@ -55,6 +56,7 @@ libcheck: liberty-all
 # which the report shows
 histograms: liberty-all schematic
 	-signoff run signoff/kit_error.toml --only reference,arcs
+	-signoff run signoff/kit_error_hdll.toml --only reference,arcs
 	-signoff run signoff/kit_error_schematic.toml --only reference
 	$(JUDRO) histograms --plot --report reports/kit_error.md
 

@@ -42,22 +42,29 @@ def library_corners(found):
     return {c["name"] for c in found["corner"] if c.get("lib")}
 
 
-def test_signoff_corners_of_every_library_equal_the_project_corners():
+@pytest.mark.parametrize("library, name", [("sky130_fd_sc_hd", "liberty_all"),
+                                           ("sky130_fd_sc_hdll", "liberty_all_hdll")])
+def test_signoff_corners_of_every_library_equal_the_project_corners(library, name):
     project = config_module.load(ROOT)
-    found, theirs = signoff_corners("liberty_all")
-    assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners} == theirs
+    found, theirs = signoff_corners(name)
     setting = project.liberty
-    assert library_corners(found) == {name for name in setting.corners if name not in setting.left_out}
+    mine = [project.corner(corner) for corner in setting.corners_of(library)]
+    assert {(c.name, c.section, c.vdd, c.temp) for c in mine} == theirs
+    assert library_corners(found) == {c.name for c in mine if not setting.corner_left_out(library, c.name)}
+    assert all(Path(path).name.startswith(f"judro_{library}__") for c in found["corner"] for path in c.get("lib", []))
 
 
-def test_signoff_corners_of_ci_are_the_sample_and_the_ring_corners():
+@pytest.mark.parametrize("library, name", [("sky130_fd_sc_hd", "judro"), ("sky130_fd_sc_hdll", "judro_hdll")])
+def test_signoff_corners_of_ci_are_the_sample_and_the_ring_corners(library, name):
     project = config_module.load(ROOT)
-    found, theirs = signoff_corners("judro")
-    wanted = set(project.liberty.sample) | {c.name for c in project.ring_corners()}
+    found, theirs = signoff_corners(name)
+    sample = project.liberty.sample_of(library)
+    rings = {c.name for c in project.ring_corners()} if library == "sky130_fd_sc_hd" else set()
+    wanted = set(sample) | rings
     assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners if c.name in wanted} == theirs
-    assert library_corners(found) == set(project.liberty.sample)
+    assert library_corners(found) == set(sample)
     built = {Path(row["built"]).name for row in found["rebuilt"]}
-    assert built == {f"{project.liberty.library_name('sky130_fd_sc_hd', name)}.lib" for name in project.liberty.sample}
+    assert built == {f"{project.liberty.library_name(library, corner)}.lib" for corner in sample}
 
 
 def copy_config(tmp_path, change=None):
@@ -215,8 +222,8 @@ def test_garbage_netlist_fails_the_command(tmp_path, capsys):
     ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"sky130_fd_sc_hd__nand4_1/tt_025C_1v70"'),
     ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"nand4_1/tt_025C_1v80"'),
     ('"sky130_fd_sc_hd__nand4_1/tt_025C_1v80"', '"nokit__nand4_1/tt_025C_1v80"'),
-    ('"ff_n40C_1v95"                           = "every cell',
-     '"ff_n40C_1v95"                           = " "\n"x" = "every cell'),
+    ('"sky130_fd_sc_hd/ff_n40C_1v95"          = "every cell',
+     '"sky130_fd_sc_hd/ff_n40C_1v95"          = " "\n"x" = "every cell'),
     ('[liberty]\n', '[liberty]\nheader            = "sky130_fd_sc_hd__tt_025C_1v80.lib"\n'),
     ("pin_slew_s        = 0.1e-9", "pin_slew_s        = 2e-9"),
     ("step_min_s        = 2e-12", "step_min_s        = 20e-12"),
@@ -236,17 +243,27 @@ def test_garbled_liberty_settings_fail(tmp_path, old, new):
         config_module.load(copy_config(tmp_path, change))
 
 
-SAMPLE = 'sample            = ["tt_025C_1v80", "ss_n40C_1v60"]'
+SAMPLE = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]\nsky130_fd_sc_hdll = ["tt_025C_1v80"]'
 
 
 @pytest.mark.parametrize("new, message", [
-    ("", r"\[liberty\]: .*sample"),
-    ("sample            = []", r"\[liberty\]: sample names no corner"),
-    ('sample            = ["tt_025C_1v80", "tt_025C_1v80"]', r"\[liberty\]: sample names a corner twice"),
-    ('sample            = ["tt_025C_1v80", "nokit_025C_1v80"]',
-     r"\[liberty\]: sample corner nokit_025C_1v80 is not in corners"),
-    ('sample            = ["ff_n40C_1v95"]', r"\[liberty\]: sample corner ff_n40C_1v95 has no library \(every cell"),
-    ('sample            = "tt_025C_1v80"', r"\[liberty\]: sample takes a list of corner names"),
+    ("", r"\[liberty\]: sample takes a list of corner names for sky130_fd_sc_hd\b"),
+    ('sky130_fd_sc_hd   = ["tt_025C_1v80"]', r"\[liberty\]: sample takes a list of corner names for sky130_fd_sc_hdll"),
+    ('sky130_fd_sc_hd   = []\nsky130_fd_sc_hdll = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample takes a list of corner names for sky130_fd_sc_hd\b"),
+    ('sky130_fd_sc_hd   = ["tt_025C_1v80", "tt_025C_1v80"]\nsky130_fd_sc_hdll = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample names a corner of sky130_fd_sc_hd twice"),
+    ('sky130_fd_sc_hd   = ["tt_025C_1v80", "nokit_025C_1v80"]\nsky130_fd_sc_hdll = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample corner nokit_025C_1v80 is not a corner of sky130_fd_sc_hd\b"),
+    ('sky130_fd_sc_hd   = ["ff_n40C_1v95"]\nsky130_fd_sc_hdll = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample corner ff_n40C_1v95 of sky130_fd_sc_hd has no library \(every cell"),
+    ('sky130_fd_sc_hd   = "tt_025C_1v80"\nsky130_fd_sc_hdll = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample takes a list of corner names for sky130_fd_sc_hd\b"),
+    # A corner that only the other library ships
+    ('sky130_fd_sc_hd   = ["tt_025C_1v80"]\nsky130_fd_sc_hdll = ["ss_n40C_1v60"]',
+     r"\[liberty\]: sample corner ss_n40C_1v60 is not a corner of sky130_fd_sc_hdll"),
+    ('sky130_fd_sc_hd   = ["tt_025C_1v80"]\nsky130_fd_sc_hdll = ["tt_025C_1v80"]\nnokit = ["tt_025C_1v80"]',
+     r"\[liberty\]: sample names nokit, which is not a \[liberty\] library"),
 ])
 def test_garbled_liberty_sample_fails(tmp_path, new, message):
     def change(text):
@@ -256,10 +273,25 @@ def test_garbled_liberty_sample_fails(tmp_path, new, message):
         config_module.load(copy_config(tmp_path, change))
 
 
-def test_liberty_sample_keeps_the_order_of_judro_toml():
+def test_liberty_sample_is_kept_by_library_in_the_order_of_judro_toml():
     setting = config_module.load(ROOT).liberty
+    assert setting.sample_of("sky130_fd_sc_hd") == ("tt_025C_1v80", "ss_n40C_1v60")
+    assert setting.sample_of("sky130_fd_sc_hdll") == ("tt_025C_1v80",)
     assert setting.sample == ("tt_025C_1v80", "ss_n40C_1v60")
     assert set(setting.sample) < set(setting.corners)
+
+
+def test_each_library_is_written_at_its_own_shipped_corners_and_the_unshipped_points():
+    config = config_module.load(ROOT)
+    setting = config.liberty
+    hdll = setting.corners_of("sky130_fd_sc_hdll")
+    assert hdll == ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95") + setting.unshipped
+    assert {c.name for c in config.libraries["sky130_fd_sc_hdll"].shipped} == set(hdll[:3])
+    hd = setting.corners_of("sky130_fd_sc_hd")
+    assert len(hd) == 16 + len(setting.unshipped) and "ss_n40C_1v60" in hd and "ss_n40C_1v60" not in hdll
+    assert setting.corners == hd
+    with pytest.raises(config_module.ConfigError, match="nokit is not a \\[liberty\\] library"):
+        setting.corners_of("nokit")
 
 
 def test_left_out_reasons_of_cells_and_corners():
@@ -269,18 +301,43 @@ def test_left_out_reasons_of_cells_and_corners():
     assert setting.left_out_reason("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80") is None
     assert setting.left_out_reason("sky130_fd_sc_hd__nand2_1", "ff_n40C_1v95").startswith("every cell")
 
+    # A whole corner left out holds for its own library alone
+    assert setting.corner_left_out("sky130_fd_sc_hd", "ff_100C_1v95").startswith("every cell")
+    assert setting.corner_left_out("sky130_fd_sc_hdll", "ff_100C_1v95") is None
+    assert setting.left_out_reason("sky130_fd_sc_hdll__inv_4", "ff_100C_1v95") is None
+    assert setting.left_out_reason("sky130_fd_sc_hdll__nand4_1", "tt_025C_1v80").startswith("kit median")
+
+
+@pytest.mark.parametrize("key", [
+    '"ff_100C_1v95"',                                   # a corner of no library
+    '"nokit/ff_100C_1v95"',                             # an unknown library
+    '"sky130_fd_sc_hdll/ss_n40C_1v60"',                 # a corner of the other library
+    '"sky130_fd_sc_hdll__inv_4/ss_n40C_1v60"',          # a cell at the other library's corner
+    '"sky130_fd_sc_hdll__nokit_1/tt_025C_1v80"',        # a cell not in [[cell]]
+    '"sky130_fd_sc_hd__inv_4/sky130_fd_sc_hd/tt_025C_1v80"',
+])
+def test_garbled_left_out_keys_fail(tmp_path, key):
+    def change(text):
+        return text.replace("[liberty.left_out]\n", f"[liberty.left_out]\n{key} = \"a reason\"\n")
+    with pytest.raises(config_module.ConfigError, match=r"left_out takes"):
+        config_module.load(copy_config(tmp_path, change))
+
 
 def test_left_out_cells_stand_in_the_pending_list():
-    setting = config_module.load(ROOT).liberty
+    config = config_module.load(ROOT)
+    setting = config.liberty
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
     for key in setting.left_out:
-        cell, _, corner = key.rpartition("/")
+        owner, _, corner = key.rpartition("/")
+        library = owner.split("__", 1)[0]
         # signoff refuses a row under which nothing fails, so a corner outside
-        # the CI sample is keyed to the full sign-off alone, and no row of an
-        # hd cell is keyed to the hdll file.
-        names = ["judro", "liberty_all"] if corner in setting.sample else ["liberty_all"]
+        # the CI sample is keyed to the full sign-off alone, and each library
+        # to its own files.
+        end = "" if library == "sky130_fd_sc_hd" else "_" + library.rsplit("_", 1)[-1]
+        ci = "judro" + end
+        names = [ci, "liberty_all" + end] if corner in setting.sample_of(library) else ["liberty_all" + end]
         for name in names:
-            row = f"{name}:liberty:{cell}/{corner}/present" if cell else f"unmet:liberty:{corner}"
+            row = f"{name}:liberty:{owner}/{corner}/present" if owner != library else f"unmet:liberty:{corner}"
             assert row in rows, key
     assert not any(row.startswith("*:liberty:") for row in rows)
 
@@ -316,7 +373,7 @@ def in_paths(old, new):
      r"\[paths\]: vectors_per_path must be an integer of 1 or more"),
     ("vectors_per_path   = 3\n", "", r"\[paths\]: .*vectors_per_path"),
     ('library            = "sky130_fd_sc_hd"', 'library            = "sky130_fd_sc_hdll"',
-     r"\[paths\]: library must name one of the \[liberty\] libraries \(sky130_fd_sc_hd\), not 'sky130_fd_sc_hdll'"),
+     r"\[paths\]: corner tt_100C_1v80 is not a \[liberty\] corner of sky130_fd_sc_hdll"),
     ('library            = "sky130_fd_sc_hd"', 'library            = "nokit"', r"\[paths\]: library must name"),
     ('library            = "sky130_fd_sc_hd"\n', "", r"\[paths\]: .*library"),
 ])
@@ -451,9 +508,9 @@ def test_each_stage_takes_the_cells_of_its_libraries():
     project = config_module.load(ROOT)
     hd = [cell.name for cell in project.cells if cell.name.startswith("sky130_fd_sc_hd__")]
     assert len(hd) == 6 and len(project.cells) == 12
-    for stage in ("liberty", "drift"):
-        assert [cell.name for cell in project.stage_cells(stage)] == hd
-    assert project.stage_cells("sweep") == project.cells
+    assert [cell.name for cell in project.stage_cells("drift")] == hd
+    for stage in ("liberty", "sweep"):
+        assert project.stage_cells(stage) == project.cells
 
 
 @pytest.mark.parametrize("section", ["[liberty]", "[sweep]", "[drift]"])
@@ -476,8 +533,24 @@ def test_garbled_stage_libraries_fail(tmp_path, section, new, message):
         config_module.load(copy_config(tmp_path, change))
 
 
-def test_a_twin_is_refused_by_the_stages_that_do_not_list_its_library(capsys):
+def test_a_twin_is_refused_by_the_stages_that_do_not_list_its_library(tmp_path, capsys):
+    def hd_alone(text):
+        for section in ("[liberty]", "[drift]"):
+            head, tail = text.split(f"\n{section}\n", 1)
+            tail = re.sub(r"^libraries\s*= .*$", 'libraries = ["sky130_fd_sc_hd"]', tail, count=1, flags=re.MULTILINE)
+            text = f"{head}\n{section}\n{tail}"
+        return text.replace('sky130_fd_sc_hdll = ["tt_025C_1v80"]\n', "").replace(
+            "\n".join(line for line in text.splitlines() if line.startswith('"sky130_fd_sc_hdll__')) + "\n", "")
+    root = copy_config(tmp_path, hd_alone)
+    for folder in ("netlists", "baselines", "decks"):
+        (root / folder).symlink_to(ROOT / folder)
     for command in (["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"],
                     ["signature", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"]):
-        assert cli.main(["--root", str(ROOT)] + command) == 2
+        assert cli.main(["--root", str(root)] + command) == 2
         assert "is not a cell of the" in capsys.readouterr().err
+
+
+def test_a_twin_is_refused_at_a_corner_of_the_other_library(capsys):
+    command = ["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "ss_n40C_1v60"]
+    assert cli.main(["--root", str(ROOT)] + command) == 2
+    assert "ss_n40C_1v60 is not a corner of sky130_fd_sc_hdll" in capsys.readouterr().err

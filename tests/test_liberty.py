@@ -411,3 +411,50 @@ def test_library_without_layouts_or_lef_has_no_area(setting):
     hdll = dataclasses.replace(setting.libraries["sky130_fd_sc_hdll"], lef=None)
     with pytest.raises(LibertyError, match="neither a mag folder nor a LEF"):
         liberty.cell_area(hdll, "sky130_fd_sc_hdll__inv_4")
+
+
+# ----------------------------------------------------------------------------
+# Header and corners of each cell library
+# ----------------------------------------------------------------------------
+
+def kit_header(setting, library):
+    return liberty.read_header(setting.libraries[library].header.path)
+
+
+def test_each_library_takes_its_own_kit_header(setting):
+    for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
+        header = kit_header(setting, library)
+        assert header.library == f"{library}__tt_025C_1v80"
+        liberty.check_library(setting.liberty, f"judro_{library}__tt_025C_1v80", header, "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("library, other", [("sky130_fd_sc_hdll", "sky130_fd_sc_hd"),
+                                            ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")])
+def test_header_of_the_other_library_fails(setting, library, other):
+    with pytest.raises(liberty.LibertyError, match=f"takes the header of {other}__tt_025C_1v80, which is not a "
+                                                   f"library of {library}$"):
+        liberty.check_library(setting.liberty, f"judro_{library}__tt_025C_1v80", kit_header(setting, other),
+                              "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("library, corner", [("sky130_fd_sc_hdll", "ss_n40C_1v60"),
+                                             ("sky130_fd_sc_hdll", "tt_100C_1v80"),
+                                             ("sky130_fd_sc_hd", "nokit_025C_1v80")])
+def test_corner_of_the_other_library_fails(setting, library, corner):
+    with pytest.raises(liberty.LibertyError, match=f"{corner} is not a corner of {library} "):
+        liberty.check_library(setting.liberty, f"judro_{library}__{corner}", kit_header(setting, library), corner)
+
+
+@pytest.mark.parametrize("name, message", [("judro_sky130_fd_sc_hdll__tt_085C_1v80", "named for tt_085C_1v80"),
+                                           ("sky130_fd_sc_hdll__tt_025C_1v80", "not a written library's name"),
+                                           ("judro_test", "not a written library's name")])
+def test_garbled_written_library_name_fails(setting, name, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.check_library(setting.liberty, name, kit_header(setting, "sky130_fd_sc_hdll"), "tt_025C_1v80")
+
+
+def test_unshipped_points_are_corners_of_both_libraries(setting):
+    for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
+        header = kit_header(setting, library)
+        for corner in setting.liberty.unshipped:
+            liberty.check_library(setting.liberty, f"judro_{library}__{corner}", header, corner)

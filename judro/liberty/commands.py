@@ -69,6 +69,10 @@ def command_liberty(arguments):
             names = [name for name in names if config.corner(name).shipped]
         plan[library] = [config.corner(name) for name in names]
     headers = {library.name: liberty.read_header(library.header.path) for library in libraries}
+    for library, corners in plan.items():
+        for corner in corners:
+            liberty.check_library(setting, setting.library_name(library.name, corner.name), headers[library.name],
+                                  corner.name)
     functions = {cell: liberty.kit_function(library.header.path, cell)
                  for library, own in libraries.items() for cell in own}
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
