@@ -418,3 +418,44 @@ def test_run_ended_before_its_stop_or_twice_fails(failures):
 ])
 def test_failure_at_the_stop_time_is_recognised(message, stop, expected):
     assert arcs.ends_at_stop(message, stop) is expected
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance below the usual bracket
+# ----------------------------------------------------------------------------
+
+def slow_input(c):
+    # 1.45 ns of the slow input's own ramp plus 20 ps per fF reaches 1.5 ns
+    # at 2.5 fF, under the 5 fF start of the bracket
+    return 1.45e-9 + 20e-12 * c / 1e-15
+
+
+def test_max_capacitance_under_the_bracket_halves_down_to_the_floor():
+    load, value, _ = arcs.max_capacitance(slow_input, 1.5e-9, 5e-15, 50e-15, 0.002, 12, floor=0.5e-15)
+    assert load == pytest.approx(2.5e-15, rel=0.003)
+    assert abs(value - 1.5e-9) <= 0.002 * 1.5e-9
+
+
+def test_max_capacitance_just_over_the_floor_is_found():
+    # reaches 1.5 ns at 0.55 fF, just over the 0.5 fF floor
+    load, _, _ = arcs.max_capacitance(lambda c: 1.489e-9 + 20e-12 * c / 1e-15, 1.5e-9, 5e-15, 50e-15, 0.002, 12,
+                                      floor=0.5e-15)
+    assert load == pytest.approx(0.55e-15, rel=0.01)
+
+
+def test_max_capacitance_past_the_target_at_the_floor_fails():
+    # reaches 1.5 ns at 0.45 fF, just under the 0.5 fF floor
+    with pytest.raises(waveform.MeasureError, match="at 5e-16 F already reaches"):
+        arcs.max_capacitance(lambda c: 1.491e-9 + 20e-12 * c / 1e-15, 1.5e-9, 5e-15, 50e-15, 0.002, 12,
+                             floor=0.5e-15)
+
+
+def test_max_capacitance_without_a_floor_keeps_its_bracket():
+    with pytest.raises(waveform.MeasureError, match="at 5e-15 F already reaches"):
+        arcs.max_capacitance(slow_input, 1.5e-9, 5e-15, 50e-15, 0.002, 12)
+
+
+@pytest.mark.parametrize("floor", [0.0, -1e-15, 6e-15])
+def test_garbled_max_capacitance_floor_fails(floor):
+    with pytest.raises(ValueError, match="floor"):
+        arcs.max_capacitance(slow_input, 1.5e-9, 5e-15, 50e-15, 0.002, 12, floor=floor)

@@ -320,14 +320,17 @@ def edge_figures(time, vin, vout, supply, pin_current, window, vdd, thresholds,
 # Largest load
 # ----------------------------------------------------------------------------
 
-def max_capacitance(transition_at, target, low, high, tolerance, iterations):
+def max_capacitance(transition_at, target, low, high, tolerance, iterations, floor=None):
     """Load at which transition_at(load), rising in the load, reaches target.
 
     Regula falsi with the Illinois step inside a bracket, which is first
-    widened by doubling high. Returns (load, transition, evaluations).
+    widened by doubling high, or by halving low down to floor where low
+    already reaches target. Returns (load, transition, evaluations).
     """
     if not (0 < low < high and target > 0 and tolerance > 0 and iterations > 0):
         raise ValueError("max_capacitance needs 0 < low < high and positive target, tolerance and count")
+    if floor is not None and not 0 < floor <= low:
+        raise ValueError("max_capacitance needs 0 < floor <= low")
     calls = 0
 
     def at(load):
@@ -339,6 +342,12 @@ def max_capacitance(transition_at, target, low, high, tolerance, iterations):
         return value
 
     t_low, t_high = at(low), at(high)
+
+    # A weak cell at a low supply passes target below the usual bracket
+    while t_low >= target and floor is not None and low > floor:
+        high, t_high = low, t_low
+        low = max(low / 2, floor)
+        t_low = at(low)
     if t_low >= target:
         raise waveform.MeasureError(f"transition {t_low:.4g} s at {low:.4g} F already reaches {target:.4g} s")
     for _ in range(iterations):

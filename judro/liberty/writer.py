@@ -397,7 +397,8 @@ def characterise(bench, corner, header, setting, progress=None):
 
     low, high = setting.maxcap_start_f
     max_cap, max_cap_transition, _ = arcs_module.max_capacitance(
-        worst_transition, header.max_transition, low, high, setting.maxcap_tolerance, setting.maxcap_iterations)
+        worst_transition, header.max_transition, low, high, setting.maxcap_tolerance, setting.maxcap_iterations,
+        floor=setting.load_min_f)
     loads = axis(setting.load_min_f, max_cap, setting.points)
 
     # The settle time and step of each run follow from the run at the next
