@@ -217,8 +217,13 @@ def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypa
     monkeypatch.setattr(runner, "run_tasks", fake_tasks)
     arguments = ["--root", str(ROOT), "liberty", "--sample", "--out", str(tmp_path / "liberty")]
     assert cli.main(arguments) == 1
-    assert list(dict.fromkeys(corner for _, corner in asked)) == list(config.liberty.sample)
-    assert len(asked) == len(config.liberty.sample) * len(config.stage_cells("liberty"))
+    setting = config.liberty
+    wanted = [(cell.name, corner) for library, cells in config.cell_libraries(config.stage_cells("liberty")).items()
+              for corner in setting.sample_of(library) for cell in [config.cell(name) for name in cells]]
+    assert sorted(asked) == sorted(wanted)
+    assert {corner for cell, corner in asked if cell.startswith("sky130_fd_sc_hdll__")} == {"tt_025C_1v80"}
+    assert {corner for cell, corner in asked if cell.startswith("sky130_fd_sc_hd__")} == {"tt_025C_1v80",
+                                                                                          "ss_n40C_1v60"}
     assert not (tmp_path / "liberty").exists() or not list((tmp_path / "liberty").glob("*.lib"))
 
 
@@ -234,9 +239,9 @@ def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
 
 def test_paths_sample_with_no_common_corner_fails(tmp_path):
     def change(text):
-        old = 'sample            = ["tt_025C_1v80", "ss_n40C_1v60"]'
+        old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
         assert old in text
-        return text.replace(old, 'sample            = ["ss_n40C_1v60"]')
+        return text.replace(old, 'sky130_fd_sc_hd   = ["ss_n40C_1v60"]')
     config = config_module.load(project_copy(tmp_path, change=change))
     with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
         timing_commands.sample_paths_corners(config)
@@ -352,7 +357,8 @@ def test_schematic_library_leaves_a_failed_cell_out(tmp_path, monkeypatch, capsy
                  "--out", str(tmp_path)]
     assert cli.main(arguments) == 1
     cells, generator = written["ss_n40C_1v76"]
-    assert cells == [cell.name for cell in config_module.load(ROOT).stage_cells("liberty") if cell.name != XNOR2]
+    assert cells == [cell.name for cell in config_module.load(ROOT).stage_cells("liberty")
+                     if cell.name != XNOR2 and cell.name.startswith("sky130_fd_sc_hd__")]
     assert generator.endswith(f"every cell but {XNOR2}, which failed")
     assert (tmp_path / "judro_sky130_fd_sc_hd__ss_n40C_1v76.lib").is_file()
     error = capsys.readouterr().err

@@ -20,7 +20,7 @@ from judro.ring import report
 
 def sample_paths_corners(config):
     """The corners of [paths] whose libraries CI writes."""
-    found = [name for name in config.paths.corners if name in config.liberty.sample]
+    found = [name for name in config.paths.corners if name in config.liberty.sample_of(config.paths.library)]
     if not found:
         raise config_module.ConfigError("no corner of [paths] is in the [liberty] sample")
     return found

@@ -47,19 +47,24 @@ chain at the points the fit did not use. It also gives each cell's temperature-i
 where the slope of delay against temperature changes sign, and each hdll twin's d_stage over its
 hd cell's.
 
-`judro liberty` writes NLDM Liberty of the six cells at the sixteen corners for which the kit ships
-a sky130_fd_sc_hd library (tt at 25 C and 100 C, ss and ff at -40 C and 100 C over their supplies)
-and at four points that the kit does not ship, tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and
-tt_150C_1v80, from single-stage runs of each cell, one session per cell and corner. The shipped
-corners are read from the kit's file list, and each one's supply and temperature from its
-library's operating conditions; only the four other points are typed in judro.toml. 150 C lies outside the models' range, so its library carries a
-comment that says so, and every line that names it is marked as an extrapolation. The input is the straight ramp that the header's 20% and 80% slew thresholds imply. Each
-arc's tables take the slowest side state at every point, a non-unate input gets one timing group
-per sense with its `when`, and each cell's load axis ends at its own max_capacitance, the load at
-which the output transition reaches 1.5 ns at the slowest input slew. The header's units,
-thresholds and driver model are read from the kit's tt_025C_1v80 library, and nothing else. A
-cell whose median error against the kit's tables passes 10% is left out of that corner's library
-and listed in signoff/pending with its median. `judro liberty --netlists schematic` runs the same
+`judro liberty` writes NLDM Liberty of each cell library at its own corners, from single-stage
+runs of each cell, one session per cell and corner. The six sky130_fd_sc_hd cells are written at
+the sixteen corners for which the kit ships a sky130_fd_sc_hd library (tt at 25 C and 100 C, ss
+and ff at -40 C and 100 C over their supplies), and their sky130_fd_sc_hdll twins at the three for
+which it ships an hdll library (tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95). Both are also
+written at four points that the kit does not ship, tt_085C_1v80, tt_025C_1v50, tt_n40C_1v20 and
+tt_150C_1v80. The shipped corners are read from the kit's file lists, and each one's supply and
+temperature from its library's operating conditions; only the four other points are typed in
+judro.toml. 150 C lies outside the models' range, so its libraries carry a comment that says so,
+and every line that names it is marked as an extrapolation. The input is the straight ramp that
+the header's 20% and 80% slew thresholds imply. Each arc's tables take the slowest side state at
+every point, a non-unate input gets one timing group per sense with its `when`, and each cell's
+load axis ends at its own max_capacitance, the load at which the output transition reaches 1.5 ns
+at the slowest input slew. The header's units, thresholds and driver model are read from the
+kit's tt_025C_1v80 library of the same cell library, and nothing else, and a header or a corner of
+the other library is refused. A cell whose median error against the kit's tables passes 10% is
+left out of that corner's library and listed in signoff/pending with its median.
+`judro liberty --netlists schematic` runs the same
 arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
 whether the distance from the kit's tables follows the extraction. Yosys maps an 8-bit parity
 tree, a 4-bit and an 8-bit ripple adder and a 4 by 4 multiplier (designs/) onto each library,
@@ -71,12 +76,12 @@ sensitises one, and plays the first such path back in ngspice on the extracted c
 corners. OpenSTA's arrival for that path under that vector must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
-sample is named in judro.toml ([liberty] sample) with its reason: tt_025C_1v80 and ss_n40C_1v60,
-two shipped corners whose libraries are compared with the kit's tables. Five shipped corners
-write no library because every cell misses the kit median there, and the timed paths in CI run at
-tt_025C_1v80, the sample's corner of [paths].
-`make signoff-all` writes every corner and judges it with signoff/liberty_all.toml, which CI
-does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
+sample is named in judro.toml (`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60
+of sky130_fd_sc_hd, and every twin at tt_025C_1v80, the corner of both libraries whose tables are
+compared with the kit's. Five shipped hd corners write no library because every cell misses the
+kit median there, and the timed paths in CI run at tt_025C_1v80, the sample's corner of [paths].
+`make signoff-all` writes every corner and judges it with signoff/liberty_all.toml and
+signoff/liberty_all_hdll.toml, which CI does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
 nand4_1), and `make sweep` holds every ring at the held-out points of the full grid.
 
 A signature is one row per cell and corner: the ring's d_ring, d_stage, d_stage over the inv_4
@@ -194,5 +199,5 @@ part before the first `__` names its library. Every entry is checked when judro.
 The six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins of the same short names are
 listed. The twins are extracted from the hdll GDS and run rings beside their hd cells, with the
 hd nand2_1 as enable gate, and reports/rings.md gives their figures over the hd cells'.
-`[liberty]`, `[sweep]` and `[drift]` list sky130_fd_sc_hd alone for now. The method datasheet,
+`[liberty]`, `[sweep]` and `[drift]` each list the libraries they take. The method datasheet,
 sections 12 and 14, gives the keys and rules.
