@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B19) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B21) and
 the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -501,6 +501,30 @@ signoff/pending.
        with the extracted netlists, and whose Liberty checks wait on the twins' Liberty (method
        section 14).
      - the note "run with the configured netlist" of every CI run of signoff/judro_hdll.toml
+   * - B20
+     - medium
+     - Every shipped corner was written for every cell library. The hdll twins would have been
+       written at the sixteen hd corners, with no hdll table to compare at thirteen, and a corner
+       left out by a key such as ``"ff_100C_1v95"`` would have dropped the twins' library there
+       too, though the hdll inv_4 and o21ai_2 meet the kit median at that corner (4.80% and 9.29%
+       in the trial of ``signoff run signoff/kit_error_hdll.toml --only reference`` at 871586d).
+     - Each cell library is written at its own shipped corners and the unshipped points, a whole
+       corner is left out by a ``LIBRARY/CORNER`` key, the CI sample is kept by library, and a
+       written library whose header or corner belongs to the other library is refused before any
+       run (method sections 6.5 and 12).
+     - test_config.py (the corners and sample of each library, garbled sample and left-out keys),
+       test_liberty.py (an hd header for an hdll library and an hdll corner of the other library
+       fail, in both orders), test_cli.py (the sample of each library)
+   * - B21
+     - medium
+     - At tt_n40C_1v20 the hdll mux2i_1 and xnor2_1 already reach a 1.80 ns transition at the
+       5 fF low end of the max_capacitance bracket (slowest slew 1.5 ns), so the search stopped
+       and the corner's library was not written (``judro liberty`` at 871586d).
+     - The bracket's low end halves down to the grid's smallest load, 0.5 fF, and a cell that
+       still reaches 1.5 ns there fails its run. The two twins then find 3.76 fF and 3.74 fF. A
+       cell that met the limit at 5 fF takes the same search as before, so no hd library changes.
+     - test_arcs.py (a limit under the bracket, just over and just under the floor, a garbled
+       floor), the rebuilt check of the committed hd libraries
 
 4. Findings on baselines and drift
 ==================================
