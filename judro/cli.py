@@ -113,6 +113,7 @@ def parser():
     paths_parser.add_argument("--corner", action="append", help="corner (default: every [paths] corner)")
     paths_parser.add_argument("--sample", action="store_true",
                               help="the [paths] corners of the [liberty] sample (CI)")
+    paths_parser.add_argument("--library", help="cell library timed (default: [paths] library)")
     paths_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
     paths_parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR, else build/paths)")
     paths_parser.add_argument("--cache", help="cache folder (default: build/cache)")

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
 # equiv.tcl  Equivalence of a mapped netlist and its design
 # ----------------------------------------------------------------------------
-# Run as yosys -c equiv.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY and
-# JUDRO_NETLIST set.
+# Run as yosys -c equiv.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY (one
+# Liberty path on each line) and JUDRO_NETLIST set.
 
 yosys -import
 
 set design  [file normalize $::env(JUDRO_DESIGN)]
 set top     $::env(JUDRO_TOP)
-set liberty [file normalize $::env(JUDRO_LIBERTY)]
 set netlist [file normalize $::env(JUDRO_NETLIST)]
 
 # ----------------------------------------------------------------------------
@@ -30,7 +29,9 @@ design -stash gold
 
 # Without -lib the cells are read with the logic of their functions, which
 # flatten then puts in place of every instance.
-read_liberty $liberty
+foreach liberty [split $::env(JUDRO_LIBERTY) "\n"] {
+    read_liberty [file normalize $liberty]
+}
 read_verilog $netlist
 prep -flatten -top $top
 select -assert-none t:* t:\$* %d

@@ -1,17 +1,24 @@
 # ----------------------------------------------------------------------------
-# map.tcl  Yosys mapping of one design onto one Liberty
+# map.tcl  Yosys mapping of one design onto its Liberty files
 # ----------------------------------------------------------------------------
-# Run as yosys -c map.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY and
-# JUDRO_NETLIST set, and with TMPDIR=/tmp because abc hangs on a long TMPDIR
-# when TERM is unset. JUDRO_GATES and JUDRO_TECHMAP, when set, select the
-# gate path of judro/timing/sta.py.
+# Run as yosys -c map.tcl with JUDRO_DESIGN, JUDRO_TOP, JUDRO_LIBERTY (one
+# Liberty path on each line) and JUDRO_NETLIST set, and with TMPDIR=/tmp
+# because abc hangs on a long TMPDIR when TERM is unset. JUDRO_GATES and
+# JUDRO_TECHMAP, when set, select the gate path of judro/timing/sta.py.
 
 yosys -import
 
 set design  [file normalize $::env(JUDRO_DESIGN)]
 set top     $::env(JUDRO_TOP)
-set liberty [file normalize $::env(JUDRO_LIBERTY)]
 set netlist [file normalize $::env(JUDRO_NETLIST)]
+
+# abc and stat take every library, each after its own -liberty
+set libraries {}
+set options   {}
+foreach liberty [split $::env(JUDRO_LIBERTY) "\n"] {
+    lappend libraries [file normalize $liberty]
+    lappend options -liberty [file normalize $liberty]
+}
 
 # The default abc script ends in &nf, which crashes on a library without a
 # buffer, so the delay mapper map is used instead.
@@ -21,7 +28,9 @@ set script "+strash;dc2;dch,-f;map;topo"
 # Design and cells
 # ----------------------------------------------------------------------------
 
-read_liberty -lib $liberty
+foreach liberty $libraries {
+    read_liberty -lib $liberty
+}
 read_verilog $design
 
 # ----------------------------------------------------------------------------
@@ -37,7 +46,7 @@ if {[info exists ::env(JUDRO_GATES)]} {
     abc -g $::env(JUDRO_GATES)
     techmap -map [file normalize $::env(JUDRO_TECHMAP)]
 } else {
-    abc -liberty $liberty -script $script
+    abc {*}$options -script $script
 }
 opt_clean
 
@@ -49,5 +58,5 @@ opt_clean
 # single pattern that matches nothing.
 check -assert
 select -assert-none t:\$* t:\$scopeinfo %d
-stat -liberty $liberty
+stat {*}$options
 write_verilog -noattr $netlist

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
 # paths.tcl  OpenSTA longest path and SDF of one mapped netlist
 # ----------------------------------------------------------------------------
-# Run as sta -no_init -no_splash -exit paths.tcl with JUDRO_LIBERTY,
-# JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION (ns), JUDRO_OUTPUT_LOAD
-# (fF) and JUDRO_PATH_COUNT set; JUDRO_SDF, when set, names the SDF file to
-# write, and JUDRO_PATH a path script of judro/timing/paths.py.
+# Run as sta -no_init -no_splash -exit paths.tcl with JUDRO_LIBERTY (one
+# Liberty path on each line), JUDRO_NETLIST, JUDRO_TOP, JUDRO_INPUT_TRANSITION
+# (ns), JUDRO_OUTPUT_LOAD (fF) and JUDRO_PATH_COUNT set; JUDRO_SDF, when set,
+# names the SDF file to write, and JUDRO_PATH a path script of
+# judro/timing/paths.py.
 
-set liberty $::env(JUDRO_LIBERTY)
 set netlist $::env(JUDRO_NETLIST)
 set top     $::env(JUDRO_TOP)
 
@@ -16,10 +16,12 @@ set input_transition $::env(JUDRO_INPUT_TRANSITION)
 set output_load      $::env(JUDRO_OUTPUT_LOAD)
 
 # ----------------------------------------------------------------------------
-# Library and design
+# Libraries and design
 # ----------------------------------------------------------------------------
 
-read_liberty $liberty
+foreach liberty [split $::env(JUDRO_LIBERTY) "\n"] {
+    read_liberty $liberty
+}
 read_verilog $netlist
 link_design  $top
 

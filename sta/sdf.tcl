@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # sdf.tcl  OpenSTA read-back of one written SDF file
 # ----------------------------------------------------------------------------
-# Run as sta -no_init -no_splash -exit sdf.tcl with JUDRO_LIBERTY,
-# JUDRO_NETLIST, JUDRO_TOP and JUDRO_SDF set.
+# Run as sta -no_init -no_splash -exit sdf.tcl with JUDRO_LIBERTY (one
+# Liberty path on each line), JUDRO_NETLIST, JUDRO_TOP and JUDRO_SDF set.
 
-read_liberty $::env(JUDRO_LIBERTY)
+foreach liberty [split $::env(JUDRO_LIBERTY) "\n"] {
+    read_liberty $liberty
+}
 read_verilog $::env(JUDRO_NETLIST)
 link_design  $::env(JUDRO_TOP)
 read_sdf     $::env(JUDRO_SDF)

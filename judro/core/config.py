@@ -198,6 +198,25 @@ class PathsConfig:
     path_count: int
     solver_calls: int
     vectors_per_path: int
+    others: dict = field(default_factory=dict)
+
+    @property
+    def libraries(self):
+        """library first, then every other library that [paths] times."""
+        return (self.library,) + tuple(self.others)
+
+    def _of(self, library):
+        if library == self.library:
+            return {"designs": self.designs, "corners": self.corners}
+        if library not in self.others:
+            raise ConfigError(f"[paths] times no library {library} ({', '.join(self.libraries)})")
+        return self.others[library]
+
+    def designs_of(self, library):
+        return self._of(library)["designs"]
+
+    def corners_of(self, library):
+        return self._of(library)["corners"]
 
 
 @dataclass(frozen=True)
@@ -514,8 +533,30 @@ PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_a
                   "sdf_bound_pct")
 
 
+def _paths_of(library, designs, corners, liberty, where):
+    """Checked designs and corners of one library of [paths]."""
+    if not designs or not all(isinstance(name, str) and name.isidentifier() for name in designs):
+        raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
+    if len(set(designs)) != len(designs):
+        raise ConfigError(f"{where}: designs names a design twice")
+    for name in corners:
+        if name not in liberty.corners_of(library):
+            raise ConfigError(f"{where}: corner {name} is not a [liberty] corner of {library}")
+        reason = liberty.corner_left_out(library, name)
+        if reason:
+            raise ConfigError(f"{where}: corner {name} has no library ({reason})")
+    if not corners:
+        raise ConfigError(f"{where}: corners is empty")
+    return {"designs": tuple(designs), "corners": tuple(corners)}
+
+
 def _paths(table, liberty):
     where = "[paths]"
+
+    # A subtable named for another [liberty] library gives its own designs
+    # and corners
+    others = {key: value for key, value in table.items() if isinstance(value, dict)}
+    table = {key: value for key, value in table.items() if key not in others}
     try:
         setting = PathsConfig(**dict(table, designs=tuple(table.get("designs", ())),
                                      corners=tuple(table.get("corners", ()))))
@@ -534,17 +575,21 @@ def _paths(table, liberty):
     if setting.library not in liberty.libraries:
         raise ConfigError(f"{where}: library must name one of the [liberty] libraries "
                           f"({', '.join(liberty.libraries)}), not {setting.library!r}")
-    if not setting.designs or not all(isinstance(name, str) and name.isidentifier() for name in setting.designs):
-        raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
-    for name in setting.corners:
-        if name not in liberty.corners_of(setting.library):
-            raise ConfigError(f"{where}: corner {name} is not a [liberty] corner of {setting.library}")
-        reason = liberty.corner_left_out(setting.library, name)
-        if reason:
-            raise ConfigError(f"{where}: corner {name} has no library ({reason})")
-    if not setting.corners:
-        raise ConfigError(f"{where}: corners is empty")
-    return setting
+    _paths_of(setting.library, setting.designs, setting.corners, liberty, where)
+
+    found = {}
+    for library, subtable in others.items():
+        inside = f"[paths.{library}]"
+        if library not in liberty.libraries or library == setting.library:
+            raise ConfigError(f"{inside}: names no other [liberty] library ({', '.join(liberty.libraries)})")
+        unknown = sorted(set(subtable) - {"designs", "corners"})
+        if unknown:
+            raise ConfigError(f"{inside}: unknown key '{unknown[0]}'; it takes designs and corners")
+        designs, corners = (_require(subtable, key, inside) for key in ("designs", "corners"))
+        if not (isinstance(designs, list) and isinstance(corners, list)):
+            raise ConfigError(f"{inside}: designs and corners take lists of names")
+        found[library] = _paths_of(library, designs, corners, liberty, inside)
+    return replace(setting, others=found)
 
 
 def _drift(table, spice, ring, liberty, cells):

@@ -18,12 +18,20 @@ from judro.ring import report
 # paths
 # ----------------------------------------------------------------------------
 
-def sample_paths_corners(config):
-    """The corners of [paths] whose libraries CI writes."""
-    found = [name for name in config.paths.corners if name in config.liberty.sample_of(config.paths.library)]
+def sample_paths_corners(config, library=None):
+    """The corners of [paths] of one library, by default the [paths]
+    library, whose libraries CI writes."""
+    library = library or config.paths.library
+    sampled = config.liberty.sample_of(library)
+    found = [name for name in config.paths.corners_of(library) if name in sampled]
     if not found:
-        raise config_module.ConfigError("no corner of [paths] is in the [liberty] sample")
+        raise config_module.ConfigError(f"no corner of {paths_table(config, library)} is in the [liberty] sample")
     return found
+
+
+def paths_table(config, library):
+    """The table of judro.toml that lists one library's designs and corners."""
+    return "[paths]" if library == config.paths.library else f"[paths.{library}]"
 
 
 def command_paths(arguments):
@@ -35,20 +43,27 @@ def command_paths(arguments):
 
     config = config_module.load(arguments.root)
     setting = config.paths
-    designs = arguments.design or list(setting.designs)
+    library = arguments.library or setting.library
+    own_designs, own_corners = setting.designs_of(library), setting.corners_of(library)
+    designs = arguments.design or list(own_designs)
     for design in designs:
-        if design not in setting.designs:
-            raise config_module.ConfigError(f"design {design} is not in [paths] designs")
+        if design not in own_designs:
+            raise config_module.ConfigError(f"design {design} is not in {paths_table(config, library)} designs")
     if arguments.sample and arguments.corner:
         raise config_module.ConfigError("judro paths takes --sample or --corner, not both")
-    names = sample_paths_corners(config) if arguments.sample else arguments.corner or setting.corners
+    names = sample_paths_corners(config, library) if arguments.sample else arguments.corner or own_corners
     corners = [config.corner(name) for name in names]
     for corner in corners:
-        if corner.name not in setting.corners:
-            raise config_module.ConfigError(f"corner {corner.name} is not in [paths] corners")
+        if corner.name not in own_corners:
+            raise config_module.ConfigError(f"corner {corner.name} is not in {paths_table(config, library)} corners")
     libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
-    default = os.environ.get("SIGNOFF_DIR") or config.root / "build" / "paths"
-    folder = Path(arguments.folder or default).resolve()
+
+    # Another library's runs go beside the [paths] library's, so that neither
+    # overwrites the other's paths.json
+    own = config.root / "build" / "paths"
+    if library != setting.library:
+        own = own / library
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or own).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
@@ -69,11 +84,11 @@ def command_paths(arguments):
     prepared, failed = [], []
     for design in designs:
         for corner in corners:
-            library = libraries / f"{config.liberty.library_name(setting.library, corner.name)}.lib"
+            written = libraries / f"{config.liberty.library_name(library, corner.name)}.lib"
             try:
-                if not library.is_file():
-                    raise mapped.PathError(f"library {library} not found")
-                found = paths.prepare(config, design, corner, library, folder / design / corner.name)
+                if not written.is_file():
+                    raise mapped.PathError(f"library {written} not found")
+                found = paths.prepare(config, design, corner, [written], folder / design / corner.name)
             except Exception as error:
                 failed.append((design, corner, f"{type(error).__name__}: {error}"))
                 continue
@@ -92,7 +107,7 @@ def command_paths(arguments):
         groups.setdefault(key, []).append(item)
     tasks = []
     for k, (key, items) in enumerate(groups.items()):
-        runs = [{name: item[name] for name in ("corner", "library", "folder", "mapped", "paths")} for item in items]
+        runs = [{name: item[name] for name in ("corner", "libraries", "folder", "mapped", "paths")} for item in items]
         run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
         tasks.append((paths.path_task, (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
                       {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))

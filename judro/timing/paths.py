@@ -173,14 +173,19 @@ PATH_FIELDS = (("arrival", "times", "runs", "settle"), ("refused", "runs", "sett
 
 
 class PathBench(DeckBench):
-    """The deck of one mapped netlist and model section, in one session."""
+    """The deck of one mapped netlist and model section, in one session.
+    thresholds holds one library's thresholds, or those of each cell kind
+    where the cells come from libraries of other thresholds."""
 
     def __init__(self, config, netlist, netlists, models, folder, cache, thresholds, vdd=1.8,
                  session_factory=Session, version=None):
         # Every path net is timed at half the supply
-        levels = (thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall)
-        if any(abs(level - 0.5) > 1e-9 for level in levels):
-            raise PathError(f"delay thresholds {levels} are not the 50% at which path nets are timed")
+        by_kind = thresholds if isinstance(thresholds, dict) else {None: thresholds}
+        for kind, found in by_kind.items():
+            levels = (found.input_rise, found.input_fall, found.output_rise, found.output_fall)
+            if any(abs(level - 0.5) > 1e-9 for level in levels):
+                raise PathError(f"delay thresholds {levels}" + (f" of {kind}" if kind else "") +
+                                " are not the 50% at which path nets are timed")
         self.netlist = netlist
         self.setting = config.paths
         self.thresholds = thresholds
@@ -198,9 +203,19 @@ class PathBench(DeckBench):
         save = "save " + " ".join(sorted(f"v({node})" for node in set(self.nodes.values()) if node != "0"))
         super().__init__(config, folder, cache, "path.spice", deck, save, __file__, session_factory, version)
 
+    def start_thresholds(self, path):
+        """Thresholds of the first path cell's library, whose table OpenSTA
+        reads at the port's transition."""
+        if not isinstance(self.thresholds, dict):
+            return self.thresholds
+        kind = path.steps[0].cell
+        if kind not in self.thresholds:
+            raise PathError(f"no thresholds of {kind}, the first cell of the path")
+        return self.thresholds[kind]
+
     def _commands(self, point, path, vector, settle):
         vdd = point.vdd
-        ramp = self.thresholds.ramp(self.setting.input_transition_s, path.start_edge)
+        ramp = self.start_thresholds(path).ramp(self.setting.input_transition_s, path.start_edge)
         commands = [f"alter vpwr dc = {number(vdd)}"]
         for bit in self.netlist.inputs:
             source = source_name(self.netlist, bit)
@@ -274,12 +289,27 @@ class PathBench(DeckBench):
 # One design at the corners of [paths]
 # ----------------------------------------------------------------------------
 
-def functions_of(library, netlist):
-    """Liberty function of every cell kind of the netlist."""
+def functions_of(libraries, netlist):
+    """Liberty function of every cell kind of the netlist, each read from the
+    one library that holds it."""
     from judro.liberty import writer as liberty_module
+    from judro.timing import sta
 
-    return {kind: liberty_module.kit_function(library, kind)
-            for kind in sorted({instance.kind for instance in netlist.instances})}
+    found = sta.owners(sorted({instance.kind for instance in netlist.instances}), libraries)
+    return {kind: liberty_module.kit_function(path, kind) for kind, path in found.items()}
+
+
+def thresholds_of(libraries, netlist):
+    """Header thresholds shared by every library; where the libraries that
+    the netlist's cells come from differ, those of each cell kind."""
+    from judro.liberty import writer as liberty_module
+    from judro.timing import sta
+
+    found = sta.owners(sorted({instance.kind for instance in netlist.instances}), libraries)
+    headers = {path: liberty_module.read_header(path).thresholds() for path in sta.library_list(libraries)}
+    if len(set(headers.values())) == 1:
+        return next(iter(headers.values()))
+    return {kind: headers[path] for kind, path in found.items()}
 
 
 def time_design(bench, netlist, point, item, setting, progress=None):
@@ -289,7 +319,7 @@ def time_design(bench, netlist, point, item, setting, progress=None):
     from judro.timing import sta, vectors
 
     folder = Path(item["folder"])
-    logic = Logic(netlist, functions_of(item["library"], netlist))
+    logic = Logic(netlist, functions_of(item["libraries"], netlist))
     search = vectors.Search(logic, item["paths"], setting.path_count, setting.solver_calls,
                             setting.vectors_per_path, folder / "sat")
     tried = 0
@@ -298,7 +328,7 @@ def time_design(bench, netlist, point, item, setting, progress=None):
         path, vector = candidate.path, candidate.vector
         script = folder / f"{netlist.top}_path{tried}.tcl"
         script.write_text(path_script(netlist, path, vector))
-        retimed = sta.report_paths(item["mapped"], netlist.top, item["library"], folder, setting.input_transition_s,
+        retimed = sta.report_paths(item["mapped"], netlist.top, item["libraries"], folder, setting.input_transition_s,
                                    setting.output_load_f, script=script, name=f"path{tried}")
         own = read_path(retimed.text)
         differs = same_path(path, own)
@@ -356,33 +386,31 @@ def path_task(root, netlist_path, section, thresholds, runs, models=None, folder
     return results
 
 
-def prepare(config, design, corner, library, folder):
-    """Map one design onto one corner's library, list OpenSTA's longest
-    paths and write its SDF, read the SDF back and hold one IOPATH to the
-    tables."""
-    from judro.liberty import writer as liberty_module
-    from judro.liberty.tables import Tables
+def prepare(config, design, corner, libraries, folder):
+    """Map one design onto one corner's libraries, one or more, list
+    OpenSTA's longest paths and write its SDF, read the SDF back and hold one
+    IOPATH to the tables."""
     from judro.timing import sdf as sdf_module
     from judro.timing import sta
 
     setting = config.paths
     folder = Path(folder).resolve()
-    mapped = sta.map_design(config.root / "designs" / f"{design}.v", design, library, folder)
+    libraries = [Path(path).resolve() for path in sta.library_list(libraries)]
+    mapped = sta.map_design(config.root / "designs" / f"{design}.v", design, libraries, folder)
     sdf_path = folder / f"{design}.sdf"
-    report = sta.report_paths(mapped.netlist, design, library, folder, setting.input_transition_s,
+    report = sta.report_paths(mapped.netlist, design, libraries, folder, setting.input_transition_s,
                               setting.output_load_f, sdf=sdf_path, count=setting.path_count)
-    arcs_annotated = sta.read_back_sdf(mapped.netlist, design, library, sdf_path, folder)
+    arcs_annotated = sta.read_back_sdf(mapped.netlist, design, libraries, sdf_path, folder)
 
     netlist = read_netlist(mapped.netlist)
-    tables = Tables(library)
+    tables = sdf_module.LibraryTables(libraries)
     lookup = sdf_module.check_iopath(netlist, tables, sdf_module.read_iopaths(sdf_path),
                                      setting.input_transition_s, setting.output_load_f)
     listed = read_paths(report.text)
     if abs(listed[0].arrival - report.arrival) > 1e-9:
         raise PathError(f"the first path listed arrives at {listed[0].arrival} ns, not the worst {report.arrival} ns")
 
-    header = liberty_module.read_header(library)
     return {"corner": corner.name, "netlist": str(mapped.netlist), "mapped": str(mapped.netlist),
-            "library": str(Path(library).resolve()), "folder": str(folder), "cells": dict(mapped.cells),
+            "libraries": [str(path) for path in libraries], "folder": str(folder), "cells": dict(mapped.cells),
             "warnings": list(mapped.warnings), "paths": listed, "sdf": lookup, "sdf_arcs": arcs_annotated,
-            "thresholds": header.thresholds()}
+            "thresholds": thresholds_of(libraries, netlist)}

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from judro.core.deck import OUTPUT_PIN
-from judro.liberty.tables import TablesError
+from judro.liberty.tables import Tables, TablesError
 
 TIMESCALE = re.compile(r"\(\s*TIMESCALE\s+(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*\)")
 CELL = re.compile(r"\(\s*CELL\s*\(\s*CELLTYPE\s+\"([^\"]+)\"\s*\)\s*\(\s*INSTANCE\s*([^)\s]*)\s*\)(.*?)(?=\(\s*CELL\s*\(|\Z)",
@@ -49,6 +49,53 @@ def read_iopaths(path):
         raise SdfError(f"{path.name}: no IOPATH entry")
     return found
 
+
+# ----------------------------------------------------------------------------
+# Tables of several libraries
+# ----------------------------------------------------------------------------
+
+class LibraryTables:
+    """The tables of one or more libraries, each cell looked up in the one
+    library that holds it. A cell in none of them, or in two, fails as an
+    SdfError, which the search for a lookup does not pass over."""
+
+    def __init__(self, paths):
+        paths = [Path(path) for path in paths]
+        if not paths:
+            raise SdfError("no library given for the lookup")
+        self.names = ", ".join(path.name for path in paths)
+        self.owners = {}
+        for path in paths:
+            if not path.is_file():
+                raise SdfError(f"library {path} not found")
+            try:
+                tables = Tables(path)
+            except TablesError as error:
+                raise SdfError(str(error)) from None
+            for group in tables.library.find("cell"):
+                name = group.arguments[0]
+                if name in self.owners:
+                    raise SdfError(f"cell {name} is in more than one of {self.names}")
+                self.owners[name] = tables
+
+    def of(self, cell):
+        if cell not in self.owners:
+            raise SdfError(f"cell {cell} not found in {self.names}")
+        return self.owners[cell]
+
+    def capacitance(self, cell, pin, edge):
+        return self.of(cell).capacitance(cell, pin, edge)
+
+    def timing(self, cell, pin, sense=None):
+        return self.of(cell).timing(cell, pin, sense)
+
+    def delay(self, cell, pin, edge, slew, load):
+        return self.of(cell).delay(cell, pin, edge, slew, load)
+
+
+# ----------------------------------------------------------------------------
+# Loads and lookup
+# ----------------------------------------------------------------------------
 
 def net_load(netlist, tables, net, edge, port_load):
     """Capacitance on a net for one output edge: the pins it drives, and the

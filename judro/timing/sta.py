@@ -54,8 +54,57 @@ class Report(NamedTuple):
     arrival: float
 
 
-def library_cells(liberty_path):
-    return set(CELL.findall(Path(liberty_path).read_text()))
+# ----------------------------------------------------------------------------
+# Libraries
+# ----------------------------------------------------------------------------
+# Every function below that takes a library takes one Liberty path or a list
+# of them. A cell is named in full, so it must lie in exactly one library.
+
+def library_list(liberty):
+    """One Liberty path or a list of them, as a tuple of paths."""
+    if isinstance(liberty, (str, os.PathLike)):
+        return (Path(liberty),)
+    found = tuple(Path(path) for path in liberty)
+    if not found:
+        raise StaError("no Liberty file given")
+    return found
+
+
+def library_names(liberty):
+    return ", ".join(path.name for path in library_list(liberty))
+
+
+def cell_owners(liberty):
+    """The Liberty file of every cell of the libraries; a cell in two of
+    them, or a missing file, fails."""
+    owners = {}
+    for path in library_list(liberty):
+        if not path.is_file():
+            raise StaError(f"Liberty file {path} not found")
+        for cell in CELL.findall(path.read_text(errors="replace")):
+            if cell in owners and owners[cell] != path:
+                raise StaError(f"cell {cell} is in both {owners[cell].name} and {path.name}")
+            owners[cell] = path
+    return owners
+
+
+def owners(kinds, liberty):
+    """The Liberty file of each cell kind; a kind in none of the libraries
+    fails."""
+    found = cell_owners(liberty)
+    missing = sorted(set(kinds) - set(found))
+    if missing:
+        raise StaError(f"cell {', '.join(missing)} not found in {library_names(liberty)}")
+    return {kind: found[kind] for kind in kinds}
+
+
+def library_cells(liberty):
+    return set(cell_owners(liberty))
+
+
+def _joined(liberty):
+    """The libraries as one environment value, a path on each line."""
+    return "\n".join(str(path.resolve()) for path in library_list(liberty))
 
 
 def instances(netlist_path):
@@ -98,9 +147,10 @@ COMBINATIONAL = re.compile(r"^ABC: Warning: The network is combinational \(run \
 NO_BUFFER = re.compile(r"^ABC: Warnings: genlib library reader cannot detect the buffer gate\.$")
 
 
-def has_buffer(liberty_path):
-    """Whether a Liberty file holds a cell of one input whose output follows it."""
-    return any(len(cell.inputs) == 1 and cell.table == 0b10 for cell in read_cells(liberty_path))
+def has_buffer(liberty):
+    """Whether the libraries hold a cell of one input whose output follows it."""
+    return any(len(cell.inputs) == 1 and cell.table == 0b10
+               for path in library_list(liberty) for cell in read_cells(path))
 
 
 def log_warnings(log, buffer=True):
@@ -287,14 +337,16 @@ class Plan(NamedTuple):
     gates: dict
 
 
-def plan(liberty_path, top):
-    """Plain abc for a library that abc maps onto; otherwise abc -g onto the
+def plan(liberty, top):
+    """Plain abc for libraries that abc maps onto; otherwise abc -g onto the
     gate types that the cells serve, then a techmap onto the cells."""
-    cells = read_cells(liberty_path)
+    cell_owners(liberty)
+    cells = [cell for path in library_list(liberty) for cell in read_cells(path)]
     names = ", ".join(cell.name for cell in cells)
+    shown = " and ".join(str(path) for path in library_list(liberty))
     missing = incomplete(cells)
     if missing:
-        raise StaError(f"{liberty_path} refused for {top}: cells {names} cannot build every design, "
+        raise StaError(f"{shown} refused for {top}: cells {names} cannot build every design, "
                        f"because all of them {' and '.join(missing)}")
 
     classes = {(len(cell.inputs), cell.table) for cell in cells}
@@ -305,10 +357,10 @@ def plan(liberty_path, top):
 
     gates = servings(cells)
     if "NOT" not in gates:
-        raise StaError(f"{liberty_path} refused for {top}: no cell of {names} serves as an inverter, "
+        raise StaError(f"{shown} refused for {top}: no cell of {names} serves as an inverter, "
                        f"which abc -g needs")
     if len(gates) < 2:
-        raise StaError(f"{liberty_path} refused for {top}: cells {names} serve no gate type of two or "
+        raise StaError(f"{shown} refused for {top}: cells {names} serve no gate type of two or "
                        f"more inputs")
     return Plan("gates", gates)
 
@@ -338,9 +390,9 @@ def write_techmap(gates, path):
 # Mapping
 # ----------------------------------------------------------------------------
 
-def map_design(design_path, top, liberty_path, folder):
-    """Map one design onto one Liberty with Yosys and abc, and prove the
-    netlist equal to the design."""
+def map_design(design_path, top, liberty, folder):
+    """Map one design onto one or more Liberty files with Yosys and abc, and
+    prove the netlist equal to the design."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}_mapped.v"
@@ -350,12 +402,12 @@ def map_design(design_path, top, liberty_path, folder):
         stale.unlink(missing_ok=True)
     if not Path(design_path).is_file():
         raise StaError(f"design {design_path} not found")
-    chosen = plan(liberty_path, top)
+    chosen = plan(liberty, top)
 
     # Yosys writes its full log itself. Its console, quiet with -q, then
     # carries only warnings and errors.
     variables = {"JUDRO_DESIGN": str(Path(design_path).resolve()), "JUDRO_TOP": top,
-                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()), "JUDRO_NETLIST": str(netlist)}
+                 "JUDRO_LIBERTY": _joined(liberty), "JUDRO_NETLIST": str(netlist)}
     if chosen.method == "gates":
         variables["JUDRO_GATES"] = ",".join(gate for gate in chosen.gates if gate != "NOT")
         variables["JUDRO_TECHMAP"] = str(write_techmap(chosen.gates, techmap))
@@ -366,29 +418,28 @@ def map_design(design_path, top, liberty_path, folder):
     cells = instances(netlist)
     if not cells:
         raise StaError(f"mapped netlist {netlist} holds no cell", log)
-    unknown = set(cells) - library_cells(liberty_path)
+    unknown = set(cells) - library_cells(liberty)
     if unknown:
-        raise StaError(f"mapped netlist {netlist} uses cells not in the library: "
+        raise StaError(f"mapped netlist {netlist} uses cells not found in {library_names(liberty)}: "
                        f"{', '.join(sorted(unknown))}", log)
-    warnings = log_warnings(log, buffer=has_buffer(liberty_path))
-    check_equivalence(design_path, top, netlist, liberty_path, folder)
+    warnings = log_warnings(log, buffer=has_buffer(liberty))
+    check_equivalence(design_path, top, netlist, liberty, folder)
     return Mapped(netlist, cells, chosen.method, warnings)
 
 
-def check_equivalence(design_path, top, netlist_path, liberty_path, folder):
+def check_equivalence(design_path, top, netlist_path, liberty, folder):
     """Prove a mapped netlist equal to its design, with the cells read with
     their Liberty functions; the count of proven output bits."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{top}_equiv.log"
     log.unlink(missing_ok=True)
-    for path in (design_path, netlist_path, liberty_path):
+    for path in (design_path, netlist_path, *library_list(liberty)):
         if not Path(path).is_file():
             raise StaError(f"{path} not found")
 
     variables = {"JUDRO_DESIGN": str(Path(design_path).resolve()), "JUDRO_TOP": top,
-                 "JUDRO_LIBERTY": str(Path(liberty_path).resolve()),
-                 "JUDRO_NETLIST": str(Path(netlist_path).resolve())}
+                 "JUDRO_LIBERTY": _joined(liberty), "JUDRO_NETLIST": str(Path(netlist_path).resolve())}
     try:
         run_tool(["yosys", "-q", "-l", str(log), "-c", str(EQUIV)], folder, log, variables)
     except StaError as error:
@@ -414,12 +465,23 @@ def verdict(text, netlist_path, log=None):
 # Path report
 # ----------------------------------------------------------------------------
 
-def _design(netlist_path, top, liberty_path):
-    return {"JUDRO_NETLIST": str(Path(netlist_path).resolve()), "JUDRO_TOP": top,
-            "JUDRO_LIBERTY": str(Path(liberty_path).resolve())}
+def _design(netlist_path, top, liberty):
+    """Variables of a netlist and its libraries. Every cell instance that
+    Yosys's layout shows must lie in one of the libraries, so an unknown
+    cell fails by name before OpenSTA runs."""
+    netlist_path = Path(netlist_path)
+    for path in library_list(liberty):
+        if not path.is_file():
+            raise StaError(f"Liberty file {path} not found")
+    if netlist_path.is_file():
+        kinds = set(instances(netlist_path))
+        missing = sorted(kinds - library_cells(liberty))
+        if missing:
+            raise StaError(f"{netlist_path.name}: cell {', '.join(missing)} not found in {library_names(liberty)}")
+    return {"JUDRO_NETLIST": str(netlist_path.resolve()), "JUDRO_TOP": top, "JUDRO_LIBERTY": _joined(liberty)}
 
 
-def report_paths(netlist_path, top, liberty_path, folder, input_transition, output_load, sdf=None,
+def report_paths(netlist_path, top, liberty, folder, input_transition, output_load, sdf=None,
                  script=None, name="sta", count=1):
     """Worst max-delay paths of a mapped netlist, count of them in order of
     slack, with the worst arrival in ns; input_transition is in s and
@@ -433,7 +495,7 @@ def report_paths(netlist_path, top, liberty_path, folder, input_transition, outp
     log = folder / f"{top}_{name}.log"
     log.unlink(missing_ok=True)
 
-    variables = dict(_design(netlist_path, top, liberty_path),
+    variables = dict(_design(netlist_path, top, liberty),
                      JUDRO_INPUT_TRANSITION=f"{input_transition * 1e9:.6g}",
                      JUDRO_OUTPUT_LOAD=f"{output_load * 1e15:.6g}", JUDRO_PATH_COUNT=str(count))
     if sdf is not None:
@@ -455,7 +517,7 @@ def report_paths(netlist_path, top, liberty_path, folder, input_transition, outp
 # SDF read-back
 # ----------------------------------------------------------------------------
 
-def read_back_sdf(netlist_path, top, liberty_path, sdf, folder):
+def read_back_sdf(netlist_path, top, liberty, sdf, folder):
     """Read an SDF file onto its netlist in a fresh OpenSTA; the count of
     cell arcs, every one of which must carry a delay from the file."""
     folder = Path(folder).resolve()
@@ -464,7 +526,7 @@ def read_back_sdf(netlist_path, top, liberty_path, sdf, folder):
     log.unlink(missing_ok=True)
     if not Path(sdf).is_file():
         raise StaError(f"SDF file {sdf} not found")
-    variables = dict(_design(netlist_path, top, liberty_path), JUDRO_SDF=str(Path(sdf).resolve()))
+    variables = dict(_design(netlist_path, top, liberty), JUDRO_SDF=str(Path(sdf).resolve()))
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SDF)], folder, log, variables)
 
     found = ANNOTATED.search(text)
