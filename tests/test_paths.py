@@ -2,14 +2,19 @@
 # test_paths.py  Mapped netlists, path reports, vectors and path arrivals
 # ----------------------------------------------------------------------------
 
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from judro import cli
 from judro.core import config as config_module
+from judro.core import runner
 from judro.core.waveform import MeasureError, ShortRun
 from judro.liberty.arcs import Thresholds
+from judro.timing import commands as timing_commands
 from judro.timing import mapped, paths, sta, vectors
 from judro.timing.mapped import PathError
 
@@ -19,7 +24,10 @@ ALIAS   = CASES / "paths_alias.v"
 BLOCKED = CASES / "paths_blocked.v"
 VECTOR  = CASES / "paths_sensitised.v"
 REPORT  = CASES / "paths_adder4_report.txt"
+MIXED   = CASES / "sta_adder4_mixed.v"
 LIBRARY = ROOT / "liberty" / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
+HDLL    = ROOT / "liberty" / "judro_sky130_fd_sc_hdll__tt_025C_1v80.lib"
+TWINS   = "sky130_fd_sc_hdll"
 
 INV   = "sky130_fd_sc_hd__inv_4"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -539,3 +547,222 @@ def test_path_bench_refuses_thresholds_other_than_half_the_supply(tmp_path):
     config = config_module.load(ROOT)
     with pytest.raises(PathError, match="not the 50% at which path nets are timed"):
         paths.PathBench(config, None, [], "", tmp_path, None, thresholds)
+
+
+# ----------------------------------------------------------------------------
+# Cells of two libraries
+# ----------------------------------------------------------------------------
+# sta_adder4_mixed.v holds hd and hdll cells. The hd library's header has a
+# slew derate of 1 and the hdll one's 0.75, so a 40 ps port transition is a
+# straight ramp of 66.7 ps into an hd cell and 50 ps into an hdll cell.
+
+def require_libraries():
+    for path in (LIBRARY, HDLL):
+        if not path.is_file():
+            pytest.fail(f"no written library found: {path}")
+
+
+@pytest.fixture(scope="module")
+def mixed():
+    return mapped.read_netlist(MIXED)
+
+
+@pytest.mark.parametrize("order", ["hd first", "hdll first"])
+def test_thresholds_of_each_library(mixed, order):
+    require_libraries()
+    libraries = [LIBRARY, HDLL] if order == "hd first" else [HDLL, LIBRARY]
+    found = paths.thresholds_of(libraries, mixed)
+    assert set(found) == {instance.kind for instance in mixed.instances}
+    for kind, thresholds in found.items():
+        assert thresholds.derate == (0.75 if kind.startswith(f"{TWINS}__") else 1.0), kind
+    assert paths.thresholds_of([LIBRARY], mapped.read_netlist(VECTOR)).derate == 1.0
+
+
+@pytest.mark.parametrize("order", ["hd first", "hdll first"])
+def test_functions_of_each_library(mixed, order):
+    require_libraries()
+    libraries = [LIBRARY, HDLL] if order == "hd first" else [HDLL, LIBRARY]
+    found = paths.functions_of(libraries, mixed)
+    assert found["sky130_fd_sc_hd__nand2_1"] == found[f"{TWINS}__nand2_1"] == "(!A) | (!B)"
+    assert set(found) == {instance.kind for instance in mixed.instances}
+
+
+def test_function_of_a_cell_in_neither_library_fails(mixed):
+    require_libraries()
+    with pytest.raises(sta.StaError, match=f"cell {TWINS}__inv_4, {TWINS}__nand2_1, {TWINS}__xnor2_1 "
+                                           f"not found in {LIBRARY.name}$"):
+        paths.functions_of([LIBRARY], mixed)
+
+
+def start_ramp(bench, path, vector):
+    """The start source's ramp time in the commands of one run."""
+    source = paths.source_name(bench.netlist, path.start)
+    line = next(command for command in bench._commands(paths.Point(1.8, 25.0), path, vector, 1e-9)
+                if command.startswith(f"alter @{source}[pulse]"))
+    return float(line.split()[7])
+
+
+def mixed_bench(mixed, thresholds, folder):
+    config = config_module.load(ROOT)
+    kinds = sorted({instance.kind for instance in mixed.instances})
+    files = [ROOT / "netlists" / "extracted" / f"{kind}.spice" for kind in kinds]
+    return paths.PathBench(config, mixed, files, "* no models", folder, None, thresholds, version="test")
+
+
+def test_start_ramp_follows_the_first_cell(mixed, tmp_path):
+    require_libraries()
+    bench = mixed_bench(mixed, paths.thresholds_of([LIBRARY, HDLL], mixed), tmp_path)
+    vector = {bit: 0 for bit in mixed.inputs}
+
+    # a[0] drives _0_ (hd xnor2_1) and _3_ (hdll nand2_1)
+    into_hd = mapped.TimedPath("a[0]", "rise", "s[0]", "rise",
+                               (step("_0_", "sky130_fd_sc_hd__xnor2_1", "A", "rise", "fall"),
+                                step("_1_", "sky130_fd_sc_hd__xnor2_1", "A", "fall", "rise")), 0.2)
+    into_hdll = mapped.TimedPath("a[0]", "rise", "co", "rise",
+                                 (step("_3_", f"{TWINS}__nand2_1", "A", "rise", "fall"),), 0.1)
+    assert start_ramp(bench, into_hd, vector) == pytest.approx(40e-12 / 0.6, rel=1e-5)
+    assert start_ramp(bench, into_hdll, vector) == pytest.approx(40e-12 * 0.75 / 0.6, rel=1e-5)
+
+
+def test_start_cell_without_thresholds_fails(mixed, tmp_path):
+    require_libraries()
+    thresholds = paths.thresholds_of([LIBRARY, HDLL], mixed)
+    del thresholds[f"{TWINS}__nand2_1"]
+    bench = mixed_bench(mixed, thresholds, tmp_path)
+    path = mapped.TimedPath("a[0]", "rise", "co", "rise", (step("_3_", f"{TWINS}__nand2_1", "A", "rise", "fall"),), 0.1)
+    with pytest.raises(PathError, match=f"no thresholds of {TWINS}__nand2_1, the first cell of the path"):
+        start_ramp(bench, path, {bit: 0 for bit in mixed.inputs})
+
+
+def test_one_library_off_half_the_supply_is_refused(mixed, tmp_path):
+    require_libraries()
+    thresholds = paths.thresholds_of([LIBRARY, HDLL], mixed)
+    thresholds[f"{TWINS}__inv_4"] = Thresholds(0.5, 0.5, 0.5, 0.4, 0.2, 0.8, 0.2, 0.8, 0.75)
+    with pytest.raises(PathError, match=f"of {TWINS}__inv_4 are not the 50%"):
+        mixed_bench(mixed, thresholds, tmp_path)
+
+
+@pytest.fixture(scope="module")
+def mixed_timed(tmp_path_factory):
+    """The mixed adder's longest sensitised path at tt_025C_1v80 in ngspice,
+    run once in a process of its own."""
+    require_libraries()
+    folder = tmp_path_factory.mktemp("mixed")
+    config = config_module.load(ROOT)
+    setting = config.paths
+    libraries = [str(LIBRARY), str(HDLL)]
+    report = sta.report_paths(MIXED, "adder4", libraries, folder, setting.input_transition_s, setting.output_load_f,
+                              count=setting.path_count)
+    item = {"corner": "tt_025C_1v80", "libraries": libraries, "folder": str(folder), "mapped": str(MIXED),
+            "paths": mapped.read_paths(report.text)}
+    thresholds = paths.thresholds_of(libraries, mapped.read_netlist(MIXED))
+    found = runner.isolated(paths.path_task, str(ROOT), str(MIXED), "tt", thresholds, [item],
+                            folder=str(folder / "spice"), cache=str(folder / "cache"))
+    return found[0]
+
+
+def test_mixed_path_within_the_bound(mixed_timed):
+    assert "failed" not in mixed_timed, mixed_timed.get("failed")
+    kinds = {item.cell.split("__")[0] for item in mixed_timed["path"].steps}
+    assert kinds == {"sky130_fd_sc_hd", TWINS}
+    spice = mixed_timed["arrival"]
+    error = 100 * (mixed_timed["own"].arrival * 1e-9 - spice) / spice
+    assert abs(error) <= config_module.load(ROOT).paths.bound_pct, f"{error:+.2f}%"
+
+
+# ----------------------------------------------------------------------------
+# [paths] of the hdll library
+# ----------------------------------------------------------------------------
+
+def in_twins_paths(old, new):
+    """A change made inside [paths.sky130_fd_sc_hdll] only."""
+    def change(text):
+        head, tail = text.split(f"\n[paths.{TWINS}]\n")
+        assert tail.count(old) == 1, old
+        return f"{head}\n[paths.{TWINS}]\n{tail.replace(old, new, 1)}"
+    return change
+
+
+def loaded(tmp_path, change):
+    (tmp_path / "judro.toml").write_text(change((ROOT / "judro.toml").read_text()))
+    return config_module.load(tmp_path)
+
+
+def test_twins_timed_on_their_own_designs_and_corners():
+    setting = config_module.load(ROOT).paths
+    assert setting.library == "sky130_fd_sc_hd"
+    assert setting.libraries == ("sky130_fd_sc_hd", TWINS)
+    assert setting.designs_of("sky130_fd_sc_hd") == setting.designs
+    assert setting.designs_of(TWINS) == ("adder4",)
+    assert setting.corners_of(TWINS)[0] == "tt_025C_1v80"
+    with pytest.raises(config_module.ConfigError, match=r"\[paths\] times no library nokit"):
+        setting.designs_of("nokit")
+
+
+def test_sample_corners_of_each_library():
+    config = config_module.load(ROOT)
+    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80"]
+    assert timing_commands.sample_paths_corners(config, TWINS) == ["tt_025C_1v80"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (f"[paths.{TWINS}]", "[paths.nokit]", r"\[paths.nokit\]: names no other \[liberty\] library"),
+    (f"[paths.{TWINS}]", "[paths.sky130_fd_sc_hd]", r"\[paths.sky130_fd_sc_hd\]: names no other"),
+    ('designs = ["adder4"]', 'designs = ["adder4"]\nsteps = 3', r"unknown key 'steps'"),
+    ('designs = ["adder4"]', "", r"\[paths.sky130_fd_sc_hdll\]: missing key 'designs'"),
+    ('designs = ["adder4"]', 'designs = []', r"designs takes the names of designs/NAME\.v"),
+    ('designs = ["adder4"]', 'designs = ["adder4", "adder4"]', "designs names a design twice"),
+    ('designs = ["adder4"]', 'designs = "adder4"', "designs and corners take lists of names"),
+    ('corners = ["tt_025C_1v80",', 'corners = ["tt_100C_1v80",',
+     r"corner tt_100C_1v80 is not a \[liberty\] corner of sky130_fd_sc_hdll"),
+    ('corners = ["tt_025C_1v80", "tt_085C_1v80", "tt_025C_1v50", "tt_n40C_1v20", "tt_150C_1v80"]', "corners = []",
+     r"\[paths.sky130_fd_sc_hdll\]: corners is empty"),
+])
+def test_garbled_twins_paths_fail(tmp_path, old, new, message):
+    change = in_twins_paths(old, new) if not old.startswith("[paths.") else \
+        (lambda text: text.replace(old, new, 1))
+    with pytest.raises(config_module.ConfigError, match=message):
+        loaded(tmp_path, change)
+
+
+def test_twins_corner_left_out_whole_fails(tmp_path):
+    def change(text):
+        text = text.replace("[liberty.left_out]\n",
+                            '[liberty.left_out]\n"sky130_fd_sc_hdll/tt_085C_1v80" = "every cell misses"\n', 1)
+        return text
+    with pytest.raises(config_module.ConfigError, match=r"\[paths.sky130_fd_sc_hdll\]: corner tt_085C_1v80 has no "
+                                                        r"library \(every cell misses\)"):
+        loaded(tmp_path, change)
+
+
+def test_twins_sample_without_a_paths_corner_fails(tmp_path):
+    config = loaded(tmp_path, in_twins_paths('corners = ["tt_025C_1v80", ', "corners = ["))
+    with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths.sky130_fd_sc_hdll\] is in the "
+                                                        r"\[liberty\] sample"):
+        timing_commands.sample_paths_corners(config, TWINS)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--library", "nokit"], r"\[paths\] times no library nokit"),
+    (["--library", TWINS, "--design", "parity8"], r"design parity8 is not in \[paths.sky130_fd_sc_hdll\] designs"),
+    (["--library", TWINS, "--corner", "tt_100C_1v80"],
+     r"corner tt_100C_1v80 is not in \[paths.sky130_fd_sc_hdll\] corners"),
+])
+def test_paths_of_another_library_refused(tmp_path, capsys, arguments, message):
+    assert cli.main(["--root", str(ROOT), "paths", *arguments, "--folder", str(tmp_path)]) == 2
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_twins_bench_holds_the_paths_bounds():
+    signoff = tomllib.loads((ROOT / "signoff" / "judro_hdll.toml").read_text())
+    config = config_module.load(ROOT)
+    setting = config.paths
+    benches = [bench for bench in signoff["bench"] if bench["name"].startswith("paths_")]
+    assert [bench["name"] for bench in benches] == [f"paths_hdll_{design}" for design in setting.designs_of(TWINS)]
+    for bench, design in zip(benches, setting.designs_of(TWINS)):
+        assert bench["cell"] in signoff["library"]["cells"] and bench["cell"].startswith(f"{TWINS}__")
+        assert f"--library {TWINS} --design {design} --sample" in bench["command"]
+        rows = {spec["figure"]: spec for spec in signoff["spec"] if spec["figure"].startswith(f"{bench['name']}.")}
+        assert rows[f"{bench['name']}.path_error_pct"]["max"] == setting.bound_pct
+        assert rows[f"{bench['name']}.sdf_error_pct"]["max"] == setting.sdf_bound_pct
+        assert rows[f"{bench['name']}.corners_timed"]["min"] == len(timing_commands.sample_paths_corners(config, TWINS))

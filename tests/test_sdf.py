@@ -261,3 +261,73 @@ def test_lookup_with_indices_of_the_template(tmp_path):
     point = POINTS["off_grid"]
     found = Tables(path).delay("sdf_inv", "A", "rise", point["slew"], point["load"])
     assert found == pytest.approx(point["rise"], rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Two libraries
+# ----------------------------------------------------------------------------
+# sdf_big, in a library of its own, is sdf_inv with twice its input
+# capacitance. It loads the first inverter of a two-cell chain.
+
+def other_library(tmp_path, library="sdf_other", cell="sdf_big"):
+    text = LIBRARY.read_text().replace("library (sdf_inverter)", f"library ({library})")
+    text = text.replace("cell (sdf_inv)", f"cell ({cell})").replace("capacitance : 0.002;", "capacitance : 0.004;")
+    path = tmp_path / f"{library}.lib"
+    path.write_text(text)
+    return path
+
+
+def two_cell_chain(tmp_path, first="sdf_inv", second="sdf_big"):
+    path = tmp_path / "two_cells.v"
+    path.write_text("module two_cells(a, y);\n  input a;\n  output y;\n  wire y;\n  wire middle;\n"
+                    f"  {first} _0_ (\n    .A(a),\n    .Y(middle)\n  );\n"
+                    f"  {second} _1_ (\n    .A(middle),\n    .Y(y)\n  );\nendmodule\n")
+    return path
+
+
+@pytest.mark.parametrize("order", ["fixture first", "other first"])
+def test_lookup_in_the_library_of_each_cell(tmp_path, order):
+    libraries = [LIBRARY, other_library(tmp_path)]
+    tables = sdf.LibraryTables(libraries if order == "fixture first" else libraries[::-1])
+    netlist = mapped.read_netlist(two_cell_chain(tmp_path))
+    instance, pin = sdf.first_lookup(netlist, tables)
+    assert (instance.name, pin) == ("_0_", "A")
+    assert sdf.net_load(netlist, tables, "middle", "rise", 5e-15) == pytest.approx(4e-15, rel=1e-12)
+    point = POINTS["off_grid"]
+    assert tables.delay("sdf_inv", "A", "rise", point["slew"], point["load"]) == pytest.approx(point["rise"], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["fixture first", "other first"])
+def test_sdf_of_two_libraries_within_one_percent(tmp_path, order):
+    libraries = [LIBRARY, other_library(tmp_path)]
+    libraries = libraries if order == "fixture first" else libraries[::-1]
+    netlist_path = two_cell_chain(tmp_path)
+    path = tmp_path / "two_cells.sdf"
+    sta.report_paths(netlist_path, "two_cells", libraries, tmp_path, 40e-12, 5e-15, sdf=path)
+    assert sta.read_back_sdf(netlist_path, "two_cells", libraries, path, tmp_path) == 2
+    found = sdf.check_iopath(mapped.read_netlist(netlist_path), sdf.LibraryTables(libraries), sdf.read_iopaths(path),
+                             40e-12, 5e-15)
+    assert (found["instance"], found["cell"]) == ("_0_", "sdf_inv")
+    assert found["rows"][0]["load"] == pytest.approx(4e-15, rel=1e-12)
+    assert found["worst"] < 0.01
+
+
+def test_cell_in_neither_library_is_not_passed_over(tmp_path):
+    tables = sdf.LibraryTables([LIBRARY, other_library(tmp_path)])
+    netlist = mapped.read_netlist(two_cell_chain(tmp_path, first="nokit_inv"))
+    with pytest.raises(SdfError, match="cell nokit_inv not found in sdf_inverter.lib, sdf_other.lib"):
+        sdf.first_lookup(netlist, tables)
+
+
+def test_cell_in_two_libraries_fails(tmp_path):
+    twin = other_library(tmp_path, library="sdf_twin", cell="sdf_inv")
+    for libraries in ([LIBRARY, twin], [twin, LIBRARY]):
+        with pytest.raises(SdfError, match="cell sdf_inv is in more than one of"):
+            sdf.LibraryTables(libraries)
+
+
+def test_missing_library_of_the_lookup_fails(tmp_path):
+    with pytest.raises(SdfError, match="nokit.lib not found"):
+        sdf.LibraryTables([LIBRARY, tmp_path / "nokit.lib"])
+    with pytest.raises(SdfError, match="no library given"):
+        sdf.LibraryTables([])

@@ -17,6 +17,11 @@ LIBRARIES = sorted(LIBERTY.glob("*.lib"))
 DESIGNS   = {"parity8": ROOT / "designs" / "parity8.v", "adder4": ROOT / "designs" / "adder4.v"}
 KINDS     = ("inv_4", "nand2_1", "nand4_1", "o21ai_2", "mux2i_1", "xnor2_1")
 
+# The hd and hdll libraries of the CI sample's tt corner, read together
+HD    = LIBERTY / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
+HDLL  = LIBERTY / "judro_sky130_fd_sc_hdll__tt_025C_1v80.lib"
+MIXED = CASES / "sta_adder4_mixed.v"
+
 CELL = re.compile(r"""\bcell\s*\(\s*"?(\w+)"?\s*\)""")
 
 # Port constraints of the timed paths, from judro.toml [paths]
@@ -99,9 +104,13 @@ def test_four_kinds_used(liberty, mapped):
     if len(held) >= 4:
         assert len(used) >= 4, f"{liberty.name}: only {sorted(used)} used over both designs"
         return
-    makers = {cell.name for cell in sta.read_cells(liberty) if sta.serves(cell, "NAND")}
+    # parity8 is affine, so an XNOR cell with an inverter builds it alone
+    cells = sta.read_cells(liberty)
+    makers = {cell.name for cell in cells if sta.serves(cell, "NAND")}
+    affine = makers | {cell.name for cell in cells if sta.serves(cell, "XNOR") or sta.serves(cell, "XOR")}
     for top, result in mapped(liberty).items():
-        assert set(result.cells) & makers, f"{top}: no cell of {sorted(makers)} in {result.netlist}"
+        wanted = affine if top == "parity8" else makers
+        assert set(result.cells) & wanted, f"{top}: no cell of {sorted(wanted)} in {result.netlist}"
 
 
 @pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
@@ -369,3 +378,112 @@ def test_mapping_with_an_unlisted_warning_fails(tmp_path):
     library = LIBERTY / "judro_sky130_fd_sc_hd__tt_025C_1v80.lib"
     with pytest.raises(sta.StaError, match="(?i)warning"):
         sta.map_design(CASES / "sta_undriven.v", "sta_undriven", library, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# hd and hdll libraries together
+# ----------------------------------------------------------------------------
+
+def test_hdll_libraries_are_mapped():
+    # The hdll written libraries take every test above through LIBRARIES
+    assert HDLL in LIBRARIES
+    assert HD in LIBRARIES
+
+
+@pytest.fixture(scope="module")
+def mapped_together(tmp_path_factory):
+    """Both designs mapped onto the hd and hdll tt libraries read together."""
+    folder = tmp_path_factory.mktemp("together")
+    return {top: sta.map_design(path, top, [HD, HDLL], folder / top) for top, path in DESIGNS.items()}
+
+
+@pytest.mark.parametrize("top", DESIGNS)
+def test_two_libraries_mapped_proven_timed(top, mapped_together, tmp_path):
+    result = mapped_together[top]
+    assert result.method == "liberty"
+    assert set(result.cells) <= library_cells(HD) | library_cells(HDLL)
+    log = result.netlist.parent / f"{top}_equiv.log"
+    assert sta.verdict(log.read_text(), result.netlist) == OUTPUT_BITS[top]
+
+    sdf = tmp_path / f"{top}.sdf"
+    report = sta.report_paths(result.netlist, top, [HD, HDLL], tmp_path, *PORTS, sdf=sdf)
+    assert not [line for line in report.text.splitlines() if sta.PROBLEM.search(line)]
+    assert 0 < report.arrival < 10, f"{top}: arrival {report.arrival} ns"
+    assert sta.read_back_sdf(result.netlist, top, [HD, HDLL], sdf, tmp_path) == \
+        sum(1 for line in sdf.read_text().splitlines() if "(IOPATH" in line)
+
+
+def test_mixed_netlist_holds_both_libraries():
+    kinds = set(sta.instances(MIXED))
+    assert {kind.split("__")[0] for kind in kinds} == {"sky130_fd_sc_hd", "sky130_fd_sc_hdll"}
+    assert sta.owners(kinds, [HD, HDLL]) == {kind: HD if kind.startswith("sky130_fd_sc_hd__") else HDLL
+                                             for kind in kinds}
+
+
+@pytest.mark.parametrize("order", ["hd first", "hdll first"])
+def test_mixed_netlist_proven_and_timed(order, tmp_path):
+    libraries = [HD, HDLL] if order == "hd first" else [HDLL, HD]
+    assert sta.check_equivalence(DESIGNS["adder4"], "adder4", MIXED, libraries, tmp_path) == 5
+
+    sdf = tmp_path / "adder4.sdf"
+    report = sta.report_paths(MIXED, "adder4", libraries, tmp_path, *PORTS, sdf=sdf)
+    assert not [line for line in report.text.splitlines() if sta.PROBLEM.search(line)]
+    assert "(sky130_fd_sc_hd__" in report.text and "(sky130_fd_sc_hdll__" in report.text
+    assert 0 < report.arrival < 10
+    assert sta.read_back_sdf(MIXED, "adder4", libraries, sdf, tmp_path) == 60
+
+
+def test_mixed_netlist_on_one_library_fails(tmp_path):
+    for library, missing in ((HD, "sky130_fd_sc_hdll__"), (HDLL, "sky130_fd_sc_hd__")):
+        with pytest.raises(sta.StaError, match=f"cell {missing}inv_4, .* not found in {library.name}$"):
+            sta.report_paths(MIXED, "adder4", [library], tmp_path, *PORTS)
+        with pytest.raises(sta.StaError, match="not proven equal"):
+            sta.check_equivalence(DESIGNS["adder4"], "adder4", MIXED, [library], tmp_path)
+
+
+def test_cell_in_neither_library_fails(tmp_path):
+    netlist = tmp_path / "adder4_nokit.v"
+    text = MIXED.read_text()
+    assert text.count("sky130_fd_sc_hdll__inv_4 _8_") == 1
+    netlist.write_text(text.replace("sky130_fd_sc_hdll__inv_4 _8_", "nokit__inv_4 _8_"))
+    names = f"{HD.name}, {HDLL.name}"
+    with pytest.raises(sta.StaError, match=f"^cell nokit__inv_4 not found in {names}$"):
+        sta.owners(sta.instances(netlist), [HD, HDLL])
+    with pytest.raises(sta.StaError, match=f"adder4_nokit.v: cell nokit__inv_4 not found in {names}$"):
+        sta.report_paths(netlist, "adder4", [HD, HDLL], tmp_path, *PORTS)
+    with pytest.raises(sta.StaError, match="not proven equal"):
+        sta.check_equivalence(DESIGNS["adder4"], "adder4", netlist, [HD, HDLL], tmp_path)
+
+
+def test_cell_in_both_libraries_fails(tmp_path):
+    # Both cases hold sky130_fd_sc_hd__nand2_1
+    both = [CASES / "sta_nand2.lib", CASES / "sta_inv4_nand2_nand4.lib"]
+    for libraries in (both, both[::-1]):
+        with pytest.raises(sta.StaError, match="cell sky130_fd_sc_hd__nand2_1 is in both"):
+            sta.cell_owners(libraries)
+        with pytest.raises(sta.StaError, match="is in both"):
+            sta.map_design(DESIGNS["adder4"], "adder4", libraries, tmp_path)
+    assert not (tmp_path / "adder4_mapped.v").exists()
+
+
+def test_one_library_of_two_missing_fails(tmp_path):
+    sdf = tmp_path / "adder4.sdf"
+    sdf.write_text("(DELAYFILE)\n")
+    for libraries in ([HD, tmp_path / "nokit.lib"], [tmp_path / "nokit.lib", HD]):
+        with pytest.raises(sta.StaError, match="nokit.lib not found"):
+            sta.map_design(DESIGNS["adder4"], "adder4", libraries, tmp_path)
+        with pytest.raises(sta.StaError, match="nokit.lib not found"):
+            sta.report_paths(MIXED, "adder4", libraries, tmp_path, *PORTS)
+        with pytest.raises(sta.StaError, match="nokit.lib not found"):
+            sta.read_back_sdf(MIXED, "adder4", libraries, sdf, tmp_path)
+
+
+def test_empty_library_list_fails(tmp_path):
+    with pytest.raises(sta.StaError, match="no Liberty file given"):
+        sta.map_design(DESIGNS["adder4"], "adder4", [], tmp_path)
+
+
+def test_one_path_is_a_list_of_one():
+    assert sta.library_list(HD) == (HD,)
+    assert sta.library_list(str(HD)) == (HD,)
+    assert sta.library_list([HD, HDLL]) == (HD, HDLL)

@@ -20,6 +20,10 @@ class SdfError(Exception):
     pass
 
 
+# ----------------------------------------------------------------------------
+# SDF file
+# ----------------------------------------------------------------------------
+
 def read_iopaths(path):
     """IOPATH delays of an SDF file in seconds, as {(instance, from, to):
     [(rise, fall), ...]} with one pair per IOPATH line; each delay is the
