@@ -667,6 +667,8 @@ def test_mixed_path_within_the_bound(mixed_timed):
     assert kinds == {"sky130_fd_sc_hd", TWINS}
     spice = mixed_timed["arrival"]
     error = 100 * (mixed_timed["own"].arrival * 1e-9 - spice) / spice
+    print(f"sta_adder4_mixed.v at tt_025C_1v80: path {mixed_timed['rank']}, {len(mixed_timed['path'].steps)} cells, "
+          f"OpenSTA {mixed_timed['own'].arrival * 1e3:.1f} ps, ngspice {spice * 1e12:.1f} ps, {error:+.2f}%")
     assert abs(error) <= config_module.load(ROOT).paths.bound_pct, f"{error:+.2f}%"
 
 
