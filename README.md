@@ -67,13 +67,16 @@ left out of that corner's library and listed in signoff/pending with its median.
 `judro liberty --netlists schematic` runs the same
 arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
 whether the distance from the kit's tables follows the extraction. Yosys maps an 8-bit parity
-tree, a 4-bit and an 8-bit ripple adder and a 4 by 4 multiplier (designs/) onto each library,
-with `abc -g` and a techmap onto the cells where a library holds too few cell kinds for abc's
-library mapper, and every mapped netlist is proven equal to its design. OpenSTA times them and
-writes SDF, which a fresh OpenSTA reads back. `judro paths` takes OpenSTA's longest paths of each
-design in order, finds with Yosys's SAT solver (`sat`) a vector of the other inputs that
-sensitises one, and plays the first such path back in ngspice on the extracted cells at six
-corners. OpenSTA's arrival for that path under that vector must agree with ngspice within 10%.
+tree and a 4-bit ripple adder (designs/) onto each library, hd or hdll, and onto the hd and hdll
+libraries of tt_025C_1v80 read together, and an 8-bit ripple adder and a 4 by 4 multiplier onto
+the hd libraries of the timed paths, with `abc -g` and a techmap onto the cells where a library
+holds too few cell kinds for abc's library mapper, and every mapped netlist is proven equal to its
+design. OpenSTA times them and writes SDF, which a fresh OpenSTA reads back. `judro paths` takes
+OpenSTA's longest paths of each design in order, finds with Yosys's SAT solver (`sat`) a vector
+of the other inputs that sensitises one, and plays the first such path back in ngspice on the
+extracted cells at six corners, and `judro paths --library sky130_fd_sc_hdll` does the same for
+the 4-bit adder on the twins at their five tt corners. OpenSTA's arrival for that path under that
+vector must agree with ngspice within 10%.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
 sample is named in judro.toml (`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60
