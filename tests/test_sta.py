@@ -93,9 +93,10 @@ def test_only_library_cells(liberty, mapped):
 @pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
 def test_four_kinds_used(liberty, mapped):
     # A library of four or more kinds must have at least four of them used
-    # over both designs. In a smaller one every design must use a kind that
-    # can make NAND with its inputs tied, because both designs need NAND and
-    # every kind but inv_4 and xnor2_1 can make it.
+    # over both designs. In a smaller one adder4 must use a kind that can make
+    # NAND with its inputs tied, as every kind but inv_4 and xnor2_1 can.
+    # parity8 is affine, so it may instead use an XNOR cell with an inverter
+    # (hdll ss_n40C_1v44).
     require(liberty)
     held = {kind for kind in KINDS for cell in library_cells(liberty) if cell.endswith(f"__{kind}")}
     used = set()
@@ -104,7 +105,6 @@ def test_four_kinds_used(liberty, mapped):
     if len(held) >= 4:
         assert len(used) >= 4, f"{liberty.name}: only {sorted(used)} used over both designs"
         return
-    # parity8 is affine, so an XNOR cell with an inverter builds it alone
     cells = sta.read_cells(liberty)
     makers = {cell.name for cell in cells if sta.serves(cell, "NAND")}
     affine = makers | {cell.name for cell in cells if sta.serves(cell, "XNOR") or sta.serves(cell, "XOR")}
