@@ -63,6 +63,7 @@ histograms: liberty-all schematic
 # Timed paths of designs/ against ngspice at the [paths] corners
 paths: liberty-all
 	$(JUDRO) paths
+	$(JUDRO) paths --library sky130_fd_sc_hdll
 
 # reports/liberty.md from the sign-off of every corner and the ring benches
 libreport: signoff-all

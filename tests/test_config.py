@@ -539,6 +539,7 @@ def test_a_twin_is_refused_by_the_stages_that_do_not_list_its_library(tmp_path, 
             head, tail = text.split(f"\n{section}\n", 1)
             tail = re.sub(r"^libraries\s*= .*$", 'libraries = ["sky130_fd_sc_hd"]', tail, count=1, flags=re.MULTILINE)
             text = f"{head}\n{section}\n{tail}"
+        text = re.sub(r"\n\[paths\.sky130_fd_sc_hdll\]\n(?:[^\n]+\n)*", "\n", text)
         return text.replace('sky130_fd_sc_hdll = ["tt_025C_1v80"]\n', "").replace(
             "\n".join(line for line in text.splitlines() if line.startswith('"sky130_fd_sc_hdll__')) + "\n", "")
     root = copy_config(tmp_path, hd_alone)
@@ -554,3 +555,17 @@ def test_a_twin_is_refused_at_a_corner_of_the_other_library(capsys):
     command = ["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "ss_n40C_1v60"]
     assert cli.main(["--root", str(ROOT)] + command) == 2
     assert "ss_n40C_1v60 is not a corner of sky130_fd_sc_hdll" in capsys.readouterr().err
+
+
+def test_hdll_paths_bench_of_every_corner_holds_the_bounds():
+    config = config_module.load(ROOT)
+    setting = config.paths
+    signoff = tomllib.loads((ROOT / "signoff" / "liberty_all_hdll.toml").read_text())
+    specs = {spec["name"]: spec for spec in signoff["spec"] if spec["name"].startswith("paths_")}
+    designs = setting.designs_of("sky130_fd_sc_hdll")
+    assert set(specs) == {f"paths_hdll_{design}_{suffix}" for design in designs
+                          for suffix in ("error", "sdf", "corners")}
+    for design in designs:
+        assert specs[f"paths_hdll_{design}_error"]["max"] == setting.bound_pct
+        assert specs[f"paths_hdll_{design}_sdf"]["max"] == setting.sdf_bound_pct
+        assert specs[f"paths_hdll_{design}_corners"]["min"] == len(setting.corners_of("sky130_fd_sc_hdll"))
