@@ -74,13 +74,14 @@ rings: setup
 signature: liberty
 	$(JUDRO) signature
 
-# Drift at the ring corners with no change, which must flag no cell
+# Drift of the CI sample ([drift.sample] in judro.toml) with no change, which
+# must flag no cell
 drift: liberty
-	$(JUDRO) drift
+	$(JUDRO) drift --sample
 
-# reltol loosened from 1e-4 to 1e-3, which must flag no cell
+# reltol loosened from 1e-4 to 1e-3 on the hd cells, which must flag no cell
 drift-loosened: liberty
-	$(JUDRO) drift --corner tt_025C_1v80 --option reltol=1e-3 --out build/drift/loosened
+	$(JUDRO) drift --library sky130_fd_sc_hd --corner tt_025C_1v80 --option reltol=1e-3 --out build/drift/loosened
 
 # New baselines and frozen enable gate, committed with the reason
 baseline: setup

@@ -182,6 +182,7 @@ class PathsConfig:
 @dataclass(frozen=True)
 class DriftConfig:
     libraries: tuple
+    sample: dict
     reference_slew: int
     reference_load: int
     baselines: str
@@ -510,10 +511,36 @@ def _paths(table, liberty):
     return setting
 
 
-def _drift(table, spice, ring, liberty, cells):
+def _drift_sample(table, libraries, corners):
+    """The CI sample: for every library of [drift], the ring corners at
+    which CI measures its cells."""
+    where = "[drift.sample]"
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where}: takes one list of ring corners per [drift] library")
+    ring = [corner.name for corner in corners if corner.ring]
+    for library, names in table.items():
+        if library not in libraries:
+            raise ConfigError(f"{where}: {library} is not one of the [drift] libraries ({', '.join(libraries)})")
+        if not (isinstance(names, list) and names and all(isinstance(name, str) for name in names)):
+            raise ConfigError(f"{where}: {library} takes a list of one or more ring corners")
+        if len(set(names)) != len(names):
+            raise ConfigError(f"{where}: {library} names a corner twice")
+        for name in names:
+            if not any(corner.name == name for corner in corners):
+                raise ConfigError(f"{where}: {library}: corner {name} is not a [[corner]]")
+            if name not in ring:
+                raise ConfigError(f"{where}: {library}: corner {name} is not a ring corner ({', '.join(ring)})")
+    missing = [library for library in libraries if library not in table]
+    if missing:
+        raise ConfigError(f"{where}: no corners for {', '.join(missing)}, a library of [drift]")
+    return {library: tuple(table[library]) for library in libraries}
+
+
+def _drift(table, spice, ring, liberty, cells, corners):
     where = "[drift]"
     table = dict(table)
     table["libraries"] = _stage_libraries(table, where, cells)
+    table["sample"] = _drift_sample(_require(table, "sample", where), table["libraries"], corners)
     for key in ("matrix_reltol", "matrix_method", "matrix_steps", "step_study"):
         table[key] = tuple(_require(table, key, where))
     try:
@@ -704,7 +731,7 @@ def load(root="."):
     corners = _corners(_require(raw, "corner", "judro.toml"), _shipped(holding))
     liberty = _liberty(_require(raw, "liberty", "judro.toml"), corners, cell_names)
     paths = _paths(_require(raw, "paths", "judro.toml"), liberty)
-    drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty, cell_names)
+    drift = _drift(_require(raw, "drift", "judro.toml"), spice, ring, liberty, cell_names, corners)
 
     return Config(
         root=root,

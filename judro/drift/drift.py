@@ -10,7 +10,7 @@ from pathlib import Path
 from judro.core import config as config_module
 from judro.core import deck, extract, kit
 from judro.drift import signature as signature_module
-from judro.drift.signature import KINDS, PREFIXES, RING_FIGURES, Setting, SignatureError, kind
+from judro.drift.signature import KINDS, PREFIXES, RING_FIGURES, Setting, SignatureError, as_limits, cell_label, kind
 from judro.ring import rings
 
 NOT_RUN = "not run, cell already flagged"
@@ -244,18 +244,21 @@ def _tasks(config, corner, cells, setting, functions, change, models, cache, par
     return found
 
 
-def run(config, corners, change, functions, limits, baselines, jobs=None, cache=None, on_line=None):
-    """Fresh rows and the verdict of every corner, measured in the order that
-    attribution needs, every corner in one pool at each step. The reference
-    cell runs in full, with the others' arcs, before anything is decided.
-    When it holds, a cell whose arc delay grew past the ring budget keeps its
-    ring unrun. Returns {corner: (rows, verdict, counts)} and the seconds."""
+def run(config, corner_cells, change, functions, limits, baselines, jobs=None, cache=None, on_line=None):
+    """Fresh rows and the verdict of every corner of a plan, (corner, cells)
+    pairs, measured in the order that attribution needs, every corner in one
+    pool at each step. The reference cell runs in full, with the others'
+    arcs, before anything is decided. When it holds, a cell whose arc delay
+    grew past the ring budget keeps its ring unrun. Returns {corner: (rows,
+    verdict, counts)} and the seconds."""
     from judro.core.runner import run_tasks
 
     started = time.monotonic()
     reference = config.cell(config.pair.cell).name
-    cells = [reference] + [cell.name for cell in config.stage_cells("drift") if cell.name != reference]
-    others = cells[1:]
+    corners = [corner for corner, _ in corner_cells]
+    cells = {corner.name: [reference] + [cell for cell in names if cell != reference]
+             for corner, names in corner_cells}
+    others = {name: found[1:] for name, found in cells.items()}
     setting = setting_of(config, change)
     seen = {corner.name: changed_corner(config, corner, change) for corner in corners}
     results = []
@@ -275,26 +278,27 @@ def run(config, corners, change, functions, limits, baselines, jobs=None, cache=
     # The reference in full and the others' arcs, which both outcomes need,
     # then the rings that the reference's verdict leaves to run
     step([(corner, [reference], ("ring", "arcs")) for corner in corners]
-         + [(corner, others, ("arcs",)) for corner in corners])
+         + [(corner, others[corner.name], ("arcs",)) for corner in corners])
     skipped = {}
     for corner in corners:
         base_rows = baselines[corner.name]
         _, reference_reasons = judge_reference(base_rows, rows_now(corner, [reference]), reference, limits)
         skipped[corner.name] = [] if reference_reasons else [
-            row["cell"] for row in rows_now(corner, others)
+            row["cell"] for row in rows_now(corner, others[corner.name])
             if _row_of(base_rows, row["cell"]) is not None
             and growth(_row_of(base_rows, row["cell"]), row) > config.drift.ring_budget]
-    step([(corner, [cell for cell in others if cell not in skipped[corner.name]], ("ring",))
+    step([(corner, [cell for cell in others[corner.name] if cell not in skipped[corner.name]], ("ring",))
           for corner in corners])
 
     found = {}
     for corner in corners:
-        fresh_rows = rows_now(corner, cells)
+        fresh_rows = rows_now(corner, cells[corner.name])
         for row in fresh_rows:
             if row["cell"] in skipped[corner.name]:
                 row["failed"] = [reason for reason in row["failed"] if not reason.startswith("ring:")]
                 row["ring"] = NOT_RUN
-        verdict = decide(cells, reference, baselines[corner.name], fresh_rows, limits, skipped[corner.name])
+        verdict = decide(cells[corner.name], reference, baselines[corner.name], fresh_rows, limits,
+                         skipped[corner.name])
         runs = [run for result in results if result["corner"] == corner.name for run in result["runs"]]
         counts = {"ring_runs": sum(run.get("ring_runs", 0) for run in runs if not run.get("cached", True)),
                   "transients": sum(run.get("transients", 0) for run in runs)}
@@ -328,13 +332,13 @@ def _worst(items, cell, name):
     return max(mine, key=lambda item: (abs(item["move_pct"]), item["figure"]))
 
 
-def moves_table(items, cells, limits, skipped=(), marked=True):
+def moves_table(items, cells, limits, reference, skipped=(), marked=True):
     """Each cell's largest move of every figure kind, in percent, under the
     kind's limit; marked adds MISS past the limit."""
-    header = ["cell"] + [f"{name} ({limits[name]:.3g}%)" for name in KINDS]
+    header = ["cell"] + [as_limits(limits).heading(name) for name in KINDS]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for cell in cells:
-        row = [cell.split("__", 1)[-1]]
+        row = [cell_label(cell, reference)]
         for name in KINDS:
             worst = _worst(items, cell, name)
             if worst is None:
@@ -369,13 +373,16 @@ def report_lines(verdict, limits, corner_label, run_line, notes=()):
     if verdict.flagged:
         lines.append("")
     lines.append(f"The table gives the largest move of each figure kind in percent, with the limit in the "
-                 f"heading. {name} is compared in absolute figures and every other cell over {name}.")
+                 f"heading. {name} is compared in absolute figures and every other cell over {name}."
+                 + (" A second limit in a heading is the own limit of the library it names, which holds for "
+                    "that library's cells." if as_limits(limits).libraries else ""))
     lines.append("")
     lines += moves_table(verdict.items, verdict.cells if not verdict.reference_moved else [verdict.reference],
-                         limits, verdict.skipped)
+                         limits, verdict.reference, verdict.skipped)
     if verdict.reference_moved:
         lines += ["", f"The other cells moved as follows over the moved {name}. These moves are information "
                       "and flag no cell.", ""]
-        lines += moves_table(verdict.information, verdict.cells[1:], limits, verdict.skipped, marked=False)
+        lines += moves_table(verdict.information, verdict.cells[1:], limits, verdict.reference, verdict.skipped,
+                             marked=False)
     lines += ["", verdict.closing_line()]
     return lines

@@ -92,28 +92,59 @@ def figure_spreads(rows_by_setting, settings):
     return found
 
 
-def limits(spreads, factor):
-    """Each kind's limit in percent, factor times its worst spread, with the
-    spread that set it."""
+def library_of(cell):
+    return cell.split("__", 1)[0]
+
+
+def _worst(items):
+    return max(items, key=lambda item: (item["spread"], item["cell"], item["corner"], item["figure"]))
+
+
+def limits(spreads, factor, library=None):
+    """Each kind's limit in percent, factor times its worst spread over the
+    cells of library (of every library when None), with the spread that set
+    it."""
     found = {}
     for name in KINDS:
-        mine = [item for item in spreads if item["kind"] == name]
+        mine = [item for item in spreads if item["kind"] == name
+                and (library is None or library_of(item["cell"]) == library)]
         if not mine:
-            raise StudyError(f"no figure of kind {name}")
-        worst = max(mine, key=lambda item: (item["spread"], item["cell"], item["corner"], item["figure"]))
+            raise StudyError(f"no figure of kind {name}" + (f" in {library}" if library else ""))
+        worst = _worst(mine)
         found[name] = {"limit_pct": 100 * factor * worst["spread"], "worst": worst}
     return found
 
 
-def target_miss(found_limits, target_pct):
-    """How far the ratio limit passes the target, or None within it."""
-    limit = found_limits["ratio"]["limit_pct"]
+def own_limits(spreads, factor, found_limits, home):
+    """The own limits of every library besides home: a kind whose worst
+    spread over that library's cells passes the worst spread that set home's
+    limit takes factor times its own worst spread, as {library: {kind:
+    limit}}. Elsewhere home's limit holds for that library too."""
+    found = {}
+    for library in dict.fromkeys(library_of(item["cell"]) for item in spreads):
+        if library == home:
+            continue
+        for name in KINDS:
+            mine = [item for item in spreads if item["kind"] == name and library_of(item["cell"]) == library]
+            if not mine:
+                continue
+            worst = _worst(mine)
+            if worst["spread"] > found_limits[name]["worst"]["spread"]:
+                found.setdefault(library, {})[name] = {"limit_pct": 100 * factor * worst["spread"], "worst": worst}
+    return found
+
+
+def target_miss(found_limits, target_pct, own=None):
+    """How far the largest ratio limit, a library's own one included, passes
+    the target, or None within it."""
+    limit = max([found_limits["ratio"]["limit_pct"]]
+                + [kinds["ratio"]["limit_pct"] for kinds in (own or {}).values() if "ratio" in kinds])
     return limit - target_pct if limit > target_pct else None
 
 
-def column_moves(rows_by_setting, column, base, found_limits):
+def column_moves(rows_by_setting, column, base, found_limits, own=None):
     """The worst move of each kind from the base setting's figures to one
-    other column of the matrix, against the limits."""
+    other column of the matrix, against the limit of its cell."""
     moves = {}
     for (corner, setting), rows in rows_by_setting.items():
         if setting != column:
@@ -126,7 +157,7 @@ def column_moves(rows_by_setting, column, base, found_limits):
                 if current is None or abs(move) > abs(current["move_pct"]):
                     moves[kind(name)] = {"move_pct": move, "cell": row["cell"], "corner": corner, "figure": name}
     for name, item in moves.items():
-        item["limit_pct"] = found_limits[name]["limit_pct"]
+        item["limit_pct"] = (own or {}).get(library_of(item["cell"]), {}).get(name, found_limits[name])["limit_pct"]
         item["passed"] = abs(item["move_pct"]) <= item["limit_pct"]
     return moves
 
@@ -148,12 +179,14 @@ def _value(value):
     return str(value)
 
 
-def limits_text(found_limits, settings, bench, run):
-    """baselines/limits.toml: the run, the bench it was measured on and one
-    limit per figure kind in percent."""
+def limits_text(found_limits, settings, bench, run, own=None):
+    """baselines/limits.toml: the run, the bench it was measured on, one
+    limit per figure kind in percent and the own limits of other libraries."""
     lines = [f"{GENERATOR} (judro/drift/repeatability.py) at commit {run['commit']}; do not edit.",
-             "# Each limit is the spread factor times the worst spread of its kind over every cell,",
-             "# corner and figure, in percent.", "",
+             "# Each limit is the spread factor times the worst spread of its kind over every cell of",
+             "# the reference library, corner and figure, in percent. A table of another library holds",
+             "# the kinds in which its cells spread wider, each limit the factor times their own worst",
+             "# spread; elsewhere the first limit holds for that library too.", "",
              "[run]",
              f'command  = "{run["command"]}"',
              f'commit   = "{run["commit"]}"',
@@ -164,10 +197,14 @@ def limits_text(found_limits, settings, bench, run):
              "[bench]"]
     width = max(len(key) for key in bench)
     lines += [f"{key:{width}} = {_value(value)}" for key, value in bench.items()]
-    lines += ["", "[limits]"]
-    lines += [f"{name:11} = {found_limits[name]['limit_pct']:.4g}" for name in KINDS]
-    lines += ["", "[spread]"]
-    lines += [f"{name:11} = {100 * found_limits[name]['worst']['spread']:.4g}" for name in KINDS]
+    own = own or {}
+    for table, value in (("limits", lambda item: item["limit_pct"]),
+                         ("spread", lambda item: 100 * item["worst"]["spread"])):
+        lines += ["", f"[{table}]"]
+        lines += [f"{name:11} = {value(found_limits[name]):.4g}" for name in KINDS]
+        for library, kinds in own.items():
+            lines += ["", f"[{table}.{library}]"]
+            lines += [f"{name:11} = {value(kinds[name]):.4g}" for name in KINDS if name in kinds]
     return "\n".join(lines) + "\n"
 
 
@@ -200,15 +237,37 @@ def read_limits(path, config):
     for name in KINDS:
         if name not in table:
             raise SignatureError(f"{path}: [limits] has no key {name}")
-        value = table[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or value <= 0:
-            raise SignatureError(f"{path}: [limits] {name} is {value!r}, not a positive number")
-        out[name] = float(value)
-    unknown = sorted(set(table) - set(KINDS))
-    if unknown:
-        raise SignatureError(f"{path}: [limits] holds unknown kinds {unknown}")
-    return out
+        out[name] = _limit(path, "[limits]", name, table[name])
+    home = config.library_of(config.pair.cell).name
+    others = [library for library in config.drift.libraries if library != home]
+    own = {}
+    for key, value in table.items():
+        if key in KINDS:
+            continue
+        if not isinstance(value, dict):
+            raise SignatureError(f"{path}: [limits] holds unknown kinds {[key]}")
+        where = f"[limits.{key}]"
+        if key not in others:
+            raise SignatureError(f"{path}: {where} is not a [drift] library besides {home} "
+                                 f"({', '.join(others) or 'none'})")
+        unknown = sorted(set(value) - set(KINDS))
+        if unknown or not value:
+            raise SignatureError(f"{path}: {where} holds " + (f"unknown kinds {unknown}" if unknown else "no kind"))
+        own[key] = {}
+        for name, limit in value.items():
+            limit = _limit(path, where, name, limit)
+            if not limit > out[name]:
+                raise SignatureError(f"{path}: {where} {name} is {limit:g}, within the {home} limit of "
+                                     f"{out[name]:g}; a library's own limit is written only where its cells "
+                                     "spread wider")
+            own[key][name] = limit
+    return signature_module.Limits(out, own)
+
+
+def _limit(path, where, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SignatureError(f"{path}: {where} {name} is {value!r}, not a positive number")
+    return float(value)
 
 
 # ----------------------------------------------------------------------------
@@ -285,18 +344,26 @@ def step_rows(config, steps, corners, cells):
 # Report
 # ----------------------------------------------------------------------------
 
-def _short(cell):
-    return cell.split("__", 1)[-1]
-
-
-def report_text(config, spreads, found_limits, moves, step_table, run_line, counts, loosened, base):
+def report_text(config, spreads, found_limits, moves, step_table, run_line, counts, loosened, base, own=None):
     """reports/repeatability.md."""
+    own = own or {}
     target = config.drift.ratio_target_pct
     factor = config.drift.spread_factor
     corners = list(dict.fromkeys(item["corner"] for item in spreads))
     cells = list(dict.fromkeys(item["cell"] for item in spreads))
     settings = len(signature_module.matrix(config))
+    reference = config.cell(config.pair.cell).name
+    home = library_of(reference)
+    others = [library for library in dict.fromkeys(library_of(cell) for cell in cells) if library != home]
     ratio = found_limits["ratio"]["limit_pct"]
+    ratio_name = "The ratio limit"
+    for library, kinds in own.items():
+        if "ratio" in kinds and kinds["ratio"]["limit_pct"] > ratio:
+            ratio = kinds["ratio"]["limit_pct"]
+            ratio_name = f"The largest ratio limit, the own one of the {library.rsplit('_', 1)[-1]} cells,"
+
+    def _short(cell):
+        return signature_module.cell_label(cell, reference)
 
     text = ["<!-- Generated by judro repeatability (judro/drift/repeatability.py); do not edit. -->",
             "# Repeatability of the signature and the drift limits", "",
@@ -310,12 +377,16 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
             "cell's over the reference cell's of the same corner and setting (ratio as measured, d_stage "
             "not compared). The spread of a figure is (max - min) / median over the "
             f"settings, and the drift limit of each figure kind is {factor:g} times the worst spread of that "
-            f"kind over every cell, corner and figure. The study took {counts['seconds']:.0f} s for "
+            f"kind over every cell of {home}, corner and figure."
+            + (f" Where the worst spread of a kind over the cells of {', '.join(others)} passes that of {home}, "
+               f"those cells take their own limit of the kind, {factor:g} times their own worst spread, and "
+               f"elsewhere the {home} limit holds for them too." if others else "")
+            + f" The study took {counts['seconds']:.0f} s for "
             f"{counts['tasks']} sessions, {counts['ring_runs']} ring runs and {counts['transients']} arc "
             "transients.", "",
             "## 1. Limits", "",
-            "The table gives each figure kind's worst spread, where it lies, the settings that gave the "
-            "largest and the smallest value there, and the resulting limit."]
+            f"The table gives each figure kind's worst spread over the cells of {home}, where it lies, the "
+            "settings that gave the largest and the smallest value there, and the resulting limit."]
     lines = []
     for name in KINDS:
         worst = found_limits[name]["worst"]
@@ -323,11 +394,32 @@ def report_text(config, spreads, found_limits, moves, step_table, run_line, coun
                       worst["high"].label(), worst["low"].label(), f"{found_limits[name]['limit_pct']:.3f}"])
     text += ["", markdown_table(["kind", "worst spread (%)", "cell", "corner", "figure", "largest at", "smallest at",
                          "limit (%)"], lines), ""]
+    for library in others:
+        word = library.rsplit("_", 1)[-1]
+        text.append(f"The next table sets the worst spread of each kind over the cells of {library} beside that "
+                    f"of {home}, and gives the limit that holds for the {word} cells.")
+        lines = []
+        for name in KINDS:
+            mine = [item for item in spreads if item["kind"] == name and library_of(item["cell"]) == library]
+            if not mine:
+                lines.append([name, f"{100 * found_limits[name]['worst']['spread']:.3f}", "-", "-", "-", "-",
+                              f"{found_limits[name]['limit_pct']:.3f} ({home.rsplit('_', 1)[-1]}, no {word} "
+                              "figure)"])
+                continue
+            worst = _worst(mine)
+            limit = own.get(library, {}).get(name)
+            lines.append([name, f"{100 * found_limits[name]['worst']['spread']:.3f}",
+                          f"{100 * worst['spread']:.3f}", _short(worst["cell"]), worst["corner"], worst["figure"],
+                          f"{limit['limit_pct']:.3f} (own)" if limit else
+                          f"{found_limits[name]['limit_pct']:.3f} ({home.rsplit('_', 1)[-1]})"])
+        text += ["", markdown_table(["kind", f"{home.rsplit('_', 1)[-1]} worst spread (%)",
+                                     f"{word} worst spread (%)", "cell", "corner", "figure",
+                                     f"limit of the {word} cells (%)"], lines), ""]
     if ratio <= target:
-        text.append(f"The ratio limit of {ratio:.2f}% lies within the target of {target:g}%, the tracking "
+        text.append(f"{ratio_name} of {ratio:.2f}% lies within the target of {target:g}%, the tracking "
                     "resolution of the paper.")
     else:
-        text.append(f"The ratio limit of {ratio:.2f}% misses the target of {target:g}% by "
+        text.append(f"{ratio_name} of {ratio:.2f}% misses the target of {target:g}% by "
                     f"{ratio - target:.2f} points.")
     text += ["",
              "## 2. Spread by cell and corner", "",

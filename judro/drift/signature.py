@@ -17,6 +17,7 @@ from judro.core.deck import Point
 from judro.liberty import arcs as arcs_module
 from judro.liberty import writer as liberty
 from judro.ring import report, rings
+from judro.ring.sweep import ring_name
 
 
 class SignatureError(Exception):
@@ -202,7 +203,8 @@ def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=N
     corner = config.corner(corner)
     cell = config.cell(cell)
     models = models or kit.models_line(config, corner.section)
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"signature-ring-{cell.short}-{corner.name}"
+    label = ring_name(config, cell.name)
+    folder = Path(folder) if folder else config.root / "build" / "runs" / f"signature-ring-{label}-{corner.name}"
     paths = rings.netlist_paths(config, cell.name, netlists or {})
     found = {"cell": cell.name, "corner": corner.name, "netlists": [str(path) for path in paths], "runs": []}
     bench = None
@@ -219,7 +221,7 @@ def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=N
             result = {"failed": f"{type(error).__name__}: {error}"}
         result["setting"] = setting.plain()
         found["runs"].append(result)
-        _note(progress, f"ring {cell.short} {corner.name}", setting, result, "run")
+        _note(progress, f"ring {label} {corner.name}", setting, result, "run")
     return found
 
 
@@ -229,7 +231,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
     on the deck that judro liberty builds."""
     config = config_module.load(root)
     corner = config.corner(corner)
-    short = config.cell(cell).short
+    label = ring_name(config, config.cell(cell).name)
     slew, load = reference_point(config)
     point = Point(corner.vdd, corner.temp)
     found = {"cell": cell, "corner": corner.name, "runs": []}
@@ -239,7 +241,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
         try:
             if bench is None:
                 header = liberty.read_header(header_path or liberty.kit_library(config, cell))
-                folder = folder or config.root / "build" / "runs" / f"signature-arcs-{short}-{corner.name}"
+                folder = folder or config.root / "build" / "runs" / f"signature-arcs-{label}-{corner.name}"
                 bench = liberty.arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
                 found.update(ngspice=bench.base["ngspice"], netlist=str(bench.netlist))
             own = configured(config, setting)
@@ -255,7 +257,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
             result = {"failed": f"{type(error).__name__}: {error}"}
         result["setting"] = setting.plain()
         found["runs"].append(result)
-        _note(progress, f"arcs {short} {corner.name}", setting, result, f"{result.get('transients')} transients")
+        _note(progress, f"arcs {label} {corner.name}", setting, result, f"{result.get('transients')} transients")
     return found
 
 
@@ -269,9 +271,9 @@ def tasks(config, corner, cells, settings, functions, ring_settings=None, netlis
     runs = Path(runs) if runs else None
     found = []
     for cell in cells:
-        short = config.cell(cell).short
-        ring_folder = str(runs / f"ring-{short}-{corner.name}") if runs else None
-        arc_folder = str(runs / f"arcs-{short}-{corner.name}") if runs else None
+        label = ring_name(config, cell)
+        ring_folder = str(runs / f"ring-{label}-{corner.name}") if runs else None
+        arc_folder = str(runs / f"arcs-{label}-{corner.name}") if runs else None
         found.append((ring_task, (root, cell, corner.name, ring_plain),
                       {"netlists": netlists, "models": models, "folder": ring_folder, "cache": cache,
                        "enable": enable}))
@@ -465,6 +467,39 @@ def read_baseline(config, corner):
 
 
 # ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+class Limits(dict):
+    """The limit in percent of each figure kind, and the own limits of a
+    library whose cells spread wider in a kind than those of the reference
+    library, as {library: {kind: limit}}."""
+
+    def __init__(self, kinds, libraries=None):
+        super().__init__(kinds)
+        self.libraries = {library: dict(found) for library, found in (libraries or {}).items() if found}
+
+    def of(self, cell, name):
+        """The limit of a figure kind for a cell named in full."""
+        return self.libraries.get(cell.split("__", 1)[0], {}).get(name, self[name])
+
+    def heading(self, name):
+        own = [f"{library.rsplit('_', 1)[-1]} {found[name]:.3g}%" for library, found in self.libraries.items()
+               if name in found]
+        return f"{name} ({', '.join([f'{self[name]:.3g}%'] + own)})"
+
+
+def as_limits(limits):
+    return limits if isinstance(limits, Limits) else Limits(limits)
+
+
+def cell_label(cell, reference):
+    """A cell's short name in tables, with its library's last word where it
+    is not of the reference cell's library, such as nand2_1 (hdll)."""
+    return report.cell_label({"cell": cell}, reference.split("__", 1)[0])
+
+
+# ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
@@ -477,6 +512,7 @@ def move_pct(base, fresh):
 def compare(base_rows, fresh_rows, limits):
     """Every figure's move from the baseline against the limit of its kind,
     and the problems that stop a figure from being compared."""
+    limits = as_limits(limits)
     fresh_by_cell = {row["cell"]: row for row in fresh_rows}
     items, problems = [], []
     for base in base_rows:
@@ -494,7 +530,7 @@ def compare(base_rows, fresh_rows, limits):
             if name not in base["figures"]:
                 problems.append(f"{cell}: {name} is not in the baseline")
                 continue
-            limit = limits[kind(name)]
+            limit = limits.of(cell, kind(name))
             move = move_pct(base["figures"][name], fresh["figures"][name])
             items.append({"cell": cell, "figure": name, "kind": kind(name), "base": base["figures"][name],
                           "fresh": fresh["figures"][name], "move_pct": move, "limit_pct": limit,
@@ -543,21 +579,56 @@ def _options(line):
 # Signatures of several corners
 # ----------------------------------------------------------------------------
 
-def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):
-    """Signature rows of each corner under the signature's own setting, in
-    one pool of workers, with the run's counts."""
+def plan(config, corners, names=None, library=None, sample=False):
+    """(corner, cells) of every corner that a run measures, with the
+    reference cell first in each list and the others in judro.toml's order.
+    The cells are those of the [drift] libraries, narrowed to the cells
+    named, to one library and, with sample, to the libraries whose
+    [drift.sample] entry lists the corner. A corner where none of them is
+    left runs nothing, the reference included."""
+    drift = config.drift
+    reference = config.cell(config.pair.cell).name
+    signed = [cell.name for cell in config.stage_cells("drift")]
+    if library is not None and library not in drift.libraries:
+        raise config_module.ConfigError(f"--library {library}: not one of the [drift] libraries "
+                                        f"({', '.join(drift.libraries)})")
+    chosen = signed
+    if names:
+        chosen = [config.cell(name).name for name in names]
+        for cell in chosen:
+            if cell not in signed:
+                raise config_module.ConfigError(f"{cell} is not a cell of the [drift] libraries "
+                                                f"({', '.join(drift.libraries)})")
+            if library is not None and config.library_of(cell).name != library:
+                raise config_module.ConfigError(f"{cell} is not a cell of --library {library}")
+    found = []
+    for corner in corners:
+        cells = [cell for cell in signed if cell in chosen
+                 and (library is None or config.library_of(cell).name == library)
+                 and (not sample or corner.name in drift.sample[config.library_of(cell).name])]
+        if cells:
+            found.append((corner, [reference] + [cell for cell in cells if cell != reference]))
+    if not found:
+        raise config_module.ConfigError("the run measures no cell at any corner")
+    return found
+
+
+def measure(config, corner_cells, functions, jobs=None, cache=None, runs=None, on_line=None, enable=None):
+    """Signature rows of each corner of a plan, (corner, cells) pairs, under
+    the signature's own setting, in one pool of workers, with the run's
+    counts."""
     from judro.core.runner import run_tasks
 
     setting = own_setting(config)
     started = time.monotonic()
     task_list = []
-    for corner in corners:
+    for corner, cells in corner_cells:
         task_list += tasks(config, corner, cells, [setting], functions, cache=cache, runs=runs,
                            enable=str(enable) if enable else None)
     results = run_tasks(task_list, jobs, on_point=on_line, label="judro signature")
     found = {corner.name: rows(config, corner, cells, [result for result in results
                                                        if result["corner"] == corner.name], setting)
-             for corner in corners}
+             for corner, cells in corner_cells}
     counts = {"seconds": time.monotonic() - started,
               "ring_runs": sum(run.get("ring_runs", 0) for result in results for run in result["runs"]
                                if not run.get("cached", True)),
@@ -569,16 +640,17 @@ def measure(config, corners, cells, functions, jobs=None, cache=None, runs=None,
 # Signatures
 # ----------------------------------------------------------------------------
 
-def signature_table(corner, items, limits, flag=None):
+def signature_table(corner, items, limits, reference, flag=None):
     """Each cell's largest move of every figure kind from its baseline, in
     percent, under the kind's limit."""
+    limits = as_limits(limits)
     cells = list(dict.fromkeys(item["cell"] for item in items))
-    header = ["cell"] + [f"{name} ({limits[name]:.3g}%)" for name in KINDS]
+    header = ["cell"] + [limits.heading(name) for name in KINDS]
     lines = [f"Signature at {report.corner_label(corner, flag)} against its baseline, largest move in percent "
              "(limit in the heading)",
              "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for cell in cells:
-        row = [cell.split("__", 1)[-1]]
+        row = [cell_label(cell, reference)]
         for name in KINDS:
             mine = [item for item in items if item["cell"] == cell and item["kind"] == name]
             if not mine:
