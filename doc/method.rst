@@ -651,7 +651,10 @@ all 24 paths with the runs that made them.
 -------------
 
 A signature is one row per cell and corner, measured by ``judro signature`` at the three ring
-corners. The table lists its figures.
+corners. The cells are those of the ``[drift]`` libraries, the six of sky130_fd_sc_hd and their
+sky130_fd_sc_hdll twins (section 14), each named in full in every file and report. Tables give a
+twin's short name with its library's last word, such as nand2_1 (hdll). The table lists the
+figures of a row.
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +666,7 @@ corners. The table lists its figures.
      - the cell's ring at the corner (section 3), without the added-load chain
      - one kind each
    * - ratio
-     - d_stage over the inv_4 ring's d_stage at the same corner and setting
+     - d_stage over the hd inv_4 ring's d_stage at the same corner and setting
      - ratio
    * - cell_rise and cell_fall of every timing group
      - the arc deck at the reference point, the slowest side state as in the Liberty tables
@@ -690,13 +693,18 @@ and the ngspice version with the digest of libngspice.
 Every ring's enable gate comes from baselines/sky130_fd_sc_hd__nand2_1.spice, a copy of the
 committed nand2_1 netlist that ``judro baseline`` writes. The deck renames its subcircuit, so
 nand2_1's own ring holds the committed nand2_1 as its like stages and the frozen copy as its
-enable gate. A change to the committed nand2_1 therefore moves the nand2_1 ring alone.
+enable gate. A change to the committed nand2_1 therefore moves the nand2_1 ring alone. The twins'
+rings take the same frozen hd nand2_1, so a change to the hdll nand2_1 moves its own ring alone.
+Each cell's runs go to a folder of its own under build/runs/, named with the library's last word
+for a twin (signature-ring-nand2_1_hdll-tt_025C_1v80), because two decks of one short name in one
+folder would overwrite each other.
 
 7.2 Baselines
 -------------
 
 ``judro baseline`` writes the frozen enable gate and baselines/CORNER.csv at tt_025C_1v80,
-ss_n40C_1v60 and ff_n40C_1v95, each naming its generator and commit in its first line. The runs
+ss_n40C_1v60 and ff_n40C_1v95, each naming its generator and commit in its first line. Every file
+holds a row of every cell of both libraries, whatever a later run narrows to. The runs
 use the new enable gate from build/ until every one has passed, and a failed run writes nothing.
 Times are in ps, capacitances in fF and Rsw in kohm. A change of the code that moves a baseline
 comes with new baselines in the same commit and the reason in its message.
@@ -794,10 +802,43 @@ direct chain at 1/10, the step of every ring, against -0.83% to +1.13% at 1/5.
 baselines/NAME.csv under baselines/limits.toml. A change is given as ``--section S``, ``--models
 FILE`` (a combined model file read by section), ``--option KEY=VALUE`` for a key of ``[spice]``,
 or ``--netlist FILE`` for a cell's netlist, and a change made in judro.toml or in a committed
-netlist is read from there. inv_4 is compared in absolute figures. Every other cell is compared
-as its figures over inv_4's: ratio as measured, d_ring, Cs and Rsw over inv_4's ring, and each
-arc and pin figure over inv_4's figure of the same name on pin A. d_stage of the other cells is
-left out, because its ratio to inv_4 is ratio.
+netlist is read from there. inv_4 is compared in absolute figures. Every other cell, each twin
+included, is compared as its figures over the hd inv_4's: ratio as measured, d_ring, Cs and Rsw
+over inv_4's ring, and each arc and pin figure over inv_4's figure of the same name on pin A.
+d_stage of the other cells is left out, because its ratio to inv_4 is ratio. Each figure is held
+to the limit of its kind, and a twin's figure to the twins' own limit of its kind where the study
+set one (section 7.3).
+
+The options below choose the corners and cells of a run, and ``judro signature`` takes the same
+ones. inv_4 runs in full at every corner that a run measures, whatever the options. A baseline
+holds every cell's row, and a narrowed run compares only the cells that it measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - corners
+     - cells
+   * - none
+     - the three ring corners
+     - every cell of both libraries
+   * - ``--corner NAME``
+     - NAME, once per option
+     - every cell of both libraries
+   * - ``--library NAME``
+     - as the other options give them
+     - the cells of library NAME and inv_4
+   * - ``--sample``
+     - the corners that ``[drift.sample]`` lists
+     - at each corner, the cells of the libraries whose entry lists it, and inv_4
+
+``[drift.sample]`` in judro.toml names, for each ``[drift]`` library, the ring corners that CI
+measures: sky130_fd_sc_hd at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, and sky130_fd_sc_hdll
+at tt_025C_1v80 alone, so that CI ends within 60 minutes on two cores (design review M2). A
+library of the sample that ``[drift]`` does not list, a ``[drift]`` library without an entry, an
+empty list, a corner listed twice and a corner that is not a ring corner each stop judro.toml
+from loading. A library listed twice is refused by the TOML reader itself. ``--sample`` and
+``--corner`` exclude each other.
 
 inv_4 runs in full, its ring, arcs and pins, together with the other cells' arcs and pins,
 before anything is decided. When one of inv_4's figures moves past its limit, or fails, every
@@ -824,8 +865,11 @@ reports/drift.md holds the run of the ss_as_tt fault on a copy of the project.
 
 Each fault of the table is a patch in tests/faults/ whose first lines say that it is a
 deliberate test bug. signoff applies it to a copy of the project and its build and runs ``judro
-drift --corner tt_025C_1v80`` there, whose closing line must equal the fault's ``says``. A
-fault that flags a second cell is therefore no catch.
+drift --corner tt_025C_1v80`` there on the cells of one library, whose closing line must equal
+the fault's ``says``. A fault that flags a second cell is therefore no catch, and on a clean copy
+the same command must flag none. The four faults of the hd cells are entries of
+signoff/judro.toml with ``--library sky130_fd_sc_hd``, and hdll_swapped is an entry of
+signoff/judro_hdll.toml with ``--library sky130_fd_sc_hdll``.
 
 .. list-table::
    :header-rows: 1
@@ -846,6 +890,10 @@ fault that flags a second cell is therefore no catch.
    * - nand2_cap_x1000
      - every capacitor of the extracted nand2_1 netlist times 1000
      - flagged 1 cells: sky130_fd_sc_hd__nand2_1
+   * - hdll_swapped
+     - the extracted hd nand2_1 netlist in place of the hdll twin's, its subcircuit renamed
+       sky130_fd_sc_hdll__nand2_1 with the same ports in the same order, a library mix-up
+     - flagged 1 cells: sky130_fd_sc_hdll__nand2_1
 
 The table gives what each fault moved in signoff's fault run at 80d58a2, against the limit of
 the figure's kind.
@@ -874,11 +922,12 @@ After cap_x1000 and nand2_cap_x1000 no arc delay is measured, so the ring budget
 and the ring runs. A cell whose arc delay is measured past the budget keeps its ring unrun
 (test_cell_slowed_145_times_keeps_its_ring_unrun).
 
-``make test`` runs ``judro drift`` at the three ring corners with no change, which must flag no
-cell, and ``judro drift --corner tt_025C_1v80 --option reltol=1e-3``, the loosened case, which
-must flag no cell either. The arc figures at tt_025C_1v80 and ss_n40C_1v60 come from the cache of
-``judro liberty --sample``. ff_n40C_1v95 is not in the CI sample, so drift runs its own arc
-points there.
+``make test`` runs ``judro drift --sample`` with no change, which must flag no cell, and ``judro
+drift --library sky130_fd_sc_hd --corner tt_025C_1v80 --option reltol=1e-3``, the loosened case
+on the hd cells, which must flag no cell either. The hd arc figures at tt_025C_1v80 and
+ss_n40C_1v60 come from the cache of ``judro liberty --sample``. ff_n40C_1v95 is not in the
+Liberty sample, so drift runs its own arc points there, and no hdll Liberty is written in CI, so
+the twins' arc points at tt_025C_1v80 run in drift as well.
 
 8. Limits
 =========
@@ -1167,10 +1216,9 @@ Magic reads a cell's layout from the mag folder of its library, and from a copy 
 GDS where the entry names no mag folder (section 14). The port order of an extracted netlist comes
 from the schematic netlist where the entry gives one, and from the CDL otherwise.
 
-Each stage that characterises cells takes the libraries that its ``libraries`` key lists:
-``[liberty]``, ``[sweep]`` and ``[drift]`` list sky130_fd_sc_hd alone, so the twins run rings and
-nothing else yet (signoff/pending ``unbuilt:next:hdll_sweep``, ``unbuilt:next:hdll_liberty`` and
-``unbuilt:next:hdll_drift``). A short cell name on the command line names the cell of the
+Each stage that characterises cells takes the libraries that its ``libraries`` key lists.
+``[sweep]`` and ``[drift]`` list both libraries, and ``[liberty]`` lists sky130_fd_sc_hd alone, so
+the twins have no Liberty yet (signoff/pending ``unbuilt:next:hdll_liberty``). A short cell name on the command line names the cell of the
 reference library, the library of ``[pair] cell``, and a twin is named in full.
 
 tests/test_kit.py and tests/test_config.py hold these rules, among them a missing GDS, a CDL
@@ -1264,6 +1312,10 @@ d_stage over its hd cell's at the four corners of the grid inside the models' ra
 centre, says where the twins are slower and whether the difference grows toward low supply or high
 temperature, and sets each twin's temperature-inversion supply beside its hd cell's.
 ``judro sweep`` also draws every twin's ratio to its hd cell over the grid in build/reports/.
+
+Every twin has a signature row beside its hd cell at the three ring corners, with each figure
+taken over the hd inv_4's (section 7). CI measures the twins' drift at tt_025C_1v80 alone
+(``[drift.sample]``), and the fault hdll_swapped must flag the hdll nand2_1 alone (section 7.5).
 
 signoff/judro_hdll.toml judges the twins' ring benches, in a file of its own because signoff gives
 a bench the project's netlist only for a cell of its ``[library]``, and a library is judged at

@@ -451,9 +451,9 @@ def test_each_stage_takes_the_cells_of_its_libraries():
     project = config_module.load(ROOT)
     hd = [cell.name for cell in project.cells if cell.name.startswith("sky130_fd_sc_hd__")]
     assert len(hd) == 6 and len(project.cells) == 12
-    for stage in ("liberty", "drift"):
-        assert [cell.name for cell in project.stage_cells(stage)] == hd
-    assert project.stage_cells("sweep") == project.cells
+    assert [cell.name for cell in project.stage_cells("liberty")] == hd
+    for stage in ("sweep", "drift"):
+        assert project.stage_cells(stage) == project.cells
 
 
 @pytest.mark.parametrize("section", ["[liberty]", "[sweep]", "[drift]"])
@@ -477,7 +477,6 @@ def test_garbled_stage_libraries_fail(tmp_path, section, new, message):
 
 
 def test_a_twin_is_refused_by_the_stages_that_do_not_list_its_library(capsys):
-    for command in (["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"],
-                    ["signature", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"]):
+    for command in (["liberty", "--cell", "sky130_fd_sc_hdll__inv_4", "--corner", "tt_025C_1v80"],):
         assert cli.main(["--root", str(ROOT)] + command) == 2
         assert "is not a cell of the" in capsys.readouterr().err

@@ -20,6 +20,9 @@ NAND2 = "sky130_fd_sc_hd__nand2_1"
 NAND4 = "sky130_fd_sc_hd__nand4_1"
 MUX2I = "sky130_fd_sc_hd__mux2i_1"
 XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+TWIN  = "sky130_fd_sc_hdll__nand2_1"
+HD    = "sky130_fd_sc_hd"
+HDLL  = "sky130_fd_sc_hdll"
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +43,11 @@ def limits(config):
 @pytest.fixture(scope="module")
 def cells(config):
     return [cell.name for cell in config.stage_cells("drift")]
+
+
+@pytest.fixture(scope="module")
+def hd_cells(cells):
+    return [cell for cell in cells if cell.startswith(f"{HD}__")]
 
 
 def moved(rows, factors):
@@ -134,7 +142,7 @@ def test_ss_as_tt_pattern_flags_the_reference_alone_with_five_ratio_rows(cells, 
     heading = "The other cells moved as follows over the moved inv_4. These moves are information and flag no cell."
     table = lines[lines.index(heading) + 2:]
     assert not any("MISS" in line for line in table)
-    assert len([line for line in table if line.startswith("| ") and not line.startswith("| cell")]) == 5
+    assert len([line for line in table if line.startswith("| ") and not line.startswith("| cell")]) == len(cells) - 1
 
 
 def test_reference_failure_flags_the_reference_alone(cells, base, limits):
@@ -273,27 +281,28 @@ def fake_run(config, base, limits, monkeypatch, factors, arc_factors=None, netli
     monkeypatch.setattr(runner, "run_tasks", fake)
     functions = {cell.name: "" for cell in config.stage_cells("drift")}
     corner = config.corner("tt_025C_1v80")
-    found, _ = drift.run(config, [corner], drift.Change(), functions, limits, {corner.name: base})
+    found, _ = drift.run(config, signature.plan(config, [corner]), drift.Change(), functions, limits,
+                         {corner.name: base})
     rows, verdict, _ = found[corner.name]
     return fake, rows, verdict
 
 
-def test_reference_runs_in_full_before_anything_else(config, base, limits, monkeypatch):
+def test_reference_runs_in_full_before_anything_else(config, base, limits, cells, monkeypatch):
     fake, _, verdict = fake_run(config, base, limits, monkeypatch, {})
     assert fake.steps[0][:2] == [("ring_task", INV_4), ("arc_task", INV_4)]
-    assert all(name == "arc_task" for name, _ in fake.steps[0][2:]) and len(fake.steps[0]) == 7
-    assert all(name == "ring_task" for name, _ in fake.steps[1]) and len(fake.steps[1]) == 5
+    assert all(name == "arc_task" for name, _ in fake.steps[0][2:]) and len(fake.steps[0]) == len(cells) + 1
+    assert all(name == "ring_task" for name, _ in fake.steps[1]) and len(fake.steps[1]) == len(cells) - 1
     assert len(fake.steps) == 2 and verdict.closing_line() == "flagged 0 cells: none"
 
 
 @pytest.mark.parametrize("slowed", [NAND4, XNOR2])
-def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, monkeypatch, slowed):
+def test_cell_slowed_145_times_keeps_its_ring_unrun(config, base, limits, cells, monkeypatch, slowed):
     fake, rows, verdict = fake_run(config, base, limits, monkeypatch, {slowed: 145.0})
-    assert (("ring_task", slowed) not in fake.steps[1]) and len(fake.steps[1]) == 4
+    assert (("ring_task", slowed) not in fake.steps[1]) and len(fake.steps[1]) == len(cells) - 2
     assert verdict.closing_line() == f"flagged 1 cells: {slowed}"
     row = next(row for row in rows if row["cell"] == slowed)
     assert row["ring"] == drift.NOT_RUN and row["failed"] == []
-    table = "\n".join(drift.moves_table(verdict.items, verdict.cells, limits, verdict.skipped))
+    table = "\n".join(drift.moves_table(verdict.items, verdict.cells, limits, INV_4, verdict.skipped))
     assert drift.NOT_RUN in table
 
 
@@ -307,7 +316,7 @@ def test_skipped_cell_names_its_netlist_and_no_field_it_did_not_record(config, b
     assert line.startswith(f"FLAGGED {XNOR2} (moved with netlist ")
 
 
-def test_corners_share_each_step(config, base, limits, monkeypatch):
+def test_corners_share_each_step(config, base, limits, cells, monkeypatch):
     """Two corners, the second with xnor2_1 slowed 145 times: two pools, and
     each corner keeps its own verdict and skipped ring."""
     from judro.core import runner
@@ -327,9 +336,10 @@ def test_corners_share_each_step(config, base, limits, monkeypatch):
     monkeypatch.setattr(runner, "run_tasks", by_corner)
     functions = {cell.name: "" for cell in config.stage_cells("drift")}
     base_ss = [dict(row, corner="ss_n40C_1v60") for row in base]
-    found, _ = drift.run(config, corners, drift.Change(), functions, limits,
+    found, _ = drift.run(config, signature.plan(config, corners), drift.Change(), functions, limits,
                          {"tt_025C_1v80": base, "ss_n40C_1v60": base_ss})
-    assert len(fake.steps) == 2 and len(fake.steps[0]) == 14 and len(fake.steps[1]) == 9
+    assert len(fake.steps) == 2 and len(fake.steps[0]) == 2 * (len(cells) + 1)
+    assert len(fake.steps[1]) == 2 * (len(cells) - 1) - 1
     assert found["tt_025C_1v80"][1].closing_line() == "flagged 0 cells: none"
     assert found["ss_n40C_1v60"][1].closing_line() == f"flagged 1 cells: {XNOR2}"
     assert found["ss_n40C_1v60"][1].skipped == [XNOR2] and found["tt_025C_1v80"][1].skipped == []
@@ -416,7 +426,7 @@ def test_exit_status_and_closing_line(config, base, limits, monkeypatch, capsys,
 # A real run against a hand calculation
 # ----------------------------------------------------------------------------
 
-def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, cells):
+def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, hd_cells):
     """tests/cases/drift_mux2i_length_tt_025C_1v80.csv holds the fresh rows of
     judro drift at tt_025C_1v80 on a copy with tests/faults/mux2i_length.patch
     applied. The hand calculation takes the figures as the two files print
@@ -425,7 +435,7 @@ def test_mux2i_length_run_against_a_hand_calculation(config, base, limits, cells
     3.22762 against 2.53378."""
     corner = config.corner("tt_025C_1v80")
     fresh = signature.read_csv(CASES / "drift_mux2i_length_tt_025C_1v80.csv", corner, config, "judro drift")
-    verdict = decide(cells, base, fresh, limits)
+    verdict = decide(hd_cells, base, fresh, limits)
     assert verdict.closing_line() == f"flagged 1 cells: {MUX2I}"
 
     items = {item["figure"]: item for item in verdict.items if item["cell"] == MUX2I}
@@ -460,7 +470,8 @@ def test_garbled_change_stops_before_any_run(monkeypatch, capsys, arguments, mes
 def signoff_faults():
     import tomllib
 
-    return tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())["fault"]
+    return [dict(fault, file=name) for name in ("judro", "judro_hdll")
+            for fault in tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["fault"]]
 
 
 @pytest.mark.parametrize("fault", signoff_faults(), ids=lambda fault: fault["name"])
@@ -473,3 +484,256 @@ def test_fault_patch_applies_to_the_tree(fault):
                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert found.returncode == 0, found.stdout + found.stderr
     assert "FAILED" not in found.stdout and "fuzz" not in found.stdout.lower()
+
+
+def test_every_fault_says_its_own_cell_and_runs_on_its_library():
+    for fault in signoff_faults():
+        library = "sky130_fd_sc_hdll" if fault["file"] == "judro_hdll" else "sky130_fd_sc_hd"
+        assert fault["command"].endswith(f" --library {library}")
+        assert fault["says"].startswith(f"flagged 1 cells: {library}__")
+
+
+def test_hdll_swapped_patch_holds_the_hd_nand2_1_under_the_twin_name(tmp_path):
+    import subprocess
+
+    target = tmp_path / "netlists" / "extracted"
+    target.mkdir(parents=True)
+    (target / f"{TWIN}.spice").write_text((ROOT / "netlists" / "extracted" / f"{TWIN}.spice").read_text())
+    found = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(ROOT / "tests/faults/hdll_swapped.patch")],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert found.returncode == 0, found.stdout + found.stderr
+    hd = (ROOT / "netlists" / "extracted" / f"{NAND2}.spice").read_text()
+    assert (target / f"{TWIN}.spice").read_text() == hd.replace(f".subckt {NAND2} ", f".subckt {TWIN} ")
+
+
+# ----------------------------------------------------------------------------
+# Twins against their hd cells
+# ----------------------------------------------------------------------------
+
+def twin_rows(config, order):
+    """Rows of inv_4, nand2_1 and the nand2_1 twin, in the order given, from
+    the committed baseline."""
+    rows = {row["cell"]: row for row in signature.read_baseline(config, config.corner("tt_025C_1v80"))}
+    return [copy.deepcopy(rows[cell]) for cell in order]
+
+
+ORDERS = [(INV_4, NAND2, TWIN), (INV_4, TWIN, NAND2)]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("mover", [NAND2, TWIN])
+def test_twin_and_its_hd_cell_each_flag_their_own_move(config, limits, order, mover):
+    base = twin_rows(config, order)
+    fresh = moved(base, {mover: 1.10})
+    for cells in (list(order), [INV_4, NAND2, TWIN]):
+        verdict = decide(cells, base, fresh, limits)
+        assert verdict.closing_line() == f"flagged 1 cells: {mover}"
+        assert {item["cell"] for item in verdict.items if not item["passed"]} == {mover}
+    for row_order in (base, list(reversed(base))):
+        verdict = decide([INV_4, NAND2, TWIN], row_order, list(reversed(fresh)), limits)
+        assert list(verdict.flagged) == [mover]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_twin_is_taken_over_the_hd_inv_4(config, limits, order):
+    base = twin_rows(config, order)
+    verdict = decide([INV_4, NAND2, TWIN], base, moved(base, {TWIN: 1.10}), limits)
+    rows = {row["cell"]: row for row in base}
+    items = {item["figure"]: item for item in verdict.items if item["cell"] == TWIN}
+    assert items["cell_rise_B"]["base"] == pytest.approx(rows[TWIN]["figures"]["cell_rise_B"]
+                                                        / rows[INV_4]["figures"]["cell_rise_A"], rel=1e-12)
+    assert items["cs"]["base"] == pytest.approx(rows[TWIN]["figures"]["cs"] / rows[INV_4]["figures"]["cs"], rel=1e-12)
+    assert items["ratio"]["base"] == rows[TWIN]["figures"]["ratio"] and "d_stage" not in items
+    lines = drift.report_lines(verdict, limits, "tt_025C_1v80", "Run: synthetic.")
+    assert "| nand2_1 (hdll) | " in "\n".join(lines) and "| nand2_1 | " in "\n".join(lines)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("mover, flagged", [(TWIN, False), (NAND2, True)])
+def test_own_limit_holds_for_the_twins_alone(config, limits, order, mover, flagged):
+    """A ratio move between the hd limit and the twins' own limit flags the hd
+    cell and passes the twin."""
+    own = signature.Limits(dict(limits), {HDLL: {"ratio": 2 * limits["ratio"]}})
+    base = twin_rows(config, order)
+    fresh = moved(base, {mover: {"ratio": 1 + 1.5 * limits["ratio"] / 100}})
+    verdict = decide([INV_4, NAND2, TWIN], base, fresh, own)
+    assert (mover in verdict.flagged) is flagged and set(verdict.flagged) <= {mover}
+    item = next(item for item in verdict.items if item["cell"] == mover and item["figure"] == "ratio")
+    assert item["limit_pct"] == (2 * limits["ratio"] if mover == TWIN else limits["ratio"])
+    assert own.heading("ratio") == f"ratio ({limits['ratio']:.3g}%, hdll {2 * limits['ratio']:.3g}%)"
+
+
+# ----------------------------------------------------------------------------
+# The CI sample and one library
+# ----------------------------------------------------------------------------
+
+class CornerRuns(FakeRuns):
+    """FakeRuns over the baselines of every corner, recording the corner of
+    every task."""
+
+    def __init__(self, config, factors):
+        super().__init__(config, [], factors)
+        self.rows = {corner.name: {row["cell"]: row for row in signature.read_baseline(config, corner)}
+                     for corner in config.ring_corners()}
+        self.asked = []
+
+    def __call__(self, tasks, jobs=None, on_point=None, label=None):
+        step = [(task[0].__name__, task[1][1], task[1][2]) for task in tasks]
+        self.asked += step
+        found = []
+        for task in tasks:
+            self.base = self.rows[task[1][2]]
+            found += super().__call__([task], jobs, on_point, label)
+            self.steps.pop()
+        self.steps.append(step)
+        return found
+
+
+def cli_drift(config, monkeypatch, tmp_path, arguments, factors=None):
+    from judro.core import runner
+
+    fake = CornerRuns(config, factors or {})
+    monkeypatch.setattr(runner, "run_tasks", fake)
+    status = cli.main(["--root", str(ROOT), "drift", "--out", str(tmp_path)] + arguments)
+    return fake, status
+
+
+def test_drift_in_ci_takes_its_cells_and_corners_from_the_sample(config, monkeypatch, capsys, tmp_path, cells,
+                                                                 hd_cells):
+    fake, status = cli_drift(config, monkeypatch, tmp_path, ["--sample"])
+    assert status == 0
+    sample = config.drift.sample
+    assert sample == {HD: ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"), HDLL: ("tt_025C_1v80",)}
+    for corner in config.ring_corners():
+        wanted = [cell for cell in cells if corner.name in sample[cell.split("__")[0]]]
+        for name in ("arc_task", "ring_task"):
+            assert [cell for task, cell, where in fake.asked if task == name and where == corner.name] == wanted
+    assert {cell for _, cell, where in fake.asked if where != "tt_025C_1v80"} == set(hd_cells)
+
+    # inv_4 in full at every corner before any other ring
+    assert len(fake.steps) == 2
+    for corner in config.ring_corners():
+        assert {("ring_task", INV_4, corner.name), ("arc_task", INV_4, corner.name)} <= set(fake.steps[0])
+    assert [cell for name, cell, _ in fake.steps[0] if name == "ring_task"] == [INV_4] * 3
+    assert all(name == "ring_task" and cell != INV_4 for name, cell, _ in fake.steps[1])
+    out = capsys.readouterr().out
+    assert out.count("flagged 0 cells: none") == 3
+    assert "Run: `judro drift --sample` at " in out
+
+
+def test_makefile_and_signoff_run_drift_on_the_sample_and_the_hd_cells():
+    import tomllib
+
+    text = (ROOT / "Makefile").read_text()
+    recipe = {name: text.split(f"\n{name}: ", 1)[1].split("\n")[1].strip() for name in ("drift", "drift-loosened")}
+    assert recipe["drift"] == "$(JUDRO) drift --sample"
+    assert recipe["drift-loosened"].startswith("$(JUDRO) drift --library sky130_fd_sc_hd --corner tt_025C_1v80 "
+                                               "--option reltol=1e-3")
+    for fault in tomllib.loads((ROOT / "signoff" / "judro.toml").read_text())["fault"]:
+        assert fault["command"] == ".venv/bin/python -m judro drift --corner tt_025C_1v80 --library sky130_fd_sc_hd"
+
+
+@pytest.mark.parametrize("library, mover, closing", [
+    (HDLL, TWIN, f"flagged 1 cells: {TWIN}"),
+    (HDLL, NAND2, "flagged 0 cells: none"),
+    (HD, NAND2, f"flagged 1 cells: {NAND2}"),
+    (HD, TWIN, "flagged 0 cells: none"),
+])
+def test_one_library_runs_its_cells_and_the_reference(config, monkeypatch, capsys, tmp_path, cells, library, mover,
+                                                      closing):
+    fake, status = cli_drift(config, monkeypatch, tmp_path, ["--corner", "tt_025C_1v80", "--library", library],
+                             {mover: 1.1})
+    wanted = [INV_4] + [cell for cell in cells if cell.startswith(f"{library}__") and cell != INV_4]
+    for name in ("arc_task", "ring_task"):
+        assert [cell for task, cell, _ in fake.asked if task == name] == wanted
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("flagged ")] == [closing]
+    assert status == (1 if mover.startswith(f"{library}__") else 0)
+    written = signature.read_csv(tmp_path / "tt_025C_1v80.csv", config.corner("tt_025C_1v80"), config, "judro drift")
+    assert [row["cell"] for row in written] == wanted
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--library", "nokit"], "--library nokit: not one of the [drift] libraries"),
+    (["--sample", "--corner", "tt_025C_1v80"], "not allowed with argument"),
+])
+def test_garbled_narrowing_stops_before_any_run(monkeypatch, capsys, arguments, message):
+    from judro.core import runner
+
+    def refuse(*_, **__):
+        raise AssertionError("a run was started")
+
+    monkeypatch.setattr(runner, "run_tasks", refuse)
+    try:
+        status = cli.main(["--root", str(ROOT), "drift"] + arguments)
+    except SystemExit as error:
+        status = error.code
+    assert status == 2 and message in capsys.readouterr().err
+
+
+def test_plan_of_a_library_in_the_sample(config):
+    plan = signature.plan(config, list(config.ring_corners()), library=HDLL, sample=True)
+    assert [corner.name for corner, _ in plan] == ["tt_025C_1v80"]
+    assert plan[0][1][0] == INV_4 and all(cell.startswith(f"{HDLL}__") for cell in plan[0][1][1:])
+    assert len(plan[0][1]) == 7
+    with pytest.raises(config_module.ConfigError, match=f"{TWIN} is not a cell of --library {HD}"):
+        signature.plan(config, list(config.ring_corners()), names=[TWIN], library=HD)
+    named = signature.plan(config, [config.corner("tt_025C_1v80")], names=[TWIN, "nand2_1"])
+    assert named[0][1] == [INV_4, NAND2, TWIN]
+
+
+# ----------------------------------------------------------------------------
+# [drift.sample] in judro.toml
+# ----------------------------------------------------------------------------
+
+SAMPLE = """[drift.sample]
+sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"]
+sky130_fd_sc_hdll = ["tt_025C_1v80"]
+"""
+
+
+def sample_config(tmp_path, new):
+    text = (ROOT / "judro.toml").read_text()
+    assert SAMPLE in text
+    (tmp_path / "judro.toml").write_text(text.replace(SAMPLE, new))
+    return config_module.load(tmp_path)
+
+
+@pytest.mark.parametrize("new, message", [
+    (SAMPLE.replace("sky130_fd_sc_hdll =", "nokit             ="),
+     r"\[drift.sample\]: nokit is not one of the \[drift\] libraries"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '["tt_025C_1v85"]'),
+     r"sky130_fd_sc_hdll: corner tt_025C_1v85 is not a \[\[corner\]\]"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '["tt_100C_1v80"]'),
+     "sky130_fd_sc_hdll: corner tt_100C_1v80 is not a ring corner"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '["tt_150C_1v80"]'),
+     "sky130_fd_sc_hdll: corner tt_150C_1v80 is not a ring corner"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '[]'), "sky130_fd_sc_hdll takes a list of one or more ring corners"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '"tt_025C_1v80"'), "sky130_fd_sc_hdll takes a list of one or more"),
+    (SAMPLE.replace('["tt_025C_1v80"]', '["tt_025C_1v80", "tt_025C_1v80"]'), "sky130_fd_sc_hdll names a corner twice"),
+    (SAMPLE + 'sky130_fd_sc_hdll = ["ss_n40C_1v60"]\n', "Cannot overwrite a value"),
+    (SAMPLE + '"sky130_fd_sc_hd" = ["tt_025C_1v80"]\n', "Cannot overwrite a value"),
+    (SAMPLE.replace('sky130_fd_sc_hdll = ["tt_025C_1v80"]\n', ""),
+     r"\[drift.sample\]: no corners for sky130_fd_sc_hdll, a library of \[drift\]"),
+    ("[drift.sample]\n", r"\[drift.sample\]: no corners for sky130_fd_sc_hd, sky130_fd_sc_hdll"),
+    ("", r"\[drift\]: missing key 'sample'"),
+    ('[drift.sample]\nsky130_fd_sc_hd = 1\n', "sky130_fd_sc_hd takes a list of one or more ring corners"),
+])
+def test_garbled_drift_sample_fails(tmp_path, new, message):
+    with pytest.raises(config_module.ConfigError, match=message):
+        sample_config(tmp_path, new)
+
+
+def test_drift_sample_of_a_library_outside_drift_fails(tmp_path):
+    text = (ROOT / "judro.toml").read_text()
+    old = 'libraries        = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]\nreference_slew'
+    assert old in text
+    (tmp_path / "judro.toml").write_text(text.replace(old, 'libraries        = ["sky130_fd_sc_hd"]\nreference_slew'))
+    with pytest.raises(config_module.ConfigError, match=r"\[drift.sample\]: sky130_fd_sc_hdll is not one of the "
+                                                        r"\[drift\] libraries \(sky130_fd_sc_hd\)"):
+        config_module.load(tmp_path)
+
+
+def test_drift_sample_read_as_written(tmp_path):
+    found = sample_config(tmp_path, SAMPLE.replace('["tt_025C_1v80"]', '["ff_n40C_1v95", "tt_025C_1v80"]'))
+    assert found.drift.sample[HDLL] == ("ff_n40C_1v95", "tt_025C_1v80")

@@ -349,3 +349,131 @@ def test_limits_file_without_a_kind_names_the_missing_key(config, tmp_path, name
     assert re.search(rf"^{name} +=", text.partition("[limits]")[2].partition("[spread]")[0], re.MULTILINE) is None
     with pytest.raises(SignatureError, match=re.escape(f"[limits] has no key {name}") + "$"):
         repeatability.read_limits(tmp_path / "limits.toml", config)
+
+
+# ----------------------------------------------------------------------------
+# Own limits of the twins
+# ----------------------------------------------------------------------------
+
+TWIN = "sky130_fd_sc_hdll__nand2_1"
+HD   = "sky130_fd_sc_hd"
+HDLL = "sky130_fd_sc_hdll"
+
+
+def twin_rows(hd_spread, twin_spread, twin_first):
+    """inv_4, nand2_1 and its twin under every setting; the ratio of nand2_1
+    and of the twin spreads by the given share around a median of 2.0, and
+    every other figure of every cell by 0.2%."""
+    found = {}
+    for k, setting in enumerate(SETTINGS):
+        rows = []
+        for cell, spread in ((INV_4, 0.0), (NAND2, hd_spread), (TWIN, twin_spread)):
+            scale = 1 + 0.001 * (k - 1)
+            figures = {name: value * scale for name, value in (
+                ("d_ring", 40e-12), ("d_stage", 38e-12), ("cs", 15e-15), ("rsw", 2.5e3), ("cell_rise_A", 46e-12),
+                ("rise_transition_A", 24e-12), ("rise_capacitance_A", 9.6e-15))}
+            figures["ratio"] = 1.0 if cell == INV_4 else 2.0 + spread * (k - 1)
+            rows.append({"cell": cell, "figures": figures, "failed": []})
+        if twin_first:
+            rows = [rows[0], rows[2], rows[1]]
+        found[("tt_025C_1v80", setting)] = rows
+    return found
+
+
+@pytest.mark.parametrize("twin_first", [False, True])
+@pytest.mark.parametrize("twin_spread, own", [(0.00999, False), (0.01001, True)])
+def test_twins_take_their_own_limit_only_past_the_hd_worst(twin_first, twin_spread, own):
+    spreads = repeatability.figure_spreads(twin_rows(0.01, twin_spread, twin_first), SETTINGS)
+    found = repeatability.limits(spreads, 3, HD)
+    assert found["ratio"]["worst"]["cell"] == NAND2
+    assert found["ratio"]["limit_pct"] == pytest.approx(3.0, rel=1e-9)
+    mine = repeatability.own_limits(spreads, 3, found, HD)
+    if own:
+        assert list(mine) == [HDLL] and list(mine[HDLL]) == ["ratio"]
+        assert mine[HDLL]["ratio"]["limit_pct"] == pytest.approx(300 * twin_spread, rel=1e-9)
+        assert mine[HDLL]["ratio"]["worst"]["cell"] == TWIN
+    else:
+        assert mine == {}
+
+
+@pytest.mark.parametrize("twin_first", [False, True])
+@pytest.mark.parametrize("hd_spread, twin_spread", [(0.004, 0.006), (0.006, 0.004)])
+def test_wider_twins_leave_the_hd_limit_as_it_was(twin_first, hd_spread, twin_spread):
+    spreads = repeatability.figure_spreads(twin_rows(hd_spread, twin_spread, twin_first), SETTINGS)
+    found = repeatability.limits(spreads, 3, HD)
+    assert found["ratio"]["limit_pct"] == pytest.approx(300 * hd_spread, rel=1e-9)
+    mine = repeatability.own_limits(spreads, 3, found, HD)
+    assert ("ratio" in mine.get(HDLL, {})) is (twin_spread > hd_spread)
+
+
+@pytest.mark.parametrize("twin_spread, missed", [(0.00999, False), (0.01001, True)])
+def test_own_ratio_limit_just_under_and_just_over_the_target(twin_spread, missed):
+    spreads = repeatability.figure_spreads(twin_rows(0.005, twin_spread, False), SETTINGS)
+    found = repeatability.limits(spreads, 3, HD)
+    miss = repeatability.target_miss(found, 3.0, repeatability.own_limits(spreads, 3, found, HD))
+    assert (miss is not None) is missed
+    if missed:
+        assert miss == pytest.approx(300 * twin_spread - 3.0, rel=1e-9)
+
+
+def own_limits_file(config, path, change=None):
+    spreads = repeatability.figure_spreads(twin_rows(0.005, 0.008, False), SETTINGS)
+    found = repeatability.limits(spreads, 3, HD)
+    own = repeatability.own_limits(spreads, 3, found, HD)
+    run = {"command": "judro repeatability", "commit": "0000000", "report": "reports/repeatability.md",
+           "corners": ["tt_025C_1v80"], "factor": 3}
+    text = repeatability.limits_text(found, signature.matrix(config), signature.bench_settings(config), run, own)
+    path.write_text(change(text) if change else text)
+    return found, own
+
+
+def test_own_limits_file_round_trip(config, tmp_path):
+    found, own = own_limits_file(config, tmp_path / "limits.toml")
+    text = (tmp_path / "limits.toml").read_text()
+    assert f"\n[limits.{HDLL}]\nratio       = 2.4\n" in text and f"\n[spread.{HDLL}]\nratio       = 0.8\n" in text
+    read = repeatability.read_limits(tmp_path / "limits.toml", config)
+    assert dict(read) == pytest.approx({name: found[name]["limit_pct"] for name in KINDS}, rel=1e-3)
+    assert read.libraries == {HDLL: {"ratio": pytest.approx(2.4, rel=1e-9)}}
+    assert read.of(TWIN, "ratio") == pytest.approx(2.4) and read.of(NAND2, "ratio") == pytest.approx(1.5)
+    assert read.of(TWIN, "delay") == read.of(NAND2, "delay") == read["delay"]
+
+
+OWN_TABLE = f"[limits.{HDLL}]\nratio       = 2.4\n"
+
+
+@pytest.mark.parametrize("new, message", [
+    (f"[limits.{HDLL}]\nratio       = \"2.4\"\n", re.escape(f"[limits.{HDLL}] ratio is '2.4', not a positive number")),
+    (f"[limits.{HDLL}]\nratio       = -2.4\n", re.escape(f"[limits.{HDLL}] ratio is -2.4, not a positive number")),
+    (f"[limits.{HDLL}]\nratio       = nan\n", "not a positive number"),
+    (f"[limits.{HDLL}]\nratio       = 1.2\n", f"ratio is 1.2, within the {HD} limit of 1.5"),
+    (f"[limits.{HDLL}]\nratio       = 1.5\n", f"ratio is 1.5, within the {HD} limit of 1.5"),
+    (f"[limits.{HDLL}]\nspeed       = 2.4\n", "unknown kinds \\['speed'\\]"),
+    (f"[limits.{HDLL}]\n", "holds no kind"),
+    ("[limits.nokit]\nratio       = 2.4\n", f"\\[limits.nokit\\] is not a \\[drift\\] library besides {HD}"),
+    (f"[limits.{HD}]\nratio       = 2.4\n", f"\\[limits.{HD}\\] is not a \\[drift\\] library besides {HD}"),
+])
+def test_garbled_own_limit_fails(config, tmp_path, new, message):
+    def change(text):
+        assert OWN_TABLE in text
+        return text.replace(OWN_TABLE, new)
+    own_limits_file(config, tmp_path / "limits.toml", change)
+    with pytest.raises(SignatureError, match=message):
+        repeatability.read_limits(tmp_path / "limits.toml", config)
+
+
+def test_report_sets_the_twins_beside_the_hd_cells(config):
+    rows = twin_rows(0.005, 0.008, False)
+    spreads = repeatability.figure_spreads(rows, SETTINGS)
+    found = repeatability.limits(spreads, 3, HD)
+    own = repeatability.own_limits(spreads, 3, found, HD)
+    moves = repeatability.column_moves(rows, LOOSE, OWN, found, own)
+    assert moves["ratio"]["cell"] == TWIN and moves["ratio"]["limit_pct"] == pytest.approx(2.4)
+    steps = [{"cell": TWIN, "corner": "tt_025C_1v80",
+              "steps": {count: {"error_pct": 0.1, "points": 1000, "seconds": 1.0} for count in config.drift.step_study}}]
+    counts = {"seconds": 1.0, "tasks": 6, "ring_runs": 3, "transients": 3}
+    text = repeatability.report_text(config, spreads, found, moves, steps, "`judro repeatability` at 0000000",
+                                     counts, LOOSE, OWN, own)
+    assert "| ratio | 0.500 | 0.800 | nand2_1 (hdll) | tt_025C_1v80 | ratio | 2.400 (own) |" in text
+    assert "| delay | 0.200 | 0.200 | nand2_1 (hdll) | tt_025C_1v80 | cell_rise_A | 0.600 (hd) |" in text
+    assert "The largest ratio limit, the own one of the hdll cells, of 2.40% lies within the target" in text
+    assert "| nand2_1 (hdll) | tt_025C_1v80 |" in text and "| nand2_1 | tt_025C_1v80 |" in text

@@ -83,16 +83,23 @@ A signature is one row per cell and corner: the ring's d_ring, d_stage, d_stage 
 ring's, Cs and Rsw, the delay and transition of every arc at one point of every cell's Liberty
 grid (85.6 ps and 0.5 fF), each input's capacitance, and what the run depended on (section,
 supply, temperature, model digest, options, netlist and deck template digests, ngspice version).
-Every ring's enable gate is a frozen copy of nand2_1 in baselines/, so a change to nand2_1 moves
-its own ring alone. `judro baseline` writes the baselines at the three ring corners, and
+Every ring's enable gate is a frozen copy of the hd nand2_1 in baselines/, the twins' rings
+included, so a change to either nand2_1 moves its own ring alone. `judro baseline` writes the
+baselines at the three ring corners with a row for every cell of both libraries, and
 `judro repeatability` runs every figure under twelve simulator settings and sets each figure
-kind's drift limit to three times its worst spread (reports/repeatability.md). `judro drift`
-measures a corner again, after a change to the models, the options, the corner or a netlist, and
-says which cell moved and why. inv_4 is compared in absolute figures and runs first, and every
-other cell is compared over inv_4. A move of inv_4 flags inv_4 alone and names each recorded
-field that differs from the baseline, with the other cells' moves beneath it as information. The
-closing line is "flagged N cells: NAMES" (reports/drift.md). Four planted faults in
-tests/faults/ must each flag their own cell alone.
+kind's drift limit to three times its worst spread over the hd cells. Where the twins' worst
+spread of a kind passes that of the hd cells, the twins take their own limit of that kind, three
+times their own worst spread (reports/repeatability.md). `judro drift` measures a corner again,
+after a change to the models, the options, the corner or a netlist, and says which cell moved and
+why. The hd inv_4 is compared in absolute figures and runs first, and every other cell, each twin
+included, is compared over it. A move of inv_4 flags inv_4 alone and names each recorded field
+that differs from the baseline, with the other cells' moves beneath it as information. The
+closing line is "flagged N cells: NAMES", every cell named in full (reports/drift.md).
+`--library` narrows a run to the cells of one library and inv_4. CI measures the sample named in
+judro.toml ([drift.sample]) with its reason: the hd cells at the three ring corners and the twins
+at tt_025C_1v80. Four planted faults in tests/faults/ must each flag their own hd cell alone, and
+a fifth, which puts the hd nand2_1 netlist in place of the twin's, must flag the hdll nand2_1
+alone.
 
 The method datasheet (doc/) describes the method, the decks and the limits, and the design review
 beside it lists the faults found in the plan and what covers each. The ring report (reports/)
@@ -109,7 +116,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift` at the three ring corners against the committed baselines and again at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80 and plays back the inv_4 twin at the held-out points of the sweep's CI sample |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift --sample` against the committed baselines (the hd cells at the three ring corners and the hdll twins at tt_025C_1v80) and `judro drift --library sky130_fd_sc_hd` at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults of the hd cells, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80, plays back the inv_4 twin at the held-out points of the sweep's CI sample and runs the planted fault of the twins |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
@@ -194,5 +201,5 @@ part before the first `__` names its library. Every entry is checked when judro.
 The six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins of the same short names are
 listed. The twins are extracted from the hdll GDS and run rings beside their hd cells, with the
 hd nand2_1 as enable gate, and reports/rings.md gives their figures over the hd cells'.
-`[liberty]`, `[sweep]` and `[drift]` list sky130_fd_sc_hd alone for now. The method datasheet,
+`[liberty]` lists sky130_fd_sc_hd alone for now, and `[sweep]` and `[drift]` list both libraries. The method datasheet,
 sections 12 and 14, gives the keys and rules.
