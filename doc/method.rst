@@ -713,27 +713,37 @@ comes with new baselines in the same commit and the reason in its message.
 --------------------------------------
 
 ``judro repeatability`` (``make repeatability``, outside CI) measures every figure of every cell
-at the three ring corners under twelve settings: reltol 1e-3, 1e-4 and 1e-5, method trap and
-gear, and a maximum ring step of 1/10 and 1/20 of the estimated stage delay. The arc deck's step
-scales with the ring's. The figures are those that ``judro drift`` compares (section 7.4): inv_4's
-as measured, and every other cell's over inv_4's of the same corner and setting, ratio as
-measured and d_stage left out. A quotient spreads less than its two figures where the cell and
-inv_4 move together under a setting, and more where they move apart. The spread of a figure is
-(max - min) / median over the settings, and the limit of each figure kind is three times its
-worst spread over every cell, corner and figure. The target for the ratio is 3%, the tracking
-resolution of the paper. A failed, missing or garbled figure fails the study, and nothing is
-written. The whole study runs on a committed tree only, so that its run can be repeated. baselines/limits.toml holds the limits with the
-run that made them, the digests of both deck templates and the bench settings, and a limits file
-measured on another bench stops ``judro signature`` and ``judro drift``.
+of both libraries at the three ring corners under twelve settings: reltol 1e-3, 1e-4 and 1e-5,
+method trap and gear, and a maximum ring step of 1/10 and 1/20 of the estimated stage delay. The
+arc deck's step scales with the ring's. The figures are those that ``judro drift`` compares
+(section 7.4): inv_4's as measured, and every other cell's over the hd inv_4's of the same corner
+and setting, ratio as measured and d_stage left out. A quotient spreads less than its two figures
+where the cell and inv_4 move together under a setting, and more where they move apart. The
+spread of a figure is (max - min) / median over the settings, and the limit of each figure kind is
+three times its worst spread over every hd cell, corner and figure, so the twins never move an hd
+limit. The target for the ratio is 3%, the tracking resolution of the paper. A failed, missing or
+garbled figure fails the study, and nothing is written. The whole study runs on a committed tree
+only, so that its run can be repeated. baselines/limits.toml holds the limits with the run that
+made them, the digests of both deck templates and the bench settings, and a limits file measured
+on another bench stops ``judro signature`` and ``judro drift``.
+
+Where the twins' worst spread of a kind passes the hd cells' worst spread of that kind, the twins
+take their own limit of the kind, three times their own worst spread. baselines/limits.toml holds
+it in ``[limits.sky130_fd_sc_hdll]`` beside the hd limit, and ``judro drift`` holds the twins'
+figures of that kind to it. Elsewhere the hd limit holds for the twins too. The 3% target holds
+for the twins' own ratio limit as well. A limits file whose own limit is not a positive number,
+lies within the hd limit of its kind, names an unknown kind or names no library of ``[drift]``
+besides sky130_fd_sc_hd stops ``judro signature`` and ``judro drift`` before any run.
 
 The first study ran the signature's rings at 1/5 of the stage delay with a matrix of 1/5 and
 1/10, and its ratio limit came to 3.16%, over the target (design review B13). The step was halved,
 and the ring benches run at the same step. The table gives the limits of the study that
-baselines/limits.toml holds (``judro repeatability --jobs 8`` at 6ed6fec, 604 s on eight cores),
-with those of the study before it (2334570 with changes not committed), whose spreads were of
-absolute figures. Every limit but the ratio's is now tighter. d_stage is compared for inv_4
-alone, and the other cells' quotients spread less than their absolute figures where they move with
-inv_4 under a setting.
+baselines/limits.toml holds (``judro repeatability --jobs 4`` at 864d95c, 2623 s for 72 sessions
+on four workers). Its hd limits equal those of the study of the six hd cells before it
+(``judro repeatability --jobs 8`` at 6ed6fec, 604 s on eight cores) in every kind. The last column
+gives the limits of the study before that (2334570 with changes not committed), whose spreads were
+of absolute figures. d_stage is compared for inv_4 alone, and the other cells' quotients spread
+less than their absolute figures where they move with inv_4 under a setting.
 
 .. list-table::
    :header-rows: 1
@@ -784,16 +794,63 @@ inv_4 under a setting.
      - 0.814%
      - 0.834%
 
+The next table gives the twins' worst spread of each kind in the same study and the limit that
+holds for them. The twins spread wider than the hd cells in d_ring, ratio and capacitance, by 7%
+to 12% of the hd worst spread, and take their own limits of those kinds. They have no d_stage
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - twins' worst spread
+     - where
+     - twins' limit
+   * - d_ring
+     - 0.560%
+     - xnor2_1 (hdll) at ss_n40C_1v60
+     - 1.68%, own
+   * - d_stage
+     - none
+     -
+     - 0.694%, hd
+   * - ratio
+     - 0.542%
+     - o21ai_2 (hdll) at ss_n40C_1v60
+     - 1.63%, own
+   * - Cs
+     - 0.311%
+     - xnor2_1 (hdll) at tt_025C_1v80
+     - 4.77%, hd
+   * - Rsw
+     - 0.399%
+     - o21ai_2 (hdll) at ss_n40C_1v60
+     - 5.70%, hd
+   * - delay
+     - 1.11%
+     - mux2i_1 (hdll) cell_fall_S_neg at ff_n40C_1v95
+     - 3.63%, hd
+   * - transition
+     - 0.826%
+     - mux2i_1 (hdll) fall_transition_S_neg at ff_n40C_1v95
+     - 2.79%, hd
+   * - capacitance
+     - 0.304%
+     - mux2i_1 (hdll) rise_capacitance_S at ff_n40C_1v95
+     - 0.911%, own
+
 The loosened-reltol run (reltol 1e-3 in place of 1e-4) is one column of the matrix, so it lies
 within the limits by construction. reports/repeatability.md gives that column's worst move of each
 kind against its limit, the spread of every kind by cell and corner, and the settings of each
 extreme.
 
-The ring's step alone moves d_stage. In the same study inv_4's d_stage at tt_025C_1v80 read
+The ring's step alone moves d_stage. In the study at 6ed6fec inv_4's d_stage at tt_025C_1v80 read
 +0.83% against the direct chain at 1/5 of the stage delay, +0.17% at 1/10 and -0.01% at 1/20, and
 a ring run at 1/10 took 1.89 times the time points of one at 1/5 (1.32 times the seconds), at 1/20
 3.76 times. Over the six cells and three corners d_stage lies between -0.94% and +0.42% of the
-direct chain at 1/10, the step of every ring, against -0.83% to +1.13% at 1/5.
+direct chain at 1/10, the step of every ring, against -0.83% to +1.13% at 1/5. Over the twins in
+the study at 864d95c it lies between -1.13% (o21ai_2 at ff_n40C_1v95) and +0.40% (nand2_1 at
+ss_n40C_1v60) at 1/10.
 
 7.4 Drift and its cause
 -----------------------
@@ -858,7 +915,8 @@ note when the frozen enable gate differs from the committed nand2_1 netlist, the
 cell's largest move of each kind against the limits and the closing line ``flagged N cells:
 NAMES``, with the names in the order of judro.toml. The command exits with 1 when it flags a
 cell. The fresh rows are written to build/drift/, and ``--report`` writes the Markdown report.
-reports/drift.md holds the run of the ss_as_tt fault on a copy of the project.
+reports/drift.md holds ``judro drift --corner tt_025C_1v80 --section ss`` at 0d1546b, the change
+that the ss_as_tt fault plants, with the twins' moves over the moved inv_4 beside the hd cells'.
 
 7.5 Planted faults and the loosened case
 ----------------------------------------
@@ -895,8 +953,11 @@ signoff/judro_hdll.toml with ``--library sky130_fd_sc_hdll``.
        sky130_fd_sc_hdll__nand2_1 with the same ports in the same order, a library mix-up
      - flagged 1 cells: sky130_fd_sc_hdll__nand2_1
 
-The table gives what each fault moved in signoff's fault run at 80d58a2, against the limit of
-the figure's kind.
+The table gives what each fault moved, against the limit of the figure's kind, in signoff's fault
+run at 80d58a2 and, for hdll_swapped, in ``judro drift --corner tt_025C_1v80 --library
+sky130_fd_sc_hdll`` on a copy of 749102f with the patch applied. ``signoff run
+signoff/judro_hdll.toml --only faults`` at 749102f passed the fault, and its clean copy flagged no
+cell. The hd nand2_1 is faster than its twin, so every figure of the swapped twin falls over inv_4.
 
 .. list-table::
    :header-rows: 1
@@ -917,6 +978,10 @@ the figure's kind.
    * - nand2_cap_x1000
      - nand2_1
      - ratio +17669% (1.52%), Cs +17008% (5.14%); its arc runs do not settle
+   * - hdll_swapped
+     - nand2_1 (hdll), with its netlist digest named
+     - ratio -10.69% (1.63%), d_ring -10.29% (1.68%), cell_rise_A -9.13% (3.63%),
+       rise_capacitance_A -7.30% (0.911%)
 
 After cap_x1000 and nand2_cap_x1000 no arc delay is measured, so the ring budget does not apply
 and the ring runs. A cell whose arc delay is measured past the budget keeps its ring unrun

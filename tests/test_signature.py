@@ -454,6 +454,12 @@ def test_committed_limits_hold_every_kind_and_name_their_run(config):
     assert run["command"].startswith("judro repeatability") and len(run["commit"]) >= 7
     assert run["corners"] == [corner.name for corner in config.ring_corners()]
     assert run["report"] == "reports/repeatability.md"
+    spread = tomllib.loads(path.read_text())["spread"]
+    for library, kinds in limits.libraries.items():
+        assert library in config.drift.libraries and library != "sky130_fd_sc_hd"
+        for name, limit in kinds.items():
+            assert limit > limits[name]
+            assert limit == pytest.approx(run["factor"] * spread[library][name], rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"])
