@@ -508,8 +508,7 @@ def test_each_stage_takes_the_cells_of_its_libraries():
     project = config_module.load(ROOT)
     hd = [cell.name for cell in project.cells if cell.name.startswith("sky130_fd_sc_hd__")]
     assert len(hd) == 6 and len(project.cells) == 12
-    assert [cell.name for cell in project.stage_cells("drift")] == hd
-    for stage in ("liberty", "sweep"):
+    for stage in ("liberty", "sweep", "drift"):
         assert project.stage_cells(stage) == project.cells
 
 
