@@ -124,7 +124,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners), `judro drift --sample` against the committed baselines (the hd cells at the three ring corners and the hdll twins at tt_025C_1v80) and `judro drift --library sky130_fd_sc_hd` at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and mult4 at the sample's corners and the four planted faults of the hd cells, and `signoff run signoff/judro_hdll.toml`, which runs the hdll twins' ring benches at tt_025C_1v80, plays back the inv_4 twin at the held-out points of the sweep's CI sample and runs the planted fault of the twins |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners of both libraries), `judro drift --sample` against the committed baselines (the hd cells at the three ring corners and the hdll twins at tt_025C_1v80) and `judro drift --library sky130_fd_sc_hd` at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4, adder8 and mult4 at the sample's corners and the four planted faults of the hd cells, and `signoff run signoff/judro_hdll.toml`, which judges the twins' tt_025C_1v80 library, times adder4 on it, runs the hdll twins' ring benches at tt_025C_1v80, plays back the inv_4 twin at the held-out points of the sweep's CI sample and runs the planted fault of the twins |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
@@ -165,12 +165,13 @@ sky130_fd_sc_hdll.
 | OpenSTA 3.1 | path reports and SDF of the mapped designs (sta/paths.tcl, sta/sdf.tcl) |
 | Python 3.12 or later | the judro package, with numpy, scipy, matplotlib and pytest |
 
-`signoff` is a tool that the project needs, and it is the project's sign-off. It reads
-signoff/judro.toml in CI and signoff/liberty_all.toml for every corner, reads the written
-libraries and compares them with fresh ngspice runs and
-with the kit's tables, runs Judro's ring code as its benches at each ring corner, runs the
-held-out playback once on the tt section, runs the timed paths of three designs, and holds the
-figures to their limits. Only SIGNOFF PASS is signed off.
+`signoff` is a tool that the project needs, and it is the project's sign-off. In CI it reads
+signoff/judro.toml for the hd cells and signoff/judro_hdll.toml for their hdll twins, and
+signoff/liberty_all.toml and signoff/liberty_all_hdll.toml judge every corner outside CI. It reads
+the written libraries and compares them with fresh ngspice runs and with the kit's tables of their
+own library, runs Judro's ring code as its benches at each ring corner, runs the held-out playback
+once on the tt section, runs the timed paths, plants the faults and runs drift on each copy, and
+holds the figures to their limits. Only SIGNOFF PASS is signed off.
 Every part of the specification that is not built yet, and every figure not met yet, is listed in
 signoff/pending with its reason, and CI prints that list.
 
