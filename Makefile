@@ -51,9 +51,9 @@ signoff-all: liberty-all
 libcheck: liberty-all
 	$(JUDRO) libcheck
 
-# Every characterised cell against the kit's tables, left-out ones too, and
-# the schematic netlists beside them; a missed median ends signoff in FAIL,
-# which the report shows
+# Every characterised cell of both libraries against its kit's tables,
+# left-out ones too, and the hd schematic netlists beside them; a missed
+# median ends signoff in FAIL, which the report shows
 histograms: liberty-all schematic
 	-signoff run signoff/kit_error.toml --only reference,arcs
 	-signoff run signoff/kit_error_hdll.toml --only reference,arcs
@@ -64,7 +64,8 @@ histograms: liberty-all schematic
 paths: liberty-all
 	$(JUDRO) paths
 
-# reports/liberty.md from the sign-off of every corner and the ring benches
+# reports/liberty.md from the sign-off of every corner of both libraries
+# (liberty_all and liberty_all_hdll beside it) and the ring benches
 libreport: signoff-all
 	$(JUDRO) libreport --signoff build/signoff/liberty_all --report reports/liberty.md
 

@@ -92,10 +92,14 @@ def parser():
                                  help="folder of the written libraries (default: build/liberty)")
     libcheck_parser.set_defaults(run=command_libcheck)
 
-    histograms_parser = commands.add_parser("histograms", help="kit-error report from a signoff run")
-    histograms_parser.add_argument("--run", dest="folder", help="signoff's output folder (default: build/signoff/kit_error)")
+    histograms_parser = commands.add_parser("histograms", help="kit-error report from the signoff runs")
+    histograms_parser.add_argument("--run", dest="folder",
+                                   help="signoff's output folder of the first [liberty] library (default: "
+                                        "build/signoff/kit_error); each other library's run is read from the "
+                                        "folder beside it with its suffix, such as kit_error_hdll")
     histograms_parser.add_argument("--config", default="signoff/kit_error.toml",
-                                   help="the configuration that the run used, for the report's run line")
+                                   help="the configuration of the first library's run, for the report's run "
+                                        "lines; each other library's takes its suffix")
     schematic_choice = histograms_parser.add_mutually_exclusive_group()
     schematic_choice.add_argument("--schematic", metavar="FOLDER",
                                   help="signoff's output folder of the schematic netlists "
@@ -119,9 +123,10 @@ def parser():
     paths_parser.add_argument("--jobs", type=int, help=JOBS)
     paths_parser.set_defaults(run=command_paths)
 
-    libreport_parser = commands.add_parser("libreport", help="Liberty report from a signoff run")
-    libreport_parser.add_argument("--signoff", help="signoff's output folder, named as its configuration "
-                                  "(default: build/signoff/judro)")
+    libreport_parser = commands.add_parser("libreport", help="Liberty report from the signoff runs")
+    libreport_parser.add_argument("--signoff", help="signoff's output folder of the first [liberty] library, named "
+                                  "as its configuration (default: build/signoff/judro); each other library's run "
+                                  "is read from the folder beside it with its suffix, such as judro_hdll")
     libreport_parser.add_argument("--libraries", help="folder of the written libraries (default: build/liberty)")
     libreport_parser.add_argument("--paths", action="append", metavar="FILE",
                                   help="paths.json of a judro paths run (default: those of signoff's benches)")

@@ -23,6 +23,12 @@ REPORT  = CASES / "kit_error_report.json"
 HEADER  = "cell,arc,timing_type,table,index,own_ps,kit_ps"
 INV     = "sky130_fd_sc_hd__inv_4"
 NAND    = "sky130_fd_sc_hd__nand2_1"
+NAND4   = "sky130_fd_sc_hd__nand4_1"
+O21AI   = "sky130_fd_sc_hd__o21ai_2"
+TWIN    = "sky130_fd_sc_hdll__inv_4"
+TWIN_O  = "sky130_fd_sc_hdll__o21ai_2"
+HDLL    = ("tt_025C_1v80", "ss_n40C_1v44")
+HDLL_REPORT = CASES / "kit_error_hdll_report.json"
 FINDING = CASES / "kit_error_finding.md"
 
 
@@ -241,7 +247,7 @@ def test_report_text(run):
                    "### 2.2 Slew", "## 3. Histograms", "## 4. Arcs against ngspice"):
         assert header in text
     for corner in CORNERS:
-        assert f"| {corner} | 24 |" in text
+        assert f"| {corner} | sky130_fd_sc_hd | 24 |" in text
     cells = text[text.index("## 2."):text.index("## 3.")]
     arcs = text[text.index("## 4."):]
     for cell in ("inv_4", "o21ai_2"):
@@ -291,8 +297,8 @@ The next table gives the same median over each cell's delay and slew entries at 
 
 | cell | tt_025C_1v80 | ss_n40C_1v60 |
 |---|---|---|
-| inv_4 | 2.96 | {inv_4_ss} |
-| nand4_1 | {nand4_1_tt} | 9.31 |
+| sky130_fd_sc_hd__inv_4 | 2.96 | {inv_4_ss} |
+| sky130_fd_sc_hd__nand4_1 | {nand4_1_tt} | 9.31 |
 
 ## 2. Delay and slew per cell
 """
@@ -306,10 +312,10 @@ def config_with(tmp_path, left_out):
     text = text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:]
 
     # A corner left out whole can't stay in the CI sample.
-    if "ss_n40C_1v60" in left_out:
-        head, _, tail = text.partition("\nsample ")
-        assert tail.startswith('           = ["tt_025C_1v80", "ss_n40C_1v60"]')
-        text = head + "\nsample " + tail.replace(', "ss_n40C_1v60"', "", 1)
+    if "sky130_fd_sc_hd/ss_n40C_1v60" in left_out:
+        old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
+        assert text.count(old) == 1
+        text = text.replace(old, 'sky130_fd_sc_hd   = ["tt_025C_1v80"]')
     (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
 
@@ -324,7 +330,7 @@ LEFT_OUT = {"sky130_fd_sc_hd__nand4_1/tt_025C_1v80": "kit median 12.34% over 172
 
 def test_cell_medians_read_from_the_table():
     found = medians()
-    assert found[("nand4_1", "tt_025C_1v80")] == 12.34 and found[("inv_4", "ss_n40C_1v60")] == 11.67
+    assert found[(NAND4, "tt_025C_1v80")] == 12.34 and found[(INV, "ss_n40C_1v60")] == 11.67
     assert len(found) == 4
 
 
@@ -336,25 +342,26 @@ def test_left_out_agrees_with_the_report(tmp_path):
 def test_left_out_cell_at_the_bound_is_a_problem(tmp_path, value, flagged):
     left_out = dict(LEFT_OUT, **{"sky130_fd_sc_hd__inv_4/ss_n40C_1v60": f"kit median {value}% over 528 entries"})
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(inv_4_ss=value))
-    assert any("inv_4 at ss_n40C_1v60 is left out" in problem for problem in problems) is flagged
+    assert any(f"{INV} at ss_n40C_1v60 is left out" in problem for problem in problems) is flagged
 
 
 @pytest.mark.parametrize("value, flagged", [("10.01", True), ("10.00", False)])
 def test_written_cell_above_the_bound_is_a_problem(tmp_path, value, flagged):
     left_out = {"sky130_fd_sc_hd__inv_4/ss_n40C_1v60": LEFT_OUT["sky130_fd_sc_hd__inv_4/ss_n40C_1v60"]}
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians(nand4_1_tt=value))
-    assert any("nand4_1 at tt_025C_1v80 is written" in problem for problem in problems) is flagged
+    assert any(f"{NAND4} at tt_025C_1v80 is written" in problem for problem in problems) is flagged
 
 
 def test_stale_quoted_median_is_a_problem(tmp_path):
     problems = histograms.left_out_problems(config_with(tmp_path, LEFT_OUT), medians(nand4_1_tt="12.40"))
-    assert problems == ["nand4_1 at tt_025C_1v80: the reason quotes 12.34%, the report gives 12.40%"]
+    assert problems == [f"{NAND4} at tt_025C_1v80: the reason quotes 12.34%, the report gives 12.40%"]
 
 
 def test_whole_corner_with_one_cell_inside_the_bound_is_a_problem(tmp_path):
-    left_out = {"sky130_fd_sc_hd__nand4_1/tt_025C_1v80": LEFT_OUT["sky130_fd_sc_hd__nand4_1/tt_025C_1v80"], "ss_n40C_1v60": "every cell passes"}
+    left_out = {f"{NAND4}/tt_025C_1v80": LEFT_OUT[f"{NAND4}/tt_025C_1v80"],
+                "sky130_fd_sc_hd/ss_n40C_1v60": "every cell passes"}
     problems = histograms.left_out_problems(config_with(tmp_path, left_out), medians())
-    assert problems == ["nand4_1 at ss_n40C_1v60 is left out, but its kit median is 9.31%, not above 10%"]
+    assert problems == [f"{NAND4} at ss_n40C_1v60 is left out, but its kit median is 9.31%, not above 10%"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -362,6 +369,7 @@ def test_whole_corner_with_one_cell_inside_the_bound_is_a_problem(tmp_path):
     (MEDIANS.replace("|---|---|---|", "| x |"), "garbled"),
     (MEDIANS.replace("| 9.31 |", "| 9.31 | 4 |"), "has 4 fields"),
     (MEDIANS.replace("9.31", "nine"), "is not a number"),
+    (MEDIANS.replace("sky130_fd_sc_hd__inv_4", "inv_4"), "inv_4 in the table of each cell's median is not a full"),
 ])
 def test_garbled_median_table_fails(text, message):
     with pytest.raises(HistogramError, match=message):
@@ -371,8 +379,10 @@ def test_garbled_median_table_fails(text, message):
 def test_committed_left_out_agrees_with_the_committed_report():
     config = config_module.load(ROOT)
     found = histograms.read_cell_medians((ROOT / "reports" / "kit_error.md").read_text())
-    assert {corner for _, corner in found} == {name for name in config.liberty.corners if config.corner(name).shipped}
-    assert len(found) == 16 * len(config.stage_cells("liberty"))
+    shipped = {(cell.name, name) for cell in config.stage_cells("liberty")
+               for name in config.liberty.corners_of(config.library_of(cell)) if config.corner(name).shipped}
+    assert set(found) == shipped
+    assert len(found) == 6 * 16 + 6 * 3
     assert histograms.left_out_problems(config, found) == []
 
 
@@ -533,35 +543,30 @@ def test_corner_outside_judro_toml_fails(tmp_path):
         histograms.split_text(5, {"extracted": rows, "schematic": rows}, settings())
 
 
-def test_read_runs_keeps_each_folder(tmp_path):
-    scaled_run(tmp_path / "schematic", {"rise": 1.0, "fall": 1.0})
-    write(tmp_path / "schematic" / "models", "tt_100C_1v80", edge_lines(NAND, 1, 1))
-    extracted = tmp_path / "extracted"
-    extracted.mkdir()
-    shutil.copy(CASES / "kit_error_reference.tt_025C_1v80.csv", extracted / "reference.tt_025C_1v80.csv")
-    runs = histograms.read_runs(extracted, tmp_path / "schematic" / "models")
-    assert {row["corner"] for row in runs["extracted"]} == {"tt_025C_1v80"}
-    assert {row["corner"] for row in runs["schematic"]} == set(CORNERS) | {"tt_100C_1v80"}
-    with pytest.raises(HistogramError, match="^schematic run: .*no such folder"):
-        histograms.read_runs(extracted, tmp_path / "absent")
-    with pytest.raises(HistogramError, match="^extracted run: .*no such folder"):
-        histograms.read_runs(tmp_path / "absent", extracted)
-
-
 # ----------------------------------------------------------------------------
 # Command line and kept finding
 # ----------------------------------------------------------------------------
 
+def hdll_run(folder):
+    """The hdll run of the test cases, as signoff lays it out."""
+    (folder / "models").mkdir(parents=True)
+    for corner in HDLL:
+        shutil.copy(CASES / f"kit_error_hdll_reference.{corner}.csv", folder / "models" / f"reference.{corner}.csv")
+    shutil.copy(HDLL_REPORT, folder / "report.json")
+    return folder
+
+
 @pytest.fixture
 def command(tmp_path, monkeypatch, capsys):
-    """judro histograms on an extracted run of the excerpts and a schematic
-    run scaled from them, outside git."""
+    """judro histograms on an extracted run of the excerpts, the hdll run
+    beside it and a schematic run scaled from the excerpts, outside git."""
     monkeypatch.setattr(liberty_commands, "git_commit", lambda root: "abc1234")
     extracted = tmp_path / "kit_error"
     (extracted / "models").mkdir(parents=True)
     for corner in CORNERS:
         shutil.copy(CASES / f"kit_error_reference.{corner}.csv", extracted / "models" / f"reference.{corner}.csv")
     shutil.copy(REPORT, extracted / "report.json")
+    hdll = hdll_run(tmp_path / "kit_error_hdll")
     schematic = scaled_run(tmp_path / "kit_error_schematic", {"rise": 1.1, "fall": 0.9})
     report = tmp_path / "kit_error.md"
 
@@ -573,7 +578,7 @@ def command(tmp_path, monkeypatch, capsys):
         captured = capsys.readouterr()
         return code, captured.err, report.read_text() if report.exists() else None
 
-    call.extracted, call.schematic, call.report = extracted, schematic, report
+    call.extracted, call.hdll, call.schematic, call.report = extracted, hdll, schematic, report
     return call
 
 
@@ -585,9 +590,12 @@ def test_command_writes_both_runs(command):
     assert ("`signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c)" in text
             and "`signoff run signoff/kit_error_schematic.toml --only reference` (signoff of unknown version, "
                 "no report.json)" in text and "at commit abc1234" in text)
+    assert ("`signoff run signoff/kit_error_hdll.toml --only reference,arcs` (signoff 1.6c) on the "
+            "sky130_fd_sc_hdll libraries" in text)
     titles = [line for line in text.splitlines() if line.startswith("## ")]
-    assert titles[-2:] == ["## 5. Extracted and schematic netlists by output edge", "## 6. Where the distance lies"]
-    assert text.rstrip().endswith("## 6. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
+    assert titles[-3:] == ["## 5. Extracted and schematic netlists by output edge",
+                           "## 6. sky130_fd_sc_hdll beside sky130_fd_sc_hd", "## 7. Where the distance lies"]
+    assert text.rstrip().endswith("## 7. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
     assert "not written yet" in error
     assert histograms.read_cell_medians(text)
 
@@ -603,7 +611,7 @@ def test_schematic_version_comes_from_its_own_report(command):
     (command.schematic / "report.json").write_text(json.dumps({"version": "1.6d"}))
     code, error, text = command()
     assert code == 0, error
-    assert "(signoff 1.6c) on the libraries" in text and "--only reference` (signoff 1.6d)" in text
+    assert "(signoff 1.6c) on the sky130_fd_sc_hd libraries" in text and "--only reference` (signoff 1.6d)" in text
     (command.schematic / "report.json").write_text("{")
     code, error, _ = command()
     assert code == 1 and "report.json" in error
@@ -642,7 +650,8 @@ def test_no_schematic_leaves_the_section_out_and_says_so(command):
     assert code == 0, error
     assert "Extracted and schematic netlists" not in text
     assert "was not read (--no-schematic)" in text
-    assert [line for line in text.splitlines() if line.startswith("## ")][-1] == "## 5. Where the distance lies"
+    assert [line for line in text.splitlines() if line.startswith("## ")][-2:] == [
+        "## 5. sky130_fd_sc_hdll beside sky130_fd_sc_hd", "## 6. Where the distance lies"]
 
 
 def test_schematic_and_no_schematic_exclude_each_other(command):
@@ -672,7 +681,7 @@ def test_report_without_the_section_gets_the_placeholder(command):
         "Where the distance lies", "Elsewhere"))
     code, error, text = command()
     assert code == 0
-    assert text.rstrip().endswith("## 6. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
+    assert text.rstrip().endswith("## 7. Where the distance lies\n\n" + histograms.NOT_WRITTEN)
     assert "not written yet" in error
 
 
@@ -706,3 +715,175 @@ def test_arcs_item_off_the_grid(tmp_path, suffix, accepted):
     else:
         with pytest.raises(HistogramError, match="is not CELL/CORNER/KIND/ARC/EDGE"):
             histograms.read_arcs(path)
+
+
+# ----------------------------------------------------------------------------
+# Two libraries
+# ----------------------------------------------------------------------------
+
+def both_runs(tmp_path, order=1, reverse=False):
+    """Rows of the hd excerpts and of the hdll case, in judro.toml's corner
+    order; order -1 puts the hdll rows first at every corner, and reverse
+    turns each run's entries around."""
+    hd = histograms.read_reference(copy_excerpts(tmp_path / "hd"))
+    hdll = histograms.read_reference(hdll_run(tmp_path / "hdll") / "models")
+    if reverse:
+        hd, hdll = hd[::-1], hdll[::-1]
+    corners = [corner.name for corner in config_module.load(ROOT).corners]
+    rows = hd + hdll if order == 1 else hdll + hd
+    return sorted(rows, key=lambda row: corners.index(row["corner"]))
+
+
+def copy_excerpts(folder):
+    folder.mkdir(parents=True)
+    for corner in CORNERS:
+        shutil.copy(CASES / f"kit_error_reference.{corner}.csv", folder / f"reference.{corner}.csv")
+    return folder
+
+
+def test_library_medians_by_hand(tmp_path):
+    # hdll at tt: |errors| 5, 3, 4, 2, 12, 10, 10 and 4, so the median is 4.5
+    found = histograms.library_medians(both_runs(tmp_path))
+    assert list(found) == [("sky130_fd_sc_hd", "tt_025C_1v80"), ("sky130_fd_sc_hdll", "tt_025C_1v80"),
+                           ("sky130_fd_sc_hdll", "ss_n40C_1v44"), ("sky130_fd_sc_hd", "ss_n40C_1v60"),
+                           ("sky130_fd_sc_hd", "ff_n40C_1v95")]
+    assert found["sky130_fd_sc_hdll", "tt_025C_1v80"] == {"count": 8, "negative": 0, "median": pytest.approx(4.5)}
+    assert found["sky130_fd_sc_hdll", "ss_n40C_1v44"]["median"] == pytest.approx(9.0)
+
+    # Each library's median is that of its own run, never one pooled over both
+    hd = histograms.read_reference(copy_excerpts(tmp_path / "alone"))
+    assert found["sky130_fd_sc_hd", "tt_025C_1v80"] == histograms.corner_medians(hd)["tt_025C_1v80"]
+    pooled = histograms.corner_medians(both_runs(tmp_path / "pooled"))["tt_025C_1v80"]["median"]
+    assert pooled != found["sky130_fd_sc_hd", "tt_025C_1v80"]["median"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_twin_stands_beside_its_hd_cell_in_both_orders(tmp_path, order):
+    rows = both_runs(tmp_path, order)
+    assert histograms.twin_corners(rows) == ["tt_025C_1v80"]
+    assert histograms.twin_cells(rows, "tt_025C_1v80") == [[INV, TWIN], [O21AI, TWIN_O]] if order == 1 else \
+        histograms.twin_cells(rows, "tt_025C_1v80") == [[TWIN, INV], [TWIN_O, O21AI]]
+    assert histograms.twin_cells(rows, "ss_n40C_1v44") == [[TWIN]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_twin_section_by_hand(tmp_path, reverse):
+    rows = both_runs(tmp_path, reverse=reverse)
+    text = "\n".join(histograms.twin_text(6, rows))
+    assert text.startswith("## 6. sky130_fd_sc_hdll beside sky130_fd_sc_hd")
+    assert "At tt_025C_1v80 the kit ships the tables of both libraries" in text
+    libraries = table_rows(text, "The table gives each library's entries")
+    assert libraries[1] == ["tt_025C_1v80", "sky130_fd_sc_hdll", "2", "8", "4.50", "+7.50", "-3.50"]
+    assert libraries[0][:4] == ["tt_025C_1v80", "sky130_fd_sc_hd", "2", "24"]
+
+    # A twin's worst keeps its sign, whichever entry comes first
+    # Names follow the hd cells' order, and each twin stands below its hd cell
+    cells = {line[1]: line for line in table_rows(text, "The next table gives each cell's median")}
+    names = list(cells)
+    assert names == ([O21AI, TWIN_O, INV, TWIN] if reverse else [INV, TWIN, O21AI, TWIN_O])
+    assert cells[TWIN][2:] == ["4", "3.50", "4.00", "+5.00", "3.00", "+4.00"]
+    assert cells[TWIN_O][2:] == ["4", "10.00", "11.00", "+12.00", "7.00", "+10.00"]
+
+
+@pytest.mark.parametrize("errors, expected", [((-12.0, 11.0), -12.0), ((11.0, -12.0), -12.0),
+                                              ((12.5, -12.5), 12.5)])
+def test_twin_worst_in_both_orders(tmp_path, errors, expected):
+    lines = [f"{TWIN},A-Y,combinational,cell_rise,{place} 0,{100 + error:g},100" for place, error in enumerate(errors)]
+    lines += [f"{TWIN},A-Y,combinational,{table},0 0,50,50"
+              for table in ("cell_fall", "rise_transition", "fall_transition")]
+    write(tmp_path, "tt_025C_1v80", lines)
+    hdll = histograms.read_reference(tmp_path)
+    rows = histograms.read_reference(copy_excerpts(tmp_path / "hd")) + hdll
+    text = "\n".join(histograms.twin_text(6, [row for row in rows if row["corner"] == "tt_025C_1v80"]))
+    twin = next(line for line in table_rows(text, "The next table gives each cell's median") if line[1] == TWIN)
+    assert float(twin[5]) == expected
+
+
+def test_report_with_both_libraries(tmp_path):
+    rows = both_runs(tmp_path)
+    items = histograms.read_arcs(REPORT) + histograms.read_arcs(HDLL_REPORT)
+    text = histograms.report_text(rows, items, ["hd run at abc1234", "hdll run at abc1234"])
+    assert "- hd run at abc1234\n- hdll run at abc1234" in text
+    titles = [line for line in text.splitlines() if line.startswith("## ")]
+    assert titles[-2:] == ["## 5. sky130_fd_sc_hdll beside sky130_fd_sc_hd", "## 6. Where the distance lies"]
+
+    # Per-library medians, and every cell named in full beside the other library's
+    assert table_rows(text, "## 1. Median error per corner")[1] == [
+        "tt_025C_1v80", "sky130_fd_sc_hdll", "8", "0", "4.50"]
+    medians = histograms.read_cell_medians(text)
+    assert medians[TWIN, "tt_025C_1v80"] == 3.5 and medians[TWIN, "ss_n40C_1v44"] == 9.0
+    assert (TWIN, "ss_n40C_1v60") not in medians and (INV, "ss_n40C_1v44") not in medians
+    delay = table_rows(text, "### 2.1 Delay")
+    assert [TWIN, "tt_025C_1v80", "2", "4.00", "+5.00", "A-Y cell_rise (0, 0)", "105", "100"] in delay
+    assert all("__" in line[0] for line in delay)
+    arcs = table_rows(text, "## 4. Arcs against ngspice")
+    assert [TWIN_O, "tt_025C_1v80", "1", "1", "1", "+10.00", "delay/A1-Y/rise/between", "66", "60"] in arcs
+
+    # One table per library at a shared corner, over the same bins
+    section = text[text.index("### 3.1 tt_025C_1v80"):text.index("### 3.2")]
+    assert section.count("| error (%) | inv_4 | o21ai_2 | all |") == 2
+    assert "every sky130_fd_sc_hdll cell at tt_025C_1v80" in section
+    twin = table_rows(section, "every sky130_fd_sc_hdll cell")
+    assert twin == [["[-10.0, -7.5)", "0", "1", "1"], ["[-5.0, -2.5)", "1", "1", "2"], ["[-2.5, 0.0)", "1", "0", "1"],
+                    ["[2.5, 5.0)", "1", "0", "1"], ["[5.0, 7.5)", "1", "0", "1"], ["[10.0, 12.5)", "0", "2", "2"]]
+    assert "### 3.2 ss_n40C_1v44" in text
+
+
+def test_schematic_section_leaves_the_other_library_out(tmp_path):
+    rows = both_runs(tmp_path)
+    schematic = histograms.read_reference(scaled_run(tmp_path / "schematic", {"rise": 1.1, "fall": 0.9}) / "models")
+    text = histograms.report_text(rows, histograms.read_arcs(REPORT), ["runs"], schematic, settings())
+    section = text[text.index("## 5. Extracted and schematic"):text.index("## 6.")]
+    assert "The kit ships schematic netlists of sky130_fd_sc_hd alone, so this section leaves out " \
+           "sky130_fd_sc_hdll." in section
+    assert "Both runs hold the same cells at the same corners." in section
+    assert "hdll" not in section.split("leaves out sky130_fd_sc_hdll.")[1]
+
+
+def test_plot_of_both_libraries(tmp_path):
+    written = histograms.plot(both_runs(tmp_path), tmp_path / "plots")
+    assert sorted(path.name for path in written) == sorted(f"kit_error_{corner}.png"
+                                                           for corner in CORNERS + ("ss_n40C_1v44",))
+    for path in written:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_command_reads_the_hdll_run_beside(command):
+    code, error, text = command()
+    assert code == 0, error
+    rows = table_rows(text, "## 1. Median error per corner")
+    assert ["tt_025C_1v80", "sky130_fd_sc_hdll", "8", "0", "4.50"] in rows
+    assert ["ss_n40C_1v44", "sky130_fd_sc_hdll", "4", "0", "9.00"] in rows
+
+
+def test_missing_hdll_run_fails_the_command(command):
+    shutil.rmtree(command.hdll)
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert "sky130_fd_sc_hdll run" in error and "no such folder" in error
+    assert "signoff run signoff/kit_error_hdll.toml --only reference,arcs" in error
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no reference", "no reference"),
+    ("garbled reference", "not a number"),
+    ("no report", "report.json: no such file"),
+    ("garbled report", "report.json"),
+    ("hd cells", f"holds {INV}"),
+])
+def test_garbled_hdll_run_fails_the_command(command, damage, message):
+    models = command.hdll / "models"
+    if damage == "no reference":
+        for path in models.glob("reference.*.csv"):
+            path.unlink()
+    elif damage == "garbled reference":
+        write(models, "tt_025C_1v80", [f"{TWIN},A-Y,combinational,cell_fall,0 0,11.0x,12.0"])
+    elif damage == "no report":
+        (command.hdll / "report.json").unlink()
+    elif damage == "garbled report":
+        (command.hdll / "report.json").write_text(HDLL_REPORT.read_text()[:100])
+    else:
+        shutil.copy(CASES / "kit_error_reference.tt_025C_1v80.csv", models / "reference.tt_025C_1v80.csv")
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert "sky130_fd_sc_hdll run" in error and message in error

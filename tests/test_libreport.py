@@ -3,11 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
+from judro import cli
 from judro.core import config as config_module
+from judro.core import runner
+from judro.liberty import commands as liberty_commands
 from judro.liberty import libreport
 from judro.liberty.libreport import ReportError
 from judro.liberty.tables import Tables, TablesError
@@ -423,9 +427,13 @@ def test_path_rows_of_a_file_without_rows_fail(tmp_path):
 # Compass
 # ----------------------------------------------------------------------------
 
+HD   = "sky130_fd_sc_hd"
+HDLL = "sky130_fd_sc_hdll"
+
+
 def every_median(config, value=5.0):
-    return {(cell.short, name): value for name in config.liberty.corners if config.corner(name).shipped
-            for cell in config.stage_cells("liberty")}
+    return {(cell.name, name): value for cell in config.stage_cells("liberty")
+            for name in config.liberty.corners_of(config.library_of(cell)) if config.corner(name).shipped}
 
 
 def compass_rows(text):
@@ -433,36 +441,266 @@ def compass_rows(text):
     return {row[0]: row[1:] for row in rows}
 
 
-def test_compass_names_every_corner_and_cell():
+def own_cells(config, library):
+    return [cell for cell in config.stage_cells("liberty") if config.library_of(cell).name == library]
+
+
+@pytest.mark.parametrize("library", [HD, HDLL])
+def test_compass_names_every_corner_and_cell_of_its_library(library):
     config = config_module.load(ROOT)
     medians = every_median(config)
-    medians[("nand4_1", "tt_025C_1v80")] = 12.29
-    rows = compass_rows(libreport.compass_table(config, medians))
-    assert len(rows) == len(config.liberty.corners)
-    shorts = [cell.short for cell in config.stage_cells("liberty")]
-    for name in config.liberty.corners:
+    medians[(f"{library}__nand4_1", TT)] = 12.29
+    text = libreport.compass_table(config, library, medians)
+    assert text.splitlines()[0] == "| corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |"
+    rows = compass_rows(text)
+    assert len(rows) == len(config.liberty.corners_of(library))
+    cells = own_cells(config, library)
+    for name in config.liberty.corners_of(library):
         label = next(key for key in rows if key.startswith(name))
-        for cell, entry in zip(config.stage_cells("liberty"), rows[label]):
-            left = name in config.liberty.left_out or f"{cell.name}/{name}" in config.liberty.left_out
-            assert entry.startswith("left out" if left else "written"), (name, cell.short, entry)
+        for cell, entry in zip(cells, rows[label]):
+            left = config.liberty.left_out_reason(cell.name, name)
+            assert entry.startswith("left out" if left else "written"), (name, cell.name, entry)
             if config.corner(name).shipped:
                 assert entry.endswith("%")
-    assert rows["tt_025C_1v80"][shorts.index("nand4_1")] == "left out, 12.29%"
-    assert rows["tt_025C_1v80"][shorts.index("inv_4")] == "written, 5.00%"
-    assert rows["tt_085C_1v80"] == ["written"] * len(shorts)
+    assert rows[TT][2] == "left out, 12.29%"
+    assert rows[TT][0] == "written, 5.00%"
+    assert rows["tt_085C_1v80"] == ["written"] * len(cells)
+
+
+def test_compass_of_the_twins_takes_their_own_medians():
+    config = config_module.load(ROOT)
+    medians = every_median(config)
+    medians[(f"{HD}__inv_4", TT)] = 1.11
+    medians[(f"{HDLL}__inv_4", TT)] = 2.22
+    assert compass_rows(libreport.compass_table(config, HD, medians))[TT][0] == "written, 1.11%"
+    rows = compass_rows(libreport.compass_table(config, HDLL, medians))
+    assert rows[TT][0] == "written, 2.22%"
+    assert [label.split()[0] for label in rows] == list(config.liberty.corners_of(HDLL))
 
 
 def test_compass_of_a_corner_left_out_whole():
     config = config_module.load(ROOT)
-    whole = [name for name in config.liberty.corners if name in config.liberty.left_out]
+    whole = [name for name in config.liberty.corners_of(HD) if config.liberty.corner_left_out(HD, name)]
     assert whole
-    rows = compass_rows(libreport.compass_table(config, every_median(config, 10.55)))
-    assert rows[whole[0]] == ["left out, 10.55%"] * len(config.stage_cells("liberty"))
+    rows = compass_rows(libreport.compass_table(config, HD, every_median(config, 10.55)))
+    assert rows[whole[0]] == ["left out, 10.55%"] * 6
 
 
 def test_compass_without_a_median_fails():
     config = config_module.load(ROOT)
     medians = every_median(config)
-    del medians[("xnor2_1", "ss_n40C_1v28")]
-    with pytest.raises(libreport.ReportError, match="no median of xnor2_1 at ss_n40C_1v28"):
-        libreport.compass_table(config, medians)
+    del medians[(f"{HDLL}__xnor2_1", "ss_n40C_1v44")]
+    libreport.compass_table(config, HD, medians)
+    with pytest.raises(ReportError, match=f"no median of {HDLL}__xnor2_1 at ss_n40C_1v44"):
+        libreport.compass_table(config, HDLL, medians)
+
+
+def test_compass_marks_a_cell_that_its_library_lacks(tmp_path):
+    config = config_module.load(ROOT)
+    name = config.liberty.library_name(HDLL, "tt_085C_1v80")
+    write_library(tmp_path / f"{name}.lib", [cell(f"{HDLL}__inv_4", ("A",), [timing("A", LINEAR)])])
+    rows = compass_rows(libreport.compass_table(config, HDLL, every_median(config), tmp_path))
+    assert rows["tt_085C_1v80"] == ["written"] + ["not written"] * 5
+    assert rows["tt_025C_1v50"] == ["not written"] * 6
+    assert rows[TT][2] == "left out, 5.00%"
+    assert rows[TT][0] == "not written, 5.00%"
+
+
+# ----------------------------------------------------------------------------
+# One library's run
+# ----------------------------------------------------------------------------
+
+def hdll_arcs():
+    return [arc(TT, "delay", "rise", 102.0, [100.0], cell_name=f"{HDLL}__inv_4"),
+            arc("ss_n40C_1v44", "slew", "fall", 93.0, [100.0], cell_name=f"{HDLL}__inv_4"),
+            arc(TT, "delay", "fall", 111.0, [100.0], between=True, cell_name=f"{HDLL}__nand2_1")]
+
+
+def hdll_report(folder, verdict="FAIL", arcs=None):
+    figures = {f"kit_median_error_{TT}_extracted_pct": figure(3.94),
+               "kit_median_error_ss_n40C_1v44_extracted_pct": figure(6.37)}
+    checks = {"arcs": {"status": "error", "items": arcs or hdll_arcs()},
+              "reference": {"status": "pass", "figures": figures},
+              "rebuilt": {"status": "pass"}, "spec": {"status": "n/a"}}
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "report.json"
+    path.write_text(json.dumps({"version": "1.6c", "verdict": verdict, "checks": checks}))
+    return path
+
+
+def test_read_run_of_the_twins(tmp_path):
+    run = libreport.read_run(hdll_report(tmp_path), HDLL)
+    assert (run["version"], run["verdict"], run["missed"]) == ("1.6c", "FAIL", ["arcs (error)"])
+    assert run["medians"] == {TT: 3.94, "ss_n40C_1v44": 6.37}
+    assert run["worst"][TT, "between"]["error_pct"] == pytest.approx(11.0)
+    assert run["worst"]["ss_n40C_1v44", "grid"]["error_pct"] == pytest.approx(-7.0)
+    run.update(name="liberty_all_hdll")
+    assert libreport.run_words(run) == ("`signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; "
+                                        "not passing: arcs (error))")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "report.json: no such file"),
+    ("not json", r"report\.json: Unterminated string"),
+    ("no verdict", "no verdict"),
+    ("no checks", "no checks"),
+    ("hd cells", f"{INV} is not a cell of {HDLL}"),
+])
+def test_read_run_of_a_missing_or_garbled_report_fails(tmp_path, damage, message):
+    path = hdll_report(tmp_path)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "not json":
+        path.write_text(path.read_text()[:40])
+    elif damage == "no verdict":
+        path.write_text(path.read_text().replace('"verdict": "FAIL", ', ""))
+    elif damage == "no checks":
+        path.write_text(json.dumps({"version": "1.6c", "verdict": "FAIL"}))
+    else:
+        hdll_report(tmp_path, arcs=hdll_arcs() + [arc(TT, "delay", "rise", 150.0, [100.0])])
+    with pytest.raises(ReportError, match=message):
+        libreport.read_run(path, HDLL)
+
+
+def test_library_table_of_the_twins(tmp_path):
+    config = config_module.load(ROOT)
+    run = libreport.read_run(hdll_report(tmp_path / "run"), HDLL)
+    folder = tmp_path / "liberty"
+    write_library(folder / f"{config.liberty.library_name(HDLL, TT)}.lib",
+                  [cell(f"{HDLL}__inv_4", ("A",), [timing("A", LINEAR)]),
+                   cell(f"{HDLL}__nand2_1", ("A", "B"), [timing("A", LINEAR), timing("B", LINEAR)])])
+    rows = compass_rows(libreport.library_table(config, HDLL, folder, run))
+    assert rows[TT][:2] == ["inv_4, nand2_1", "3"]
+    assert rows[TT][2].startswith("nand4_1 (kit median 11.95%")
+    assert rows[TT][3:] == ["+2.00% (inv_4)", "+11.00% (nand2_1)", "3.94%"]
+    assert rows["ss_n40C_1v44"][0] == "no library"
+    assert rows["ss_n40C_1v44"][3:] == ["-7.00% (inv_4)", "none", "6.37%"]
+    assert rows["tt_085C_1v80"][-1] == "not shipped"
+
+
+# ----------------------------------------------------------------------------
+# Twins beside their hd cells
+# ----------------------------------------------------------------------------
+
+def tie(cell_name, corner=TT, d_stage=50e-12):
+    stage = {"delay": 51e-12, "slew": {"rise": 30e-12, "fall": 20e-12}, "load": {"rise": 4e-15, "fall": 2e-15}}
+    return {"corner": corner, "cell": cell_name, "library": "written", "pin": "A", "d_stage": d_stage,
+            "library_delay": stage["delay"], "stage": stage, "states": 1,
+            "difference": (stage["delay"] - d_stage) / d_stage}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_twin_stands_below_its_hd_cell(order):
+    config = config_module.load(ROOT)
+    ties = [tie(f"{HDLL}__xnor2_1"), tie(f"{HD}__inv_4", SS), tie(f"{HD}__xnor2_1"), tie(f"{HDLL}__inv_4"),
+            tie(f"{HD}__inv_4"), dict(tie(f"{HDLL}__nand2_1"), failed="MeasureError: no edge")]
+    rows = [line.split("|")[1:3] for line in libreport.ties_table(config, ties[::order]).splitlines()[2:]]
+    assert [(corner.strip(), name.strip()) for corner, name in rows] == [
+        (TT, f"{HD}__inv_4"), (TT, f"{HDLL}__inv_4"), (TT, f"{HDLL}__nand2_1"), (TT, f"{HD}__xnor2_1"),
+        (TT, f"{HDLL}__xnor2_1"), (SS, f"{HD}__inv_4")]
+
+
+def test_ties_of_one_library_keep_short_names():
+    config = config_module.load(ROOT)
+    lines = libreport.ties_table(config, [tie(f"{HD}__inv_4")]).splitlines()
+    assert lines[2].startswith(f"| {TT} | inv_4 | written | 1 | 50.00 | 51.00 | +2.00% |")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def full_path_row(design, corner):
+    return dict(path_row(design, corner, 1.5), rank=1, graph_ps=205.0, graph_error_pct=2.5, longest_ps=205.0,
+                solver_calls=2, sdf_error_pct=0.001)
+
+
+@pytest.fixture
+def command(tmp_path, monkeypatch, capsys):
+    """judro libreport outside git on an hd run and the hdll run beside
+    it, with the medians of every cell in reports/kit_error.md and no ring
+    run; the ring tasks are kept to be looked at."""
+    config = config_module.load(ROOT)
+    root = tmp_path / "root"
+    (root / "reports").mkdir(parents=True)
+    shutil.copy(ROOT / "judro.toml", root / "judro.toml")
+    corners = [name for name in config.liberty.corners if config.corner(name).shipped]
+    lines = ["The next table gives the same median over each cell's delay and slew entries at each corner.", "",
+             "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    medians = every_median(config, 4.0)
+    for found in config.stage_cells("liberty"):
+        lines.append(f"| {found.name} | " + " | ".join(f"{medians[found.name, name]:.2f}"
+                                                        if (found.name, name) in medians else "-" for name in corners)
+                     + " |")
+    (root / "reports" / "kit_error.md").write_text("\n".join(lines) + "\n")
+
+    hd = tmp_path / "signoff" / "liberty_all"
+    hd.mkdir(parents=True)
+    write_report(hd, {"arcs": {"status": "pass", "items": ARCS}, "reference": {"status": "pass", "figures": {}}})
+    report = json.loads((hd / "report.json").read_text())
+    report["verdict"] = "PASS"
+    (hd / "report.json").write_text(json.dumps(report))
+    write_paths(hd / "spec" / "paths_adder4" / "tt" / "paths.json", [full_path_row("adder4", TT)])
+    hdll = tmp_path / "signoff" / "liberty_all_hdll"
+    hdll_report(hdll)
+
+    tasks = []
+    monkeypatch.setattr(runner, "run_tasks", lambda found, jobs=None, **options: tasks.extend(found) or [])
+    monkeypatch.setattr(liberty_commands, "git_commit", lambda where: "abc1234")
+    out = tmp_path / "liberty.md"
+
+    def call():
+        code = cli.main(["--root", str(root), "libreport", "--signoff", str(hd), "--libraries",
+                         str(tmp_path / "liberty"), "--report", str(out)])
+        return code, capsys.readouterr().err, out.read_text() if out.exists() else None
+
+    call.hd, call.hdll, call.tasks = hd, hdll, tasks
+    return call
+
+
+def test_command_reads_the_hdll_run_beside(command):
+    code, error, text = command()
+    assert code == 0, error
+    assert ("- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; not passing: arcs (error)) "
+            f"on the {HDLL} libraries that `judro liberty` wrote at commit abc1234\n") in text
+    assert "`signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF PASS) on the sky130_fd_sc_hd libraries" in text
+    titles = [line for line in text.splitlines() if line.startswith("### ")]
+    assert titles == [f"### 1.1 {HD}", f"### 1.2 {HDLL}", f"### 2.1 {HD}", f"### 2.2 {HDLL}"]
+    section = text[text.index(f"### 2.2 {HDLL}"):text.index("## 3.")]
+    assert "The table comes from `signoff run signoff/liberty_all_hdll.toml`" in section
+    assert "| +11.00% (nand2_1) | 3.94% |" in section
+    assert "paths_* benches of `signoff run signoff/liberty_all.toml`" in text
+
+    # The twins' rings run at the ring corners of their own library alone
+    rings = {(found[1][1], found[1][2]): found[1][3] for found in command.tasks}
+    corner = config_module.load(ROOT).corner(TT)
+    assert rings[f"{HDLL}__inv_4", "tt"] == [(corner.vdd, corner.temp)]
+    assert not any(cell.startswith(HDLL) and section != "tt" for cell, section in rings)
+    assert {section for cell, section in rings if cell.startswith(f"{HD}__")} == {"tt", "ss", "ff"}
+
+
+def test_missing_hdll_run_fails_the_command(command):
+    shutil.rmtree(command.hdll)
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert f"judro libreport: {HDLL} run: " in error and "liberty_all_hdll/report.json: no such file" in error
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("not json", "Unterminated string"),
+    ("hd cells", f"{INV} is not a cell of {HDLL}"),
+    ("no arcs", "no arcs check with items"),
+])
+def test_garbled_hdll_run_fails_the_command(command, damage, message):
+    path = command.hdll / "report.json"
+    if damage == "not json":
+        path.write_text(path.read_text()[:40])
+    elif damage == "hd cells":
+        hdll_report(command.hdll, arcs=hdll_arcs() + [arc(TT, "delay", "rise", 150.0, [100.0])])
+    else:
+        report = json.loads(path.read_text())
+        del report["checks"]["arcs"]
+        path.write_text(json.dumps(report))
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert f"{HDLL} run" in error and message in error

@@ -2,7 +2,6 @@
 # commands.py  judro liberty, corners, libcheck, histograms and libreport
 # ----------------------------------------------------------------------------
 
-import json
 import sys
 import time
 from pathlib import Path
@@ -293,6 +292,7 @@ def command_libcheck(arguments):
 # ----------------------------------------------------------------------------
 
 def command_histograms(arguments):
+    from judro.liberty import corners as corner_files
     from judro.liberty import histograms
 
     config = config_module.load(arguments.root)
@@ -301,8 +301,17 @@ def command_histograms(arguments):
     if not arguments.no_schematic:
         schematic = (Path(arguments.schematic) if arguments.schematic
                      else config.root / "build" / "signoff" / "kit_error_schematic")
-    extracted_run = f"`signoff run {arguments.config} --only reference,arcs`"
     schematic_run = f"`signoff run {arguments.schematic_config} --only reference`"
+
+    # The first [liberty] library's run is --run, and each other library's
+    # lies beside it under the suffix of its generated files
+    libraries = list(config.cell_libraries(config.stage_cells("liberty")))
+    setting = Path(arguments.config)
+    runs = []
+    for library in libraries:
+        end = corner_files.suffix(config, library)
+        runs.append((library.name, folder.parent / f"{folder.name}{end}",
+                     setting.with_name(f"{setting.stem}{end}{setting.suffix}").as_posix()))
 
     # Corners in judro.toml's order, the kit's own, not the files' names
     order = {name: place for place, name in enumerate(corner.name for corner in config.corners)}
@@ -311,26 +320,32 @@ def command_histograms(arguments):
         return sorted(entries, key=lambda entry: order.get(entry["corner"], len(order)))
 
     try:
-        items = ordered(histograms.read_arcs(folder / "report.json"))
-        version = histograms.signoff_version(folder / "report.json") or "of unknown version"
         finding = histograms.read_finding(arguments.report) if arguments.report else None
+        commit = git_commit(config.root)
+        rows, items, run_lines = [], [], []
+        for library, run, setting_file in runs:
+            found_rows, found_items, version = _library_run(histograms, library, run, setting_file)
+            rows += found_rows
+            items += found_items
+            run_lines.append(f"`signoff run {setting_file} --only reference,arcs` (signoff {version}) on the "
+                             f"{library} libraries of every cell that `judro liberty` wrote from the extracted "
+                             f"netlists, at commit {commit}")
+        rows, items = ordered(rows), ordered(items)
 
-        # Extracted run alone
+        # Extracted runs alone
         if schematic is None:
-            rows = ordered(histograms.read_reference(folder / "models"))
-            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote "
-                        f"at commit {git_commit(config.root)}")
-            text = histograms.report_text(rows, items, run_line, finding=finding)
+            text = histograms.report_text(rows, items, run_lines, finding=finding)
 
-        # Both runs, each from its own folder
+        # The schematic run from its own folder beside them
         else:
             if not schematic.is_dir():
                 raise histograms.HistogramError(f"schematic run: {schematic}: no such folder (make it with "
                                                 f"{schematic_run}, or pass --no-schematic)")
-            runs = {run: ordered(found) for run, found in
-                    histograms.read_runs(folder / "models", schematic / "models").items()}
-            rows = runs["extracted"]
-            names = dict.fromkeys(row["corner"] for run in runs.values() for row in run)
+            try:
+                schematic_rows = ordered(histograms.read_reference(schematic / "models"))
+            except histograms.HistogramError as error:
+                raise histograms.HistogramError(f"schematic run: {error}") from None
+            names = dict.fromkeys(row["corner"] for row in rows + schematic_rows)
             settings = histograms.corner_settings(config, names)
 
             # Only the version is read from the schematic run's report.json,
@@ -339,10 +354,11 @@ def command_histograms(arguments):
                 schematic_version = histograms.signoff_version(schematic / "report.json") or "of unknown version"
             else:
                 schematic_version = "of unknown version, no report.json"
-            run_line = (f"{extracted_run} (signoff {version}) on the libraries that `judro liberty` wrote from "
-                        f"the extracted netlists, and {schematic_run} (signoff {schematic_version}) on those it "
-                        f"wrote from the kit's schematic netlists, at commit {git_commit(config.root)}")
-            text = histograms.report_text(rows, items, run_line, runs["schematic"], settings, finding)
+            held = ", ".join(histograms.libraries_of(schematic_rows))
+            run_lines.append(f"{schematic_run} (signoff {schematic_version}) on the {held} libraries that "
+                             f"`judro liberty --netlists schematic` wrote from the kit's schematic netlists, at "
+                             f"commit {commit}")
+            text = histograms.report_text(rows, items, run_lines, schematic_rows, settings, finding)
     except histograms.HistogramError as error:
         print(f"judro histograms: {error}", file=sys.stderr)
         return 1
@@ -361,46 +377,85 @@ def command_histograms(arguments):
     return 0
 
 
+def _library_run(histograms, library, folder, setting_file):
+    """Reference rows, arcs items and signoff version of one library's run.
+    A missing folder, or one that holds a cell of another library, fails."""
+    try:
+        if not folder.is_dir():
+            raise histograms.HistogramError(f"{folder}: no such folder (make it with `signoff run {setting_file} "
+                                            "--only reference,arcs`)")
+        items = histograms.read_arcs(folder / "report.json")
+        version = histograms.signoff_version(folder / "report.json") or "of unknown version"
+        rows = histograms.read_reference(folder / "models")
+        foreign = sorted({entry["cell"] for entry in rows + items if histograms.library_of(entry["cell"]) != library})
+        if foreign:
+            raise histograms.HistogramError(f"{folder} holds {', '.join(foreign)}, not a cell of {library}")
+    except histograms.HistogramError as error:
+        raise histograms.HistogramError(f"{library} run: {error}") from None
+    return rows, items, version
+
+
 # ----------------------------------------------------------------------------
 # libreport
 # ----------------------------------------------------------------------------
 
 def command_libreport(arguments):
     from judro.core.runner import run_tasks
+    from judro.liberty import corners as corner_files
     from judro.liberty import histograms, libreport
 
     config = config_module.load(arguments.root)
+    setting = config.liberty
     folder = Path(arguments.signoff) if arguments.signoff else config.root / "build" / "signoff" / "judro"
     libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
-    files = arguments.paths or sorted(str(path) for path in folder.glob("spec/paths_*/*/paths.json"))
+    cell_libraries = list(config.cell_libraries(config.stage_cells("liberty")))
+
+    # The first [liberty] library's run is --signoff, and each other
+    # library's lies beside it under the suffix of its generated files
+    runs = {}
     try:
-        version = json.loads((folder / "report.json").read_text()).get("version", "of unknown version")
-        worst = libreport.worst_arcs(folder / "report.json")
-        medians = libreport.kit_medians(folder / "report.json")
+        for library in cell_libraries:
+            place = folder.parent / f"{folder.name}{corner_files.suffix(config, library)}"
+            try:
+                runs[library.name] = libreport.read_run(place / "report.json", library.name)
+            except libreport.ReportError as error:
+                raise libreport.ReportError(f"{library.name} run: {error}") from None
+            runs[library.name].update(name=place.name, folder=place)
+        paths_folder = runs[config.paths.library]["folder"]
+        files = arguments.paths or sorted(str(path) for path in paths_folder.glob("spec/paths_*/*/paths.json"))
         paths = libreport.path_rows(files)
         cell_medians = histograms.read_cell_medians((config.root / "reports" / "kit_error.md").read_text())
     except (libreport.ReportError, histograms.HistogramError, OSError, ValueError) as error:
         print(f"judro libreport: {error}", file=sys.stderr)
         return 1
 
-    # Rings at the ring corners, through the cache that judro rings fills
+    # Rings at the ring corners of each cell's library, through the cache
+    # that judro rings fills
     corners = list(config.ring_corners())
     root = str(config.root)
-    tasks = [(rings.ring_task, (root, cell.name, section, [(corner.vdd, corner.temp) for corner in corners
-                                                  if corner.section == section]))
-             for section in dict.fromkeys(corner.section for corner in corners)
-             for cell in config.stage_cells("liberty") if cell.ring]
+    tasks = []
+    for section in dict.fromkeys(corner.section for corner in corners):
+        for cell in config.stage_cells("liberty"):
+            own = setting.corners_of(config.library_of(cell))
+            points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section and corner.name in own]
+            if cell.ring and points:
+                tasks.append((rings.ring_task, (root, cell.name, section, points)))
     results = [result for found in run_tasks(tasks, arguments.jobs) for result in found]
     ties = libreport.ring_ties(config, results, libraries)
 
     commit = git_commit(config.root)
-    run_lines = [f"`signoff run signoff/{folder.name}.toml` (signoff {version}) on the libraries that `judro liberty` "
-                 f"wrote at commit {commit}, with the timed paths of its paths_* benches",
-                 f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
-                 f"{len(results)} ring points"]
+    run_lines = []
+    for library in cell_libraries:
+        paths_words = ", with the timed paths of its paths_* benches" if library.name == config.paths.library else ""
+        run_lines.append(f"{libreport.run_words(runs[library.name])} on the {library.name} libraries that "
+                         f"`judro liberty` wrote at commit {commit}{paths_words}")
+    held = ", ".join(f"{sum(histograms.library_of(result['cell']) == library.name for result in results)} of "
+                     f"{library.name}" for library in cell_libraries)
+    run_lines.append(f"`judro rings` at {', '.join(corner.name for corner in corners)} at commit {commit}, "
+                     f"{len(results)} ring points ({held})")
     run_lines.append("reports/kit_error.md for the medians of the compass")
     try:
-        text = libreport.report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_medians)
+        text = libreport.report_text(config, libraries, runs, paths, ties, run_lines, cell_medians)
     except libreport.ReportError as error:
         print(f"judro libreport: {error}", file=sys.stderr)
         return 1

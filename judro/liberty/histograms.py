@@ -39,8 +39,21 @@ def short_name(cell):
     return cell.split("__", 1)[-1]
 
 
+def library_of(cell):
+    return cell.split("__", 1)[0]
+
+
+def cell_label(cell, full):
+    return cell if full else short_name(cell)
+
+
 def _ordered(entries, key):
     return list(dict.fromkeys(entry[key] for entry in entries))
+
+
+def libraries_of(entries):
+    """Cell libraries of the entries in the order they first appear."""
+    return list(dict.fromkeys(library_of(entry["cell"]) for entry in entries))
 
 
 def _number(where, name, text):
@@ -121,18 +134,6 @@ def read_reference(folder):
     for path in paths:
         rows.extend(_read_corner(path))
     return rows
-
-
-def read_runs(extracted, schematic):
-    """Entries of the extracted and the schematic run by run name, each read
-    from its own folder of reference.CORNER.csv files."""
-    runs = {}
-    for run, folder in zip(RUNS, (extracted, schematic)):
-        try:
-            runs[run] = read_reference(folder)
-        except HistogramError as error:
-            raise HistogramError(f"{run} run: {error}") from None
-    return runs
 
 
 def _report(path):
@@ -242,6 +243,35 @@ def corner_medians(rows):
                            "negative": sum(row["kit_ps"] < 0 for row in entries),
                            "median": median_error(entries)}
     return summary
+
+
+def library_medians(rows):
+    """corner_medians of each cell library by (library, corner), corners in
+    the rows' order and the libraries of one corner side by side. Each is
+    signoff's kit median of that library's run, never one pooled over two
+    libraries."""
+    found = {library: corner_medians([row for row in rows if library_of(row["cell"]) == library])
+             for library in libraries_of(rows)}
+    return {(library, corner): found[library][corner] for corner in _ordered(rows, "corner")
+            for library in found if corner in found[library]}
+
+
+def twin_corners(rows):
+    """Corners at which more than one cell library holds entries."""
+    return [corner for corner in _ordered(rows, "corner")
+            if len(libraries_of([row for row in rows if row["corner"] == corner])) > 1]
+
+
+def twin_cells(rows, corner):
+    """Cells of every library at one corner grouped by short name: the
+    cells of one name in library order, names in the order of the first
+    library's cells. A name that one library alone holds stands alone."""
+    entries = [row for row in rows if row["corner"] == corner]
+    order = {library: place for place, library in enumerate(libraries_of(rows))}
+    names = {}
+    for cell in _ordered(entries, "cell"):
+        names.setdefault(short_name(cell), []).append(cell)
+    return [sorted(cells, key=lambda cell: order[library_of(cell)]) for cells in names.values()]
 
 
 def cell_summary(rows):
@@ -386,7 +416,8 @@ def histogram(values, span=None, width=WIDTH):
 
 
 def corner_histograms(rows):
-    """Per corner: the shared edges and every cell's counts over them."""
+    """Per corner: the shared edges and every cell's counts over them. The
+    cells of every library at a corner share its bins."""
     found = {}
     for corner in _ordered(rows, "corner"):
         entries = [row for row in rows if row["corner"] == corner]
@@ -408,7 +439,8 @@ QUOTED = re.compile(r"kit median ([0-9.]+)%")
 
 
 def read_cell_medians(text, where="reports/kit_error.md"):
-    """Each cell's kit median by (short name, corner) from the report's table."""
+    """Each cell's kit median by (full name, corner) from the report's table.
+    A short name fails, since the twins of two libraries share it."""
     start = text.find(CELL_MEDIANS)
     if start < 0:
         raise HistogramError(f"{where}: no table of each cell's median")
@@ -427,6 +459,8 @@ def read_cell_medians(text, where="reports/kit_error.md"):
     for row in rows[2:]:
         if len(row) != len(rows[0]):
             raise HistogramError(f"{where}: row {row} has {len(row)} fields, not {len(rows[0])}")
+        if "__" not in row[0]:
+            raise HistogramError(f"{where}: {row[0]} in the table of each cell's median is not a full cell name")
         for corner, text_value in zip(corners, row[1:]):
             if text_value != "-":
                 medians[(row[0], corner)] = _number(where, f"{row[0]} at {corner}", text_value)
@@ -435,28 +469,29 @@ def read_cell_medians(text, where="reports/kit_error.md"):
 
 def left_out_problems(config, medians, bound=LEFT_OUT_PCT):
     """Where judro.toml's [liberty.left_out] disagrees with the measured
-    medians: a left-out cell at or below the bound, a written one above
-    it, or a reason that quotes another median. Corners that the report
-    does not cover are not judged."""
+    medians, keyed by (full name, corner): a left-out cell at or below the
+    bound, a written one above it, or a reason that quotes another median.
+    Corners that the report does not cover are not judged."""
     setting = config.liberty
     problems = []
-    for corner in setting.corners:
-        for cell in config.stage_cells("liberty"):
-            key = (cell.short, corner)
+    for cell in config.stage_cells("liberty"):
+        library = config.library_of(cell).name
+        for corner in setting.corners_of(library):
+            key = (cell.name, corner)
             if key not in medians:
                 continue
             value = medians[key]
-            whole = setting.left_out.get(corner)
+            whole = setting.corner_left_out(library, corner)
             own = setting.left_out.get(f"{cell.name}/{corner}")
             if (whole or own) and value <= bound:
-                problems.append(f"{cell.short} at {corner} is left out, but its kit median is {value:.2f}%, "
+                problems.append(f"{cell.name} at {corner} is left out, but its kit median is {value:.2f}%, "
                                 f"not above {bound:g}%")
             if not (whole or own) and value > bound:
-                problems.append(f"{cell.short} at {corner} is written, but its kit median is {value:.2f}%, "
+                problems.append(f"{cell.name} at {corner} is written, but its kit median is {value:.2f}%, "
                                 f"above {bound:g}%")
             quoted = QUOTED.search(own or "")
             if quoted and abs(float(quoted.group(1)) - value) > 0.005:
-                problems.append(f"{cell.short} at {corner}: the reason quotes {quoted.group(1)}%, "
+                problems.append(f"{cell.name} at {corner}: the reason quotes {quoted.group(1)}%, "
                                 f"the report gives {value:.2f}%")
     return problems
 
@@ -475,7 +510,7 @@ def _where(entry):
     return f"{entry['arc']} {entry['table']} ({entry['index'][0]}, {entry['index'][1]})"
 
 
-def _kind_table(summary, cells, corners, kind):
+def _kind_table(summary, cells, corners, kind, full=False):
     lines = []
     for cell in cells:
         for corner in corners:
@@ -483,7 +518,7 @@ def _kind_table(summary, cells, corners, kind):
                 continue
             found = summary[cell, corner][kind]
             entry = found["worst"]
-            lines.append([short_name(cell), corner, str(found["count"]), f"{found['median']:.2f}",
+            lines.append([cell_label(cell, full), corner, str(found["count"]), f"{found['median']:.2f}",
                           f"{entry['error_pct']:+.2f}", _where(entry),
                           f"{entry['own_ps']:.6g}", f"{entry['kit_ps']:.6g}"])
     return markdown_table(["cell", "corner", "entries", "median abs (%)", "worst (%)", "worst at",
@@ -520,7 +555,7 @@ def _span(values):
     return f"{values[0]:.6g}" if low == high else f"{values[0]:.6g} ({low:.6g} to {high:.6g})"
 
 
-def _arc_table(summary, cells, corners):
+def _arc_table(summary, cells, corners, full=False):
     lines = []
     for cell in cells:
         for corner in corners:
@@ -529,7 +564,7 @@ def _arc_table(summary, cells, corners):
             found = summary[cell, corner]
             item = found["worst"]
             label = "/".join(item["name"].split("/")[2:])
-            lines.append([short_name(cell), corner, str(found["delay"]), str(found["slew"]),
+            lines.append([cell_label(cell, full), corner, str(found["delay"]), str(found["slew"]),
                           str(found["failing"]), f"{item['error_pct']:+.2f}", label,
                           f"{item['table_ps']:.6g}", _span(item["ngspice_ps"])])
     return markdown_table(["cell", "corner", "delay items", "slew items", "not passing", "worst (%)",
@@ -539,12 +574,88 @@ def _arc_table(summary, cells, corners):
 def _cell_medians(rows, cells, corners):
     lines = []
     for cell in cells:
-        line = [short_name(cell)]
+        line = [cell]
         for corner in corners:
             entries = [row for row in rows if row["cell"] == cell and row["corner"] == corner]
             line.append(f"{median_error(entries):.2f}" if entries else "-")
         lines.append(line)
     return markdown_table(["cell"] + corners, lines)
+
+
+def _library_table(rows):
+    return markdown_table(["corner", "library", "entries", "kit < 0", "median abs (%)"],
+                          [[corner, library, str(found["count"]), str(found["negative"]), f"{found['median']:.2f}"]
+                           for (library, corner), found in library_medians(rows).items()])
+
+
+# ----------------------------------------------------------------------------
+# Twins beside the first library's cells
+# ----------------------------------------------------------------------------
+
+def _twin_library_table(rows, corners):
+    medians = library_medians(rows)
+    lines = []
+    for corner in corners:
+        entries = [row for row in rows if row["corner"] == corner]
+        for library in libraries_of(entries):
+            own = [row for row in entries if library_of(row["cell"]) == library]
+            edges = _edge_figures(f"{library} at {corner}", own)
+            lines.append([corner, library, str(len(_ordered(own, "cell"))), str(len(own)),
+                          f"{medians[library, corner]['median']:.2f}",
+                          f"{edges['rise']['median']:+.2f}", f"{edges['fall']['median']:+.2f}"])
+    return markdown_table(["corner", "library", "cells", "entries", "median abs (%)", "rise median (%)",
+                           "fall median (%)"], lines)
+
+
+def _twin_cell_table(rows, corners):
+    summary = cell_summary(rows)
+    lines = []
+    for corner in corners:
+        for cells in twin_cells(rows, corner):
+            for cell in cells:
+                found = summary[cell, corner]
+                entries = [row for row in rows if row["cell"] == cell and row["corner"] == corner]
+                lines.append([corner, cell, str(len(entries)), f"{median_error(entries):.2f}"]
+                             + [value for kind in KINDS for value in
+                                (f"{found[kind]['median']:.2f}", f"{found[kind]['worst']['error_pct']:+.2f}")])
+    return markdown_table(["corner", "cell", "entries", "median abs (%)", "delay median (%)", "delay worst (%)",
+                           "slew median (%)", "slew worst (%)"], lines)
+
+
+def twin_text(number, rows):
+    """Section setting each cell of a later library beside the cell of the
+    same short name in the first, at every corner that both hold."""
+    corners = twin_corners(rows)
+    libraries = libraries_of(rows)
+    first, others = libraries[0], libraries[1:]
+    if not corners:
+        return [f"## {number}. {', '.join(others)} beside {first}", "",
+                "No corner holds entries of more than one library, so no cell is set beside its twin.", ""]
+    return [
+        f"## {number}. {', '.join(others)} beside {first}",
+        "",
+        f"At {_listed(corners)} the kit ships the tables of both libraries, and each cell of "
+        f"{', '.join(others)} is set beside the {first} cell of the same short name, from the runs named "
+        "at the top. The error is taken against each library's own kit tables.",
+        "",
+        "The table gives each library's entries and kit median at these corners, and the median signed "
+        "error of the rising and the falling output edge over the entries of every cell together. Rise "
+        "covers cell_rise and rise_transition, and fall covers cell_fall and fall_transition.",
+        "",
+        _twin_library_table(rows, corners),
+        "",
+        "The next table gives each cell's median absolute error over its delay and slew entries, and the "
+        "median and the signed worst error of each kind, with each twin in the row below its "
+        f"{first} cell. Section 2 gives the place and the values of every worst entry.",
+        "",
+        _twin_cell_table(rows, corners),
+        "",
+    ]
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 # ----------------------------------------------------------------------------
@@ -691,35 +802,53 @@ def read_finding(path):
     return kept_finding(text, path)
 
 
-def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settings=None, finding=None):
+def report_text(reference_rows, arc_items, run_lines, schematic_rows=None, settings=None, finding=None):
     """Markdown datasheet of the kit error, for reports/kit_error.md.
 
-    Without schematic_rows the section on the schematic netlists is left
-    out. settings gives every corner's section, supply and temperature, and
-    finding the kept text of the last section.
+    reference_rows and arc_items may hold the runs of several cell
+    libraries, the first library's first. run_lines names each run, one
+    line each. Without schematic_rows the section on the schematic netlists
+    is left out. settings gives every corner's section, supply and
+    temperature, and finding the kept text of the last section.
     """
+    if isinstance(run_lines, str):
+        run_lines = [run_lines]
     cells = _ordered(reference_rows, "cell")
     corners = _ordered(reference_rows, "corner")
-    medians = corner_medians(reference_rows)
+    libraries = libraries_of(reference_rows)
+    full = len(libraries) > 1
     summary = cell_summary(reference_rows)
-    negative = sum(found["negative"] for found in medians.values())
+    negative = sum(found["negative"] for found in library_medians(reference_rows).values())
 
     arc_cells = _ordered(arc_items, "cell")
     arc_corners = _ordered(arc_items, "corner")
     spread = sum(min(item["ngspice_ps"]) != max(item["ngspice_ps"]) for item in arc_items)
+
+    held = []
+    for library in libraries:
+        own = [row for row in reference_rows if library_of(row["cell"]) == library]
+        held.append(f"{len(own)} entries of {len(_ordered(own, 'cell'))} {library} cells at "
+                    f"{len(_ordered(own, 'corner'))} corners")
+    if full:
+        naming = ("A table that holds the cells of one library names them without the library prefix, and a "
+                  "table that holds both names every cell in full.")
+    else:
+        naming = f"Cells are named without the {libraries[0]}__ prefix, except in the table of each cell's median."
 
     text = [
         "<!-- Generated by judro histograms (judro/liberty/histograms.py) except the last section, which is "
         "kept from the previous report file and is the only part to edit. -->",
         "# Kit error of the characterised cells",
         "",
-        f"Made by {run_line}. These libraries hold every characterised cell, also those left out "
-        "of the written libraries. The error of an entry is own/kit - 1 in percent, where own is "
-        "the library's value at one point of a timing table's grid and kit is the kit's shipped "
-        "table of that corner read at the same slew and load. Delay covers the cell_rise and cell_fall tables, and slew "
-        "covers rise_transition and fall_transition. Cells are named without the sky130_fd_sc_hd__ "
-        f"prefix. The reference files hold {len(reference_rows)} entries of {len(cells)} cells at "
-        f"{len(corners)} corners.",
+        "This report was made from the runs below.",
+        "",
+    ] + [f"- {line}" for line in run_lines] + [
+        "",
+        "These libraries hold every characterised cell, also those left out of the written libraries. The "
+        "error of an entry is own/kit - 1 in percent, where own is the library's value at one point of a "
+        "timing table's grid and kit is the kit's shipped table of that corner and library read at the same "
+        "slew and load. Delay covers the cell_rise and cell_fall tables, and slew covers rise_transition and "
+        f"fall_transition. {naming} The reference files hold {_listed(held)}.",
         "",
     ]
     if negative:
@@ -732,16 +861,15 @@ def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settin
     text += [
         "## 1. Median error per corner",
         "",
-        "The table gives the entries of every corner, those with a negative kit value, and the "
-        "median of the absolute error over all of them, which is signoff's kit median for the "
-        "corner.",
+        "The table gives the entries of every corner and library, those with a negative kit value, and the "
+        "median of the absolute error over all of them, which is signoff's kit median for the corner in "
+        "that library's run.",
         "",
-        markdown_table(["corner", "entries", "kit < 0", "median abs (%)"],
-               [[corner, str(found["count"]), str(found["negative"]), f"{found['median']:.2f}"]
-                for corner, found in medians.items()]),
+        _library_table(reference_rows),
         "",
         "The next table gives the same median over each cell's delay and slew entries at each "
-        f"corner. A cell above {LEFT_OUT_PCT:g}% is left out of that corner's written library.",
+        f"corner, with every cell named in full. A cell above {LEFT_OUT_PCT:g}% is left out of that corner's "
+        "written library, and - marks a corner for which the kit ships no table of the cell's library.",
         "",
         _cell_medians(reference_rows, cells, corners),
         "",
@@ -753,27 +881,31 @@ def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settin
         "cell and corner, and the entry of largest absolute error with its sign, its place as arc, "
         "table and index (i, j), and both values.",
         "",
-        _kind_table(summary, cells, corners, "delay"),
+        _kind_table(summary, cells, corners, "delay", full),
         "",
         "### 2.2 Slew",
         "",
         "The table gives the same figures for the rise_transition and fall_transition entries.",
         "",
-        _kind_table(summary, cells, corners, "slew"),
+        _kind_table(summary, cells, corners, "slew", full),
         "",
         "## 3. Histograms",
         "",
         f"Bins are {WIDTH}% of signed error wide with edges at multiples of {WIDTH}%, and an error "
         "exactly on an edge is counted in the bin above it, so the bin [a, b) holds a but not b. "
-        "Bins that hold no entry at a corner are left out, and the entries below -50% and from "
+        "Bins that hold no entry of a table's cells are left out, and the entries below -50% and from "
         "+50% up are counted in one row each. Every column adds up to the cell's entries at the "
-        "corner.",
+        "corner. At a corner with more than one library, each library has its own table over the same bins.",
         "",
     ]
     for number, (corner, (edges, counts)) in enumerate(corner_histograms(reference_rows).items(), 1):
-        text += [f"### 3.{number} {corner}", "",
-                 f"The table counts the entries of every cell at {corner} per bin.", "",
-                 _histogram_table(edges, counts), ""]
+        present = libraries_of([{"cell": cell} for cell in counts])
+        text += [f"### 3.{number} {corner}", ""]
+        for library in present:
+            own = {cell: found for cell, found in counts.items() if library_of(cell) == library}
+            which = f"{library} cell" if len(present) > 1 else "cell"
+            text += [f"The table counts the entries of every {which} at {corner} per bin.", "",
+                     _histogram_table(edges, own), ""]
 
     text += [
         "## 4. Arcs against ngspice",
@@ -789,12 +921,25 @@ def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settin
     ]
     if spread:
         text += [f"The ngspice values differ at {spread} of the {len(arc_items)} items.", ""]
-    text += [_arc_table(arc_summary(arc_items), arc_cells, arc_corners), ""]
+    text += [_arc_table(arc_summary(arc_items), arc_cells, arc_corners, len(libraries_of(arc_items)) > 1), ""]
 
     number = 5
     if schematic_rows is not None:
-        runs = {"extracted": reference_rows, "schematic": schematic_rows}
-        text += split_text(number, runs, settings or {})
+        shared = libraries_of(schematic_rows)
+        extracted = [row for row in reference_rows if library_of(row["cell"]) in shared]
+        if not extracted:
+            raise HistogramError(f"the schematic run holds {', '.join(shared)}, which no extracted run holds")
+        runs = {"extracted": extracted, "schematic": schematic_rows}
+        section = split_text(number, runs, settings or {})
+        others = [library for library in libraries if library not in shared]
+        if others:
+            section[2:2] = [f"The kit ships schematic netlists of {_listed(shared)} alone, so this section "
+                            f"leaves out {_listed(others)}.", ""]
+        text += section
+        number += 1
+
+    if full:
+        text += twin_text(number, reference_rows)
         number += 1
 
     text += [f"## {number}. {FINDING}", "", finding if finding else NOT_WRITTEN, ""]
@@ -806,7 +951,10 @@ def report_text(reference_rows, arc_items, run_line, schematic_rows=None, settin
 # ----------------------------------------------------------------------------
 
 def plot(reference_rows, folder):
-    """One PNG per corner with a histogram of every cell; returns the files."""
+    """One PNG per corner with a histogram of every short name. Where more
+    than one library holds a cell of that name at the corner, the first
+    library's is filled and each twin is drawn over it as an outline.
+    Returns the files."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -815,16 +963,23 @@ def plot(reference_rows, folder):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner, (edges, counts) in corner_histograms(reference_rows).items():
-        columns = min(3, len(counts))
-        lines = math.ceil(len(counts) / columns)
+        entries = [row for row in reference_rows if row["corner"] == corner]
+        groups = twin_cells(entries, corner)
+        columns = min(3, len(groups))
+        lines = math.ceil(len(groups) / columns)
         figure, axes = pyplot.subplots(lines, columns, figsize=(4.5 * columns, 3.2 * lines),
                                        squeeze=False, sharex=True, layout="constrained")
         ticks = []
         if edges[0] < -LINEAR or edges[-1] > LINEAR:
             ticks = [tick for tick in TICKS if edges[0] <= tick <= edges[-1]]
         places = list(axes.flat)
-        for number, (place, (cell, cell_counts)) in enumerate(zip(places, counts.items())):
-            place.stairs(cell_counts, edges, fill=True)
+        for number, (place, cells) in enumerate(zip(places, groups)):
+            for order, cell in enumerate(cells):
+                if order == 0:
+                    place.stairs(counts[cell], edges, fill=True, label=library_of(cell))
+                else:
+                    place.stairs(counts[cell], edges, fill=False, linewidth=1.5, color=f"C{order}",
+                                 label=library_of(cell))
             place.set_xlim(edges[0], edges[-1])
 
             # Entries with a kit value near zero reach thousands of percent.
@@ -833,12 +988,14 @@ def plot(reference_rows, folder):
             if ticks:
                 place.set_xscale("symlog", linthresh=LINEAR, linscale=4)
                 place.set_xticks(ticks, [str(tick) for tick in ticks])
-            place.set_title(short_name(cell))
+            place.set_title(short_name(cells[0]))
             place.set_ylabel("entries")
-            if number + columns >= len(counts):
+            if len(cells) > 1:
+                place.legend(fontsize="small")
+            if number + columns >= len(groups):
                 place.set_xlabel("own/kit - 1 (%)")
                 place.xaxis.set_tick_params(labelbottom=True)
-        for place in places[len(counts):]:
+        for place in places[len(groups):]:
             place.set_visible(False)
 
         figure.suptitle(f"Error against the kit's tables, {corner}")

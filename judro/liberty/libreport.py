@@ -169,6 +169,34 @@ def kit_medians(report_path):
     return found
 
 
+def read_run(report_path, library):
+    """One library's signoff run from its report.json: version, verdict,
+    the checks that did not pass, the worst arcs and the kit medians. A
+    missing or garbled file fails, and so does an arcs item of a cell of
+    another library."""
+    path = Path(report_path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such file") from None
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise ReportError(f"{path}: no checks")
+    verdict = report.get("verdict")
+    if not isinstance(verdict, str) or not verdict:
+        raise ReportError(f"{path}: no verdict")
+
+    worst = worst_arcs(path)
+    foreign = sorted({item["cell"] for item in worst.values() if histograms.library_of(item["cell"]) != library})
+    if foreign:
+        raise ReportError(f"{path}: {', '.join(foreign)} is not a cell of {library}")
+    missed = [f"{name} ({check.get('status')})" for name, check in report["checks"].items()
+              if not isinstance(check, dict) or check.get("status") not in ("pass", "n/a")]
+    return {"version": str(report.get("version") or "of unknown version"), "verdict": verdict,
+            "missed": missed, "worst": worst, "medians": kit_medians(path)}
+
+
 def path_rows(files):
     rows = []
     for path in files:
@@ -201,71 +229,145 @@ def _short(name):
     return name.split("__", 1)[-1]
 
 
-def compass_table(config, cell_medians):
-    """Corners by cells: each entry written or left out, with the cell's kit
-    median where the kit ships the corner. cell_medians maps (short name,
-    corner) to the median of reports/kit_error.md."""
+def _own_cells(config, library):
+    name = getattr(library, "name", library)
+    return [cell for cell in config.stage_cells("liberty") if config.library_of(cell).name == name]
+
+
+def compass_table(config, library, cell_medians, folder=None):
+    """One cell library's corners by its cells: each entry written or left
+    out, with the cell's kit median where the kit ships the corner.
+    cell_medians maps (full name, corner) to the median of
+    reports/kit_error.md. With the folder of the written libraries, a cell
+    that judro.toml writes but that its corner's library lacks is marked
+    not written."""
     setting = config.liberty
-    shorts = [cell.short for cell in config.stage_cells("liberty")]
-    names = [cell.name for cell in config.stage_cells("liberty")]
-    lines = ["| corner | " + " | ".join(shorts) + " |", "|---|" + "---|" * len(shorts)]
-    for name in setting.corners:
-        corner = config.corner(name)
+    name = getattr(library, "name", library)
+    cells = _own_cells(config, name)
+    lines = ["| corner | " + " | ".join(cell.short for cell in cells) + " |", "|---|" + "---|" * len(cells)]
+    for corner_name in setting.corners_of(name):
+        corner = config.corner(corner_name)
+        present = None
+        if folder is not None:
+            present = set(_written(Path(folder) / f"{setting.library_name(name, corner_name)}.lib")[0])
         entries = []
-        for short, full in zip(shorts, names):
-            left = setting.left_out.get(name) or setting.left_out.get(f"{full}/{name}")
+        for cell in cells:
+            state = "left out" if setting.left_out_reason(cell.name, corner_name) else "written"
+            if state == "written" and present is not None and cell.name not in present:
+                state = "not written"
             if not corner.shipped:
-                entries.append("left out" if left else "written")
+                entries.append(state)
                 continue
-            if (short, name) not in cell_medians:
-                raise ReportError(f"the kit-error report gives no median of {short} at {name}")
-            entries.append(f"{'left out' if left else 'written'}, {cell_medians[short, name]:.2f}%")
+            if (cell.name, corner_name) not in cell_medians:
+                raise ReportError(f"the kit-error report gives no median of {cell.name} at {corner_name}")
+            entries.append(f"{state}, {cell_medians[cell.name, corner_name]:.2f}%")
         lines.append(f"| {report.corner_label(corner, config.flag)} | " + " | ".join(entries) + " |")
     return "\n".join(lines)
 
 
-def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_medians):
+def library_table(config, library, folder, run):
+    """One cell library's written libraries at each of its corners, with
+    the worst arcs and the kit medians of that library's signoff run."""
     setting = config.liberty
+    name = getattr(library, "name", library)
+    lines = ["| corner | cells written | timing groups | left out | worst at a grid point | "
+             "worst off the grid | kit median |",
+             "|---|---|---:|---|---:|---:|---:|"]
+    for corner_name in setting.corners_of(name):
+        label = report.corner_label(config.corner(corner_name), config.flag)
+        path = Path(folder) / f"{setting.library_name(name, corner_name)}.lib"
+        cells, groups = _written(path)
+        whole = setting.corner_left_out(name, corner_name)
+        left = whole or ", ".join(f"{cell.short} ({setting.left_out[f'{cell.name}/{corner_name}']})"
+                                  for cell in _own_cells(config, name)
+                                  if f"{cell.name}/{corner_name}" in setting.left_out) or "none"
+        written = ", ".join(_short(cell) for cell in cells) or "none"
+        if not whole and not path.is_file():
+            written = "no library"
+
+        def cell_of(kind):
+            item = run["worst"].get((corner_name, kind))
+            return f"{item['error_pct']:+.2f}% ({_short(item['cell'])})" if item else "none"
+
+        median = f"{run['medians'][corner_name]:.2f}%" if corner_name in run["medians"] else "not shipped"
+        lines.append(f"| {label} | {written} | {groups} | {left} | {cell_of('grid')} | {cell_of('between')} | "
+                     f"{median} |")
+    return "\n".join(lines)
+
+
+def _tie_order(config, ties):
+    """Ring ties by corner, then short name, with each twin below the cell
+    of the first library."""
+    corners = [corner.name for corner in config.ring_corners()]
+    libraries = list(config.liberty.libraries)
+    shorts = list(dict.fromkeys(cell.short for cell in config.stage_cells("liberty")))
+    return sorted(ties, key=lambda row: (corners.index(row["corner"]), shorts.index(_short(row["cell"])),
+                                         libraries.index(histograms.library_of(row["cell"]))))
+
+
+def ties_table(config, ties):
+    full = len({histograms.library_of(row["cell"]) for row in ties}) > 1
+    lines = ["| corner | cell | library | side states | ring d_stage ps | library ps | difference | "
+             "slew rise/fall ps | load fF |",
+             "|---|---|---|---:|---:|---:|---:|---:|---:|"]
+    for row in _tie_order(config, ties):
+        cell = histograms.cell_label(row["cell"], full)
+        if "failed" in row:
+            lines.append(f"| {row['corner']} | {cell} | {row['library']} | | failed: {row['failed']} | | | | |")
+            continue
+        stage = row["stage"]
+        lines.append(f"| {row['corner']} | {cell} | {row['library']} | {row['states']} | "
+                     f"{row['d_stage'] * 1e12:.2f} | "
+                     f"{row['library_delay'] * 1e12:.2f} | {100 * row['difference']:+.2f}% | "
+                     f"{stage['slew']['rise'] * 1e12:.1f}/{stage['slew']['fall'] * 1e12:.1f} | "
+                     f"{stage['load']['rise'] * 1e15:.2f} |")
+    return "\n".join(lines)
+
+
+def run_words(run):
+    """The signoff command of a run with its version and verdict."""
+    missed = f"; not passing: {', '.join(run['missed'])}" if run["missed"] else ""
+    return f"`signoff run signoff/{run['name']}.toml` (signoff {run['version']}, SIGNOFF {run['verdict']}{missed})"
+
+
+def report_text(config, folder, runs, paths, ties, run_lines, cell_medians):
+    """Markdown report of every [liberty] library. runs maps each library's
+    name to its signoff run (read_run, with the run's name), and folder
+    holds the written libraries."""
+    libraries = list(config.cell_libraries(config.stage_cells("liberty")))
+    first = libraries[0].name
     lines = ["<!-- Generated by judro libreport (judro/liberty/libreport.py); do not edit. -->", "",
              "# Liberty report", "",
              "This report was written from the runs below.", ""]
     lines += [f"- {line}" for line in run_lines] + [""]
 
     lines += ["## 1. Compass", "",
-              "The table gives every corner by cell. An entry is written when the cell stands in that corner's "
-              "library and left out when its median error against the kit's tables passes "
+              "Each table gives one library's corners by cell. An entry is written when the cell stands in that "
+              "corner's library and left out when its median error against the kit's tables passes "
               f"{histograms.LEFT_OUT_PCT:g}%. The median is that of reports/kit_error.md, and a corner that the "
-              "kit does not ship has none. A corner with every cell left out writes no library.", "",
-              compass_table(config, cell_medians), ""]
+              "kit does not ship has none. A corner with every cell left out writes no library, and an entry "
+              "marked not written is a cell that judro.toml writes but that its corner's library lacks, because "
+              "its run failed.", ""]
+    for number, library in enumerate(libraries, 1):
+        lines += [f"### 1.{number} {library.name}", "",
+                  f"The medians of {library.name} come from its run of reports/kit_error.md.", "",
+                  compass_table(config, library, cell_medians, folder), ""]
 
     lines += ["## 2. Libraries", "",
               "Each corner's library holds the cells listed. The worst arc error is signoff's over every "
               "delay and slew item against ngspice, at grid points and off them (between points and at sharp "
-              "bends), and the kit median is "
-              "signoff's reference figure where the kit ships the corner.", "",
-              "| corner | cells written | timing groups | left out | worst at a grid point | "
-              "worst off the grid | kit median |",
-              "|---|---|---:|---|---:|---:|---:|"]
-    for name in setting.corners:
-        label = report.corner_label(config.corner(name), config.flag)
-        cells, groups = [], 0
-        for library in config.cell_libraries(config.stage_cells("liberty")):
-            own, count = _written(libraries / f"{setting.library_name(library.name, name)}.lib")
-            cells, groups = cells + own, groups + count
-        left = setting.left_out.get(name) or ", ".join(
-            f"{cell.short} ({setting.left_out[f'{cell.name}/{name}']})" for cell in config.stage_cells("liberty")
-            if f"{cell.name}/{name}" in setting.left_out) or "none"
+              "bends), and the kit median is signoff's reference figure over the written cells where the kit "
+              "ships the corner.", ""]
+    for number, library in enumerate(libraries, 1):
+        run = runs[library.name]
+        lines += [f"### 2.{number} {library.name}", "",
+                  f"The table comes from {run_words(run)}.", "",
+                  library_table(config, library, folder, run), ""]
 
-        def cell_of(kind):
-            item = worst.get((name, kind))
-            return f"{item['error_pct']:+.2f}% ({_short(item['cell'])})" if item else "none"
-
-        median = f"{medians[name]:.2f}%" if name in medians else "not shipped"
-        lines.append(f"| {label} | {', '.join(_short(cell) for cell in cells) or 'none'} | {groups} | {left} | "
-                     f"{cell_of('grid')} | {cell_of('between')} | {median} |")
-
-    lines += ["", "## 3. Timed paths", "",
-              "Each design was mapped onto each corner's library, and the longest path of OpenSTA's list that "
+    paths_run = runs[config.paths.library]
+    lines += ["## 3. Timed paths", "",
+              f"The designs were mapped onto the {config.paths.library} library of each [paths] corner by the "
+              f"paths_* benches of {run_words(paths_run)}. The longest path of OpenSTA's list that "
               "a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a "
               f"{config.paths.input_transition_s * 1e12:g} ps input transition and "
               f"{config.paths.output_load_f * 1e15:g} fF on every output. The rank is that path's place in "
@@ -279,28 +381,15 @@ def report_text(config, libraries, worst, medians, paths, ties, run_lines, cell_
               paths_table(paths)]
 
     lines += ["", "## 4. Rings against the tables", "",
-              "Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives "
-              "the switching pin of a like stage, and its input slew is the transition that the library gives "
-              "for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. "
-              "A cell left out of the corner's library is read from the full library of that corner. Where "
-              "the switching input's arc has more than one side state, the table holds the slowest of them at "
-              "every point and the ring holds the one of its configuration, so the library delay can lie above "
-              "the ring's.", "",
-              "| corner | cell | library | side states | ring d_stage ps | library ps | difference | "
-              "slew rise/fall ps | load fF |",
-              "|---|---|---|---:|---:|---:|---:|---:|---:|"]
-    for row in ties:
-        if "failed" in row:
-            lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | | failed: {row['failed']} "
-                         "| | | | |")
-            continue
-        stage = row["stage"]
-        lines.append(f"| {row['corner']} | {_short(row['cell'])} | {row['library']} | {row['states']} | "
-                     f"{row['d_stage'] * 1e12:.2f} | "
-                     f"{row['library_delay'] * 1e12:.2f} | {100 * row['difference']:+.2f}% | "
-                     f"{stage['slew']['rise'] * 1e12:.1f}/{stage['slew']['fall'] * 1e12:.1f} | "
-                     f"{stage['load']['rise'] * 1e15:.2f} |")
-    lines.append("")
+              "Each ring cell's d_stage, from the `judro rings` run named at the top, is set beside the "
+              "library's delay of the same stage, at the ring corners that the cell's library is written at. "
+              "The stage drives the switching pin of a like stage, and its input slew is the transition that "
+              "the library gives for that stage, found by iteration. The library delay is the mean of cell_rise "
+              "and cell_fall. A cell left out of the corner's library is read from the full library of that "
+              "corner. Where the switching input's arc has more than one side state, the table holds the "
+              "slowest of them at every point and the ring holds the one of its configuration, so the library "
+              f"delay can lie above the ring's. Each twin stands in the row below its {first} cell.", "",
+              ties_table(config, ties), ""]
     return "\n".join(lines)
 
 
