@@ -781,8 +781,8 @@ def test_twin_section_by_hand(tmp_path, reverse):
     cells = {line[1]: line for line in table_rows(text, "The next table gives each cell's median")}
     names = list(cells)
     assert names == ([O21AI, TWIN_O, INV, TWIN] if reverse else [INV, TWIN, O21AI, TWIN_O])
-    assert cells[TWIN][2:] == ["4", "3.50", "4.00", "+5.00", "3.00", "+4.00"]
-    assert cells[TWIN_O][2:] == ["4", "10.00", "11.00", "+12.00", "7.00", "+10.00"]
+    assert cells[TWIN][2:] == ["4", "3.50", "+4.50", "-2.50", "4.00", "+5.00", "3.00", "+4.00"]
+    assert cells[TWIN_O][2:] == ["4", "10.00", "+11.00", "-7.00", "11.00", "+12.00", "7.00", "+10.00"]
 
 
 @pytest.mark.parametrize("errors, expected", [((-12.0, 11.0), -12.0), ((11.0, -12.0), -12.0),
@@ -796,7 +796,7 @@ def test_twin_worst_in_both_orders(tmp_path, errors, expected):
     rows = histograms.read_reference(copy_excerpts(tmp_path / "hd")) + hdll
     text = "\n".join(histograms.twin_text(6, [row for row in rows if row["corner"] == "tt_025C_1v80"]))
     twin = next(line for line in table_rows(text, "The next table gives each cell's median") if line[1] == TWIN)
-    assert float(twin[5]) == expected
+    assert float(twin[7]) == expected
 
 
 def test_report_with_both_libraries(tmp_path):

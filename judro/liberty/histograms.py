@@ -615,11 +615,13 @@ def _twin_cell_table(rows, corners):
             for cell in cells:
                 found = summary[cell, corner]
                 entries = [row for row in rows if row["cell"] == cell and row["corner"] == corner]
+                edges = _edge_figures(f"{cell} at {corner}", entries)
                 lines.append([corner, cell, str(len(entries)), f"{median_error(entries):.2f}"]
+                             + [f"{edges[edge]['median']:+.2f}" for edge in EDGES]
                              + [value for kind in KINDS for value in
                                 (f"{found[kind]['median']:.2f}", f"{found[kind]['worst']['error_pct']:+.2f}")])
-    return markdown_table(["corner", "cell", "entries", "median abs (%)", "delay median (%)", "delay worst (%)",
-                           "slew median (%)", "slew worst (%)"], lines)
+    return markdown_table(["corner", "cell", "entries", "median abs (%)", "rise median (%)", "fall median (%)",
+                           "delay median (%)", "delay worst (%)", "slew median (%)", "slew worst (%)"], lines)
 
 
 def twin_text(number, rows):
@@ -644,8 +646,9 @@ def twin_text(number, rows):
         "",
         _twin_library_table(rows, corners),
         "",
-        "The next table gives each cell's median absolute error over its delay and slew entries, and the "
-        "median and the signed worst error of each kind, with each twin in the row below its "
+        "The next table gives each cell's median absolute error over its delay and slew entries, the median "
+        "signed error of each output edge, and the median and the signed worst error of each kind, with each "
+        "twin in the row below its "
         f"{first} cell. Section 2 gives the place and the values of every worst entry.",
         "",
         _twin_cell_table(rows, corners),
