@@ -345,9 +345,9 @@ def report_text(config, folder, runs, paths, ties, run_lines, cell_medians):
               "Each table gives one library's corners by cell. An entry is written when the cell stands in that "
               "corner's library and left out when its median error against the kit's tables passes "
               f"{histograms.LEFT_OUT_PCT:g}%. The median is that of reports/kit_error.md, and a corner that the "
-              "kit does not ship has none. A corner with every cell left out writes no library, and an entry "
-              "marked not written is a cell that judro.toml writes but that its corner's library lacks, because "
-              "its run failed.", ""]
+              "kit does not ship has none. A corner with every cell left out writes no library. An entry marked "
+              "not written is a cell that judro.toml writes but that no library of that corner holds, because a "
+              "run at that corner failed and judro liberty kept the corner's last library, or had none to keep.", ""]
     for number, library in enumerate(libraries, 1):
         lines += [f"### 1.{number} {library.name}", "",
                   f"The medians of {library.name} come from its run of reports/kit_error.md.", "",
