@@ -3,9 +3,9 @@
 
 This report was made from the runs below.
 
-- `signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hd libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit 46f8326
-- `signoff run signoff/kit_error_hdll.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hdll libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit 46f8326
-- `signoff run signoff/kit_error_schematic.toml --only reference` (signoff 1.6c) on the sky130_fd_sc_hd libraries that `judro liberty --netlists schematic` wrote from the kit's schematic netlists, at commit 46f8326
+- `signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hd libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit abb14e3
+- `signoff run signoff/kit_error_hdll.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hdll libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit abb14e3
+- `signoff run signoff/kit_error_schematic.toml --only reference` (signoff 1.6c) on the sky130_fd_sc_hd libraries that `judro liberty --netlists schematic` wrote from the kit's schematic netlists, at commit abb14e3
 
 These libraries hold every characterised cell, also those left out of the written libraries. The error of an entry is own/kit - 1 in percent, where own is the library's value at one point of a timing table's grid and kit is the kit's shipped table of that corner and library read at the same slew and load. Delay covers the cell_rise and cell_fall tables, and slew covers rise_transition and fall_transition. A table that holds the cells of one library names them without the library prefix, and a table that holds both names every cell in full. The reference files hold 119268 entries of 6 sky130_fd_sc_hd cells at 16 corners and 22156 entries of 6 sky130_fd_sc_hdll cells at 3 corners.
 
@@ -1459,7 +1459,7 @@ The distance follows the model section and the device type. At ss the tables are
 
 The kit's schematic netlists, run through the same deck, miss the kit's ss tables by more (falling edge -18.6% to -33.1%) and its ff rising edge by +5.9% to +11.0%. The distance at ss and ff therefore lies between the ss and ff sections of libs.tech/combined and the models that the kit's tables were made with, and not in the netlists or the deck. It is a measured finding. The tables are not pulled toward the kit, and every cell whose median passes 10% stays out of its corner's library.
 
-The hdll twins were set beside the hd cells in this section from the runs named at the top of the report at 46f8326 (`judro liberty` at a1e6e73 for both libraries, the twins' arcs from the result cache, then `signoff run signoff/kit_error.toml` and `signoff run signoff/kit_error_hdll.toml`, both with `--only reference,arcs`, signoff 1.6c), and the section keeps these figures when the report is made again from other runs.
+The hdll twins were set beside the hd cells in this section from the runs named at the top of the report at abb14e3, and the section keeps these figures when the report is made again from other runs. `judro liberty` ran every hd arc at a1e6e73 (120 cell runs, 57540 transients, 2026 s on three jobs), and the twins' arcs came from the result cache of the earlier hdll run. At abb14e3 it wrote the libraries of both cell libraries again from the result cache, equal byte for byte, and `signoff run signoff/kit_error.toml` and `signoff run signoff/kit_error_hdll.toml`, both with `--only reference,arcs` (signoff 1.6c), judged them.
 
 On the falling edge the hdll tables lie as far from the kit's ss and ff tables as the hd tables do, and on the rising edge they do not. The pooled falling-edge median of section 6 reads -16.87% for hdll against -17.62% for hd at ss_n40C_1v44, and +10.82% against +11.48% at ff_100C_1v95, and cell by cell the two libraries agree within 0.6 points at ss and 1.9 points at ff, except xnor2_1 at ss (-16.20% against -19.74%) and o21ai_2 at ff (+7.64% against +11.20%). The pooled rising-edge median reads +2.87% against -7.02% at ss and +12.36% against +20.27% at ff. Every twin's rising edge lies 7.76 to 14.50 points above its hd cell's at ss and 3.75 to 16.06 points below it at ff, so from ss to ff the twins' rising edge spans 9.5 points against 27.3 points in hd, while the falling edge spans 27.7 against 29.1 points. At tt both edges agree within 0.6 points (rise +3.43% against +3.65%, fall +3.00% against +2.43%).
 

@@ -4,13 +4,18 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c) on the libraries that `judro liberty` wrote at commit 6ed6fec, with the timed paths of its paths_* benches
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 6ed6fec, 18 ring points
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit abb14e3, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; not passing: logic (error), liberty (error), arcs (error), reference (error)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit abb14e3
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit abb14e3, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
 
-The table gives every corner by cell. An entry is written when the cell stands in that corner's library and left out when its median error against the kit's tables passes 10%. The median is that of reports/kit_error.md, and a corner that the kit does not ship has none. A corner with every cell left out writes no library.
+Each table gives one library's corners by cell. An entry is written when the cell stands in that corner's library and left out when its median error against the kit's tables passes 10%. The median is that of reports/kit_error.md, and a corner that the kit does not ship has none. A corner with every cell left out writes no library. An entry marked not written is a cell that judro.toml writes but that no library of that corner holds, because a run at that corner failed and judro liberty kept the corner's last library, or had none to keep.
+
+### 1.1 sky130_fd_sc_hd
+
+The medians of sky130_fd_sc_hd come from its run of reports/kit_error.md.
 
 | corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |
 |---|---|---|---|---|---|---|
@@ -35,9 +40,27 @@ The table gives every corner by cell. An entry is written when the cell stands i
 | tt_n40C_1v20 | written | written | written | written | written | written |
 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | written | written | written | written | written | written |
 
+### 1.2 sky130_fd_sc_hdll
+
+The medians of sky130_fd_sc_hdll come from its run of reports/kit_error.md.
+
+| corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | written, 3.82% | written, 8.18% | left out, 11.95% | written, 3.08% | written, 5.95% | written, 2.47% |
+| ss_n40C_1v44 | written, 2.70% | left out, 19.77% | left out, 13.51% | written, 6.35% | left out, 17.18% | written, 7.82% |
+| ff_100C_1v95 | written, 4.80% | left out, 20.02% | left out, 20.12% | written, 9.29% | left out, 14.71% | left out, 11.35% |
+| tt_085C_1v80 | written | written | written | written | written | written |
+| tt_025C_1v50 | written | written | written | written | written | written |
+| tt_n40C_1v20 | not written | not written | not written | not written | not written | not written |
+| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | written | written | written | written | written | written |
+
 ## 2. Libraries
 
-Each corner's library holds the cells listed. The worst arc error is signoff's over every delay and slew item against ngspice, at grid points and off them (between points and at sharp bends), and the kit median is signoff's reference figure where the kit ships the corner.
+Each corner's library holds the cells listed. The worst arc error is signoff's over every delay and slew item against ngspice, at grid points and off them (between points and at sharp bends), and the kit median is signoff's reference figure over the written cells where the kit ships the corner.
+
+### 2.1 sky130_fd_sc_hd
+
+The table comes from `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)).
 
 | corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
@@ -62,9 +85,23 @@ Each corner's library holds the cells listed. The worst arc error is signoff's o
 | tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.62% (o21ai_2) | -3.23% (xnor2_1) | not shipped |
 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.37% (o21ai_2) | -2.58% (mux2i_1) | not shipped |
 
+### 2.2 sky130_fd_sc_hdll
+
+The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; not passing: logic (error), liberty (error), arcs (error), reference (error)).
+
+| corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
+|---|---|---:|---|---:|---:|---:|
+| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.95% over 1728 entries) | -2.88% (xnor2_1) | -3.42% (mux2i_1) | 3.94% |
+| ss_n40C_1v44 | inv_4, o21ai_2, xnor2_1 | 8 | nand2_1 (kit median 19.77% over 704 entries), nand4_1 (kit median 13.51% over 1152 entries), mux2i_1 (kit median 17.18% over 1280 entries) | -2.75% (xnor2_1) | -3.05% (xnor2_1) | 6.37% |
+| ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 20.02% over 1056 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.71% over 1728 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -5.56% (inv_4) | 7.95% |
+| tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.42% (xnor2_1) | -3.20% (mux2i_1) | not shipped |
+| tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -4.91% (mux2i_1) | +3.71% (o21ai_2) | not shipped |
+| tt_n40C_1v20 | no library | 0 | none | none | none | not shipped |
+| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.02% (xnor2_1) | -2.25% (mux2i_1) | not shipped |
+
 ## 3. Timed paths
 
-Each design was mapped onto each corner's library, and the longest path of OpenSTA's list that a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The rank is that path's place in OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
+The designs were mapped onto the sky130_fd_sc_hd library of each [paths] corner by the paths_* benches of `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)). The longest path of OpenSTA's list that a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The rank is that path's place in OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
 
 | design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
 |---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -95,25 +132,31 @@ Each design was mapped onto each corner's library, and the longest path of OpenS
 
 ## 4. Rings against the tables
 
-Each ring cell's d_stage is set beside the library's delay of the same stage. The stage drives the switching pin of a like stage, and its input slew is the transition that the library gives for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. A cell left out of the corner's library is read from the full library of that corner. Where the switching input's arc has more than one side state, the table holds the slowest of them at every point and the ring holds the one of its configuration, so the library delay can lie above the ring's.
+Each ring cell's d_stage, from the `judro rings` run named at the top, is set beside the library's delay of the same stage, at the ring corners that the cell's library is written at. The stage drives the switching pin of a like stage, and its input slew is the transition that the library gives for that stage, found by iteration. The library delay is the mean of cell_rise and cell_fall. A cell left out of the corner's library is read from the full library of that corner. Where the switching input's arc has more than one side state, the table holds the slowest of them at every point and the ring holds the one of its configuration, so the library delay can lie above the ring's. Each twin stands in the row below its sky130_fd_sc_hd cell.
 
 | corner | cell | library | side states | ring d_stage ps | library ps | difference | slew rise/fall ps | load fF |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | inv_4 | written | 1 | 34.02 | 34.10 | +0.22% | 36.1/17.3 | 9.60 |
-| tt_025C_1v80 | nand2_1 | written | 1 | 56.88 | 55.76 | -1.97% | 52.1/32.2 | 2.44 |
-| tt_025C_1v80 | nand4_1 | full, left out | 1 | 85.94 | 81.32 | -5.38% | 58.2/78.6 | 2.57 |
-| tt_025C_1v80 | o21ai_2 | written | 1 | 105.40 | 107.89 | +2.36% | 113.7/41.7 | 5.19 |
-| tt_025C_1v80 | mux2i_1 | written | 2 | 86.21 | 100.31 | +16.36% | 116.7/48.8 | 2.44 |
-| tt_025C_1v80 | xnor2_1 | written | 1 | 138.80 | 139.39 | +0.42% | 159.8/61.8 | 4.51 |
-| ss_n40C_1v60 | inv_4 | full, left out | 1 | 58.13 | 58.01 | -0.21% | 61.9/22.0 | 8.88 |
-| ss_n40C_1v60 | nand2_1 | written | 1 | 95.39 | 93.48 | -2.00% | 88.6/38.9 | 2.25 |
-| ss_n40C_1v60 | nand4_1 | written | 1 | 144.63 | 131.74 | -8.92% | 100.7/95.5 | 2.38 |
-| ss_n40C_1v60 | o21ai_2 | full, left out | 1 | 188.98 | 194.12 | +2.72% | 198.3/48.1 | 4.77 |
-| ss_n40C_1v60 | mux2i_1 | full, left out | 2 | 149.84 | 184.47 | +23.11% | 205.9/60.4 | 2.26 |
-| ss_n40C_1v60 | xnor2_1 | full, left out | 1 | 250.84 | 254.13 | +1.31% | 283.3/74.5 | 4.15 |
-| ff_n40C_1v95 | inv_4 | full, left out | 1 | 26.14 | 26.83 | +2.67% | 32.2/14.3 | 9.76 |
-| ff_n40C_1v95 | nand2_1 | full, left out | 1 | 42.34 | 42.41 | +0.16% | 46.3/22.7 | 2.48 |
-| ff_n40C_1v95 | nand4_1 | full, left out | 1 | 58.65 | 56.73 | -3.29% | 50.5/49.9 | 2.61 |
-| ff_n40C_1v95 | o21ai_2 | full, left out | 1 | 77.90 | 80.18 | +2.93% | 94.2/31.3 | 5.27 |
-| ff_n40C_1v95 | mux2i_1 | full, left out | 2 | 60.32 | 73.21 | +21.37% | 96.1/36.9 | 2.48 |
-| ff_n40C_1v95 | xnor2_1 | full, left out | 1 | 102.40 | 103.58 | +1.15% | 132.5/46.0 | 4.58 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 | written | 1 | 34.02 | 34.10 | +0.22% | 36.1/17.3 | 9.60 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 | written | 1 | 39.10 | 38.89 | -0.54% | 55.3/25.3 | 10.37 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | written | 1 | 56.88 | 55.76 | -1.97% | 52.1/32.2 | 2.44 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | written | 1 | 63.68 | 62.13 | -2.43% | 78.0/45.4 | 2.62 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand4_1 | full, left out | 1 | 85.94 | 81.32 | -5.38% | 58.2/78.6 | 2.57 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand4_1 | full, left out | 1 | 96.41 | 89.58 | -7.09% | 86.1/108.9 | 2.77 |
+| tt_025C_1v80 | sky130_fd_sc_hd__o21ai_2 | written | 1 | 105.40 | 107.89 | +2.36% | 113.7/41.7 | 5.19 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o21ai_2 | written | 1 | 123.54 | 126.44 | +2.35% | 179.9/60.9 | 5.58 |
+| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | written | 2 | 86.21 | 100.31 | +16.36% | 116.7/48.8 | 2.44 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_1 | written | 2 | 98.25 | 115.40 | +17.45% | 179.5/70.4 | 2.63 |
+| tt_025C_1v80 | sky130_fd_sc_hd__xnor2_1 | written | 1 | 138.80 | 139.39 | +0.42% | 159.8/61.8 | 4.51 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__xnor2_1 | written | 1 | 162.08 | 162.26 | +0.11% | 252.0/90.9 | 4.90 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__inv_4 | full, left out | 1 | 58.13 | 58.01 | -0.21% | 61.9/22.0 | 8.88 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | written | 1 | 95.39 | 93.48 | -2.00% | 88.6/38.9 | 2.25 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand4_1 | written | 1 | 144.63 | 131.74 | -8.92% | 100.7/95.5 | 2.38 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__o21ai_2 | full, left out | 1 | 188.98 | 194.12 | +2.72% | 198.3/48.1 | 4.77 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 149.84 | 184.47 | +23.11% | 205.9/60.4 | 2.26 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__xnor2_1 | full, left out | 1 | 250.84 | 254.13 | +1.31% | 283.3/74.5 | 4.15 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__inv_4 | full, left out | 1 | 26.14 | 26.83 | +2.67% | 32.2/14.3 | 9.76 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | full, left out | 1 | 42.34 | 42.41 | +0.16% | 46.3/22.7 | 2.48 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand4_1 | full, left out | 1 | 58.65 | 56.73 | -3.29% | 50.5/49.9 | 2.61 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__o21ai_2 | full, left out | 1 | 77.90 | 80.18 | +2.93% | 94.2/31.3 | 5.27 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 60.32 | 73.21 | +21.37% | 96.1/36.9 | 2.48 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__xnor2_1 | full, left out | 1 | 102.40 | 103.58 | +1.15% | 132.5/46.0 | 4.58 |
