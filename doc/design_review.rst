@@ -219,14 +219,28 @@ signoff/pending.
        netlists lie within 3.7% and the schematic ones 4% to 8% fast. Run: ``judro liberty`` and
        ``judro liberty --netlists schematic`` at 8f4d2fd, ``signoff run signoff/kit_error.toml
        --only reference,arcs`` and ``signoff run signoff/kit_error_schematic.toml --only
-       reference`` (reports/kit_error.md, sections 5 and 6).
+       reference`` (the kit-error report, sections 5 and 7). The same runs at a1e6e73 gave the
+       same figures.
+
+       The hdll twins at the kit's three hdll corners read kit medians of 4.52% (tt_025C_1v80),
+       12.68% (ss_n40C_1v44) and 12.22% (ff_100C_1v95), against 4.11%, 12.58% and 17.67% for the
+       hd cells at the same corners. Their falling edge lies as far from the kit as the hd cells'
+       (pooled median -16.87% against -17.62% at ss, +10.82% against +11.48% at ff), while their
+       rising edge reads +2.87% against -7.02% at ss and +12.36% against +20.27% at ff, and both
+       edges agree within 0.6 points at tt. Run: ``judro liberty`` for both libraries at abb14e3
+       from the result cache (the hd arcs run at a1e6e73), ``signoff run signoff/kit_error.toml
+       --only reference,arcs``, ``signoff run signoff/kit_error_hdll.toml --only reference,arcs``
+       (signoff 1.6c) and ``judro histograms`` at abb14e3 (the kit-error report, sections 6 and 7).
      - None in Judro. The distance follows the model section and the device type (nfet at ss,
        pfet at ff), with the supply and the temperature, and not the extraction or the deck, so it
        lies between libs.tech/combined's ss and ff sections and the models of the kit's tables.
        The tables are not pulled toward the kit. Each cell whose median passes 10% is left out of
-       its corner's library, five corners write no library, and six hold inv_4 alone.
+       its corner's library, five corners write no library, and six hold inv_4 alone. The nfet
+       side of the distance is the same in both libraries, and the pfet side changes with the
+       library, whose hdll pfets are 0.18 um long against 0.15 um. The twins follow the same rule:
+       8 of their 18 corner pairs are left out, 7 of them at ss and ff.
      - reports/kit_error.md, the left-out rows of signoff/pending with their medians, and
-       test_histograms.py's per-edge cases.
+       test_histograms.py's per-edge and two-library cases.
 
 3. Findings while building
 ==========================

@@ -306,8 +306,9 @@ come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which ju
 every cell (build/liberty/full/) at every shipped corner, and reports/kit_error.md holds them with
 each cell's median, and the compass of reports/liberty.md gives every corner by cell. The table
 gives signoff's median over every cell of a corner and the cells written, from the libraries that
-``judro liberty`` wrote at 8f4d2fd (the run of reports/kit_error.md). Of the 96 cell and corner
-pairs at shipped corners 23 are written, and every cell is written at the four unshipped points.
+``judro liberty`` wrote at 8f4d2fd. ``judro liberty`` ran them again at a1e6e73, and the
+kit-error report, made at abb14e3, gives the same medians. Of the 96 cell and corner pairs at
+shipped corners 23 are written, and every cell is written at the four unshipped points.
 
 .. list-table::
    :header-rows: 1
@@ -384,9 +385,43 @@ pairs at shipped corners 23 are written, and every cell is written at the four u
 The tables sit 10% to 22% faster than the kit's on the falling edge at ss and 15% to 20% slower on
 the rising edge at ff, while signoff's own runs agree with them within 5% or 2 ps. The same arcs
 on the kit's schematic netlists end further from the kit at ss, so the distance lies between the
-model sections and the kit's tables, not in the extraction (design review S6, reports/kit_error.md
-section 6). Case S5 traces nand2_1's rising edge at tt to a finger resistance that changes with
+model sections and the kit's tables, not in the extraction (design review S6, the kit-error report
+section 7). Case S5 traces nand2_1's rising edge at tt to a finger resistance that changes with
 the cell.
+
+The hdll twins are written at the three corners for which the kit ships sky130_fd_sc_hdll and at
+the four unshipped points, by the same rule. Their medians come from ``signoff run
+signoff/kit_error_hdll.toml --only reference,arcs`` on the twins' libraries of every cell, which
+``judro liberty`` wrote at abb14e3 for the kit-error report. The table gives signoff's median over
+every twin of a corner and the twins written. Of the 18 twin and corner pairs at shipped corners 10
+are written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kit median
+     - written
+     - left out
+   * - tt_025C_1v80
+     - 4.52%
+     - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
+     - nand4_1
+   * - ss_n40C_1v44
+     - 12.68%
+     - inv_4, o21ai_2, xnor2_1
+     - nand2_1, nand4_1, mux2i_1
+   * - ff_100C_1v95
+     - 12.22%
+     - inv_4, o21ai_2
+     - nand2_1, nand4_1, mux2i_1, xnor2_1
+
+Every twin is written at tt_085C_1v80, tt_025C_1v50 and tt_150C_1v80. No hdll library is written
+at tt_n40C_1v20, because the runs of mux2i_1 and xnor2_1 fail there: their output transition
+reaches 1.80 ns and 1.81 ns at the 5 fF start of the max_capacitance search, past the 1.5 ns that
+sets it. The hd cells read 12.58% at ss_n40C_1v44 and 17.67% at ff_100C_1v95. The twins' falling
+edge lies as far from the kit as the hd cells', and their rising edge, set by pfets of L = 0.18 um,
+differs (design review S6).
 
 6.5 Corners
 -----------
