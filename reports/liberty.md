@@ -4,9 +4,9 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit abb14e3, with the timed paths of its paths_* benches
-- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; not passing: logic (error), liberty (error), arcs (error), reference (error)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit abb14e3
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit abb14e3, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit c2be492, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit c2be492
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit c2be492, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -51,7 +51,7 @@ The medians of sky130_fd_sc_hdll come from its run of reports/kit_error.md.
 | ff_100C_1v95 | written, 4.80% | left out, 20.02% | left out, 20.12% | written, 9.29% | left out, 14.71% | left out, 11.35% |
 | tt_085C_1v80 | written | written | written | written | written | written |
 | tt_025C_1v50 | written | written | written | written | written | written |
-| tt_n40C_1v20 | not written | not written | not written | not written | not written | not written |
+| tt_n40C_1v20 | written | written | written | written | written | written |
 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | written | written | written | written | written | written |
 
 ## 2. Libraries
@@ -87,7 +87,7 @@ The table comes from `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNO
 
 ### 2.2 sky130_fd_sc_hdll
 
-The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF FAIL; not passing: logic (error), liberty (error), arcs (error), reference (error)).
+The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)).
 
 | corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
@@ -96,7 +96,7 @@ The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, 
 | ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 20.02% over 1056 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.71% over 1728 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -5.56% (inv_4) | 7.95% |
 | tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.42% (xnor2_1) | -3.20% (mux2i_1) | not shipped |
 | tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -4.91% (mux2i_1) | +3.71% (o21ai_2) | not shipped |
-| tt_n40C_1v20 | no library | 0 | none | none | none | not shipped |
+| tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +4.91% (xnor2_1) | -3.30% (o21ai_2) | not shipped |
 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.02% (xnor2_1) | -2.25% (mux2i_1) | not shipped |
 
 ## 3. Timed paths
