@@ -419,10 +419,13 @@ are written.
      - inv_4, o21ai_2
      - nand2_1, nand4_1, mux2i_1, xnor2_1
 
-Every twin is written at tt_085C_1v80, tt_025C_1v50 and tt_150C_1v80. No hdll library is written
-at tt_n40C_1v20, because the runs of mux2i_1 and xnor2_1 fail there: their output transition
-reaches 1.80 ns and 1.81 ns at the 5 fF start of the max_capacitance search, past the 1.5 ns that
-sets it. The hd cells read 12.58% at ss_n40C_1v44 and 17.67% at ff_100C_1v95. The twins' falling
+Every twin is written at the four unshipped points, so 34 of the 42 twin and corner pairs are
+written. At tt_n40C_1v20 the output transition of mux2i_1 and xnor2_1 already reaches 1.80 ns and
+1.81 ns at the 5 fF start of the max_capacitance search, so the search goes below it (section 6.2,
+design review B21), and the library of that corner is from ``judro liberty`` at 2f931b9. The
+kit medians of the written libraries are 3.94% at tt_025C_1v80, 6.37% at ss_n40C_1v44 and 7.95% at
+ff_100C_1v95 (``signoff run signoff/liberty_all_hdll.toml`` on the libraries of ``judro liberty``
+at c2be492, reports/liberty.md). The hd cells read 12.58% at ss_n40C_1v44 and 17.67% at ff_100C_1v95. The twins' falling
 edge lies as far from the kit as the hd cells', and their rising edge, set by pfets of L = 0.18 um,
 differs (design review S6).
 
