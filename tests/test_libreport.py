@@ -643,6 +643,7 @@ def command(tmp_path, monkeypatch, capsys):
     write_paths(hd / "spec" / "paths_adder4" / "tt" / "paths.json", [full_path_row("adder4", TT)])
     hdll = tmp_path / "signoff" / "liberty_all_hdll"
     hdll_report(hdll)
+    write_paths(hdll / "spec" / "paths_hdll_adder4" / "tt" / "paths.json", [full_path_row("adder4", TT)])
 
     tasks = []
     monkeypatch.setattr(runner, "run_tasks", lambda found, jobs=None, **options: tasks.extend(found) or [])
@@ -665,11 +666,15 @@ def test_command_reads_the_hdll_run_beside(command):
             f"on the {HDLL} libraries that `judro liberty` wrote at commit abc1234\n") in text
     assert "`signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF PASS) on the sky130_fd_sc_hd libraries" in text
     titles = [line for line in text.splitlines() if line.startswith("### ")]
-    assert titles == [f"### 1.1 {HD}", f"### 1.2 {HDLL}", f"### 2.1 {HD}", f"### 2.2 {HDLL}"]
+    assert titles == [f"### 1.1 {HD}", f"### 1.2 {HDLL}", f"### 2.1 {HD}", f"### 2.2 {HDLL}", f"### 3.1 {HD}",
+                      f"### 3.2 {HDLL}"]
     section = text[text.index(f"### 2.2 {HDLL}"):text.index("## 3.")]
     assert "The table comes from `signoff run signoff/liberty_all_hdll.toml`" in section
     assert "| +11.00% (nand2_1) | 3.94% |" in section
     assert "paths_* benches of `signoff run signoff/liberty_all.toml`" in text
+    timed = text[text.index("## 3."):text.index("## 4.")]
+    assert [line for line in timed.splitlines() if line.startswith("### ")] == [f"### 3.1 {HD}", f"### 3.2 {HDLL}"]
+    assert "paths_* benches of `signoff run signoff/liberty_all_hdll.toml`" in timed
 
     # The twins' rings run at the ring corners of their own library alone
     rings = {(found[1][1], found[1][2]): found[1][3] for found in command.tasks}
@@ -704,3 +709,10 @@ def test_garbled_hdll_run_fails_the_command(command, damage, message):
     code, error, text = command()
     assert code == 1 and text is None
     assert f"{HDLL} run" in error and message in error
+
+
+def test_missing_hdll_paths_fail_the_command(command):
+    shutil.rmtree(command.hdll / "spec")
+    code, error, text = command()
+    assert code == 1 and text is None
+    assert "judro libreport: no timed path was found" in error

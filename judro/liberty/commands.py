@@ -421,9 +421,15 @@ def command_libreport(arguments):
             except libreport.ReportError as error:
                 raise libreport.ReportError(f"{library.name} run: {error}") from None
             runs[library.name].update(name=place.name, folder=place)
-        paths_folder = runs[config.paths.library]["folder"]
-        files = arguments.paths or sorted(str(path) for path in paths_folder.glob("spec/paths_*/*/paths.json"))
-        paths = libreport.path_rows(files)
+        # Timed paths of each library that [paths] times, from its own run
+        paths = {}
+        for name in config.paths.libraries:
+            if name not in runs:
+                raise libreport.ReportError(f"[paths] times {name}, which is not a [liberty] library")
+            found = sorted(str(path) for path in runs[name]["folder"].glob("spec/paths_*/*/paths.json"))
+            if name == config.paths.library and arguments.paths:
+                found = arguments.paths
+            paths[name] = libreport.path_rows(found)
         cell_medians = histograms.read_cell_medians((config.root / "reports" / "kit_error.md").read_text())
     except (libreport.ReportError, histograms.HistogramError, OSError, ValueError) as error:
         print(f"judro libreport: {error}", file=sys.stderr)

@@ -364,10 +364,11 @@ def report_text(config, folder, runs, paths, ties, run_lines, cell_medians):
                   f"The table comes from {run_words(run)}.", "",
                   library_table(config, library, folder, run), ""]
 
-    paths_run = runs[config.paths.library]
+    # One table of each library that [paths] times, in the order of [paths]
+    timed = paths if isinstance(paths, dict) else {config.paths.library: paths}
     lines += ["## 3. Timed paths", "",
-              f"The designs were mapped onto the {config.paths.library} library of each [paths] corner by the "
-              f"paths_* benches of {run_words(paths_run)}. The longest path of OpenSTA's list that "
+              "The designs were mapped onto the library of each corner that [paths] names for it, by the "
+              "paths_* benches of the runs named in each section. The longest path of OpenSTA's list that "
               "a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a "
               f"{config.paths.input_transition_s * 1e12:g} ps input transition and "
               f"{config.paths.output_load_f * 1e15:g} fF on every output. The rank is that path's place in "
@@ -377,8 +378,12 @@ def report_text(config, folder, runs, paths, ties, run_lines, cell_medians):
               "graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error "
               f"is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within "
               f"{config.paths.bound_pct:g}% for the first figure. The SDF lookup compares one IOPATH of the "
-              "written SDF with the tables at that instance's slew and load.", "",
-              paths_table(paths)]
+              "written SDF with the tables at that instance's slew and load.", ""]
+    for number, library in enumerate([name for name in config.paths.libraries if name in timed], 1):
+        lines += [f"### 3.{number} {library}", "",
+                  f"The table comes from the paths_* benches of {run_words(runs[library])}.", "",
+                  paths_table(timed[library]), ""]
+    lines.pop()
 
     lines += ["", "## 4. Rings against the tables", "",
               "Each ring cell's d_stage, from the `judro rings` run named at the top, is set beside the "
