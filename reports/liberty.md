@@ -4,9 +4,9 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit c2be492, with the timed paths of its paths_* benches
-- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit c2be492
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit c2be492, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit 970cdc0, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit 970cdc0
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 970cdc0, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -101,7 +101,11 @@ The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, 
 
 ## 3. Timed paths
 
-The designs were mapped onto the sky130_fd_sc_hd library of each [paths] corner by the paths_* benches of `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)). The longest path of OpenSTA's list that a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The rank is that path's place in OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
+The designs were mapped onto the library of each corner that [paths] names for it, by the paths_* benches of the runs named in each section. The longest path of OpenSTA's list that a vector of the other inputs sensitises was run again in ngspice on the extracted cells, with a 40 ps input transition and 5 fF on every output. The rank is that path's place in OpenSTA's list, and the longest column gives the graph-based arrival of the first path listed. The OpenSTA column times the path with the other inputs at the vector and the side arcs of its cells disabled, so every pin has the slew that this path makes. The worst-slew column is OpenSTA's graph-based arrival, which merges at every pin the slowest slew of all arcs into it. The error is OpenSTA's arrival less ngspice's, over ngspice's, and must lie within 10% for the first figure. The SDF lookup compares one IOPATH of the written SDF with the tables at that instance's slew and load.
+
+### 3.1 sky130_fd_sc_hd
+
+The table comes from the paths_* benches of `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)).
 
 | design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
 |---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -129,6 +133,18 @@ The designs were mapped onto the sky130_fd_sc_hd library of each [paths] corner 
 | parity8 | tt_025C_1v50 | 1 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 569.0 | 2 | 0.001% |
 | parity8 | tt_n40C_1v20 | 1 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 1675.6 | 2 | 0.000% |
 | parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 405.6 | 2 | 0.000% |
+
+### 3.2 sky130_fd_sc_hdll
+
+The table comes from the paths_* benches of `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)).
+
+| design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
+|---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| adder4 | tt_025C_1v80 | 1 | b[1] rise | s[3] rise | 7 | 899.8 | 885.4 | -1.60% | 890.6 | -1.02% | 890.6 | 2 | 0.002% |
+| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 877.8 | 882.5 | +0.53% | 897.1 | +2.19% | 897.1 | 2 | 0.000% |
+| adder4 | tt_025C_1v50 | 1 | a[1] fall | s[3] rise | 7 | 1544.6 | 1515.8 | -1.86% | 1520.5 | -1.56% | 1520.5 | 2 | 0.000% |
+| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 5780.6 | 5882.2 | +1.76% | 6682.8 | +15.61% | 6682.8 | 2 | 0.000% |
+| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 880.5 | 884.1 | +0.41% | 898.3 | +2.02% | 898.3 | 2 | 0.002% |
 
 ## 4. Rings against the tables
 
