@@ -1585,31 +1585,32 @@ kit's hdll tt_025C_1v80 library, and section 6.5 gives their corners and the cel
 =============
 
 CI must end within 60 minutes on two cores, and a change lands only with a two-core run under 55
-minutes. The table gives the steps of the two-core run of 7ee8a4a on a fresh clone with an empty
-HOME (taskset -c 0,1), 1923 s in all, which held the hdll twins' extraction and ring benches, and
-the price of the inv_4 twin's playback added after it. signoff runs its checks side by side, so
-their times overlap. .ci/run prints the time of every step at its end.
+minutes. The table gives the steps of the two-core run of 935c120 on a fresh clone with an empty
+HOME (taskset -c 0,1, other work on cores 2 to 7 only), 1622 s in all, which holds the hdll
+twins' library, drift and fault. signoff runs its checks side by side, so their times overlap.
+.ci/run prints the time of every step at its end. Its parent c177432, which differs only in this
+datasheet, took 678 s on the whole machine of eight cores with nothing else running.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - two cores
-   * - install and unit tests (1286 tests)
-     - about 5 min (tests 157 s)
-   * - ``judro liberty --sample``, two corners, 5786 transients
-     - 289 s
-   * - drift at three corners
+   * - install and unit tests (1514 tests)
+     - 165 s (tests 144 s)
+   * - ``judro liberty --sample``: hd at tt_025C_1v80 and ss_n40C_1v60, every twin at tt_025C_1v80
+     - 288 s
+   * - the twins' share of it, run alone on cores 0 and 1 at c177432 (6 cell runs, 2945 transients)
+     - 88 s
+   * - ``judro drift --sample``: hd cells at three corners, the twins at tt_025C_1v80
+     - 221 s
+   * - drift of the hd cells with reltol loosened, tt
+     - 68 s
+   * - signoff/judro.toml: the hd libraries, ring benches, playbacks, timed paths and four faults
+     - 689 s
+   * - signoff/judro_hdll.toml: the twins' library, ring benches, inv_4 playback, adder4 paths and
+       the hdll_swapped fault
      - 186 s
-   * - drift with reltol loosened, tt
-     - 34 s
-   * - signoff/judro.toml: logic 467 s, arcs 616 s, spec rows 807 s, faults 223 s, side by side
-     - about 17 min
-   * - signoff/judro_hdll.toml: the six twins' ring benches at tt_025C_1v80
-     - 59 s
-   * - the inv_4 twin's playback at the sample's held-out points, priced by ``signoff run
-       signoff/judro_hdll.toml`` on cores 0 and 1 at 0357914 with the ring benches (136 s in all)
-     - about 80 s
 
 The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 and the playback of the other twins would add
 several minutes each and stay outside CI, in ``make rings`` and ``make sweep``.
