@@ -105,6 +105,17 @@ because the first measured edge can come up to a period after the start-up ends.
 finds too few edges fails with the cell, the point, the reason and its ngspice log. No failed run
 gets a value.
 
+A netlist given with ``--netlist`` (``judro rings`` and ``judro drift``) replaces the committed
+netlist of every cell of the run whose subcircuit it holds. A file that holds no cell that the run
+measures is refused before any run, with its subcircuits and the cells of the run, so the twin's
+file serves only a run that measures the twin (``--cell sky130_fd_sc_hdll__nand2_1``, or drift
+with ``--library sky130_fd_sc_hdll``). Two files that hold one cell are refused as well.
+Netlists, model files, judro.toml, the baselines and the drift limits must be UTF-8 text without a
+NUL byte. A netlist must hold a .subckt line, and a model file given with ``--models`` must hold
+the section of every corner of the run, closed by .endl and holding more than comments. A file
+that breaks one of these rules is refused with its name and the reason, and the command exits
+with status 2.
+
 3. Figures
 ==========
 

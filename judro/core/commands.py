@@ -64,21 +64,41 @@ def git_commit_or_copy(root):
     return "commit " + commit.split()[0] + " with uncommitted changes to " + ", ".join(files)
 
 
-def replacements(config, paths):
-    """Cell name to replacement netlist; a file that replaces no cell of
-    judro.toml is an error, because the committed netlist would run instead."""
-    known = {cell.name for cell in config.cells}
-    netlists = {}
+def replacements(config, paths, cells=None):
+    """Cell name to replacement netlist for the cells that a run measures
+    (default: every cell of judro.toml). A file that replaces none of them,
+    or a cell that two files replace, is an error, because the committed
+    netlist or the other file would run unannounced."""
+    measured = list(cells) if cells is not None else [cell.name for cell in config.cells]
+    measuring = "the run measures" if cells is not None else "judro.toml lists"
+    netlists, sources = {}, {}
     for path in paths:
         try:
-            found = [name for name in deck.Netlists([path]) if name in known]
+            subcircuits = list(deck.Netlists([path]))
         except deck.BenchError as error:
             raise config_module.ConfigError(f"--netlist: {error}") from None
+        if not subcircuits:
+            empty = " (the file is empty)" if Path(path).stat().st_size == 0 else ""
+            raise config_module.ConfigError(f"--netlist {path}: holds no .subckt line{empty}")
+        found = [name for name in subcircuits if name in measured]
         if not found:
-            raise config_module.ConfigError(f"--netlist {path}: holds no subcircuit of a cell in judro.toml")
+            raise config_module.ConfigError(
+                f"--netlist {path}: replaces no cell of the run; it holds the subcircuits "
+                f"{_listed(subcircuits)}, and {measuring} {_listed(measured)}")
         for name in found:
-            netlists[name] = str(Path(path).resolve())
+            resolved = str(Path(path).resolve())
+            if netlists.get(name, resolved) != resolved:
+                raise config_module.ConfigError(f"--netlist {sources[name]} and --netlist {path} both replace {name}")
+            sources[name] = path
+            netlists[name] = resolved
     return netlists
+
+
+def _listed(names, shown=8):
+    names = list(names)
+    if len(names) <= shown:
+        return ", ".join(names)
+    return ", ".join(names[:shown]) + f" and {len(names) - shown} more"
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from judro.core import kit
+from judro.core.text import read_text
 
 
 class ConfigError(Exception):
@@ -746,7 +747,7 @@ def load(root="."):
     if not path.is_file():
         raise ConfigError(f"{path} not found")
     try:
-        raw = tomllib.loads(path.read_text())
+        raw = tomllib.loads(read_text(path, "configuration", ConfigError))
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from error
 

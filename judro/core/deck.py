@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from judro.core import extract
+from judro.core.text import read_text
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -56,7 +57,7 @@ class Netlists(dict):
             raise BenchError(f"{path} includes itself")
         if not path.is_file():
             raise BenchError(f"netlist {path} not found")
-        text = path.read_text()
+        text = read_text(path, "netlist", BenchError)
         for line in extract.join_continuations(text):
             words = line.split()
             if len(words) > 1 and words[0].lower() == ".subckt":

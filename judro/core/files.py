@@ -39,10 +39,12 @@ def fill_template(path, **fields):
     $ each fail with the template and the name."""
     import string
 
+    from judro.core.text import read_text
+
     path = Path(path)
     if not path.is_file():
         raise TemplateError(f"deck template {path} not found")
-    template = string.Template(path.read_text())
+    template = string.Template(read_text(path, "deck template", TemplateError))
     if not template.is_valid():
         bad = next(match for match in template.pattern.finditer(template.template) if match.group("invalid") is not None)
         line = template.template.count("\n", 0, bad.start()) + 1

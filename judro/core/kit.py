@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from judro.core.text import read_text
+
 
 class KitError(Exception):
     pass
@@ -48,11 +50,23 @@ def magicrc(pdk):
 
 
 def check_section(path, section):
+    """A model file that is text and holds the section, closed by .endl and
+    with a line other than comments inside it."""
     if section not in SECTIONS:
         raise KitError(f"unknown model section {section}")
-    text = Path(path).read_text()
-    if not re.search(rf"^\.lib\s+{section}\s*$", text, re.MULTILINE | re.IGNORECASE):
-        raise KitError(f"section {section} not found in {path}")
+    text = read_text(path, "model file", KitError)
+    named = re.findall(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", text, re.MULTILINE | re.IGNORECASE)
+    if not named:
+        empty = " (the file is empty)" if not text.strip() else ""
+        raise KitError(f"model file {path} holds no .lib section, so no model{empty}")
+    found = re.search(rf"^[ \t]*\.lib[ \t]+{section}[ \t]*$(.*?)^[ \t]*\.endl\b", text,
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not found:
+        if section in (name.lower() for name in named):
+            raise KitError(f"section {section} of {path} is not closed by .endl")
+        raise KitError(f"section {section} not found in {path}, which holds {', '.join(named)}")
+    if not any(line.strip() and not line.lstrip().startswith("*") for line in found.group(1).splitlines()):
+        raise KitError(f"section {section} of {path} is empty, so it holds no model")
 
 
 def models_line(config, section):

@@ -116,10 +116,15 @@ def command_drift(arguments):
     corner_cells = _plan(config, arguments)
     corners = [corner for corner, _ in corner_cells]
     options = tuple(drift.parse_option(config, text) for text in arguments.option or [])
-    netlists = replacements(config, arguments.netlist or [])
+    measured = dict.fromkeys(cell for _, names in corner_cells for cell in names)
+    netlists = replacements(config, arguments.netlist or [], measured)
     if arguments.section:
         kit.models_line(config, arguments.section)
     change = drift.Change(arguments.section, arguments.models, options, tuple(sorted(netlists.items())))
+
+    # Model file and section of every corner
+    for corner in corners:
+        drift.changed_corner(config, corner, change)
     try:
         limits = repeatability.read_limits(config.root / config.drift.baselines / "limits.toml", config)
         baselines = {corner.name: signature.read_baseline(config, corner) for corner in corners}

@@ -66,7 +66,10 @@ def changed_corner(config, corner, change):
         path = Path(change.models).resolve()
         if not path.is_file():
             raise config_module.ConfigError(f"--models {change.models}: not found")
-        kit.check_section(path, section)
+        try:
+            kit.check_section(path, section)
+        except kit.KitError as error:
+            raise config_module.ConfigError(f"--models: {error}") from None
         return replace(corner, section=section), f'.lib "{path}" {section}'
     if change.section:
         return replace(corner, section=section), kit.models_line(config, section)

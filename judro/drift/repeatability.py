@@ -8,6 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from judro.core.text import read_text
 from judro.drift import signature as signature_module
 from judro.drift.signature import KINDS, Setting, SignatureError, kind
 from judro.liberty.histograms import markdown_table
@@ -214,7 +215,7 @@ def read_limits(path, config):
     path = Path(path)
     if not path.is_file():
         raise SignatureError(f"{path} not found; judro repeatability writes it")
-    text = path.read_text()
+    text = read_text(path, "limits file", SignatureError)
     if not text.startswith(GENERATOR):
         raise SignatureError(f"{path}: the first line does not say that judro repeatability generated it")
     try:

@@ -62,9 +62,9 @@ def command_rings(arguments):
     points = [_point_corner(text) for text in arguments.point or []]
     corners = corners_named(config, arguments.corner) if arguments.corner or not points else []
     corners += points
-    netlists = replacements(config, arguments.netlist or [])
     root = str(config.root)
     pair = config.pair.cell in {cell.name for cell in cells} and not arguments.no_pair
+    netlists = replacements(config, arguments.netlist or [], dict.fromkeys(cell.name for cell in cells))
     tasks = []
     for section in dict.fromkeys(corner.section for corner in corners):
         section_points = [(corner.vdd, corner.temp) for corner in corners if corner.section == section]

@@ -12,6 +12,7 @@ from judro.core.deck import (GMIN_STEPS, GMIN_STEPS_RETRY, GROUND_PINS, OUTPUT_P
                               BenchError, Netlists, number, option_command, pulse, transient)
 from judro.core.files import fill_template
 from judro.core.session import Session
+from judro.core.text import read_text
 
 TEMPLATE = "decks/ring.spice"
 
@@ -206,7 +207,7 @@ def frozen_body(path, cell_name):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no frozen enable gate at {path}; judro baseline writes it")
-    text = path.read_text()
+    text = read_text(path, "frozen enable gate", BenchError)
     first, _, body = text.partition("\n")
     if not first.startswith(FROZEN_HEADER):
         raise BenchError(f"{path} does not start with the line that judro baseline writes")
