@@ -100,6 +100,13 @@ Each deck runs in its own worker process. A second deck loaded into the same lib
 the models ever more slowly (8 s, then 22 s, then 39 s for the same ring deck), so no process
 loads two.
 
+Every worker writes its deck and ngspice log to a new folder under build/runs/, named after the
+run with eight random characters added (ring-inv_4-tt-2u5nrcvx), so two commands started side by
+side never write into one log, and an error names the log of its own run. A folder that signoff
+gives a bench is used as given. The run folders are kept for reading after the run, and
+``make clean`` removes them with the rest of build/. The result cache (section 9) is shared by
+every run.
+
 The ring's stop time holds two start-up periods, four measured periods and one period of slack,
 because the first measured edge can come up to a period after the start-up ends. A run that still
 finds too few edges fails with the cell, the point, the reason and its ngspice log. No failed run
@@ -881,9 +888,9 @@ committed nand2_1 netlist that ``judro baseline`` writes. The deck renames its s
 nand2_1's own ring holds the committed nand2_1 as its like stages and the frozen copy as its
 enable gate. A change to the committed nand2_1 therefore moves the nand2_1 ring alone. The twins'
 rings take the same frozen hd nand2_1, so a change to the hdll nand2_1 moves its own ring alone.
-Each cell's runs go to a folder of its own under build/runs/, named with the library's last word
-for a twin (signature-ring-nand2_1_hdll-tt_025C_1v80), because two decks of one short name in one
-folder would overwrite each other.
+Each cell's runs go to a new folder of its own under build/runs/ (section 2), named with the
+library's last word for a twin (signature-ring-nand2_1_hdll-tt_025C_1v80-k2x8q1zd), so that the
+folders of the two decks of one short name can be told apart.
 
 7.2 Baselines
 -------------

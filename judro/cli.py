@@ -10,7 +10,7 @@ from pathlib import Path
 from judro.core import config as config_module
 from judro.core import extract, kit
 from judro.core.commands import command_extract
-from judro.core.files import TemplateError
+from judro.core.files import TemplateError, WriteError
 from judro.drift.commands import command_baseline, command_drift, command_repeatability, command_signature
 from judro.liberty.commands import (command_corners, command_histograms, command_libcheck, command_liberty,
                                     command_libreport)
@@ -194,7 +194,7 @@ def main(argv=None):
     catch_signals()
     try:
         return arguments.run(arguments)
-    except (config_module.ConfigError, kit.KitError, extract.ExtractError, TemplateError) as error:
+    except (config_module.ConfigError, kit.KitError, extract.ExtractError, TemplateError, WriteError) as error:
         print(f"judro: {error}", file=sys.stderr)
         return 2
     except Interrupted as error:

@@ -123,6 +123,19 @@ def test_libreport_of_a_missing_run_fails(tmp_path, capsys):
     assert not (tmp_path / "liberty.md").exists()
 
 
+@pytest.mark.parametrize("given", ["nonexist/paths.json", "nonexist"])
+def test_libreport_names_the_paths_file_given_that_does_not_exist(tmp_path, capsys, given):
+    path = tmp_path / given
+    if given == "nonexist":
+        path.mkdir()
+    assert cli.main(["--root", str(ROOT), "libreport", "--paths", str(path),
+                     "--report", str(tmp_path / "liberty.md")]) == 2
+    error = capsys.readouterr().err
+    wanted = "does not exist" if given.endswith(".json") else "is not a file"
+    assert error == f"judro: --paths {path} {wanted}\n"
+    assert not (tmp_path / "liberty.md").exists()
+
+
 # ----------------------------------------------------------------------------
 # A failed liberty run keeps the last good libraries
 # ----------------------------------------------------------------------------
@@ -271,7 +284,8 @@ def test_schematic_runs_the_shipped_corners_on_the_kit_netlists(tmp_path, monkey
         netlist = Path(keywords["netlist"])
         assert netlist == ROOT / "build" / "schematic" / f"{cell}.spice"
         assert netlist.read_text().startswith(f".subckt {cell} ")
-        assert Path(keywords["folder"]).name == f"schematic-{config.cell(cell).short}-{corner}"
+        # Each task makes its own run folder, headed schematic-
+        assert keywords["name"] == "schematic" and "folder" not in keywords
     assert not list(tmp_path.glob("*.lib"))
 
 
@@ -437,19 +451,33 @@ def test_one_cell_run_merges_into_the_written_library(tmp_path, monkeypatch, cap
         assert "area : 9" in merged[nand2]
 
 
-def test_one_cell_run_of_a_corner_without_a_library_writes_nothing(tmp_path, monkeypatch, capsys):
+def test_one_cell_run_of_a_corner_without_a_library_is_refused_before_the_run(tmp_path, monkeypatch, capsys):
     from judro.core import runner
 
-    monkeypatch.setattr(runner, "run_tasks", lambda tasks, jobs=None, on_point=None, label=None: [
-        {"cell": task[1][1], "corner": task[1][2], "transients": 1} for task in tasks])
-    monkeypatch.setattr(libreport, "liberty_table", lambda *arguments: "")
+    monkeypatch.setattr(runner, "run_tasks", lambda *arguments, **keywords: pytest.fail("the run started"))
     out = tmp_path / "liberty"
     arguments = ["--root", str(ROOT), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(out)]
-    from judro.liberty import writer as liberty
-    monkeypatch.setattr(liberty, "library_text", lambda *arguments, **keywords: "library () {\n}\n")
-    assert cli.main(arguments) == 1
-    assert "does not exist, so a run of sky130_fd_sc_hd__xnor2_1 has nothing to merge into" in capsys.readouterr().err
+    assert cli.main(arguments) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"judro: {out / LIBRARY} and {out / 'full' / LIBRARY} do not exist")
+    assert f"a run of {XNOR2} has nothing to merge into at {CORNER}" in error
     assert not list(out.rglob("*.lib"))
+
+
+@pytest.mark.parametrize("kept", ["written", "full"])
+def test_one_cell_run_with_one_library_of_two_is_refused_naming_the_other(tmp_path, monkeypatch, capsys, kept):
+    from judro.core import runner
+
+    monkeypatch.setattr(runner, "run_tasks", lambda *arguments, **keywords: pytest.fail("the run started"))
+    out = tmp_path / "liberty"
+    before = previous_libraries(out)
+    lost = out / LIBRARY if kept == "full" else out / "full" / LIBRARY
+    lost.unlink()
+    arguments = ["--root", str(ROOT), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(out)]
+    assert cli.main(arguments) == 2
+    assert capsys.readouterr().err.startswith(f"judro: {lost} does not exist")
+    assert {path: path.read_bytes() for path in before if path != lost} == {
+        path: text for path, text in before.items() if path != lost}
 
 
 def test_misspelt_deck_placeholder_fails_naming_template_and_name(tmp_path, capsys):
@@ -460,8 +488,87 @@ def test_misspelt_deck_placeholder_fails_naming_template_and_name(tmp_path, caps
     shutil.copytree(ROOT / "decks", root / "decks")
     deck = root / "decks" / "arc.spice"
     deck.write_text(deck.read_text().replace("${vdd}", "${vdx}", 1))
+    previous_libraries(tmp_path / "out")
     arguments = ["--root", str(root), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(tmp_path / "out"),
                  "--cache", str(tmp_path / "cache"), "--jobs", "1"]
     assert cli.main(arguments) == 2
     error = capsys.readouterr().err
     assert error.strip() == f"judro: deck template {deck} has placeholders that no field fills: ${{vdx}}"
+
+
+# ----------------------------------------------------------------------------
+# Folders and files that can't be written
+# ----------------------------------------------------------------------------
+# A path under a regular file stands in for a read-only build/, which the
+# tests can't mount. Every command must refuse it before any run and leave
+# the file in the way, and every library already written, as it was.
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    from judro.core import runner, session
+
+    def refuse(*arguments, **keywords):
+        pytest.fail("a simulation started")
+
+    monkeypatch.setattr(runner, "run_tasks", refuse)
+    monkeypatch.setattr(session, "Session", refuse)
+
+
+@pytest.mark.parametrize("command, place", [
+    (["rings", "--cell", "inv_4", "--corner", CORNER, "--no-pair", "--report"], "x.md"),
+    (["liberty", "--cell", "nand2_1", "--corner", CORNER, "--out"], "liberty"),
+    (["liberty", "--corner", CORNER, "--cache"], "cache"),
+    (["sweep", "--sample", "--report"], "tracking.md"),
+    (["sweep", "--sample", "--cache"], "cache"),
+    (["benchmark", "--sample", "--report"], "tracking.md"),
+    (["signature", "--sample", "--out"], "signature"),
+    (["drift", "--sample", "--out"], "drift"),
+    (["drift", "--sample", "--report"], "drift.md"),
+    (["paths", "--sample", "--folder"], "paths"),
+    (["libreport", "--report"], "liberty.md"),
+    (["histograms", "--report"], "kit_error.md"),
+], ids=lambda item: item if isinstance(item, str) else " ".join(item[:2]))
+def test_output_under_a_file_is_refused_before_any_run(tmp_path, capsys, no_simulation, command, place):
+    in_the_way = tmp_path / "FILE"
+    in_the_way.write_text("kept\n")
+    target = in_the_way / place
+    assert cli.main(["--root", str(ROOT)] + command + [str(target)]) == 2
+    error = capsys.readouterr().err
+    assert error == f"judro: {target} can't be written: {in_the_way} is a file, not a folder\n"
+    assert in_the_way.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("command, first", [
+    (["rings", "--cell", "inv_4", "--corner", CORNER, "--no-pair"], "runs"),
+    (["liberty", "--cell", "nand2_1", "--corner", CORNER], "liberty"),
+    (["libcheck", "--corner", CORNER], "runs"),
+], ids=lambda item: item if isinstance(item, str) else item[0])
+def test_build_that_is_a_file_is_refused_naming_a_folder_under_it(tmp_path, capsys, no_simulation, command, first):
+    root = project_copy(tmp_path)
+    build = root / "build"
+    build.write_text("kept\n")
+    assert cli.main(["--root", str(root)] + command) == 2
+    assert capsys.readouterr().err == f"judro: {build / first} can't be written: {build} is a file, not a folder\n"
+    assert build.read_text() == "kept\n"
+
+
+def test_liberty_with_a_cache_under_a_file_keeps_the_written_libraries(tmp_path, capsys, no_simulation):
+    in_the_way = tmp_path / "FILE"
+    in_the_way.write_text("kept\n")
+    out = tmp_path / "liberty"
+    before = previous_libraries(out)
+    arguments = ["--root", str(ROOT), "liberty", "--corner", CORNER, "--cell", XNOR2, "--out", str(out),
+                 "--cache", str(in_the_way / "cache")]
+    assert cli.main(arguments) == 2
+    assert f"{in_the_way / 'cache'} can't be written" in capsys.readouterr().err
+    assert {path: path.read_bytes() for path in before} == before
+    assert sorted(path.name for path in out.rglob("*")) == ["full", LIBRARY, LIBRARY]
+
+
+def test_write_that_fails_late_is_named_without_a_traceback(tmp_path, monkeypatch, capsys):
+    from judro.core import files
+
+    gone = tmp_path / "gone" / "rings.md"
+    monkeypatch.setattr(cli, "command_rings", lambda arguments: files.write_whole(gone, "report\n"))
+    assert cli.main(["--root", str(ROOT), "rings"]) == 2
+    assert capsys.readouterr().err.startswith(f"judro: {gone} can't be written: No such file or directory")

@@ -80,6 +80,96 @@ def test_failed_rename_of_a_figure_keeps_the_old_png(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------------
+# Folders and files that can't be written
+# ----------------------------------------------------------------------------
+# A path under a regular file stands in for a read-only mount, which the
+# tests can't make, and root passes every mode bit.
+
+def blocker(tmp_path):
+    path = tmp_path / "FILE"
+    path.write_text("kept\n")
+    return path
+
+
+def test_write_under_a_file_names_the_target_and_the_file(tmp_path):
+    in_the_way = blocker(tmp_path)
+    with pytest.raises(files.WriteError) as error:
+        files.write_whole(in_the_way / "x.md", "report\n")
+    assert str(error.value) == f"{in_the_way / 'x.md'} can't be written: {in_the_way} is a file, not a folder"
+    assert in_the_way.read_text() == "kept\n"
+
+
+def test_failed_write_names_the_target_and_the_reason(tmp_path, monkeypatch):
+    path = tmp_path / "report.md"
+    path.write_text("old report\n")
+    monkeypatch.setattr(files.os, "replace", refused_rename([]))
+    with pytest.raises(files.WriteError, match="rename refused") as error:
+        files.write_whole(path, "new report\n")
+    assert str(error.value).startswith(f"{path} can't be written: ")
+    assert path.read_text() == "old report\n"
+
+
+@pytest.mark.parametrize("below", ["", "liberty", "liberty/full"])
+def test_folder_under_a_file_is_refused(tmp_path, below):
+    in_the_way = blocker(tmp_path)
+    folder = in_the_way / below if below else in_the_way
+    with pytest.raises(files.WriteError) as error:
+        files.writable_folder(folder)
+    where = "it is" if not below else f"{in_the_way} is"
+    assert str(error.value) == f"{folder} can't be written: {where} a file, not a folder"
+    assert in_the_way.read_text() == "kept\n"
+
+
+def test_writable_folder_is_made_and_left_empty(tmp_path):
+    folder = tmp_path / "build" / "cache"
+    assert files.writable_folder(folder) == folder
+    assert folder.is_dir() and not list(folder.iterdir())
+
+
+def test_writable_file_leaves_the_file_whole(tmp_path):
+    path = tmp_path / "reports" / "rings.md"
+    path.parent.mkdir()
+    path.write_text("old report\n")
+    assert files.writable_file(path) == path
+    assert path.read_text() == "old report\n"
+    assert list(path.parent.iterdir()) == [path]
+
+
+def test_report_path_that_is_a_folder_is_refused(tmp_path):
+    with pytest.raises(files.WriteError, match="it is a folder"):
+        files.writable_file(tmp_path)
+
+
+def test_writable_checks_the_run_folders_and_the_cache(tmp_path):
+    in_the_way = blocker(tmp_path)
+    with pytest.raises(files.WriteError, match=f"{in_the_way / 'build' / 'runs'} can't be written"):
+        files.writable(in_the_way)
+    with pytest.raises(files.WriteError, match=f"{in_the_way / 'cache'} can't be written"):
+        files.writable(tmp_path, cache=in_the_way / "cache")
+    files.writable(tmp_path, files=[None])
+    assert (tmp_path / "build" / "runs").is_dir() and (tmp_path / "build" / "cache").is_dir()
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+def test_run_folders_of_one_name_are_never_shared(tmp_path):
+    first = files.run_folder(tmp_path, "ring-inv_4-tt")
+    second = files.run_folder(tmp_path, "ring-inv_4-tt")
+    assert first != second
+    for folder in (first, second):
+        assert folder.parent == tmp_path / "build" / "runs"
+        assert folder.name.startswith("ring-inv_4-tt-") and folder.is_dir()
+
+
+def test_run_folder_under_a_file_is_refused(tmp_path):
+    in_the_way = blocker(tmp_path)
+    with pytest.raises(files.WriteError, match=f"{in_the_way} is a file, not a folder"):
+        files.run_folder(in_the_way, "ring-inv_4-tt")
+
+
+# ----------------------------------------------------------------------------
 # Deck templates
 # ----------------------------------------------------------------------------
 

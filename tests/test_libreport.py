@@ -397,7 +397,7 @@ def test_path_rows_with_a_failed_path_fail(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, r"missing\.json: \[Errno 2\] No such file"),
+    (None, r"missing\.json does not exist$"),
     ('{"rows": [', r"missing\.json: Expecting value"),
 ])
 def test_path_rows_of_an_unreadable_file_fail(tmp_path, text, message):

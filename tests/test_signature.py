@@ -607,8 +607,10 @@ def test_twin_and_its_hd_cell_run_in_folders_of_their_own(config, tmp_path, monk
     for cell in (NAND2, TWIN):
         assert "failed" in signature.ring_task(str(ROOT), cell, "tt_025C_1v80", setting, models="*")["runs"][0]
         assert "failed" in signature.arc_task(str(ROOT), cell, "tt_025C_1v80", "!(A&B)", setting, models="*")["runs"][0]
-    assert folders == ["signature-ring-nand2_1-tt_025C_1v80", "signature-arcs-nand2_1-tt_025C_1v80",
-                       "signature-ring-nand2_1_hdll-tt_025C_1v80", "signature-arcs-nand2_1_hdll-tt_025C_1v80"]
+    # Each default run folder is new, named NAME-XXXXXXXX
+    assert [name.rsplit("-", 1)[0] for name in folders] == [
+        "signature-ring-nand2_1-tt_025C_1v80", "signature-arcs-nand2_1-tt_025C_1v80",
+        "signature-ring-nand2_1_hdll-tt_025C_1v80", "signature-arcs-nand2_1_hdll-tt_025C_1v80"]
     found = signature.tasks(config, config.corner("tt_025C_1v80"), [NAND2, TWIN], [signature.own_setting(config)],
                             {NAND2: "", TWIN: ""}, runs=tmp_path)
     names = [Path(keywords["folder"]).name for _, _, keywords in found]

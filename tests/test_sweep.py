@@ -447,10 +447,10 @@ def test_report_says_when_every_result_came_from_the_cache(config, cached, said)
 
 
 @pytest.mark.parametrize("parts", [1, 2, 3, 100])
-def test_split_ring_tasks_share_the_points_of_the_sample(config, parts):
+def test_split_ring_tasks_share_the_points_of_the_sample(config, tmp_path, parts):
     grid = config.sweep.grid("sample")
     cell = config.cell("sky130_fd_sc_hd__o21ai_2")
-    found = sweep.tasks(config, grid, [cell], parts=parts)
+    found = sweep.tasks(config, grid, [cell], runs=tmp_path, parts=parts)
     points = [(vdd, temp) for vdd, temp, _ in grid.points()]
     shares = [task[1][3] for task in found]
     assert len(found) == min(parts, len(points))

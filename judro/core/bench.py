@@ -8,6 +8,7 @@ from pathlib import Path
 from judro.core import cache as cache_module
 from judro.core import kit
 from judro.core.deck import Point
+from judro.core.files import run_folder
 from judro.core.session import Session, SimulationError, library_version
 
 # Sources of judro/core whose text goes into every cache key besides the
@@ -73,9 +74,10 @@ class DeckBench:
 
 def task_setting(config, section, models, folder, cache, name):
     """Model line, run folder and cache of one task, with the defaults of
-    build/ where none is given."""
+    build/ where none is given. The default run folder is new for every
+    task, so no two workers share a deck or an ngspice log."""
     models = models or kit.models_line(config, section)
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{section}"
+    folder = Path(folder) if folder else run_folder(config.root, f"{name}-{section}")
     cache = cache_module.Cache(Path(cache) if cache else config.root / "build" / "cache")
     return models, folder, cache
 

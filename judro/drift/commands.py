@@ -9,7 +9,7 @@ from pathlib import Path
 from judro.core import config as config_module
 from judro.core import extract, kit
 from judro.core.commands import corners_named, git_commit, git_commit_or_copy, replacements
-from judro.core.files import write_whole
+from judro.core.files import writable, write_whole
 from judro.ring import report, rings
 
 
@@ -76,11 +76,11 @@ def command_signature(arguments):
     except signature.SignatureError as error:
         print(f"judro signature: {error}", file=sys.stderr)
         return 2
+    out = Path(arguments.out) if arguments.out else config.root / "build" / "signature"
+    writable(config.root, folders=[out])
     found = _measure_signatures(config, arguments, corner_cells)
     reference = config.cell(config.pair.cell).name
 
-    out = Path(arguments.out) if arguments.out else config.root / "build" / "signature"
-    out.mkdir(parents=True, exist_ok=True)
     commit = git_commit(config.root)
     status = 0
     for corner in corners:
@@ -138,7 +138,7 @@ def command_drift(arguments):
 
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
     out = Path(arguments.out) if arguments.out else config.root / "build" / "drift"
-    out.mkdir(parents=True, exist_ok=True)
+    writable(config.root, cache, [out], [Path(arguments.report) if arguments.report else None])
     try:
         found, seconds = drift.run(config, corner_cells, change, functions, limits, baselines, arguments.jobs,
                                    cache, on_line=lambda item: print(item["line"], flush=True))
@@ -180,7 +180,7 @@ def command_baseline(arguments):
     # committed one only when every run has passed.
     frozen = rings.enable_path(config)
     fresh = config.root / "build" / "baseline" / frozen.name
-    fresh.parent.mkdir(parents=True, exist_ok=True)
+    writable(config.root, folders=[fresh.parent, frozen.parent, config.root / config.drift.baselines])
     write_whole(fresh, rings.frozen_text(extract.netlist_path(config, config.ring.enable_cell).read_text(), commit))
 
     found = _measure_signatures(config, arguments, signature.plan(config, corners), enable=fresh)
@@ -225,6 +225,7 @@ def command_repeatability(arguments):
         config.root / config.drift.baselines / "limits.toml" if whole else folder / "limits.toml")
     report_path = Path(arguments.report) if arguments.report else (
         config.root / "reports" / "repeatability.md" if whole else folder / "repeatability.md")
+    writable(config.root, files=[limits_path, report_path])
 
     rows_by_setting, steps, counts = repeatability.run(config, corners, cells, functions, arguments.jobs,
                                                        on_line=lambda item: print(item["line"], flush=True))

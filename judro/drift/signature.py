@@ -14,6 +14,7 @@ from judro.core import cache as cache_module
 from judro.core import config as config_module
 from judro.core import kit
 from judro.core.deck import Point
+from judro.core.files import run_folder
 from judro.liberty import arcs as arcs_module
 from judro.liberty import writer as liberty
 from judro.ring import report, rings
@@ -204,7 +205,7 @@ def ring_task(root, cell, corner, settings, netlists=None, models=None, folder=N
     cell = config.cell(cell)
     models = models or kit.models_line(config, corner.section)
     label = ring_name(config, cell.name)
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"signature-ring-{label}-{corner.name}"
+    folder = Path(folder) if folder else run_folder(config.root, f"signature-ring-{label}-{corner.name}")
     paths = rings.netlist_paths(config, cell.name, netlists or {})
     found = {"cell": cell.name, "corner": corner.name, "netlists": [str(path) for path in paths], "runs": []}
     bench = None
@@ -241,7 +242,7 @@ def arc_task(root, cell, corner, function, settings, netlist=None, models=None, 
         try:
             if bench is None:
                 header = liberty.read_header(header_path or liberty.kit_library(config, cell))
-                folder = folder or config.root / "build" / "runs" / f"signature-arcs-{label}-{corner.name}"
+                folder = folder or run_folder(config.root, f"signature-arcs-{label}-{corner.name}")
                 bench = liberty.arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
                 found.update(ngspice=bench.base["ngspice"], netlist=str(bench.netlist))
             own = configured(config, setting)

@@ -9,7 +9,7 @@ from pathlib import Path
 from judro.core import config as config_module
 from judro.core import extract
 from judro.core.commands import git_commit
-from judro.core.files import write_whole
+from judro.core.files import run_folder, writable, writable_file, writable_folder, write_whole
 from judro.ring import report, rings
 
 
@@ -76,6 +76,13 @@ def command_liberty(arguments):
                  for library, own in libraries.items() for cell in own}
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
 
+    # Folders and the libraries to merge into, before any run
+    default_out = config.root / "build" / "liberty" / ("schematic" if schematic else "")
+    out = Path(arguments.out) if arguments.out else default_out
+    folders = [out, config.root / "build" / "schematic"] if schematic else [out, out / "full"]
+    writable(config.root, cache, folders)
+    _merge_sources(config, libraries, plan, out, schematic)
+
     # The kit's schematic netlists run through the same deck, each cut into
     # a file of its own
     netlists = {cell: str(extract.schematic_netlist(config, cell, config.root / "build" / "schematic"))
@@ -87,16 +94,12 @@ def command_liberty(arguments):
         for corner, cell in [(corner, cell) for corner in plan[library] for cell in own]:
             keywords = {"cache": cache}
             if schematic:
-                folder = config.root / "build" / "runs" / f"schematic-{config.cell(cell).short}-{corner.name}"
-                keywords.update(netlist=netlists[cell], folder=str(folder))
+                keywords.update(netlist=netlists[cell], name="schematic")
             tasks.append((liberty.liberty_task, (str(config.root), cell, corner.name, functions[cell]), keywords))
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True),
                       label="judro liberty")
     elapsed = time.monotonic() - started
 
-    default_out = config.root / "build" / "liberty" / ("schematic" if schematic else "")
-    out = Path(arguments.out) if arguments.out else default_out
-    out.mkdir(parents=True, exist_ok=True)
     failed = [result for result in found if "failed" in result]
     generator = "judro liberty (judro/liberty/writer.py, decks/arc.spice)"
     for result in failed:
@@ -180,6 +183,28 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
             write_whole(target, text)
         print(libreport.liberty_table(corner, mine, path if path in texts else "no library written", flag))
     return refused
+
+
+def _merge_sources(config, libraries, plan, out, schematic):
+    """Refuse a run of some cells of a library at a corner whose written
+    library, which the run would merge into, does not exist."""
+    order = config.cell_libraries(config.stage_cells("liberty"))
+    for library, own in libraries.items():
+        if set(own) == set(order[library]):
+            continue
+        for corner in plan[library]:
+            name = config.liberty.library_name(library.name, corner.name)
+            if schematic:
+                targets = [out / f"{name}.lib"]
+            elif config.liberty.corner_left_out(library, corner.name):
+                targets = [out / "full" / f"{name}.lib"]
+            else:
+                targets = [out / f"{name}.lib", out / "full" / f"{name}.lib"]
+            missing = [str(target) for target in targets if not target.is_file()]
+            if missing:
+                raise config_module.ConfigError(
+                    f"{' and '.join(missing)} {'does' if len(missing) == 1 else 'do'} not exist, so a run of "
+                    f"{', '.join(own)} has nothing to merge into at {corner.name}; run every cell of the corner")
 
 
 def _merged(target, text, cells, order):
@@ -270,11 +295,12 @@ def command_libcheck(arguments):
     libraries = config.cell_libraries(config.stage_cells("liberty"))
     runs = [(name, library) for name in arguments.corner or setting.corners for library in libraries
             if name in setting.corners_of(library) and not setting.corner_left_out(library, name)]
+    writable_folder(config.root / "build" / "runs")
     for name, library in runs:
         label = report.corner_label(config.corner(name), config.flag)
         path = folder / f"{setting.library_name(library.name, name)}.lib"
         try:
-            results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)
+            results = libcheck.run_checks(config.root, name, path, run_folder(config.root, f"libcheck-{name}"))
         except libcheck.LibcheckError as error:
             print(f"FAILED {label}: {error}", file=sys.stderr)
             missed += 1
@@ -297,6 +323,10 @@ def command_histograms(arguments):
 
     config = config_module.load(arguments.root)
     folder = Path(arguments.folder) if arguments.folder else config.root / "build" / "signoff" / "kit_error"
+    if arguments.report:
+        writable_file(arguments.report)
+    if arguments.plot:
+        writable_folder(config.root / "build" / "reports")
     schematic = None
     if not arguments.no_schematic:
         schematic = (Path(arguments.schematic) if arguments.schematic
@@ -409,6 +439,12 @@ def command_libreport(arguments):
     folder = Path(arguments.signoff) if arguments.signoff else config.root / "build" / "signoff" / "judro"
     libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
     cell_libraries = list(config.cell_libraries(config.stage_cells("liberty")))
+    for path in arguments.paths or []:
+        if not Path(path).exists():
+            raise config_module.ConfigError(f"--paths {path} does not exist")
+        if not Path(path).is_file():
+            raise config_module.ConfigError(f"--paths {path} is not a file")
+    writable(config.root, files=[Path(arguments.report)])
 
     # The first [liberty] library's run is --signoff, and each other
     # library's lies beside it under the suffix of its generated files

@@ -202,6 +202,8 @@ def path_rows(files):
     for path in files:
         try:
             found = json.loads(Path(path).read_text())
+        except FileNotFoundError:
+            raise ReportError(f"{path} does not exist") from None
         except (OSError, ValueError) as error:
             raise ReportError(f"{path}: {error}") from None
         if not isinstance(found, dict) or not isinstance(found.get("rows"), list):

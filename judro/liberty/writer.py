@@ -13,6 +13,7 @@ import numpy as np
 from judro.core import config as config_module
 from judro.core import kit
 from judro.core.deck import Point
+from judro.core.files import run_folder
 from judro.liberty import arcs as arcs_module
 
 
@@ -497,12 +498,14 @@ def coarse_points(found, setting):
 def arc_bench(config, cell, corner, function, header, models=None, folder=None, cache=None, netlist=None,
               name="arcs"):
     """The cell deck of one cell and corner, as judro liberty builds it, so
-    that every other user of the deck shares its cache."""
+    that every other user of the deck shares its cache. Without a folder the
+    run goes to a new folder under build/runs headed by name."""
     from judro.core.cache import Cache
 
+    from judro.ring.sweep import ring_name
+
     models = models or kit.models_line(config, corner.section)
-    short = config.cell(cell).short
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"{name}-{short}-{corner.name}"
+    folder = Path(folder) if folder else run_folder(config.root, f"{name}-{ring_name(config, cell)}-{corner.name}")
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
     netlist = Path(netlist) if netlist else config.root / "netlists" / "extracted" / f"{cell}.spice"
     tree = arcs_module.parse_function(function)
@@ -514,12 +517,12 @@ def arc_bench(config, cell, corner, function, header, models=None, folder=None, 
 
 
 def liberty_task(root, cell, corner, function, header_path=None, models=None, folder=None, cache=None,
-                 netlist=None, progress=None):
+                 netlist=None, progress=None, name="arcs"):
     """Characterise one cell at one corner in this process's own session."""
     config = config_module.load(root)
     corner = config.corner(corner)
     header = read_header(header_path or kit_library(config, cell))
-    bench = arc_bench(config, cell, corner, function, header, models, folder, cache, netlist)
+    bench = arc_bench(config, cell, corner, function, header, models, folder, cache, netlist, name)
 
     def report(line):
         if progress is not None:

@@ -133,12 +133,12 @@ class ChargeBench(DeckBench):
 # Task
 # ----------------------------------------------------------------------------
 
-def charge_task(root, section, points, models=None, folder=None, cache=None, progress=None):
+def charge_task(root, section, points, models=None, folder=None, cache=None, progress=None, name="charge"):
     """Direct gate charge of the pair's load nfet at the points of one section."""
     from judro.core import config as config_module
 
     config = config_module.load(root)
-    models, folder, cache = task_setting(config, section, models, folder, cache, "charge")
+    models, folder, cache = task_setting(config, section, models, folder, cache, name)
 
     def make_bench():
         return ChargeBench(config, models, folder, cache)

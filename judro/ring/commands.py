@@ -12,7 +12,7 @@ from judro.core import kit
 from judro.core.cache import Cache
 from judro.core.commands import cells_named, corners_named, signoff_variable, signoff_files, replacements
 from judro.core.deck import Point
-from judro.core.files import write_whole
+from judro.core.files import new_folder, run_folder, writable, writable_file, writable_folder, write_whole
 from judro.ring import report, rings
 from judro.ring.charge import charge_task
 from judro.ring.rings import RingBench
@@ -63,6 +63,7 @@ def command_rings(arguments):
     corners = corners_named(config, arguments.corner) if arguments.corner or not points else []
     corners += points
     netlists = replacements(config, arguments.netlist or [])
+    writable(config.root, files=[Path(arguments.report) if arguments.report else None])
     root = str(config.root)
     pair = config.pair.cell in {cell.name for cell in cells} and not arguments.no_pair
     tasks = []
@@ -132,7 +133,7 @@ def _hand_check(config, arguments):
     from judro.ring import handcheck
     cell = config.pair.cell
     bench = RingBench(config, cell, rings.netlist_paths(config, cell, {}), kit.models_line(config, "tt"),
-                      config.root / "build" / "runs" / "handcheck-tt", Cache(config.root / "build" / "cache"))
+                      run_folder(config.root, "handcheck-tt"), Cache(config.root / "build" / "cache"))
     found = handcheck.hand_check(bench, Point(1.8, 25.0))
     found["section"] = "tt"
     return found
@@ -150,6 +151,7 @@ def command_bench(arguments):
 
     models = f'.include "{header.resolve()}"'
     cache = config.root / "build" / "cache"
+    writable(config.root, folders=[folder])
     if not arguments.pair:
         paths = rings.netlist_paths(config, cell.name, {cell.name: netlist})
         result = RingBench(config, cell.name, paths, models, folder, Cache(cache), vdd=point.vdd).measure(point)
@@ -196,6 +198,13 @@ def _sweep_cells(config, names):
     return cells if reference in cells else [reference] + cells
 
 
+def _tracking_files(config, arguments):
+    """The folder of the heat maps and the tracking report, when asked."""
+    if not arguments.report:
+        return [], []
+    return [config.root / "build" / "reports"], [Path(arguments.report)]
+
+
 def _write_tracking(config, grid, found, analysis, counts, arguments):
     text = report.tracking_report(config, grid, found, analysis, counts, arguments.command_line)
     write_whole(Path(arguments.report), text)
@@ -210,6 +219,7 @@ def command_sweep(arguments):
     config = config_module.load(arguments.root)
     grid = config.sweep.grid("sample" if arguments.sample else "full")
     cells = _sweep_cells(config, arguments.cell)
+    writable(config.root, arguments.cache, *_tracking_files(config, arguments))
     found, counts = sweep.run(config, grid, cells, arguments.jobs, arguments.cache)
     analysis = sweep.analyse(config, grid, found)
     print(report.tracking_summary(config, grid, analysis, counts))
@@ -222,16 +232,22 @@ def command_sweep(arguments):
 
 
 def command_benchmark(arguments):
-    import shutil
-
     from judro.ring import sweep
 
     config = config_module.load(arguments.root)
     grid = config.sweep.grid("sample" if arguments.sample else "full")
     cells = _sweep_cells(config, None)
-    folder = config.root / "build" / "benchmark"
-    shutil.rmtree(folder, ignore_errors=True)
+
+    # A folder of its own, so that the cold run starts from an empty cache
+    # even beside another benchmark
+    folders, report_files = _tracking_files(config, arguments)
+    for path in folders:
+        writable_folder(path)
+    for path in report_files:
+        writable_file(path)
+    folder = new_folder(config.root / "build" / "benchmark", "benchmark")
     cache, runs = str(folder / "cache"), str(folder / "runs")
+    print(f"benchmark: cache and runs in {folder}")
 
     found, cold = sweep.run(config, grid, cells, arguments.jobs, cache, runs)
     _, warm = sweep.run(config, grid, cells, arguments.jobs, cache, runs)
@@ -266,6 +282,7 @@ def command_playback(arguments):
     if process != config.sweep.section:
         raise SystemExit(f"judro playback: the sweep runs on the {config.sweep.section} section, "
                          f"and signoff gave {process}")
+    writable(config.root, folders=[folder])
 
     # The header's temperature and supply are replaced at every point. A
     # ring alone on more cores than rings is split into sessions that share

@@ -508,19 +508,20 @@ class RingBench(DeckBench):
 # ----------------------------------------------------------------------------
 
 def ring_task(root, cell, section, points, netlists=None, loaded=False, models=None,
-              folder=None, cache=None, added=True, progress=None):
+              folder=None, cache=None, added=True, progress=None, name=None):
     """Measure one cell's ring at the points of one model section.
 
     netlists maps a cell name to a netlist used in place of the committed one,
     and models, folder and cache replace the section's model line, the run
-    folder and the cache folder. added=False leaves out the added-load chain,
-    and progress is a queue that gets a line for every point.
+    folder and the cache folder. name heads the new run folder made when no
+    folder is given. added=False leaves out the added-load chain, and
+    progress is a queue that gets a line for every point.
     """
     from judro.core import config as config_module
 
     config = config_module.load(root)
     cell = config.cell(cell)
-    name = f"ring-{cell.short}" + ("-loaded" if loaded else "")
+    name = name or f"ring-{cell.short}" + ("-loaded" if loaded else "")
     models, folder, cache = task_setting(config, section, models, folder, cache, name)
     paths = netlist_paths(config, cell.name, netlists or {})
 

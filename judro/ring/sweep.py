@@ -42,21 +42,27 @@ def has_pair(config, cells):
 def tasks(config, grid, cells, cache=None, runs=None, models=None, netlists=None, parts=1):
     """One task, so one session, per ring and model section, or parts tasks
     per ring, each with a share of the points. models and netlists replace
-    the section's model line and committed netlists."""
+    the section's model line and committed netlists. Each task's run folder
+    is named in runs when it is given, else made new under build/runs by the
+    task itself."""
     root = str(config.root)
     section = config.sweep.section
     points = [(vdd, temp) for vdd, temp, _ in grid.points()]
-    runs = Path(runs) if runs else config.root / "build" / "runs"
     parts = max(1, min(parts, len(points)))
+
+    def place(name, part=""):
+        if runs:
+            return {"folder": str(Path(runs) / f"{name}-{section}{part}")}
+        return {"name": name + part}
+
     found = []
     for cell, loaded in ring_list(config, cells):
         for part in range(parts):
-            name = f"sweep-{ring_name(config, cell, loaded)}-{section}" + (f"-{part + 1}" if parts > 1 else "")
-            keywords = {"added": False, "cache": cache, "models": models, "folder": str(runs / name)}
+            keywords = dict(place(f"sweep-{ring_name(config, cell, loaded)}", f"-{part + 1}" if parts > 1 else ""),
+                            added=False, cache=cache, models=models)
             found.append((ring_task, (root, cell, section, points[part::parts], netlists, loaded), keywords))
     if has_pair(config, cells):
-        found.append((charge_task, (root, section, points),
-                      {"cache": cache, "models": models, "folder": str(runs / f"sweep-charge-{section}")}))
+        found.append((charge_task, (root, section, points), dict(place("sweep-charge"), cache=cache, models=models)))
     return found
 
 

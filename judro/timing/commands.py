@@ -10,7 +10,7 @@ from pathlib import Path
 
 from judro.core import config as config_module
 from judro.core.commands import signoff_variable, signoff_files, replacements
-from judro.core.files import write_whole
+from judro.core.files import writable, write_whole
 from judro.ring import report
 
 
@@ -59,13 +59,15 @@ def command_paths(arguments):
     libraries = Path(arguments.libraries) if arguments.libraries else config.root / "build" / "liberty"
 
     # Another library's runs go beside the [paths] library's, so that neither
-    # overwrites the other's paths.json
+    # overwrites the other's paths.json. The ngspice sessions of a folder
+    # given run in it, and otherwise each in a run folder of its own.
     own = config.root / "build" / "paths"
     if library != setting.library:
         own = own / library
-    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or own).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    given = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    folder = Path(given or own).resolve()
     cache = str(Path(arguments.cache).resolve()) if arguments.cache else None
+    writable(config.root, cache, [folder])
 
     # Under signoff its own model header and its netlist of the bench's cell
     # serve every run, with the temperature and supply set at each corner.
@@ -108,9 +110,9 @@ def command_paths(arguments):
     tasks = []
     for k, (key, items) in enumerate(groups.items()):
         runs = [{name: item[name] for name in ("corner", "libraries", "folder", "mapped", "paths")} for item in items]
-        run_folder = folder / key[0] / f"spice-{key[2]}-{k}"
+        session_folder = str(folder / key[0] / f"spice-{key[2]}-{k}") if given else None
         tasks.append((paths.path_task, (str(config.root), items[0]["netlist"], key[2], items[0]["thresholds"], runs),
-                      {"cache": cache, "folder": str(run_folder), "models": models, "netlists": netlists}))
+                      {"cache": cache, "folder": session_folder, "models": models, "netlists": netlists}))
     found = run_tasks(tasks, arguments.jobs, on_point=lambda line: print(line["line"], flush=True),
                       label="judro paths") if tasks else []
     measured = {}

@@ -8,7 +8,7 @@ from pathlib import Path
 from judro.core import kit, waveform
 from judro.core.bench import DeckBench
 from judro.core.deck import GROUND_PINS, SUPPLY_PINS, BenchError, Netlists, Point, number, option_command
-from judro.core.files import fill_template
+from judro.core.files import fill_template, run_folder
 from judro.core.session import Session
 from judro.liberty import arcs as arcs_module
 from judro.timing.mapped import CONSTANTS, Logic, PathError, path_nets, read_netlist, read_path, read_paths, side_pins
@@ -364,7 +364,7 @@ def path_task(root, netlist_path, section, thresholds, runs, models=None, folder
     kinds = sorted({instance.kind for instance in netlist.instances})
     files = [Path((netlists or {}).get(kind) or config.root / "netlists" / "extracted" / f"{kind}.spice")
              for kind in kinds]
-    folder = Path(folder) if folder else config.root / "build" / "runs" / f"path-{netlist.top}-{section}"
+    folder = Path(folder) if folder else run_folder(config.root, f"path-{netlist.top}-{section}")
     cache = Cache(Path(cache) if cache else config.root / "build" / "cache")
     results = []
     bench = None

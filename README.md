@@ -147,9 +147,13 @@ and the command's last line names it.
 Long commands print a line as each task ends, with the count done of the total and the time so
 far. SIGTERM or SIGINT ends every worker with the tools that it started, and the command says how
 many tasks were left unfinished. Libraries, reports and baselines are written to a temporary file
-beside the target and renamed, so an interrupt leaves the old file or the new one.
+beside the target and renamed, so an interrupt leaves the old file or the new one. Before its first
+run, a command checks that its output folders and files, build/runs/ and the cache can be written,
+and it fails with the path and the reason otherwise. Every worker runs in a new folder under
+build/runs/ that holds its deck and ngspice log, and these folders are kept until `make clean`.
 `judro liberty --cell NAME` merges its cells into the corner's written library and leaves the
-other cells' groups as they were, and it refuses a corner whose library does not exist yet.
+other cells' groups as they were, and it refuses a corner whose library does not exist yet before
+any run.
 
 ## 3. Tools
 
