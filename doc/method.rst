@@ -197,7 +197,9 @@ judro.toml and given below.
 
 Every temperature outside -40 C to 125 C, the models' range, is flagged as an extrapolation on
 every progress line, report row and table column that carries it, and in ``judro rings`` tables
-and messages. Such points take no part in the fit, the slopes or the playback.
+and messages. Such points take no part in the fit, the slopes or the playback. A supply above the
+kit's highest shipped supply of the ring's library (section 6.5) is flagged on its rows in the same
+way, but it stays in the fit.
 
 5.2 Fit and held-out playback
 -----------------------------
@@ -501,6 +503,19 @@ library and the hd timed paths at every corner of ``[paths]``.
 150 C lies outside the models' range of -40 C to 125 C. Its library carries a ``comment`` that says
 so, and every line of ``judro liberty``, ``judro libcheck`` and ``judro paths`` and every report row
 that names the corner is marked "extrapolated, outside the models' -40 C to 125 C".
+
+Every point is checked as it is read, before any model is loaded. Its supply must be a finite
+number above 0 V, and its temperature must be finite and not below absolute zero (-273.15 C). The
+check covers the ``[[corner]]`` entries, the corners that the kit ships, the sweep grids with their
+held-out points, ``judro rings --point`` and the point that signoff gives ``judro bench``. A point
+that fails stops the command with exit status 2, and the message names the entry and the value.
+
+The highest supply of the corners that the kit ships is read for each cell library from the same
+file list, and it is 1.95 V for both sky130_fd_sc_hd and sky130_fd_sc_hdll. A point above it is
+accepted and marked "extrapolated, above the kit's highest shipped supply of 1.95 V" wherever the
+mark for 150 C appears, and its library's ``comment`` says so. A supply of exactly 1.95 V is not
+marked. A table that holds several libraries whose highest supplies differ names each library that
+the point lies above.
 
 6.6 Yosys, OpenSTA and SDF
 --------------------------

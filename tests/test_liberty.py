@@ -252,7 +252,7 @@ def test_library_outside_the_models_range_says_so(setting, temp, flagged):
                            "power": 1e-12} for level in range(8)])
     corner = Corner("tt_test", "tt", 1.8, temp)
     text = liberty.library_text([found], corner, "judro_test", header, setting.liberty, "test_liberty.py",
-                                setting.flag(temp))
+                                setting.extrapolation(temp))
     comment = liberty.parse(text).one("library").attributes.get("comment")
     if flagged:
         assert comment == f"{temp:g} C is extrapolated, outside the models' -40 C to 125 C"

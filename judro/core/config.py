@@ -38,6 +38,41 @@ class Corner:
     shipped: bool = False
 
 
+# Absolute zero in degrees Celsius
+ABSOLUTE_ZERO_C = -273.15
+
+
+def _number(value, what, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ConfigError(f"{where}: the {what} must be a number, not {value!r}")
+
+
+def check_supply(vdd, where):
+    _number(vdd, "supply", where)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ConfigError(f"{where}: supply {vdd:g} V must be a finite number above 0 V")
+
+
+def check_temperature(temp, where):
+    _number(temp, "temperature", where)
+    if not (math.isfinite(temp) and temp >= ABSOLUTE_ZERO_C):
+        raise ConfigError(f"{where}: temperature {temp:g} C must be finite and not below absolute zero "
+                          f"({ABSOLUTE_ZERO_C:g} C)")
+
+
+def check_point(vdd, temp, where):
+    """A point's supply and temperature, checked as they are read. ngspice
+    takes a supply of zero or below and a temperature below absolute zero,
+    and fails much later with a message that names neither."""
+    check_supply(vdd, where)
+    check_temperature(temp, where)
+
+
+def flag_words(extrapolation):
+    """The words that mark a point from its (value, reason) pairs."""
+    return "extrapolated, " + " and ".join(reason for _, reason in extrapolation) if extrapolation else ""
+
+
 def corner_name(section, vdd, temp):
     """A point named as the kit names its corners, such as tt_n40C_1v60."""
     # Positive temperatures take three digits and negative ones two after
@@ -257,12 +292,49 @@ class Config:
         low, high = self.temperature_range
         return not low <= temp <= high
 
-    def flag(self, temp):
-        """Words that mark a temperature outside the models' range."""
-        if not self.extrapolated(temp):
+    def highest_supply(self, library):
+        """The highest supply of the corners that the kit ships a library
+        at."""
+        return max(corner.vdd for corner in self.libraries[getattr(library, "name", library)].shipped)
+
+    def _library_names(self, libraries):
+        if libraries is None:
+            return [library.name for library in self.cell_libraries()]
+        if isinstance(libraries, (str, kit.Library)):
+            libraries = [libraries]
+        return [getattr(library, "name", library) for library in libraries]
+
+    def supply_reason(self, vdd, libraries=None):
+        """Why a supply is extrapolated: it lies above the highest at which
+        the kit ships one of the libraries (default: every library that
+        holds a [[cell]]). Empty when it is not."""
+        limits = {name: self.highest_supply(name) for name in self._library_names(libraries)}
+        above = [name for name, limit in limits.items() if vdd > limit]
+        if not above:
             return ""
-        low, high = self.temperature_range
-        return f"extrapolated, outside the models' {low:g} C to {high:g} C"
+
+        # Libraries whose highest supplies differ are named with their own
+        if len(set(limits.values())) == 1:
+            return f"above the kit's highest shipped supply of {limits[above[0]]:g} V"
+        return "above the kit's highest shipped supply of " + " and ".join(
+            f"{limits[name]:g} V for {name}" for name in above)
+
+    def extrapolation(self, temp, vdd=None, libraries=None):
+        """(value, reason) for a temperature outside the models' range and
+        for a supply above the kit's highest shipped one."""
+        found = []
+        if self.extrapolated(temp):
+            low, high = self.temperature_range
+            found.append((f"{temp:g} C", f"outside the models' {low:g} C to {high:g} C"))
+        reason = "" if vdd is None else self.supply_reason(vdd, libraries)
+        if reason:
+            found.append((f"{vdd:g} V", reason))
+        return tuple(found)
+
+    def flag(self, temp, vdd=None, libraries=None):
+        """Words that mark a point outside the models' temperature range or
+        above the kit's highest shipped supply; empty for neither."""
+        return flag_words(self.extrapolation(temp, vdd, libraries))
 
     def cell(self, name):
         """A cell by its full name, or by its short name: the cell of the
@@ -393,6 +465,11 @@ def _grid(name, table, temperature_range, fit_every_second):
     supplies = _axis(_require(table, "supplies", where), f"{where} supplies")
     temperatures = _axis(_require(table, "temperatures", where), f"{where} temperatures")
     extrapolated = _axis(table.get("extrapolated", []), f"{where} extrapolated", empty=True)
+    for vdd in supplies:
+        check_supply(vdd, f"{where} supplies")
+    for key, axis in (("temperatures", temperatures), ("extrapolated", extrapolated)):
+        for temp in axis:
+            check_temperature(temp, f"{where} {key}")
     low, high = temperature_range
     for temp in temperatures:
         if not low <= temp <= high:
@@ -411,6 +488,7 @@ def _grid(name, table, temperature_range, fit_every_second):
         if not isinstance(entry, list) or len(entry) != 2:
             raise ConfigError(f"{where}: held_out takes [vdd, temp] pairs, not {entry}")
         vdd, temp = _axis(entry[:1], f"{where} held_out")[0], _axis(entry[1:], f"{where} held_out")[0]
+        check_point(vdd, temp, f"{where} held_out")
         inside = supplies[0] < vdd < supplies[-1] and temperatures[0] < temp < temperatures[-1]
         if not inside or _near(vdd, supplies) or _near(temp, temperatures):
             raise ConfigError(f"{where}: held-out point ({vdd:g} V, {temp:g} C) must lie inside the "
@@ -669,6 +747,7 @@ def _shipped(libraries):
     found = {}
     for library in libraries:
         for corner in library.shipped:
+            check_point(corner.vdd, corner.temp, f"{corner.path}: corner {corner.name}")
             other = found.setdefault(corner.name, corner)
             if (other.section, other.vdd, other.temp) != (corner.section, corner.vdd, corner.temp):
                 raise ConfigError(f"corner {corner.name} is {other.section}, {other.vdd:g} V, {other.temp:g} C in "
@@ -726,10 +805,11 @@ def _corners(entries, shipped):
         section = _require(entry, "section", where)
         if section not in kit.SECTIONS:
             raise ConfigError(f"{where}: unknown model section {section!r}")
-        try:
-            vdd, temp = float(_require(entry, "vdd", where)), float(_require(entry, "temp", where))
-        except (TypeError, ValueError):
-            raise ConfigError(f"{where}: vdd and temp must be numbers") from None
+        vdd, temp = _require(entry, "vdd", where), _require(entry, "temp", where)
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in (vdd, temp)):
+            raise ConfigError(f"{where}: vdd and temp must be numbers")
+        vdd, temp = float(vdd), float(temp)
+        check_point(vdd, temp, where)
         if name != corner_name(section, vdd, temp):
             raise ConfigError(f"{where}: {section}, {vdd:g} V and {temp:g} C are named "
                               f"{corner_name(section, vdd, temp)}")

@@ -100,7 +100,8 @@ def command_liberty(arguments):
     failed = [result for result in found if "failed" in result]
     generator = "judro liberty (judro/liberty/writer.py, decks/arc.spice)"
     for result in failed:
-        print(f"FAILED {result['cell']} at {_where(config, result['corner'])}: {result['failed']}", file=sys.stderr)
+        print(f"FAILED {result['cell']} at {_where(config, result['corner'], config.library_of(result['cell']))}: "
+              f"{result['failed']}", file=sys.stderr)
     refused = []
     for library, own in libraries.items():
         order = config.cell_libraries(written)[library]
@@ -116,8 +117,8 @@ def command_liberty(arguments):
     return 1 if refused else status
 
 
-def _where(config, name):
-    return report.corner_label(config.corner(name), config.flag)
+def _where(config, name, library=None):
+    return report.corner_label(config.corner(name), config.flag, library)
 
 
 def _write_libraries(config, library, corners, found, out, header, generator, merge=None):
@@ -132,11 +133,11 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
     failed = [result for result in found if "failed" in result]
 
     def where(name):
-        return _where(config, name)
+        return _where(config, name, library)
 
     refused = []
     for corner in corners:
-        flag = config.flag(corner.temp)
+        extrapolation = config.extrapolation(corner.temp, corner.vdd, library)
         mine = [result for result in found if result["corner"] == corner.name and "failed" not in result]
         name = setting.library_name(library.name, corner.name)
         path = out / f"{name}.lib"
@@ -151,7 +152,8 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
         # the kit-error histograms; no check reads these as the written
         # library.
         full = out / "full" / f"{name}.lib"
-        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell", flag)}
+        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell",
+                                            extrapolation)}
         whole = setting.corner_left_out(library, corner.name)
         if whole:
             print(f"LEFT OUT {library.name} at {where(corner.name)}: {whole}")
@@ -163,7 +165,7 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
                     print(f"LEFT OUT {result['cell']} at {where(corner.name)}: {reason}")
                 else:
                     written.append(result)
-            texts[path] = liberty.library_text(written, corner, name, header, setting, generator, flag)
+            texts[path] = liberty.library_text(written, corner, name, header, setting, generator, extrapolation)
 
         # A run of some cells merges them into the corner's libraries
         if merge:
@@ -178,7 +180,8 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
         full.parent.mkdir(exist_ok=True)
         for target, text in texts.items():
             write_whole(target, text)
-        print(libreport.liberty_table(corner, mine, path if path in texts else "no library written", flag))
+        print(libreport.liberty_table(corner, mine, path if path in texts else "no library written",
+                                      config_module.flag_words(extrapolation)))
     return refused
 
 
@@ -226,7 +229,7 @@ def _write_schematic_libraries(config, library, corners, found, out, header, gen
         write_whole(path, text)
         for cell in lost:
             print(f"LEFT OUT {cell} at {corner.name}: its run failed on the schematic netlists", file=sys.stderr)
-        print(libreport.liberty_table(corner, mine, path, config.flag(corner.temp)))
+        print(libreport.liberty_table(corner, mine, path, config.flag(corner.temp, corner.vdd, library)))
     return refused
 
 
@@ -271,7 +274,7 @@ def command_libcheck(arguments):
     runs = [(name, library) for name in arguments.corner or setting.corners for library in libraries
             if name in setting.corners_of(library) and not setting.corner_left_out(library, name)]
     for name, library in runs:
-        label = report.corner_label(config.corner(name), config.flag)
+        label = report.corner_label(config.corner(name), config.flag, library)
         path = folder / f"{setting.library_name(library.name, name)}.lib"
         try:
             results = libcheck.run_checks(config.root, name, path, config.root / "build" / "libcheck" / name)

@@ -152,6 +152,10 @@ def write(config):
     return written
 
 
+def _mark(reason):
+    return f" (extrapolated, {reason})" if reason else ""
+
+
 def table(config):
     """Every corner of every [liberty] library with its source, in the order
     of judro.toml's reading."""
@@ -162,8 +166,10 @@ def table(config):
         for name in setting.corners_of(library):
             corner = config.corner(name)
             written = "left out" if setting.corner_left_out(library, name) else "written"
-            lines.append(f"| {library.name} | {corner.name} | {corner.section} | {_number(corner.vdd)} | "
-                         f"{corner.temp:g}" + (" (" + config.flag(corner.temp) + ")" if config.flag(corner.temp) else "")
+            reasons = dict(config.extrapolation(corner.temp, corner.vdd, library))
+            supply = _number(corner.vdd) + _mark(reasons.get(f"{corner.vdd:g} V"))
+            temperature = f"{corner.temp:g}" + _mark(reasons.get(f"{corner.temp:g} C"))
+            lines.append(f"| {library.name} | {corner.name} | {corner.section} | {supply} | {temperature}"
                          + f" | {'yes' if corner.shipped else 'no'} | {'yes' if corner.ring else 'no'} | {written}"
                          + f" | {'yes' if name in setting.sample_of(library) else 'no'} |")
     return "\n".join(lines)

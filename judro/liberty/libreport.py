@@ -261,7 +261,7 @@ def compass_table(config, library, cell_medians, folder=None):
             if (cell.name, corner_name) not in cell_medians:
                 raise ReportError(f"the kit-error report gives no median of {cell.name} at {corner_name}")
             entries.append(f"{state}, {cell_medians[cell.name, corner_name]:.2f}%")
-        lines.append(f"| {report.corner_label(corner, config.flag)} | " + " | ".join(entries) + " |")
+        lines.append(f"| {report.corner_label(corner, config.flag, name)} | " + " | ".join(entries) + " |")
     return "\n".join(lines)
 
 
@@ -274,7 +274,7 @@ def library_table(config, library, folder, run):
              "worst off the grid | kit median |",
              "|---|---|---:|---|---:|---:|---:|"]
     for corner_name in setting.corners_of(name):
-        label = report.corner_label(config.corner(corner_name), config.flag)
+        label = report.corner_label(config.corner(corner_name), config.flag, name)
         path = Path(folder) / f"{setting.library_name(name, corner_name)}.lib"
         cells, groups = _written(path)
         whole = setting.corner_left_out(name, corner_name)

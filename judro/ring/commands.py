@@ -28,6 +28,10 @@ def _point_corner(text):
         vdd, temp = float(vdd), float(temp)
     except ValueError:
         raise config_module.ConfigError(f"--point takes SECTION:VDD:TEMP, not {text}") from None
+    if section not in kit.SECTIONS:
+        raise config_module.ConfigError(f"--point {text}: unknown model section {section!r} "
+                                        f"({', '.join(kit.SECTIONS)})")
+    config_module.check_point(vdd, temp, f"--point {text}")
     return config_module.Corner(config_module.corner_name(section, vdd, temp), section, vdd, temp)
 
 
@@ -92,7 +96,7 @@ def command_rings(arguments):
     print(report.rings_table(corners, by_corner, config.flag, home))
     if pair:
         print()
-        print(report.pair_table(corners, pair_rows, config.flag))
+        print(report.pair_table(corners, pair_rows, config.flag, home))
     failed = [result for result in results if "failed" in result]
     missed = [result for result in ring_results if "failed" not in result and result["error_ratio"] > 1]
     pair_failed = {name: row for name, row in pair_rows.items() if "failed" in row or row["error_share"] > 1}
@@ -106,7 +110,7 @@ def command_rings(arguments):
     print(f"\n{counts['points']} ring points, {counts['failed']} failed, {counts['cached']} from the "
           f"cache, {counts['loads']} model loads, {counts['runs']} ring runs, {elapsed:.1f} s")
     def where(result):
-        flag = config.flag(result["temp"])
+        flag = config.flag(result["temp"], result["vdd"], rings.result_library(config, result))
         return (f"{result['section']} {result['vdd']} V {result['temp']} C" + (f" ({flag})" if flag else ""))
 
     for result in failed:
@@ -145,8 +149,14 @@ def _hand_check(config, arguments):
 def command_bench(arguments):
     config = config_module.load(arguments.root)
     cell = config.cell(config.pair.cell if arguments.pair else arguments.cell)
+    vdd, temp = signoff_variable("SIGNOFF_VDD"), signoff_variable("SIGNOFF_TEMP")
+    where = f"SIGNOFF_VDD={vdd}, SIGNOFF_TEMP={temp}"
+    try:
+        point = Point(float(vdd), float(temp))
+    except ValueError:
+        raise config_module.ConfigError(f"{where}: both must be numbers") from None
+    config_module.check_point(point.vdd, point.temp, where)
     header, netlist, folder = signoff_files("bench")
-    point = Point(float(signoff_variable("SIGNOFF_VDD")), float(signoff_variable("SIGNOFF_TEMP")))
 
     models = f'.include "{header.resolve()}"'
     cache = config.root / "build" / "cache"

@@ -46,10 +46,11 @@ EDGE_COLUMNS = (
 )
 
 
-def corner_label(corner, flag=None):
+def corner_label(corner, flag=None, libraries=None):
     """The corner's name, marked when its temperature lies outside the
-    models' range."""
-    words = flag(corner.temp) if flag else ""
+    models' range or its supply above the kit's highest shipped one for
+    libraries."""
+    words = flag(corner.temp, corner.vdd, libraries) if flag else ""
     return f"{corner.name} ({words})" if words else corner.name
 
 
@@ -58,8 +59,9 @@ def _table(corners, by_corner, titles, row, flag=None, home=None):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
         for result in by_corner.get(corner.name, []):
-            lines.append("| " + " | ".join([corner_label(corner, flag), cell_label(result, home)] + row(result))
-                         + " |")
+            library = result["cell"].split("__", 1)[0]
+            lines.append("| " + " | ".join([corner_label(corner, flag, library), cell_label(result, home)]
+                                           + row(result)) + " |")
     return "\n".join(lines)
 
 
@@ -113,7 +115,7 @@ def twins_table(config, corners, by_corner):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     home = config.library_of(config.pair.cell).name
     for corner, twin, other in twin_pairs(config, corners, by_corner):
-        label = [corner_label(corner, config.flag), cell_label(twin, home)]
+        label = [corner_label(corner, config.flag, config.library_of(twin["cell"])), cell_label(twin, home)]
         if "failed" in twin or "failed" in other:
             lines.append("| " + " | ".join(label + ["failed"] + [""] * 4) + " |")
             continue
@@ -151,7 +153,7 @@ def _devices(found):
                      for (model, w, l), count in sorted(found.items()))
 
 
-def pair_table(corners, pair_rows, flag=None):
+def pair_table(corners, pair_rows, flag=None, home=None):
     header = ["corner", "Cg ring (fF)", "Cg charge (fF)", "difference (fF)", "share of bound"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
@@ -163,7 +165,7 @@ def pair_table(corners, pair_rows, flag=None):
         else:
             cells = [f"{row['cg_ring'] * 1e15:.3f}", f"{row['cg_direct'] * 1e15:.3f}",
                      f"{row['cg_error'] * 1e15:+.3f}", f"{row['error_share']:.2f}"]
-        lines.append("| " + " | ".join([corner_label(corner, flag)] + cells) + " |")
+        lines.append("| " + " | ".join([corner_label(corner, flag, home)] + cells) + " |")
     return "\n".join(lines)
 
 
@@ -251,7 +253,7 @@ def rings_report(config, corners, by_corner, pair_rows, hand, command, elapsed, 
             f"ramps the same device's gate from 0 to Vdd in {pair.ramp_s * 1e9:g} ns and divides "
             f"the gate charge by Vdd. The bound is {pair.bound_ff:g} fF.",
             "",
-            pair_table(corners, pair_rows, config.flag),
+            pair_table(corners, pair_rows, config.flag, home),
             "",
         ]
     if hand:
@@ -342,6 +344,10 @@ def _temperature_heading(config, temp):
     return f"{temp:g} C" + (" (extrapolated)" if config.extrapolated(temp) else "")
 
 
+def _supply_heading(config, vdd):
+    return f"{vdd:.2f} V" + (" (extrapolated)" if config.supply_reason(vdd, config.sweep.libraries) else "")
+
+
 def _grid_table(config, grid, value, form):
     """Rows of supplies by columns of temperatures; value(vdd, temp) may give
     None for a failed point."""
@@ -353,7 +359,7 @@ def _grid_table(config, grid, value, form):
         for temp in temps:
             found = value(vdd, temp)
             cells.append("failed" if found is None else form.format(found))
-        lines.append(f"| {vdd:.2f} V | " + " | ".join(cells) + " |")
+        lines.append(f"| {_supply_heading(config, vdd)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -410,16 +416,18 @@ def zero_slope_table(grid, analysis):
 
 
 def failed_lines(config, found):
+    from judro.ring.rings import result_library
+
     lines = []
     for name, results in found["rings"].items():
         for (vdd, temp), result in sorted(results.items()):
             if "failed" in result:
-                flag = config.flag(temp)
+                flag = config.flag(temp, vdd, result_library(config, result))
                 lines.append(f"- {name} at {vdd:g} V, {temp:g} C{' (' + flag + ')' if flag else ''}: "
                              f"{result['failed'].splitlines()[0]}")
     for (vdd, temp), result in sorted(found["charge"].items()):
         if "failed" in result:
-            flag = config.flag(temp)
+            flag = config.flag(temp, vdd, result_library(config, result))
             lines.append(f"- charge run at {vdd:g} V, {temp:g} C{' (' + flag + ')' if flag else ''}: "
                          f"{result['failed'].splitlines()[0]}")
     return lines
@@ -448,6 +456,10 @@ def tracking_report(config, grid, found, analysis, counts, command):
         "at such a temperature is marked extrapolated, and no fit, slope or held-out figure uses it.",
         "",
     ]
+    above = [config.supply_reason(vdd, config.sweep.libraries) for vdd in grid.supplies]
+    if any(above):
+        lines += [f"Every row at a supply {above[-1]} is marked extrapolated as well, and such rows take "
+                  "part in the fit like the others.", ""]
     if counts["points"] and counts["cached"] == counts["points"]:
         lines += ["Every result came from the cache of an earlier run with the same keys, so the run "
                   "time above is that of reading the cache.", ""]
@@ -655,7 +667,8 @@ def _heat_map(config, grid, value, title, path):
     image = axes.imshow(table, origin="lower", aspect="auto", cmap="viridis")
     labels = [_temperature_heading(config, temp).replace(" (", "\n(") for temp in temps]
     axes.set_xticks(range(len(temps)), labels, fontsize=7)
-    axes.set_yticks(range(len(grid.supplies)), [f"{vdd:.2f}" for vdd in grid.supplies], fontsize=7)
+    supplies = [_supply_heading(config, vdd).replace(" V", "", 1) for vdd in grid.supplies]
+    axes.set_yticks(range(len(grid.supplies)), supplies, fontsize=7)
     axes.set_xlabel("temperature")
     axes.set_ylabel("supply (V)")
     axes.set_title(title)

@@ -114,6 +114,12 @@ def twin_ratios(twin, home):
     return ratios
 
 
+def result_library(config, result):
+    """The library of a ring or charge result; the charge run is the pair's
+    own, so it takes the library of [pair] cell."""
+    return config.library_of(config.pair.cell if result.get("charge") else result["cell"]).name
+
+
 def pair_row(found, bound_f):
     """Pair figures from the reference ring, loaded ring and charge run of one
     point (keys reference, loaded and charge), or the reason there are none."""

@@ -80,7 +80,7 @@ class Progress:
             name = ring_name(self.config, item["cell"], item.get("loaded"))
         status = "failed: " + item["failed"].splitlines()[0] if item.get("failed") else (
             "cached" if item.get("cached") else "run")
-        flag = self.config.flag(item["temp"])
+        flag = self.config.flag(item["temp"], item["vdd"], rings.result_library(self.config, item))
         line = (f"sweep [{self.done:4d}/{self.total}] {name} {item['section']} {item['vdd']:.3f} V "
                 f"{item['temp']:g} C{' (' + flag + ')' if flag else ''} {status}; "
                 f"done {self.done}, failed {self.failed}, cached {self.cached}, "

@@ -128,7 +128,8 @@ def command_paths(arguments):
             failed.append((item["design"], corner, result["failed"]))
             continue
         path, own, spice = result["path"], result["own"], result["arrival"]
-        rows.append({"design": item["design"], "corner": corner.name, "flag": config.flag(corner.temp),
+        rows.append({"design": item["design"], "corner": corner.name,
+                     "flag": config.flag(corner.temp, corner.vdd, library),
                      "start": f"{path.start} {path.start_edge}", "end": f"{path.end} {path.end_edge}",
                      "cells": len(path.steps), "rank": result["rank"], "listed": len(item["paths"]),
                      "longest_ps": result["longest_ps"], "solver_calls": result["solver_calls"],
@@ -148,7 +149,7 @@ def command_paths(arguments):
 
     print(libreport.paths_table(rows))
     for design, corner, reason in failed:
-        print(f"FAILED {design} at {report.corner_label(corner, config.flag)}: {reason}", file=sys.stderr)
+        print(f"FAILED {design} at {report.corner_label(corner, config.flag, library)}: {reason}", file=sys.stderr)
     missed = [row for row in rows if abs(row["error_pct"]) > setting.bound_pct
               or row["sdf_error_pct"] > setting.sdf_bound_pct]
     for row in missed:
