@@ -195,3 +195,41 @@ def test_binary_template_and_enable_gate_refused(tmp_path):
         fill_template(path)
     with pytest.raises(BenchError, match=f"frozen enable gate {path} is not a text file"):
         frozen_body(path, NAND2)
+
+
+# ----------------------------------------------------------------------------
+# Files that signoff and earlier runs hand over
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_binary_signoff_file_refused_by_a_bench(no_run, capsys, monkeypatch, tmp_path, variable):
+    files = {"SIGNOFF_HEADER": CASES / "models_stub.spice", "SIGNOFF_NETLIST": HD}
+    files[variable] = binary(tmp_path, "random.spice")
+    for name, path in files.items():
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert judro("bench", "--cell", NAND2) == 2
+    error = capsys.readouterr().err
+    assert f"{variable} {files[variable]} is not a text file" in error and "Traceback" not in error
+
+
+def test_binary_reference_table_refused_by_name(tmp_path):
+    from judro.liberty import histograms
+
+    path = binary(tmp_path, "reference.tt_025C_1v80.csv")
+    with pytest.raises(histograms.HistogramError, match=f"reference table {path} is not a text file"):
+        histograms.read_reference(tmp_path)
+
+
+def test_binary_library_refused_by_name(tmp_path):
+    from judro.liberty.tables import Tables, TablesError
+    from judro.timing import sdf
+
+    path = binary(tmp_path, "judro.lib")
+    with pytest.raises(TablesError, match=f"library {path} is not a text file"):
+        Tables(path)
+    path = binary(tmp_path, "design.sdf")
+    with pytest.raises(sdf.SdfError, match=f"SDF file {path} is not a text file"):
+        sdf.read_iopaths(path)

@@ -70,6 +70,23 @@ def test_ring_tasks_side_by_side_never_share_a_folder(tmp_path, monkeypatch):
     assert all(folder.name.startswith("ring-inv_4-tt-") for folder in folders)
 
 
+def test_a_cell_and_its_twin_side_by_side_never_share_a_folder(tmp_path, monkeypatch):
+    # Both rings were once named ring-inv_4-tt, so a twin could load its hd
+    # cell's deck and cache the hd figures under its own key.
+    root = project_copy(tmp_path)
+    folders = []
+
+    def no_bench(config, cell, paths, models, folder, *rest, **keywords):
+        folders.append((cell, Path(folder)))
+        raise RuntimeError("no bench here")
+
+    monkeypatch.setattr(rings, "RingBench", no_bench)
+    for cell in (INV_4, "sky130_fd_sc_hdll__inv_4"):
+        rings.ring_task(str(root), cell, "tt", [(1.8, 25.0)], models="*")
+    assert [cell for cell, _ in folders] == [INV_4, "sky130_fd_sc_hdll__inv_4"]
+    assert folders[0][1] != folders[1][1]
+
+
 def test_sweep_tasks_name_their_folders_and_make_none(tmp_path):
     root = project_copy(tmp_path)
     config = config_module.load(root)

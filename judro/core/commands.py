@@ -8,6 +8,7 @@ from pathlib import Path
 
 from judro.core import config as config_module
 from judro.core import deck, extract
+from judro.core.text import read_text
 
 
 def cells_named(config, names):
@@ -34,9 +35,10 @@ def signoff_files(command):
     header = Path(signoff_variable("SIGNOFF_HEADER"))
     netlist = Path(signoff_variable("SIGNOFF_NETLIST"))
     folder = Path(signoff_variable("SIGNOFF_DIR"))
-    for path in (header, netlist):
+    for what, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not path.is_file():
             raise SystemExit(f"judro {command}: {path} not found")
+        read_text(path, what, config_module.ConfigError)
     return header, netlist, folder
 
 

@@ -10,6 +10,7 @@ from judro.core import config as config_module
 from judro.core import extract
 from judro.core.commands import git_commit
 from judro.core.files import run_folder, writable, writable_file, writable_folder, write_whole
+from judro.core.text import read_text
 from judro.ring import report, rings
 
 
@@ -217,7 +218,7 @@ def _merged(target, text, cells, order):
     if not target.is_file():
         raise liberty.LibertyError(f"{target} does not exist, so a run of {', '.join(cells)} has nothing to "
                                    "merge into; run every cell of the corner")
-    return liberty.merge_library(target.read_text(), text, set(cells), order)
+    return liberty.merge_library(read_text(target, "library", liberty.LibertyError), text, set(cells), order)
 
 
 def _write_schematic_libraries(config, library, corners, found, out, header, generator, merge=None):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import io
 import json
 import math
 import re
@@ -10,6 +11,7 @@ from pathlib import Path
 from statistics import median
 
 from judro.core.files import save_figure
+from judro.core.text import read_text
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KIND_OF = {"cell_rise": "delay", "cell_fall": "delay",
@@ -97,7 +99,7 @@ def _read_corner(path):
     corner = path.name[len("reference."):-len(".csv")]
     rows = []
     seen = set()
-    with path.open(newline="") as handle:
+    with io.StringIO(read_text(path, "reference table", HistogramError), newline="") as handle:
         reader = csv.DictReader(handle)
         missing = [name for name in COLUMNS if name not in (reader.fieldnames or ())]
         if missing:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from judro.core import extract
 from judro.core.deck import OUTPUT_PIN
+from judro.core.text import read_text
 from judro.liberty import histograms
 from judro.liberty.tables import Tables, TablesError
 from judro.ring import report, rings
@@ -221,7 +222,7 @@ def path_rows(files):
 # ----------------------------------------------------------------------------
 
 def _written(path):
-    text = path.read_text() if path.is_file() else ""
+    text = read_text(path, "library", ReportError) if path.is_file() else ""
     cells = re.findall(r'^\s*cell\s*\(\s*"([^"]+)"', text, re.MULTILINE)
     groups = len(re.findall(r"^\s*timing\s*\(\s*\)", text, re.MULTILINE))
     return cells, groups

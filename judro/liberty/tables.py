@@ -6,6 +6,7 @@
 from pathlib import Path
 
 from judro.core.deck import OUTPUT_PIN
+from judro.core.text import read_text
 from judro.liberty import writer as liberty_module
 
 
@@ -17,7 +18,7 @@ class Tables:
     """Pin capacitances and timing tables of the cells of one library."""
 
     def __init__(self, path):
-        text = Path(path).read_text()
+        text = read_text(path, "library", TablesError)
         try:
             self.library = liberty_module.parse(text).one("library")
         except liberty_module.LibertyError as error:

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from judro.core.deck import OUTPUT_PIN
+from judro.core.text import read_text
 from judro.liberty.tables import Tables, TablesError
 
 TIMESCALE = re.compile(r"\(\s*TIMESCALE\s+(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*\)")
@@ -31,7 +32,7 @@ def read_iopaths(path):
     path = Path(path)
     if not path.is_file():
         raise SdfError(f"SDF file {path} not found")
-    text = path.read_text()
+    text = read_text(path, "SDF file", SdfError)
     scale = TIMESCALE.search(text)
     if not scale:
         raise SdfError(f"{path.name}: no TIMESCALE")
