@@ -112,7 +112,7 @@ def test_paths_without_a_library_fail(tmp_path, capsys):
 
 def test_paths_of_an_unknown_design_or_corner_fail(tmp_path, capsys):
     assert cli.main(["--root", str(ROOT), "paths", "--design", "nokit", "--folder", str(tmp_path)]) == 2
-    assert cli.main(["--root", str(ROOT), "paths", "--corner", "ss_n40C_1v60", "--folder", str(tmp_path)]) == 2
+    assert cli.main(["--root", str(ROOT), "paths", "--corner", "ss_n40C_1v35", "--folder", str(tmp_path)]) == 2
     assert "not in [paths] corners" in capsys.readouterr().err
 
 
@@ -247,14 +247,14 @@ def test_sample_and_corner_together_fail(command, capsys):
 
 
 def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
-    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80"]
+    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80", "ss_n40C_1v60"]
 
 
 def test_paths_sample_with_no_common_corner_fails(tmp_path):
     def change(text):
         old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
         assert old in text
-        return text.replace(old, 'sky130_fd_sc_hd   = ["ss_n40C_1v60"]')
+        return text.replace(old, 'sky130_fd_sc_hd   = ["ss_n40C_1v35"]')
     config = config_module.load(project_copy(tmp_path, change=change))
     with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
         timing_commands.sample_paths_corners(config)

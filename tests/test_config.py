@@ -390,10 +390,11 @@ def test_missing_paths_section_fails(tmp_path):
 
 def paths_specs(suffix, name="judro"):
     signoff = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-    found = [spec for spec in signoff["spec"]
-             if spec["name"].startswith("paths_") and spec["name"].endswith(f"_{suffix}")]
+    found = [spec for spec in signoff["spec"] if spec["figure"].startswith("paths_")
+             and spec["figure"].endswith({"error": ".path_error_pct", "sdf": ".sdf_error_pct",
+                                          "corners": ".corners_timed"}[suffix])]
     designs = config_module.load(ROOT).paths.designs
-    assert {spec["name"] for spec in found} == {f"paths_{design}_{suffix}" for design in designs}
+    assert {spec["figure"].split(".")[0] for spec in found} == {f"paths_{design}" for design in designs}
     return found
 
 
@@ -405,9 +406,16 @@ def test_paths_bounds_equal_the_signoff_specs(name):
         assert spec["max"] == setting.bound_pct, spec["name"]
     for spec in paths_specs("sdf", name):
         assert spec["max"] == setting.sdf_bound_pct, spec["name"]
+    # Each run times the corners of its own model section, less the pairs
+    # listed as untimed
     corners = timing_commands.sample_paths_corners(config) if name == "judro" else setting.corners
     for spec in paths_specs("corners", name):
-        assert spec["min"] == len(corners), spec["name"]
+        design = spec["figure"].split(".")[0].removeprefix("paths_")
+        for corner in spec["corners"]:
+            section = config.corner(corner).section
+            timed = [other for other in corners if config.corner(other).section == section
+                     and (design, other) not in setting.untimed]
+            assert spec["min"] == len(timed), (spec["name"], corner)
 
 
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_025C_1v50"], ids=["shipped", "unshipped"])

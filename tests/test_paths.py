@@ -2,6 +2,7 @@
 # test_paths.py  Mapped netlists, path reports, vectors and path arrivals
 # ----------------------------------------------------------------------------
 
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -703,7 +704,7 @@ def test_twins_timed_on_their_own_designs_and_corners():
 
 def test_sample_corners_of_each_library():
     config = config_module.load(ROOT)
-    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80"]
+    assert timing_commands.sample_paths_corners(config) == ["tt_025C_1v80", "ss_n40C_1v60"]
     assert timing_commands.sample_paths_corners(config, TWINS) == ["tt_025C_1v80"]
 
 
@@ -768,3 +769,186 @@ def test_twins_bench_holds_the_paths_bounds():
         assert rows[f"{bench['name']}.path_error_pct"]["max"] == setting.bound_pct
         assert rows[f"{bench['name']}.sdf_error_pct"]["max"] == setting.sdf_bound_pct
         assert rows[f"{bench['name']}.corners_timed"]["min"] == len(timing_commands.sample_paths_corners(config, TWINS))
+
+
+# ----------------------------------------------------------------------------
+# ss corners
+# ----------------------------------------------------------------------------
+
+HALF  = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+NAND2_ADDER = CASES / "sta_adder4_nand2.v"
+
+
+def signoff_run(monkeypatch, tmp_path, process):
+    """The variables that signoff gives a paths bench run at one corner."""
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {process}\n")
+    for name, value in {"SIGNOFF_NETLIST": ROOT / "netlists" / "extracted" / f"{NAND2}.spice",
+                        "SIGNOFF_HEADER": header, "SIGNOFF_DIR": tmp_path / "run",
+                        "SIGNOFF_PROCESS": process}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+@pytest.fixture
+def prepared(monkeypatch):
+    """The corners that judro paths maps a design at; the mapping stops
+    there, so nothing is simulated."""
+    seen = []
+
+    def stop(config, design, corner, libraries, folder):
+        seen.append(corner.name)
+        raise PathError("stopped before the mapping")
+
+    def refuse(*_, **__):
+        raise AssertionError("a run was started")
+
+    monkeypatch.setattr(paths, "prepare", stop)
+    monkeypatch.setattr(runner, "run_tasks", refuse)
+    return seen
+
+
+def test_playback_deck_at_an_ss_corner_holds_the_ss_section(monkeypatch, tmp_path):
+    config = config_module.load(ROOT)
+    corner = config.corner("ss_n40C_1v60")
+    taken = []
+
+    def hold(bench, netlist, point, item, setting, progress):
+        taken.append((bench, point))
+        return {"rank": 1, "arrival": 1e-9, "solver_calls": 1}
+
+    monkeypatch.setattr(paths, "time_design", hold)
+    paths.path_task(str(ROOT), str(NAND2_ADDER), corner.section, HALF, [{"corner": corner.name}],
+                    folder=str(tmp_path), cache=str(tmp_path / "cache"))
+    (bench, point), = taken
+    deck = bench.deck.read_text()
+    assert kit_line(config, "ss") in deck and kit_line(config, "tt") not in deck
+    assert re.search(r"^vpwr\s+vpwr\s+0\s+dc 1\.6$", deck, re.MULTILINE)
+    assert (point.vdd, point.temp) == (1.6, -40.0)
+    vector = {bit: 0 for bit in bench.netlist.inputs}
+    commands = bench._commands(point, mapped.TimedPath("a[0]", "rise", "co", "rise", (), 1.0), vector, 1e-9)
+    assert "alter vpwr dc = 1.6" in commands and any(" temp=-40" in line for line in commands)
+
+
+def kit_line(config, section):
+    from judro.core import kit
+    return kit.models_line(config, section)
+
+
+@pytest.mark.parametrize("process, corners", [("tt", ["tt_025C_1v80"]), ("ss", ["ss_n40C_1v60"])])
+def test_signoff_run_times_the_sample_corners_of_its_section(monkeypatch, tmp_path, prepared, process, corners):
+    signoff_run(monkeypatch, tmp_path, process)
+    assert cli.main(["--root", str(ROOT), "paths", "--design", "parity8", "--sample",
+                     "--libraries", str(ROOT / "liberty")]) == 1
+    assert prepared == corners
+
+
+def test_signoff_run_of_a_section_without_a_paths_corner_fails(monkeypatch, tmp_path, prepared, capsys):
+    signoff_run(monkeypatch, tmp_path, "ff")
+    assert cli.main(["--root", str(ROOT), "paths", "--design", "parity8", "--sample"]) == 2
+    assert "signoff gave the ff models, and no corner of tt_025C_1v80, ss_n40C_1v60 lies in the ff section" in \
+        capsys.readouterr().err
+    assert prepared == []
+
+
+def test_library_that_cannot_build_a_design_refused_before_any_run(tmp_path, monkeypatch, capsys):
+    def refuse(*_, **__):
+        raise AssertionError("a run was started")
+
+    monkeypatch.setattr(runner, "run_tasks", refuse)
+    root = tmp_path / "project"
+    root.mkdir()
+    for name in ("designs", "netlists", "decks", "liberty"):
+        (root / name).symlink_to(ROOT / name)
+    text = (ROOT / "judro.toml").read_text().replace('"ss_n40C_1v28"]', '"ss_n40C_1v28", "ss_n40C_1v35"]', 1)
+    (root / "judro.toml").write_text(text)
+    assert cli.main(["--root", str(root), "paths", "--design", "parity8", "--corner", "ss_n40C_1v35",
+                     "--libraries", str(root / "liberty"), "--folder", str(tmp_path / "run")]) == 1
+    assert "FAILED parity8 at ss_n40C_1v35" in capsys.readouterr().err
+    assert "cells sky130_fd_sc_hd__inv_4 cannot build every design" in \
+        (tmp_path / "run" / "paths.json").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Untimed pairs
+# ----------------------------------------------------------------------------
+
+def untimed_config(tmp_path, entries):
+    text = (ROOT / "judro.toml").read_text()
+    head, tail = text.split("[paths.untimed]\n", 1)
+    body, rest = tail.split("\n\n", 1)
+    (tmp_path / "judro.toml").write_text(f"{head}[paths.untimed]\n{entries}\n\n{rest}")
+    return config_module.load(tmp_path)
+
+
+def test_untimed_pairs_read():
+    setting = config_module.load(ROOT).paths
+    assert ("mult4", "ss_n40C_1v60") in setting.untimed
+    assert setting.untimed_of("sky130_fd_sc_hd") is setting.untimed
+    assert setting.untimed_of(TWINS) == {}
+
+
+@pytest.mark.parametrize("entries, message", [
+    ('"nokit/ss_n40C_1v60" = "reason"', "untimed nokit/ss_n40C_1v60 names no design and corner"),
+    ('"mult4/ss_n40C_1v35" = "reason"', "untimed mult4/ss_n40C_1v35 names no design and corner"),
+    ('"mult4" = "reason"', "untimed mult4 names no design and corner"),
+    ('"mult4/ss_n40C_1v60" = " "', "untimed mult4/ss_n40C_1v60 needs its reason"),
+    ('"mult4/ss_n40C_1v60" = 3', "untimed mult4/ss_n40C_1v60 needs its reason"),
+])
+def test_garbled_untimed_pairs_fail(tmp_path, entries, message):
+    with pytest.raises(config_module.ConfigError, match=message):
+        untimed_config(tmp_path, entries)
+
+
+def run_with(monkeypatch, tmp_path, results):
+    """judro paths on fake mappings and fake ngspice results, one per design
+    and corner."""
+    def prepare(config, design, corner, libraries, folder):
+        return {"corner": corner.name, "netlist": str(NAND2_ADDER), "mapped": "", "libraries": [], "folder": "",
+                "cells": {}, "warnings": [], "paths": [], "thresholds": HALF,
+                "sdf": {"instance": "x", "pin": "A", "cell": NAND2, "worst": 0.0}, "sdf_arcs": 1}
+
+    def run(tasks, jobs, **keywords):
+        return [[dict(results[(item["corner"])]) for item in task[1][4]] for task in tasks]
+
+    monkeypatch.setattr(paths, "prepare", prepare)
+    monkeypatch.setattr(runner, "run_tasks", run)
+    (tmp_path / "liberty").mkdir()
+    for corner in results:
+        (tmp_path / "liberty" / f"judro_sky130_fd_sc_hd__{corner}.lib").write_text("")
+    return cli.main(["--root", str(ROOT), "paths", "--design", "mult4", *[f"--corner={c}" for c in results],
+                     "--libraries", str(tmp_path / "liberty"), "--folder", str(tmp_path / "run")])
+
+
+def success(arrival_ps=1000.0):
+    step = mapped.Step("g1", NAND2, "A", "rise", "Y", "fall", 1.0, 0.04, 2.0)
+    path = mapped.TimedPath("a[0]", "rise", "p[0]", "fall", (step,), arrival_ps * 1e-3)
+    return {"path": path, "own": path, "arrival": arrival_ps * 1e-12, "rank": 3, "longest_ps": arrival_ps,
+            "solver_calls": 4, "refusals": [], "still": [], "switching": [], "vector": {"a[0]": 0}, "times": [1e-9]}
+
+
+REFUSED = "PathError: no path of the first 2000 that OpenSTA lists is sensitised (2000 solver calls, 0 vectors refused)"
+
+
+def test_listed_pair_that_the_search_refuses_is_untimed_not_failed(monkeypatch, tmp_path, capsys):
+    code = run_with(monkeypatch, tmp_path, {"ss_n40C_1v60": {"failed": REFUSED}, "ss_n40C_1v76": success()})
+    out = capsys.readouterr()
+    assert code == 0, out.err
+    assert "UNTIMED mult4 at ss_n40C_1v60" in out.out and "FAILED" not in out.err
+    found = json.loads((tmp_path / "run" / "paths.json").read_text())
+    assert [row["corner"] for row in found["rows"]] == ["ss_n40C_1v76"]
+    assert [item["corner"] for item in found["untimed"]] == ["ss_n40C_1v60"] and found["failed"] == []
+
+
+def test_unlisted_pair_that_the_search_refuses_fails(monkeypatch, tmp_path, capsys):
+    assert run_with(monkeypatch, tmp_path, {"ss_n40C_1v76": {"failed": REFUSED}}) == 1
+    assert "FAILED mult4 at ss_n40C_1v76" in capsys.readouterr().err
+
+
+def test_listed_pair_that_fails_otherwise_fails(monkeypatch, tmp_path, capsys):
+    assert run_with(monkeypatch, tmp_path, {"ss_n40C_1v60": {"failed": "SimulationError: timestep too small"}}) == 1
+    assert "FAILED mult4 at ss_n40C_1v60" in capsys.readouterr().err
+
+
+def test_listed_pair_that_is_timed_is_stale(monkeypatch, tmp_path, capsys):
+    assert run_with(monkeypatch, tmp_path, {"ss_n40C_1v60": success(), "ss_n40C_1v76": success()}) == 1
+    assert "STALE mult4 at ss_n40C_1v60" in capsys.readouterr().err

@@ -234,6 +234,7 @@ class PathsConfig:
     path_count: int
     solver_calls: int
     vectors_per_path: int
+    untimed: dict = field(default_factory=dict)
     others: dict = field(default_factory=dict)
 
     @property
@@ -243,7 +244,7 @@ class PathsConfig:
 
     def _of(self, library):
         if library == self.library:
-            return {"designs": self.designs, "corners": self.corners}
+            return {"designs": self.designs, "corners": self.corners, "untimed": self.untimed}
         if library not in self.others:
             raise ConfigError(f"[paths] times no library {library} ({', '.join(self.libraries)})")
         return self.others[library]
@@ -253,6 +254,10 @@ class PathsConfig:
 
     def corners_of(self, library):
         return self._of(library)["corners"]
+
+    def untimed_of(self, library):
+        """(design, corner) to the reason why no path of it is timed."""
+        return self._of(library)["untimed"]
 
 
 @dataclass(frozen=True)
@@ -613,8 +618,9 @@ PATHS_POSITIVE = ("input_transition_s", "output_load_f", "step_s", "settle_per_a
                   "sdf_bound_pct")
 
 
-def _paths_of(library, designs, corners, liberty, where):
-    """Checked designs and corners of one library of [paths]."""
+def _paths_of(library, designs, corners, liberty, where, untimed=None):
+    """Checked designs, corners and untimed pairs of one library of
+    [paths]."""
     if not designs or not all(isinstance(name, str) and name.isidentifier() for name in designs):
         raise ConfigError(f"{where}: designs takes the names of designs/NAME.v")
     if len(set(designs)) != len(designs):
@@ -627,7 +633,24 @@ def _paths_of(library, designs, corners, liberty, where):
             raise ConfigError(f"{where}: corner {name} has no library ({reason})")
     if not corners:
         raise ConfigError(f"{where}: corners is empty")
-    return {"designs": tuple(designs), "corners": tuple(corners)}
+    return {"designs": tuple(designs), "corners": tuple(corners),
+            "untimed": _untimed(untimed or {}, designs, corners, where)}
+
+
+def _untimed(table, designs, corners, where):
+    """Pairs of "DESIGN/CORNER" = "reason" whose vector search finds no
+    sensitised path."""
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where}: untimed takes \"DESIGN/CORNER\" = \"reason\" entries")
+    found = {}
+    for key, reason in table.items():
+        design, _, corner = key.partition("/")
+        if design not in designs or corner not in corners:
+            raise ConfigError(f"{where}: untimed {key} names no design and corner of its designs and corners")
+        if not (isinstance(reason, str) and reason.strip()):
+            raise ConfigError(f"{where}: untimed {key} needs its reason")
+        found[(design, corner)] = reason
+    return found
 
 
 def _paths(table, liberty):
@@ -635,8 +658,9 @@ def _paths(table, liberty):
 
     # A subtable named for another [liberty] library gives its own designs
     # and corners
-    others = {key: value for key, value in table.items() if isinstance(value, dict)}
-    table = {key: value for key, value in table.items() if key not in others}
+    untimed = table.get("untimed", {})
+    others = {key: value for key, value in table.items() if isinstance(value, dict) and key != "untimed"}
+    table = {key: value for key, value in table.items() if key not in others and key != "untimed"}
     try:
         setting = PathsConfig(**dict(table, designs=tuple(table.get("designs", ())),
                                      corners=tuple(table.get("corners", ()))))
@@ -655,21 +679,21 @@ def _paths(table, liberty):
     if setting.library not in liberty.libraries:
         raise ConfigError(f"{where}: library must name one of the [liberty] libraries "
                           f"({', '.join(liberty.libraries)}), not {setting.library!r}")
-    _paths_of(setting.library, setting.designs, setting.corners, liberty, where)
+    own = _paths_of(setting.library, setting.designs, setting.corners, liberty, where, untimed)
 
     found = {}
     for library, subtable in others.items():
         inside = f"[paths.{library}]"
         if library not in liberty.libraries or library == setting.library:
             raise ConfigError(f"{inside}: names no other [liberty] library ({', '.join(liberty.libraries)})")
-        unknown = sorted(set(subtable) - {"designs", "corners"})
+        unknown = sorted(set(subtable) - {"designs", "corners", "untimed"})
         if unknown:
-            raise ConfigError(f"{inside}: unknown key '{unknown[0]}'; it takes designs and corners")
+            raise ConfigError(f"{inside}: unknown key '{unknown[0]}'; it takes designs, corners and untimed")
         designs, corners = (_require(subtable, key, inside) for key in ("designs", "corners"))
         if not (isinstance(designs, list) and isinstance(corners, list)):
             raise ConfigError(f"{inside}: designs and corners take lists of names")
-        found[library] = _paths_of(library, designs, corners, liberty, inside)
-    return replace(setting, others=found)
+        found[library] = _paths_of(library, designs, corners, liberty, inside, subtable.get("untimed"))
+    return replace(setting, untimed=own["untimed"], others=found)
 
 
 def _drift_sample(table, libraries, corners):

@@ -212,6 +212,7 @@ def path_rows(files):
         if found.get("failed"):
             raise ReportError(f"{path}: {len(found['failed'])} paths failed")
         rows += found["rows"]
+        rows += [dict(item, untimed=True) for item in found.get("untimed", [])]
     if not rows:
         raise ReportError("no timed path was found")
     return rows
@@ -427,10 +428,17 @@ def paths_table(rows):
     lines = ["| design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | "
              "worst-slew ps | error | longest ps | solver calls | SDF lookup |",
              "|---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    untimed = [row for row in rows if row.get("untimed")]
     for row in rows:
+        if row.get("untimed"):
+            continue
         corner = row["corner"] + (f" ({row['flag']})" if row["flag"] else "")
         lines.append(f"| {row['design']} | {corner} | {row['rank']} | {row['start']} | {row['end']} | {row['cells']} | "
                      f"{row['spice_ps']:.1f} | {row['sta_ps']:.1f} | {row['error_pct']:+.2f}% | "
                      f"{row['graph_ps']:.1f} | {row['graph_error_pct']:+.2f}% | {row['longest_ps']:.1f} | "
                      f"{row['solver_calls']} | {row['sdf_error_pct']:.3f}% |")
+    if untimed:
+        lines += ["", "No path was timed at the pairs below, which judro.toml lists as untimed:", ""]
+        lines += [f"- {row['design']} at {row['corner']}: {row['reason'].removeprefix('PathError: ')}"
+                  for row in untimed]
     return "\n".join(lines)

@@ -18,6 +18,9 @@ from judro.ring import report
 # paths
 # ----------------------------------------------------------------------------
 
+# The start of the vector search's refusal when no listed path is sensitised
+UNSENSITISED = "PathError: no path of the first"
+
 def sample_paths_corners(config, library=None):
     """The corners of [paths] of one library, by default the [paths]
     library, whose libraries CI writes."""
@@ -71,13 +74,16 @@ def command_paths(arguments):
 
     # Under signoff its own model header and its netlist of the bench's cell
     # serve every run, with the temperature and supply set at each corner.
+    # signoff runs the bench once at each corner of its rows, so each run
+    # times the corners of the model section that signoff gave.
     models, netlists = None, {}
     if os.environ.get("SIGNOFF_NETLIST"):
         header, netlist, _ = signoff_files("paths")
         process = signoff_variable("SIGNOFF_PROCESS")
-        others = sorted({corner.section for corner in corners} - {process})
-        if others:
-            raise SystemExit(f"judro paths: signoff gave the {process} models, and corners need {', '.join(others)}")
+        corners = [corner for corner in corners if corner.section == process]
+        if not corners:
+            raise config_module.ConfigError(f"signoff gave the {process} models, and no corner of "
+                                            f"{', '.join(names)} lies in the {process} section")
         models = f'.include "{header.resolve()}"'
         netlists = replacements(config, [netlist])
     started = time.monotonic()
@@ -121,14 +127,24 @@ def command_paths(arguments):
             measured[(item["design"], item["corner"])] = result
     elapsed = time.monotonic() - started
 
-    # Rows and figures
-    rows = []
+    # Rows and figures. A pair that [paths] lists as untimed may end in the
+    # search's refusal; timed, it is held to the bound and its listing is
+    # stale.
+    untimed_pairs = setting.untimed_of(library)
+    rows, untimed, stale = [], [], []
     for item in prepared:
         corner = config.corner(item["corner"])
         result = measured[(item["design"], item["corner"])]
+        listed = untimed_pairs.get((item["design"], corner.name))
         if "failed" in result:
-            failed.append((item["design"], corner, result["failed"]))
+            if listed and result["failed"].startswith(UNSENSITISED):
+                untimed.append({"design": item["design"], "corner": corner.name, "reason": result["failed"],
+                                "listed": listed})
+            else:
+                failed.append((item["design"], corner, result["failed"]))
             continue
+        if listed:
+            stale.append((item["design"], corner))
         path, own, spice = result["path"], result["own"], result["arrival"]
         rows.append({"design": item["design"], "corner": corner.name,
                      "flag": config.flag(corner.temp, corner.vdd, library),
@@ -147,9 +163,15 @@ def command_paths(arguments):
                                      for k in range(len(own.steps))]})
     write_whole(folder / "paths.json", json.dumps({"rows": rows, "failed": [
         {"design": design, "corner": corner.name, "reason": reason} for design, corner, reason in failed],
-        "seconds": elapsed}, indent=1) + "\n")
+        "untimed": untimed, "seconds": elapsed}, indent=1) + "\n")
 
     print(libreport.paths_table(rows))
+    for item in untimed:
+        print(f"UNTIMED {item['design']} at {item['corner']}: {item['reason']} (listed in "
+              f"{paths_table(config, library)} untimed)")
+    for design, corner in stale:
+        print(f"STALE {design} at {corner.name}: timed, and {paths_table(config, library)} untimed still lists "
+              "it; take it off that list", file=sys.stderr)
     for design, corner, reason in failed:
         print(f"FAILED {design} at {report.corner_label(corner, config.flag, library)}: {reason}", file=sys.stderr)
     missed = [row for row in rows if abs(row["error_pct"]) > setting.bound_pct
@@ -172,5 +194,6 @@ def command_paths(arguments):
                                        (f"spice_ps_{name}", row["spice_ps"]),
                                        (f"rank_{name}", row["rank"]),
                                        (f"solver_calls_{name}", row["solver_calls"])]))
-    print(f"{len(rows)} paths timed, {len(failed)} failed, {len(tasks)} sessions, {elapsed:.0f} s")
-    return 1 if failed or missed or not rows else 0
+    print(f"{len(rows)} paths timed, {len(untimed)} listed as untimed, {len(failed)} failed, {len(tasks)} sessions, "
+          f"{elapsed:.0f} s")
+    return 1 if failed or missed or stale or not rows else 0
