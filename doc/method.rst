@@ -656,7 +656,7 @@ and fall delays must agree within 1%.
 6.7 Timed paths
 ---------------
 
-``judro paths`` times the longest sensitised path of each design in ngspice at the six corners
+``judro paths`` times the longest sensitised path of each design in ngspice at the nine corners
 of ``[paths]``. The designs are an 8-bit parity tree (parity8), 4-bit and 8-bit ripple adders
 (adder4, adder8, the latter with 17 inputs) and a 4 by 4 multiplier (mult4, ``assign p = a *
 b``). In the multiplier every bit of a and b feeds four partial products that meet again further
@@ -696,12 +696,111 @@ one ``sat`` call each, so a design whose longest path is true costs two calls. T
 after 3000 calls ([paths] ``solver_calls``). A design with no sensitised path within the 2000
 fails with that reason, and the run then fails.
 
-ss_n40C_1v60 is not among the corners, because signoff's paths benches run on its tt models. Its
-designs map onto nand2_1 alone, so every inverter is a nand2_1 with both inputs on one net, which
-step 2 refuses. A search of the vectors alone there, with no ngspice run, found the first
-sensitised path of parity8 at rank 129, of adder4 at 585 and of adder8 at 469, and none within
-2000 for mult4 (judro/paths.py ``time_design`` at 24d99c9, not committed). ff_n40C_1v95 has no
-library. Both corners stand in signoff/pending.
+The ss corners of ``[paths]`` are those whose written library builds the designs: ss_n40C_1v60
+(nand2_1 and nand4_1), ss_n40C_1v76 (nand2_1, nand4_1 and xnor2_1) and ss_n40C_1v28 (inv_4 and
+o21ai_2). The libraries of ss_n40C_1v35, ss_n40C_1v40 and ss_n40C_1v44 hold inv_4 alone, so the
+mapping is refused before any run, and ff_n40C_1v95 has no library. The deck of an ss corner loads
+the ss section of the kit's models and runs at the corner's supply and temperature. Under signoff
+a paths bench runs once at each corner of its rows, with the model header of that corner's
+section, and the run times the corners of ``[paths]`` in that section. CI runs the benches at
+tt_025C_1v80 and ss_n40C_1v60.
+
+On these small libraries every inverter is a NAND gate with its inputs on one net, which step 2
+refuses as a side input, and the XORs and carries are built of NAND gates, so the longest paths
+are mostly false. At four pairs no path of the first 2000 is sensitised. ``[paths.untimed]``
+lists them with the reason, and signoff/pending names them. A listed pair is still searched, and it
+ends as untimed only when the search finds no path. A listed pair that is timed fails the run until
+it leaves the list. A probe run with ``path_count`` 20000 and ``solver_calls`` 30000 found adder4
+at ss_n40C_1v28 at rank 2403 and nothing for the other three.
+
+The table below gives the timed ss pairs, from ``judro paths`` at 11c1d0f on the libraries of
+``judro liberty`` at 71d243d, which are byte-equal to the committed samples under liberty/. The
+worst error is +8.83% (mult4 at ss_n40C_1v76), and every SDF lookup is within 0.001%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - rank
+     - path
+     - ngspice
+     - OpenSTA
+     - error
+     - graph-based
+     - error
+   * - parity8
+     - ss_n40C_1v60
+     - 129
+     - d[0] rise to p rise, 6 cells
+     - 644.4 ps
+     - 624.2 ps
+     - -3.14%
+     - 632.5 ps
+     - -1.85%
+   * - parity8
+     - ss_n40C_1v76
+     - 10
+     - d[0] fall to p rise, 3 cells
+     - 609.5 ps
+     - 659.5 ps
+     - +8.20%
+     - 659.5 ps
+     - +8.20%
+   * - parity8
+     - ss_n40C_1v28
+     - 1449
+     - d[1] fall to p rise, 7 cells
+     - 1637.2 ps
+     - 1759.7 ps
+     - +7.48%
+     - 2285.2 ps
+     - +39.58%
+   * - adder4
+     - ss_n40C_1v60
+     - 585
+     - ci rise to co rise, 8 cells
+     - 1178.3 ps
+     - 1192.4 ps
+     - +1.20%
+     - 1192.8 ps
+     - +1.23%
+   * - adder4
+     - ss_n40C_1v76
+     - 59
+     - b[0] rise to co rise, 9 cells
+     - 991.9 ps
+     - 1068.3 ps
+     - +7.70%
+     - 1086.0 ps
+     - +9.49%
+   * - adder8
+     - ss_n40C_1v60
+     - 469
+     - ci rise to co rise, 16 cells
+     - 2432.9 ps
+     - 2477.2 ps
+     - +1.82%
+     - 2477.6 ps
+     - +1.84%
+   * - adder8
+     - ss_n40C_1v76
+     - 58
+     - b[0] rise to co rise, 17 cells
+     - 1823.2 ps
+     - 1943.2 ps
+     - +6.58%
+     - 1984.5 ps
+     - +8.85%
+   * - mult4
+     - ss_n40C_1v76
+     - 1096
+     - a[0] rise to p[5] rise, 11 cells
+     - 1797.4 ps
+     - 1956.1 ps
+     - +8.83%
+     - 1965.4 ps
+     - +9.34%
 
 Step 3 is needed because OpenSTA's graph-based analysis gives every pin the slowest slew of all
 arcs into it, whatever arc the path takes. At tt_n40C_1v20 an o21ai_2 on the adder's carry path

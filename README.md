@@ -74,15 +74,18 @@ holds too few cell kinds for abc's library mapper, and every mapped netlist is p
 design. OpenSTA times them and writes SDF, which a fresh OpenSTA reads back. `judro paths` takes
 OpenSTA's longest paths of each design in order, finds with Yosys's SAT solver (`sat`) a vector
 of the other inputs that sensitises one, and plays the first such path back in ngspice on the
-extracted cells at six corners, and `judro paths --library sky130_fd_sc_hdll` does the same for
-the 4-bit adder on the twins at their five tt corners. OpenSTA's arrival for that path under that
-vector must agree with ngspice within 10%.
+extracted cells at the six tt corners and the three ss corners whose libraries build the designs,
+and `judro paths --library sky130_fd_sc_hdll` does the same for the 4-bit adder on the twins at
+their five tt corners. OpenSTA's arrival for that path under that vector must agree with ngspice
+within 10%. Where no path of the first 2000 is sensitised, judro.toml lists the design and corner
+as untimed with the reason, and signoff/pending names them.
 
 CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
 sample is named in judro.toml (`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60
 of sky130_fd_sc_hd, and every twin at tt_025C_1v80, the corner of both libraries whose tables are
 compared with the kit's. Five shipped hd corners write no library because every cell misses the
-kit median there, and the timed paths in CI run at tt_025C_1v80, the sample's corner of [paths].
+kit median there, and the timed paths in CI run at tt_025C_1v80 and ss_n40C_1v60, the sample's
+corners of [paths], each on the models of its own section.
 `make signoff-all` writes every corner and judges it with signoff/liberty_all.toml and
 signoff/liberty_all_hdll.toml, which CI does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
 nand4_1), and `make sweep` holds every ring at the held-out points of the full grid.
