@@ -12,7 +12,7 @@ JUDRO         := $(PYTHON) -m judro
 export OMP_NUM_THREADS := 1
 
 .PHONY: setup run rings sweep benchmark liberty liberty-all schematic signoff-all libcheck histograms paths libreport \
-        signature drift drift-loosened baseline repeatability corners test unit extract-check signoff clean
+        signature drift drift-all drift-loosened baseline repeatability corners test unit extract-check signoff clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -83,6 +83,10 @@ signature: liberty
 drift: liberty
 	$(JUDRO) drift --sample
 
+# Drift of every cell at every ring corner, ff_n40C_1v95 included
+drift-all: setup
+	$(JUDRO) drift
+
 # reltol loosened from 1e-4 to 1e-3 on the hd cells, which must flag no cell
 drift-loosened: liberty
 	$(JUDRO) drift --library sky130_fd_sc_hd --corner tt_025C_1v80 --option reltol=1e-3 --out build/drift/loosened
@@ -106,8 +110,10 @@ benchmark: setup
 # Tests
 # ----------------------------------------------------------------------------
 
+# One worker for each core that this process may use, each taking whole
+# files, so that a module's fixtures are built once
 unit: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile
 
 extract-check: setup
 	$(JUDRO) extract --check

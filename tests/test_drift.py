@@ -603,21 +603,22 @@ def test_drift_in_ci_takes_its_cells_and_corners_from_the_sample(config, monkeyp
     fake, status = cli_drift(config, monkeypatch, tmp_path, ["--sample"])
     assert status == 0
     sample = config.drift.sample
-    assert sample == {HD: ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"), HDLL: ("tt_025C_1v80",)}
+    assert sample == {HD: ("tt_025C_1v80", "ss_n40C_1v60"), HDLL: ("tt_025C_1v80",)}
     for corner in config.ring_corners():
         wanted = [cell for cell in cells if corner.name in sample[cell.split("__")[0]]]
         for name in ("arc_task", "ring_task"):
             assert [cell for task, cell, where in fake.asked if task == name and where == corner.name] == wanted
     assert {cell for _, cell, where in fake.asked if where != "tt_025C_1v80"} == set(hd_cells)
 
-    # inv_4 in full at every corner before any other ring
+    # inv_4 in full at every corner of the sample before any other ring
+    sampled = [corner for corner in config.ring_corners() if corner.name in sample[HD]]
     assert len(fake.steps) == 2
-    for corner in config.ring_corners():
+    for corner in sampled:
         assert {("ring_task", INV_4, corner.name), ("arc_task", INV_4, corner.name)} <= set(fake.steps[0])
-    assert [cell for name, cell, _ in fake.steps[0] if name == "ring_task"] == [INV_4] * 3
+    assert [cell for name, cell, _ in fake.steps[0] if name == "ring_task"] == [INV_4] * len(sampled)
     assert all(name == "ring_task" and cell != INV_4 for name, cell, _ in fake.steps[1])
     out = capsys.readouterr().out
-    assert out.count("flagged 0 cells: none") == 3
+    assert out.count("flagged 0 cells: none") == len(sampled)
     assert "Run: `judro drift --sample` at " in out
 
 
@@ -687,7 +688,7 @@ def test_plan_of_a_library_in_the_sample(config):
 # ----------------------------------------------------------------------------
 
 SAMPLE = """[drift.sample]
-sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"]
+sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]
 sky130_fd_sc_hdll = ["tt_025C_1v80"]
 """
 

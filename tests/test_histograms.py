@@ -311,11 +311,16 @@ def config_with(tmp_path, left_out):
     lines = "\n".join(f'"{key}" = "{reason}"' for key, reason in left_out.items())
     text = text[:start] + "[liberty.left_out]\n" + lines + "\n\n" + text[end:]
 
-    # A corner left out whole can't stay in the CI sample.
+    # A corner left out whole can't stay in the CI samples or among the
+    # corners of the timed paths.
     if "sky130_fd_sc_hd/ss_n40C_1v60" in left_out:
         old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
-        assert text.count(old) == 1
+        assert text.count(old) == 2
         text = text.replace(old, 'sky130_fd_sc_hd   = ["tt_025C_1v80"]')
+        old = '"tt_150C_1v80", "ss_n40C_1v60", '
+        assert text.count(old) == 1
+        text = text.replace(old, '"tt_150C_1v80", ')
+        text = text.replace('"mult4/ss_n40C_1v60"  = ', '"mult4/ss_n40C_1v76"  = ')
     (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
 

@@ -618,7 +618,7 @@ def test_twin_and_its_hd_cell_run_in_folders_of_their_own(config, tmp_path, monk
 
 
 @pytest.mark.parametrize("arguments, wanted", [
-    (["--sample"], {"tt_025C_1v80": 12, "ss_n40C_1v60": 6, "ff_n40C_1v95": 6}),
+    (["--sample"], {"tt_025C_1v80": 12, "ss_n40C_1v60": 6}),
     (["--sample", "--library", "sky130_fd_sc_hdll"], {"tt_025C_1v80": 7}),
     (["--library", "sky130_fd_sc_hd", "--corner", "ss_n40C_1v60"], {"ss_n40C_1v60": 6}),
     (["--library", "sky130_fd_sc_hdll"], {"tt_025C_1v80": 7, "ss_n40C_1v60": 7, "ff_n40C_1v95": 7}),
