@@ -1208,8 +1208,9 @@ holds every cell's row, and a narrowed run compares only the cells that it measu
      - at each corner, the cells of the libraries whose entry lists it, and inv_4
 
 ``[drift.sample]`` in judro.toml names, for each ``[drift]`` library, the ring corners that CI
-measures: sky130_fd_sc_hd at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, and sky130_fd_sc_hdll
-at tt_025C_1v80 alone, so that CI ends within 60 minutes on two cores (design review M2). A
+measures: sky130_fd_sc_hd at tt_025C_1v80 and ss_n40C_1v60, and sky130_fd_sc_hdll at
+tt_025C_1v80 alone, so that CI ends within 30 minutes on two cores (design review M2, section 15).
+``make drift-all`` runs every cell at every ring corner, ff_n40C_1v95 included. A
 library of the sample that ``[drift]`` does not list, a ``[drift]`` library without an entry, an
 empty list, a corner listed twice and a corner that is not a ring corner each stop judro.toml
 from loading. A library listed twice is refused by the TOML reader itself. ``--sample`` and
@@ -1307,10 +1308,10 @@ and the ring runs. A cell whose arc delay is measured past the budget keeps its 
 
 ``make test`` runs ``judro drift --sample`` with no change, which must flag no cell, and ``judro
 drift --library sky130_fd_sc_hd --corner tt_025C_1v80 --option reltol=1e-3``, the loosened case
-on the hd cells, which must flag no cell either. The hd arc figures at tt_025C_1v80 and
-ss_n40C_1v60 come from the cache of ``judro liberty --sample``. ff_n40C_1v95 is not in the
-Liberty sample, so drift runs its own arc points there, and no hdll Liberty is written in CI, so
-the twins' arc points at tt_025C_1v80 run in drift as well.
+on the hd cells, which must flag no cell either. The arc figures of both libraries at
+tt_025C_1v80 and of the hd cells at ss_n40C_1v60 come from the cache of ``judro liberty
+--sample``, so drift of the sample runs rings alone. At ff_n40C_1v95, which no Liberty sample
+holds, ``make drift-all`` runs its own arc points.
 
 8. Limits
 =========
@@ -1319,8 +1320,9 @@ The ring's d_stage must agree with the direct chain within 5% or 2 ps, whichever
 every corner where both are run. signoff holds this as ``stage_error``, the distance divided by
 the bound, with a maximum of 1, for the six rings and the loaded ring, and signoff/judro_hdll.toml
 for the six hdll twins at tt_025C_1v80. signoff/judro_hdll.toml also plays back the inv_4 twin at
-the held-out points of the sample (``playback_hdll_inv_4_ring`` and ``playback_hdll_inv_4_fit``). ``make rings`` holds every ring, the twins' included, at
-the three ring corners (reports/rings.md). Cs and Rsw must be positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
+the held-out points of the sample (``playback_hdll_inv_4_ring`` and ``playback_hdll_inv_4_fit``).
+signoff/judro.toml runs the hd ring benches at tt_025C_1v80 and ss_n40C_1v60, and ``make rings``
+holds every ring, the twins' included, at the three ring corners (reports/rings.md). Cs and Rsw must be positive. Cg from the pair must agree with Cg(direct) within 0.3 fF, the bound of the
 specification, at the three corners (``pair_cg_error``) and at the 24 points of the sample
 (``playback_pair_cg_error``).
 

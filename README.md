@@ -80,15 +80,20 @@ their five tt corners. OpenSTA's arrival for that path under that vector must ag
 within 10%. Where no path of the first 2000 is sensitised, judro.toml lists the design and corner
 as untimed with the reason, and signoff/pending names them.
 
-CI writes a fixed sample of these corners, so that it ends within 60 minutes on two cores. The
-sample is named in judro.toml (`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60
-of sky130_fd_sc_hd, and every twin at tt_025C_1v80, the corner of both libraries whose tables are
-compared with the kit's. Five shipped hd corners write no library because every cell misses the
-kit median there, and the timed paths in CI run at tt_025C_1v80 and ss_n40C_1v60, the sample's
-corners of [paths], each on the models of its own section.
-`make signoff-all` writes every corner and judges it with signoff/liberty_all.toml and
-signoff/liberty_all_hdll.toml, which CI does not run. CI also plays back a sample of the rings (inv_4 with the loaded ring, and
-nand4_1), and `make sweep` holds every ring at the held-out points of the full grid.
+CI writes a fixed sample of these corners, so that it ends within 30 minutes on two cores and
+so within 60 minutes on a machine twice as slow. The sample is named in judro.toml
+(`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60 of sky130_fd_sc_hd, and every
+twin at tt_025C_1v80, the corner of both libraries whose tables are compared with the kit's. Five
+shipped hd corners write no library because every cell misses the kit median there, and the timed
+paths in CI run at tt_025C_1v80 and ss_n40C_1v60, the sample's corners of [paths], each on the
+models of its own section. `make signoff-all` writes every corner and judges it with
+signoff/liberty_all.toml and signoff/liberty_all_hdll.toml, which CI does not run. CI also plays
+back a sample of the rings (inv_4 with the loaded ring, and nand4_1), and `make sweep` holds every
+ring at the held-out points of the full grid.
+
+The third ring corner, ff_n40C_1v95, writes no library, and CI leaves out its ring benches and its
+drift to stay within the budget. `make rings` runs every ring at every ring corner to the bounds of
+the ring benches, and `make drift-all` runs drift of every cell there.
 
 A signature is one row per cell and corner: the ring's d_ring, d_stage, d_stage over the inv_4
 ring's, Cs and Rsw, the delay and transition of every arc at one point of every cell's Liberty
@@ -107,8 +112,8 @@ included, is compared over it. A move of inv_4 flags inv_4 alone and names each 
 that differs from the baseline, with the other cells' moves beneath it as information. The
 closing line is "flagged N cells: NAMES", every cell named in full (reports/drift.md).
 `--library` narrows a run to the cells of one library and inv_4. CI measures the sample named in
-judro.toml ([drift.sample]) with its reason: the hd cells at the three ring corners and the twins
-at tt_025C_1v80. Four planted faults in tests/faults/ must each flag their own hd cell alone, and
+judro.toml ([drift.sample]) with its reason: the hd cells at tt_025C_1v80 and ss_n40C_1v60 and the
+twins at tt_025C_1v80. Four planted faults in tests/faults/ must each flag their own hd cell alone, and
 a fifth, which puts the hd nand2_1 netlist in place of the twin's, must flag the hdll nand2_1
 alone.
 
@@ -127,7 +132,7 @@ The two commands below do all the set-up on a fresh machine. They build a virtua
 | command | what it does |
 |---|---|
 | `make run` | the main job: `judro liberty`, the libraries of the twenty corners in build/liberty/ |
-| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners of both libraries), `judro drift --sample` against the committed baselines (the hd cells at the three ring corners and the hdll twins at tt_025C_1v80) and `judro drift --library sky130_fd_sc_hd` at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at the three ring corners, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4, adder8 and mult4 at the sample's corners and the four planted faults of the hd cells, and `signoff run signoff/judro_hdll.toml`, which judges the twins' tt_025C_1v80 library, times adder4 on it, runs the hdll twins' ring benches at tt_025C_1v80, plays back the inv_4 twin at the held-out points of the sweep's CI sample and runs the planted fault of the twins |
+| `make test` | unit tests (with Yosys, OpenSTA and SDF on the committed libraries and second runs of max_capacitance, leakage and energy), a fresh extraction compared with the committed netlists, the generated sign-off corner files against the kit, `judro liberty --sample` (the CI sample of corners of both libraries), `judro drift --sample` against the committed baselines (the hd cells at tt_025C_1v80 and ss_n40C_1v60 and the hdll twins at tt_025C_1v80) and `judro drift --library sky130_fd_sc_hd` at tt_025C_1v80 with reltol loosened to 1e-3 (both must flag no cell), and `signoff run signoff/judro.toml`, which judges the sample's libraries, runs the ring benches and the pair at tt_025C_1v80 and ss_n40C_1v60, the held-out playback of the sweep's CI sample for inv_4 and nand4_1, the timed paths of parity8, adder4 and adder8 at the sample's tt and ss corners and of mult4 at tt_025C_1v80 and the four planted faults of the hd cells, and `signoff run signoff/judro_hdll.toml`, which judges the twins' tt_025C_1v80 library, times adder4 on it, runs the hdll twins' ring benches at tt_025C_1v80, plays back the inv_4 twin at the held-out points of the sweep's CI sample and runs the planted fault of the twins |
 
 Other targets are `make histograms` (reports/kit_error.md from `signoff run
 signoff/kit_error.toml --only reference,arcs` on libraries that hold every cell and `signoff run
@@ -135,7 +140,8 @@ signoff/kit_error_schematic.toml --only reference` on those of the kit's schemat
 PNG histograms in build/reports/), `make schematic` (the schematic netlists' libraries), `make
 corners` (every corner, and a check that the generated sign-off corner files are fresh; `judro
 corners --write` writes them), `make libcheck` (the second runs at every written corner),
-`make rings` (writes reports/rings.md at every corner), `make paths` (the timed paths in
+`make rings` (writes reports/rings.md at every ring corner, holding each ring to the bounds of
+the ring benches), `make drift-all` (drift of every cell at every ring corner), `make paths` (the timed paths in
 build/paths/ at every corner of [paths]), `make signoff-all` (every corner's library, judged by
 `signoff run signoff/liberty_all.toml`), `make libreport` (reports/liberty.md from that run and
 the ring benches), `make signature` (the signatures of the three ring corners held figure by
