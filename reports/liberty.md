@@ -4,9 +4,9 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit 9518c1c, with the timed paths of its paths_* benches
-- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit 9518c1c
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 9518c1c, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit 6b575b3, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit 6b575b3
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 6b575b3, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -109,30 +109,45 @@ The table comes from the paths_* benches of `signoff run signoff/liberty_all.tom
 
 | design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
 |---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| adder4 | ss_n40C_1v60 | 585 | ci rise | co rise | 8 | 1178.3 | 1192.4 | +1.20% | 1192.8 | +1.23% | 1805.2 | 640 | 0.000% |
+| adder4 | ss_n40C_1v76 | 59 | b[0] rise | co rise | 9 | 991.9 | 1068.3 | +7.70% | 1086.0 | +9.49% | 1418.2 | 64 | 0.001% |
 | adder4 | tt_025C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 756.7 | 768.5 | +1.55% | 780.4 | +3.13% | 780.4 | 2 | 0.001% |
 | adder4 | tt_100C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 737.1 | 743.2 | +0.83% | 754.2 | +2.32% | 754.2 | 2 | 0.002% |
 | adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 740.0 | 746.8 | +0.91% | 758.0 | +2.43% | 758.0 | 2 | 0.000% |
 | adder4 | tt_025C_1v50 | 1 | a[0] fall | s[3] rise | 7 | 1230.6 | 1219.6 | -0.90% | 1228.4 | -0.18% | 1228.4 | 2 | 0.001% |
 | adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 4655.4 | 4677.9 | +0.48% | 5354.1 | +15.01% | 5354.1 | 2 | 0.001% |
 | adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 731.4 | 733.4 | +0.28% | 743.4 | +1.65% | 743.4 | 2 | 0.001% |
+| adder8 | ss_n40C_1v60 | 469 | ci rise | co rise | 16 | 2432.9 | 2477.2 | +1.82% | 2477.6 | +1.84% | 3090.0 | 512 | 0.000% |
+| adder8 | ss_n40C_1v76 | 58 | b[0] rise | co rise | 17 | 1823.2 | 1943.2 | +6.58% | 1984.5 | +8.85% | 2316.7 | 64 | 0.001% |
 | adder8 | tt_025C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1369.0 | 1374.6 | +0.41% | 1396.3 | +1.99% | 1396.3 | 2 | 0.001% |
 | adder8 | tt_100C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1345.5 | 1339.6 | -0.44% | 1358.9 | +1.00% | 1358.9 | 2 | 0.002% |
 | adder8 | tt_085C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1348.7 | 1344.3 | -0.32% | 1363.8 | +1.12% | 1363.8 | 2 | 0.000% |
 | adder8 | tt_025C_1v50 | 1 | b[1] rise | s[7] rise | 15 | 2149.8 | 2122.6 | -1.26% | 2147.0 | -0.13% | 2147.0 | 2 | 0.001% |
 | adder8 | tt_n40C_1v20 | 1 | b[0] rise | s[7] fall | 19 | 7121.3 | 6896.8 | -3.15% | 8740.9 | +22.74% | 8740.9 | 2 | 0.001% |
 | adder8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[7] rise | 17 | 1338.8 | 1329.9 | -0.67% | 1348.0 | +0.68% | 1348.0 | 2 | 0.001% |
+| mult4 | ss_n40C_1v76 | 1096 | a[0] rise | p[5] rise | 11 | 1797.4 | 1956.1 | +8.83% | 1965.4 | +9.34% | 2268.6 | 1152 | 0.000% |
 | mult4 | tt_025C_1v80 | 617 | b[3] rise | p[6] rise | 11 | 1498.5 | 1501.7 | +0.21% | 1507.5 | +0.60% | 1688.8 | 640 | 0.000% |
 | mult4 | tt_100C_1v80 | 670 | b[3] rise | p[6] rise | 11 | 1487.5 | 1494.6 | +0.48% | 1499.9 | +0.84% | 1688.7 | 768 | 0.000% |
 | mult4 | tt_085C_1v80 | 199 | a[0] rise | p[6] rise | 14 | 1366.1 | 1412.4 | +3.39% | 1439.2 | +5.35% | 1562.4 | 256 | 0.000% |
 | mult4 | tt_025C_1v50 | 218 | a[0] rise | p[6] rise | 15 | 2117.0 | 2156.2 | +1.85% | 2193.0 | +3.59% | 2428.2 | 256 | 0.000% |
 | mult4 | tt_n40C_1v20 | 439 | a[1] rise | p[6] fall | 15 | 6902.7 | 6794.3 | -1.57% | 7614.9 | +10.32% | 8900.7 | 512 | 0.000% |
 | mult4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 192 | a[0] rise | p[6] rise | 14 | 1398.2 | 1440.7 | +3.04% | 1467.8 | +4.98% | 1604.7 | 256 | 0.000% |
+| parity8 | ss_n40C_1v60 | 129 | d[0] rise | p rise | 6 | 644.4 | 624.2 | -3.14% | 632.5 | -1.85% | 816.6 | 193 | 0.001% |
+| parity8 | ss_n40C_1v76 | 10 | d[0] fall | p rise | 3 | 609.5 | 659.5 | +8.20% | 659.5 | +8.20% | 710.5 | 16 | 0.001% |
+| parity8 | ss_n40C_1v28 | 1449 | d[1] fall | p rise | 7 | 1637.2 | 1759.7 | +7.48% | 2285.2 | +39.58% | 5926.6 | 1459 | 0.000% |
 | parity8 | tt_025C_1v80 | 1 | d[4] fall | p rise | 5 | 445.6 | 444.1 | -0.34% | 448.4 | +0.63% | 448.4 | 2 | 0.002% |
 | parity8 | tt_100C_1v80 | 1 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 431.5 | 2 | 0.000% |
 | parity8 | tt_085C_1v80 | 1 | d[0] fall | p rise | 5 | 409.6 | 394.6 | -3.67% | 396.3 | -3.26% | 396.3 | 2 | 0.001% |
 | parity8 | tt_025C_1v50 | 1 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 569.0 | 2 | 0.001% |
 | parity8 | tt_n40C_1v20 | 1 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 1675.6 | 2 | 0.000% |
 | parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 405.6 | 2 | 0.000% |
+
+No path was timed at the pairs below, which judro.toml lists as untimed:
+
+- adder4 at ss_n40C_1v28: no path of the first 2000 that OpenSTA lists is sensitised (2000 solver calls, 0 vectors refused)
+- adder8 at ss_n40C_1v28: no path of the first 2000 that OpenSTA lists is sensitised (2000 solver calls, 0 vectors refused)
+- mult4 at ss_n40C_1v60: no path of the first 2000 that OpenSTA lists is sensitised (2000 solver calls, 0 vectors refused)
+- mult4 at ss_n40C_1v28: no path of the first 2000 that OpenSTA lists is sensitised (2000 solver calls, 0 vectors refused)
 
 ### 3.2 sky130_fd_sc_hdll
 
