@@ -252,9 +252,10 @@ def test_paths_sample_is_the_paths_corners_in_the_liberty_sample(config):
 
 def test_paths_sample_with_no_common_corner_fails(tmp_path):
     def change(text):
+        # The first such line is [liberty.sample]'s, the second [drift.sample]'s
         old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
-        assert old in text
-        return text.replace(old, 'sky130_fd_sc_hd   = ["ss_n40C_1v35"]')
+        assert text.index(old) < text.index("[drift.sample]")
+        return text.replace(old, 'sky130_fd_sc_hd   = ["ss_n40C_1v35"]', 1)
     config = config_module.load(project_copy(tmp_path, change=change))
     with pytest.raises(config_module.ConfigError, match=r"no corner of \[paths\] is in the \[liberty\] sample"):
         timing_commands.sample_paths_corners(config)

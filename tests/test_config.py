@@ -59,7 +59,9 @@ def test_signoff_corners_of_ci_are_the_sample_and_the_ring_corners(library, name
     project = config_module.load(ROOT)
     found, theirs = signoff_corners(name)
     sample = project.liberty.sample_of(library)
-    rings = {c.name for c in project.ring_corners()} if library == "sky130_fd_sc_hd" else set()
+    # CI runs the hd ring benches at the ring corners of the drift sample
+    rings = ({c.name for c in project.ring_corners()} & set(project.drift.sample[library])
+             if library == "sky130_fd_sc_hd" else set())
     wanted = set(sample) | rings
     assert {(c.name, c.section, c.vdd, c.temp) for c in project.corners if c.name in wanted} == theirs
     assert library_corners(found) == set(sample)
@@ -266,9 +268,10 @@ SAMPLE = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]\nsky130_fd_sc_hdl
      r"\[liberty\]: sample names nokit, which is not a \[liberty\] library"),
 ])
 def test_garbled_liberty_sample_fails(tmp_path, new, message):
+    # [drift.sample] holds the same lines after [liberty.sample]
     def change(text):
-        assert SAMPLE in text
-        return text.replace(SAMPLE, new)
+        assert text.index(SAMPLE) < text.index("[drift.sample]")
+        return text.replace(SAMPLE, new, 1)
     with pytest.raises(config_module.ConfigError, match=message):
         config_module.load(copy_config(tmp_path, change))
 

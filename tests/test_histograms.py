@@ -5,6 +5,7 @@
 import csv
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -315,12 +316,13 @@ def config_with(tmp_path, left_out):
     # corners of the timed paths.
     if "sky130_fd_sc_hd/ss_n40C_1v60" in left_out:
         old = 'sky130_fd_sc_hd   = ["tt_025C_1v80", "ss_n40C_1v60"]'
-        assert text.count(old) == 2
-        text = text.replace(old, 'sky130_fd_sc_hd   = ["tt_025C_1v80"]')
+        assert text.index(old) < text.index("[drift.sample]")
+        text = text.replace(old, 'sky130_fd_sc_hd   = ["tt_025C_1v80"]', 1)
         old = '"tt_150C_1v80", "ss_n40C_1v60", '
         assert text.count(old) == 1
         text = text.replace(old, '"tt_150C_1v80", ')
-        text = text.replace('"mult4/ss_n40C_1v60"  = ', '"mult4/ss_n40C_1v76"  = ')
+        untimed = re.search(r'^"mult4/ss_n40C_1v60".*\n', text, re.MULTILINE)
+        text = text[:untimed.start()] + text[untimed.end():]
     (tmp_path / "judro.toml").write_text(text)
     return config_module.load(tmp_path)
 
