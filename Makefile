@@ -111,9 +111,12 @@ benchmark: setup
 # ----------------------------------------------------------------------------
 
 # One worker for each core that this process may use, each taking whole
-# files, so that a module's fixtures are built once
+# files, so that a module's fixtures are built once. nproc obeys
+# OMP_NUM_THREADS, which is set to 1 above, so it is read without it.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 unit: setup
-	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile
 
 extract-check: setup
 	$(JUDRO) extract --check
