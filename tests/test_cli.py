@@ -232,8 +232,15 @@ def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypa
     assert cli.main(arguments) == 1
     setting = config.liberty
     wanted = [(cell.name, corner) for library, cells in config.cell_libraries(config.stage_cells("liberty")).items()
-              for corner in setting.sample_of(library) for cell in [config.cell(name) for name in cells]]
+              for corner in setting.sample_of(library) for cell in [config.cell(name) for name in cells]
+              if not setting.left_out_reason(cell.name, corner)]
     assert sorted(asked) == sorted(wanted)
+
+    # The cells left out of a sample corner's library are not run there
+    assert ("sky130_fd_sc_hd__nand4_1", "tt_025C_1v80") not in asked
+    assert ("sky130_fd_sc_hd__nand4_1", "ss_n40C_1v60") in asked
+    assert ("sky130_fd_sc_hd__mux2i_1", "ss_n40C_1v60") not in asked
+    assert "NOT RUN sky130_fd_sc_hd__mux2i_1 at ss_n40C_1v60: left out (kit median" in capsys.readouterr().out
     assert {corner for cell, corner in asked if cell.startswith("sky130_fd_sc_hdll__")} == {"tt_025C_1v80"}
     assert {corner for cell, corner in asked if cell.startswith("sky130_fd_sc_hd__")} == {"tt_025C_1v80",
                                                                                           "ss_n40C_1v60"}

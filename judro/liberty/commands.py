@@ -89,10 +89,16 @@ def command_liberty(arguments):
     netlists = {cell: str(extract.schematic_netlist(config, cell, config.root / "build" / "schematic"))
                 for cell in cells} if schematic else {}
 
+    # The CI sample runs no cell that judro.toml leaves out of its corner's
+    # library, because no check of CI reads it
     started = time.monotonic()
     tasks = []
     for library, own in libraries.items():
         for corner, cell in [(corner, cell) for corner in plan[library] for cell in own]:
+            reason = setting.left_out_reason(cell, corner.name)
+            if arguments.sample and reason:
+                print(f"NOT RUN {cell} at {_where(config, corner.name, library)}: left out ({reason})")
+                continue
             keywords = {"cache": cache}
             if schematic:
                 keywords.update(netlist=netlists[cell], name="schematic")
@@ -116,7 +122,7 @@ def command_liberty(arguments):
                                                   headers[library.name], generator, merge)
         else:
             refused += _write_libraries(config, library, plan[library], mine, out, headers[library.name],
-                                        generator, merge)
+                                        generator, merge, sample=arguments.sample)
     status = _liberty_summary(tasks, found, elapsed)
     return 1 if refused else status
 
@@ -125,7 +131,7 @@ def _where(config, name, library=None):
     return report.corner_label(config.corner(name), config.flag, library)
 
 
-def _write_libraries(config, library, corners, found, out, header, generator, merge=None):
+def _write_libraries(config, library, corners, found, out, header, generator, merge=None, sample=False):
     """The written library and the library of every characterised cell of
     one cell library at each corner; merge holds the cells run and the order
     of all when a run of some cells goes into the libraries. The corners
@@ -154,10 +160,10 @@ def _write_libraries(config, library, corners, found, out, header, generator, me
             continue
         # Every characterised cell, left-out ones too, goes into full/ for
         # the kit-error histograms; no check reads these as the written
-        # library.
+        # library. The CI sample's full/ lacks the left-out cells.
         full = out / "full" / f"{name}.lib"
-        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + ", every cell",
-                                            extrapolation)}
+        every = ", every cell but the left-out ones (CI sample)" if sample else ", every cell"
+        texts = {full: liberty.library_text(mine, corner, name, header, setting, generator + every, extrapolation)}
         whole = setting.corner_left_out(library, corner.name)
         if whole:
             print(f"LEFT OUT {library.name} at {where(corner.name)}: {whole}")
