@@ -83,7 +83,9 @@ as untimed with the reason, and signoff/pending names them.
 CI writes a fixed sample of these corners, so that it ends within 30 minutes on two cores and
 so within 60 minutes on a machine twice as slow. The sample is named in judro.toml
 (`[liberty.sample]`) with its reason: tt_025C_1v80 and ss_n40C_1v60 of sky130_fd_sc_hd, and every
-twin at tt_025C_1v80, the corner of both libraries whose tables are compared with the kit's. Five
+twin at tt_025C_1v80, the corner of both libraries whose tables are compared with the kit's. The
+sample runs only the cells that each corner's library holds, because no check of CI reads a cell
+that judro.toml leaves out, and `make liberty-all` runs them all. Five
 shipped hd corners write no library because every cell misses the kit median there, and the timed
 paths in CI run at tt_025C_1v80 and ss_n40C_1v60, the sample's corners of [paths], each on the
 models of its own section. `make signoff-all` writes every corner and judges it with
