@@ -1718,33 +1718,60 @@ kit's hdll tt_025C_1v80 library, and section 6.5 gives their corners and the cel
 15. CI budget
 =============
 
-CI must end within 60 minutes on two cores, and a change lands only with a two-core run under 55
-minutes. The table gives the steps of the two-core run of 935c120 on a fresh clone with an empty
-HOME (taskset -c 0,1, other work on cores 2 to 7 only), 1622 s in all, which holds the hdll
-twins' library, drift and fault. signoff runs its checks side by side, so their times overlap.
-.ci/run prints the time of every step at its end. Its parent c177432, which differs only in this
-datasheet, took 678 s on the whole machine of eight cores with nothing else running.
+CI must end within 60 minutes on two cores. The aim is 30 minutes on the project's machine, so
+that a machine twice as slow still ends within 60. The table gives the steps of the two-core run
+of ae820e2 on a fresh clone with an empty HOME (taskset -c 0,1, nothing else running), 3214 s in
+all, beside the run of 2624c57 on the same machine with other work on cores 2 to 7, 3678 s in all.
+The unit-test step measures the machine's speed. Here it took 190 s with two workers, where the
+machine of the run of 935c120 (1622 s in all) took 144 s in one process, so this machine runs at
+about half that speed, and the aim of 30 minutes is not met on it. signoff runs its checks side by
+side, so their times overlap. .ci/run prints the time of every step at its end. The whole-machine
+run of ae820e2, eight cores with nothing else running, took 1140 s.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - two cores
-   * - install and unit tests (1514 tests)
-     - 165 s (tests 144 s)
-   * - ``judro liberty --sample``: hd at tt_025C_1v80 and ss_n40C_1v60, every twin at tt_025C_1v80
-     - 288 s
-   * - the twins' share of it, run alone on cores 0 and 1 at c177432 (6 cell runs, 2945 transients)
-     - 88 s
-   * - ``judro drift --sample``: hd cells at three corners, the twins at tt_025C_1v80
-     - 221 s
+     - ae820e2
+     - 2624c57
+   * - install
+     - 50 s
+     - 45 s
+   * - unit tests (1651 tests at ae820e2, two workers; one process at 2624c57)
+     - 190 s
+     - 335 s
+   * - ``judro liberty --sample``: 12 cell runs at ae820e2, 18 at 2624c57
+     - 395 s
+     - 524 s
+   * - ``judro drift --sample``: two corners at ae820e2, three at 2624c57
+     - 397 s
+     - 625 s
    * - drift of the hd cells with reltol loosened, tt
-     - 68 s
+     - 147 s
+     - 159 s
    * - signoff/judro.toml: the hd libraries, ring benches, playbacks, timed paths and four faults
-     - 689 s
+     - 1563 s
+     - 1558 s
    * - signoff/judro_hdll.toml: the twins' library, ring benches, inv_4 playback, adder4 paths and
        the hdll_swapped fault
-     - 186 s
+     - 466 s
+     - 423 s
 
-The twins' rings at ss_n40C_1v60 and ff_n40C_1v95 and the playback of the other twins would add
-several minutes each and stay outside CI, in ``make rings`` and ``make sweep``.
+Four changes cut the run. The unit tests run over the cores that CI has, one file to a worker
+(pytest-xdist), so that a module's fixtures are built once. ``judro liberty --sample`` runs no
+cell that judro.toml leaves out of a sample corner's library, 12 of the 18 cell runs, because no
+check of CI reads those cells. The ring benches, the pair and drift run at tt_025C_1v80 and
+ss_n40C_1v60, and ff_n40C_1v95, which writes no library, runs in ``make rings`` and ``make
+drift-all``. signoff/judro.toml names only the corners whose libraries or benches CI judges.
+Drift of the sample takes every arc figure of the written cells from the cache of ``judro liberty
+--sample`` and runs 82 arc transients of its own, those of the left-out cells. The timed paths at
+ss_n40C_1v60 (parity8, adder4 and adder8) were added in the same run.
+
+In signoff/judro.toml, logic took 630 s, arcs 871 s and the spec rows 1041 s side by side, and the
+four faults 520 s after them. Each fault runs ``judro drift`` on a copy, and each drift task starts
+a process of its own, so a drift whose every run comes from the cache still takes about 42 s of
+one core for the hd cells at one corner.
+
+The release's rows add to this. The pass-gate rings in CI (three rings at tt_025C_1v80, about
+20 s of one core each on the machine of 935c120) and the wire-loaded rings would add about two
+minutes each here, and a playback of one pass-gate ring about as much as that of nand4_1.
