@@ -247,6 +247,29 @@ def test_liberty_sample_characterises_the_sample_corners_only(tmp_path, monkeypa
     assert not (tmp_path / "liberty").exists() or not list((tmp_path / "liberty").glob("*.lib"))
 
 
+def test_liberty_sample_of_named_cells_runs_them_where_they_are_left_out(tmp_path, monkeypatch, capsys):
+    # A run of named cells merges into full/, where a cell not run would
+    # drop out.
+    from judro.core import runner
+
+    asked = []
+
+    def fake_tasks(tasks, jobs=None, on_point=None, label=None):
+        asked.extend((task[1][1], task[1][2]) for task in tasks)
+        return [{"cell": cell, "corner": corner, "failed": "SimulationError: not run"} for cell, corner in asked]
+
+    monkeypatch.setattr(runner, "run_tasks", fake_tasks)
+    out = tmp_path / "liberty"
+    for folder in (out, out / "full"):
+        folder.mkdir(parents=True, exist_ok=True)
+        for corner in ("tt_025C_1v80", "ss_n40C_1v60"):
+            (folder / f"judro_sky130_fd_sc_hd__{corner}.lib").write_text("")
+    assert cli.main(["--root", str(ROOT), "liberty", "--sample", "--cell", "nand4_1", "--out", str(out)]) == 1
+    assert sorted(asked) == [("sky130_fd_sc_hd__nand4_1", "ss_n40C_1v60"),
+                             ("sky130_fd_sc_hd__nand4_1", "tt_025C_1v80")]
+    assert "NOT RUN" not in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("command", ["liberty", "paths"])
 def test_sample_and_corner_together_fail(command, capsys):
     assert cli.main(["--root", str(ROOT), command, "--sample", "--corner", "tt_025C_1v80"]) == 2

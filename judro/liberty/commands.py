@@ -89,14 +89,16 @@ def command_liberty(arguments):
     netlists = {cell: str(extract.schematic_netlist(config, cell, config.root / "build" / "schematic"))
                 for cell in cells} if schematic else {}
 
-    # The CI sample runs no cell that judro.toml leaves out of its corner's
-    # library, because no check of CI reads it
+    # The CI sample of every cell runs no cell that judro.toml leaves out of
+    # its corner's library, because no check of CI reads it. A run of named
+    # cells merges into full/, so it runs them all, else a left-out cell
+    # would drop out of full/.
     started = time.monotonic()
     tasks = []
     for library, own in libraries.items():
         for corner, cell in [(corner, cell) for corner in plan[library] for cell in own]:
             reason = setting.left_out_reason(cell, corner.name)
-            if arguments.sample and reason:
+            if arguments.sample and not arguments.cell and reason:
                 print(f"NOT RUN {cell} at {_where(config, corner.name, library)}: left out ({reason})")
                 continue
             keywords = {"cache": cache}
