@@ -46,3 +46,29 @@ def nfet_charges(root, folder, vdd, temp, settings):
         bench.config = replace(config, pair=replace(config.pair, ramp_s=ramp, step_s=step))
         found.append(bench.measure(Point(vdd, temp))["cg_direct"])
     return found
+
+
+def side_state_edges(root, folder, cell, corner, pin, slew, load, hold):
+    """Both edges of every side state of one input of cell at one slew and
+    load, from the arc deck on a cache of folder's own; the input rises,
+    stays high for hold (doubled while the output has not settled) and
+    falls."""
+    from judro.liberty import writer
+
+    config = config_module.load(root)
+    corner = config.corner(corner)
+    library = config.library_of(cell)
+    header = writer.read_header(library.header.path)
+    function = writer.kit_function(library.header.path, cell)
+    bench = writer.arc_bench(config, cell, corner, function, header, folder=Path(folder) / "session",
+                             cache=Path(folder) / "cache")
+    point = Point(corner.vdd, corner.temp)
+    found = []
+    for arc in bench.arcs:
+        if arc.pin != pin:
+            continue
+        for state in arc.states:
+            edges = bench.edges(point, pin, state, slew, load, hold)
+            found.append({"sense": arc.sense, "state": [list(item) for item in state],
+                          "rise": edges["rise"], "fall": edges["fall"], "hold": edges["settle"]})
+    return found
