@@ -300,9 +300,18 @@ mux2i_1 and xnor2_1 at tt_n40C_1v20 (3.76 fF and 3.74 fF), the low end halves do
 and a cell that passes 1.5 ns there fails its run. After the first grid
 each slew and load interval is tested at its midpoint, where a cubic through the four nearest
 points must meet the chord within 2.5% of the value or 1 ps, half the between-point bound. Every
-interval that misses gains its midpoint, worst first, up to 12 points on an axis, in one pass. At
-every grid point and output edge the table takes the side state of the largest delay, with that
-state's transition and energy.
+interval that misses gains its midpoint, worst first, up to 12 points on an axis, in one pass.
+
+At every grid point and output edge the delay and the energy are those of the side state with the
+largest delay. The transition is the largest of the states whose delays lie within 5% of that
+delay or 2 ps ([liberty] ``tie_share`` and ``tie_floor_s``), the between-point bound, because a
+run does not tell such states apart. o21ai_2's B1 needs this: its three states rise within a
+picosecond of one another, while with A1 high and A2 low the inner node of the pull-up stack
+hangs on Y and the edge ends 5% to 20% slower. The tail also grows with the time that B1 stayed
+high before it fell. A run holds B1 high for the settle time of the run (section 6.1), and at
+hdll tt_025C_1v80, 10 ps and 9.754 fF the table's 109.59 ps lies 1.0% under a run after a 2 ns
+hold (110.71 ps, tests/test_side_states.py) and 4.0% under signoff's run from the settled
+state (114.2 ps).
 
 6.3 Pins, leakage and energy
 ----------------------------
@@ -990,7 +999,8 @@ figures of a row.
      - the arc deck at the reference point, the slowest side state as in the Liberty tables
      - delay
    * - rise_transition and fall_transition of every timing group
-     - the same runs
+     - the same runs, the slowest side state's, where the Liberty tables take the largest of the
+       states tied with it (section 6.2)
      - transition
    * - rise_capacitance and fall_capacitance of every input
      - the same runs, largest over the runs that switch the input

@@ -187,6 +187,8 @@ class LibertyConfig:
     refine_floor_s: float
     refine_passes: int
     max_points: int
+    tie_share: float
+    tie_floor_s: float
     left_out: dict
     library_corners: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
@@ -506,7 +508,8 @@ def _grid(name, table, temperature_range, fit_every_second):
 
 
 LIBERTY_POSITIVE = ("slew_min_s", "slew_max_s", "load_min_f", "pin_slew_s", "step_per_ramp", "step_min_s",
-                    "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s")
+                    "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s",
+                    "tie_share", "tie_floor_s")
 
 
 def _stage_libraries(table, where, cells):

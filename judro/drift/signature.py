@@ -82,9 +82,11 @@ def expected_figures(function, netlist_path, cell):
 
 
 def arc_figures(arcs, inputs, runs):
-    """Delay and transition of every group and output edge, worst over its
-    side states as in the Liberty tables, and each input's capacitance per
-    input edge, largest over the runs that switch it.
+    """Delay and transition of every group and output edge, both of the
+    side state with the largest delay, and each input's capacitance per
+    input edge, largest over the runs that switch it. The Liberty tables
+    take the same delay, and the largest transition of the states tied
+    with it (writer.groups_of).
 
     runs maps (pin, sense, state) to both input edges of one run.
     """

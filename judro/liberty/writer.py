@@ -476,7 +476,7 @@ def coarse_points(found, setting):
         for i, ratio in misses.items():
             marked[name][i] = max(ratio, marked[name].get(i, 0.0))
 
-    for group in groups_of(found):
+    for group in groups_of(found, setting):
         for edge in ("rise", "fall"):
             for kind in ("delay", "transition"):
                 table = group["tables"][edge][kind]
@@ -543,12 +543,16 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
 # Tables from the runs
 # ----------------------------------------------------------------------------
 
-def groups_of(found):
+def groups_of(found, setting):
     """Timing groups of one characterised cell: each arc's tables, worst
     over its side states.
 
-    At every grid point and output edge the side state with the largest
-    delay is taken, and its transition and energy go with it.
+    At every grid point and output edge the delay and energy are those of
+    the side state with the largest delay. The transition is the largest of
+    the states whose delays lie within tie_share of that delay or
+    tie_floor_s, whichever is larger, because a run does not tell such
+    states apart while their edges can end differently (o21ai_2's B1 with
+    A1 high and A2 low, whose inner pull-up node hangs on Y).
     """
     tree = arcs_module.parse_function(found["function"])
     groups = []
@@ -561,22 +565,39 @@ def groups_of(found):
         tables = {}
         for output_edge in ("rise", "fall"):
             input_edge = arc.input_edge(output_edge)
-            delay, transition, energy, chosen = [], [], [], []
+            delay, transition, energy, chosen, edged = [], [], [], [], []
             for i in range(len(found["slews"])):
-                rows = [[], [], [], []]
+                rows = [[], [], [], [], []]
                 for j in range(len(found["loads"])):
                     edges = [run["grid"][i][j][input_edge] for run in mine]
                     k = worst_state([edge["delay"] for edge in edges])
+                    m = tied_transition(edges, k, setting)
                     rows[0].append(edges[k]["delay"])
-                    rows[1].append(edges[k]["transition"])
+                    rows[1].append(edges[m]["transition"])
                     rows[2].append(edges[k]["energy"])
                     rows[3].append(k)
-                for target, row in zip((delay, transition, energy, chosen), rows):
+                    rows[4].append(m)
+                for target, row in zip((delay, transition, energy, chosen, edged), rows):
                     target.append(row)
             tables[output_edge] = {"delay": delay, "transition": transition, "energy": energy,
-                                   "state": chosen}
+                                   "state": chosen, "transition_state": edged}
         groups.append({"arc": arc, "tables": tables})
     return groups
+
+
+def tied_transition(edges, slowest, setting):
+    """Index of the largest transition among the edges whose delays lie
+    within tie_share or tie_floor_s of the delay of edges[slowest]; the
+    first of equal ones."""
+    for edge in edges:
+        for key in ("delay", "transition"):
+            value = edge.get(key)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise LibertyError(f"{key} {value!r} is not a number")
+    top = edges[slowest]["delay"]
+    bound = max(setting.tie_share * abs(top), setting.tie_floor_s)
+    tied = [k for k, edge in enumerate(edges) if top - edge["delay"] <= bound]
+    return max(tied, key=lambda k: (edges[k]["transition"], -k))
 
 
 def worst_state(delays):
@@ -825,7 +846,7 @@ def cell_text(found, header, setting):
             f"            max_capacitance : {_number(found['max_capacitance'] / header.capacitance_unit)};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";']
-    for group in groups_of(found):
+    for group in groups_of(found, setting):
         arc, tables = group["arc"], group["tables"]
         when = arc.when()
         condition = [f'                when : "{when}";'] if when else []
