@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B22) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B23) and
 the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -543,8 +543,14 @@ signoff/pending.
      - high
      - o21ai_2 B1's rise_transition came from whichever near-tied state ran slowest, 17% under the
        slow-tailed state.
-     - The largest transition of states within 5% or 2 ps.
+     - The largest transition over the side states.
      - test_side_states.py, test_liberty.py
+   * - B23
+     - high
+     - inv_4's fall delay missed 5% or 2 ps between points at the slowest slews: the cubics marked
+       the intervals, but the axis was full.
+     - Passes until the cubics hold, 20 points an axis, runs at each group's worst cells.
+     - test_between_points.py, test_between.py
 
 4. Findings on baselines and drift
 ==================================

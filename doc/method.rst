@@ -297,21 +297,38 @@ transition over every arc, state and edge reaches the header's default_max_trans
 1.5 ns input slew. It is found by regula falsi to 0.2% of that transition, in a bracket that
 starts at 5 fF and 50 fF. Where the transition already passes 1.5 ns at 5 fF, as for the hdll
 mux2i_1 and xnor2_1 at tt_n40C_1v20 (3.76 fF and 3.74 fF), the low end halves down to 0.5 fF,
-and a cell that passes 1.5 ns there fails its run. After the first grid
-each slew and load interval is tested at its midpoint, where a cubic through the four nearest
-points must meet the chord within 2.5% of the value or 1 ps, half the between-point bound. Every
-interval that misses gains its midpoint, worst first, up to 12 points on an axis, in one pass.
+and a cell that passes 1.5 ns there fails its run.
+
+After the first grid each slew and load interval is tested at its midpoint, where a cubic through
+the four nearest points must meet the chord within 2.5% of the value or 1 ps, half the
+between-point bound. Every interval that misses gains its midpoint, worst first, in passes until
+none misses, at most three passes and 20 points on an axis ([liberty] ``refine_passes`` and
+``max_points``). Once the cubics are met, runs check the table between points. In each timing
+group every cell of the grid is scored by how far the cubics of its two rows and its two columns
+leave their chords, over both edges and both the delay and the transition tables, and the two
+cells with the highest scores (``between_checks``) are run at their centres, the log midpoints of
+both intervals, with every side state. The group's delay and transition there, by the rules
+below, must meet 5% or 2 ps against the table's bilinear value. A cell that misses gains the
+midpoints of both its intervals, and the passes go on. A miss left after the last pass is printed
+with the run and stands in the run's ``between`` figures, and the worst ratio of each cell shows
+in the table that ``judro liberty`` prints.
+
+The written libraries of both cell libraries hold 8811 grid points, against 8664 with one pass
+and 12 points an axis, and the largest grid is 13 slews by 15 loads (inv_4). Their runs between
+points found no miss at the last pass. A probe run (its script is not committed) ran every side
+state at the centre of every cell of every timing table of the 81 written cells, 72760 delay and
+transition comparisons, on the libraries of the commit that brought these rules: none misses
+5% or 2 ps, and the worst, inv_4's falling delay at hd ff_n40C_1v65, 1294 ps and 4.831 fF, reads
+25.24 ps against a run's 26.64 ps, 0.70 of the bound.
 
 At every grid point and output edge the delay and the energy are those of the side state with the
-largest delay. The transition is the largest of the states whose delays lie within 5% of that
-delay or 2 ps ([liberty] ``tie_share`` and ``tie_floor_s``), the between-point bound, because a
-run does not tell such states apart. o21ai_2's B1 needs this: its three states rise within a
-picosecond of one another, while with A1 high and A2 low the inner node of the pull-up stack
-hangs on Y and the edge ends 5% to 20% slower. The tail also grows with the time that B1 stayed
-high before it fell. A run holds B1 high for the settle time of the run (section 6.1), and at
-hdll tt_025C_1v80, 10 ps and 9.754 fF the table's 109.59 ps lies 1.0% under a run after a 2 ns
-hold (110.71 ps, tests/test_side_states.py) and 4.0% under signoff's run from the settled
-state (114.2 ps).
+largest delay, and the transition is the largest over the side states. o21ai_2's B1 needs this: its
+three states rise within a picosecond of one another, closer than a run tells them apart, while
+with A1 high and A2 low the inner node of the pull-up stack hangs on Y and the edge ends 5% to 20%
+slower. The tail also grows with the time that B1 stayed high before it fell. A run holds B1 high
+for the settle time of the run (section 6.1), and at hdll tt_025C_1v80, 10 ps and 9.754 fF the
+table's 109.59 ps lies 1.0% under a run after a 2 ns hold (110.71 ps, tests/test_side_states.py)
+and 4.0% under signoff's run from the settled state (114.2 ps).
 
 6.3 Pins, leakage and energy
 ----------------------------
@@ -999,8 +1016,8 @@ figures of a row.
      - the arc deck at the reference point, the slowest side state as in the Liberty tables
      - delay
    * - rise_transition and fall_transition of every timing group
-     - the same runs, the slowest side state's, where the Liberty tables take the largest of the
-       states tied with it (section 6.2)
+     - the same runs, the slowest side state's, where the Liberty tables take the largest over the
+       side states (section 6.2)
      - transition
    * - rise_capacitance and fall_capacitance of every input
      - the same runs, largest over the runs that switch the input

@@ -103,8 +103,8 @@ def two_state_cell():
                      {"pin": "B1", "sense": arcs.NEGATIVE, "state": [["A1", 1], ["A2", 1]], "grid": first}]}
 
 
-def test_tables_take_the_slowest_state_with_its_transition_and_energy(setting):
-    groups = {group["arc"].pin: group["tables"] for group in liberty.groups_of(two_state_cell(), setting.liberty)}
+def test_tables_take_the_slowest_state_delay_and_energy(setting):
+    groups = {group["arc"].pin: group["tables"] for group in liberty.groups_of(two_state_cell())}
     fall = groups["B1"]["fall"]     # output fall comes from the rising input
     assert fall["delay"][0] == [30e-12, 30e-12] and fall["transition"][0] == [50e-12, 50e-12]
     assert fall["delay"][1] == [45e-12, 45e-12] and fall["transition"][1] == [65e-12, 65e-12]
@@ -118,53 +118,30 @@ def test_missing_side_state_run_fails(setting):
     found = two_state_cell()
     found["runs"] = found["runs"][:-1]
     with pytest.raises(LibertyError, match="2 runs for 3 side states"):
-        liberty.groups_of(found, setting.liberty)
+        liberty.groups_of(found)
 
 
-# Tied side states: 5% of the slowest delay or 2 ps, whichever is larger
-TIE = dataclasses.make_dataclass("Tie", ["tie_share", "tie_floor_s"])(0.05, 2e-12)
-
-
-def tied(delays, transitions):
+def states(delays, transitions):
     return [{"delay": delay, "transition": transition} for delay, transition in zip(delays, transitions)]
 
 
-@pytest.mark.parametrize("behind, taken", [(1.99e-12, 1), (2.01e-12, 0)])
-def test_tied_transition_just_inside_and_past_the_floor(behind, taken):
-    # 5% of 30 ps is 1.5 ps, so the 2 ps floor holds
-    edges = tied([30e-12, 30e-12 - behind], [40e-12, 50e-12])
-    assert liberty.tied_transition(edges, 0, TIE) == taken
+def test_largest_transition_with_unequal_values_in_both_orders():
+    assert liberty.largest_transition(states([65.26e-12, 65.27e-12], [96e-12, 110e-12])) == 1
+    assert liberty.largest_transition(states([65.27e-12, 65.26e-12], [110e-12, 96e-12])) == 0
+    # A state far faster with a slower edge still gives the transition
+    assert liberty.largest_transition(states([212e-12, 226e-12], [151e-12, 134e-12])) == 0
+    assert liberty.largest_transition(states([226e-12, 212e-12], [134e-12, 151e-12])) == 1
+    assert liberty.largest_transition(states([65e-12, 65e-12], [96e-12, 96e-12])) == 0
 
 
-@pytest.mark.parametrize("behind, taken", [(0.0499, 1), (0.0501, 0)])
-def test_tied_transition_just_inside_and_past_the_share(behind, taken):
-    # 5% of 400 ps is 20 ps, above the floor
-    edges = tied([400e-12, 400e-12 * (1 - behind)], [200e-12, 240e-12])
-    assert liberty.tied_transition(edges, 0, TIE) == taken
-
-
-def test_tied_transition_with_unequal_values_in_both_orders():
-    assert liberty.tied_transition(tied([65.26e-12, 65.27e-12], [96e-12, 110e-12]), 1, TIE) == 1
-    assert liberty.tied_transition(tied([65.27e-12, 65.26e-12], [110e-12, 96e-12]), 0, TIE) == 0
-    assert liberty.tied_transition(tied([65.27e-12, 65.26e-12], [96e-12, 110e-12]), 0, TIE) == 1
-    assert liberty.tied_transition(tied([65.26e-12, 65.27e-12], [110e-12, 96e-12]), 1, TIE) == 0
-    assert liberty.tied_transition(tied([65e-12, 65e-12], [96e-12, 96e-12]), 0, TIE) == 0
-
-
-def test_tied_transition_of_a_negative_delay_takes_its_size():
-    # A falling output at a slow input slew can lead the input's midpoint
-    edges = tied([-100e-12, -104e-12, -106e-12], [300e-12, 320e-12, 340e-12])
-    assert liberty.tied_transition(edges, 0, TIE) == 1
-
-
-@pytest.mark.parametrize("edges", [tied([1e-12, math.nan], [1e-12, 1e-12]), tied([1e-12, 1e-12], [None, 1e-12]),
-                                   [{"delay": 1e-12}], tied(["1e-12"], [1e-12])])
-def test_tied_transition_of_garbled_edges_fails(edges):
+@pytest.mark.parametrize("edges", [states([1e-12, math.nan], [1e-12, 1e-12]), states([1e-12, 1e-12], [None, 1e-12]),
+                                   [{"delay": 1e-12}], states(["1e-12"], [1e-12]), []])
+def test_largest_transition_of_garbled_edges_fails(edges):
     with pytest.raises(LibertyError):
-        liberty.tied_transition(edges, 0, TIE)
+        liberty.largest_transition(edges)
 
 
-def test_tables_take_the_largest_transition_of_tied_states(setting):
+def test_tables_take_the_largest_transition_over_the_states(setting):
     """B1's three states as at hdll tt_025C_1v80, 10 ps and 9.754 fF: the
     state with A1 high and A2 low is 0.01 ps faster than the first, and its
     edge ends 14% slower."""
@@ -174,7 +151,7 @@ def test_tables_take_the_largest_transition_of_tied_states(setting):
         if run["pin"] == "B1":
             delay, transition = grids[tuple(level for _, level in run["state"])]
             run["grid"] = [[{"rise": edge(20e-12, 30e-12, 1e-15), "fall": edge(delay, transition, 3e-15)}] * 2] * 2
-    rise = {group["arc"].pin: group["tables"] for group in liberty.groups_of(found, setting.liberty)}["B1"]["rise"]
+    rise = {group["arc"].pin: group["tables"] for group in liberty.groups_of(found)}["B1"]["rise"]
     assert rise["delay"] == [[65.27e-12] * 2] * 2
     assert rise["transition"] == [[109.59e-12] * 2] * 2
     assert rise["state"] == [[0, 0]] * 2 and rise["transition_state"] == [[1, 1]] * 2

@@ -187,8 +187,9 @@ class LibertyConfig:
     refine_floor_s: float
     refine_passes: int
     max_points: int
-    tie_share: float
-    tie_floor_s: float
+    between_checks: int
+    bound_share: float
+    bound_floor_s: float
     left_out: dict
     library_corners: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
@@ -509,7 +510,7 @@ def _grid(name, table, temperature_range, fit_every_second):
 
 LIBERTY_POSITIVE = ("slew_min_s", "slew_max_s", "load_min_f", "pin_slew_s", "step_per_ramp", "step_min_s",
                     "step_max_s", "settle_min_s", "settled_pct", "maxcap_tolerance", "refine_share", "refine_floor_s",
-                    "tie_share", "tie_floor_s")
+                    "bound_share", "bound_floor_s")
 
 
 def _stage_libraries(table, where, cells):
@@ -578,6 +579,8 @@ def _liberty(table, corners, cells, libraries):
         raise ConfigError(f"{where}: points must be an integer of at least 2")
     if not (isinstance(setting.max_points, int) and setting.max_points >= setting.points):
         raise ConfigError(f"{where}: max_points must be an integer no smaller than points")
+    if not (isinstance(setting.between_checks, int) and setting.between_checks >= 0):
+        raise ConfigError(f"{where}: between_checks must be an integer of 0 or more")
     if not (isinstance(setting.refine_passes, int) and setting.refine_passes >= 0):
         raise ConfigError(f"{where}: refine_passes must be an integer of 0 or more")
     for key in ("settle_doublings", "maxcap_iterations"):

@@ -85,8 +85,8 @@ def arc_figures(arcs, inputs, runs):
     """Delay and transition of every group and output edge, both of the
     side state with the largest delay, and each input's capacitance per
     input edge, largest over the runs that switch it. The Liberty tables
-    take the same delay, and the largest transition of the states tied
-    with it (writer.groups_of).
+    take the same delay, and the largest transition over the side states
+    (writer.groups_of).
 
     runs maps (pin, sense, state) to both input edges of one run.
     """

@@ -451,26 +451,31 @@ def _cubic_mid(x, y, mid):
     return total
 
 
-def coarse_intervals(axis_values, values, share, floor):
-    """Intervals (i, i + 1) whose chord misses, at its midpoint, a cubic
-    through the four nearest points by more than share of the value or
-    floor, whichever is larger; as {i: miss over that allowance}."""
+def interval_ratios(axis_values, values, share, floor):
+    """How far the chord of every interval (i, i + 1) misses, at its
+    midpoint, a cubic through the four nearest points, over share of the
+    value or floor, whichever is larger; as a list by i."""
     x = [float(value) for value in axis_values]
     y = [float(value) for value in values]
     if len(x) != len(y) or len(x) < 4:
         raise ValueError("refinement needs four or more points of equal count")
     if any(b <= a for a, b in zip(x, x[1:])) or not all(np.isfinite(y)):
         raise ValueError("refinement needs a rising axis and finite values")
-    found = {}
+    found = []
     for i in range(len(x) - 1):
         first = min(max(i - 1, 0), len(x) - 4)
         mid = (x[i] + x[i + 1]) / 2
         curve = _cubic_mid(x[first:first + 4], y[first:first + 4], mid)
         chord = (y[i] + y[i + 1]) / 2
-        ratio = abs(curve - chord) / max(share * abs(curve), floor)
-        if ratio > 1:
-            found[i] = ratio
+        found.append(abs(curve - chord) / max(share * abs(curve), floor))
     return found
+
+
+def coarse_intervals(axis_values, values, share, floor):
+    """Intervals (i, i + 1) whose chord misses, at its midpoint, a cubic
+    through the four nearest points by more than share of the value or
+    floor, whichever is larger; as {i: miss over that allowance}."""
+    return {i: ratio for i, ratio in enumerate(interval_ratios(axis_values, values, share, floor)) if ratio > 1}
 
 
 # ----------------------------------------------------------------------------

@@ -409,11 +409,17 @@ def report_text(config, folder, runs, paths, ties, run_lines, cell_medians):
 def liberty_table(corner, results, path, flag=""):
     where = f"{corner.section}, {corner.vdd:.2f} V, {corner.temp:g} C" + (f", {flag}" if flag else "")
     lines = [f"{corner.name} ({where}): {path}",
-             f"  {'cell':28} {'groups':>6} {'transients':>10} {'max_cap fF':>10} {'seconds':>8}"]
+             f"  {'cell':28} {'groups':>6} {'grid':>6} {'between':>7} {'transients':>10} {'max_cap fF':>10} "
+             f"{'seconds':>8}"]
     for result in results:
         groups = len({(run['pin'], run['sense']) for run in result["runs"]})
-        lines.append(f"  {result['cell']:28} {groups:6d} {result['transients']:10d} "
+        grid = f"{len(result['slews'])}x{len(result['loads'])}"
+        worst = max((check["ratio"] for check in result["between"]), default=None)
+        between = "-" if worst is None else f"{worst:.2f}"
+        lines.append(f"  {result['cell']:28} {groups:6d} {grid:>6} {between:>7} {result['transients']:10d} "
                      f"{1e15 * result['max_capacitance']:10.2f} {result['seconds']:8.1f}")
+    lines.append("  between: the worst run between grid points over 5% or 2 ps, at the centres that each "
+                 "group's cubics rank first")
     return "\n".join(lines)
 
 

@@ -423,11 +423,19 @@ def characterise(bench, corner, header, setting, progress=None):
                  "grid": [[{edge: measured[(arc.pin, state, slew, load)][edge] for edge in ("rise", "fall")}
                            for load in loads] for slew in slews]}
                 for arc, state in states]
-        coarse = coarse_points({"inputs": bench.inputs, "function": bench.function, "slews": slews,
-                                "loads": loads, "runs": runs}, setting)
+        cut = {"inputs": bench.inputs, "function": bench.function, "slews": slews, "loads": loads, "runs": runs}
+
+        # The cubics first, and once they are met, runs between points
+        coarse = coarse_points(cut, setting)
+        checks = None
         if not (coarse["slews"] or coarse["loads"]):
-            break
+            checks = between_points(bench, point, cut, setting)
+            coarse = missed_points(cut, checks, setting)
+            if not (coarse["slews"] or coarse["loads"]):
+                break
         if passes == setting.refine_passes:
+            if checks is None:
+                checks = between_points(bench, point, cut, setting)
             if progress:
                 progress(f"{bench.cell} {corner.name}: after the last pass, {_ps(coarse['slews'])} "
                          f"and {_ff(coarse['loads'])} would still be added")
@@ -437,7 +445,14 @@ def characterise(bench, corner, header, setting, progress=None):
         loads = sorted(loads + coarse["loads"])
         if progress:
             progress(f"{bench.cell} {corner.name}: pass {passes} adds {_ps(coarse['slews'])} "
-                     f"and {_ff(coarse['loads'])}")
+                     f"and {_ff(coarse['loads'])}" + (" where runs between points missed" if checks else ""))
+    misses = [check for check in checks if check["ratio"] > 1]
+    if misses and progress:
+        worst = max(misses, key=lambda check: check["ratio"])
+        progress(f"NOTE {bench.cell} {corner.name}: {len(misses)} runs between points miss 5% or 2 ps, the worst "
+                 f"{worst['pin']} {worst['edge']} {worst['kind']} at slew {1e12 * worst['slew']:.4g} ps, load "
+                 f"{1e15 * worst['load']:.4g} fF: table {1e12 * worst['table']:.2f} ps, run "
+                 f"{1e12 * worst['run']:.2f} ps")
 
     leakage = []
     for state in arcs_module.input_states(bench.inputs):
@@ -453,8 +468,97 @@ def characterise(bench, corner, header, setting, progress=None):
     return {"cell": bench.cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "inputs": bench.inputs, "slews": slews, "loads": loads, "max_capacitance": max_cap,
             "max_cap_transition": max_cap_transition, "runs": runs, "leakage": leakage,
-            "refine_passes": passes, "coarse_left": coarse,
+            "refine_passes": passes, "coarse_left": coarse, "between": checks,
             "transients": bench.transients, "seconds": clock.monotonic() - started}
+
+
+# ----------------------------------------------------------------------------
+# Runs between grid points
+# ----------------------------------------------------------------------------
+
+def cell_scores(slews, loads, table, setting):
+    """Each cell (i, j) of one table, scored by how far the cubics of its
+    two slew rows leave the chord of load interval j, plus how far those of
+    its two load columns leave the chord of slew interval i, each as a share
+    of the refinement's allowance."""
+    by_row = [arcs_module.interval_ratios(loads, row, setting.refine_share, setting.refine_floor_s)
+              for row in table]
+    by_column = [arcs_module.interval_ratios(slews, [row[j] for row in table], setting.refine_share,
+                                             setting.refine_floor_s) for j in range(len(loads))]
+    return {(i, j): max(by_row[i][j], by_row[i + 1][j]) + max(by_column[j][i], by_column[j + 1][i])
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+
+
+def worst_cells(found, group, setting):
+    """The between_checks cells of one timing group with the highest score
+    over its delay and transition tables of both edges; the first of equal
+    ones."""
+    scores = {}
+    for edge in ("rise", "fall"):
+        for kind in ("delay", "transition"):
+            table = group["tables"][edge][kind]
+            for cell, score in cell_scores(found["slews"], found["loads"], table, setting).items():
+                scores[cell] = max(score, scores.get(cell, 0.0))
+    return sorted(scores, key=lambda cell: (-scores[cell], cell))[:setting.between_checks]
+
+
+def between_error(table, run, setting):
+    """|table - run| over the bound of bound_share of the run or
+    bound_floor_s, whichever is larger."""
+    for value in (table, run):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise LibertyError(f"value {value!r} is not a number")
+    return abs(table - run) / max(setting.bound_share * abs(run), setting.bound_floor_s)
+
+
+def between_points(bench, point, found, setting):
+    """Runs of every side state at the centre of the worst cells of each
+    timing group, the log midpoint of both intervals as between-point
+    checks take it, each held against the table's bilinear value there.
+    The group's figures follow the tables' rules: the slowest state's delay
+    and the largest transition."""
+    slews, loads = found["slews"], found["loads"]
+    checks = []
+    for group in groups_of(found):
+        arc, tables = group["arc"], group["tables"]
+        for i, j in worst_cells(found, group, setting):
+            slew, load = math.sqrt(slews[i] * slews[i + 1]), math.sqrt(loads[j] * loads[j + 1])
+            around = [(a, b) for a in (i, i + 1) for b in (j, j + 1)]
+            reach = max(tables[edge]["delay"][a][b] + 3 * tables[edge]["transition"][a][b]
+                        for edge in ("rise", "fall") for a, b in around)
+            hint = min(tables[edge]["transition"][a][b] for edge in ("rise", "fall") for a, b in around)
+            runs = [bench.edges(point, arc.pin, state, slew, load, max(setting.settle_min_s, 2 * reach), hint)
+                    for state in arc.states]
+            for output_edge in ("rise", "fall"):
+                edges = [run[arc.input_edge(output_edge)] for run in runs]
+                k = worst_state([edge["delay"] for edge in edges])
+                m = largest_transition(edges)
+                for kind, value in (("delay", edges[k]["delay"]), ("transition", edges[m]["transition"])):
+                    table = interpolate(slews, loads, tables[output_edge][kind], slew, load)
+                    checks.append({"pin": arc.pin, "sense": arc.sense, "edge": output_edge, "kind": kind,
+                                   "cell": [i, j], "slew": slew, "load": load, "table": table, "run": value,
+                                   "ratio": between_error(table, value, setting)})
+    return checks
+
+
+def missed_points(found, checks, setting):
+    """Midpoints of both intervals of every cell whose run between points
+    misses the bound, worst first, as many as max_points leaves room for."""
+    worst = {}
+    for check in checks:
+        if check["ratio"] > 1:
+            cell = tuple(check["cell"])
+            worst[cell] = max(check["ratio"], worst.get(cell, 0.0))
+    chosen = {}
+    for name, values, axis_of in (("slews", found["slews"], 0), ("loads", found["loads"], 1)):
+        marked = {}
+        for cell, ratio in worst.items():
+            marked[cell[axis_of]] = max(ratio, marked.get(cell[axis_of], 0.0))
+        room = max(setting.max_points - len(values), 0)
+        kept = sorted(marked, key=lambda i: (-marked[i], i))[:room]
+        chosen[name] = [(values[i] + values[i + 1]) / 2 for i in sorted(kept)]
+        chosen[name + "_left"] = len(marked) - len(kept)
+    return chosen
 
 
 def _ps(values):
@@ -476,7 +580,7 @@ def coarse_points(found, setting):
         for i, ratio in misses.items():
             marked[name][i] = max(ratio, marked[name].get(i, 0.0))
 
-    for group in groups_of(found, setting):
+    for group in groups_of(found):
         for edge in ("rise", "fall"):
             for kind in ("delay", "transition"):
                 table = group["tables"][edge][kind]
@@ -543,16 +647,17 @@ def liberty_task(root, cell, corner, function, header_path=None, models=None, fo
 # Tables from the runs
 # ----------------------------------------------------------------------------
 
-def groups_of(found, setting):
+def groups_of(found):
     """Timing groups of one characterised cell: each arc's tables, worst
     over its side states.
 
     At every grid point and output edge the delay and energy are those of
-    the side state with the largest delay. The transition is the largest of
-    the states whose delays lie within tie_share of that delay or
-    tie_floor_s, whichever is larger, because a run does not tell such
-    states apart while their edges can end differently (o21ai_2's B1 with
-    A1 high and A2 low, whose inner pull-up node hangs on Y).
+    the side state with the largest delay, and the transition is the
+    largest over the side states. A run does not tell apart states whose
+    delays lie within its own error, while their edges can end differently
+    (o21ai_2's B1 with A1 high and A2 low, whose inner pull-up node hangs on
+    Y), and a transition taken from the state called the slowest would
+    follow that call.
     """
     tree = arcs_module.parse_function(found["function"])
     groups = []
@@ -571,7 +676,7 @@ def groups_of(found, setting):
                 for j in range(len(found["loads"])):
                     edges = [run["grid"][i][j][input_edge] for run in mine]
                     k = worst_state([edge["delay"] for edge in edges])
-                    m = tied_transition(edges, k, setting)
+                    m = largest_transition(edges)
                     rows[0].append(edges[k]["delay"])
                     rows[1].append(edges[m]["transition"])
                     rows[2].append(edges[k]["energy"])
@@ -585,19 +690,17 @@ def groups_of(found, setting):
     return groups
 
 
-def tied_transition(edges, slowest, setting):
-    """Index of the largest transition among the edges whose delays lie
-    within tie_share or tie_floor_s of the delay of edges[slowest]; the
-    first of equal ones."""
+def largest_transition(edges):
+    """Index of the edge with the largest transition; the first of equal
+    ones."""
     for edge in edges:
         for key in ("delay", "transition"):
             value = edge.get(key)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise LibertyError(f"{key} {value!r} is not a number")
-    top = edges[slowest]["delay"]
-    bound = max(setting.tie_share * abs(top), setting.tie_floor_s)
-    tied = [k for k, edge in enumerate(edges) if top - edge["delay"] <= bound]
-    return max(tied, key=lambda k: (edges[k]["transition"], -k))
+    if not edges:
+        raise LibertyError("no side state to choose from")
+    return max(range(len(edges)), key=lambda k: (edges[k]["transition"], -k))
 
 
 def worst_state(delays):
@@ -846,7 +949,7 @@ def cell_text(found, header, setting):
             f"            max_capacitance : {_number(found['max_capacitance'] / header.capacitance_unit)};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";']
-    for group in groups_of(found, setting):
+    for group in groups_of(found):
         arc, tables = group["arc"], group["tables"]
         when = arc.when()
         condition = [f'                when : "{when}";'] if when else []

@@ -58,12 +58,12 @@ temperature from its library's operating conditions; only the four other points 
 judro.toml. 150 C lies outside the models' range, so its libraries carry a comment that says so,
 and every line that names it is marked as an extrapolation. The input is the straight ramp that
 the header's 20% and 80% slew thresholds imply. Each arc's delay and energy come from the slowest
-side state at every point, and its transition is the largest of the states whose delays lie
-within 5% or 2 ps of that one. A non-unate input gets one timing group per sense with its
-`when`, and each cell's load axis ends at its own max_capacitance, the load at which the output
-transition reaches 1.5 ns at the slowest input slew. The header's units, thresholds and driver model are read from the
-kit's tt_025C_1v80 library of the same cell library, and nothing else, and a header or a corner of
-the other library is refused. A cell whose median error against the kit's tables passes 10% is
+side state at every point, and its transition is the largest over the side states. A non-unate
+input gets one timing group per sense with its `when`, and each cell's load axis ends at its own
+max_capacitance, the load at which the output transition reaches 1.5 ns at the slowest input
+slew. The header's units, thresholds and driver model are read from the kit's tt_025C_1v80
+library of the same cell library, and nothing else, and a header or a corner of the other library
+is refused. A cell whose median error against the kit's tables passes 10% is
 left out of that corner's library and listed in signoff/pending with its median.
 `judro liberty --netlists schematic` runs the same
 arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
