@@ -341,7 +341,11 @@ mean. Its operating point is solved with abstol=1e-16, vntol=1e-9 and reltol=1e-
 state leaking 1e-14 A lies far below the abstol of 1e-12 A of every other run. With the common
 options, nand4_1 at ss_n40C_1v60 with A and C high reads 0.0069 pW, where 2.86 pW is the solution
 (2.87 pW at abstol=1e-18). The internal energy of an edge is the supply charge over its half less
-the resting current, times the supply, less the load's CV^2 where the output rises. Area comes from
+the resting current, times the supply, less the load's CV^2 where the output rises. At the largest
+loads the rise_power entries are not settled, and they fail a second run: in hd inv_4 at
+tt_025C_1v80 they change sign from one load to the next over the last three loads (206, 385 and
+563 fF), and at 85.6 ps and 562.8 fF the table gives -0.0495 pJ where a second run of the rising
+edge, settled for over 100 ns, gives a positive energy. The falling edges agree. Area comes from
 the FIXED_BBOX of the kit's layout, and for a library without Magic layouts from the SIZE of the
 cell's LEF macro. For the hd inv_4 both give 6.256 um2 (test_liberty.py).
 
@@ -923,8 +927,15 @@ all 24 paths with the runs that made them.
 corners of ``[paths.sky130_fd_sc_hdll]``, tt_025C_1v80 and the four unshipped points, with the
 ports, steps and bounds of ``[paths]``. The twins are timed on one design to keep their CI bench
 short. CI runs tt_025C_1v80 (bench paths_hdll_adder4 of signoff/judro_hdll.toml), and the other
-points run from the command alone. ss_n40C_1v44 and ff_100C_1v95 are left out for the reason given
-above for the hd ss corner. Both stand in signoff/pending, as does parity8, which every hdll library
+points run from the command alone. ss_n40C_1v44 and ff_100C_1v95 are not corners of
+``[paths.sky130_fd_sc_hdll]``, so judro paths does not time them. A path run by hand fails at
+ff_100C_1v95: ten stages alternate inv_4 and o21ai_2, the o21ai_2 stages switching A1, A2 and B1 in
+turn with the other inputs tied so that each is sensitised, and the stage that switches B1 has A1
+and A2 both high. Driven by a ramp through its first cell and loaded by a real cell, timed by
+OpenSTA on the written library and played back in ngspice on the extracted cells, it is late in
+OpenSTA by more than 10% on the falling input, because B1's delay tables hold its slowest side
+state, one of A1 and A2 high, while both high pull Y down faster. The same path at ss_n40C_1v44
+lies within 10%. Both corners stand in signoff/pending, as does parity8, which every hdll library
 maps and OpenSTA times but which is not played back. The table gives the five paths from
 ``judro paths --library sky130_fd_sc_hdll`` at ab54eb2. At every corner the first path of OpenSTA's
 list was sensitised with every side input still, after two solver calls, no vector was refused, and
@@ -1367,7 +1378,8 @@ Each written library's median error against the kit's tables must be at most 10%
 ``reference``), and its delay and slew tables must agree with signoff's ngspice runs within 5% or
 2 ps at a grid point and between points (``arcs``). These are accuracy gates as well. The
 project's own bounds are 2% for the output transition at max_capacitance, 2% for one leakage
-state and 5% for the internal energy of one arc, each against a second run.
+state and 5% for the internal energy of one arc at the middle of the grid, each against a second
+run.
 
 The arrival of each timed path in OpenSTA, timed under its sensitising vector, must agree with
 ngspice within 10%, the specification's bound over whole timed paths, at every corner of

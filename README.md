@@ -63,7 +63,9 @@ input gets one timing group per sense with its `when`, and each cell's load axis
 max_capacitance, the load at which the output transition reaches 1.5 ns at the slowest input
 slew. The header's units, thresholds and driver model are read from the kit's tt_025C_1v80
 library of the same cell library, and nothing else, and a header or a corner of the other library
-is refused. A cell whose median error against the kit's tables passes 10% is
+is refused. The hdll libraries therefore keep the kit's driver_model label "snps_predriver",
+although their tables, like the hd ones, come from the straight ramp of the header's slew
+thresholds and derate. A cell whose median error against the kit's tables passes 10% is
 left out of that corner's library and listed in signoff/pending with its median.
 `judro liberty --netlists schematic` runs the same
 arcs on the kit's schematic netlists at the shipped corners, so the kit-error report can show
