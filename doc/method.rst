@@ -317,7 +317,7 @@ The written libraries of both cell libraries hold 8811 grid points, against 8664
 and 12 points an axis, and the largest grid is 13 slews by 15 loads (inv_4). Their runs between
 points found no miss at the last pass. A probe run (its script is not committed) ran every side
 state at the centre of every cell of every timing table of the 81 written cells, 72760 delay and
-transition comparisons, on the libraries of the commit that brought these rules: none misses
+transition comparisons, on the libraries of 7ddb99e: none misses
 5% or 2 ps, and the worst, inv_4's falling delay at hd ff_n40C_1v65, 1294 ps and 4.831 fF, reads
 25.24 ps against a run's 26.64 ps, 0.70 of the bound.
 
