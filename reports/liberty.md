@@ -4,9 +4,9 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit 6b575b3, with the timed paths of its paths_* benches
-- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit 6b575b3
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 6b575b3, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit c1a3322, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit c1a3322
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit c1a3322, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -64,9 +64,9 @@ The table comes from `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNO
 
 | corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
-| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.29% over 1728 entries) | +1.81% (mux2i_1) | -2.79% (inv_4) | 3.34% |
-| tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.13% over 1296 entries) | -3.61% (xnor2_1) | -3.10% (mux2i_1) | 2.93% |
-| ss_n40C_1v28 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 26.34% over 640 entries), nand4_1 (kit median 16.37% over 1280 entries), mux2i_1 (kit median 16.59% over 1408 entries), xnor2_1 (kit median 13.80% over 1152 entries) | -4.52% (o21ai_2) | -2.59% (o21ai_2) | 8.08% |
+| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.29% over 1728 entries) | +1.81% (mux2i_1) | +2.73% (o21ai_2) | 3.45% |
+| tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.13% over 1296 entries) | -3.61% (xnor2_1) | -3.10% (mux2i_1) | 3.05% |
+| ss_n40C_1v28 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 26.34% over 640 entries), nand4_1 (kit median 16.37% over 1280 entries), mux2i_1 (kit median 16.59% over 1408 entries), xnor2_1 (kit median 13.80% over 1152 entries) | -4.52% (o21ai_2) | -2.59% (o21ai_2) | 8.11% |
 | ss_n40C_1v35 | inv_4 | 1 | nand2_1 (kit median 19.15% over 704 entries), nand4_1 (kit median 12.38% over 1152 entries), o21ai_2 (kit median 10.51% over 1152 entries), mux2i_1 (kit median 12.09% over 1408 entries), xnor2_1 (kit median 12.61% over 1152 entries) | -0.26% (inv_4) | -0.59% (inv_4) | 4.71% |
 | ss_n40C_1v40 | inv_4 | 1 | nand2_1 (kit median 15.40% over 792 entries), nand4_1 (kit median 11.66% over 1408 entries), o21ai_2 (kit median 11.30% over 1152 entries), mux2i_1 (kit median 12.39% over 1408 entries), xnor2_1 (kit median 12.67% over 1152 entries) | -0.57% (inv_4) | -1.99% (inv_4) | 6.76% |
 | ss_n40C_1v44 | inv_4 | 1 | nand2_1 (kit median 13.60% over 792 entries), nand4_1 (kit median 11.36% over 1280 entries), o21ai_2 (kit median 11.58% over 1152 entries), mux2i_1 (kit median 12.74% over 1408 entries), xnor2_1 (kit median 15.57% over 1152 entries) | -0.54% (inv_4) | -1.49% (inv_4) | 8.56% |
@@ -74,14 +74,14 @@ The table comes from `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNO
 | ss_n40C_1v76 | nand2_1, nand4_1, xnor2_1 | 10 | inv_4 (kit median 11.16% over 484 entries), o21ai_2 (kit median 10.76% over 1440 entries), mux2i_1 (kit median 10.19% over 1232 entries) | -1.28% (xnor2_1) | -1.60% (xnor2_1) | 6.96% |
 | ss_100C_1v40 | none | 0 | every cell's kit median passes 10%, from 10.77% (inv_4) to 13.07% (nand2_1) | none | none | not shipped |
 | ss_100C_1v60 | none | 0 | every cell's kit median passes 10%, from 10.47% (nand2_1) to 12.26% (o21ai_2) | none | none | not shipped |
-| ff_n40C_1v56 | inv_4 | 1 | nand2_1 (kit median 22.35% over 864 entries), nand4_1 (kit median 26.96% over 1728 entries), o21ai_2 (kit median 12.97% over 1440 entries), mux2i_1 (kit median 16.72% over 1584 entries), xnor2_1 (kit median 12.81% over 1408 entries) | -0.74% (inv_4) | -1.65% (inv_4) | 9.19% |
-| ff_n40C_1v65 | inv_4 | 1 | nand2_1 (kit median 20.97% over 1152 entries), nand4_1 (kit median 26.11% over 1728 entries), o21ai_2 (kit median 12.79% over 1728 entries), mux2i_1 (kit median 16.81% over 1584 entries), xnor2_1 (kit median 12.46% over 1280 entries) | -0.41% (inv_4) | +0.76% (inv_4) | 9.60% |
-| ff_n40C_1v76 | inv_4 | 1 | nand2_1 (kit median 20.92% over 1152 entries), nand4_1 (kit median 26.66% over 1936 entries), o21ai_2 (kit median 12.94% over 1728 entries), mux2i_1 (kit median 16.50% over 1728 entries), xnor2_1 (kit median 12.58% over 1584 entries) | -0.31% (inv_4) | +1.30% (inv_4) | 9.35% |
+| ff_n40C_1v56 | inv_4 | 1 | nand2_1 (kit median 22.35% over 864 entries), nand4_1 (kit median 26.96% over 1728 entries), o21ai_2 (kit median 12.97% over 1440 entries), mux2i_1 (kit median 16.72% over 1584 entries), xnor2_1 (kit median 12.81% over 1408 entries) | -0.63% (inv_4) | -0.76% (inv_4) | 9.31% |
+| ff_n40C_1v65 | inv_4 | 1 | nand2_1 (kit median 20.97% over 1152 entries), nand4_1 (kit median 26.11% over 1728 entries), o21ai_2 (kit median 12.79% over 1728 entries), mux2i_1 (kit median 16.81% over 1584 entries), xnor2_1 (kit median 12.46% over 1280 entries) | -0.55% (inv_4) | -1.00% (inv_4) | 9.71% |
+| ff_n40C_1v76 | inv_4 | 1 | nand2_1 (kit median 20.92% over 1152 entries), nand4_1 (kit median 26.66% over 1936 entries), o21ai_2 (kit median 12.94% over 1728 entries), mux2i_1 (kit median 16.50% over 1728 entries), xnor2_1 (kit median 12.58% over 1584 entries) | -0.17% (inv_4) | +2.14% (inv_4) | 9.35% |
 | ff_n40C_1v95 | none | 0 | every cell's kit median passes 10%, from 10.55% (inv_4) to 27.25% (nand4_1) | none | none | not shipped |
 | ff_100C_1v65 | none | 0 | every cell's kit median passes 10%, from 13.07% (inv_4) to 33.90% (nand4_1) | none | none | not shipped |
 | ff_100C_1v95 | none | 0 | every cell's kit median passes 10%, from 11.70% (inv_4) to 32.25% (nand4_1) | none | none | not shipped |
 | tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +3.27% (mux2i_1) | -4.12% (mux2i_1) | not shipped |
-| tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.91% (xnor2_1) | -4.70% (mux2i_1) | not shipped |
+| tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.91% (xnor2_1) | -3.52% (o21ai_2) | not shipped |
 | tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.62% (o21ai_2) | -3.23% (xnor2_1) | not shipped |
 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.37% (o21ai_2) | -2.58% (mux2i_1) | not shipped |
 
@@ -91,13 +91,13 @@ The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, 
 
 | corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
-| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.95% over 1728 entries) | -2.88% (xnor2_1) | -3.42% (mux2i_1) | 3.94% |
-| ss_n40C_1v44 | inv_4, o21ai_2, xnor2_1 | 8 | nand2_1 (kit median 19.77% over 704 entries), nand4_1 (kit median 13.51% over 1152 entries), mux2i_1 (kit median 17.18% over 1280 entries) | -2.75% (xnor2_1) | -3.05% (xnor2_1) | 6.37% |
-| ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 20.02% over 1056 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.71% over 1728 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -5.56% (inv_4) | 7.95% |
-| tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.42% (xnor2_1) | -3.20% (mux2i_1) | not shipped |
-| tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -4.91% (mux2i_1) | +3.71% (o21ai_2) | not shipped |
+| tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.95% over 1728 entries) | -3.72% (o21ai_2) | -3.42% (mux2i_1) | 3.79% |
+| ss_n40C_1v44 | inv_4, o21ai_2, xnor2_1 | 8 | nand2_1 (kit median 19.77% over 704 entries), nand4_1 (kit median 13.51% over 1152 entries), mux2i_1 (kit median 17.18% over 1280 entries) | -2.75% (xnor2_1) | -3.05% (xnor2_1) | 5.62% |
+| ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 20.02% over 1056 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.71% over 1728 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -1.16% (o21ai_2) | 7.85% |
+| tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.42% (xnor2_1) | -4.67% (mux2i_1) | not shipped |
+| tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -4.91% (mux2i_1) | -2.93% (xnor2_1) | not shipped |
 | tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +4.91% (xnor2_1) | -3.30% (o21ai_2) | not shipped |
-| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.02% (xnor2_1) | -2.25% (mux2i_1) | not shipped |
+| tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.02% (xnor2_1) | -2.13% (mux2i_1) | not shipped |
 
 ## 3. Timed paths
 
@@ -112,35 +112,35 @@ The table comes from the paths_* benches of `signoff run signoff/liberty_all.tom
 | adder4 | ss_n40C_1v60 | 585 | ci rise | co rise | 8 | 1178.3 | 1192.4 | +1.20% | 1192.8 | +1.23% | 1805.2 | 640 | 0.000% |
 | adder4 | ss_n40C_1v76 | 59 | b[0] rise | co rise | 9 | 991.9 | 1068.3 | +7.70% | 1086.0 | +9.49% | 1418.2 | 64 | 0.001% |
 | adder4 | tt_025C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 756.7 | 768.5 | +1.55% | 780.4 | +3.13% | 780.4 | 2 | 0.001% |
-| adder4 | tt_100C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 737.1 | 743.2 | +0.83% | 754.2 | +2.32% | 754.2 | 2 | 0.002% |
-| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 740.0 | 746.8 | +0.91% | 758.0 | +2.43% | 758.0 | 2 | 0.000% |
+| adder4 | tt_100C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 737.1 | 743.4 | +0.86% | 754.4 | +2.35% | 754.4 | 2 | 0.001% |
+| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 740.0 | 747.0 | +0.94% | 758.2 | +2.45% | 758.2 | 2 | 0.000% |
 | adder4 | tt_025C_1v50 | 1 | a[0] fall | s[3] rise | 7 | 1230.6 | 1219.6 | -0.90% | 1228.4 | -0.18% | 1228.4 | 2 | 0.001% |
-| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 4655.4 | 4677.9 | +0.48% | 5354.1 | +15.01% | 5354.1 | 2 | 0.001% |
-| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 731.4 | 733.4 | +0.28% | 743.4 | +1.65% | 743.4 | 2 | 0.001% |
+| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 4655.4 | 4682.1 | +0.57% | 5354.1 | +15.01% | 5354.1 | 2 | 0.001% |
+| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 731.4 | 733.6 | +0.31% | 743.7 | +1.69% | 743.7 | 2 | 0.001% |
 | adder8 | ss_n40C_1v60 | 469 | ci rise | co rise | 16 | 2432.9 | 2477.2 | +1.82% | 2477.6 | +1.84% | 3090.0 | 512 | 0.000% |
 | adder8 | ss_n40C_1v76 | 58 | b[0] rise | co rise | 17 | 1823.2 | 1943.2 | +6.58% | 1984.5 | +8.85% | 2316.7 | 64 | 0.001% |
 | adder8 | tt_025C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1369.0 | 1374.6 | +0.41% | 1396.3 | +1.99% | 1396.3 | 2 | 0.001% |
-| adder8 | tt_100C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1345.5 | 1339.6 | -0.44% | 1358.9 | +1.00% | 1358.9 | 2 | 0.002% |
-| adder8 | tt_085C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1348.7 | 1344.3 | -0.32% | 1363.8 | +1.12% | 1363.8 | 2 | 0.000% |
+| adder8 | tt_100C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1345.5 | 1339.8 | -0.42% | 1359.1 | +1.01% | 1359.1 | 2 | 0.001% |
+| adder8 | tt_085C_1v80 | 1 | b[0] rise | s[7] rise | 17 | 1348.7 | 1344.5 | -0.31% | 1364.0 | +1.14% | 1364.0 | 2 | 0.000% |
 | adder8 | tt_025C_1v50 | 1 | b[1] rise | s[7] rise | 15 | 2149.8 | 2122.6 | -1.26% | 2147.0 | -0.13% | 2147.0 | 2 | 0.001% |
-| adder8 | tt_n40C_1v20 | 1 | b[0] rise | s[7] fall | 19 | 7121.3 | 6896.8 | -3.15% | 8740.9 | +22.74% | 8740.9 | 2 | 0.001% |
-| adder8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[7] rise | 17 | 1338.8 | 1329.9 | -0.67% | 1348.0 | +0.68% | 1348.0 | 2 | 0.001% |
+| adder8 | tt_n40C_1v20 | 1 | b[0] rise | s[7] fall | 19 | 7121.3 | 6909.4 | -2.98% | 8740.9 | +22.74% | 8740.9 | 2 | 0.001% |
+| adder8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[7] rise | 17 | 1338.8 | 1330.1 | -0.65% | 1348.2 | +0.70% | 1348.2 | 2 | 0.001% |
 | mult4 | ss_n40C_1v76 | 1096 | a[0] rise | p[5] rise | 11 | 1797.4 | 1956.1 | +8.83% | 1965.4 | +9.34% | 2268.6 | 1152 | 0.000% |
 | mult4 | tt_025C_1v80 | 617 | b[3] rise | p[6] rise | 11 | 1498.5 | 1501.7 | +0.21% | 1507.5 | +0.60% | 1688.8 | 640 | 0.000% |
-| mult4 | tt_100C_1v80 | 670 | b[3] rise | p[6] rise | 11 | 1487.5 | 1494.6 | +0.48% | 1499.9 | +0.84% | 1688.7 | 768 | 0.000% |
+| mult4 | tt_100C_1v80 | 672 | b[3] rise | p[6] rise | 11 | 1487.5 | 1494.6 | +0.48% | 1499.9 | +0.84% | 1689.0 | 768 | 0.000% |
 | mult4 | tt_085C_1v80 | 199 | a[0] rise | p[6] rise | 14 | 1366.1 | 1412.4 | +3.39% | 1439.2 | +5.35% | 1562.4 | 256 | 0.000% |
 | mult4 | tt_025C_1v50 | 218 | a[0] rise | p[6] rise | 15 | 2117.0 | 2156.2 | +1.85% | 2193.0 | +3.59% | 2428.2 | 256 | 0.000% |
-| mult4 | tt_n40C_1v20 | 439 | a[1] rise | p[6] fall | 15 | 6902.7 | 6794.3 | -1.57% | 7614.9 | +10.32% | 8900.7 | 512 | 0.000% |
-| mult4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 192 | a[0] rise | p[6] rise | 14 | 1398.2 | 1440.7 | +3.04% | 1467.8 | +4.98% | 1604.7 | 256 | 0.000% |
+| mult4 | tt_n40C_1v20 | 440 | a[1] rise | p[6] fall | 15 | 6902.7 | 6799.7 | -1.49% | 7614.9 | +10.32% | 8900.7 | 512 | 0.000% |
+| mult4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 193 | a[0] rise | p[6] rise | 14 | 1398.2 | 1440.7 | +3.04% | 1467.8 | +4.98% | 1604.7 | 256 | 0.000% |
 | parity8 | ss_n40C_1v60 | 129 | d[0] rise | p rise | 6 | 644.4 | 624.2 | -3.14% | 632.5 | -1.85% | 816.6 | 193 | 0.001% |
 | parity8 | ss_n40C_1v76 | 10 | d[0] fall | p rise | 3 | 609.5 | 659.5 | +8.20% | 659.5 | +8.20% | 710.5 | 16 | 0.001% |
-| parity8 | ss_n40C_1v28 | 1449 | d[1] fall | p rise | 7 | 1637.2 | 1759.7 | +7.48% | 2285.2 | +39.58% | 5926.6 | 1459 | 0.000% |
+| parity8 | ss_n40C_1v28 | 1449 | d[1] fall | p rise | 7 | 1637.2 | 1765.8 | +7.86% | 2295.1 | +40.19% | 5930.6 | 1459 | 0.000% |
 | parity8 | tt_025C_1v80 | 1 | d[4] fall | p rise | 5 | 445.6 | 444.1 | -0.34% | 448.4 | +0.63% | 448.4 | 2 | 0.002% |
 | parity8 | tt_100C_1v80 | 1 | d[6] fall | p rise | 5 | 429.2 | 431.5 | +0.53% | 431.5 | +0.53% | 431.5 | 2 | 0.000% |
-| parity8 | tt_085C_1v80 | 1 | d[0] fall | p rise | 5 | 409.6 | 394.6 | -3.67% | 396.3 | -3.26% | 396.3 | 2 | 0.001% |
+| parity8 | tt_085C_1v80 | 1 | d[0] fall | p rise | 5 | 409.6 | 394.5 | -3.70% | 396.3 | -3.26% | 396.3 | 2 | 0.001% |
 | parity8 | tt_025C_1v50 | 1 | d[1] fall | p rise | 5 | 605.3 | 568.6 | -6.07% | 569.0 | -6.00% | 569.0 | 2 | 0.001% |
 | parity8 | tt_n40C_1v20 | 1 | d[1] fall | p rise | 5 | 1770.1 | 1671.0 | -5.60% | 1675.6 | -5.34% | 1675.6 | 2 | 0.000% |
-| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.6 | -2.45% | 405.6 | 2 | 0.000% |
+| parity8 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | d[0] fall | p rise | 5 | 415.8 | 404.2 | -2.78% | 405.5 | -2.47% | 405.5 | 2 | 0.000% |
 
 No path was timed at the pairs below, which judro.toml lists as untimed:
 
@@ -155,11 +155,11 @@ The table comes from the paths_* benches of `signoff run signoff/liberty_all_hdl
 
 | design | corner | rank | start | end | cells | ngspice ps | OpenSTA ps | error | worst-slew ps | error | longest ps | solver calls | SDF lookup |
 |---|---|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| adder4 | tt_025C_1v80 | 1 | b[1] rise | s[3] rise | 7 | 899.8 | 885.4 | -1.60% | 890.6 | -1.02% | 890.6 | 2 | 0.002% |
-| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 877.8 | 882.5 | +0.53% | 897.1 | +2.19% | 897.1 | 2 | 0.000% |
+| adder4 | tt_025C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 868.4 | 876.1 | +0.89% | 890.8 | +2.58% | 890.8 | 2 | 0.001% |
+| adder4 | tt_085C_1v80 | 1 | b[0] rise | s[3] rise | 9 | 877.8 | 882.9 | +0.58% | 897.5 | +2.24% | 897.5 | 2 | 0.001% |
 | adder4 | tt_025C_1v50 | 1 | a[1] fall | s[3] rise | 7 | 1544.6 | 1515.8 | -1.86% | 1520.5 | -1.56% | 1520.5 | 2 | 0.000% |
-| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 5780.6 | 5882.2 | +1.76% | 6682.8 | +15.61% | 6682.8 | 2 | 0.000% |
-| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 880.5 | 884.1 | +0.41% | 898.3 | +2.02% | 898.3 | 2 | 0.002% |
+| adder4 | tt_n40C_1v20 | 1 | b[0] rise | s[3] fall | 11 | 5780.6 | 5887.1 | +1.84% | 6682.8 | +15.61% | 6682.8 | 2 | 0.000% |
+| adder4 | tt_150C_1v80 (extrapolated, outside the models' -40 C to 125 C) | 1 | b[0] rise | s[3] rise | 9 | 880.5 | 884.5 | +0.46% | 898.8 | +2.08% | 898.8 | 2 | 0.001% |
 
 ## 4. Rings against the tables
 
@@ -175,19 +175,19 @@ Each ring cell's d_stage, from the `judro rings` run named at the top, is set be
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand4_1 | full, left out | 1 | 96.41 | 89.58 | -7.09% | 86.1/108.9 | 2.77 |
 | tt_025C_1v80 | sky130_fd_sc_hd__o21ai_2 | written | 1 | 105.40 | 107.89 | +2.36% | 113.7/41.7 | 5.19 |
 | tt_025C_1v80 | sky130_fd_sc_hdll__o21ai_2 | written | 1 | 123.54 | 126.44 | +2.35% | 179.9/60.9 | 5.58 |
-| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | written | 2 | 86.21 | 100.31 | +16.36% | 116.7/48.8 | 2.44 |
-| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_1 | written | 2 | 98.25 | 115.40 | +17.45% | 179.5/70.4 | 2.63 |
+| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | written | 2 | 86.21 | 102.97 | +19.45% | 119.0/61.3 | 2.44 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_1 | written | 2 | 98.25 | 118.25 | +20.36% | 183.8/88.1 | 2.63 |
 | tt_025C_1v80 | sky130_fd_sc_hd__xnor2_1 | written | 1 | 138.80 | 139.39 | +0.42% | 159.8/61.8 | 4.51 |
 | tt_025C_1v80 | sky130_fd_sc_hdll__xnor2_1 | written | 1 | 162.08 | 162.26 | +0.11% | 252.0/90.9 | 4.90 |
 | ss_n40C_1v60 | sky130_fd_sc_hd__inv_4 | full, left out | 1 | 58.13 | 58.01 | -0.21% | 61.9/22.0 | 8.88 |
 | ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | written | 1 | 95.39 | 93.48 | -2.00% | 88.6/38.9 | 2.25 |
 | ss_n40C_1v60 | sky130_fd_sc_hd__nand4_1 | written | 1 | 144.63 | 131.74 | -8.92% | 100.7/95.5 | 2.38 |
 | ss_n40C_1v60 | sky130_fd_sc_hd__o21ai_2 | full, left out | 1 | 188.98 | 194.12 | +2.72% | 198.3/48.1 | 4.77 |
-| ss_n40C_1v60 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 149.84 | 184.47 | +23.11% | 205.9/60.4 | 2.26 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 149.84 | 188.61 | +25.87% | 205.9/77.9 | 2.26 |
 | ss_n40C_1v60 | sky130_fd_sc_hd__xnor2_1 | full, left out | 1 | 250.84 | 254.13 | +1.31% | 283.3/74.5 | 4.15 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__inv_4 | full, left out | 1 | 26.14 | 26.83 | +2.67% | 32.2/14.3 | 9.76 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__inv_4 | full, left out | 1 | 26.14 | 26.87 | +2.82% | 32.2/14.3 | 9.76 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | full, left out | 1 | 42.34 | 42.41 | +0.16% | 46.3/22.7 | 2.48 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand4_1 | full, left out | 1 | 58.65 | 56.73 | -3.29% | 50.5/49.9 | 2.61 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__o21ai_2 | full, left out | 1 | 77.90 | 80.18 | +2.93% | 94.2/31.3 | 5.27 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 60.32 | 73.21 | +21.37% | 96.1/36.9 | 2.48 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__o21ai_2 | full, left out | 1 | 77.90 | 80.24 | +3.01% | 94.2/31.3 | 5.27 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__mux2i_1 | full, left out | 2 | 60.32 | 74.64 | +23.73% | 98.1/44.7 | 2.48 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__xnor2_1 | full, left out | 1 | 102.40 | 103.58 | +1.15% | 132.5/46.0 | 4.58 |
