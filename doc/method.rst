@@ -743,9 +743,8 @@ ends as untimed only when the search finds no path. A listed pair that is timed 
 it leaves the list. A probe run with ``path_count`` 20000 and ``solver_calls`` 30000 found adder4
 at ss_n40C_1v28 at rank 2403 and nothing for the other three.
 
-The table below gives the timed ss pairs, from ``judro paths`` at 11c1d0f on the libraries of
-``judro liberty`` at 71d243d, which are byte-equal to the committed samples under liberty/. The
-worst error is +8.83% (mult4 at ss_n40C_1v76), and every SDF lookup is within 0.001%.
+The table below gives the timed ss pairs, from the paths benches of ``signoff run
+signoff/liberty_all.toml`` on the libraries of 7ddb99e (reports/liberty.md). The worst error is +8.83% (mult4 at ss_n40C_1v76), and every SDF lookup is within 0.001%.
 
 .. list-table::
    :header-rows: 1
@@ -782,10 +781,10 @@ worst error is +8.83% (mult4 at ss_n40C_1v76), and every SDF lookup is within 0.
      - 1449
      - d[1] fall to p rise, 7 cells
      - 1637.2 ps
-     - 1759.7 ps
-     - +7.48%
-     - 2285.2 ps
-     - +39.58%
+     - 1765.8 ps
+     - +7.86%
+     - 2295.1 ps
+     - +40.19%
    * - adder4
      - ss_n40C_1v60
      - 585
@@ -875,8 +874,8 @@ the path-based one (section 8).
      - 1
      - b[0] rise to s[3] fall, 11 cells
      - 4655.4 ps
-     - 4677.9 ps
-     - +0.48%
+     - 4682.1 ps
+     - +0.57%
      - 5354.1 ps
      - +15.01%
    * - adder8
@@ -893,8 +892,8 @@ the path-based one (section 8).
      - 1
      - b[0] rise to s[7] fall, 19 cells
      - 7121.3 ps
-     - 6896.8 ps
-     - -3.15%
+     - 6909.4 ps
+     - -2.98%
      - 8740.9 ps
      - +22.74%
    * - mult4
@@ -908,16 +907,16 @@ the path-based one (section 8).
      - +0.60%
    * - mult4
      - tt_n40C_1v20
-     - 439
+     - 440
      - a[1] rise to p[6] fall, 15 cells
      - 6902.7 ps
-     - 6794.3 ps
-     - -1.57%
+     - 6799.7 ps
+     - -1.49%
      - 7614.9 ps
      - +10.32%
 
 The table gives seven of the 24 paths, from the paths benches of ``signoff run
-signoff/liberty_all.toml`` at 3299341, which gave the same figures again at 6ed6fec. The rank is
+signoff/liberty_all.toml`` on the libraries of 7ddb99e (reports/liberty.md). The rank is
 the path's place in OpenSTA's list. At tt_025C_1v80 mult4's longest listed path arrives at
 1688.8 ps graph-based, so the longest sensitised one is 10.7% shorter. Every mult4 path timed has
 one or two side inputs that switch. No vector was refused in ngspice. reports/liberty.md holds
@@ -936,8 +935,8 @@ OpenSTA on the written library and played back in ngspice on the extracted cells
 OpenSTA by more than 10% on the falling input, because B1's delay tables hold its slowest side
 state, one of A1 and A2 high, while both high pull Y down faster. The same path at ss_n40C_1v44
 lies within 10%. Both corners stand in signoff/pending, as does parity8, which every hdll library
-maps and OpenSTA times but which is not played back. The table gives the five paths from
-``judro paths --library sky130_fd_sc_hdll`` at ab54eb2. At every corner the first path of OpenSTA's
+maps and OpenSTA times but which is not played back. The table gives the five paths from the
+paths bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries of 7ddb99e. At every corner the first path of OpenSTA's
 list was sensitised with every side input still, after two solver calls, no vector was refused, and
 the SDF lookup agreed within 0.002%. At tt_n40C_1v20 the graph-based arrival is 15.6% over ngspice
 for the slew reason given above.
@@ -955,20 +954,20 @@ for the slew reason given above.
      - error
    * - tt_025C_1v80
      - 1
-     - b[1] rise to s[3] rise, 7 cells
-     - 899.8 ps
-     - 885.4 ps
-     - -1.60%
-     - 890.6 ps
-     - -1.02%
+     - b[0] rise to s[3] rise, 9 cells
+     - 868.4 ps
+     - 876.1 ps
+     - +0.89%
+     - 890.8 ps
+     - +2.58%
    * - tt_085C_1v80
      - 1
      - b[0] rise to s[3] rise, 9 cells
      - 877.8 ps
-     - 882.5 ps
-     - +0.53%
-     - 897.1 ps
-     - +2.19%
+     - 882.9 ps
+     - +0.58%
+     - 897.5 ps
+     - +2.24%
    * - tt_025C_1v50
      - 1
      - a[1] fall to s[3] rise, 7 cells
@@ -981,18 +980,18 @@ for the slew reason given above.
      - 1
      - b[0] rise to s[3] fall, 11 cells
      - 5780.6 ps
-     - 5882.2 ps
-     - +1.76%
+     - 5887.1 ps
+     - +1.84%
      - 6682.8 ps
      - +15.61%
    * - tt_150C_1v80
      - 1
      - b[0] rise to s[3] rise, 9 cells
      - 880.5 ps
-     - 884.1 ps
-     - +0.41%
-     - 898.3 ps
-     - +2.02%
+     - 884.5 ps
+     - +0.46%
+     - 898.8 ps
+     - +2.08%
 
 The mixed adder of section 6.6 (tests/cases/sta_adder4_mixed.v) is timed the same way at
 tt_025C_1v80 by test_paths.py, on the extracted cells of both libraries. Its longest path, a[0] fall
