@@ -935,11 +935,11 @@ OpenSTA on the written library and played back in ngspice on the extracted cells
 OpenSTA by more than 10% on the falling input, because B1's delay tables hold its slowest side
 state, one of A1 and A2 high, while both high pull Y down faster. The same path at ss_n40C_1v44
 lies within 10%. Both corners stand in signoff/pending, as does parity8, which every hdll library
-maps and OpenSTA times but which is not played back. The table gives the five paths from the
-paths bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries of 7ddb99e. At every corner the first path of OpenSTA's
-list was sensitised with every side input still, after two solver calls, no vector was refused, and
-the SDF lookup agreed within 0.002%. At tt_n40C_1v20 the graph-based arrival is 15.6% over ngspice
-for the slew reason given above.
+maps and OpenSTA times but which is not played back. The table gives the five paths from the paths
+bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries of 7ddb99e. At every corner
+the first path of OpenSTA's list was sensitised with every side input still, after two solver
+calls, no vector was refused, and the SDF lookup agreed within 0.002%. At tt_n40C_1v20 the graph-
+based arrival is 15.6% over ngspice for the slew reason given above.
 
 .. list-table::
    :header-rows: 1
