@@ -359,8 +359,7 @@ come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which ju
 every cell (build/liberty/full/) at every shipped corner, and reports/kit_error.md holds them with
 each cell's median, and the compass of reports/liberty.md gives every corner by cell. The table
 gives signoff's median over every cell of a corner and the cells written, from the libraries that
-``judro liberty`` wrote at 8f4d2fd. ``judro liberty`` ran them again at a1e6e73, and the
-kit-error report, made at abb14e3, gives the same medians. Of the 96 cell and corner pairs at
+``judro liberty`` wrote at 7ddb99e, as the kit-error report gives them. Of the 96 cell and corner pairs at
 shipped corners 23 are written, and every cell is written at the four unshipped points.
 
 .. list-table::
@@ -371,27 +370,27 @@ shipped corners 23 are written, and every cell is written at the four unshipped 
      - written
      - left out
    * - tt_025C_1v80
-     - 4.11%
+     - 4.20%
      - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
      - nand4_1
    * - tt_100C_1v80
-     - 3.46%
+     - 3.55%
      - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
      - nand4_1
    * - ss_n40C_1v28
-     - 14.66%
+     - 14.79%
      - inv_4, o21ai_2
      - nand2_1, nand4_1, mux2i_1, xnor2_1
    * - ss_n40C_1v35
-     - 12.38%
+     - 12.45%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ss_n40C_1v40
-     - 12.31%
+     - 12.37%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ss_n40C_1v44
-     - 12.58%
+     - 12.70%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ss_n40C_1v60
@@ -399,11 +398,11 @@ shipped corners 23 are written, and every cell is written at the four unshipped 
      - nand2_1, nand4_1
      - inv_4, o21ai_2, mux2i_1, xnor2_1
    * - ss_n40C_1v76
-     - 8.40%
+     - 8.41%
      - nand2_1, nand4_1, xnor2_1
      - inv_4, o21ai_2, mux2i_1
    * - ss_100C_1v40
-     - 12.26%
+     - 12.24%
      - none
      - every cell
    * - ss_100C_1v60
@@ -411,27 +410,27 @@ shipped corners 23 are written, and every cell is written at the four unshipped 
      - none
      - every cell
    * - ff_n40C_1v56
-     - 15.43%
+     - 15.36%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ff_n40C_1v65
-     - 15.62%
+     - 15.60%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ff_n40C_1v76
-     - 15.98%
+     - 15.84%
      - inv_4
      - nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1
    * - ff_n40C_1v95
-     - 16.72%
+     - 16.31%
      - none
      - every cell
    * - ff_100C_1v65
-     - 19.22%
+     - 19.25%
      - none
      - every cell
    * - ff_100C_1v95
-     - 17.67%
+     - 17.62%
      - none
      - every cell
 
@@ -445,7 +444,7 @@ the cell.
 The hdll twins are written at the three corners for which the kit ships sky130_fd_sc_hdll and at
 the four unshipped points, by the same rule. Their medians come from ``signoff run
 signoff/kit_error_hdll.toml --only reference,arcs`` on the twins' libraries of every cell, which
-``judro liberty`` wrote at abb14e3 for the kit-error report. The table gives signoff's median over
+``judro liberty`` wrote at 7ddb99e for the kit-error report. The table gives signoff's median over
 every twin of a corner and the twins written. Of the 18 twin and corner pairs at shipped corners 10
 are written.
 
@@ -457,27 +456,27 @@ are written.
      - written
      - left out
    * - tt_025C_1v80
-     - 4.52%
+     - 4.35%
      - inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1
      - nand4_1
    * - ss_n40C_1v44
-     - 12.68%
+     - 12.31%
      - inv_4, o21ai_2, xnor2_1
      - nand2_1, nand4_1, mux2i_1
    * - ff_100C_1v95
-     - 12.22%
+     - 12.13%
      - inv_4, o21ai_2
      - nand2_1, nand4_1, mux2i_1, xnor2_1
 
 Every twin is written at the four unshipped points, so 34 of the 42 twin and corner pairs are
 written. At tt_n40C_1v20 the output transition of mux2i_1 and xnor2_1 already reaches 1.80 ns and
 1.81 ns at the 5 fF start of the max_capacitance search, so the search goes below it (section 6.2,
-design review B21), and the library of that corner is from ``judro liberty`` at 2f931b9. The
-kit medians of the written libraries are 3.94% at tt_025C_1v80, 6.37% at ss_n40C_1v44 and 7.95% at
-ff_100C_1v95 (``signoff run signoff/liberty_all_hdll.toml`` on the libraries of ``judro liberty``
-at c2be492, reports/liberty.md). The hd cells read 12.58% at ss_n40C_1v44 and 17.67% at ff_100C_1v95. The twins' falling
-edge lies as far from the kit as the hd cells', and their rising edge, set by pfets of L = 0.18 um,
-differs (design review S6).
+design review B21). The kit medians of the written libraries are 3.79% at tt_025C_1v80, 5.62% at
+ss_n40C_1v44 and 7.85% at ff_100C_1v95 (``signoff run signoff/liberty_all_hdll.toml`` on the
+libraries of ``judro liberty`` at 7ddb99e, reports/liberty.md). Over every cell the hd cells read
+12.70% at ss_n40C_1v44 and 17.62% at ff_100C_1v95, and the twins 12.31% and 12.13% (the kit-error
+report at the same commit). The twins' falling edge lies as far from the kit as the hd cells', and
+their rising edge, set by pfets of L = 0.18 um, differs (design review S6).
 
 6.5 Corners
 -----------

@@ -3,13 +3,13 @@
 
 This report was made from the runs below.
 
-- `signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hd libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit abb14e3
-- `signoff run signoff/kit_error_hdll.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hdll libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit abb14e3
-- `signoff run signoff/kit_error_schematic.toml --only reference` (signoff 1.6c) on the sky130_fd_sc_hd libraries that `judro liberty --netlists schematic` wrote from the kit's schematic netlists, at commit abb14e3
+- `signoff run signoff/kit_error.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hd libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit c17258c
+- `signoff run signoff/kit_error_hdll.toml --only reference,arcs` (signoff 1.6c) on the sky130_fd_sc_hdll libraries of every cell that `judro liberty` wrote from the extracted netlists, at commit c17258c
+- `signoff run signoff/kit_error_schematic.toml --only reference` (signoff 1.6c) on the sky130_fd_sc_hd libraries that `judro liberty --netlists schematic` wrote from the kit's schematic netlists, at commit c17258c
 
-These libraries hold every characterised cell, also those left out of the written libraries. The error of an entry is own/kit - 1 in percent, where own is the library's value at one point of a timing table's grid and kit is the kit's shipped table of that corner and library read at the same slew and load. Delay covers the cell_rise and cell_fall tables, and slew covers rise_transition and fall_transition. A table that holds the cells of one library names them without the library prefix, and a table that holds both names every cell in full. The reference files hold 119268 entries of 6 sky130_fd_sc_hd cells at 16 corners and 22156 entries of 6 sky130_fd_sc_hdll cells at 3 corners.
+These libraries hold every characterised cell, also those left out of the written libraries. The error of an entry is own/kit - 1 in percent, where own is the library's value at one point of a timing table's grid and kit is the kit's shipped table of that corner and library read at the same slew and load. Delay covers the cell_rise and cell_fall tables, and slew covers rise_transition and fall_transition. A table that holds the cells of one library names them without the library prefix, and a table that holds both names every cell in full. The reference files hold 119692 entries of 6 sky130_fd_sc_hd cells at 16 corners and 21800 entries of 6 sky130_fd_sc_hdll cells at 3 corners.
 
-The kit's value is negative at 640 entries. They are counted like every other entry, as in signoff's kit median.
+The kit's value is negative at 732 entries. They are counted like every other entry, as in signoff's kit median.
 
 ## 1. Median error per corner
 
@@ -17,41 +17,41 @@ The table gives the entries of every corner and library, those with a negative k
 
 | corner | library | entries | kit < 0 | median abs (%) |
 |---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd | 8352 | 7 | 4.11 |
-| tt_025C_1v80 | sky130_fd_sc_hdll | 7856 | 5 | 4.52 |
-| tt_100C_1v80 | sky130_fd_sc_hd | 7544 | 6 | 3.46 |
-| ss_n40C_1v28 | sky130_fd_sc_hd | 6028 | 0 | 14.66 |
-| ss_n40C_1v35 | sky130_fd_sc_hd | 5964 | 0 | 12.38 |
-| ss_n40C_1v40 | sky130_fd_sc_hd | 6344 | 0 | 12.31 |
-| ss_n40C_1v44 | sky130_fd_sc_hd | 6180 | 0 | 12.58 |
-| ss_n40C_1v44 | sky130_fd_sc_hdll | 5836 | 0 | 12.68 |
-| ss_n40C_1v60 | sky130_fd_sc_hd | 7032 | 0 | 10.94 |
-| ss_n40C_1v76 | sky130_fd_sc_hd | 6436 | 0 | 8.40 |
-| ss_100C_1v40 | sky130_fd_sc_hd | 7104 | 0 | 12.26 |
-| ss_100C_1v60 | sky130_fd_sc_hd | 7416 | 0 | 11.78 |
-| ff_n40C_1v56 | sky130_fd_sc_hd | 7600 | 17 | 15.43 |
-| ff_n40C_1v65 | sky130_fd_sc_hd | 8000 | 52 | 15.62 |
-| ff_n40C_1v76 | sky130_fd_sc_hd | 8704 | 106 | 15.98 |
-| ff_n40C_1v95 | sky130_fd_sc_hd | 10368 | 216 | 16.72 |
-| ff_100C_1v65 | sky130_fd_sc_hd | 7700 | 32 | 19.22 |
-| ff_100C_1v95 | sky130_fd_sc_hd | 8496 | 114 | 17.67 |
-| ff_100C_1v95 | sky130_fd_sc_hdll | 8464 | 85 | 12.22 |
+| tt_025C_1v80 | sky130_fd_sc_hd | 8448 | 7 | 4.20 |
+| tt_025C_1v80 | sky130_fd_sc_hdll | 7344 | 5 | 4.35 |
+| tt_100C_1v80 | sky130_fd_sc_hd | 7592 | 6 | 3.55 |
+| ss_n40C_1v28 | sky130_fd_sc_hd | 6028 | 0 | 14.79 |
+| ss_n40C_1v35 | sky130_fd_sc_hd | 5964 | 0 | 12.45 |
+| ss_n40C_1v40 | sky130_fd_sc_hd | 6216 | 0 | 12.37 |
+| ss_n40C_1v44 | sky130_fd_sc_hd | 6196 | 0 | 12.70 |
+| ss_n40C_1v44 | sky130_fd_sc_hdll | 6000 | 0 | 12.31 |
+| ss_n40C_1v60 | sky130_fd_sc_hd | 6760 | 0 | 10.94 |
+| ss_n40C_1v76 | sky130_fd_sc_hd | 6192 | 0 | 8.41 |
+| ss_100C_1v40 | sky130_fd_sc_hd | 6832 | 0 | 12.24 |
+| ss_100C_1v60 | sky130_fd_sc_hd | 6680 | 0 | 11.78 |
+| ff_n40C_1v56 | sky130_fd_sc_hd | 7380 | 19 | 15.36 |
+| ff_n40C_1v65 | sky130_fd_sc_hd | 7736 | 49 | 15.60 |
+| ff_n40C_1v76 | sky130_fd_sc_hd | 9296 | 121 | 15.84 |
+| ff_n40C_1v95 | sky130_fd_sc_hd | 11756 | 275 | 16.31 |
+| ff_100C_1v65 | sky130_fd_sc_hd | 7744 | 34 | 19.25 |
+| ff_100C_1v95 | sky130_fd_sc_hd | 8872 | 127 | 17.62 |
+| ff_100C_1v95 | sky130_fd_sc_hdll | 8456 | 89 | 12.13 |
 
 The next table gives the same median over each cell's delay and slew entries at each corner, with every cell named in full. A cell above 10% is left out of that corner's written library, and - marks a corner for which the kit ships no table of the cell's library.
 
 | cell | tt_025C_1v80 | tt_100C_1v80 | ss_n40C_1v28 | ss_n40C_1v35 | ss_n40C_1v40 | ss_n40C_1v44 | ss_n40C_1v60 | ss_n40C_1v76 | ss_100C_1v40 | ss_100C_1v60 | ff_n40C_1v56 | ff_n40C_1v65 | ff_n40C_1v76 | ff_n40C_1v95 | ff_100C_1v65 | ff_100C_1v95 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 2.93 | 2.71 | 4.86 | 4.71 | 6.76 | 8.56 | 11.67 | 11.16 | 10.77 | 12.09 | 9.19 | 9.60 | 9.35 | 10.55 | 13.07 | 11.70 |
-| sky130_fd_sc_hd__mux2i_1 | 4.87 | 4.73 | 16.59 | 12.09 | 12.39 | 12.74 | 12.28 | 10.19 | 12.38 | 11.75 | 16.72 | 16.81 | 16.50 | 16.62 | 18.20 | 16.78 |
-| sky130_fd_sc_hd__nand2_1 | 8.55 | 8.23 | 26.34 | 19.15 | 15.40 | 13.60 | 8.13 | 6.09 | 13.07 | 10.47 | 22.35 | 20.97 | 20.92 | 21.15 | 25.09 | 23.07 |
+| sky130_fd_sc_hd__inv_4 | 2.83 | 2.72 | 4.86 | 4.71 | 6.76 | 8.56 | 11.67 | 10.92 | 10.77 | 12.09 | 9.31 | 9.71 | 9.35 | 10.57 | 13.03 | 11.36 |
+| sky130_fd_sc_hd__mux2i_1 | 5.64 | 5.34 | 17.18 | 12.39 | 13.06 | 13.11 | 12.93 | 10.74 | 14.24 | 12.92 | 15.94 | 15.64 | 15.78 | 16.31 | 18.48 | 16.94 |
+| sky130_fd_sc_hd__nand2_1 | 8.55 | 8.23 | 26.34 | 19.15 | 15.40 | 13.60 | 8.13 | 6.09 | 13.07 | 10.47 | 22.35 | 20.97 | 21.03 | 21.21 | 25.09 | 23.41 |
 | sky130_fd_sc_hd__nand4_1 | 12.29 | 11.13 | 16.37 | 12.38 | 11.66 | 11.36 | 9.27 | 6.59 | 12.07 | 11.30 | 26.96 | 26.11 | 26.66 | 27.25 | 33.90 | 32.25 |
-| sky130_fd_sc_hd__o21ai_2 | 2.46 | 1.99 | 8.33 | 10.51 | 11.30 | 11.58 | 11.78 | 10.76 | 12.57 | 12.26 | 12.97 | 12.79 | 12.94 | 14.19 | 16.59 | 15.97 |
-| sky130_fd_sc_hd__xnor2_1 | 1.90 | 1.76 | 13.80 | 12.61 | 12.67 | 15.57 | 10.79 | 7.81 | 12.47 | 10.57 | 12.81 | 12.46 | 12.58 | 12.67 | 16.33 | 14.80 |
-| sky130_fd_sc_hdll__inv_4 | 3.82 | - | - | - | - | 2.70 | - | - | - | - | - | - | - | - | - | 4.80 |
-| sky130_fd_sc_hdll__mux2i_1 | 5.95 | - | - | - | - | 17.18 | - | - | - | - | - | - | - | - | - | 14.71 |
-| sky130_fd_sc_hdll__nand2_1 | 8.18 | - | - | - | - | 19.77 | - | - | - | - | - | - | - | - | - | 20.02 |
+| sky130_fd_sc_hd__o21ai_2 | 2.46 | 1.99 | 8.48 | 10.57 | 11.27 | 11.92 | 11.86 | 11.12 | 12.22 | 12.17 | 13.48 | 12.78 | 12.62 | 14.14 | 16.59 | 16.01 |
+| sky130_fd_sc_hd__xnor2_1 | 1.90 | 1.76 | 13.80 | 12.61 | 12.67 | 15.57 | 10.79 | 7.81 | 12.47 | 10.57 | 12.81 | 12.46 | 12.58 | 12.59 | 16.33 | 14.80 |
+| sky130_fd_sc_hdll__inv_4 | 3.70 | - | - | - | - | 2.56 | - | - | - | - | - | - | - | - | - | 4.87 |
+| sky130_fd_sc_hdll__mux2i_1 | 4.55 | - | - | - | - | 16.23 | - | - | - | - | - | - | - | - | - | 14.31 |
+| sky130_fd_sc_hdll__nand2_1 | 8.18 | - | - | - | - | 19.77 | - | - | - | - | - | - | - | - | - | 19.95 |
 | sky130_fd_sc_hdll__nand4_1 | 11.95 | - | - | - | - | 13.51 | - | - | - | - | - | - | - | - | - | 20.12 |
-| sky130_fd_sc_hdll__o21ai_2 | 3.08 | - | - | - | - | 6.35 | - | - | - | - | - | - | - | - | - | 9.29 |
+| sky130_fd_sc_hdll__o21ai_2 | 3.08 | - | - | - | - | 5.29 | - | - | - | - | - | - | - | - | - | 9.29 |
 | sky130_fd_sc_hdll__xnor2_1 | 2.47 | - | - | - | - | 7.82 | - | - | - | - | - | - | - | - | - | 11.35 |
 
 ## 2. Delay and slew per cell
@@ -62,36 +62,36 @@ The table gives the median absolute error of the cell_rise and cell_fall entries
 
 | cell | corner | entries | median abs (%) | worst (%) | worst at | own (ps) | kit (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 288 | 3.89 | +71.41 | A-Y cell_fall (10, 2) | 4.15622 | 2.4247 |
-| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 264 | 3.08 | +313.12 | A-Y cell_fall (11, 2) | -3.5398 | -0.856849 |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 336 | 3.83 | +71.41 | A-Y cell_fall (10, 2) | 4.15622 | 2.4247 |
+| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 288 | 3.26 | +313.12 | A-Y cell_fall (11, 2) | -3.5398 | -0.856849 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v28 | 198 | 8.82 | -27.98 | A-Y cell_fall (0, 7) | 123.356 | 171.271 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v35 | 198 | 8.86 | -24.78 | A-Y cell_fall (0, 8) | 203.582 | 270.633 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v40 | 216 | 9.05 | -25.24 | A-Y cell_fall (11, 0) | 334.032 | 446.795 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v44 | 198 | 10.35 | -28.85 | A-Y cell_fall (10, 0) | 292.308 | 410.86 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v60 | 264 | 11.72 | -42.52 | A-Y cell_fall (11, 0) | 146.162 | 254.262 |
-| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 242 | 12.03 | -78.16 | A-Y cell_fall (10, 0) | 28.9389 | 132.477 |
+| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 264 | 12.07 | -78.16 | A-Y cell_fall (10, 0) | 28.9389 | 132.477 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v40 | 264 | 12.87 | -37.24 | A-Y cell_fall (11, 0) | 187.803 | 299.261 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v60 | 288 | 13.76 | -64.53 | A-Y cell_fall (11, 0) | 56.2603 | 158.622 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 288 | 11.58 | +2654.77 | A-Y cell_fall (11, 3) | 119.681 | 4.3445 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 264 | 10.88 | -12400.69 | A-Y cell_fall (6, 0) | 26.4541 | -0.215062 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 288 | 10.27 | +2104.02 | A-Y cell_fall (6, 1) | 17.9413 | 0.814028 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 288 | 10.70 | +913.71 | A-Y cell_fall (11, 6) | 84.7397 | 8.35937 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 264 | 15.62 | -110866.74 | A-Y cell_fall (9, 3) | 62.8722 | -0.0567609 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 288 | 15.23 | +1166.55 | A-Y cell_fall (8, 3) | 25.057 | 1.97837 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 338 | 11.77 | -2848.85 | A-Y cell_fall (10, 2) | 71.0085 | -2.58321 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 336 | 10.95 | -12400.69 | A-Y cell_fall (6, 0) | 26.4541 | -0.215062 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 360 | 10.36 | +2104.02 | A-Y cell_fall (6, 1) | 17.9413 | 0.814028 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 384 | 10.75 | -1199.31 | A-Y cell_fall (8, 5) | 26.2527 | -2.38811 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 286 | 15.52 | -110861.10 | A-Y cell_fall (9, 4) | 62.869 | -0.0567609 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 360 | 15.47 | +1482.75 | A-Y cell_fall (9, 5) | 31.8304 | 2.01108 |
 | sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 864 | 4.71 | +28.96 | S-Y@A0&!A1 cell_fall (11, 0) | 459.395 | 356.223 |
 | sky130_fd_sc_hd__mux2i_1 | tt_100C_1v80 | 792 | 4.75 | +30.98 | S-Y@A0&!A1 cell_fall (10, 0) | 367.832 | 280.838 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v28 | 704 | 13.44 | -36.69 | A0-Y cell_fall (0, 7) | 137.841 | 217.74 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v28 | 704 | 13.72 | -36.69 | A0-Y cell_fall (0, 7) | 137.841 | 217.74 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v35 | 704 | 12.21 | -33.39 | A1-Y cell_fall (0, 7) | 178.156 | 267.448 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 704 | 13.09 | -31.42 | A1-Y cell_fall (0, 7) | 201.005 | 293.092 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v44 | 704 | 13.57 | -29.99 | A1-Y cell_fall (0, 6) | 146.226 | 208.873 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 704 | 14.14 | -32.35 | A0-Y cell_fall (10, 0) | 301.658 | 445.905 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 640 | 13.09 | -31.42 | A1-Y cell_fall (0, 7) | 201.005 | 293.092 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v44 | 640 | 13.57 | -29.99 | A1-Y cell_fall (0, 6) | 146.226 | 208.873 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 640 | 14.16 | -32.35 | A0-Y cell_fall (9, 0) | 301.658 | 445.905 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v76 | 616 | 13.33 | -43.49 | A0-Y cell_fall (10, 0) | 183.088 | 323.964 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 704 | 15.82 | -35.32 | S-Y@!A0&A1 cell_fall (0, 0) | 70.694 | 109.303 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 864 | 15.29 | -38.43 | A0-Y cell_fall (11, 0) | 247.533 | 402.025 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v56 | 792 | 20.66 | +2858.85 | A1-Y cell_fall (10, 0) | 178.38 | 6.0287 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 640 | 15.97 | -35.32 | S-Y@!A0&A1 cell_fall (0, 0) | 70.694 | 109.303 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 640 | 15.58 | -38.43 | A0-Y cell_fall (9, 0) | 247.533 | 402.025 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v56 | 704 | 21.40 | +2858.85 | A1-Y cell_fall (10, 0) | 178.38 | 6.0287 |
 | sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v65 | 792 | 20.21 | +4274.79 | A1-Y cell_fall (9, 1) | 130.735 | 2.98837 |
 | sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v76 | 864 | 19.71 | -3029.50 | A0-Y cell_fall (10, 2) | 90.2397 | -3.08038 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 1152 | 19.42 | -4859.85 | A1-Y cell_fall (11, 4) | 89.757 | -1.88571 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 1352 | 19.71 | -4859.85 | A1-Y cell_fall (12, 5) | 89.757 | -1.88571 |
 | sky130_fd_sc_hd__mux2i_1 | ff_100C_1v65 | 792 | 21.27 | -2267.89 | A1-Y cell_fall (10, 0) | 127.526 | -5.8825 |
 | sky130_fd_sc_hd__mux2i_1 | ff_100C_1v95 | 864 | 21.08 | -5615.10 | S-Y@!A0&A1 cell_fall (11, 2) | 41.0366 | -0.744077 |
 | sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 576 | 11.23 | -43.56 | A-Y cell_fall (11, 0) | 18.7448 | 33.2144 |
@@ -106,10 +106,10 @@ The table gives the median absolute error of the cell_rise and cell_fall entries
 | sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 396 | 17.55 | -43.94 | A-Y cell_fall (10, 0) | 160.419 | 286.156 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v56 | 432 | 23.72 | -3094.33 | A-Y cell_fall (11, 0) | 98.2289 | -3.2805 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v65 | 576 | 23.45 | -4934.89 | A-Y cell_fall (10, 1) | 74.0579 | -1.53174 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 576 | 22.53 | -4419.76 | A-Y cell_fall (11, 3) | 83.6188 | -1.93573 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 576 | 22.69 | -7123.37 | B-Y cell_fall (9, 2) | 36.2358 | -0.515932 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 728 | 22.73 | -4419.76 | A-Y cell_fall (12, 4) | 83.6188 | -1.93573 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 624 | 22.69 | -7123.37 | B-Y cell_fall (9, 2) | 36.2358 | -0.515932 |
 | sky130_fd_sc_hd__nand2_1 | ff_100C_1v65 | 484 | 27.98 | +523.28 | B-Y cell_fall (10, 0) | 65.3673 | 10.4876 |
-| sky130_fd_sc_hd__nand2_1 | ff_100C_1v95 | 528 | 27.18 | -1219.12 | A-Y cell_fall (9, 1) | 25.5835 | -2.28604 |
+| sky130_fd_sc_hd__nand2_1 | ff_100C_1v95 | 572 | 27.18 | -1219.12 | A-Y cell_fall (9, 1) | 25.5835 | -2.28604 |
 | sky130_fd_sc_hd__nand4_1 | tt_025C_1v80 | 864 | 12.63 | +43.97 | B-Y cell_fall (11, 0) | 139.189 | 96.6787 |
 | sky130_fd_sc_hd__nand4_1 | tt_100C_1v80 | 648 | 11.69 | +30.84 | B-Y cell_fall (8, 0) | 163.288 | 124.804 |
 | sky130_fd_sc_hd__nand4_1 | ss_n40C_1v28 | 640 | 14.65 | -27.61 | A-Y cell_fall (0, 7) | 575.414 | 794.89 |
@@ -131,17 +131,17 @@ The table gives the median absolute error of the cell_rise and cell_fall entries
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v28 | 576 | 9.75 | -28.57 | B1-Y cell_fall (0, 7) | 137.633 | 192.679 |
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v35 | 576 | 11.12 | -25.49 | B1-Y cell_fall (0, 7) | 172.366 | 231.326 |
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v40 | 576 | 11.66 | -23.61 | A2-Y cell_fall (0, 7) | 198.687 | 260.094 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 576 | 11.92 | -22.60 | B1-Y cell_fall (11, 0) | 415.136 | 536.351 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v60 | 720 | 11.82 | -28.87 | B1-Y cell_fall (11, 0) | 273.308 | 384.217 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 720 | 11.08 | -40.50 | B1-Y cell_fall (11, 0) | 157.216 | 264.212 |
-| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v40 | 720 | 13.60 | -27.43 | B1-Y cell_fall (0, 0) | 51.1846 | 70.5274 |
-| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 792 | 13.80 | -34.74 | B1-Y cell_fall (11, 0) | 218.721 | 335.152 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 720 | 14.19 | -15381.65 | B1-Y cell_fall (10, 2) | 151.595 | -0.992007 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 864 | 13.65 | -111967.23 | B1-Y cell_fall (9, 2) | 101.756 | -0.0909614 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 864 | 14.25 | -36376.51 | B1-Y cell_fall (7, 0) | 57.4112 | -0.15826 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 864 | 15.90 | +61949.35 | B1-Y cell_fall (6, 1) | 40.0366 | 0.0645238 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 648 | 12.03 | -22.60 | B1-Y cell_fall (11, 0) | 415.136 | 536.351 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v60 | 648 | 11.90 | -28.87 | B1-Y cell_fall (11, 0) | 273.308 | 384.217 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 576 | 11.22 | -40.50 | B1-Y cell_fall (11, 0) | 157.216 | 264.212 |
+| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v40 | 648 | 13.60 | -27.43 | B1-Y cell_fall (0, 0) | 51.1846 | 70.5274 |
+| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 648 | 13.75 | -34.74 | B1-Y cell_fall (11, 0) | 218.721 | 335.152 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 648 | 14.19 | -11401.79 | A2-Y cell_fall (11, 0) | 153.953 | -1.3622 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 660 | 13.62 | -14252.54 | B1-Y cell_fall (7, 0) | 83.5028 | -0.59002 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 936 | 14.12 | -36376.51 | B1-Y cell_fall (7, 0) | 57.4112 | -0.15826 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 1014 | 15.80 | +61949.35 | B1-Y cell_fall (6, 1) | 40.0366 | 0.0645238 |
 | sky130_fd_sc_hd__o21ai_2 | ff_100C_1v65 | 726 | 18.60 | -15769.19 | A1-Y cell_fall (10, 0) | 105.391 | -0.6726 |
-| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 864 | 19.88 | -493802.83 | A1-Y cell_fall (10, 3) | 67.699 | -0.0137125 |
+| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 936 | 19.84 | -493745.21 | A1-Y cell_fall (10, 4) | 67.6911 | -0.0137125 |
 | sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 792 | 1.73 | +10.23 | A-Y@B cell_rise (9, 0) | 184.443 | 167.327 |
 | sky130_fd_sc_hd__xnor2_1 | tt_100C_1v80 | 792 | 1.41 | -16.48 | B-Y@!A cell_fall (10, 0) | 41.7605 | 50.0001 |
 | sky130_fd_sc_hd__xnor2_1 | ss_n40C_1v28 | 576 | 13.37 | -31.62 | A-Y@!B cell_fall (0, 7) | 159.277 | 232.946 |
@@ -155,22 +155,22 @@ The table gives the median absolute error of the cell_rise and cell_fall entries
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v56 | 704 | 13.16 | +176.68 | B-Y@!A cell_fall (10, 0) | 175.375 | 63.385 |
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v65 | 640 | 13.39 | -5437.55 | B-Y@!A cell_fall (9, 0) | 100.725 | -1.8871 |
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v76 | 792 | 13.31 | +1959.84 | A-Y@!B cell_fall (9, 0) | 85.0703 | 4.12995 |
-| sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v95 | 1152 | 13.85 | +3310.58 | A-Y@!B cell_fall (11, 5) | 88.6225 | 2.59846 |
+| sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v95 | 1352 | 13.85 | +3310.58 | A-Y@!B cell_fall (12, 5) | 88.6225 | 2.59846 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v65 | 792 | 17.02 | +2454.22 | B-Y@!A cell_fall (9, 0) | 71.6251 | 2.80419 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v95 | 1056 | 17.29 | +5619.82 | A-Y@B cell_rise (10, 0) | 80.4664 | 1.4068 |
-| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 264 | 3.60 | +81.17 | A-Y cell_fall (10, 2) | 15.8233 | 8.73386 |
-| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 198 | 6.90 | -25.14 | A-Y cell_fall (10, 0) | 249.85 | 333.77 |
-| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 288 | 5.76 | +2562.50 | A-Y cell_fall (6, 1) | 8.74019 | 0.32827 |
-| sky130_fd_sc_hdll__mux2i_1 | tt_025C_1v80 | 768 | 4.85 | +22.64 | S-Y@A0&!A1 cell_fall (11, 0) | 461.32 | 376.155 |
-| sky130_fd_sc_hdll__mux2i_1 | ss_n40C_1v44 | 640 | 12.04 | -31.42 | A1-Y cell_fall (0, 0) | 42.4764 | 61.9359 |
-| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 864 | 17.10 | -2659.55 | A1-Y cell_fall (11, 1) | 37.4892 | -1.46468 |
+| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 288 | 3.63 | +81.17 | A-Y cell_fall (10, 2) | 15.8233 | 8.73386 |
+| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 216 | 6.90 | -25.14 | A-Y cell_fall (11, 0) | 249.85 | 333.77 |
+| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 336 | 6.50 | +2562.50 | A-Y cell_fall (6, 1) | 8.74019 | 0.32827 |
+| sky130_fd_sc_hdll__mux2i_1 | tt_025C_1v80 | 704 | 4.92 | +22.64 | S-Y@A0&!A1 cell_fall (10, 0) | 461.32 | 376.155 |
+| sky130_fd_sc_hdll__mux2i_1 | ss_n40C_1v44 | 704 | 12.26 | -31.42 | A1-Y cell_fall (0, 0) | 42.4764 | 61.9359 |
+| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 768 | 17.15 | -2659.55 | A1-Y cell_fall (11, 1) | 37.4892 | -1.46468 |
 | sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 528 | 10.14 | +23.67 | A-Y cell_rise (10, 0) | 259.211 | 209.605 |
 | sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 352 | 18.05 | +29.96 | B-Y cell_rise (0, 0) | 121.615 | 93.5809 |
-| sky130_fd_sc_hdll__nand2_1 | ff_100C_1v95 | 528 | 24.03 | -18552.15 | B-Y cell_fall (8, 0) | 16.7676 | -0.0908707 |
+| sky130_fd_sc_hdll__nand2_1 | ff_100C_1v95 | 572 | 23.83 | -18552.15 | B-Y cell_fall (8, 0) | 16.7676 | -0.0908707 |
 | sky130_fd_sc_hdll__nand4_1 | tt_025C_1v80 | 864 | 12.50 | +32.63 | B-Y cell_fall (11, 0) | 146.698 | 110.608 |
 | sky130_fd_sc_hdll__nand4_1 | ss_n40C_1v44 | 576 | 13.29 | +25.96 | D-Y cell_rise (0, 0) | 200.099 | 158.861 |
 | sky130_fd_sc_hdll__nand4_1 | ff_100C_1v95 | 720 | 26.12 | +8662.10 | B-Y cell_fall (9, 0) | 72.0858 | 0.8227 |
-| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 864 | 3.71 | +96.35 | A2-Y cell_fall (11, 0) | 54.6383 | 27.8276 |
+| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 648 | 3.58 | +96.35 | A2-Y cell_fall (11, 0) | 54.6383 | 27.8276 |
 | sky130_fd_sc_hdll__o21ai_2 | ss_n40C_1v44 | 576 | 6.64 | -23.40 | B1-Y cell_fall (0, 0) | 34.78 | 45.4037 |
 | sky130_fd_sc_hdll__o21ai_2 | ff_100C_1v95 | 864 | 13.64 | +2604.99 | A1-Y cell_fall (11, 4) | 72.4055 | 2.67674 |
 | sky130_fd_sc_hdll__xnor2_1 | tt_025C_1v80 | 640 | 2.69 | +11.31 | A-Y@B cell_rise (8, 0) | 191.693 | 172.215 |
@@ -183,38 +183,38 @@ The table gives the same figures for the rise_transition and fall_transition ent
 
 | cell | corner | entries | median abs (%) | worst (%) | worst at | own (ps) | kit (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 288 | 2.59 | -11.58 | A-Y fall_transition (8, 10) | 433.031 | 489.732 |
-| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 264 | 2.53 | -11.29 | A-Y fall_transition (8, 10) | 506.711 | 571.217 |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 336 | 2.42 | -11.58 | A-Y fall_transition (8, 12) | 433.031 | 489.732 |
+| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 288 | 2.44 | -11.29 | A-Y fall_transition (8, 11) | 506.711 | 571.217 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v28 | 198 | 4.09 | -28.86 | A-Y fall_transition (5, 8) | 195.249 | 274.458 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v35 | 198 | 3.70 | -26.16 | A-Y fall_transition (6, 8) | 254.388 | 344.532 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v40 | 216 | 6.45 | -25.19 | A-Y fall_transition (7, 8) | 291.378 | 389.487 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v44 | 198 | 8.18 | -23.63 | A-Y fall_transition (5, 7) | 229.811 | 300.933 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v60 | 264 | 11.55 | -19.78 | A-Y fall_transition (7, 9) | 294.395 | 366.996 |
-| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 242 | 9.14 | -17.42 | A-Y fall_transition (6, 10) | 336.674 | 407.691 |
+| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 264 | 8.43 | -17.42 | A-Y fall_transition (6, 11) | 336.674 | 407.691 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v40 | 264 | 10.53 | -28.21 | A-Y fall_transition (9, 10) | 619.514 | 862.929 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v60 | 288 | 11.95 | -23.92 | A-Y fall_transition (4, 7) | 107.641 | 141.475 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 288 | 6.32 | +23.76 | A-Y rise_transition (1, 0) | 15.0661 | 12.1737 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 264 | 7.70 | +23.84 | A-Y rise_transition (0, 0) | 13.3545 | 10.7833 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 288 | 8.58 | +24.08 | A-Y rise_transition (0, 0) | 11.9023 | 9.5928 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 288 | 10.54 | +25.58 | A-Y rise_transition (0, 0) | 10.4109 | 8.2902 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 264 | 8.37 | +27.61 | A-Y rise_transition (0, 0) | 12.6183 | 9.8878 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 288 | 8.39 | +28.17 | A-Y rise_transition (0, 0) | 10.6099 | 8.2779 |
-| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 864 | 4.93 | +12.25 | A0-Y rise_transition (0, 0) | 75.7599 | 67.4947 |
-| sky130_fd_sc_hd__mux2i_1 | tt_100C_1v80 | 792 | 4.71 | +10.07 | A0-Y rise_transition (2, 0) | 73.5046 | 66.7793 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v28 | 704 | 18.99 | -36.44 | A1-Y fall_transition (3, 7) | 153.989 | 242.256 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v35 | 704 | 12.09 | -33.62 | A1-Y fall_transition (4, 4) | 75.7658 | 114.135 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 704 | 12.18 | -31.76 | A1-Y fall_transition (4, 4) | 75.802 | 111.087 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v44 | 704 | 11.93 | -30.41 | A1-Y fall_transition (6, 7) | 252.937 | 363.453 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 704 | 11.29 | -26.06 | A1-Y fall_transition (6, 7) | 332.223 | 449.297 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v76 | 616 | 8.52 | -22.67 | A1-Y fall_transition (3, 4) | 73.5493 | 95.1137 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 704 | 11.68 | -33.11 | A1-Y fall_transition (7, 7) | 533.549 | 797.61 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 864 | 10.93 | -28.84 | A1-Y fall_transition (7, 7) | 456.953 | 642.139 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v56 | 792 | 11.95 | -31.32 | A1-Y fall_transition (8, 0) | 97.9529 | 142.616 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v65 | 792 | 10.84 | -29.01 | A0-Y fall_transition (5, 0) | 50.0031 | 70.4357 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v76 | 864 | 10.79 | -27.30 | A0-Y fall_transition (6, 0) | 49.6833 | 68.3375 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 1152 | 9.67 | -25.68 | A0-Y fall_transition (11, 0) | 148.502 | 199.815 |
-| sky130_fd_sc_hd__mux2i_1 | ff_100C_1v65 | 792 | 11.21 | +23.85 | S-Y@!A0&A1 rise_transition (2, 4) | 227.321 | 183.543 |
-| sky130_fd_sc_hd__mux2i_1 | ff_100C_1v95 | 864 | 9.04 | +24.33 | S-Y@A0&!A1 rise_transition (1, 0) | 59.641 | 47.9703 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 338 | 6.30 | +23.76 | A-Y rise_transition (1, 0) | 15.0661 | 12.1737 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 336 | 7.66 | +23.84 | A-Y rise_transition (0, 0) | 13.3545 | 10.7833 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 360 | 8.30 | +24.08 | A-Y rise_transition (0, 0) | 11.9023 | 9.5928 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 384 | 10.51 | +25.58 | A-Y rise_transition (0, 0) | 10.4109 | 8.2902 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 286 | 8.37 | +27.61 | A-Y rise_transition (0, 0) | 12.6183 | 9.8878 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 360 | 8.10 | +28.17 | A-Y rise_transition (0, 0) | 10.6099 | 8.2779 |
+| sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 864 | 6.74 | +47.48 | A0-Y fall_transition (10, 0) | 200.236 | 135.769 |
+| sky130_fd_sc_hd__mux2i_1 | tt_100C_1v80 | 792 | 6.01 | +42.30 | A1-Y rise_transition (5, 0) | 139.576 | 98.0886 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v28 | 704 | 19.78 | +48.51 | A1-Y fall_transition (10, 0) | 269.3 | 181.34 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v35 | 704 | 12.64 | +57.53 | A1-Y fall_transition (10, 0) | 273.404 | 173.553 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 640 | 12.92 | +60.50 | A0-Y fall_transition (9, 0) | 276.057 | 171.995 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v44 | 640 | 12.93 | +60.50 | A0-Y fall_transition (9, 0) | 273.901 | 170.651 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 640 | 12.15 | +61.23 | A0-Y fall_transition (9, 0) | 265.081 | 164.412 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v76 | 616 | 9.85 | +53.51 | A0-Y fall_transition (9, 0) | 206.495 | 134.516 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 640 | 11.69 | +44.83 | A0-Y fall_transition (9, 0) | 333.378 | 230.189 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 640 | 10.42 | +37.42 | A0-Y fall_transition (8, 0) | 244.456 | 177.896 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v56 | 704 | 7.41 | +29.22 | A0-Y rise_transition (2, 0) | 90.2198 | 69.8191 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v65 | 792 | 6.53 | +24.05 | S-Y@!A0&A1 rise_transition (1, 4) | 250.593 | 202.009 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v76 | 864 | 6.44 | +23.37 | S-Y@!A0&A1 rise_transition (0, 4) | 232.159 | 188.181 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 1352 | 6.84 | +24.06 | S-Y@!A0&A1 rise_transition (2, 4) | 128.981 | 103.965 |
+| sky130_fd_sc_hd__mux2i_1 | ff_100C_1v65 | 792 | 12.16 | +23.85 | S-Y@!A0&A1 rise_transition (2, 4) | 227.321 | 183.543 |
+| sky130_fd_sc_hd__mux2i_1 | ff_100C_1v95 | 864 | 8.38 | +24.33 | S-Y@A0&!A1 rise_transition (1, 0) | 59.641 | 47.9703 |
 | sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 576 | 8.16 | +34.97 | A-Y rise_transition (0, 0) | 23.9896 | 17.7745 |
 | sky130_fd_sc_hd__nand2_1 | tt_100C_1v80 | 484 | 7.96 | +32.44 | A-Y rise_transition (0, 0) | 22.7708 | 17.1936 |
 | sky130_fd_sc_hd__nand2_1 | ss_n40C_1v28 | 320 | 30.85 | +48.17 | B-Y rise_transition (3, 0) | 183.197 | 123.642 |
@@ -227,10 +227,10 @@ The table gives the same figures for the rise_transition and fall_transition ent
 | sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 396 | 4.84 | -23.51 | A-Y fall_transition (8, 7) | 911.444 | 1191.53 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v56 | 432 | 21.01 | +57.25 | A-Y rise_transition (0, 0) | 30.1889 | 19.1975 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v65 | 576 | 19.52 | +56.78 | A-Y rise_transition (1, 0) | 26.6108 | 16.9729 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 576 | 18.66 | +57.63 | A-Y rise_transition (0, 0) | 23.5972 | 14.9699 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 576 | 19.89 | +61.95 | A-Y rise_transition (0, 0) | 20.5135 | 12.6665 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 728 | 18.55 | +57.63 | A-Y rise_transition (0, 0) | 23.5972 | 14.9699 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 624 | 19.89 | +61.95 | A-Y rise_transition (0, 0) | 20.5135 | 12.6665 |
 | sky130_fd_sc_hd__nand2_1 | ff_100C_1v65 | 484 | 22.33 | +63.29 | A-Y rise_transition (0, 0) | 24.3941 | 14.9395 |
-| sky130_fd_sc_hd__nand2_1 | ff_100C_1v95 | 528 | 18.46 | +68.31 | A-Y rise_transition (0, 0) | 20.3916 | 12.1155 |
+| sky130_fd_sc_hd__nand2_1 | ff_100C_1v95 | 572 | 18.46 | +68.31 | A-Y rise_transition (0, 0) | 20.3916 | 12.1155 |
 | sky130_fd_sc_hd__nand4_1 | tt_025C_1v80 | 864 | 11.43 | +30.06 | A-Y fall_transition (1, 0) | 50.6618 | 38.9515 |
 | sky130_fd_sc_hd__nand4_1 | tt_100C_1v80 | 648 | 10.18 | +26.46 | A-Y fall_transition (1, 0) | 61.0855 | 48.3029 |
 | sky130_fd_sc_hd__nand4_1 | ss_n40C_1v28 | 640 | 19.46 | +30.18 | D-Y rise_transition (3, 0) | 307.359 | 236.095 |
@@ -249,20 +249,20 @@ The table gives the same figures for the rise_transition and fall_transition ent
 | sky130_fd_sc_hd__nand4_1 | ff_100C_1v95 | 648 | 29.97 | +51.47 | A-Y rise_transition (0, 0) | 29.4894 | 19.469 |
 | sky130_fd_sc_hd__o21ai_2 | tt_025C_1v80 | 792 | 1.94 | +6.13 | A2-Y rise_transition (0, 0) | 64.2983 | 60.5853 |
 | sky130_fd_sc_hd__o21ai_2 | tt_100C_1v80 | 792 | 1.34 | -5.98 | B1-Y rise_transition (3, 3) | 60.1766 | 64.0014 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v28 | 576 | 7.97 | -28.53 | A2-Y fall_transition (6, 7) | 146.447 | 204.898 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v35 | 576 | 9.68 | -26.60 | A2-Y fall_transition (2, 7) | 192.609 | 262.403 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v40 | 576 | 11.09 | -25.14 | A2-Y fall_transition (4, 7) | 223.189 | 298.157 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 576 | 10.75 | -24.38 | A2-Y fall_transition (6, 7) | 246.274 | 325.688 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v60 | 720 | 11.71 | -21.26 | A2-Y fall_transition (7, 8) | 250.305 | 317.879 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 720 | 9.80 | -26.90 | B1-Y rise_transition (10, 0) | 147.338 | 201.543 |
-| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v40 | 720 | 12.25 | -27.39 | A2-Y fall_transition (4, 8) | 401.298 | 552.668 |
-| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 792 | 11.85 | -25.94 | B1-Y rise_transition (4, 0) | 31.4447 | 42.4597 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 720 | 10.96 | +106.71 | B1-Y fall_transition (0, 0) | 16.1377 | 7.8068 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 864 | 10.92 | +106.16 | B1-Y fall_transition (0, 0) | 15.0994 | 7.3242 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 864 | 11.60 | +105.88 | B1-Y fall_transition (0, 0) | 14.1478 | 6.872 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 864 | 12.99 | +102.52 | B1-Y fall_transition (0, 0) | 12.9468 | 6.3928 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v28 | 576 | 8.02 | -28.53 | A2-Y fall_transition (6, 7) | 146.447 | 204.898 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v35 | 576 | 9.76 | -26.60 | A2-Y fall_transition (2, 7) | 192.609 | 262.403 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v40 | 576 | 10.85 | -25.14 | A2-Y fall_transition (4, 7) | 223.189 | 298.157 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 648 | 11.54 | -24.37 | A2-Y fall_transition (6, 8) | 246.324 | 325.688 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v60 | 648 | 11.78 | -21.26 | A2-Y fall_transition (7, 7) | 250.305 | 317.879 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 576 | 10.68 | -18.97 | A2-Y fall_transition (6, 7) | 283.22 | 349.53 |
+| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v40 | 648 | 12.05 | -27.39 | A2-Y fall_transition (4, 7) | 401.298 | 552.668 |
+| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 648 | 11.86 | -24.08 | A2-Y fall_transition (7, 7) | 434.597 | 572.427 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 648 | 12.50 | +106.71 | B1-Y fall_transition (0, 0) | 16.1377 | 7.8068 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 660 | 11.15 | +106.16 | B1-Y fall_transition (0, 0) | 15.0994 | 7.3242 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 936 | 11.36 | +105.88 | B1-Y fall_transition (0, 0) | 14.1478 | 6.872 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 1014 | 12.99 | +102.52 | B1-Y fall_transition (0, 0) | 12.9468 | 6.3928 |
 | sky130_fd_sc_hd__o21ai_2 | ff_100C_1v65 | 726 | 15.44 | +149.65 | B1-Y fall_transition (0, 0) | 23.2983 | 9.3324 |
-| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 864 | 13.39 | +147.42 | B1-Y fall_transition (0, 0) | 20.0737 | 8.1131 |
+| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 936 | 13.44 | +147.42 | B1-Y fall_transition (0, 0) | 20.0737 | 8.1131 |
 | sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 792 | 2.10 | +6.81 | B-Y@!A rise_transition (2, 0) | 75.9474 | 71.1081 |
 | sky130_fd_sc_hd__xnor2_1 | tt_100C_1v80 | 792 | 2.03 | +6.15 | B-Y@!A rise_transition (2, 0) | 73.624 | 69.3612 |
 | sky130_fd_sc_hd__xnor2_1 | ss_n40C_1v28 | 576 | 14.33 | -33.06 | A-Y@!B fall_transition (0, 7) | 159.03 | 237.561 |
@@ -276,23 +276,23 @@ The table gives the same figures for the rise_transition and fall_transition ent
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v56 | 704 | 12.52 | +19.61 | A-Y@B rise_transition (2, 0) | 32.7747 | 27.4011 |
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v65 | 640 | 11.82 | +19.64 | A-Y@B rise_transition (1, 0) | 29.0343 | 24.2686 |
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v76 | 792 | 12.25 | +19.73 | B-Y@A rise_transition (0, 0) | 25.9011 | 21.6325 |
-| sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v95 | 1152 | 11.74 | +22.45 | B-Y@!A rise_transition (2, 0) | 61.4578 | 50.1919 |
+| sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v95 | 1352 | 11.70 | +22.45 | B-Y@!A rise_transition (2, 0) | 61.4578 | 50.1919 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v65 | 792 | 15.77 | +24.23 | A-Y@B rise_transition (2, 0) | 29.7973 | 23.9864 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v95 | 1056 | 13.54 | +23.72 | A-Y@B rise_transition (0, 0) | 24.7071 | 19.9698 |
-| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 264 | 4.20 | -11.26 | A-Y fall_transition (8, 10) | 417.415 | 470.395 |
-| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 198 | 1.78 | -22.27 | A-Y fall_transition (6, 8) | 280.016 | 360.228 |
-| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 288 | 3.61 | -13.45 | A-Y fall_transition (11, 0) | 139.347 | 160.994 |
-| sky130_fd_sc_hdll__mux2i_1 | tt_025C_1v80 | 768 | 7.01 | -29.61 | A1-Y fall_transition (11, 0) | 186.581 | 265.064 |
-| sky130_fd_sc_hdll__mux2i_1 | ss_n40C_1v44 | 640 | 19.31 | -35.60 | A1-Y fall_transition (9, 0) | 175.382 | 272.327 |
-| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 864 | 7.89 | -25.66 | A1-Y rise_transition (11, 0) | 235.646 | 316.99 |
+| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 288 | 4.05 | -11.26 | A-Y fall_transition (8, 11) | 417.415 | 470.395 |
+| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 216 | 1.70 | -22.38 | A-Y fall_transition (6, 7) | 206.151 | 265.586 |
+| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 336 | 3.56 | -13.45 | A-Y fall_transition (11, 0) | 139.347 | 160.994 |
+| sky130_fd_sc_hdll__mux2i_1 | tt_025C_1v80 | 704 | 4.28 | -16.52 | A1-Y rise_transition (3, 0) | 119.956 | 143.686 |
+| sky130_fd_sc_hdll__mux2i_1 | ss_n40C_1v44 | 704 | 17.89 | -30.07 | S-Y@!A0&A1 fall_transition (0, 7) | 219.006 | 313.193 |
+| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 768 | 6.50 | +19.22 | S-Y@!A0&A1 rise_transition (1, 3) | 170.128 | 142.695 |
 | sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 528 | 7.95 | +23.17 | A-Y rise_transition (0, 0) | 35.2932 | 28.6549 |
 | sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 352 | 21.40 | +35.88 | B-Y rise_transition (0, 0) | 133.863 | 98.5184 |
-| sky130_fd_sc_hdll__nand2_1 | ff_100C_1v95 | 528 | 14.44 | +32.48 | A-Y rise_transition (0, 0) | 27.5091 | 20.7641 |
+| sky130_fd_sc_hdll__nand2_1 | ff_100C_1v95 | 572 | 14.61 | +32.48 | A-Y rise_transition (0, 0) | 27.5091 | 20.7641 |
 | sky130_fd_sc_hdll__nand4_1 | tt_025C_1v80 | 864 | 11.22 | +25.88 | A-Y fall_transition (2, 0) | 68.6896 | 54.5669 |
 | sky130_fd_sc_hdll__nand4_1 | ss_n40C_1v44 | 576 | 13.73 | +27.80 | D-Y rise_transition (5, 0) | 231.422 | 181.079 |
 | sky130_fd_sc_hdll__nand4_1 | ff_100C_1v95 | 720 | 15.50 | +44.41 | A-Y fall_transition (1, 0) | 61.6248 | 42.6729 |
-| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 864 | 2.26 | -22.28 | B1-Y rise_transition (5, 0) | 49.4315 | 63.6022 |
-| sky130_fd_sc_hdll__o21ai_2 | ss_n40C_1v44 | 576 | 6.35 | -23.71 | A2-Y fall_transition (6, 7) | 209.005 | 273.967 |
+| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 648 | 2.20 | -8.01 | B1-Y rise_transition (5, 4) | 115.286 | 125.329 |
+| sky130_fd_sc_hdll__o21ai_2 | ss_n40C_1v44 | 576 | 5.29 | -23.71 | A2-Y fall_transition (6, 7) | 209.005 | 273.967 |
 | sky130_fd_sc_hdll__o21ai_2 | ff_100C_1v95 | 864 | 5.39 | +13.06 | A2-Y rise_transition (10, 5) | 350.388 | 309.908 |
 | sky130_fd_sc_hdll__xnor2_1 | tt_025C_1v80 | 640 | 2.25 | -6.30 | A-Y@!B fall_transition (3, 0) | 34.8503 | 37.1917 |
 | sky130_fd_sc_hdll__xnor2_1 | ss_n40C_1v44 | 576 | 4.91 | -26.46 | A-Y@!B fall_transition (5, 7) | 223.196 | 303.507 |
@@ -317,28 +317,30 @@ The table counts the entries of every sky130_fd_sc_hd cell at tt_025C_1v80 per b
 | [-20.0, -17.5) | 0 | 2 | 1 | 0 | 0 | 0 | 3 |
 | [-17.5, -15.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
 | [-15.0, -12.5) | 0 | 6 | 0 | 0 | 0 | 0 | 6 |
-| [-12.5, -10.0) | 6 | 5 | 1 | 0 | 0 | 0 | 12 |
-| [-10.0, -7.5) | 48 | 33 | 2 | 0 | 0 | 1 | 84 |
-| [-7.5, -5.0) | 32 | 213 | 1 | 0 | 11 | 6 | 263 |
-| [-5.0, -2.5) | 46 | 293 | 3 | 0 | 121 | 59 | 522 |
-| [-2.5, 0.0) | 76 | 209 | 2 | 15 | 257 | 493 | 1052 |
-| [0.0, 2.5) | 180 | 151 | 33 | 176 | 551 | 580 | 1671 |
-| [2.5, 5.0) | 101 | 265 | 180 | 248 | 408 | 372 | 1574 |
-| [5.0, 7.5) | 38 | 235 | 296 | 98 | 119 | 64 | 850 |
-| [7.5, 10.0) | 28 | 223 | 118 | 144 | 49 | 8 | 570 |
-| [10.0, 12.5) | 17 | 50 | 59 | 197 | 20 | 1 | 344 |
-| [12.5, 15.0) | 1 | 14 | 88 | 226 | 16 | 0 | 345 |
-| [15.0, 17.5) | 1 | 4 | 76 | 309 | 6 | 0 | 396 |
-| [17.5, 20.0) | 0 | 6 | 142 | 193 | 6 | 0 | 347 |
-| [20.0, 22.5) | 0 | 5 | 95 | 53 | 6 | 0 | 159 |
-| [22.5, 25.0) | 0 | 1 | 23 | 25 | 1 | 0 | 50 |
-| [25.0, 27.5) | 0 | 6 | 13 | 21 | 1 | 0 | 41 |
-| [27.5, 30.0) | 0 | 3 | 8 | 14 | 1 | 0 | 26 |
-| [30.0, 32.5) | 0 | 0 | 4 | 2 | 1 | 0 | 7 |
-| [32.5, 35.0) | 0 | 0 | 4 | 2 | 1 | 0 | 7 |
-| [35.0, 37.5) | 0 | 0 | 0 | 2 | 1 | 0 | 3 |
-| [37.5, 40.0) | 0 | 0 | 0 | 2 | 1 | 0 | 3 |
-| [42.5, 45.0) | 0 | 0 | 0 | 1 | 1 | 0 | 2 |
+| [-12.5, -10.0) | 7 | 5 | 1 | 0 | 0 | 0 | 13 |
+| [-10.0, -7.5) | 58 | 22 | 2 | 0 | 0 | 1 | 83 |
+| [-7.5, -5.0) | 37 | 170 | 1 | 0 | 11 | 6 | 225 |
+| [-5.0, -2.5) | 55 | 277 | 3 | 0 | 121 | 59 | 515 |
+| [-2.5, 0.0) | 94 | 177 | 2 | 15 | 257 | 493 | 1038 |
+| [0.0, 2.5) | 215 | 115 | 33 | 176 | 551 | 580 | 1670 |
+| [2.5, 5.0) | 111 | 190 | 180 | 248 | 408 | 372 | 1509 |
+| [5.0, 7.5) | 43 | 256 | 296 | 98 | 119 | 64 | 876 |
+| [7.5, 10.0) | 31 | 230 | 118 | 144 | 49 | 8 | 580 |
+| [10.0, 12.5) | 17 | 70 | 59 | 197 | 20 | 1 | 364 |
+| [12.5, 15.0) | 1 | 36 | 88 | 226 | 16 | 0 | 367 |
+| [15.0, 17.5) | 1 | 19 | 76 | 309 | 6 | 0 | 411 |
+| [17.5, 20.0) | 0 | 34 | 142 | 193 | 6 | 0 | 375 |
+| [20.0, 22.5) | 0 | 25 | 95 | 53 | 6 | 0 | 179 |
+| [22.5, 25.0) | 0 | 14 | 23 | 25 | 1 | 0 | 63 |
+| [25.0, 27.5) | 0 | 21 | 13 | 21 | 1 | 0 | 56 |
+| [27.5, 30.0) | 0 | 12 | 8 | 14 | 1 | 0 | 35 |
+| [30.0, 32.5) | 0 | 8 | 4 | 2 | 1 | 0 | 15 |
+| [32.5, 35.0) | 0 | 13 | 4 | 2 | 1 | 0 | 20 |
+| [35.0, 37.5) | 0 | 4 | 0 | 2 | 1 | 0 | 7 |
+| [37.5, 40.0) | 0 | 9 | 0 | 2 | 1 | 0 | 12 |
+| [40.0, 42.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [42.5, 45.0) | 0 | 1 | 0 | 1 | 1 | 0 | 3 |
+| [45.0, 47.5) | 0 | 5 | 0 | 0 | 0 | 0 | 5 |
 | 50.0 and above | 1 | 0 | 0 | 0 | 5 | 0 | 6 |
 
 The table counts the entries of every sky130_fd_sc_hdll cell at tt_025C_1v80 per bin.
@@ -347,37 +349,31 @@ The table counts the entries of every sky130_fd_sc_hdll cell at tt_025C_1v80 per
 |---|---|---|---|---|---|---|---|
 | below -50.0 | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
 | [-37.5, -35.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-| [-30.0, -27.5) | 0 | 16 | 0 | 0 | 0 | 0 | 16 |
-| [-27.5, -25.0) | 0 | 21 | 0 | 0 | 0 | 0 | 21 |
-| [-25.0, -22.5) | 0 | 16 | 0 | 0 | 0 | 0 | 16 |
-| [-22.5, -20.0) | 0 | 24 | 0 | 0 | 1 | 0 | 25 |
-| [-20.0, -17.5) | 0 | 19 | 0 | 0 | 0 | 0 | 19 |
-| [-17.5, -15.0) | 1 | 34 | 0 | 0 | 1 | 0 | 36 |
-| [-15.0, -12.5) | 0 | 22 | 0 | 0 | 0 | 0 | 22 |
-| [-12.5, -10.0) | 12 | 38 | 1 | 0 | 0 | 0 | 51 |
-| [-10.0, -7.5) | 48 | 76 | 1 | 0 | 5 | 0 | 130 |
-| [-7.5, -5.0) | 61 | 142 | 1 | 0 | 74 | 2 | 280 |
-| [-5.0, -2.5) | 115 | 199 | 1 | 7 | 273 | 113 | 708 |
-| [-2.5, 0.0) | 96 | 192 | 1 | 51 | 244 | 289 | 873 |
-| [0.0, 2.5) | 88 | 83 | 6 | 292 | 405 | 361 | 1235 |
-| [2.5, 5.0) | 45 | 171 | 185 | 144 | 473 | 393 | 1411 |
-| [5.0, 7.5) | 38 | 205 | 270 | 77 | 104 | 99 | 793 |
-| [7.5, 10.0) | 6 | 175 | 136 | 170 | 37 | 19 | 543 |
-| [10.0, 12.5) | 4 | 74 | 52 | 160 | 40 | 4 | 334 |
-| [12.5, 15.0) | 3 | 8 | 92 | 254 | 19 | 0 | 376 |
-| [15.0, 17.5) | 2 | 9 | 134 | 255 | 8 | 0 | 408 |
-| [17.5, 20.0) | 1 | 3 | 146 | 217 | 12 | 0 | 379 |
-| [20.0, 22.5) | 0 | 8 | 25 | 49 | 12 | 0 | 94 |
-| [22.5, 25.0) | 1 | 1 | 5 | 38 | 5 | 0 | 50 |
+| [-17.5, -15.0) | 1 | 5 | 0 | 0 | 0 | 0 | 6 |
+| [-15.0, -12.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [-12.5, -10.0) | 12 | 9 | 1 | 0 | 0 | 0 | 22 |
+| [-10.0, -7.5) | 52 | 27 | 1 | 0 | 5 | 0 | 85 |
+| [-7.5, -5.0) | 64 | 135 | 1 | 0 | 57 | 2 | 259 |
+| [-5.0, -2.5) | 121 | 219 | 1 | 7 | 203 | 113 | 664 |
+| [-2.5, 0.0) | 105 | 226 | 1 | 51 | 183 | 289 | 855 |
+| [0.0, 2.5) | 99 | 144 | 6 | 292 | 311 | 361 | 1213 |
+| [2.5, 5.0) | 50 | 191 | 185 | 144 | 361 | 393 | 1324 |
+| [5.0, 7.5) | 44 | 185 | 270 | 77 | 73 | 99 | 748 |
+| [7.5, 10.0) | 6 | 165 | 136 | 170 | 29 | 19 | 525 |
+| [10.0, 12.5) | 5 | 71 | 52 | 160 | 26 | 4 | 318 |
+| [12.5, 15.0) | 4 | 8 | 92 | 254 | 14 | 0 | 372 |
+| [15.0, 17.5) | 2 | 9 | 134 | 255 | 5 | 0 | 405 |
+| [17.5, 20.0) | 1 | 3 | 146 | 217 | 8 | 0 | 375 |
+| [20.0, 22.5) | 0 | 8 | 25 | 49 | 7 | 0 | 89 |
+| [22.5, 25.0) | 1 | 1 | 5 | 38 | 4 | 0 | 49 |
 | [25.0, 27.5) | 0 | 0 | 0 | 8 | 1 | 0 | 9 |
-| [27.5, 30.0) | 2 | 0 | 0 | 4 | 3 | 0 | 9 |
+| [27.5, 30.0) | 2 | 0 | 0 | 4 | 2 | 0 | 8 |
 | [30.0, 32.5) | 0 | 0 | 0 | 1 | 1 | 0 | 2 |
-| [32.5, 35.0) | 0 | 0 | 0 | 1 | 0 | 0 | 1 |
+| [32.5, 35.0) | 1 | 0 | 0 | 1 | 0 | 0 | 2 |
 | [37.5, 40.0) | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
-| [42.5, 45.0) | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
 | [45.0, 47.5) | 1 | 0 | 0 | 0 | 1 | 0 | 2 |
 | [47.5, 50.0) | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
-| 50.0 and above | 1 | 0 | 0 | 0 | 6 | 0 | 7 |
+| 50.0 and above | 2 | 0 | 0 | 0 | 3 | 0 | 5 |
 
 ### 3.2 tt_100C_1v80
 
@@ -395,27 +391,27 @@ The table counts the entries of every cell at tt_100C_1v80 per bin.
 | [-17.5, -15.0) | 0 | 4 | 2 | 0 | 0 | 1 | 7 |
 | [-15.0, -12.5) | 0 | 4 | 2 | 0 | 0 | 0 | 6 |
 | [-12.5, -10.0) | 9 | 9 | 1 | 0 | 0 | 1 | 20 |
-| [-10.0, -7.5) | 38 | 32 | 1 | 0 | 0 | 0 | 71 |
-| [-7.5, -5.0) | 31 | 215 | 5 | 0 | 7 | 14 | 272 |
-| [-5.0, -2.5) | 65 | 269 | 4 | 1 | 127 | 188 | 654 |
-| [-2.5, 0.0) | 115 | 190 | 9 | 17 | 315 | 489 | 1135 |
-| [0.0, 2.5) | 131 | 156 | 67 | 159 | 651 | 646 | 1810 |
-| [2.5, 5.0) | 87 | 262 | 217 | 157 | 322 | 207 | 1252 |
-| [5.0, 7.5) | 35 | 295 | 152 | 90 | 71 | 33 | 676 |
-| [7.5, 10.0) | 12 | 74 | 83 | 149 | 44 | 5 | 367 |
-| [10.0, 12.5) | 0 | 27 | 51 | 148 | 11 | 0 | 237 |
-| [12.5, 15.0) | 2 | 14 | 78 | 295 | 12 | 0 | 401 |
-| [15.0, 17.5) | 0 | 7 | 101 | 156 | 5 | 0 | 269 |
-| [17.5, 20.0) | 1 | 4 | 128 | 61 | 2 | 0 | 196 |
-| [20.0, 22.5) | 0 | 5 | 22 | 26 | 4 | 0 | 57 |
-| [22.5, 25.0) | 1 | 0 | 12 | 18 | 0 | 0 | 31 |
-| [25.0, 27.5) | 0 | 3 | 10 | 14 | 2 | 0 | 29 |
-| [27.5, 30.0) | 0 | 4 | 7 | 3 | 1 | 0 | 15 |
-| [30.0, 32.5) | 0 | 2 | 7 | 2 | 1 | 0 | 12 |
-| [32.5, 35.0) | 0 | 0 | 2 | 0 | 1 | 0 | 3 |
-| [35.0, 37.5) | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
-| [37.5, 40.0) | 0 | 0 | 2 | 0 | 1 | 0 | 3 |
-| [40.0, 42.5) | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| [-10.0, -7.5) | 39 | 24 | 1 | 0 | 0 | 0 | 64 |
+| [-7.5, -5.0) | 33 | 179 | 5 | 0 | 7 | 14 | 238 |
+| [-5.0, -2.5) | 70 | 251 | 4 | 1 | 127 | 188 | 641 |
+| [-2.5, 0.0) | 120 | 166 | 9 | 17 | 315 | 489 | 1116 |
+| [0.0, 2.5) | 148 | 119 | 67 | 159 | 651 | 646 | 1790 |
+| [2.5, 5.0) | 98 | 197 | 217 | 157 | 322 | 207 | 1198 |
+| [5.0, 7.5) | 41 | 295 | 152 | 90 | 71 | 33 | 682 |
+| [7.5, 10.0) | 13 | 91 | 83 | 149 | 44 | 5 | 385 |
+| [10.0, 12.5) | 0 | 40 | 51 | 148 | 11 | 0 | 250 |
+| [12.5, 15.0) | 2 | 35 | 78 | 295 | 12 | 0 | 422 |
+| [15.0, 17.5) | 0 | 33 | 101 | 156 | 5 | 0 | 295 |
+| [17.5, 20.0) | 1 | 17 | 128 | 61 | 2 | 0 | 209 |
+| [20.0, 22.5) | 0 | 20 | 22 | 26 | 4 | 0 | 72 |
+| [22.5, 25.0) | 1 | 18 | 12 | 18 | 0 | 0 | 49 |
+| [25.0, 27.5) | 0 | 16 | 10 | 14 | 2 | 0 | 42 |
+| [27.5, 30.0) | 0 | 18 | 7 | 3 | 1 | 0 | 29 |
+| [30.0, 32.5) | 0 | 17 | 7 | 2 | 1 | 0 | 27 |
+| [32.5, 35.0) | 0 | 2 | 2 | 0 | 1 | 0 | 5 |
+| [35.0, 37.5) | 0 | 12 | 1 | 0 | 0 | 0 | 13 |
+| [37.5, 40.0) | 0 | 5 | 2 | 0 | 1 | 0 | 8 |
+| [40.0, 42.5) | 0 | 4 | 0 | 0 | 1 | 0 | 5 |
 | 50.0 and above | 1 | 0 | 0 | 0 | 5 | 0 | 6 |
 
 ### 3.3 ss_n40C_1v28
@@ -424,41 +420,41 @@ The table counts the entries of every cell at ss_n40C_1v28 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| [-37.5, -35.0) | 0 | 104 | 0 | 0 | 0 | 0 | 104 |
-| [-35.0, -32.5) | 0 | 85 | 0 | 0 | 0 | 17 | 102 |
-| [-32.5, -30.0) | 0 | 46 | 56 | 0 | 0 | 75 | 177 |
-| [-30.0, -27.5) | 26 | 31 | 44 | 2 | 44 | 47 | 194 |
-| [-27.5, -25.0) | 23 | 47 | 39 | 129 | 111 | 45 | 394 |
-| [-25.0, -22.5) | 12 | 31 | 28 | 127 | 49 | 40 | 287 |
-| [-22.5, -20.0) | 17 | 62 | 20 | 135 | 40 | 66 | 340 |
-| [-20.0, -17.5) | 18 | 112 | 31 | 65 | 42 | 65 | 333 |
-| [-17.5, -15.0) | 19 | 30 | 50 | 71 | 58 | 132 | 360 |
-| [-15.0, -12.5) | 30 | 28 | 13 | 72 | 105 | 200 | 448 |
-| [-12.5, -10.0) | 6 | 102 | 2 | 18 | 66 | 188 | 382 |
-| [-10.0, -7.5) | 6 | 97 | 5 | 35 | 123 | 81 | 347 |
-| [-7.5, -5.0) | 5 | 105 | 6 | 85 | 127 | 26 | 354 |
-| [-5.0, -2.5) | 11 | 72 | 9 | 88 | 132 | 17 | 329 |
-| [-2.5, 0.0) | 15 | 16 | 11 | 95 | 172 | 105 | 414 |
-| [0.0, 2.5) | 119 | 0 | 9 | 41 | 72 | 48 | 289 |
-| [2.5, 5.0) | 57 | 12 | 4 | 2 | 11 | 0 | 86 |
-| [5.0, 7.5) | 15 | 48 | 2 | 27 | 0 | 0 | 92 |
-| [7.5, 10.0) | 9 | 69 | 1 | 22 | 0 | 0 | 101 |
-| [10.0, 12.5) | 8 | 51 | 25 | 61 | 0 | 0 | 145 |
-| [12.5, 15.0) | 0 | 38 | 17 | 42 | 0 | 0 | 97 |
-| [15.0, 17.5) | 0 | 77 | 12 | 23 | 0 | 0 | 112 |
-| [17.5, 20.0) | 0 | 83 | 14 | 46 | 0 | 0 | 143 |
-| [20.0, 22.5) | 0 | 44 | 17 | 35 | 0 | 0 | 96 |
-| [22.5, 25.0) | 0 | 18 | 15 | 23 | 0 | 0 | 56 |
-| [25.0, 27.5) | 0 | 0 | 13 | 15 | 0 | 0 | 28 |
-| [27.5, 30.0) | 0 | 0 | 26 | 20 | 0 | 0 | 46 |
+| [-37.5, -35.0) | 0 | 88 | 0 | 0 | 0 | 0 | 88 |
+| [-35.0, -32.5) | 0 | 109 | 0 | 0 | 0 | 17 | 126 |
+| [-32.5, -30.0) | 0 | 50 | 56 | 0 | 0 | 75 | 181 |
+| [-30.0, -27.5) | 26 | 33 | 44 | 2 | 44 | 47 | 196 |
+| [-27.5, -25.0) | 23 | 54 | 39 | 129 | 111 | 45 | 401 |
+| [-25.0, -22.5) | 12 | 41 | 28 | 127 | 48 | 40 | 296 |
+| [-22.5, -20.0) | 17 | 60 | 20 | 135 | 40 | 66 | 338 |
+| [-20.0, -17.5) | 18 | 86 | 31 | 65 | 40 | 65 | 305 |
+| [-17.5, -15.0) | 19 | 24 | 50 | 71 | 61 | 132 | 357 |
+| [-15.0, -12.5) | 30 | 25 | 13 | 72 | 102 | 200 | 442 |
+| [-12.5, -10.0) | 6 | 97 | 2 | 18 | 58 | 188 | 369 |
+| [-10.0, -7.5) | 6 | 88 | 5 | 35 | 126 | 81 | 341 |
+| [-7.5, -5.0) | 5 | 97 | 6 | 85 | 122 | 26 | 341 |
+| [-5.0, -2.5) | 11 | 60 | 9 | 88 | 126 | 17 | 311 |
+| [-2.5, 0.0) | 15 | 14 | 11 | 95 | 152 | 105 | 392 |
+| [0.0, 2.5) | 119 | 6 | 9 | 41 | 81 | 48 | 304 |
+| [2.5, 5.0) | 57 | 12 | 4 | 2 | 24 | 0 | 99 |
+| [5.0, 7.5) | 15 | 48 | 2 | 27 | 4 | 0 | 96 |
+| [7.5, 10.0) | 9 | 71 | 1 | 22 | 4 | 0 | 107 |
+| [10.0, 12.5) | 8 | 56 | 25 | 61 | 3 | 0 | 153 |
+| [12.5, 15.0) | 0 | 36 | 17 | 42 | 3 | 0 | 98 |
+| [15.0, 17.5) | 0 | 85 | 12 | 23 | 2 | 0 | 122 |
+| [17.5, 20.0) | 0 | 86 | 14 | 46 | 1 | 0 | 147 |
+| [20.0, 22.5) | 0 | 48 | 17 | 35 | 0 | 0 | 100 |
+| [22.5, 25.0) | 0 | 20 | 15 | 23 | 0 | 0 | 58 |
+| [25.0, 27.5) | 0 | 1 | 13 | 15 | 0 | 0 | 29 |
+| [27.5, 30.0) | 0 | 3 | 26 | 20 | 0 | 0 | 49 |
 | [30.0, 32.5) | 0 | 0 | 58 | 1 | 0 | 0 | 59 |
-| [32.5, 35.0) | 0 | 0 | 38 | 0 | 0 | 0 | 38 |
-| [35.0, 37.5) | 0 | 0 | 21 | 0 | 0 | 0 | 21 |
-| [37.5, 40.0) | 0 | 0 | 15 | 0 | 0 | 0 | 15 |
+| [32.5, 35.0) | 0 | 2 | 38 | 0 | 0 | 0 | 40 |
+| [35.0, 37.5) | 0 | 2 | 21 | 0 | 0 | 0 | 23 |
+| [37.5, 40.0) | 0 | 2 | 15 | 0 | 0 | 0 | 17 |
 | [40.0, 42.5) | 0 | 0 | 8 | 0 | 0 | 0 | 8 |
-| [42.5, 45.0) | 0 | 0 | 15 | 0 | 0 | 0 | 15 |
+| [42.5, 45.0) | 0 | 2 | 15 | 0 | 0 | 0 | 17 |
 | [45.0, 47.5) | 0 | 0 | 11 | 0 | 0 | 0 | 11 |
-| [47.5, 50.0) | 0 | 0 | 5 | 0 | 0 | 0 | 5 |
+| [47.5, 50.0) | 0 | 2 | 5 | 0 | 0 | 0 | 7 |
 
 ### 3.4 ss_n40C_1v35
 
@@ -466,35 +462,40 @@ The table counts the entries of every cell at ss_n40C_1v35 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| [-35.0, -32.5) | 0 | 77 | 0 | 0 | 0 | 0 | 77 |
-| [-32.5, -30.0) | 0 | 141 | 0 | 0 | 0 | 0 | 141 |
-| [-30.0, -27.5) | 0 | 48 | 28 | 0 | 0 | 5 | 81 |
-| [-27.5, -25.0) | 24 | 46 | 58 | 0 | 36 | 51 | 215 |
+| [-35.0, -32.5) | 0 | 45 | 0 | 0 | 0 | 0 | 45 |
+| [-32.5, -30.0) | 0 | 106 | 0 | 0 | 0 | 0 | 106 |
+| [-30.0, -27.5) | 0 | 85 | 28 | 0 | 0 | 5 | 118 |
+| [-27.5, -25.0) | 24 | 60 | 58 | 0 | 36 | 51 | 229 |
 | [-25.0, -22.5) | 26 | 53 | 47 | 81 | 126 | 85 | 418 |
-| [-22.5, -20.0) | 22 | 61 | 43 | 125 | 44 | 57 | 352 |
-| [-20.0, -17.5) | 24 | 89 | 45 | 101 | 51 | 67 | 377 |
-| [-17.5, -15.0) | 14 | 44 | 57 | 125 | 56 | 147 | 443 |
-| [-15.0, -12.5) | 28 | 88 | 19 | 74 | 107 | 171 | 487 |
-| [-12.5, -10.0) | 18 | 102 | 6 | 98 | 185 | 129 | 538 |
-| [-10.0, -7.5) | 10 | 86 | 4 | 76 | 127 | 87 | 390 |
-| [-7.5, -5.0) | 16 | 95 | 7 | 73 | 165 | 103 | 459 |
-| [-5.0, -2.5) | 84 | 36 | 13 | 60 | 129 | 79 | 401 |
-| [-2.5, 0.0) | 48 | 28 | 18 | 46 | 82 | 21 | 243 |
-| [0.0, 2.5) | 43 | 46 | 20 | 25 | 29 | 83 | 246 |
-| [2.5, 5.0) | 29 | 93 | 9 | 52 | 12 | 64 | 259 |
-| [5.0, 7.5) | 10 | 74 | 4 | 61 | 3 | 3 | 155 |
-| [7.5, 10.0) | 0 | 102 | 16 | 43 | 0 | 0 | 161 |
-| [10.0, 12.5) | 0 | 72 | 48 | 49 | 0 | 0 | 169 |
-| [12.5, 15.0) | 0 | 21 | 31 | 29 | 0 | 0 | 81 |
-| [15.0, 17.5) | 0 | 6 | 26 | 16 | 0 | 0 | 48 |
-| [17.5, 20.0) | 0 | 0 | 81 | 12 | 0 | 0 | 93 |
-| [20.0, 22.5) | 0 | 0 | 50 | 6 | 0 | 0 | 56 |
-| [22.5, 25.0) | 0 | 0 | 23 | 0 | 0 | 0 | 23 |
-| [25.0, 27.5) | 0 | 0 | 14 | 0 | 0 | 0 | 14 |
-| [27.5, 30.0) | 0 | 0 | 15 | 0 | 0 | 0 | 15 |
-| [30.0, 32.5) | 0 | 0 | 7 | 0 | 0 | 0 | 7 |
-| [32.5, 35.0) | 0 | 0 | 11 | 0 | 0 | 0 | 11 |
-| [35.0, 37.5) | 0 | 0 | 4 | 0 | 0 | 0 | 4 |
+| [-22.5, -20.0) | 22 | 64 | 43 | 125 | 43 | 57 | 354 |
+| [-20.0, -17.5) | 24 | 90 | 45 | 101 | 52 | 67 | 379 |
+| [-17.5, -15.0) | 14 | 43 | 57 | 125 | 55 | 147 | 441 |
+| [-15.0, -12.5) | 28 | 85 | 19 | 74 | 104 | 171 | 481 |
+| [-12.5, -10.0) | 18 | 97 | 6 | 98 | 181 | 129 | 529 |
+| [-10.0, -7.5) | 10 | 79 | 4 | 76 | 123 | 87 | 379 |
+| [-7.5, -5.0) | 16 | 84 | 7 | 73 | 157 | 103 | 440 |
+| [-5.0, -2.5) | 84 | 25 | 13 | 60 | 126 | 79 | 387 |
+| [-2.5, 0.0) | 48 | 29 | 18 | 46 | 68 | 21 | 230 |
+| [0.0, 2.5) | 43 | 49 | 20 | 25 | 33 | 83 | 253 |
+| [2.5, 5.0) | 29 | 96 | 9 | 52 | 26 | 64 | 276 |
+| [5.0, 7.5) | 10 | 77 | 4 | 61 | 7 | 3 | 162 |
+| [7.5, 10.0) | 0 | 105 | 16 | 43 | 4 | 0 | 168 |
+| [10.0, 12.5) | 0 | 76 | 48 | 49 | 4 | 0 | 177 |
+| [12.5, 15.0) | 0 | 23 | 31 | 29 | 3 | 0 | 86 |
+| [15.0, 17.5) | 0 | 10 | 26 | 16 | 2 | 0 | 54 |
+| [17.5, 20.0) | 0 | 1 | 81 | 12 | 1 | 0 | 95 |
+| [20.0, 22.5) | 0 | 3 | 50 | 6 | 1 | 0 | 60 |
+| [22.5, 25.0) | 0 | 1 | 23 | 0 | 0 | 0 | 24 |
+| [25.0, 27.5) | 0 | 2 | 14 | 0 | 0 | 0 | 16 |
+| [27.5, 30.0) | 0 | 1 | 15 | 0 | 0 | 0 | 16 |
+| [30.0, 32.5) | 0 | 1 | 7 | 0 | 0 | 0 | 8 |
+| [32.5, 35.0) | 0 | 3 | 11 | 0 | 0 | 0 | 14 |
+| [35.0, 37.5) | 0 | 1 | 4 | 0 | 0 | 0 | 5 |
+| [37.5, 40.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [40.0, 42.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [42.5, 45.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [45.0, 47.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| 50.0 and above | 0 | 6 | 0 | 0 | 0 | 0 | 6 |
 
 ### 3.5 ss_n40C_1v40
 
@@ -502,31 +503,40 @@ The table counts the entries of every cell at ss_n40C_1v40 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| [-32.5, -30.0) | 0 | 137 | 0 | 0 | 0 | 0 | 137 |
-| [-30.0, -27.5) | 0 | 102 | 0 | 0 | 0 | 0 | 102 |
-| [-27.5, -25.0) | 3 | 49 | 49 | 0 | 8 | 18 | 127 |
-| [-25.0, -22.5) | 37 | 61 | 76 | 0 | 89 | 52 | 315 |
-| [-22.5, -20.0) | 28 | 72 | 48 | 122 | 79 | 94 | 443 |
-| [-20.0, -17.5) | 29 | 96 | 60 | 147 | 57 | 80 | 469 |
-| [-17.5, -15.0) | 23 | 44 | 67 | 151 | 72 | 159 | 516 |
-| [-15.0, -12.5) | 28 | 137 | 36 | 179 | 149 | 190 | 719 |
-| [-12.5, -10.0) | 21 | 76 | 5 | 169 | 210 | 121 | 602 |
-| [-10.0, -7.5) | 21 | 98 | 4 | 89 | 189 | 88 | 489 |
-| [-7.5, -5.0) | 97 | 69 | 9 | 91 | 121 | 105 | 492 |
-| [-5.0, -2.5) | 42 | 45 | 12 | 71 | 78 | 71 | 319 |
-| [-2.5, 0.0) | 31 | 65 | 31 | 44 | 53 | 85 | 309 |
-| [0.0, 2.5) | 38 | 82 | 18 | 84 | 31 | 83 | 336 |
-| [2.5, 5.0) | 23 | 118 | 17 | 67 | 13 | 6 | 244 |
-| [5.0, 7.5) | 10 | 109 | 3 | 88 | 3 | 0 | 213 |
-| [7.5, 10.0) | 1 | 32 | 43 | 60 | 0 | 0 | 136 |
-| [10.0, 12.5) | 0 | 16 | 69 | 23 | 0 | 0 | 108 |
-| [12.5, 15.0) | 0 | 0 | 121 | 10 | 0 | 0 | 131 |
-| [15.0, 17.5) | 0 | 0 | 60 | 13 | 0 | 0 | 73 |
-| [17.5, 20.0) | 0 | 0 | 22 | 0 | 0 | 0 | 22 |
-| [20.0, 22.5) | 0 | 0 | 14 | 0 | 0 | 0 | 14 |
-| [22.5, 25.0) | 0 | 0 | 10 | 0 | 0 | 0 | 10 |
-| [25.0, 27.5) | 0 | 0 | 11 | 0 | 0 | 0 | 11 |
-| [27.5, 30.0) | 0 | 0 | 7 | 0 | 0 | 0 | 7 |
+| [-32.5, -30.0) | 0 | 75 | 0 | 0 | 0 | 0 | 75 |
+| [-30.0, -27.5) | 0 | 82 | 0 | 0 | 0 | 0 | 82 |
+| [-27.5, -25.0) | 3 | 69 | 49 | 0 | 8 | 18 | 147 |
+| [-25.0, -22.5) | 37 | 80 | 76 | 0 | 89 | 52 | 334 |
+| [-22.5, -20.0) | 28 | 69 | 48 | 122 | 79 | 94 | 440 |
+| [-20.0, -17.5) | 29 | 83 | 60 | 147 | 57 | 80 | 456 |
+| [-17.5, -15.0) | 23 | 40 | 67 | 151 | 67 | 159 | 507 |
+| [-15.0, -12.5) | 28 | 121 | 36 | 179 | 145 | 190 | 699 |
+| [-12.5, -10.0) | 21 | 65 | 5 | 169 | 194 | 121 | 575 |
+| [-10.0, -7.5) | 21 | 83 | 4 | 89 | 182 | 88 | 467 |
+| [-7.5, -5.0) | 97 | 50 | 9 | 91 | 148 | 105 | 500 |
+| [-5.0, -2.5) | 42 | 32 | 12 | 71 | 74 | 71 | 302 |
+| [-2.5, 0.0) | 31 | 56 | 31 | 44 | 45 | 85 | 292 |
+| [0.0, 2.5) | 38 | 78 | 18 | 84 | 24 | 83 | 325 |
+| [2.5, 5.0) | 23 | 110 | 17 | 67 | 17 | 6 | 240 |
+| [5.0, 7.5) | 10 | 103 | 3 | 88 | 7 | 0 | 211 |
+| [7.5, 10.0) | 1 | 30 | 43 | 60 | 3 | 0 | 137 |
+| [10.0, 12.5) | 0 | 17 | 69 | 23 | 3 | 0 | 112 |
+| [12.5, 15.0) | 0 | 4 | 121 | 10 | 4 | 0 | 139 |
+| [15.0, 17.5) | 0 | 1 | 60 | 13 | 3 | 0 | 77 |
+| [17.5, 20.0) | 0 | 3 | 22 | 0 | 2 | 0 | 27 |
+| [20.0, 22.5) | 0 | 3 | 14 | 0 | 1 | 0 | 18 |
+| [22.5, 25.0) | 0 | 3 | 10 | 0 | 0 | 0 | 13 |
+| [25.0, 27.5) | 0 | 1 | 11 | 0 | 0 | 0 | 12 |
+| [27.5, 30.0) | 0 | 1 | 7 | 0 | 0 | 0 | 8 |
+| [30.0, 32.5) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [32.5, 35.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [35.0, 37.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [37.5, 40.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [40.0, 42.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [42.5, 45.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [45.0, 47.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [47.5, 50.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| 50.0 and above | 0 | 7 | 0 | 0 | 0 | 0 | 7 |
 
 ### 3.6 ss_n40C_1v44
 
@@ -534,60 +544,67 @@ The table counts the entries of every sky130_fd_sc_hd cell at ss_n40C_1v44 per b
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| [-32.5, -30.0) | 0 | 17 | 0 | 0 | 0 | 0 | 17 |
-| [-30.0, -27.5) | 2 | 175 | 0 | 0 | 0 | 0 | 177 |
-| [-27.5, -25.0) | 3 | 75 | 1 | 0 | 0 | 67 | 146 |
-| [-25.0, -22.5) | 21 | 66 | 82 | 0 | 26 | 102 | 297 |
-| [-22.5, -20.0) | 33 | 87 | 74 | 0 | 130 | 105 | 429 |
-| [-20.0, -17.5) | 28 | 83 | 62 | 175 | 62 | 124 | 534 |
-| [-17.5, -15.0) | 27 | 53 | 62 | 131 | 72 | 227 | 572 |
-| [-15.0, -12.5) | 22 | 155 | 49 | 217 | 199 | 181 | 823 |
-| [-12.5, -10.0) | 26 | 79 | 6 | 173 | 199 | 143 | 626 |
-| [-10.0, -7.5) | 74 | 88 | 10 | 94 | 148 | 109 | 523 |
-| [-7.5, -5.0) | 43 | 68 | 10 | 76 | 143 | 45 | 385 |
-| [-5.0, -2.5) | 27 | 71 | 19 | 63 | 72 | 34 | 286 |
-| [-2.5, 0.0) | 27 | 90 | 25 | 79 | 62 | 15 | 298 |
-| [0.0, 2.5) | 23 | 128 | 23 | 82 | 26 | 0 | 282 |
-| [2.5, 5.0) | 31 | 109 | 16 | 71 | 11 | 0 | 238 |
-| [5.0, 7.5) | 9 | 47 | 4 | 66 | 2 | 0 | 128 |
-| [7.5, 10.0) | 0 | 15 | 78 | 34 | 0 | 0 | 127 |
-| [10.0, 12.5) | 0 | 2 | 164 | 9 | 0 | 0 | 175 |
-| [12.5, 15.0) | 0 | 0 | 49 | 10 | 0 | 0 | 59 |
-| [15.0, 17.5) | 0 | 0 | 19 | 0 | 0 | 0 | 19 |
-| [17.5, 20.0) | 0 | 0 | 12 | 0 | 0 | 0 | 12 |
-| [20.0, 22.5) | 0 | 0 | 11 | 0 | 0 | 0 | 11 |
-| [22.5, 25.0) | 0 | 0 | 10 | 0 | 0 | 0 | 10 |
-| [25.0, 27.5) | 0 | 0 | 6 | 0 | 0 | 0 | 6 |
+| [-32.5, -30.0) | 0 | 5 | 0 | 0 | 0 | 0 | 5 |
+| [-30.0, -27.5) | 2 | 105 | 0 | 0 | 0 | 0 | 107 |
+| [-27.5, -25.0) | 3 | 79 | 1 | 0 | 0 | 67 | 150 |
+| [-25.0, -22.5) | 21 | 84 | 82 | 0 | 33 | 102 | 322 |
+| [-22.5, -20.0) | 33 | 98 | 74 | 0 | 156 | 105 | 466 |
+| [-20.0, -17.5) | 28 | 75 | 62 | 175 | 72 | 124 | 536 |
+| [-17.5, -15.0) | 27 | 45 | 62 | 131 | 79 | 227 | 571 |
+| [-15.0, -12.5) | 22 | 139 | 49 | 217 | 238 | 181 | 846 |
+| [-12.5, -10.0) | 26 | 70 | 6 | 173 | 209 | 143 | 627 |
+| [-10.0, -7.5) | 74 | 71 | 10 | 94 | 165 | 109 | 523 |
+| [-7.5, -5.0) | 43 | 46 | 10 | 76 | 130 | 45 | 350 |
+| [-5.0, -2.5) | 27 | 60 | 19 | 63 | 75 | 34 | 278 |
+| [-2.5, 0.0) | 27 | 76 | 25 | 79 | 73 | 15 | 295 |
+| [0.0, 2.5) | 23 | 122 | 23 | 82 | 27 | 0 | 277 |
+| [2.5, 5.0) | 31 | 100 | 16 | 71 | 18 | 0 | 236 |
+| [5.0, 7.5) | 9 | 46 | 4 | 66 | 7 | 0 | 132 |
+| [7.5, 10.0) | 0 | 16 | 78 | 34 | 4 | 0 | 132 |
+| [10.0, 12.5) | 0 | 7 | 164 | 9 | 3 | 0 | 183 |
+| [12.5, 15.0) | 0 | 1 | 49 | 10 | 2 | 0 | 62 |
+| [15.0, 17.5) | 0 | 1 | 19 | 0 | 1 | 0 | 21 |
+| [17.5, 20.0) | 0 | 3 | 12 | 0 | 3 | 0 | 18 |
+| [20.0, 22.5) | 0 | 3 | 11 | 0 | 1 | 0 | 15 |
+| [22.5, 25.0) | 0 | 2 | 10 | 0 | 0 | 0 | 12 |
+| [25.0, 27.5) | 0 | 2 | 6 | 0 | 0 | 0 | 8 |
+| [27.5, 30.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [30.0, 32.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [32.5, 35.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [37.5, 40.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [40.0, 42.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [42.5, 45.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [45.0, 47.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [47.5, 50.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| 50.0 and above | 0 | 8 | 0 | 0 | 0 | 0 | 8 |
 
 The table counts the entries of every sky130_fd_sc_hdll cell at ss_n40C_1v44 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| [-37.5, -35.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
-| [-35.0, -32.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
-| [-32.5, -30.0) | 0 | 47 | 0 | 0 | 0 | 0 | 47 |
-| [-30.0, -27.5) | 0 | 131 | 0 | 0 | 0 | 0 | 131 |
-| [-27.5, -25.0) | 1 | 74 | 0 | 0 | 0 | 40 | 115 |
-| [-25.0, -22.5) | 3 | 59 | 2 | 0 | 29 | 73 | 166 |
-| [-22.5, -20.0) | 52 | 77 | 115 | 0 | 140 | 61 | 445 |
-| [-20.0, -17.5) | 30 | 105 | 75 | 110 | 45 | 71 | 436 |
-| [-17.5, -15.0) | 21 | 45 | 60 | 182 | 77 | 87 | 472 |
-| [-15.0, -12.5) | 24 | 4 | 43 | 176 | 107 | 77 | 431 |
-| [-12.5, -10.0) | 18 | 9 | 4 | 57 | 101 | 65 | 254 |
-| [-10.0, -7.5) | 3 | 13 | 4 | 15 | 46 | 113 | 194 |
-| [-7.5, -5.0) | 11 | 10 | 10 | 14 | 37 | 63 | 145 |
-| [-5.0, -2.5) | 20 | 20 | 11 | 15 | 70 | 94 | 230 |
-| [-2.5, 0.0) | 56 | 57 | 23 | 38 | 95 | 166 | 435 |
-| [0.0, 2.5) | 133 | 80 | 13 | 161 | 267 | 72 | 726 |
-| [2.5, 5.0) | 24 | 97 | 8 | 82 | 84 | 166 | 461 |
-| [5.0, 7.5) | 0 | 113 | 3 | 51 | 54 | 4 | 225 |
-| [7.5, 10.0) | 0 | 70 | 12 | 27 | 0 | 0 | 109 |
-| [10.0, 12.5) | 0 | 41 | 43 | 22 | 0 | 0 | 106 |
-| [12.5, 15.0) | 0 | 31 | 17 | 63 | 0 | 0 | 111 |
-| [15.0, 17.5) | 0 | 76 | 16 | 22 | 0 | 0 | 114 |
-| [17.5, 20.0) | 0 | 73 | 17 | 28 | 0 | 0 | 118 |
-| [20.0, 22.5) | 0 | 33 | 19 | 46 | 0 | 0 | 98 |
-| [22.5, 25.0) | 0 | 12 | 22 | 21 | 0 | 0 | 55 |
+| [-32.5, -30.0) | 0 | 13 | 0 | 0 | 0 | 0 | 13 |
+| [-30.0, -27.5) | 0 | 99 | 0 | 0 | 0 | 0 | 99 |
+| [-27.5, -25.0) | 1 | 83 | 0 | 0 | 0 | 40 | 124 |
+| [-25.0, -22.5) | 3 | 80 | 2 | 0 | 29 | 73 | 187 |
+| [-22.5, -20.0) | 55 | 109 | 115 | 0 | 140 | 61 | 480 |
+| [-20.0, -17.5) | 31 | 93 | 75 | 110 | 45 | 71 | 425 |
+| [-17.5, -15.0) | 25 | 47 | 60 | 182 | 74 | 87 | 475 |
+| [-15.0, -12.5) | 27 | 9 | 43 | 176 | 102 | 77 | 434 |
+| [-12.5, -10.0) | 20 | 13 | 4 | 57 | 92 | 65 | 251 |
+| [-10.0, -7.5) | 3 | 18 | 4 | 15 | 25 | 113 | 178 |
+| [-7.5, -5.0) | 11 | 16 | 10 | 14 | 27 | 63 | 141 |
+| [-5.0, -2.5) | 20 | 27 | 11 | 15 | 52 | 94 | 219 |
+| [-2.5, 0.0) | 63 | 72 | 23 | 38 | 153 | 166 | 515 |
+| [0.0, 2.5) | 149 | 94 | 13 | 161 | 275 | 72 | 764 |
+| [2.5, 5.0) | 24 | 118 | 8 | 82 | 84 | 166 | 482 |
+| [5.0, 7.5) | 0 | 135 | 3 | 51 | 54 | 4 | 247 |
+| [7.5, 10.0) | 0 | 82 | 12 | 27 | 0 | 0 | 121 |
+| [10.0, 12.5) | 0 | 49 | 43 | 22 | 0 | 0 | 114 |
+| [12.5, 15.0) | 0 | 33 | 17 | 63 | 0 | 0 | 113 |
+| [15.0, 17.5) | 0 | 88 | 16 | 22 | 0 | 0 | 126 |
+| [17.5, 20.0) | 0 | 79 | 17 | 28 | 0 | 0 | 124 |
+| [20.0, 22.5) | 0 | 37 | 19 | 46 | 0 | 0 | 102 |
+| [22.5, 25.0) | 0 | 14 | 22 | 21 | 0 | 0 | 57 |
 | [25.0, 27.5) | 0 | 0 | 67 | 19 | 0 | 0 | 86 |
 | [27.5, 30.0) | 0 | 0 | 75 | 3 | 0 | 0 | 78 |
 | [30.0, 32.5) | 0 | 0 | 21 | 0 | 0 | 0 | 21 |
@@ -606,25 +623,38 @@ The table counts the entries of every cell at ss_n40C_1v60 per bin.
 | [-35.0, -32.5) | 1 | 0 | 1 | 0 | 0 | 0 | 2 |
 | [-32.5, -30.0) | 4 | 4 | 1 | 0 | 0 | 0 | 9 |
 | [-30.0, -27.5) | 2 | 8 | 4 | 0 | 2 | 1 | 17 |
-| [-27.5, -25.0) | 4 | 79 | 5 | 0 | 2 | 3 | 93 |
-| [-25.0, -22.5) | 4 | 182 | 7 | 1 | 5 | 5 | 204 |
-| [-22.5, -20.0) | 7 | 98 | 9 | 3 | 48 | 11 | 176 |
-| [-20.0, -17.5) | 55 | 97 | 17 | 9 | 134 | 86 | 398 |
-| [-17.5, -15.0) | 50 | 87 | 149 | 33 | 133 | 63 | 515 |
-| [-15.0, -12.5) | 60 | 144 | 78 | 426 | 313 | 337 | 1358 |
-| [-12.5, -10.0) | 129 | 84 | 35 | 265 | 279 | 190 | 982 |
-| [-10.0, -7.5) | 46 | 104 | 12 | 178 | 164 | 120 | 624 |
-| [-7.5, -5.0) | 39 | 97 | 17 | 157 | 116 | 155 | 581 |
-| [-5.0, -2.5) | 21 | 181 | 27 | 134 | 79 | 171 | 613 |
-| [-2.5, 0.0) | 26 | 120 | 35 | 129 | 92 | 113 | 515 |
-| [0.0, 2.5) | 29 | 72 | 39 | 122 | 54 | 17 | 333 |
-| [2.5, 5.0) | 33 | 24 | 88 | 81 | 12 | 8 | 246 |
-| [5.0, 7.5) | 7 | 15 | 172 | 26 | 7 | 0 | 227 |
-| [7.5, 10.0) | 6 | 4 | 37 | 20 | 0 | 0 | 67 |
-| [10.0, 12.5) | 0 | 8 | 24 | 0 | 0 | 0 | 32 |
-| [12.5, 15.0) | 0 | 0 | 19 | 0 | 0 | 0 | 19 |
-| [15.0, 17.5) | 0 | 0 | 13 | 0 | 0 | 0 | 13 |
-| [17.5, 20.0) | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
+| [-27.5, -25.0) | 4 | 45 | 5 | 0 | 1 | 3 | 58 |
+| [-25.0, -22.5) | 4 | 135 | 7 | 1 | 4 | 5 | 156 |
+| [-22.5, -20.0) | 7 | 94 | 9 | 3 | 44 | 11 | 168 |
+| [-20.0, -17.5) | 55 | 93 | 17 | 9 | 126 | 86 | 386 |
+| [-17.5, -15.0) | 50 | 86 | 149 | 33 | 113 | 63 | 494 |
+| [-15.0, -12.5) | 60 | 131 | 78 | 426 | 276 | 337 | 1308 |
+| [-12.5, -10.0) | 129 | 72 | 35 | 265 | 265 | 190 | 956 |
+| [-10.0, -7.5) | 46 | 87 | 12 | 178 | 134 | 120 | 577 |
+| [-7.5, -5.0) | 39 | 79 | 17 | 157 | 89 | 155 | 536 |
+| [-5.0, -2.5) | 21 | 143 | 27 | 134 | 71 | 171 | 567 |
+| [-2.5, 0.0) | 26 | 110 | 35 | 129 | 73 | 113 | 486 |
+| [0.0, 2.5) | 29 | 74 | 39 | 122 | 55 | 17 | 336 |
+| [2.5, 5.0) | 33 | 28 | 88 | 81 | 22 | 8 | 260 |
+| [5.0, 7.5) | 7 | 21 | 172 | 26 | 8 | 0 | 234 |
+| [7.5, 10.0) | 6 | 8 | 37 | 20 | 5 | 0 | 76 |
+| [10.0, 12.5) | 0 | 12 | 24 | 0 | 3 | 0 | 39 |
+| [12.5, 15.0) | 0 | 3 | 19 | 0 | 2 | 0 | 24 |
+| [15.0, 17.5) | 0 | 5 | 13 | 0 | 3 | 0 | 21 |
+| [17.5, 20.0) | 0 | 3 | 3 | 0 | 0 | 0 | 6 |
+| [20.0, 22.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [22.5, 25.0) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [25.0, 27.5) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [27.5, 30.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [30.0, 32.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [32.5, 35.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [35.0, 37.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [37.5, 40.0) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [40.0, 42.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [42.5, 45.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [45.0, 47.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [47.5, 50.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| 50.0 and above | 0 | 7 | 0 | 0 | 0 | 0 | 7 |
 
 ### 3.8 ss_n40C_1v76
 
@@ -632,35 +662,48 @@ The table counts the entries of every cell at ss_n40C_1v76 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 5 | 0 | 0 | 0 | 0 | 0 | 5 |
+| below -50.0 | 6 | 0 | 0 | 0 | 0 | 0 | 6 |
 | [-50.0, -47.5) | 2 | 0 | 1 | 0 | 0 | 0 | 3 |
 | [-47.5, -45.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-45.0, -42.5) | 2 | 1 | 1 | 0 | 0 | 0 | 4 |
-| [-42.5, -40.0) | 1 | 2 | 2 | 0 | 1 | 0 | 6 |
+| [-42.5, -40.0) | 2 | 2 | 2 | 0 | 1 | 0 | 7 |
 | [-40.0, -37.5) | 1 | 2 | 2 | 0 | 1 | 1 | 7 |
-| [-37.5, -35.0) | 2 | 6 | 2 | 0 | 2 | 1 | 13 |
-| [-35.0, -32.5) | 3 | 7 | 3 | 0 | 3 | 3 | 19 |
-| [-32.5, -30.0) | 5 | 9 | 3 | 1 | 7 | 4 | 29 |
-| [-30.0, -27.5) | 2 | 14 | 5 | 2 | 9 | 4 | 36 |
-| [-27.5, -25.0) | 5 | 13 | 4 | 3 | 11 | 8 | 44 |
-| [-25.0, -22.5) | 5 | 26 | 6 | 6 | 11 | 10 | 64 |
-| [-22.5, -20.0) | 4 | 170 | 8 | 7 | 33 | 14 | 236 |
-| [-20.0, -17.5) | 8 | 102 | 11 | 11 | 73 | 12 | 217 |
-| [-17.5, -15.0) | 43 | 89 | 9 | 16 | 126 | 28 | 311 |
-| [-15.0, -12.5) | 97 | 86 | 47 | 106 | 266 | 76 | 678 |
-| [-12.5, -10.0) | 81 | 86 | 181 | 112 | 248 | 182 | 890 |
-| [-10.0, -7.5) | 40 | 99 | 36 | 325 | 218 | 188 | 906 |
-| [-7.5, -5.0) | 48 | 171 | 22 | 245 | 116 | 147 | 749 |
-| [-5.0, -2.5) | 22 | 165 | 43 | 149 | 117 | 166 | 662 |
-| [-2.5, 0.0) | 29 | 110 | 37 | 167 | 136 | 119 | 598 |
-| [0.0, 2.5) | 41 | 31 | 46 | 125 | 45 | 44 | 332 |
-| [2.5, 5.0) | 23 | 18 | 251 | 86 | 14 | 1 | 393 |
-| [5.0, 7.5) | 10 | 14 | 71 | 37 | 3 | 0 | 135 |
-| [7.5, 10.0) | 4 | 2 | 28 | 10 | 0 | 0 | 44 |
-| [10.0, 12.5) | 0 | 9 | 21 | 0 | 0 | 0 | 30 |
-| [12.5, 15.0) | 0 | 0 | 13 | 0 | 0 | 0 | 13 |
-| [15.0, 17.5) | 0 | 0 | 9 | 0 | 0 | 0 | 9 |
-| [17.5, 20.0) | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
+| [-37.5, -35.0) | 2 | 6 | 2 | 0 | 1 | 1 | 12 |
+| [-35.0, -32.5) | 4 | 7 | 3 | 0 | 2 | 3 | 19 |
+| [-32.5, -30.0) | 6 | 9 | 3 | 1 | 5 | 4 | 28 |
+| [-30.0, -27.5) | 2 | 14 | 5 | 2 | 5 | 4 | 32 |
+| [-27.5, -25.0) | 6 | 13 | 4 | 3 | 9 | 8 | 43 |
+| [-25.0, -22.5) | 6 | 22 | 6 | 6 | 6 | 10 | 56 |
+| [-22.5, -20.0) | 4 | 131 | 8 | 7 | 13 | 14 | 177 |
+| [-20.0, -17.5) | 9 | 99 | 11 | 11 | 41 | 12 | 183 |
+| [-17.5, -15.0) | 44 | 96 | 9 | 16 | 70 | 28 | 263 |
+| [-15.0, -12.5) | 102 | 66 | 47 | 106 | 277 | 76 | 674 |
+| [-12.5, -10.0) | 87 | 99 | 181 | 112 | 235 | 182 | 896 |
+| [-10.0, -7.5) | 43 | 93 | 36 | 325 | 160 | 188 | 845 |
+| [-7.5, -5.0) | 55 | 127 | 22 | 245 | 92 | 147 | 688 |
+| [-5.0, -2.5) | 22 | 133 | 43 | 149 | 84 | 166 | 597 |
+| [-2.5, 0.0) | 31 | 122 | 37 | 167 | 80 | 119 | 556 |
+| [0.0, 2.5) | 50 | 45 | 46 | 125 | 42 | 44 | 352 |
+| [2.5, 5.0) | 25 | 30 | 251 | 86 | 17 | 1 | 410 |
+| [5.0, 7.5) | 12 | 25 | 71 | 37 | 7 | 0 | 152 |
+| [7.5, 10.0) | 4 | 11 | 28 | 10 | 1 | 0 | 54 |
+| [10.0, 12.5) | 0 | 20 | 21 | 0 | 3 | 0 | 44 |
+| [12.5, 15.0) | 0 | 3 | 13 | 0 | 0 | 0 | 16 |
+| [15.0, 17.5) | 0 | 5 | 9 | 0 | 0 | 0 | 14 |
+| [17.5, 20.0) | 0 | 4 | 2 | 0 | 0 | 0 | 6 |
+| [20.0, 22.5) | 0 | 6 | 0 | 0 | 0 | 0 | 6 |
+| [22.5, 25.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [25.0, 27.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [27.5, 30.0) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [30.0, 32.5) | 0 | 5 | 0 | 0 | 0 | 0 | 5 |
+| [32.5, 35.0) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [35.0, 37.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [37.5, 40.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [40.0, 42.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [42.5, 45.0) | 0 | 6 | 0 | 0 | 0 | 0 | 6 |
+| [45.0, 47.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [47.5, 50.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| 50.0 and above | 0 | 5 | 0 | 0 | 0 | 0 | 5 |
 
 ### 3.9 ss_100C_1v40
 
@@ -669,32 +712,38 @@ The table counts the entries of every cell at ss_100C_1v40 per bin.
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
 | [-37.5, -35.0) | 3 | 3 | 0 | 0 | 0 | 0 | 6 |
-| [-35.0, -32.5) | 1 | 90 | 0 | 0 | 0 | 0 | 91 |
-| [-32.5, -30.0) | 2 | 170 | 1 | 0 | 0 | 0 | 173 |
-| [-30.0, -27.5) | 10 | 72 | 133 | 0 | 0 | 69 | 284 |
-| [-27.5, -25.0) | 64 | 73 | 72 | 18 | 190 | 124 | 541 |
-| [-25.0, -22.5) | 31 | 73 | 53 | 297 | 133 | 108 | 695 |
-| [-22.5, -20.0) | 26 | 73 | 50 | 169 | 109 | 100 | 527 |
-| [-20.0, -17.5) | 29 | 45 | 49 | 112 | 97 | 69 | 401 |
-| [-17.5, -15.0) | 29 | 59 | 19 | 110 | 119 | 69 | 405 |
-| [-15.0, -12.5) | 29 | 41 | 4 | 55 | 75 | 99 | 303 |
-| [-12.5, -10.0) | 88 | 112 | 9 | 125 | 222 | 185 | 741 |
-| [-10.0, -7.5) | 40 | 93 | 5 | 94 | 133 | 133 | 498 |
-| [-7.5, -5.0) | 40 | 118 | 11 | 85 | 144 | 91 | 489 |
-| [-5.0, -2.5) | 41 | 115 | 21 | 138 | 93 | 186 | 594 |
-| [-2.5, 0.0) | 37 | 114 | 39 | 109 | 57 | 33 | 389 |
-| [0.0, 2.5) | 26 | 102 | 35 | 113 | 39 | 10 | 325 |
-| [2.5, 5.0) | 9 | 25 | 33 | 75 | 17 | 4 | 163 |
-| [5.0, 7.5) | 8 | 16 | 198 | 38 | 8 | 0 | 268 |
-| [7.5, 10.0) | 6 | 7 | 51 | 25 | 4 | 0 | 93 |
-| [10.0, 12.5) | 6 | 4 | 21 | 15 | 0 | 0 | 46 |
-| [12.5, 15.0) | 1 | 3 | 21 | 5 | 0 | 0 | 30 |
-| [15.0, 17.5) | 2 | 0 | 14 | 1 | 0 | 0 | 17 |
-| [17.5, 20.0) | 0 | 0 | 16 | 0 | 0 | 0 | 16 |
-| [20.0, 22.5) | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
-| [22.5, 25.0) | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
-| [25.0, 27.5) | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
-| [27.5, 30.0) | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
+| [-35.0, -32.5) | 1 | 67 | 0 | 0 | 0 | 0 | 68 |
+| [-32.5, -30.0) | 2 | 116 | 1 | 0 | 0 | 0 | 119 |
+| [-30.0, -27.5) | 10 | 67 | 133 | 0 | 0 | 69 | 279 |
+| [-27.5, -25.0) | 64 | 73 | 72 | 18 | 184 | 124 | 535 |
+| [-25.0, -22.5) | 31 | 80 | 53 | 297 | 106 | 108 | 675 |
+| [-22.5, -20.0) | 26 | 71 | 50 | 169 | 83 | 100 | 499 |
+| [-20.0, -17.5) | 29 | 41 | 49 | 112 | 75 | 69 | 375 |
+| [-17.5, -15.0) | 29 | 55 | 19 | 110 | 96 | 69 | 378 |
+| [-15.0, -12.5) | 29 | 34 | 4 | 55 | 74 | 99 | 295 |
+| [-12.5, -10.0) | 88 | 69 | 9 | 125 | 240 | 185 | 716 |
+| [-10.0, -7.5) | 40 | 69 | 5 | 94 | 134 | 133 | 475 |
+| [-7.5, -5.0) | 40 | 110 | 11 | 85 | 117 | 91 | 454 |
+| [-5.0, -2.5) | 41 | 90 | 21 | 138 | 72 | 186 | 548 |
+| [-2.5, 0.0) | 37 | 108 | 39 | 109 | 49 | 33 | 375 |
+| [0.0, 2.5) | 26 | 94 | 35 | 113 | 37 | 10 | 315 |
+| [2.5, 5.0) | 9 | 30 | 33 | 75 | 17 | 4 | 168 |
+| [5.0, 7.5) | 8 | 25 | 198 | 38 | 9 | 0 | 278 |
+| [7.5, 10.0) | 6 | 14 | 51 | 25 | 3 | 0 | 99 |
+| [10.0, 12.5) | 6 | 8 | 21 | 15 | 0 | 0 | 50 |
+| [12.5, 15.0) | 1 | 9 | 21 | 5 | 0 | 0 | 36 |
+| [15.0, 17.5) | 2 | 8 | 14 | 1 | 0 | 0 | 25 |
+| [17.5, 20.0) | 0 | 5 | 16 | 0 | 0 | 0 | 21 |
+| [20.0, 22.5) | 0 | 5 | 3 | 0 | 0 | 0 | 8 |
+| [22.5, 25.0) | 0 | 7 | 3 | 0 | 0 | 0 | 10 |
+| [25.0, 27.5) | 0 | 4 | 1 | 0 | 0 | 0 | 5 |
+| [27.5, 30.0) | 0 | 4 | 2 | 0 | 0 | 0 | 6 |
+| [30.0, 32.5) | 0 | 4 | 0 | 0 | 0 | 0 | 4 |
+| [32.5, 35.0) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [35.0, 37.5) | 0 | 3 | 0 | 0 | 0 | 0 | 3 |
+| [37.5, 40.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
+| [40.0, 42.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [42.5, 45.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
 
 ### 3.10 ss_100C_1v60
 
@@ -707,34 +756,35 @@ The table counts the entries of every cell at ss_100C_1v60 per bin.
 | [-42.5, -40.0) | 1 | 0 | 2 | 0 | 0 | 0 | 3 |
 | [-40.0, -37.5) | 2 | 1 | 1 | 0 | 0 | 1 | 5 |
 | [-37.5, -35.0) | 2 | 4 | 1 | 0 | 0 | 1 | 8 |
-| [-35.0, -32.5) | 3 | 7 | 5 | 0 | 4 | 4 | 23 |
-| [-32.5, -30.0) | 3 | 15 | 2 | 0 | 5 | 3 | 28 |
-| [-30.0, -27.5) | 4 | 234 | 7 | 2 | 7 | 6 | 260 |
-| [-27.5, -25.0) | 5 | 179 | 7 | 4 | 13 | 9 | 217 |
-| [-25.0, -22.5) | 51 | 126 | 103 | 10 | 73 | 89 | 452 |
-| [-22.5, -20.0) | 42 | 96 | 99 | 30 | 269 | 119 | 655 |
-| [-20.0, -17.5) | 40 | 63 | 60 | 349 | 131 | 146 | 789 |
-| [-17.5, -15.0) | 38 | 56 | 31 | 166 | 133 | 51 | 475 |
-| [-15.0, -12.5) | 60 | 66 | 13 | 119 | 130 | 69 | 457 |
-| [-12.5, -10.0) | 97 | 150 | 5 | 178 | 277 | 133 | 840 |
-| [-10.0, -7.5) | 31 | 125 | 8 | 101 | 161 | 155 | 581 |
-| [-7.5, -5.0) | 40 | 199 | 11 | 112 | 151 | 127 | 640 |
-| [-5.0, -2.5) | 53 | 181 | 25 | 151 | 88 | 173 | 671 |
-| [-2.5, 0.0) | 37 | 134 | 52 | 141 | 75 | 45 | 484 |
-| [0.0, 2.5) | 24 | 37 | 49 | 108 | 37 | 14 | 269 |
-| [2.5, 5.0) | 9 | 23 | 183 | 57 | 16 | 7 | 295 |
-| [5.0, 7.5) | 11 | 15 | 40 | 23 | 6 | 0 | 95 |
-| [7.5, 10.0) | 6 | 5 | 23 | 15 | 4 | 0 | 53 |
-| [10.0, 12.5) | 3 | 6 | 19 | 6 | 4 | 0 | 38 |
-| [12.5, 15.0) | 2 | 4 | 15 | 9 | 0 | 0 | 30 |
-| [15.0, 17.5) | 1 | 2 | 6 | 3 | 0 | 0 | 12 |
-| [17.5, 20.0) | 3 | 0 | 9 | 0 | 0 | 0 | 12 |
-| [20.0, 22.5) | 1 | 0 | 3 | 0 | 0 | 0 | 4 |
-| [22.5, 25.0) | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
-| [25.0, 27.5) | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
-| [27.5, 30.0) | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
-| [30.0, 32.5) | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
-| [32.5, 35.0) | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
+| [-35.0, -32.5) | 3 | 7 | 5 | 0 | 3 | 4 | 22 |
+| [-32.5, -30.0) | 3 | 15 | 2 | 0 | 4 | 3 | 27 |
+| [-30.0, -27.5) | 4 | 125 | 7 | 2 | 5 | 6 | 149 |
+| [-27.5, -25.0) | 5 | 124 | 7 | 4 | 9 | 9 | 158 |
+| [-25.0, -22.5) | 51 | 94 | 103 | 10 | 61 | 89 | 408 |
+| [-22.5, -20.0) | 42 | 72 | 99 | 30 | 206 | 119 | 568 |
+| [-20.0, -17.5) | 40 | 53 | 60 | 349 | 110 | 146 | 758 |
+| [-17.5, -15.0) | 38 | 44 | 31 | 166 | 109 | 51 | 439 |
+| [-15.0, -12.5) | 60 | 39 | 13 | 119 | 115 | 69 | 415 |
+| [-12.5, -10.0) | 97 | 64 | 5 | 178 | 222 | 133 | 699 |
+| [-10.0, -7.5) | 31 | 85 | 8 | 101 | 131 | 155 | 511 |
+| [-7.5, -5.0) | 40 | 119 | 11 | 112 | 123 | 127 | 532 |
+| [-5.0, -2.5) | 53 | 119 | 25 | 151 | 73 | 173 | 594 |
+| [-2.5, 0.0) | 37 | 100 | 52 | 141 | 67 | 45 | 442 |
+| [0.0, 2.5) | 24 | 55 | 49 | 108 | 32 | 14 | 282 |
+| [2.5, 5.0) | 9 | 39 | 183 | 57 | 16 | 7 | 311 |
+| [5.0, 7.5) | 11 | 25 | 40 | 23 | 4 | 0 | 103 |
+| [7.5, 10.0) | 6 | 14 | 23 | 15 | 2 | 0 | 60 |
+| [10.0, 12.5) | 3 | 11 | 19 | 6 | 4 | 0 | 43 |
+| [12.5, 15.0) | 2 | 15 | 15 | 9 | 0 | 0 | 41 |
+| [15.0, 17.5) | 1 | 7 | 6 | 3 | 0 | 0 | 17 |
+| [17.5, 20.0) | 3 | 8 | 9 | 0 | 0 | 0 | 20 |
+| [20.0, 22.5) | 1 | 12 | 3 | 0 | 0 | 0 | 16 |
+| [22.5, 25.0) | 0 | 6 | 3 | 0 | 0 | 0 | 9 |
+| [25.0, 27.5) | 0 | 8 | 3 | 0 | 0 | 0 | 11 |
+| [27.5, 30.0) | 0 | 5 | 2 | 0 | 0 | 0 | 7 |
+| [30.0, 32.5) | 0 | 6 | 1 | 0 | 0 | 0 | 7 |
+| [32.5, 35.0) | 0 | 2 | 2 | 0 | 0 | 0 | 4 |
+| [35.0, 37.5) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
 | [37.5, 40.0) | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
 
 ### 3.11 ff_n40C_1v56
@@ -743,41 +793,33 @@ The table counts the entries of every cell at ff_n40C_1v56 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 8 | 0 | 1 | 0 | 8 | 0 | 17 |
-| [-32.5, -30.0) | 0 | 5 | 0 | 0 | 0 | 0 | 5 |
-| [-30.0, -27.5) | 0 | 12 | 0 | 0 | 0 | 0 | 12 |
-| [-27.5, -25.0) | 0 | 14 | 0 | 0 | 0 | 0 | 14 |
-| [-25.0, -22.5) | 0 | 11 | 0 | 0 | 0 | 0 | 11 |
-| [-22.5, -20.0) | 0 | 13 | 0 | 0 | 0 | 0 | 13 |
-| [-20.0, -17.5) | 0 | 9 | 0 | 0 | 0 | 0 | 9 |
-| [-17.5, -15.0) | 0 | 15 | 0 | 0 | 0 | 0 | 15 |
-| [-15.0, -12.5) | 0 | 14 | 0 | 0 | 0 | 0 | 14 |
-| [-12.5, -10.0) | 0 | 18 | 0 | 0 | 0 | 0 | 18 |
-| [-10.0, -7.5) | 12 | 16 | 0 | 0 | 1 | 0 | 29 |
-| [-7.5, -5.0) | 21 | 26 | 0 | 0 | 30 | 4 | 81 |
-| [-5.0, -2.5) | 40 | 32 | 0 | 0 | 45 | 24 | 141 |
-| [-2.5, 0.0) | 49 | 67 | 0 | 3 | 44 | 27 | 190 |
-| [0.0, 2.5) | 34 | 57 | 0 | 5 | 29 | 39 | 164 |
-| [2.5, 5.0) | 34 | 78 | 28 | 15 | 40 | 56 | 251 |
-| [5.0, 7.5) | 51 | 89 | 16 | 126 | 146 | 109 | 537 |
-| [7.5, 10.0) | 73 | 55 | 38 | 89 | 200 | 137 | 592 |
-| [10.0, 12.5) | 62 | 86 | 59 | 86 | 156 | 255 | 704 |
-| [12.5, 15.0) | 68 | 148 | 39 | 174 | 179 | 289 | 897 |
-| [15.0, 17.5) | 51 | 146 | 39 | 140 | 209 | 228 | 813 |
-| [17.5, 20.0) | 7 | 129 | 91 | 82 | 32 | 64 | 405 |
-| [20.0, 22.5) | 9 | 91 | 131 | 45 | 19 | 17 | 312 |
-| [22.5, 25.0) | 5 | 108 | 76 | 62 | 20 | 20 | 291 |
-| [25.0, 27.5) | 3 | 89 | 34 | 59 | 16 | 19 | 220 |
-| [27.5, 30.0) | 4 | 51 | 35 | 50 | 11 | 13 | 164 |
-| [30.0, 32.5) | 1 | 26 | 24 | 50 | 27 | 11 | 139 |
+| below -50.0 | 12 | 0 | 1 | 0 | 6 | 0 | 19 |
+| [-12.5, -10.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| [-10.0, -7.5) | 13 | 2 | 0 | 0 | 1 | 0 | 16 |
+| [-7.5, -5.0) | 23 | 7 | 0 | 0 | 26 | 4 | 60 |
+| [-5.0, -2.5) | 42 | 8 | 0 | 0 | 32 | 24 | 106 |
+| [-2.5, 0.0) | 57 | 72 | 0 | 3 | 43 | 27 | 202 |
+| [0.0, 2.5) | 39 | 101 | 0 | 5 | 24 | 39 | 208 |
+| [2.5, 5.0) | 41 | 90 | 28 | 15 | 23 | 56 | 253 |
+| [5.0, 7.5) | 62 | 115 | 16 | 126 | 111 | 109 | 539 |
+| [7.5, 10.0) | 89 | 73 | 38 | 89 | 173 | 137 | 599 |
+| [10.0, 12.5) | 78 | 67 | 59 | 86 | 147 | 255 | 692 |
+| [12.5, 15.0) | 76 | 129 | 39 | 174 | 173 | 289 | 880 |
+| [15.0, 17.5) | 52 | 129 | 39 | 140 | 183 | 228 | 771 |
+| [17.5, 20.0) | 10 | 114 | 91 | 82 | 41 | 64 | 402 |
+| [20.0, 22.5) | 10 | 79 | 131 | 45 | 18 | 17 | 300 |
+| [22.5, 25.0) | 6 | 92 | 76 | 62 | 27 | 20 | 283 |
+| [25.0, 27.5) | 3 | 77 | 34 | 59 | 18 | 19 | 210 |
+| [27.5, 30.0) | 4 | 47 | 35 | 50 | 12 | 13 | 161 |
+| [30.0, 32.5) | 3 | 26 | 24 | 50 | 27 | 11 | 141 |
 | [32.5, 35.0) | 3 | 25 | 33 | 116 | 25 | 9 | 211 |
 | [35.0, 37.5) | 2 | 18 | 41 | 88 | 20 | 12 | 181 |
-| [37.5, 40.0) | 4 | 13 | 47 | 84 | 18 | 6 | 172 |
-| [40.0, 42.5) | 2 | 11 | 59 | 113 | 13 | 7 | 205 |
-| [42.5, 45.0) | 0 | 11 | 14 | 177 | 4 | 6 | 212 |
+| [37.5, 40.0) | 4 | 13 | 47 | 84 | 21 | 6 | 175 |
+| [40.0, 42.5) | 4 | 11 | 59 | 113 | 13 | 7 | 207 |
+| [42.5, 45.0) | 0 | 11 | 14 | 177 | 5 | 6 | 213 |
 | [45.0, 47.5) | 2 | 8 | 8 | 30 | 7 | 8 | 63 |
 | [47.5, 50.0) | 1 | 5 | 7 | 23 | 14 | 5 | 55 |
-| 50.0 and above | 30 | 88 | 44 | 111 | 127 | 43 | 443 |
+| 50.0 and above | 40 | 88 | 44 | 111 | 106 | 43 | 432 |
 
 ### 3.12 ff_n40C_1v65
 
@@ -785,40 +827,33 @@ The table counts the entries of every cell at ff_n40C_1v65 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 16 | 6 | 5 | 1 | 23 | 1 | 52 |
-| [-30.0, -27.5) | 0 | 11 | 0 | 0 | 0 | 0 | 11 |
-| [-27.5, -25.0) | 0 | 11 | 0 | 0 | 0 | 0 | 11 |
-| [-25.0, -22.5) | 0 | 16 | 0 | 0 | 0 | 0 | 16 |
-| [-22.5, -20.0) | 0 | 15 | 0 | 0 | 0 | 0 | 15 |
-| [-20.0, -17.5) | 0 | 11 | 0 | 0 | 0 | 0 | 11 |
-| [-17.5, -15.0) | 0 | 13 | 0 | 0 | 0 | 0 | 13 |
-| [-15.0, -12.5) | 0 | 15 | 0 | 0 | 0 | 0 | 15 |
-| [-12.5, -10.0) | 2 | 17 | 0 | 0 | 0 | 0 | 19 |
-| [-10.0, -7.5) | 13 | 22 | 0 | 0 | 1 | 0 | 36 |
-| [-7.5, -5.0) | 28 | 30 | 0 | 0 | 29 | 2 | 89 |
-| [-5.0, -2.5) | 29 | 45 | 0 | 0 | 63 | 20 | 157 |
-| [-2.5, 0.0) | 33 | 81 | 0 | 3 | 65 | 33 | 215 |
-| [0.0, 2.5) | 28 | 81 | 0 | 6 | 31 | 36 | 182 |
-| [2.5, 5.0) | 26 | 47 | 36 | 13 | 52 | 47 | 221 |
-| [5.0, 7.5) | 38 | 89 | 25 | 86 | 82 | 95 | 415 |
-| [7.5, 10.0) | 87 | 58 | 47 | 101 | 324 | 197 | 814 |
-| [10.0, 12.5) | 64 | 84 | 40 | 96 | 193 | 212 | 689 |
-| [12.5, 15.0) | 39 | 124 | 70 | 143 | 209 | 238 | 823 |
-| [15.0, 17.5) | 58 | 143 | 94 | 143 | 235 | 203 | 876 |
-| [17.5, 20.0) | 10 | 166 | 178 | 138 | 40 | 39 | 571 |
-| [20.0, 22.5) | 6 | 96 | 151 | 50 | 25 | 12 | 340 |
-| [22.5, 25.0) | 5 | 114 | 62 | 50 | 25 | 11 | 267 |
-| [25.0, 27.5) | 4 | 48 | 45 | 71 | 19 | 13 | 200 |
-| [27.5, 30.0) | 1 | 33 | 36 | 48 | 25 | 8 | 151 |
-| [30.0, 32.5) | 1 | 25 | 37 | 64 | 39 | 7 | 173 |
-| [32.5, 35.0) | 2 | 27 | 35 | 120 | 22 | 10 | 216 |
-| [35.0, 37.5) | 2 | 18 | 61 | 94 | 25 | 5 | 205 |
-| [37.5, 40.0) | 0 | 12 | 81 | 125 | 11 | 7 | 236 |
-| [40.0, 42.5) | 2 | 8 | 63 | 176 | 10 | 8 | 267 |
-| [42.5, 45.0) | 1 | 16 | 20 | 43 | 9 | 5 | 94 |
-| [45.0, 47.5) | 2 | 6 | 7 | 23 | 15 | 6 | 59 |
-| [47.5, 50.0) | 2 | 7 | 7 | 20 | 7 | 2 | 45 |
-| 50.0 and above | 29 | 89 | 52 | 114 | 149 | 63 | 496 |
+| below -50.0 | 21 | 6 | 5 | 1 | 15 | 1 | 49 |
+| [-12.5, -10.0) | 2 | 1 | 0 | 0 | 0 | 0 | 3 |
+| [-10.0, -7.5) | 17 | 2 | 0 | 0 | 1 | 0 | 20 |
+| [-7.5, -5.0) | 34 | 7 | 0 | 0 | 22 | 2 | 65 |
+| [-5.0, -2.5) | 37 | 17 | 0 | 0 | 35 | 20 | 109 |
+| [-2.5, 0.0) | 41 | 92 | 0 | 3 | 54 | 33 | 223 |
+| [0.0, 2.5) | 33 | 115 | 0 | 6 | 29 | 36 | 219 |
+| [2.5, 5.0) | 31 | 88 | 36 | 13 | 41 | 47 | 256 |
+| [5.0, 7.5) | 49 | 146 | 25 | 86 | 69 | 95 | 470 |
+| [7.5, 10.0) | 110 | 82 | 47 | 101 | 220 | 197 | 757 |
+| [10.0, 12.5) | 93 | 85 | 40 | 96 | 169 | 212 | 695 |
+| [12.5, 15.0) | 46 | 115 | 70 | 143 | 160 | 238 | 772 |
+| [15.0, 17.5) | 70 | 163 | 94 | 143 | 162 | 203 | 835 |
+| [17.5, 20.0) | 13 | 166 | 178 | 138 | 35 | 39 | 569 |
+| [20.0, 22.5) | 8 | 94 | 151 | 50 | 18 | 12 | 333 |
+| [22.5, 25.0) | 5 | 116 | 62 | 50 | 18 | 11 | 262 |
+| [25.0, 27.5) | 5 | 48 | 45 | 71 | 18 | 13 | 200 |
+| [27.5, 30.0) | 1 | 33 | 36 | 48 | 17 | 8 | 143 |
+| [30.0, 32.5) | 2 | 25 | 37 | 64 | 32 | 7 | 167 |
+| [32.5, 35.0) | 3 | 27 | 35 | 120 | 23 | 10 | 218 |
+| [35.0, 37.5) | 3 | 18 | 61 | 94 | 23 | 5 | 204 |
+| [37.5, 40.0) | 0 | 12 | 81 | 125 | 10 | 7 | 235 |
+| [40.0, 42.5) | 3 | 8 | 63 | 176 | 11 | 8 | 269 |
+| [42.5, 45.0) | 2 | 16 | 20 | 43 | 7 | 5 | 93 |
+| [45.0, 47.5) | 3 | 6 | 7 | 23 | 12 | 6 | 57 |
+| [47.5, 50.0) | 2 | 7 | 7 | 20 | 8 | 2 | 46 |
+| 50.0 and above | 38 | 89 | 52 | 114 | 111 | 63 | 467 |
 
 ### 3.13 ff_n40C_1v76
 
@@ -826,41 +861,35 @@ The table counts the entries of every cell at ff_n40C_1v76 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 19 | 15 | 14 | 10 | 39 | 7 | 104 |
+| below -50.0 | 25 | 15 | 23 | 10 | 39 | 7 | 119 |
 | [-47.5, -45.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-45.0, -42.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-| [-27.5, -25.0) | 0 | 15 | 0 | 0 | 0 | 0 | 15 |
-| [-25.0, -22.5) | 0 | 14 | 0 | 0 | 0 | 0 | 14 |
-| [-22.5, -20.0) | 0 | 17 | 0 | 0 | 0 | 0 | 17 |
-| [-20.0, -17.5) | 0 | 21 | 0 | 0 | 0 | 0 | 21 |
-| [-17.5, -15.0) | 0 | 10 | 0 | 0 | 0 | 0 | 10 |
-| [-15.0, -12.5) | 0 | 22 | 0 | 0 | 0 | 0 | 22 |
-| [-12.5, -10.0) | 6 | 13 | 0 | 0 | 0 | 0 | 19 |
-| [-10.0, -7.5) | 20 | 28 | 0 | 0 | 3 | 0 | 51 |
-| [-7.5, -5.0) | 37 | 32 | 0 | 0 | 24 | 4 | 97 |
-| [-5.0, -2.5) | 36 | 85 | 0 | 0 | 59 | 23 | 203 |
-| [-2.5, 0.0) | 32 | 85 | 0 | 3 | 81 | 36 | 237 |
-| [0.0, 2.5) | 30 | 85 | 0 | 12 | 72 | 61 | 260 |
-| [2.5, 5.0) | 22 | 92 | 25 | 22 | 44 | 45 | 250 |
-| [5.0, 7.5) | 47 | 66 | 42 | 58 | 97 | 178 | 488 |
-| [7.5, 10.0) | 90 | 62 | 48 | 89 | 240 | 215 | 744 |
-| [10.0, 12.5) | 44 | 70 | 35 | 91 | 215 | 219 | 674 |
-| [12.5, 15.0) | 43 | 117 | 48 | 159 | 144 | 349 | 860 |
-| [15.0, 17.5) | 81 | 155 | 142 | 163 | 276 | 192 | 1009 |
-| [17.5, 20.0) | 15 | 197 | 186 | 201 | 38 | 63 | 700 |
-| [20.0, 22.5) | 6 | 147 | 141 | 78 | 30 | 16 | 418 |
-| [22.5, 25.0) | 5 | 95 | 63 | 53 | 19 | 15 | 250 |
-| [25.0, 27.5) | 4 | 40 | 24 | 64 | 34 | 18 | 184 |
-| [27.5, 30.0) | 1 | 40 | 35 | 80 | 31 | 17 | 204 |
-| [30.0, 32.5) | 1 | 23 | 35 | 73 | 30 | 10 | 172 |
-| [32.5, 35.0) | 2 | 19 | 29 | 160 | 16 | 6 | 232 |
-| [35.0, 37.5) | 1 | 15 | 45 | 176 | 25 | 6 | 268 |
-| [37.5, 40.0) | 4 | 15 | 56 | 171 | 20 | 12 | 278 |
-| [40.0, 42.5) | 0 | 17 | 82 | 95 | 14 | 5 | 213 |
-| [42.5, 45.0) | 1 | 6 | 20 | 27 | 11 | 2 | 67 |
-| [45.0, 47.5) | 0 | 7 | 11 | 13 | 8 | 7 | 46 |
-| [47.5, 50.0) | 3 | 9 | 8 | 13 | 16 | 3 | 52 |
-| 50.0 and above | 24 | 94 | 63 | 125 | 142 | 75 | 523 |
+| [-12.5, -10.0) | 7 | 0 | 0 | 0 | 0 | 0 | 7 |
+| [-10.0, -7.5) | 24 | 0 | 0 | 0 | 5 | 0 | 29 |
+| [-7.5, -5.0) | 40 | 4 | 0 | 0 | 22 | 4 | 70 |
+| [-5.0, -2.5) | 44 | 51 | 0 | 0 | 66 | 23 | 184 |
+| [-2.5, 0.0) | 40 | 91 | 0 | 3 | 88 | 36 | 258 |
+| [0.0, 2.5) | 39 | 134 | 0 | 12 | 86 | 61 | 332 |
+| [2.5, 5.0) | 29 | 151 | 31 | 22 | 44 | 45 | 322 |
+| [5.0, 7.5) | 58 | 99 | 58 | 58 | 107 | 178 | 558 |
+| [7.5, 10.0) | 121 | 86 | 61 | 89 | 269 | 215 | 841 |
+| [10.0, 12.5) | 57 | 76 | 47 | 91 | 239 | 219 | 729 |
+| [12.5, 15.0) | 53 | 122 | 60 | 159 | 171 | 349 | 914 |
+| [15.0, 17.5) | 92 | 171 | 172 | 163 | 253 | 192 | 1043 |
+| [17.5, 20.0) | 19 | 197 | 228 | 201 | 45 | 63 | 753 |
+| [20.0, 22.5) | 7 | 147 | 185 | 78 | 35 | 16 | 468 |
+| [22.5, 25.0) | 6 | 99 | 85 | 53 | 27 | 15 | 285 |
+| [25.0, 27.5) | 6 | 40 | 41 | 64 | 39 | 18 | 208 |
+| [27.5, 30.0) | 1 | 40 | 41 | 80 | 35 | 17 | 214 |
+| [30.0, 32.5) | 1 | 23 | 43 | 73 | 29 | 10 | 179 |
+| [32.5, 35.0) | 2 | 19 | 35 | 160 | 19 | 6 | 241 |
+| [35.0, 37.5) | 3 | 15 | 54 | 176 | 23 | 6 | 277 |
+| [37.5, 40.0) | 5 | 15 | 68 | 171 | 18 | 12 | 289 |
+| [40.0, 42.5) | 0 | 17 | 96 | 95 | 17 | 5 | 230 |
+| [42.5, 45.0) | 1 | 6 | 21 | 27 | 10 | 2 | 67 |
+| [45.0, 47.5) | 0 | 7 | 13 | 13 | 11 | 7 | 51 |
+| [47.5, 50.0) | 3 | 9 | 11 | 13 | 15 | 3 | 54 |
+| 50.0 and above | 35 | 94 | 83 | 125 | 160 | 75 | 572 |
 
 ### 3.14 ff_n40C_1v95
 
@@ -868,47 +897,42 @@ The table counts the entries of every cell at ff_n40C_1v95 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 18 | 34 | 25 | 28 | 58 | 36 | 199 |
-| [-50.0, -47.5) | 1 | 0 | 1 | 0 | 0 | 1 | 3 |
+| below -50.0 | 26 | 49 | 25 | 28 | 85 | 43 | 256 |
+| [-50.0, -47.5) | 2 | 0 | 1 | 0 | 0 | 1 | 4 |
 | [-47.5, -45.0) | 1 | 0 | 1 | 0 | 0 | 0 | 2 |
 | [-45.0, -42.5) | 1 | 0 | 1 | 0 | 0 | 0 | 2 |
-| [-40.0, -37.5) | 2 | 0 | 1 | 0 | 0 | 0 | 3 |
+| [-40.0, -37.5) | 3 | 0 | 1 | 0 | 0 | 0 | 4 |
 | [-37.5, -35.0) | 1 | 0 | 1 | 0 | 0 | 0 | 2 |
 | [-35.0, -32.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
 | [-32.5, -30.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-30.0, -27.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
-| [-27.5, -25.0) | 0 | 2 | 0 | 0 | 0 | 0 | 2 |
-| [-25.0, -22.5) | 0 | 15 | 0 | 0 | 0 | 0 | 15 |
-| [-22.5, -20.0) | 0 | 21 | 0 | 0 | 0 | 0 | 21 |
-| [-20.0, -17.5) | 0 | 13 | 0 | 0 | 0 | 0 | 13 |
-| [-17.5, -15.0) | 0 | 23 | 0 | 0 | 0 | 0 | 23 |
-| [-15.0, -12.5) | 5 | 12 | 0 | 0 | 0 | 0 | 17 |
-| [-12.5, -10.0) | 20 | 30 | 0 | 0 | 2 | 0 | 52 |
-| [-10.0, -7.5) | 36 | 40 | 0 | 1 | 12 | 0 | 89 |
-| [-7.5, -5.0) | 31 | 68 | 0 | 4 | 48 | 9 | 160 |
-| [-5.0, -2.5) | 33 | 171 | 0 | 4 | 93 | 42 | 343 |
-| [-2.5, 0.0) | 30 | 108 | 0 | 15 | 93 | 94 | 340 |
-| [0.0, 2.5) | 54 | 153 | 0 | 21 | 69 | 109 | 406 |
-| [2.5, 5.0) | 18 | 71 | 29 | 23 | 62 | 174 | 377 |
-| [5.0, 7.5) | 28 | 77 | 61 | 48 | 95 | 196 | 505 |
-| [7.5, 10.0) | 41 | 69 | 55 | 61 | 139 | 257 | 622 |
-| [10.0, 12.5) | 46 | 90 | 56 | 79 | 157 | 258 | 686 |
-| [12.5, 15.0) | 47 | 126 | 104 | 145 | 153 | 277 | 852 |
-| [15.0, 17.5) | 38 | 194 | 126 | 195 | 210 | 284 | 1047 |
-| [17.5, 20.0) | 73 | 219 | 91 | 175 | 135 | 219 | 912 |
-| [20.0, 22.5) | 10 | 278 | 117 | 134 | 59 | 103 | 701 |
-| [22.5, 25.0) | 5 | 184 | 82 | 183 | 48 | 26 | 528 |
-| [25.0, 27.5) | 2 | 45 | 29 | 70 | 33 | 23 | 202 |
-| [27.5, 30.0) | 2 | 31 | 29 | 73 | 18 | 17 | 170 |
-| [30.0, 32.5) | 1 | 29 | 30 | 221 | 23 | 16 | 320 |
-| [32.5, 35.0) | 0 | 22 | 22 | 260 | 12 | 15 | 331 |
-| [35.0, 37.5) | 2 | 20 | 29 | 168 | 22 | 12 | 253 |
-| [37.5, 40.0) | 1 | 14 | 32 | 160 | 9 | 6 | 222 |
-| [40.0, 42.5) | 2 | 11 | 55 | 43 | 12 | 7 | 130 |
-| [42.5, 45.0) | 2 | 12 | 82 | 19 | 11 | 8 | 134 |
-| [45.0, 47.5) | 0 | 8 | 20 | 19 | 13 | 5 | 65 |
-| [47.5, 50.0) | 1 | 10 | 9 | 18 | 15 | 4 | 57 |
-| 50.0 and above | 19 | 104 | 64 | 137 | 127 | 106 | 557 |
+| [-15.0, -12.5) | 7 | 0 | 0 | 0 | 0 | 0 | 7 |
+| [-12.5, -10.0) | 23 | 0 | 0 | 0 | 2 | 0 | 25 |
+| [-10.0, -7.5) | 46 | 1 | 0 | 1 | 13 | 0 | 61 |
+| [-7.5, -5.0) | 38 | 19 | 0 | 4 | 55 | 9 | 125 |
+| [-5.0, -2.5) | 42 | 128 | 0 | 4 | 112 | 42 | 328 |
+| [-2.5, 0.0) | 43 | 159 | 0 | 15 | 120 | 107 | 444 |
+| [0.0, 2.5) | 77 | 265 | 0 | 21 | 80 | 149 | 592 |
+| [2.5, 5.0) | 22 | 162 | 29 | 23 | 75 | 217 | 528 |
+| [5.0, 7.5) | 35 | 86 | 66 | 48 | 113 | 227 | 575 |
+| [7.5, 10.0) | 54 | 84 | 60 | 61 | 160 | 289 | 708 |
+| [10.0, 12.5) | 68 | 120 | 59 | 79 | 181 | 305 | 812 |
+| [12.5, 15.0) | 70 | 191 | 116 | 145 | 178 | 325 | 1025 |
+| [15.0, 17.5) | 48 | 259 | 139 | 195 | 233 | 327 | 1201 |
+| [17.5, 20.0) | 89 | 247 | 96 | 175 | 147 | 249 | 1003 |
+| [20.0, 22.5) | 13 | 343 | 126 | 134 | 63 | 110 | 789 |
+| [22.5, 25.0) | 5 | 217 | 84 | 183 | 49 | 30 | 568 |
+| [25.0, 27.5) | 5 | 54 | 34 | 70 | 38 | 27 | 228 |
+| [27.5, 30.0) | 3 | 37 | 32 | 73 | 20 | 19 | 184 |
+| [30.0, 32.5) | 1 | 35 | 33 | 221 | 25 | 19 | 334 |
+| [32.5, 35.0) | 1 | 28 | 25 | 260 | 17 | 18 | 349 |
+| [35.0, 37.5) | 2 | 21 | 33 | 168 | 28 | 14 | 266 |
+| [37.5, 40.0) | 2 | 17 | 35 | 160 | 10 | 9 | 233 |
+| [40.0, 42.5) | 3 | 14 | 62 | 43 | 19 | 8 | 149 |
+| [42.5, 45.0) | 3 | 14 | 96 | 19 | 14 | 11 | 157 |
+| [45.0, 47.5) | 0 | 8 | 20 | 19 | 16 | 7 | 70 |
+| [47.5, 50.0) | 1 | 11 | 9 | 18 | 17 | 6 | 62 |
+| 50.0 and above | 28 | 135 | 64 | 137 | 158 | 136 | 658 |
 
 ### 3.15 ff_100C_1v65
 
@@ -916,27 +940,26 @@ The table counts the entries of every cell at ff_100C_1v65 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 13 | 1 | 0 | 0 | 16 | 2 | 32 |
-| [-25.0, -22.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
-| [-22.5, -20.0) | 2 | 12 | 0 | 0 | 0 | 0 | 14 |
-| [-20.0, -17.5) | 1 | 20 | 0 | 0 | 1 | 0 | 22 |
-| [-17.5, -15.0) | 2 | 16 | 0 | 0 | 1 | 0 | 19 |
-| [-15.0, -12.5) | 1 | 20 | 0 | 0 | 4 | 0 | 25 |
-| [-12.5, -10.0) | 2 | 13 | 0 | 2 | 2 | 0 | 19 |
-| [-10.0, -7.5) | 5 | 23 | 0 | 3 | 5 | 1 | 37 |
-| [-7.5, -5.0) | 22 | 18 | 0 | 2 | 4 | 5 | 51 |
-| [-5.0, -2.5) | 39 | 22 | 0 | 3 | 27 | 8 | 99 |
-| [-2.5, 0.0) | 37 | 43 | 0 | 6 | 34 | 27 | 147 |
-| [0.0, 2.5) | 43 | 67 | 0 | 12 | 68 | 48 | 238 |
-| [2.5, 5.0) | 43 | 50 | 0 | 7 | 41 | 56 | 197 |
-| [5.0, 7.5) | 12 | 113 | 25 | 10 | 36 | 39 | 235 |
-| [7.5, 10.0) | 18 | 82 | 31 | 24 | 60 | 55 | 270 |
-| [10.0, 12.5) | 34 | 95 | 45 | 14 | 112 | 199 | 499 |
-| [12.5, 15.0) | 47 | 73 | 26 | 63 | 186 | 225 | 620 |
-| [15.0, 17.5) | 44 | 97 | 28 | 93 | 270 | 314 | 846 |
-| [17.5, 20.0) | 32 | 188 | 115 | 109 | 102 | 251 | 797 |
-| [20.0, 22.5) | 53 | 218 | 135 | 85 | 57 | 96 | 644 |
-| [22.5, 25.0) | 19 | 118 | 77 | 66 | 49 | 69 | 398 |
+| below -50.0 | 15 | 1 | 0 | 0 | 16 | 2 | 34 |
+| [-22.5, -20.0) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
+| [-20.0, -17.5) | 1 | 0 | 0 | 0 | 1 | 0 | 2 |
+| [-17.5, -15.0) | 2 | 0 | 0 | 0 | 1 | 0 | 3 |
+| [-15.0, -12.5) | 1 | 0 | 0 | 0 | 4 | 0 | 5 |
+| [-12.5, -10.0) | 3 | 0 | 0 | 2 | 2 | 0 | 7 |
+| [-10.0, -7.5) | 6 | 0 | 0 | 3 | 5 | 1 | 15 |
+| [-7.5, -5.0) | 22 | 0 | 0 | 2 | 4 | 5 | 33 |
+| [-5.0, -2.5) | 42 | 0 | 0 | 3 | 27 | 8 | 80 |
+| [-2.5, 0.0) | 38 | 5 | 0 | 6 | 34 | 27 | 110 |
+| [0.0, 2.5) | 48 | 76 | 0 | 12 | 68 | 48 | 252 |
+| [2.5, 5.0) | 49 | 86 | 0 | 7 | 41 | 56 | 239 |
+| [5.0, 7.5) | 14 | 120 | 25 | 10 | 36 | 39 | 244 |
+| [7.5, 10.0) | 18 | 107 | 31 | 24 | 60 | 55 | 295 |
+| [10.0, 12.5) | 36 | 102 | 45 | 14 | 112 | 199 | 508 |
+| [12.5, 15.0) | 53 | 116 | 26 | 63 | 186 | 225 | 669 |
+| [15.0, 17.5) | 48 | 111 | 28 | 93 | 270 | 314 | 864 |
+| [17.5, 20.0) | 34 | 200 | 115 | 109 | 102 | 251 | 811 |
+| [20.0, 22.5) | 54 | 231 | 135 | 85 | 57 | 96 | 658 |
+| [22.5, 25.0) | 22 | 135 | 77 | 66 | 49 | 69 | 418 |
 | [25.0, 27.5) | 18 | 44 | 76 | 125 | 41 | 28 | 332 |
 | [27.5, 30.0) | 2 | 35 | 65 | 93 | 18 | 20 | 233 |
 | [30.0, 32.5) | 2 | 33 | 42 | 35 | 13 | 16 | 141 |
@@ -944,10 +967,10 @@ The table counts the entries of every cell at ff_100C_1v65 per bin.
 | [35.0, 37.5) | 2 | 11 | 30 | 146 | 20 | 10 | 219 |
 | [37.5, 40.0) | 1 | 15 | 20 | 291 | 19 | 12 | 358 |
 | [40.0, 42.5) | 3 | 14 | 18 | 125 | 27 | 6 | 193 |
-| [42.5, 45.0) | 1 | 9 | 34 | 55 | 18 | 10 | 127 |
+| [42.5, 45.0) | 2 | 9 | 34 | 55 | 18 | 10 | 128 |
 | [45.0, 47.5) | 1 | 13 | 84 | 31 | 16 | 4 | 149 |
 | [47.5, 50.0) | 0 | 6 | 40 | 25 | 11 | 5 | 87 |
-| 50.0 and above | 25 | 103 | 60 | 70 | 171 | 62 | 491 |
+| 50.0 and above | 29 | 103 | 60 | 70 | 171 | 62 | 495 |
 
 ### 3.16 ff_100C_1v95
 
@@ -955,115 +978,107 @@ The table counts the entries of every sky130_fd_sc_hd cell at ff_100C_1v95 per b
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 15 | 14 | 10 | 4 | 44 | 19 | 106 |
-| [-50.0, -47.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
+| below -50.0 | 20 | 14 | 10 | 4 | 51 | 19 | 118 |
+| [-50.0, -47.5) | 3 | 0 | 0 | 0 | 0 | 0 | 3 |
 | [-45.0, -42.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-40.0, -37.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
 | [-37.5, -35.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-35.0, -32.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-32.5, -30.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-| [-25.0, -22.5) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
-| [-22.5, -20.0) | 0 | 9 | 0 | 0 | 0 | 0 | 9 |
-| [-20.0, -17.5) | 0 | 20 | 0 | 0 | 0 | 0 | 20 |
-| [-17.5, -15.0) | 2 | 19 | 0 | 1 | 1 | 0 | 23 |
-| [-15.0, -12.5) | 3 | 22 | 0 | 1 | 4 | 0 | 30 |
-| [-12.5, -10.0) | 9 | 18 | 0 | 4 | 5 | 0 | 36 |
-| [-10.0, -7.5) | 28 | 29 | 0 | 2 | 21 | 3 | 83 |
-| [-7.5, -5.0) | 38 | 19 | 0 | 7 | 31 | 8 | 103 |
-| [-5.0, -2.5) | 54 | 60 | 0 | 4 | 54 | 32 | 204 |
-| [-2.5, 0.0) | 67 | 98 | 0 | 7 | 87 | 87 | 346 |
-| [0.0, 2.5) | 25 | 100 | 25 | 9 | 61 | 87 | 307 |
-| [2.5, 5.0) | 19 | 134 | 27 | 15 | 60 | 66 | 321 |
-| [5.0, 7.5) | 18 | 85 | 32 | 18 | 72 | 166 | 391 |
-| [7.5, 10.0) | 15 | 86 | 44 | 28 | 104 | 191 | 468 |
-| [10.0, 12.5) | 28 | 61 | 45 | 40 | 148 | 174 | 496 |
-| [12.5, 15.0) | 51 | 67 | 76 | 52 | 163 | 261 | 670 |
-| [15.0, 17.5) | 35 | 107 | 122 | 60 | 204 | 200 | 728 |
-| [17.5, 20.0) | 26 | 122 | 88 | 68 | 78 | 229 | 611 |
-| [20.0, 22.5) | 20 | 173 | 57 | 60 | 92 | 191 | 593 |
-| [22.5, 25.0) | 47 | 215 | 57 | 49 | 59 | 106 | 533 |
-| [25.0, 27.5) | 9 | 54 | 60 | 41 | 45 | 45 | 254 |
-| [27.5, 30.0) | 18 | 33 | 45 | 57 | 44 | 44 | 241 |
-| [30.0, 32.5) | 15 | 14 | 43 | 146 | 61 | 22 | 301 |
-| [32.5, 35.0) | 1 | 16 | 33 | 171 | 32 | 20 | 273 |
-| [35.0, 37.5) | 1 | 14 | 22 | 163 | 20 | 12 | 232 |
-| [37.5, 40.0) | 2 | 12 | 21 | 62 | 24 | 13 | 134 |
-| [40.0, 42.5) | 2 | 9 | 10 | 38 | 11 | 13 | 83 |
-| [42.5, 45.0) | 1 | 11 | 25 | 53 | 15 | 10 | 115 |
-| [45.0, 47.5) | 1 | 8 | 22 | 31 | 13 | 7 | 82 |
-| [47.5, 50.0) | 1 | 6 | 58 | 21 | 10 | 8 | 104 |
-| 50.0 and above | 17 | 92 | 134 | 84 | 165 | 98 | 590 |
+| [-17.5, -15.0) | 2 | 0 | 0 | 1 | 1 | 0 | 4 |
+| [-15.0, -12.5) | 3 | 0 | 0 | 1 | 4 | 0 | 8 |
+| [-12.5, -10.0) | 11 | 0 | 0 | 4 | 7 | 0 | 22 |
+| [-10.0, -7.5) | 34 | 0 | 0 | 2 | 22 | 3 | 61 |
+| [-7.5, -5.0) | 42 | 2 | 0 | 7 | 37 | 8 | 96 |
+| [-5.0, -2.5) | 67 | 19 | 0 | 4 | 67 | 32 | 189 |
+| [-2.5, 0.0) | 90 | 79 | 0 | 7 | 93 | 87 | 356 |
+| [0.0, 2.5) | 30 | 159 | 25 | 9 | 63 | 87 | 373 |
+| [2.5, 5.0) | 24 | 172 | 27 | 15 | 63 | 66 | 367 |
+| [5.0, 7.5) | 24 | 89 | 34 | 18 | 80 | 166 | 411 |
+| [7.5, 10.0) | 21 | 87 | 50 | 28 | 106 | 191 | 483 |
+| [10.0, 12.5) | 36 | 64 | 47 | 40 | 155 | 174 | 516 |
+| [12.5, 15.0) | 63 | 83 | 82 | 52 | 178 | 261 | 719 |
+| [15.0, 17.5) | 48 | 138 | 134 | 60 | 217 | 200 | 797 |
+| [17.5, 20.0) | 32 | 131 | 98 | 68 | 85 | 229 | 643 |
+| [20.0, 22.5) | 25 | 160 | 58 | 60 | 95 | 191 | 589 |
+| [22.5, 25.0) | 53 | 262 | 61 | 49 | 65 | 106 | 596 |
+| [25.0, 27.5) | 12 | 54 | 65 | 41 | 49 | 45 | 266 |
+| [27.5, 30.0) | 20 | 33 | 50 | 57 | 46 | 44 | 250 |
+| [30.0, 32.5) | 17 | 14 | 50 | 146 | 63 | 22 | 312 |
+| [32.5, 35.0) | 1 | 16 | 33 | 171 | 35 | 20 | 276 |
+| [35.0, 37.5) | 1 | 14 | 24 | 163 | 21 | 12 | 235 |
+| [37.5, 40.0) | 2 | 12 | 25 | 62 | 25 | 13 | 139 |
+| [40.0, 42.5) | 3 | 9 | 10 | 38 | 11 | 13 | 84 |
+| [42.5, 45.0) | 2 | 11 | 29 | 53 | 17 | 10 | 122 |
+| [45.0, 47.5) | 2 | 8 | 23 | 31 | 16 | 7 | 87 |
+| [47.5, 50.0) | 1 | 6 | 64 | 21 | 11 | 8 | 111 |
+| 50.0 and above | 25 | 92 | 145 | 84 | 189 | 98 | 633 |
 
 The table counts the entries of every sky130_fd_sc_hdll cell at ff_100C_1v95 per bin.
 
 | error (%) | inv_4 | mux2i_1 | nand2_1 | nand4_1 | o21ai_2 | xnor2_1 | all |
 |---|---|---|---|---|---|---|---|
-| below -50.0 | 14 | 6 | 9 | 4 | 28 | 14 | 75 |
+| below -50.0 | 17 | 6 | 9 | 4 | 28 | 14 | 78 |
 | [-50.0, -47.5) | 1 | 0 | 1 | 0 | 0 | 0 | 2 |
 | [-47.5, -45.0) | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
-| [-45.0, -42.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+| [-45.0, -42.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
 | [-42.5, -40.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-37.5, -35.0) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
 | [-35.0, -32.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-32.5, -30.0) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 | [-30.0, -27.5) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-| [-27.5, -25.0) | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
-| [-25.0, -22.5) | 0 | 10 | 0 | 0 | 0 | 0 | 10 |
-| [-22.5, -20.0) | 0 | 19 | 0 | 0 | 0 | 0 | 19 |
-| [-20.0, -17.5) | 0 | 16 | 0 | 0 | 0 | 0 | 16 |
-| [-17.5, -15.0) | 0 | 24 | 0 | 0 | 0 | 0 | 24 |
-| [-15.0, -12.5) | 2 | 20 | 0 | 0 | 0 | 0 | 22 |
-| [-12.5, -10.0) | 15 | 25 | 0 | 0 | 6 | 0 | 46 |
-| [-10.0, -7.5) | 55 | 21 | 0 | 0 | 21 | 0 | 97 |
-| [-7.5, -5.0) | 32 | 30 | 0 | 0 | 42 | 11 | 115 |
-| [-5.0, -2.5) | 74 | 58 | 5 | 4 | 61 | 35 | 237 |
-| [-2.5, 0.0) | 58 | 85 | 15 | 4 | 106 | 39 | 307 |
-| [0.0, 2.5) | 85 | 127 | 18 | 11 | 174 | 161 | 576 |
-| [2.5, 5.0) | 86 | 142 | 23 | 53 | 159 | 128 | 591 |
-| [5.0, 7.5) | 47 | 117 | 32 | 73 | 150 | 228 | 647 |
-| [7.5, 10.0) | 33 | 60 | 49 | 250 | 211 | 232 | 835 |
-| [10.0, 12.5) | 16 | 79 | 67 | 105 | 295 | 344 | 906 |
-| [12.5, 15.0) | 5 | 125 | 90 | 36 | 177 | 322 | 755 |
-| [15.0, 17.5) | 4 | 276 | 121 | 96 | 83 | 184 | 764 |
-| [17.5, 20.0) | 0 | 309 | 107 | 82 | 23 | 38 | 559 |
-| [20.0, 22.5) | 6 | 68 | 95 | 118 | 19 | 22 | 328 |
-| [22.5, 25.0) | 3 | 21 | 131 | 22 | 15 | 16 | 208 |
-| [25.0, 27.5) | 1 | 20 | 191 | 15 | 15 | 19 | 261 |
-| [27.5, 30.0) | 2 | 9 | 18 | 16 | 11 | 18 | 74 |
-| [30.0, 32.5) | 4 | 9 | 10 | 65 | 10 | 6 | 104 |
+| [-15.0, -12.5) | 2 | 0 | 0 | 0 | 0 | 0 | 2 |
+| [-12.5, -10.0) | 17 | 0 | 0 | 0 | 6 | 0 | 23 |
+| [-10.0, -7.5) | 59 | 1 | 0 | 0 | 21 | 0 | 81 |
+| [-7.5, -5.0) | 39 | 6 | 0 | 0 | 42 | 11 | 98 |
+| [-5.0, -2.5) | 85 | 22 | 5 | 4 | 61 | 35 | 212 |
+| [-2.5, 0.0) | 71 | 72 | 15 | 4 | 106 | 39 | 307 |
+| [0.0, 2.5) | 93 | 168 | 18 | 11 | 174 | 161 | 625 |
+| [2.5, 5.0) | 102 | 130 | 23 | 53 | 159 | 128 | 595 |
+| [5.0, 7.5) | 54 | 122 | 33 | 73 | 150 | 228 | 660 |
+| [7.5, 10.0) | 41 | 66 | 55 | 250 | 211 | 232 | 855 |
+| [10.0, 12.5) | 20 | 95 | 73 | 105 | 295 | 344 | 932 |
+| [12.5, 15.0) | 5 | 123 | 95 | 36 | 177 | 322 | 758 |
+| [15.0, 17.5) | 5 | 266 | 137 | 96 | 83 | 184 | 771 |
+| [17.5, 20.0) | 1 | 289 | 119 | 82 | 23 | 38 | 552 |
+| [20.0, 22.5) | 7 | 60 | 104 | 118 | 19 | 22 | 330 |
+| [22.5, 25.0) | 3 | 21 | 143 | 22 | 15 | 16 | 220 |
+| [25.0, 27.5) | 2 | 20 | 210 | 15 | 15 | 19 | 281 |
+| [27.5, 30.0) | 3 | 9 | 18 | 16 | 11 | 18 | 75 |
+| [30.0, 32.5) | 4 | 9 | 12 | 65 | 10 | 6 | 106 |
 | [32.5, 35.0) | 4 | 4 | 12 | 177 | 10 | 12 | 219 |
 | [35.0, 37.5) | 0 | 2 | 3 | 138 | 9 | 10 | 162 |
 | [37.5, 40.0) | 1 | 3 | 8 | 38 | 9 | 4 | 63 |
-| [40.0, 42.5) | 1 | 3 | 4 | 31 | 2 | 4 | 45 |
-| [42.5, 45.0) | 0 | 2 | 2 | 9 | 5 | 9 | 27 |
+| [40.0, 42.5) | 2 | 3 | 4 | 31 | 2 | 4 | 46 |
+| [42.5, 45.0) | 1 | 2 | 2 | 9 | 5 | 9 | 28 |
 | [45.0, 47.5) | 1 | 3 | 5 | 10 | 7 | 2 | 28 |
 | [47.5, 50.0) | 1 | 2 | 3 | 4 | 5 | 9 | 24 |
-| 50.0 and above | 18 | 32 | 36 | 79 | 75 | 69 | 309 |
+| 50.0 and above | 23 | 32 | 36 | 79 | 75 | 69 | 314 |
 
 ## 4. Arcs against ngspice
 
 The table counts the delay and slew items of signoff's arcs check for every cell and corner, including the items between grid points and at sharp bends of a table (names ending in /between or /bendN). Where an item's ngspice values differ, they span the side states that its arc allows, and their range follows in parentheses. The error of an item is table_ps over the nearer end of that range, less 1, in percent, and zero inside it. The item of largest absolute error is given with its values.
 
-The ngspice values differ at 500 of the 2754 items.
+The ngspice values differ at 488 of the 2736 items.
 
 | cell | corner | delay items | slew items | not passing | worst (%) | worst item | table (ps) | ngspice (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 4 | 4 | 0 | -2.79 | delay/A-Y/fall/between | 30.5289 | 31.4042 |
-| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 4 | 4 | 0 | -1.46 | delay/A-Y/fall/between | 218.937 | 222.179 |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 4 | 4 | 0 | -1.75 | slew/A-Y/fall/between | 527.466 | 536.875 |
+| sky130_fd_sc_hd__inv_4 | tt_100C_1v80 | 4 | 4 | 0 | -1.73 | delay/A-Y/rise/between | 558.495 | 568.354 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v28 | 4 | 4 | 0 | -0.61 | slew/A-Y/fall | 199.295 | 200.514 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v35 | 4 | 4 | 0 | -0.59 | delay/A-Y/fall/between | 180.795 | 181.866 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v40 | 4 | 4 | 0 | -1.99 | slew/A-Y/fall/between | 101.926 | 103.995 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v44 | 4 | 4 | 0 | -1.49 | slew/A-Y/rise/between | 141.576 | 143.717 |
 | sky130_fd_sc_hd__inv_4 | ss_n40C_1v60 | 4 | 4 | 0 | -0.30 | slew/A-Y/rise | 432.338 | 433.653 |
-| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 4 | 4 | 0 | -0.90 | slew/A-Y/fall/between | 195.043 | 196.813 |
+| sky130_fd_sc_hd__inv_4 | ss_n40C_1v76 | 4 | 4 | 0 | -1.40 | delay/A-Y/fall/between | 156.083 | 158.3 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v40 | 4 | 4 | 0 | +0.76 | slew/A-Y/fall/between | 65.278 | 64.7878 |
 | sky130_fd_sc_hd__inv_4 | ss_100C_1v60 | 4 | 4 | 0 | -1.32 | slew/A-Y/rise/between | 147.726 | 149.7 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 4 | 4 | 0 | -1.65 | slew/A-Y/fall/between | 439.423 | 446.797 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 4 | 4 | 0 | +0.76 | slew/A-Y/rise/between | 817.724 | 811.582 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 4 | 4 | 0 | +1.30 | slew/A-Y/rise/between | 29.507 | 29.1269 |
-| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 4 | 4 | 0 | +5.26 | delay/A-Y/fall/between | -33.5373 | -31.8607 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 4 | 4 | 0 | -0.50 | slew/A-Y/rise/between | 71.0761 | 71.4301 |
-| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 4 | 4 | 0 | -1.72 | delay/A-Y/fall/between | 43.0144 | 43.7694 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v56 | 4 | 4 | 0 | -0.76 | slew/A-Y/fall/between | 310.507 | 312.887 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v65 | 4 | 4 | 0 | -1.00 | delay/A-Y/rise/between | 624.442 | 630.733 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v76 | 4 | 4 | 0 | +2.14 | slew/A-Y/rise/between | 25.3476 | 24.8173 |
+| sky130_fd_sc_hd__inv_4 | ff_n40C_1v95 | 4 | 4 | 0 | +1.06 | delay/A-Y/fall/between | -62.5845 | -61.9306 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v65 | 4 | 4 | 0 | -0.54 | delay/A-Y/fall | 121.969 | 122.635 |
+| sky130_fd_sc_hd__inv_4 | ff_100C_1v95 | 4 | 4 | 0 | -0.96 | delay/A-Y/fall/between | 28.2566 | 28.5308 |
 | sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 8 | 8 | 0 | -1.51 | delay/A-Y/fall/between | 72.6671 | 73.7779 |
 | sky130_fd_sc_hd__nand2_1 | tt_100C_1v80 | 8 | 8 | 0 | -1.10 | delay/B-Y/fall/between | 481.65 | 487.02 |
 | sky130_fd_sc_hd__nand2_1 | ss_n40C_1v28 | 8 | 8 | 0 | +1.33 | slew/B-Y/fall/between | 202.045 | 199.385 |
@@ -1076,7 +1091,7 @@ The ngspice values differ at 500 of the 2754 items.
 | sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 8 | 8 | 0 | -1.46 | delay/B-Y/fall/between | 189.953 | 192.771 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v56 | 8 | 8 | 0 | -1.30 | delay/A-Y/rise/between | 327.715 | 332.021 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v65 | 8 | 8 | 0 | -1.16 | delay/A-Y/rise/between | 158.685 | 160.541 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 8 | 8 | 0 | -4.16 | delay/A-Y/fall/between | 25.9821 | 27.1111 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v76 | 8 | 8 | 0 | -1.26 | slew/A-Y/fall/between | 426.734 | 432.167 |
 | sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 8 | 8 | 0 | -0.99 | slew/A-Y/fall/between | 356.658 | 360.224 |
 | sky130_fd_sc_hd__nand2_1 | ff_100C_1v65 | 8 | 8 | 0 | -1.69 | delay/A-Y/rise/between | 196.142 | 199.51 |
 | sky130_fd_sc_hd__nand2_1 | ff_100C_1v95 | 8 | 8 | 0 | -1.43 | delay/B-Y/fall/between | 43.5428 | 44.1725 |
@@ -1101,31 +1116,31 @@ The ngspice values differ at 500 of the 2754 items.
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v28 | 12 | 12 | 0 | -4.52 | delay/A1-Y/rise | 732.399 | 767.075 |
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v35 | 12 | 12 | 0 | -3.45 | delay/A1-Y/rise/between | 545.936 | 565.462 |
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v40 | 12 | 12 | 0 | -3.05 | delay/A1-Y/rise/between | 521.648 | 538.057 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 12 | 12 | 0 | -3.36 | delay/A1-Y/rise/between | 371.29 | 384.205 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v44 | 12 | 12 | 0 | -0.93 | delay/A1-Y/rise | 1167.82 | 1178.77 |
 | sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v60 | 12 | 12 | 0 | -4.38 | delay/A1-Y/rise | 176.1 | 184.172 |
-| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 12 | 12 | 0 | -1.21 | slew/A2-Y/fall/between | 162.205 | 164.192 |
+| sky130_fd_sc_hd__o21ai_2 | ss_n40C_1v76 | 12 | 12 | 0 | -1.62 | delay/A2-Y/fall/between | 454.686 | 462.193 |
 | sky130_fd_sc_hd__o21ai_2 | ss_100C_1v40 | 12 | 12 | 0 | -4.02 | delay/A1-Y/rise/between | 281.583 | 293.367 |
-| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 15 | 15 | 0 | -1.24 | delay/A1-Y/fall/between | 564.112 | 571.185 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 12 | 12 | 0 | -1.84 | delay/A1-Y/rise/between | 265.239 | 270.197 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 12 | 12 | 0 | -3.14 | delay/A1-Y/rise | 112.038 | 115.671 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 15 | 15 | 0 | +3.21 | slew/A1-Y/rise | 126.041 | 122.124 |
-| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 12 | 12 | 0 | -0.93 | delay/A2-Y/fall/between | 84.2455 | 85.0369 |
+| sky130_fd_sc_hd__o21ai_2 | ss_100C_1v60 | 12 | 12 | 0 | -1.68 | delay/A1-Y/rise/between | 300.234 | 305.379 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v56 | 12 | 12 | 0 | +2.16 | slew/A1-Y/rise/between | 89.3174 | 87.4307 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v65 | 12 | 12 | 0 | -2.51 | delay/A1-Y/rise | 137.855 | 141.407 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v76 | 12 | 12 | 0 | +3.21 | slew/A1-Y/rise | 126.041 | 122.124 |
+| sky130_fd_sc_hd__o21ai_2 | ff_n40C_1v95 | 12 | 12 | 0 | -1.45 | delay/A2-Y/fall/between | 61.4872 | 62.3949 |
 | sky130_fd_sc_hd__o21ai_2 | ff_100C_1v65 | 12 | 12 | 0 | -1.42 | delay/A1-Y/rise/between | 193.666 | 196.449 |
-| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 12 | 12 | 0 | -1.98 | delay/A1-Y/rise/between | 76.0836 | 77.618 |
+| sky130_fd_sc_hd__o21ai_2 | ff_100C_1v95 | 12 | 12 | 0 | -0.99 | delay/A1-Y/fall/between | 57.4981 | 58.0721 |
 | sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80 | 16 | 16 | 0 | +1.81 | slew/S-Y@A0&!A1/fall | 28.3961 | 27.8907 |
 | sky130_fd_sc_hd__mux2i_1 | tt_100C_1v80 | 16 | 16 | 0 | -3.10 | delay/S-Y@!A0&A1/rise/between | 236.217 | 243.766 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v28 | 16 | 16 | 0 | -4.02 | delay/S-Y@!A0&A1/rise/between | 1652.66 | 1721.91 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v35 | 16 | 16 | 0 | -1.98 | delay/S-Y@A0&!A1/fall | 384.636 | 392.396 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 16 | 16 | 0 | -2.48 | delay/S-Y@!A0&A1/rise/between | 1444.34 | 1481.11 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v40 | 16 | 16 | 0 | -2.37 | delay/S-Y@!A0&A1/rise/between | 1685.39 | 1726.32 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v44 | 16 | 16 | 0 | -3.66 | delay/S-Y@!A0&A1/rise/between | 764.78 | 793.832 |
-| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 16 | 16 | 0 | -4.83 | delay/S-Y@!A0&A1/rise | 565.681 | 594.412 |
+| sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v60 | 16 | 16 | 0 | -4.07 | delay/S-Y@!A0&A1/rise/between | 407.791 | 425.074 |
 | sky130_fd_sc_hd__mux2i_1 | ss_n40C_1v76 | 16 | 16 | 0 | +1.83 | slew/S-Y@A0&!A1/fall/between | 29.9609 | 29.4229 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 16 | 16 | 0 | -4.92 | delay/S-Y@!A0&A1/rise | 393.46 | 413.836 |
-| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 16 | 16 | 0 | -4.13 | delay/S-Y@!A0&A1/rise | 438.449 | 457.316 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v40 | 16 | 16 | 0 | -4.72 | delay/S-Y@!A0&A1/rise | 437.122 | 458.768 |
+| sky130_fd_sc_hd__mux2i_1 | ss_100C_1v60 | 16 | 16 | 0 | -2.94 | delay/S-Y@A0&!A1/fall | 139.662 | 143.89 |
 | sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v56 | 16 | 16 | 0 | -3.57 | delay/S-Y@!A0&A1/rise/between | 307.872 | 319.278 |
 | sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v65 | 16 | 16 | 0 | -3.65 | delay/S-Y@!A0&A1/rise | 222.999 | 231.454 |
 | sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v76 | 16 | 16 | 0 | -1.55 | delay/S-Y@!A0&A1/rise | 440.508 | 447.449 |
-| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 16 | 16 | 0 | -3.14 | delay/S-Y@!A0&A1/rise/between | 248.202 | 256.25 |
+| sky130_fd_sc_hd__mux2i_1 | ff_n40C_1v95 | 16 | 16 | 0 | -274.31 | delay/S-Y@!A0&A1/fall/between | -1.0103 | 0.579616 |
 | sky130_fd_sc_hd__mux2i_1 | ff_100C_1v65 | 16 | 16 | 0 | -1.57 | delay/S-Y@A0&!A1/fall/between | 117.402 | 119.273 |
 | sky130_fd_sc_hd__mux2i_1 | ff_100C_1v95 | 16 | 16 | 0 | -1.94 | delay/S-Y@!A0&A1/rise | 174.609 | 178.071 |
 | sky130_fd_sc_hd__xnor2_1 | tt_025C_1v80 | 16 | 16 | 0 | -1.12 | delay/B-Y@A/fall/between | 385.721 | 390.095 |
@@ -1144,21 +1159,21 @@ The ngspice values differ at 500 of the 2754 items.
 | sky130_fd_sc_hd__xnor2_1 | ff_n40C_1v95 | 16 | 16 | 0 | -2.18 | delay/B-Y@A/fall | 92.0486 | 94.0956 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v65 | 16 | 16 | 0 | -1.91 | delay/B-Y@A/fall/between | 234.669 | 239.232 |
 | sky130_fd_sc_hd__xnor2_1 | ff_100C_1v95 | 16 | 16 | 0 | -0.85 | delay/A-Y@!B/rise | 134.44 | 135.588 |
-| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 4 | 4 | 0 | -0.46 | slew/A-Y/rise/between | 148.608 | 149.291 |
-| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 4 | 4 | 0 | -0.85 | slew/A-Y/fall/between | 32.7007 | 32.9823 |
-| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 4 | 4 | 0 | -5.56 | delay/A-Y/fall/between | 15.7587 | 16.6872 |
+| sky130_fd_sc_hdll__inv_4 | tt_025C_1v80 | 4 | 4 | 0 | -1.27 | delay/A-Y/fall/between | 158.843 | 160.894 |
+| sky130_fd_sc_hdll__inv_4 | ss_n40C_1v44 | 4 | 4 | 0 | -1.72 | slew/A-Y/fall/between | 217.688 | 221.496 |
+| sky130_fd_sc_hdll__inv_4 | ff_100C_1v95 | 4 | 4 | 0 | -0.78 | slew/A-Y/rise/between | 82.0387 | 82.683 |
 | sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 8 | 8 | 0 | +0.44 | slew/A-Y/fall | 23.6499 | 23.5474 |
 | sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 8 | 8 | 0 | -0.67 | delay/A-Y/fall | 56.4473 | 56.8281 |
 | sky130_fd_sc_hdll__nand2_1 | ff_100C_1v95 | 8 | 8 | 0 | +1.59 | slew/A-Y/fall/between | 58.1137 | 57.2063 |
 | sky130_fd_sc_hdll__nand4_1 | tt_025C_1v80 | 16 | 16 | 0 | -1.36 | delay/A-Y/fall/between | 200.352 | 203.113 |
 | sky130_fd_sc_hdll__nand4_1 | ss_n40C_1v44 | 16 | 16 | 0 | +1.82 | slew/A-Y/rise/between | 178.716 | 175.52 |
 | sky130_fd_sc_hdll__nand4_1 | ff_100C_1v95 | 16 | 16 | 0 | -1.63 | delay/C-Y/rise/between | 135.576 | 137.823 |
-| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 15 | 15 | 0 | -1.51 | delay/A1-Y/rise/between | 349.714 | 355.059 |
+| sky130_fd_sc_hdll__o21ai_2 | tt_025C_1v80 | 12 | 12 | 0 | -3.72 | delay/A1-Y/rise | 108.243 | 112.429 |
 | sky130_fd_sc_hdll__o21ai_2 | ss_n40C_1v44 | 12 | 12 | 0 | -2.29 | delay/A1-Y/rise/between | 844.914 | 864.705 |
 | sky130_fd_sc_hdll__o21ai_2 | ff_100C_1v95 | 12 | 12 | 0 | -1.59 | delay/A1-Y/rise | 163.371 | 166.017 |
 | sky130_fd_sc_hdll__mux2i_1 | tt_025C_1v80 | 16 | 16 | 0 | -3.42 | delay/S-Y@!A0&A1/rise/between | 259.119 | 268.291 |
 | sky130_fd_sc_hdll__mux2i_1 | ss_n40C_1v44 | 16 | 16 | 0 | -3.77 | delay/S-Y@!A0&A1/rise/between | 885.161 | 919.833 |
-| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 16 | 16 | 0 | -3.92 | delay/S-Y@!A0&A1/rise | 177.164 | 184.398 |
+| sky130_fd_sc_hdll__mux2i_1 | ff_100C_1v95 | 16 | 16 | 0 | -3.01 | delay/S-Y@!A0&A1/rise | 223.815 | 230.765 |
 | sky130_fd_sc_hdll__xnor2_1 | tt_025C_1v80 | 16 | 16 | 0 | -2.88 | delay/B-Y@A/fall | 133.075 | 137.024 |
 | sky130_fd_sc_hdll__xnor2_1 | ss_n40C_1v44 | 16 | 16 | 0 | -3.05 | delay/A-Y@!B/rise/between | 412.003 | 424.979 |
 | sky130_fd_sc_hdll__xnor2_1 | ff_100C_1v95 | 16 | 16 | 0 | -2.03 | delay/B-Y@A/fall | 210.746 | 215.115 |
@@ -1167,7 +1182,7 @@ The ngspice values differ at 500 of the 2754 items.
 
 The kit ships schematic netlists of sky130_fd_sc_hd alone, so this section leaves out sky130_fd_sc_hdll.
 
-The arcs were run a second time on the kit's schematic netlists, which hold no layout parasitics, and the libraries of that run were compared with the kit's tables in the same way. The error keeps its sign here, so a positive median means that the library is slower than the kit. A rising output edge is set by the pull-up (pfet) and a falling one by the pull-down (nfet). Rise covers the cell_rise and rise_transition entries, and fall covers cell_fall and fall_transition. Each run's figures are taken from its own reference files, and those of the schematic run hold 125092 entries of 6 cells at 16 corners.
+The arcs were run a second time on the kit's schematic netlists, which hold no layout parasitics, and the libraries of that run were compared with the kit's tables in the same way. The error keeps its sign here, so a positive median means that the library is slower than the kit. A rising output edge is set by the pull-up (pfet) and a falling one by the pull-down (nfet). Rise covers the cell_rise and rise_transition entries, and fall covers cell_fall and fall_transition. Each run's figures are taken from its own reference files, and those of the schematic run hold 131480 entries of 6 cells at 16 corners.
 
 The schematic run holds no entries of xnor2_1 at ss_n40C_1v76, which the other run holds, so its columns show - there. A pooled median covers the cells that its own run holds at the corner, so where the runs hold different cells it is taken over different sets.
 
@@ -1177,22 +1192,22 @@ The table gives the model section, supply and temperature of every corner from j
 
 | corner | section | supply (V) | temperature (C) | rise extracted (%) | rise schematic (%) | fall extracted (%) | fall schematic (%) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | tt | 1.80 | 25 | +3.65 | -4.35 | +2.43 | -6.64 |
-| tt_100C_1v80 | tt | 1.80 | 100 | +2.89 | -6.71 | +1.36 | -8.30 |
-| ss_n40C_1v28 | ss | 1.28 | -40 | -1.19 | -18.59 | -20.54 | -33.07 |
-| ss_n40C_1v35 | ss | 1.35 | -40 | -3.69 | -18.10 | -18.52 | -29.01 |
-| ss_n40C_1v40 | ss | 1.40 | -40 | -4.94 | -17.77 | -17.47 | -27.00 |
-| ss_n40C_1v44 | ss | 1.44 | -40 | -7.02 | -18.05 | -17.62 | -26.02 |
-| ss_n40C_1v60 | ss | 1.60 | -40 | -6.41 | -16.75 | -13.30 | -21.41 |
-| ss_n40C_1v76 | ss | 1.76 | -40 | -5.56 | -14.58 | -10.55 | -18.61 |
-| ss_100C_1v40 | ss | 1.40 | 100 | -5.15 | -16.09 | -22.45 | -30.82 |
-| ss_100C_1v60 | ss | 1.60 | 100 | -5.70 | -14.62 | -19.16 | -26.32 |
-| ff_n40C_1v56 | ff | 1.56 | -40 | +14.86 | +5.93 | +16.63 | +7.25 |
-| ff_n40C_1v65 | ff | 1.65 | -40 | +15.35 | +6.89 | +15.51 | +6.92 |
-| ff_n40C_1v76 | ff | 1.76 | -40 | +16.13 | +6.33 | +13.36 | +3.87 |
-| ff_n40C_1v95 | ff | 1.95 | -40 | +17.93 | +8.78 | +10.55 | +1.24 |
-| ff_100C_1v65 | ff | 1.65 | 100 | +19.87 | +10.99 | +17.07 | +7.64 |
-| ff_100C_1v95 | ff | 1.95 | 100 | +20.27 | +10.78 | +11.48 | +2.19 |
+| tt_025C_1v80 | tt | 1.80 | 25 | +3.79 | -3.71 | +2.70 | -5.98 |
+| tt_100C_1v80 | tt | 1.80 | 100 | +2.98 | -5.83 | +1.66 | -7.54 |
+| ss_n40C_1v28 | ss | 1.28 | -40 | -1.07 | -18.40 | -20.79 | -32.94 |
+| ss_n40C_1v35 | ss | 1.35 | -40 | -3.63 | -18.03 | -18.40 | -28.92 |
+| ss_n40C_1v40 | ss | 1.40 | -40 | -4.94 | -17.62 | -17.34 | -26.77 |
+| ss_n40C_1v44 | ss | 1.44 | -40 | -7.06 | -17.92 | -17.55 | -25.96 |
+| ss_n40C_1v60 | ss | 1.60 | -40 | -6.02 | -16.48 | -13.12 | -20.94 |
+| ss_n40C_1v76 | ss | 1.76 | -40 | -5.36 | -13.82 | -10.25 | -17.99 |
+| ss_100C_1v40 | ss | 1.40 | 100 | -4.95 | -15.67 | -22.32 | -30.64 |
+| ss_100C_1v60 | ss | 1.60 | 100 | -5.14 | -14.34 | -18.74 | -26.01 |
+| ff_n40C_1v56 | ff | 1.56 | -40 | +14.87 | +6.82 | +16.94 | +7.39 |
+| ff_n40C_1v65 | ff | 1.65 | -40 | +15.52 | +7.38 | +15.49 | +7.27 |
+| ff_n40C_1v76 | ff | 1.76 | -40 | +16.19 | +7.48 | +13.44 | +4.70 |
+| ff_n40C_1v95 | ff | 1.95 | -40 | +17.72 | +8.97 | +10.14 | +1.05 |
+| ff_100C_1v65 | ff | 1.65 | 100 | +19.94 | +11.17 | +17.05 | +7.55 |
+| ff_100C_1v95 | ff | 1.95 | 100 | +20.47 | +11.00 | +11.46 | +2.31 |
 
 ### 5.2 Cells
 
@@ -1200,10 +1215,10 @@ The table gives the entries and the median signed error of every cell, corner an
 
 | cell | corner | edge | extracted entries | extracted median (%) | schematic entries | schematic median (%) |
 |---|---|---|---|---|---|---|
-| inv_4 | tt_025C_1v80 | rise | 288 | +1.21 | 288 | -2.65 |
-| inv_4 | tt_025C_1v80 | fall | 288 | -0.23 | 288 | -7.87 |
-| inv_4 | tt_100C_1v80 | rise | 264 | +0.36 | 264 | -4.43 |
-| inv_4 | tt_100C_1v80 | fall | 264 | -0.74 | 264 | -8.63 |
+| inv_4 | tt_025C_1v80 | rise | 336 | +1.03 | 384 | -2.65 |
+| inv_4 | tt_025C_1v80 | fall | 336 | -0.55 | 384 | -7.16 |
+| inv_4 | tt_100C_1v80 | rise | 288 | +0.72 | 312 | -4.02 |
+| inv_4 | tt_100C_1v80 | fall | 288 | -0.35 | 312 | -7.97 |
 | inv_4 | ss_n40C_1v28 | rise | 198 | +2.28 | 180 | -4.94 |
 | inv_4 | ss_n40C_1v28 | fall | 198 | -16.91 | 180 | -22.96 |
 | inv_4 | ss_n40C_1v35 | rise | 198 | -2.89 | 198 | -7.85 |
@@ -1212,62 +1227,62 @@ The table gives the entries and the median signed error of every cell, corner an
 | inv_4 | ss_n40C_1v40 | fall | 216 | -16.17 | 220 | -21.58 |
 | inv_4 | ss_n40C_1v44 | rise | 198 | -6.79 | 180 | -10.99 |
 | inv_4 | ss_n40C_1v44 | fall | 198 | -16.44 | 180 | -21.92 |
-| inv_4 | ss_n40C_1v60 | rise | 264 | -9.85 | 288 | -13.29 |
-| inv_4 | ss_n40C_1v60 | fall | 264 | -14.79 | 288 | -17.38 |
-| inv_4 | ss_n40C_1v76 | rise | 242 | -8.78 | 242 | -13.61 |
-| inv_4 | ss_n40C_1v76 | fall | 242 | -13.09 | 242 | -16.38 |
+| inv_4 | ss_n40C_1v60 | rise | 264 | -9.85 | 312 | -13.33 |
+| inv_4 | ss_n40C_1v60 | fall | 264 | -14.79 | 312 | -17.59 |
+| inv_4 | ss_n40C_1v76 | rise | 264 | -8.45 | 312 | -13.61 |
+| inv_4 | ss_n40C_1v76 | fall | 264 | -13.05 | 312 | -16.22 |
 | inv_4 | ss_100C_1v40 | rise | 264 | -8.03 | 264 | -11.89 |
 | inv_4 | ss_100C_1v40 | fall | 264 | -20.75 | 264 | -25.53 |
-| inv_4 | ss_100C_1v60 | rise | 288 | -8.87 | 288 | -12.80 |
-| inv_4 | ss_100C_1v60 | fall | 288 | -18.62 | 288 | -21.43 |
-| inv_4 | ff_n40C_1v56 | rise | 288 | +11.25 | 288 | +5.02 |
-| inv_4 | ff_n40C_1v56 | fall | 288 | +0.68 | 288 | -3.06 |
-| inv_4 | ff_n40C_1v65 | rise | 264 | +10.79 | 264 | +5.58 |
-| inv_4 | ff_n40C_1v65 | fall | 264 | +0.68 | 264 | -3.48 |
-| inv_4 | ff_n40C_1v76 | rise | 288 | +11.21 | 288 | +6.17 |
-| inv_4 | ff_n40C_1v76 | fall | 288 | -0.69 | 288 | -5.02 |
-| inv_4 | ff_n40C_1v95 | rise | 288 | +12.95 | 288 | +8.38 |
-| inv_4 | ff_n40C_1v95 | fall | 288 | -1.82 | 288 | -6.51 |
-| inv_4 | ff_100C_1v65 | rise | 264 | +15.78 | 288 | +9.06 |
-| inv_4 | ff_100C_1v65 | fall | 264 | +1.98 | 288 | -2.62 |
-| inv_4 | ff_100C_1v95 | rise | 288 | +15.39 | 288 | +11.47 |
-| inv_4 | ff_100C_1v95 | fall | 288 | -2.08 | 288 | -6.27 |
-| mux2i_1 | tt_025C_1v80 | rise | 864 | +5.64 | 864 | -3.67 |
-| mux2i_1 | tt_025C_1v80 | fall | 864 | -3.55 | 864 | -9.82 |
-| mux2i_1 | tt_100C_1v80 | rise | 792 | +4.83 | 768 | -6.06 |
-| mux2i_1 | tt_100C_1v80 | fall | 792 | -3.88 | 768 | -11.42 |
+| inv_4 | ss_100C_1v60 | rise | 288 | -8.87 | 336 | -12.89 |
+| inv_4 | ss_100C_1v60 | fall | 288 | -18.62 | 336 | -21.77 |
+| inv_4 | ff_n40C_1v56 | rise | 338 | +10.99 | 390 | +4.46 |
+| inv_4 | ff_n40C_1v56 | fall | 338 | +0.99 | 390 | -2.86 |
+| inv_4 | ff_n40C_1v65 | rise | 336 | +10.71 | 384 | +5.21 |
+| inv_4 | ff_n40C_1v65 | fall | 336 | +0.97 | 384 | -3.21 |
+| inv_4 | ff_n40C_1v76 | rise | 360 | +10.88 | 360 | +6.79 |
+| inv_4 | ff_n40C_1v76 | fall | 360 | +0.21 | 360 | -4.26 |
+| inv_4 | ff_n40C_1v95 | rise | 384 | +12.83 | 416 | +8.11 |
+| inv_4 | ff_n40C_1v95 | fall | 384 | -1.24 | 416 | -5.85 |
+| inv_4 | ff_100C_1v65 | rise | 286 | +15.65 | 312 | +10.15 |
+| inv_4 | ff_100C_1v65 | fall | 286 | +2.09 | 312 | -2.46 |
+| inv_4 | ff_100C_1v95 | rise | 360 | +14.84 | 360 | +9.98 |
+| inv_4 | ff_100C_1v95 | fall | 360 | -1.92 | 360 | -6.15 |
+| mux2i_1 | tt_025C_1v80 | rise | 864 | +6.84 | 864 | -1.46 |
+| mux2i_1 | tt_025C_1v80 | fall | 864 | -2.66 | 864 | -8.94 |
+| mux2i_1 | tt_100C_1v80 | rise | 792 | +5.74 | 768 | -3.15 |
+| mux2i_1 | tt_100C_1v80 | fall | 792 | -3.16 | 768 | -10.10 |
 | mux2i_1 | ss_n40C_1v28 | rise | 704 | +2.14 | 704 | -16.48 |
-| mux2i_1 | ss_n40C_1v28 | fall | 704 | -22.29 | 704 | -35.53 |
-| mux2i_1 | ss_n40C_1v35 | rise | 704 | -0.52 | 704 | -19.51 |
-| mux2i_1 | ss_n40C_1v35 | fall | 704 | -22.98 | 704 | -32.84 |
-| mux2i_1 | ss_n40C_1v40 | rise | 704 | -2.43 | 704 | -19.66 |
-| mux2i_1 | ss_n40C_1v40 | fall | 704 | -22.28 | 704 | -32.12 |
-| mux2i_1 | ss_n40C_1v44 | rise | 704 | -3.87 | 640 | -20.20 |
-| mux2i_1 | ss_n40C_1v44 | fall | 704 | -21.83 | 640 | -31.76 |
-| mux2i_1 | ss_n40C_1v60 | rise | 704 | -5.62 | 704 | -18.71 |
-| mux2i_1 | ss_n40C_1v60 | fall | 704 | -20.04 | 704 | -27.56 |
-| mux2i_1 | ss_n40C_1v76 | rise | 616 | -6.07 | 616 | -18.29 |
-| mux2i_1 | ss_n40C_1v76 | fall | 616 | -17.82 | 616 | -25.57 |
-| mux2i_1 | ss_100C_1v40 | rise | 704 | -4.75 | 768 | -18.14 |
-| mux2i_1 | ss_100C_1v40 | fall | 704 | -27.00 | 768 | -35.10 |
-| mux2i_1 | ss_100C_1v60 | rise | 864 | -5.58 | 792 | -15.51 |
-| mux2i_1 | ss_100C_1v60 | fall | 864 | -24.93 | 792 | -30.89 |
-| mux2i_1 | ff_n40C_1v56 | rise | 792 | +17.86 | 792 | +9.59 |
-| mux2i_1 | ff_n40C_1v56 | fall | 792 | +7.92 | 792 | +1.68 |
-| mux2i_1 | ff_n40C_1v65 | rise | 792 | +17.76 | 792 | +10.11 |
-| mux2i_1 | ff_n40C_1v65 | fall | 792 | +6.43 | 792 | -0.02 |
-| mux2i_1 | ff_n40C_1v76 | rise | 864 | +18.25 | 864 | +10.84 |
-| mux2i_1 | ff_n40C_1v76 | fall | 864 | +4.23 | 864 | -1.83 |
-| mux2i_1 | ff_n40C_1v95 | rise | 1152 | +19.96 | 1152 | +9.90 |
-| mux2i_1 | ff_n40C_1v95 | fall | 1152 | +1.48 | 1152 | -4.42 |
-| mux2i_1 | ff_100C_1v65 | rise | 792 | +20.14 | 864 | +11.04 |
-| mux2i_1 | ff_100C_1v65 | fall | 792 | +10.12 | 864 | +3.12 |
-| mux2i_1 | ff_100C_1v95 | rise | 864 | +20.74 | 1152 | +9.32 |
-| mux2i_1 | ff_100C_1v95 | fall | 864 | +4.48 | 1152 | -1.51 |
-| nand2_1 | tt_025C_1v80 | rise | 576 | +17.38 | 576 | +8.25 |
-| nand2_1 | tt_025C_1v80 | fall | 576 | +5.64 | 576 | -1.78 |
-| nand2_1 | tt_100C_1v80 | rise | 484 | +16.51 | 528 | +9.22 |
-| nand2_1 | tt_100C_1v80 | fall | 484 | +4.33 | 528 | -1.48 |
+| mux2i_1 | ss_n40C_1v28 | fall | 704 | -23.75 | 704 | -34.08 |
+| mux2i_1 | ss_n40C_1v35 | rise | 704 | -0.52 | 640 | -19.47 |
+| mux2i_1 | ss_n40C_1v35 | fall | 704 | -22.43 | 640 | -32.79 |
+| mux2i_1 | ss_n40C_1v40 | rise | 640 | -2.43 | 640 | -19.64 |
+| mux2i_1 | ss_n40C_1v40 | fall | 640 | -22.01 | 640 | -31.81 |
+| mux2i_1 | ss_n40C_1v44 | rise | 640 | -3.85 | 640 | -20.06 |
+| mux2i_1 | ss_n40C_1v44 | fall | 640 | -20.90 | 640 | -30.49 |
+| mux2i_1 | ss_n40C_1v60 | rise | 640 | -5.37 | 640 | -18.50 |
+| mux2i_1 | ss_n40C_1v60 | fall | 640 | -18.34 | 640 | -27.14 |
+| mux2i_1 | ss_n40C_1v76 | rise | 616 | -5.39 | 704 | -16.05 |
+| mux2i_1 | ss_n40C_1v76 | fall | 616 | -16.75 | 704 | -24.03 |
+| mux2i_1 | ss_100C_1v40 | rise | 640 | -3.93 | 640 | -16.92 |
+| mux2i_1 | ss_100C_1v40 | fall | 640 | -25.22 | 640 | -35.23 |
+| mux2i_1 | ss_100C_1v60 | rise | 640 | -4.71 | 720 | -14.15 |
+| mux2i_1 | ss_100C_1v60 | fall | 640 | -23.34 | 720 | -30.49 |
+| mux2i_1 | ff_n40C_1v56 | rise | 704 | +17.85 | 792 | +9.81 |
+| mux2i_1 | ff_n40C_1v56 | fall | 704 | +8.34 | 792 | +1.79 |
+| mux2i_1 | ff_n40C_1v65 | rise | 792 | +17.76 | 792 | +10.51 |
+| mux2i_1 | ff_n40C_1v65 | fall | 792 | +7.03 | 792 | +0.01 |
+| mux2i_1 | ff_n40C_1v76 | rise | 864 | +18.28 | 936 | +10.95 |
+| mux2i_1 | ff_n40C_1v76 | fall | 864 | +5.59 | 936 | -1.51 |
+| mux2i_1 | ff_n40C_1v95 | rise | 1352 | +20.15 | 1248 | +11.21 |
+| mux2i_1 | ff_n40C_1v95 | fall | 1352 | +3.20 | 1248 | -3.68 |
+| mux2i_1 | ff_100C_1v65 | rise | 792 | +20.51 | 864 | +11.72 |
+| mux2i_1 | ff_100C_1v65 | fall | 792 | +10.62 | 864 | +3.12 |
+| mux2i_1 | ff_100C_1v95 | rise | 864 | +21.59 | 1152 | +10.47 |
+| mux2i_1 | ff_100C_1v95 | fall | 864 | +4.87 | 1152 | -1.41 |
+| nand2_1 | tt_025C_1v80 | rise | 576 | +17.38 | 672 | +9.62 |
+| nand2_1 | tt_025C_1v80 | fall | 576 | +5.64 | 672 | -0.60 |
+| nand2_1 | tt_100C_1v80 | rise | 484 | +16.51 | 616 | +9.08 |
+| nand2_1 | tt_100C_1v80 | fall | 484 | +4.33 | 616 | -1.48 |
 | nand2_1 | ss_n40C_1v28 | rise | 320 | +30.51 | 352 | +7.50 |
 | nand2_1 | ss_n40C_1v28 | fall | 320 | -23.33 | 352 | -32.18 |
 | nand2_1 | ss_n40C_1v35 | rise | 352 | +18.74 | 396 | +5.71 |
@@ -1278,24 +1293,24 @@ The table gives the entries and the median signed error of every cell, corner an
 | nand2_1 | ss_n40C_1v44 | fall | 396 | -18.21 | 396 | -25.00 |
 | nand2_1 | ss_n40C_1v60 | rise | 396 | +5.58 | 432 | +0.16 |
 | nand2_1 | ss_n40C_1v60 | fall | 396 | -14.75 | 432 | -18.84 |
-| nand2_1 | ss_n40C_1v76 | rise | 432 | +4.16 | 576 | -1.50 |
-| nand2_1 | ss_n40C_1v76 | fall | 432 | -11.67 | 576 | -15.18 |
+| nand2_1 | ss_n40C_1v76 | rise | 432 | +4.16 | 624 | -0.79 |
+| nand2_1 | ss_n40C_1v76 | fall | 432 | -11.67 | 624 | -14.60 |
 | nand2_1 | ss_100C_1v40 | rise | 432 | +6.37 | 396 | -0.07 |
 | nand2_1 | ss_100C_1v40 | fall | 432 | -24.56 | 396 | -30.25 |
 | nand2_1 | ss_100C_1v60 | rise | 396 | +3.89 | 480 | -1.24 |
 | nand2_1 | ss_100C_1v60 | fall | 396 | -20.83 | 480 | -24.25 |
-| nand2_1 | ff_n40C_1v56 | rise | 432 | +27.95 | 576 | +16.65 |
-| nand2_1 | ff_n40C_1v56 | fall | 432 | +20.57 | 576 | +13.95 |
-| nand2_1 | ff_n40C_1v65 | rise | 576 | +27.50 | 528 | +15.10 |
-| nand2_1 | ff_n40C_1v65 | fall | 576 | +18.92 | 528 | +12.18 |
-| nand2_1 | ff_n40C_1v76 | rise | 576 | +24.79 | 576 | +14.93 |
-| nand2_1 | ff_n40C_1v76 | fall | 576 | +17.20 | 576 | +10.06 |
-| nand2_1 | ff_n40C_1v95 | rise | 576 | +25.46 | 576 | +18.46 |
-| nand2_1 | ff_n40C_1v95 | fall | 576 | +14.51 | 576 | +8.66 |
-| nand2_1 | ff_100C_1v65 | rise | 484 | +31.72 | 528 | +24.26 |
-| nand2_1 | ff_100C_1v65 | fall | 484 | +19.94 | 528 | +15.29 |
-| nand2_1 | ff_100C_1v95 | rise | 528 | +31.37 | 528 | +23.34 |
-| nand2_1 | ff_100C_1v95 | fall | 528 | +15.87 | 528 | +10.10 |
+| nand2_1 | ff_n40C_1v56 | rise | 432 | +27.95 | 672 | +16.54 |
+| nand2_1 | ff_n40C_1v56 | fall | 432 | +20.57 | 672 | +14.21 |
+| nand2_1 | ff_n40C_1v65 | rise | 576 | +27.50 | 616 | +16.51 |
+| nand2_1 | ff_n40C_1v65 | fall | 576 | +18.92 | 616 | +13.53 |
+| nand2_1 | ff_n40C_1v76 | rise | 728 | +23.80 | 780 | +15.90 |
+| nand2_1 | ff_n40C_1v76 | fall | 728 | +17.12 | 780 | +10.67 |
+| nand2_1 | ff_n40C_1v95 | rise | 624 | +26.46 | 720 | +18.00 |
+| nand2_1 | ff_n40C_1v95 | fall | 624 | +14.57 | 720 | +8.55 |
+| nand2_1 | ff_100C_1v65 | rise | 484 | +31.72 | 572 | +23.23 |
+| nand2_1 | ff_100C_1v65 | fall | 484 | +19.94 | 572 | +14.95 |
+| nand2_1 | ff_100C_1v95 | rise | 572 | +32.20 | 616 | +23.22 |
+| nand2_1 | ff_100C_1v95 | fall | 572 | +15.86 | 616 | +10.04 |
 | nand4_1 | tt_025C_1v80 | rise | 864 | +5.01 | 1056 | -1.38 |
 | nand4_1 | tt_025C_1v80 | fall | 864 | +16.24 | 1056 | +6.59 |
 | nand4_1 | tt_100C_1v80 | rise | 648 | +5.24 | 720 | -3.25 |
@@ -1320,50 +1335,50 @@ The table gives the entries and the median signed error of every cell, corner an
 | nand4_1 | ff_n40C_1v56 | fall | 864 | +40.56 | 864 | +28.81 |
 | nand4_1 | ff_n40C_1v65 | rise | 864 | +15.91 | 1152 | +7.46 |
 | nand4_1 | ff_n40C_1v65 | fall | 864 | +38.98 | 1152 | +28.58 |
-| nand4_1 | ff_n40C_1v76 | rise | 968 | +17.23 | 1152 | +5.09 |
-| nand4_1 | ff_n40C_1v76 | fall | 968 | +36.81 | 1152 | +22.99 |
-| nand4_1 | ff_n40C_1v95 | rise | 1152 | +19.56 | 1152 | +9.10 |
-| nand4_1 | ff_n40C_1v95 | fall | 1152 | +33.94 | 1152 | +23.94 |
+| nand4_1 | ff_n40C_1v76 | rise | 968 | +17.23 | 1344 | +6.62 |
+| nand4_1 | ff_n40C_1v76 | fall | 968 | +36.81 | 1344 | +25.54 |
+| nand4_1 | ff_n40C_1v95 | rise | 1152 | +19.56 | 1344 | +8.89 |
+| nand4_1 | ff_n40C_1v95 | fall | 1152 | +33.94 | 1344 | +23.94 |
 | nand4_1 | ff_100C_1v65 | rise | 792 | +24.59 | 720 | +11.58 |
 | nand4_1 | ff_100C_1v65 | fall | 792 | +38.66 | 720 | +26.84 |
 | nand4_1 | ff_100C_1v95 | rise | 648 | +26.22 | 800 | +13.05 |
 | nand4_1 | ff_100C_1v95 | fall | 648 | +33.81 | 800 | +22.76 |
-| o21ai_2 | tt_025C_1v80 | rise | 792 | +2.14 | 864 | -6.08 |
-| o21ai_2 | tt_025C_1v80 | fall | 792 | +1.59 | 864 | -5.31 |
-| o21ai_2 | tt_100C_1v80 | rise | 792 | +1.08 | 792 | -8.13 |
-| o21ai_2 | tt_100C_1v80 | fall | 792 | +1.45 | 792 | -6.04 |
-| o21ai_2 | ss_n40C_1v28 | rise | 576 | -3.74 | 576 | -22.38 |
-| o21ai_2 | ss_n40C_1v28 | fall | 576 | -17.43 | 576 | -26.71 |
-| o21ai_2 | ss_n40C_1v35 | rise | 576 | -6.40 | 576 | -21.19 |
-| o21ai_2 | ss_n40C_1v35 | fall | 576 | -16.04 | 576 | -24.50 |
-| o21ai_2 | ss_n40C_1v40 | rise | 576 | -8.84 | 576 | -21.74 |
-| o21ai_2 | ss_n40C_1v40 | fall | 576 | -15.33 | 576 | -23.95 |
-| o21ai_2 | ss_n40C_1v44 | rise | 576 | -8.75 | 648 | -19.01 |
-| o21ai_2 | ss_n40C_1v44 | fall | 576 | -15.11 | 648 | -24.02 |
-| o21ai_2 | ss_n40C_1v60 | rise | 720 | -10.04 | 720 | -17.91 |
-| o21ai_2 | ss_n40C_1v60 | fall | 720 | -13.92 | 720 | -20.89 |
-| o21ai_2 | ss_n40C_1v76 | rise | 720 | -9.16 | 648 | -17.08 |
-| o21ai_2 | ss_n40C_1v76 | fall | 720 | -12.38 | 648 | -19.80 |
-| o21ai_2 | ss_100C_1v40 | rise | 720 | -8.91 | 720 | -16.93 |
-| o21ai_2 | ss_100C_1v40 | fall | 720 | -21.06 | 720 | -28.92 |
-| o21ai_2 | ss_100C_1v60 | rise | 792 | -9.47 | 594 | -15.48 |
-| o21ai_2 | ss_100C_1v60 | fall | 792 | -19.55 | 594 | -24.65 |
-| o21ai_2 | ff_n40C_1v56 | rise | 720 | +11.46 | 864 | +0.56 |
-| o21ai_2 | ff_n40C_1v56 | fall | 720 | +14.94 | 864 | +7.17 |
-| o21ai_2 | ff_n40C_1v65 | rise | 864 | +12.44 | 864 | +3.14 |
-| o21ai_2 | ff_n40C_1v65 | fall | 864 | +12.67 | 864 | +5.58 |
-| o21ai_2 | ff_n40C_1v76 | rise | 864 | +13.66 | 864 | +4.53 |
-| o21ai_2 | ff_n40C_1v76 | fall | 864 | +10.50 | 864 | +5.30 |
-| o21ai_2 | ff_n40C_1v95 | rise | 864 | +14.84 | 864 | +5.91 |
-| o21ai_2 | ff_n40C_1v95 | fall | 864 | +7.94 | 864 | +1.81 |
-| o21ai_2 | ff_100C_1v65 | rise | 726 | +16.42 | 864 | +8.90 |
-| o21ai_2 | ff_100C_1v65 | fall | 726 | +16.60 | 864 | +11.87 |
-| o21ai_2 | ff_100C_1v95 | rise | 864 | +16.60 | 792 | +9.44 |
-| o21ai_2 | ff_100C_1v95 | fall | 864 | +11.20 | 792 | +6.10 |
-| xnor2_1 | tt_025C_1v80 | rise | 792 | +1.85 | 1056 | -12.58 |
-| xnor2_1 | tt_025C_1v80 | fall | 792 | +0.52 | 1056 | -12.30 |
-| xnor2_1 | tt_100C_1v80 | rise | 792 | +1.22 | 968 | -14.62 |
-| xnor2_1 | tt_100C_1v80 | fall | 792 | -0.05 | 968 | -14.45 |
+| o21ai_2 | tt_025C_1v80 | rise | 792 | +2.14 | 936 | -5.34 |
+| o21ai_2 | tt_025C_1v80 | fall | 792 | +1.59 | 936 | -5.02 |
+| o21ai_2 | tt_100C_1v80 | rise | 792 | +1.08 | 864 | -7.19 |
+| o21ai_2 | tt_100C_1v80 | fall | 792 | +1.45 | 864 | -5.52 |
+| o21ai_2 | ss_n40C_1v28 | rise | 576 | -3.57 | 576 | -22.20 |
+| o21ai_2 | ss_n40C_1v28 | fall | 576 | -17.31 | 576 | -26.59 |
+| o21ai_2 | ss_n40C_1v35 | rise | 576 | -5.96 | 576 | -20.59 |
+| o21ai_2 | ss_n40C_1v35 | fall | 576 | -15.94 | 576 | -24.39 |
+| o21ai_2 | ss_n40C_1v40 | rise | 576 | -8.04 | 648 | -19.22 |
+| o21ai_2 | ss_n40C_1v40 | fall | 576 | -15.33 | 648 | -23.95 |
+| o21ai_2 | ss_n40C_1v44 | rise | 648 | -8.91 | 648 | -18.86 |
+| o21ai_2 | ss_n40C_1v44 | fall | 648 | -15.61 | 648 | -23.93 |
+| o21ai_2 | ss_n40C_1v60 | rise | 648 | -10.02 | 648 | -17.20 |
+| o21ai_2 | ss_n40C_1v60 | fall | 648 | -14.13 | 648 | -20.60 |
+| o21ai_2 | ss_n40C_1v76 | rise | 576 | -9.68 | 576 | -16.37 |
+| o21ai_2 | ss_n40C_1v76 | fall | 576 | -12.60 | 576 | -19.09 |
+| o21ai_2 | ss_100C_1v40 | rise | 648 | -9.30 | 648 | -16.42 |
+| o21ai_2 | ss_100C_1v40 | fall | 648 | -21.42 | 648 | -28.29 |
+| o21ai_2 | ss_100C_1v60 | rise | 648 | -9.33 | 594 | -15.48 |
+| o21ai_2 | ss_100C_1v60 | fall | 648 | -19.33 | 594 | -24.65 |
+| o21ai_2 | ff_n40C_1v56 | rise | 648 | +12.74 | 594 | +4.87 |
+| o21ai_2 | ff_n40C_1v56 | fall | 648 | +14.94 | 594 | +8.65 |
+| o21ai_2 | ff_n40C_1v65 | rise | 660 | +12.47 | 864 | +5.36 |
+| o21ai_2 | ff_n40C_1v65 | fall | 660 | +12.69 | 864 | +7.33 |
+| o21ai_2 | ff_n40C_1v76 | rise | 936 | +12.82 | 1014 | +5.62 |
+| o21ai_2 | ff_n40C_1v76 | fall | 936 | +10.92 | 1014 | +5.63 |
+| o21ai_2 | ff_n40C_1v95 | rise | 1014 | +14.72 | 1170 | +6.56 |
+| o21ai_2 | ff_n40C_1v95 | fall | 1014 | +7.64 | 1170 | +2.30 |
+| o21ai_2 | ff_100C_1v65 | rise | 726 | +16.42 | 936 | +8.09 |
+| o21ai_2 | ff_100C_1v65 | fall | 726 | +16.60 | 936 | +11.70 |
+| o21ai_2 | ff_100C_1v95 | rise | 936 | +16.60 | 924 | +8.13 |
+| o21ai_2 | ff_100C_1v95 | fall | 936 | +11.17 | 924 | +5.47 |
+| xnor2_1 | tt_025C_1v80 | rise | 792 | +1.85 | 1144 | -12.04 |
+| xnor2_1 | tt_025C_1v80 | fall | 792 | +0.52 | 1144 | -11.69 |
+| xnor2_1 | tt_100C_1v80 | rise | 792 | +1.22 | 1056 | -14.21 |
+| xnor2_1 | tt_100C_1v80 | fall | 792 | -0.05 | 1056 | -13.69 |
 | xnor2_1 | ss_n40C_1v28 | rise | 576 | -11.48 | 576 | -30.50 |
 | xnor2_1 | ss_n40C_1v28 | fall | 576 | -20.03 | 576 | -40.79 |
 | xnor2_1 | ss_n40C_1v35 | rise | 576 | -8.83 | 576 | -26.70 |
@@ -1384,14 +1399,14 @@ The table gives the entries and the median signed error of every cell, corner an
 | xnor2_1 | ff_n40C_1v56 | fall | 704 | +12.00 | 640 | -2.43 |
 | xnor2_1 | ff_n40C_1v65 | rise | 640 | +13.39 | 864 | +2.91 |
 | xnor2_1 | ff_n40C_1v65 | fall | 640 | +10.67 | 864 | -1.02 |
-| xnor2_1 | ff_n40C_1v76 | rise | 792 | +14.22 | 1056 | +0.83 |
-| xnor2_1 | ff_n40C_1v76 | fall | 792 | +9.22 | 1056 | -4.53 |
-| xnor2_1 | ff_n40C_1v95 | rise | 1152 | +15.82 | 1152 | +4.54 |
-| xnor2_1 | ff_n40C_1v95 | fall | 1152 | +7.65 | 1152 | -4.59 |
+| xnor2_1 | ff_n40C_1v76 | rise | 792 | +14.22 | 1344 | +3.27 |
+| xnor2_1 | ff_n40C_1v76 | fall | 792 | +9.22 | 1344 | -3.09 |
+| xnor2_1 | ff_n40C_1v95 | rise | 1352 | +15.71 | 1456 | +5.20 |
+| xnor2_1 | ff_n40C_1v95 | fall | 1352 | +7.47 | 1456 | -4.37 |
 | xnor2_1 | ff_100C_1v65 | rise | 792 | +18.01 | 792 | +7.10 |
 | xnor2_1 | ff_100C_1v65 | fall | 792 | +13.51 | 792 | +1.09 |
-| xnor2_1 | ff_100C_1v95 | rise | 1056 | +19.33 | 1056 | +7.24 |
-| xnor2_1 | ff_100C_1v95 | fall | 1056 | +9.40 | 1056 | -2.84 |
+| xnor2_1 | ff_100C_1v95 | rise | 1056 | +19.33 | 1144 | +8.82 |
+| xnor2_1 | ff_100C_1v95 | fall | 1056 | +9.40 | 1144 | -1.74 |
 
 ## 6. sky130_fd_sc_hdll beside sky130_fd_sc_hd
 
@@ -1401,50 +1416,50 @@ The table gives each library's entries and kit median at these corners, and the 
 
 | corner | library | cells | entries | median abs (%) | rise median (%) | fall median (%) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd | 6 | 8352 | 4.11 | +3.65 | +2.43 |
-| tt_025C_1v80 | sky130_fd_sc_hdll | 6 | 7856 | 4.52 | +3.43 | +3.00 |
-| ss_n40C_1v44 | sky130_fd_sc_hd | 6 | 6180 | 12.58 | -7.02 | -17.62 |
-| ss_n40C_1v44 | sky130_fd_sc_hdll | 6 | 5836 | 12.68 | +2.87 | -16.87 |
-| ff_100C_1v95 | sky130_fd_sc_hd | 6 | 8496 | 17.67 | +20.27 | +11.48 |
-| ff_100C_1v95 | sky130_fd_sc_hdll | 6 | 8464 | 12.22 | +12.36 | +10.82 |
+| tt_025C_1v80 | sky130_fd_sc_hd | 6 | 8448 | 4.20 | +3.79 | +2.70 |
+| tt_025C_1v80 | sky130_fd_sc_hdll | 6 | 7344 | 4.35 | +3.56 | +3.22 |
+| ss_n40C_1v44 | sky130_fd_sc_hd | 6 | 6196 | 12.70 | -7.06 | -17.55 |
+| ss_n40C_1v44 | sky130_fd_sc_hdll | 6 | 6000 | 12.31 | +2.87 | -16.57 |
+| ff_100C_1v95 | sky130_fd_sc_hd | 6 | 8872 | 17.62 | +20.47 | +11.46 |
+| ff_100C_1v95 | sky130_fd_sc_hdll | 6 | 8456 | 12.13 | +12.43 | +11.06 |
 
 The next table gives each cell's median absolute error over its delay and slew entries, the median signed error of each output edge, and the median and the signed worst error of each kind, with each twin in the row below its sky130_fd_sc_hd cell. Section 2 gives the place and the values of every worst entry.
 
 | corner | cell | entries | median abs (%) | rise median (%) | fall median (%) | delay median (%) | delay worst (%) | slew median (%) | slew worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 | 576 | 2.93 | +1.21 | -0.23 | 3.89 | +71.41 | 2.59 | -11.58 |
-| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 | 528 | 3.82 | -2.17 | -1.70 | 3.60 | +81.17 | 4.20 | -11.26 |
-| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | 1728 | 4.87 | +5.64 | -3.55 | 4.71 | +28.96 | 4.93 | +12.25 |
-| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_1 | 1536 | 5.95 | +5.39 | -4.14 | 4.85 | +22.64 | 7.01 | -29.61 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_4 | 672 | 2.83 | +1.03 | -0.55 | 3.83 | +71.41 | 2.42 | -11.58 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_4 | 576 | 3.70 | -2.13 | -1.25 | 3.63 | +81.17 | 4.05 | -11.26 |
+| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | 1728 | 5.64 | +6.84 | -2.66 | 4.71 | +28.96 | 6.74 | +47.48 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_1 | 1408 | 4.55 | +5.45 | -2.20 | 4.92 | +22.64 | 4.28 | -16.52 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | 1152 | 8.55 | +17.38 | +5.64 | 11.23 | -43.56 | 8.16 | +34.97 |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | 1056 | 8.18 | +16.33 | +6.16 | 10.14 | +23.67 | 7.95 | +23.17 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand4_1 | 1728 | 12.29 | +5.01 | +16.24 | 12.63 | +43.97 | 11.43 | +30.06 |
 | tt_025C_1v80 | sky130_fd_sc_hdll__nand4_1 | 1728 | 11.95 | +3.87 | +16.48 | 12.50 | +32.63 | 11.22 | +25.88 |
 | tt_025C_1v80 | sky130_fd_sc_hd__o21ai_2 | 1584 | 2.46 | +2.14 | +1.59 | 2.92 | -1034.00 | 1.94 | +6.13 |
-| tt_025C_1v80 | sky130_fd_sc_hdll__o21ai_2 | 1728 | 3.08 | +2.10 | +1.20 | 3.71 | +96.35 | 2.26 | -22.28 |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o21ai_2 | 1296 | 3.08 | +2.03 | +1.21 | 3.58 | +96.35 | 2.20 | -8.01 |
 | tt_025C_1v80 | sky130_fd_sc_hd__xnor2_1 | 1584 | 1.90 | +1.85 | +0.52 | 1.73 | +10.23 | 2.10 | +6.81 |
 | tt_025C_1v80 | sky130_fd_sc_hdll__xnor2_1 | 1280 | 2.47 | +2.46 | +0.82 | 2.69 | +11.31 | 2.25 | -6.30 |
 | ss_n40C_1v44 | sky130_fd_sc_hd__inv_4 | 396 | 8.56 | -6.79 | -16.44 | 10.35 | -28.85 | 8.18 | -23.63 |
-| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_4 | 396 | 2.70 | +0.97 | -15.86 | 6.90 | -25.14 | 1.78 | -22.27 |
-| ss_n40C_1v44 | sky130_fd_sc_hd__mux2i_1 | 1408 | 12.74 | -3.87 | -21.83 | 13.57 | -29.99 | 11.93 | -30.41 |
-| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_1 | 1280 | 17.18 | +7.57 | -22.38 | 12.04 | -31.42 | 19.31 | -35.60 |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_4 | 432 | 2.56 | +0.90 | -15.48 | 6.90 | -25.14 | 1.70 | -22.38 |
+| ss_n40C_1v44 | sky130_fd_sc_hd__mux2i_1 | 1280 | 13.11 | -3.85 | -20.90 | 13.57 | -29.99 | 12.93 | +60.50 |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_1 | 1408 | 16.23 | +7.59 | -20.61 | 12.26 | -31.42 | 17.89 | -30.07 |
 | ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | 792 | 13.60 | +11.31 | -18.21 | 13.93 | -25.55 | 13.07 | +25.95 |
 | ss_n40C_1v44 | sky130_fd_sc_hdll__nand2_1 | 704 | 19.77 | +25.81 | -18.10 | 18.05 | +29.96 | 21.40 | +35.88 |
 | ss_n40C_1v44 | sky130_fd_sc_hd__nand4_1 | 1280 | 11.36 | -2.10 | -14.89 | 11.64 | -19.80 | 10.97 | -19.66 |
 | ss_n40C_1v44 | sky130_fd_sc_hdll__nand4_1 | 1152 | 13.51 | +5.74 | -15.07 | 13.29 | +25.96 | 13.73 | +27.80 |
-| ss_n40C_1v44 | sky130_fd_sc_hd__o21ai_2 | 1152 | 11.58 | -8.75 | -15.11 | 11.92 | -22.60 | 10.75 | -24.38 |
-| ss_n40C_1v44 | sky130_fd_sc_hdll__o21ai_2 | 1152 | 6.35 | +0.88 | -15.06 | 6.64 | -23.40 | 6.35 | -23.71 |
+| ss_n40C_1v44 | sky130_fd_sc_hd__o21ai_2 | 1296 | 11.92 | -8.91 | -15.61 | 12.03 | -22.60 | 11.54 | -24.37 |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__o21ai_2 | 1152 | 5.29 | +0.88 | -14.96 | 6.64 | -23.40 | 5.29 | -23.71 |
 | ss_n40C_1v44 | sky130_fd_sc_hd__xnor2_1 | 1152 | 15.57 | -13.13 | -19.74 | 15.49 | -25.56 | 15.81 | -27.10 |
 | ss_n40C_1v44 | sky130_fd_sc_hdll__xnor2_1 | 1152 | 7.82 | -0.87 | -16.20 | 8.29 | -24.89 | 4.91 | -26.46 |
-| ff_100C_1v95 | sky130_fd_sc_hd__inv_4 | 576 | 11.70 | +15.39 | -2.08 | 15.23 | +1166.55 | 8.39 | +28.17 |
-| ff_100C_1v95 | sky130_fd_sc_hdll__inv_4 | 576 | 4.80 | +3.27 | -3.92 | 5.76 | +2562.50 | 3.61 | -13.45 |
-| ff_100C_1v95 | sky130_fd_sc_hd__mux2i_1 | 1728 | 16.78 | +20.74 | +4.48 | 21.08 | -5615.10 | 9.04 | +24.33 |
-| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_1 | 1728 | 14.71 | +16.99 | +4.24 | 17.10 | -2659.55 | 7.89 | -25.66 |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | 1056 | 23.07 | +31.37 | +15.87 | 27.18 | -1219.12 | 18.46 | +68.31 |
-| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | 1056 | 20.02 | +23.77 | +16.81 | 24.03 | -18552.15 | 14.44 | +32.48 |
+| ff_100C_1v95 | sky130_fd_sc_hd__inv_4 | 720 | 11.36 | +14.84 | -1.92 | 15.47 | +1482.75 | 8.10 | +28.17 |
+| ff_100C_1v95 | sky130_fd_sc_hdll__inv_4 | 672 | 4.87 | +3.28 | -3.78 | 6.50 | +2562.50 | 3.56 | -13.45 |
+| ff_100C_1v95 | sky130_fd_sc_hd__mux2i_1 | 1728 | 16.94 | +21.59 | +4.87 | 21.08 | -5615.10 | 8.38 | +24.33 |
+| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_1 | 1536 | 14.31 | +17.04 | +4.72 | 17.15 | -2659.55 | 6.50 | +19.22 |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | 1144 | 23.41 | +32.20 | +15.86 | 27.18 | -1219.12 | 18.46 | +68.31 |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | 1144 | 19.95 | +23.80 | +16.81 | 23.83 | -18552.15 | 14.61 | +32.48 |
 | ff_100C_1v95 | sky130_fd_sc_hd__nand4_1 | 1296 | 32.25 | +26.22 | +33.81 | 33.36 | -2299.44 | 29.97 | +51.47 |
 | ff_100C_1v95 | sky130_fd_sc_hdll__nand4_1 | 1440 | 20.12 | +10.16 | +34.15 | 26.12 | +8662.10 | 15.50 | +44.41 |
-| ff_100C_1v95 | sky130_fd_sc_hd__o21ai_2 | 1728 | 15.97 | +16.60 | +11.20 | 19.88 | -493802.83 | 13.39 | +147.42 |
+| ff_100C_1v95 | sky130_fd_sc_hd__o21ai_2 | 1872 | 16.01 | +16.60 | +11.17 | 19.84 | -493745.21 | 13.44 | +147.42 |
 | ff_100C_1v95 | sky130_fd_sc_hdll__o21ai_2 | 1728 | 9.29 | +9.68 | +7.64 | 13.64 | +2604.99 | 5.39 | +13.06 |
 | ff_100C_1v95 | sky130_fd_sc_hd__xnor2_1 | 2112 | 14.80 | +19.33 | +9.40 | 17.29 | +5619.82 | 13.54 | +23.72 |
 | ff_100C_1v95 | sky130_fd_sc_hdll__xnor2_1 | 1936 | 11.35 | +12.45 | +9.60 | 12.78 | -1266.91 | 7.21 | +17.80 |
