@@ -4,9 +4,9 @@
 
 This report was written from the runs below.
 
-- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit c1a3322, with the timed paths of its paths_* benches
-- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit c1a3322
-- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit c1a3322, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
+- `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open), arcs (open)) on the sky130_fd_sc_hd libraries that `judro liberty` wrote at commit 45d7ab2, with the timed paths of its paths_* benches
+- `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, SIGNOFF OPEN; not passing: liberty (open)) on the sky130_fd_sc_hdll libraries that `judro liberty` wrote at commit 45d7ab2
+- `judro rings` at tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 at commit 45d7ab2, 24 ring points (18 of sky130_fd_sc_hd, 6 of sky130_fd_sc_hdll)
 - reports/kit_error.md for the medians of the compass
 
 ## 1. Compass
@@ -19,22 +19,22 @@ The medians of sky130_fd_sc_hd come from its run of reports/kit_error.md.
 
 | corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | written, 2.93% | written, 8.55% | left out, 12.29% | written, 2.46% | written, 4.87% | written, 1.90% |
-| tt_100C_1v80 | written, 2.71% | written, 8.23% | left out, 11.13% | written, 1.99% | written, 4.73% | written, 1.76% |
-| ss_n40C_1v28 | written, 4.86% | left out, 26.34% | left out, 16.37% | written, 8.33% | left out, 16.59% | left out, 13.80% |
-| ss_n40C_1v35 | written, 4.71% | left out, 19.15% | left out, 12.38% | left out, 10.51% | left out, 12.09% | left out, 12.61% |
-| ss_n40C_1v40 | written, 6.76% | left out, 15.40% | left out, 11.66% | left out, 11.30% | left out, 12.39% | left out, 12.67% |
-| ss_n40C_1v44 | written, 8.56% | left out, 13.60% | left out, 11.36% | left out, 11.58% | left out, 12.74% | left out, 15.57% |
-| ss_n40C_1v60 | left out, 11.67% | written, 8.13% | written, 9.27% | left out, 11.78% | left out, 12.28% | left out, 10.79% |
-| ss_n40C_1v76 | left out, 11.16% | written, 6.09% | written, 6.59% | left out, 10.76% | left out, 10.19% | written, 7.81% |
-| ss_100C_1v40 | left out, 10.77% | left out, 13.07% | left out, 12.07% | left out, 12.57% | left out, 12.38% | left out, 12.47% |
-| ss_100C_1v60 | left out, 12.09% | left out, 10.47% | left out, 11.30% | left out, 12.26% | left out, 11.75% | left out, 10.57% |
-| ff_n40C_1v56 | written, 9.19% | left out, 22.35% | left out, 26.96% | left out, 12.97% | left out, 16.72% | left out, 12.81% |
-| ff_n40C_1v65 | written, 9.60% | left out, 20.97% | left out, 26.11% | left out, 12.79% | left out, 16.81% | left out, 12.46% |
-| ff_n40C_1v76 | written, 9.35% | left out, 20.92% | left out, 26.66% | left out, 12.94% | left out, 16.50% | left out, 12.58% |
-| ff_n40C_1v95 | left out, 10.55% | left out, 21.15% | left out, 27.25% | left out, 14.19% | left out, 16.62% | left out, 12.67% |
-| ff_100C_1v65 | left out, 13.07% | left out, 25.09% | left out, 33.90% | left out, 16.59% | left out, 18.20% | left out, 16.33% |
-| ff_100C_1v95 | left out, 11.70% | left out, 23.07% | left out, 32.25% | left out, 15.97% | left out, 16.78% | left out, 14.80% |
+| tt_025C_1v80 | written, 2.83% | written, 8.55% | left out, 12.29% | written, 2.46% | written, 5.64% | written, 1.90% |
+| tt_100C_1v80 | written, 2.72% | written, 8.23% | left out, 11.13% | written, 1.99% | written, 5.34% | written, 1.76% |
+| ss_n40C_1v28 | written, 4.86% | left out, 26.34% | left out, 16.37% | written, 8.48% | left out, 17.18% | left out, 13.80% |
+| ss_n40C_1v35 | written, 4.71% | left out, 19.15% | left out, 12.38% | left out, 10.57% | left out, 12.39% | left out, 12.61% |
+| ss_n40C_1v40 | written, 6.76% | left out, 15.40% | left out, 11.66% | left out, 11.27% | left out, 13.06% | left out, 12.67% |
+| ss_n40C_1v44 | written, 8.56% | left out, 13.60% | left out, 11.36% | left out, 11.92% | left out, 13.11% | left out, 15.57% |
+| ss_n40C_1v60 | left out, 11.67% | written, 8.13% | written, 9.27% | left out, 11.86% | left out, 12.93% | left out, 10.79% |
+| ss_n40C_1v76 | left out, 10.92% | written, 6.09% | written, 6.59% | left out, 11.12% | left out, 10.74% | written, 7.81% |
+| ss_100C_1v40 | left out, 10.77% | left out, 13.07% | left out, 12.07% | left out, 12.22% | left out, 14.24% | left out, 12.47% |
+| ss_100C_1v60 | left out, 12.09% | left out, 10.47% | left out, 11.30% | left out, 12.17% | left out, 12.92% | left out, 10.57% |
+| ff_n40C_1v56 | written, 9.31% | left out, 22.35% | left out, 26.96% | left out, 13.48% | left out, 15.94% | left out, 12.81% |
+| ff_n40C_1v65 | written, 9.71% | left out, 20.97% | left out, 26.11% | left out, 12.78% | left out, 15.64% | left out, 12.46% |
+| ff_n40C_1v76 | written, 9.35% | left out, 21.03% | left out, 26.66% | left out, 12.62% | left out, 15.78% | left out, 12.58% |
+| ff_n40C_1v95 | left out, 10.57% | left out, 21.21% | left out, 27.25% | left out, 14.14% | left out, 16.31% | left out, 12.59% |
+| ff_100C_1v65 | left out, 13.03% | left out, 25.09% | left out, 33.90% | left out, 16.59% | left out, 18.48% | left out, 16.33% |
+| ff_100C_1v95 | left out, 11.36% | left out, 23.41% | left out, 32.25% | left out, 16.01% | left out, 16.94% | left out, 14.80% |
 | tt_085C_1v80 | written | written | written | written | written | written |
 | tt_025C_1v50 | written | written | written | written | written | written |
 | tt_n40C_1v20 | written | written | written | written | written | written |
@@ -46,9 +46,9 @@ The medians of sky130_fd_sc_hdll come from its run of reports/kit_error.md.
 
 | corner | inv_4 | nand2_1 | nand4_1 | o21ai_2 | mux2i_1 | xnor2_1 |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | written, 3.82% | written, 8.18% | left out, 11.95% | written, 3.08% | written, 5.95% | written, 2.47% |
-| ss_n40C_1v44 | written, 2.70% | left out, 19.77% | left out, 13.51% | written, 6.35% | left out, 17.18% | written, 7.82% |
-| ff_100C_1v95 | written, 4.80% | left out, 20.02% | left out, 20.12% | written, 9.29% | left out, 14.71% | left out, 11.35% |
+| tt_025C_1v80 | written, 3.70% | written, 8.18% | left out, 11.95% | written, 3.08% | written, 4.55% | written, 2.47% |
+| ss_n40C_1v44 | written, 2.56% | left out, 19.77% | left out, 13.51% | written, 5.29% | left out, 16.23% | written, 7.82% |
+| ff_100C_1v95 | written, 4.87% | left out, 19.95% | left out, 20.12% | written, 9.29% | left out, 14.31% | left out, 11.35% |
 | tt_085C_1v80 | written | written | written | written | written | written |
 | tt_025C_1v50 | written | written | written | written | written | written |
 | tt_n40C_1v20 | written | written | written | written | written | written |
@@ -66,20 +66,20 @@ The table comes from `signoff run signoff/liberty_all.toml` (signoff 1.6c, SIGNO
 |---|---|---:|---|---:|---:|---:|
 | tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 12.29% over 1728 entries) | +1.81% (mux2i_1) | +2.73% (o21ai_2) | 3.45% |
 | tt_100C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.13% over 1296 entries) | -3.61% (xnor2_1) | -3.10% (mux2i_1) | 3.05% |
-| ss_n40C_1v28 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 26.34% over 640 entries), nand4_1 (kit median 16.37% over 1280 entries), mux2i_1 (kit median 16.59% over 1408 entries), xnor2_1 (kit median 13.80% over 1152 entries) | -4.52% (o21ai_2) | -2.59% (o21ai_2) | 8.11% |
-| ss_n40C_1v35 | inv_4 | 1 | nand2_1 (kit median 19.15% over 704 entries), nand4_1 (kit median 12.38% over 1152 entries), o21ai_2 (kit median 10.51% over 1152 entries), mux2i_1 (kit median 12.09% over 1408 entries), xnor2_1 (kit median 12.61% over 1152 entries) | -0.26% (inv_4) | -0.59% (inv_4) | 4.71% |
-| ss_n40C_1v40 | inv_4 | 1 | nand2_1 (kit median 15.40% over 792 entries), nand4_1 (kit median 11.66% over 1408 entries), o21ai_2 (kit median 11.30% over 1152 entries), mux2i_1 (kit median 12.39% over 1408 entries), xnor2_1 (kit median 12.67% over 1152 entries) | -0.57% (inv_4) | -1.99% (inv_4) | 6.76% |
-| ss_n40C_1v44 | inv_4 | 1 | nand2_1 (kit median 13.60% over 792 entries), nand4_1 (kit median 11.36% over 1280 entries), o21ai_2 (kit median 11.58% over 1152 entries), mux2i_1 (kit median 12.74% over 1408 entries), xnor2_1 (kit median 15.57% over 1152 entries) | -0.54% (inv_4) | -1.49% (inv_4) | 8.56% |
-| ss_n40C_1v60 | nand2_1, nand4_1 | 6 | inv_4 (kit median 11.67% over 528 entries), o21ai_2 (kit median 11.78% over 1440 entries), mux2i_1 (kit median 12.28% over 1408 entries), xnor2_1 (kit median 10.79% over 1280 entries) | -0.47% (nand2_1) | +1.25% (nand4_1) | 9.12% |
-| ss_n40C_1v76 | nand2_1, nand4_1, xnor2_1 | 10 | inv_4 (kit median 11.16% over 484 entries), o21ai_2 (kit median 10.76% over 1440 entries), mux2i_1 (kit median 10.19% over 1232 entries) | -1.28% (xnor2_1) | -1.60% (xnor2_1) | 6.96% |
-| ss_100C_1v40 | none | 0 | every cell's kit median passes 10%, from 10.77% (inv_4) to 13.07% (nand2_1) | none | none | not shipped |
-| ss_100C_1v60 | none | 0 | every cell's kit median passes 10%, from 10.47% (nand2_1) to 12.26% (o21ai_2) | none | none | not shipped |
-| ff_n40C_1v56 | inv_4 | 1 | nand2_1 (kit median 22.35% over 864 entries), nand4_1 (kit median 26.96% over 1728 entries), o21ai_2 (kit median 12.97% over 1440 entries), mux2i_1 (kit median 16.72% over 1584 entries), xnor2_1 (kit median 12.81% over 1408 entries) | -0.63% (inv_4) | -0.76% (inv_4) | 9.31% |
-| ff_n40C_1v65 | inv_4 | 1 | nand2_1 (kit median 20.97% over 1152 entries), nand4_1 (kit median 26.11% over 1728 entries), o21ai_2 (kit median 12.79% over 1728 entries), mux2i_1 (kit median 16.81% over 1584 entries), xnor2_1 (kit median 12.46% over 1280 entries) | -0.55% (inv_4) | -1.00% (inv_4) | 9.71% |
-| ff_n40C_1v76 | inv_4 | 1 | nand2_1 (kit median 20.92% over 1152 entries), nand4_1 (kit median 26.66% over 1936 entries), o21ai_2 (kit median 12.94% over 1728 entries), mux2i_1 (kit median 16.50% over 1728 entries), xnor2_1 (kit median 12.58% over 1584 entries) | -0.17% (inv_4) | +2.14% (inv_4) | 9.35% |
-| ff_n40C_1v95 | none | 0 | every cell's kit median passes 10%, from 10.55% (inv_4) to 27.25% (nand4_1) | none | none | not shipped |
-| ff_100C_1v65 | none | 0 | every cell's kit median passes 10%, from 13.07% (inv_4) to 33.90% (nand4_1) | none | none | not shipped |
-| ff_100C_1v95 | none | 0 | every cell's kit median passes 10%, from 11.70% (inv_4) to 32.25% (nand4_1) | none | none | not shipped |
+| ss_n40C_1v28 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 26.34% over 640 entries), nand4_1 (kit median 16.37% over 1280 entries), mux2i_1 (kit median 17.18% over 1408 entries), xnor2_1 (kit median 13.80% over 1152 entries) | -4.52% (o21ai_2) | -2.59% (o21ai_2) | 8.11% |
+| ss_n40C_1v35 | inv_4 | 1 | nand2_1 (kit median 19.15% over 704 entries), nand4_1 (kit median 12.38% over 1152 entries), o21ai_2 (kit median 10.57% over 1152 entries), mux2i_1 (kit median 12.39% over 1408 entries), xnor2_1 (kit median 12.61% over 1152 entries) | -0.26% (inv_4) | -0.59% (inv_4) | 4.71% |
+| ss_n40C_1v40 | inv_4 | 1 | nand2_1 (kit median 15.40% over 792 entries), nand4_1 (kit median 11.66% over 1408 entries), o21ai_2 (kit median 11.27% over 1152 entries), mux2i_1 (kit median 13.06% over 1280 entries), xnor2_1 (kit median 12.67% over 1152 entries) | -0.57% (inv_4) | -1.99% (inv_4) | 6.76% |
+| ss_n40C_1v44 | inv_4 | 1 | nand2_1 (kit median 13.60% over 792 entries), nand4_1 (kit median 11.36% over 1280 entries), o21ai_2 (kit median 11.92% over 1296 entries), mux2i_1 (kit median 13.11% over 1280 entries), xnor2_1 (kit median 15.57% over 1152 entries) | -0.54% (inv_4) | -1.49% (inv_4) | 8.56% |
+| ss_n40C_1v60 | nand2_1, nand4_1 | 6 | inv_4 (kit median 11.67% over 528 entries), o21ai_2 (kit median 11.86% over 1296 entries), mux2i_1 (kit median 12.93% over 1280 entries), xnor2_1 (kit median 10.79% over 1280 entries) | -0.47% (nand2_1) | +1.25% (nand4_1) | 9.12% |
+| ss_n40C_1v76 | nand2_1, nand4_1, xnor2_1 | 10 | inv_4 (kit median 10.92% over 528 entries), o21ai_2 (kit median 11.12% over 1152 entries), mux2i_1 (kit median 10.74% over 1232 entries) | -1.28% (xnor2_1) | -1.60% (xnor2_1) | 6.96% |
+| ss_100C_1v40 | none | 0 | every cell's kit median passes 10%, from 10.77% (inv_4) to 14.24% (mux2i_1) | none | none | not shipped |
+| ss_100C_1v60 | none | 0 | every cell's kit median passes 10%, from 10.47% (nand2_1) to 12.92% (mux2i_1) | none | none | not shipped |
+| ff_n40C_1v56 | inv_4 | 1 | nand2_1 (kit median 22.35% over 864 entries), nand4_1 (kit median 26.96% over 1728 entries), o21ai_2 (kit median 13.48% over 1296 entries), mux2i_1 (kit median 15.94% over 1408 entries), xnor2_1 (kit median 12.81% over 1408 entries) | -0.63% (inv_4) | -0.76% (inv_4) | 9.31% |
+| ff_n40C_1v65 | inv_4 | 1 | nand2_1 (kit median 20.97% over 1152 entries), nand4_1 (kit median 26.11% over 1728 entries), o21ai_2 (kit median 12.78% over 1320 entries), mux2i_1 (kit median 15.64% over 1584 entries), xnor2_1 (kit median 12.46% over 1280 entries) | -0.55% (inv_4) | -1.00% (inv_4) | 9.71% |
+| ff_n40C_1v76 | inv_4 | 1 | nand2_1 (kit median 21.03% over 1456 entries), nand4_1 (kit median 26.66% over 1936 entries), o21ai_2 (kit median 12.62% over 1872 entries), mux2i_1 (kit median 15.78% over 1728 entries), xnor2_1 (kit median 12.58% over 1584 entries) | -0.17% (inv_4) | +2.14% (inv_4) | 9.35% |
+| ff_n40C_1v95 | none | 0 | every cell's kit median passes 10%, from 10.57% (inv_4) to 27.25% (nand4_1) | none | none | not shipped |
+| ff_100C_1v65 | none | 0 | every cell's kit median passes 10%, from 13.03% (inv_4) to 33.90% (nand4_1) | none | none | not shipped |
+| ff_100C_1v95 | none | 0 | every cell's kit median passes 10%, from 11.36% (inv_4) to 32.25% (nand4_1) | none | none | not shipped |
 | tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +3.27% (mux2i_1) | -4.12% (mux2i_1) | not shipped |
 | tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.91% (xnor2_1) | -3.52% (o21ai_2) | not shipped |
 | tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -2.62% (o21ai_2) | -3.23% (xnor2_1) | not shipped |
@@ -92,8 +92,8 @@ The table comes from `signoff run signoff/liberty_all_hdll.toml` (signoff 1.6c, 
 | corner | cells written | timing groups | left out | worst at a grid point | worst off the grid | kit median |
 |---|---|---:|---|---:|---:|---:|
 | tt_025C_1v80 | inv_4, nand2_1, o21ai_2, mux2i_1, xnor2_1 | 14 | nand4_1 (kit median 11.95% over 1728 entries) | -3.72% (o21ai_2) | -3.42% (mux2i_1) | 3.79% |
-| ss_n40C_1v44 | inv_4, o21ai_2, xnor2_1 | 8 | nand2_1 (kit median 19.77% over 704 entries), nand4_1 (kit median 13.51% over 1152 entries), mux2i_1 (kit median 17.18% over 1280 entries) | -2.75% (xnor2_1) | -3.05% (xnor2_1) | 5.62% |
-| ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 20.02% over 1056 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.71% over 1728 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -1.16% (o21ai_2) | 7.85% |
+| ss_n40C_1v44 | inv_4, o21ai_2, xnor2_1 | 8 | nand2_1 (kit median 19.77% over 704 entries), nand4_1 (kit median 13.51% over 1152 entries), mux2i_1 (kit median 16.23% over 1408 entries) | -2.75% (xnor2_1) | -3.05% (xnor2_1) | 5.62% |
+| ff_100C_1v95 | inv_4, o21ai_2 | 4 | nand2_1 (kit median 19.95% over 1144 entries), nand4_1 (kit median 20.12% over 1440 entries), mux2i_1 (kit median 14.31% over 1536 entries), xnor2_1 (kit median 11.35% over 1936 entries) | -1.59% (o21ai_2) | -1.16% (o21ai_2) | 7.85% |
 | tt_085C_1v80 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -3.42% (xnor2_1) | -4.67% (mux2i_1) | not shipped |
 | tt_025C_1v50 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | -4.91% (mux2i_1) | -2.93% (xnor2_1) | not shipped |
 | tt_n40C_1v20 | inv_4, nand2_1, nand4_1, o21ai_2, mux2i_1, xnor2_1 | 18 | none | +4.91% (xnor2_1) | -3.30% (o21ai_2) | not shipped |
