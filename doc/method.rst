@@ -926,19 +926,19 @@ corners of ``[paths.sky130_fd_sc_hdll]``, tt_025C_1v80 and the four unshipped po
 ports, steps and bounds of ``[paths]``. The twins are timed on one design to keep their CI bench
 short. CI runs tt_025C_1v80 (bench paths_hdll_adder4 of signoff/judro_hdll.toml), and the other
 points run from the command alone. ss_n40C_1v44 and ff_100C_1v95 are not corners of
-``[paths.sky130_fd_sc_hdll]``, so judro paths does not time them. A path run by hand fails at
-ff_100C_1v95: ten stages alternate inv_4 and o21ai_2, the o21ai_2 stages switching A1, A2 and B1 in
-turn with the other inputs tied so that each is sensitised, and the stage that switches B1 has A1
-and A2 both high. Driven by a ramp through its first cell and loaded by a real cell, timed by
-OpenSTA on the written library and played back in ngspice on the extracted cells, it is late in
-OpenSTA by more than 10% on the falling input, because B1's delay tables hold its slowest side
-state, one of A1 and A2 high, while both high pull Y down faster. The same path at ss_n40C_1v44
-lies within 10%. Both corners stand in signoff/pending, as does parity8, which every hdll library
-maps and OpenSTA times but which is not played back. The table gives the five paths from the paths
-bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries of 7ddb99e. At every corner
-the first path of OpenSTA's list was sensitised with every side input still, after two solver
-calls, no vector was refused, and the SDF lookup agreed within 0.002%. At tt_n40C_1v20 the graph-
-based arrival is 15.6% over ngspice for the slew reason given above.
+``[paths.sky130_fd_sc_hdll]``, so judro paths does not time them. A path outside judro paths, whose
+deck is not committed, fails at ff_100C_1v95: ten stages alternate inv_4 and o21ai_2, the o21ai_2
+stages switching A1, A2 and B1 in turn with the other inputs tied so that each is sensitised, and
+the stage that switches B1 has A1 and A2 both high. Driven by a ramp through its first cell and
+loaded by a real cell, timed by OpenSTA on the written library and played back in ngspice on the
+extracted cells, it is late in OpenSTA by more than 10% on the falling input, because B1's delay
+tables hold its slowest side state, one of A1 and A2 high, while both high pull Y down faster. The
+same path at ss_n40C_1v44 lies within 10%. Both corners stand in signoff/pending, as does parity8,
+which every hdll library maps and OpenSTA times but which is not played back. The table gives the
+five paths from the paths bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries
+of 7ddb99e. At every corner the first path of OpenSTA's list was sensitised with every side input
+still, after two solver calls, no vector was refused, and the SDF lookup agreed within 0.002%. At
+tt_n40C_1v20 the graph- based arrival is 15.6% over ngspice for the slew reason given above.
 
 .. list-table::
    :header-rows: 1
