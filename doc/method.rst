@@ -1757,42 +1757,41 @@ kit's hdll tt_025C_1v80 library, and section 6.5 gives their corners and the cel
 
 CI must end within 60 minutes on two cores. The aim is 30 minutes on the project's machine, so
 that a machine twice as slow still ends within 60. The table gives the steps of the two-core run
-of ae820e2 on a fresh clone with an empty HOME (taskset -c 0,1, nothing else running), 3214 s in
-all, beside the run of 2624c57 on the same machine with other work on cores 2 to 7, 3678 s in all.
-The unit-test step measures the machine's speed. Here it took 190 s with two workers, where the
-machine of the run of 935c120 (1622 s in all) took 144 s in one process, so this machine runs at
-about half that speed, and the aim of 30 minutes is not met on it. signoff runs its checks side by
-side, so their times overlap. .ci/run prints the time of every step at its end. The whole-machine
-run of ae820e2, eight cores with nothing else running, took 1140 s.
+of e99541c on a fresh clone with an empty HOME (taskset -c 0,1, nothing else running), 1436 s in
+all, beside the two-core run of ae820e2, 3214 s in all, on a machine that ran the unit tests in
+190 s where this one took 120 s. The unit-test step measures the machine's speed. signoff runs its
+checks side by side, so their times overlap. .ci/run prints the time of every step at its end. The
+whole-machine run of 5cd555b, eight cores with nothing else running, took 485 s; e99541c differs
+from it in two documents only.
 
 .. list-table::
    :header-rows: 1
 
    * - step
+     - e99541c
      - ae820e2
-     - 2624c57
    * - install
+     - 27 s
      - 50 s
-     - 45 s
-   * - unit tests (1651 tests at ae820e2, two workers; one process at 2624c57)
+   * - unit tests (1688 tests at e99541c and 1651 at ae820e2, two workers)
+     - 120 s
      - 190 s
-     - 335 s
-   * - ``judro liberty --sample``: 12 cell runs at ae820e2, 18 at 2624c57
+   * - ``judro liberty --sample``: 12 cell runs
+     - 179 s
      - 395 s
-     - 524 s
-   * - ``judro drift --sample``: two corners at ae820e2, three at 2624c57
+   * - ``judro drift --sample``: two corners
+     - 181 s
      - 397 s
-     - 625 s
    * - drift of the hd cells with reltol loosened, tt
+     - 73 s
      - 147 s
-     - 159 s
    * - signoff/judro.toml: the hd libraries, ring benches, playbacks, timed paths and four faults
+     - 665 s
      - 1563 s
-     - 1558 s
    * - signoff/judro_hdll.toml: the twins' library, ring benches, inv_4 playback, adder4 paths and
        the hdll_swapped fault
+     - 186 s
      - 466 s
-     - 423 s
 
 Four changes cut the run. The unit tests run over the cores that CI has, one file to a worker
 (pytest-xdist), so that a module's fixtures are built once. ``judro liberty --sample`` runs no
@@ -1804,11 +1803,12 @@ Drift of the sample takes every arc figure of the written cells from the cache o
 --sample`` and runs 82 arc transients of its own, those of the left-out cells. The timed paths at
 ss_n40C_1v60 (parity8, adder4 and adder8) were added in the same run.
 
-In signoff/judro.toml, logic took 630 s, arcs 871 s and the spec rows 1041 s side by side, and the
-four faults 520 s after them. Each fault runs ``judro drift`` on a copy, and each drift task starts
-a process of its own, so a drift whose every run comes from the cache still takes about 42 s of
-one core for the hd cells at one corner.
+In signoff/judro.toml at e99541c, logic took 281 s, arcs 380 s and the spec rows 463 s side by
+side, and the four faults 200 s after them. Each fault runs ``judro drift`` on a copy, and each
+drift task starts a process of its own, so at ae820e2 a drift whose every run came from the cache
+still took about 42 s of one core for the hd cells at one corner.
 
 The release's rows add to this. The pass-gate rings in CI (three rings at tt_025C_1v80, about
 20 s of one core each on the machine of 935c120) and the wire-loaded rings would add about two
-minutes each here, and a playback of one pass-gate ring about as much as that of nand4_1.
+minutes each on the machine of ae820e2, and a playback of one pass-gate ring about as much as
+that of nand4_1.
