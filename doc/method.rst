@@ -313,13 +313,13 @@ midpoints of both its intervals, and the passes go on. A miss left after the las
 with the run and stands in the run's ``between`` figures, and the worst ratio of each cell shows
 in the table that ``judro liberty`` prints.
 
-The written libraries of both cell libraries hold 8811 grid points, against 8664 with one pass
-and 12 points an axis, and the largest grid is 13 slews by 15 loads (inv_4). Their runs between
-points found no miss at the last pass. A probe run (its script is not committed) ran every side
-state at the centre of every cell of every timing table of the 81 written cells, 72760 delay and
-transition comparisons, on the libraries of 7ddb99e: none misses
-5% or 2 ps, and the worst, inv_4's falling delay at hd ff_n40C_1v65, 1294 ps and 4.831 fF, reads
-25.24 ps against a run's 26.64 ps, 0.70 of the bound.
+The written libraries of both cell libraries hold 8811 grid points, against 8664 with one pass and
+12 points an axis, and the largest grid is 13 slews by 15 loads (inv_4). Their runs between points
+found no miss at the last pass. A probe run (its script is not committed) ran every side state at
+the centre of every cell of every timing table of the 81 written cells, 72760 delay and transition
+comparisons, on the libraries of 7ddb99e: none misses 5% or 2 ps, and the worst, inv_4's falling
+delay at hd ff_n40C_1v65, 1294 ps and 4.831 fF, reads 25.24 ps against a run's 26.64 ps, 0.70 of
+the bound.
 
 At every grid point and output edge the delay and the energy are those of the side state with the
 largest delay, and the transition is the largest over the side states. o21ai_2's B1 needs this: its
@@ -354,13 +354,13 @@ cell's LEF macro. For the hd inv_4 both give 6.256 um2 (test_liberty.py).
 
 A cell whose median absolute error against the kit's tables passes 10% at a corner is left out of
 that corner's library, and a corner at which every cell misses gets no library. Each is listed in
-judro.toml ``[liberty.left_out]`` and in signoff/pending with its measured median. The medians
-come from ``signoff run signoff/kit_error.toml --only reference,arcs``, which judges libraries of
-every cell (build/liberty/full/) at every shipped corner, and reports/kit_error.md holds them with
-each cell's median, and the compass of reports/liberty.md gives every corner by cell. The table
-gives signoff's median over every cell of a corner and the cells written, from the libraries that
-``judro liberty`` wrote at 7ddb99e, as the kit-error report gives them. Of the 96 cell and corner pairs at
-shipped corners 23 are written, and every cell is written at the four unshipped points.
+judro.toml ``[liberty.left_out]`` and in signoff/pending with its measured median. The medians come
+from ``signoff run signoff/kit_error.toml --only reference,arcs``, which judges libraries of every
+cell (build/liberty/full/) at every shipped corner, and reports/kit_error.md holds them with each
+cell's median, and the compass of reports/liberty.md gives every corner by cell. The table gives
+signoff's median over every cell of a corner and the cells written, from the libraries that
+``judro liberty`` wrote at 7ddb99e, as the kit-error report gives them. Of the 96 cell and corner
+pairs at shipped corners 23 are written, and every cell is written at the four unshipped points.
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +743,8 @@ it leaves the list. A probe run with ``path_count`` 20000 and ``solver_calls`` 3
 at ss_n40C_1v28 at rank 2403 and nothing for the other three.
 
 The table below gives the timed ss pairs, from the paths benches of ``signoff run
-signoff/liberty_all.toml`` on the libraries of 7ddb99e (reports/liberty.md). The worst error is +8.83% (mult4 at ss_n40C_1v76), and every SDF lookup is within 0.001%.
+signoff/liberty_all.toml`` on the libraries of 7ddb99e (reports/liberty.md). The worst error,
++8.83%, is mult4's at ss_n40C_1v76, and every SDF lookup is within 0.001%.
 
 .. list-table::
    :header-rows: 1
@@ -938,7 +939,7 @@ which every hdll library maps and OpenSTA times but which is not played back. Th
 five paths from the paths bench of ``signoff run signoff/liberty_all_hdll.toml`` on the libraries
 of 7ddb99e. At every corner the first path of OpenSTA's list was sensitised with every side input
 still, after two solver calls, no vector was refused, and the SDF lookup agreed within 0.002%. At
-tt_n40C_1v20 the graph- based arrival is 15.6% over ngspice for the slew reason given above.
+tt_n40C_1v20 the graph-based arrival is 15.6% over ngspice for the slew reason given above.
 
 .. list-table::
    :header-rows: 1

@@ -418,8 +418,8 @@ def liberty_table(corner, results, path, flag=""):
         between = "-" if worst is None else f"{worst:.2f}"
         lines.append(f"  {result['cell']:28} {groups:6d} {grid:>6} {between:>7} {result['transients']:10d} "
                      f"{1e15 * result['max_capacitance']:10.2f} {result['seconds']:8.1f}")
-    lines.append("  between: the worst run between grid points over 5% or 2 ps, at the centres that each "
-                 "group's cubics rank first")
+    lines.append("  between: the worst error of a run between grid points, as a share of 5% or 2 ps, at the "
+                 "centres that each group's cubics rank first")
     return "\n".join(lines)
 
 
