@@ -72,3 +72,48 @@ def side_state_edges(root, folder, cell, corner, pin, slew, load, hold):
             found.append({"sense": arc.sense, "state": [list(item) for item in state],
                           "rise": edges["rise"], "fall": edges["fall"], "hold": edges["settle"]})
     return found
+
+
+def settled_edges(root, folder, cell, corner, pin, sense, input_edge, slew, load, settle, step):
+    """One edge of pin in every side state of its timing group of sense, each
+    in a transient of its own that starts at the operating point with pin at
+    the level that the edge leaves, on the arc deck without its cache."""
+    from judro.core.deck import number, option_command
+    from judro.liberty import arcs, writer
+
+    config = config_module.load(root)
+    corner = config.corner(corner)
+    library = config.library_of(cell)
+    header = writer.read_header(library.header.path)
+    function = writer.kit_function(library.header.path, cell)
+    bench = writer.arc_bench(config, cell, corner, function, header, folder=Path(folder) / "session",
+                             cache=Path(folder) / "cache")
+    point = Point(corner.vdd, corner.temp)
+    thresholds = header.thresholds()
+    ramp = thresholds.ramp(slew, input_edge)
+    start, end = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
+    source = arcs.source_name(pin)
+    stop = arcs.START_S + ramp + settle
+
+    found = []
+    for arc in bench.arcs:
+        if arc.pin != pin or arc.sense != sense:
+            continue
+        for state in arc.states:
+            commands = [f"alter vpwr dc = {number(corner.vdd)}", f"alter cload = {number(load)}"]
+            for name, level in state:
+                commands += arcs.level_commands(name, level, corner.vdd)
+            commands += [f"alter {source} dc = {number(start)}",
+                         f"alter @{source}[pulse] = [ {number(start)} {number(end)} {number(arcs.START_S)} "
+                         f"{number(ramp)} {number(ramp)} 1 2 ]",
+                         option_command(config, corner.temp),
+                         f"tran {number(step)} {number(stop)} 0 {number(step)}"]
+            bench._run(commands, point)
+            vectors = bench.session.vectors(["time", f"v({pin.lower()})", "v(y)", "vpwr#branch", f"{source}#branch"])
+            output_edge = arc.output_edge(input_edge)
+            edge = arcs.edge_figures(vectors["time"], vectors[f"v({pin.lower()})"], vectors["v(y)"],
+                                     -vectors["vpwr#branch"], -vectors[f"{source}#branch"], (arcs.START_S, stop),
+                                     corner.vdd, thresholds, input_edge, output_edge, load,
+                                     config.liberty.settled_pct / 100, f"{cell} {pin} {input_edge}")
+            found.append({"state": [list(item) for item in state], "output_edge": output_edge, **edge})
+    return found
