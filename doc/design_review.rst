@@ -4,7 +4,7 @@ Design review
 
 The tables keep the faults that the design review found in the plan (R1 to R12), the cases of a
 second reading of the plan and the specification (S1 to S3), cases found by probe runs while
-the benches and libraries were built (S4 to S6), the findings made while building (B1 to B23) and
+the benches and libraries were built (S4 to S6), the findings made while building (B1 to B24) and
 the faults found in the design of baselines and drift (D1 to D6). Each row
 gives the failing case, its severity, the fix and what covers it. Figures quoted from the review came from the
 review's own runs. Figures marked "here" come from the run that made the ring report unless the
@@ -551,6 +551,12 @@ signoff/pending.
        the intervals, but the axis was full.
      - Passes until the cubics hold, 20 points an axis, runs at each group's worst cells.
      - test_between_points.py, test_between.py
+   * - B24
+     - high
+     - Falling-input edges followed a hold of a few hundred picoseconds, so o21ai_2 and mux2i_1
+       tables lay up to 21% under a settled cell.
+     - Every edge is a transient of its own from the operating point.
+     - test_settled_edges.py, test_arcs.py
 
 4. Findings on baselines and drift
 ==================================

@@ -259,14 +259,15 @@ two zeros closer than 1 mV, are not found.
 
 The arc deck (decks/arc.spice) holds one cell from the committed extracted netlist, an ideal
 source on every input, the supply on VPWR and VPB, ground on VGND and VNB, and a load capacitor on
-Y. One libngspice session per cell and corner serves every run of that cell. A run sets the side
-inputs to their levels, ramps the switching input up and then down in one transient, and measures
-both edges. The ramp is straight, and its 20% to 80% span equals the slew index times
-slew_derate_from_library, so with the header's thresholds the 0% to 100% ramp lasts the slew over
-0.6. Delays run from the input's 50% crossing to the output's, and a transition is the time
-between the output's 20% and 80% crossings over the derate. The output must cross each level
-exactly once in each half and end within 1% of its rail, or the run is repeated with twice the
-settle time, at most five times.
+Y. One libngspice session per cell and corner serves every run of that cell. Each edge of the
+switching input is a transient of its own. It starts at the DC operating point with the side
+inputs at their levels and the switching input at the level that the edge leaves, so every edge
+is that of a settled cell. The ramp is straight, and its 20% to 80% span equals the slew index
+times slew_derate_from_library, so with the header's thresholds the 0% to 100% ramp lasts the
+slew over 0.6. Delays run from the input's 50% crossing to the output's, and a transition is the
+time between the output's 20% and 80% crossings over the derate. The output must cross each level
+exactly once and end within 1% of its rail, or the run is repeated with twice the settle time, at
+most five times.
 
 The time step is 1/20 of the output transition measured at the next smaller load, held between
 2 ps and 10 ps, and 1/20 of the ramp at the smallest load. A run whose output transition asks for
@@ -325,10 +326,16 @@ At every grid point and output edge the delay and the energy are those of the si
 largest delay, and the transition is the largest over the side states. o21ai_2's B1 needs this: its
 three states rise within a picosecond of one another, closer than a run tells them apart, while
 with A1 high and A2 low the inner node of the pull-up stack hangs on Y and the edge ends 5% to 20%
-slower. The tail also grows with the time that B1 stayed high before it fell. A run holds B1 high
-for the settle time of the run (section 6.1), and at hdll tt_025C_1v80, 10 ps and 9.754 fF the
-table's 109.59 ps lies 1.0% under a run after a 2 ns hold (110.71 ps, tests/test_side_states.py)
-and 4.0% under signoff's run from the settled state (114.2 ps).
+slower.
+
+That node, and those of mux2i_1 whose data input is not selected and low, hang on Y through a pfet
+whose gate is low. While Y is low they go on falling for microseconds, so the rising edge of Y
+that follows depends on how long the input stayed high before it fell. Runs that start at the
+operating point hold the input high for ever. At hd tt_025C_1v80, 10 ps and 0.5 fF, mux2i_1's A1
+rise_transition with A0 low reads 81.06 ps after a 0.2 ns hold and 91.47 ps after 10 ns (a probe
+on the arc deck with a 0.5 ps step, not committed), and 105.77 ps from the operating point
+(tests/test_settled_edges.py). A table of settled runs therefore lies above the edge of an input
+that switches often.
 
 6.3 Pins, leakage and energy
 ----------------------------

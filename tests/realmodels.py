@@ -48,11 +48,10 @@ def nfet_charges(root, folder, vdd, temp, settings):
     return found
 
 
-def side_state_edges(root, folder, cell, corner, pin, slew, load, hold):
+def side_state_edges(root, folder, cell, corner, pin, slew, load, settle):
     """Both edges of every side state of one input of cell at one slew and
-    load, from the arc deck on a cache of folder's own; the input rises,
-    stays high for hold (doubled while the output has not settled) and
-    falls."""
+    load, as judro liberty runs them on the arc deck, on a cache of folder's
+    own; settle is the first guess of the time after the ramp."""
     from judro.liberty import writer
 
     config = config_module.load(root)
@@ -68,9 +67,9 @@ def side_state_edges(root, folder, cell, corner, pin, slew, load, hold):
         if arc.pin != pin:
             continue
         for state in arc.states:
-            edges = bench.edges(point, pin, state, slew, load, hold)
+            edges = bench.edges(point, pin, state, slew, load, settle)
             found.append({"sense": arc.sense, "state": [list(item) for item in state],
-                          "rise": edges["rise"], "fall": edges["fall"], "hold": edges["settle"]})
+                          "rise": edges["rise"], "fall": edges["fall"]})
     return found
 
 

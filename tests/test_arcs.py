@@ -284,7 +284,7 @@ class ArcSessionStub:
     def __init__(self, transition, vdd=1.8):
         # the output ramp starts after the input's 50% crossing
         self.transition, self.delay, self.vdd = transition, 30e-12 + transition, vdd
-        self.steps = []
+        self.steps, self.pulses = [], []
         self.last = None
 
     def load(self, deck):
@@ -295,25 +295,25 @@ class ArcSessionStub:
 
     def analysis(self, commands):
         self.last = " ".join(commands)
+        self.pulses.append(re.search(r"alter @va\[pulse\] = (\[[^]]*\])", self.last).group(1))
         tran = commands[-1].split()
         self.steps.append(float(tran[1]))
         return [], float(re.search(r"temp=(\S+)", self.last).group(1))
 
     def vectors(self, names):
-        pulse = re.search(r"alter @va\[pulse\] = \[ 0 \S+ (\S+) (\S+) (\S+) (\S+) 1 \]", self.last)
-        start, rise, fall, settle = (float(value) for value in pulse.groups())
+        pulse = re.search(r"alter @va\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) \S+ 1 2 \]", self.last)
+        first, last, start, ramp = (float(value) for value in pulse.groups())
         stop = float(self.last.split()[-3])
         time = np.linspace(0, stop, 200001)
-        fall_start = start + rise + settle
-        vin = self.vdd * (np.clip((time - start) / rise, 0, 1) - np.clip((time - fall_start) / fall, 0, 1))
+        share = np.clip((time - start) / ramp, 0, 1)
+        vin = first + (last - first) * share
         full = self.transition / 0.6
-        down = start + rise / 2 + self.delay - full / 2
-        up = fall_start + fall / 2 + self.delay - full / 2
-        vout = self.vdd * (1 - np.clip((time - down) / full, 0, 1) + np.clip((time - up) / full, 0, 1))
-        rising = (time >= start) & (time < start + rise)
-        falling = (time >= fall_start) & (time < fall_start + fall)
-        pin = np.where(rising, -1e-6, 0.0) + np.where(falling, 1e-6, 0.0)
-        supply = np.where(falling, -20e-6, 0.0) - 1e-12
+        switch = np.clip((time - (start + ramp / 2 + self.delay - full / 2)) / full, 0, 1)
+        vout = self.vdd - first + (first - last) * switch
+        ramping = (time >= start) & (time < start + ramp)
+        rising = last > first
+        pin = np.where(ramping, -1e-6 if rising else 1e-6, 0.0)
+        supply = np.where(ramping & (not rising), -20e-6, 0.0) - 1e-12
         found = {"time": time, "v(a)": vin, "v(y)": vout, "vpwr#branch": supply, "va#branch": pin}
         return {name: found[name] for name in names}
 
@@ -344,11 +344,16 @@ def test_run_faster_than_its_step_is_run_again_with_the_output_step(transition, 
 
     bench, session = arc_bench(transition)
     found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
-    assert len(session.steps) == runs and found["transients"] == runs
-    assert session.steps[0] == pytest.approx(RAMP_STEP, rel=1e-5)
-    if runs == 2:
-        assert session.steps[1] == pytest.approx(max(transition / 20, 2e-12), rel=1e-5)
-    assert found["fall"]["transition"] == pytest.approx(transition, rel=1e-3)
+
+    # Each edge is a transient of its own, the input rising first
+    assert len(session.steps) == 2 * runs and found["transients"] == 2 * runs
+    for first in (0, runs):
+        assert session.steps[first] == pytest.approx(RAMP_STEP, rel=1e-5)
+        if runs == 2:
+            assert session.steps[first + 1] == pytest.approx(max(transition / 20, 2e-12), rel=1e-5)
+    assert session.pulses[0].startswith("[ 0 1.8 ") and session.pulses[-1].startswith("[ 1.8 0 ")
+    for edge in ("rise", "fall"):
+        assert found[edge]["transition"] == pytest.approx(transition, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -390,9 +395,9 @@ def test_run_ended_at_its_stop_time_goes_once_more_on_whole_steps():
 
     bench, session = short_step_bench([None])
     found = bench.edges(Point(1.8, 25.0), "A", (), 85.6e-12, 0.5e-15, 2e-9)
-    first, second = (float(stop) for stop in session.stops)
+    assert len(session.stops) == 3 and found["transients"] == 3
+    first, second = (float(stop) for stop in session.stops[:2])
     step = session.steps[0]
-    assert len(session.stops) == 2 and found["transients"] == 2
     assert second >= first and second - first < step
     assert second / step == pytest.approx(round(second / step), abs=1e-6)
     assert first / step != pytest.approx(round(first / step), abs=1e-6)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from judro.liberty import libcheck
+from judro.liberty import arcs, libcheck
 from judro.liberty.libcheck import LibcheckError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -262,7 +262,7 @@ def test_failing_ngspice_fails(tmp_path, monkeypatch, body, reason):
 
 def test_deck_gives_every_instance_its_own_sources():
     netlist = ROOT / "netlists" / "extracted" / f"{NAND2}.spice"
-    ramp = libcheck.Ramp("A", 1e-10, 1e-10, 5e-10)
+    ramp = libcheck.Ramp("A", "fall", 1e-10, 5e-10)
     text = libcheck.deck_text("two states", ".lib models tt", netlist, NAND2, 1.8,
                               [({"B": 1}, ramp, 1e-14), ({"B": 0}, ramp, 2e-14)], ["op"])
     lines = text.splitlines()
@@ -270,7 +270,7 @@ def test_deck_gives_every_instance_its_own_sources():
     for k, (level, load) in enumerate((("1.8", "1e-14"), ("0", "2e-14"))):
         assert f"vsupply_{k}  vpwr_{k}  0  dc 1.8" in lines
         assert f"vb_{k}  b_{k}  0  dc {level}" in lines
-        assert f"va_{k}  a_{k}  0  dc 0 pulse(0 1.8 2e-11 1e-10 1e-10 5e-10 1)" in lines
+        assert f"va_{k}  a_{k}  0  dc 1.8 pulse(1.8 0 2e-11 1e-10 1e-10 1 2)" in lines
         assert f"cload_{k}  y_{k}  0  {load}" in lines
     assert lines[-4:] == [".control", "op", ".endc", ".end"]
 
@@ -279,3 +279,17 @@ def test_deck_gives_every_instance_its_own_sources():
                            ["op"])
     with pytest.raises(LibcheckError, match="B has no level"):
         libcheck.deck_text("no level", ".lib models tt", netlist, NAND2, 1.8, [({}, ramp, 1e-14)], ["op"])
+
+
+def test_ramp_starts_at_the_level_that_its_edge_leaves():
+    rising = libcheck.Ramp("A", "rise", 1e-10, 5e-10)
+    assert rising.source(1.8) == "dc 0 pulse(0 1.8 2e-11 1e-10 1e-10 1 2)"
+    assert rising.window() == pytest.approx((2e-11, 6.2e-10))
+
+    # A nand2_1's rising output comes from a falling input
+    arc = arcs.Arc("A", arcs.NEGATIVE, ((("B", 1),),), False)
+    thresholds = arcs.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.6)
+    falling = libcheck.Ramp("A", "fall", 1e-10, 5e-10)
+    assert len(libcheck.edge_measures(0, "A", falling, thresholds, 1.8, arc, "rise")) == 3
+    with pytest.raises(LibcheckError, match="comes from a fall input"):
+        libcheck.edge_measures(0, "A", rising, thresholds, 1.8, arc, "rise")

@@ -4,12 +4,12 @@
 # o21ai_2's B1 has three side states whose rising output delays lie within a
 # picosecond of one another, while with A1 high and A2 low the inner node of
 # the pull-up stack hangs on Y and the edge ends with a slower tail. The
-# written rise_transition of B1 is held here against direct runs of every
-# state on the arc deck, each with B1 held high for 2 ns before it falls. A
-# run at the specification's bound of 5% or 2 ps does not tell apart states
-# whose delays lie that close, so the table is judged against the largest
-# transition of every state whose delay lies within 5% or 2 ps of the
-# largest delay, and its delay against the largest delay.
+# written rise_transition of B1 is held here against runs of every state on
+# the arc deck, each edge from the operating point. A run at the
+# specification's bound of 5% or 2 ps does not tell apart states whose delays
+# lie that close, so the table is judged against the largest transition of
+# every state whose delay lies within 5% or 2 ps of the largest delay, and its
+# delay against the largest delay.
 
 from pathlib import Path
 
@@ -23,11 +23,8 @@ from judro.liberty.writer import Table
 ROOT    = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "liberty"
 
-# The time B1 stays high before it falls. The tail of the state A1 high, A2
-# low grows with it: at hdll tt_025C_1v80, 10 ps and 9.754 fF its transition
-# reads 109.37 ps after 0.4 ns, 110.71 ps after 2 ns and 111.65 ps after
-# 10 ns (runs of this test's deck).
-HOLD_S = 2e-9
+# First guess of the time the output needs after the ramp
+SETTLE_S = 2e-9
 
 # Bound of the specification against direct runs: 5% or 2 ps
 SHARE, FLOOR_S = 0.05, 2e-12
@@ -68,10 +65,8 @@ def test_b1_rise_transition_against_every_side_state(tmp_path, library, corner, 
     table_transition = tables.lookup(timing, "rise_transition", *inside)
 
     states = runner.isolated(realmodels.side_state_edges, str(ROOT), str(tmp_path), cell, corner, "B1",
-                             slew, load, HOLD_S)
+                             slew, load, SETTLE_S)
     assert len(states) == 3, f"{cell} B1 ran {len(states)} side states, not 3"
-    for state in states:
-        assert state["hold"] >= HOLD_S
 
     # The output rises on the falling input
     edges = [state["fall"] for state in states]

@@ -512,29 +512,32 @@ class ArcBench(DeckBench):
     # Transition runs
     # ------------------------------------------------------------------------
 
-    def _commands(self, point, pin, state, slew, load, settle, hint, whole_steps=False):
-        rise, fall = self.thresholds.ramp(slew, "rise"), self.thresholds.ramp(slew, "fall")
+    def _commands(self, point, pin, state, edge, slew, load, settle, hint, whole_steps=False):
+        ramp = self.thresholds.ramp(slew, edge)
+        first, last = (0.0, point.vdd) if edge == "rise" else (point.vdd, 0.0)
         commands = [f"alter vpwr dc = {number(point.vdd)}", f"alter cload = {number(load)}"]
         for name, level in state:
             commands += level_commands(name, level, point.vdd)
         source = source_name(pin)
-        commands += [f"alter {source} dc = 0",
-                     f"alter @{source}[pulse] = [ 0 {number(point.vdd)} {number(START_S)} {number(rise)} "
-                     f"{number(fall)} {number(settle)} 1 ]"]
-        step = step_for(hint or min(rise, fall), self.setting)
-        stop = START_S + rise + settle + fall + settle
-        stop_text = number(stop)
+        commands += [f"alter {source} dc = {number(first)}",
+                     f"alter @{source}[pulse] = [ {number(first)} {number(last)} {number(START_S)} "
+                     f"{number(ramp)} {number(ramp)} 1 2 ]"]
+        step = step_for(hint or ramp, self.setting)
+        stop_text = number(START_S + ramp + settle)
+        stop = float(stop_text)
         if whole_steps:
             stop = math.ceil(stop / float(number(step)) - 1e-6) * float(number(step))
             stop_text = f"{stop:.12g}"
         commands += [option_command(self.config, point.temp), f"tran {number(step)} {stop_text} 0 {number(step)}"]
-        return commands, (START_S, START_S + rise + settle, stop), step
+        return commands, stop, step
 
     def edges(self, point, pin, state, slew, load, settle, hint=None):
-        """Both edges of one input at one slew and load; settle is the first
-        guess of the time the output needs after the ramp, doubled while the
-        output has not settled. hint, a transition no slower than the output's,
-        lets the time step follow the output where the ramp is fast.
+        """Both edges of one input at one slew and load, each in a transient
+        of its own that starts at the operating point with the input at the
+        level that the edge leaves. settle is the first guess of the time the
+        output needs after the ramp, doubled while the output has not settled.
+        hint, a transition no slower than the output's, lets the time step
+        follow the output where the ramp is fast.
 
         A run whose output turns out faster than its step allows is run once
         more with the step taken from that output, because a step set by a
@@ -542,50 +545,55 @@ class ArcBench(DeckBench):
         85.6 ps and 0.5 fF: fall transition 17.65 ps at a 7.1 ps step, 16.53 ps
         at half of it).
         """
-        first, _, _ = self._commands(point, pin, state, slew, load, settle, hint)
+        keys = [self._commands(point, pin, state, edge, slew, load, settle, hint)[0] for edge in ("rise", "fall")]
 
         def compute():
-            nonlocal settle, hint
-            refined = whole_steps = False
-            attempt = runs = 0
-            while True:
-                commands, (rise_start, fall_start, stop), step = self._commands(point, pin, state, slew, load,
-                                                                                settle, hint, whole_steps)
-                self.transients += 1
-                runs += 1
+            found = {"settle": 0.0, "transients": 0, "step": math.inf}
+            for edge in ("rise", "fall"):
+                figures, used, runs, step = self._settled_edge(point, pin, state, edge, slew, load, settle, hint)
+                found[edge] = figures
+                found.update(settle=max(found["settle"], used), transients=found["transients"] + runs,
+                             step=min(found["step"], step))
+            return found
 
-                # A stop time a hair past a step leaves a last step far shorter
-                # than the others, and ngspice can end there with "Timestep too
-                # small" (mux2i_1 at ss_n40C_1v76); such a run goes once more
-                # with its stop on a whole number of steps.
-                try:
-                    self._run(commands, point)
-                except SimulationError as error:
-                    if whole_steps or not ends_at_stop(str(error), stop):
-                        raise
-                    whole_steps = True
-                    continue
-                vectors = self.session.vectors(["time", f"v({pin.lower()})", f"v({OUTPUT_PIN.lower()})",
-                                                "vpwr#branch", f"{source_name(pin)}#branch"])
-                found = {}
-                try:
-                    for edge, window in (("rise", (rise_start, fall_start)), ("fall", (fall_start, stop))):
-                        found[edge] = self._edge(vectors, point, pin, state, slew, load, edge, window)
-                except waveform.ShortRun as error:
-                    if attempt == self.setting.settle_doublings:
-                        raise waveform.MeasureError(f"{error} after {self.setting.settle_doublings} doublings "
-                                                    f"(log: {self.session.log_path})") from None
-                    settle *= 2
-                    attempt += 1
-                    continue
-                output = min(found[edge]["transition"] for edge in ("rise", "fall"))
-                if not refined and step_for(output, self.setting) < step:
-                    hint, refined = output, True
-                    continue
-                found.update(settle=settle, transients=runs, step=step)
-                return found
+        return self._cached(keys, compute, EDGE_FIELDS)
 
-        return self._cached(first, compute, EDGE_FIELDS)
+    def _settled_edge(self, point, pin, state, edge, slew, load, settle, hint):
+        """One edge from the operating point; (figures, settle time, runs,
+        step)."""
+        refined = whole_steps = False
+        attempt = runs = 0
+        while True:
+            commands, stop, step = self._commands(point, pin, state, edge, slew, load, settle, hint, whole_steps)
+            self.transients += 1
+            runs += 1
+
+            # A stop time a hair past a step leaves a last step far shorter
+            # than the others, and ngspice can end there with "Timestep too
+            # small" (mux2i_1 at ss_n40C_1v76); such a run goes once more
+            # with its stop on a whole number of steps.
+            try:
+                self._run(commands, point)
+            except SimulationError as error:
+                if whole_steps or not ends_at_stop(str(error), stop):
+                    raise
+                whole_steps = True
+                continue
+            vectors = self.session.vectors(["time", f"v({pin.lower()})", f"v({OUTPUT_PIN.lower()})",
+                                            "vpwr#branch", f"{source_name(pin)}#branch"])
+            try:
+                figures = self._edge(vectors, point, pin, state, slew, load, edge, (START_S, stop))
+            except waveform.ShortRun as error:
+                if attempt == self.setting.settle_doublings:
+                    raise waveform.MeasureError(f"{error} after {self.setting.settle_doublings} doublings "
+                                                f"(log: {self.session.log_path})") from None
+                settle *= 2
+                attempt += 1
+                continue
+            if not refined and step_for(figures["transition"], self.setting) < step:
+                hint, refined = figures["transition"], True
+                continue
+            return figures, settle, runs, step
 
     def _edge(self, vectors, point, pin, state, slew, load, edge, window):
         arc = self._arc_of(pin, state)

@@ -242,14 +242,20 @@ START_S = arcs_module.START_S
 
 @dataclass(frozen=True)
 class Ramp:
+    """One edge of pin from the operating point with the input at the level
+    that the edge leaves, as in the characterisation runs."""
     pin: str
-    rise: float
-    fall: float
+    edge: str
+    time: float
     settle: float
 
-    def windows(self):
-        fall_start = START_S + self.rise + self.settle
-        return {"rise": (START_S, fall_start), "fall": (fall_start, fall_start + self.fall + self.settle)}
+    def window(self):
+        return START_S, START_S + self.time + self.settle
+
+    def source(self, vdd):
+        first, last = (0.0, vdd) if self.edge == "rise" else (vdd, 0.0)
+        return (f"dc {number(first)} pulse({number(first)} {number(last)} {number(START_S)} {number(self.time)} "
+                f"{number(self.time)} 1 2)")
 
 
 def netlist_path(root, cell):
@@ -284,8 +290,7 @@ def deck_text(title, models, netlist, cell, vdd, instances, control):
         for pin in inputs:
             node = nodes[pin] = f"{pin.lower()}_{k}"
             if ramp is not None and pin == ramp.pin:
-                wave = (f"dc 0 pulse(0 {number(vdd)} {number(START_S)} {number(ramp.rise)} "
-                        f"{number(ramp.fall)} {number(ramp.settle)} 1)")
+                wave = ramp.source(vdd)
             elif pin in levels:
                 wave = f"dc {number(vdd if levels[pin] else 0.0)}"
             else:
@@ -302,7 +307,9 @@ def edge_measures(k, pin, ramp, thresholds, vdd, arc, output_edge):
     """Delay, transition and settled level of instance k's output on the edge
     of its input that gives output_edge."""
     edge = arc.input_edge(output_edge)
-    start, end = ramp.windows()[edge]
+    if edge != ramp.edge:
+        raise LibcheckError(f"{pin}: the {output_edge} output comes from a {edge} input, and the ramp {ramp.edge}s")
+    start, end = ramp.window()
     level_in = thresholds.input_rise if edge == "rise" else thresholds.input_fall
     level_out = thresholds.output_rise if output_edge == "rise" else thresholds.output_fall
     if output_edge == "rise":
@@ -389,9 +396,9 @@ def check_max_capacitance(config, corner, library, cell_name, models, folder):
     target = maxcap_target(cell, header)
     thresholds = header.thresholds()
     arc = target.arc
-    ramp = Ramp(arc.pin, thresholds.ramp(target.slew, "rise"), thresholds.ramp(target.slew, "fall"),
-                3 * header.max_transition)
-    step = arcs_module.step_for(min(ramp.rise, ramp.fall), config.liberty)
+    edge = arc.input_edge(target.output_edge)
+    ramp = Ramp(arc.pin, edge, thresholds.ramp(target.slew, edge), 3 * header.max_transition)
+    step = arcs_module.step_for(ramp.time, config.liberty)
 
     measures = []
     for k, _ in enumerate(arc.states):
@@ -399,7 +406,7 @@ def check_max_capacitance(config, corner, library, cell_name, models, folder):
     instances = [(dict(state), ramp, target.load) for state in arc.states]
     netlist = netlist_path(config.root, cell.name)
     text = deck_text(f"max_capacitance of {cell.name}", models, netlist, cell.name, corner.vdd, instances,
-                     transient_control(config, corner, step, ramp.windows()["fall"][1], measures))
+                     transient_control(config, corner, step, ramp.window()[1], measures))
     output, log = run_deck(text, folder, f"maxcap-{cell.name}")
     names = [f"{kind}_{k}" for k in range(len(arc.states)) for kind in ("transition", "final")]
     values = read_results(output, names, log, corner.temp)
@@ -532,7 +539,7 @@ def energy_target(cell, header, pin, output_edge, slew_index=None, load_index=No
 def check_energy(config, corner, library, cell_name, pin, output_edge, models, folder, slew_index=None,
                  load_index=None, sense=None):
     """Internal energy of the side state with the largest delay, from the
-    supply's charge over the half of the run with the input edge."""
+    supply's charge over the run of the input edge."""
     header = library.header
     cell = read_cell(library, cell_name)
     target = energy_target(cell, header, pin, output_edge, slew_index, load_index, sense)
@@ -552,11 +559,11 @@ def check_energy(config, corner, library, cell_name, pin, output_edge, models, f
             raise LibcheckError(f"{what}: {error}") from None
         reach = max(reach, delay + 3 * transition)
         hint = min(hint, transition)
-    ramp = Ramp(arc.pin, thresholds.ramp(target.slew, "rise"), thresholds.ramp(target.slew, "fall"),
-                max(config.liberty.settle_min_s, 2 * reach))
+    edge = arc.input_edge(output_edge)
+    ramp = Ramp(arc.pin, edge, thresholds.ramp(target.slew, edge), max(config.liberty.settle_min_s, 2 * reach))
     step = arcs_module.step_for(hint, config.liberty)
 
-    start, end = ramp.windows()[arc.input_edge(output_edge)]
+    start, end = ramp.window()
     measures = []
     for k, _ in enumerate(arc.states):
         measures += edge_measures(k, arc.pin, ramp, thresholds, corner.vdd, arc, output_edge)
@@ -566,7 +573,7 @@ def check_energy(config, corner, library, cell_name, pin, output_edge, models, f
     netlist = netlist_path(config.root, cell.name)
     text = deck_text(f"internal energy of {cell.name} {pin} {output_edge}", models, netlist, cell.name,
                      corner.vdd, instances,
-                     transient_control(config, corner, step, ramp.windows()["fall"][1], measures))
+                     transient_control(config, corner, step, end, measures))
     output, log = run_deck(text, folder, f"energy-{cell.name}")
     names = [f"{kind}_{k}" for k in range(len(arc.states))
              for kind in ("delay", "transition", "final", "charge", "rest")]
