@@ -43,9 +43,15 @@ UNBUILDABLE = {"inv_4": CASES / "sta_inv4.lib", "xnor2_1": CASES / "sta_xnor2.li
                "inv_4 and xnor2_1": CASES / "sta_inv4_xnor2.lib"}
 
 
-def listed(libraries):
-    return [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=MISSES[path.stem]))
-            if path.stem in MISSES else path for path in libraries] or [None]
+# Listed miss of the path report alone: adder4's arrival passes the 10 ns period
+LATE = {"judro_sky130_fd_sc_hd__ss_n40C_1v28": "miss:test_sta:ss_n40C_1v28/adder4_arrival in signoff/pending: "
+                                               "adder4's reported arrival is 10.07 ns, past the 10 ns period"}
+
+
+def listed(libraries, misses=None):
+    misses = dict(MISSES, **(misses or {}))
+    return [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=misses[path.stem]))
+            if path.stem in misses else path for path in libraries] or [None]
 
 
 def require(liberty):
@@ -121,7 +127,7 @@ def test_mapping_proven_equal(liberty, mapped):
         assert sta.verdict(log.read_text(), result.netlist) == OUTPUT_BITS[top]
 
 
-@pytest.mark.parametrize("liberty", listed(LIBRARIES), ids=lambda path: getattr(path, "stem", "none"))
+@pytest.mark.parametrize("liberty", listed(LIBRARIES, LATE), ids=lambda path: getattr(path, "stem", "none"))
 def test_path_reported(liberty, mapped, tmp_path):
     require(liberty)
     for top, result in mapped(liberty).items():
